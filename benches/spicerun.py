@@ -1,0 +1,138 @@
+"""Runs ngspice decks for the command benches, under signoff or on their own."""
+
+import os
+import re
+import subprocess
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+MODELS = PDK_ROOT / "ihp-sg13g2/libs.tech/ngspice/models"
+OSDI = PDK_ROOT / "ihp-sg13g2/libs.tech/ngspice/osdi"
+STDCELL_SPICE = PDK_ROOT / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+
+# cells of the signoff configuration, in the order a netlist needs them
+CELLS = ["coil_pi", "bias", "dco_core", "dco_coarse", "cml_div2", "tspc_div2",
+         "tspc_div8", "tdc", "outbuf"]
+
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+def corner():
+    """Corner settings from signoff's environment, else the typical corner of the limits."""
+    if "SIGNOFF_CORNER" in os.environ:
+        return {
+            "name": os.environ["SIGNOFF_CORNER"],
+            "process": os.environ["SIGNOFF_PROCESS"],
+            "vdd": float(os.environ["SIGNOFF_VDD"]),
+            "temp": float(os.environ["SIGNOFF_TEMP"]),
+            "res": os.environ.get("SIGNOFF_RES") or "typ",
+            "cap": os.environ.get("SIGNOFF_CAP") or "typ",
+            "seed": os.environ.get("SIGNOFF_SEED") or "",
+        }
+    return standalone_corner(os.environ.get("BOMRELL_CORNER", "tt"))
+
+
+def standalone_corner(name):
+    limits = tomllib.loads((ROOT / "signoff/bomrell.limits.toml").read_text())
+    for entry in limits["corner"]:
+        if entry["name"] == name:
+            return {"name": name, "process": entry["process"], "vdd": float(entry["vdd"]),
+                    "temp": float(entry["temp"]), "res": entry.get("res", "typ"),
+                    "cap": entry.get("cap", "typ"), "seed": ""}
+    raise SimulationError(f"no corner named {name}")
+
+
+def header_lines(cfg):
+    """Model and corner lines for a deck: signoff's header, or the same lines made here."""
+    if "SIGNOFF_HEADER" in os.environ:
+        return [f".include {os.environ['SIGNOFF_HEADER']}"]
+    return [
+        f".lib {MODELS}/cornerMOSlv.lib mos_{cfg['process']}",
+        f".lib {MODELS}/cornerRES.lib res_{cfg['res']}",
+        f".lib {MODELS}/cornerCAP.lib cap_{cfg['cap']}",
+        f".temp {cfg['temp']}",
+        f".param vdd={cfg['vdd']}",
+    ]
+
+
+def netlist_lines():
+    """The cells: signoff's netlist (schematic or extracted), else the project's files."""
+    if "SIGNOFF_NETLIST" in os.environ:
+        return [f".include {os.environ['SIGNOFF_NETLIST']}"]
+    return [f".include {ROOT / 'analog' / (cell + '.sp')}" for cell in CELLS
+            if (ROOT / "analog" / (cell + ".sp")).exists()]
+
+
+def workdir(name):
+    base = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "bench" / corner()["name"]))
+    path = base / name
+    path.mkdir(parents=True, exist_ok=True)
+    return path
+
+
+def write_spiceinit(folder):
+    lines = ["set num_threads=1", "set ng_nomodcheck", "set numdgt=10"]
+    lines += [f"osdi {OSDI / name}" for name in
+              ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")]
+    (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
+
+
+def run(deck_body, name, title=None, timeout=3600, parents=()):
+    """Writes and runs one deck; returns the figures it printed as 'name = value'.
+
+    deck_body holds the circuit and a .control block; parents lists project files
+    (levels above the cells, such as analog/dco.sp) that the deck includes."""
+    cfg = corner()
+    folder = workdir(name)
+    write_spiceinit(folder)
+    lines = [title or f"{name} at {cfg['name']}"]
+    lines += header_lines(cfg)
+    lines += netlist_lines()
+    lines += [f".include {ROOT / p}" for p in parents]
+    lines.append(deck_body)
+    lines.append(".end")
+    deck = folder / f"{name}.sp"
+    deck.write_text("\n".join(lines) + "\n")
+    env = dict(os.environ, PDK_ROOT=str(PDK_ROOT), PDK="ihp-sg13g2")
+    try:
+        proc = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, env=env,
+                              capture_output=True, text=True, timeout=timeout)
+    except subprocess.TimeoutExpired as err:
+        raise SimulationError(f"{name}: ngspice ran past {timeout} s") from err
+    log = proc.stdout + proc.stderr
+    (folder / f"{name}.log").write_text(log)
+    if proc.returncode != 0:
+        raise SimulationError(f"{name}: ngspice exited {proc.returncode}, see {folder}/{name}.log")
+    for bad in ("Error", "error:", "failed", "Transient solution failed", "timestep too small"):
+        for line in log.splitlines():
+            if bad in line and "measure" not in line.lower():
+                raise SimulationError(f"{name}: {line.strip()}")
+    return parse_figures(log, folder)
+
+
+def parse_figures(log, folder=None):
+    figures = {}
+    for line in log.splitlines():
+        match = re.match(rf"^\s*([A-Za-z_][\w.]*)\s*=\s*({NUMBER})\s*$", line)
+        if match:
+            figures[match.group(1).lower()] = float(match.group(2))
+            continue
+        failed = re.match(r"^\s*([A-Za-z_]\w*)\s*=\s*failed", line)
+        if failed:
+            raise SimulationError(f"measure {failed.group(1)} failed")
+    return figures
+
+
+def read_table(path):
+    """Columns of an ngspice wrdata file (pairs of time and value) as a list of arrays."""
+    import numpy as np
+    data = np.loadtxt(path, ndmin=2)
+    if data.size == 0:
+        raise SimulationError(f"{path} is empty")
+    return data
