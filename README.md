@@ -1,0 +1,59 @@
+# Bomrell
+
+Bomrell is a 4.0 GHz all-digital PLL with a duty-cycle corrector on the SG13G2
+1.2 V kit. It is clock IP for the half-rate transmitter of an 8 Gb/s serial
+link: a 125 MHz reference, a fixed divide ratio of 32, and a 4.0 GHz CMOS clock
+at the serializer clock pin. Its oscillator is a square-geometry quad-core
+class-F DCO in which adjacent cores share their drain coils, so four merged
+coils of a quarter of the inductance replace four full coils.
+
+```
+ref_clk 125 MHz ─┬──────────────────────────────┐
+                 v                              v
+div_clk ──────> TDC ── tdc_q[7:0] ──> bomrell_ctrl (PI filter, sigma-delta,
+  ^                                    thermometer decode, lock, presets)
+  │                                     │ coarse[5:0]   │ fine[31:0]
+  │                                     v               v
+TSPC /8 <── TSPC /2 <── CML /2 <── core 0 ─┐
+                                           DCO: four class-F cores, four shared drain coils
+          dummy loads on cores 1, 3 ───────┤
+                                   core 2 ─┴─> outbuf (CML to CMOS) ──> ser_clk 4 GHz
+bias (current mirrors from iref) feeds the DCO supply source and the CML stages
+```
+
+## Results
+
+RESULTS_TABLE
+
+## Sign-off
+
+The project's sign-off is `signoff`, a tool that this project needs and does
+not contain. `signoff run signoff/bomrell.toml` runs every bench at the typical,
+slow and fast corners and holds each figure to the specification's limits. Only
+a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything
+that failed stands in `signoff/pending`, the list of rows not yet met and parts
+not yet built, each with its reason.
+
+## Building and testing
+
+| Command | What it does |
+|---|---|
+| `make` | the closed loop at the typical corner, standalone, writing doc/lock_transient.png |
+| `make test` | unit tests, the logic's tests in Icarus, then `signoff run` on every configuration in signoff/ |
+| `make plots` | the tuning plot from fresh DCO runs |
+
+`make test` is the test command, and CI runs it through `.ci/run`. The tools
+it uses are ngspice 45 with XSPICE and d_cosim, Icarus Verilog, Yosys, Python 3
+with NumPy, SciPy and Matplotlib, and the SG13G2 kit under `$PDK_ROOT`.
+
+## Repository
+
+| Folder | Contents |
+|---|---|
+| analog/ | one SPICE subcircuit a block |
+| rtl/ | the loop logic in SystemVerilog |
+| tb/ | logic unit benches and the d_cosim wrapper |
+| benches/ | ngspice decks, the command benches and the measurement code |
+| tests/ | unit tests of the measurement code, with tests/cases |
+| signoff/ | the configuration, the locked limits and the open items |
+| doc/ | design notes, design review, failure notes, plots |
