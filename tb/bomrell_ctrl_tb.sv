@@ -1,0 +1,247 @@
+`timescale 1ns/1ps
+module bomrell_ctrl_tb;
+
+  localparam int          Period      = 8;
+  localparam logic [17:0] IntegPreset = 18'(16 << 12);
+  localparam logic [31:0] FineReset   = 32'h0000_FFFF;
+
+  logic              ref_clk = 1'b0;
+  logic              rst_n = 1'b0;
+  logic [7:0]        tdc_q = 8'hFF;
+  logic [5:0]        coarse;
+  logic [31:0]       fine;
+  logic              div_rst;
+  logic              lock;
+  logic signed [4:0] dbg_code;
+  logic [17:0]       dbg_integ;
+  logic              dbg_track;
+  int                failures = 0;
+  int                unknown_outputs = 0;
+  int                checked_edges = 0;
+
+  bomrell_ctrl #(
+    .CoarsePreset(6'd32),
+    .IntegPreset (IntegPreset)
+  ) u_dut (
+    .ref_clk  (ref_clk),
+    .rst_n    (rst_n),
+    .tdc_q    (tdc_q),
+    .coarse   (coarse),
+    .fine     (fine),
+    .div_rst  (div_rst),
+    .lock     (lock),
+    .dbg_code (dbg_code),
+    .dbg_integ(dbg_integ),
+    .dbg_track(dbg_track)
+  );
+
+  // Rising edges at 4 ns + k * 8 ns, as in the cosimulation deck.
+  initial begin
+    #(Period / 2);
+    forever begin
+      ref_clk = 1'b1;
+      #(Period / 2) ref_clk = 1'b0;
+      #(Period / 2);
+    end
+  end
+
+  function automatic int ones(input logic [31:0] bits);
+    ones = 0;
+    for (int i = 0; i < 32; i++) ones += int'(bits[i]);
+  endfunction
+
+  task automatic report(input bit ok, input string text);
+    if (ok) begin
+      $display("PASS bomrell_ctrl %s", text);
+    end else begin
+      $display("FAIL bomrell_ctrl %s", text);
+      failures++;
+    end
+  endtask
+
+  // UNKNOWN OUTPUTS
+  // Every output is sampled just after each edge of ref_clk from the first on.
+  always @(ref_clk) begin
+    #0.1;
+    checked_edges++;
+    if ($isunknown({coarse, fine, div_rst, lock, dbg_code, dbg_integ, dbg_track})) begin
+      unknown_outputs++;
+      if (unknown_outputs <= 5) $display("FAIL bomrell_ctrl unknown output at %0t", $time);
+    end
+  end
+
+  // DIVIDER RESET EDGES
+  // div_rst may only move on a rising edge of ref_clk or on reset.
+  int div_rst_misplaced = 0;
+  always @(div_rst) begin
+    if (rst_n === 1'b1 && ($realtime % Period) != Period / 2) div_rst_misplaced++;
+  end
+
+  // Reset asserted between edges and released just after a falling edge.
+  task automatic restart(input logic [7:0] pattern);
+    rst_n = 1'b0;
+    tdc_q = pattern;
+    #(3 * Period);
+    @(negedge ref_clk);
+    #1 rst_n = 1'b1;
+  endtask
+
+  task automatic wait_enable(output int edges);
+    edges = 0;
+    while (u_dut.loop_enable !== 1'b1 && edges < 100) begin
+      @(posedge ref_clk);
+      edges++;
+      #0.5;
+    end
+  endtask
+
+  int  edges;
+  int  fine_count;
+  int  fine_total;
+  int  track_edges;
+  int  lock_edges;
+  int  frozen_moves;
+  logic [31:0] fine_held;
+
+  initial begin
+    // IN RESET
+    #16;
+    report(div_rst === 1'b1 && lock === 1'b0 && coarse === 6'd32 && fine === FineReset &&
+           dbg_integ === 18'd0,
+           $sformatf("in reset: div_rst=%b lock=%b coarse=%0d fine=%h", div_rst, lock, coarse,
+                     fine));
+
+    // COSIMULATION REFERENCE
+    // Full-scale code from reset, rst_n released at 50 ns. The deck must print
+    // the same integrator and fine count at 2, 3 and 4 us.
+    #(50 - 16) rst_n = 1'b1;
+    #(2000 - 50);
+    $display("REFERENCE t=2000ns integ=%0d fine_count=%0d", dbg_integ, ones(fine));
+    report(dbg_integ == 18'(65536 + 144 * 236), "integrator at 2 us is preset + 144 LSB x 236 cycles");
+    #1000;
+    $display("REFERENCE t=3000ns integ=%0d fine_count=%0d", dbg_integ, ones(fine));
+    report(dbg_integ == 18'(65536 + 144 * 361), "integrator at 3 us is preset + 144 LSB x 361 cycles");
+    #1000;
+    $display("REFERENCE t=4000ns integ=%0d fine_count=%0d", dbg_integ, ones(fine));
+    report(dbg_integ == 18'(32 << 12) && ones(fine) == 32, "integrator and fine clamped at 32 by 4 us");
+
+    // DIVIDER RELEASE
+    restart(8'hFF);
+    edges = 0;
+    while (div_rst === 1'b1 && edges < 100) begin
+      @(posedge ref_clk);
+      edges++;
+      #0.5;
+    end
+    report(edges == 6, $sformatf("div_rst falls on rising edge %0d after rst_n", edges));
+
+    // FROZEN CODES
+    // Held at full scale, the code must not reach fine before the enable.
+    fine_held = fine;
+    frozen_moves = 0;
+    for (int n = 0; n < 2; n++) begin
+      @(posedge ref_clk);
+      #0.5;
+      if (fine !== FineReset || dbg_integ !== IntegPreset) frozen_moves++;
+    end
+    @(posedge ref_clk);
+    #0.5;
+    report(frozen_moves == 0 && fine_held === FineReset && ones(fine) > 16,
+           $sformatf("codes frozen for 2 cycles after div_rst falls, fine %0d on the third",
+                     ones(fine)));
+
+    // LATENCY
+    // A code step must reach fine at the first rising edge after its capture.
+    tdc_q = 8'h00;
+    repeat (8) @(posedge ref_clk);
+    #0.5;
+    fine_count = ones(fine);
+    tdc_q = 8'hFF;
+    @(posedge ref_clk);
+    #0.5;
+    report(ones(fine) >= fine_count + 3,
+           $sformatf("R7 code -7 to +9 moves fine from %0d to %0d at the next rising edge",
+                     fine_count, ones(fine)));
+
+    // SIGN
+    restart(8'h0F);
+    repeat (200) @(posedge ref_clk);
+    fine_total = 0;
+    for (int n = 0; n < 256; n++) begin
+      @(posedge ref_clk);
+      #0.5;
+      fine_total += ones(fine);
+    end
+    report(dbg_integ > IntegPreset && fine_total > 16 * 256,
+           $sformatf("code +1 raises fine: integrator %0d, mean fine %0.3f", dbg_integ,
+                     fine_total / 256.0));
+    restart(8'h07);
+    repeat (200) @(posedge ref_clk);
+    fine_total = 0;
+    for (int n = 0; n < 256; n++) begin
+      @(posedge ref_clk);
+      #0.5;
+      fine_total += ones(fine);
+    end
+    report(dbg_integ < IntegPreset && fine_total < 16 * 256,
+           $sformatf("code -1 lowers fine: integrator %0d, mean fine %0.3f", dbg_integ,
+                     fine_total / 256.0));
+
+    // TRACK AND LOCK
+    restart(8'h07);
+    wait_enable(edges);
+    track_edges = 0;
+    while (dbg_track !== 1'b1 && track_edges < 200) begin
+      @(posedge ref_clk);
+      track_edges++;
+      #0.5;
+    end
+    lock_edges = 0;
+    while (lock !== 1'b1 && lock_edges < 200) begin
+      @(posedge ref_clk);
+      lock_edges++;
+      #0.5;
+    end
+    report(track_edges == 32 && lock_edges == 64,
+           $sformatf("track after %0d quiet cycles, lock %0d cycles later", track_edges,
+                     lock_edges));
+
+    // A large code restarts the quiet count.
+    restart(8'h0F);
+    wait_enable(edges);
+    repeat (20) @(posedge ref_clk);
+    tdc_q = 8'h03;
+    @(posedge ref_clk);
+    tdc_q = 8'h0F;
+    track_edges = 0;
+    while (dbg_track !== 1'b1 && track_edges < 200) begin
+      @(posedge ref_clk);
+      track_edges++;
+      #0.5;
+    end
+    report(track_edges == 32,
+           $sformatf("code -3 restarts the count, track %0d edges after it", track_edges));
+
+    // ASYNCHRONOUS RESET
+    repeat (100) @(posedge ref_clk);
+    #1.3 rst_n = 1'b0;
+    #0.1;
+    report(div_rst === 1'b1 && lock === 1'b0 && fine === FineReset && dbg_track === 1'b0,
+           "reset mid-run clears the loop at once");
+    #(5 * Period) rst_n = 1'b1;
+    repeat (20) @(posedge ref_clk);
+
+    // SUMMARY
+    report(div_rst_misplaced == 0, $sformatf("div_rst moved off a rising edge %0d times",
+                                             div_rst_misplaced));
+    report(unknown_outputs == 0, $sformatf("reset test: unknown_outputs=%0d over %0d edges",
+                                           unknown_outputs, checked_edges));
+    $display("RESULT failures=%0d unknown_outputs=%0d", failures, unknown_outputs);
+    if (failures != 0) begin
+      $fatal(1, "FAIL bomrell_ctrl_tb failures=%0d", failures);
+    end
+    $display("PASS bomrell_ctrl_tb failures=0");
+    $finish;
+  end
+
+endmodule
