@@ -93,6 +93,7 @@ def run(deck_body, name, title=None, timeout=3600, parents=()):
     write_spiceinit(folder)
     lines = [title or f"{name} at {cfg['name']}"]
     lines += header_lines(cfg)
+    lines.append(f".include {STDCELL_SPICE}")
     lines += netlist_lines()
     lines += [f".include {ROOT / p}" for p in parents]
     lines.append(deck_body)
