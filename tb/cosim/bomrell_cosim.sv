@@ -2,7 +2,8 @@
 `timescale 1ps/1ps
 module bomrell_cosim #(
   parameter logic [5:0]  CoarsePreset = 6'd32,
-  parameter logic [17:0] IntegPreset  = 18'(16 << 12)
+  parameter logic [17:0] IntegPreset  = 18'(16 << 12),
+  parameter int          DivResetCycles = 4
 ) (
   input  wire [9:0]  din,    // {rst_n, ref_clk, tdc_q[7:0]}
   output wire [31:0] dfine,  // fine[31:0]
@@ -19,7 +20,8 @@ module bomrell_cosim #(
 
   bomrell_ctrl #(
     .CoarsePreset(CoarsePreset),
-    .IntegPreset (IntegPreset)
+    .IntegPreset (IntegPreset),
+    .DivResetCycles(DivResetCycles)
   ) u_bomrell_ctrl (
     .ref_clk  (din[8]),
     .rst_n    (din[9]),

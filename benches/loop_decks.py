@@ -1,0 +1,113 @@
+"""Netlist pieces of the closed-loop runs: the logic in d_cosim, the behavioural
+DCO and divider, and the TDC in either form."""
+
+import subprocess
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+REFERENCE_HZ = 125e6
+RATIO = 32
+TARGET_HZ = REFERENCE_HZ * RATIO
+FRACTION_BITS = 12
+
+# d_cosim pin order: the first pin of a vector is its most significant bit
+FINE_PINS = [f"fine{i}" for i in range(31, -1, -1)]
+STATUS_NAMES = ["lock", "div_rst", "track"] + [f"code{i}" for i in range(4, -1, -1)] \
+    + [f"coarse{i}" for i in range(5, -1, -1)] + [f"integ{i}" for i in range(17, -1, -1)]
+
+
+def compile_logic(folder, coarse, integrator_lsb, reset_cycles=4):
+    """Builds the logic with this run's presets and returns its .model line."""
+    sources = sorted(str(p) for p in (ROOT / "rtl").glob("*.sv"))
+    target = folder / "bomrell_cosim.vvp"
+    command = ["iverilog", "-g2012", "-s", "bomrell_cosim",
+               "-P", f"bomrell_cosim.CoarsePreset={int(coarse)}",
+               "-P", f"bomrell_cosim.IntegPreset={int(integrator_lsb)}",
+               "-P", f"bomrell_cosim.DivResetCycles={int(reset_cycles)}",
+               "-o", str(target), str(ROOT / "tb/cosim/bomrell_cosim.sv")] + sources
+    subprocess.run(command, check=True, capture_output=True, text=True)
+    return f'.model bomrell_cosim d_cosim simulation="ivlng" delay=1p sim_args=["{target}"]'
+
+
+def logic(model_line, rst_time):
+    """The logic, its reset, and the bridges around it.
+
+    Digital outputs come back as analog nodes at 0 or vdd named after the
+    signal (fine0 ... fine31, coarse0 ..., code, integ, lock, div_rst)."""
+    fine_nodes = " ".join(f"d_{pin}" for pin in FINE_PINS)
+    status_nodes = " ".join(f"d_{name}" for name in STATUS_NAMES)
+    fine_out = " ".join(FINE_PINS)
+    status_out = " ".join(STATUS_NAMES)
+    code_sum = " + ".join(f"v(code{i})*{w}" for i, w in zip(range(5), (1, 2, 4, 8, -16)))
+    integ_sum = " + ".join(f"v(integ{i})*{2 ** i}" for i in range(18))
+    fine_sum = " + ".join(f"v(fine{i})" for i in range(32))
+    return f"""
+* LOGIC
+{model_line}
+.model logic_in adc_bridge in_low={{vdd/2}} in_high={{vdd/2}} rise_delay=1p fall_delay=1p
+.model logic_out dac_bridge out_low=0 out_high={{vdd}} out_undef={{vdd/2}} t_rise=30p t_fall=30p
+vrst rst_n 0 pwl(0 0 {rst_time} 0 {rst_time + 50e-12} {{vdd}})
+alogic_in [rst_n ref_logic q7 q6 q5 q4 q3 q2 q1 q0] [d_rst_n d_ref d_q7 d_q6 d_q5 d_q4 d_q3 d_q2 d_q1 d_q0] logic_in
+alogic [d_rst_n d_ref d_q7 d_q6 d_q5 d_q4 d_q3 d_q2 d_q1 d_q0] [{fine_nodes} {status_nodes}] bomrell_cosim
+afine_out [{fine_nodes}] [{fine_out}] logic_out
+astatus_out [{status_nodes}] [{status_out}] logic_out
+
+* read-back of the logic's state
+bcode code 0 v = ({code_sum}) / {{vdd}}
+binteg integ 0 v = ({integ_sum}) / {{vdd}} / {2 ** FRACTION_BITS}
+bfine_count fine_count 0 v = ({fine_sum}) / {{vdd}}
+"""
+
+
+def behavioural_dco_divider(fit, lead0_ps, step_hz=0.0, step_time=1.0):
+    """Phase-integrator DCO and divider fitted to the transistor runs.
+
+    Node lead is div_clk's lead on an ideal 125 MHz clock in ps; div_clk's
+    rising edges fall at k*T - lead + the divider's delay."""
+    frequency = (f"{fit['f_zero_hz']} + {fit['hz_per_unit']}*v(fine_count)"
+                 f" + {step_hz}*(0.5+0.5*tanh((time-{step_time})/10p))")
+    return f"""
+* BEHAVIOURAL DCO AND DIVIDER
+clead lead 0 1p
+blead 0 lead i = ({frequency})/{TARGET_HZ} - 1
+.ic v(lead)={lead0_ps}
+bdiv div_beh 0 v = {{vdd}}/2*(1 + tanh(100*sin(2*pi*{REFERENCE_HZ}*(time + v(lead)*1e-12 - {fit['divider_delay_s']}))))
+bdco_hz dco_hz 0 v = {frequency}
+"""
+
+
+def reference_source(delay_s, edge_s=50e-12):
+    period = 1 / REFERENCE_HZ
+    return f"""
+* REFERENCE
+vref ref_src 0 pulse(0 {{vdd}} {delay_s} {edge_s} {edge_s} {period / 2 - edge_s} {period})
+"""
+
+
+def buffered_clocks():
+    """Kit inverter pairs between the sources and the TDC, for real edges."""
+    return """
+* CLOCK BUFFERS
+xref1 ref_b ref_src vdd 0 sg13g2_inv_2
+xref2 ref_clk ref_b vdd 0 sg13g2_inv_4
+xdiv1 div_b div_beh vdd 0 sg13g2_inv_2
+xdiv2 div_clk div_b vdd 0 sg13g2_inv_4
+xref_logic ref_logic_b ref_clk vdd 0 sg13g2_inv_1
+xref_logic2 ref_logic ref_logic_b vdd 0 sg13g2_inv_1
+"""
+
+
+def behavioural_tdc(step_ps, offset_ps):
+    """Eight comparators on the behavioural phase error, at -3 to +4 steps."""
+    lines = ["* BEHAVIOURAL TDC", f"berror error_ps 0 v = -v(lead) + {offset_ps}"]
+    for i in range(8):
+        threshold = (i - 3) * step_ps
+        lines.append(f"bq{i} q{i} 0 v = {{vdd}}/2*(1 + tanh((v(error_ps) - {threshold})/0.05))")
+    return "\n".join(lines) + "\n"
+
+
+def transistor_tdc():
+    return """
+* TDC ON TRANSISTORS
+xtdc vdd 0 ref_clk div_clk q0 q1 q2 q3 q4 q5 q6 q7 tdc
+"""
