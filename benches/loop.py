@@ -7,11 +7,22 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import dco_sim  # noqa: E402
 import loop_decks as decks  # noqa: E402
 import measure  # noqa: E402
 import spicerun  # noqa: E402
 
 PERIOD = 1 / decks.REFERENCE_HZ
+
+# FIT
+FIT_RUNS = 4                   # coarse codes tried at most before the fine runs
+FINE_LOW, FINE_HIGH = 8, 24
+
+# TEN TRANSISTOR CYCLES
+PHASE_STEP_PS = 20.0           # div_clk made late by this from comparison STEP_AT on
+STEP_AT = 4
+CYCLES = 10
+SIGN_MARGIN_PS = 6.0           # codes are judged where the phase error is larger than this
 
 # SETTLING RUN
 RESET_TIME = 20e-9
@@ -61,12 +72,12 @@ vvdd vdd 0 {{vdd}}
 .control
 set wr_singlescale
 set wr_vecnames
-tran 50p {stop} 0 100p uic
+tran 50p {stop} 0 100p
 wrdata settle.dat v(code) v(integ) v(fine_count) v(lead) v(dco_hz)
 echo settle_done = 1
 .endc
 """)
-    figures = spicerun.run("\n".join(body), name, parents=["analog/dco.sp"] if tdc == "x" else ())
+    figures = spicerun.run("\n".join(body), name)
     if figures.get("settle_done") != 1:
         raise spicerun.SimulationError("settling run did not finish")
     data = np.loadtxt(folder / "settle.dat", skiprows=1, ndmin=2)
@@ -98,12 +109,214 @@ def judge_settling(run):
     return faults, report
 
 
+
+
+def fit_dco():
+    """Coarse code nearest 4.0 GHz at fine 16, and the fine gain there, on transistors."""
+    runs = []
+    low = dco_sim.measure(0, 16, name="fit_c0")
+    high = dco_sim.measure(63, 16, name="fit_c63")
+    runs += [low, high]
+    slope = (high["freq"] - low["freq"]) / 63
+    if slope <= 0:
+        raise spicerun.SimulationError("the coarse code does not raise the frequency")
+    code = int(np.clip(round((decks.TARGET_HZ - low["freq"]) / slope), 0, 63))
+    middle = None
+    for _ in range(FIT_RUNS):
+        middle = dco_sim.measure(code, 16, name=f"fit_c{code}")
+        runs.append(middle)
+        offset = decks.TARGET_HZ - middle["freq"]
+        move = int(round(offset / slope))
+        if move == 0 or not 0 <= code + move <= 63:
+            break
+        code += move
+    low_fine = dco_sim.measure(code, FINE_LOW, name=f"fit_c{code}_f{FINE_LOW}")
+    high_fine = dco_sim.measure(code, FINE_HIGH, name=f"fit_c{code}_f{FINE_HIGH}")
+    runs += [low_fine, high_fine]
+    hz_per_unit = (high_fine["freq"] - low_fine["freq"]) / (FINE_HIGH - FINE_LOW)
+    if hz_per_unit <= 0:
+        raise spicerun.SimulationError("the fine code does not raise the frequency")
+    f16 = middle["freq"] if middle["coarse"] == code else 0.5 * (low_fine["freq"] + high_fine["freq"])
+    return {"coarse": code, "f16_hz": f16, "hz_per_unit": hz_per_unit,
+            "f_zero_hz": f16 - 16 * hz_per_unit, "runs": runs}
+
+
+def fit_divider():
+    """Count and delay of the divider chain on transistors, from a 4.0 GHz drive."""
+    name = "fit_divider"
+    body = decks.divider_delay_deck(decks.TARGET_HZ) + """
+.option method=trap
+.control
+set wr_singlescale
+set wr_vecnames
+tran 5p 60n 0 5p
+wrdata fit_divider.dat v(inp) v(inn) v(div_clk)
+echo divider_done = 1
+.endc
+"""
+    figures = spicerun.run(body, name)
+    if figures.get("divider_done") != 1:
+        raise spicerun.SimulationError("divider run did not finish")
+    data = np.loadtxt(spicerun.workdir(name) / "fit_divider.dat", skiprows=1, ndmin=2)
+    time, drive, div = data[:, 0], data[:, 1] - data[:, 2], data[:, 3]
+    vdd = spicerun.corner()["vdd"]
+    div_edges = measure.crossings(time, div, vdd / 2, "rise")
+    drive_edges = measure.crossings(time, drive, 0.0, "rise")
+    div_edges = div_edges[div_edges > 20e-9]
+    if div_edges.size < 3:
+        raise spicerun.SimulationError("divider gave fewer than three edges")
+    counts = measure.cycles_between(drive_edges, div_edges)
+    before = drive_edges[np.searchsorted(drive_edges, div_edges[0]) - 1]
+    return {"divider_delay_s": float(div_edges[0] - before),
+            "divider_count_errors": int(np.sum(counts != decks.RATIO))}
+
+
+def transistor_deck(fit, integrator, edges, stop, name):
+    folder = spicerun.workdir(name)
+    integrator_lsb = int(round(integrator * 2 ** decks.FRACTION_BITS))
+    model_line = decks.compile_logic(folder, fit["coarse"], integrator_lsb, reset_cycles=1)
+    step = 1 / (decks.TARGET_HZ * 50)
+    body = [decks.reference_pwl(edges, stop), decks.transistor_loop(),
+            decks.logic(model_line, 2e-9), f"""
+.option method=trap
+.control
+set wr_singlescale
+set wr_vecnames
+tran {step:.4e} {stop:.4e} 0 {step:.4e}
+wrdata {name}.dat v(ref_src) v(ref_clk) v(div_clk) v(xtop.t0p) v(xtop.t0n) v(code) v(fine_count) v(integ) i(vvdd)
+echo cycles_done = 1
+.endc
+"""]
+    figures = spicerun.run("\n".join(body), name, parents=["analog/dco.sp", "analog/bomrell_analog.sp"])
+    if figures.get("cycles_done") != 1:
+        raise spicerun.SimulationError(f"{name} did not finish")
+    data = np.loadtxt(folder / f"{name}.dat", skiprows=1, ndmin=2)
+    names = ["time", "ref_src", "ref_clk", "div_clk", "t0p", "t0n", "code", "fine", "integ", "ivdd"]
+    if data.shape[1] != len(names):
+        raise spicerun.SimulationError(f"{name}: {data.shape[1]} columns, {len(names)} expected")
+    return {key: data[:, index] for index, key in enumerate(names)}
+
+
+def transistor_cycles(fit, integrator):
+    """Ten reference cycles with every analog block on transistors, started in lock.
+
+    A probe run finds the first div_clk edge after the divider restart; the
+    second run places the reference edges on it, then makes div_clk late by
+    PHASE_STEP_PS from comparison STEP_AT on."""
+    vdd = spicerun.corner()["vdd"]
+    grid = 1e-9 + np.arange(40) * PERIOD
+    probe = transistor_deck(fit, integrator, grid, 5.5 * PERIOD, "cycles_probe")
+    div_edges = measure.crossings(probe["time"], probe["div_clk"], vdd / 2, "rise")
+    if div_edges.size == 0:
+        raise spicerun.SimulationError("no div_clk edge after the divider restart")
+    source_edges = measure.crossings(probe["time"], probe["ref_src"], vdd / 2, "rise")
+    pin_edges = measure.crossings(probe["time"], probe["ref_clk"], vdd / 2, "rise")
+    count = min(source_edges.size, pin_edges.size)
+    buffer_delay = float(np.mean(pin_edges[:count] - source_edges[:count]))
+    first = float(div_edges[0])
+
+    comparisons = np.arange(CYCLES + 1)
+    target = np.where(comparisons >= STEP_AT, PHASE_STEP_PS * 1e-12, 0.0)
+    shifted = first + comparisons * PERIOD - target - buffer_delay
+    edges = np.concatenate([grid[grid < first - buffer_delay - 0.5 * PERIOD], shifted])
+    stop = first + (CYCLES + 0.6) * PERIOD
+    run = transistor_deck(fit, integrator, edges, stop, "cycles")
+    return judge_cycles(run, vdd, first)
+
+
+def judge_cycles(run, vdd, first):
+    time = run["time"]
+    div_edges = measure.crossings(time, run["div_clk"], vdd / 2, "rise")
+    ref_edges = measure.crossings(time, run["ref_clk"], vdd / 2, "rise")
+    dco_edges = measure.crossings(time, run["t0p"] - run["t0n"], 0.0, "rise")
+    div_edges = div_edges[div_edges >= first - 1e-12]
+    counts = measure.cycles_between(dco_edges, div_edges)
+    count_errors = int(np.sum(counts != decks.RATIO))
+
+    errors = measure.phase_errors(ref_edges, div_edges)
+    sign_faults = 0
+    codes = []
+    for edge, error in zip(div_edges, errors):
+        later = ref_edges[ref_edges > edge + 0.5 * PERIOD]
+        if later.size == 0:
+            break
+        index = np.searchsorted(time, later[0] - 0.5e-9) - 1
+        code = int(round(run["code"][index]))
+        codes.append(code)
+        if abs(error) > SIGN_MARGIN_PS * 1e-12 and np.sign(code) != np.sign(error):
+            sign_faults += 1
+
+    periods = np.diff(div_edges)
+    before = periods[1:STEP_AT]
+    after = periods[STEP_AT + 2:]
+    correction_fault = int(before.size == 0 or after.size == 0 or np.mean(after) >= np.mean(before))
+
+    window = time >= first
+    power = -vdd * np.trapezoid(run["ivdd"][window], time[window]) / (time[window][-1] - time[window][0])
+    return {"count_errors": count_errors, "sign_faults": sign_faults,
+            "correction_fault": correction_fault, "power_mw": power * 1e3,
+            "errors_ps": errors * 1e12, "codes": codes, "periods_ns": periods * 1e9}
+
+
+def plot_settling(run, fit, path):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    cycles = (run["time"] - run["time"][0]) / PERIOD
+    figure, axes = plt.subplots(2, 1, figsize=(6, 4.5), sharex=True)
+    axes[0].step(cycles, run["code"], where="post", linewidth=0.7)
+    axes[0].set_ylabel("TDC code")
+    axes[1].plot(cycles, run["integ"], linewidth=0.9)
+    axes[1].set_ylabel("integrator (fine units)")
+    axes[1].set_xlabel("reference cycle")
+    step_cycle = (run["step_time"] - run["time"][0]) / PERIOD
+    for axis in axes:
+        axis.axvline(step_cycle, color="grey", linewidth=0.6, linestyle="--")
+        axis.grid(alpha=0.3)
+    corner = spicerun.corner()["name"]
+    figure.suptitle(f"Settling run at {corner}: behavioural DCO and divider fitted to schematic runs,\n"
+                    f"TDC on transistors, logic in d_cosim (coarse {fit['coarse']}; "
+                    f"+{FREQUENCY_STEP_HZ / 1e6:g} MHz step at the dashed line)", fontsize=8)
+    figure.text(0.01, 0.005, "generated by benches/loop.py", fontsize=6, color="grey")
+    figure.tight_layout()
+    figure.savefig(path, dpi=90)
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--plot", help="write the settling run's lock transient to this PNG")
     args = parser.parse_args()
-    raise SystemExit("transistor fitting not wired yet")
+
+    fit = fit_dco()
+    fit.update(fit_divider())
+    print(f"fit_coarse = {fit['coarse']}")
+    print(f"fit_f16_ghz = {fit['f16_hz'] / 1e9:.6f}")
+    print(f"fit_fine_mhz = {fit['hz_per_unit'] / 1e6:.4f}")
+    print(f"fit_divider_delay_ps = {fit['divider_delay_s'] * 1e12:.1f}")
+
+    settled = settle(fit)
+    settle_faults, report = judge_settling(settled)
+    for key, value in report.items():
+        print(f"{key} = {value}")
+    if args.plot:
+        plot_settling(settled, fit, args.plot)
+
+    cycles = transistor_cycles(fit, float(settled["integ"][-1]))
+    print("cycle_errors_ps: " + " ".join(f"{e:.1f}" for e in cycles["errors_ps"]))
+    print("cycle_codes: " + " ".join(str(c) for c in cycles["codes"]))
+    print("cycle_periods_ns: " + " ".join(f"{p:.5f}" for p in cycles["periods_ns"]))
+    print(f"count_errors = {cycles['count_errors'] + fit['divider_count_errors']}")
+    print(f"sign_faults = {cycles['sign_faults']}")
+    print(f"correction_fault = {cycles['correction_fault']}")
+    faults = (settle_faults + cycles["count_errors"] + fit["divider_count_errors"]
+              + cycles["sign_faults"] + cycles["correction_fault"])
+    print(f"lock_faults = {faults}")
+    print(f"power_mw = {cycles['power_mw']:.2f}")
 
 
 if __name__ == "__main__":
-    main()
+    try:
+        main()
+    except (spicerun.SimulationError, measure.MeasurementError, OSError, ValueError) as error:
+        print(f"loop bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

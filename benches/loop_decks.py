@@ -111,3 +111,76 @@ def transistor_tdc():
 * TDC ON TRANSISTORS
 xtdc vdd 0 ref_clk div_clk q0 q1 q2 q3 q4 q5 q6 q7 tdc
 """
+
+
+def reference_pwl(rising_edges, stop, edge_s=50e-12):
+    """Reference clock with rising edges at the given times and a falling edge half a period later."""
+    points = ["0 0"]
+    half = 0.5 / REFERENCE_HZ
+    for rise in rising_edges:
+        if rise + half > stop:
+            break
+        points.append(f"{rise - edge_s / 2:.6e} 0")
+        points.append(f"{rise + edge_s / 2:.6e} {{vdd}}")
+        points.append(f"{rise + half - edge_s / 2:.6e} {{vdd}}")
+        points.append(f"{rise + half + edge_s / 2:.6e} 0")
+    return "vref ref_src 0 pwl(" + " ".join(points) + ")\n"
+
+
+def transistor_loop(kick_amps=1e-3):
+    """Every analog block on transistors, driven by the logic through kit buffers."""
+    fine = " ".join(f"f{i}" for i in range(32))
+    coarse = " ".join(f"c{i}" for i in range(6))
+    q = " ".join(f"q{i}" for i in range(8))
+    drivers = [f"xbf{i} f{i} fine{i} vdd_bench 0 sg13g2_buf_1" for i in range(32)]
+    drivers += [f"xbc{i} c{i} coarse{i} vdd_bench 0 sg13g2_buf_1" for i in range(6)]
+    return f"""
+* SUPPLIES
+* The IP has its own supply source, so that its power is read apart from the bench's drivers.
+vvdd vdd 0 {{vdd}}
+vbench vdd_bench 0 {{vdd}}
+iiref vdd_bench iref 50u
+
+* REFERENCE INPUT
+xref1 ref_b ref_src vdd_bench 0 sg13g2_inv_2
+xref2 ref_clk ref_b vdd_bench 0 sg13g2_inv_4
+xref_logic ref_logic_b ref_clk vdd_bench 0 sg13g2_inv_1
+xref_logic2 ref_logic ref_logic_b vdd_bench 0 sg13g2_inv_1
+
+* CODE AND RESET DRIVERS
+{chr(10).join(drivers)}
+xbrst div_rst_pin div_rst vdd_bench 0 sg13g2_buf_1
+
+* ANALOG TOP
+xtop vdd 0 iref ref_clk div_rst_pin {coarse}
++ {fine}
++ {q} div_clk ser_clk bomrell_analog
+
+* SERIALIZER CLOCK PIN
+xpin pin_out ser_clk vdd_bench 0 sg13g2_inv_8
+cpin ser_clk 0 50f
+
+* START-UP KICK
+* a 60 ps current pulse across the taps in the polarity of the in-phase mode
+ik0 xtop.t0n xtop.t0p pulse(0 {kick_amps} 20p 10p 10p 40p 1)
+ik2 xtop.t2n xtop.t2p pulse(0 {kick_amps} 20p 10p 10p 40p 1)
+"""
+
+
+def divider_delay_deck(frequency, amplitude=0.8):
+    """The divider chain alone from a sinusoid standing in for the DCO's core 0 tap."""
+    return f"""
+vvdd vdd 0 {{vdd}}
+iiref vdd iref 50u
+xbias vdd 0 iref vbn vbp bias
+vinp srcp 0 sin(0.7 {amplitude} {frequency} 0)
+vinn srcn 0 sin(0.7 {-amplitude} {frequency} 0)
+rinp srcp inp 100
+rinn srcn inn 100
+vrst rst 0 pwl(0 {{vdd}} 2n {{vdd}} 2.05n 0)
+xcml vdd 0 vbn inp inn clk2g cml_div2
+xdiv2 vdd 0 clk2g rst clk1g tspc_div2
+xdiv8 vdd 0 clk1g rst div_clk tspc_div8
+vstart start 0 0
+xtdc vdd 0 start div_clk q0 q1 q2 q3 q4 q5 q6 q7 tdc
+"""
