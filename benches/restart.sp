@@ -1,0 +1,101 @@
+Bomrell divider restart against the reference edge
+
+.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
+.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
+.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
+.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.include analog/bias.sp
+.include analog/cml_div2.sp
+.include analog/tspc_div2.sp
+.include analog/tspc_div8.sp
+
+.param vdd=1.2
+.param fin=4.0e9
+.param swing=0.3
+.param shift=0
+
+* SUPPLIES
+VCHAIN vddc 0 {vdd}
+VAUX vdda 0 {vdd}
+
+* BIAS
+IREF vdda iref 50u
+XBIAS vdda 0 iref vbn vbp bias
+
+* TAP DRIVE
+VTP tp 0 sin(0.7 {swing} {fin} 0 0 0)
+VTN tn 0 sin(0.7 {swing} {fin} 0 0 180)
+RTP tp inp 100
+RTN tn inn 100
+
+* REFERENCE AND RESET
+* Both sources are inverted by kit cells. ref_clk rises near 3 ns and 11 ns.
+* rst is asserted at 1 ns on the running chain and falls 0.5 ns after the
+* first ref_clk edge. shift moves both against the free-running 2 GHz phase.
+VREF refin 0 pulse({vdd} 0 {3n+shift} 50p 50p 3.95n 8n)
+XREF ref_clk refin vdda 0 sg13g2_inv_1
+VRST rstin 0 pulse({vdd} 0 {1n+shift} 50p 50p 2.45n 20n)
+XRST rst rstin vdda 0 sg13g2_inv_1
+
+* CHAIN
+XCML vddc 0 vbn inp inn clk2 cml_div2
+XDIV2 vddc 0 clk2 rst clk1 tspc_div2
+XDIV8 vddc 0 clk1 rst div_clk tspc_div8
+
+* TDC LOADS
+XLOAD1 stop1 div_clk vdda 0 sg13g2_inv_2
+XLOAD2 stop2 div_clk vdda 0 sg13g2_inv_2
+CWIRE div_clk 0 20f
+XLOAD3 start1 ref_clk vdda 0 sg13g2_inv_2
+XLOAD4 start2 ref_clk vdda 0 sg13g2_inv_2
+CWREF ref_clk 0 20f
+
+.option method=trap
+.tran 5p 13n
+
+.control
+set num_threads=1
+
+* START PHASES
+* Eight shifts of an eighth of the 2 GHz period. A missing edge gives 99999.
+let shifts = vector(8)*62.5e-12
+let results = vector(8)
+let k = 0
+repeat 8
+  let value = shifts[k]
+  alterparam shift = $&value
+  reset
+  run
+  let release = -1
+  let reference = -1
+  let first = -1
+  meas tran release when v(rst)=0.6 fall=1
+  if release > 0
+    meas tran reference when v(ref_clk)=0.6 rise=1 from=$&release
+    meas tran first when v(div_clk)=0.6 rise=1 from=$&release
+  end
+  if reference > 0 and first > 0
+    let results[k] = (first - reference)*1e12
+  else
+    let results[k] = 99999
+  end
+  destroy all
+  let k = k + 1
+end
+
+let worst = 0
+let k = 0
+repeat 8
+  let index = k + 1
+  let value = results[k]
+  echo "first_edge_ps_$&index = $&value"
+  if abs(value) > abs(worst)
+    let worst = value
+  end
+  let k = k + 1
+end
+let worst_abs = abs(worst)
+echo "first_edge_ps = $&worst"
+echo "first_edge_abs_ps = $&worst_abs"
+.endc
+.end

@@ -1,0 +1,76 @@
+# Feedback divider
+
+The divider takes core 0's tap (t0p, t0n) down by 32 to div_clk in three stages. A CML master-slave /2 and its CML-to-CMOS converter (cml_div2) give a rail-to-rail 2 GHz clock. A TSPC toggle flop (tspc_div2) halves it, and a TSPC twisted ring of four flops (tspc_div8) divides by 8. Only the /2 stage sees the DCO frequency, and it runs free. Both TSPC stages take the logic's rst and hold a fixed state while it is high.
+
+## Interfaces
+
+| Cell | Ports | Drive and load |
+|---|---|---|
+| cml_div2 | vdd vss vbn inp inn out | inp, inn from t0p, t0n (AC coupled inside). vbn from the bias block. out drives tspc_div2 clk. |
+| tspc_div2 | vdd vss clk rst out | clk from cml_div2 out. out drives tspc_div8 clk and nothing else. |
+| tspc_div8 | vdd vss clk rst out | clk from tspc_div2 out. out is div_clk (TDC stop input and about 20 fF of wire). |
+
+rst is a CMOS level from the logic, wired to both TSPC stages. It must be high at least once after power-up, because the twisted ring has an illegal cycle that only the reset leaves. We tested a hold of 2.5 ns with the chain running.
+
+## CML /2
+
+Each tap side is coupled through a 30 fF MIM into the clock gates, which are held at vcb through 6.2 kohm of rppd. The 8 um of gate a side is two 4 um clock devices, one in each latch. There is no separate tail. The clock devices are the latch tails, so the stack has three levels. A four-level latch (tail mirror, clock pair, data pair, load) did not fit 1.14 V at the slow corner (see the failure notes). vcb is the voltage of a replica diode of half a clock device fed with one vbn unit, so each clock device sits near 100 uA in weak inversion. There the 0.18 V of clock that survives the coupling divider switches the current nearly fully. The data and hold pairs are 4 um wide for a low current density, and the 1.56 kohm loads give a loop gain above 3.
+
+The converter is a differential pair with a PMOS mirror load (tail of six vbn units, 300 uA) that takes the slave outputs, followed by two inverters.
+
+## TSPC stages
+
+tspc_div2 retimes rst with two flops. The first samples on the falling edge of clk and the second on the rising edge, and two static inverters drive the retimed reset rs. The toggle flop's first stage is a clocked NOR of its output and rs, so while rs is high every clock edge forces the output low. Counting starts on the first rising edge after rs falls, with a rising edge of out.
+
+tspc_div8 is a twisted ring of four inverting TSPC flops with one inverter, which has period 8. Its clock is low for the whole reset, since tspc_div2 holds out low, so no flop drives its output node then. One small device a node sets the reset state (q0 to q3 = 1 1 0 1), and rst can be released without retiming, because the clock only restarts after tspc_div2 has left reset. From that state the seventh rising clock edge gives the first rising edge of div_clk. It comes 13.5 periods of the 2 GHz clock after the falling edge that samples rst, so 7.0 to 7.5 ns after rst falls at 4.0 GHz, and the chain delay of 0.35 to 0.7 ns brings it to the next ref_clk edge 7.5 ns after rst falls.
+
+## Sizes
+
+| Stage | Devices (l = 0.13 um unless given) | Current or reason |
+|---|---|---|
+| tap coupling | cap_cmim 4.5 x 4.5 um, rppd 1 x 24 um | 30 fF, 6.2 kohm to vcb |
+| clock bias | one vbn unit, PMOS mirror 8 um / 0.5 um 1:1, replica diode 2 um, 96 fF MIM | 50 uA |
+| clock devices (tails) | 4 um, four of them | about 100 uA each at bias |
+| data and hold pairs | 4 um | weak inversion for gain |
+| latch loads | rppd 2 x 12 um | 1.56 kohm |
+| converter | pair 2 um, mirror PMOS 4 um, tail 12 um / 0.5 um | 300 uA |
+| converter inverters | 1/2 um, 2/4 um (N/P) | tspc_div2 clock gates |
+| tspc_div2 retiming flops | 1 um, input NMOS 0.5 um | |
+| tspc_div2 toggle flop | first-stage PMOS 3 um (three high), NMOS 1 um, others 2 um | 2.4 GHz at ss |
+| tspc_div2 output buffer | 0.5/1 um, 1/2 um | tspc_div8 clock buffer |
+| tspc_div8 clock buffer | 0.5/1 um, 1.5/3 um | sixteen flop clock gates |
+| tspc_div8 flops | 1 um, input NMOS 0.5 um | 1.2 GHz at ss |
+| reset devices | 0.5 um | hold a node that nothing drives |
+| div_clk buffer | three 0.5/1 um stages, then 2/4 um | two sg13g2_inv_2 inputs and 20 fF, with delay for centring |
+
+Estimated wire loads of 1 to 4 fF are placed on the clock gates, latch outputs and stage outputs.
+
+## Results
+
+All figures are from the schematic. The divider bench drives the chain at 4.8 GHz with 0.3 V a side through 100 ohm, with the bias block on 50 uA and the TDC stop load on div_clk, and counts five div_clk periods. power_mw is the chain alone.
+
+| Run (benches/divider.sp, signoff sim) | count_errors | period_ns | power_mw |
+|---|---|---|---|
+| tt | 0 | 6.6667 | 1.55 |
+| ss | 0 | 6.6667 | 1.28 |
+| ff | 0 | 6.6667 | 1.80 |
+
+At tt, a copy of the divider bench with a separate supply on the TSPC stages gives 1.24 mW for cml_div2 and 0.31 mW for both TSPC stages, against budgets of 4 and 2 mW. Copies of the divider bench run with plain ngspice showed no count error at 3.7 GHz (ss and ff) or at 5.5 GHz (ss). At ss with 0.22 V a side every measured period was right, but the CML /2 started dividing about 2 ns late, so that run lost its last edge to the window.
+
+The restart bench releases rst 0.5 ns after a ref_clk edge with a 4.0 GHz drive, at eight start phases spread over one 2 GHz period, and reads the first div_clk rising edge against the next ref_clk rising edge.
+
+| Run (benches/restart.sp, signoff sim) | first_edge_ps over the eight phases | first_edge_abs_ps |
+|---|---|---|
+| tt | -240 to +198 | 240 |
+| ss | -72 to +366 | 366 |
+| ff | -386 to +51 | 386 |
+
+The spread at each corner is the 500 ps of the free-running 2 GHz phase. The window moves by about 280 ps between ss and ff because the delay from the 2 GHz clock to div_clk (two TSPC flops and eight inverters) scales with the corner. Two extra inverters in the div_clk buffer place the window between the two corners. It can be moved further in steps of 250 ps by the sampling edge of the first retiming flop, and in steps of 1 ns by the ring's reset state.
+
+The largest terminal voltage on any device of the chain was 1.52 V (on a first-stage PMOS of tspc_div8, where the clock lifts the node between the stacked PMOS above vdd). This is from a 12 ns copy of the divider bench at ff, run with plain ngspice, against the 1.6 V limit.
+
+## Not covered
+
+- The benches drive the chain from a sinusoid, not from the DCO's tap.
+- Mismatch is not run. A mismatch offset in the CML latch only helps it start.
+- The crossings of the specification's ranges have not been run.

@@ -1,0 +1,41 @@
+# Divider design failures
+
+## CML latch out of headroom with a tail mirror
+
+Seen in the first run of benches/divider.sp at tt (schematic): no div_clk edges, count_errors = 5. Both latch outputs of cml_div2 sat at 1.06 V with no swing, and the operating point put the tail node at 0.15 V.
+
+Cause: a four-level latch (tail mirror, clock pair, data pair, load) left the l = 0.5 um tail in triode, so each latch carried 150 uA of the 400 uA planned, and the hold pair's gain was under 1.
+
+Fix: the clock devices became the latch tails, biased from a replica diode fed with one vbn unit, which leaves three levels.
+
+## Latch gain under 1 at the first clocked-tail sizes
+
+Seen in the next run of benches/divider.sp at tt: the latch outputs still sat balanced at 1.03 V. A standalone cml_div2 run with 2 um pairs and 0.9 kohm loads at ss with a 3.7 GHz input also failed to divide. Doubling the bias current made ss fail at 4.8 GHz as well, because the larger drop on the loads pushed the clock devices into triode.
+
+Cause: the data and hold pairs ran at too high a current density for the gain, and at ss the data pairs' threshold left little room under the loads.
+
+Fix: 4 um data and hold pairs, 1.56 kohm loads, and a replica of half a clock device, so the clock devices sit in weak inversion near 100 uA. The standalone runs then divided from 2.0 to 6.5 GHz at ss and at 3.5 and 4.8 GHz at every corner.
+
+## Floating retimed reset in tspc_div2
+
+Seen in the waveforms of a benches/divider.sp run at tt: the retimed reset rs, taken straight from a TSPC flop output, rose to 0.55 V during normal counting.
+
+Cause: a TSPC output floats while its clock is low, and the toggle flop's switching coupled into it through the reset devices' gates. At 0.55 V the reset NMOS starts to conduct.
+
+Fix: two static inverters drive rs.
+
+## First div_clk edge late after restart
+
+Seen in benches/restart.sp at tt (schematic, first version, four phases): first_edge_ps from +27 to +402.
+
+Cause: both retiming flops sampled on the rising edge of the 2 GHz clock, which put the first edge half a clock period late.
+
+Fix: the first retiming flop samples on the falling edge. The same bench then read -228 to +147 ps over those four phases.
+
+## First div_clk edge off centre at ff
+
+Seen in benches/restart.sp at ff (schematic, eight phases): first_edge_ps from -423 to +14, while tt read -291 to +147 and ss -145 to +293.
+
+Cause: the delay from the 2 GHz clock to div_clk is about 280 ps shorter at ff than at ss, and the window had been centred on tt.
+
+Fix: two more inverters in the div_clk buffer. The same bench then read a worst of 240 ps at tt, 366 ps at ss and 386 ps at ff.
