@@ -1,9 +1,9 @@
 .subckt dco vdd vss vbp c0 c1 c2 c3 c4 c5 f0 f1 f2 f3 f4 f5 f6 f7 f8 f9 f10 f11 f12 f13 f14 f15 f16 f17 f18 f19 f20 f21 f22 f23 f24 f25 f26 f27 f28 f29 f30 f31 t0p t0n t2p t2n
 
 * SUPPLY SOURCE
-* 280 units of the bias block's PMOS mirror (8u/0.5u ng=2 at 50 uA), 14 mA into the four taps;
-* 16 mA put the gate-drain peak at 1.69 V
-XMS vt vbp vdd vdd sg13_lv_pmos w=2240u l=0.5u ng=560
+* 226 units of the bias block's PMOS mirror (8u/0.5u ng=2 at 50 uA), 12 mA into the four taps (tt);
+* the drain-gate peak grows with frequency and reached 1.65 V at the top of the band at ff with 244 units
+XMS vt vbp vdd vdd sg13_lv_pmos w=1808u l=0.5u ng=452
 
 * TAP DECOUPLING
 * 3.75 pF a tap keeps the second-harmonic tap ripple near 5 ohm
@@ -28,7 +28,7 @@ Cwvg vg vss 20f
 
 * CORES AND BANKS
 Xcore vdd vss vt d0p d0n d1p d1n d2p d2n d3p d3n t0p t0n g1p g1n t2p t2n g3p g3n f0 f1 f2 f3 f4 f5 f6 f7 f8 f9 f10 f11 f12 f13 f14 f15 f16 f17 f18 f19 f20 f21 f22 f23 f24 f25 f26 f27 f28 f29 f30 f31 dco_core
-Xcoarse vdd vss vt d0p d0n d1p d1n d2p d2n d3p d3n t0p t0n g1p g1n t2p t2n g3p g3n c0 c1 c2 c3 c4 c5 dco_coarse
+Xcoarse vdd vss vt d0p d0n d1p d1n d2p d2n d3p d3n c0 c1 c2 c3 c4 c5 dco_coarse
 
 * DUMMY TAP LOADS
 * the same input as a tap consumer: 30 fF MIM into 8 um of gate, self-biased by rppd

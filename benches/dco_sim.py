@@ -1,5 +1,6 @@
-"""DCO transient helpers shared by the tuning and loop benches."""
+"""DCO transient helpers shared by the tuning and loop benches, and a bench of the coarse bank."""
 
+import argparse
 import re
 import sys
 from pathlib import Path
@@ -15,6 +16,7 @@ IREF = 50e-6
 CODE_OHMS = 1e3
 KICK_AMPS = 1e-3
 TAPS = ("t0p", "t0n", "t2p", "t2n")
+SOLVER = "sparse"
 
 
 # STRESS NODES
@@ -31,14 +33,12 @@ def core_devices():
     for core in range(4):
         devices.append((f"m{core}p", f"xdco.d{core}p", gate_node[f"g{core}n"], None))
         devices.append((f"m{core}n", f"xdco.d{core}n", gate_node[f"g{core}p"], None))
-    units = [f"xdco.xcore.f{k}" for k in range(32)]
+    for unit in (f"xdco.xcore.f{k}" for k in range(32)):
+        devices.append((unit, f"{unit}_a", f"{unit}_g", f"{unit}_b"))
     for bit in range(6):
         for core in range(4):
-            units.append(f"xdco.xcoarse.d{bit}c{core}")
-            if bit >= 3:
-                units.append(f"xdco.xcoarse.g{bit}c{core}")
-    for unit in units:
-        devices.append((unit, f"{unit}_a", f"{unit}_g", f"{unit}_b"))
+            unit = f"xdco.xcoarse.d{bit}c{core}"
+            devices.append((unit, f"{unit}_a", f"xdco.xcoarse.d{bit}_g", f"{unit}_b"))
     return devices
 
 
@@ -92,12 +92,15 @@ def contract_load(tap):
 
 
 def deck_body(coarse, fine_count, stop_ns, window_ns, steps_per_cycle=50, f_guess=4.0e9,
-              stress=True, tag="dco"):
+              stress=True, tag="dco", solver=SOLVER):
     """Deck body for one DCO transient; the corner header and cells come from spicerun."""
     step = 1.0 / (f_guess * steps_per_cycle)
     start = stop_ns - window_ns
     fine = " ".join(f"f{k}" for k in range(32))
-    lines = [f".include {spicerun.STDCELL_SPICE}", ".option method=trap", "",
+    lines = [f".include {spicerun.STDCELL_SPICE}", ".option method=trap"]
+    if solver == "klu":
+        lines.append(".option klu")
+    lines += ["",
              "* SUPPLY AND BIAS",
              "Vdd vdd 0 {vdd}",
              "* the oscillator has a supply source of its own, so its current is read apart",
@@ -135,16 +138,39 @@ def deck_body(coarse, fine_count, stop_ns, window_ns, steps_per_cycle=50, f_gues
 
 # MEASUREMENT
 
+def checked_waveform(time, signal):
+    """Both arrays as floats, after checking that they are finite, of equal length and that time
+    increases."""
+    time = np.asarray(time, dtype=float)
+    signal = np.asarray(signal, dtype=float)
+    if time.ndim != 1 or time.shape != signal.shape:
+        raise spicerun.SimulationError(
+            f"time {time.shape} and signal {signal.shape} differ in shape")
+    if time.size < 2:
+        raise spicerun.SimulationError("waveform has fewer than two points")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(signal))):
+        raise spicerun.SimulationError("waveform holds a value that is not finite")
+    if np.any(np.diff(time) <= 0):
+        raise spicerun.SimulationError("time does not increase")
+    return time, signal
+
+
+def rising_crossings(time, signal):
+    """Times at which signal, less its mean, rises through zero, by linear interpolation."""
+    time, signal = checked_waveform(time, signal)
+    signal = signal - np.mean(signal)
+    rising = np.nonzero((signal[:-1] < 0) & (signal[1:] >= 0))[0]
+    t0, t1 = time[rising], time[rising + 1]
+    v0, v1 = signal[rising], signal[rising + 1]
+    return t0 - v0 * (t1 - t0) / (v1 - v0)
+
+
 def crossing_frequency(time, signal):
     """Frequency from the rising zero crossings of a differential signal, by a straight-line fit
     of the crossing times against their index."""
-    signal = signal - np.mean(signal)
-    rising = np.nonzero((signal[:-1] < 0) & (signal[1:] >= 0))[0]
-    if len(rising) < 4:
-        raise spicerun.SimulationError(f"only {len(rising)} rising crossings in the window")
-    t0, t1 = time[rising], time[rising + 1]
-    v0, v1 = signal[rising], signal[rising + 1]
-    crossings = t0 - v0 * (t1 - t0) / (v1 - v0)
+    crossings = rising_crossings(time, signal)
+    if len(crossings) < 4:
+        raise spicerun.SimulationError(f"only {len(crossings)} rising crossings in the window")
     slope, _ = np.polyfit(np.arange(len(crossings)), crossings, 1)
     return 1.0 / slope
 
@@ -155,33 +181,120 @@ def read_vectors(path):
     if len(text) < 3:
         raise spicerun.SimulationError(f"{path} has no data")
     names = text[0].split()
-    data = np.loadtxt(text[1:], ndmin=2)
+    try:
+        data = np.loadtxt(text[1:], ndmin=2)
+    except ValueError as err:
+        raise spicerun.SimulationError(f"{path}: {err}") from err
     if data.shape[1] != len(names):
         raise spicerun.SimulationError(f"{path}: {data.shape[1]} columns for {len(names)} names")
     return {name.lower(): data[:, index] for index, name in enumerate(names)}
 
 
-def peak_stress(vectors):
-    """Largest |Vds|, |Vgs|, |Vgd|, |Vdb| of every tank device, and the device that has it."""
-    worst, where = 0.0, ""
+def peak_stress(vectors, devices=None):
+    """Largest |Vds|, |Vgs|, |Vgd|, |Vdb| or |Vsb| of every tank device, and the device that has
+    it. devices lists (name, drain, gate, source) with the bulk at ground; a source of None is
+    ground."""
+    devices = core_devices() if devices is None else devices
+    if not devices:
+        raise spicerun.SimulationError("no devices to check")
+    length = None
 
     def volts(node):
+        nonlocal length
         if node is None:
             return 0.0
         key = f"v({node})"
         if key not in vectors:
             raise spicerun.SimulationError(f"stress node {node} missing")
-        return vectors[key]
+        value = np.asarray(vectors[key], dtype=float)
+        if value.ndim != 1 or value.size == 0:
+            raise spicerun.SimulationError(f"stress node {node} has no samples")
+        if length is not None and value.size != length:
+            raise spicerun.SimulationError(f"stress node {node} has {value.size} samples, not {length}")
+        if not np.all(np.isfinite(value)):
+            raise spicerun.SimulationError(f"stress node {node} holds a value that is not finite")
+        length = value.size
+        return value
 
-    for name, drain, gate, source in core_devices():
+    worst, where = None, ""
+    for name, drain, gate, source in devices:
         vd, vg, vs = volts(drain), volts(gate), volts(source)
         for label, value in (("vds", vd - vs), ("vgs", vg - vs), ("vgd", vg - vd), ("vdb", vd),
                              ("vsb", vs)):
             peak = float(np.max(np.abs(value)))
-            if peak > worst:
+            if worst is None or peak > worst:
                 worst, where = peak, f"{name} {label}"
     return worst, where
 
+
+# COARSE BANK ON ITS OWN
+# The bank's four cores are driven in phase by a 4 GHz differential sine at the drain swing and DC
+# level of the running DCO. The fundamental of the quadrature current gives the differential
+# capacitance of each code, which is how the bit sizes were solved.
+
+BANK_CODES = (0, 1, 2, 4, 8, 16, 32)
+
+
+def bank_deck(amplitude, drain_dc, freq, tag):
+    """One bank instance for each code in BANK_CODES, each with drain sources of its own."""
+    period = 1 / freq
+    step = period / 100
+    lines = [".option method=trap", "Vdd vdd 0 {vdd}",
+             "* the tap DC level of the running DCO stands in for vt",
+             f"Vt vt 0 {drain_dc:g}"]
+    for code in BANK_CODES:
+        pins = " ".join(f"k{code}c{bit}" for bit in range(6))
+        drains = " ".join(f"k{code}p k{code}n" for _ in range(4))
+        lines += [f"Vk{code}p k{code}p 0 SIN({drain_dc:g} {amplitude:g} {freq:g})",
+                  f"Vk{code}n k{code}n 0 SIN({drain_dc:g} {-amplitude:g} {freq:g})",
+                  f"Xk{code} vdd 0 vt {drains} {pins} dco_coarse"]
+        for bit in range(6):
+            rail = "vdd" if (code >> bit) & 1 else "0"
+            lines.append(f"Rk{code}c{bit} k{code}c{bit} {rail} {CODE_OHMS:g}")
+    currents = " ".join(f"i(vk{code}p)" for code in BANK_CODES)
+    lines += [f".tran {step:.4e} {21 * period:.4e} {12 * period:.4e} {step:.4e}",
+              ".control", "set wr_singlescale", "set wr_vecnames", "run",
+              f"wrdata {tag}.txt {currents}", ".endc"]
+    return "\n".join(lines)
+
+
+def bank_capacitance(vectors, freq, amplitude):
+    """Differential capacitance (F) of each code from its drain source's current over the first
+    eight cycles of the window."""
+    if "time" not in vectors:
+        raise spicerun.SimulationError("bank run has no time vector")
+    omega = 2 * np.pi * freq
+    caps = {}
+    for code in BANK_CODES:
+        key = f"i(vk{code}p)"
+        if key not in vectors:
+            raise spicerun.SimulationError(f"bank run has no {key}")
+        time, current = checked_waveform(vectors["time"], vectors[key])
+        if time[-1] - time[0] < 8 / freq * (1 - 1e-6):
+            raise spicerun.SimulationError("bank run is shorter than eight cycles")
+        grid = np.linspace(time[0], time[0] + 8 / freq, 1601)[:-1]
+        current = np.interp(grid, time, current)
+        # the source current flows out of the bank into the source, hence the sign
+        caps[code] = 2 * np.mean(-current * np.cos(omega * grid)) / (omega * amplitude) / 2
+    return caps
+
+
+def carry_errors(steps):
+    """Error of each major carry (code 2^b - 1 to 2^b) in bit-0 steps, from the six bit steps."""
+    steps = np.asarray(steps, dtype=float)
+    if steps.shape != (6,) or not np.all(np.isfinite(steps)) or steps[0] <= 0:
+        raise spicerun.SimulationError(f"need six finite bit steps, bit 0 positive: {steps}")
+    return [float((steps[bit] - np.sum(steps[:bit])) / steps[0] - 1) for bit in range(1, 6)]
+
+
+def bank_steps(amplitude=0.57, drain_dc=0.6, freq=4.0e9, name="dco_bank"):
+    """Step of each coarse bit (F, differential, four cores together) and the error of each major
+    carry in bit-0 steps."""
+    spicerun.run(bank_deck(amplitude, drain_dc, freq, name), name)
+    vectors = read_vectors(spicerun.workdir(name) / f"{name}.txt")
+    caps = bank_capacitance(vectors, freq, amplitude)
+    steps = [caps[0] - caps[1 << bit] for bit in range(6)]
+    return steps, carry_errors(steps)
 
 def rusage(log):
     """ngspice's own count of transient time points and analysis time."""
@@ -197,13 +310,24 @@ def rusage(log):
 
 
 def measure(coarse, fine_count, stop_ns=12.0, window_ns=3.0, steps_per_cycle=50, stress=False,
-            name=None, f_guess=4.0e9, timeout=3600):
-    """Runs one DCO transient and returns frequency (Hz), supply current (A), tap amplitude (V),
-    the correlation of the two taps' differential signals (+1 in the in-phase mode), peak stress
-    and ngspice's run figures."""
+            name=None, f_guess=4.0e9, timeout=3600, solver=SOLVER):
+    """Runs one transient of the whole DCO at the corner that spicerun.corner() gives (signoff's
+    SIGNOFF_* variables, else BOMRELL_CORNER) and measures it over its last window_ns.
+
+    coarse is the binary code (0 to 63) and fine_count the number of fine units at 1 (0 to 32),
+    both fed at CMOS levels through 1 kohm. The oscillator starts from its operating point with
+    a 60 ps kick and runs stop_ns at steps_per_cycle steps of a cycle of f_guess. stress saves
+    every tank device's nodes, name sets the run's folder and file names (runs of one name
+    overwrite each other), and solver is "sparse" or "klu".
+
+    Returns a dict: freq and freq_t2 (Hz, from taps 0 and 2), current (A, from vdd into the
+    DCO's supply source), amplitude (V, the smaller tap's peak), mode_corr (correlation of the
+    two taps' differential signals, +1 in the in-phase mode), run (ngspice's time points,
+    iterations and seconds) and, with stress, stress (V) and stress_at (device and voltage).
+    Raises spicerun.SimulationError when ngspice fails or the DCO does not oscillate."""
     name = name or f"dco_c{coarse}_f{fine_count}"
     body = deck_body(coarse, fine_count, stop_ns, window_ns, steps_per_cycle, f_guess, stress,
-                     tag=name)
+                     tag=name, solver=solver)
     spicerun.run(body, name, parents=PARENTS, timeout=timeout)
     folder = spicerun.workdir(name)
     log = (folder / f"{name}.log").read_text()
@@ -231,3 +355,17 @@ def measure(coarse, fine_count, stop_ns=12.0, window_ns=3.0, steps_per_cycle=50,
             vectors[f"v({tap})"] = taps[f"v({tap})"]
         result["stress"], result["stress_at"] = peak_stress(vectors)
     return result
+
+
+if __name__ == "__main__":
+    parser = argparse.ArgumentParser(description="DCO helpers: the coarse bank on its own")
+    parser.add_argument("bench", choices=["bank"])
+    parser.add_argument("--amplitude", type=float, default=0.57, help="drain swing, V peak")
+    args = parser.parse_args()
+    corner_name = spicerun.corner()["name"]
+    bit_steps, carries = bank_steps(args.amplitude)
+    for bit, value in enumerate(bit_steps):
+        print(f"bank_bit{bit}_ff = {value * 1e15:.4f}")
+    for bit, value in enumerate(carries, start=1):
+        print(f"bank_carry{bit}_lsb = {value:.4f}")
+    print(f"# coarse bank at {corner_name}, drain swing {args.amplitude} V peak")

@@ -16,6 +16,11 @@ STDCELL_SPICE = PDK_ROOT / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdc
 CELLS = ["coil_pi", "bias", "dco_core", "dco_coarse", "cml_div2", "tspc_div2",
          "tspc_div8", "tdc", "outbuf"]
 
+# ngspice's own words for a run that stopped or went wrong; warnings such as a
+# failed gmin step that source stepping then mends are not among them
+FATAL = re.compile(r"^\s*Error|timestep too small|Transient solution failed|aborted|"
+                   r"singular matrix|could not find|unknown subckt", re.IGNORECASE)
+
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
 
@@ -110,10 +115,9 @@ def run(deck_body, name, title=None, timeout=3600, parents=()):
     (folder / f"{name}.log").write_text(log)
     if proc.returncode != 0:
         raise SimulationError(f"{name}: ngspice exited {proc.returncode}, see {folder}/{name}.log")
-    for bad in ("Error", "error:", "failed", "Transient solution failed", "timestep too small"):
-        for line in log.splitlines():
-            if bad in line and "measure" not in line.lower():
-                raise SimulationError(f"{name}: {line.strip()}")
+    for line in log.splitlines():
+        if FATAL.search(line):
+            raise SimulationError(f"{name}: {line.strip()}")
     return parse_figures(log, folder)
 
 

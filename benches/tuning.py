@@ -2,10 +2,12 @@
 """DCO tuning bench: bit weights, fine units, band edges and stress on transistors."""
 
 import json
+import os
 import sys
 from pathlib import Path
 
 import numpy as np
+from scipy.optimize import least_squares
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import dco_sim  # noqa: E402
@@ -15,25 +17,83 @@ TARGET = 4.0e9
 STOP_NS = 8.0
 WINDOW_NS = 3.0
 FINE_MID = 16
+CODES = 64
+UNITS = 32
 
 
-# CAPACITANCE MODEL
-# Each switched unit moves 1/f^2 by a fixed amount, so the bit weights and the fine units
-# measured one at a time predict every code; the band edges are then measured directly.
+# FREQUENCY MODEL
+# The bank bench (dco_sim.py bank) holds the coarse bits binary to within 0.1 LSB at every corner,
+# so a code's capacitance follows x = coarse + the weights of its fine units, in coarse steps.
+# 1/f^2 is a smooth function of x, but not a straight line, because the amplitude grows with
+# frequency and moves the devices' capacitance; a cubic fitted to the runs takes that up.
 
 def inverse_square(freq):
+    if not np.isfinite(freq) or freq <= 0:
+        raise spicerun.SimulationError(f"frequency {freq} is not a positive number")
     return 1.0 / freq ** 2
 
 
-def predict(base, bit_terms, unit_terms, coarse, fine):
-    value = base - sum(bit_terms[b] for b in range(6) if (coarse >> b) & 1)
-    value -= sum(unit_terms[k % 4] for k in range(fine))
-    return value ** -0.5
+def position(coarse, fine, weights):
+    """x of a code: the coarse code plus the weights of fine units 0 to fine-1 (unit k sits in
+    core k mod 4)."""
+    if len(weights) != 4:
+        raise spicerun.SimulationError("the model needs one unit weight a core")
+    return coarse + sum(weights[k % 4] for k in range(fine))
+
+
+def fit_model(points, shares=(1.0, 1.0, 1.0, 1.0)):
+    """Cubic of 1/f^2 (in 1/GHz^2) against x/32 and a fine unit weight, fitted to points, a list
+    of (coarse, fine, frequency in Hz). shares gives the four cores' units relative to their mean,
+    as measured at the lock code."""
+    if len(shares) != 4 or min(shares) <= 0:
+        raise spicerun.SimulationError(f"unit shares must be four positive numbers: {shares}")
+    points = [(c, f, inverse_square(freq) * 1e18) for c, f, freq in points]
+    if len(points) < 6:
+        raise spicerun.SimulationError(f"{len(points)} runs are too few for the model")
+    top = max(points, key=lambda p: p[0])
+    slope = (points[0][2] - top[2]) / max(1, top[0])
+
+    def residuals(params):
+        weights = [params[0] * share for share in shares]
+        return [np.polyval(params[1:], position(c, f, weights) / 32) / value - 1
+                for c, f, value in points]
+
+    solution = least_squares(residuals, [0.07, 0.0, 0.0, -32 * slope, points[0][2]])
+    if not solution.success:
+        raise spicerun.SimulationError(f"model fit failed: {solution.message}")
+    if solution.x[0] <= 0:
+        raise spicerun.SimulationError("model gives fine units that lower the frequency")
+    return {"weights": [float(solution.x[0] * share) for share in shares],
+            "cubic": [float(c) for c in solution.x[1:]],
+            "rms": float(np.sqrt(np.mean(np.square(solution.fun))))}
+
+
+def unit_shares(freqs):
+    """Each core's fine unit against their mean, from the frequencies at fine 16 to 20."""
+    steps = -np.diff([inverse_square(f) for f in freqs])
+    if len(steps) != 4 or np.any(steps <= 0):
+        raise spicerun.SimulationError(f"a fine unit lowers the frequency: {steps}")
+    return tuple(float(x) for x in steps / np.mean(steps))
+
+
+def model_frequency(model, coarse, fine):
+    value = np.polyval(model["cubic"], position(coarse, fine, model["weights"]) / 32)
+    if not np.isfinite(value) or value <= 0:
+        raise spicerun.SimulationError(f"model gives no frequency at coarse {coarse} fine {fine}")
+    return 1e9 * value ** -0.5
 
 
 def band_edges(fmin, fmax, target=TARGET):
     """Ends of the contiguous band around target in which each frequency lies in the fine range
     of two adjacent coarse codes. fmin[c] and fmax[c] are the fine extremes of code c."""
+    fmin = np.asarray(fmin, dtype=float)
+    fmax = np.asarray(fmax, dtype=float)
+    if fmin.ndim != 1 or fmin.shape != fmax.shape or fmin.size < 2:
+        raise spicerun.SimulationError("fmin and fmax must be lists of equal length, two or more")
+    if not (np.all(np.isfinite(fmin)) and np.all(np.isfinite(fmax))):
+        raise spicerun.SimulationError("a band limit is not finite")
+    if np.any(fmax < fmin):
+        raise spicerun.SimulationError("a code's fine range ends below its start")
     overlaps = []
     for code in range(len(fmin) - 1):
         low = max(fmin[code], fmin[code + 1])
@@ -51,23 +111,62 @@ def band_edges(fmin, fmax, target=TARGET):
             bands.append([low, high])
     for low, high in bands:
         if low <= target <= high:
-            return low, high
+            return float(low), float(high)
     raise spicerun.SimulationError(f"{target / 1e9:.3f} GHz is not inside a covered band")
 
 
-def lock_code(base, bit_terms, unit_terms):
-    """Coarse code whose fine range holds the target, nearest it at fine 16."""
+def lock_code(frequency, target=TARGET):
+    """Coarse code whose fine range holds the target, nearest it at fine 16; frequency(coarse,
+    fine) gives a code's frequency."""
     best = None
-    for code in range(64):
-        low = predict(base, bit_terms, unit_terms, code, 0)
-        high = predict(base, bit_terms, unit_terms, code, 32)
-        if low <= TARGET <= high:
-            error = abs(predict(base, bit_terms, unit_terms, code, FINE_MID) - TARGET)
+    for code in range(CODES):
+        if frequency(code, 0) <= target <= frequency(code, UNITS):
+            error = abs(frequency(code, FINE_MID) - target)
             if best is None or error < best[0]:
                 best = (error, code)
     if best is None:
-        raise spicerun.SimulationError("no coarse code holds 4.0 GHz in the model")
+        raise spicerun.SimulationError(f"no coarse code holds {target / 1e9:.3f} GHz in the model")
     return best[1]
+
+
+def largest_step(freqs):
+    """Largest step between neighbours of a rising list of frequencies; a step that does not
+    rise is an error, since the code would then not be monotonic."""
+    freqs = np.asarray(freqs, dtype=float)
+    if freqs.ndim != 1 or freqs.size < 2 or not np.all(np.isfinite(freqs)):
+        raise spicerun.SimulationError("need two or more finite frequencies")
+    steps = np.diff(freqs)
+    if np.any(steps <= 0):
+        raise spicerun.SimulationError(f"a step does not raise the frequency: {steps}")
+    return float(np.max(steps))
+
+
+def worst_stress(results):
+    """Largest stress among the runs that measured it, with its run and device."""
+    worst = None
+    for (coarse, fine), result in sorted(results.items()):
+        if result.get("stress") is None:
+            continue
+        value = float(result["stress"])
+        if not np.isfinite(value):
+            raise spicerun.SimulationError(f"stress at coarse {coarse} fine {fine} is not finite")
+        if worst is None or value > worst[0]:
+            worst = (value, f"coarse {coarse} fine {fine}, {result['stress_at']}")
+    if worst is None:
+        raise spicerun.SimulationError("no run measured the stress")
+    return worst
+
+
+def netlist_view():
+    """schematic or extracted, from the netlists that signoff wrote for this run."""
+    netlist = os.environ.get("SIGNOFF_NETLIST")
+    if not netlist:
+        return "schematic"
+    folder = Path(netlist).resolve().parents[3] / "netlists"
+    names = [path.name for path in folder.glob("*.spice")]
+    if names and all(".schematic." in name for name in names):
+        return "schematic"
+    return "extracted"
 
 
 # RUNS
@@ -89,68 +188,83 @@ def run(results, coarse, fine, stress=False):
     return results[key]["freq"]
 
 
+def points(results):
+    return [(c, f, r["freq"]) for (c, f), r in sorted(results.items())]
+
+
 def main():
     results = {}
 
     # BIT WEIGHTS
-    base = inverse_square(run(results, 0, 0, stress=True))
-    bit_terms = [base - inverse_square(run(results, 1 << b, 0)) for b in range(6)]
+    run(results, 0, 0, stress=True)
+    for bit in range(6):
+        run(results, 1 << bit, 0)
 
     # FINE UNITS, ONE A CORE
-    # fine 16 to 20 switch units 16 to 19, which sit in cores 0 to 3; the lock code comes from
-    # a first guess of equal units
-    rough_unit = base - inverse_square(run(results, 0, 32))
-    rough = [rough_unit / 32] * 4
-    code = lock_code(base, bit_terms, rough)
-    steps = [run(results, code, FINE_MID + n, stress=(n == 0)) for n in range(5)]
-    unit_terms = [inverse_square(steps[n]) - inverse_square(steps[n + 1]) for n in range(4)]
-    if min(unit_terms) <= 0:
-        raise spicerun.SimulationError(f"a fine unit lowers the frequency: {unit_terms}")
-    code = lock_code(base, bit_terms, unit_terms)
-
-    # LOCK CODE
-    fine_steps = [run(results, code, FINE_MID + n + 1) - run(results, code, FINE_MID + n)
-                  for n in range(4)]
-    fine_low = run(results, code, 0)
-    fine_high = run(results, code, 32)
-    coarse_step = run(results, code + 1, FINE_MID) - run(results, code, FINE_MID)
-    if code >= 63:
+    # fine 16 to 20 switch units 16 to 19, which sit in cores 0 to 3; the first lock code comes
+    # from a model with equal units
+    run(results, 0, UNITS)
+    model = fit_model(points(results))
+    code = lock_code(lambda c, f: model_frequency(model, c, f))
+    shares = unit_shares([run(results, code, FINE_MID + n, stress=(n == 0)) for n in range(5)])
+    model = fit_model(points(results), shares)
+    code = lock_code(lambda c, f: model_frequency(model, c, f))
+    if code >= CODES - 1:
         raise spicerun.SimulationError("lock code at the top of the bank")
 
+    # LOCK CODE
+    fine_freqs = [run(results, code, FINE_MID + n, stress=(n == 0)) for n in range(5)]
+    fine_step = largest_step(fine_freqs)
+    shares = unit_shares(fine_freqs)
+    fine_low = run(results, code, 0)
+    fine_high = run(results, code, UNITS)
+    coarse_step = run(results, code + 1, FINE_MID) - run(results, code, FINE_MID)
+
     # BAND EDGES
-    fmin = [predict(base, bit_terms, unit_terms, c, 0) for c in range(64)]
-    fmax = [predict(base, bit_terms, unit_terms, c, 32) for c in range(64)]
-    for edge in (0, 1, 62, 63):
-        fmin[edge] = run(results, edge, 0)
-        fmax[edge] = run(results, edge, 32, stress=(edge == 63))
-    fmin[code], fmax[code] = fine_low, fine_high
+    for edge in (1, CODES - 2, CODES - 1):
+        run(results, edge, 0)
+        run(results, edge, UNITS, stress=(edge == CODES - 1))
+    model = fit_model(points(results), shares)
+    fmin = [model_frequency(model, c, 0) for c in range(CODES)]
+    fmax = [model_frequency(model, c, UNITS) for c in range(CODES)]
+    for (c, f), result in results.items():
+        if f == 0:
+            fmin[c] = result["freq"]
+        elif f == UNITS:
+            fmax[c] = result["freq"]
     low, high = band_edges(fmin, fmax)
 
-    stress = max(r["stress"] for r in results.values() if "stress" in r)
-    current = results[(code, FINE_MID)]["current"]
-    record = {f"{c},{f}": {"freq": r["freq"], "current": r["current"],
-                           "stress": r.get("stress")} for (c, f), r in sorted(results.items())}
-    record = {"corner": spicerun.corner()["name"], "lock_code": code, "runs": record,
-              "bit_mhz": [predict(base, bit_terms, unit_terms, 1 << b, 0) / 1e6
-                          - predict(base, bit_terms, unit_terms, 0, 0) / 1e6 for b in range(6)],
-              "band_ghz": [low / 1e9, high / 1e9]}
-    (spicerun.workdir("tuning") / "tuning.json").write_text(json.dumps(record, indent=1))
-
+    stress, stress_at = worst_stress(results)
+    print(f"# worst stress at {stress_at}")
+    print(f"# model: unit weights {', '.join(f'{w:.4f}' for w in model['weights'])} coarse steps, "
+          f"rms error {model['rms'] * 5e5:.3f} ppm of f", flush=True)
     figures = {
         "dco_low_ghz": low / 1e9,
         "dco_high_ghz": high / 1e9,
-        "fine_step_mhz": max(fine_steps) / 1e6,
+        "fine_step_mhz": fine_step / 1e6,
         "fine_span_steps": (fine_high - fine_low) / coarse_step,
         "coarse_step_mhz": coarse_step / 1e6,
         "dco_stress_v": stress,
         "coarse_lock_code": code,
-        "dco_current_ma": current * 1e3,
+        "dco_current_ma": results[(code, FINE_MID)]["current"] * 1e3,
     }
     for name, value in figures.items():
         if not np.isfinite(value):
             raise spicerun.SimulationError(f"{name} is not finite")
+
+    # RECORD FOR THE PLOT
+    record = {
+        "bench": "tuning", "corner": spicerun.corner()["name"], "view": netlist_view(),
+        "lock_code": code, "figures": figures, "model": model,
+        "fmin_ghz": [f / 1e9 for f in fmin], "fmax_ghz": [f / 1e9 for f in fmax],
+        "runs": [{"coarse": c, "fine": f, "freq_ghz": r["freq"] / 1e9,
+                  "current_ma": r["current"] * 1e3, "stress_v": r.get("stress"),
+                  "seconds": r["run"].get("seconds")} for (c, f), r in sorted(results.items())],
+    }
+    (spicerun.workdir("tuning") / "tuning.json").write_text(json.dumps(record, indent=1))
+
     for name, value in figures.items():
-        print(f"{name} = {value:.6g}" if name != "coarse_lock_code" else f"{name} = {value:d}")
+        print(f"{name} = {value:d}" if name == "coarse_lock_code" else f"{name} = {value:.6g}")
     return 0
 
 

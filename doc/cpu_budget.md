@@ -4,31 +4,45 @@ ngspice's time per step on the whole DCO deck sets the CPU time of every transis
 
 ## Measured
 
-One transient of the whole DCO (analog/dco.sp with the bias block, 50 µA into iref, codes through 1 kΩ, core 0's tap into cml_div2 and core 2's into outbuf, coarse 30, fine 16), 12 ns from the operating point, trap method, one thread, at the ss corner (schematic). Both runs were made with benches/dco_sim.py while other jobs shared the 8 cores (load average 5 to 6), so the times may read high by a few tens of percent. Step counts and times are ngspice's own `rusage all` figures.
+The deck is analog/dco.sp with the bias block, 50 µA into iref, codes through 1 kΩ, core 0's taps into cml_div2 and core 2's into outbuf, trap method, one thread, made by benches/dco_sim.py. Step counts and times are ngspice's own `rusage all` figures. Every run shared the 8 cores with other jobs (load average 4 to 6), so the times may read high by a few tens of percent.
 
-| Steps a cycle | Time points | Newton iterations | Transient time (s) | Time a step (ms) | Frequency (GHz) |
-|---|---|---|---|---|---|
-| 50 | 2420 | 8174 | 52.0 | 21.5 | 3.8614 |
-| 200 | 9620 | 28842 | 184.2 | 19.1 | 3.8658 |
+| Deck | Run | Steps a cycle | Time points | Transient time (s) | Time a step (ms) | Frequency (GHz) |
+|---|---|---|---|---|---|---|
+| first bank | ss, coarse 30, fine 16, 12 ns | 50 | 2420 | 52.0 | 21.5 | 3.8614 |
+| first bank | ss, coarse 30, fine 16, 12 ns | 200 | 9620 | 184.2 | 19.1 | 3.8658 |
+| first bank | tt, coarse 0, fine 0, 8 ns (tuning bench) | 50 | 1620 | 35.5 | 21.9 | 3.8177 |
+| present bank | tt, 21 runs of 8 ns (tuning bench) | 50 | 1620 each | 25.4 mean | 15.7 | 3.69 to 4.32 |
 
-The step costs about 20 ms, ten to twenty times the 1 to 2 ms that the plan assumed, because the deck holds about 700 PSP devices (the banks' switches and drivers and the two tap consumers). No step was rejected. At 50 steps a cycle the trap method reads the frequency 0.12% (4.5 MHz) low against 200 steps a cycle. The offset is the same for neighbouring codes, so the steps the tuning bench reports are not affected, but its band edges read about 4.5 MHz low.
+The step costs about 16 ms on the present deck. It holds 280 PSP devices and 144 rppd, and the coarse bank's shared drivers and drain-only bits removed 132 PSP devices against the first bank (412), which took a quarter off the step. ngspice spends about 88% of a run loading the matrix, that is evaluating the devices, so the device count sets the time. No step was rejected. At 50 steps a cycle the trap method reads the frequency 0.12% (4.5 MHz) low against 200 steps a cycle. The offset is the same for neighbouring codes, so the steps the tuning bench reports are not affected, but its band edges read about 4.5 MHz low.
+
+## Matrix solver
+
+We compared the default solver (Sparse) with `.option klu` on the same transient, run in pairs at the same time so that both saw the same load.
+
+| Deck | Run | Sparse (s) | KLU (s) | Frequency difference |
+|---|---|---|---|---|
+| first bank | tt, coarse 30, fine 16, 8 ns | 38.5 | 35.5 | 6e-11 |
+| present bank | tt, coarse 36, fine 16, 8 ns, first pair | 25.2 | 23.9 | 6e-13 |
+| present bank | the same, second pair | 20.9 | 23.8 | 6e-13 |
+
+KLU agrees with Sparse to within 1e-10, but it only shortens the factor and solve steps, which take 7% to 10% of a run (2.6 s against 4.1 s in the first pair). The gain is smaller than the spread between runs, so the decks keep the default solver. `dco_sim.measure(..., solver="klu")` repeats the comparison.
 
 ## Per DCO transient
 
-| Run | Steps | Minutes (at 20 ms a step) |
+| Run | Steps | Minutes (at 16 ms a step) |
 |---|---|---|
-| tuning run, 8 ns at 50 steps a cycle | about 1700 | 0.6 |
-| 12 ns at 50 steps a cycle | 2420 (measured) | 0.9 (measured) |
-| 12 ns at 200 steps a cycle | 9620 (measured) | 3.1 (measured) |
-| ten reference cycles (80 ns) at 50 steps a cycle | about 16000 | 5.5, more with the TDC and dividers |
+| tuning run, 8 ns at 50 steps a cycle | 1620 (measured) | 0.4 (measured) |
+| 12 ns at 50 steps a cycle | about 2420 | 0.65 |
+| 12 ns at 200 steps a cycle | about 9620 | 2.6 |
+| ten reference cycles (80 ns) at 50 steps a cycle | about 16000 | 4.3, more with the TDC and dividers |
 
 ## CI budget
 
-Every row below is an estimate made from the 20 ms step, except the tuning bench's tt line, which was timed.
+The tuning rows were timed with `signoff sim -j 2 signoff/bomrell.toml tuning --corner tt,ss,ff` (schematic). Every other row is an estimate made from the 20 ms step of the first bank, so it reads about 20% high for the present deck.
 
 | Bench | Runs a corner | CPU minutes a corner | Three corners |
 |---|---|---|---|
-| tuning | 22 DCO runs of 8 ns | about 15 (tt timed, see doc/dco.md) | 45 |
+| tuning | 20 or 21 DCO runs of 8 ns | 9.6 tt, 8.9 ss, 9.4 ff (timed, wall) | 28 |
 | model | DCO gain (3 runs), impulse sensitivity (30 ns at 200 steps a cycle), .noise, TDC and divider decks | about 15 | 45 |
 | loop | DCO and divider again, behavioural settling run, ten transistor reference cycles | about 25 | 75 |
 | startup | one 15 ns DCO run | 1 | 3 |
@@ -36,6 +50,8 @@ Every row below is an estimate made from the 20 ms step, except the tuning bench
 | spur | 100 ns at 50 steps a cycle | 7 | 21 |
 | tdc, divider, dcc | no DCO on transistors | about 5 | 15 |
 | four faults | short rows again at every corner | | about 20 |
-| total | | | about 235 |
+| total | | | about 217 |
 
-Spread over the 8 cores, 235 CPU minutes take about 30 minutes of wall time if the longest job (the loop at one corner, about 25 minutes) starts first. This fits CI's 120 minutes with room and sits at the 30-minute aim, not under it. The loop and spur benches are the ones to shorten if the aim must be met, for example with fewer bank devices in the loop's DCO or a spur run at fewer steps a cycle.
+Spread over the 8 cores, 217 CPU minutes take about 30 minutes of wall time if the longest job (the loop at one corner, about 25 minutes) starts first. This fits CI's 120 minutes with room and sits at the 30-minute aim. The loop and spur benches are the ones to shorten if the aim must be met, for example with fewer bank devices in the loop's DCO or a spur run at fewer steps a cycle.
+
+Note that `signoff sim` empties its output folder on every call, so the three corners of the tuning bench must run in one call (as above) for benches/plot_tuning.py to find them together.

@@ -2,7 +2,7 @@
 
 The DCO is a square-geometry quad-core class-F oscillator after "A Compact and Low Phase Noise Square-Geometry Quad-Core Class-F VCO Using Parallel Inductor-Sharing Technique" (Sections III-A to IV-A). Four drain nodes N0 to N3 sit at the corners of the square transformer. Core i has its drains on Ni and Ni+1 and takes each gate from the gate coil of the other node, so adjacent corners swing in antiphase and the four cores run in phase. Each corner's coil splits into two legs, one to each core, and a short rppd wire joins the two legs' ends at the drain and at the gate. The wanted mode puts no current into these wires, while the other coupled modes lose Q in them.
 
-One PMOS source from vdd feeds the four supply taps (vt), decoupled by MIM. The gate coils return to vt through 160 Ω, which damps the common mode of the cores (see doc/failures/dco.md). Both banks are MIM pairs with an NMOS switch between them. A code bit at 1 opens the switch and raises the frequency. The switch nodes are biased through rppd from an inverter supplied by vt, so an open switch's nodes sit at the drain DC level and its junctions stay reverse biased within the stress limit.
+One PMOS source from vdd feeds the four supply taps (vt), decoupled by MIM. The gate coils return to vt through 160 Ω, which damps the common mode of the cores (see doc/failures/dco.md). Both banks sit on the drain nodes and are MIM pairs with an NMOS switch between them. A code bit at 1 opens the switch and raises the frequency. The switch nodes are biased through rppd from an inverter supplied by vt, so an open switch's nodes sit at the drain DC level and its junctions stay reverse biased.
 
 ## Ports
 
@@ -15,7 +15,7 @@ One PMOS source from vdd feeds the four supply taps (vt), decoupled by MIM. The 
 | t0p, t0n | out | core 0's gate nodes, to cml_div2 |
 | t2p, t2n | out | core 2's gate nodes, to outbuf |
 
-Each tap carries the gate sinusoid at the DC level of vt (about 0.7 V) and is loaded by its consumer's 30 fF MIM input. Cores 1 and 3 carry dummy inputs of the same size.
+Each tap carries the gate sinusoid at the DC level of vt (about 0.6 V) and is loaded by its consumer's 30 fF MIM input. Cores 1 and 3 carry dummy inputs of the same size.
 
 ## Sizes
 
@@ -24,28 +24,65 @@ Each tap carries the gate sinusoid at the DC level of vt (about 0.7 V) and is lo
 | drain coil, each corner | 0.35 nH trunk, two 0.1 nH legs, Q 11 at 4 GHz | Ld/4 = 0.4 nH seen by the wanted mode |
 | gate coil, each corner | 1.015 nH trunk, two 0.29 nH legs, k = 0.69 | Lg/4 = 1.16 nH, turns ratio 1:1.7 |
 | coil capacitance | 20 fF drain, 24 fF gate, half at each end | estimate |
-| pair devices | 24u/0.13u ng=8, eight in all | gm 11 mS at 1.75 mA, gm·Rp = 4.9 against 2 |
+| pair devices | 24u/0.13u ng=8, eight in all | gm 10 mS at 1.5 mA, gm·Rp = 4.5 against 2 |
 | drain coupling wire | rppd 30u/0.3u, about 5 Ω | optimum mode-rejection resistor for the 0.35 and 0.1 nH coil parts at 4 GHz |
 | gate coupling wire | rppd 10u/0.4u, about 17 Ω | the drain value scaled by Lg/Ld |
-| fixed drain MIM | 20.3 µm square a core | 4.0 GHz near coarse 30 |
-| fixed gate MIM | 5.6 µm square a core | gate capacitance 0.0975 of the drain's, second resonance at 3f |
-| supply source | 2240u/0.5u ng=560 | 280 bias units, 14 mA |
+| fixed drain MIM | 19.64 µm square a core | coarse 32, fine 16 at 3.96 GHz (tt), which centres the band between ss and ff |
+| fixed gate MIM | 6.33 µm square a core | second resonance near 3f at mid band |
+| supply source | 1808u/0.5u ng=452 | 226 bias units, 12.0 mA at tt, set by the stress at the top of the band at ff |
 | tap decoupling | four 50 µm squares, 15 pF | |
-| fine unit | 1.52 µm MIM pair, 1u switch | about 1.4 fF differential |
-| coarse bit b | 2.5 µm MIM pair times sqrt(2^b), switch 4 µm times 2^b, bits 3 to 5 with 15% of their weight on the gate nodes | binary, third harmonic kept near 3f |
-| bias resistors | rppd 0.5u/95u (fine), 0.5u/38u (coarse) | above 20 kΩ, so an open bank adds little loss |
+| fine unit | 1.875 µm MIM pair, 1.5u switch, rppd 0.5u/95u | 1.34 fF differential, 0.68 MHz at 4 GHz (tt) |
+| coarse bank | see below | binary, 4.92 fF a core for bit 0 |
 | wire loads | 10 fF a drain node, 5 fF a gate node, 30 fF on vt, 20 fF on vg | estimate |
+
+Every coarse bit is split evenly over the four cores and has one pair of drivers for all four. The MIM sides were solved on the bank alone so that bit b steps exactly 2^b times bit 0, with bit 0 made 1% heavy to keep the carries slightly negative at tt. The bias resistors shrink with the bit so that an open bit b > 0 loses 2^(b-1) times as much as bit 0. A major carry then leaves the tank's loss, the swing and the frequency's share of the swing unchanged. The switches are 0.4 µm wide per fF of MIM in 2 µm fingers.
+
+| Bit | MIM side, each of the pair (µm) | Switch | Bias rppd | Driver NMOS |
+|---|---|---|---|---|
+| 0 | 3.160 | 6u, 3 fingers | 0.5u/95u | 0.5u |
+| 1 | 4.295 | 12u, 6 fingers | 0.5u/115u | 0.5u |
+| 2 | 5.765 | 20u, 10 fingers | 0.5u/67.5u | 0.5u |
+| 3 | 8.040 | 40u, 20 fingers | 0.5u/35.5u | 1u |
+| 4 | 11.330 | 80u, 40 fingers | 0.5u/18u | 2u |
+| 5 | 16.010 | 158u, 79 fingers | 0.5u/9u | 4u |
 
 ## Results
 
-All figures are schematic runs with benches/dco_sim.py.
+All figures come from schematic runs. The tuning rows were read with `signoff sim -j 2 signoff/bomrell.toml tuning --corner tt,ss,ff`, which runs benches/tuning.py at each corner (20 or 21 DCO transients of 8 ns at 50 steps a cycle). The bench measures the bit weights, one fine unit in each core, the lock code's fine range and step, and the codes at both ends of the bank. A cubic of 1/f² against the code's position, fitted to these runs, fills in the other codes (rms error 21 to 29 ppm of the frequency).
 
-| Figure | Value | Run |
-|---|---|---|
-| frequency, coarse 30, fine 16 | 3.861 GHz at 50 steps a cycle, 3.866 GHz at 200 | ss, 12 ns |
-| supply current | 13.95 mA | ss, coarse 30, fine 16 |
-| coarse 0, fine 0 | 3.818 GHz, 14.71 mA, tap 0.82 V peak | tuning bench, tt |
-| coarse bits 0 to 4 at fine 0 | +5.6, +12.3, +26.1, +50.4, +107.2 MHz | tuning bench, tt |
-| peak device stress | 1.46 V (Vgd, pair device) | tuning bench, tt, coarse 0 |
+| Figure | tt | ss | ff | Limit |
+|---|---|---|---|---|
+| dco_low_ghz (range_low) | 3.690 | 3.535 | 3.868 | at most 3.90 |
+| dco_high_ghz (range_high) | 4.303 | 4.134 | 4.500 | at least 4.10 |
+| fine_step_mhz | 0.694 | 0.761 | 0.586 | at most 0.8 |
+| fine_span_steps | 2.144 | 2.296 | 2.122 | at least 2 |
+| coarse_step_mhz | 10.08 | 10.57 | 8.72 | 8 to 12 |
+| dco_stress_v | 1.455 | 1.350 | 1.542 | at most 1.6 |
+| coarse_lock_code | 36 | 51 | 16 | |
+| dco_current_ma | 11.98 | 11.36 | 12.67 | |
+| coarse 0, fine 0 (GHz) | 3.682 | 3.527 | 3.860 | |
+| coarse 63, fine 32 (GHz) | 4.315 | 4.147 | 4.512 | |
+| bench wall time (min) | 9.6 | 8.9 | 9.4 | about 15 |
 
-The coarse bank moves too little. The LSB is 5.6 MHz at the bottom of the band, against 8 to 12 MHz, and the band starts at 3.818 GHz instead of near 3.70 GHz. The fix is in doc/failures/dco.md. The tuning bench has not yet run to its end at any corner, and ss and ff have not been run. Start-up into the in-phase mode and the stress under 1.6 V were seen at tt only. doc/tuning.png is made by benches/plot_tuning.py from the bench's tuning.json files.
+Every row is met at every corner. The worst stress is the drain-gate voltage of a pair device at coarse 63, fine 32, where the swing is largest. The tightest margins are the fine step at ss, the stress and the coarse step at ff, and the band's ends, which are 32 MHz from their limits at ff and 34 MHz at ss.
+
+![DCO frequency against coarse code at tt, ss and ff, from the tuning bench runs](tuning.png)
+
+doc/tuning.png is drawn by `python3 benches/plot_tuning.py` from the tuning.json that each corner's run leaves in build/signoff/bomrell.sim.tuning/spec/tuning/CORNER/tuning/. Its title names the bench, the view and the corners.
+
+### Coarse bank alone
+
+`BOMRELL_CORNER=tt python3 benches/dco_sim.py bank` (schematic) drives the four cores' drains of one bank per code with a 0.57 V, 4 GHz differential sine at the tap DC level and reads each code's differential capacitance. The carry error is the step from code 2^b - 1 to 2^b less bit 0's step, in bit-0 steps.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| bit 0 step, four cores (fF) | 19.90 | 22.44 | 17.35 |
+| carry errors, bits 1 to 5 (LSB) | -0.015 to -0.029 | -0.028 to -0.086 | -0.018 to +0.040 |
+
+Two dco_sim runs at ff (coarse 31 and 32, fine 16, 8 ns) stepped 11.13 MHz, where the bench's model gives 9.97 MHz, so the carry at 4.14 GHz is 0.12 LSB larger in the DCO than on the bank alone. The tap swing moved by only 0.4% across it (it moved 2.6% before the bias resistors were scaled). The fine span of 2.12 steps at ff just covers such a carry. The bench's model assumes binary bits, so a carry error of this size would not show in the band edges.
+
+## Open points
+
+- Phase noise pays about 1.5 dB for the cut from 14 mA to 12 mA (tap swing 0.738 V against 0.874 V at tt). The loop's jitter estimate must use the DCO at 226 units.
+- The bench's frequencies read about 0.12% low at 50 steps a cycle (doc/cpu_budget.md).
+- Start-up into the in-phase mode was checked by the correlation of taps 0 and 2 (above 0.99) in every tuning run, but not from a start that favours another mode.

@@ -14,12 +14,44 @@ Seen in the dco_sim run at tt (schematic, coarse 30, fine 16, 16 mA): peak Vgd o
 
 Cause: the 1:1.7 gate coil raises the gate swing to about 1.2 times the drain swing, and both sit on the same DC level, so Vgd reaches the sum of the two amplitudes.
 
-Fix: the supply source was cut to 280 units (14 mA). The tuning bench at tt then read 1.46 V. Phase noise pays about 1 dB for it.
+Fix: the supply source was cut to 280 units (14 mA). The tuning bench at tt then read 1.46 V at coarse 0. The top of the band was not yet checked (see the next stress entry).
 
 ## Coarse bank too light
 
-Seen in the tuning bench at tt (schematic): the coarse LSB moved 5.6 MHz at the bottom of the band and about 6.4 MHz near 4.0 GHz, and code 0 with fine 0 ran at 3.818 GHz, against 8 to 12 MHz and a bottom near 3.70 GHz.
+Seen in the tuning bench at tt (schematic, first bank): the coarse LSB moved 5.6 MHz at the bottom of the band and about 7.4 MHz near 4.0 GHz, and code 0 with fine 0 ran at 3.818 GHz, against 8 to 12 MHz and a bottom near 3.70 GHz.
 
 Cause: each bit's switch, its rppd bias resistors and the wire at the switch nodes leave about a third of the MIM in the tank when the switch is off. On top of this, a drain capacitor moves the class-F tank's fundamental less than a simple LC tank predicts.
 
-Fix, not yet run: scale every coarse MIM and switch by about 1.5 and take the added capacitance out of the fixed drain MIM (XCD), so that code 30 stays near 4.0 GHz. Then rerun the tuning bench at all three corners.
+Fix: the bank was resized from a bench of the bank alone (`python3 benches/dco_sim.py bank`), which reads each code's differential capacitance under the DCO's drain swing. The LSB is now 4.92 fF a core on against off (it was 3.29 fF), and the fixed drain MIM went from 20.3 µm to 19.64 µm. The tuning bench at tt then read a 10.08 MHz step at the lock code and 3.682 GHz at code 0, fine 0 (see doc/dco.md).
+
+## Coarse bits not binary
+
+Seen in the same tuning bench at tt (first bank): in 1/f², bit 0 moved 0.85 and bit 1 0.95 of their share of bit 5, so code 31 to 32 stepped 2.2 LSB, code 15 to 16 1.5 LSB and code 3 to 4 1.2 LSB. A lock code on a major carry would have failed the coarse step row.
+
+Cause: the bias resistors, the four drivers and the MIM perimeter are the same in every bit, so they weigh most in the small bits. Bits 3 to 5 also put 15% of their weight on the gate nodes and bits 0 to 2 did not, so the carries mixed gate and drain capacitance, whose effect on the frequency differs.
+
+Fix: every bit is now on the drain nodes only, with one pair of drivers a bit for the four cores, and the MIM sides were solved on the bank bench so that bit b steps exactly 2^b times bit 0. The fixed gate MIM grew from 5.6 µm to 6.33 µm to keep the gate capacitance of the old bank at mid band. The bank bench reads the carries between -0.015 and -0.029 LSB at tt, down to -0.086 LSB at ss and up to +0.040 LSB at ff (doc/dco.md).
+
+## Fine unit half its intended step
+
+Seen on the bank bench at tt (schematic, 0.57 V drain swing): the 1.52 µm fine unit moved 0.74 fF differential on against off, against the 1.4 fF of its sizing, which is about 0.37 MHz at 4 GHz.
+
+Cause: the 95 µm bias resistors add about 4.6 fF of their own capacitance at each switch node, so an open switch leaves 60% of the MIM in the tank.
+
+Fix: the unit's MIM grew to 1.875 µm and its switch to 1.5 µm, for 1.34 fF. The long resistors were kept, because a 38 µm resistor quadruples the off-state loss of 32 units. The tuning bench reads 0.66 to 0.69 MHz at tt.
+
+## Drain-gate stress over 1.6 V at the top of the band
+
+Seen in dco_sim runs at ff (schematic, 8 ns, first bank, 280 units): 1.605 V at coarse 0, fine 0 (4.010 GHz) and 1.773 V at coarse 63, fine 32 (4.532 GHz). With the new bank and 244 units the run at ff, coarse 63, fine 32 read 1.645 V at 4.498 GHz, and with 231 units 1.587 V at 4.518 GHz.
+
+Cause: the supply is a current source, so the swing follows the tank's parallel resistance, which grows with the square of the frequency for the coil's fixed series resistance. At ff the current is 4% higher and the band's top sits near 4.5 GHz, 5% above tt. The worst figure is the drain at its peak (1.28 V) against the gate at its trough (-0.37 V), so moving the gate's DC level cannot help without pushing Vds over the limit.
+
+Fix: the supply source was cut to 226 units (12.0 mA at tt). The tuning bench at ff then read 1.567 V at coarse 63, fine 32, and 1.542 V after the bias resistors of the next entry added loss at the top of the band. The tap swing at the lock code fell from 0.874 V (14.6 mA, coarse 30, fine 16, tt) to 0.738 V (coarse 36, fine 16, tt), which costs about 1.5 dB of phase noise. The loop's jitter estimate must use the DCO at 226 units.
+
+## Carry error from the bank's loss
+
+Seen in the tuning bench at ff (schematic, bank with 38 µm bias resistors in every bit): range_low was missed at 3.990 GHz, because the band broke between codes 16 and 17. Two dco_sim runs at ff then showed coarse 31 to 32 at fine 16 stepping 12.66 MHz (4.1319 to 4.1446 GHz) where 10 MHz was expected, while the bank bench read that carry as +0.05 LSB.
+
+Cause: an open switch loses about 16 µS through its bias resistors in every bit, while a closed switch loses in proportion to its size. Code 31 has five open bits and code 32 one, so the tank's loss fell by 2.7% across the carry, the tap swing rose from 0.801 to 0.822 V, and the amplitude-dependent device capacitance moved the frequency by about 0.27 LSB. The bench's model added each bit's 1/f² term measured from code 0, which also holds the swing's growth with frequency, and it read this carry as +0.68 LSB.
+
+Fix: the bias resistors now shrink with the bit (95, 115, 67.5, 35.5, 18 and 9 µm) so that an open bit b > 0 loses 2^(b-1) times as much as bit 0, and a major carry leaves the loss unchanged. The bench's model is now a cubic of 1/f² against the code's position, which follows the swing's growth, and the band edges are still measured at codes 0, 1, 62 and 63. The tuning bench at ff then met range_low at 3.868 GHz, and the two runs at coarse 31 and 32 stepped 11.13 MHz with the tap swing moving 0.4% (0.806 to 0.809 V). That step is still 0.12 LSB above the model's, against +0.035 LSB on the bank bench, and the fine span of 2.12 steps at ff only just covers it.
