@@ -2,6 +2,7 @@
 
 import argparse
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -25,11 +26,11 @@ CYCLES = 10
 SIGN_MARGIN_PS = 6.0           # codes are judged where the phase error is larger than this
 
 # SETTLING RUN
+# The transistor TDC costs about 14 s of CPU a reference cycle, so the run is
+# kept to the acquisition from a phase error and a hold of 64 cycles.
 RESET_TIME = 20e-9
-PHASE_ERROR_PS = 60.0          # div_clk late at the start
-FIRST_SEGMENT = 400            # reference cycles before the frequency step
-SECOND_SEGMENT = 400
-FREQUENCY_STEP_HZ = 0.5e6
+PHASE_ERROR_PS = 40.0          # div_clk late at the start
+SETTLE_CYCLES = 220
 SETTLE_BOUND = 1               # abs(code) in lock
 HOLD_CYCLES = 64
 
@@ -46,20 +47,17 @@ def sample_codes(table, count, offset):
 def settle(fit, tdc="transistor", name="settle"):
     """Behavioural DCO and divider, TDC on transistors (or behavioural), logic in d_cosim."""
     folder = spicerun.workdir(name)
-    preset = 16 + (decks.TARGET_HZ - fit["f16_hz"]) / fit["hz_per_unit"]
-    if not 2 <= preset <= 30:
-        raise spicerun.SimulationError(f"preset fine code {preset:.1f} lies outside the fine bank")
+    preset = preset_code(fit)
     integrator_lsb = int(round(preset * 2 ** decks.FRACTION_BITS))
     model_line = decks.compile_logic(folder, fit["coarse"], integrator_lsb)
 
     reference_delay = 1e-9
     offset_ps = fit["divider_delay_s"] * 1e12 - reference_delay * 1e12
     lead0 = offset_ps - PHASE_ERROR_PS
-    step_time = RESET_TIME + FIRST_SEGMENT * PERIOD
-    stop = step_time + SECOND_SEGMENT * PERIOD
+    stop = RESET_TIME + SETTLE_CYCLES * PERIOD
 
     body = [decks.reference_source(reference_delay),
-            decks.behavioural_dco_divider(fit, lead0, FREQUENCY_STEP_HZ, step_time),
+            decks.behavioural_dco_divider(fit, lead0),
             decks.buffered_clocks()]
     if tdc == "transistor":
         body.append(decks.transistor_tdc())
@@ -73,42 +71,40 @@ vvdd vdd 0 {{vdd}}
 set wr_singlescale
 set wr_vecnames
 tran 50p {stop} 0 100p
-wrdata settle.dat v(code) v(integ) v(fine_count) v(lead) v(dco_hz)
+wrdata {name}.dat v(code) v(integ) v(fine_count) v(lead)
 echo settle_done = 1
 .endc
 """)
     figures = spicerun.run("\n".join(body), name)
     if figures.get("settle_done") != 1:
         raise spicerun.SimulationError("settling run did not finish")
-    data = np.loadtxt(folder / "settle.dat", skiprows=1, ndmin=2)
+    data = np.loadtxt(folder / f"{name}.dat", skiprows=1, ndmin=2)
+    if data.shape[1] != 5:
+        raise spicerun.SimulationError(f"{name}: {data.shape[1]} columns, 5 expected")
     time = data[:, 0]
     cycles = int((stop - reference_delay) / PERIOD)
     instants, code = sample_codes(np.column_stack([time, data[:, 1]]), cycles, reference_delay)
     _, integ = sample_codes(np.column_stack([time, data[:, 2]]), cycles, reference_delay)
     _, lead = sample_codes(np.column_stack([time, data[:, 4]]), cycles, reference_delay)
     code = np.rint(code).astype(int)
-    return {"time": instants, "code": code, "integ": integ, "lead_ps": lead,
-            "step_time": step_time, "preset": preset}
+    return {"time": instants, "code": code, "integ": integ, "lead_ps": lead, "preset": preset}
+
+
+def preset_code(fit):
+    """Fine code, with its fraction, that the fit puts at 4.0 GHz."""
+    preset = 16 + (decks.TARGET_HZ - fit["f16_hz"]) / fit["hz_per_unit"]
+    if not 2 <= preset <= 30:
+        raise spicerun.SimulationError(f"preset fine code {preset:.1f} lies outside the fine bank")
+    return preset
 
 
 def judge_settling(run):
-    """Faults of the settling run: each segment must settle and then hold."""
-    faults = 0
-    report = {}
+    """The run must reach abs(code) <= 1 and hold it to its end, at least HOLD_CYCLES."""
     active = run["time"] > RESET_TIME + 12 * PERIOD
-    first = active & (run["time"] < run["step_time"])
-    second = run["time"] >= run["step_time"]
-    for label, segment in (("first", first), ("second", second)):
-        codes = run["code"][segment]
-        index = measure.settle_index(codes, SETTLE_BOUND, HOLD_CYCLES)
-        if index is None:
-            faults += 1
-            report[f"settle_{label}_cycles"] = -1
-        else:
-            report[f"settle_{label}_cycles"] = index
-    return faults, report
-
-
+    index = measure.settle_index(run["code"][active], SETTLE_BOUND, HOLD_CYCLES)
+    if index is None:
+        return 1, {"settle_cycles": -1}
+    return 0, {"settle_cycles": index}
 
 
 def fit_dco():
@@ -269,14 +265,12 @@ def plot_settling(run, fit, path):
     axes[1].plot(cycles, run["integ"], linewidth=0.9)
     axes[1].set_ylabel("integrator (fine units)")
     axes[1].set_xlabel("reference cycle")
-    step_cycle = (run["step_time"] - run["time"][0]) / PERIOD
     for axis in axes:
-        axis.axvline(step_cycle, color="grey", linewidth=0.6, linestyle="--")
         axis.grid(alpha=0.3)
     corner = spicerun.corner()["name"]
     figure.suptitle(f"Settling run at {corner}: behavioural DCO and divider fitted to schematic runs,\n"
-                    f"TDC on transistors, logic in d_cosim (coarse {fit['coarse']}; "
-                    f"+{FREQUENCY_STEP_HZ / 1e6:g} MHz step at the dashed line)", fontsize=8)
+                    f"TDC on transistors, logic in d_cosim (coarse {fit['coarse']}, "
+                    f"div_clk {PHASE_ERROR_PS:g} ps late at the start)", fontsize=8)
     figure.text(0.01, 0.005, "generated by benches/loop.py", fontsize=6, color="grey")
     figure.tight_layout()
     figure.savefig(path, dpi=90)
@@ -294,14 +288,21 @@ def main():
     print(f"fit_fine_mhz = {fit['hz_per_unit'] / 1e6:.4f}")
     print(f"fit_divider_delay_ps = {fit['divider_delay_s'] * 1e12:.1f}")
 
-    settled = settle(fit)
+    # The two runs are independent, so they share two threads: the ten cycles
+    # start from the fitted preset, which is the lock point of the fit.
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        settling = pool.submit(settle, fit)
+        cycling = pool.submit(transistor_cycles, fit, preset_code(fit))
+        settled = settling.result()
+        cycles = cycling.result()
+
     settle_faults, report = judge_settling(settled)
     for key, value in report.items():
         print(f"{key} = {value}")
+    print(f"settle_final_integrator = {settled['integ'][-1]:.4f}")
     if args.plot:
         plot_settling(settled, fit, args.plot)
 
-    cycles = transistor_cycles(fit, float(settled["integ"][-1]))
     print("cycle_errors_ps: " + " ".join(f"{e:.1f}" for e in cycles["errors_ps"]))
     print("cycle_codes: " + " ".join(str(c) for c in cycles["codes"]))
     print("cycle_periods_ns: " + " ".join(f"{p:.5f}" for p in cycles["periods_ns"]))

@@ -1,0 +1,17 @@
+# Loop design failures
+
+## Settling run far over its CPU budget
+
+Seen in the first settling run with the transistor TDC (loop bench at tt, schematic, 800 reference cycles with a frequency step after 400): it was still running after 25 CPU minutes. A 400 ns cut of the same deck took 678 s for 36,823 time points (ngspice's `rusage`), about 545 points a reference cycle, nearly all inside two 1 ns windows at the rising and falling clock edges.
+
+Cause: every edge runs the TDC's 337 PSP devices through its delay lines and latches at steps of about 4 ps, at about 5 ms a Newton iteration. At 14 s a cycle, 800 cycles would take over three hours a corner.
+
+Fix: the settling run now holds only the acquisition from a 40 ps phase error and the 64-cycle hold (220 cycles), and runs in a second thread beside the ten transistor cycles. The frequency step moves to the model's comparison with the settling run, which comes with the model.
+
+## Track gains slow to follow a 2 MHz step
+
+Seen in the loop closed on behavioural blocks (behavioural DCO, divider and TDC, logic in d_cosim, tt, assumed fit of 0.68 MHz a fine unit): after a +2 MHz step of the DCO in track, the code sat at -7 for over 60 cycles and the loop had not settled 400 cycles later. A +0.5 MHz step settled in 104 cycles.
+
+Cause: in track a saturated code moves the integrator by only 7/512 fine unit a cycle, and the proportional path adds 0.66 unit, so a step of 2.9 units takes over 200 cycles while the phase runs far outside the TDC's range. The loop is a bang-bang loop in lock, and its slew rate, not its small-signal bandwidth, sets this.
+
+Fix: not made yet. The model sets the track gains at every corner and must show the largest frequency step that track follows. The coarse handover's slip (an open item) is the same limit.
