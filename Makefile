@@ -33,8 +33,10 @@ signoff: deps cosim
 	  signoff run $$config || status=1; \
 	done; exit $$status
 
+# plots from the runs that signoff sim left in build/signoff
 plots: deps
 	$(PYTHON) benches/plot_tuning.py
+	$(PYTHON) benches/plot_loop.py --corner tt
 
 clean:
 	rm -rf build

@@ -1,0 +1,26 @@
+"""Lock-transient plot of a loop bench's settling run, from the data it left."""
+
+import argparse
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import loop  # noqa: E402
+
+RUN = "build/signoff/bomrell.sim.loop/spec/loop/{corner}/settle/settle.dat"
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--corner", default="tt")
+    parser.add_argument("--data", help="settle.dat of a loop bench run")
+    parser.add_argument("--out", default="doc/lock_transient.png")
+    args = parser.parse_args()
+    path = Path(args.data or RUN.format(corner=args.corner))
+    if not path.exists():
+        raise SystemExit(f"no settling run at {path}: run the loop bench first")
+    loop.plot_settling(loop.read_settling(path), args.out, args.corner)
+
+
+if __name__ == "__main__":
+    main()

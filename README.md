@@ -40,7 +40,7 @@ not yet built, each with its reason.
 |---|---|
 | `make` | the closed loop at the typical corner, standalone, writing doc/lock_transient.png |
 | `make test` | unit tests, the logic's tests in Icarus, then `signoff run` on every configuration in signoff/ |
-| `make plots` | the tuning plot from fresh DCO runs |
+| `make plots` | the tuning and lock-transient plots, from the runs that `signoff sim` left in build/ |
 
 `make test` is the test command, and CI runs it through `.ci/run`. The tools
 it uses are ngspice 45 with XSPICE and d_cosim, Icarus Verilog, Yosys, Python 3
