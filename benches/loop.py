@@ -24,13 +24,14 @@ PHASE_STEP_PS = 20.0           # div_clk made late by this from comparison STEP_
 STEP_AT = 4
 CYCLES = 10
 SIGN_MARGIN_PS = 6.0           # codes are judged where the phase error is larger than this
+LOCK_BOUND_PS = 16.0           # in lock before the step: within two nominal TDC steps
 
 # SETTLING RUN
 # The transistor TDC costs about 14 s of CPU a reference cycle, so the run is
 # kept to the acquisition from a phase error and a hold of 64 cycles.
 RESET_TIME = 20e-9
 PHASE_ERROR_PS = 40.0          # div_clk late at the start
-SETTLE_CYCLES = 220
+SETTLE_CYCLES = 150
 SETTLE_BOUND = 1               # abs(code) in lock
 HOLD_CYCLES = 64
 
@@ -178,7 +179,8 @@ def transistor_deck(fit, integrator, edges, stop, name):
     integrator_lsb = int(round(integrator * 2 ** decks.FRACTION_BITS))
     model_line = decks.compile_logic(folder, fit["coarse"], integrator_lsb, reset_cycles=1)
     step = 1 / (decks.TARGET_HZ * 50)
-    body = [decks.reference_pwl(edges, stop), decks.transistor_loop(),
+    body = [decks.reference_pwl(edges, stop),
+            decks.transistor_loop(fit["coarse"], int(integrator)),
             decks.logic(model_line, 2e-9), f"""
 .option method=trap
 .control
@@ -248,15 +250,21 @@ def judge_cycles(run, vdd, first):
         if abs(error) > SIGN_MARGIN_PS * 1e-12 and np.sign(code) != np.sign(error):
             sign_faults += 1
 
+    # in lock before the step, then a correction that shortens the DCO period and
+    # pulls the phase error back
+    lock_fault = int(np.any(np.abs(errors[1:STEP_AT]) > LOCK_BOUND_PS * 1e-12))
     periods = np.diff(div_edges)
     before = periods[1:STEP_AT]
     after = periods[STEP_AT + 2:]
-    correction_fault = int(before.size == 0 or after.size == 0 or np.mean(after) >= np.mean(before))
+    late = errors[STEP_AT + 3:]
+    correction_fault = int(before.size == 0 or after.size == 0 or late.size == 0
+                           or np.mean(after) >= np.mean(before)
+                           or np.mean(late) >= errors[STEP_AT])
 
     window = time >= first
     power = -vdd * np.trapezoid(run["ivdd"][window], time[window]) / (time[window][-1] - time[window][0])
     return {"count_errors": count_errors, "sign_faults": sign_faults,
-            "correction_fault": correction_fault, "power_mw": power * 1e3,
+            "lock_fault": lock_fault, "correction_fault": correction_fault, "power_mw": power * 1e3,
             "errors_ps": errors * 1e12, "codes": codes, "periods_ns": periods * 1e9}
 
 
@@ -314,9 +322,10 @@ def main():
     print("cycle_periods_ns: " + " ".join(f"{p:.5f}" for p in cycles["periods_ns"]))
     print(f"count_errors = {cycles['count_errors'] + fit['divider_count_errors']}")
     print(f"sign_faults = {cycles['sign_faults']}")
+    print(f"start_lock_fault = {cycles['lock_fault']}")
     print(f"correction_fault = {cycles['correction_fault']}")
     faults = (settle_faults + cycles["count_errors"] + fit["divider_count_errors"]
-              + cycles["sign_faults"] + cycles["correction_fault"])
+              + cycles["sign_faults"] + cycles["lock_fault"] + cycles["correction_fault"])
     print(f"lock_faults = {faults}")
     print(f"power_mw = {cycles['power_mw']:.2f}")
 

@@ -127,13 +127,17 @@ def reference_pwl(rising_edges, stop, edge_s=50e-12):
     return "vref ref_src 0 pwl(" + " ".join(points) + ")\n"
 
 
-def transistor_loop(kick_amps=1e-3):
+def transistor_loop(coarse_code, fine_count, kick_amps=1e-3):
     """Every analog block on transistors, driven by the logic through kit buffers."""
     fine = " ".join(f"f{i}" for i in range(32))
     coarse = " ".join(f"c{i}" for i in range(6))
     q = " ".join(f"q{i}" for i in range(8))
     drivers = [f"xbf{i} f{i} fine{i} vdd_bench 0 sg13g2_buf_1" for i in range(32)]
     drivers += [f"xbc{i} c{i} coarse{i} vdd_bench 0 sg13g2_buf_1" for i in range(6)]
+    levels = [f"v(c{i})={{vdd}}" if (coarse_code >> i) & 1 else f"v(c{i})=0" for i in range(6)]
+    levels += [f"v(f{i})={{vdd}}" if i < fine_count else f"v(f{i})=0" for i in range(32)]
+    levels.append("v(div_rst_pin)={vdd}")
+    initial = "\n".join(".ic " + " ".join(levels[first:first + 10]) for first in range(0, len(levels), 10))
     return f"""
 * SUPPLIES
 * The IP has its own supply source, so that its power is read apart from the bench's drivers.
@@ -150,6 +154,11 @@ xref_logic2 ref_logic ref_logic_b vdd_bench 0 sg13g2_inv_1
 * CODE AND RESET DRIVERS
 {chr(10).join(drivers)}
 xbrst div_rst_pin div_rst vdd_bench 0 sg13g2_buf_1
+
+* The logic's outputs are undefined at the operating point, which would leave the
+* banks' switch nodes at mid-rail; they then recover through the bias resistors
+* for over 100 ns with the switches partly on. The code pins start at the preset.
+{initial}
 
 * ANALOG TOP
 xtop vdd 0 iref ref_clk div_rst_pin {coarse}
