@@ -23,7 +23,30 @@ bias (current mirrors from iref) feeds the DCO supply source and the CML stages
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is from a schematic run (no block is drawn yet), made by
+`signoff sim signoff/bomrell.toml BENCH --corner tt,ss,ff` on the committed
+sources. The model, the phase noise, the spur, the start-up mode, the phase
+spread and the duty-cycle corrector are not built yet, so their rows are open
+(see signoff/pending).
+
+| Row | Limit | tt | ss | ff | Bench |
+|---|---|---|---|---|---|
+| range_low (GHz) | <= 3.90 | 3.690 | 3.535 | 3.868 | tuning |
+| range_high (GHz) | >= 4.10 | 4.303 | 4.134 | 4.500 | tuning |
+| fine_step (MHz) | <= 0.8 | 0.694 | 0.761 | 0.586 | tuning |
+| fine_span (coarse steps) | >= 2 | 2.144 | 2.296 | 2.122 | tuning |
+| coarse_step (MHz) | 8 to 12 | 10.08 | 10.57 | 8.72 | tuning |
+| stress (V) | <= 1.6 | 1.455 | 1.350 | 1.542 | tuning |
+| tdc_step (ps) | <= 12 | 7.50 | 10.53 | 5.53 | tdc |
+| tdc_step, mismatch (ps) | <= 12 | 15.0 (worst of 4 samples, open) | | | tdc |
+| divider_margin (wrong counts at 4.8 GHz) | 0 | 0 | 0 | 0 | divider |
+| restart_edge (ps, project row) | <= 500 | 240 | 366 | 386 | restart |
+LOOP_ROWS
+
+The DCO draws 12.0 mA at tt (tuning bench). The TDC's thresholds sit at -3 to +4
+steps with threshold 3 within 0.33 ps of the lock point at every corner (tdc
+bench), so codes -1 and +1 are each about one step wide and there is no zero level.
+
 
 ## Sign-off
 

@@ -15,3 +15,11 @@ Seen in the loop closed on behavioural blocks (behavioural DCO, divider and TDC,
 Cause: in track a saturated code moves the integrator by only 7/512 fine unit a cycle, and the proportional path adds 0.66 unit, so a step of 2.9 units takes over 200 cycles while the phase runs far outside the TDC's range. The loop is a bang-bang loop in lock, and its slew rate, not its small-signal bandwidth, sets this.
 
 Fix: not made yet. The model sets the track gains at every corner and must show the largest frequency step that track follows. The coarse handover's slip (an open item) is the same limit.
+
+## DCO slow and weak in the first ten-cycle run
+
+Seen in the first ten-cycle run with every block on transistors (loop bench at tt, schematic, coarse 36, fine 12): div_clk's period was 8.15 ns, so the DCO ran near 3.926 GHz instead of the fitted 4.000 GHz, with a tap swing of about 0.41 V a side instead of 0.73 V. Both crept back over the 100 ns of the run. The phase error grew past 1 ns and the code sat at +9. The first version of the bench's checks still read 0 faults, because the count was right, the codes had the right sign and the DCO's period did shorten.
+
+Cause: the logic's outputs in d_cosim are undefined at the operating point, so the code pins started at mid-rail. The banks' switch nodes took their operating point there and, once the codes settled, recovered through their bias resistors over more than 100 ns with the switches partly on, which adds loss and capacitance. A deck with the same cells and the codes set by resistors ran at 3.9997 GHz with 0.73 V, and the same logic-driven deck with the code pins held at the preset during the operating point ran at 4.0000 GHz with 0.73 V (15 ns runs at tt, plain ngspice).
+
+Fix: the bench holds the code pins and div_rst at the preset levels during the operating point. The checks now also require the loop to be in lock before the phase step (error within 16 ps) and the phase error to shrink after it. The slow recovery of the banks from a mid-rail code is a property of the DCO that a power-up with undefined codes would show, and it stays in the open items with the start-up bench.
