@@ -41,9 +41,18 @@ spread and the duty-cycle corrector are not built yet, so their rows are open
 | tdc_step, mismatch (ps) | <= 12 | 15.0 (worst of 4 samples, open) | | | tdc |
 | divider_margin (wrong counts at 4.8 GHz) | 0 | 0 | 0 | 0 | divider |
 | restart_edge (ps, project row) | <= 500 | 240 | 366 | 386 | restart |
-LOOP_ROWS
+| lock_typical, lock_corners (faults) | 0 | 0 | 0 | 0 | loop |
+| power (mW, all analog blocks and the pin load) | <= 90 (stretch 60) | 22.03 | 19.34 | 24.78 | loop |
 
-The DCO draws 12.0 mA at tt (tuning bench). The TDC's thresholds sit at -3 to +4
+The loop bench fits a behavioural DCO and divider to transistor runs at the
+corner, settles the loop with them around the transistor TDC and the logic in
+d_cosim (from a 40 ps phase error, settled within 5 cycles of the loop's start at
+every corner and held for the rest of 150 cycles), then runs ten reference
+cycles with every analog block on transistors. Those start in lock (phase error
+within 3.1 ps), take a 20 ps phase step, and pull the error back to 8.3 ps (tt)
+and 11.5 ps (ss) within six cycles, with exactly 32 DCO cycles in every div_clk
+period. doc/lock_transient.png shows the settling run at tt. The DCO draws 12.0 mA
+at tt (tuning bench). The TDC's thresholds sit at -3 to +4
 steps with threshold 3 within 0.33 ps of the lock point at every corner (tdc
 bench), so codes -1 and +1 are each about one step wide and there is no zero level.
 

@@ -44,7 +44,7 @@ The tuning rows were timed with `signoff sim -j 2 signoff/bomrell.toml tuning --
 |---|---|---|---|
 | tuning | 20 or 21 DCO runs of 8 ns | 9.6 tt, 8.9 ss, 9.4 ff (timed, wall) | 28 |
 | model | DCO gain (3 runs), impulse sensitivity (30 ns at 200 steps a cycle), .noise, TDC and divider decks | about 15 | 45 |
-| loop | DCO and divider again, behavioural settling run, ten transistor reference cycles | about 25 | 75 |
+| loop | DCO and divider fit (8 runs), settling run of 150 cycles with the transistor TDC, beside a probe and ten transistor reference cycles (two threads) | about 75 CPU, 43 wall (timed) | 225 |
 | startup | one 15 ns DCO run | 1 | 3 |
 | spread | 10 mismatch samples of 12 ns | 10 (tt only) | 10 |
 | spur | 100 ns at 50 steps a cycle | 7 | 21 |
@@ -55,3 +55,7 @@ The tuning rows were timed with `signoff sim -j 2 signoff/bomrell.toml tuning --
 Spread over the 8 cores, 217 CPU minutes take about 30 minutes of wall time if the longest job (the loop at one corner, about 25 minutes) starts first. This fits CI's 120 minutes with room and sits at the 30-minute aim. The loop and spur benches are the ones to shorten if the aim must be met, for example with fewer bank devices in the loop's DCO or a spur run at fewer steps a cycle.
 
 Note that `signoff sim` empties its output folder on every call, so the three corners of the tuning bench must run in one call (as above) for benches/plot_tuning.py to find them together.
+
+## Loop bench, timed
+
+`signoff sim -j 3 signoff/bomrell.toml loop --corner tt,ss,ff` (schematic) took 43 minutes of wall time for the three corners side by side. The fit took 8 to 12 minutes a corner. The settling run costs about 14 s of CPU a reference cycle, because each clock edge runs the TDC's 337 devices at steps of about 4 ps, so its 150 cycles took about 30 minutes. The probe and the ten transistor cycles ran beside it in a second thread and took about 20 minutes. The loop bench is the longest job of a CI run, so the whole run takes about an hour of wall time, over the 30-minute aim and inside the 120-minute limit.
