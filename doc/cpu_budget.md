@@ -48,11 +48,13 @@ The tuning rows were timed with `signoff sim -j 2 signoff/bomrell.toml tuning --
 | startup | one 15 ns DCO run | 1 | 3 |
 | spread | 10 mismatch samples of 12 ns | 10 (tt only) | 10 |
 | spur | 100 ns at 50 steps a cycle | 7 | 21 |
-| tdc, divider, dcc | no DCO on transistors | about 5 | 15 |
+| tdc | 161 comparisons at trtol 1 | 12 tt, 8 ss, 14 ff (timed) | 34 |
+| tdc, mismatch | 10 samples at tt | 120 | 120 |
+| divider, restart, outbuf, dcc | no DCO on transistors | about 5 | 15 |
 | four faults | short rows again at every corner | | about 20 |
-| total | | | about 217 |
+| total | | | about 540 |
 
-Spread over the 8 cores, 217 CPU minutes take about 30 minutes of wall time if the longest job (the loop at one corner, about 25 minutes) starts first. This fits CI's 120 minutes with room and sits at the 30-minute aim. The loop and spur benches are the ones to shorten if the aim must be met, for example with fewer bank devices in the loop's DCO or a spur run at fewer steps a cycle.
+Spread over the 8 cores, about 540 CPU minutes take a little over an hour of wall time, and the loop at one corner (43 minutes of wall time) sets the floor. This fits CI's 120 minutes but misses the 30-minute aim. The settling run with the transistor TDC and the TDC's own mismatch samples are the ones to shorten, for example with a TDC deck that steps the latches more coarsely where no decision is made.
 
 Note that `signoff sim` empties its output folder on every call, so the three corners of the tuning bench must run in one call (as above) for benches/plot_tuning.py to find them together.
 
