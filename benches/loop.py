@@ -235,7 +235,7 @@ def judge_cycles(run, vdd, first):
     dco_edges = measure.crossings(time, run["t0p"] - run["t0n"], 0.0, "rise")
     div_edges = div_edges[div_edges >= first - 1e-12]
     counts = measure.cycles_between(dco_edges, div_edges)
-    count_errors = int(np.sum(counts != decks.RATIO))
+    count_errors = int(np.sum(counts != decks.RATIO)) + max(0, CYCLES + 1 - div_edges.size)
 
     errors = measure.phase_errors(ref_edges, div_edges)
     sign_faults = 0
