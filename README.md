@@ -25,7 +25,8 @@ bias (current mirrors from iref) feeds the DCO supply source and the CML stages
 
 Every figure below is from a schematic run (no block is drawn yet), made by
 `signoff sim signoff/bomrell.toml BENCH --corner tt,ss,ff` on the committed
-sources. The model, the phase noise, the spur, the start-up mode, the phase
+sources; the TDC's mismatch figure is from the full `signoff run` of CI
+(`.ci/run` on a clean clone, which ended in SIGNOFF OPEN after 61 minutes). The model, the phase noise, the spur, the start-up mode, the phase
 spread and the duty-cycle corrector are not built yet, so their rows are open
 (see signoff/pending).
 
@@ -38,7 +39,7 @@ spread and the duty-cycle corrector are not built yet, so their rows are open
 | coarse_step (MHz) | 8 to 12 | 10.08 | 10.57 | 8.72 | tuning |
 | stress (V) | <= 1.6 | 1.455 | 1.350 | 1.542 | tuning |
 | tdc_step (ps) | <= 12 | 7.50 | 10.53 | 5.53 | tdc |
-| tdc_step, mismatch (ps) | <= 12 | 15.0 (worst of 4 samples, open) | | | tdc |
+| tdc_step, mismatch (ps) | <= 12 | 17.5 (worst of 10 samples, 5 over, open) | | | tdc |
 | divider_margin (wrong counts at 4.8 GHz) | 0 | 0 | 0 | 0 | divider |
 | restart_edge (ps, project row) | <= 500 | 240 | 366 | 386 | restart |
 | lock_typical, lock_corners (faults) | 0 | 0 | 0 | 0 | loop |
