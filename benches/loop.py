@@ -33,6 +33,7 @@ RESET_TIME = 20e-9
 PHASE_ERROR_PS = 40.0          # div_clk late at the start
 SETTLE_CYCLES = 150
 SETTLE_BOUND = 1               # abs(code) in lock
+BEHAVIOURAL_TDC_STEP_PS = 8.0  # for the loop closed on behavioural blocks alone
 HOLD_CYCLES = 64
 
 
@@ -63,7 +64,7 @@ def settle(fit, tdc="transistor", name="settle"):
     if tdc == "transistor":
         body.append(decks.transistor_tdc())
     else:
-        body.append(decks.behavioural_tdc(fit["tdc_step_ps"], offset_ps))
+        body.append(decks.behavioural_tdc(BEHAVIOURAL_TDC_STEP_PS, offset_ps))
     body.append(decks.logic(model_line, RESET_TIME))
     body.append(f"""
 vvdd vdd 0 {{vdd}}
