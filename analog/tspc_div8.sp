@@ -14,7 +14,7 @@ XMR2 rstb rst vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 * ring of period 8. The clock is low throughout reset, because tspc_div2
 * holds its output low, so each reset device sets a node that no flop drives.
 * Every flop uses 1 um devices, enough for 1.2 GHz at ss, with a 0.5 um
-* first-stage NMOS so the PMOS side wins the precharge.
+* first-stage NMOS.
 XMF0_1 f0a d0 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 XMF0_2 f0b ck f0a vdd sg13_lv_pmos w=1u l=0.13u ng=1
 XMF0_3 f0b d0 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
