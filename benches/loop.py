@@ -8,6 +8,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model"))
 import dco_sim  # noqa: E402
 import loop_decks as decks  # noqa: E402
 import measure  # noqa: E402

@@ -1,4 +1,4 @@
-"""Waveform measurements shared by the benches: edges, frequency, counts, settling."""
+"""Waveform readers of the product: edges, frequency, counts and settling."""
 
 import numpy as np
 
