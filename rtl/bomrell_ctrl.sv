@@ -1,32 +1,70 @@
-// Loop controller of the Bomrell PLL, started from preset codes.
+// Loop controller of the Bomrell PLL.
 module bomrell_ctrl #(
-  parameter logic [5:0]  CoarsePreset   = 6'd32,
-  parameter logic [17:0] IntegPreset    = 18'(16 << 12), // 6.12 fine units
-  parameter int          DivResetCycles = 4,             // div_rst high after reset release
+  // start-up
+  parameter logic [7:0]  ControlReset   = 8'h00,         // bit 0: manual mode from reset
+  parameter logic [5:0]  CoarsePreset   = 6'd32,         // coarse override at reset
+  parameter logic [17:0] IntegPreset    = 18'(16 << 12), // manual preset, 6.12 fine units
+  parameter logic [5:0]  DccTrimReset   = 6'd32,
+  parameter int          BiasWaitCycles = 256,
+  parameter int          DivResetCycles = 4,
+  parameter int          AcquireTimeout = 4000,
+  // band search
+  parameter int          Window5        = 1024,
+  parameter int          Window4        = 1024,
+  parameter int          Window3        = 1024,
+  parameter int          Window2        = 1024,
+  parameter int          Window1        = 1024,
+  parameter int          Window0        = 2048,
+  parameter int          CountUnits     = 11469,         // 2.8 units a count
+  // filter
+  parameter int          KpAcquire      = 1152,
+  parameter int          KiAcquire      = 16,
+  parameter int          KpTrack        = 384,
+  parameter int          KiTrack        = 8,
+  parameter int          SlewCode       = 5,
+  parameter int          HandoverUnits  = 59392,         // 14.5 units
+  parameter int          HandoverHold   = 16,
+  // lock
   parameter int          AcquireCycles  = 32,
   parameter int          LockCycles     = 64
 ) (
   input  logic              ref_clk,
-  input  logic              rst_n,      // asynchronous, active low
+  input  logic              rst_n,           // asynchronous, active low
+  input  logic              div_clk,
   input  logic [7:0]        tdc_q,
+  input  logic [2:0]        reg_addr,
+  input  logic [7:0]        reg_wdata,
+  input  logic              reg_we,
+  output logic [7:0]        reg_rdata,
   output logic [5:0]        coarse,
   output logic [31:0]       fine,
   output logic              div_rst,
   output logic              lock,
-  output logic signed [4:0] dbg_code,   // code as captured
-  output logic [17:0]       dbg_integ,  // integrator, integer part in [17:12]
-  output logic              dbg_track
+  output logic [5:0]        dcc_trim,
+  output logic signed [4:0] dbg_code,        // code as captured
+  output logic [17:0]       dbg_integ,       // integrator, integer part in [17:12]
+  output logic              dbg_track,
+  output logic [3:0]        dbg_state,
+  output logic              dbg_cal_fail,
+  output logic              dbg_loop_enable
 );
 
-  localparam int FracBits = 12;
-  localparam int IntBits  = 6;
-  localparam int Width    = IntBits + FracBits;
-  localparam int Units    = 32;
+  localparam int FracBits    = 12;
+  localparam int IntBits     = 6;
+  localparam int Width       = IntBits + FracBits;
+  localparam int Units       = 32;
+  localparam int CountBits   = 12;
+  localparam int CentreUnits = 16;
 
-  // Fine register leaves reset at the preset so the DCO never sees an empty bank.
-  localparam int          PresetUnits = int'(IntegPreset[Width-1:FracBits]);
-  localparam logic [32:0] FineFill    = (33'd1 << PresetUnits) - 33'd1;
-  localparam logic [31:0] FineReset   = FineFill[31:0];
+  localparam logic [3:0] StateSearch  = 4'd2; // sequencer state codes
+  localparam logic [3:0] StateRestart = 4'd3;
+
+  // The fine register leaves reset at the preset, so the DCO never sees an
+  // empty bank.
+  localparam int          ResetUnits = ControlReset[0] ? int'(IntegPreset[Width-1:FracBits])
+                                                       : CentreUnits;
+  localparam logic [32:0] FineFill   = (33'd1 << ResetUnits) - 33'd1;
+  localparam logic [31:0] FineReset  = FineFill[31:0];
 
   // RESET SYNCHRONISER
   logic [1:0] rst_sync_q;
@@ -42,40 +80,129 @@ module bomrell_ctrl #(
 
   assign rst_sync_n = rst_sync_q[1];
 
-  // DIVIDER RESTART AND LOOP ENABLE
-  // The loop waits two cycles after the release because the first div_clk edge
-  // and the TDC code that follows it are not yet meaningful.
-  localparam int RestartBits = $clog2(DivResetCycles + 1);
+  // REGISTERS
+  logic       lock_q;
+  logic       track;
+  logic       cal_fail;
+  logic [3:0] state;
+  logic [5:0] coarse_q;
+  logic [Width-1:0] integ;
+  logic       manual_mode;
+  logic       restart;
+  logic       hold;
+  logic       handover_off;
+  logic       slew_off;
+  logic [5:0] coarse_override;
+  logic [7:0] fine_override;
+  logic [1:0] gain_select;
 
-  logic [RestartBits-1:0] restart_count_q;
-  logic                   div_rst_q;
-  logic [1:0]             enable_q;
-  logic                   loop_enable;
+  regs #(
+    .ControlReset(ControlReset),
+    .CoarseReset (CoarsePreset),
+    .FineReset   (IntegPreset[Width-1:10]),
+    .GainReset   (2'd0),
+    .DccTrimReset(DccTrimReset)
+  ) u_regs (
+    .clk_i            (ref_clk),
+    .rst_ni           (rst_sync_n),
+    .addr_i           (reg_addr),
+    .wdata_i          (reg_wdata),
+    .we_i             (reg_we),
+    .rdata_o          (reg_rdata),
+    .lock_i           (lock_q),
+    .track_i          (track),
+    .cal_fail_i       (cal_fail),
+    .state_i          (state),
+    .coarse_i         (coarse_q),
+    .integ_i          (integ),
+    .manual_o         (manual_mode),
+    .restart_o        (restart),
+    .hold_o           (hold),
+    .handover_off_o   (handover_off),
+    .slew_off_o       (slew_off),
+    .coarse_override_o(coarse_override),
+    .fine_override_o  (fine_override),
+    .gain_select_o    (gain_select),
+    .dcc_trim_o       (dcc_trim)
+  );
 
-  always_ff @(posedge ref_clk or negedge rst_sync_n) begin : restart
-    if (!rst_sync_n) begin
-      restart_count_q <= '0;
-      div_rst_q       <= 1'b1;
-      enable_q        <= 2'b00;
-    end else begin
-      if (div_rst_q) begin
-        if (restart_count_q == RestartBits'(DivResetCycles - 1)) begin
-          div_rst_q <= 1'b0;
-        end else begin
-          restart_count_q <= restart_count_q + 1'b1;
-        end
-      end
-      enable_q <= {enable_q[0], ~div_rst_q};
-    end
-  end
+  // DIV_CLK COUNT
+  logic [CountBits-1:0] div_count;
 
-  assign loop_enable = enable_q[1];
+  div_counter #(
+    .CountBits(CountBits)
+  ) u_div_counter (
+    .div_clk_i(div_clk),
+    .ref_clk_i(ref_clk),
+    .rst_ni   (rst_n),
+    .count_o  (div_count)
+  );
+
+  // SEQUENCER AND BAND SEARCH
+  logic             search_start;
+  logic             search_done;
+  logic             search_fail;
+  logic [5:0]       search_coarse;
+  logic [Width-1:0] search_preset;
+  logic             manual;
+  logic             div_rst_q;
+  logic             loop_enable;
+  logic             loss;
+
+  sequencer #(
+    .BiasWaitCycles(BiasWaitCycles),
+    .DivResetCycles(DivResetCycles),
+    .AcquireTimeout(AcquireTimeout)
+  ) u_sequencer (
+    .clk_i         (ref_clk),
+    .rst_ni        (rst_sync_n),
+    .manual_i      (manual_mode),
+    .restart_i     (restart),
+    .search_done_i (search_done),
+    .search_fail_i (search_fail),
+    .track_i       (track),
+    .lock_i        (lock_q),
+    .loss_i        (loss),
+    .state_o       (state),
+    .search_start_o(search_start),
+    .manual_o      (manual),
+    .div_rst_o     (div_rst_q),
+    .loop_enable_o (loop_enable),
+    .cal_fail_o    (cal_fail)
+  );
+
+  band_search #(
+    .CountBits  (CountBits),
+    .FracBits   (FracBits),
+    .IntBits    (IntBits),
+    .Window5    (Window5),
+    .Window4    (Window4),
+    .Window3    (Window3),
+    .Window2    (Window2),
+    .Window1    (Window1),
+    .Window0    (Window0),
+    .NeighbourWindow(Window0),
+    .CountUnits (CountUnits),
+    .CentreUnits(CentreUnits)
+  ) u_band_search (
+    .clk_i      (ref_clk),
+    .rst_ni     (rst_sync_n),
+    .start_i    (search_start),
+    .div_count_i(div_count),
+    .busy_o     (),
+    .done_o     (search_done),
+    .fail_o     (search_fail),
+    .coarse_o   (search_coarse),
+    .preset_o   (search_preset),
+    .count_o    ()
+  );
 
   // TDC CAPTURE
   // Captured on the falling edge, half a period after the comparison. From here
   // to the fine register is a half-cycle path.
   logic [7:0]        tdc_capture_q;
   logic signed [4:0] code;
+  logic signed [4:0] filter_code;
 
   always_ff @(negedge ref_clk or negedge rst_sync_n) begin : tdc_capture
     if (!rst_sync_n) begin
@@ -93,43 +220,104 @@ module bomrell_ctrl #(
     .code_o (code)
   );
 
-  // LOCK AND FILTER SETTING
-  logic track;
+  assign filter_code = hold ? 5'sd0 : code;
 
+  // LOCK
   lock_detect #(
     .CodeBits     (5),
+    .CountBits    (CountBits),
     .AcquireCycles(AcquireCycles),
     .LockCycles   (LockCycles)
   ) u_lock_detect (
+    .clk_i      (ref_clk),
+    .rst_ni     (rst_sync_n),
+    .enable_i   (loop_enable),
+    .code_i     (code),
+    .div_count_i(div_count),
+    .track_o    (track),
+    .lock_o     (lock_q),
+    .loss_o     (loss)
+  );
+
+  // COARSE HANDOVER
+  logic               step_down;
+  logic               step_up;
+  logic signed [Width:0] shift;
+  logic               boost;
+
+  coarse_handover #(
+    .FracBits     (FracBits),
+    .IntBits      (IntBits),
+    .HandoverUnits(HandoverUnits),
+    .HandoverHold (HandoverHold)
+  ) u_coarse_handover (
     .clk_i   (ref_clk),
     .rst_ni  (rst_sync_n),
-    .enable_i(loop_enable),
-    .code_i  (code),
-    .track_o (track),
-    .lock_o  (lock)
+    .enable_i(loop_enable && track && !handover_off && !hold),
+    .integ_i (integ),
+    .coarse_i(coarse_q),
+    .down_o  (step_down),
+    .up_o    (step_up),
+    .shift_o (shift),
+    .boost_o (boost)
   );
+
+  // COARSE REGISTER
+  always_ff @(posedge ref_clk or negedge rst_sync_n) begin : coarse_register
+    if (!rst_sync_n) begin
+      coarse_q <= CoarsePreset;
+    end else if (state == StateSearch) begin
+      coarse_q <= search_coarse;
+    end else if (state == StateRestart && manual) begin
+      coarse_q <= coarse_override;
+    end else if (step_down) begin
+      coarse_q <= coarse_q - 1'b1;
+    end else if (step_up) begin
+      coarse_q <= coarse_q + 1'b1;
+    end
+  end
+
+  // FILTER SETTING AND PRESET
+  // Gain select 1 forces the acquire gains and 2 the track gains; both turn
+  // off the slew rule and the hold after a handover.
+  logic             automatic_gains;
+  logic             filter_track;
+  logic [Width-1:0] preset;
+
+  assign automatic_gains = gain_select == 2'd0 || gain_select == 2'd3;
+  assign filter_track    = automatic_gains ? track : gain_select == 2'd2;
+  assign preset          = manual ? {fine_override, IntegPreset[9:0]} : search_preset;
 
   // FILTER, MODULATOR, DECODE
   logic [Width-1:0]   word;
-  logic [Width-1:0]   integ;
   logic [IntBits-1:0] count;
   logic [Units-1:0]   fine_d;
   logic [Units-1:0]   fine_q;
+  logic               acquire_gains;
 
   loop_filter #(
-    .FracBits(FracBits),
-    .IntBits (IntBits),
-    .CodeBits(5),
-    .FineMax (Units)
+    .FracBits (FracBits),
+    .IntBits  (IntBits),
+    .CodeBits (5),
+    .FineMax  (Units),
+    .KpAcquire(KpAcquire),
+    .KiAcquire(KiAcquire),
+    .KpTrack  (KpTrack),
+    .KiTrack  (KiTrack),
+    .SlewCode (SlewCode)
   ) u_loop_filter (
-    .clk_i   (ref_clk),
-    .rst_ni  (rst_sync_n),
-    .load_i  (~loop_enable),
-    .track_i (track),
-    .code_i  (code),
-    .preset_i(IntegPreset),
-    .word_o  (word),
-    .integ_o (integ)
+    .clk_i    (ref_clk),
+    .rst_ni   (rst_sync_n),
+    .load_i   (~loop_enable),
+    .track_i  (filter_track),
+    .fast_i   (automatic_gains && boost),
+    .slew_i   (automatic_gains && !slew_off),
+    .code_i   (filter_code),
+    .preset_i (preset),
+    .shift_i  (shift),
+    .word_o   (word),
+    .integ_o  (integ),
+    .acquire_o(acquire_gains)
   );
 
   sigma_delta #(
@@ -161,17 +349,65 @@ module bomrell_ctrl #(
   end
 
   // OUTPUTS
-  assign coarse    = CoarsePreset;
-  assign fine      = fine_q;
-  assign div_rst   = div_rst_q;
-  assign dbg_code  = code;
-  assign dbg_integ = integ;
-  assign dbg_track = track;
+  assign coarse          = coarse_q;
+  assign fine            = fine_q;
+  assign div_rst         = div_rst_q;
+  assign lock            = lock_q;
+  assign dbg_code        = code;
+  assign dbg_integ       = integ;
+  assign dbg_track       = track;
+  assign dbg_state       = state;
+  assign dbg_cal_fail    = cal_fail;
+  assign dbg_loop_enable = loop_enable;
 
 `ifndef SYNTHESIS
+  // R7 LATENCY
+  // The code captured at a falling edge must set fine at the next rising
+  // edge. The expected count is rebuilt here from the capture register.
+  int expected_count;
+  bit latency_pending = 1'b0;
+
+  function automatic int ones_of(logic [31:0] bits);
+    int total = 0;
+    for (int i = 0; i < 32; i++) total += int'(bits[i]);
+    return total;
+  endfunction
+
+  always @(posedge ref_clk) begin : latency_expect
+    longint ones;
+    longint kp;
+    longint sum;
+    longint ceiling;
+    longint carry;
+    ones    = ones_of({24'd0, tdc_capture_q});
+    kp      = acquire_gains ? KpAcquire : KpTrack;
+    ceiling = longint'(Units) << FracBits;
+    sum     = longint'(integ) + longint'(shift) + kp * (2 * ones - 7);
+    if (sum < 0) sum = 0;
+    if (sum > ceiling) sum = ceiling;
+    carry   = ((sum % 4096) + longint'(u_sigma_delta.acc_q)) >= 4096;
+    expected_count  = int'(sum / 4096 + carry);
+    latency_pending = rst_sync_n && loop_enable && !hold;
+  end
+
+  always @(negedge ref_clk) begin : check_latency
+    if (latency_pending && rst_sync_n) begin
+      assert (ones_of(fine_q) == expected_count)
+        else $error("fine count %0d, expected %0d from the last capture", ones_of(fine_q),
+                    expected_count);
+    end
+  end
+
   always @(posedge ref_clk) begin : check_frozen
-    if (rst_sync_n && !loop_enable) begin
-      assert (fine_q == FineReset) else $error("fine moved before the loop was enabled");
+    if (rst_sync_n) begin
+      assert (loop_enable || count == preset[Width-1:FracBits])
+        else $error("fine count %0d off the preset while the loop is disabled", count);
+    end
+  end
+
+  always @(posedge ref_clk) begin : check_handover
+    if (rst_sync_n && (step_down || step_up)) begin
+      assert (track && loop_enable) else $error("coarse handover outside track");
     end
   end
 `endif

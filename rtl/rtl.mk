@@ -2,7 +2,7 @@
 
 RTL_ROOT    := $(abspath $(dir $(lastword $(MAKEFILE_LIST)))..)
 RTL_SOURCES := $(sort $(wildcard $(RTL_ROOT)/rtl/*.sv))
-RTL_BENCHES := tdc_decode thermometer loop_filter sigma_delta bomrell_ctrl
+RTL_BENCHES := tdc_decode thermometer loop_filter sigma_delta bomrell_ctrl bomrell_cosim
 RTL_BUILD   := $(RTL_ROOT)/build/rtl
 COSIM_BUILD := $(RTL_ROOT)/build/cosim
 
@@ -29,6 +29,9 @@ rtl-test: $(RTL_BENCHES:%=$(RTL_BUILD)/%_tb.vvp)
 
 $(RTL_BUILD)/%_tb.vvp: $(RTL_ROOT)/tb/%_tb.sv $(RTL_SOURCES) | $(RTL_BUILD)
 	$(IVERILOG) -g2012 -s $*_tb -o $@ $< $(RTL_SOURCES)
+
+$(RTL_BUILD)/bomrell_cosim_tb.vvp: $(RTL_ROOT)/tb/bomrell_cosim_tb.sv $(RTL_ROOT)/tb/cosim/bomrell_cosim.sv $(RTL_SOURCES) | $(RTL_BUILD)
+	$(IVERILOG) -g2012 -s bomrell_cosim_tb -o $@ $< $(RTL_ROOT)/tb/cosim/bomrell_cosim.sv $(RTL_SOURCES)
 
 # SYNTHESIS CHECK
 rtl-synth: | $(RTL_BUILD)

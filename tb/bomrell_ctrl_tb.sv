@@ -15,25 +15,49 @@ module bomrell_ctrl_tb;
   logic signed [4:0] dbg_code;
   logic [17:0]       dbg_integ;
   logic              dbg_track;
+  logic [3:0]        dbg_state;
+  logic              dbg_cal_fail;
+  logic              dbg_loop_enable;
+  logic              div_clk = 1'b0;
+  logic [7:0]        reg_rdata;
+  logic [5:0]        dcc_trim;
   int                failures = 0;
   int                unknown_outputs = 0;
   int                checked_edges = 0;
 
+  // Manual mode from reset with a short bias wait, as the cosimulation runs it.
   bomrell_ctrl #(
-    .CoarsePreset(6'd32),
-    .IntegPreset (IntegPreset)
+    .ControlReset  (8'h01),
+    .CoarsePreset  (6'd32),
+    .IntegPreset   (IntegPreset),
+    .BiasWaitCycles(4)
   ) u_dut (
-    .ref_clk  (ref_clk),
-    .rst_n    (rst_n),
-    .tdc_q    (tdc_q),
-    .coarse   (coarse),
-    .fine     (fine),
-    .div_rst  (div_rst),
-    .lock     (lock),
-    .dbg_code (dbg_code),
-    .dbg_integ(dbg_integ),
-    .dbg_track(dbg_track)
+    .ref_clk        (ref_clk),
+    .rst_n          (rst_n),
+    .div_clk        (div_clk),
+    .tdc_q          (tdc_q),
+    .reg_addr       (3'd0),
+    .reg_wdata      (8'h00),
+    .reg_we         (1'b0),
+    .reg_rdata      (reg_rdata),
+    .coarse         (coarse),
+    .fine           (fine),
+    .div_rst        (div_rst),
+    .lock           (lock),
+    .dcc_trim       (dcc_trim),
+    .dbg_code       (dbg_code),
+    .dbg_integ      (dbg_integ),
+    .dbg_track      (dbg_track),
+    .dbg_state      (dbg_state),
+    .dbg_cal_fail   (dbg_cal_fail),
+    .dbg_loop_enable(dbg_loop_enable)
   );
+
+  // A free-running div_clk at the reference frequency keeps the activity check quiet.
+  initial begin
+    #1.7;
+    forever #(Period / 2) div_clk = ~div_clk;
+  end
 
   // Rising edges at 4 ns + k * 8 ns, as in the cosimulation deck.
   initial begin
@@ -64,7 +88,9 @@ module bomrell_ctrl_tb;
   always @(ref_clk) begin
     #0.1;
     checked_edges++;
-    if ($isunknown({coarse, fine, div_rst, lock, dbg_code, dbg_integ, dbg_track})) begin
+    // XOR reduction: any x or z bit makes the result x.
+    if ((^{coarse, fine, div_rst, lock, dbg_code, dbg_integ, dbg_track, dbg_state,
+           dbg_cal_fail, dbg_loop_enable, reg_rdata, dcc_trim}) === 1'bx) begin
       unknown_outputs++;
       if (unknown_outputs <= 5) $display("FAIL bomrell_ctrl unknown output at %0t", $time);
     end
@@ -111,19 +137,21 @@ module bomrell_ctrl_tb;
            $sformatf("in reset: div_rst=%b lock=%b coarse=%0d fine=%h", div_rst, lock, coarse,
                      fine));
 
-    // COSIMULATION REFERENCE
-    // Full-scale code from reset, rst_n released at 50 ns. The deck must print
-    // the same integrator and fine count at 2, 3 and 4 us.
+    // RAMP AND CLAMP
+    // Full-scale code from reset: 144 LSB a cycle from the first update, then
+    // the clamp at 32 units.
     #(50 - 16) rst_n = 1'b1;
-    #(2000 - 50);
-    $display("REFERENCE t=2000ns integ=%0d fine_count=%0d", dbg_integ, ones(fine));
-    report(dbg_integ == 18'(65536 + 144 * 236), "integrator at 2 us is preset + 144 LSB x 236 cycles");
-    #1000;
-    $display("REFERENCE t=3000ns integ=%0d fine_count=%0d", dbg_integ, ones(fine));
-    report(dbg_integ == 18'(65536 + 144 * 361), "integrator at 3 us is preset + 144 LSB x 361 cycles");
-    #1000;
-    $display("REFERENCE t=4000ns integ=%0d fine_count=%0d", dbg_integ, ones(fine));
-    report(dbg_integ == 18'(32 << 12) && ones(fine) == 32, "integrator and fine clamped at 32 by 4 us");
+    wait_enable(edges);
+    @(posedge ref_clk);
+    #0.5;
+    fine_count = int'(dbg_integ);
+    repeat (100) @(posedge ref_clk);
+    #0.5;
+    report(int'(dbg_integ) - fine_count == 144 * 100,
+           $sformatf("integrator rises %0d LSB in 100 cycles at code +9", int'(dbg_integ) - fine_count));
+    repeat (400) @(posedge ref_clk);
+    #0.5;
+    report(dbg_integ == 18'(32 << 12) && ones(fine) == 32, "integrator and fine clamped at 32 units");
 
     // DIVIDER RELEASE
     restart(8'hFF);
@@ -133,7 +161,7 @@ module bomrell_ctrl_tb;
       edges++;
       #0.5;
     end
-    report(edges == 6, $sformatf("div_rst falls on rising edge %0d after rst_n", edges));
+    report(edges == 11, $sformatf("div_rst falls on rising edge %0d after rst_n", edges));
 
     // FROZEN CODES
     // Held at full scale, the code must not reach fine before the enable.

@@ -14,15 +14,24 @@ module loop_filter_tb;
   logic [17:0]       integ;
   int                failures = 0;
 
+  logic              fast = 1'b0;
+  logic              slew = 1'b0;
+  logic signed [18:0] shift = '0;
+  logic              acquire;
+
   loop_filter u_dut (
-    .clk_i   (clk),
-    .rst_ni  (rst_n),
-    .load_i  (load),
-    .track_i (track),
-    .code_i  (code),
-    .preset_i(preset),
-    .word_o  (word),
-    .integ_o (integ)
+    .clk_i    (clk),
+    .rst_ni   (rst_n),
+    .load_i   (load),
+    .track_i  (track),
+    .fast_i   (fast),
+    .slew_i   (slew),
+    .code_i   (code),
+    .preset_i (preset),
+    .shift_i  (shift),
+    .word_o   (word),
+    .integ_o  (integ),
+    .acquire_o(acquire)
   );
 
   always #4 clk = ~clk;

@@ -1,40 +1,58 @@
 // Cosimulation wrapper of bomrell_ctrl with packed ports for d_cosim.
 `timescale 1ps/1ps
 module bomrell_cosim #(
-  parameter logic [5:0]  CoarsePreset = 6'd32,
-  parameter logic [17:0] IntegPreset  = 18'(16 << 12),
+  parameter logic [5:0]  CoarsePreset   = 6'd32,
+  parameter logic [17:0] IntegPreset    = 18'(16 << 12),
+  parameter int          BiasWaitCycles = 256,
   parameter int          DivResetCycles = 4
 ) (
-  input  wire [9:0]  din,    // {rst_n, ref_clk, tdc_q[7:0]}
+  input  wire [10:0] din,    // {div_clk, rst_n, ref_clk, tdc_q[7:0]}
   output wire [31:0] dfine,  // fine[31:0]
-  output wire [31:0] dstatus // {lock, div_rst, track, code[4:0], coarse[5:0], integ[17:0]}
+  output wire [31:0] dstatus, // {lock, div_rst, track, code[4:0], coarse[5:0], integ[17:0]}
+  output wire [7:0]  dstate  // {cal_fail, loop_enable, 2'b00, state[3:0]}
 );
 
-  // The Icarus shim moves at most 32 bits a port, so the outputs are split in two.
+  // The Icarus shim moves at most 32 bits a port, so the outputs are split.
   logic [5:0]        coarse;
   logic              div_rst;
   logic              lock;
   logic signed [4:0] code;
   logic [17:0]       integ;
   logic              track;
+  logic [3:0]        state;
+  logic              cal_fail;
+  logic              loop_enable;
 
+  // Manual mode from reset: no band search, the loop starts from the presets.
   bomrell_ctrl #(
-    .CoarsePreset(CoarsePreset),
-    .IntegPreset (IntegPreset),
+    .ControlReset  (8'h01),
+    .CoarsePreset  (CoarsePreset),
+    .IntegPreset   (IntegPreset),
+    .BiasWaitCycles(BiasWaitCycles),
     .DivResetCycles(DivResetCycles)
   ) u_bomrell_ctrl (
-    .ref_clk  (din[8]),
-    .rst_n    (din[9]),
-    .tdc_q    (din[7:0]),
-    .coarse   (coarse),
-    .fine     (dfine),
-    .div_rst  (div_rst),
-    .lock     (lock),
-    .dbg_code (code),
-    .dbg_integ(integ),
-    .dbg_track(track)
+    .ref_clk        (din[8]),
+    .rst_n          (din[9]),
+    .div_clk        (din[10]),
+    .tdc_q          (din[7:0]),
+    .reg_addr       (3'd0),
+    .reg_wdata      (8'h00),
+    .reg_we         (1'b0),
+    .reg_rdata      (),
+    .coarse         (coarse),
+    .fine           (dfine),
+    .div_rst        (div_rst),
+    .lock           (lock),
+    .dcc_trim       (),
+    .dbg_code       (code),
+    .dbg_integ      (integ),
+    .dbg_track      (track),
+    .dbg_state      (state),
+    .dbg_cal_fail   (cal_fail),
+    .dbg_loop_enable(loop_enable)
   );
 
   assign dstatus = {lock, div_rst, track, code, coarse, integ};
+  assign dstate  = {cal_fail, loop_enable, 2'b00, state};
 
 endmodule

@@ -1,0 +1,61 @@
+// Coarse step in track when the integrator nears either end of the fine bank.
+module coarse_handover #(
+  parameter int FracBits      = 12,
+  parameter int IntBits       = 6,
+  parameter int LowUnits      = 4,     // step down at or below, integer part
+  parameter int HighUnits     = 28,    // step up at or above
+  parameter int HandoverUnits = 59392, // 6.12, fine units of one coarse step (14.5)
+  parameter int HandoverHold  = 16,    // acquire-gain cycles after a step
+  parameter int Width         = IntBits + FracBits
+) (
+  input  logic                clk_i,
+  input  logic                rst_ni,
+  input  logic                enable_i,  // in track, loop running
+  input  logic [Width-1:0]    integ_i,   // integrator register
+  input  logic [5:0]          coarse_i,  // coarse register
+  output logic                down_o,    // step coarse down at this edge
+  output logic                up_o,      // step coarse up at this edge
+  output logic signed [Width:0] shift_o, // integrator shift at this edge
+  output logic                boost_o    // acquire gains this cycle
+);
+
+  localparam int HoldBits = $clog2(HandoverHold + 1);
+  localparam logic signed [Width:0] Shift = (Width + 1)'(HandoverUnits);
+
+  logic [IntBits-1:0] units;
+
+  // The decision reads registers only, so the coarse code and the integrator
+  // move together at the next edge and the half-cycle path is not lengthened.
+  assign units   = integ_i[Width-1:FracBits];
+  assign down_o  = enable_i && units <= IntBits'(LowUnits) && coarse_i != 6'd0;
+  assign up_o    = enable_i && units >= IntBits'(HighUnits) && coarse_i != 6'd63;
+  assign shift_o = down_o ? Shift : (up_o ? -Shift : '0);
+
+  // ACQUIRE-GAIN HOLD
+  logic [HoldBits-1:0] hold_q;
+
+  always_ff @(posedge clk_i or negedge rst_ni) begin : hold_counter
+    if (!rst_ni) begin
+      hold_q <= '0;
+    end else if (!enable_i) begin
+      hold_q <= '0;
+    end else if (down_o || up_o) begin
+      hold_q <= HoldBits'(HandoverHold);
+    end else if (hold_q != '0) begin
+      hold_q <= hold_q - 1'b1;
+    end
+  end
+
+  assign boost_o = hold_q != '0;
+
+`ifndef SYNTHESIS
+  always @(posedge clk_i) begin : check_step
+    if (rst_ni) begin
+      assert (!(down_o && up_o)) else $error("coarse stepped both ways");
+      assert (HandoverUnits > 0 && HandoverUnits < ((HighUnits - LowUnits - 1) << FracBits))
+        else $error("handover shift %0d would land past the other threshold", HandoverUnits);
+    end
+  end
+`endif
+
+endmodule

@@ -1,0 +1,116 @@
+// Register block of the loop logic on an 8-bit write and read port.
+module regs #(
+  parameter logic [7:0] ControlReset  = 8'h00, // bit 0 set: manual mode from reset
+  parameter logic [5:0] CoarseReset   = 6'd32,
+  parameter logic [7:0] FineReset     = 8'h40, // 6.2 fine units, 16.0
+  parameter logic [1:0] GainReset     = 2'd0,
+  parameter logic [5:0] DccTrimReset  = 6'd32
+) (
+  input  logic        clk_i,
+  input  logic        rst_ni,
+  input  logic [2:0]  addr_i,
+  input  logic [7:0]  wdata_i,
+  input  logic        we_i,
+  output logic [7:0]  rdata_o,
+  // status
+  input  logic        lock_i,
+  input  logic        track_i,
+  input  logic        cal_fail_i,
+  input  logic [3:0]  state_i,
+  input  logic [5:0]  coarse_i,
+  input  logic [17:0] integ_i,
+  // control
+  output logic        manual_o,
+  output logic        restart_o,       // one-cycle pulse
+  output logic        hold_o,
+  output logic        handover_off_o,
+  output logic        slew_off_o,
+  output logic [5:0]  coarse_override_o,
+  output logic [7:0]  fine_override_o, // 6.2 fine units
+  output logic [1:0]  gain_select_o,
+  output logic [5:0]  dcc_trim_o
+);
+
+  localparam logic [2:0] Control        = 3'd0;
+  localparam logic [2:0] CoarseOverride = 3'd1;
+  localparam logic [2:0] FineOverride   = 3'd2;
+  localparam logic [2:0] GainSelect     = 3'd3;
+  localparam logic [2:0] Status         = 3'd4;
+  localparam logic [2:0] CoarseReadback = 3'd5;
+  localparam logic [2:0] FineReadback   = 3'd6;
+  localparam logic [2:0] DccTrim        = 3'd7;
+
+  // Control bit 1 is the restart strobe and never holds a one.
+  localparam logic [7:0] ControlMask = 8'h1D;
+
+  logic [7:0] control_q;
+  logic       restart_q;
+  logic [5:0] coarse_q;
+  logic [7:0] fine_q;
+  logic [1:0] gain_q;
+  logic [5:0] dcc_trim_q;
+  logic [7:0] fine_readback;
+
+  assign fine_readback = integ_i[17:10];
+
+  // WRITE PORT
+  always_ff @(posedge clk_i or negedge rst_ni) begin : write_port
+    if (!rst_ni) begin
+      control_q  <= ControlReset & ControlMask;
+      restart_q  <= 1'b0;
+      coarse_q   <= CoarseReset;
+      fine_q     <= FineReset;
+      gain_q     <= GainReset;
+      dcc_trim_q <= DccTrimReset;
+    end else begin
+      restart_q <= 1'b0;
+      if (we_i) begin
+        case (addr_i)
+          Control: begin
+            control_q <= wdata_i & ControlMask;
+            restart_q <= wdata_i[1];
+          end
+          CoarseOverride: coarse_q   <= wdata_i[5:0];
+          FineOverride:   fine_q     <= (wdata_i > 8'h80) ? 8'h80 : wdata_i;
+          GainSelect:     gain_q     <= wdata_i[1:0];
+          DccTrim:        dcc_trim_q <= wdata_i[5:0];
+          default: ;
+        endcase
+      end
+    end
+  end
+
+  // READ PORT
+  always_comb begin : read_port
+    case (addr_i)
+      Control:        rdata_o = control_q;
+      CoarseOverride: rdata_o = {2'b00, coarse_q};
+      FineOverride:   rdata_o = fine_q;
+      GainSelect:     rdata_o = {6'd0, gain_q};
+      Status:         rdata_o = {lock_i, track_i, cal_fail_i, 1'b0, state_i};
+      CoarseReadback: rdata_o = {2'b00, coarse_i};
+      FineReadback:   rdata_o = fine_readback;
+      default:        rdata_o = {2'b00, dcc_trim_q};
+    endcase
+  end
+
+  assign manual_o          = control_q[0];
+  assign restart_o         = restart_q;
+  assign hold_o            = control_q[2];
+  assign handover_off_o    = control_q[3];
+  assign slew_off_o        = control_q[4];
+  assign coarse_override_o = coarse_q;
+  assign fine_override_o   = fine_q;
+  assign gain_select_o     = gain_q;
+  assign dcc_trim_o        = dcc_trim_q;
+
+`ifndef SYNTHESIS
+  always @(posedge clk_i) begin : check_fields
+    if (rst_ni) begin
+      assert (fine_q <= 8'h80) else $error("fine override %0d above 32 units", fine_q);
+      assert ((control_q & ~ControlMask) == 8'h00) else $error("reserved control bits set");
+    end
+  end
+`endif
+
+endmodule
