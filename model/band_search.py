@@ -1,0 +1,116 @@
+"""Band search and the whole lock sequence from reset release."""
+
+import dataclasses
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from loop_model import PERIOD, DIVIDE, TARGET_HZ, Dco, LoopLogic, simulate  # noqa: E402
+
+
+def window_count(frequency_hz, window, phase):
+    """div_clk edges counted in a window of reference cycles, from a start phase in [0, 1)."""
+    return int(np.floor(phase + window * PERIOD * frequency_hz / DIVIDE))
+
+
+def search(parameters, dco, rng):
+    """MSB-first search with the neighbour check.
+
+    Returns the kept coarse code, the integrator preset (LSB) and the
+    reference cycles used. Every window is counted with fine at 16 units
+    from a random phase of div_clk.
+    """
+    p = parameters
+    code = 0
+    cycles = 0
+
+    # BINARY SEARCH
+    for bit, window in zip(range(5, -1, -1), p.search_windows):
+        trial = code | (1 << bit)
+        count = window_count(dco.frequency(trial, 16), window, rng.random())
+        cycles += p.search_wait + window
+        if count <= window:
+            code = trial
+        last, last_error = trial, window - count
+
+    # NEIGHBOUR CHECK
+    neighbour = last + 1 if last_error > 0 else last - 1
+    kept, error = last, last_error
+    if 0 <= neighbour <= 63:
+        count = window_count(dco.frequency(neighbour, 16), p.neighbour_window, rng.random())
+        cycles += p.search_wait + p.neighbour_window
+        if abs(p.neighbour_window - count) < abs(last_error):
+            kept, error = neighbour, p.neighbour_window - count
+
+    # INTEGRATOR PRESET
+    preset = (16 << p.frac_bits) + error * p.count_units
+    preset = min(max(preset, p.preset_low), p.preset_high)
+    return kept, preset, cycles
+
+
+def lock_sequence(parameters, seed, restart_sign=None):
+    """Reference cycles from reset release to lock, with what happened on the way.
+
+    The restart error is drawn in plus or minus restart_error_ps, or set to
+    its full size with the given sign.
+    """
+    p = parameters
+    rng = np.random.default_rng(seed)
+    dco = Dco(p)
+    cycles = p.sync_cycles + p.bias_wait
+    result = {"searches": 0, "lock_cycles": None, "slipped": False, "loss": False, "fine_range": None}
+
+    for _ in range(p.searches):
+        coarse, preset, used = search(p, dco, rng)
+        result["searches"] += 1
+        cycles += used + p.restart_cycles
+        if restart_sign is None:
+            error_ps = p.restart_error_ps * (2.0 * rng.random() - 1.0)
+        else:
+            error_ps = restart_sign * p.restart_error_ps
+
+        # ACQUISITION AND LOCK COUNT
+        # The run goes on for 512 cycles after lock to look for a loss or a slip.
+        logic = LoopLogic(p, preset, coarse=coarse)
+        first_lock = []
+
+        def done(state, k):
+            if state.lock and not first_lock:
+                first_lock.append(k)
+            if first_lock:
+                return k >= first_lock[0] + 512
+            return not state.track and k >= p.acquire_timeout
+
+        run = simulate(p, p.acquire_timeout + p.lock_cycles + 513, logic, error_s=error_ps * 1e-12, stop=done)
+        result["slipped"] |= bool(np.any(np.abs(run["x"]) > 0.5 * PERIOD))
+        if run["lock_cycle"] is not None:
+            after = run["count"][run["lock_cycle"]:]
+            result["lock_cycles"] = cycles + run["lock_cycle"]
+            result["coarse"] = coarse
+            result["fine_range"] = (int(after.min()), int(after.max()))
+            result["loss"] = run["loss_cycle"] is not None
+            return result
+        cycles += run["code"].size
+    result["cal_fail_cycles"] = cycles
+    return result
+
+
+def lock_sweep(parameters, steps=11, phases=20):
+    """Lock sequences with the target moved across one coarse step in tenths.
+
+    Each position runs with a set of window phases, the first two with the
+    full restart error of each sign.
+    """
+    p = parameters
+    results = []
+    for position in np.linspace(-0.5, 0.5, steps):
+        shifted = dataclasses.replace(p, f16_hz=TARGET_HZ + position * p.coarse_step_hz)
+        for phase in range(phases):
+            sign = (1.0, -1.0)[phase] if phase < 2 else None
+            outcome = lock_sequence(shifted, seed=1000 + phase, restart_sign=sign)
+            outcome["position"] = float(position)
+            results.append(outcome)
+    return results
+

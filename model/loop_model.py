@@ -1,0 +1,557 @@
+#!/usr/bin/env python3
+"""Cycle-by-cycle model of the Bomrell loop at the reference rate."""
+
+import dataclasses
+import json
+import sys
+from collections import deque
+from pathlib import Path
+
+import numpy as np
+from scipy.optimize import nnls
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import jitter  # noqa: E402
+
+REFERENCE_HZ = 125e6
+DIVIDE = 32
+TARGET_HZ = REFERENCE_HZ * DIVIDE
+PERIOD = 1.0 / REFERENCE_HZ
+
+
+@dataclasses.dataclass
+class LoopParameters:
+    # LOGIC, AS IN rtl/
+    frac_bits: int = 12
+    fine_max: int = 32
+    kp_acquire: int = 1152       # LSB of 2^-12 unit a code unit
+    ki_acquire: int = 16
+    kp_track: int = 384
+    ki_track: int = 8
+    slew_code: int = 5
+    handover_units: int = 59392  # 14.5 units
+    handover_hold: int = 16
+    handover_low: int = 4
+    handover_high: int = 28
+    acquire_cycles: int = 32
+    lock_cycles: int = 64
+    loss_window: int = 32
+    loss_count: int = 16
+
+    # SEQUENCER AND BAND SEARCH
+    bias_wait: int = 256
+    search_windows: tuple = (1024, 1024, 1024, 1024, 1024, 2048)
+    search_wait: int = 32
+    neighbour_window: int = 2048
+    count_units: int = 11469     # 2.8 units a count of a 2048 window
+    preset_low: int = 4 << 12
+    preset_high: int = 28 << 12
+    acquire_timeout: int = 4000
+    searches: int = 3
+    sync_cycles: int = 2
+    restart_cycles: int = 6
+
+    # BLOCKS
+    fine_hz_per_unit: float = 0.694e6
+    fine_weights_hz: tuple = None  # 32 unit weights, unit 0 first
+    coarse_step_hz: float = 10.08e6
+    coarse_lock_code: int = 32
+    f16_hz: float = TARGET_HZ
+    thresholds_ps: tuple = (-20.3, -14.3, -7.3, 0.16, 7.2, 13.2, 19.7, 26.7)
+    divider_delay_s: float = 0.0
+    restart_error_ps: float = 500.0
+    white_fm: float = 0.0        # L(f) = white_fm / f^2 + flicker_fm / f^3
+    flicker_fm: float = 0.0
+
+    @property
+    def ceiling(self):
+        return self.fine_max << self.frac_bits
+
+
+# PHASE NOISE
+def fit_phase_noise(offset_hz, dbc_hz):
+    """White-FM and flicker-FM parts (a, b) of L(f) = a/f^2 + b/f^3.
+
+    The fit is least squares on the relative error, with both parts kept
+    non-negative.
+    """
+    offset = np.asarray(offset_hz, dtype=float)
+    level = 10.0 ** (np.asarray(dbc_hz, dtype=float) / 10.0)
+    if offset.ndim != 1 or offset.shape != level.shape or offset.size < 1:
+        raise ValueError("phase noise needs matching one-dimensional offset and level arrays")
+    if not (np.all(np.isfinite(offset)) and np.all(np.isfinite(level)) and np.all(offset > 0)):
+        raise ValueError("phase noise offsets must be positive and finite")
+    basis = np.column_stack([offset ** -2.0, offset ** -3.0]) / level[:, None]
+    (white, flicker), _ = nnls(basis, np.ones(offset.size))
+    return float(white), float(flicker)
+
+
+def dco_noise(parameters, cycles, samples, seed):
+    """Free-running time error of the DCO (s), samples points a reference cycle.
+
+    The fractional frequency y has the one-sided spectrum
+    S_y(f) = 2a/f0^2 + 2b/(f0^2 f), which is 2 L(f) f^2/f0^2. White noise is
+    shaped to it in the frequency domain and integrated to time error.
+    """
+    count = cycles * samples
+    step = PERIOD / samples
+    rng = np.random.default_rng(seed)
+    white = np.fft.rfft(rng.standard_normal(count))
+    frequency = np.fft.rfftfreq(count, step)
+    s_y = np.zeros_like(frequency)
+    s_y[1:] = 2.0 * (parameters.white_fm + parameters.flicker_fm / frequency[1:]) / TARGET_HZ ** 2
+    y = np.fft.irfft(white * np.sqrt(s_y / (2.0 * step)), n=count)
+    return np.concatenate([[0.0], np.cumsum(y) * step])
+
+
+# DCO
+class Dco:
+    def __init__(self, parameters):
+        self.p = parameters
+        if parameters.fine_weights_hz is None:
+            self.fine_hz = parameters.fine_hz_per_unit * (np.arange(parameters.fine_max + 1) - 16)
+        else:
+            weights = np.asarray(parameters.fine_weights_hz, dtype=float)
+            if weights.shape != (parameters.fine_max,):
+                raise ValueError("fine_weights_hz needs one weight a fine unit")
+            total = np.concatenate([[0.0], np.cumsum(weights)])
+            self.fine_hz = total - total[16]
+
+    def frequency(self, coarse, count):
+        p = self.p
+        return p.f16_hz + (coarse - p.coarse_lock_code) * p.coarse_step_hz + self.fine_hz[count]
+
+
+# TDC
+def tdc_code(error_s, thresholds_ps):
+    """Odd code 2n-7 of the phase error (div_clk late is positive).
+
+    The error is wrapped into one reference period first, because the TDC
+    compares each reference edge with the nearest div_clk edge.
+    """
+    wrapped = (error_s + 0.5 * PERIOD) % PERIOD - 0.5 * PERIOD
+    error_ps = wrapped * 1e12
+    ones = 0
+    for threshold in thresholds_ps:
+        if error_ps > threshold:
+            ones += 1
+    return 2 * ones - 7
+
+
+# LOGIC
+class LoopLogic:
+    """Filter, modulator, handover and lock detection, bit for bit as rtl/."""
+
+    def __init__(self, parameters, integrator, coarse=None, track=False, lock=False):
+        p = parameters
+        self.p = p
+        self.integrator = integrator
+        self.accumulator = 0
+        self.coarse = p.coarse_lock_code if coarse is None else coarse
+        self.track = track
+        self.lock = lock
+        self.quiet = 0
+        self.hold = 0
+        self.saturated = deque([0] * p.loss_window, maxlen=p.loss_window)
+        self.saturated_count = 0
+        self.loss = False
+        self.handovers = 0
+        self.mask = (1 << p.frac_bits) - 1
+
+    def clamp(self, value):
+        return min(max(value, 0), self.p.ceiling)
+
+    def count(self):
+        """Fine count while the loop is held (integer part, accumulator clear)."""
+        return self.integrator >> self.p.frac_bits
+
+    def gains(self, code):
+        p = self.p
+        if not self.track or self.hold > 0 or abs(code) >= p.slew_code:
+            return p.kp_acquire, p.ki_acquire
+        return p.kp_track, p.ki_track
+
+    def edge(self, code):
+        """One rising edge on the code captured at the falling edge before it.
+
+        Returns the fine count that the fine register takes at this edge.
+        """
+        p = self.p
+
+        # P+I AND MODULATOR
+        kp, ki = self.gains(code)
+        word = self.clamp(self.integrator + kp * code)
+        integrator = self.clamp(self.integrator + ki * code)
+        total = self.accumulator + (word & self.mask)
+        carry = total >> p.frac_bits
+        self.accumulator = total & self.mask
+        count = (word >> p.frac_bits) + carry
+
+        # COARSE HANDOVER
+        if self.hold > 0:
+            self.hold -= 1
+        if self.track:
+            units = self.integrator >> p.frac_bits
+            if units <= p.handover_low and self.coarse > 0:
+                self.coarse -= 1
+                integrator = self.clamp(integrator + p.handover_units)
+                self.hold = p.handover_hold
+                self.handovers += 1
+            elif units >= p.handover_high and self.coarse < 63:
+                self.coarse += 1
+                integrator = self.clamp(integrator - p.handover_units)
+                self.hold = p.handover_hold
+                self.handovers += 1
+        self.integrator = integrator
+
+        # LOSS OF LOCK
+        saturated = int(code == -7 or code == 9)
+        self.saturated_count += saturated - self.saturated[0]
+        self.saturated.append(saturated)
+        if self.track and self.saturated_count >= p.loss_count:
+            self.loss = True
+
+        # LOCK DETECTION
+        quiet = -1 <= code <= 1
+        if not quiet:
+            self.quiet = 0
+        elif not self.track:
+            if self.quiet == p.acquire_cycles - 1:
+                self.quiet = 0
+                self.track = True
+            else:
+                self.quiet += 1
+        elif not self.lock:
+            if self.quiet == p.lock_cycles - 1:
+                self.lock = True
+            else:
+                self.quiet += 1
+        return count
+
+
+# LOOP
+def simulate(parameters, cycles, logic, error_s=0.0, offset_hz=0.0, step_hz=0.0, step_cycle=None,
+             reference_s=None, noise_s=None, samples=1, stop=None):
+    """Runs the closed loop for a number of reference cycles.
+
+    x[k] is div_clk's delay on reference edge k (s). The fine count taken at
+    edge k sets the DCO over [k, k+1], and it comes from the code of edge k-1,
+    so the loop has one reference cycle of latency. noise_s is the DCO's
+    free-running time error on a grid of samples points a cycle.
+    """
+    p = parameters
+    dco = Dco(p)
+    thresholds = p.thresholds_ps
+    x = np.empty(cycles + 1)
+    frequency = np.empty(cycles)
+    codes = np.empty(cycles, dtype=int)
+    counts = np.empty(cycles, dtype=int)
+    integrators = np.empty(cycles, dtype=int)
+    coarse = np.empty(cycles, dtype=int)
+    lock_cycle = track_cycle = loss_cycle = None
+
+    x[0] = error_s
+    count = logic.count()
+    code = None
+    for k in range(cycles):
+        if code is not None:
+            count = logic.edge(code)
+        if track_cycle is None and logic.track:
+            track_cycle = k
+        if lock_cycle is None and logic.lock:
+            lock_cycle = k
+        if loss_cycle is None and logic.loss:
+            loss_cycle = k
+
+        seen = x[k]
+        if noise_s is not None:
+            seen += noise_s[k * samples]
+        if reference_s is not None:
+            seen -= reference_s[k]
+        code = tdc_code(seen, thresholds)
+
+        f = dco.frequency(logic.coarse, count) + offset_hz
+        if step_cycle is not None and k >= step_cycle:
+            f += step_hz
+        frequency[k] = f
+        x[k + 1] = x[k] + PERIOD * (1.0 - f / TARGET_HZ)
+        codes[k] = code
+        counts[k] = count
+        integrators[k] = logic.integrator
+        coarse[k] = logic.coarse
+        if stop is not None and stop(logic, k):
+            cycles = k + 1
+            break
+
+    return {"x": x[:cycles + 1], "code": codes[:cycles], "count": counts[:cycles],
+            "integrator": integrators[:cycles], "coarse": coarse[:cycles],
+            "frequency": frequency[:cycles], "track_cycle": track_cycle,
+            "lock_cycle": lock_cycle, "loss_cycle": loss_cycle}
+
+
+def output_error(run, samples, noise_s=None):
+    """DCO time error on the fine grid: piecewise linear between edges plus noise."""
+    x = run["x"]
+    cycles = x.size - 1
+    fraction = np.arange(samples) / samples
+    grid = (x[:-1, None] + fraction[None, :] * np.diff(x)[:, None]).ravel()
+    grid = np.concatenate([grid, x[-1:]])
+    if noise_s is not None:
+        grid = grid + noise_s[:grid.size]
+    time = np.arange(grid.size) * PERIOD / samples
+    return time, grid
+
+
+# OPERATING POINT
+def at_fraction(parameters, fraction):
+    """Parameters with the lock point moved to a given fraction of a fine unit.
+
+    The lock point keeps its whole units and the DCO is shifted by less than
+    one unit.
+    """
+    p = parameters
+    units = 16 + (TARGET_HZ - p.f16_hz) / p.fine_hz_per_unit
+    units = min(max(units, 6.0), 26.0)
+    whole = np.floor(units)
+    f16 = TARGET_HZ - (whole + fraction - 16) * p.fine_hz_per_unit
+    return dataclasses.replace(p, f16_hz=float(f16)), whole + fraction
+
+
+def locked_logic(parameters, units):
+    return LoopLogic(parameters, int(round(units * (1 << parameters.frac_bits))), track=True, lock=True)
+
+
+def trajectory(parameters, cycles, integrator, error_ps=0.0, offset_hz=0.0, step_hz=0.0, step_cycle=None,
+               track=True, coarse=None):
+    """Model trajectory from a given start: phase error (ps) and code per cycle.
+
+    integrator is in LSB (6.12 fine units); offset_hz is the DCO's frequency
+    error at that integrator's whole units; the step, if any, starts at
+    step_cycle.
+    """
+    logic = LoopLogic(parameters, int(integrator), coarse=coarse, track=track, lock=track)
+    run = simulate(parameters, cycles, logic, error_s=error_ps * 1e-12, offset_hz=offset_hz,
+                   step_hz=step_hz, step_cycle=step_cycle)
+    return {"error_ps": run["x"][:-1] * 1e12, "code": run["code"], "count": run["count"],
+            "integrator": run["integrator"]}
+
+
+# JITTER
+def jitter_run(parameters, fraction, seed, cycles=1 << 16, warm=2048, samples=8):
+    """Integrated jitter (s) of the locked loop, with DCO noise or without (seed None)."""
+    p, units = at_fraction(parameters, fraction)
+    total = warm + cycles
+    noise = None if seed is None else dco_noise(p, total, samples, seed)
+    run = simulate(p, total, locked_logic(p, units), noise_s=noise, samples=samples)
+    time, error = output_error(run, samples, noise)
+    start = warm * samples
+    return jitter.integrated_jitter(time[start:start + cycles * samples],
+                                    error[start:start + cycles * samples])
+
+
+# JITTER TRANSFER
+def probe_frequencies(cycles, low=0.2e6, high=40e6, points=18):
+    """Probe frequencies with a whole number of periods in the record."""
+    wanted = np.geomspace(low, high, points)
+    periods = np.unique(np.round(wanted * cycles * PERIOD).astype(int))
+    return periods / (cycles * PERIOD)
+
+
+def transfer(parameters, fraction, amplitude_ps, frequencies, seed=None, cycles=8192, warm=1024):
+    """|H| of the jitter transfer at each probe frequency, from a sinusoidal reference phase."""
+    p, units = at_fraction(parameters, fraction)
+    total = warm + cycles
+    noise = None if seed is None else dco_noise(p, total, 1, seed)
+    k = np.arange(total)
+    gains = []
+    for f in frequencies:
+        probe = amplitude_ps * 1e-12 * np.sin(2 * np.pi * f * k * PERIOD)
+        run = simulate(p, total, locked_logic(p, units), reference_s=probe, noise_s=noise)
+        tone = np.exp(-2j * np.pi * f * k[warm:] * PERIOD)
+        output = np.sum((run["x"][warm:-1] - np.mean(run["x"][warm:-1])) * tone)
+        gains.append(abs(output / np.sum(probe[warm:] * tone)))
+    return np.array(gains)
+
+
+def bandwidth_and_peaking(frequencies, gains):
+    """-3 dB frequency (Hz) and peaking (dB) of a jitter transfer."""
+    frequencies = np.asarray(frequencies, dtype=float)
+    gains_db = 20 * np.log10(np.asarray(gains, dtype=float))
+    if frequencies.size < 3 or frequencies.shape != gains_db.shape or not np.all(np.isfinite(gains_db)):
+        raise ValueError("transfer needs matching finite gains at three or more frequencies")
+    if np.any(np.diff(frequencies) <= 0):
+        raise ValueError("probe frequencies must increase")
+    below = np.nonzero(gains_db < -3.0)[0]
+    if below.size == 0 or below[0] == 0:
+        raise ValueError("the -3 dB point lies outside the probed frequencies")
+    i = below[0]
+    f0, f1 = np.log(frequencies[i - 1]), np.log(frequencies[i])
+    g0, g1 = gains_db[i - 1], gains_db[i]
+    corner = np.exp(f0 + (-3.0 - g0) * (f1 - f0) / (g1 - g0))
+    return float(corner), float(max(0.0, gains_db.max()))
+
+
+# TRACKING
+def follows_step(parameters, fraction, step_hz, cycles=3000, step_cycle=256):
+    """True if track follows a DCO frequency step with no slip, no loss and a resettled code."""
+    p, units = at_fraction(parameters, fraction)
+    run = simulate(p, cycles, locked_logic(p, units), step_hz=step_hz, step_cycle=step_cycle)
+    slipped = np.any(np.abs(run["x"]) > 0.5 * PERIOD)
+    settled = np.all(np.abs(run["code"][-p.lock_cycles:]) <= 1)
+    return (not slipped) and run["loss_cycle"] is None and settled
+
+
+def max_track_step(parameters, fractions=(0.0, 0.25, 0.5, 0.75), high_hz=40e6, iterations=12):
+    """Largest step (Hz) of either sign that track follows at every fraction, by bisection."""
+    def follows(step):
+        return all(follows_step(parameters, f, sign * step) for f in fractions for sign in (1, -1))
+
+    low = 0.0
+    if follows(high_hz):
+        return high_hz
+    for _ in range(iterations):
+        middle = 0.5 * (low + high_hz)
+        if follows(middle):
+            low = middle
+        else:
+            high_hz = middle
+    return low
+
+
+# LINEAR BUDGET
+def linear_budget(parameters, bandwidth_hz, f_low=10e3, f_high=100e6):
+    """Rms jitter (s) by source from linear estimates, as a cross-check.
+
+    The modulator's error is a first-order shaped fine-unit error, so the
+    time error it leaves is T K/f0 times a uniform residue. The bang-bang
+    limit cycle is taken as a square wave of one proportional step of phase.
+    The DCO's noise is high-passed at the loop's bandwidth.
+    """
+    p = parameters
+    modulator = PERIOD * p.fine_hz_per_unit / TARGET_HZ / np.sqrt(12.0)
+    limit_cycle = PERIOD * p.kp_track / (1 << p.frac_bits) * p.fine_hz_per_unit / TARGET_HZ
+    f = np.geomspace(f_low, f_high, 2000)
+    s_x = 2.0 * (p.white_fm / f ** 2 + p.flicker_fm / f ** 3) / (2 * np.pi * TARGET_HZ) ** 2
+    high_pass = f ** 2 / (f ** 2 + bandwidth_hz ** 2)
+    dco = np.sqrt(np.trapezoid(s_x * high_pass, f))
+    total = np.sqrt(modulator ** 2 + limit_cycle ** 2 + dco ** 2)
+    return {"modulator": modulator, "limit_cycle": limit_cycle, "dco": dco, "total": total}
+
+
+# FIGURES
+FRACTIONS = (0.0, 0.25, 0.5, 0.75)
+
+
+def parameters_from_blocks(blocks, base=None):
+    """Loop parameters with the block figures of one corner."""
+    p = base or LoopParameters()
+    changes = {
+        "fine_hz_per_unit": float(blocks["fine_hz_per_unit"]),
+        "coarse_step_hz": float(blocks["coarse_step_hz"]),
+        "f16_hz": float(blocks["f16_hz"]),
+        "thresholds_ps": tuple(float(t) for t in blocks["thresholds_ps"]),
+        "divider_delay_s": float(blocks.get("divider_delay_s", 0.0)),
+        "restart_error_ps": float(blocks["restart_error_ps"]),
+    }
+    if len(changes["thresholds_ps"]) != 8 or any(np.diff(changes["thresholds_ps"]) <= 0):
+        raise ValueError("thresholds_ps needs eight increasing thresholds")
+    if blocks.get("coarse_lock_code") is not None:
+        changes["coarse_lock_code"] = int(blocks["coarse_lock_code"])
+    if blocks.get("fine_weights_hz") is not None:
+        changes["fine_weights_hz"] = tuple(float(w) for w in blocks["fine_weights_hz"])
+    noise = blocks.get("phase_noise")
+    if noise is None:
+        noise = DEFAULT_PHASE_NOISE
+    changes["white_fm"], changes["flicker_fm"] = fit_phase_noise(noise["offset_hz"], noise["dbc_hz"])
+    for name, value in changes.items():
+        if isinstance(value, float) and not np.isfinite(value):
+            raise ValueError(f"{name} is not finite")
+    return dataclasses.replace(p, **changes)
+
+
+# Used when the blocks carry no phase-noise curve: the DCO's share of the
+# jitter budget, -115 dBc/Hz at 1 MHz, all white FM.
+DEFAULT_PHASE_NOISE = {"offset_hz": [1e6], "dbc_hz": [-115.0]}
+
+
+def tdc_step_ps(parameters):
+    return (parameters.thresholds_ps[-1] - parameters.thresholds_ps[0]) / 7.0
+
+
+def probe_figures(parameters, amplitude_ps, seeds, frequencies, fractions=FRACTIONS):
+    """Worst bandwidth (farthest outside or nearest a limit of 1 to 5 MHz) and peaking over the fractions."""
+    bandwidths, peakings = [], []
+    for fraction in fractions:
+        gains = np.mean([transfer(parameters, fraction, amplitude_ps, frequencies, seed=seed)
+                         for seed in seeds], axis=0)
+        bandwidth, peaking = bandwidth_and_peaking(frequencies, gains)
+        bandwidths.append(bandwidth)
+        peakings.append(peaking)
+    bandwidths = np.array(bandwidths)
+    worst = bandwidths[np.argmax(np.abs(np.log(bandwidths / np.sqrt(1e6 * 5e6))))]
+    return worst, max(peakings), bandwidths.min(), bandwidths.max()
+
+
+def run(blocks, seeds=(1, 2, 3), parameters=None, fractions=FRACTIONS):
+    """Every figure of the model at one corner, from the block figures."""
+    import band_search
+
+    p = parameters_from_blocks(blocks, parameters)
+    figures = {}
+
+    # JITTER
+    # The deterministic part is the noiseless run. The random part is the
+    # quadrature difference of the noisy and the noiseless run at the same
+    # fraction, because the bang-bang loop mixes the two.
+    total, random_part, deterministic = [], [], []
+    for fraction in fractions:
+        quiet = jitter_run(p, fraction, None)
+        deterministic.append(quiet)
+        for seed in seeds:
+            noisy = jitter_run(p, fraction, seed)
+            total.append(noisy)
+            random_part.append(np.sqrt(max(noisy ** 2 - quiet ** 2, 0.0)))
+    figures["jitter_ps"] = max(total) * 1e12
+    figures["jitter_random_ps"] = max(random_part) * 1e12
+    figures["jitter_deterministic_ps"] = max(deterministic) * 1e12
+    figures["jitter_worst_fraction"] = fractions[int(np.argmax(total)) // len(seeds)]
+
+    # JITTER TRANSFER
+    frequencies = probe_frequencies(8192)
+    bandwidth, peaking, low, high = probe_figures(p, 0.5, seeds, frequencies, fractions)
+    figures["bandwidth_mhz"] = bandwidth / 1e6
+    figures["bandwidth_low_mhz"] = low / 1e6
+    figures["bandwidth_high_mhz"] = high / 1e6
+    figures["peaking_db"] = peaking
+    bandwidth, peaking, _, _ = probe_figures(p, tdc_step_ps(p), seeds, frequencies, fractions)
+    figures["probe_step_bandwidth_mhz"] = bandwidth / 1e6
+    figures["probe_step_peaking_db"] = peaking
+
+    # TRACKING AND LOCK
+    figures["max_track_step_mhz"] = max_track_step(p, fractions) / 1e6
+    sweep = band_search.lock_sweep(p)
+    locked = [r["lock_cycles"] for r in sweep if r["lock_cycles"] is not None]
+    figures["lock_us"] = (max(locked) if len(locked) == len(sweep) else float("nan")) * PERIOD * 1e6
+    figures["lock_failures"] = sum(
+        r["lock_cycles"] is None or r["slipped"] or r["loss"] or r["searches"] > 1
+        or not (4 <= r["fine_range"][0] and r["fine_range"][1] <= 28) for r in sweep)
+
+    # LINEAR BUDGET
+    budget = linear_budget(p, figures["bandwidth_low_mhz"] * 1e6)
+    for name, value in budget.items():
+        figures[f"budget_{name}_ps"] = value * 1e12
+    return figures
+
+
+def main(argv):
+    if len(argv) != 2:
+        print("usage: loop_model.py BLOCKS.json", file=sys.stderr)
+        return 2
+    blocks = json.loads(Path(argv[1]).read_text())
+    for name, value in run(blocks).items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))
