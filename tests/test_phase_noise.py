@@ -1,0 +1,173 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+import phase_noise  # noqa: E402
+import spicerun  # noqa: E402
+
+FREQ = 4.0e9
+PERIOD = 1 / FREQ
+
+
+def kicked_sine(jumps, kicks, drift=2e-3, steps=200, cycles=80):
+    """A sine whose frequency drifts by drift over the run and whose phase jumps by jumps[k] at
+    kicks[k]."""
+    time = np.arange(int(cycles * steps)) * PERIOD / steps
+    phase = 2 * np.pi * FREQ * time * (1 + drift * time / time[-1])
+    for jump, kick in zip(jumps, kicks):
+        phase = phase + jump * (time > kick)
+    return time, np.sin(phase + 0.3)
+
+
+# PHASE STEPS
+
+def test_steps_read_known_jumps():
+    kicks = PERIOD * (10.37 + 6 * np.arange(10))
+    jumps = 1e-2 * np.array([1, -2, 3, 0.5, -0.7, 4, 2, -1, 0, 1.5])
+    rise, fall = phase_noise.edges(*kicked_sine(jumps, kicks))
+    steps, residual = phase_noise.phase_steps(rise, fall, kicks)
+    assert np.allclose(steps, jumps, atol=2e-4)
+    assert residual < 1e-4
+
+
+def test_steps_keep_the_sign_of_a_jump():
+    kicks = PERIOD * np.array([10.2, 20.2])
+    rise, fall = phase_noise.edges(*kicked_sine([0.02, -0.02], kicks, cycles=40))
+    steps, _ = phase_noise.phase_steps(rise, fall, kicks)
+    assert steps[0] == pytest.approx(0.02, abs=3e-4)
+    assert steps[1] == pytest.approx(-0.02, abs=3e-4)
+
+
+def test_steps_same_on_the_inverted_signal():
+    kicks = PERIOD * np.array([10.2, 20.7])
+    time, signal = kicked_sine([0.01, 0.03], kicks, cycles=40)
+    rise, fall = phase_noise.edges(time, -signal)
+    steps, _ = phase_noise.phase_steps(rise, fall, kicks)
+    assert np.allclose(steps, [0.01, 0.03], atol=3e-4)
+
+
+def test_swapped_edges_fail():
+    kicks = PERIOD * np.array([10.2])
+    rise, fall = phase_noise.edges(*kicked_sine([0.01], kicks, cycles=30))
+    with pytest.raises(spicerun.SimulationError):
+        phase_noise.phase_steps(rise, np.concatenate([fall[:5], rise[5:6], fall[6:]]), kicks)
+
+
+def test_missing_edge_fails():
+    kicks = PERIOD * np.array([10.2])
+    rise, fall = phase_noise.edges(*kicked_sine([0.01], kicks, cycles=30))
+    with pytest.raises(spicerun.SimulationError):
+        phase_noise.phase_steps(np.delete(rise, 12), np.delete(fall, 12), kicks)
+
+
+def test_garbled_waveform_fails():
+    time, signal = kicked_sine([0.01], [PERIOD * 10.2], cycles=30)
+    signal[100] = np.nan
+    with pytest.raises(spicerun.SimulationError):
+        phase_noise.edges(time, signal)
+    with pytest.raises(spicerun.SimulationError):
+        phase_noise.edges(time[::-1], signal)
+
+
+def test_kick_at_the_window_end_fails():
+    rise, fall = phase_noise.edges(*kicked_sine([], [], cycles=30))
+    with pytest.raises(spicerun.SimulationError):
+        phase_noise.phase_steps(rise, fall, [PERIOD * 28.5])
+    with pytest.raises(spicerun.SimulationError):
+        phase_noise.phase_steps(rise, fall, [])
+
+
+# KICK PHASE
+
+def test_kick_phase_and_its_half_cycle_on_inversion():
+    time, signal = kicked_sine([], [], drift=0, cycles=20)
+    kicks = PERIOD * (10 + np.array([0.1, 0.6]))
+    rise, _ = phase_noise.edges(time, signal)
+    phases = phase_noise.kick_phases(rise, kicks)
+    # the sine's rising crossing sits at -0.3 rad
+    assert np.allclose(phases, 2 * np.pi * np.array([0.1, 0.6]) + 0.3, atol=1e-3)
+    inverted, _ = phase_noise.edges(time, -signal)
+    shifted = phase_noise.kick_phases(inverted, kicks)
+    assert np.allclose((shifted - phases) % (2 * np.pi), np.pi, atol=1e-3)
+
+
+# ISF
+
+def test_isf_fit_recovers_a_known_function():
+    phases = np.linspace(0, 2 * np.pi, 24, endpoint=False)
+    phases = phases + np.random.default_rng(1).uniform(0, 0.2, 24)
+    truth = 0.2 + np.sin(phases) - 0.3 * np.cos(3 * phases + 0.4)
+    coefficients = phase_noise.isf_fit(phases, truth, harmonics=5)
+    grid = np.linspace(0, 2 * np.pi, 50)
+    assert np.allclose(phase_noise.isf_eval(coefficients, grid),
+                       0.2 + np.sin(grid) - 0.3 * np.cos(3 * grid + 0.4), atol=1e-9)
+
+
+def test_isf_fit_refuses_a_gap_and_garbled_samples():
+    phases = np.linspace(0, np.pi, 24)
+    with pytest.raises(spicerun.SimulationError):
+        phase_noise.isf_fit(phases, np.sin(phases), harmonics=5)
+    phases = np.linspace(0, 2 * np.pi, 24, endpoint=False)
+    values = np.sin(phases)
+    values[3] = np.inf
+    with pytest.raises(spicerun.SimulationError):
+        phase_noise.isf_fit(phases, values, harmonics=5)
+    with pytest.raises(spicerun.SimulationError):
+        phase_noise.isf_fit(phases[:8], np.sin(phases[:8]), harmonics=5)
+
+
+# PHASE NOISE ASSEMBLY
+
+def test_white_source_follows_the_textbook_formula():
+    # L = isf_rms^2 S / (2 w^2): a sine ISF of 1e12 rad/C and 1e-22 A^2/Hz at 1 MHz
+    grid = np.linspace(0, 2 * np.pi, 64, endpoint=False)
+    isf = 1e12 * np.sin(grid)
+    offsets = np.array([1e6, 1e7])
+    level = phase_noise.cyclostationary_dbc(isf, np.full(64, 1e-22), np.zeros((64, 2)), offsets)
+    expected = 10 * np.log10(0.5e24 * 1e-22 / (2 * (2 * np.pi * offsets) ** 2))
+    assert np.allclose(level, expected, atol=1e-9)
+    assert level[0] - level[1] == pytest.approx(20, abs=1e-9)
+
+
+def test_flicker_needs_the_isf_mean():
+    grid = np.linspace(0, 2 * np.pi, 64, endpoint=False)
+    offsets = np.array([1e5])
+    excess = np.full((64, 1), 1e-18)
+    odd = phase_noise.cyclostationary_dbc(1e12 * np.sin(grid), np.zeros(64), excess, offsets)
+    assert odd[0] < -250
+    # a mean of 0.1e12 rad/C gives 0.01e24 * 1e-18 / (2 w^2)
+    biased = phase_noise.cyclostationary_dbc(1e12 * (0.1 + np.sin(grid)), np.zeros(64), excess,
+                                             offsets)
+    assert biased[0] == pytest.approx(10 * np.log10(1e22 * 1e-18 / (2 * (2 * np.pi * 1e5) ** 2)),
+                                      abs=1e-6)
+
+
+def test_modulation_in_phase_with_the_isf_counts():
+    # noise on only where the ISF is positive: its mean no longer cancels
+    grid = np.linspace(0, 2 * np.pi, 64, endpoint=False)
+    isf = 1e12 * np.sin(grid)
+    gate = (np.sin(grid) > 0).astype(float)
+    level = phase_noise.cyclostationary_dbc(isf, np.zeros(64), 1e-18 * gate[:, None] ** 2,
+                                            np.array([1e5]))
+    mean = np.mean(isf * np.sqrt(1e-18) * gate)
+    assert level[0] == pytest.approx(10 * np.log10(mean ** 2 / (2 * (2 * np.pi * 1e5) ** 2)),
+                                     abs=1e-6)
+    flipped = phase_noise.cyclostationary_dbc(-isf, np.zeros(64), 1e-18 * gate[:, None] ** 2,
+                                              np.array([1e5]))
+    assert flipped[0] == pytest.approx(level[0], abs=1e-9)
+
+
+def test_assembly_refuses_bad_shapes_and_negative_densities():
+    grid = np.linspace(0, 2 * np.pi, 16, endpoint=False)
+    with pytest.raises(spicerun.SimulationError):
+        phase_noise.cyclostationary_dbc(np.sin(grid), np.ones(15), np.zeros((16, 2)), [1e6, 1e7])
+    with pytest.raises(spicerun.SimulationError):
+        phase_noise.cyclostationary_dbc(np.sin(grid), -np.ones(16), np.zeros((16, 2)), [1e6, 1e7])
+
+
+def test_power_sum():
+    total = phase_noise.power_sum_dbc([np.array([-120.0, -130.0]), np.array([-120.0, -140.0])])
+    assert np.allclose(total, [-120 + 10 * np.log10(2), -130 + 10 * np.log10(1.1)])
