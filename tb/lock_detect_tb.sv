@@ -1,0 +1,202 @@
+`timescale 1ns/1ps
+module lock_detect_tb;
+
+  logic              clk = 1'b0;
+  logic              rst_n = 1'b0;
+  logic              enable = 1'b0;
+  logic signed [4:0] code = 5'sd1;
+  logic              div_clk = 1'b0;
+  logic              div_stop = 1'b0;
+  real               div_period = 8.0;
+  logic [11:0]       div_count;
+  logic              track;
+  logic              lock;
+  logic              loss;
+  int                failures = 0;
+
+  div_counter u_counter (
+    .div_clk_i(div_clk),
+    .ref_clk_i(clk),
+    .rst_ni   (rst_n),
+    .count_o  (div_count)
+  );
+
+  lock_detect #(
+    .CountBits(12)
+  ) u_dut (
+    .clk_i      (clk),
+    .rst_ni     (rst_n),
+    .enable_i   (enable),
+    .code_i     (code),
+    .div_count_i(div_count),
+    .track_o    (track),
+    .lock_o     (lock),
+    .loss_o     (loss)
+  );
+
+  always #4 clk = ~clk;
+
+  initial begin
+    #2.9;
+    forever begin
+      if (div_stop) #1;
+      else #(div_period / 2) div_clk = ~div_clk;
+    end
+  end
+
+  task automatic report(input bit ok, input string text);
+    if (ok) begin
+      $display("PASS lock_detect %s", text);
+    end else begin
+      $display("FAIL lock_detect %s", text);
+      failures++;
+    end
+  endtask
+
+  // Codes change just after the falling edge, as the capture register does.
+  task automatic cycle(input int value);
+    @(negedge clk);
+    #0.5 code = 5'(value);
+    @(posedge clk);
+    #0.1;
+  endtask
+
+  // Enable rises with the first code, so cycle n is the n-th enabled edge.
+  task automatic relock(output int track_at, output int lock_at);
+    @(negedge clk) enable = 1'b0;
+    @(posedge clk);
+    track_at = -1;
+    lock_at  = -1;
+    for (int n = 1; n <= 200 && lock_at < 0; n++) begin
+      fork
+        cycle((n % 2) ? 1 : -1);
+        if (n == 1) begin
+          @(negedge clk);
+          #0.5 enable = 1'b1;
+        end
+      join
+      if (track && track_at < 0) track_at = n;
+      if (lock && lock_at < 0) lock_at = n;
+    end
+  endtask
+
+  // Saturated codes spread evenly over a window, the rest quiet.
+  task automatic spread(input int saturated, input int value, output bit lost);
+    lost = 1'b0;
+    for (int n = 0; n < 64; n++) begin
+      cycle((n % 32) < saturated * 2 && (n % 2) == 0 && n < 32 ? value : 1);
+      if (loss) lost = 1'b1;
+    end
+  endtask
+
+  int  track_at;
+  int  lock_at;
+  bit  lost;
+  int  loss_at;
+
+  initial begin
+    #20 rst_n = 1'b1;
+
+    // TRACK AND LOCK
+    relock(track_at, lock_at);
+    report(track_at == 32 && lock_at == 96,
+           $sformatf("track at cycle %0d, lock at %0d (32 and 96)", track_at, lock_at));
+
+    // SATURATION RULE IN TRACK
+    // 16 saturated codes in 32 cycles lose lock, 15 do not, at both ends.
+    spread(15, 9, lost);
+    report(!lost && lock, "15 codes of +9 in 32 cycles keep lock");
+    spread(15, -7, lost);
+    report(!lost && lock, "15 codes of -7 in 32 cycles keep lock");
+    spread(16, 9, lost);
+    report(lost && !lock, "16 codes of +9 in 32 cycles lose lock");
+    relock(track_at, lock_at);
+    spread(16, -7, lost);
+    report(lost && !lock, "16 codes of -7 in 32 cycles lose lock");
+
+    // A window that slides across two halves must still see 16.
+    relock(track_at, lock_at);
+    for (int n = 0; n < 24; n++) cycle(1);
+    lost = 1'b0;
+    for (int n = 0; n < 16; n++) begin
+      cycle(9);
+      if (loss) lost = 1'b1;
+    end
+    report(lost, "16 saturated codes across a period boundary lose lock");
+
+    // Codes of 7 and -5 are large but not saturated.
+    relock(track_at, lock_at);
+    lost = 1'b0;
+    for (int n = 0; n < 64; n++) begin
+      cycle((n % 2) ? 7 : -5);
+      if (loss) lost = 1'b1;
+    end
+    report(!lost && track, "codes of +7 and -5 are not counted as saturated");
+
+    // NO LOSS IN ACQUIRE
+    @(negedge clk) enable = 1'b0;
+    @(negedge clk) enable = 1'b1;
+    lost = 1'b0;
+    for (int n = 0; n < 200; n++) begin
+      cycle(9);
+      if (loss) lost = 1'b1;
+    end
+    report(!lost && !track, "200 saturated codes in acquire raise no loss");
+
+    // DIV_CLK STOPPED IN TRACK
+    relock(track_at, lock_at);
+    div_stop = 1'b1;
+    loss_at = -1;
+    for (int n = 1; n <= 100 && loss_at < 0; n++) begin
+      cycle((n % 2) ? 1 : -1);
+      if (loss) loss_at = n;
+    end
+    report(loss_at > 0 && loss_at <= 34 && !lock,
+           $sformatf("div_clk stopped in track: loss after %0d cycles (at most 34)", loss_at));
+
+    // DIV_CLK STOPPED IN ACQUIRE
+    // The frozen code of +1 must not reach track.
+    relock(track_at, lock_at);
+    @(negedge clk) enable = 1'b0;
+    @(negedge clk) enable = 1'b1;
+    track_at = -1;
+    for (int n = 1; n <= 300; n++) begin
+      cycle(1);
+      if (track && track_at < 0) track_at = n;
+    end
+    report(track_at < 0, "frozen +1 with div_clk stopped never reaches track");
+    div_stop = 1'b0;
+
+    // ACTIVITY TOLERANCE
+    // A div_clk 10% fast still counts as running, 20% fast does not.
+    div_period = 8.0 / 1.10;
+    relock(track_at, lock_at);
+    lost = 1'b0;
+    for (int n = 0; n < 200; n++) begin
+      cycle((n % 2) ? 1 : -1);
+      if (loss) lost = 1'b1;
+    end
+    report(lock_at == 96 && !lost, "div_clk 10% fast keeps lock");
+    div_period = 8.0 / 1.20;
+    repeat (2) @(posedge clk);
+    loss_at = -1;
+    for (int n = 1; n <= 100 && loss_at < 0; n++) begin
+      cycle((n % 2) ? 1 : -1);
+      if (loss) loss_at = n;
+    end
+    report(loss_at > 0 && loss_at <= 66, $sformatf("div_clk 20%% fast: loss after %0d cycles", loss_at));
+    div_period = 8.0;
+
+    // DISABLE CLEARS
+    @(negedge clk) enable = 1'b0;
+    @(posedge clk);
+    #0.1;
+    report(!track && !lock && !loss, "disable clears track, lock and loss");
+
+    $display("RESULT failures=%0d", failures);
+    if (failures != 0) $fatal(1, "FAIL lock_detect_tb failures=%0d", failures);
+    $display("PASS lock_detect_tb failures=0");
+    $finish;
+  end
+
+endmodule
