@@ -31,12 +31,12 @@ def search(parameters, dco, rng):
         trial = code | (1 << bit)
         count = window_count(dco.frequency(trial, 16), window, rng.random())
         cycles += p.search_wait + window
-        if count <= window:
+        if count < window:
             code = trial
         last, last_error = trial, window - count
 
     # NEIGHBOUR CHECK
-    neighbour = last + 1 if last_error > 0 else last - 1
+    neighbour = last + 1 if last_error >= 0 else last - 1
     kept, error = last, last_error
     if 0 <= neighbour <= 63:
         count = window_count(dco.frequency(neighbour, 16), p.neighbour_window, rng.random())
@@ -59,7 +59,7 @@ def lock_sequence(parameters, seed, restart_sign=None):
     p = parameters
     rng = np.random.default_rng(seed)
     dco = Dco(p)
-    cycles = p.sync_cycles + p.bias_wait
+    cycles = p.start_cycles + p.bias_wait
     result = {"searches": 0, "lock_cycles": None, "slipped": False, "loss": False, "fine_range": None}
 
     for _ in range(p.searches):
@@ -81,9 +81,9 @@ def lock_sequence(parameters, seed, restart_sign=None):
                 first_lock.append(k)
             if first_lock:
                 return k >= first_lock[0] + 512
-            return not state.track and k >= p.acquire_timeout
+            return k >= p.acquire_timeout - 1
 
-        run = simulate(p, p.acquire_timeout + p.lock_cycles + 513, logic, error_s=error_ps * 1e-12, stop=done)
+        run = simulate(p, p.acquire_timeout + 513, logic, error_s=error_ps * 1e-12, stop=done)
         result["slipped"] |= bool(np.any(np.abs(run["x"]) > 0.5 * PERIOD))
         if run["lock_cycle"] is not None:
             after = run["count"][run["lock_cycle"]:]

@@ -48,8 +48,8 @@ class LoopParameters:
     preset_high: int = 28 << 12
     acquire_timeout: int = 4000
     searches: int = 3
-    sync_cycles: int = 2
-    restart_cycles: int = 6
+    start_cycles: int = 4        # synchroniser, reset state, search start
+    restart_cycles: int = 8      # search finish, done, divider restart
 
     # BLOCKS
     fine_hz_per_unit: float = 0.694e6
@@ -145,18 +145,30 @@ class LoopLogic:
     def __init__(self, parameters, integrator, coarse=None, track=False, lock=False):
         p = parameters
         self.p = p
-        self.integrator = integrator
-        self.accumulator = 0
+        self.mask = (1 << p.frac_bits) - 1
         self.coarse = p.coarse_lock_code if coarse is None else coarse
+        self.handovers = 0
+        self.load(integrator)
         self.track = track
         self.lock = lock
+
+    def load(self, preset, code=0):
+        """Loop held: integrator at the preset, modulator and lock detection cleared.
+
+        The acquire flag still shows the gains that the registers before this
+        edge select, as the RTL's flag does.
+        """
+        p = self.p
+        self.acquire = not getattr(self, "track", False) or getattr(self, "hold", 0) > 0 or abs(code) >= p.slew_code
+        self.integrator = self.clamp(preset)
+        self.word = self.integrator
+        self.accumulator = 0
+        self.track = self.lock = self.loss = False
         self.quiet = 0
         self.hold = 0
         self.saturated = deque([0] * p.loss_window, maxlen=p.loss_window)
         self.saturated_count = 0
-        self.loss = False
-        self.handovers = 0
-        self.mask = (1 << p.frac_bits) - 1
+        return self.count()
 
     def clamp(self, value):
         return min(max(value, 0), self.p.ceiling)
@@ -167,7 +179,8 @@ class LoopLogic:
 
     def gains(self, code):
         p = self.p
-        if not self.track or self.hold > 0 or abs(code) >= p.slew_code:
+        self.acquire = not self.track or self.hold > 0 or abs(code) >= p.slew_code
+        if self.acquire:
             return p.kp_acquire, p.ki_acquire
         return p.kp_track, p.ki_track
 
@@ -178,42 +191,47 @@ class LoopLogic:
         """
         p = self.p
 
+        # HANDOVER DECISION
+        # Taken from the registers before this edge. The shift enters the base
+        # of both the word and the integrator at the same edge as the coarse step.
+        units = self.integrator >> p.frac_bits
+        shift = coarse_step = 0
+        if self.track and units <= p.handover_low and self.coarse != 0:
+            shift, coarse_step = p.handover_units, -1
+        elif self.track and units >= p.handover_high and self.coarse != 63:
+            shift, coarse_step = -p.handover_units, 1
+
         # P+I AND MODULATOR
         kp, ki = self.gains(code)
-        word = self.clamp(self.integrator + kp * code)
-        integrator = self.clamp(self.integrator + ki * code)
-        total = self.accumulator + (word & self.mask)
+        base = self.integrator + shift
+        self.word = self.clamp(base + kp * code)
+        self.integrator = self.clamp(base + ki * code)
+        total = self.accumulator + (self.word & self.mask)
         carry = total >> p.frac_bits
         self.accumulator = total & self.mask
-        count = (word >> p.frac_bits) + carry
+        count = (self.word >> p.frac_bits) + carry
 
-        # COARSE HANDOVER
-        if self.hold > 0:
+        # COARSE STEP AND GAIN HOLD
+        if coarse_step:
+            self.coarse += coarse_step
+            self.hold = p.handover_hold
+            self.handovers += 1
+        elif self.hold > 0:
             self.hold -= 1
-        if self.track:
-            units = self.integrator >> p.frac_bits
-            if units <= p.handover_low and self.coarse > 0:
-                self.coarse -= 1
-                integrator = self.clamp(integrator + p.handover_units)
-                self.hold = p.handover_hold
-                self.handovers += 1
-            elif units >= p.handover_high and self.coarse < 63:
-                self.coarse += 1
-                integrator = self.clamp(integrator - p.handover_units)
-                self.hold = p.handover_hold
-                self.handovers += 1
-        self.integrator = integrator
 
         # LOSS OF LOCK
         saturated = int(code == -7 or code == 9)
         self.saturated_count += saturated - self.saturated[0]
         self.saturated.append(saturated)
-        if self.track and self.saturated_count >= p.loss_count:
-            self.loss = True
+        loss_event = self.track and self.saturated_count >= p.loss_count
 
         # LOCK DETECTION
-        quiet = -1 <= code <= 1
-        if not quiet:
+        # A loss clears lock and holds the quiet count until the loop is reloaded.
+        if self.loss or loss_event:
+            self.quiet = 0
+            self.lock = False
+            self.loss = True
+        elif not -1 <= code <= 1:
             self.quiet = 0
         elif not self.track:
             if self.quiet == p.acquire_cycles - 1:
