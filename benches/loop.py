@@ -1,23 +1,26 @@
-"""Closed loop at one corner: the settling run and ten reference cycles on transistors."""
-
 import argparse
+import os
 import sys
+import threading
+import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
 
-sys.path.insert(0, str(Path(__file__).resolve().parent))
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model"))
+HERE = Path(__file__).resolve().parent
+sys.path.insert(0, str(HERE))
+sys.path.insert(0, str(HERE.parent / "model"))
 import dco_sim  # noqa: E402
 import loop_decks as decks  # noqa: E402
 import measure  # noqa: E402
 import spicerun  # noqa: E402
 
 PERIOD = 1 / decks.REFERENCE_HZ
+THREADS = 3                    # ngspice runs at once in one bench
 
 # FIT
-FIT_RUNS = 4                   # coarse codes tried at most before the fine runs
+FIT_TRIES = 4                  # coarse codes tried at most before the fine runs
 FINE_LOW, FINE_HIGH = 8, 24
 
 # TEN TRANSISTOR CYCLES
@@ -26,124 +29,107 @@ STEP_AT = 4
 CYCLES = 10
 SIGN_MARGIN_PS = 6.0           # codes are judged where the phase error is larger than this
 LOCK_BOUND_PS = 16.0           # in lock before the step: within two nominal TDC steps
+CORRECTION_RANGE = (0.5, 1.5)  # measured over expected change of the div_clk period
 
 # SETTLING RUN
-# The transistor TDC costs about 14 s of CPU a reference cycle, so the run is
-# kept to the acquisition from a phase error and a hold of 64 cycles.
 RESET_TIME = 20e-9
-PHASE_ERROR_PS = 40.0          # div_clk late at the start
-SETTLE_CYCLES = 150
+BIAS_WAIT = 1                  # the behavioural DCO has no bias to wait for
+PHASE_ERROR_PS = 40.0          # div_clk late at the loop enable
+OFFSET_HZ = -1.0e6             # DCO slow against the preset's lock point
+COMPARE_CYCLES = 200
 SETTLE_BOUND = 1               # abs(code) in lock
-BEHAVIOURAL_TDC_STEP_PS = 8.0  # for the loop closed on behavioural blocks alone
 HOLD_CYCLES = 64
+SETTLE_OPTIONS = "method=trap"
+ENABLE_AFTER_BIAS = 10         # reference edges from the release to the enable, bias wait aside
+BEHAVIOURAL_TDC_STEP_PS = 8.0  # for the loop closed on behavioural blocks alone
+
+PROGRESS = threading.Lock()
+STARTED = time.monotonic()
 
 
-def sample_codes(table, count, offset):
-    """Values of a step-like record just before each reference rising edge."""
-    time, value = table[:, 0], table[:, 1]
-    instants = offset + np.arange(count) * PERIOD - 0.5e-9
-    instants = instants[instants < time[-1]]
-    index = np.searchsorted(time, instants, side="right") - 1
-    return instants, value[index]
+def progress(text):
+    with PROGRESS:
+        print(f"[{(time.monotonic() - STARTED) / 60:5.1f} min] {text}", file=sys.stderr, flush=True)
 
 
-def settle(fit, tdc="transistor", name="settle"):
-    """Behavioural DCO and divider, TDC on transistors (or behavioural), logic in d_cosim."""
-    folder = spicerun.workdir(name)
-    preset = preset_code(fit)
-    integrator_lsb = int(round(preset * 2 ** decks.FRACTION_BITS))
-    model_line = decks.compile_logic(folder, fit["coarse"], integrator_lsb)
-
-    reference_delay = 1e-9
-    offset_ps = fit["divider_delay_s"] * 1e12 - reference_delay * 1e12
-    lead0 = offset_ps - PHASE_ERROR_PS
-    stop = RESET_TIME + SETTLE_CYCLES * PERIOD
-
-    body = [decks.reference_source(reference_delay),
-            decks.behavioural_dco_divider(fit, lead0),
-            decks.buffered_clocks()]
-    if tdc == "transistor":
-        body.append(decks.transistor_tdc())
-    else:
-        body.append(decks.behavioural_tdc(BEHAVIOURAL_TDC_STEP_PS, offset_ps))
-    body.append(decks.logic(model_line, RESET_TIME))
-    body.append(f"""
-vvdd vdd 0 {{vdd}}
-.option method=trap reltol=1e-4
-.control
-set wr_singlescale
-set wr_vecnames
-tran 50p {stop} 0 100p
-wrdata {name}.dat v(code) v(integ) v(fine_count) v(lead)
-echo settle_done = 1
-.endc
-""")
-    figures = spicerun.run("\n".join(body), name)
-    if figures.get("settle_done") != 1:
-        raise spicerun.SimulationError("settling run did not finish")
-    run = read_settling(folder / f"{name}.dat")
-    run["preset"] = preset
-    return run
+def timed(name, function, *args, **kwargs):
+    """Runs one simulation step and reports its start and end on stderr."""
+    progress(f"{name} started")
+    start = time.monotonic()
+    result = function(*args, **kwargs)
+    progress(f"{name} done in {(time.monotonic() - start) / 60:.1f} min")
+    return result
 
 
-def read_settling(path, reference_delay=1e-9):
-    """Code, integrator and lead of a settling run, sampled once a reference cycle."""
-    data = np.loadtxt(path, skiprows=1, ndmin=2)
-    if data.shape[1] != 5:
-        raise spicerun.SimulationError(f"{path}: {data.shape[1]} columns, 5 expected")
-    time = data[:, 0]
-    cycles = int((time[-1] - reference_delay) / PERIOD) + 1
-    instants, code = sample_codes(np.column_stack([time, data[:, 1]]), cycles, reference_delay)
-    _, integ = sample_codes(np.column_stack([time, data[:, 2]]), cycles, reference_delay)
-    _, lead = sample_codes(np.column_stack([time, data[:, 4]]), cycles, reference_delay)
-    return {"time": instants, "code": np.rint(code).astype(int), "integ": integ, "lead_ps": lead}
+# PROJECT DECKS AT THE CORNER
+def run_project_deck(path, name):
+    """A bench deck of the project run at the corner, with signoff's header and netlist.
+
+    Its title, its own model and cell lines, its vdd and its .end are dropped,
+    as signoff drops them."""
+    lines = (spicerun.ROOT / path).read_text().splitlines()[1:]
+    kept = []
+    for line in lines:
+        word = line.strip().lower()
+        if word.startswith((".lib", ".include", ".temp")) or word == ".end":
+            continue
+        if word.startswith(".param vdd") and "=" in word and word.split()[1].startswith("vdd="):
+            continue
+        kept.append(line)
+    return spicerun.run("\n".join(kept), name)
 
 
-def preset_code(fit):
-    """Fine code, with its fraction, that the fit puts at 4.0 GHz."""
-    preset = 16 + (decks.TARGET_HZ - fit["f16_hz"]) / fit["hz_per_unit"]
-    if not 2 <= preset <= 30:
-        raise spicerun.SimulationError(f"preset fine code {preset:.1f} lies outside the fine bank")
-    return preset
+def tdc_thresholds():
+    figures = run_project_deck("benches/tdc.sp", "tdc_thresholds")
+    names = [f"t{i}_ps" for i in range(8)]
+    missing = [name for name in names if name not in figures]
+    if missing:
+        raise spicerun.SimulationError(f"TDC deck gave no {', '.join(missing)}")
+    thresholds = [figures[name] for name in names]
+    if np.any(np.diff(thresholds) <= 0):
+        raise spicerun.SimulationError(f"TDC thresholds out of order: {thresholds}")
+    return thresholds
 
 
-def judge_settling(run):
-    """The run must reach abs(code) <= 1 and hold it to its end, at least HOLD_CYCLES."""
-    active = run["time"] > RESET_TIME + 12 * PERIOD
-    index = measure.settle_index(run["code"][active], SETTLE_BOUND, HOLD_CYCLES)
-    if index is None:
-        return 1, {"settle_cycles": -1}
-    return 0, {"settle_cycles": index}
+def restart_error_ps():
+    figures = run_project_deck("benches/restart.sp", "restart_error")
+    if "first_edge_ps" not in figures:
+        raise spicerun.SimulationError("restart deck gave no first_edge_ps")
+    return figures["first_edge_ps"]
 
 
-def fit_dco():
-    """Coarse code nearest 4.0 GHz at fine 16, and the fine gain there, on transistors."""
-    runs = []
-    low = dco_sim.measure(0, 16, name="fit_c0")
-    high = dco_sim.measure(63, 16, name="fit_c63")
-    runs += [low, high]
+# FIT
+def fit_dco(pool):
+    """Coarse code nearest 4.0 GHz at fine 16, its neighbour and the fine gain, on transistors."""
+    def dco(coarse, fine):
+        return pool.submit(timed, f"dco c{coarse} f{fine}", dco_sim.measure, coarse, fine,
+                           name=f"fit_c{coarse}_f{fine}")
+
+    low, high = (future.result() for future in [dco(0, 16), dco(63, 16)])
     slope = (high["freq"] - low["freq"]) / 63
     if slope <= 0:
         raise spicerun.SimulationError("the coarse code does not raise the frequency")
+    runs = {0: low, 63: high}
     code = int(np.clip(round((decks.TARGET_HZ - low["freq"]) / slope), 0, 63))
-    middle = None
-    for _ in range(FIT_RUNS):
-        middle = dco_sim.measure(code, 16, name=f"fit_c{code}")
-        runs.append(middle)
-        offset = decks.TARGET_HZ - middle["freq"]
-        move = int(round(offset / slope))
-        if move == 0 or not 0 <= code + move <= 63:
+    for _ in range(FIT_TRIES):
+        if code not in runs:
+            runs[code] = dco(code, 16).result()
+        move = int(round((decks.TARGET_HZ - runs[code]["freq"]) / slope))
+        if move == 0 or not 0 <= code + move <= 63 or code + move in runs:
             break
         code += move
-    low_fine = dco_sim.measure(code, FINE_LOW, name=f"fit_c{code}_f{FINE_LOW}")
-    high_fine = dco_sim.measure(code, FINE_HIGH, name=f"fit_c{code}_f{FINE_HIGH}")
-    runs += [low_fine, high_fine]
+    neighbour = code + 1 if code < 63 else code - 1
+    jobs = [dco(code, FINE_LOW), dco(code, FINE_HIGH)]
+    if neighbour not in runs:
+        runs[neighbour] = dco(neighbour, 16).result()
+    low_fine, high_fine = jobs[0].result(), jobs[1].result()
     hz_per_unit = (high_fine["freq"] - low_fine["freq"]) / (FINE_HIGH - FINE_LOW)
     if hz_per_unit <= 0:
         raise spicerun.SimulationError("the fine code does not raise the frequency")
-    f16 = middle["freq"] if middle["coarse"] == code else 0.5 * (low_fine["freq"] + high_fine["freq"])
+    f16 = runs[code]["freq"]
+    coarse_step = (runs[neighbour]["freq"] - f16) / (neighbour - code)
     return {"coarse": code, "f16_hz": f16, "hz_per_unit": hz_per_unit,
-            "f_zero_hz": f16 - 16 * hz_per_unit, "runs": runs}
+            "f_zero_hz": f16 - 16 * hz_per_unit, "coarse_step_hz": coarse_step}
 
 
 def fit_divider():
@@ -163,10 +149,10 @@ echo divider_done = 1
     if figures.get("divider_done") != 1:
         raise spicerun.SimulationError("divider run did not finish")
     data = np.loadtxt(spicerun.workdir(name) / "fit_divider.dat", skiprows=1, ndmin=2)
-    time, drive, div = data[:, 0], data[:, 1] - data[:, 2], data[:, 3]
+    time_axis, drive, div = data[:, 0], data[:, 1] - data[:, 2], data[:, 3]
     vdd = spicerun.corner()["vdd"]
-    div_edges = measure.crossings(time, div, vdd / 2, "rise")
-    drive_edges = measure.crossings(time, drive, 0.0, "rise")
+    div_edges = measure.crossings(time_axis, div, vdd / 2, "rise")
+    drive_edges = measure.crossings(time_axis, drive, 0.0, "rise")
     div_edges = div_edges[div_edges > 20e-9]
     if div_edges.size < 3:
         raise spicerun.SimulationError("divider gave fewer than three edges")
@@ -176,10 +162,148 @@ echo divider_done = 1
             "divider_count_errors": int(np.sum(counts != decks.RATIO))}
 
 
+def measure_blocks(pool, lane, noise):
+    """Block figures at the corner: the DCO and divider fit on the pool, the rest on the lane.
+
+    Returns the fit once the DCO and divider are in, and the lane's futures,
+    which the caller adds with add_lane()."""
+    divider = pool.submit(timed, "divider fit", fit_divider)
+    lane_jobs = {"thresholds_ps": lane.submit(timed, "tdc thresholds", tdc_thresholds),
+                 "restart_error_ps": lane.submit(timed, "divider restart", restart_error_ps)}
+    if noise:
+        import phase_noise
+        lane_jobs["phase_noise"] = lane.submit(timed, "phase noise", phase_noise.measure)
+    fit = fit_dco(pool)
+    fit.update(divider.result())
+    return fit, lane_jobs
+
+
+def add_lane(fit, lane_jobs):
+    for key, job in lane_jobs.items():
+        fit[key] = job.result()
+    return fit
+
+
+def model_blocks(fit):
+    blocks = {"fine_hz_per_unit": fit["hz_per_unit"], "coarse_step_hz": fit["coarse_step_hz"],
+              "f16_hz": fit["f16_hz"], "coarse_lock_code": fit["coarse"],
+              "thresholds_ps": fit["thresholds_ps"], "divider_delay_s": fit["divider_delay_s"],
+              "restart_error_ps": fit["restart_error_ps"]}
+    if "phase_noise" in fit:
+        blocks["phase_noise"] = fit["phase_noise"]
+    return blocks
+
+
+def preset_code(fit):
+    """Fine code, with its fraction, that the fit puts at 4.0 GHz."""
+    preset = 16 + (decks.TARGET_HZ - fit["f16_hz"]) / fit["hz_per_unit"]
+    if not 2 <= preset <= 30:
+        raise spicerun.SimulationError(f"preset fine code {preset:.1f} lies outside the fine bank")
+    return preset
+
+
+# SETTLING RUN
+def enable_cycles():
+    """Rising reference edges from the release of rst_n to the loop enable in manual mode."""
+    return ENABLE_AFTER_BIAS + BIAS_WAIT
+
+
+def settle(fit, tdc="transistor", name="settle"):
+    """Behavioural DCO and divider, TDC on transistors (or behavioural), logic in d_cosim.
+
+    The run starts with the DCO OFFSET_HZ off the preset's lock point and
+    div_clk PHASE_ERROR_PS late at the loop enable, and goes on for
+    COMPARE_CYCLES comparisons after it."""
+    folder = spicerun.workdir(name)
+    preset = preset_code(fit)
+    integrator_lsb = int(round(preset * 2 ** decks.FRACTION_BITS))
+    model_line = decks.compile_logic(folder, fit["coarse"], integrator_lsb, bias_wait=BIAS_WAIT)
+
+    reference_delay = 1e-9
+    offset_ps = fit["divider_delay_s"] * 1e12 - reference_delay * 1e12
+    # Until the enable the fine register holds the preset's whole units, so
+    # the phase drifts; the start is set back by that drift.
+    enable_time = reference_delay + (int(RESET_TIME / PERIOD) + 1 + enable_cycles()) * PERIOD
+    before_hz = fit["f_zero_hz"] + fit["hz_per_unit"] * int(preset) + OFFSET_HZ
+    drift_ps = (before_hz / decks.TARGET_HZ - 1) * enable_time * 1e12
+    lead0 = offset_ps - PHASE_ERROR_PS - drift_ps
+    stop = enable_time + (COMPARE_CYCLES + 0.7) * PERIOD
+
+    body = [decks.reference_source(reference_delay),
+            decks.behavioural_dco_divider(fit, lead0, OFFSET_HZ),
+            decks.buffered_clocks()]
+    if tdc == "transistor":
+        body.append(decks.transistor_tdc())
+    else:
+        body.append(decks.behavioural_tdc(BEHAVIOURAL_TDC_STEP_PS, offset_ps))
+    body.append(decks.logic(model_line, RESET_TIME))
+    body.append(f"""
+vvdd vdd 0 {{vdd}}
+.option {SETTLE_OPTIONS}
+.control
+set wr_singlescale
+set wr_vecnames
+tran 50p {stop} 0 100p
+wrdata {name}.dat v(ref_clk) v(div_clk) v(code) v(integ) v(fine_count) v(lead) v(loop_enable)
+rusage all
+echo settle_done = 1
+.endc
+""")
+    figures = spicerun.run("\n".join(body), name)
+    if figures.get("settle_done") != 1:
+        raise spicerun.SimulationError("settling run did not finish")
+    run = read_settling(folder / f"{name}.dat", spicerun.corner()["vdd"])
+    run["preset_lsb"] = integrator_lsb
+    return run
+
+
+def read_settling(path, vdd):
+    """Phase error at the TDC pins, code and integrator of each comparison from the loop enable.
+
+    Comparison 0 is the reference edge at which the loop enable rises: its
+    code is the first that moves the filter."""
+    data = np.loadtxt(path, skiprows=1, ndmin=2)
+    if data.shape[1] != 8:
+        raise spicerun.SimulationError(f"{path}: {data.shape[1]} columns, 8 expected")
+    time_axis = data[:, 0]
+    ref_edges = measure.crossings(time_axis, data[:, 1], vdd / 2, "rise")
+    div_edges = measure.crossings(time_axis, data[:, 2], vdd / 2, "rise")
+    enable = measure.crossings(time_axis, data[:, 7], vdd / 2, "rise")
+    if enable.size != 1:
+        raise spicerun.SimulationError(f"{path}: the loop enable rose {enable.size} times")
+    edges = ref_edges[ref_edges <= enable[0]]
+    if edges.size == 0:
+        raise spicerun.SimulationError(f"{path}: no reference edge before the loop enable")
+    ref_edges = ref_edges[ref_edges >= edges[-1] - 1e-12]
+    div_edges = div_edges[div_edges > ref_edges[0] - 0.5 * PERIOD]
+    count = min(ref_edges.size, div_edges.size)
+    errors = div_edges[:count] - ref_edges[:count]
+    if count < 2 or np.any(np.abs(errors) > 0.25 * PERIOD):
+        raise spicerun.SimulationError(f"{path}: div_clk edges do not pair with the reference edges")
+
+    # the code of comparison k is read just before edge k+1, once it is captured
+    instants = ref_edges[:count] + PERIOD - 0.5e-9
+    instants = instants[instants < time_axis[-1]]
+    index = np.searchsorted(time_axis, instants, side="right") - 1
+    code = np.rint(data[index, 3]).astype(int)
+    return {"time": ref_edges[:code.size], "error_ps": errors[:code.size] * 1e12, "code": code,
+            "integ": data[index, 4], "fine_count": data[index, 5], "lead_ps": data[index, 6],
+            "enable_s": float(enable[0])}
+
+
+def judge_settling(run):
+    """From the loop enable, the run must reach abs(code) <= 1 and hold it to its end, at least HOLD_CYCLES."""
+    index = measure.settle_index(run["code"], SETTLE_BOUND, HOLD_CYCLES)
+    if index is None:
+        return 1, {"settle_cycles": -1}
+    return 0, {"settle_cycles": index}
+
+
+# TEN TRANSISTOR CYCLES
 def transistor_deck(fit, integrator, edges, stop, name):
     folder = spicerun.workdir(name)
     integrator_lsb = int(round(integrator * 2 ** decks.FRACTION_BITS))
-    model_line = decks.compile_logic(folder, fit["coarse"], integrator_lsb, reset_cycles=1)
+    model_line = decks.compile_logic(folder, fit["coarse"], integrator_lsb, bias_wait=1, reset_cycles=1)
     step = 1 / (decks.TARGET_HZ * 50)
     body = [decks.reference_pwl(edges, stop),
             decks.transistor_loop(fit["coarse"], int(integrator)),
@@ -190,6 +314,7 @@ set wr_singlescale
 set wr_vecnames
 tran {step:.4e} {stop:.4e} 0 {step:.4e}
 wrdata {name}.dat v(ref_src) v(ref_clk) v(div_clk) v(xtop.t0p) v(xtop.t0n) v(code) v(fine_count) v(integ) i(vvdd)
+rusage all
 echo cycles_done = 1
 .endc
 """]
@@ -211,7 +336,7 @@ def transistor_cycles(fit, integrator):
     PHASE_STEP_PS from comparison STEP_AT on."""
     vdd = spicerun.corner()["vdd"]
     grid = 1e-9 + np.arange(40) * PERIOD
-    probe = transistor_deck(fit, integrator, grid, 5.5 * PERIOD, "cycles_probe")
+    probe = timed("probe", transistor_deck, fit, integrator, grid, 5.5 * PERIOD, "cycles_probe")
     div_edges = measure.crossings(probe["time"], probe["div_clk"], vdd / 2, "rise")
     if div_edges.size == 0:
         raise spicerun.SimulationError("no div_clk edge after the divider restart")
@@ -226,15 +351,20 @@ def transistor_cycles(fit, integrator):
     shifted = first + comparisons * PERIOD - target - buffer_delay
     edges = np.concatenate([grid[grid < first - buffer_delay - 0.5 * PERIOD], shifted])
     stop = first + (CYCLES + 0.6) * PERIOD
-    run = transistor_deck(fit, integrator, edges, stop, "cycles")
-    return judge_cycles(run, vdd, first)
+    run = timed("ten transistor cycles", transistor_deck, fit, integrator, edges, stop, "cycles")
+    return judge_cycles(run, vdd, first, fit)
 
 
-def judge_cycles(run, vdd, first):
-    time = run["time"]
-    div_edges = measure.crossings(time, run["div_clk"], vdd / 2, "rise")
-    ref_edges = measure.crossings(time, run["ref_clk"], vdd / 2, "rise")
-    dco_edges = measure.crossings(time, run["t0p"] - run["t0n"], 0.0, "rise")
+def period_slope(fit):
+    """Change of the div_clk period (s) for one fine unit more, from the fit."""
+    return -decks.RATIO * fit["hz_per_unit"] / decks.TARGET_HZ ** 2
+
+
+def judge_cycles(run, vdd, first, fit):
+    time_axis = run["time"]
+    div_edges = measure.crossings(time_axis, run["div_clk"], vdd / 2, "rise")
+    ref_edges = measure.crossings(time_axis, run["ref_clk"], vdd / 2, "rise")
+    dco_edges = measure.crossings(time_axis, run["t0p"] - run["t0n"], 0.0, "rise")
     div_edges = div_edges[div_edges >= first - 1e-12]
     counts = measure.cycles_between(dco_edges, div_edges)
     count_errors = int(np.sum(counts != decks.RATIO)) + max(0, CYCLES + 1 - div_edges.size)
@@ -246,78 +376,156 @@ def judge_cycles(run, vdd, first):
         later = ref_edges[ref_edges > edge + 0.5 * PERIOD]
         if later.size == 0:
             break
-        index = np.searchsorted(time, later[0] - 0.5e-9) - 1
+        index = np.searchsorted(time_axis, later[0] - 0.5e-9) - 1
         code = int(round(run["code"][index]))
         codes.append(code)
         if abs(error) > SIGN_MARGIN_PS * 1e-12 and np.sign(code) != np.sign(error):
             sign_faults += 1
 
-    # in lock before the step, then a correction that shortens the DCO period and
-    # pulls the phase error back
+    # The reference edges are placed on the probe's div_clk edges, so the
+    # start in lock holds by construction; the check guards the placement.
     lock_fault = int(np.any(np.abs(errors[1:STEP_AT]) > LOCK_BOUND_PS * 1e-12))
-    periods = np.diff(div_edges)
-    before = periods[1:STEP_AT]
-    after = periods[STEP_AT + 2:]
-    late = errors[STEP_AT + 3:]
-    correction_fault = int(before.size == 0 or after.size == 0 or late.size == 0
-                           or np.mean(after) >= np.mean(before)
-                           or np.mean(late) >= errors[STEP_AT])
 
-    window = time >= first
-    power = -vdd * np.trapezoid(run["ivdd"][window], time[window]) / (time[window][-1] - time[window][0])
+    # Each div_clk period runs on the fine count set at the reference edge
+    # that opened it. Its change against the mean before the step is set
+    # against the change that count gives through the fitted fine gain.
+    periods = np.diff(div_edges)
+    middles = div_edges[:-1] + 0.5 * periods
+    fine = run["fine"][np.clip(np.searchsorted(time_axis, middles) - 1, 0, None)]
+    before = slice(1, STEP_AT)
+    after = slice(STEP_AT + 1, None)
+    ratio = float("nan")
+    correction_fault = 1
+    if periods[before].size and periods[after].size:
+        measured = np.sum(periods[after] - np.mean(periods[before]))
+        expected = period_slope(fit) * np.sum(fine[after] - np.mean(fine[before]))
+        late = errors[STEP_AT + 3:]
+        pulls_back = late.size > 0 and np.mean(late) < errors[STEP_AT]
+        if expected < 0:
+            # judged as printed, so a correction of exactly half or twice the
+            # expected size is a fault
+            ratio = round(float(measured / expected), 3)
+            correction_fault = int(not (pulls_back and CORRECTION_RANGE[0] < ratio < CORRECTION_RANGE[1]))
+
+    window = time_axis >= first
+    power = -vdd * np.trapezoid(run["ivdd"][window], time_axis[window]) / (time_axis[window][-1] - time_axis[window][0])
     return {"count_errors": count_errors, "sign_faults": sign_faults,
-            "lock_fault": lock_fault, "correction_fault": correction_fault, "power_mw": power * 1e3,
-            "errors_ps": errors * 1e12, "codes": codes, "periods_ns": periods * 1e9}
+            "lock_fault": lock_fault, "correction_fault": correction_fault, "correction_ratio": ratio,
+            "power_mw": power * 1e3, "errors_ps": errors * 1e12, "codes": codes,
+            "periods_ns": periods * 1e9, "fine": fine}
+
+
+# MODEL COMPARISON
+def worst_error(settling_pct, cycles_pct):
+    values = [float(settling_pct), float(cycles_pct)]
+    if not all(np.isfinite(values)):
+        raise ValueError(f"model comparison gave {values}")
+    return max(values)
+
+
+def model_parameters(fit):
+    import loop_model
+    return loop_model.parameters_from_blocks(model_blocks(fit))
+
+
+def compare_settling(fit, run):
+    """Model from the settling run's state at the loop enable, over COMPARE_CYCLES comparisons."""
+    import loop_model
+    cycles = min(COMPARE_CYCLES, run["error_ps"].size)
+    if cycles < COMPARE_CYCLES:
+        raise spicerun.SimulationError(f"settling run gave {cycles} comparisons, {COMPARE_CYCLES} expected")
+    model = loop_model.trajectory(model_parameters(fit), cycles, run["preset_lsb"],
+                                  error_ps=run["error_ps"][0], offset_hz=OFFSET_HZ,
+                                  track=False, coarse=fit["coarse"])
+    return loop_model.compare(model["error_ps"], run["error_ps"][:cycles])
+
+
+def compare_cycles(fit, integrator, cycles):
+    """Model of the ten transistor cycles, with the same phase step and the run's own offset."""
+    import loop_model
+    parameters = model_parameters(fit)
+    errors = cycles["errors_ps"]
+    periods = cycles["periods_ns"] * 1e-9
+    offset_hz = decks.RATIO / np.mean(periods[1:STEP_AT]) - (
+        fit["f_zero_hz"] + fit["hz_per_unit"] * np.mean(cycles["fine"][1:STEP_AT]))
+    logic = loop_model.LoopLogic(parameters, int(round(integrator * 2 ** decks.FRACTION_BITS)),
+                                 coarse=fit["coarse"])
+    reference = np.where(np.arange(errors.size) >= STEP_AT, -PHASE_STEP_PS * 1e-12, 0.0)
+    model = loop_model.simulate(parameters, errors.size, logic, error_s=errors[0] * 1e-12,
+                                offset_hz=offset_hz, reference_s=reference)
+    return loop_model.compare((model["x"][:-1] - reference) * 1e12, errors)
 
 
 def plot_settling(run, path, corner):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
-    cycles = (run["time"] - run["time"][0]) / PERIOD
-    figure, axes = plt.subplots(2, 1, figsize=(6, 4.5), sharex=True)
-    axes[0].step(cycles, run["code"], where="post", linewidth=0.7)
-    axes[0].set_ylabel("TDC code")
-    axes[1].plot(cycles, run["integ"], linewidth=0.9)
-    axes[1].set_ylabel("integrator (fine units)")
-    axes[1].set_xlabel("reference cycle")
+    cycles = np.arange(run["code"].size)
+    figure, axes = plt.subplots(3, 1, figsize=(6, 5.5), sharex=True)
+    axes[0].plot(cycles, run["error_ps"][:cycles.size], linewidth=0.9)
+    axes[0].set_ylabel("phase error (ps)")
+    axes[1].step(cycles, run["code"], where="post", linewidth=0.7)
+    axes[1].set_ylabel("TDC code")
+    axes[2].plot(cycles, run["integ"], linewidth=0.9)
+    axes[2].set_ylabel("integrator (fine units)")
+    axes[2].set_xlabel("comparison after the loop enable")
     for axis in axes:
         axis.grid(alpha=0.3)
-    figure.suptitle(f"Settling run at {corner}: behavioural DCO and divider fitted to schematic runs,\n"
-                    f"TDC on transistors, logic in d_cosim (loop bench, "
-                    f"div_clk {PHASE_ERROR_PS:g} ps late at the start)", fontsize=8)
+    figure.suptitle(f"Settling run at {corner} (schematic): behavioural DCO and divider fitted to "
+                    f"transistor runs,\nTDC on transistors, logic in d_cosim, div_clk "
+                    f"{PHASE_ERROR_PS:g} ps late and DCO {-OFFSET_HZ / 1e6:g} MHz slow at the start",
+                    fontsize=8)
     figure.text(0.01, 0.005, "generated by benches/loop.py from the run's settle.dat",
                 fontsize=6, color="grey")
     figure.tight_layout()
     figure.savefig(path, dpi=90)
 
 
-def main():
-    parser = argparse.ArgumentParser()
-    parser.add_argument("--plot", help="write the settling run's lock transient to this PNG")
-    args = parser.parse_args()
+# BENCHES
+def print_model(figures):
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
 
-    fit = fit_dco()
-    fit.update(fit_divider())
+
+def model_bench():
+    import loop_model
+    with ThreadPoolExecutor(max_workers=THREADS - 1) as pool, ThreadPoolExecutor(max_workers=1) as lane:
+        fit = add_lane(*measure_blocks(pool, lane, noise=True))
+    print_fit(fit)
+    figures = timed("loop model", loop_model.run, model_blocks(fit))
+    print_model(figures)
+
+
+def print_fit(fit):
     print(f"fit_coarse = {fit['coarse']}")
     print(f"fit_f16_ghz = {fit['f16_hz'] / 1e9:.6f}")
     print(f"fit_fine_mhz = {fit['hz_per_unit'] / 1e6:.4f}")
+    print(f"fit_coarse_step_mhz = {fit['coarse_step_hz'] / 1e6:.3f}")
     print(f"fit_divider_delay_ps = {fit['divider_delay_s'] * 1e12:.1f}")
+    print(f"fit_restart_error_ps = {fit['restart_error_ps']:.1f}")
+    print("fit_thresholds_ps: " + " ".join(f"{t:.2f}" for t in fit["thresholds_ps"]))
 
-    # The two runs are independent, so they share two threads: the ten cycles
-    # start from the fitted preset, which is the lock point of the fit.
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        settling = pool.submit(settle, fit)
+
+def loop_bench(plot):
+    # The settling run and the ten cycles are independent, so they run side
+    # by side once the blocks are measured; the ten cycles start from the
+    # fitted preset, which is the lock point of the fit.
+    with ThreadPoolExecutor(max_workers=THREADS - 1) as pool, ThreadPoolExecutor(max_workers=1) as lane:
+        fit, lane_jobs = measure_blocks(pool, lane, noise=False)
+        settling = pool.submit(timed, "settling run", settle, fit)
         cycling = pool.submit(transistor_cycles, fit, preset_code(fit))
+        add_lane(fit, lane_jobs)
+        print_fit(fit)
         settled = settling.result()
         cycles = cycling.result()
 
     settle_faults, report = judge_settling(settled)
     for key, value in report.items():
         print(f"{key} = {value}")
+    print(f"settle_start_error_ps = {settled['error_ps'][0]:.2f}")
     print(f"settle_final_integrator = {settled['integ'][-1]:.4f}")
-    if args.plot:
-        plot_settling(settled, args.plot, spicerun.corner()["name"])
+    if plot:
+        plot_settling(settled, plot, spicerun.corner()["name"])
 
     print("cycle_errors_ps: " + " ".join(f"{e:.1f}" for e in cycles["errors_ps"]))
     print("cycle_codes: " + " ".join(str(c) for c in cycles["codes"]))
@@ -325,11 +533,33 @@ def main():
     print(f"count_errors = {cycles['count_errors'] + fit['divider_count_errors']}")
     print(f"sign_faults = {cycles['sign_faults']}")
     print(f"start_lock_fault = {cycles['lock_fault']}")
+    print(f"correction_ratio = {cycles['correction_ratio']:.3f}")
     print(f"correction_fault = {cycles['correction_fault']}")
     faults = (settle_faults + cycles["count_errors"] + fit["divider_count_errors"]
               + cycles["sign_faults"] + cycles["lock_fault"] + cycles["correction_fault"])
     print(f"lock_faults = {faults}")
     print(f"power_mw = {cycles['power_mw']:.2f}")
+
+    settling_error = compare_settling(fit, settled)
+    cycles_error = compare_cycles(fit, preset_code(fit), cycles)
+    print(f"model_error_settling_pct = {settling_error:.2f}")
+    print(f"model_error_cycles_pct = {cycles_error:.2f}")
+    print(f"model_error_pct = {worst_error(settling_error, cycles_error):.2f}")
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--bench", choices=["model", "loop"], default="loop")
+    parser.add_argument("--plot", help="write the settling run's lock transient to this PNG")
+    args = parser.parse_args()
+    progress(f"{args.bench} bench at {spicerun.corner()['name']}, runs in {spicerun.workdir('.').resolve()}")
+    if args.bench == "model":
+        model_bench()
+    else:
+        loop_bench(args.plot)
+    children = os.times()
+    print(f"cpu_minutes = {(children.children_user + children.children_system) / 60:.1f}")
+    progress(f"{args.bench} bench done")
 
 
 if __name__ == "__main__":

@@ -1,6 +1,3 @@
-"""Netlist pieces of the closed-loop runs: the logic in d_cosim, the behavioural
-DCO and divider, and the TDC in either form."""
-
 import subprocess
 from pathlib import Path
 
@@ -14,15 +11,19 @@ FRACTION_BITS = 12
 FINE_PINS = [f"fine{i}" for i in range(31, -1, -1)]
 STATUS_NAMES = ["lock", "div_rst", "track"] + [f"code{i}" for i in range(4, -1, -1)] \
     + [f"coarse{i}" for i in range(5, -1, -1)] + [f"integ{i}" for i in range(17, -1, -1)]
+STATE_NAMES = ["cal_fail", "loop_enable", "state_spare1", "state_spare0"] \
+    + [f"state{i}" for i in range(3, -1, -1)]
+BRIDGED_STATE = ["cal_fail", "loop_enable", "state3", "state2", "state1", "state0"]
 
 
-def compile_logic(folder, coarse, integrator_lsb, reset_cycles=4):
-    """Builds the logic with this run's presets and returns its .model line."""
+def compile_logic(folder, coarse, integrator_lsb, bias_wait=1, reset_cycles=4):
+    """Builds the logic in manual mode with this run's presets and returns its .model line."""
     sources = sorted(str(p) for p in (ROOT / "rtl").glob("*.sv"))
     target = folder / "bomrell_cosim.vvp"
     command = ["iverilog", "-g2012", "-s", "bomrell_cosim",
                "-P", f"bomrell_cosim.CoarsePreset={int(coarse)}",
                "-P", f"bomrell_cosim.IntegPreset={int(integrator_lsb)}",
+               "-P", f"bomrell_cosim.BiasWaitCycles={int(bias_wait)}",
                "-P", f"bomrell_cosim.DivResetCycles={int(reset_cycles)}",
                "-o", str(target), str(ROOT / "tb/cosim/bomrell_cosim.sv")] + sources
     subprocess.run(command, check=True, capture_output=True, text=True)
@@ -33,11 +34,15 @@ def logic(model_line, rst_time):
     """The logic, its reset, and the bridges around it.
 
     Digital outputs come back as analog nodes at 0 or vdd named after the
-    signal (fine0 ... fine31, coarse0 ..., code, integ, lock, div_rst)."""
+    signal (fine0 ... fine31, coarse0 ..., code, integ, lock, div_rst,
+    loop_enable, state)."""
     fine_nodes = " ".join(f"d_{pin}" for pin in FINE_PINS)
     status_nodes = " ".join(f"d_{name}" for name in STATUS_NAMES)
+    state_nodes = " ".join(f"d_{name}" for name in STATE_NAMES)
+    bridged_nodes = " ".join(f"d_{name}" for name in BRIDGED_STATE)
     fine_out = " ".join(FINE_PINS)
     status_out = " ".join(STATUS_NAMES)
+    state_out = " ".join(BRIDGED_STATE)
     code_sum = " + ".join(f"v(code{i})*{w}" for i, w in zip(range(5), (1, 2, 4, 8, -16)))
     integ_sum = " + ".join(f"v(integ{i})*{2 ** i}" for i in range(18))
     fine_sum = " + ".join(f"v(fine{i})" for i in range(32))
@@ -47,10 +52,11 @@ def logic(model_line, rst_time):
 .model logic_in adc_bridge in_low={{vdd/2}} in_high={{vdd/2}} rise_delay=1p fall_delay=1p
 .model logic_out dac_bridge out_low=0 out_high={{vdd}} out_undef={{vdd/2}} t_rise=30p t_fall=30p
 vrst rst_n 0 pwl(0 0 {rst_time} 0 {rst_time + 50e-12} {{vdd}})
-alogic_in [rst_n ref_logic q7 q6 q5 q4 q3 q2 q1 q0] [d_rst_n d_ref d_q7 d_q6 d_q5 d_q4 d_q3 d_q2 d_q1 d_q0] logic_in
-alogic [d_rst_n d_ref d_q7 d_q6 d_q5 d_q4 d_q3 d_q2 d_q1 d_q0] [{fine_nodes} {status_nodes}] bomrell_cosim
+alogic_in [div_logic rst_n ref_logic q7 q6 q5 q4 q3 q2 q1 q0] [d_div d_rst_n d_ref d_q7 d_q6 d_q5 d_q4 d_q3 d_q2 d_q1 d_q0] logic_in
+alogic [d_div d_rst_n d_ref d_q7 d_q6 d_q5 d_q4 d_q3 d_q2 d_q1 d_q0] [{fine_nodes} {status_nodes} {state_nodes}] bomrell_cosim
 afine_out [{fine_nodes}] [{fine_out}] logic_out
 astatus_out [{status_nodes}] [{status_out}] logic_out
+astate_out [{bridged_nodes}] [{state_out}] logic_out
 
 * read-back of the logic's state
 bcode code 0 v = ({code_sum}) / {{vdd}}
@@ -59,19 +65,20 @@ bfine_count fine_count 0 v = ({fine_sum}) / {{vdd}}
 """
 
 
-def behavioural_dco_divider(fit, lead0_ps, step_hz=0.0, step_time=1.0):
+def behavioural_dco_divider(fit, lead0_ps, offset_hz=0.0, sharpness=100):
     """Phase-integrator DCO and divider fitted to the transistor runs.
 
     Node lead is div_clk's lead on an ideal 125 MHz clock in ps; div_clk's
-    rising edges fall at k*T - lead + the divider's delay."""
-    frequency = (f"{fit['f_zero_hz']} + {fit['hz_per_unit']}*v(fine_count)"
-                 f" + {step_hz}*(0.5+0.5*tanh((time-{step_time})/10p))")
+    rising edges fall at k*T - lead + the divider's delay. The edges of
+    div_beh take about 1.3 ns / sharpness, and the kit buffers behind it set
+    the edges that the TDC sees."""
+    frequency = f"{fit['f_zero_hz'] + offset_hz} + {fit['hz_per_unit']}*v(fine_count)"
     return f"""
 * BEHAVIOURAL DCO AND DIVIDER
 clead lead 0 1p
 blead 0 lead i = ({frequency})/{TARGET_HZ} - 1
 .ic v(lead)={lead0_ps}
-bdiv div_beh 0 v = {{vdd}}/2*(1 + tanh(100*sin(2*pi*{REFERENCE_HZ}*(time + v(lead)*1e-12 - {fit['divider_delay_s']}))))
+bdiv div_beh 0 v = {{vdd}}/2*(1 + tanh({sharpness}*sin(2*pi*{REFERENCE_HZ}*(time + v(lead)*1e-12 - {fit['divider_delay_s']}))))
 bdco_hz dco_hz 0 v = {frequency}
 """
 
@@ -94,6 +101,8 @@ xdiv1 div_b div_beh vdd 0 sg13g2_inv_2
 xdiv2 div_clk div_b vdd 0 sg13g2_inv_4
 xref_logic ref_logic_b ref_clk vdd 0 sg13g2_inv_1
 xref_logic2 ref_logic ref_logic_b vdd 0 sg13g2_inv_1
+xdiv_logic div_logic_b div_clk vdd 0 sg13g2_inv_1
+xdiv_logic2 div_logic div_logic_b vdd 0 sg13g2_inv_1
 """
 
 
@@ -109,8 +118,19 @@ def behavioural_tdc(step_ps, offset_ps):
 def transistor_tdc():
     return """
 * TDC ON TRANSISTORS
+cref_wire ref_clk 0 3f  ; wire-load estimate
+cdiv_wire div_clk 0 3f  ; wire-load estimate
 xtdc vdd 0 ref_clk div_clk q0 q1 q2 q3 q4 q5 q6 q7 tdc
-"""
+""" + capture_loads("vdd")
+
+
+def capture_loads(supply):
+    """The capture flops' D pins (an inv_1 input is a little heavier) and their wires."""
+    lines = ["* CAPTURE LOADS"]
+    for i in range(8):
+        lines.append(f"xld{i} qn{i} q{i} {supply} 0 sg13g2_inv_1")
+        lines.append(f"cq{i} q{i} 0 5f  ; wire-load estimate")
+    return "\n".join(lines) + "\n"
 
 
 def reference_pwl(rising_edges, stop, edge_s=50e-12):
@@ -151,6 +171,10 @@ xref2 ref_clk ref_b vdd_bench 0 sg13g2_inv_4
 xref_logic ref_logic_b ref_clk vdd_bench 0 sg13g2_inv_1
 xref_logic2 ref_logic ref_logic_b vdd_bench 0 sg13g2_inv_1
 
+* DIVIDER OUTPUT INTO THE LOGIC
+xdiv_logic div_logic_b div_clk vdd_bench 0 sg13g2_inv_1
+xdiv_logic2 div_logic div_logic_b vdd_bench 0 sg13g2_inv_1
+
 * CODE AND RESET DRIVERS
 {chr(10).join(drivers)}
 xbrst div_rst_pin div_rst vdd_bench 0 sg13g2_buf_1
@@ -165,6 +189,10 @@ xtop vdd 0 iref ref_clk div_rst_pin {coarse}
 + {fine}
 + {q} div_clk ser_clk bomrell_analog
 
+* WIRES TO THE IP
+cref_wire ref_clk 0 3f  ; wire-load estimate
+cdiv_wire div_clk 0 3f  ; wire-load estimate
+{capture_loads("vdd_bench")}
 * SERIALIZER CLOCK PIN
 xpin pin_out ser_clk vdd_bench 0 sg13g2_inv_8
 cpin ser_clk 0 50f
