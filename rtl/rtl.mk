@@ -2,7 +2,8 @@
 
 RTL_ROOT    := $(abspath $(dir $(lastword $(MAKEFILE_LIST)))..)
 RTL_SOURCES := $(sort $(wildcard $(RTL_ROOT)/rtl/*.sv))
-RTL_BENCHES := tdc_decode thermometer loop_filter sigma_delta div_counter band_search lock_detect bomrell_ctrl bomrell_cosim
+RTL_BENCHES := tdc_decode thermometer loop_filter sigma_delta div_counter band_search lock_detect \
+               coarse_handover regs sequencer bomrell_ctrl bomrell_cosim
 RTL_BUILD   := $(RTL_ROOT)/build/rtl
 COSIM_BUILD := $(RTL_ROOT)/build/cosim
 
