@@ -17,9 +17,11 @@ build/.deps: requirements.txt
 include rtl/rtl.mk
 
 # MAIN JOB
-# closed loop at one corner, standalone, with its lock-transient plot
+# The closed loop at one corner, standalone, in build/bench/$(CORNER). Each
+# simulation's start and end is printed with its time, and the lock transient
+# is plotted to build/.
 loop: deps cosim
-	BOMRELL_CORNER=$(CORNER) $(PYTHON) benches/loop.py --plot doc/lock_transient.png
+	BOMRELL_CORNER=$(CORNER) $(PYTHON) benches/loop.py --bench loop --plot build/lock_transient_$(CORNER).png
 
 # TESTS
 unit: deps
@@ -33,10 +35,11 @@ signoff: deps cosim
 	  signoff run $$config || status=1; \
 	done; exit $$status
 
-# plots from the runs that signoff sim left in build/signoff
+# plots from the runs that signoff sim left in build/signoff, and the lock
+# transient from the run of make loop at tt
 plots: deps
 	$(PYTHON) benches/plot_tuning.py
-	$(PYTHON) benches/plot_loop.py --corner tt
+	$(PYTHON) benches/plot_loop.py --corner tt --out doc/lock_transient.png
 
 clean:
 	rm -rf build

@@ -1,25 +1,25 @@
-"""Lock-transient plot of a loop bench's settling run, from the data it left."""
-
 import argparse
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import loop  # noqa: E402
+import spicerun  # noqa: E402
 
-RUN = "build/signoff/bomrell.sim.loop/spec/loop/{corner}/settle/settle.dat"
+RUN = "build/bench/{corner}/settle/settle.dat"
 
 
 def main():
-    parser = argparse.ArgumentParser()
+    parser = argparse.ArgumentParser(description="Lock-transient plot of a loop bench's settling run.")
     parser.add_argument("--corner", default="tt")
-    parser.add_argument("--data", help="settle.dat of a loop bench run")
+    parser.add_argument("--data", help="settle.dat of a loop bench run (default: the run of make loop)")
     parser.add_argument("--out", default="doc/lock_transient.png")
     args = parser.parse_args()
     path = Path(args.data or RUN.format(corner=args.corner))
     if not path.exists():
-        raise SystemExit(f"no settling run at {path}: run the loop bench first")
-    loop.plot_settling(loop.read_settling(path), args.out, args.corner)
+        raise SystemExit(f"no settling run at {path}: run make loop CORNER={args.corner} first")
+    vdd = spicerun.standalone_corner(args.corner)["vdd"]
+    loop.plot_settling(loop.read_settling(path, vdd), args.out, args.corner)
 
 
 if __name__ == "__main__":
