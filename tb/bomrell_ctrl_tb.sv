@@ -53,6 +53,82 @@ module bomrell_ctrl_tb;
     .dbg_loop_enable(dbg_loop_enable)
   );
 
+  // AUTOMATIC START
+  // A second copy leaves reset with the defaults: band search and all. Its
+  // div_clk runs at exactly 125 MHz whatever the coarse code.
+  logic              auto_rst_n = 1'b0;
+  logic [7:0]        auto_tdc_q = 8'h0F;
+  logic [2:0]        auto_addr = 3'd4;
+  logic [7:0]        auto_wdata = 8'h00;
+  logic              auto_we = 1'b0;
+  logic [7:0]        auto_rdata;
+  logic [5:0]        auto_coarse;
+  logic [31:0]       auto_fine;
+  logic              auto_div_rst;
+  logic              auto_lock;
+  logic [5:0]        auto_trim;
+  logic [3:0]        auto_state;
+  logic              auto_cal_fail;
+  logic              auto_enable;
+
+  bomrell_ctrl u_auto (
+    .ref_clk        (ref_clk),
+    .rst_n          (auto_rst_n),
+    .div_clk        (div_clk),
+    .tdc_q          (auto_tdc_q),
+    .reg_addr       (auto_addr),
+    .reg_wdata      (auto_wdata),
+    .reg_we         (auto_we),
+    .reg_rdata      (auto_rdata),
+    .coarse         (auto_coarse),
+    .fine           (auto_fine),
+    .div_rst        (auto_div_rst),
+    .lock           (auto_lock),
+    .dcc_trim       (auto_trim),
+    .dbg_code       (),
+    .dbg_integ      (),
+    .dbg_track      (),
+    .dbg_state      (auto_state),
+    .dbg_cal_fail   (auto_cal_fail),
+    .dbg_loop_enable(auto_enable)
+  );
+
+  // Codes alternate between +1 and -1 once the loop runs, as in lock.
+  always @(negedge ref_clk) begin
+    #0.5 auto_tdc_q = (auto_tdc_q == 8'h0F) ? 8'h07 : 8'h0F;
+  end
+
+  task automatic auto_write(input int address, input int value);
+    @(negedge ref_clk);
+    auto_addr  = 3'(address);
+    auto_wdata = 8'(value);
+    auto_we    = 1'b1;
+    @(negedge ref_clk);
+    auto_we    = 1'b0;
+    auto_addr  = 3'd4;
+  endtask
+
+  int auto_cycles;
+  int auto_search_at;
+  int auto_enable_at;
+  int auto_lock_at;
+
+  initial begin : automatic_start
+    #(Period * 2 + 1) auto_rst_n = 1'b1;
+    auto_cycles    = 0;
+    auto_search_at = -1;
+    auto_enable_at = -1;
+    auto_lock_at   = -1;
+    while (auto_lock_at < 0 && auto_cycles < 20000) begin
+      @(posedge ref_clk);
+      #0.5;
+      auto_cycles++;
+      if (auto_state == 4'd2 && auto_search_at < 0) auto_search_at = auto_cycles;
+      if (auto_enable && auto_enable_at < 0) auto_enable_at = auto_cycles;
+      if (auto_lock) auto_lock_at = auto_cycles;
+    end
+  end
+
   // A free-running div_clk at the reference frequency keeps the activity check quiet.
   initial begin
     #1.7;
@@ -258,6 +334,30 @@ module bomrell_ctrl_tb;
            "reset mid-run clears the loop at once");
     #(5 * Period) rst_n = 1'b1;
     repeat (20) @(posedge ref_clk);
+
+    // AUTOMATIC START RESULTS
+    wait (auto_lock_at > 0 || auto_cycles >= 20000);
+    report(auto_search_at == 259 && auto_enable_at == 259 + 9442 + 7 && auto_lock_at == auto_enable_at + 96 &&
+           auto_lock_at < 12500 && auto_rdata == 8'b1100_0101,
+           $sformatf("automatic start: search at edge %0d, loop enable at %0d, lock at %0d (%0.2f us), status %b",
+                     auto_search_at, auto_enable_at, auto_lock_at, auto_lock_at * 0.008, auto_rdata));
+
+    // REGISTER PORT
+    // Manual mode and a restart through the port: the coarse override must
+    // reach the coarse output and the status must show the restart.
+    auto_write(1, 45);
+    auto_write(2, 8'h50);
+    auto_write(0, 8'h03);
+    @(posedge ref_clk);
+    #0.5;
+    report(auto_state == 4'd3, $sformatf("restart strobe: state %0d", auto_state));
+    @(posedge ref_clk);
+    #0.5;
+    report(auto_coarse == 6'd45 && auto_fine == 32'h000F_FFFF && !auto_lock,
+           $sformatf("manual restart: coarse %0d, fine %h (20 units), lock %b", auto_coarse, auto_fine,
+                     auto_lock));
+    auto_write(7, 8'd21);
+    report(auto_trim == 6'd21, "DCC trim written through the port");
 
     // SUMMARY
     report(div_rst_misplaced == 0, $sformatf("div_rst moved off a rising edge %0d times",
