@@ -1,17 +1,22 @@
 # Loop logic
 
-The loop logic runs on ref_clk at 125 MHz. It captures the TDC thermometer on the falling edge of ref_clk, decodes it to the odd code, filters it with a proportional-integral filter and drives the fine bank through a first-order sigma-delta modulator and a thermometer decoder. The decode, the P+I sum, the modulator and the thermometer decode form a half-cycle path into the fine register, which is clocked on the next rising edge. A TDC comparison made at one rising edge therefore reaches fine[31:0] at the next rising edge, one reference cycle later.
+The loop logic runs on ref_clk at 125 MHz. After reset it waits for the bias, finds the coarse code with a counter-based binary search on div_clk, restarts the divider and closes the loop. It captures the TDC thermometer on the falling edge of ref_clk, decodes it to the odd code, filters it with a proportional-integral filter and drives the fine bank through a first-order sigma-delta modulator and a thermometer decoder. The decode, the P+I sum, the modulator and the thermometer decode form a half-cycle path into the fine register, so a TDC comparison made at one rising edge reaches fine[31:0] at the next rising edge, one reference cycle later.
 
-For now bomrell_ctrl starts the loop from preset codes given as parameters. The sequencer, band search, coarse handover, loss rules, register block and DCC trim are not in this version.
+In track the logic follows drift on its own. When the integrator nears either end of the fine bank, the coarse code steps by one and the integrator moves by the fine units of one coarse step at the same edge. A large code in track takes the acquire gains for that cycle (slew rule). Loss of lock, an acquisition that does not lock and a search that ends out of reach all lead back to the band search, and three failures in a row set cal_fail.
 
 | Module | Function |
 |---|---|
-| bomrell_ctrl | top: reset synchroniser, divider restart, loop enable, TDC capture, fine register |
-| tdc_decode | counts the ones of tdc_q and gives the code 2n-7 |
-| loop_filter | integrator and P+I sum with acquire and track gains, clamp, preset |
+| bomrell_ctrl | top: reset synchroniser, TDC capture, coarse and fine registers, gain and preset selection |
+| sequencer | reset, bias wait, band search, divider restart, acquire, track, cal_fail |
+| band_search | binary search of coarse[5:0], neighbour check, integrator preset |
+| div_counter | div_clk edge counter, Gray-coded and synchronised into ref_clk by two flops |
+| lock_detect | track and lock from quiet codes, loss from saturated codes or a stopped div_clk |
+| coarse_handover | coarse step and integrator shift in track, acquire-gain hold after a step |
+| loop_filter | integrator and P+I sum, acquire and track gains, slew rule, clamps, preset |
 | sigma_delta | first-order modulator from the 12-bit fraction to an integer fine count |
 | thermometer | fine count 0 to 32 to fine[31:0], filled from bit 0 |
-| lock_detect | acquire-to-track switch and lock |
+| tdc_decode | counts the ones of tdc_q and gives the code 2n-7 |
+| regs | eight 8-bit registers |
 
 ## Ports
 
@@ -19,87 +24,188 @@ For now bomrell_ctrl starts the loop from preset codes given as parameters. The 
 |---|---|---|
 | ref_clk | in | 125 MHz reference |
 | rst_n | in | asynchronous reset, active low, released through a two-flop synchroniser |
+| div_clk | in | 125 MHz feedback clock, counted by the band search and the activity check |
 | tdc_q[7:0] | in | TDC thermometer, bit i set when the phase error passes threshold i |
-| coarse[5:0] | out | coarse code, held at CoarsePreset |
+| reg_addr[2:0], reg_wdata[7:0], reg_we | in | register write port, ref_clk domain |
+| reg_rdata[7:0] | out | register read port, combinational from reg_addr |
+| coarse[5:0] | out | coarse code, registered |
 | fine[31:0] | out | fine thermometer, registered on the rising edge of ref_clk |
-| div_rst | out | divider reset, high in reset and released on a rising edge of ref_clk |
+| div_rst | out | divider reset, registered, high in reset, bias wait and the restart |
 | lock | out | lock indicator |
+| dcc_trim[5:0] | out | DCC trim code, from register 7 |
 | dbg_code[4:0] | out | signed code decoded from the captured tdc_q |
 | dbg_integ[17:0] | out | integrator, integer part in [17:12] |
-| dbg_track | out | high when the track gains are in use |
+| dbg_track | out | lock_detect is in track |
+| dbg_state[3:0] | out | sequencer state |
+| dbg_cal_fail | out | sequencer in its failed state |
+| dbg_loop_enable | out | filter running (acquire or track) |
+
+A higher fine count and a higher coarse code both raise the DCO frequency.
+
+## Sequencer
+
+| Code | State | div_rst | Loop | Leaves |
+|---|---|---|---|---|
+| 0 | Reset | high | off | at the first edge after the synchroniser releases |
+| 1 | BiasWait | high | off | after BiasWaitCycles, to Search, or to Restart in manual mode |
+| 2 | Search | low | off | on the band search's done: to Restart, or a new search after a failure |
+| 3 | Restart | high, then low | off | div_rst falls DivResetCycles edges in, Acquire two edges later |
+| 4 | Acquire | low | on | to Track with the track flag |
+| 5 | Track | low | on | to Search on a loss of lock |
+| 6 | Failed | low | off | only on the restart strobe or reset |
+
+The divider runs through the search so that div_clk can be counted, and the restart then holds it in reset and releases it on a rising edge of ref_clk. The loop is enabled two edges after the release, once the first div_clk edge and the TDC code after it have passed.
+
+A failure is a search that ends on code 0 or 63 with its count out of reach (see below), or an acquisition that has not locked AcquireTimeout cycles after the loop enable. Both count towards SearchTries (3). After a failure the sequencer starts a new search, and the third failure in a row sends it to Failed, where cal_fail is high, lock is low and fine holds the last preset (16 units after a failed search). A lock clears the count. A loss of lock in track starts a new search and is not counted, because the loop did lock.
+
+In manual mode (control bit 0 at the end of the bias wait or at a restart strobe) the search is skipped. The coarse code is taken from the coarse override register during the restart, and the integrator is preset from the fine override register. Manual codes that cannot lock time out like any other acquisition, and the search that follows runs in automatic mode whatever the control register says. A restart strobe (control bit 1) from any state after the bias wait clears the failure count and starts again at the search, or at the restart in manual mode.
+
+lock is registered in lock_detect, so after a restart strobe it falls one edge after the state leaves Track. A loss clears it one edge before the sequencer leaves Track.
+
+## Band search
+
+The search runs MSB first with fine held at 16 units. For each bit b from 5 down to 0 the trial code is the bits kept so far with bit b set. The coarse register takes the trial code, and after SettleCycles (32) the synchronised div_clk count is read. It is read again WindowB cycles later, and the difference N is the number of div_clk edges in the window. The target is the window length, since div_clk is 125 MHz at lock. A count below the target (DCO slow) keeps the bit.
+
+The last trial t (bit 0 set) is counted over Window0 = 2048 cycles, where one count is 1.95 MHz of DCO. Its error E = 2048 - N picks the neighbour: t+1 for E >= 0 and t-1 for E < 0. The neighbour is counted over 2048 cycles too, and it is kept only if the magnitude of its error is strictly smaller. At t = 63 with E >= 0 there is no neighbour and 63 is kept.
+
+The integrator preset is 16 units + E x CountUnits for the kept code's error, clamped to 4 to 28 units. A kept code of 0 or 63 whose unclamped preset lies outside 4 to 28 units is a failed search, and the preset is then 16 units. A stopped div_clk gives N = 0 at every trial, so the search ends on 63 and fails.
+
+We lengthened the plan's windows of 256, 256, 512, 512, 1024 and 2048 cycles to 1024 for bits 5 to 1. With 256 cycles the first bit resolves 15.6 MHz a count, so a fraction of start phases clears bit 5 for a DCO 12 MHz fast and the search ends out of reach (second review, case 2). One search takes 9442 cycles from the start pulse to done (7 x 32 settle, 5 x 1024, 2 x 2048, and two cycles to finish).
+
+The div_clk counter is 12 bits, binary in the div_clk domain with a registered Gray copy that crosses into ref_clk through two flops. Only differences of the count are used, so it never stops or clears except on rst_n. A window of 2048 cycles counts at most 2310 edges at the top of the ff range, well inside the 4096 wrap.
+
+## Lock detection
+
+lock_detect counts consecutive cycles with abs(code) <= 1. After AcquireCycles (32) it sets the track flag, and after LockCycles (64) more it asserts lock. A larger code restarts the count but does not leave track. Two loss rules are armed in track only:
+- 16 saturated codes (-7 or +9) in any 32 consecutive cycles, from a 32-bit history of the saturation flag;
+- a div_clk that did not advance by 28 to 36 counts over the last 32 cycles, checked every 32 cycles from the loop enable.
+
+A loss clears lock and stays set until the loop is disabled. In acquire a failed activity check restarts the quiet count, and it has priority over the step into track, so a code frozen at plus or minus 1 by a stopped divider cannot reach track. The 32-cycle check periods are aligned to the enable, so a quiet run of 32 always contains one check.
+
+## Coarse handover and slew rule
+
+In track, at an edge where the integrator's integer part (from its register, before the edge) is at most 4, the coarse code steps down by one and HandoverUnits (14.5 units) is added to the integrator. At 28 or more the coarse code steps up and the same amount is subtracted. Coarse 0 never steps down and coarse 63 never steps up. The shift enters the P+I word of the same edge, so coarse and fine move together and the DCO sees no one-cycle excursion. The acquire gains then hold for the next HandoverHold (16) edges.
+
+In track, an edge whose code has abs(code) >= SlewCode (5) uses the acquire Kp and Ki for that edge only. The rule follows the code that enters the filter, so it is off when the loop is held.
+
+HandoverUnits is a single value for every transition. The second review's case 1 (a mismatched major carry at 31/32) asks for each transition's shift from the simulated bit weights, which is not built, and stays open as handover_carry.
+
+## Registers
+
+| Address | Name | Access | Reset | Bits |
+|---|---|---|---|---|
+| 0 | control | read, write | ControlReset | 0 manual mode, 1 restart strobe (reads 0), 2 loop hold (filter code forced to 0, no handover), 3 handover off, 4 slew rule off, 5 to 7 read 0 |
+| 1 | coarse override | read, write | CoarsePreset | [5:0] coarse code for manual mode |
+| 2 | fine override | read, write | IntegPreset[17:10] | integrator preset for manual mode in 6.2 fine units, writes above 0x80 (32 units) clamp to 0x80 |
+| 3 | gain select | read, write | 0 | [1:0]: 0 and 3 automatic, 1 acquire gains always, 2 track gains always; 1 and 2 turn off the slew rule and the hold after a handover |
+| 4 | status | read | | 7 lock, 6 track, 5 cal_fail, 4 reads 0, [3:0] sequencer state |
+| 5 | coarse read-back | read | | [5:0] coarse output |
+| 6 | fine read-back | read | | integrator [17:10], 6.2 fine units |
+| 7 | DCC trim | read, write | DccTrimReset | [5:0] drives dcc_trim |
+
+Writes to addresses 4 to 6 are ignored. The registers are reset by the synchronised reset. In manual mode the integrator preset is the fine override in its upper eight bits with IntegPreset[9:0] below them, so a wrapper can start from any 6.12 value while the register keeps eight bits.
+
+## Parameters
 
 | Parameter | Default | Meaning |
 |---|---|---|
-| CoarsePreset | 32 | coarse code |
-| IntegPreset | 16 << 12 (16.0 units) | integrator preset, 6 integer and 12 fractional bits |
-| DivResetCycles | 4 | rising edges that div_rst stays high after the synchroniser releases |
-| AcquireCycles | 32 | quiet cycles before the track gains |
+| ControlReset | 8'h00 | control register at reset, bit 0 selects manual mode |
+| CoarsePreset | 32 | coarse override at reset, and the coarse register's reset value |
+| IntegPreset | 16 << 12 (16.0 units) | manual integrator preset, 6 integer and 12 fractional bits |
+| DccTrimReset | 32 | DCC trim at reset |
+| BiasWaitCycles | 256 | bias wait, cycles |
+| DivResetCycles | 4 | edges that div_rst stays high in the restart |
+| AcquireTimeout | 4000 | cycles from the loop enable without lock before a failure |
+| Window5 to Window1 | 1024 | count windows of bits 5 to 1, cycles |
+| Window0 | 2048 | count window of bit 0 and of the neighbour, cycles |
+| CountUnits | 11469 (2.8 units) | 6.12 fine units a count of the 2048-cycle window |
+| KpAcquire, KiAcquire | 1152, 16 | acquire gains, LSB of 2^-12 fine unit a code unit |
+| KpTrack, KiTrack | 384, 8 | track gains |
+| SlewCode | 5 | abs(code) that takes the acquire gains in track |
+| HandoverUnits | 59392 (14.5 units) | integrator shift of a coarse step, 6.12 |
+| HandoverHold | 16 | acquire-gain edges after a handover |
+| AcquireCycles | 32 | quiet cycles before track |
 | LockCycles | 64 | further quiet cycles before lock |
 
-A higher fine count must raise the DCO frequency. The fine bank in the DCO has to decode fine[i] so that a set bit removes its unit's capacitance (or an inversion is placed between the logic and the bank).
+The module parameters below the top keep their defaults: settle wait 32 cycles, preset clamp 4 to 28 units, handover thresholds 4 and 28, SearchTries 3, loss rule 16 in 32, activity tolerance 4 counts in 32.
 
-## Filter arithmetic
+## Arithmetic
 
-The filter word is unsigned with 6 integer and 12 fractional bits, in fine units, so one LSB is 1/4096 of a fine unit. The code e is the odd code 2n-7 (-7 to +9) of the tdc_q captured on the falling edge before rising edge k. At rising edge k the registers take
+The filter word, the integrator and the preset are unsigned with 6 integer and 12 fractional bits, so one LSB is 1/4096 of a fine unit and 32 units are 131072 LSB. In the list below, X[k-1] is a register's content before rising edge k and X[k] its content after it. Every step is exactly as written, in this order.
 
-- integrator: I[k] = clamp(I[k-1] + Ki·e)
-- filter word: v[k] = clamp(I[k-1] + Kp·e)
-- modulator: s[k] = (s[k-1] + frac(v[k])) mod 4096, with carry c[k] = 1 when the sum reaches 4096
-- fine count: f[k] = int(v[k]) + c[k], and fine[31:0] = thermometer(f[k])
+1. Capture. At the falling edge before k the capture register takes tdc_q (cleared in reset).
+2. Decode. n is the number of ones in the capture register and e = 2n - 7, from -7 to +9. The filter takes e_f = 0 when the loop is held and e_f = e otherwise. lock_detect takes e.
+3. Handover decision, from registers. Armed is loop enabled, track flag, handover on and no hold. With u = I[k-1] >> 12, down = armed and u <= 4 and coarse[k-1] != 0, up = armed and u >= 28 and coarse[k-1] != 63. The shift S is +59392 for down, -59392 for up and 0 otherwise.
+4. Gain selection. In automatic gain select the acquire gains are used when the track flag is low, or the hold counter H[k-1] is not zero, or the slew rule is on and abs(e_f) >= 5. Otherwise the track gains are used. Gain select 1 always takes the acquire gains and 2 always the track gains.
+5. P+I sum and clamp. B = I[k-1] + S, and the word is v[k] = clamp(B + Kp·e_f), where clamp() limits to 0 to 131072. With the loop disabled v[k] = clamp(preset).
+6. Integrator step and clamp. I[k] = clamp(B + Ki·e_f), or clamp(preset) with the loop disabled. The word uses B before this edge's step, which keeps the step adder off the half-cycle path.
+7. Handover. At the same edge coarse[k] = coarse[k-1] - 1 for down and + 1 for up, and H[k] = 16. Otherwise H[k] = H[k-1] - 1 if not zero, and H is cleared whenever the handover is not armed.
+8. Modulator. With r = v[k] mod 4096, the carry is c = 1 when A[k-1] + r >= 4096 and the loop is enabled, and A[k] = (A[k-1] + r) mod 4096. With the loop disabled c = 0 and A[k] = 0.
+9. Fine count and thermometer. f = (v[k] >> 12) + c, at most 32 because v = 131072 has no fraction. fine_d[i] = 1 for i < f.
+10. Fine register. fine[k] = fine_d. It resets to the thermometer of 16 units, or of IntegPreset's integer part when ControlReset selects manual mode.
+11. Preset. The preset is the manual preset {fine override, IntegPreset[9:0]} when the sequencer runs in manual mode. Otherwise it is the band search's preset, which is 16 units from reset, from each search's start and after a failed search.
 
-where clamp() limits to 0 to 32·4096 LSB. The word uses the integrator before this cycle's step, which keeps the step adder off the half-cycle path. A model that reproduces the loop must use the same order. At v = 32.0 the fraction is zero, so f never exceeds 32.
+The integrator's reset value is 0, but the loop is disabled through reset and the bias wait, so it holds the preset from the first edge after the synchroniser releases. Gains are per unit of the odd code, and a positive code (div_clk late, DCO slow) raises the integrator and the word. The model mirrors these steps bit for bit.
 
-| Setting | Kp | Kp in LSB | Ki | Ki in LSB |
-|---|---|---|---|---|
-| acquire | 9/32 | 1152 | 1/256 | 16 |
-| track | 3/32 | 384 | 1/512 | 8 |
+## Start-up timing
 
-Gains are per unit of the odd code. A positive code (div_clk late, DCO slow) raises both the integrator and the word. The gains are loop_filter parameters, so a later register block can replace them with selectable values.
+rst_n is synchronised by two flops, and the Reset state lasts one more edge. Counting the first rising edge after rst_n rises as edge 1, in the wrapper's manual mode:
+- the bias wait starts at edge 3 and the restart at edge BiasWaitCycles + 3;
+- div_rst falls at edge BiasWaitCycles + DivResetCycles + 3;
+- the loop enable rises at edge BiasWaitCycles + DivResetCycles + 5, that is 265 with the defaults, and the first filter update is at the next edge.
 
-## Start-up and lock
-
-rst_n is synchronised with two flops. div_rst stays high for DivResetCycles further rising edges and falls on the sixth rising edge after rst_n rises. The loop is enabled two rising edges after div_rst falls. Until then the integrator is loaded with IntegPreset, the modulator accumulator is held at zero and fine holds the thermometer of the preset's integer part (0x0000FFFF for 16.0), which is also the reset value of the fine register. The first loop update is at the third rising edge after div_rst falls.
-
-lock_detect counts consecutive cycles with abs(code) <= 1. After 32 it switches the filter to the track gains, and after 64 more it asserts lock. A larger code restarts the count but does not return the filter to acquire. Lock stays asserted until reset, because the loss rules are not implemented yet.
+In automatic mode the search starts at edge 259 and the loop enable rises at edge 9708 (search, 9442 cycles, and the restart). bomrell_ctrl_tb runs this with a div_clk of exactly 125 MHz and codes alternating +1 and -1, and lock comes at edge 9804 (78.4 µs), against the specification's 100 µs (12,500 cycles). A real acquisition adds its own time to this, which the logic bench and the model measure.
 
 ## Cosimulation in ngspice
 
-The wrapper bomrell_cosim (tb/cosim/bomrell_cosim.sv, timescale 1 ps) packs the ports of bomrell_ctrl into one input and two outputs. The Icarus shim of d_cosim moves at most 32 bits a port, so the outputs are split. A scratch deck with a 48-bit output received wrong values in its upper and lower bits. Inputs come first and outputs next, each in declaration order, and within a port the first pin of the d_cosim vector is the most significant bit.
+The wrapper bomrell_cosim (tb/cosim/bomrell_cosim.sv, timescale 1 ps) packs the ports of bomrell_ctrl into one input and three outputs and sets ControlReset to manual mode. Its parameters CoarsePreset, IntegPreset, BiasWaitCycles (default 256) and DivResetCycles (default 4) are passed through. The register port is tied off. The Icarus shim of d_cosim moves at most 32 bits a port, so the outputs are split. Inputs come first and outputs next, each in declaration order, and within a port the first pin of the d_cosim vector is the most significant bit.
 
 | d_cosim pins | Port | Bits, first pin first |
 |---|---|---|
-| inputs 1 to 10 | din[9:0] | rst_n, ref_clk, tdc_q[7] ... tdc_q[0] |
+| inputs 1 to 11 | din[10:0] | div_clk, rst_n, ref_clk, tdc_q[7] ... tdc_q[0] |
 | outputs 1 to 32 | dfine[31:0] | fine[31] ... fine[0] |
 | outputs 33 to 64 | dstatus[31:0] | lock, div_rst, dbg_track, dbg_code[4:0], coarse[5:0], dbg_integ[17:0] |
+| outputs 65 to 72 | dstate[7:0] | cal_fail, loop_enable, 0, 0, dbg_state[3:0] |
 
-`make -f rtl/rtl.mk cosim` compiles the wrapper and the RTL with `iverilog -g2012` into build/cosim/bomrell_cosim.vvp and writes build/cosim/bomrell_cosim.mod, which holds a single line:
+`make cosim` compiles the wrapper and the RTL with `iverilog -g2012` into build/cosim/bomrell_cosim.vvp and writes build/cosim/bomrell_cosim.mod, which holds a single line:
 
 ```
 .model bomrell_cosim d_cosim simulation="ivlng" delay=1p sim_args=["<absolute path>/build/cosim/bomrell_cosim.vvp"]
 ```
 
-The .vvp path is absolute because libvvp opens it relative to the working directory of ngspice. ngspice resolves a relative `.include` against the folder of the deck that contains it and does not expand environment variables in a netlist. A deck in benches/ therefore uses `.include ../build/cosim/bomrell_cosim.mod`. A deck written into a signoff run folder must carry the expanded path, that is the bench script writes `.include <$ROOT>/build/cosim/bomrell_cosim.mod` with $ROOT substituted. The d_cosim output delay defaults to 1 ns, so the model sets it to 1 ps. libvvp.so and the shim (ivlng.so, ivlng.vpi) are found in /usr/local/lib/ngspice.
+The .vvp path is absolute because libvvp opens it relative to the working directory of ngspice. ngspice resolves a relative `.include` against the folder of the deck and does not expand environment variables in a netlist, so a deck in benches/ uses `.include ../build/cosim/bomrell_cosim.mod` and a deck written into a run folder carries the expanded path. The d_cosim output delay defaults to 1 ns, so the model sets it to 1 ps.
 
-benches/cosim_smoke.sp clocks the wrapper at 125 MHz from a pulse source (rising edges at 4 ns + k·8 ns) through adc_bridge with 1 ps delays, releases rst_n at 50 ns and holds tdc_q at 8'hFF (code +9, acquire throughout). fine, coarse, the status bits and the integrator come back through dac_bridge (20 ps edges) and are summed into analog nodes. The integrator rises 144 LSB a cycle from its first update at 116 ns. The deck checks it and the fine count against the Icarus testbench and prints `cosim_smoke failures=N`. It runs in about 8 s.
+benches/cosim_smoke.sp (`make cosim-smoke`) drives ref_clk and div_clk from pulse sources through 50 Ω into 20 fF, with 50 ps edges crossing mid-rail at 4 ns + k·8 ns and 1 ns + k·8 ns. rst_n is released at 50 ns and tdc_q is held at 8'hFF (code +9, acquire throughout). The outputs come back through dac_bridge (20 ps edges) and are summed into analog nodes. The deck checks the Icarus testbench's values (bomrell_cosim_tb) and prints `cosim_smoke failures=N`. It runs in about 12 s.
 
-| Time | Integrator (LSB), expected | ngspice | Fine count, Icarus | ngspice |
-|---|---|---|---|---|
-| 2 µs | 65536 + 144·236 = 99520 | 99520 | 27 | 27 |
-| 3 µs | 65536 + 144·361 = 117520 | 117520 | 31 | 31 |
-| 4 µs | clamped, 131072 | 131072 | 32 | 32 |
+| Figure | Expected | ngspice |
+|---|---|---|
+| state at 1 µs, div_rst | 1 (bias wait), high | 1, high |
+| loop enable rise | 2164 ns (edge 265) | 2164.02 ns |
+| integrator at 4 µs | 65536 + 144·229 = 98512 | 98512 |
+| integrator at 5 µs | 65536 + 144·354 = 116512 | 116512 |
+| integrator at 6 µs | clamped, 131072 | 131072 |
+| fine count at 4, 5, 6 µs | 27, 31, 32 | 27, 31, 32 |
+| state at 6 µs, coarse | 4 (acquire), 32 | 4, 32 |
 
 ## Tests
 
-`make rtl-test` (rtl/rtl.mk) builds every testbench in tb/ with Icarus Verilog 13 and runs it. A bench prints PASS and FAIL lines and ends with $fatal on a failure. The target fails on a non-zero exit, a FAIL line or an assertion message.
+`make rtl-test` (rtl/rtl.mk) builds every testbench in tb/ with Icarus Verilog 13 and runs it. A bench prints PASS and FAIL lines and ends with $fatal on a failure. The target fails on a non-zero exit, a FAIL line or an assertion message (ERROR). Every bench below passed in the run of `make rtl-test` at this commit.
 
-| Testbench | Checks | Result |
-|---|---|---|
-| tdc_decode_tb | the nine thermometer codes give -7 to +9, and three bubbles give the code of their count of ones | pass |
-| thermometer_tb | counts 0, 1, 31 and 32, then every other count | pass |
-| loop_filter_tb | integrator slope for held codes +1 and -3 in both settings (and +9, -7 in acquire), exactly Ki·code LSB every cycle; P term exactly Kp·code; sign; preset with a fraction; clamps at 0 and 32 units | pass |
-| sigma_delta_tb | the count averaged over 4096 cycles equals the input within one LSB for seven inputs from 0 to 32.0, and moves by at most one; integer part when disabled | pass |
-| bomrell_ctrl_tb | reset test (no x or z on any output after every ref_clk edge from the first, 3468 edges, including an asynchronous reset mid-run); div_rst timing and its release on a rising edge; codes frozen for two cycles; a code step reaches fine at the next rising edge; sign of fine for codes +1 and -1; track after 32 and lock after 64 quiet cycles, and the restart of the count; the cosimulation reference values | pass, unknown_outputs = 0 |
+| Testbench | Checks |
+|---|---|
+| tdc_decode_tb | the nine thermometer codes give -7 to +9, and three bubbles give the code of their count of ones |
+| thermometer_tb | counts 0, 1, 31 and 32, then every other count |
+| loop_filter_tb | integrator slope for held codes in both settings, exactly Ki·code LSB a cycle; P term exactly Kp·code; sign; preset with a fraction; clamps at 0 and 32 units |
+| sigma_delta_tb | the count averaged over 4096 cycles equals the input within one LSB for seven inputs from 0 to 32.0, and moves by at most one; integer part when disabled |
+| div_counter_tb | at div_clk periods of 8.0, 7.937, 8.191, 3.1 and 29 ns over 3000 cycles, the synchronised count never steps back, steps by at most the edges of one period plus one, and trails the true count by at most the two-flop latency; a stopped div_clk holds the count; the Gray copy moves one bit an edge (assertion) |
+| band_search_tb | a behavioural DCO of 10.08 MHz a code, locking at coarse 36.0 to 37.0 in tenths and at 16.4, 51.7, 0.3 and 62.8, from random window phases: the kept code lies within half a step plus 2 MHz of 4.0 GHz, the preset equals 16 units + (2048 - N) x 2.8 units for the kept code's count N (floor or ceiling), the search takes 9442 cycles; the neighbour below a fast trial and above a slow one; code 63 at -4 MHz kept and in reach; code 63 at -40 MHz, code 0 at +40 MHz and a stopped div_clk fail; a second start restarts |
+| lock_detect_tb | track at the 32nd and lock at the 96th quiet edge; 15 saturated codes of +9 or -7 in 32 cycles keep lock and 16 lose it, also across a check period; +7 and -5 are not saturated; 200 saturated codes in acquire raise no loss; a stopped div_clk loses lock within 34 cycles in track and never reaches track from a frozen +1 in acquire; div_clk 10% fast keeps lock and 20% fast loses it |
+| coarse_handover_tb | with the filter: integer parts 5 and 27 do not step, 4 and 28 do, with the coarse code and the integrator (shift plus this edge's step) moving at the same edge and the shift in the same edge's word; no step at coarse 0 or 63 or when disarmed; acquire gains for exactly 16 edges after a step; slew rule at +5, -5, -7 and not at +3 or -3, off by its input |
+| regs_tb | reset values from parameters set away from the defaults; read-only registers ignore writes; field widths and the fine clamp; the restart strobe is one cycle and reads back 0; a write touches its own register only |
+| sequencer_tb | search 257 edges after release; div_rst high 4 edges in the restart and the loop enabled 2 edges after it falls; timeout exactly 4000 cycles after the enable, in acquire and in track without lock; three failures set cal_fail and hold it; a lock clears the count; the restart strobe from Failed; a loss in track starts a search; manual mode skips the search, times out into an automatic search and restarts in manual on the strobe |
+| bomrell_ctrl_tb | reset test (no x or z on any output after every ref_clk edge, including an asynchronous reset mid-run); ramp and clamp at code +9; div_rst timing; codes frozen for two cycles; a code step reaches fine at the next rising edge; sign; track and lock; automatic start to lock with the edge counts above; manual mode and a restart through the register port |
+| bomrell_cosim_tb | the wrapper's bias wait, loop enable edge and the smoke deck's reference values |
 
-Removing the fine register's reset, changing Ki, reversing the integrator's sign, enabling the loop a cycle early or decoding the first zero instead of the count each make at least one bench fail.
+The top also checks the R7 latency on every enabled edge with an assertion: the fine count after a rising edge must equal the count rebuilt from the capture register, the integrator, the shift and the modulator before the edge. A scratch copy of the RTL with one extra register between the capture and the decode (built in build/logic, not kept) made this assertion fire three times in bomrell_ctrl_tb and failed that bench's own R7 and quiet-count checks.
 
-`make -f rtl/rtl.mk rtl-synth` runs `read_slang` and `synth` in yosys. The logic has 83 flip-flops and about 440 gates before mapping to the kit's cells. Timing of the half-cycle path is left to the flow.
+`make rtl-synth` runs `read_slang` and `synth` in yosys with bomrell_ctrl as the top. The run at this commit reported no latch and no warning from the read, and 317 flip-flops with about 2100 gates before mapping to the kit's cells. Much of the growth over the first version is the preset multiplier in band_search. Timing of the half-cycle path is left to the flow script.
