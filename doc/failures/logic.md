@@ -22,4 +22,4 @@ band_search's check that a window fits the 12-bit count fired at elaboration, be
 
 ## Testbench timing, second round
 
-Four bench failures in the new benches were errors in the benches: a cycle-count constant two edges short in band_search_tb, a neighbour case whose lock point was on the wrong side of code 37, a lock_detect_tb enable one edge ahead of the first code, and a sequencer_tb count of div_rst that started one edge into the restart. Each was fixed in the bench after the logic's behaviour was worked through by hand against the code. No unit bench has shown the logic itself wrong so far.
+Four bench failures in the new benches were errors in the benches: a cycle-count constant two edges short in band_search_tb, a neighbour case whose lock point was on the wrong side of code 37, a lock_detect_tb enable one edge ahead of the first code, and a sequencer_tb count of div_rst that started one edge into the restart. Each was fixed in the bench once the timing it expected had been checked against the code. No unit bench has shown the logic itself wrong so far.
