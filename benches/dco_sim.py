@@ -18,6 +18,20 @@ KICK_AMPS = 1e-3
 TAPS = ("t0p", "t0n", "t2p", "t2n")
 SOLVER = "sparse"
 
+# SETTLING
+# The start-up kicks vbp through the supply source's Cgd until the swing has built up, so the read
+# window starts five bias time constants after the swing first reaches 90% of its final value,
+# and after it has settled to within 2%. Each run reads its own bias pole in an AC run. The drift
+# bounds are a tenth of the smallest fine step (0.59 MHz at ff) and the current step that moves
+# the frequency about as much.
+STOP_NS = 14.0
+WINDOW_NS = 3.0
+BIAS_TAUS = 5
+RISE_FRACTION = 0.9
+AMPLITUDE_TOLERANCE = 0.02
+DRIFT_BOUND_HZ = 50e3
+CURRENT_DRIFT_BOUND = 0.003
+
 
 # STRESS NODES
 
@@ -92,8 +106,12 @@ def contract_load(tap):
 
 
 def deck_body(coarse, fine_count, stop_ns, window_ns, steps_per_cycle=50, f_guess=4.0e9,
-              stress=True, tag="dco", solver=SOLVER):
-    """Deck body for one DCO transient; the corner header and cells come from spicerun."""
+              stress=True, tag="dco", solver=SOLVER, settle_probe=False):
+    """Deck body for one DCO transient; the corner header and cells come from spicerun.
+
+    With settle_probe, the taps, the supply current and vbp are written from the start of the run
+    (the stress nodes still only over the window), and an AC run after the transient writes the
+    impedance of vbp into TAG_bias.txt for the bias pole."""
     step = 1.0 / (f_guess * steps_per_cycle)
     start = stop_ns - window_ns
     fine = " ".join(f"f{k}" for k in range(32))
@@ -108,8 +126,11 @@ def deck_body(coarse, fine_count, stop_ns, window_ns, steps_per_cycle=50, f_gues
              f"Iref vdd iref {IREF:g}",
              "Xbias vdd 0 iref vbn vbp bias",
              "XRLa vdd lbias 0 rppd w=0.5u l=20u b=0",
-             "XRLb lbias 0 0 rppd w=0.5u l=20u b=0", "",
-             "* CODES"]
+             "XRLb lbias 0 0 rppd w=0.5u l=20u b=0"]
+    if settle_probe:
+        lines += ["* probe for the bias pole in the AC run; it carries no current in the transient",
+                  "Ipole 0 vbp DC 0 AC 1"]
+    lines += ["", "* CODES"]
     lines += code_lines(coarse, fine_count)
     lines += ["", "* OSCILLATOR",
               f"Xdco vddo 0 vbp c0 c1 c2 c3 c4 c5 {fine} t0p t0n t2p t2n dco", "",
@@ -121,17 +142,24 @@ def deck_body(coarse, fine_count, stop_ns, window_ns, steps_per_cycle=50, f_gues
               f"Ik0 t0n t0p PULSE(0 {KICK_AMPS:g} 20p 10p 10p 40p 1)",
               f"Ik2 t2n t2p PULSE(0 {KICK_AMPS:g} 20p 10p 10p 40p 1)", ""]
     saves = ["v(t0p)", "v(t0n)", "v(t2p)", "v(t2n)", "i(vddo)"]
+    if settle_probe:
+        saves.append("v(vbp)")
     if stress:
         saves += [f"v({node})" for node in stress_nodes() if node not in TAPS]
     for first in range(0, len(saves), 12):
         lines.append(".save " + " ".join(saves[first:first + 12]))
-    lines.append(f".tran {step:.4e} {stop_ns}n {start}n {step:.4e}")
+    record_from = 0 if settle_probe else start
+    lines.append(f".tran {step:.4e} {stop_ns}n {record_from}n {step:.4e}")
     lines += ["", ".control", "set wr_singlescale", "set wr_vecnames", "run", "rusage all",
-              f"wrdata {tag}_taps.txt v(t0p) v(t0n) v(t2p) v(t2n) i(vddo)"]
+              f"wrdata {tag}_taps.txt v(t0p) v(t0n) v(t2p) v(t2n) i(vddo)"
+              + (" v(vbp)" if settle_probe else "")]
     if stress:
         nodes = [f"v({node})" for node in stress_nodes() if node not in TAPS]
         for index, first in enumerate(range(0, len(nodes), 40)):
             lines.append(f"wrdata {tag}_stress{index}.txt " + " ".join(nodes[first:first + 40]))
+    if settle_probe:
+        lines += ["ac dec 20 1e6 1e10", "let zbias = mag(v(vbp))",
+                  f"wrdata {tag}_bias.txt zbias"]
     lines += [".endc"]
     return "\n".join(lines)
 
@@ -156,13 +184,43 @@ def checked_waveform(time, signal):
 
 
 def rising_crossings(time, signal):
-    """Times at which signal, less its mean, rises through zero, by linear interpolation."""
+    """Times at which signal, less its mean, rises through zero. Each crossing is read from the
+    cubic through the two samples either side of it (linear at the ends of the record), because
+    a straight line between samples leaves an error that beats with the time step and moved the
+    frequency of six-cycle windows by up to 50 kHz."""
     time, signal = checked_waveform(time, signal)
     signal = signal - np.mean(signal)
     rising = np.nonzero((signal[:-1] < 0) & (signal[1:] >= 0))[0]
     t0, t1 = time[rising], time[rising + 1]
     v0, v1 = signal[rising], signal[rising + 1]
-    return t0 - v0 * (t1 - t0) / (v1 - v0)
+    crossings = t0 - v0 * (t1 - t0) / (v1 - v0)
+    inner = (rising >= 1) & (rising + 2 < len(signal))
+    if np.any(inner):
+        index = rising[inner]
+        width = time[index + 1] - time[index]
+        nodes = np.stack([(time[index + k] - time[index]) / width for k in (-1, 0, 1, 2)])
+        values = np.stack([signal[index + k] for k in (-1, 0, 1, 2)])
+
+        def cubic(u):
+            # Lagrange form through the four samples
+            total = np.zeros_like(u)
+            for j in range(4):
+                term = values[j].copy()
+                for m in range(4):
+                    if m != j:
+                        term = term * (u - nodes[m]) / (nodes[j] - nodes[m])
+                total = total + term
+            return total
+
+        low = np.zeros(index.size)
+        high = np.ones(index.size)
+        for _ in range(40):
+            middle = 0.5 * (low + high)
+            above = cubic(middle) >= 0
+            high = np.where(above, middle, high)
+            low = np.where(above, low, middle)
+        crossings[inner] = time[index] + 0.5 * (low + high) * width
+    return crossings
 
 
 def crossing_frequency(time, signal):
@@ -225,6 +283,84 @@ def peak_stress(vectors, devices=None):
             if worst is None or peak > worst:
                 worst, where = peak, f"{name} {label}"
     return worst, where
+
+
+# SETTLING
+
+def bias_time_constant(freq, impedance):
+    """Time constant (s) of the bias pole from |Z(f)| of vbp: 1/(2 pi f) where the impedance has
+    fallen to 1/sqrt(2) of its value at the lowest frequency, interpolated in log-log."""
+    freq, impedance = checked_waveform(freq, impedance)
+    if np.any(freq <= 0) or np.any(impedance <= 0):
+        raise spicerun.SimulationError("bias impedance needs positive frequencies and values")
+    if freq.size < 3 or abs(impedance[1] / impedance[0] - 1) > 0.01:
+        raise spicerun.SimulationError("the bias sweep does not start below the pole")
+    corner = impedance[0] / np.sqrt(2)
+    below = np.nonzero(impedance < corner)[0]
+    if below.size == 0 or below[0] == 0:
+        raise spicerun.SimulationError("the bias impedance does not fall by 3 dB in the sweep")
+    k = below[0]
+    x0, x1 = np.log(freq[k - 1]), np.log(freq[k])
+    y0, y1 = np.log(impedance[k - 1]), np.log(impedance[k])
+    pole = np.exp(x0 + (np.log(corner) - y0) * (x1 - x0) / (y1 - y0))
+    return 1.0 / (2 * np.pi * pole)
+
+
+def cycle_amplitudes(time, signal):
+    """Start time and peak-to-peak of each whole cycle, between rising crossings."""
+    time, signal = checked_waveform(time, signal)
+    edges = rising_crossings(time, signal)
+    if len(edges) < 3:
+        raise spicerun.SimulationError(f"only {len(edges)} rising crossings")
+    starts, swings = [], []
+    for first, last in zip(edges[:-1], edges[1:]):
+        inside = (time >= first) & (time < last)
+        if np.count_nonzero(inside) < 4:
+            raise spicerun.SimulationError("a cycle has fewer than four points")
+        starts.append(first)
+        swings.append(float(np.ptp(signal[inside])))
+    return np.array(starts), np.array(swings)
+
+
+def amplitude_settled_at(time, signal, window_start, tolerance=AMPLITUDE_TOLERANCE):
+    """Earliest time after which every cycle's swing stays within tolerance of the mean swing of
+    the cycles in the read window (from window_start)."""
+    starts, swings = cycle_amplitudes(time, signal)
+    inside = starts >= window_start
+    if np.count_nonzero(inside) < 2:
+        raise spicerun.SimulationError("fewer than two whole cycles in the read window")
+    final = float(np.mean(swings[inside]))
+    off = np.nonzero(np.abs(swings / final - 1) > tolerance)[0]
+    if np.ptp(swings[inside]) > tolerance * final or (off.size and starts[off[-1]] >= window_start):
+        raise spicerun.SimulationError(
+            f"the swing moves by more than {tolerance:.0%} inside the read window")
+    if off.size == 0:
+        return float(starts[0])
+    return float(starts[off[-1] + 1])
+
+
+def swing_rise_at(time, signal, window_start, fraction=RISE_FRACTION):
+    """Start of the first cycle whose swing reaches fraction of the read window's mean swing."""
+    starts, swings = cycle_amplitudes(time, signal)
+    inside = starts >= window_start
+    if np.count_nonzero(inside) < 2:
+        raise spicerun.SimulationError("fewer than two whole cycles in the read window")
+    reached = np.nonzero(swings >= fraction * np.mean(swings[inside]))[0]
+    return float(starts[reached[0]])
+
+
+def window_drift(time, signal, current, start, stop):
+    """Change of the frequency (Hz) and of the mean current from the first half of the window
+    [start, stop] to the second."""
+    time, signal = checked_waveform(time, signal)
+    _, current = checked_waveform(time, current)
+    if not time[0] <= start < stop <= time[-1] * (1 + 1e-9):
+        raise spicerun.SimulationError("the read window lies outside the run")
+    middle = 0.5 * (start + stop)
+    halves = [(time >= start) & (time <= middle), (time >= middle) & (time <= stop)]
+    freqs = [crossing_frequency(time[half], signal[half]) for half in halves]
+    means = [float(np.mean(current[half])) for half in halves]
+    return freqs[1] - freqs[0], means[1] - means[0]
 
 
 # COARSE BANK ON ITS OWN
@@ -309,8 +445,10 @@ def rusage(log):
     return figures
 
 
-def measure(coarse, fine_count, stop_ns=12.0, window_ns=3.0, steps_per_cycle=50, stress=False,
-            name=None, f_guess=4.0e9, timeout=3600, solver=SOLVER):
+def measure(coarse, fine_count, stop_ns=STOP_NS, window_ns=WINDOW_NS, steps_per_cycle=50,
+            stress=False, name=None, f_guess=4.0e9, timeout=3600, solver=SOLVER,
+            settle_check=True, drift_bound_hz=DRIFT_BOUND_HZ,
+            current_drift_bound=CURRENT_DRIFT_BOUND):
     """Runs one transient of the whole DCO at the corner that spicerun.corner() gives (signoff's
     SIGNOFF_* variables, else BOMRELL_CORNER) and measures it over its last window_ns.
 
@@ -320,18 +458,29 @@ def measure(coarse, fine_count, stop_ns=12.0, window_ns=3.0, steps_per_cycle=50,
     every tank device's nodes, name sets the run's folder and file names (runs of one name
     overwrite each other), and solver is "sparse" or "klu".
 
+    With settle_check (the default) the run also reads the bias pole and the swing from the
+    start, and raises when the window starts less than five bias time constants after the swing
+    reached 90% of its final value or before it settled to 2%, or when the frequency or the supply current drifts between the window's halves by
+    more than drift_bound_hz or current_drift_bound (relative).
+
     Returns a dict: freq and freq_t2 (Hz, from taps 0 and 2), current (A, from vdd into the
     DCO's supply source), amplitude (V, the smaller tap's peak), mode_corr (correlation of the
     two taps' differential signals, +1 in the in-phase mode), run (ngspice's time points,
-    iterations and seconds) and, with stress, stress (V) and stress_at (device and voltage).
-    Raises spicerun.SimulationError when ngspice fails or the DCO does not oscillate."""
+    iterations and seconds), with settle_check bias_tau (s), risen_at and settled_at (s),
+    freq_drift (Hz) and current_drift (A), and with stress, stress (V) and stress_at (device and
+    voltage). Raises spicerun.SimulationError when ngspice fails, the DCO does not oscillate or
+    the reading is not settled."""
     name = name or f"dco_c{coarse}_f{fine_count}"
     body = deck_body(coarse, fine_count, stop_ns, window_ns, steps_per_cycle, f_guess, stress,
-                     tag=name, solver=solver)
+                     tag=name, solver=solver, settle_probe=settle_check)
     spicerun.run(body, name, parents=PARENTS, timeout=timeout)
     folder = spicerun.workdir(name)
     log = (folder / f"{name}.log").read_text()
+    start = (stop_ns - window_ns) * 1e-9
     taps = read_vectors(folder / f"{name}_taps.txt")
+    whole = dict(taps)
+    inside = taps["time"] >= start * (1 - 1e-9)
+    taps = {key: value[inside] for key, value in taps.items()}
     time = taps["time"]
     t0 = taps["v(t0p)"] - taps["v(t0n)"]
     t2 = taps["v(t2p)"] - taps["v(t2n)"]
@@ -347,10 +496,35 @@ def measure(coarse, fine_count, stop_ns=12.0, window_ns=3.0, steps_per_cycle=50,
         "mode_corr": float(np.corrcoef(t0, t2)[0, 1]),
         "run": rusage(log),
     }
+    if settle_check:
+        bias = read_vectors(folder / f"{name}_bias.txt")
+        if "frequency" not in bias or "zbias" not in bias:
+            raise spicerun.SimulationError(f"{name}: no bias impedance in the AC run")
+        tau = bias_time_constant(bias["frequency"], bias["zbias"])
+        swing = whole["v(t0p)"] - whole["v(t0n)"]
+        risen = swing_rise_at(whole["time"], swing, start)
+        settled = amplitude_settled_at(whole["time"], swing, start)
+        if start - risen < BIAS_TAUS * tau:
+            raise spicerun.SimulationError(
+                f"{name}: the window starts {(start - risen) * 1e9:.2f} ns after the start-up, "
+                f"less than {BIAS_TAUS} bias time constants of {tau * 1e9:.2f} ns")
+        if settled > start:
+            raise spicerun.SimulationError(f"{name}: the swing settles inside the window")
+        freq_drift, current_drift = window_drift(time, t0, -taps["i(vddo)"], time[0], time[-1])
+        result.update(bias_tau=tau, risen_at=risen, settled_at=settled, freq_drift=freq_drift,
+                      current_drift=current_drift)
+        if abs(freq_drift) > drift_bound_hz:
+            raise spicerun.SimulationError(
+                f"{name}: frequency drifts {freq_drift / 1e3:.1f} kHz over the window")
+        if abs(current_drift) > current_drift_bound * result["current"]:
+            raise spicerun.SimulationError(
+                f"{name}: current drifts {current_drift * 1e6:.1f} uA over the window")
     if stress:
         vectors = {}
         for path in sorted(folder.glob(f"{name}_stress*.txt")):
-            vectors.update(read_vectors(path))
+            part = read_vectors(path)
+            keep = part["time"] >= start * (1 - 1e-9)
+            vectors.update({key: value[keep] for key, value in part.items()})
         for tap in TAPS:
             vectors[f"v({tap})"] = taps[f"v({tap})"]
         result["stress"], result["stress_at"] = peak_stress(vectors)

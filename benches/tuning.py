@@ -14,8 +14,8 @@ import dco_sim  # noqa: E402
 import spicerun  # noqa: E402
 
 TARGET = 4.0e9
-STOP_NS = 8.0
-WINDOW_NS = 3.0
+STOP_NS = dco_sim.STOP_NS
+WINDOW_NS = dco_sim.WINDOW_NS
 FINE_MID = 16
 CODES = 64
 UNITS = 32
@@ -182,10 +182,26 @@ def run(results, coarse, fine, stress=False):
                 f"(correlation {result['mode_corr']:.3f})")
         results[key] = result
         print(f"# coarse {coarse:2d} fine {fine:2d}: {result['freq'] / 1e9:.5f} GHz, "
-              f"{result['current'] * 1e3:.2f} mA, tap {result['amplitude']:.3f} V"
+              f"{result['current'] * 1e3:.3f} mA, tap {result['amplitude']:.3f} V, "
+              f"drift {result['freq_drift'] / 1e3:+.1f} kHz {result['current_drift'] * 1e6:+.1f} uA, "
+              f"bias tau {result['bias_tau'] * 1e9:.2f} ns, swing at 90% {result['risen_at'] * 1e9:.2f} ns"
               + (f", stress {result['stress']:.3f} V at {result['stress_at']}" if stress else ""),
               flush=True)
     return results[key]["freq"]
+
+
+def settling(results):
+    """Worst drifts over the window's halves, the slowest bias pole and the least margin of the
+    window's start over five bias time constants after the start-up."""
+    runs = list(results.values())
+    start = (STOP_NS - WINDOW_NS) * 1e-9
+    return {
+        "dco_drift_khz": max(abs(r["freq_drift"]) for r in runs) / 1e3,
+        "dco_current_drift_pct": max(abs(r["current_drift"]) / r["current"] for r in runs) * 100,
+        "bias_tau_ns": max(r["bias_tau"] for r in runs) * 1e9,
+        "settle_margin_ns": min(start - r["risen_at"] - dco_sim.BIAS_TAUS * r["bias_tau"]
+                                for r in runs) * 1e9,
+    }
 
 
 def points(results):
@@ -247,7 +263,9 @@ def main():
         "dco_stress_v": stress,
         "coarse_lock_code": code,
         "dco_current_ma": results[(code, FINE_MID)]["current"] * 1e3,
+        "dco_tap_v": results[(code, FINE_MID)]["amplitude"],
     }
+    figures.update(settling(results))
     for name, value in figures.items():
         if not np.isfinite(value):
             raise spicerun.SimulationError(f"{name} is not finite")
@@ -259,6 +277,8 @@ def main():
         "fmin_ghz": [f / 1e9 for f in fmin], "fmax_ghz": [f / 1e9 for f in fmax],
         "runs": [{"coarse": c, "fine": f, "freq_ghz": r["freq"] / 1e9,
                   "current_ma": r["current"] * 1e3, "stress_v": r.get("stress"),
+                  "tap_v": r["amplitude"], "drift_khz": r["freq_drift"] / 1e3,
+                  "current_drift_ua": r["current_drift"] * 1e6, "bias_tau_ns": r["bias_tau"] * 1e9,
                   "seconds": r["run"].get("seconds")} for (c, f), r in sorted(results.items())],
     }
     (spicerun.workdir("tuning") / "tuning.json").write_text(json.dumps(record, indent=1))

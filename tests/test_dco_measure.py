@@ -172,6 +172,99 @@ def test_core_devices_cover_pairs_and_banks():
     assert ("m0p", "xdco.d0p", "t0n", None) in devices
 
 
+# SETTLING
+
+def one_pole(tau, points=81):
+    freq = np.logspace(6, 10, points)
+    return freq, 200.0 / np.abs(1 + 2j * np.pi * freq * tau)
+
+
+@pytest.mark.parametrize("tau", [0.5e-9, 1.5e-9, 3e-9])
+def test_bias_time_constant_of_one_pole(tau):
+    freq, impedance = one_pole(tau)
+    assert dco_sim.bias_time_constant(freq, impedance) == pytest.approx(tau, rel=0.02)
+
+
+def test_bias_time_constant_refuses_no_pole_and_garbled_sweeps():
+    freq, impedance = one_pole(1e-6)
+    with pytest.raises(Error):
+        dco_sim.bias_time_constant(freq, impedance)
+    freq, impedance = one_pole(1e-12)
+    with pytest.raises(Error):
+        dco_sim.bias_time_constant(freq, impedance)
+    freq, impedance = one_pole(1e-9)
+    with pytest.raises(Error):
+        dco_sim.bias_time_constant(freq, -impedance)
+    impedance[20] = np.nan
+    with pytest.raises(Error):
+        dco_sim.bias_time_constant(freq, impedance)
+    with pytest.raises(Error):
+        dco_sim.bias_time_constant(freq[:10], impedance[:11])
+
+
+def growing_sine(settle_tau=0.8e-9, duration=15e-9, freq=4e9):
+    """A sine whose swing grows as 1 - exp(-t/settle_tau)."""
+    time, value = sine(freq, duration)
+    return time, value * (1 - np.exp(-time / settle_tau))
+
+
+def test_amplitude_settled_at_known_envelope():
+    # the swing is within 2% once exp(-t/tau) < 0.02, at 3.9 tau
+    time, value = growing_sine(0.8e-9)
+    settled = dco_sim.amplitude_settled_at(time, value, 12e-9)
+    assert settled == pytest.approx(0.8e-9 * np.log(50), abs=0.3e-9)
+    time, value = growing_sine(1.6e-9)
+    assert dco_sim.amplitude_settled_at(time, value, 12e-9) == pytest.approx(
+        1.6e-9 * np.log(50), abs=0.3e-9)
+
+
+def test_swing_rise_at_known_envelope():
+    # 90% at tau ln(10), a quarter of the 2% time for a slow start
+    for tau in (0.5e-9, 1.0e-9):
+        time, value = growing_sine(tau)
+        assert dco_sim.swing_rise_at(time, value, 12e-9) == pytest.approx(
+            tau * np.log(10), abs=0.3e-9)
+    time, value = growing_sine(1.0e-9)
+    assert dco_sim.swing_rise_at(time, value, 12e-9, fraction=0.5) == pytest.approx(
+        np.log(2) * 1e-9, abs=0.3e-9)
+    with pytest.raises(Error):
+        dco_sim.swing_rise_at(time, value, 14.9e-9)
+
+
+def test_amplitude_settled_at_refuses_a_moving_window():
+    time, value = growing_sine(4e-9)
+    with pytest.raises(Error):
+        dco_sim.amplitude_settled_at(time, value, 12e-9)
+    time, value = growing_sine(0.8e-9, duration=3e-9)
+    with pytest.raises(Error):
+        dco_sim.amplitude_settled_at(time, value, 2.9e-9)
+
+
+def test_window_drift_reads_a_known_chirp_and_current():
+    # frequency 4 GHz + 10 MHz/ns: the halves' centres lie 1.5 ns apart, so 15 MHz
+    time = np.linspace(0, 15e-9, 3001)
+    phase = 2 * np.pi * (4e9 * time + 0.5 * 1e16 * time ** 2)
+    current = 12e-3 - 1e-3 * (time > 13.5e-9)
+    drift, current_drift = dco_sim.window_drift(time, np.sin(phase), current, 12e-9, 15e-9)
+    assert drift == pytest.approx(15e6, rel=0.1)
+    assert current_drift == pytest.approx(-1e-3, rel=0.02)
+    drift, _ = dco_sim.window_drift(time, np.sin(phase[::-1]), current, 12e-9, 15e-9)
+    assert drift < 0
+
+
+def test_window_drift_is_zero_for_a_steady_run_and_refuses_bad_windows():
+    time, value = sine(4e9, 15.001e-9)
+    current = np.full(time.size, 12e-3)
+    drift, current_drift = dco_sim.window_drift(time, value, current, 12e-9, 15e-9)
+    assert abs(drift) < 1e3 and current_drift == 0
+    with pytest.raises(Error):
+        dco_sim.window_drift(time, value, current, 12e-9, 16e-9)
+    with pytest.raises(Error):
+        dco_sim.window_drift(time, value, current[:-1], 12e-9, 15e-9)
+    with pytest.raises(Error):
+        dco_sim.window_drift(time, value, current, 14.5e-9, 15e-9)
+
+
 # MODEL
 
 def synthetic(coarse, fine, weight=0.068, shares=(1.0, 1.0, 1.0, 1.0)):
@@ -416,3 +509,20 @@ def test_rusage_reads_ngspice_figures():
            "Total analysis time (seconds) = 36.0\nTransient iterations = 5550\n")
     assert dco_sim.rusage(log) == {"points": 1620, "seconds": 35.5374, "total_seconds": 36.0,
                                    "iterations": 5550}
+
+
+# SETTLING FIGURES OF THE TUNING BENCH
+
+@pytest.mark.parametrize("swap", [False, True])
+def test_tuning_settling_takes_the_worst_run(swap):
+    start = (tuning.STOP_NS - tuning.WINDOW_NS) * 1e-9
+    quiet = {"freq_drift": 2e3, "current_drift": -1e-6, "current": 11e-3, "bias_tau": 1.0e-9,
+             "risen_at": 2e-9}
+    loud = {"freq_drift": -30e3, "current_drift": 22e-6, "current": 11e-3, "bias_tau": 1.2e-9,
+            "risen_at": 3e-9}
+    runs = [quiet, loud][::-1] if swap else [quiet, loud]
+    figures = tuning.settling({(k, 0): run for k, run in enumerate(runs)})
+    assert figures["dco_drift_khz"] == pytest.approx(30)
+    assert figures["dco_current_drift_pct"] == pytest.approx(0.2)
+    assert figures["bias_tau_ns"] == pytest.approx(1.2)
+    assert figures["settle_margin_ns"] == pytest.approx((start - 9e-9) * 1e9)
