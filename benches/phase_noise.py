@@ -25,23 +25,35 @@ STEPS_PER_CYCLE = 200
 F_GUESS = 4.0e9
 
 # KICKS
-# A kick is a 10 ps trapezoid (4 ps edges) of KICK_CHARGE; its time is the charge centroid.
-KICK_CHARGE = 100e-15
+# A kick is a 10 ps trapezoid (4 ps edges); its time is its charge centroid. Successive kicks
+# step by a twentieth of a cycle more than SPACING_CYCLES, so the drain kicks sweep one cycle.
 KICK_EDGE = 4e-12
 KICK_FLAT = 2e-12
-DRAIN_KICKS = 24
-SUPPLY_KICKS = 4
-GATE_KICKS = 12
+DRAIN_CHARGE = 100e-15
+GATE_CHARGE = 100e-15
+SUPPLY_CHARGE = 300e-15
+DRAIN_KICKS = 20
+GATE_KICKS = 8
+SUPPLY_KICKS = 3
 SPACING_CYCLES = 5
-SUPPLY_SPACING_CYCLES = 12
+SUPPLY_SPACING_CYCLES = 10
 SKIP_CYCLES = 3
-SETTLE_NS = 8.0
-HARMONICS = 7
+SUPPLY_SKIP_CYCLES = 8
+SETTLE_NS = 6.0
+LEAD_NS = 1.5
+DRAIN_HARMONICS = 6
+GATE_HARMONICS = 3
+DRAIN_COIL = 0.4e-9               # Ld/4 of a corner, for the size of the tank's charge swing
+DRIFT_BOUND_HZ = 0.3e6
+SWING_BOUND = 0.02
 
 # NOISE
+# the white level is read at the last point of the sweep, 10^9.6 Hz, near the carrier
 INSTANTS = 16
+POINTS_PER_DECADE = 10
 OFFSETS = np.logspace(4, 8, 41)
-WHITE_HZ = 4.0e9
+WHITE_HZ = 10 ** 9.6
+PAIRS = 8
 
 
 # EDGE AND PHASE READERS
@@ -85,13 +97,13 @@ def merged_edges(rise, fall):
 
 
 def phase_steps(rise, fall, kicks, skip_cycles=SKIP_CYCLES, degree=3):
-    """Phase shift (rad, positive when the edges come earlier) left by each kick, and the rms
-    residual (rad) of the fit.
+    """Phase shift (rad, positive when the edges come earlier) left by each kick, the rms residual
+    (rad) of the fit and the drift of the frequency (Hz) from the first edge to the last.
 
     The edge times are fitted in one least-squares solve: a polynomial in the half-cycle index
     takes up the slow drift of the frequency, a constant the offset of the falling edges, and one
-    step for each kick. The edges within skip_cycles after a kick are left out, because the
-    amplitude is still settling there."""
+    step for each kick. The edges within skip_cycles (one figure, or one a kick) after a kick are
+    left out, because the amplitude is still settling there."""
     times, falling = merged_edges(rise, fall)
     kicks = np.asarray(kicks, dtype=float)
     if kicks.ndim != 1 or kicks.size == 0 or not np.all(np.isfinite(kicks)):
@@ -99,15 +111,15 @@ def phase_steps(rise, fall, kicks, skip_cycles=SKIP_CYCLES, degree=3):
     if np.any(np.diff(kicks) <= 0):
         raise spicerun.SimulationError("kick times do not increase")
     period = 2 * np.median(np.diff(times))
-    skip = skip_cycles * period
-    if kicks[0] - times[0] < 2 * period or times[-1] - kicks[-1] < skip + 2 * period:
+    skip = np.broadcast_to(np.asarray(skip_cycles, dtype=float), kicks.shape) * period
+    if kicks[0] - times[0] < 2 * period or times[-1] - kicks[-1] < skip[-1] + 2 * period:
         raise spicerun.SimulationError("kicks too near the ends of the window")
-    if np.any(np.diff(kicks) < skip + period):
+    if np.any(np.diff(kicks) < skip[:-1] + period):
         raise spicerun.SimulationError("kicks too close for their edges to be read")
 
     keep = np.ones(times.size, bool)
-    for kick in kicks:
-        keep &= ~((times > kick) & (times <= kick + skip))
+    for kick, wait in zip(kicks, skip):
+        keep &= ~((times > kick) & (times <= kick + wait))
     index = np.arange(times.size, dtype=float)
     scaled = 2 * index / (times.size - 1) - 1
     columns = [scaled ** power for power in range(degree + 1)]
@@ -120,7 +132,10 @@ def phase_steps(rise, fall, kicks, skip_cycles=SKIP_CYCLES, degree=3):
     residual = times[keep] - matrix @ solution
     shifts = solution[degree + 2:]
     scale = 2 * np.pi / period
-    return -shifts * scale, float(np.sqrt(np.mean(residual ** 2)) * scale)
+    slope = np.polynomial.polynomial.polyder(solution[:degree + 1])
+    half_periods = np.polynomial.polynomial.polyval([-1.0, 1.0], slope) * 2 / (times.size - 1)
+    drift = float(0.5 / half_periods[1] - 0.5 / half_periods[0])
+    return -shifts * scale, float(np.sqrt(np.mean(residual ** 2)) * scale), drift
 
 
 def kick_phases(rise, kicks):
@@ -143,7 +158,7 @@ def kick_phases(rise, kicks):
 
 # ISF
 
-def isf_fit(phases, values, harmonics=HARMONICS):
+def isf_fit(phases, values, harmonics=DRAIN_HARMONICS):
     """Fourier coefficients [a0, a1, b1, a2, b2, ...] of a periodic function sampled at phases,
     by least squares."""
     phases = np.asarray(phases, dtype=float)
@@ -201,3 +216,542 @@ def power_sum_dbc(curves):
     if not curves:
         raise spicerun.SimulationError("no curves to add")
     return 10 * np.log10(np.sum([10 ** (curve / 10) for curve in curves], axis=0))
+
+
+# KICKED RUNS
+
+def kick_pulse(time, charge):
+    """PWL corners of one kick whose charge centroid sits at time."""
+    height = charge / (KICK_EDGE + KICK_FLAT)
+    start = time - KICK_EDGE - KICK_FLAT / 2
+    return [(start, 0.0), (start + KICK_EDGE, height), (start + KICK_EDGE + KICK_FLAT, height),
+            (start + 2 * KICK_EDGE + KICK_FLAT, 0.0)]
+
+
+def kick_source(name, node, kicks):
+    """A current source into node that holds every kick of kicks (time, charge)."""
+    corners = [(0.0, 0.0)]
+    for time, charge in kicks:
+        corners += kick_pulse(time, charge)
+    values = " ".join(f"{time:.7e} {value:.6e}" for time, value in corners)
+    return f"{name} 0 {node} PWL({values})"
+
+
+def kick_plan(first, count, charge, spacing_cycles, skip_cycles, period=1 / F_GUESS):
+    """(time, charge, skip) of count kicks from first, each one a twentieth of a cycle later in the
+    cycle than the one before."""
+    step = (spacing_cycles + 1.0 / DRAIN_KICKS) * period
+    return [(first + index * step, charge, skip_cycles) for index in range(count)]
+
+
+def plans(settle_ns=SETTLE_NS):
+    """Kicks of the two runs: the drain node d0p, then the tap vt and the gate node t0p."""
+    first = (settle_ns + LEAD_NS) * 1e-9
+    period = 1 / F_GUESS
+    drain = kick_plan(first, DRAIN_KICKS, DRAIN_CHARGE, SPACING_CYCLES, SKIP_CYCLES)
+    supply = kick_plan(first, SUPPLY_KICKS, SUPPLY_CHARGE, SUPPLY_SPACING_CYCLES,
+                       SUPPLY_SKIP_CYCLES)
+    gate_first = supply[-1][0] + SUPPLY_SPACING_CYCLES * period
+    gate = [(gate_first + index * (SPACING_CYCLES + 1.0 / GATE_KICKS) * period, GATE_CHARGE,
+             SKIP_CYCLES) for index in range(GATE_KICKS)]
+    return {"drain": {"xdco.d0p": drain},
+            "gate": {"xdco.vt": supply, "t0p": gate}}
+
+
+def run_length(plan):
+    last = max(kicks[-1][0] for kicks in plan.values())
+    return last + (SPACING_CYCLES + 2) / F_GUESS
+
+
+def observed_nodes():
+    """Nodes whose voltages over one cycle give the bias points and the mode's projections."""
+    nodes = ["xdco.d0p", "xdco.d0n", "t0p", "t0n", "xdco.vt", "xdco.vg", "xdco.d3n", "xdco.g3n",
+             "xdco.y1p", "vbp"]
+    for unit in (0, FINE):
+        nodes += [f"xdco.xcore.f{unit}_{end}" for end in ("a", "b", "g", "s")]
+    for bit in range(6):
+        nodes += [f"xdco.xcoarse.d{bit}c0_a", f"xdco.xcoarse.d{bit}c0_b",
+                  f"xdco.xcoarse.d{bit}_g", f"xdco.xcoarse.d{bit}_s"]
+    nodes += [f"xdco.xl0.{node}" for node in ("dm", "dmr", "dam", "dbm", "gm", "gmr", "gam", "gbm")]
+    return nodes
+
+
+def kicked_body(coarse, fine, plan, tag, settle_ns=SETTLE_NS):
+    """dco_sim's deck at STEPS_PER_CYCLE with the kick sources and the observed nodes added."""
+    stop_ns = run_length(plan) * 1e9
+    window_ns = stop_ns - settle_ns
+    body = dco_sim.deck_body(coarse, fine, stop_ns, window_ns, steps_per_cycle=STEPS_PER_CYCLE,
+                             f_guess=F_GUESS, stress=False, tag=tag)
+    extra = ["* KICKS"]
+    for index, (node, kicks) in enumerate(plan.items()):
+        extra.append(kick_source(f"Ikick{index}", node, [(time, charge) for time, charge, _ in kicks]))
+    nodes = [f"v({node})" for node in observed_nodes()]
+    for first in range(0, len(nodes), 12):
+        extra.append(".save " + " ".join(nodes[first:first + 12]))
+    if ".control" not in body or "rusage all" not in body:
+        raise spicerun.SimulationError("dco_sim's deck has changed its control block")
+    body = body.replace(".control", "\n".join(extra) + "\n\n.control", 1)
+    writes = [f"wrdata {tag}_nodes{index}.txt " + " ".join(nodes[first:first + 20])
+              for index, first in enumerate(range(0, len(nodes), 20))]
+    return body.replace("rusage all", "rusage all\n" + "\n".join(writes), 1)
+
+
+def run_kicked(coarse, fine, plan, tag):
+    spicerun.run(kicked_body(coarse, fine, plan, tag), tag, parents=dco_sim.PARENTS)
+    folder = spicerun.workdir(tag)
+    vectors = dco_sim.read_vectors(folder / f"{tag}_taps.txt")
+    for path in sorted(folder.glob(f"{tag}_nodes*.txt")):
+        vectors.update(dco_sim.read_vectors(path))
+    missing = [node for node in observed_nodes() if f"v({node})" not in vectors]
+    if missing:
+        raise spicerun.SimulationError(f"{tag}: nodes not written: {missing[:4]}")
+    vectors["run"] = dco_sim.rusage((folder / f"{tag}.log").read_text())
+    return vectors
+
+
+def port_signal(vectors):
+    return vectors["v(xdco.d0p)"] - vectors["v(xdco.d0n)"]
+
+
+def read_kicks(vectors, plan):
+    """ISF samples (phase, rad/C) at each kicked node, and the run's own checks: the swing before
+    the kicks, the drift of the frequency over the run and the rms residual of the phase fit."""
+    time = vectors["time"]
+    signal = port_signal(vectors)
+    rise, fall = edges(time, signal)
+    kicks = sorted((kick[0], kick[1], kick[2], node) for node, items in plan.items()
+                   for kick in items)
+    times = np.array([kick[0] for kick in kicks])
+    steps, residual, drift = phase_steps(rise, fall, times, [kick[2] for kick in kicks])
+    phases = kick_phases(rise, times)
+    samples = {node: ([], []) for node in plan}
+    for (_, charge, _, node), step, phase in zip(kicks, steps, phases):
+        samples[node][0].append(phase)
+        samples[node][1].append(step / charge)
+    checks = settle_checks(time, signal, rise, times[0], drift)
+    checks["fit_residual_rad"] = residual
+    return {node: (np.array(a), np.array(b)) for node, (a, b) in samples.items()}, checks
+
+
+def settle_checks(time, signal, rise, first_kick, drift):
+    """Swing of the cycles before the first kick against their mean, and the drift of the
+    frequency over the run, from the phase fit."""
+    before = rise[rise < first_kick]
+    if before.size < 4:
+        raise spicerun.SimulationError("fewer than four cycles before the first kick")
+    swings = [np.ptp(signal[(time >= a) & (time < b)]) for a, b in zip(before[:-1], before[1:])]
+    swing_spread = float(np.ptp(swings) / np.mean(swings))
+    if swing_spread > SWING_BOUND:
+        raise spicerun.SimulationError(f"the swing moves by {swing_spread:.1%} before the kicks")
+    if abs(drift) > DRIFT_BOUND_HZ:
+        raise spicerun.SimulationError(f"the frequency drifts {drift / 1e3:.0f} kHz over the run")
+    return {"swing_v": float(0.5 * np.mean(swings)), "swing_spread": swing_spread,
+            "drift_hz": drift, "freq_hz": float((before.size - 1) / (before[-1] - before[0]))}
+
+
+# BIAS POINTS
+
+def cycle_instants(vectors, first_kick, count=INSTANTS):
+    """Times of count instants spread over the last whole cycle before first_kick, from the
+    port's rising edge, and the cycle's period."""
+    rise, _ = edges(vectors["time"], port_signal(vectors))
+    before = rise[rise < first_kick - 0.5 / F_GUESS]
+    if before.size < 2:
+        raise spicerun.SimulationError("no whole cycle before the first kick")
+    start, period = before[-2], before[-1] - before[-2]
+    return start + period * np.arange(count) / count, period
+
+
+def node_values(vectors, node, instants):
+    key = f"v({node})"
+    if key not in vectors:
+        raise spicerun.SimulationError(f"node {node} was not written")
+    return np.interp(instants, vectors["time"], vectors[key])
+
+
+def fundamental(vectors, node_a, node_b, start, period, points=64):
+    """Complex amplitude of the first harmonic of v(node_a) - v(node_b) over one cycle; a node of
+    None is ground."""
+    grid = start + period * np.arange(points) / points
+    value = node_values(vectors, node_a, grid)
+    if node_b is not None:
+        value = value - node_values(vectors, node_b, grid)
+    return 2 * np.fft.rfft(value)[1] / points
+
+
+# NOISY DEVICES
+# Each device on the tank is copied into the noise deck between ideal sources at its terminal
+# voltages, and the current of one terminal's source is the output. The copies take their sizes
+# from the analog files, so they follow the design.
+
+def instance_fields(cell, name):
+    """Nodes, model and parameters of one instance line of analog/CELL.sp."""
+    for line in (ROOT / "analog" / f"{cell}.sp").read_text().splitlines():
+        fields = line.split()
+        if fields and fields[0].lower() == name.lower():
+            params = [field for field in fields[1:] if "=" in field]
+            others = [field for field in fields[1:] if "=" not in field]
+            return others[:-1], others[-1], " ".join(params)
+    raise spicerun.SimulationError(f"no instance {name} in analog/{cell}.sp")
+
+
+def coil_resistors():
+    """(name, node a, node b, ohms) of the series resistors of coil_pi."""
+    found = []
+    for line in (ROOT / "analog/coil_pi.sp").read_text().splitlines():
+        fields = line.split()
+        if len(fields) == 4 and fields[0][0] in "Rr":
+            found.append((fields[0].lower(), fields[1].lower(), fields[2].lower(),
+                          spice_number(fields[3])))
+    if len(found) < 6:
+        raise spicerun.SimulationError("coil_pi has fewer than six series resistors")
+    return found
+
+
+def spice_number(text):
+    match = re.fullmatch(r"([-+]?[\d.]+(?:e[-+]?\d+)?)(meg|[fpnumkgt])?\w*", text.lower())
+    if not match:
+        raise spicerun.SimulationError(f"not a number: {text}")
+    scale = {None: 1, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3,
+             "meg": 1e6, "g": 1e9, "t": 1e12}[match.group(2)]
+    return float(match.group(1)) * scale
+
+
+def noisy_devices():
+    """Every noise source of the tank: (label, group, kind, instance fields, nodes of its
+    terminals in the DCO deck, count of like devices, cyclostationary).
+
+    kind is mos (drain, gate, source, bulk), rppd (a, b, bulk) or res (a, b). Like devices sit
+    at the same place in another core or corner of the square, so they are counted rather than
+    simulated."""
+    devices = []
+    pair = instance_fields("dco_core", "XM0p")
+    devices.append(("pair", "pair", "mos", pair, ("xdco.d0p", "t0n", None, None), PAIRS, True))
+    for unit, state in ((0, "off"), (FINE, "on")):
+        core = f"xdco.xcore.f{unit}"
+        devices.append((f"fine{unit}", "bank", "mos", instance_fields("dco_core", f"XMF{unit}"),
+                        (f"{core}_a", f"{core}_g", f"{core}_b", None), 16, True))
+        for end in "ab":
+            devices.append((f"fine{unit}{end}", "bank", "rppd",
+                            instance_fields("dco_core", f"XRF{unit}{end}"),
+                            (f"{core}_{end}", f"{core}_s", None), 16, False))
+    for bit in range(6):
+        unit = f"xdco.xcoarse.d{bit}c0"
+        devices.append((f"coarse{bit}", "bank", "mos",
+                        instance_fields("dco_coarse", f"XMD{bit}C0"),
+                        (f"{unit}_a", f"xdco.xcoarse.d{bit}_g", f"{unit}_b", None), 4, True))
+        for end in "ab":
+            devices.append((f"coarse{bit}{end}", "bank", "rppd",
+                            instance_fields("dco_coarse", f"XRD{bit}C0{end}"),
+                            (f"{unit}_{end}", f"xdco.xcoarse.d{bit}_s", None), 4, False))
+    coil_nodes = {"da": "xdco.d0p", "db": "xdco.d3n", "tap": "xdco.vt", "ga": "t0p",
+                  "gb": "xdco.g3n", "gbias": "xdco.vg"}
+    for name, node_a, node_b, ohms in coil_resistors():
+        nodes = tuple(coil_nodes.get(node, f"xdco.xl0.{node}") for node in (node_a, node_b))
+        devices.append((f"coil_{name}", "coil", "res", ((), "", f"{ohms:.6g}"), nodes, 4, False))
+    devices.append(("wire_d", "other", "rppd", instance_fields("dco_core", "XRD0"),
+                    ("xdco.d0p", "xdco.d3n", None), 4, False))
+    devices.append(("wire_g", "other", "rppd", instance_fields("dco_core", "XRG0"),
+                    ("t0p", "xdco.g3n", None), 4, False))
+    devices.append(("gate_return", "other", "rppd", instance_fields("dco", "XRG"),
+                    ("xdco.vg", "xdco.vt", None), 1, False))
+    devices.append(("dummy_load", "other", "rppd", instance_fields("dco", "XRY1p"),
+                    ("xdco.y1p", "xdco.vt", None), 4, False))
+    return devices
+
+
+# NOISE DECK
+
+def terminal_lines(copy, index, volts):
+    return [f"V{copy}_{index} {copy}_{index} 0 {volts:.6f}"]
+
+
+def noise_body(devices, vectors, instants, tag):
+    """Copies of every noisy device at the instants (cyclostationary devices) or at the cycle's
+    mean (the others), each sensed at its first terminal, and the supply source with its own
+    bias block at each instant; returns the deck body and the copies as {copy: (label, instant,
+    sense prefixes)}."""
+    lines = ["* REFERENCE INPUT",
+             "* the output chain starts from a nearly zero copy of vref, since .noise needs an input",
+             "Vref vref 0 DC 0 AC 1", "Rref vref 0 1k", "Eref o0 0 vref 0 1e-12", ""]
+    copies = {}
+    chain = 0
+
+    def sense(copy):
+        nonlocal chain
+        chain += 1
+        lines.append(f"H{copy} o{chain} o{chain - 1} V{copy}_1 1")
+
+    for label, _, kind, (_, model, params), nodes, _, cyclic in devices:
+        points = list(enumerate(instants)) if cyclic else [("m", None)]
+        for index, instant in points:
+            copy = f"pn{label}_{index}"
+            if instant is None:
+                volts = [0.0 if node is None else float(np.mean(node_values(vectors, node, instants)))
+                         for node in nodes]
+            else:
+                volts = [0.0 if node is None else float(node_values(vectors, node, [instant])[0])
+                         for node in nodes]
+            terminals = " ".join(f"{copy}_{k + 1}" for k in range(len(nodes)))
+            if kind == "res":
+                lines.append(f"R{copy} {terminals} {params}")
+                prefixes = [f"onoise_r{copy}"]
+            elif kind == "rppd":
+                lines.append(f"X{copy} {copy}_1 {copy}_2 0 {model} {params}")
+                prefixes = [f"onoise_n.x{copy}."]
+                volts = volts[:2]
+            else:
+                lines.append(f"X{copy} {terminals} {model} {params}")
+                prefixes = [f"onoise_n.x{copy}."]
+            for k, value in enumerate(volts):
+                lines += terminal_lines(copy, k + 1, value)
+            sense(copy)
+            copies[copy] = (label, index, prefixes)
+
+    _, model, params = instance_fields("dco", "XMS")
+    for index, instant in enumerate(instants):
+        copy = f"pnsup_{index}"
+        vt = float(node_values(vectors, "xdco.vt", [instant])[0])
+        lines += [f"V{copy}dd {copy}_vdd 0 {{vdd}}",
+                  f"I{copy}r {copy}_vdd {copy}_iref {dco_sim.IREF:g}",
+                  f"X{copy}b {copy}_vdd 0 {copy}_iref {copy}_vbn {copy}_vbp bias",
+                  f"X{copy}s {copy}_1 {copy}_vbp {copy}_vdd {copy}_vdd {model} {params}",
+                  f"V{copy}_1 {copy}_1 0 {vt:.6f}"]
+        sense(copy)
+        copies[copy] = ("supply", index, [f"onoise_n.x{copy}s."])
+        copies[copy + "b"] = ("mirror", index, [f"onoise_n.x{copy}b."])
+
+    lines += ["", ".control", "set filetype=ascii",
+              f"noise v(o{chain}) Vref dec {POINTS_PER_DECADE} {OFFSETS[0]:g} {WHITE_HZ:g} 1",
+              "setplot noise1", f"write {tag}.raw", ".endc"]
+    return "\n".join(lines), copies
+
+
+def read_raw(path):
+    """Vectors of an ngspice ASCII raw file of real values."""
+    text = Path(path).read_text().splitlines()
+    try:
+        count = int(next(line for line in text if line.startswith("No. Variables:")).split(":")[1])
+        points = int(next(line for line in text if line.startswith("No. Points:")).split(":")[1])
+        start = text.index("Variables:") + 1
+        values_at = text.index("Values:") + 1
+    except (StopIteration, ValueError) as err:
+        raise spicerun.SimulationError(f"{path} is not an ASCII raw file") from err
+    names = [line.split("\t")[2] for line in text[start:start + count]]
+    numbers = []
+    for line in text[values_at:]:
+        fields = line.split()
+        if fields:
+            numbers.append(float(fields[-1]))
+    if len(numbers) != count * points:
+        raise spicerun.SimulationError(f"{path}: {len(numbers)} values for {count} x {points}")
+    table = np.array(numbers).reshape(points, count)
+    return {name: table[:, index] for index, name in enumerate(names)}
+
+
+def device_densities(raw, prefixes):
+    """Noise current density (A^2/Hz) of the devices under the prefixes: the sum of the squares of
+    their totals, each total being a vector that is not another one's part."""
+    names = [name for name in raw if any(name.startswith(prefix) for prefix in prefixes)]
+    totals = [name for name in names
+              if not any(name != other and name.startswith(other + "_") for other in names)]
+    if not totals:
+        raise spicerun.SimulationError(f"no noise vectors under {prefixes[0]}")
+    return np.sum([raw[name] ** 2 for name in totals], axis=0)
+
+
+def run_noise(devices, vectors, instants, tag):
+    body, copies = noise_body(devices, vectors, instants, tag)
+    spicerun.run(body, tag)
+    folder = spicerun.workdir(tag)
+    raw = read_raw(folder / f"{tag}.raw")
+    freq = raw.get("frequency")
+    if freq is None or freq.size < OFFSETS.size + 1 or not np.allclose(
+            freq[:OFFSETS.size], OFFSETS, rtol=1e-6) or not np.isclose(freq[-1], WHITE_HZ,
+                                                                       rtol=1e-6):
+        raise spicerun.SimulationError(f"{tag}: the noise sweep is not at the offsets")
+    densities = {}
+    for copy, (label, index, prefixes) in copies.items():
+        density = device_densities(raw, prefixes)
+        densities[(label, index)] = (density[:OFFSETS.size], float(density[-1]))
+    return densities
+
+
+# PHASE NOISE BY SOURCE
+
+SOURCES = ("pair_thermal", "pair_flicker", "coil", "bank", "supply", "bias_mirror", "other")
+
+
+def split_density(densities, label, count):
+    """Densities of one device at count instants: white (instants) and the excess over white
+    (instants by offsets); a device at the cycle's mean is repeated."""
+    keys = [(label, index) for index in range(count)]
+    if keys[0] not in densities:
+        keys = [(label, "m")] * count
+    white = np.array([densities[key][1] for key in keys])
+    offsets = np.array([densities[key][0] for key in keys])
+    return white, np.clip(offsets - white[:, None], 0, None)
+
+
+def by_source(isf, densities, devices, vectors, start, period):
+    """L(f) in dBc/Hz of every group of sources, from the ISFs at the instants."""
+    count = isf["drain"].size
+    port = abs(fundamental(vectors, "xdco.d0p", "xdco.d0n", start, period))
+    drain_diff = isf["drain"] - isf["drain_opposite"]
+    groups = {name: [] for name in SOURCES}
+    for label, group, kind, _, nodes, like, _ in devices:
+        white, excess = split_density(densities, label, count)
+        gain = 10 * np.log10(like)
+        if label == "pair":
+            zeros = np.zeros_like(excess)
+            groups["pair_thermal"].append(
+                cyclostationary_dbc(isf["drain"], white, zeros, OFFSETS) + gain)
+            groups["pair_flicker"].append(
+                cyclostationary_dbc(isf["drain"], np.zeros_like(white), excess, OFFSETS) + gain)
+            continue
+        far = nodes[2] if kind == "mos" else nodes[1]
+        ratio = abs(fundamental(vectors, nodes[0], far, start, period)) / port
+        groups[group].append(cyclostationary_dbc(drain_diff * ratio, white, excess, OFFSETS) + gain)
+    for label, name in (("supply", "supply"), ("mirror", "bias_mirror")):
+        white, excess = split_density(densities, label, count)
+        groups[name].append(cyclostationary_dbc(isf["supply"], white, excess, OFFSETS))
+    return {name: power_sum_dbc(curves) for name, curves in groups.items()}
+
+
+def at_offset(curve, offset):
+    return float(np.interp(np.log10(offset), np.log10(OFFSETS), curve))
+
+
+def measure(coarse=None, fine=FINE, name="pn"):
+    """Phase noise of the DCO at the corner that spicerun.corner() gives, by source.
+
+    Two kicked transients run side by side at STEPS_PER_CYCLE, then one .noise deck. Returns
+    offset_hz, total_dbc_hz and by_source (dBc/Hz at each offset), l1mhz_dbc and l10mhz_dbc,
+    the same by source at 1 and 10 MHz, freq_hz, swing_v, isf (phase grid and the ISFs in rad/C),
+    kick (sizes), checks and runs (ngspice's points and seconds). Every figure is an estimate from
+    simulated sensitivities and device noise. Raises spicerun.SimulationError when a run fails or
+    a reading does not hold."""
+    corner = spicerun.corner()
+    if coarse is None:
+        if corner["name"] not in LOCK_CODES:
+            raise spicerun.SimulationError(f"no lock code for corner {corner['name']}")
+        coarse = LOCK_CODES[corner["name"]]
+    plan = plans()
+    with ThreadPoolExecutor(2) as pool:
+        futures = {key: pool.submit(run_kicked, coarse, fine, kicks, f"{name}_{key}")
+                   for key, kicks in plan.items()}
+        runs = {key: future.result() for key, future in futures.items()}
+
+    samples, checks = {}, {}
+    for key in plan:
+        found, checks[key] = read_kicks(runs[key], plan[key])
+        samples.update(found)
+    drain = isf_fit(*samples["xdco.d0p"], harmonics=DRAIN_HARMONICS)
+    gate = isf_fit(*samples["t0p"], harmonics=GATE_HARMONICS)
+    supply_values = samples["xdco.vt"][1]
+
+    vectors = runs["drain"]
+    first_kick = plan["drain"]["xdco.d0p"][0][0]
+    instants, period = cycle_instants(vectors, first_kick)
+    start = instants[0]
+    theta = 2 * np.pi * (instants - start) / period
+    isf = {"drain": isf_eval(drain, theta), "drain_opposite": isf_eval(drain, theta + np.pi),
+           "supply": np.full(theta.size, float(np.mean(supply_values)))}
+    devices = noisy_devices()
+    densities = run_noise(devices, vectors, instants, f"{name}_noise")
+    sources = by_source(isf, densities, devices, vectors, start, period)
+    total = power_sum_dbc(list(sources.values()))
+
+    freq = 1 / period
+    node = abs(fundamental(vectors, "xdco.d0p", None, start, period))
+    swing_charge = node / ((2 * np.pi * freq) ** 2 * DRAIN_COIL)
+    gate_node = abs(fundamental(vectors, "t0p", None, start, period))
+    grid = np.linspace(0, 2 * np.pi, 73)
+    drain_fit = isf_eval(drain, samples["xdco.d0p"][0])
+    return {
+        "corner": corner["name"], "coarse": coarse, "fine": fine, "freq_hz": freq,
+        "swing_v": checks["drain"]["swing_v"],
+        "offset_hz": OFFSETS.copy(), "total_dbc_hz": total, "by_source": sources,
+        "l1mhz_dbc": at_offset(total, 1e6), "l10mhz_dbc": at_offset(total, 10e6),
+        "by_source_1mhz": {key: at_offset(curve, 1e6) for key, curve in sources.items()},
+        "by_source_10mhz": {key: at_offset(curve, 10e6) for key, curve in sources.items()},
+        "isf": {"phase": grid, "drain": isf_eval(drain, grid), "gate": isf_eval(gate, grid),
+                "supply_mean": float(np.mean(supply_values)),
+                "supply_samples": supply_values, "drain_samples": samples["xdco.d0p"],
+                "gate_samples": samples["t0p"],
+                "drain_fit_rms": float(np.sqrt(np.mean((drain_fit - samples["xdco.d0p"][1]) ** 2))),
+                "gate_projected_rms": float(np.sqrt(np.mean(isf_eval(drain, grid) ** 2))
+                                            * gate_node / node)},
+        "kick": {"drain_c": DRAIN_CHARGE, "gate_c": GATE_CHARGE, "supply_c": SUPPLY_CHARGE,
+                 "swing_charge_c": swing_charge,
+                 "largest_step_rad": float(np.max(np.abs(samples["xdco.d0p"][1])) * DRAIN_CHARGE)},
+        "checks": checks,
+        "runs": {key: runs[key]["run"] for key in runs},
+    }
+
+
+# PLOT
+
+LABELS = {"pair_thermal": "pair, thermal", "pair_flicker": "pair, flicker", "coil": "coil loss",
+          "bank": "bank switches and bias resistors", "supply": "supply source",
+          "bias_mirror": "bias mirror (through vbp)", "other": "wires, gate return, dummy loads"}
+
+
+def plot(result, path, command):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    figure, axes = plt.subplots(figsize=(6.4, 4.2), dpi=100)
+    for key in SOURCES:
+        axes.semilogx(result["offset_hz"], result["by_source"][key], label=LABELS[key],
+                      linewidth=1)
+    axes.semilogx(result["offset_hz"], result["total_dbc_hz"], "k", label="total", linewidth=2)
+    axes.set_xlabel("offset (Hz)")
+    axes.set_ylabel("L(f) (dBc/Hz)")
+    axes.set_ylim(max(-200, np.min(result["total_dbc_hz"]) - 40),
+                  np.max(result["total_dbc_hz"]) + 10)
+    axes.grid(True, which="both", linewidth=0.3)
+    axes.legend(fontsize=7, loc="lower left")
+    axes.set_title(f"DCO phase noise at {result['corner']}, coarse {result['coarse']}, fine "
+                   f"{result['fine']}, {result['freq_hz'] / 1e9:.4f} GHz (schematic)\n"
+                   "estimate from simulated sensitivities and device noise, not a periodic "
+                   f"noise analysis\n{command}", fontsize=7)
+    figure.tight_layout()
+    figure.savefig(path)
+    plt.close(figure)
+
+
+def main():
+    parser = argparse.ArgumentParser(description="DCO phase noise by source at one corner")
+    parser.add_argument("--coarse", type=int, help="coarse code, else the corner's lock code")
+    parser.add_argument("--plot", help="PNG of L(f) by source")
+    args = parser.parse_args()
+    result = measure(coarse=args.coarse)
+    print(f"pn_freq_ghz = {result['freq_hz'] / 1e9:.6f}")
+    print(f"pn_l1mhz_dbc = {result['l1mhz_dbc']:.2f}")
+    print(f"pn_l10mhz_dbc = {result['l10mhz_dbc']:.2f}")
+    for key in SOURCES:
+        print(f"pn_{key}_1mhz_dbc = {result['by_source_1mhz'][key]:.2f}")
+        print(f"pn_{key}_10mhz_dbc = {result['by_source_10mhz'][key]:.2f}")
+    isf = result["isf"]
+    print(f"pn_isf_drain_rms = {np.sqrt(np.mean(isf['drain'][:-1] ** 2)):.4e}")
+    print(f"pn_isf_drain_mean = {np.mean(isf['drain'][:-1]):.4e}")
+    print(f"pn_isf_gate_rms = {np.sqrt(np.mean(isf['gate'][:-1] ** 2)):.4e}")
+    print(f"pn_isf_gate_projected_rms = {isf['gate_projected_rms']:.4e}")
+    print(f"pn_isf_supply_mean = {isf['supply_mean']:.4e}")
+    print(f"pn_kick_share = {result['kick']['drain_c'] / result['kick']['swing_charge_c']:.4f}")
+    for key, figures in result["checks"].items():
+        for figure, value in figures.items():
+            print(f"pn_{key}_{figure} = {value:.6g}")
+    for key, figures in result["runs"].items():
+        print(f"pn_{key}_seconds = {figures.get('seconds', float('nan')):.1f}")
+    print(f"# {result['corner']}, coarse {result['coarse']}, fine {result['fine']}: estimate from "
+          "simulated sensitivities and device noise (schematic)")
+    if args.plot:
+        command = f"BOMRELL_CORNER={result['corner']} python3 benches/phase_noise.py --plot"
+        plot(result, args.plot, command)
+
+
+if __name__ == "__main__":
+    main()

@@ -28,15 +28,17 @@ def test_steps_read_known_jumps():
     kicks = PERIOD * (10.37 + 6 * np.arange(10))
     jumps = 1e-2 * np.array([1, -2, 3, 0.5, -0.7, 4, 2, -1, 0, 1.5])
     rise, fall = phase_noise.edges(*kicked_sine(jumps, kicks))
-    steps, residual = phase_noise.phase_steps(rise, fall, kicks)
+    steps, residual, drift = phase_noise.phase_steps(rise, fall, kicks)
     assert np.allclose(steps, jumps, atol=2e-4)
     assert residual < 1e-4
+    # the sine's frequency rises by 2 * 2e-3 of 4 GHz from the first sample to the last
+    assert drift == pytest.approx(16e6, rel=0.05)
 
 
 def test_steps_keep_the_sign_of_a_jump():
     kicks = PERIOD * np.array([10.2, 20.2])
     rise, fall = phase_noise.edges(*kicked_sine([0.02, -0.02], kicks, cycles=40))
-    steps, _ = phase_noise.phase_steps(rise, fall, kicks)
+    steps, _, _ = phase_noise.phase_steps(rise, fall, kicks)
     assert steps[0] == pytest.approx(0.02, abs=3e-4)
     assert steps[1] == pytest.approx(-0.02, abs=3e-4)
 
@@ -45,7 +47,7 @@ def test_steps_same_on_the_inverted_signal():
     kicks = PERIOD * np.array([10.2, 20.7])
     time, signal = kicked_sine([0.01, 0.03], kicks, cycles=40)
     rise, fall = phase_noise.edges(time, -signal)
-    steps, _ = phase_noise.phase_steps(rise, fall, kicks)
+    steps, _, _ = phase_noise.phase_steps(rise, fall, kicks)
     assert np.allclose(steps, [0.01, 0.03], atol=3e-4)
 
 
@@ -171,3 +173,41 @@ def test_assembly_refuses_bad_shapes_and_negative_densities():
 def test_power_sum():
     total = phase_noise.power_sum_dbc([np.array([-120.0, -130.0]), np.array([-120.0, -140.0])])
     assert np.allclose(total, [-120 + 10 * np.log10(2), -130 + 10 * np.log10(1.1)])
+
+
+# NOISE DENSITIES
+
+CASES = Path(__file__).resolve().parent / "cases"
+
+
+def test_raw_reader_gives_the_resistor_its_thermal_noise():
+    raw = phase_noise.read_raw(CASES / "phase_noise_small.raw")
+    assert np.allclose(raw["frequency"], [1e6, 1e7, 1e8, 1e9])
+    density = phase_noise.device_densities(raw, ["onoise_rpnres_m"])
+    # 4kT/R for 1 kohm at 27 C
+    assert np.allclose(density, 4 * 1.380649e-23 * 300.15 / 1e3, rtol=1e-4)
+
+
+def test_raw_reader_keeps_the_flicker_of_the_device():
+    raw = phase_noise.read_raw(CASES / "phase_noise_small.raw")
+    density = phase_noise.device_densities(raw, ["onoise_n.xpnmos_0."])
+    # the parts (flicker, thermal, ...) are not counted twice: the total is the sum of the parts
+    parts = [name for name in raw if name.startswith("onoise_n.xpnmos_0.nsg13_lv_nmos_")]
+    assert len(parts) > 5
+    assert density[-1] < density[0] / 10
+    assert density[-1] == pytest.approx(raw["onoise_n.xpnmos_0.nsg13_lv_nmos"][-1] ** 2)
+
+
+def test_raw_reader_refuses_a_cut_file_and_a_missing_device(tmp_path):
+    text = (CASES / "phase_noise_small.raw").read_text().splitlines()
+    cut = tmp_path / "cut.raw"
+    cut.write_text("\n".join(text[:-5]) + "\n")
+    with pytest.raises(spicerun.SimulationError):
+        phase_noise.read_raw(cut)
+    garbled = tmp_path / "garbled.raw"
+    garbled.write_text("\n".join(line for line in text if not line.startswith("No. Points")))
+    with pytest.raises(spicerun.SimulationError):
+        phase_noise.read_raw(garbled)
+    raw = phase_noise.read_raw(CASES / "phase_noise_small.raw")
+    with pytest.raises(spicerun.SimulationError):
+        phase_noise.device_densities(raw, ["onoise_n.xpnabsent_0."])
