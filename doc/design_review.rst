@@ -139,3 +139,101 @@ that carry them are not built.
      - Keep sampling duty_hi in track and move the trim by at most one code
        at a time; add a case that starts hot from the cold code.
      - Not built yet (corrector). Open item ``dcc_refresh``.
+
+Review of the changed plan
+--------------------------
+
+The band search, the sequencer's loss rules, the track slew rule and the
+coarse handover changed from the plan, so the changed plan was read again
+against the specification alone by a reviewer with no part in it. The cases
+were worked through cycle by cycle in short Python loop models (no circuit
+simulation). Each fault that held is below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - With the slew rule (acquire gains while abs(code) >= 5) a +2 MHz DCO
+       step in track at ff still gives about 100 consecutive saturated
+       codes, so "16 saturated codes in 32 cycles" drops lock 22 cycles after
+       the step, although the first cycle slip comes only near 9 MHz.
+     - serious
+     - Loss on a real slip: the div_clk count over a 256-cycle window off by
+       2 or more, 256 consecutive saturated codes, or div_clk stopped.
+     - ``tb/lock_detect_tb.sv`` (make rtl-test); the logic bench's 2 MHz
+       step case; the model's largest followed step.
+   * - C2
+     - A handover whose 14.5-unit shift misses the true coarse step by
+       several units (a carry such as 31 to 32 with bit weights off by 0.1
+       LSB or 1%) hands over again while the loop is still settling, back
+       and forth, with phase excursions near 3 ns.
+     - serious
+     - The next handover is armed only after 64 cycles with abs(code) <= 1.
+       The shift is not learned from the bank (open item
+       ``handover_carry``).
+     - ``tb/coarse_handover_tb.sv`` (make rtl-test); the logic bench's drift
+       through two handovers with bit weights off by 0.1 LSB.
+   * - C3
+     - When the bit-0 trial is cleared, the last count belongs to the trial,
+       not to the chosen code, so the neighbour picked from it can be the
+       wrong one and the preset is made from the wrong count (residual up to
+       9.4 MHz at ff).
+     - moderate
+     - Count the neighbour of the last counted code in the direction of its
+       error, keep the nearer of the two counts and preset from it.
+     - ``tb/band_search_tb.sv`` (make rtl-test); the logic bench's sweep of
+       the target across one coarse step.
+   * - C4
+     - One failed search and a 4000-cycle timeout put lock near 190 us.
+     - moderate
+     - The lock-time row is read as the first search succeeding; the model
+       gives the worst case over start and window phases, and a retry is a
+       failure of its own case in the logic bench.
+     - The model's lock time and the logic bench's cold-start cases.
+   * - C5
+     - The first 200 cycles of a settling run that starts far from lock show
+       the acquisition's slewing, not a frequency-step response, and a
+       cycle-by-cycle difference of a quantised loop varies by 15% for a 5%
+       gain error.
+     - moderate
+     - See the loop note for the comparison that the loop bench makes.
+     - The loop bench's model_error_pct and the comparison's unit tests.
+   * - C6
+     - In track a correction of Kp times a code of 1 or 3 is a fraction of a
+       fine unit, so after the modulator the 50% to 150% check reads 0% or
+       several hundred percent on a correct design.
+     - minor
+     - A phase step large enough to select the slew rule's gain, with the
+       correction summed over the cycles and a tolerance of one fine unit.
+     - The loop bench's unit tests on synthetic runs.
+   * - C7
+     - The preset's sign holds only if a higher code makes the DCO faster.
+     - minor
+     - The polarity is stated in the logic note.
+     - The logic bench's cold-start cases at every corner.
+   * - C8
+     - A slow bias pole would let the DCO drift through the first count
+       window after the 256-cycle bias wait.
+     - minor
+     - The bias pole settles within the wait (see the DCO note).
+     - The settled-bias figures of the tuning bench.
+   * - C9
+     - A failure count that never clears stops the clock after three losses
+       over the part's life.
+     - minor
+     - The count clears on lock; a sticky loss flag in the status register.
+     - ``tb/sequencer_tb.sv`` (make rtl-test).
+
+Checked and found consistent by the reviewer: the count resolution of both
+window lengths, the search ending at most one code off with 1024-cycle
+windows, the preset gain over the corners, the budget's arithmetic (about
+10,400 cycles, 83 us, on the first search), the slew rule never firing in
+lock (phase rms unchanged under a 0.5 ps probe), the 14.5-unit shift at the
+nominal weights, and manual mode locking from any start phase within the
+acquisition timeout.
