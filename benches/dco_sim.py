@@ -106,12 +106,13 @@ def contract_load(tap):
 
 
 def deck_body(coarse, fine_count, stop_ns, window_ns, steps_per_cycle=50, f_guess=4.0e9,
-              stress=True, tag="dco", solver=SOLVER, settle_probe=False):
+              stress=True, tag="dco", solver=SOLVER, settle_probe=False, extra_lines=()):
     """Deck body for one DCO transient; the corner header and cells come from spicerun.
 
     With settle_probe, the taps, the supply current and vbp are written from the start of the run
     (the stress nodes still only over the window), and an AC run after the transient writes the
-    impedance of vbp into TAG_bias.txt for the bias pole."""
+    impedance of vbp into TAG_bias.txt for the bias pole. extra_lines go into the deck after the
+    tap loads."""
     step = 1.0 / (f_guess * steps_per_cycle)
     start = stop_ns - window_ns
     fine = " ".join(f"f{k}" for k in range(32))
@@ -136,6 +137,7 @@ def deck_body(coarse, fine_count, stop_ns, window_ns, steps_per_cycle=50, f_gues
               f"Xdco vddo 0 vbp c0 c1 c2 c3 c4 c5 {fine} t0p t0n t2p t2n dco", "",
               "* TAP LOADS"]
     lines += tap_loads()
+    lines += list(extra_lines)
     lines += ["", "* START-UP KICK",
               "* a 60 ps current pulse across both taps in the polarity of the in-phase mode; it carries",
               "* no current afterwards",
@@ -448,7 +450,7 @@ def rusage(log):
 def measure(coarse, fine_count, stop_ns=STOP_NS, window_ns=WINDOW_NS, steps_per_cycle=50,
             stress=False, name=None, f_guess=4.0e9, timeout=3600, solver=SOLVER,
             settle_check=True, drift_bound_hz=DRIFT_BOUND_HZ,
-            current_drift_bound=CURRENT_DRIFT_BOUND):
+            current_drift_bound=CURRENT_DRIFT_BOUND, extra_lines=()):
     """Runs one transient of the whole DCO at the corner that spicerun.corner() gives (signoff's
     SIGNOFF_* variables, else BOMRELL_CORNER) and measures it over its last window_ns.
 
@@ -465,14 +467,16 @@ def measure(coarse, fine_count, stop_ns=STOP_NS, window_ns=WINDOW_NS, steps_per_
 
     Returns a dict: freq and freq_t2 (Hz, from taps 0 and 2), current (A, from vdd into the
     DCO's supply source), amplitude (V, the smaller tap's peak), mode_corr (correlation of the
-    two taps' differential signals, +1 in the in-phase mode), run (ngspice's time points,
+    two taps' differential signals, +1 in the in-phase mode), amplitude_t0 and amplitude_t2 (V,
+    each tap's peak), tap_dc (V, the mean of t0p), run (ngspice's time points,
     iterations and seconds), with settle_check bias_tau (s), risen_at and settled_at (s),
     freq_drift (Hz) and current_drift (A), and with stress, stress (V) and stress_at (device and
     voltage). Raises spicerun.SimulationError when ngspice fails, the DCO does not oscillate or
     the reading is not settled."""
     name = name or f"dco_c{coarse}_f{fine_count}"
     body = deck_body(coarse, fine_count, stop_ns, window_ns, steps_per_cycle, f_guess, stress,
-                     tag=name, solver=solver, settle_probe=settle_check)
+                     tag=name, solver=solver, settle_probe=settle_check,
+                     extra_lines=extra_lines)
     spicerun.run(body, name, parents=PARENTS, timeout=timeout)
     folder = spicerun.workdir(name)
     log = (folder / f"{name}.log").read_text()
@@ -493,6 +497,9 @@ def measure(coarse, fine_count, stop_ns=STOP_NS, window_ns=WINDOW_NS, steps_per_
         "freq_t2": crossing_frequency(time, t2),
         "current": -float(np.mean(taps["i(vddo)"])),
         "amplitude": amplitude,
+        "amplitude_t0": 0.5 * float(np.ptp(taps["v(t0p)"])),
+        "amplitude_t2": 0.5 * float(np.ptp(taps["v(t2p)"])),
+        "tap_dc": float(np.mean(taps["v(t0p)"])),
         "mode_corr": float(np.corrcoef(t0, t2)[0, 1]),
         "run": rusage(log),
     }
@@ -531,12 +538,48 @@ def measure(coarse, fine_count, stop_ns=STOP_NS, window_ns=WINDOW_NS, steps_per_
     return result
 
 
+def source_resistance(open_swing, loaded_swing, load_ohms):
+    """Source resistance of one tap side (ohm) from its swing without and with a differential
+    load across the pair. The DCO's supply is a current source, so the swing follows the tank's
+    resistance in parallel with the load, half of it on each side."""
+    if not (np.isfinite(open_swing) and np.isfinite(loaded_swing) and load_ohms > 0):
+        raise spicerun.SimulationError("swings must be finite and the load positive")
+    if not 0 < loaded_swing < open_swing:
+        raise spicerun.SimulationError(
+            f"the load did not lower the swing ({open_swing:.4f} V to {loaded_swing:.4f} V)")
+    return 0.5 * load_ohms * (open_swing / loaded_swing - 1)
+
+
+TAP_LOAD = ("XRtap t0p t0n 0 rppd w=1u l=7.7u b=0", 2e3)
+
+
+def tap_source(coarse, fine_count=16):
+    """Swing, DC level and source resistance of tap 0 at one code, from runs without and with a
+    2 kohm rppd across t0p and t0n."""
+    plain = measure(coarse, fine_count, name=f"tap_c{coarse}_open")
+    loaded = measure(coarse, fine_count, name=f"tap_c{coarse}_loaded", extra_lines=[TAP_LOAD[0]])
+    ohms = source_resistance(plain["amplitude_t0"], loaded["amplitude_t0"], TAP_LOAD[1])
+    return plain, loaded, ohms
+
+
 if __name__ == "__main__":
-    parser = argparse.ArgumentParser(description="DCO helpers: the coarse bank on its own")
-    parser.add_argument("bench", choices=["bank"])
+    parser = argparse.ArgumentParser(description="DCO helpers: the coarse bank on its own, and "
+                                     "the source resistance of tap 0")
+    parser.add_argument("bench", choices=["bank", "tap"])
     parser.add_argument("--amplitude", type=float, default=0.57, help="drain swing, V peak")
+    parser.add_argument("--coarse", type=int, default=36, help="coarse code of the tap runs")
     args = parser.parse_args()
     corner_name = spicerun.corner()["name"]
+    if args.bench == "tap":
+        plain, loaded, ohms = tap_source(args.coarse)
+        print(f"tap_freq_ghz = {plain['freq'] / 1e9:.5f}")
+        print(f"tap_swing_v = {plain['amplitude_t0']:.4f}")
+        print(f"tap_loaded_swing_v = {loaded['amplitude_t0']:.4f}")
+        print(f"tap_dc_v = {plain['tap_dc']:.4f}")
+        print(f"tap_source_ohm = {ohms:.1f}")
+        print(f"# tap 0 at {corner_name}, coarse {args.coarse}, fine 16, load "
+              f"{TAP_LOAD[1]:g} ohm across the pair")
+        sys.exit(0)
     bit_steps, carries = bank_steps(args.amplitude)
     for bit, value in enumerate(bit_steps):
         print(f"bank_bit{bit}_ff = {value * 1e15:.4f}")

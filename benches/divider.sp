@@ -1,4 +1,4 @@
-Bomrell divider chain count at 4.8 GHz
+Bomrell divider chain count at 1.05 times the DCO's highest frequency
 
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
@@ -10,8 +10,12 @@ Bomrell divider chain count at 4.8 GHz
 .include analog/tspc_div8.sp
 
 .param vdd=1.2
-.param fin=4.8e9
-.param swing=0.3
+* benches/divider.py sets the drive from a DCO run at the corner; these are
+* the values at tt
+.param fin=4.53e9
+.param swing=0.70
+.param tapdc=0.57
+.param rsrc=300
 .param trelease=1n
 
 * SUPPLIES
@@ -24,11 +28,12 @@ IREF vdda iref 50u
 XBIAS vdda 0 iref vbn vbp bias
 
 * TAP DRIVE
-* 0.3 V peak a side at the DCO drain level, through 100 ohm a side
-VTP tp 0 sin(0.7 {swing} {fin} 0 0 0)
-VTN tn 0 sin(0.7 {swing} {fin} 0 0 180)
-RTP tp inp 100
-RTN tn inn 100
+* core 0's tap: its loaded swing and DC level, behind the tap's own source
+* resistance; the pin then swings a few percent less than on the DCO
+VTP tp 0 sin({tapdc} {swing} {fin} 0 0 0)
+VTN tn 0 sin({tapdc} {swing} {fin} 0 0 180)
+RTP tp inp {rsrc}
+RTN tn inn {rsrc}
 
 * RESET
 * rst is high from the start and falls at trelease, through a kit inverter
@@ -84,6 +89,9 @@ repeat 5
   let previous = edge
 end
 echo "count_errors = $&errors"
+meas tran pin_swing pp v(inp) from=5n to=10n
+let pin_swing_v = pin_swing/2
+echo "pin_swing_v = $&pin_swing_v"
 if good > 0
   let period_ns = period_sum/good*1e9
   echo "period_ns = $&period_ns"

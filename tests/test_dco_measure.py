@@ -526,3 +526,44 @@ def test_tuning_settling_takes_the_worst_run(swap):
     assert figures["dco_current_drift_pct"] == pytest.approx(0.2)
     assert figures["bias_tau_ns"] == pytest.approx(1.2)
     assert figures["settle_margin_ns"] == pytest.approx((start - 9e-9) * 1e9)
+
+
+# TAP SOURCE
+
+def test_source_resistance_known_answer():
+    # 300 ohm a side against 1 kohm a side: the swing falls to 1000/1300 of its value
+    assert dco_sim.source_resistance(0.70, 0.70 * 1000 / 1300, 2000) == pytest.approx(300)
+    assert dco_sim.source_resistance(0.70, 0.70 * 1000 / 1600, 2000) == pytest.approx(600)
+
+
+@pytest.mark.parametrize("open_swing, loaded_swing, ohms", [
+    (0.5, 0.6, 2000), (0.5, 0.5, 2000), (0.5, 0.0, 2000), (0.5, 0.4, 0), (np.nan, 0.4, 2000),
+])
+def test_source_resistance_refuses_bad_input(open_swing, loaded_swing, ohms):
+    with pytest.raises(Error):
+        dco_sim.source_resistance(open_swing, loaded_swing, ohms)
+
+
+# DIVIDER DRIVE
+
+import divider  # noqa: E402
+
+DRIVE = {"fin": 4.7e9, "swing": 0.61, "tapdc": 0.55, "rsrc": 310.0}
+
+
+def test_chain_body_sets_the_drive_and_drops_models_and_cells():
+    body = divider.chain_body(divider.DECK.read_text(), DRIVE)
+    assert ".param fin=4.7e+09" in body
+    assert ".param swing=0.61" in body and ".param rsrc=310" in body
+    assert ".lib" not in body and ".include" not in body
+    assert ".param vdd" not in body
+    assert ".endc" in body and not any(line.strip() == ".end" for line in body.splitlines())
+    assert "Bomrell divider" not in body
+
+
+def test_chain_body_refuses_a_deck_without_the_drive_or_a_short_drive():
+    text = divider.DECK.read_text().replace(".param tapdc=", ".param other=")
+    with pytest.raises(Error):
+        divider.chain_body(text, DRIVE)
+    with pytest.raises(Error):
+        divider.chain_body(divider.DECK.read_text(), {"fin": 4.7e9})
