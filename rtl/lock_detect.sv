@@ -1,11 +1,12 @@
-// Acquire-to-track switch, lock indicator and loss of lock from the TDC code and div_clk activity.
+// Acquire-to-track switch, lock indicator and loss of lock from cycle slips, saturation and div_clk activity.
 module lock_detect #(
   parameter int CodeBits          = 5,
   parameter int CountBits         = 12,
   parameter int AcquireCycles     = 32, // quiet cycles before the track gains
   parameter int LockCycles        = 64, // further quiet cycles before lock
-  parameter int LossWindow        = 32, // sliding window of the saturation rule
-  parameter int LossCodes         = 16, // saturated codes in the window for a loss
+  parameter int SlipWindow        = 256, // div_clk count window in track, cycles
+  parameter int SlipTolerance     = 1,   // count error in a window that is not a slip
+  parameter int SaturatedRun      = 256, // consecutive saturated codes for a loss
   parameter int ActivityCycles    = 32, // div_clk check period
   parameter int ActivityTolerance = 4,  // div_clk counts either side of ActivityCycles
   parameter int SaturatedLow      = -7,
@@ -21,9 +22,10 @@ module lock_detect #(
   output logic                       loss_o       // held until enable_i falls
 );
 
-  localparam int RunBits    = $clog2(AcquireCycles > LockCycles ? AcquireCycles : LockCycles);
-  localparam int LossBits   = $clog2(LossWindow + 1);
-  localparam int PeriodBits = $clog2(ActivityCycles);
+  localparam int RunBits       = $clog2(AcquireCycles > LockCycles ? AcquireCycles : LockCycles);
+  localparam int PeriodBits    = $clog2(ActivityCycles);
+  localparam int SlipBits      = $clog2(SlipWindow);
+  localparam int SaturatedBits = $clog2(SaturatedRun + 1);
 
   logic quiet;
   logic saturated;
@@ -61,23 +63,53 @@ module lock_detect #(
     end
   end
 
-  // SATURATION WINDOW
-  logic [LossWindow-1:0] history_q;
-  logic [LossBits-1:0]   saturated_q;
-  logic [LossBits-1:0]   saturated_next;
+  // SATURATED RUN
+  logic [SaturatedBits-1:0] saturated_q;
+  logic [SaturatedBits-1:0] saturated_next;
 
-  assign saturated_next = saturated_q + LossBits'(saturated) - LossBits'(history_q[LossWindow-1]);
+  assign saturated_next = !saturated ? '0 :
+                          (saturated_q == SaturatedBits'(SaturatedRun)) ? saturated_q :
+                          saturated_q + 1'b1;
 
-  always_ff @(posedge clk_i or negedge rst_ni) begin : saturation_window
+  always_ff @(posedge clk_i or negedge rst_ni) begin : saturated_run
     if (!rst_ni) begin
-      history_q   <= '0;
       saturated_q <= '0;
     end else if (!enable_i) begin
-      history_q   <= '0;
       saturated_q <= '0;
     end else begin
-      history_q   <= {history_q[LossWindow-2:0], saturated};
       saturated_q <= saturated_next;
+    end
+  end
+
+  // SLIP WINDOW
+  // Windows run back to back from the edge that enters track, and each starts
+  // from the last one's end snapshot, so a synchroniser reading one count off
+  // is corrected in the next window instead of adding up.
+  logic [SlipBits-1:0]  slip_timer_q;
+  logic [CountBits-1:0] slip_start_q;
+  logic [CountBits-1:0] slip_advance;
+  logic                 slip_end;
+  logic                 slipped;
+  logic                 track_q;
+
+  assign slip_advance = div_count_i - slip_start_q;
+  assign slip_end     = slip_timer_q == SlipBits'(SlipWindow - 1);
+  assign slipped      = slip_end &&
+                        ((slip_advance < CountBits'(SlipWindow - SlipTolerance)) ||
+                         (slip_advance > CountBits'(SlipWindow + SlipTolerance)));
+
+  always_ff @(posedge clk_i or negedge rst_ni) begin : slip_window
+    if (!rst_ni) begin
+      slip_timer_q <= '0;
+      slip_start_q <= '0;
+    end else if (!enable_i || !track_q) begin
+      slip_timer_q <= '0;
+      slip_start_q <= div_count_i;
+    end else if (slip_end) begin
+      slip_timer_q <= '0;
+      slip_start_q <= div_count_i;
+    end else begin
+      slip_timer_q <= slip_timer_q + 1'b1;
     end
   end
 
@@ -86,12 +118,11 @@ module lock_detect #(
   // code restarts the count but never returns the filter to acquire. A failed
   // activity check also restarts it, so a frozen code cannot reach track.
   logic [RunBits-1:0] count_q;
-  logic               track_q;
   logic               lock_q;
   logic               loss_q;
   logic               loss_event;
 
-  assign loss_event = track_q && (inactive || saturated_next >= LossBits'(LossCodes));
+  assign loss_event = track_q && (inactive || slipped || saturated_next == SaturatedBits'(SaturatedRun));
 
   always_ff @(posedge clk_i or negedge rst_ni) begin : run_counter
     if (!rst_ni) begin
@@ -131,6 +162,12 @@ module lock_detect #(
   assign loss_o  = loss_q;
 
 `ifndef SYNTHESIS
+  initial begin : check_windows
+    assert (SlipWindow * 3 / 2 < (1 << CountBits))
+      else $error("slip window %0d too long for %0d count bits", SlipWindow, CountBits);
+    assert (ActivityCycles == (1 << PeriodBits)) else $error("activity period not a power of two");
+  end
+
   always @(posedge clk_i) begin : check_lock_in_track
     if (rst_ni) begin
       assert (!lock_q || track_q) else $error("lock asserted in acquire");

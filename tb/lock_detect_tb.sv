@@ -8,6 +8,7 @@ module lock_detect_tb;
   logic              div_clk = 1'b0;
   logic              div_stop = 1'b0;
   real               div_period = 8.0;
+  real               div_pause = 0.0;  // one-off delay of the next div_clk edge, ns
   logic [11:0]       div_count;
   logic              track;
   logic              lock;
@@ -39,8 +40,14 @@ module lock_detect_tb;
   initial begin
     #2.9;
     forever begin
-      if (div_stop) #1;
-      else #(div_period / 2) div_clk = ~div_clk;
+      if (div_stop) begin
+        #1;
+      end else if (div_pause > 0.0) begin
+        #(div_pause);
+        div_pause = 0.0;
+      end else begin
+        #(div_period / 2) div_clk = ~div_clk;
+      end
     end
   end
 
@@ -89,6 +96,17 @@ module lock_detect_tb;
     end
   endtask
 
+  // A quiet code, then a run of one saturated value. loss_at is the code of
+  // the run that raised the loss.
+  task automatic saturate(input int length, input int value, output int loss_at);
+    cycle(1);
+    loss_at = -1;
+    for (int n = 1; n <= length; n++) begin
+      cycle(value);
+      if (loss && loss_at < 0) loss_at = n;
+    end
+  endtask
+
   int  track_at;
   int  lock_at;
   bit  lost;
@@ -102,46 +120,98 @@ module lock_detect_tb;
     report(track_at == 32 && lock_at == 96,
            $sformatf("track at cycle %0d, lock at %0d (32 and 96)", track_at, lock_at));
 
-    // SATURATION RULE IN TRACK
-    // 16 saturated codes in 32 cycles lose lock, 15 do not, at both ends.
-    spread(15, 9, lost);
-    report(!lost && lock, "15 codes of +9 in 32 cycles keep lock");
-    spread(15, -7, lost);
-    report(!lost && lock, "15 codes of -7 in 32 cycles keep lock");
+    // SATURATION WITHOUT A SLIP
+    // div_clk stays at 125 MHz, so no window slips. Short bursts and runs up to
+    // 255 saturated codes keep lock, the 256th in a row loses it.
     spread(16, 9, lost);
-    report(lost && !lock, "16 codes of +9 in 32 cycles lose lock");
-    relock(track_at, lock_at);
+    report(!lost && lock, "16 codes of +9 in 32 cycles keep lock");
     spread(16, -7, lost);
-    report(lost && !lock, "16 codes of -7 in 32 cycles lose lock");
-
-    // A window that slides across two halves must still see 16.
-    relock(track_at, lock_at);
-    for (int n = 0; n < 24; n++) cycle(1);
+    report(!lost && lock, "16 codes of -7 in 32 cycles keep lock");
+    saturate(120, 9, loss_at);
+    report(loss_at < 0 && lock, "120 codes of +9 in a row keep lock");
+    saturate(255, -7, loss_at);
+    report(loss_at < 0 && lock, "255 codes of -7 in a row keep lock");
     lost = 1'b0;
-    for (int n = 0; n < 16; n++) begin
-      cycle(9);
-      if (loss) lost = 1'b1;
+    for (int n = 0; n < 3; n++) begin
+      saturate(255, 9, loss_at);
+      if (loss_at > 0) lost = 1'b1;
+      cycle(1);
     end
-    report(lost, "16 saturated codes across a period boundary lose lock");
+    report(!lost && lock, "three runs of 255 saturated codes split by a quiet code keep lock");
+    saturate(400, -7, loss_at);
+    report(loss_at == 256 && !lock, $sformatf("-7 in a row: loss at code %0d (256)", loss_at));
+    relock(track_at, lock_at);
+    lost = 1'b0;
+    loss_at = -1;
+    for (int n = 1; n <= 400 && loss_at < 0; n++) begin
+      cycle((n % 2) ? 9 : -7);
+      if (loss) loss_at = n;
+    end
+    report(loss_at == 256, $sformatf("+9 and -7 alternating: loss at code %0d (256)", loss_at));
 
     // Codes of 7 and -5 are large but not saturated.
     relock(track_at, lock_at);
     lost = 1'b0;
-    for (int n = 0; n < 64; n++) begin
+    for (int n = 0; n < 300; n++) begin
       cycle((n % 2) ? 7 : -5);
       if (loss) lost = 1'b1;
     end
-    report(!lost && track, "codes of +7 and -5 are not counted as saturated");
+    report(!lost && track, "300 codes of +7 and -5 are not counted as saturated");
+
+    // SLIP WINDOW
+    // A one-off pause of whole div_clk periods keeps the phase of every later
+    // edge, so the window that holds it counts exactly that many fewer.
+    relock(track_at, lock_at);
+    lost = 1'b0;
+    for (int n = 0; n < 100; n++) cycle((n % 2) ? 1 : -1);
+    div_pause = 8.0;
+    for (int n = 0; n < 800; n++) begin
+      cycle((n % 2) ? 1 : -1);
+      if (loss) lost = 1'b1;
+    end
+    report(!lost && lock, "a one-period slip (255 counts in a window) keeps lock");
+    lost = 1'b0;
+    div_pause = 16.0;
+    loss_at = -1;
+    for (int n = 1; n <= 600 && loss_at < 0; n++) begin
+      cycle((n % 2) ? 1 : -1);
+      if (loss) loss_at = n;
+    end
+    report(loss_at > 0 && loss_at <= 256 && !lock,
+           $sformatf("a two-period slip (254 counts): loss after %0d cycles (at most 256)", loss_at));
+    relock(track_at, lock_at);
+    div_period = 8.0 / 1.012;
+    loss_at = -1;
+    for (int n = 1; n <= 600 && loss_at < 0; n++) begin
+      cycle((n % 2) ? 1 : -1);
+      if (loss) loss_at = n;
+    end
+    report(loss_at > 0 && loss_at <= 512 && !lock,
+           $sformatf("div_clk 1.2%% fast (259 counts a window): loss after %0d cycles (at most 512)",
+                     loss_at));
+    div_period = 8.0;
+
+    // First window of a track phase, timed from the edge that enters track.
+    relock(track_at, lock_at);
+    div_pause = 16.0;
+    loss_at = -1;
+    for (int n = 1; n <= 600 && loss_at < 0; n++) begin
+      cycle((n % 2) ? 1 : -1);
+      if (loss) loss_at = n;
+    end
+    report(loss_at == 256 - (lock_at - track_at),
+           $sformatf("first window ends 256 edges into track: loss %0d edges after lock (%0d)", loss_at,
+                     256 - (lock_at - track_at)));
 
     // NO LOSS IN ACQUIRE
     @(negedge clk) enable = 1'b0;
     @(negedge clk) enable = 1'b1;
     lost = 1'b0;
-    for (int n = 0; n < 200; n++) begin
+    for (int n = 0; n < 300; n++) begin
       cycle(9);
       if (loss) lost = 1'b1;
     end
-    report(!lost && !track, "200 saturated codes in acquire raise no loss");
+    report(!lost && !track, "300 saturated codes in acquire raise no loss");
 
     // DIV_CLK STOPPED IN TRACK
     relock(track_at, lock_at);
@@ -168,23 +238,29 @@ module lock_detect_tb;
     div_stop = 1'b0;
 
     // ACTIVITY TOLERANCE
-    // A div_clk 10% fast still counts as running, 20% fast does not.
+    // A div_clk 10% fast passes the activity check, reaches lock and is lost at
+    // the end of the first slip window. 20% fast fails the activity check.
     div_period = 8.0 / 1.10;
     relock(track_at, lock_at);
-    lost = 1'b0;
-    for (int n = 0; n < 200; n++) begin
-      cycle((n % 2) ? 1 : -1);
-      if (loss) lost = 1'b1;
-    end
-    report(lock_at == 96 && !lost, "div_clk 10% fast keeps lock");
-    div_period = 8.0 / 1.20;
-    repeat (2) @(posedge clk);
     loss_at = -1;
-    for (int n = 1; n <= 100 && loss_at < 0; n++) begin
+    for (int n = 1; n <= 400 && loss_at < 0; n++) begin
       cycle((n % 2) ? 1 : -1);
       if (loss) loss_at = n;
     end
-    report(loss_at > 0 && loss_at <= 66, $sformatf("div_clk 20%% fast: loss after %0d cycles", loss_at));
+    report(lock_at == 96 && loss_at == 192,
+           $sformatf("div_clk 10%% fast: lock at %0d (96), slip loss %0d edges later (192)", lock_at,
+                     loss_at));
+    div_period = 8.0 / 1.20;
+    relock(track_at, lock_at);
+    report(lock_at < 0, "div_clk 20% fast never reaches lock");
+    @(negedge clk) enable = 1'b0;
+    @(negedge clk) enable = 1'b1;
+    track_at = -1;
+    for (int n = 1; n <= 300; n++) begin
+      cycle((n % 2) ? 1 : -1);
+      if (track && track_at < 0) track_at = n;
+    end
+    report(track_at < 0, "div_clk 20% fast never reaches track");
     div_period = 8.0;
 
     // DISABLE CLEARS
