@@ -3,7 +3,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 CORNER ?= tt
 
-.PHONY: all deps loop test unit rtl-test cosim signoff plots clean
+.PHONY: all deps loop test unit rtl-test cosim signoff plots crossings clean
 
 all: loop
 
@@ -40,6 +40,13 @@ signoff: deps cosim
 plots: deps
 	$(PYTHON) benches/plot_tuning.py
 	$(PYTHON) benches/plot_loop.py --corner tt --out doc/lock_transient.png
+
+# CROSSINGS
+# Outside CI: each block's shortest bench at four crossings of the corners,
+# written to doc/crossings.md. A run with a log in build/crossings is not
+# repeated.
+crossings: deps
+	$(PYTHON) benches/crossings.py --run
 
 clean:
 	rm -rf build

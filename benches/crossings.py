@@ -1,0 +1,204 @@
+#!/usr/bin/env python3
+"""Runs each block's shortest bench at the crossings of the corners and writes doc/crossings.md."""
+
+import argparse
+import csv
+import re
+import subprocess
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+CONFIG = ROOT / "signoff/bomrell.toml"
+RUNS = ROOT / "build/crossings"
+CROSSING_CONFIG = RUNS / "bomrell_crossings.toml"
+DOC = ROOT / "doc/crossings.md"
+
+# name, words, corner settings
+CROSSINGS = [
+    ("ss_cold", "slow and cold",
+     {"process": "ss", "vdd": 1.14, "temp": -40, "res": "wcs", "cap": "wcs", "hbt": "wcs"}),
+    ("ff_hot_low", "fast and hot at low supply",
+     {"process": "ff", "vdd": 1.14, "temp": 125, "res": "bcs", "cap": "bcs", "hbt": "bcs"}),
+    ("ss_bcs", "slow transistors, fast passives",
+     {"process": "ss", "vdd": 1.14, "temp": 125, "res": "bcs", "cap": "bcs", "hbt": "bcs"}),
+    ("ff_wcs", "fast transistors, slow passives",
+     {"process": "ff", "vdd": 1.26, "temp": -40, "res": "wcs", "cap": "wcs", "hbt": "wcs"}),
+]
+
+# block, bench, owned here, figures to show
+BLOCKS = [
+    ("DCO", "tuning", True, ["dco_low_ghz", "dco_high_ghz", "fine_step_mhz", "fine_span_steps",
+                             "coarse_step_mhz", "dco_stress_v", "coarse_lock_code",
+                             "dco_current_ma", "dco_tap_v", "dco_drift_khz", "bias_tau_ns",
+                             "settle_margin_ns"]),
+    ("divider", "divider", True, ["drive_ghz", "tap_swing_v", "count_errors", "period_ns",
+                                  "power_mw"]),
+    ("restart", "restart", True, ["first_edge_abs_ps"]),
+    ("output buffer", "outbuf", True, ["duty_pct", "rise_ps", "fall_ps", "power_mw"]),
+    ("TDC", "tdc", False, ["step_ps"]),
+]
+
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+
+
+# CONFIGURATION
+# The crossings are corners of a configuration of their own, which adds them to the project's
+# configuration, so that every row is judged there as at the corners of the limits.
+
+def write_config():
+    text = CONFIG.read_text()
+    lines = [text.rstrip(), "", "# CROSSINGS"]
+    for name, _, settings in CROSSINGS:
+        lines += ["[[corner]]", f'name = "{name}"']
+        for key, value in settings.items():
+            lines.append(f'{key} = "{value}"' if isinstance(value, str) else f"{key} = {value}")
+        lines.append("")
+    RUNS.mkdir(parents=True, exist_ok=True)
+    CROSSING_CONFIG.write_text("\n".join(lines))
+
+
+def run_one(crossing, bench):
+    folder = RUNS / crossing / bench
+    log = RUNS / crossing / f"{bench}.log"
+    command = ["signoff", "sim", str(CROSSING_CONFIG.relative_to(ROOT)), bench, "--corner",
+               crossing, "--samples", "0", "-j", "1", "--out",
+               str(folder.relative_to(ROOT))]
+    start = time.time()
+    proc = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    minutes = (time.time() - start) / 60
+    log.parent.mkdir(parents=True, exist_ok=True)
+    log.write_text(f"$ {' '.join(command)}\n" + proc.stdout + proc.stderr
+                   + f"\nexit {proc.returncode}, {minutes:.1f} min\n")
+    print(f"{crossing} {bench}: exit {proc.returncode}, {minutes:.1f} min", flush=True)
+
+
+# READING
+
+def read_log(path):
+    """Exit code, minutes and the figures a run printed."""
+    if not path.exists():
+        return None
+    text = path.read_text()
+    match = re.search(r"^exit (-?\d+), ([\d.]+) min$", text, re.MULTILINE)
+    if not match:
+        raise ValueError(f"{path} has no exit line")
+    figures = {}
+    for line in text.splitlines():
+        found = re.match(rf"^\s*([A-Za-z_][\w.]*)\s*=\s*({NUMBER})\s*$", line)
+        if found:
+            figures[found.group(1).split(".")[-1].lower()] = float(found.group(2))
+    return {"exit": int(match.group(1)), "minutes": float(match.group(2)), "figures": figures,
+            "text": text}
+
+
+def read_rows(folder):
+    """(row, value, status) of every row that the run judged, from signoff's table."""
+    table = folder / "spec/table.md"
+    values = folder / "spec/values.csv"
+    if not table.exists() or not values.exists():
+        return None
+    by_row = {}
+    with values.open() as handle:
+        for entry in csv.DictReader(handle):
+            by_row.setdefault(entry["row"], entry["value"])
+    rows = []
+    for line in table.read_text().splitlines()[2:]:
+        cells = [cell.strip() for cell in line.strip().strip("|").split("|")]
+        if len(cells) < 8:
+            raise ValueError(f"{table}: a row of the table has {len(cells)} cells")
+        rows.append((cells[0], cells[1], cells[2], cells[3], cells[7]))
+    return rows
+
+
+def failure_line(text):
+    for line in text.splitlines():
+        if re.search(r"failed|error|Error", line) and not line.startswith("$"):
+            return line.strip()[:160]
+    return "no message"
+
+
+# DOCUMENT
+
+def number(value):
+    if abs(value) >= 100 or value == int(value):
+        return f"{value:.0f}" if value == int(value) else f"{value:.1f}"
+    return f"{value:.4g}"
+
+
+def write_doc():
+    out = ["<!-- generated by benches/crossings.py (make crossings) from the runs in "
+           "build/crossings; edit the script, not this file -->", "",
+           "# Crossings", "",
+           "Each block's shortest bench is run once at four crossings of the specification's "
+           "ranges, on the schematic, with no mismatch samples. Each crossing is a corner of a "
+           "configuration that adds it to the project's configuration "
+           "(build/crossings/bomrell_crossings.toml, written by the script), and each run is "
+           "`signoff sim build/crossings/bomrell_crossings.toml BENCH --corner CROSSING "
+           "--samples 0`.", "",
+           "| Crossing | Transistors | Supply (V) | Temperature (C) | Passives |",
+           "|---|---|---|---|---|"]
+    for name, words, settings in CROSSINGS:
+        out.append(f"| {name} ({words}) | {settings['process']} | {settings['vdd']} | "
+                   f"{settings['temp']} | {settings['res']} |")
+    out.append("")
+    missing, failed = [], []
+    for block, bench, owned, wanted in BLOCKS:
+        out += [f"## {block} ({bench})", ""]
+        if not owned:
+            out += ["This block is not ours. Its results are listed here for its owner.", ""]
+        out += ["| Crossing | Run | " + " | ".join(wanted) + " | Rows not met |",
+                "|---|---|" + "---|" * len(wanted) + "---|"]
+        for crossing, _, _ in CROSSINGS:
+            result = read_log(RUNS / crossing / f"{bench}.log")
+            if result is None:
+                out.append(f"| {crossing} | not run |" + " |" * len(wanted) + " |")
+                missing.append(f"{bench} at {crossing}")
+                continue
+            rows = read_rows(RUNS / crossing / bench) or []
+            unmet = [f"{row} ({worst} {unit}, {limit})" for row, limit, worst, unit, status
+                     in rows if status.lower() not in ("met", "pass", "passed")]
+            state = f"exit {result['exit']}, {result['minutes']:.0f} min"
+            if result["exit"] != 0:
+                state += f": {failure_line(result['text'])}"
+                failed.append(f"{bench} at {crossing}")
+            cells = [number(result["figures"][key]) if key in result["figures"] else "none"
+                     for key in wanted]
+            out.append(f"| {crossing} | {state} | " + " | ".join(cells) + " | "
+                       + ("; ".join(unmet) if unmet else "none") + " |")
+        out.append("")
+    out += ["## Summary", ""]
+    if failed:
+        out.append("Runs that stopped or failed: " + ", ".join(failed) + ".")
+    if missing:
+        out.append("Runs not made: " + ", ".join(missing) + ".")
+    if not failed and not missing:
+        out.append("Every run finished.")
+    out.append("")
+    DOC.write_text("\n".join(out))
+
+
+def main(argv):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--run", action="store_true", help="run the benches that have no log")
+    parser.add_argument("--jobs", type=int, default=2, help="runs side by side")
+    parser.add_argument("--only", nargs="*", help="benches to run, of " +
+                        ", ".join(bench for _, bench, _, _ in BLOCKS))
+    args = parser.parse_args(argv)
+    if args.run:
+        write_config()
+        # short benches first
+        order = ["restart", "divider", "outbuf", "tdc", "tuning"]
+        jobs = [(crossing, bench) for bench in order for crossing, _, _ in CROSSINGS
+                if (not args.only or bench in args.only)
+                and not (RUNS / crossing / f"{bench}.log").exists()]
+        with ThreadPoolExecutor(max_workers=args.jobs) as pool:
+            list(pool.map(lambda job: run_one(*job), jobs))
+    write_doc()
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))
