@@ -256,6 +256,7 @@ module bomrell_ctrl #(
     .enable_i(loop_enable && track && !handover_off && !hold),
     .integ_i (integ),
     .coarse_i(coarse_q),
+    .code_i  (code),
     .down_o  (step_down),
     .up_o    (step_up),
     .shift_o (shift),

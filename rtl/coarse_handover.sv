@@ -6,6 +6,9 @@ module coarse_handover #(
   parameter int HighUnits     = 28,    // step up at or above
   parameter int HandoverUnits = 59392, // 6.12, fine units of one coarse step (14.5)
   parameter int HandoverHold  = 16,    // acquire-gain cycles after a step
+  parameter int RearmCycles   = 64,    // quiet cycles after a step before the next
+  parameter int RearmCode     = 1,     // largest abs(code) counted as quiet
+  parameter int CodeBits      = 5,
   parameter int Width         = IntBits + FracBits
 ) (
   input  logic                clk_i,
@@ -13,22 +16,25 @@ module coarse_handover #(
   input  logic                enable_i,  // in track, loop running
   input  logic [Width-1:0]    integ_i,   // integrator register
   input  logic [5:0]          coarse_i,  // coarse register
+  input  logic signed [CodeBits-1:0] code_i,
   output logic                down_o,    // step coarse down at this edge
   output logic                up_o,      // step coarse up at this edge
   output logic signed [Width:0] shift_o, // integrator shift at this edge
   output logic                boost_o    // acquire gains this cycle
 );
 
-  localparam int HoldBits = $clog2(HandoverHold + 1);
+  localparam int HoldBits  = $clog2(HandoverHold + 1);
+  localparam int RearmBits = $clog2(RearmCycles + 1);
   localparam logic signed [Width:0] Shift = (Width + 1)'(HandoverUnits);
 
   logic [IntBits-1:0] units;
+  logic               armed;
 
   // The decision reads registers only, so the coarse code and the integrator
   // move together at the next edge and the half-cycle path is not lengthened.
   assign units   = integ_i[Width-1:FracBits];
-  assign down_o  = enable_i && units <= IntBits'(LowUnits) && coarse_i != 6'd0;
-  assign up_o    = enable_i && units >= IntBits'(HighUnits) && coarse_i != 6'd63;
+  assign down_o  = armed && units <= IntBits'(LowUnits) && coarse_i != 6'd0;
+  assign up_o    = armed && units >= IntBits'(HighUnits) && coarse_i != 6'd63;
   assign shift_o = down_o ? Shift : (up_o ? -Shift : '0);
 
   // ACQUIRE-GAIN HOLD
@@ -47,6 +53,40 @@ module coarse_handover #(
   end
 
   assign boost_o = hold_q != '0;
+
+  // RE-ARM AFTER A STEP
+  // A shift that misses the true coarse step leaves the integrator near a
+  // threshold while the loop settles. The next step waits for RearmCycles
+  // quiet codes in a row, counted from the edge after the step, so the loop
+  // judges the new coarse code only once it has settled on it.
+  logic [RearmBits-1:0] quiet_q;
+  logic                 blocked_q;
+  logic                 quiet;
+
+  assign quiet = (code_i >= -CodeBits'(RearmCode)) && (code_i <= CodeBits'(RearmCode));
+  assign armed = enable_i && !blocked_q;
+
+  always_ff @(posedge clk_i or negedge rst_ni) begin : rearm
+    if (!rst_ni) begin
+      quiet_q   <= '0;
+      blocked_q <= 1'b0;
+    end else if (!enable_i) begin
+      quiet_q   <= '0;
+      blocked_q <= 1'b0;
+    end else if (down_o || up_o) begin
+      quiet_q   <= '0;
+      blocked_q <= 1'b1;
+    end else if (blocked_q) begin
+      if (!quiet) begin
+        quiet_q <= '0;
+      end else if (quiet_q == RearmBits'(RearmCycles - 1)) begin
+        quiet_q   <= '0;
+        blocked_q <= 1'b0;
+      end else begin
+        quiet_q <= quiet_q + 1'b1;
+      end
+    end
+  end
 
 `ifndef SYNTHESIS
   always @(posedge clk_i) begin : check_step

@@ -28,6 +28,7 @@ module coarse_handover_tb;
     .enable_i(enable),
     .integ_i (integ),
     .coarse_i(coarse),
+    .code_i  (code),
     .down_o  (down),
     .up_o    (up),
     .shift_o (shift),
@@ -98,6 +99,8 @@ module coarse_handover_tb;
   endtask
 
   int held;
+  int first_coarse;
+  int step_at;
 
   initial begin
     #20 rst_n = 1'b1;
@@ -159,6 +162,59 @@ module coarse_handover_tb;
       else if (int'(integ) - before_integ != 8) held = -100;
     end
     report(held == 16, $sformatf("acquire gains for %0d cycles after the step (16)", held));
+
+    // RE-ARM AFTER A STEP
+    // After a step the integrator is reloaded below the low threshold at once.
+    // The next step must wait for 64 quiet codes counted from the edge after
+    // the step, so it comes at the 65th edge, and a code of +3 restarts the count.
+    start_at(4 << 12, 1, 32);
+    edge_step();
+    first_coarse = coarse;
+    @(negedge clk);
+    load   = 1'b1;
+    preset = 18'(3 << 12);
+    step_at = -1;
+    for (int n = 1; n <= 200 && step_at < 0; n++) begin
+      edge_step();
+      if (n == 1) load = 1'b0;
+      if (coarse != first_coarse) step_at = n;
+      @(negedge clk) code = (n % 2) ? -1 : 1;
+    end
+    report(first_coarse == 31 && step_at == 65 && coarse == 30,
+           $sformatf("second step %0d edges after the first (65), coarse %0d to %0d", step_at,
+                     first_coarse, coarse));
+    start_at(28 << 12, -1, 32);
+    edge_step();
+    first_coarse = coarse;
+    @(negedge clk);
+    load   = 1'b1;
+    preset = 18'(29 << 12);
+    step_at = -1;
+    for (int n = 1; n <= 300 && step_at < 0; n++) begin
+      edge_step();
+      if (n == 1) load = 1'b0;
+      if (coarse != first_coarse) step_at = n;
+      @(negedge clk) code = (n == 29) ? 3 : ((n % 2) ? -1 : 1);
+    end
+    report(first_coarse == 33 && step_at == 30 + 65 && coarse == 34,
+           $sformatf("code +3 at edge 30 restarts the count: second step at edge %0d (95)", step_at));
+    start_at(28 << 12, -1, 32);
+    edge_step();
+    @(negedge clk);
+    load   = 1'b1;
+    preset = 18'(4 << 12);
+    step_at = -1;
+    for (int n = 1; n <= 100 && step_at < 0; n++) begin
+      edge_step();
+      if (n == 1) load = 1'b0;
+      if (coarse != 33) step_at = n;
+      @(negedge clk) code = (n % 2) ? -1 : 1;
+    end
+    report(step_at == 65 && coarse == 32,
+           $sformatf("up then down: second step at edge %0d (65), coarse %0d", step_at, coarse));
+    start_at(4 << 12, 1, 32);
+    #0.1;
+    report(down, "disarming the handover for one edge clears the wait");
 
     // SLEW RULE
     // In track, abs(code) >= 5 takes the acquire gains for that cycle only.
