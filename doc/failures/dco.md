@@ -55,3 +55,19 @@ Seen in the tuning bench at ff (schematic, bank with 38 µm bias resistors in ev
 Cause: an open switch loses about 16 µS through its bias resistors in every bit, while a closed switch loses in proportion to its size. Code 31 has five open bits and code 32 one, so the tank's loss fell by 2.7% across the carry, the tap swing rose from 0.801 to 0.822 V, and the amplitude-dependent device capacitance moved the frequency by about 0.27 LSB. The bench's model added each bit's 1/f² term measured from code 0, which also holds the swing's growth with frequency, and it read this carry as +0.68 LSB.
 
 Fix: the bias resistors now shrink with the bit (95, 115, 67.5, 35.5, 18 and 9 µm) so that an open bit b > 0 loses 2^(b-1) times as much as bit 0, and a major carry leaves the loss unchanged. The bench's model is now a cubic of 1/f² against the code's position, which follows the swing's growth, and the band edges are still measured at codes 0, 1, 62 and 63. The tuning bench at ff then met range_low at 3.868 GHz, and the two runs at coarse 31 and 32 stepped 11.13 MHz with the tap swing moving 0.4% (0.806 to 0.809 V). That step is still 0.12 LSB above the model's, against +0.035 LSB on the bank bench, and the fine span of 2.12 steps at ff only just covers it.
+
+## Readings taken before the bias settled
+
+Seen in a dco_sim run of 80 ns at tt (schematic, coarse 36, fine 16, the bias with one PMOS unit and a 5 kohm, 2 pF filter on vbp): vbp was pulled 7.5 mV below its operating point during the start-up and recovered over the whole run, so the supply current fell from 11.98 to 11.62 mA and the frequency from 4.00244 to 4.00196 GHz between 4.5 and 76 ns. The tuning bench read at 5 to 8 ns and the loop bench's fit at 9 to 12 ns, so every DCO figure was taken about 0.7 mA above the settled current of 11.3 mA.
+
+Cause: the supply source's 1808/0.5 um gate adds about 8 pF to the filter, and the diode's 2.8 kohm adds to its 5 kohm, so the pole sat at 2.05 MHz (an AC run of the bias with the source, 78 ns). At start-up vt falls by about 50 mV and the source's Cgd carries that onto vbp.
+
+Fix: the filter was removed and vbp is now set by a diode of 32 PMOS units fed by 32 NMOS units, with vbn rebuilt from vbp in a diode of its own. The pole measured on the DCO deck is 1.18 ns at tt and 1.34 ns at ss. dco_sim now reads the pole in an AC run of each deck, raises when the window starts less than five time constants after the swing reaches 90%, and checks that the frequency and the current stay steady over the window. It reads 14 ns runs over their last 3 ns.
+
+## Frequency read with a beat against the time step
+
+Seen in the first settled run at ss (dco_sim, coarse 36, fine 16, 13 ns): the frequency of the two halves of the window differed by 54 kHz, over the 50 kHz bound, while six successive 1.5 ns windows scattered by about ±30 kHz without a trend.
+
+Cause: the crossings were read by a straight line between the two samples around each one. The waveform's curvature leaves an error that beats with the 5 ps time step over about 16 cycles, which moves a six-cycle window's frequency by tens of kHz.
+
+Fix: each crossing is read from the cubic through four samples. The same run then gave 6.3 kHz between the halves, and the period-by-period frequency lost its sawtooth.
