@@ -83,7 +83,7 @@ module band_search #(
   assign window = window_of(step_q);
   assign count  = div_count_i - start_count_q;
   assign error  = $signed({1'b0, window[CountBits-1:0]}) - $signed({1'b0, count});
-  assign slow   = error > 0;
+  assign slow   = error > 0; // a higher code makes the DCO faster
 
   // PRESET FROM THE KEPT COUNT
   logic signed [WideBits-1:0] preset_wide;
@@ -137,12 +137,15 @@ module band_search #(
                 step_q  <= step_q - 1'b1;
                 phase_q <= Settle;
               end else if (step_q == 3'd0) begin
+                // The neighbour is taken from this trial's own count: a slow
+                // trial is followed by the code above it, a fast one by the
+                // code below. An exact count needs no neighbour.
                 kept_q       <= trial_q;
                 kept_error_q <= error;
-                if (error >= 0 && trial_q == 6'd63) begin
+                if (error == 0 || (slow && trial_q == 6'd63)) begin
                   phase_q <= Finish;
                 end else begin
-                  trial_q <= (error >= 0) ? trial_q + 1'b1 : trial_q - 1'b1;
+                  trial_q <= slow ? trial_q + 1'b1 : trial_q - 1'b1;
                   step_q  <= 3'd7;
                   phase_q <= Settle;
                 end

@@ -76,6 +76,7 @@ module band_search_tb;
 
   // One search from a start pulse a random fraction of a div_clk period in.
   int neighbour_seen;
+  int trial_count;                   // bit 0 trial's count, read when the neighbour starts
   int cycles;
 
   task automatic search(input real offset, output int kept, output int took);
@@ -87,10 +88,14 @@ module band_search_tb;
     start = 1'b0;
     took = 1;
     neighbour_seen = -1;
+    trial_count    = -1;
     while (!done && took < 20000) begin
       @(negedge clk);
       took++;
-      if (u_dut.step_q == 3'd7 && neighbour_seen < 0) neighbour_seen = coarse;
+      if (u_dut.step_q == 3'd7 && neighbour_seen < 0) begin
+        neighbour_seen = coarse;
+        trial_count    = count;
+      end
     end
     kept = coarse;
   endtask
@@ -115,7 +120,8 @@ module band_search_tb;
     low_preset  = clamp_preset(Centre + (2048 - int'($ceil(ideal_count))) * Units);
     high_preset = clamp_preset(Centre + (2048 - int'($floor(ideal_count))) * Units);
     report((kept == nearest || ($abs(error_mhz) < StepMhz / 2 + 2.0)) &&
-           preset >= low_preset && preset <= high_preset && !fail && took == 9442,
+           preset >= low_preset && preset <= high_preset && !fail &&
+           took == (neighbour_seen < 0 ? 7362 : 9442),
            $sformatf("lock at coarse %0.1f: kept %0d (%+0.2f MHz), preset %0.3f units in %0.3f..%0.3f, %0d cycles",
                      lock_code, kept, error_mhz, preset / 4096.0, low_preset / 4096.0,
                      high_preset / 4096.0, took));
@@ -144,16 +150,47 @@ module band_search_tb;
     check_offset(62.8);
 
     // NEIGHBOUR BY SIGN
-    // Locking at 36.75 makes the bit 0 trial (37) fast, so 36 below it is
-    // counted. Locking at 37.3 makes it slow, so 38 above it is counted.
+    // The neighbour follows the bit 0 trial's own count. Locking at 36.75
+    // makes trial 37 fast, so 36 below it is counted and 37 is kept. Locking
+    // at 37.3 makes it slow, so 38 above it is counted and 37 is kept. The
+    // preset then comes from the trial's count, not from the neighbour's.
     base_mhz = 4000.0 - StepMhz * 36.75;
     search(0.0, kept, took);
-    report(neighbour_seen == 36 && kept == 37,
-           $sformatf("trial 37 fast: neighbour %0d counted, kept %0d", neighbour_seen, kept));
+    report(neighbour_seen == 36 && kept == 37 && took == 9442 &&
+           preset == clamp_preset(Centre + (2048 - trial_count) * Units),
+           $sformatf("trial 37 fast: neighbour %0d counted, kept %0d, preset from count %0d",
+                     neighbour_seen, kept, trial_count));
     base_mhz = 4000.0 - StepMhz * 37.3;
     search(0.0, kept, took);
-    report(neighbour_seen == 38 && kept == 37,
-           $sformatf("trial 37 slow: neighbour %0d counted, kept %0d", neighbour_seen, kept));
+    report(neighbour_seen == 38 && kept == 37 && took == 9442 &&
+           preset == clamp_preset(Centre + (2048 - trial_count) * Units),
+           $sformatf("trial 37 slow: neighbour %0d counted, kept %0d, preset from count %0d",
+                     neighbour_seen, kept, trial_count));
+
+    // Here the neighbour lies nearer 4.0 GHz and is kept, with the preset from
+    // its own count, the last one read.
+    base_mhz = 4000.0 - StepMhz * 36.3;
+    search(0.0, kept, took);
+    report(neighbour_seen == 36 && kept == 36 && trial_count > 2048 + 2 &&
+           preset == clamp_preset(Centre + (2048 - int'(count)) * Units) && preset > 18'(Centre),
+           $sformatf("trial 37 fast by %0d counts: neighbour 36 kept, count %0d, preset %0.3f units",
+                     trial_count - 2048, count, preset / 4096.0));
+    base_mhz = 4000.0 - StepMhz * 37.7;
+    search(0.0, kept, took);
+    report(neighbour_seen == 38 && kept == 38 && trial_count < 2048 - 2 &&
+           preset == clamp_preset(Centre + (2048 - int'(count)) * Units) && preset < 18'(Centre),
+           $sformatf("trial 37 slow by %0d counts: neighbour 38 kept, count %0d, preset %0.3f units",
+                     2048 - trial_count, count, preset / 4096.0));
+
+    // TIE
+    // Trial 37 at exactly 4.0 GHz counts 2048, so no neighbour is counted and
+    // the search ends one settle wait and one 2048-cycle window early.
+    base_mhz = 4000.0 - StepMhz * 37.0;
+    search(0.0, kept, took);
+    report(neighbour_seen < 0 && kept == 37 && count == 12'd2048 && preset == 18'(Centre) &&
+           took == 9442 - 32 - 2048,
+           $sformatf("trial 37 exact: no neighbour (%0d), kept %0d, count %0d, %0d cycles (7362)",
+                     neighbour_seen, kept, count, took));
 
     // OUT OF REACH
     // Top code 4 MHz slow is within the preset clamp, 40 MHz slow is not.

@@ -55,7 +55,8 @@ module bomrell_ctrl_tb;
 
   // AUTOMATIC START
   // A second copy leaves reset with the defaults: band search and all. Its
-  // div_clk runs at exactly 125 MHz whatever the coarse code.
+  // div_clk runs at exactly 125 MHz whatever the coarse code, so the bit 0
+  // trial counts exactly 2048 and the search ends without a neighbour count.
   logic              auto_rst_n = 1'b0;
   logic [7:0]        auto_tdc_q = 8'h0F;
   logic [2:0]        auto_addr = 3'd4;
@@ -337,7 +338,7 @@ module bomrell_ctrl_tb;
 
     // AUTOMATIC START RESULTS
     wait (auto_lock_at > 0 || auto_cycles >= 20000);
-    report(auto_search_at == 259 && auto_enable_at == 259 + 9442 + 7 && auto_lock_at == auto_enable_at + 96 &&
+    report(auto_search_at == 259 && auto_enable_at == 259 + 7362 + 7 && auto_lock_at == auto_enable_at + 96 &&
            auto_lock_at < 12500 && auto_rdata == 8'b1100_0101,
            $sformatf("automatic start: search at edge %0d, loop enable at %0d, lock at %0d (%0.2f us), status %b",
                      auto_search_at, auto_enable_at, auto_lock_at, auto_lock_at * 0.008, auto_rdata));
