@@ -35,8 +35,11 @@ class LoopParameters:
     handover_high: int = 28
     acquire_cycles: int = 32
     lock_cycles: int = 64
-    loss_window: int = 32
-    loss_count: int = 16
+    saturated_run: int = 256     # consecutive saturated codes for a loss
+    slip_window: int = 256       # div_clk count window in track
+    slip_tolerance: int = 1
+    rearm_cycles: int = 64       # quiet codes after a handover before the next
+    rearm_code: int = 1
 
     # SEQUENCER AND BAND SEARCH
     bias_wait: int = 256
@@ -166,8 +169,11 @@ class LoopLogic:
         self.track = self.lock = self.loss = False
         self.quiet = 0
         self.hold = 0
-        self.saturated = deque([0] * p.loss_window, maxlen=p.loss_window)
-        self.saturated_count = 0
+        self.blocked = False
+        self.rearm = 0
+        self.saturated = 0
+        self.slip_timer = 0
+        self.slip_start = None
         return self.count()
 
     def clamp(self, value):
@@ -184,10 +190,12 @@ class LoopLogic:
             return p.kp_acquire, p.ki_acquire
         return p.kp_track, p.ki_track
 
-    def edge(self, code):
+    def edge(self, code, div_count=None):
         """One rising edge on the code captured at the falling edge before it.
 
-        Returns the fine count that the fine register takes at this edge.
+        div_count is the synchronised div_clk count at this edge, or None
+        where div_clk is known to run without a slip. Returns the fine count
+        that the fine register takes at this edge.
         """
         p = self.p
 
@@ -195,10 +203,11 @@ class LoopLogic:
         # Taken from the registers before this edge. The shift enters the base
         # of both the word and the integrator at the same edge as the coarse step.
         units = self.integrator >> p.frac_bits
+        armed = self.track and not self.blocked
         shift = coarse_step = 0
-        if self.track and units <= p.handover_low and self.coarse != 0:
+        if armed and units <= p.handover_low and self.coarse != 0:
             shift, coarse_step = p.handover_units, -1
-        elif self.track and units >= p.handover_high and self.coarse != 63:
+        elif armed and units >= p.handover_high and self.coarse != 63:
             shift, coarse_step = -p.handover_units, 1
 
         # P+I AND MODULATOR
@@ -211,19 +220,39 @@ class LoopLogic:
         self.accumulator = total & self.mask
         count = (self.word >> p.frac_bits) + carry
 
-        # COARSE STEP AND GAIN HOLD
+        # COARSE STEP, GAIN HOLD AND RE-ARM
         if coarse_step:
             self.coarse += coarse_step
             self.hold = p.handover_hold
             self.handovers += 1
-        elif self.hold > 0:
-            self.hold -= 1
+            self.blocked = True
+            self.rearm = 0
+        else:
+            if self.hold > 0:
+                self.hold -= 1
+            if self.blocked:
+                if abs(code) > p.rearm_code:
+                    self.rearm = 0
+                elif self.rearm == p.rearm_cycles - 1:
+                    self.rearm = 0
+                    self.blocked = False
+                else:
+                    self.rearm += 1
 
         # LOSS OF LOCK
-        saturated = int(code == -7 or code == 9)
-        self.saturated_count += saturated - self.saturated[0]
-        self.saturated.append(saturated)
-        loss_event = self.track and self.saturated_count >= p.loss_count
+        # A saturated run or a slip of div_clk's count, both armed in track.
+        saturated = code == -7 or code == 9
+        self.saturated = min(self.saturated + 1, p.saturated_run) if saturated else 0
+        slipped = False
+        if div_count is not None:
+            if not self.track or self.slip_start is None:
+                self.slip_timer, self.slip_start = 0, div_count
+            elif self.slip_timer == p.slip_window - 1:
+                slipped = abs(div_count - self.slip_start - p.slip_window) > p.slip_tolerance
+                self.slip_timer, self.slip_start = 0, div_count
+            else:
+                self.slip_timer += 1
+        loss_event = self.track and (slipped or self.saturated == p.saturated_run)
 
         # LOCK DETECTION
         # A loss clears lock and holds the quiet count until the loop is reloaded.
@@ -271,9 +300,13 @@ def simulate(parameters, cycles, logic, error_s=0.0, offset_hz=0.0, step_hz=0.0,
     x[0] = error_s
     count = logic.count()
     code = None
+    # div_clk's count reaches the logic through two flops
+    lead = int(np.ceil(-error_s / PERIOD))
+    div_counts = deque([lead - 2, lead - 1], maxlen=2)
     for k in range(cycles):
         if code is not None:
-            count = logic.edge(code)
+            count = logic.edge(code, div_counts[0])
+        div_counts.append(k + int(np.ceil(-x[k] / PERIOD)))
         if track_cycle is None and logic.track:
             track_cycle = k
         if lock_cycle is None and logic.lock:

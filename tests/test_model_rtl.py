@@ -19,7 +19,7 @@ SEED = 7
 
 
 def stimulus():
-    """Enable and code a cycle: acquire, lock, slew, both handovers, loss, reload and both clamps."""
+    """Enable and code a cycle: acquire, lock, slew, handovers both ways with re-arm, loss, reload, clamps."""
     rng = np.random.default_rng(SEED)
     odd = np.arange(-7, 10, 2)
     segments = [
@@ -28,9 +28,11 @@ def stimulus():
         (1, rng.choice([-1, 1], 110)),
         (1, rng.choice([-1, 1, -3, 3, -5, 5, 7], 300, p=[0.3, 0.3, 0.1, 0.1, 0.08, 0.08, 0.04])),
         (1, [-5] * 800),
-        (1, [5] * 1500),
-        (1, rng.choice([-1, 1], 100)),
-        (1, [9] * 20),
+        (1, rng.choice([-1, 1], 80)),
+        (1, [-5] * 300),
+        (1, rng.choice([-1, 1], 80)),
+        *[(1, codes) for _ in range(8) for codes in ([5] * 300, rng.choice([-1, 1], 80))],
+        (1, [9] * 300),
         (1, rng.choice(odd, 50)),
         (0, [0] * 3),
         (1, rng.choice(odd, 100)),
@@ -66,7 +68,7 @@ def test_stimulus_reaches_every_case():
     rows = model_lines(stimulus())
     coarse = [row[4] for row in rows]
     integrator = [row[3] for row in rows]
-    assert min(coarse) < 32 < max(coarse)
+    assert min(coarse) < 32 and max(coarse) > 33
     assert any(row[7] for row in rows) and any(row[8] for row in rows)
     assert 0 in integrator and 32 << 12 in integrator
 
@@ -131,8 +133,11 @@ def rtl_default(module, name):
     ("coarse_handover", "HighUnits", "handover_high"),
     ("coarse_handover", "HandoverUnits", "handover_units"),
     ("coarse_handover", "HandoverHold", "handover_hold"),
-    ("lock_detect", "LossWindow", "loss_window"),
-    ("lock_detect", "LossCodes", "loss_count"),
+    ("lock_detect", "SaturatedRun", "saturated_run"),
+    ("lock_detect", "SlipWindow", "slip_window"),
+    ("lock_detect", "SlipTolerance", "slip_tolerance"),
+    ("coarse_handover", "RearmCycles", "rearm_cycles"),
+    ("coarse_handover", "RearmCode", "rearm_code"),
     ("band_search", "SettleCycles", "search_wait"),
     ("band_search", "NeighbourWindow", "neighbour_window"),
     ("band_search", "CountUnits", "count_units"),

@@ -43,6 +43,7 @@ module loop_arith_tb;
     .enable_i(enable && track),
     .integ_i (integ),
     .coarse_i(coarse_q),
+    .code_i  (code),
     .down_o  (step_down),
     .up_o    (step_up),
     .shift_o (shift),

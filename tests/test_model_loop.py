@@ -1,0 +1,181 @@
+import dataclasses
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model"))
+import band_search  # noqa: E402
+import jitter  # noqa: E402
+import loop_model as lm  # noqa: E402
+
+# A sign detector: only threshold 3 lies within reach, at 0 ps.
+SIGN_ONLY = (-1000.0, -999.0, -998.0, 0.0, 998.0, 999.0, 1000.0, 1001.0)
+
+
+def proportional_loop():
+    """Pure proportional bang-bang loop: Kp of one fine unit, no integrator, 1 MHz a unit."""
+    return dataclasses.replace(lm.LoopParameters(), kp_acquire=4096, kp_track=4096, ki_acquire=0,
+                               ki_track=0, fine_hz_per_unit=1e6, f16_hz=lm.TARGET_HZ,
+                               thresholds_ps=SIGN_ONLY)
+
+
+# PROPORTIONAL BANG-BANG LIMIT CYCLE
+# One code unit moves the DCO by 1 MHz, so one cycle moves the phase by
+# d = T * 1 MHz / 4 GHz = 2 ps. The code of edge k sets the DCO over
+# [k+1, k+2], so x[k+2] = x[k+1] - d c[k]. From x[0] = e (0 < e < d), with the
+# fine register at the preset over the first cycle:
+#   k : 0  1  2    3     4    5  6    7  8    9
+#   x : e  e  e-d  e-2d  e-d  e  e+d  e  e-d  e-2d
+#   c : +  +  -    -     -    +  +    +  -    -
+# so the cycle has period 6 (three codes of each sign) and x spans 3d. The
+# DCO phase is piecewise linear between edges, through the points
+# u = (-1/2, -3/2, -1/2, 1/2, 3/2, 1/2) d about its mean. Its slope changes
+# by +2d at k = 1 and by -2d at k = 4 (mod 6), so the Fourier coefficient
+# of harmonic n (w = 2 pi n / 6 a cycle) is
+#   |c_n| = (1 / w^2) (2d / 6) |1 - exp(-3jw)|,
+# which is (2/3) d / w^2 for odd n and zero for even n. The fundamental
+# (20.8 MHz) has an rms of sqrt(2) (2/3) d (9 / pi^2) = 0.8597 d and the third
+# (62.5 MHz) 0.0955 d; the fifth lies at 104 MHz, outside the band. The
+# integrated jitter is sqrt(0.8597^2 + 0.0955^2) d = 0.8650 d = 1.730 ps.
+def test_proportional_limit_cycle_by_hand():
+    p = proportional_loop()
+    step = lm.PERIOD * 1e6 / lm.TARGET_HZ
+    logic = lm.LoopLogic(p, 16 << 12, track=True, lock=True)
+    run = lm.simulate(p, 20, logic, error_s=0.5e-12)
+    expected = 0.5e-12 + step * np.array([0, 0, -1, -2, -1, 0, 1, 0, -1, -2])
+    assert run["x"][:10] == pytest.approx(expected, abs=1e-18)
+    assert list(run["code"][:10]) == [1, 1, -1, -1, -1, 1, 1, 1, -1, -1]
+    assert np.array_equal(run["code"][2:14], run["code"][8:20])
+
+
+def test_proportional_limit_cycle_jitter_by_hand():
+    p = proportional_loop()
+    step = lm.PERIOD * 1e6 / lm.TARGET_HZ
+    cycles, samples = 1 << 16, 8
+    run = lm.simulate(p, cycles, lm.LoopLogic(p, 16 << 12, track=True, lock=True), error_s=0.5e-12)
+    time, error = lm.output_error(run, samples)
+    assert jitter.integrated_jitter(time[:-1], error[:-1]) == pytest.approx(0.8650 * step, rel=0.01)
+
+
+# TDC AND DCO
+def test_tdc_code_is_odd_and_saturates():
+    thresholds = (-20.0, -14.0, -7.0, 0.0, 7.0, 13.0, 19.0, 26.0)
+    assert lm.tdc_code(0.5e-12, thresholds) == 1
+    assert lm.tdc_code(-0.5e-12, thresholds) == -1
+    assert lm.tdc_code(8e-12, thresholds) == 3
+    assert lm.tdc_code(-200e-12, thresholds) == -7
+    assert lm.tdc_code(200e-12, thresholds) == 9
+
+
+def test_tdc_wraps_past_half_a_period():
+    thresholds = (-20.0, -14.0, -7.0, 0.0, 7.0, 13.0, 19.0, 26.0)
+    assert lm.tdc_code(lm.PERIOD - 1e-12, thresholds) == -1
+
+
+def test_dco_fine_weights_and_coarse_step():
+    p = dataclasses.replace(lm.LoopParameters(), fine_weights_hz=tuple([1e6] * 16 + [2e6] * 16),
+                            coarse_step_hz=10e6, coarse_lock_code=30, f16_hz=4e9)
+    dco = lm.Dco(p)
+    assert dco.frequency(30, 16) == 4e9
+    assert dco.frequency(30, 17) == 4e9 + 2e6
+    assert dco.frequency(30, 15) == 4e9 - 1e6
+    assert dco.frequency(31, 16) == 4e9 + 10e6
+
+
+def test_late_div_clk_speeds_the_dco_up():
+    p = lm.LoopParameters()
+    run = lm.simulate(p, 3, lm.LoopLogic(p, 16 << 12), error_s=30e-12)
+    assert run["code"][0] == 9 and run["count"][1] == 18
+
+
+# PHASE NOISE
+def test_phase_noise_fit_recovers_both_parts():
+    offset = np.array([1e4, 1e5, 1e6, 1e7])
+    white, flicker = 3e-1, 2e3
+    level = 10 * np.log10(white / offset ** 2 + flicker / offset ** 3)
+    assert lm.fit_phase_noise(offset, level) == pytest.approx((white, flicker), rel=1e-6)
+
+
+def test_phase_noise_fit_rejects_garbled_curves():
+    for offset, level in (([], []), ([1e6, -1e5], [-115, -95]), ([1e6], [np.nan]), ([1e6, 1e5], [-115])):
+        with pytest.raises(ValueError):
+            lm.fit_phase_noise(offset, level)
+
+
+def test_noise_sequence_has_the_curve_per_cycle_variance():
+    # White FM of L(f) at f gives sigma^2 = L f^2 T / f0^2 a reference cycle.
+    p = dataclasses.replace(lm.LoopParameters(), white_fm=10 ** -11.5 * 1e12)
+    steps = np.diff(lm.dco_noise(p, 1 << 16, 4, seed=3)[::4])
+    expected = np.sqrt(10 ** -11.5 * 1e12 * lm.PERIOD) / lm.TARGET_HZ
+    assert np.std(steps) == pytest.approx(expected, rel=0.03)
+
+
+def test_noise_sequence_is_seeded():
+    p = dataclasses.replace(lm.LoopParameters(), white_fm=1.0, flicker_fm=1e3)
+    assert np.array_equal(lm.dco_noise(p, 1024, 4, 1), lm.dco_noise(p, 1024, 4, 1))
+    assert not np.array_equal(lm.dco_noise(p, 1024, 4, 1), lm.dco_noise(p, 1024, 4, 2))
+
+
+# JITTER TRANSFER
+def test_bandwidth_of_a_known_first_order_response():
+    frequencies = np.geomspace(1e5, 4e7, 40)
+    gains = 1 / np.sqrt(1 + (frequencies / 3e6) ** 2)
+    bandwidth, peaking = lm.bandwidth_and_peaking(frequencies, gains)
+    assert bandwidth == pytest.approx(3e6, rel=0.02)
+    assert peaking == 0.0
+
+
+def test_peaking_of_a_known_second_order_response():
+    # 1 / (s^2 + 2 zeta s + 1) peaks at 1 / (2 zeta sqrt(1 - zeta^2)), 4.85 dB for zeta 0.3.
+    frequencies = np.geomspace(1e5, 4e7, 4000)
+    s = 1j * frequencies / 2e6
+    _, peaking = lm.bandwidth_and_peaking(frequencies, np.abs(1 / (s ** 2 + 0.6 * s + 1)))
+    assert peaking == pytest.approx(-20 * np.log10(0.6 * np.sqrt(1 - 0.09)), abs=0.01)
+
+
+def test_transfer_reader_rejects_garbled_input():
+    frequencies = np.geomspace(1e5, 4e7, 10)
+    with pytest.raises(ValueError):
+        lm.bandwidth_and_peaking(frequencies, np.ones(10))
+    with pytest.raises(ValueError):
+        lm.bandwidth_and_peaking(frequencies[::-1], np.linspace(1, 0.1, 10))
+    with pytest.raises(ValueError):
+        lm.bandwidth_and_peaking(frequencies, np.linspace(1, 0.1, 9))
+
+
+# BAND SEARCH
+def test_search_keeps_the_nearer_code_and_presets_from_its_count():
+    p = dataclasses.replace(lm.LoopParameters(), f16_hz=lm.TARGET_HZ + 0.3 * 10.08e6, coarse_lock_code=36)
+    coarse, preset, cycles = band_search.search(p, lm.Dco(p), np.random.default_rng(1))
+    assert coarse == 36
+    assert 16 << 12 > preset >= (16 << 12) - 2 * p.count_units
+    assert cycles == 7 * 32 + 5 * 1024 + 2 * 2048
+
+
+def test_search_preset_is_clamped():
+    p = dataclasses.replace(lm.LoopParameters(), f16_hz=lm.TARGET_HZ - 40e6, coarse_lock_code=63)
+    _, preset, _ = band_search.search(p, lm.Dco(p), np.random.default_rng(1))
+    assert preset == p.preset_high
+
+
+def test_lock_sequence_at_typical_locks_inside_the_budget():
+    result = band_search.lock_sequence(lm.LoopParameters(), seed=1, restart_sign=1.0)
+    assert result["searches"] == 1 and not result["slipped"] and not result["loss"]
+    assert result["lock_cycles"] * lm.PERIOD < 100e-6
+    assert 4 <= result["fine_range"][0] and result["fine_range"][1] <= 28
+
+
+# FIGURES FROM BLOCKS
+def test_blocks_with_garbled_thresholds_are_refused():
+    blocks = {"fine_hz_per_unit": 0.694e6, "coarse_step_hz": 10.08e6, "f16_hz": 4e9,
+              "thresholds_ps": [1, 2, 3], "restart_error_ps": 500, "phase_noise": None}
+    with pytest.raises(ValueError):
+        lm.parameters_from_blocks(blocks)
+    blocks["thresholds_ps"] = [8, 7, 6, 5, 4, 3, 2, 1]
+    with pytest.raises(ValueError):
+        lm.parameters_from_blocks(blocks)
+    del blocks["f16_hz"]
+    with pytest.raises(KeyError):
+        lm.parameters_from_blocks(blocks)
