@@ -84,6 +84,7 @@ module bomrell_ctrl #(
   logic       lock_q;
   logic       track;
   logic       cal_fail;
+  logic       loss;
   logic [3:0] state;
   logic [5:0] coarse_q;
   logic [Width-1:0] integ;
@@ -112,6 +113,7 @@ module bomrell_ctrl #(
     .lock_i           (lock_q),
     .track_i          (track),
     .cal_fail_i       (cal_fail),
+    .loss_i           (loss),
     .state_i          (state),
     .coarse_i         (coarse_q),
     .integ_i          (integ),
@@ -147,7 +149,6 @@ module bomrell_ctrl #(
   logic             manual;
   logic             div_rst_q;
   logic             loop_enable;
-  logic             loss;
 
   sequencer #(
     .BiasWaitCycles(BiasWaitCycles),

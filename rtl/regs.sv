@@ -16,6 +16,7 @@ module regs #(
   input  logic        lock_i,
   input  logic        track_i,
   input  logic        cal_fail_i,
+  input  logic        loss_i,          // loss of lock in track
   input  logic [3:0]  state_i,
   input  logic [5:0]  coarse_i,
   input  logic [17:0] integ_i,
@@ -50,6 +51,7 @@ module regs #(
   logic [1:0] gain_q;
   logic [5:0] dcc_trim_q;
   logic [7:0] fine_readback;
+  logic       loss_flag_q;
 
   assign fine_readback = integ_i[17:10];
 
@@ -80,6 +82,19 @@ module regs #(
     end
   end
 
+  // LOSS FLAG
+  // Sticky until a write of 1 to status bit 4. A loss at the same edge as the
+  // clearing write wins, so no event is missed.
+  always_ff @(posedge clk_i or negedge rst_ni) begin : loss_flag
+    if (!rst_ni) begin
+      loss_flag_q <= 1'b0;
+    end else if (loss_i) begin
+      loss_flag_q <= 1'b1;
+    end else if (we_i && addr_i == Status && wdata_i[4]) begin
+      loss_flag_q <= 1'b0;
+    end
+  end
+
   // READ PORT
   always_comb begin : read_port
     case (addr_i)
@@ -87,7 +102,7 @@ module regs #(
       CoarseOverride: rdata_o = {2'b00, coarse_q};
       FineOverride:   rdata_o = fine_q;
       GainSelect:     rdata_o = {6'd0, gain_q};
-      Status:         rdata_o = {lock_i, track_i, cal_fail_i, 1'b0, state_i};
+      Status:         rdata_o = {lock_i, track_i, cal_fail_i, loss_flag_q, state_i};
       CoarseReadback: rdata_o = {2'b00, coarse_i};
       FineReadback:   rdata_o = fine_readback;
       default:        rdata_o = {2'b00, dcc_trim_q};

@@ -10,6 +10,7 @@ module regs_tb;
   logic        lock = 1'b1;
   logic        track = 1'b1;
   logic        cal_fail = 1'b0;
+  logic        loss = 1'b0;
   logic [3:0]  state = 4'd5;
   logic [5:0]  coarse = 6'd37;
   logic [17:0] integ = 18'h1_2345;
@@ -41,6 +42,7 @@ module regs_tb;
     .lock_i           (lock),
     .track_i          (track),
     .cal_fail_i       (cal_fail),
+    .loss_i           (loss),
     .state_i          (state),
     .coarse_i         (coarse),
     .integ_i          (integ),
@@ -123,6 +125,32 @@ module regs_tb;
     read_all();
     report(value[4] == 8'b0110_0110 && value[5] == 8'd37 && value[6] == 8'h48,
            "writes to read-only registers are ignored");
+
+    // LOSS FLAG
+    // Set by a loss, held after it, cleared only by a write of 1 to bit 4.
+    @(negedge clk) loss = 1'b1;
+    @(negedge clk) loss = 1'b0;
+    repeat (3) @(negedge clk);
+    read_all();
+    report(value[4] == 8'b0111_0110, $sformatf("status %b: loss flag held after a one-cycle loss", value[4]));
+    write(4, 8'hEF);
+    read_all();
+    report(value[4][4], "a write of 0 to bit 4 keeps the loss flag");
+    write(4, 8'h10);
+    read_all();
+    report(value[4] == 8'b0110_0110, $sformatf("status %b: a write of 1 to bit 4 clears the flag", value[4]));
+    fork
+      write(4, 8'h10);
+      begin
+        @(negedge clk) loss = 1'b1;
+        @(negedge clk) loss = 1'b0;
+      end
+    join
+    read_all();
+    report(value[4][4], "a loss at the clearing edge sets the flag");
+    write(4, 8'h10);
+    read_all();
+    report(!value[4][4], "flag clear again");
 
     // WRITE AND READ BACK
     write(0, 8'h1C);
