@@ -10,13 +10,13 @@ In track the logic follows drift on its own. When the integrator nears either en
 | sequencer | reset, bias wait, band search, divider restart, acquire, track, cal_fail |
 | band_search | binary search of coarse[5:0], neighbour check, integrator preset |
 | div_counter | div_clk edge counter, Gray-coded and synchronised into ref_clk by two flops |
-| lock_detect | track and lock from quiet codes, loss from saturated codes or a stopped div_clk |
-| coarse_handover | coarse step and integrator shift in track, acquire-gain hold after a step |
+| lock_detect | track and lock from quiet codes, loss from a cycle slip, a long saturated run or a stopped div_clk |
+| coarse_handover | coarse step and integrator shift in track, acquire-gain hold and re-arm after a step |
 | loop_filter | integrator and P+I sum, acquire and track gains, slew rule, clamps, preset |
 | sigma_delta | first-order modulator from the 12-bit fraction to an integer fine count |
 | thermometer | fine count 0 to 32 to fine[31:0], filled from bit 0 |
 | tdc_decode | counts the ones of tdc_q and gives the code 2n-7 |
-| regs | eight 8-bit registers |
+| regs | eight 8-bit registers, sticky loss flag |
 
 ## Ports
 
@@ -40,7 +40,7 @@ In track the logic follows drift on its own. When the integrator nears either en
 | dbg_cal_fail | out | sequencer in its failed state |
 | dbg_loop_enable | out | filter running (acquire or track) |
 
-A higher fine count and a higher coarse code both raise the DCO frequency.
+A higher fine count and a higher coarse code both raise the DCO frequency. A div_clk count below its target therefore means a slow DCO, and it raises the coarse code in the search and the integrator preset after it. This polarity holds for every rule below.
 
 ## Sequencer
 
@@ -66,29 +66,39 @@ lock is registered in lock_detect, so after a restart strobe it falls one edge a
 
 The search runs MSB first with fine held at 16 units. For each bit b from 5 down to 0 the trial code is the bits kept so far with bit b set. The coarse register takes the trial code, and after SettleCycles (32) the synchronised div_clk count is read. It is read again WindowB cycles later, and the difference N is the number of div_clk edges in the window. The target is the window length, since div_clk is 125 MHz at lock. A count below the target (DCO slow) keeps the bit.
 
-The last trial t (bit 0 set) is counted over Window0 = 2048 cycles, where one count is 1.95 MHz of DCO. Its error E = 2048 - N picks the neighbour: t+1 for E >= 0 and t-1 for E < 0. The neighbour is counted over 2048 cycles too, and it is kept only if the magnitude of its error is strictly smaller. At t = 63 with E >= 0 there is no neighbour and 63 is kept.
+The last trial t (bit 0 set) is counted over Window0 = 2048 cycles, where one count is 1.95 MHz of DCO. The neighbour is taken from this count, because it is the last one read and it belongs to t whether bit 0 is kept or not. With E = 2048 - N:
+- E > 0 (t slow): the neighbour t+1 is counted, except at t = 63, where 63 is kept without a neighbour;
+- E < 0 (t fast): the neighbour t-1 is counted;
+- E = 0: t is kept and no neighbour is counted.
 
-The integrator preset is 16 units + E x CountUnits for the kept code's error, clamped to 4 to 28 units. A kept code of 0 or 63 whose unclamped preset lies outside 4 to 28 units is a failed search, and the preset is then 16 units. A stopped div_clk gives N = 0 at every trial, so the search ends on 63 and fails.
+The neighbour is counted over 2048 cycles too, and it is kept only if the magnitude of its error is strictly smaller, so t is kept on a tie between the two counts. The integrator preset is 16 units + E x CountUnits from the kept code's own count, clamped to 4 to 28 units. A kept code of 0 or 63 whose unclamped preset lies outside 4 to 28 units is a failed search, and the preset is then 16 units. A stopped div_clk gives N = 0 at every trial, so the search ends on 63 and fails.
 
-We lengthened the plan's windows of 256, 256, 512, 512, 1024 and 2048 cycles to 1024 for bits 5 to 1. With 256 cycles the first bit resolves 15.6 MHz a count, so a fraction of start phases clears bit 5 for a DCO 12 MHz fast and the search ends out of reach (second review, case 2). One search takes 9442 cycles from the start pulse to done (7 x 32 settle, 5 x 1024, 2 x 2048, and two cycles to finish).
+We lengthened the plan's windows of 256, 256, 512, 512, 1024 and 2048 cycles to 1024 for bits 5 to 1. With 256 cycles the first bit resolves 15.6 MHz a count, so a fraction of start phases clears bit 5 for a DCO 12 MHz fast and the search ends out of reach (second review, case 2). One search takes 9442 cycles from the start pulse to done (7 x 32 settle, 5 x 1024, 2 x 2048, and two cycles to finish), or 7362 cycles when no neighbour is counted.
 
 The div_clk counter is 12 bits, binary in the div_clk domain with a registered Gray copy that crosses into ref_clk through two flops. Only differences of the count are used, so it never stops or clears except on rst_n. A window of 2048 cycles counts at most 2310 edges at the top of the ff range, well inside the 4096 wrap.
 
 ## Lock detection
 
-lock_detect counts consecutive cycles with abs(code) <= 1. After AcquireCycles (32) it sets the track flag, and after LockCycles (64) more it asserts lock. A larger code restarts the count but does not leave track. Two loss rules are armed in track only:
-- 16 saturated codes (-7 or +9) in any 32 consecutive cycles, from a 32-bit history of the saturation flag;
+lock_detect counts consecutive cycles with abs(code) <= 1. After AcquireCycles (32) it sets the track flag, and after LockCycles (64) more it asserts lock. A larger code restarts the count but does not leave track. Three loss rules are armed in track only:
+- a cycle slip, seen when the div_clk count over a window of SlipWindow (256) cycles differs from 256 by more than SlipTolerance (1);
+- SaturatedRun (256) consecutive saturated codes (-7 or +9, in any mix);
 - a div_clk that did not advance by 28 to 36 counts over the last 32 cycles, checked every 32 cycles from the loop enable.
 
-A loss clears lock and stays set until the loop is disabled. In acquire a failed activity check restarts the quiet count, and it has priority over the step into track, so a code frozen at plus or minus 1 by a stopped divider cannot reach track. The 32-cycle check periods are aligned to the enable, so a quiet run of 32 always contains one check.
+The slip windows run back to back from the edge that enters track, and each starts from the count read at the end of the one before. The synchroniser can read the count one early or late in lock, so a window of 255 or 257 is not a slip, and the next window makes up that reading. A slip is seen at the end of the window that holds it (or the next one when the slip straddles two windows), at most 512 cycles after it. The saturated run raises the loss at its 256th code.
+
+We dropped the earlier rule of 16 saturated codes in 32 cycles. At ff (fine step 0.59 MHz, TDC step 7 ps) a DCO step of +2 MHz in track holds the code saturated for about 100 cycles before the integrator catches up, and the loop does not slip until the step nears 9 MHz, so that rule lost lock on a step that the loop follows.
+
+A loss clears lock and stays set until the loop is disabled. It also sets the loss flag in the status register. In acquire a failed activity check restarts the quiet count, and it has priority over the step into track, so a code frozen at plus or minus 1 by a stopped divider cannot reach track. The 32-cycle check periods are aligned to the enable, so a quiet run of 32 always contains one check.
 
 ## Coarse handover and slew rule
 
 In track, at an edge where the integrator's integer part (from its register, before the edge) is at most 4, the coarse code steps down by one and HandoverUnits (14.5 units) is added to the integrator. At 28 or more the coarse code steps up and the same amount is subtracted. Coarse 0 never steps down and coarse 63 never steps up. The shift enters the P+I word of the same edge, so coarse and fine move together and the DCO sees no one-cycle excursion. The acquire gains then hold for the next HandoverHold (16) edges.
 
+After a step the handover is blocked until RearmCycles (64) consecutive edges have seen abs(code) <= RearmCode (1), counted from the edge after the step. The next step can come at the 65th edge after a step at the earliest. A shift that misses the true coarse step by several units (bit weights off by 0.1 LSB at a carry such as 31 to 32) leaves the integrator near a threshold, and without the wait the loop would step again while still settling, back and forth. The block is cleared whenever the handover is disarmed (loop disabled, out of track, handover off or loop hold).
+
 In track, an edge whose code has abs(code) >= SlewCode (5) uses the acquire Kp and Ki for that edge only. The rule follows the code that enters the filter, so it is off when the loop is held.
 
-HandoverUnits is a single value for every transition. The second review's case 1 (a mismatched major carry at 31/32) asks for each transition's shift from the simulated bit weights, which is not built, and stays open as handover_carry.
+HandoverUnits is a single value for every transition. The second review's case 1 (a mismatched major carry at 31/32) asks for each transition's shift from the simulated bit weights, which is not built, and stays open as handover_carry. The re-arm keeps such a carry from stepping back and forth, but the residual after the shift is still settled by the loop.
 
 ## Registers
 
@@ -98,12 +108,12 @@ HandoverUnits is a single value for every transition. The second review's case 1
 | 1 | coarse override | read, write | CoarsePreset | [5:0] coarse code for manual mode |
 | 2 | fine override | read, write | IntegPreset[17:10] | integrator preset for manual mode in 6.2 fine units, writes above 0x80 (32 units) clamp to 0x80 |
 | 3 | gain select | read, write | 0 | [1:0]: 0 and 3 automatic, 1 acquire gains always, 2 track gains always; 1 and 2 turn off the slew rule and the hold after a handover |
-| 4 | status | read | | 7 lock, 6 track, 5 cal_fail, 4 reads 0, [3:0] sequencer state |
+| 4 | status | read, write 1 to clear bit 4 | loss flag 0 | 7 lock, 6 track, 5 cal_fail, 4 loss flag (set by any loss of lock in track, held until a write with bit 4 set), [3:0] sequencer state |
 | 5 | coarse read-back | read | | [5:0] coarse output |
 | 6 | fine read-back | read | | integrator [17:10], 6.2 fine units |
 | 7 | DCC trim | read, write | DccTrimReset | [5:0] drives dcc_trim |
 
-Writes to addresses 4 to 6 are ignored. The registers are reset by the synchronised reset. In manual mode the integrator preset is the fine override in its upper eight bits with IntegPreset[9:0] below them, so a wrapper can start from any 6.12 value while the register keeps eight bits.
+Writes to addresses 5 and 6 are ignored, and a write to address 4 acts on the loss flag only. A loss at the same edge as the clearing write leaves the flag set. The registers are reset by the synchronised reset. In manual mode the integrator preset is the fine override in its upper eight bits with IntegPreset[9:0] below them, so a wrapper can start from any 6.12 value while the register keeps eight bits.
 
 ## Parameters
 
@@ -127,7 +137,20 @@ Writes to addresses 4 to 6 are ignored. The registers are reset by the synchroni
 | AcquireCycles | 32 | quiet cycles before track |
 | LockCycles | 64 | further quiet cycles before lock |
 
-The module parameters below the top keep their defaults: settle wait 32 cycles, preset clamp 4 to 28 units, handover thresholds 4 and 28, SearchTries 3, loss rule 16 in 32, activity tolerance 4 counts in 32.
+The module parameters below the top keep their defaults:
+
+| Module | Parameter | Default | Meaning |
+|---|---|---|---|
+| band_search | SettleCycles | 32 | wait after each coarse change, cycles |
+| band_search | PresetLow, PresetHigh | 4, 28 | preset clamp, fine units |
+| coarse_handover | LowUnits, HighUnits | 4, 28 | integer parts that step down and up |
+| coarse_handover | RearmCycles | 64 | consecutive quiet edges after a step before the next |
+| coarse_handover | RearmCode | 1 | largest abs(code) counted as quiet by the re-arm |
+| lock_detect | SlipWindow | 256 | div_clk count window in track, cycles |
+| lock_detect | SlipTolerance | 1 | count error of a window that is not a slip |
+| lock_detect | SaturatedRun | 256 | consecutive saturated codes for a loss |
+| lock_detect | ActivityCycles, ActivityTolerance | 32, 4 | div_clk activity check period and tolerance, counts |
+| sequencer | SearchTries | 3 | failures in a row before Failed |
 
 ## Arithmetic
 
@@ -135,15 +158,21 @@ The filter word, the integrator and the preset are unsigned with 6 integer and 1
 
 1. Capture. At the falling edge before k the capture register takes tdc_q (cleared in reset).
 2. Decode. n is the number of ones in the capture register and e = 2n - 7, from -7 to +9. The filter takes e_f = 0 when the loop is held and e_f = e otherwise. lock_detect takes e.
-3. Handover decision, from registers. Armed is loop enabled, track flag, handover on and no hold. With u = I[k-1] >> 12, down = armed and u <= 4 and coarse[k-1] != 0, up = armed and u >= 28 and coarse[k-1] != 63. The shift S is +59392 for down, -59392 for up and 0 otherwise.
+3. Handover decision, from registers. Enabled is loop enabled, track flag, handover on and no hold, and armed is enabled with the re-arm block G[k-1] clear. With u = I[k-1] >> 12, down = armed and u <= 4 and coarse[k-1] != 0, up = armed and u >= 28 and coarse[k-1] != 63. The shift S is +59392 for down, -59392 for up and 0 otherwise.
 4. Gain selection. In automatic gain select the acquire gains are used when the track flag is low, or the hold counter H[k-1] is not zero, or the slew rule is on and abs(e_f) >= 5. Otherwise the track gains are used. Gain select 1 always takes the acquire gains and 2 always the track gains.
 5. P+I sum and clamp. B = I[k-1] + S, and the word is v[k] = clamp(B + Kp·e_f), where clamp() limits to 0 to 131072. With the loop disabled v[k] = clamp(preset).
 6. Integrator step and clamp. I[k] = clamp(B + Ki·e_f), or clamp(preset) with the loop disabled. The word uses B before this edge's step, which keeps the step adder off the half-cycle path.
-7. Handover. At the same edge coarse[k] = coarse[k-1] - 1 for down and + 1 for up, and H[k] = 16. Otherwise H[k] = H[k-1] - 1 if not zero, and H is cleared whenever the handover is not armed.
+7. Handover. At the same edge coarse[k] = coarse[k-1] - 1 for down and + 1 for up, H[k] = 16, G[k] = 1 and U[k] = 0. Otherwise H[k] = H[k-1] - 1 if not zero. With G[k-1] set and no step, U[k] = 0 when abs(e) > 1, U[k] = 0 and G[k] = 0 when U[k-1] = 63, and U[k] = U[k-1] + 1 otherwise. H, G and U are cleared whenever the handover is not enabled.
 8. Modulator. With r = v[k] mod 4096, the carry is c = 1 when A[k-1] + r >= 4096 and the loop is enabled, and A[k] = (A[k-1] + r) mod 4096. With the loop disabled c = 0 and A[k] = 0.
 9. Fine count and thermometer. f = (v[k] >> 12) + c, at most 32 because v = 131072 has no fraction. fine_d[i] = 1 for i < f.
 10. Fine register. fine[k] = fine_d. It resets to the thermometer of 16 units, or of IntegPreset's integer part when ControlReset selects manual mode.
 11. Preset. The preset is the manual preset {fine override, IntegPreset[9:0]} when the sequencer runs in manual mode. Otherwise it is the band search's preset, which is 16 units from reset, from each search's start and after a failed search.
+12. Lock detection. D is the synchronised div_clk count before edge k, and differences of D are taken mod 4096. With the loop disabled, the quiet count Q, the period counter P, the saturated run R, the slip timer W, track T, lock L and loss X are all 0, and the snapshots Ca and Cs take D. With the loop enabled:
+    - activity: inactive = (P[k-1] = 31) and D - Ca[k-1] outside 28 to 36; P[k] = (P[k-1] + 1) mod 32, and Ca[k] = D when P[k-1] = 31;
+    - saturated run: R[k] = min(R[k-1] + 1, 256) when e is -7 or +9, else 0;
+    - slip window: when T[k-1] = 0, W[k] = 0 and Cs[k] = D; otherwise slipped = (W[k-1] = 255) and D - Cs[k-1] outside 255 to 257, and at W[k-1] = 255 W[k] = 0 and Cs[k] = D, else W[k] = W[k-1] + 1;
+    - loss event = T[k-1] and (inactive or slipped or R[k] = 256);
+    - if X[k-1] or the loss event: Q[k] = 0, L[k] = 0, X[k] = 1; else if abs(e) > 1 or inactive: Q[k] = 0; else if T[k-1] = 0: T[k] = 1 and Q[k] = 0 at Q[k-1] = 31, else Q[k] = Q[k-1] + 1; else if L[k-1] = 0: L[k] = 1 at Q[k-1] = 63, else Q[k] = Q[k-1] + 1.
 
 The integrator's reset value is 0, but the loop is disabled through reset and the bias wait, so it holds the preset from the first edge after the synchroniser releases. Gains are per unit of the odd code, and a positive code (div_clk late, DCO slow) raises the integrator and the word. The model mirrors these steps bit for bit.
 
@@ -154,7 +183,17 @@ rst_n is synchronised by two flops, and the Reset state lasts one more edge. Cou
 - div_rst falls at edge BiasWaitCycles + DivResetCycles + 3;
 - the loop enable rises at edge BiasWaitCycles + DivResetCycles + 5, that is 265 with the defaults, and the first filter update is at the next edge.
 
-In automatic mode the search starts at edge 259 and the loop enable rises at edge 9708 (search, 9442 cycles, and the restart). bomrell_ctrl_tb runs this with a div_clk of exactly 125 MHz and codes alternating +1 and -1, and lock comes at edge 9804 (78.4 µs), against the specification's 100 µs (12,500 cycles). A real acquisition adds its own time to this, which the logic bench and the model measure.
+In automatic mode the search starts at edge 259. The lock budget without the acquisition transient is listed below, in reference cycles, against the specification's 100 µs (12,500 cycles).
+
+| Step | Cycles | Edge at its end |
+|---|---|---|
+| release, Reset and bias wait | 259 | 259 |
+| band search with a neighbour count | 9442 | 9701 |
+| restart to the loop enable | 7 | 9708 |
+| quiet codes to track | 32 | 9740 |
+| quiet codes to lock | 64 | 9804 (78.4 µs) |
+
+A search that ends without a neighbour count is 2080 cycles shorter. bomrell_ctrl_tb runs the automatic start with a div_clk of exactly 125 MHz, where the bit 0 trial counts exactly 2048, and codes alternating +1 and -1: the loop enable rises at edge 7628 and lock comes at edge 7724 (61.8 µs). The 2696 cycles left of the budget after edge 9804 are for the acquisition itself, which the logic bench and the model measure.
 
 ## Cosimulation in ngspice
 
@@ -198,14 +237,14 @@ benches/cosim_smoke.sp (`make cosim-smoke`) drives ref_clk and div_clk from puls
 | loop_filter_tb | integrator slope for held codes in both settings, exactly Ki·code LSB a cycle; P term exactly Kp·code; sign; preset with a fraction; clamps at 0 and 32 units |
 | sigma_delta_tb | the count averaged over 4096 cycles equals the input within one LSB for seven inputs from 0 to 32.0, and moves by at most one; integer part when disabled |
 | div_counter_tb | at div_clk periods of 8.0, 7.937, 8.191, 3.1 and 29 ns over 3000 cycles, the synchronised count never steps back, steps by at most the edges of one period plus one, and trails the true count by at most the two-flop latency; a stopped div_clk holds the count; the Gray copy moves one bit an edge (assertion) |
-| band_search_tb | a behavioural DCO of 10.08 MHz a code, locking at coarse 36.0 to 37.0 in tenths and at 16.4, 51.7, 0.3 and 62.8, from random window phases: the kept code lies within half a step plus 2 MHz of 4.0 GHz, the preset equals 16 units + (2048 - N) x 2.8 units for the kept code's count N (floor or ceiling), the search takes 9442 cycles; the neighbour below a fast trial and above a slow one; code 63 at -4 MHz kept and in reach; code 63 at -40 MHz, code 0 at +40 MHz and a stopped div_clk fail; a second start restarts |
-| lock_detect_tb | track at the 32nd and lock at the 96th quiet edge; 15 saturated codes of +9 or -7 in 32 cycles keep lock and 16 lose it, also across a check period; +7 and -5 are not saturated; 200 saturated codes in acquire raise no loss; a stopped div_clk loses lock within 34 cycles in track and never reaches track from a frozen +1 in acquire; div_clk 10% fast keeps lock and 20% fast loses it |
-| coarse_handover_tb | with the filter: integer parts 5 and 27 do not step, 4 and 28 do, with the coarse code and the integrator (shift plus this edge's step) moving at the same edge and the shift in the same edge's word; no step at coarse 0 or 63 or when disarmed; acquire gains for exactly 16 edges after a step; slew rule at +5, -5, -7 and not at +3 or -3, off by its input |
-| regs_tb | reset values from parameters set away from the defaults; read-only registers ignore writes; field widths and the fine clamp; the restart strobe is one cycle and reads back 0; a write touches its own register only |
+| band_search_tb | a behavioural DCO of 10.08 MHz a code, locking at coarse 36.0 to 37.0 in tenths and at 16.4, 51.7, 0.3 and 62.8, from random window phases: the kept code lies within half a step plus 2 MHz of 4.0 GHz, the preset equals 16 units + (2048 - N) x 2.8 units for the kept code's count N (floor or ceiling), the search takes 9442 cycles, or 7362 when no neighbour is counted; the neighbour below a fast trial and above a slow one, with the trial kept and the preset from the trial's count; the neighbour kept with the preset from its own count, below a trial 4 counts fast (lock at 36.3) and above one 4 counts slow (37.7); no neighbour and 7362 cycles when trial 37 counts exactly 2048; code 63 at -4 MHz kept and in reach; code 63 at -40 MHz, code 0 at +40 MHz and a stopped div_clk fail; a second start restarts |
+| lock_detect_tb | track at the 32nd and lock at the 96th quiet edge; at a div_clk of exactly 125 MHz, 16 saturated codes in 32 cycles, runs of 120 and 255, and three runs of 255 split by a quiet code keep lock, and the 256th saturated code in a row loses it, for -7 alone and for +9 and -7 alternating; 300 codes of +7 and -5 are not saturated; a one-period pause of div_clk (255 counts in a window) keeps lock, a two-period pause (254) loses it within 256 cycles, and a div_clk 1.2% fast loses it within 512; the first window ends 256 edges after the track flag; 300 saturated codes in acquire raise no loss; a stopped div_clk loses lock within 34 cycles in track and never reaches track from a frozen +1 in acquire; div_clk 10% fast locks and is lost at the end of the first window, 20% fast never reaches track |
+| coarse_handover_tb | with the filter: integer parts 5 and 27 do not step, 4 and 28 do, with the coarse code and the integrator (shift plus this edge's step) moving at the same edge and the shift in the same edge's word; no step at coarse 0 or 63 or when disarmed; acquire gains for exactly 16 edges after a step; with the integrator reloaded past a threshold right after a step, the next step comes 65 edges later (down then down, up then up, up then down), a code of +3 restarts the 64-edge count, and one disarmed edge clears the wait; slew rule at +5, -5, -7 and not at +3 or -3, off by its input |
+| regs_tb | reset values from parameters set away from the defaults; read-only registers ignore writes; the loss flag is held after a one-cycle loss, kept by a write of 0 to bit 4, cleared by a write of 1, and set when a loss meets the clearing write; field widths and the fine clamp; the restart strobe is one cycle and reads back 0; a write touches its own register only |
 | sequencer_tb | search 257 edges after release; div_rst high 4 edges in the restart and the loop enabled 2 edges after it falls; timeout exactly 4000 cycles after the enable, in acquire and in track without lock; three failures set cal_fail and hold it; a lock clears the count; the restart strobe from Failed; a loss in track starts a search; manual mode skips the search, times out into an automatic search and restarts in manual on the strobe |
-| bomrell_ctrl_tb | reset test (no x or z on any output after every ref_clk edge, including an asynchronous reset mid-run); ramp and clamp at code +9; div_rst timing; codes frozen for two cycles; a code step reaches fine at the next rising edge; sign; track and lock; automatic start to lock with the edge counts above; manual mode and a restart through the register port |
+| bomrell_ctrl_tb | reset test (no x or z on any output after every ref_clk edge, including an asynchronous reset mid-run); ramp and clamp at code +9; div_rst timing; codes frozen for two cycles; a code step reaches fine at the next rising edge; sign; track and lock; automatic start to lock with the edge counts above (search without a neighbour count); manual mode and a restart through the register port |
 | bomrell_cosim_tb | the wrapper's bias wait, loop enable edge and the smoke deck's reference values |
 
 The top also checks the R7 latency on every enabled edge with an assertion: the fine count after a rising edge must equal the count rebuilt from the capture register, the integrator, the shift and the modulator before the edge. A scratch copy of the RTL with one extra register between the capture and the decode (built in build/logic, not kept) made this assertion fire three times in bomrell_ctrl_tb and failed that bench's own R7 and quiet-count checks.
 
-`make rtl-synth` runs `read_slang` and `synth` in yosys with bomrell_ctrl as the top. The run at this commit reported no latch and no warning from the read, and 317 flip-flops with about 2100 gates before mapping to the kit's cells. Much of the growth over the first version is the preset multiplier in band_search. Timing of the half-cycle path is left to the flow script.
+`make rtl-synth` runs `read_slang` and `synth` in yosys with bomrell_ctrl as the top. The run at this commit reported no latch and no warning from the read, and 317 flip-flops among 2590 generic cells before mapping to the kit's cells. The slip window, the saturated run, the re-arm and the loss flag take as many flip-flops as the 32-cycle saturation history they replace. Much of the growth over the first version is the preset multiplier in band_search. Timing of the half-cycle path is left to the flow script.

@@ -23,3 +23,19 @@ band_search's check that a window fits the 12-bit count fired at elaboration, be
 ## Testbench timing, second round
 
 Four bench failures in the new benches were errors in the benches: a cycle-count constant two edges short in band_search_tb, a neighbour case whose lock point was on the wrong side of code 37, a lock_detect_tb enable one edge ahead of the first code, and a sequencer_tb count of div_rst that started one edge into the restart. Each was fixed in the bench once the timing it expected had been checked against the code. No unit bench has shown the logic itself wrong so far.
+
+## Loss of lock on a step that the loop follows
+
+A cycle-by-cycle case worked through at ff (fine step 0.59 MHz, TDC step 7 ps) showed the rule of 16 saturated codes in 32 cycles firing on a +2 MHz DCO step in track. The code stays saturated for about 100 cycles while the integrator catches up, but the loop does not slip until the step nears 9 MHz. The rule counted saturation, which is normal for a large step, instead of slips. lock_detect now loses lock on a slip of 2 or more counts in a 256-cycle window, on 256 saturated codes in a row, or on a stopped div_clk. lock_detect_tb holds runs of up to 255 saturated codes without a loss.
+
+## Coarse handover stepping back and forth
+
+A worked case with bit weights 0.1 LSB off at the 31 to 32 carry showed the shift missing the true coarse step by several fine units. The integrator was left near the other threshold, and the handover fired again while the loop was still settling. The handover now waits for 64 quiet codes in a row after a step, which coarse_handover_tb checks with the integrator reloaded past a threshold right after a step.
+
+## Neighbour count on an exact trial
+
+The neighbour rule counted t+1 whenever the bit 0 trial t read E >= 0, so an exact count (E = 0) spent 2080 cycles on a neighbour that could never be kept, because only a strictly smaller error replaces t. The search now keeps t without a neighbour count on E = 0. The first run of bomrell_ctrl_tb after the change failed its automatic-start check with the loop enable at edge 7628 instead of 9708, because that bench's div_clk runs at exactly 125 MHz and its trial reads 2048. The bench now expects the shorter search.
+
+## Testbench timing, third round
+
+Three failures in the new benches were errors in the benches. In lock_detect_tb two runs of saturated codes of opposite sign were placed back to back, which is one run of 375 and rightly lost lock, so every run now starts after a quiet code. In coarse_handover_tb a disarm case reloaded the integrator at an enabled edge and stepped before the check. In band_search_tb the fast-trial case tested the trial's count on the wrong side of 2048. No unit bench showed the logic itself wrong.
