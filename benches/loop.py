@@ -1,4 +1,5 @@
 import argparse
+import json
 import os
 import sys
 import threading
@@ -17,7 +18,7 @@ import measure  # noqa: E402
 import spicerun  # noqa: E402
 
 PERIOD = 1 / decks.REFERENCE_HZ
-THREADS = 3                    # ngspice runs at once in one bench
+THREADS = 3                    # ngspice runs at once in one bench, unless --threads says
 
 # FIT
 FIT_TRIES = 4                  # coarse codes tried at most before the fine runs
@@ -39,7 +40,8 @@ OFFSET_HZ = -1.0e6             # DCO slow against the preset's lock point
 COMPARE_CYCLES = 200
 SETTLE_BOUND = 1               # abs(code) in lock
 HOLD_CYCLES = 64
-SETTLE_OPTIONS = "method=trap"
+SETTLE_OPTIONS = "method=trap"  # reltol at its default of 1e-3, as in the TDC bench
+SETTLE_MAX_STEP = 400e-12
 ENABLE_AFTER_BIAS = 10         # reference edges from the release to the enable, bias wait aside
 BEHAVIOURAL_TDC_STEP_PS = 8.0  # for the loop closed on behavioural blocks alone
 
@@ -52,12 +54,12 @@ def progress(text):
         print(f"[{(time.monotonic() - STARTED) / 60:5.1f} min] {text}", file=sys.stderr, flush=True)
 
 
-def timed(name, function, *args, **kwargs):
+def timed(label, function, *args, **kwargs):
     """Runs one simulation step and reports its start and end on stderr."""
-    progress(f"{name} started")
+    progress(f"{label} started")
     start = time.monotonic()
     result = function(*args, **kwargs)
-    progress(f"{name} done in {(time.monotonic() - start) / 60:.1f} min")
+    progress(f"{label} done in {(time.monotonic() - start) / 60:.1f} min")
     return result
 
 
@@ -140,7 +142,7 @@ def fit_divider():
 .control
 set wr_singlescale
 set wr_vecnames
-tran 5p 60n 0 5p
+tran 5p 48n 0 5p
 wrdata fit_divider.dat v(inp) v(inn) v(div_clk)
 echo divider_done = 1
 .endc
@@ -208,7 +210,7 @@ def enable_cycles():
     return ENABLE_AFTER_BIAS + BIAS_WAIT
 
 
-def settle(fit, tdc="transistor", name="settle"):
+def settle(fit, tdc="transistor", name="settle", options=None):
     """Behavioural DCO and divider, TDC on transistors (or behavioural), logic in d_cosim.
 
     The run starts with the DCO OFFSET_HZ off the preset's lock point and
@@ -239,11 +241,11 @@ def settle(fit, tdc="transistor", name="settle"):
     body.append(decks.logic(model_line, RESET_TIME))
     body.append(f"""
 vvdd vdd 0 {{vdd}}
-.option {SETTLE_OPTIONS}
+.option {options or SETTLE_OPTIONS}
 .control
 set wr_singlescale
 set wr_vecnames
-tran 50p {stop} 0 100p
+tran 50p {stop} 0 {SETTLE_MAX_STEP}
 wrdata {name}.dat v(ref_clk) v(div_clk) v(code) v(integ) v(fine_count) v(lead) v(loop_enable)
 rusage all
 echo settle_done = 1
@@ -487,9 +489,9 @@ def print_model(figures):
         print(f"{name} = {value:.6g}")
 
 
-def model_bench():
+def model_bench(threads):
     import loop_model
-    with ThreadPoolExecutor(max_workers=THREADS - 1) as pool, ThreadPoolExecutor(max_workers=1) as lane:
+    with ThreadPoolExecutor(max_workers=threads - 1) as pool, ThreadPoolExecutor(max_workers=1) as lane:
         fit = add_lane(*measure_blocks(pool, lane, noise=True))
     print_fit(fit)
     figures = timed("loop model", loop_model.run, model_blocks(fit))
@@ -506,18 +508,24 @@ def print_fit(fit):
     print("fit_thresholds_ps: " + " ".join(f"{t:.2f}" for t in fit["thresholds_ps"]))
 
 
-def loop_bench(plot):
+def loop_bench(plot, threads, fit_file=None, settle_only=False, settle_options=None):
     # The settling run and the ten cycles are independent, so they run side
-    # by side once the blocks are measured; the ten cycles start from the
-    # fitted preset, which is the lock point of the fit.
-    with ThreadPoolExecutor(max_workers=THREADS - 1) as pool, ThreadPoolExecutor(max_workers=1) as lane:
-        fit, lane_jobs = measure_blocks(pool, lane, noise=False)
-        settling = pool.submit(timed, "settling run", settle, fit)
-        cycling = pool.submit(transistor_cycles, fit, preset_code(fit))
+    # by side once the DCO and divider are fitted; the ten cycles start from
+    # the fitted preset, which is the lock point of the fit.
+    with ThreadPoolExecutor(max_workers=threads - 1) as pool, ThreadPoolExecutor(max_workers=1) as lane:
+        if fit_file:
+            fit, lane_jobs = json.loads(Path(fit_file).read_text()), {}
+        else:
+            fit, lane_jobs = measure_blocks(pool, lane, noise=False)
+        settling = pool.submit(timed, "settling run", settle, fit, options=settle_options)
+        if not settle_only:
+            second = pool if threads - 1 >= 2 else lane
+            cycling = second.submit(transistor_cycles, fit, preset_code(fit))
         add_lane(fit, lane_jobs)
+        (spicerun.workdir(".") / "fit.json").write_text(json.dumps(fit, indent=1))
         print_fit(fit)
         settled = settling.result()
-        cycles = cycling.result()
+        cycles = None if settle_only else cycling.result()
 
     settle_faults, report = judge_settling(settled)
     for key, value in report.items():
@@ -526,6 +534,10 @@ def loop_bench(plot):
     print(f"settle_final_integrator = {settled['integ'][-1]:.4f}")
     if plot:
         plot_settling(settled, plot, spicerun.corner()["name"])
+
+    if settle_only:
+        print(f"model_error_settling_pct = {compare_settling(fit, settled):.2f}")
+        return
 
     print("cycle_errors_ps: " + " ".join(f"{e:.1f}" for e in cycles["errors_ps"]))
     print("cycle_codes: " + " ".join(str(c) for c in cycles["codes"]))
@@ -541,8 +553,8 @@ def loop_bench(plot):
     print(f"power_mw = {cycles['power_mw']:.2f}")
 
     settling_error = compare_settling(fit, settled)
-    cycles_error = compare_cycles(fit, preset_code(fit), cycles)
     print(f"model_error_settling_pct = {settling_error:.2f}")
+    cycles_error = compare_cycles(fit, preset_code(fit), cycles)
     print(f"model_error_cycles_pct = {cycles_error:.2f}")
     print(f"model_error_pct = {worst_error(settling_error, cycles_error):.2f}")
 
@@ -551,12 +563,18 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--bench", choices=["model", "loop"], default="loop")
     parser.add_argument("--plot", help="write the settling run's lock transient to this PNG")
+    parser.add_argument("--threads", type=int, default=THREADS, help="ngspice runs at once, at least 2")
+    parser.add_argument("--fit", help="fit.json of an earlier loop bench run, in place of the fit")
+    parser.add_argument("--settle-only", action="store_true", help="the settling run and its comparison alone")
+    parser.add_argument("--settle-options", help="ngspice options of the settling run")
     args = parser.parse_args()
+    if args.threads < 2:
+        parser.error("--threads must be at least 2")
     progress(f"{args.bench} bench at {spicerun.corner()['name']}, runs in {spicerun.workdir('.').resolve()}")
     if args.bench == "model":
-        model_bench()
+        model_bench(args.threads)
     else:
-        loop_bench(args.plot)
+        loop_bench(args.plot, args.threads, args.fit, args.settle_only, args.settle_options)
     children = os.times()
     print(f"cpu_minutes = {(children.children_user + children.children_system) / 60:.1f}")
     progress(f"{args.bench} bench done")
