@@ -3,10 +3,8 @@
 points (ngspice has no periodic noise analysis and its devices are silent in transient)."""
 
 import argparse
-import math
 import re
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -25,27 +23,26 @@ STEPS_PER_CYCLE = 200
 F_GUESS = 4.0e9
 
 # KICKS
-# A kick is a 10 ps trapezoid (4 ps edges); its time is its charge centroid. Successive kicks
-# step by a twentieth of a cycle more than SPACING_CYCLES, so the drain kicks sweep one cycle.
+# A kick is a 10 ps trapezoid (4 ps edges); its time is its charge centroid. The drain kicks step
+# by a sixteenth of a cycle more than SPACING_CYCLES, so that they sweep one cycle. They run first,
+# then the kicks into vt and last those into the gate node t0p.
 KICK_EDGE = 4e-12
 KICK_FLAT = 2e-12
 DRAIN_CHARGE = 100e-15
 GATE_CHARGE = 100e-15
 SUPPLY_CHARGE = 300e-15
-DRAIN_KICKS = 20
-GATE_KICKS = 8
-SUPPLY_KICKS = 3
+DRAIN_KICKS = 16
+GATE_KICKS = 6
+SUPPLY_KICKS = 2
 SPACING_CYCLES = 5
 SUPPLY_SPACING_CYCLES = 10
 SKIP_CYCLES = 3
 SUPPLY_SKIP_CYCLES = 8
-SETTLE_NS = 6.0
+FIRST_KICK_NS = 11.0
 LEAD_NS = 1.5
-DRAIN_HARMONICS = 6
-GATE_HARMONICS = 3
+DRAIN_HARMONICS = 5
+GATE_HARMONICS = 2
 DRAIN_COIL = 0.4e-9               # Ld/4 of a corner, for the size of the tank's charge swing
-DRIFT_BOUND_HZ = 0.3e6
-SWING_BOUND = 0.02
 
 # NOISE
 # the white level is read at the last point of the sweep, 10^9.6 Hz, near the carrier
@@ -237,25 +234,19 @@ def kick_source(name, node, kicks):
     return f"{name} 0 {node} PWL({values})"
 
 
-def kick_plan(first, count, charge, spacing_cycles, skip_cycles, period=1 / F_GUESS):
-    """(time, charge, skip) of count kicks from first, each one a twentieth of a cycle later in the
-    cycle than the one before."""
-    step = (spacing_cycles + 1.0 / DRAIN_KICKS) * period
-    return [(first + index * step, charge, skip_cycles) for index in range(count)]
-
-
-def plans(settle_ns=SETTLE_NS):
-    """Kicks of the two runs: the drain node d0p, then the tap vt and the gate node t0p."""
-    first = (settle_ns + LEAD_NS) * 1e-9
-    period = 1 / F_GUESS
-    drain = kick_plan(first, DRAIN_KICKS, DRAIN_CHARGE, SPACING_CYCLES, SKIP_CYCLES)
-    supply = kick_plan(first, SUPPLY_KICKS, SUPPLY_CHARGE, SUPPLY_SPACING_CYCLES,
-                       SUPPLY_SKIP_CYCLES)
+def kick_plan(first=FIRST_KICK_NS * 1e-9, period=1 / F_GUESS):
+    """{node: [(time, charge, cycles skipped after it)]} of the one kicked run."""
+    drain_step = (SPACING_CYCLES + 1.0 / DRAIN_KICKS) * period
+    drain = [(first + index * drain_step, DRAIN_CHARGE, SKIP_CYCLES)
+             for index in range(DRAIN_KICKS)]
+    supply_first = drain[-1][0] + SPACING_CYCLES * period
+    supply = [(supply_first + index * SUPPLY_SPACING_CYCLES * period, SUPPLY_CHARGE,
+               SUPPLY_SKIP_CYCLES) for index in range(SUPPLY_KICKS)]
     gate_first = supply[-1][0] + SUPPLY_SPACING_CYCLES * period
-    gate = [(gate_first + index * (SPACING_CYCLES + 1.0 / GATE_KICKS) * period, GATE_CHARGE,
-             SKIP_CYCLES) for index in range(GATE_KICKS)]
-    return {"drain": {"xdco.d0p": drain},
-            "gate": {"xdco.vt": supply, "t0p": gate}}
+    gate_step = (SPACING_CYCLES + 1.0 / GATE_KICKS) * period
+    gate = [(gate_first + index * gate_step, GATE_CHARGE, SKIP_CYCLES)
+            for index in range(GATE_KICKS)]
+    return {"xdco.d0p": drain, "xdco.vt": supply, "t0p": gate}
 
 
 def run_length(plan):
@@ -276,12 +267,13 @@ def observed_nodes():
     return nodes
 
 
-def kicked_body(coarse, fine, plan, tag, settle_ns=SETTLE_NS):
-    """dco_sim's deck at STEPS_PER_CYCLE with the kick sources and the observed nodes added."""
+def kicked_body(coarse, fine, plan, tag):
+    """dco_sim's deck at STEPS_PER_CYCLE, written from the start with its bias probe, and the kick
+    sources and observed nodes added."""
     stop_ns = run_length(plan) * 1e9
-    window_ns = stop_ns - settle_ns
-    body = dco_sim.deck_body(coarse, fine, stop_ns, window_ns, steps_per_cycle=STEPS_PER_CYCLE,
-                             f_guess=F_GUESS, stress=False, tag=tag)
+    body = dco_sim.deck_body(coarse, fine, stop_ns, stop_ns - FIRST_KICK_NS + LEAD_NS,
+                             steps_per_cycle=STEPS_PER_CYCLE, f_guess=F_GUESS, stress=False,
+                             tag=tag, settle_probe=True)
     extra = ["* KICKS"]
     for index, (node, kicks) in enumerate(plan.items()):
         extra.append(kick_source(f"Ikick{index}", node, [(time, charge) for time, charge, _ in kicks]))
@@ -291,22 +283,54 @@ def kicked_body(coarse, fine, plan, tag, settle_ns=SETTLE_NS):
     if ".control" not in body or "rusage all" not in body:
         raise spicerun.SimulationError("dco_sim's deck has changed its control block")
     body = body.replace(".control", "\n".join(extra) + "\n\n.control", 1)
-    writes = [f"wrdata {tag}_nodes{index}.txt " + " ".join(nodes[first:first + 20])
-              for index, first in enumerate(range(0, len(nodes), 20))]
+    # wrdata prints seven digits, which leaves the edge times 10 fs apart, so the waveforms go
+    # to a binary raw file at full precision
+    writes = ["set filetype=binary",
+              f"write {tag}.raw v(t0p) v(t0n) i(vddo) " + " ".join(nodes)]
     return body.replace("rusage all", "rusage all\n" + "\n".join(writes), 1)
 
 
 def run_kicked(coarse, fine, plan, tag):
     spicerun.run(kicked_body(coarse, fine, plan, tag), tag, parents=dco_sim.PARENTS)
+    return read_kicked(tag)
+
+
+def read_kicked(tag):
     folder = spicerun.workdir(tag)
-    vectors = dco_sim.read_vectors(folder / f"{tag}_taps.txt")
-    for path in sorted(folder.glob(f"{tag}_nodes*.txt")):
-        vectors.update(dco_sim.read_vectors(path))
+    vectors = read_binary_raw(folder / f"{tag}.raw")
     missing = [node for node in observed_nodes() if f"v({node})" not in vectors]
-    if missing:
-        raise spicerun.SimulationError(f"{tag}: nodes not written: {missing[:4]}")
+    if "time" not in vectors or missing:
+        raise spicerun.SimulationError(f"{tag}: vectors not written: {(['time'] + missing)[:4]}")
+    dco_sim.checked_waveform(vectors["time"], vectors["v(xdco.d0p)"])
+    bias = dco_sim.read_vectors(folder / f"{tag}_bias.txt")
+    if "frequency" not in bias or "zbias" not in bias:
+        raise spicerun.SimulationError(f"{tag}: no bias impedance in the AC run")
+    vectors["bias_tau"] = dco_sim.bias_time_constant(bias["frequency"], bias["zbias"])
     vectors["run"] = dco_sim.rusage((folder / f"{tag}.log").read_text())
     return vectors
+
+
+def read_binary_raw(path):
+    """Vectors of an ngspice binary raw file of real values, names in lower case."""
+    data = Path(path).read_bytes()
+    marker = data.find(b"Binary:\n")
+    if marker < 0:
+        raise spicerun.SimulationError(f"{path} is not a binary raw file")
+    header = data[:marker].decode("ascii", "replace").splitlines()
+    try:
+        count = int(next(line for line in header if line.startswith("No. Variables:")).split(":")[1])
+        points = int(next(line for line in header if line.startswith("No. Points:")).split(":")[1])
+        start = header.index("Variables:") + 1
+    except (StopIteration, ValueError) as err:
+        raise spicerun.SimulationError(f"{path}: header not understood") from err
+    if any(line.startswith("Flags:") and "complex" in line for line in header):
+        raise spicerun.SimulationError(f"{path} holds complex data")
+    names = [line.split()[1].lower() for line in header[start:start + count]]
+    body = data[marker + len(b"Binary:\n"):]
+    if len(body) != 8 * count * points:
+        raise spicerun.SimulationError(f"{path}: {len(body)} bytes for {count} x {points} values")
+    table = np.frombuffer(body, dtype="<f8").reshape(points, count)
+    return {name: table[:, index].copy() for index, name in enumerate(names)}
 
 
 def port_signal(vectors):
@@ -314,39 +338,48 @@ def port_signal(vectors):
 
 
 def read_kicks(vectors, plan):
-    """ISF samples (phase, rad/C) at each kicked node, and the run's own checks: the swing before
-    the kicks, the drift of the frequency over the run and the rms residual of the phase fit."""
+    """ISF samples (phase, rad/C) at each kicked node, and the run's checks: the start-up and the
+    bias settled before the kicks, the drift of the frequency over the kicks and the rms residual
+    of the phase fit."""
     time = vectors["time"]
     signal = port_signal(vectors)
-    rise, fall = edges(time, signal)
     kicks = sorted((kick[0], kick[1], kick[2], node) for node, items in plan.items()
                    for kick in items)
     times = np.array([kick[0] for kick in kicks])
+    checks = settle_checks(time, signal, times[0], vectors["bias_tau"])
+    after = time >= times[0] - LEAD_NS * 1e-9
+    rise, fall = edges(time[after], signal[after])
     steps, residual, drift = phase_steps(rise, fall, times, [kick[2] for kick in kicks])
+    # the project's bound on drift over a read window, taken as a rate over the kicks
+    bound = dco_sim.DRIFT_BOUND_HZ * (times[-1] - times[0]) / (dco_sim.WINDOW_NS * 1e-9)
+    if abs(drift) > bound:
+        raise spicerun.SimulationError(f"the frequency drifts {drift / 1e3:.0f} kHz over the kicks")
     phases = kick_phases(rise, times)
     samples = {node: ([], []) for node in plan}
     for (_, charge, _, node), step, phase in zip(kicks, steps, phases):
         samples[node][0].append(phase)
         samples[node][1].append(step / charge)
-    checks = settle_checks(time, signal, rise, times[0], drift)
-    checks["fit_residual_rad"] = residual
+    checks.update(fit_residual_rad=residual, drift_hz=drift)
     return {node: (np.array(a), np.array(b)) for node, (a, b) in samples.items()}, checks
 
 
-def settle_checks(time, signal, rise, first_kick, drift):
-    """Swing of the cycles before the first kick against their mean, and the drift of the
-    frequency over the run, from the phase fit."""
-    before = rise[rise < first_kick]
-    if before.size < 4:
-        raise spicerun.SimulationError("fewer than four cycles before the first kick")
-    swings = [np.ptp(signal[(time >= a) & (time < b)]) for a, b in zip(before[:-1], before[1:])]
-    swing_spread = float(np.ptp(swings) / np.mean(swings))
-    if swing_spread > SWING_BOUND:
-        raise spicerun.SimulationError(f"the swing moves by {swing_spread:.1%} before the kicks")
-    if abs(drift) > DRIFT_BOUND_HZ:
-        raise spicerun.SimulationError(f"the frequency drifts {drift / 1e3:.0f} kHz over the run")
-    return {"swing_v": float(0.5 * np.mean(swings)), "swing_spread": swing_spread,
-            "drift_hz": drift, "freq_hz": float((before.size - 1) / (before[-1] - before[0]))}
+def settle_checks(time, signal, first_kick, tau):
+    """The project's settling rule before the first kick: the swing risen at least five bias time
+    constants earlier and settled to 2% over the lead-in cycles."""
+    start = first_kick - LEAD_NS * 1e-9
+    before = time < first_kick
+    risen = dco_sim.swing_rise_at(time[before], signal[before], start)
+    settled = dco_sim.amplitude_settled_at(time[before], signal[before], start)
+    if start - risen < dco_sim.BIAS_TAUS * tau:
+        raise spicerun.SimulationError(
+            f"the kicks start {(start - risen) * 1e9:.2f} ns after the start-up, less than "
+            f"{dco_sim.BIAS_TAUS} bias time constants of {tau * 1e9:.2f} ns")
+    if settled > start:
+        raise spicerun.SimulationError("the swing settles after the lead-in starts")
+    lead = before & (time >= start)
+    return {"bias_tau_s": float(tau), "risen_s": risen, "settled_s": settled,
+            "swing_v": float(0.5 * np.ptp(signal[lead])),
+            "freq_hz": dco_sim.crossing_frequency(time[lead], signal[lead])}
 
 
 # BIAS POINTS
@@ -625,7 +658,7 @@ def at_offset(curve, offset):
 def measure(coarse=None, fine=FINE, name="pn"):
     """Phase noise of the DCO at the corner that spicerun.corner() gives, by source.
 
-    Two kicked transients run side by side at STEPS_PER_CYCLE, then one .noise deck. Returns
+    One kicked transient runs at STEPS_PER_CYCLE, then one .noise deck. Returns
     offset_hz, total_dbc_hz and by_source (dBc/Hz at each offset), l1mhz_dbc and l10mhz_dbc,
     the same by source at 1 and 10 MHz, freq_hz, swing_v, isf (phase grid and the ISFs in rad/C),
     kick (sizes), checks and runs (ngspice's points and seconds). Every figure is an estimate from
@@ -636,29 +669,28 @@ def measure(coarse=None, fine=FINE, name="pn"):
         if corner["name"] not in LOCK_CODES:
             raise spicerun.SimulationError(f"no lock code for corner {corner['name']}")
         coarse = LOCK_CODES[corner["name"]]
-    plan = plans()
-    with ThreadPoolExecutor(2) as pool:
-        futures = {key: pool.submit(run_kicked, coarse, fine, kicks, f"{name}_{key}")
-                   for key, kicks in plan.items()}
-        runs = {key: future.result() for key, future in futures.items()}
+    plan = kick_plan()
+    vectors = run_kicked(coarse, fine, plan, f"{name}_kicks")
+    result = analyse(vectors, plan, f"{name}_noise")
+    result.update(corner=corner["name"], coarse=coarse, fine=fine)
+    return result
 
-    samples, checks = {}, {}
-    for key in plan:
-        found, checks[key] = read_kicks(runs[key], plan[key])
-        samples.update(found)
+
+def analyse(vectors, plan, noise_tag):
+    """The phase noise by source from one kicked run and the noise deck that it sets up."""
+    samples, checks = read_kicks(vectors, plan)
     drain = isf_fit(*samples["xdco.d0p"], harmonics=DRAIN_HARMONICS)
     gate = isf_fit(*samples["t0p"], harmonics=GATE_HARMONICS)
     supply_values = samples["xdco.vt"][1]
 
-    vectors = runs["drain"]
-    first_kick = plan["drain"]["xdco.d0p"][0][0]
+    first_kick = plan["xdco.d0p"][0][0]
     instants, period = cycle_instants(vectors, first_kick)
     start = instants[0]
     theta = 2 * np.pi * (instants - start) / period
     isf = {"drain": isf_eval(drain, theta), "drain_opposite": isf_eval(drain, theta + np.pi),
            "supply": np.full(theta.size, float(np.mean(supply_values)))}
     devices = noisy_devices()
-    densities = run_noise(devices, vectors, instants, f"{name}_noise")
+    densities = run_noise(devices, vectors, instants, noise_tag)
     sources = by_source(isf, densities, devices, vectors, start, period)
     total = power_sum_dbc(list(sources.values()))
 
@@ -669,8 +701,8 @@ def measure(coarse=None, fine=FINE, name="pn"):
     grid = np.linspace(0, 2 * np.pi, 73)
     drain_fit = isf_eval(drain, samples["xdco.d0p"][0])
     return {
-        "corner": corner["name"], "coarse": coarse, "fine": fine, "freq_hz": freq,
-        "swing_v": checks["drain"]["swing_v"],
+        "freq_hz": freq,
+        "swing_v": checks["swing_v"],
         "offset_hz": OFFSETS.copy(), "total_dbc_hz": total, "by_source": sources,
         "l1mhz_dbc": at_offset(total, 1e6), "l10mhz_dbc": at_offset(total, 10e6),
         "by_source_1mhz": {key: at_offset(curve, 1e6) for key, curve in sources.items()},
@@ -686,7 +718,7 @@ def measure(coarse=None, fine=FINE, name="pn"):
                  "swing_charge_c": swing_charge,
                  "largest_step_rad": float(np.max(np.abs(samples["xdco.d0p"][1])) * DRAIN_CHARGE)},
         "checks": checks,
-        "runs": {key: runs[key]["run"] for key in runs},
+        "run": vectors["run"],
     }
 
 
@@ -741,11 +773,10 @@ def main():
     print(f"pn_isf_gate_projected_rms = {isf['gate_projected_rms']:.4e}")
     print(f"pn_isf_supply_mean = {isf['supply_mean']:.4e}")
     print(f"pn_kick_share = {result['kick']['drain_c'] / result['kick']['swing_charge_c']:.4f}")
-    for key, figures in result["checks"].items():
-        for figure, value in figures.items():
-            print(f"pn_{key}_{figure} = {value:.6g}")
-    for key, figures in result["runs"].items():
-        print(f"pn_{key}_seconds = {figures.get('seconds', float('nan')):.1f}")
+    for figure, value in result["checks"].items():
+        print(f"pn_{figure} = {value:.6g}")
+    print(f"pn_points = {result['run'].get('points', float('nan')):.0f}")
+    print(f"pn_seconds = {result['run'].get('seconds', float('nan')):.1f}")
     print(f"# {result['corner']}, coarse {result['coarse']}, fine {result['fine']}: estimate from "
           "simulated sensitivities and device noise (schematic)")
     if args.plot:

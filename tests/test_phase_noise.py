@@ -211,3 +211,29 @@ def test_raw_reader_refuses_a_cut_file_and_a_missing_device(tmp_path):
     raw = phase_noise.read_raw(CASES / "phase_noise_small.raw")
     with pytest.raises(spicerun.SimulationError):
         phase_noise.device_densities(raw, ["onoise_n.xpnabsent_0."])
+
+
+# BINARY WAVEFORMS
+
+def test_binary_raw_reader_reads_a_known_sine():
+    raw = phase_noise.read_binary_raw(CASES / "phase_noise_tran.raw")
+    assert set(raw) == {"time", "v(a)", "v(b)"}
+    assert np.allclose(raw["v(a)"], np.sin(2 * np.pi * 1e9 * raw["time"]), atol=1e-9)
+    # the RC lags the source: its rising crossing comes later
+    rise_a, _ = phase_noise.edges(raw["time"], raw["v(a)"])
+    rise_b, _ = phase_noise.edges(raw["time"], raw["v(b)"])
+    lag = 2 * np.pi * 1e9 * (rise_b[-1] - rise_a[-1])
+    # the start-up transient of the RC moves the mean of v(b), hence the loose tolerance
+    assert lag == pytest.approx(np.arctan(2 * np.pi * 1e9 * 100 * 1e-12), abs=0.03)
+
+
+def test_binary_raw_reader_refuses_a_cut_file(tmp_path):
+    data = (CASES / "phase_noise_tran.raw").read_bytes()
+    cut = tmp_path / "cut.raw"
+    cut.write_bytes(data[:-8])
+    with pytest.raises(spicerun.SimulationError):
+        phase_noise.read_binary_raw(cut)
+    text = tmp_path / "text.raw"
+    text.write_bytes(data.replace(b"Binary:", b"Values:"))
+    with pytest.raises(spicerun.SimulationError):
+        phase_noise.read_binary_raw(text)
