@@ -36,9 +36,11 @@ def search(parameters, dco, rng):
         last, last_error = trial, window - count
 
     # NEIGHBOUR CHECK
-    neighbour = last + 1 if last_error >= 0 else last - 1
+    # A slow last trial is followed by the code above it and a fast one by
+    # the code below; an exact count needs no neighbour.
     kept, error = last, last_error
-    if 0 <= neighbour <= 63:
+    neighbour = last + 1 if last_error > 0 else last - 1
+    if last_error != 0 and neighbour <= 63:
         count = window_count(dco.frequency(neighbour, 16), p.neighbour_window, rng.random())
         cycles += p.search_wait + p.neighbour_window
         if abs(p.neighbour_window - count) < abs(last_error):

@@ -490,7 +490,10 @@ def linear_budget(parameters, bandwidth_hz, f_low=10e3, f_high=100e6):
 
 
 # FIGURES
+# The deterministic jitter peaks within a few hundredths of a unit of a whole
+# fine code, so the jitter runs add fractions there.
 FRACTIONS = (0.0, 0.25, 0.5, 0.75)
+JITTER_FRACTIONS = (0.0, 0.005, 0.02, 0.25, 0.5, 0.75, 0.98, 0.995)
 
 
 def parameters_from_blocks(blocks, base=None):
@@ -543,7 +546,7 @@ def probe_figures(parameters, amplitude_ps, seeds, frequencies, fractions=FRACTI
     return worst, max(peakings), bandwidths.min(), bandwidths.max()
 
 
-def run(blocks, seeds=(1, 2, 3), parameters=None, fractions=FRACTIONS):
+def run(blocks, seeds=(1, 2, 3), parameters=None, fractions=FRACTIONS, jitter_fractions=JITTER_FRACTIONS):
     """Every figure of the model at one corner, from the block figures."""
     import band_search
 
@@ -555,7 +558,7 @@ def run(blocks, seeds=(1, 2, 3), parameters=None, fractions=FRACTIONS):
     # quadrature difference of the noisy and the noiseless run at the same
     # fraction, because the bang-bang loop mixes the two.
     total, random_part, deterministic = [], [], []
-    for fraction in fractions:
+    for fraction in jitter_fractions:
         quiet = jitter_run(p, fraction, None)
         deterministic.append(quiet)
         for seed in seeds:
@@ -565,7 +568,7 @@ def run(blocks, seeds=(1, 2, 3), parameters=None, fractions=FRACTIONS):
     figures["jitter_ps"] = max(total) * 1e12
     figures["jitter_random_ps"] = max(random_part) * 1e12
     figures["jitter_deterministic_ps"] = max(deterministic) * 1e12
-    figures["jitter_worst_fraction"] = fractions[int(np.argmax(total)) // len(seeds)]
+    figures["jitter_worst_fraction"] = jitter_fractions[int(np.argmax(total)) // len(seeds)]
 
     # JITTER TRANSFER
     frequencies = probe_frequencies(8192)
@@ -595,11 +598,24 @@ def run(blocks, seeds=(1, 2, 3), parameters=None, fractions=FRACTIONS):
 
 
 def main(argv):
-    if len(argv) != 2:
-        print("usage: loop_model.py BLOCKS.json", file=sys.stderr)
-        return 2
-    blocks = json.loads(Path(argv[1]).read_text())
-    for name, value in run(blocks).items():
+    import argparse
+
+    parser = argparse.ArgumentParser(description="Loop model figures at one corner.")
+    parser.add_argument("blocks", help="JSON file of block figures")
+    parser.add_argument("--set", action="append", default=[], metavar="NAME=VALUE",
+                        help="override an integer loop parameter, for example kp_track=192")
+    options = parser.parse_args(argv[1:])
+
+    base = LoopParameters()
+    for item in options.set:
+        name, _, value = item.partition("=")
+        if name not in {field.name for field in dataclasses.fields(LoopParameters)}:
+            parser.error(f"no loop parameter {name}")
+        base = dataclasses.replace(base, **{name: int(value)})
+        print(f"# {name} = {int(value)}")
+
+    blocks = json.loads(Path(options.blocks).read_text())
+    for name, value in run(blocks, parameters=base).items():
         print(f"{name} = {value:.6g}")
     return 0
 
