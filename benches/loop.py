@@ -12,13 +12,14 @@ import numpy as np
 HERE = Path(__file__).resolve().parent
 sys.path.insert(0, str(HERE))
 sys.path.insert(0, str(HERE.parent / "model"))
+import agreement  # noqa: E402
 import dco_sim  # noqa: E402
 import loop_decks as decks  # noqa: E402
 import measure  # noqa: E402
 import spicerun  # noqa: E402
 
 PERIOD = 1 / decks.REFERENCE_HZ
-THREADS = 3                    # ngspice runs at once in one bench, unless --threads says
+THREADS = int(os.environ.get("BOMRELL_THREADS", 3))  # ngspice runs at once in one bench
 
 # FIT
 FIT_TRIES = 4                  # coarse codes tried at most before the fine runs
@@ -172,12 +173,19 @@ def measure_blocks(pool, lane, noise):
     divider = pool.submit(timed, "divider fit", fit_divider)
     lane_jobs = {"thresholds_ps": lane.submit(timed, "tdc thresholds", tdc_thresholds),
                  "restart_error_ps": lane.submit(timed, "divider restart", restart_error_ps)}
-    if noise:
-        import phase_noise
-        lane_jobs["phase_noise"] = lane.submit(timed, "phase noise", phase_noise.measure)
     fit = fit_dco(pool)
     fit.update(divider.result())
+    if noise:
+        lane_jobs["phase_noise"] = pool.submit(timed, "phase noise", phase_noise_curve, fit["coarse"])
     return fit, lane_jobs
+
+
+def phase_noise_curve(coarse):
+    """The DCO's phase noise at the lock code, all sources together."""
+    import phase_noise
+    result = phase_noise.measure(coarse=coarse, fine=16, name="phase_noise")
+    return {"offset_hz": [float(f) for f in result["offset_hz"]],
+            "dbc_hz": [float(level) for level in result["total_dbc_hz"]]}
 
 
 def add_lane(fit, lane_jobs):
@@ -323,11 +331,26 @@ echo cycles_done = 1
     figures = spicerun.run("\n".join(body), name, parents=["analog/dco.sp", "analog/bomrell_analog.sp"])
     if figures.get("cycles_done") != 1:
         raise spicerun.SimulationError(f"{name} did not finish")
-    data = np.loadtxt(folder / f"{name}.dat", skiprows=1, ndmin=2)
+    return read_transistor_run(folder / f"{name}.dat")
+
+
+def read_transistor_run(path):
+    data = np.loadtxt(path, skiprows=1, ndmin=2)
     names = ["time", "ref_src", "ref_clk", "div_clk", "t0p", "t0n", "code", "fine", "integ", "ivdd"]
     if data.shape[1] != len(names):
-        raise spicerun.SimulationError(f"{name}: {data.shape[1]} columns, {len(names)} expected")
+        raise spicerun.SimulationError(f"{path}: {data.shape[1]} columns, {len(names)} expected")
     return {key: data[:, index] for index, key in enumerate(names)}
+
+
+def first_div_edge(probe, vdd):
+    """The probe's first div_clk edge after the divider restart, and the reference buffer's delay."""
+    div_edges = measure.crossings(probe["time"], probe["div_clk"], vdd / 2, "rise")
+    if div_edges.size == 0:
+        raise spicerun.SimulationError("no div_clk edge after the divider restart")
+    source_edges = measure.crossings(probe["time"], probe["ref_src"], vdd / 2, "rise")
+    pin_edges = measure.crossings(probe["time"], probe["ref_clk"], vdd / 2, "rise")
+    count = min(source_edges.size, pin_edges.size)
+    return float(div_edges[0]), float(np.mean(pin_edges[:count] - source_edges[:count]))
 
 
 def transistor_cycles(fit, integrator):
@@ -339,14 +362,7 @@ def transistor_cycles(fit, integrator):
     vdd = spicerun.corner()["vdd"]
     grid = 1e-9 + np.arange(40) * PERIOD
     probe = timed("probe", transistor_deck, fit, integrator, grid, 5.5 * PERIOD, "cycles_probe")
-    div_edges = measure.crossings(probe["time"], probe["div_clk"], vdd / 2, "rise")
-    if div_edges.size == 0:
-        raise spicerun.SimulationError("no div_clk edge after the divider restart")
-    source_edges = measure.crossings(probe["time"], probe["ref_src"], vdd / 2, "rise")
-    pin_edges = measure.crossings(probe["time"], probe["ref_clk"], vdd / 2, "rise")
-    count = min(source_edges.size, pin_edges.size)
-    buffer_delay = float(np.mean(pin_edges[:count] - source_edges[:count]))
-    first = float(div_edges[0])
+    first, buffer_delay = first_div_edge(probe, vdd)
 
     comparisons = np.arange(CYCLES + 1)
     target = np.where(comparisons >= STEP_AT, PHASE_STEP_PS * 1e-12, 0.0)
@@ -354,6 +370,15 @@ def transistor_cycles(fit, integrator):
     edges = np.concatenate([grid[grid < first - buffer_delay - 0.5 * PERIOD], shifted])
     stop = first + (CYCLES + 0.6) * PERIOD
     run = timed("ten transistor cycles", transistor_deck, fit, integrator, edges, stop, "cycles")
+    return judge_cycles(run, vdd, first, fit)
+
+
+def reread_cycles(fit):
+    """The ten cycles judged again from the data that a run left in its folder."""
+    vdd = spicerun.corner()["vdd"]
+    probe = read_transistor_run(spicerun.workdir("cycles_probe") / "cycles_probe.dat")
+    first, _ = first_div_edge(probe, vdd)
+    run = read_transistor_run(spicerun.workdir("cycles") / "cycles.dat")
     return judge_cycles(run, vdd, first, fit)
 
 
@@ -439,7 +464,7 @@ def compare_settling(fit, run):
     model = loop_model.trajectory(model_parameters(fit), cycles, run["preset_lsb"],
                                   error_ps=run["error_ps"][0], offset_hz=OFFSET_HZ,
                                   track=False, coarse=fit["coarse"])
-    return loop_model.compare(model["error_ps"], run["error_ps"][:cycles])
+    return agreement.compare(model["error_ps"], run["error_ps"][:cycles])
 
 
 def compare_cycles(fit, integrator, cycles):
@@ -455,7 +480,7 @@ def compare_cycles(fit, integrator, cycles):
     reference = np.where(np.arange(errors.size) >= STEP_AT, -PHASE_STEP_PS * 1e-12, 0.0)
     model = loop_model.simulate(parameters, errors.size, logic, error_s=errors[0] * 1e-12,
                                 offset_hz=offset_hz, reference_s=reference)
-    return loop_model.compare((model["x"][:-1] - reference) * 1e12, errors)
+    return agreement.compare((model["x"][:-1] - reference) * 1e12, errors)
 
 
 def plot_settling(run, path, corner):
@@ -484,6 +509,27 @@ def plot_settling(run, path, corner):
 
 
 # BENCHES
+def simulate_loop(threads, fit_file, settle_only, settle_options):
+    # The settling run and the ten cycles are independent, so they run side
+    # by side once the DCO and divider are fitted; the ten cycles start from
+    # the fitted preset, which is the lock point of the fit.
+    with ThreadPoolExecutor(max_workers=threads - 1) as pool, ThreadPoolExecutor(max_workers=1) as lane:
+        if fit_file:
+            fit, lane_jobs = json.loads(Path(fit_file).read_text()), {}
+        else:
+            fit, lane_jobs = measure_blocks(pool, lane, noise=False)
+        settling = pool.submit(timed, "settling run", settle, fit, options=settle_options)
+        if not settle_only:
+            second = pool if threads - 1 >= 2 else lane
+            cycling = second.submit(transistor_cycles, fit, preset_code(fit))
+        add_lane(fit, lane_jobs)
+        (spicerun.workdir(".") / "fit.json").write_text(json.dumps(fit, indent=1))
+        print_fit(fit)
+        settled = settling.result()
+        cycles = None if settle_only else cycling.result()
+    return fit, settled, cycles
+
+
 def print_model(figures):
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
@@ -508,24 +554,15 @@ def print_fit(fit):
     print("fit_thresholds_ps: " + " ".join(f"{t:.2f}" for t in fit["thresholds_ps"]))
 
 
-def loop_bench(plot, threads, fit_file=None, settle_only=False, settle_options=None):
-    # The settling run and the ten cycles are independent, so they run side
-    # by side once the DCO and divider are fitted; the ten cycles start from
-    # the fitted preset, which is the lock point of the fit.
-    with ThreadPoolExecutor(max_workers=threads - 1) as pool, ThreadPoolExecutor(max_workers=1) as lane:
-        if fit_file:
-            fit, lane_jobs = json.loads(Path(fit_file).read_text()), {}
-        else:
-            fit, lane_jobs = measure_blocks(pool, lane, noise=False)
-        settling = pool.submit(timed, "settling run", settle, fit, options=settle_options)
-        if not settle_only:
-            second = pool if threads - 1 >= 2 else lane
-            cycling = second.submit(transistor_cycles, fit, preset_code(fit))
-        add_lane(fit, lane_jobs)
-        (spicerun.workdir(".") / "fit.json").write_text(json.dumps(fit, indent=1))
+def loop_bench(plot, threads, fit_file=None, settle_only=False, settle_options=None, reread=False):
+    if reread:
+        fit = json.loads((spicerun.workdir(".") / "fit.json").read_text())
+        settled = read_settling(spicerun.workdir("settle") / "settle.dat", spicerun.corner()["vdd"])
+        settled["preset_lsb"] = int(round(preset_code(fit) * 2 ** decks.FRACTION_BITS))
+        cycles = None if settle_only else reread_cycles(fit)
         print_fit(fit)
-        settled = settling.result()
-        cycles = None if settle_only else cycling.result()
+    else:
+        fit, settled, cycles = simulate_loop(threads, fit_file, settle_only, settle_options)
 
     settle_faults, report = judge_settling(settled)
     for key, value in report.items():
@@ -567,6 +604,8 @@ def main():
     parser.add_argument("--fit", help="fit.json of an earlier loop bench run, in place of the fit")
     parser.add_argument("--settle-only", action="store_true", help="the settling run and its comparison alone")
     parser.add_argument("--settle-options", help="ngspice options of the settling run")
+    parser.add_argument("--reread", action="store_true",
+                        help="judge again the data that a loop bench run left in its folder")
     args = parser.parse_args()
     if args.threads < 2:
         parser.error("--threads must be at least 2")
@@ -574,7 +613,7 @@ def main():
     if args.bench == "model":
         model_bench(args.threads)
     else:
-        loop_bench(args.plot, args.threads, args.fit, args.settle_only, args.settle_options)
+        loop_bench(args.plot, args.threads, args.fit, args.settle_only, args.settle_options, args.reread)
     children = os.times()
     print(f"cpu_minutes = {(children.children_user + children.children_system) / 60:.1f}")
     progress(f"{args.bench} bench done")

@@ -1,63 +1,121 @@
 # Closed loop
 
-The loop is closed in ngspice at each corner by the `loop` command bench
-(benches/loop.py). A closed loop with every block on transistors would take
-far longer than 30 minutes a corner at the measured 20 ms a DCO step, so two
-runs serve in its place, as the specification allows. Both take their cells
-from signoff's netlist at the corner, and the logic runs as RTL in d_cosim.
+The loop is checked at each corner by two command benches that share one
+script, benches/loop.py. Both take their cells from signoff's netlist at the
+corner and run the logic as RTL in d_cosim. The `model` bench measures the
+blocks that the loop model needs and runs the model. The `loop` bench measures
+what the comparison with the model needs, then runs a settling run with a
+behavioural DCO and divider around the transistor TDC and ten reference cycles
+with every analog block on transistors. A closed loop with every block on
+transistors for the whole acquisition would take several hours a corner.
 
-## Fit
+## Block figures
 
-The bench first measures the DCO and the divider on transistors at the corner:
+Both benches measure the blocks at the corner. Up to three ngspice runs go at
+once (`--threads`, or BOMRELL_THREADS), two on the DCO and divider fit and one
+on the other decks.
 
-- the DCO at fine 16 on coarse codes 0 and 63, then on the code nearest
-  4.0 GHz (at most four tries);
-- the DCO at fine 8 and 24 on that code, for the gain of one fine unit;
-- the divider chain (CML /2, TSPC /2, TSPC /8, loaded by the TDC) from a
-  4.0 GHz drive, for its count and its delay.
+| Run | Result | Bench |
+|---|---|---|
+| DCO at fine 16 on coarse 0 and 63, then on the code nearest 4.0 GHz (at most four tries) | lock coarse code, frequency at fine 16 | both |
+| DCO at fine 8 and 24 on that code, and at fine 16 on the next code | fine gain, coarse step | both |
+| divider chain (CML /2, TSPC /2, TSPC /8, loaded by the TDC) from a 4.0 GHz drive | divider delay and count | both |
+| benches/tdc.sp at the corner | the eight TDC thresholds | both |
+| benches/restart.sp at the corner | the first div_clk edge after the restart | both |
+| phase_noise.measure() | DCO phase noise | model |
 
-The behavioural DCO is a phase integrator. Its node `lead` holds div_clk's lead
-on an ideal 125 MHz clock in ps, and it integrates the fitted frequency of the
-fine count that the logic drives. The behavioural divider turns that phase into
-div_clk edges with 12 ps slopes, delayed by the fitted divider delay.
+The DCO runs come from benches/dco_sim.py. A project deck is run with the
+corner's header and netlist in place of its own model and cell lines.
+
+## Model bench
+
+The model bench hands the block figures to the loop model (model/loop_model.py)
+and prints its figures: model.jitter_ps, model.bandwidth_mhz,
+model.peaking_db, model.lock_us and the others that the model gives
+(doc/model.md). It prints the fit as well (fit_*).
 
 ## Settling run
 
-The behavioural DCO and divider drive the transistor TDC through kit inverters,
-and the TDC drives the logic. The logic starts from the fitted coarse code and an
-integrator preset on the fitted fine code, with div_clk 60 ps late. After 400
-reference cycles the DCO's frequency steps by +0.5 MHz, and the run goes on for
-400 more. Each segment must reach abs(code) <= 1 and hold it for its last 64
-cycles at least. The bench prints the cycle at which each segment settled.
+The behavioural DCO is a phase integrator. Its node `lead` holds div_clk's lead
+on an ideal 125 MHz clock in ps, and it integrates the fitted frequency of the
+fine count that the logic drives. The behavioural divider turns that phase
+into div_clk edges, delayed by the fitted divider delay. Both clocks reach the
+transistor TDC through kit inverters with 3 fF of wire, the TDC outputs carry
+the capture flops' load, and div_clk also reaches the logic.
+
+The logic leaves reset in manual mode with the fitted coarse code and the
+integrator preset on the fitted lock point. The DCO runs 1.0 MHz slow against
+that point, and the start phase is chosen so that div_clk is about 40 ps late
+when the loop enable rises. The run goes on for 200 comparisons after the
+enable. Comparison 0 is the reference edge at which the enable rises, whose
+code is the first to move the filter. Per comparison the bench reads the phase
+error at the TDC pins, the code and the integrator.
+
+The run must reach abs(code) <= 1 and hold it to its end, for 64 comparisons
+at least. settle_cycles is the first comparison of that stretch, counted from
+the enable.
+
+The run is made at ngspice's default reltol of 1e-3, the TDC bench's own
+setting, with a largest step of 400 ps. The comparison with the tighter
+setting is in doc/cpu_budget.md.
 
 ## Ten cycles on transistors
 
 Every analog block is on transistors (bomrell_analog with the bias block, the
 DCO, the divider chain, the TDC and the output buffer into the serializer pin
-load), and the logic drives the codes through kit buffers. The logic starts from
-the fitted coarse code and the integrator that the settling run ended with, so
-the loop starts in lock. A probe run finds the first div_clk edge after the
-divider restart, and the reference edges are then placed on it. From the fourth
-comparison on, div_clk is made 20 ps late. The run checks:
+load), and the logic drives the codes through kit buffers. The logic starts
+from the fitted coarse code and preset, and the code pins are held at the
+preset through the operating point. A probe run finds the first div_clk edge
+after the divider restart, and the reference edges of the second run are
+placed on it, so the start in lock holds by construction. From comparison 4 on
+the reference edges come 20 ps early, which makes div_clk 20 ps late.
 
-- that every div_clk period holds exactly 32 DCO cycles;
-- that every code has the sign of the measured phase error, wherever that error
+The run checks:
+
+- that every div_clk period holds exactly 32 DCO cycles (a missing edge counts
+  as a wrong count);
+- that every code has the sign of the measured phase error wherever that error
   is larger than 6 ps;
-- that the DCO's period shortens after the step, which is the correction of the
-  right sign.
+- that the phase error before the step is within 16 ps;
+- the size of the correction. Each div_clk period runs on the fine count set at
+  the reference edge that opened it. The change of the periods after the step
+  against their mean before it is set against the change that the fine counts
+  give through the fitted fine gain (32 times the gain over 4.0 GHz squared, in
+  s a unit). The ratio must lie strictly between 0.5 and 1.5, and the phase
+  error must shrink after the step. In lock the fine count moves by Kp times
+  the code plus the modulator's dither, so the fine count carries the expected
+  correction with its dither.
+
+## Comparison with the model
+
+The model's agreement routine (model/agreement.py) gives the largest
+difference between the model's phase error and the measured one, in percent
+of the model's peak. The model starts from each run's own state:
+
+- settling run: from the preset, the measured phase error at comparison 0 and
+  the 1.0 MHz offset, in acquire, over 200 comparisons;
+- ten cycles: from the preset and the first measured error, with the DCO
+  offset read from the periods before the step, and the same 20 ps step.
+
+loop.model_error_pct is the worse of the two.
 
 ## Figures
 
 | Figure | Meaning |
 |---|---|
-| loop.lock_faults | unsettled segments, wrong counts (here and in the divider fit), codes of the wrong sign, and a missing correction |
-| loop.power_mw | the IP's own supply over the ten cycles, bias, DCO, dividers, TDC and output buffer into the pin load |
-| loop.settle_first_cycles, loop.settle_second_cycles | cycles to settle from the phase error and after the frequency step (-1 if not settled) |
-| loop.fit_* | the fitted coarse code, frequency at fine 16, fine gain and divider delay |
+| loop.lock_faults | settling run not settled or not held, wrong counts (here and in the divider fit), codes of the wrong sign, a start out of lock, a correction outside its size |
+| loop.power_mw | the IP's own supply over the ten cycles: bias, DCO, dividers, TDC and output buffer into the pin load |
+| loop.model_error_pct | the worse of model_error_settling_pct and model_error_cycles_pct |
+| loop.settle_cycles | comparisons from the enable to the settled stretch (-1 if not settled) |
+| loop.correction_ratio | measured over expected change of the div_clk period after the step |
+| loop.fit_* | the fitted coarse code, frequency at fine 16, fine gain, coarse step, divider delay and restart error |
+| loop.cpu_minutes | CPU time of the bench's ngspice runs |
 
-The loop was first closed with a behavioural TDC as well (eight comparators on
-the behavioural phase error at -3 to +4 steps of 8 ps). With the same presets at
-tt, the first segment settled in 107 cycles and the second in 104, with the
-integrator moving by 0.73 fine units for the 0.5 MHz step. That run used
-benches/loop.py's settle() with tdc="behavioural" and assumed fit values
-(0.68 MHz a fine unit, 1.5 MHz low at fine 16), not a fit to transistors.
+## Running it
+
+`make loop CORNER=tt` runs the loop bench standalone in build/bench/tt and
+plots the settling run to build/. Every simulation prints a line on stderr when
+it starts and ends, with the minutes since the start. `make plots` writes
+doc/lock_transient.png from that run. `--reread` judges again the data that a
+run left in its folder, and `--fit FILE --settle-only` repeats the settling
+run on an earlier fit, for example with other `--settle-options`.

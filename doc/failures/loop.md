@@ -8,6 +8,8 @@ Cause: every edge runs the TDC's 337 PSP devices through its delay lines and lat
 
 Fix: the settling run now holds only the acquisition from a 40 ps phase error and the 64-cycle hold (220 cycles), and runs in a second thread beside the ten transistor cycles. The frequency step moves to the model's comparison with the settling run, which comes with the model.
 
+A profile of 14-cycle cuts of the settling deck (tt, schematic, ngspice's `rusage all`) then showed where the steps go. At reltol 1e-4 the deck took 11,953 time points, 27% of them rejected, and 145 of its 161 s went to loading the matrix. About 190 points a cycle fall in the 1 ns after each rising and falling clock edge and about 80 in the quiet rest, where the 100 ps step limit holds. XSPICE already cuts trtol to 1 for its A devices, so `trtol=1` changed nothing. A 400 ps step limit took 6% off and divider edges three times slower took 1% off. The default reltol of 1e-3, which the TDC bench uses, took 5,525 points and 97 s, less than half. The settling run now runs at reltol 1e-3 with a 400 ps step limit and starts with a frequency offset, so the same run serves the model comparison after a frequency step.
+
 ## Track gains slow to follow a 2 MHz step
 
 Seen in the loop closed on behavioural blocks (behavioural DCO, divider and TDC, logic in d_cosim, tt, assumed fit of 0.68 MHz a fine unit): after a +2 MHz step of the DCO in track, the code sat at -7 for over 60 cycles and the loop had not settled 400 cycles later. A +0.5 MHz step settled in 104 cycles.
