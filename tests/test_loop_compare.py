@@ -1,0 +1,66 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model"))
+import loop  # noqa: E402
+import loop_model  # noqa: E402
+
+FIT = {"coarse": 36, "f16_hz": 4.0e9 - 0.3 * 0.69e6, "hz_per_unit": 0.69e6, "coarse_step_hz": 10.0e6,
+       "f_zero_hz": 4.0e9 - 16.3 * 0.69e6, "thresholds_ps": [-23.8, -17.8, -10.8, -4.3, 3.2, 10.2, 16.2, 23.3],
+       "divider_delay_s": 250e-12, "restart_error_ps": -240.0}
+PRESET_LSB = int(round(loop.preset_code(FIT) * 4096))
+
+
+def model_settling(start_ps=40.0):
+    parameters = loop.model_parameters(FIT)
+    return loop_model.trajectory(parameters, loop.COMPARE_CYCLES, PRESET_LSB, error_ps=start_ps,
+                                 offset_hz=loop.OFFSET_HZ, track=False, coarse=FIT["coarse"])
+
+
+def test_settling_run_equal_to_the_model_reads_zero():
+    model = model_settling()
+    run = {"error_ps": model["error_ps"].copy(), "preset_lsb": PRESET_LSB}
+    assert loop.compare_settling(FIT, run) == pytest.approx(0.0, abs=1e-9)
+
+
+def test_settling_run_off_by_a_quarter_of_the_peak_reads_25_percent():
+    model = model_settling()
+    peak = np.max(np.abs(model["error_ps"]))
+    errors = model["error_ps"].copy()
+    errors[1:] += 0.25 * peak
+    run = {"error_ps": errors, "preset_lsb": PRESET_LSB}
+    assert loop.compare_settling(FIT, run) == pytest.approx(25.0, rel=1e-6)
+
+
+def test_short_settling_run_fails():
+    model = model_settling()
+    run = {"error_ps": model["error_ps"][:150], "preset_lsb": PRESET_LSB}
+    with pytest.raises(Exception):
+        loop.compare_settling(FIT, run)
+
+
+def model_cycles(offset_hz):
+    """The ten cycles as the model gives them, in the form that judge_cycles returns."""
+    parameters = loop.model_parameters(FIT)
+    logic = loop_model.LoopLogic(parameters, PRESET_LSB, coarse=FIT["coarse"])
+    size = loop.CYCLES + 1
+    reference = np.where(np.arange(size) >= loop.STEP_AT, -loop.PHASE_STEP_PS * 1e-12, 0.0)
+    run = loop_model.simulate(parameters, size, logic, error_s=1e-12, offset_hz=offset_hz, reference_s=reference)
+    periods = 32 / run["frequency"][:-1]
+    return {"errors_ps": (run["x"][:-1] - reference) * 1e12, "periods_ns": periods * 1e9,
+            "fine": run["count"][:-1].astype(float)}
+
+
+def test_ten_cycles_equal_to_the_model_read_near_zero():
+    cycles = model_cycles(0.2e6)
+    assert loop.compare_cycles(FIT, loop.preset_code(FIT), cycles) < 2.0
+
+
+def test_ten_cycles_with_twice_the_error_read_over_half():
+    cycles = model_cycles(0.2e6)
+    cycles["errors_ps"] = 2 * cycles["errors_ps"]
+    assert loop.compare_cycles(FIT, loop.preset_code(FIT), cycles) >= 50.0
