@@ -556,14 +556,16 @@ def run(blocks, seeds=(1, 2, 3), parameters=None, fractions=FRACTIONS, jitter_fr
     # JITTER
     # The deterministic part is the noiseless run. The random part is the
     # quadrature difference of the noisy and the noiseless run at the same
-    # fraction, because the bang-bang loop mixes the two.
+    # fraction, because the bang-bang loop mixes the two. DCO noise can break
+    # up a limit cycle and leave a noisy run below the noiseless one, so the
+    # total is the worst of every run, noisy or not.
     total, random_part, deterministic = [], [], []
     for fraction in jitter_fractions:
         quiet = jitter_run(p, fraction, None)
         deterministic.append(quiet)
         for seed in seeds:
             noisy = jitter_run(p, fraction, seed)
-            total.append(noisy)
+            total.append(max(noisy, quiet))
             random_part.append(np.sqrt(max(noisy ** 2 - quiet ** 2, 0.0)))
     figures["jitter_ps"] = max(total) * 1e12
     figures["jitter_random_ps"] = max(random_part) * 1e12
