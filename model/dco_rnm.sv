@@ -22,6 +22,7 @@ module dco_rnm (
   real offset_hz = 0.0;
   real drift_hz_per_s = 0.0;
   real drift_start_ps = 0.0;
+  bit  drifting = 1'b0;
 
   task automatic configure(input int corner);
     for (int k = 0; k < 4; k++) cubic[k] = rnm_cubic(corner, k);
@@ -34,6 +35,7 @@ module dco_rnm (
     offset_hz = 0.0;
     drift_hz_per_s = 0.0;
     drift_start_ps = $realtime;
+    drifting = 1'b0;
     configured = 1'b1;
     update();
   endtask
@@ -49,6 +51,7 @@ module dco_rnm (
     offset_hz = offset_hz + drift_so_far();
     drift_hz_per_s = hz_per_s;
     drift_start_ps = $realtime;
+    drifting = hz_per_s != 0.0;
     update();
   endtask
 
@@ -69,8 +72,8 @@ module dco_rnm (
     x = origin;
     for (int b = 0; b < 6; b++)
       if (coarse_code[b]) x += bit_weight[b] + weight_error[b];
-    for (int i = 0; i < 32; i++)
-      if (fine_code[i]) x += unit_weight[i % 4];
+    for (int k = 0; k < 4; k++)
+      x += unit_weight[k] * $countones(fine_code & (32'h1111_1111 << k));
     x = x / 32.0;
     y = ((cubic[0] * x + cubic[1]) * x + cubic[2]) * x + cubic[3];
     return 1.0e9 / $sqrt(y);
@@ -98,8 +101,9 @@ module dco_rnm (
   always @(coarse or fine) update();
 
   always begin : drift_refresh
+    wait (drifting);
     #(UpdatePs);
-    if (drift_hz_per_s != 0.0) update();
+    update();
   end
 
 endmodule

@@ -34,20 +34,33 @@ class RunError(RuntimeError):
 
 # RUN FOLDERS
 
+# a run that printed this figure ran to its end
+LAST_FIGURE = {"tuning": "coarse_lock_code", "tdc": "step_ps", "divider": "count_errors",
+               "restart": "first_edge_abs_ps"}
+
+
 def has_log(folder):
     return folder.is_dir() and any(folder.glob("*.log"))
 
 
+def finished(folder, bench):
+    if not has_log(folder):
+        return False
+    pattern = re.compile(rf"^\s*{LAST_FIGURE[bench]}\s*=\s*{NUMBER}\s*$")
+    return any(pattern.match(line) for path in folder.glob("*.log")
+               for line in path.read_text(errors="replace").splitlines())
+
+
 def collect(sources):
-    """Copies each bench's corner folder from the first source that holds it into build/rnm-runs,
-    since signoff empties a source folder when its bench is run again."""
+    """Copies each bench's corner folder from the first source that holds a finished run into
+    build/rnm-runs, since signoff empties a source folder when its bench is run again."""
     for bench in BENCHES:
         for corner in CORNERS:
             for source in sources:
                 folder = Path(source) / "spec" / bench / corner
                 if not folder.is_absolute():
                     folder = ROOT / folder
-                if has_log(folder):
+                if finished(folder, bench):
                     target = RUNS / bench / corner
                     if target.exists():
                         shutil.rmtree(target)
@@ -58,8 +71,8 @@ def collect(sources):
 
 def run_folder(bench, corner):
     folder = RUNS / bench / corner
-    if not has_log(folder):
-        raise RunError(f"no {bench} run at {corner} in {folder.relative_to(ROOT)}")
+    if not finished(folder, bench):
+        raise RunError(f"no finished {bench} run at {corner} in {folder.relative_to(ROOT)}")
     return folder
 
 

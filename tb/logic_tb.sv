@@ -1,0 +1,538 @@
+`timescale 1ps/1fs
+module logic_tb;
+
+  localparam real RefPeriodPs = 8000.0;
+  localparam int  LockLimit   = 12500; // 100 us of reference cycles
+  localparam int  Tt = 0;
+  localparam int  Ss = 1;
+  localparam int  Ff = 2;
+
+  // sequencer states
+  localparam logic [3:0] StateSearch  = 4'd2;
+  localparam logic [3:0] StateRestart = 4'd3;
+  localparam logic [3:0] StateAcquire = 4'd4;
+  localparam logic [3:0] StateTrack   = 4'd5;
+  localparam logic [3:0] StateFailed  = 4'd6;
+
+  // register map
+  localparam logic [2:0] RegControl = 3'd0;
+  localparam logic [2:0] RegCoarse  = 3'd1;
+  localparam logic [2:0] RegFine    = 3'd2;
+
+  logic              ref_clk = 1'b0;
+  logic              rst_n;  // unknown until the first case, so its fall resets every flop
+  logic              halt = 1'b0;
+  logic [2:0]        reg_addr = '0;
+  logic [7:0]        reg_wdata = '0;
+  logic              reg_we = 1'b0;
+  logic [7:0]        reg_rdata;
+  logic [7:0]        tdc_q;
+  logic              div_clk;
+  logic [5:0]        coarse;
+  logic [31:0]       fine;
+  logic              div_rst;
+  logic              lock;
+  logic [5:0]        dcc_trim;
+  logic signed [4:0] dbg_code;
+  logic [17:0]       dbg_integ;
+  logic              dbg_track;
+  logic [3:0]        dbg_state;
+  logic              dbg_cal_fail;
+  logic              dbg_loop_enable;
+  real               dco_hz;
+  real               div_edge_ps;
+
+  // DUT AND MODELS
+  bomrell_ctrl u_dut (
+    .ref_clk        (ref_clk),
+    .rst_n          (rst_n),
+    .div_clk        (div_clk),
+    .tdc_q          (tdc_q),
+    .reg_addr       (reg_addr),
+    .reg_wdata      (reg_wdata),
+    .reg_we         (reg_we),
+    .reg_rdata      (reg_rdata),
+    .coarse         (coarse),
+    .fine           (fine),
+    .div_rst        (div_rst),
+    .lock           (lock),
+    .dcc_trim       (dcc_trim),
+    .dbg_code       (dbg_code),
+    .dbg_integ      (dbg_integ),
+    .dbg_track      (dbg_track),
+    .dbg_state      (dbg_state),
+    .dbg_cal_fail   (dbg_cal_fail),
+    .dbg_loop_enable(dbg_loop_enable)
+  );
+
+  dco_rnm u_dco (
+    .coarse (coarse),
+    .fine   (fine),
+    .freq_hz(dco_hz)
+  );
+
+  divider_rnm u_divider (
+    .freq_hz(dco_hz),
+    .div_rst(div_rst),
+    .halt   (halt),
+    .div_clk(div_clk),
+    .edge_ps(div_edge_ps)
+  );
+
+  tdc_rnm u_tdc (
+    .ref_clk    (ref_clk),
+    .div_clk    (div_clk),
+    .div_edge_ps(div_edge_ps),
+    .tdc_q      (tdc_q)
+  );
+
+  // REFERENCE
+  always #(RefPeriodPs / 2.0) ref_clk = ~ref_clk;
+
+  // CASE RECORD
+  string case_name = "";
+  int    cases = 0;
+  int    failures = 0;
+  int    cycle = 0;          // reference cycles since the release
+  int    lock_cycle = -1;    // first lock
+  int    lock_drops = 0;
+  int    searches = 0;       // band search starts, from the top's start pulse
+  int    returns = 0;        // acquire or track back to the search
+  int    losses = 0;         // loss-of-lock events, from the top's loss flag
+  bit    loss_before = 1'b0;
+  bit    trace_handovers = 1'b0;
+  int    handovers = 0;      // coarse steps in track
+  int    unknown = 0;        // cycles with an unknown output
+  int    assertion_errors = 0;
+  int    window_code = 0;    // largest |code| in the watch window
+  bit    watching = 1'b0;
+  int    fine_low = 99;      // fine count after lock
+  int    fine_high = -1;
+  real   worst_error_ps = 0.0; // largest |e| after lock
+  bit    slip_armed = 1'b0;
+  real   restart_ps = 0.0;
+  int    div_edges = 0;
+  int    worst_slip = 0;
+  logic [3:0] state_before = '0;
+  logic       lock_before = 1'b0;
+  logic [5:0] coarse_before = '0;
+  real   ref_rise_ps = 0.0;
+
+  function automatic int ones(input logic [31:0] bits);
+    return $countones(bits);
+  endfunction
+
+  function automatic int abs_int(input int value);
+    return value < 0 ? -value : value;
+  endfunction
+
+  // Each output is tested on its own. A single $isunknown of their
+  // concatenation read as unknown in Icarus 13 with every bit known.
+  function automatic bit outputs_unknown();
+    return $isunknown(reg_rdata) || $isunknown(coarse) || $isunknown(fine) ||
+           $isunknown(div_rst) || $isunknown(lock) || $isunknown(dcc_trim) ||
+           $isunknown(dbg_code) || $isunknown(dbg_integ) || $isunknown(dbg_track) ||
+           $isunknown(dbg_state) || $isunknown(dbg_cal_fail) || $isunknown(dbg_loop_enable);
+  endfunction
+
+  // MONITORS
+  always @(posedge ref_clk) begin : cycle_monitor
+    ref_rise_ps = $realtime;
+    if (rst_n) begin
+      cycle++;
+
+      if (outputs_unknown()) begin
+        if (unknown == 0)
+          $display("%s: unknown output at cycle %0d: rdata %b coarse %b fine %b div_rst %b lock %b dcc_trim %b code %b integ %b track %b state %b cal_fail %b enable %b",
+                   case_name, cycle, reg_rdata, coarse, fine, div_rst, lock, dcc_trim, dbg_code,
+                   dbg_integ, dbg_track, dbg_state, dbg_cal_fail, dbg_loop_enable);
+        unknown++;
+      end else begin
+        if (lock && lock_cycle < 0) lock_cycle = cycle;
+        if (!lock && lock_before) begin
+          lock_drops++;
+          if (trace_handovers)
+            $display("%s: lock fell at %0.2f us, coarse %0d, integrator %0.2f units, worst |e| %0.1f ps",
+                     case_name, cycle * RefPeriodPs * 1.0e-6, coarse, dbg_integ / 4096.0,
+                     worst_error_ps);
+        end
+        if (u_dut.search_start) searches++;
+        if (u_dut.loss && !loss_before) losses++;
+        if (dbg_state == StateSearch &&
+            (state_before == StateAcquire || state_before == StateTrack))
+          returns++;
+        if (dbg_state == StateTrack && state_before == StateTrack && coarse != coarse_before) begin
+          handovers++;
+          if (trace_handovers)
+            $display("%s: handover %0d at %0.2f us, coarse %0d to %0d, integrator %0.2f units, code %0d",
+                     case_name, handovers, cycle * RefPeriodPs * 1.0e-6, coarse_before, coarse,
+                     dbg_integ / 4096.0, dbg_code);
+        end
+        if (watching && abs_int(int'(dbg_code)) > window_code) window_code = abs_int(int'(dbg_code));
+        if (lock_cycle >= 0 && lock) begin
+          if (ones(fine) < fine_low) fine_low = ones(fine);
+          if (ones(fine) > fine_high) fine_high = ones(fine);
+        end
+        if (dbg_state == StateSearch) slip_armed = 1'b0;
+      end
+
+      state_before = dbg_state;
+      lock_before = lock;
+      loss_before = u_dut.loss;
+      coarse_before = coarse;
+    end
+  end
+
+  // The phase error is taken against the nearest reference edge, and a slip is
+  // counted when the nearest edge is not the one that the div_clk edge count
+  // since the restart expects. Slips count from the last restart only, since an
+  // acquisition that times out may slip on its way back to the search.
+  always @(negedge div_rst) begin : restart_monitor
+    if (dbg_state == StateRestart) begin
+      slip_armed = 1'b1;
+      restart_ps = $realtime;
+      div_edges = 0;
+      worst_slip = 0;
+    end
+  end
+
+  always @(posedge div_clk) begin : phase_monitor
+    real error_ps;
+    int  nearest;
+    error_ps = div_edge_ps - ref_rise_ps;
+    if (error_ps > RefPeriodPs / 2.0) error_ps -= RefPeriodPs;
+    if (lock_cycle >= 0 && (error_ps < 0 ? -error_ps : error_ps) > worst_error_ps)
+      worst_error_ps = error_ps < 0 ? -error_ps : error_ps;
+    if (slip_armed) begin
+      div_edges++;
+      nearest = int'((div_edge_ps - restart_ps) / RefPeriodPs);
+      if (abs_int(nearest - div_edges) > worst_slip) worst_slip = abs_int(nearest - div_edges);
+    end
+  end
+
+  // ASSERTIONS
+  always @(posedge ref_clk) begin : code_checks
+    if (rst_n && !outputs_unknown()) begin
+      assert (fine == 32'((33'd1 << ones(fine)) - 33'd1))
+      else begin
+        $error("%s: fine %h is not a thermometer code", case_name, fine);
+        assertion_errors++;
+      end
+      assert (!lock || dbg_track)
+      else begin
+        $error("%s: lock without track", case_name);
+        assertion_errors++;
+      end
+      assert (!dbg_loop_enable || (dbg_code[0] && dbg_code >= -7 && dbg_code <= 9))
+      else begin
+        $error("%s: code %0d is not an odd code of -7 to +9", case_name, dbg_code);
+        assertion_errors++;
+      end
+      assert (!(state_before == StateTrack && dbg_state == StateTrack) ||
+              abs_int(int'(coarse) - int'(coarse_before)) <= 1)
+      else begin
+        $error("%s: coarse jumped from %0d to %0d in track", case_name, coarse_before, coarse);
+        assertion_errors++;
+      end
+    end
+  end
+
+  // CASE STEPS
+  task automatic cycles(input int count);
+    repeat (count) @(posedge ref_clk);
+  endtask
+
+  task automatic write_register(input logic [2:0] addr, input logic [7:0] data);
+    @(negedge ref_clk);
+    reg_addr = addr;
+    reg_wdata = data;
+    reg_we = 1'b1;
+    @(negedge ref_clk);
+    reg_we = 1'b0;
+  endtask
+
+  // Models are set while rst_n is low, and the release comes 1 ns after a
+  // falling reference edge.
+  task automatic start_case(input string name, input int corner, input int start_index,
+                            input real start_phase_ps);
+    case_name = name;
+    rst_n = 1'b0;
+    halt = 1'b0;
+    reg_we = 1'b0;
+    u_dco.configure(corner);
+    u_divider.configure(corner, start_index, start_phase_ps);
+    u_tdc.configure(corner);
+    cycles(4);
+    cycle = 0;
+    lock_cycle = -1;
+    lock_drops = 0;
+    searches = 0;
+    returns = 0;
+    losses = 0;
+    loss_before = 1'b0;
+    trace_handovers = 1'b0;
+    handovers = 0;
+    unknown = 0;
+    assertion_errors = 0;
+    window_code = 0;
+    watching = 1'b0;
+    fine_low = 99;
+    fine_high = -1;
+    worst_error_ps = 0.0;
+    slip_armed = 1'b0;
+    worst_slip = 0;
+    state_before = '0;
+    lock_before = 1'b0;
+    @(negedge ref_clk);
+    #1000;
+    rst_n = 1'b1;
+  endtask
+
+  task automatic wait_lock(input int limit);
+    while (lock_cycle < 0 && cycle < limit) @(posedge ref_clk);
+  endtask
+
+  function automatic real lock_us();
+    return lock_cycle * RefPeriodPs * 1.0e-6;
+  endfunction
+
+  task automatic finish_case(input bit ok, input string detail);
+    bit pass;
+    cases++;
+    pass = ok && unknown == 0 && assertion_errors == 0;
+    $display("%s %s: %s, unknown cycles %0d, assertion errors %0d", pass ? "PASS" : "FAIL",
+             case_name, detail, unknown, assertion_errors);
+    if (!pass) failures++;
+  endtask
+
+  function automatic string record();
+    return $sformatf("lock %0.2f us, lock drops %0d, searches %0d, returns %0d, losses %0d, slips %0d, worst |e| after lock %0.1f ps",
+                     lock_cycle < 0 ? -1.0 : lock_us(), lock_drops, searches, returns, losses,
+                     worst_slip, worst_error_ps);
+  endfunction
+
+  // Frequency of 4.0 GHz placed at a code and fine count of the model.
+  function automatic real offset_for(input int coarse_code, input real fine_count);
+    real low;
+    real high;
+    low = u_dco.count_hz(6'(coarse_code), int'($floor(fine_count)));
+    high = u_dco.count_hz(6'(coarse_code), int'($floor(fine_count)) + 1);
+    return 4.0e9 - (low + (high - low) * (fine_count - $floor(fine_count)));
+  endfunction
+
+  // Coarse code whose fine count 16 lies nearest 4.0 GHz.
+  function automatic int centre_code();
+    int best;
+    best = 0;
+    for (int code = 1; code < 64; code++)
+      if ((u_dco.count_hz(6'(code), 16) - 4.0e9 < 0 ? 4.0e9 - u_dco.count_hz(6'(code), 16)
+                                                    : u_dco.count_hz(6'(code), 16) - 4.0e9) <
+          (u_dco.count_hz(6'(best), 16) - 4.0e9 < 0 ? 4.0e9 - u_dco.count_hz(6'(best), 16)
+                                                    : u_dco.count_hz(6'(best), 16) - 4.0e9))
+        best = code;
+    return best;
+  endfunction
+
+  // CASES
+  task automatic cold_start(input int corner, input string corner_name);
+    bit ok;
+    start_case({"cold_start_", corner_name}, corner, 0, 0.0);
+    wait_lock(LockLimit);
+    if (lock_cycle >= 0) cycles(1000);
+    ok = lock_cycle >= 0 && lock_drops == 0 && returns == 0 && worst_slip == 0;
+    finish_case(ok, record());
+    if (lock_cycle >= 0) $display("lock_us_%s = %0.3f", corner_name, lock_us());
+    else $display("lock_us_%s = failed", corner_name);
+  endtask
+
+  // R4: 4.0 GHz moved across one coarse step in tenths, each from several
+  // start phases of div_clk against the count windows.
+  task automatic search_sweep(input int corner, input string corner_name, input int phases);
+    bit ok;
+    int code;
+    real step_hz;
+    for (int tenth = 0; tenth < 10; tenth++) begin
+      for (int phase = 0; phase < phases; phase++) begin
+        start_case($sformatf("search_sweep_%s_t%0d_p%0d", corner_name, tenth, phase), corner,
+                   phase % 8, phase * RefPeriodPs / phases);
+        code = centre_code();
+        step_hz = u_dco.count_hz(6'(code + 1), 16) - u_dco.count_hz(6'(code), 16);
+        u_dco.set_offset(tenth * step_hz / 10.0);
+        wait_lock(LockLimit);
+        if (lock_cycle >= 0) cycles(1000);
+        ok = lock_cycle >= 0 && lock_drops == 0 && searches == 1 && worst_slip == 0 &&
+             fine_low >= 4 && fine_high <= 28;
+        finish_case(ok, $sformatf("%s, fine %0d to %0d after lock", record(), fine_low,
+                                  fine_high));
+      end
+    end
+  endtask
+
+  // R5: every divider restart lands 300 ps off the reference edge.
+  task automatic restart_error(input string name, input real error_ps);
+    bit ok;
+    start_case(name, Tt, 0, 0.0);
+    u_divider.set_first_edge(error_ps);
+    wait_lock(LockLimit);
+    if (lock_cycle >= 0) cycles(1000);
+    ok = lock_cycle >= 0 && lock_drops == 0 && returns == 0 && losses == 0 && searches == 1 &&
+         worst_slip == 0;
+    finish_case(ok, record());
+  endtask
+
+  // R5: manual mode from the bias wait with a coarse code one step off and out
+  // of the fine bank's reach, so acquisition must time out and search.
+  task automatic coarse_override();
+    bit ok;
+    int code;
+    start_case("coarse_override", Tt, 0, 0.0);
+    code = centre_code();
+    u_dco.set_offset(offset_for(code, 24.0));
+    write_register(RegCoarse, 8'(code - 1));
+    write_register(RegFine, 8'h40);
+    write_register(RegControl, 8'h01);
+    wait_lock(LockLimit + 8000);
+    if (lock_cycle >= 0) cycles(1000);
+    ok = lock_cycle >= 0 && returns == 1 && searches == 1 && lock_drops == 0 &&
+         worst_slip == 0;
+    finish_case(ok, $sformatf("override %0d, right code %0d or %0d, %s", code - 1, code,
+                              code + 1, record()));
+  endtask
+
+  // R5: the whole range lies above (or below) 4.0 GHz.
+  task automatic range_miss(input string name, input bit above);
+    bit ok;
+    bit failed;
+    start_case(name, Tt, 0, 0.0);
+    if (above) u_dco.set_offset(4.0e9 - u_dco.count_hz(6'd0, 0) + 20.0e6);
+    else u_dco.set_offset(4.0e9 - u_dco.count_hz(6'd63, 32) - 20.0e6);
+    while (dbg_state != StateFailed && cycle < 8 * LockLimit) @(posedge ref_clk);
+    failed = dbg_state == StateFailed;
+    cycles(200);
+    ok = failed && dbg_cal_fail && !lock && lock_cycle < 0 && !outputs_unknown();
+    finish_case(ok, $sformatf("cal_fail %b after %0d searches, %0d cycles, lock %b, coarse %0d",
+                              dbg_cal_fail, searches, cycle, lock, coarse));
+  endtask
+
+  // R1: the DCO ramps by two fine units over 2000 cycles, up and then down.
+  task automatic ramp();
+    bit ok;
+    real unit_hz;
+    real rate;
+    start_case("ramp_2_units", Tt, 0, 0.0);
+    wait_lock(LockLimit);
+    cycles(200);
+    unit_hz = u_dco.count_hz(coarse, 17) - u_dco.count_hz(coarse, 16);
+    rate = 2.0 * unit_hz / (2000.0 * RefPeriodPs * 1.0e-12);
+    watching = 1'b1;
+    u_dco.set_drift(rate);
+    cycles(2000);
+    u_dco.set_drift(-rate);
+    cycles(2000);
+    u_dco.set_drift(0.0);
+    cycles(500);
+    ok = lock_cycle >= 0 && window_code <= 1 && lock_drops == 0 && returns == 0;
+    finish_case(ok, $sformatf("largest |code| %0d in the ramps, %s", window_code, record()));
+  endtask
+
+  // Second review, case 1: drift through the carry at 31/32 and the next step,
+  // with bit 5 heavy and bits 0 to 4 light by 0.1 LSB each.
+  task automatic handover_carry();
+    bit ok;
+    int start_coarse;
+    start_case("handover_carry", Tt, 0, 0.0);
+    trace_handovers = 1'b1;
+    u_dco.set_weight_error(5, 0.1);
+    for (int b = 0; b < 5; b++) u_dco.set_weight_error(b, -0.1);
+    u_dco.set_offset(offset_for(31, 20.0));
+    wait_lock(LockLimit);
+    cycles(200);
+    start_coarse = coarse;
+    u_dco.set_drift(-5.0e10);
+    while (handovers < 2 && cycle < lock_cycle + 80000) @(posedge ref_clk);
+    u_dco.set_drift(0.0);
+    cycles(1000);
+    ok = lock_cycle >= 0 && start_coarse == 31 && handovers >= 2 && lock_drops == 0 &&
+         returns == 0 && worst_slip == 0;
+    finish_case(ok, $sformatf("coarse %0d to %0d, %0d handovers, %s", start_coarse, coarse,
+                              handovers, record()));
+  endtask
+
+  // L5: a 2 MHz step of the DCO in track, up and then back.
+  task automatic step_2mhz();
+    bit ok;
+    start_case("step_2mhz", Tt, 0, 0.0);
+    wait_lock(LockLimit);
+    cycles(200);
+    u_dco.set_offset(2.0e6);
+    cycles(1000);
+    u_dco.set_offset(0.0);
+    cycles(1000);
+    ok = lock_cycle >= 0 && lock_drops == 0 && returns == 0 && worst_slip == 0;
+    finish_case(ok, record());
+  endtask
+
+  // Second review, case 3: div_clk stops in lock, and lock must fall.
+  task automatic div_stop();
+    bit ok;
+    int stop_cycle;
+    int drop_cycle;
+    start_case("div_stop", Tt, 0, 0.0);
+    wait_lock(LockLimit);
+    cycles(100);
+    halt = 1'b1;
+    stop_cycle = cycle;
+    drop_cycle = -1;
+    repeat (400) begin
+      @(posedge ref_clk);
+      if (!lock && drop_cycle < 0) drop_cycle = cycle;
+      if (lock && drop_cycle >= 0) drop_cycle = -2;
+    end
+    ok = lock_cycle >= 0 && drop_cycle > 0 && drop_cycle - stop_cycle <= 100;
+    finish_case(ok, $sformatf("lock fell %0d cycles after div_clk stopped, %s",
+                              drop_cycle < 0 ? drop_cycle : drop_cycle - stop_cycle, record()));
+    halt = 1'b0;
+  endtask
+
+  // RUN
+  int phases = 4;
+
+  // A +group=NAME argument runs one group of cases, while debugging.
+  string group = "";
+
+  function automatic bit selected(input string name);
+    return group == "" || group == name;
+  endfunction
+
+  initial begin
+    if (!$value$plusargs("phases=%d", phases)) phases = 4;
+    if (!$value$plusargs("group=%s", group)) group = "";
+    if (selected("cold_start")) begin
+      cold_start(Tt, "tt");
+      cold_start(Ss, "ss");
+      cold_start(Ff, "ff");
+    end
+    if (selected("search_sweep")) begin
+      search_sweep(Tt, "tt", phases);
+      search_sweep(Ss, "ss", phases);
+      search_sweep(Ff, "ff", phases);
+    end
+    if (selected("restart")) begin
+      restart_error("restart_300ps", 300.0);
+      restart_error("restart_minus_300ps", -300.0);
+    end
+    if (selected("coarse_override")) coarse_override();
+    if (selected("range_miss")) begin
+      range_miss("range_miss_high", 1'b1);
+      range_miss("range_miss_low", 1'b0);
+    end
+    if (selected("ramp")) ramp();
+    if (selected("handover_carry")) handover_carry();
+    if (selected("step_2mhz")) step_2mhz();
+    if (selected("div_stop")) div_stop();
+    $display("cases = %0d", cases);
+    $display("failures = %0d", failures);
+    $finish;
+  end
+
+endmodule
