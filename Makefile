@@ -15,6 +15,7 @@ build/.deps: requirements.txt
 	touch $@
 
 include rtl/rtl.mk
+include tb/logic.mk
 
 # MAIN JOB
 # The closed loop at one corner, standalone, in build/bench/$(CORNER). Each
