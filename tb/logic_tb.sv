@@ -3,6 +3,7 @@ module logic_tb;
 
   localparam real RefPeriodPs = 8000.0;
   localparam int  LockLimit   = 12500; // 100 us of reference cycles
+  localparam int  AcquireTimeout = 4000; // the top's default
   localparam int  Tt = 0;
   localparam int  Ss = 1;
   localparam int  Ff = 2;
@@ -99,6 +100,8 @@ module logic_tb;
   int    searches = 0;       // band search starts, from the top's start pulse
   int    returns = 0;        // acquire or track back to the search
   int    losses = 0;         // loss-of-lock events, from the top's loss flag
+  int    enable_cycle = -1;  // last entry into acquire
+  int    first_return = -1;  // cycles from the enable to the first return
   bit    loss_before = 1'b0;
   bit    trace_handovers = 1'b0;
   int    handovers = 0;      // coarse steps in track
@@ -158,9 +161,12 @@ module logic_tb;
         end
         if (u_dut.search_start) searches++;
         if (u_dut.loss && !loss_before) losses++;
+        if (dbg_state == StateAcquire && state_before != StateAcquire) enable_cycle = cycle;
         if (dbg_state == StateSearch &&
-            (state_before == StateAcquire || state_before == StateTrack))
+            (state_before == StateAcquire || state_before == StateTrack)) begin
+          if (returns == 0) first_return = cycle - enable_cycle;
           returns++;
+        end
         if (dbg_state == StateTrack && state_before == StateTrack && coarse != coarse_before) begin
           handovers++;
           if (trace_handovers)
@@ -269,6 +275,8 @@ module logic_tb;
     searches = 0;
     returns = 0;
     losses = 0;
+    enable_cycle = -1;
+    first_return = -1;
     loss_before = 1'b0;
     trace_handovers = 1'b0;
     handovers = 0;
@@ -393,10 +401,10 @@ module logic_tb;
     write_register(RegControl, 8'h01);
     wait_lock(LockLimit + 8000);
     if (lock_cycle >= 0) cycles(1000);
-    ok = lock_cycle >= 0 && returns == 1 && searches == 1 && lock_drops == 0 &&
-         worst_slip == 0;
-    finish_case(ok, $sformatf("override %0d, right code %0d or %0d, %s", code - 1, code,
-                              code + 1, record()));
+    ok = lock_cycle >= 0 && returns == 1 && losses == 0 && searches == 1 && lock_drops == 0 &&
+         worst_slip == 0 && first_return >= AcquireTimeout - 2 && first_return <= AcquireTimeout + 2;
+    finish_case(ok, $sformatf("override %0d, right code %0d or %0d, back to the search %0d cycles after the enable, %s",
+                              code - 1, code, code + 1, first_return, record()));
   endtask
 
   // R5: the whole range lies above (or below) 4.0 GHz.
