@@ -21,10 +21,11 @@ SOLVER = "sparse"
 # SETTLING
 # The start-up kicks vbp through the supply source's Cgd until the swing has built up, so the read
 # window starts five bias time constants after the swing first reaches 90% of its final value,
-# and after it has settled to within 2%. Each run reads its own bias pole in an AC run. The drift
-# bounds are a tenth of the smallest fine step (0.59 MHz at ff) and the current step that moves
-# the frequency about as much.
-STOP_NS = 14.0
+# and after it has settled to within 2%. Each run reads its own bias pole in an AC run. The
+# slowest start is coarse 0 at ss, 90% at 4.5 ns with a 1.34 ns pole, so the window is the last
+# 3 ns of a 16 ns run. The drift bounds are a tenth of the smallest fine step (0.59 MHz at ff) and
+# the current step that moves the frequency about as much.
+STOP_NS = 16.0
 WINDOW_NS = 3.0
 BIAS_TAUS = 5
 RISE_FRACTION = 0.9
@@ -359,8 +360,23 @@ def window_drift(time, signal, current, start, stop):
     if not time[0] <= start < stop <= time[-1] * (1 + 1e-9):
         raise spicerun.SimulationError("the read window lies outside the run")
     middle = 0.5 * (start + stop)
-    halves = [(time >= start) & (time <= middle), (time >= middle) & (time <= stop)]
-    freqs = [crossing_frequency(time[half], signal[half]) for half in halves]
+    inside = (time >= start) & (time <= stop)
+    # the crossings are read once over the window, so that both halves share the mean level and
+    # only the window's two ends fall back to a straight line
+    window = time[inside]
+    crossings = rising_crossings(window, signal[inside])
+    crossings = crossings[(crossings > window[1]) & (crossings < window[-2])]
+    freqs = []
+    for half in (crossings[crossings <= middle], crossings[crossings >= middle]):
+        # an even number of periods, because the divider on tap 0 makes alternate periods
+        # differ by a few femtoseconds
+        if len(half) % 2 == 0:
+            half = half[:-1]
+        if len(half) < 5:
+            raise spicerun.SimulationError("fewer than four periods in half the window")
+        slope, _ = np.polyfit(np.arange(len(half)), half, 1)
+        freqs.append(1.0 / slope)
+    halves = [inside & (time <= middle), inside & (time >= middle)]
     means = [float(np.mean(current[half])) for half in halves]
     return freqs[1] - freqs[0], means[1] - means[0]
 

@@ -246,7 +246,8 @@ def test_window_drift_reads_a_known_chirp_and_current():
     phase = 2 * np.pi * (4e9 * time + 0.5 * 1e16 * time ** 2)
     current = 12e-3 - 1e-3 * (time > 13.5e-9)
     drift, current_drift = dco_sim.window_drift(time, np.sin(phase), current, 12e-9, 15e-9)
-    assert drift == pytest.approx(15e6, rel=0.1)
+    # each half keeps whole pairs of periods, so its centre may move by a period
+    assert drift == pytest.approx(15e6, rel=0.2)
     assert current_drift == pytest.approx(-1e-3, rel=0.02)
     drift, _ = dco_sim.window_drift(time, np.sin(phase[::-1]), current, 12e-9, 15e-9)
     assert drift < 0
