@@ -1,4 +1,4 @@
-Bomrell TDC threshold sweep
+Bomrell TDC thresholds by bisection of the phase error
 
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
@@ -7,9 +7,6 @@ Bomrell TDC threshold sweep
 .include analog/tdc.sp
 
 .param vdd=1.2
-.param period=1.5n width=700p step=0.5p first=-40p
-.csparam period={period}
-.csparam count=161
 .option method=trap
 * Keep trtol at 1. At the default of 7 the latch decisions drift by up to 10 ps
 * and the thresholds come out out of order.
@@ -20,11 +17,11 @@ Vdut vdd_dut 0 {vdd}
 Vaux vdd_aux 0 {vdd}
 
 * CLOCK EDGES
-* The stop source runs one step slower than the start source, so e grows by
-* one step every comparison. The high time is cut to 700 ps to keep the run
-* short, which still gives every latch over 400 ps to resolve.
-Vref ref_in 0 PULSE({vdd} 0 1n 30p 30p {width} {period})
-Vdiv div_in 0 PULSE({vdd} 0 {1n+first} 30p 30p {width} {period+step})
+* Both sources start with one full 700 ps pulse for the power run. Every
+* comparison after it is a fresh transient with one rising edge on each pin,
+* and the control block moves the stop edge with alter.
+Vref ref_in 0 PULSE({vdd} 0 200p 30p 30p 700p 10n)
+Vdiv div_in 0 PULSE({vdd} 0 200p 30p 30p 700p 10n)
 Xref start ref_in vdd_aux 0 sg13g2_inv_2
 Xdiv stop div_in vdd_aux 0 sg13g2_inv_2
 Cstart start 0 3f  ; wire-load estimate
@@ -53,69 +50,166 @@ Cq6 q6 0 5f  ; wire-load estimate
 Cq7 q7 0 5f  ; wire-load estimate
 
 .control
-let stop_time = 1.5n + count * period
-tran 100p $&stop_time 0 400p
+* SETTINGS
+* Every scalar lives in the const plot, since each transient opens a plot of
+* its own and is destroyed once read.
+setplot const
+let lead = 200p
+let run_time = 1.7n
+let coarse_first = -48p
+let coarse_pitch = 8p
+let coarse_count = 15
+let resolution = 0.5p
+let budget = 60
+let errors = vector(budget) * 0
+let offsets = vector(budget) * 0
+let readings = vector(8 * budget) * 0
+let low = vector(8) * 0
+let high = vector(8) * 0
+let alive = vector(8) * 0
+let runs = 0
+let broken = 0
+let power = 0
+let supply = 0
+let middle = 0
 
-* PIN TIMING
-* e is taken at the TDC pins. The first and last comparisons fix its start and
-* its increment. The measures go to /dev/null, since every printed name = value
-* line is read as a figure.
-let half = mean(v(vdd_dut)) / 2
-let last = count
-meas tran start_first when v(start)=$&half rise=1 > /dev/null
-meas tran stop_first when v(stop)=$&half rise=1 > /dev/null
-meas tran start_last when v(start)=$&half rise=$&last > /dev/null
-meas tran stop_last when v(stop)=$&half rise=$&last > /dev/null
-let e_first = stop_first - start_first
-let e_step = (stop_last - start_last - e_first) / (count - 1)
-meas tran supply avg i(vdut) from=1n to=$&stop_last > /dev/null
-let power = -supply * 2 * half * period / 8n
+* POWER RUN
+* One comparison at e = 0 with both edges of a 700 ps pulse. The charge of
+* that cycle, with the static current over the rest of an 8 ns period, gives
+* the power at 125 MHz.
+tran 100p $&run_time 0 400p
+let vsup = v(vdd_dut)[0]
+let idle = -i(vdut)[0]
+let half = vsup / 2
+let cycle = 0
+meas tran cycle integ i(vdut) from=0 to=$&run_time > /dev/null
+let power[0] = vsup * (-cycle + idle * (8n - run_time)) / 8n
+let supply[0] = vsup
+let middle[0] = half
+destroy $curplot
+setplot const
+if power le 0
+  let broken = 1
+end
+alter @vref[pulse] = [ $&supply 0 $&lead 30p 30p 3n 10n ]
 
-* SAMPLED OUTPUTS
-* Each comparison is read 1.4 ns after its start edge, just ahead of the next.
-* linearize opens a new plot, so the scalars are carried over in a variable.
-set carried = ( $&half $&e_first $&e_step $&power )
-linearize v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7)
-let grid = time[1] - time[0]
-let half = $carried[1]
-let e_first = $carried[2]
-let e_step = $carried[3]
-let power = $carried[4]
-let ones = vector(count) * 0
-let zeros = vector(8) * 0
-let flips = vector(8) * 0
-let bit = 0
-foreach output v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7)
-  let level = $output
-  let k = 0
-  let previous = 0
-  while k lt count
-    let index = floor((1n + k * period + 1.4n) / grid + 0.5)
-    let high = level[index] gt half
-    let ones[k] = ones[k] + high
-    let zeros[bit] = zeros[bit] + 1 - high
-    if (k gt 0) and (high ne previous)
-      let flips[bit] = flips[bit] + 1
+* COMPARISONS
+* The first comparisons step e over a coarse grid. Each later one halves the
+* widest open bracket of a threshold, and its eight outputs narrow every
+* bracket that it falls in. The thresholds are kept in source delay, and the
+* pin offset measured on every run is added at the end.
+while runs lt budget
+  if runs lt coarse_count
+    let shift = coarse_first + runs * coarse_pitch
+  else
+    if runs eq coarse_count
+      let bit = 0
+      while bit lt 8
+        let low[bit] = coarse_first - coarse_pitch
+        let high[bit] = coarse_first + coarse_count * coarse_pitch
+        let zero = 0
+        let one = 0
+        let k = 0
+        while k lt coarse_count
+          if readings[8 * k + bit] gt 0
+            let one = 1
+            if errors[k] lt high[bit]
+              let high[bit] = errors[k]
+            end
+          else
+            let zero = 1
+            if errors[k] gt low[bit]
+              let low[bit] = errors[k]
+            end
+          end
+          let k = k + 1
+        end
+        let alive[bit] = zero * one * (high[bit] gt low[bit])
+        let bit = bit + 1
+      end
     end
-    let previous = high
-    let k = k + 1
+    let widest = 0
+    let pick = -1
+    let bit = 0
+    while bit lt 8
+      let width = high[bit] - low[bit]
+      if alive[bit] and (width gt resolution) and (width gt widest)
+        let widest = width
+        let pick = bit
+      end
+      let bit = bit + 1
+    end
+    if pick lt 0
+      break
+    end
+    let shift = (low[pick] + high[pick]) / 2
   end
-  let bit = bit + 1
+  let delay = lead + shift
+  alter @vdiv[pulse] = [ $&supply 0 $&delay 30p 30p 3n 10n ]
+  tran 100p $&run_time 0 400p
+  let start_edge = -1
+  let stop_edge = -1
+  meas tran start_edge when v(start)=$&middle rise=1 > /dev/null
+  meas tran stop_edge when v(stop)=$&middle rise=1 > /dev/null
+  let last = length(time) - 1
+  let level = vector(8) * 0
+  let level[0] = v(q0)[last]
+  let level[1] = v(q1)[last]
+  let level[2] = v(q2)[last]
+  let level[3] = v(q3)[last]
+  let level[4] = v(q4)[last]
+  let level[5] = v(q5)[last]
+  let level[6] = v(q6)[last]
+  let level[7] = v(q7)[last]
+  if (start_edge lt 0) or (stop_edge lt 0)
+    let broken[0] = 1
+  end
+  let offsets[runs] = stop_edge - start_edge - shift
+  let errors[runs] = shift
+  let bit = 0
+  while bit lt 8
+    let high_level = level[bit] gt middle
+    let readings[8 * runs + bit] = high_level
+    if (runs ge coarse_count) and alive[bit] and (shift gt low[bit]) and (shift lt high[bit])
+      if high_level
+        let high[bit] = shift
+      else
+        let low[bit] = shift
+      end
+    end
+    let bit = bit + 1
+  end
+  destroy $curplot
+  setplot const
+  let runs = runs + 1
 end
 
 * THRESHOLDS
-* A threshold sits between the last comparison that reads 0 and the first that
-* reads 1. One missing or blurred over more than one flip pair is reported as
-* failed, and so is the step.
+* A threshold sits in the middle of its last bracket. It is failed if it was
+* never crossed, if its bracket is still wider than the resolution, or if a
+* reading disagrees with it by more than one bisection step, or more than once.
+let pin = mean(offsets[0,runs - 1])
 let theta = vector(8) * 0
-let found = 1
+let found = 1 - broken
 let bit = 0
 while bit lt 8
-  let n0 = zeros[bit]
-  let theta[bit] = (e_first + (n0 - 0.5) * e_step) * 1e12
+  let theta[bit] = ((low[bit] + high[bit]) / 2 + pin) * 1e12
   let value = theta[bit]
+  let wrong = 0
+  let far = 0
+  let k = 0
+  while k lt runs
+    let r = readings[8 * k + bit]
+    if ((errors[k] lt low[bit]) and r) or ((errors[k] gt high[bit]) and (r eq 0))
+      let wrong = wrong + 1
+      if (errors[k] lt low[bit] - 1p) or (errors[k] gt high[bit] + 1p)
+        let far = 1
+      end
+    end
+    let k = k + 1
+  end
   set name = $&bit
-  if (n0 eq 0) or (n0 eq count) or (flips[bit] gt 3)
+  if (alive[bit] eq 0) or (high[bit] - low[bit] gt resolution) or (wrong gt 1) or far or broken
     echo "t{$name}_ps = failed"
     let found = 0
   else
@@ -123,45 +217,42 @@ while bit lt 8
   end
   let bit = bit + 1
 end
+
+* STEP
+* The step is the largest gap between adjacent thresholds, and thresholds out
+* of order fail it.
 let step = 0
 let bit = 1
 while bit lt 8
   let gap = theta[bit] - theta[bit - 1]
+  if gap le 0
+    let found = 0
+  end
   if gap gt step
     let step = gap
   end
   let bit = bit + 1
 end
 let offset = theta[3]
+let width_minus = theta[3] - theta[2]
+let width_plus = theta[4] - theta[3]
 if found
   echo "step_ps = $&step"
+  echo "offset_ps = $&offset"
+  echo "width_m1_ps = $&width_minus"
+  echo "width_p1_ps = $&width_plus"
 else
   echo "step_ps = failed"
-end
-if (zeros[3] eq 0) or (zeros[3] eq count) or (flips[3] gt 3)
   echo "offset_ps = failed"
-else
-  echo "offset_ps = $&offset"
+  echo "width_m1_ps = failed"
+  echo "width_p1_ps = failed"
 end
-
-* CODES NEXT TO LOCK
-let minus = 0
-let plus = 0
-let k = 0
-while k lt count
-  if ones[k] eq 3
-    let minus = minus + 1
-  end
-  if ones[k] eq 4
-    let plus = plus + 1
-  end
-  let k = k + 1
-end
-let width_minus = minus * e_step * 1e12
-let width_plus = plus * e_step * 1e12
-echo "width_m1_ps = $&width_minus"
-echo "width_p1_ps = $&width_plus"
 let power_mw = power * 1e3
-echo "power_mw = $&power_mw"
+if broken
+  echo "power_mw = failed"
+else
+  echo "power_mw = $&power_mw"
+end
+echo "comparisons = $&runs"
 .endc
 .end
