@@ -24,24 +24,27 @@ F_GUESS = 4.0e9
 
 # KICKS
 # A kick is a 10 ps trapezoid (4 ps edges); its time is its charge centroid. The drain kicks step
-# by a sixteenth of a cycle more than SPACING_CYCLES, so that they sweep one cycle. They run first,
-# then the kicks into vt and last those into the gate node t0p.
+# by a twelfth of a cycle more than SPACING_CYCLES, so that they sweep one cycle. They run first,
+# then the kicks into vt and last those into the gate node t0p. A kick into vt leaves a phase
+# that relaxes with the tap's charge over about 0.8 ns, so those kicks wait 17 cycles, and the
+# two of them have opposite signs to show that they stay linear.
 KICK_EDGE = 4e-12
 KICK_FLAT = 2e-12
 DRAIN_CHARGE = 100e-15
 GATE_CHARGE = 100e-15
-SUPPLY_CHARGE = 300e-15
-DRAIN_KICKS = 16
-GATE_KICKS = 6
+SUPPLY_CHARGE = 1e-12
+DRAIN_KICKS = 12
+GATE_KICKS = 4
 SUPPLY_KICKS = 2
 SPACING_CYCLES = 5
-SUPPLY_SPACING_CYCLES = 10
+SUPPLY_SPACING_CYCLES = 20
 SKIP_CYCLES = 3
-SUPPLY_SKIP_CYCLES = 8
+SUPPLY_SKIP_CYCLES = 17
+SUPPLY_SPREAD_BOUND = 0.2
 FIRST_KICK_NS = 11.0
 LEAD_NS = 1.5
-DRAIN_HARMONICS = 5
-GATE_HARMONICS = 2
+DRAIN_HARMONICS = 4
+GATE_HARMONICS = 1
 DRAIN_COIL = 0.4e-9               # Ld/4 of a corner, for the size of the tank's charge swing
 
 # NOISE
@@ -99,8 +102,8 @@ def phase_steps(rise, fall, kicks, skip_cycles=SKIP_CYCLES, degree=3):
 
     The edge times are fitted in one least-squares solve: a polynomial in the half-cycle index
     takes up the slow drift of the frequency, a constant the offset of the falling edges, and one
-    step for each kick. The edges within skip_cycles (one figure, or one a kick) after a kick are
-    left out, because the amplitude is still settling there."""
+    step for each kick. The edges from a quarter cycle before a kick to skip_cycles (one figure,
+    or one a kick) after it are left out, because the amplitude is still settling there."""
     times, falling = merged_edges(rise, fall)
     kicks = np.asarray(kicks, dtype=float)
     if kicks.ndim != 1 or kicks.size == 0 or not np.all(np.isfinite(kicks)):
@@ -114,9 +117,11 @@ def phase_steps(rise, fall, kicks, skip_cycles=SKIP_CYCLES, degree=3):
     if np.any(np.diff(kicks) < skip[:-1] + period):
         raise spicerun.SimulationError("kicks too close for their edges to be read")
 
+    # an edge inside the pulse moves with the kick's own charge, so a quarter cycle before each
+    # kick is left out as well
     keep = np.ones(times.size, bool)
     for kick, wait in zip(kicks, skip):
-        keep &= ~((times > kick) & (times <= kick + wait))
+        keep &= ~((times > kick - 0.25 * period) & (times <= kick + wait))
     index = np.arange(times.size, dtype=float)
     scaled = 2 * index / (times.size - 1) - 1
     columns = [scaled ** power for power in range(degree + 1)]
@@ -240,8 +245,8 @@ def kick_plan(first=FIRST_KICK_NS * 1e-9, period=1 / F_GUESS):
     drain = [(first + index * drain_step, DRAIN_CHARGE, SKIP_CYCLES)
              for index in range(DRAIN_KICKS)]
     supply_first = drain[-1][0] + SPACING_CYCLES * period
-    supply = [(supply_first + index * SUPPLY_SPACING_CYCLES * period, SUPPLY_CHARGE,
-               SUPPLY_SKIP_CYCLES) for index in range(SUPPLY_KICKS)]
+    supply = [(supply_first + index * SUPPLY_SPACING_CYCLES * period,
+               SUPPLY_CHARGE * (-1) ** index, SUPPLY_SKIP_CYCLES) for index in range(SUPPLY_KICKS)]
     gate_first = supply[-1][0] + SUPPLY_SPACING_CYCLES * period
     gate_step = (SPACING_CYCLES + 1.0 / GATE_KICKS) * period
     gate = [(gate_first + index * gate_step, GATE_CHARGE, SKIP_CYCLES)
@@ -682,6 +687,11 @@ def analyse(vectors, plan, noise_tag):
     drain = isf_fit(*samples["xdco.d0p"], harmonics=DRAIN_HARMONICS)
     gate = isf_fit(*samples["t0p"], harmonics=GATE_HARMONICS)
     supply_values = samples["xdco.vt"][1]
+    supply_spread = float(np.ptp(supply_values) / abs(np.mean(supply_values)))
+    if supply_spread > SUPPLY_SPREAD_BOUND:
+        raise spicerun.SimulationError(
+            f"the kicks into vt disagree by {supply_spread:.0%}: {supply_values}")
+    checks["supply_spread"] = supply_spread
 
     first_kick = plan["xdco.d0p"][0][0]
     instants, period = cycle_instants(vectors, first_kick)

@@ -237,3 +237,14 @@ def test_binary_raw_reader_refuses_a_cut_file(tmp_path):
     text.write_bytes(data.replace(b"Binary:", b"Values:"))
     with pytest.raises(spicerun.SimulationError):
         phase_noise.read_binary_raw(text)
+
+
+def test_edge_moved_by_the_pulse_itself_is_left_out():
+    # a 50 mV step on the signal 5 ps before the kick, as the kick's charge does to the drain
+    kicks = PERIOD * (np.array([10.0, 16.0]) + 0.1)
+    time, signal = kicked_sine([0.01, -0.01], kicks, cycles=30)
+    for kick in kicks:
+        signal = signal + 0.05 * ((time > kick - 5e-12) & (time < kick + PERIOD))
+    rise, fall = phase_noise.edges(time, signal)
+    steps, _, _ = phase_noise.phase_steps(rise, fall, kicks)
+    assert np.allclose(steps, [0.01, -0.01], atol=3e-4)
