@@ -1,0 +1,25 @@
+# Loop model design failures
+
+## Track gains too fast for the bandwidth row
+
+Seen in the model run on the schematic block figures with the first track gains (`python3 model/loop_model.py tests/cases/model_blocks_CORNER.json` at tt, ss and ff, Kp 384 and Ki 8 in track): the 0.5 ps probe gave a bandwidth of 4.1 to 7.7 MHz at tt, 4.3 to 9.6 MHz at ss and 3.9 to 6.4 MHz at ff over the fractions of the lock point's fine code, against the specification's 1 to 5 MHz, and 1.55 dB of peaking at ss against 1.5 dB.
+
+Cause: in lock the TDC gives only codes -1 and +1, so the detector's gain is set by the spread of the phase error, which is mostly the modulator's dither. At half a unit the modulator toggles every cycle and its dither is smallest, so the loop gain and the bandwidth are largest there. The spread scales with the fine step, so the bandwidth moves less over the corners than over the fraction.
+
+Fix: track gains of Kp 192 (3/64 unit a code unit) and Ki 1 (1/4096), chosen from a sweep of Kp 160 to 384 and Ki 1 to 8 at every corner. Halving Kp alone left the damping low, because the damping goes as Kp over the square root of Ki. With Kp 192 and Ki 1 the model gives 1.8 to 3.2 MHz and at most 1.3 dB at every corner (see the loop model note). The values belong to the logic's parameters and stand as a proposal until the RTL takes them, and until then the model runs with the RTL's own defaults and misses the row.
+
+## Slew rule short of a 2 MHz step under the first loss rule
+
+Seen in the model's step sweep with the first loss rule (16 saturated codes in 32 cycles) and SlewCode 5: track followed steps of only 1.41, 1.56 and 1.17 MHz at tt, ss and ff before that rule fired. SlewCode 3 gave 1.48, 1.64 and 1.17 MHz.
+
+Cause: at a saturated code the acquire P term is 7 × 9/32 of a unit, about 1.4 MHz at tt and 1.15 MHz at ff, so the rest of a 2 MHz step waits on the integrator. At Ki 1/256 that takes about 50 cycles, most of them at -7, while the phase runs outside the TDC's range of about ±15 ps at ff.
+
+Fix: the logic's loss rule became a div_clk slip in a 256-cycle window or 256 saturated codes in a row. A saturated run during a step is then no loss, and with the agreed SlewCode 5 and acquire gains the model follows 3.75, 4.13 and 3.17 MHz. Under the old rule (and track gains of Kp 384 and Ki 8), acquire gains of Kp 2048 and Ki 32 would have followed 2.50, 2.81 and 2.11 MHz.
+
+## Worst jitter missed by the first fractions
+
+Seen in a scan of the noiseless run at tt over the fraction of the lock point's fine code: 0.63 ps at 0 but 0.69 ps at 0.005 and at 0.995, against 0.22 to 0.36 ps away from whole codes. The first set of fractions (0, 0.25, 0.5, 0.75) would have read the worst point 0.06 ps low.
+
+Cause: near a whole code the word sits a P step either side of the integer, so the modulator carries on most cycles and then drops. The fine count then steps by one unit in an 8-cycle limit cycle, and the phase moves by a whole fine step's worth (1.39 ps at tt).
+
+Fix: the jitter runs add fractions 0.005, 0.02, 0.98 and 0.995.
