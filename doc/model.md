@@ -102,7 +102,7 @@ The divider's delay is a constant shift of div_clk, which the loop removes, so i
 
 | Test | Checks |
 |---|---|
-| tests/test_model_rtl.py | a fixed sequence of 6500 codes (tests/cases/loop_arith_stimulus.txt, seed 7) through the RTL's loop_filter, sigma_delta, thermometer, coarse_handover and lock_detect in Icarus (tests/cases/loop_arith_tb.sv). Word, count, gain flag, integrator, coarse, fine, track, lock and loss must equal the model on every cycle, through acquire, lock, slew, handovers both ways with their re-arm, a saturated-run loss, a reload and both clamps. Every parameter default that the model mirrors is parsed from rtl/ and compared. |
+| tests/test_model_rtl.py | a fixed sequence of 7267 codes (tests/cases/loop_arith_stimulus.txt, seed 7) through the RTL's loop_filter, sigma_delta, thermometer, coarse_handover and lock_detect in Icarus (tests/cases/loop_arith_tb.sv). Word, count, gain flag, integrator, coarse, fine, track, lock and loss must equal the model on every cycle, through acquire, lock, slew, handovers both ways with their re-arm, a saturated-run loss, a reload and both clamps. Every parameter default that the model mirrors is parsed from rtl/ and compared. |
 | tests/test_model_loop.py | a proportional bang-bang loop whose 6-cycle limit cycle and in-band jitter (0.865 of one cycle's phase step) are worked out by hand in the test, the TDC's code, saturation and wrap, the DCO's weights, the phase-noise fit and the noise sequence's variance, known first- and second-order transfers, the band search and the lock sequence, and refused block figures |
 | tests/test_jitter.py | a tone, two tones and white time error of known level, tones just outside and just inside each band edge, a frequency offset, and empty, NaN, mis-shaped, unevenly sampled, short, coarsely sampled or swapped-band input, which must raise |
 | tests/test_model_agreement.py | equal, doubled, halved, offset and inverted trajectories, and garbled ones, which must raise |
