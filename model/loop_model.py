@@ -579,6 +579,9 @@ def run(blocks, seeds=(1, 2, 3), parameters=None, fractions=FRACTIONS, jitter_fr
     figures["bandwidth_low_mhz"] = low / 1e6
     figures["bandwidth_high_mhz"] = high / 1e6
     figures["peaking_db"] = peaking
+    bandwidth, peaking, _, _ = probe_figures(p, 1.0, seeds, frequencies, fractions)
+    figures["probe_1ps_bandwidth_mhz"] = bandwidth / 1e6
+    figures["probe_1ps_peaking_db"] = peaking
     bandwidth, peaking, _, _ = probe_figures(p, tdc_step_ps(p), seeds, frequencies, fractions)
     figures["probe_step_bandwidth_mhz"] = bandwidth / 1e6
     figures["probe_step_peaking_db"] = peaking

@@ -30,6 +30,7 @@ ngspice's devices are silent in transient, so every random figure below is an es
 | jitter_random_ps | the quadrature difference of the noisy and the noiseless run at the same fraction, worst over fractions and seeds |
 | bandwidth_mhz, peaking_db | jitter transfer from div_clk's phase to a 0.5 ps peak sine on the reference, at 18 frequencies from 0.2 to 40 MHz with a whole number of periods in 8192 cycles, averaged over the three seeds. The -3 dB point and the largest gain. Bandwidth is the fraction's value farthest outside, or nearest a limit of, 1 to 5 MHz, and peaking the largest. |
 | bandwidth_low_mhz, bandwidth_high_mhz | the smallest and largest -3 dB point over the fractions |
+| probe_1ps_bandwidth_mhz, probe_1ps_peaking_db | the same sweep at 1 ps |
 | probe_step_bandwidth_mhz, probe_step_peaking_db | the same sweep at one TDC step, (θ7 - θ0)/7, for the datasheet |
 | max_track_step_mhz | the largest DCO frequency step, of either sign at every fraction, that track follows from lock with no slip past T/2, no loss of lock and abs(code) <= 1 over the last 64 of 3000 cycles. Found by bisection from 0 to 40 MHz in 12 steps. |
 | lock_us, lock_failures | the lock sequence from reset release with the target moved across one coarse step in tenths, 20 window phases each, the first two with the restart error at full size of each sign and the rest drawn within it. lock_us is the slowest, and a failure is a sequence with no lock, a second search, a slip, a loss in the 512 cycles after lock or a fine count outside 4 to 28. |
