@@ -1,5 +1,3 @@
-"""Agreement of the model with a measured loop trajectory."""
-
 import numpy as np
 
 

@@ -1,5 +1,3 @@
-"""Band search and the whole lock sequence from reset release."""
-
 import dataclasses
 import sys
 from pathlib import Path

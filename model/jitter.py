@@ -1,5 +1,3 @@
-"""Integrated rms jitter of a time-error record over an offset band."""
-
 import numpy as np
 
 

@@ -1,6 +1,4 @@
 #!/usr/bin/env python3
-"""Cycle-by-cycle model of the Bomrell loop at the reference rate."""
-
 import dataclasses
 import json
 import sys
