@@ -341,7 +341,6 @@ def simulate(parameters, cycles, logic, error_s=0.0, offset_hz=0.0, step_hz=0.0,
 def output_error(run, samples, noise_s=None):
     """DCO time error on the fine grid: piecewise linear between edges plus noise."""
     x = run["x"]
-    cycles = x.size - 1
     fraction = np.arange(samples) / samples
     grid = (x[:-1, None] + fraction[None, :] * np.diff(x)[:, None]).ravel()
     grid = np.concatenate([grid, x[-1:]])
@@ -374,9 +373,8 @@ def trajectory(parameters, cycles, integrator, error_ps=0.0, offset_hz=0.0, step
                track=True, coarse=None):
     """Model trajectory from a given start: phase error (ps) and code per cycle.
 
-    integrator is in LSB (6.12 fine units); offset_hz is the DCO's frequency
-    error at that integrator's whole units; the step, if any, starts at
-    step_cycle.
+    integrator is in LSB (6.12 fine units), offset_hz is added to the DCO's
+    frequency throughout, and step_hz from step_cycle on.
     """
     logic = LoopLogic(parameters, int(integrator), coarse=coarse, track=track, lock=track)
     run = simulate(parameters, cycles, logic, error_s=error_ps * 1e-12, offset_hz=offset_hz,
@@ -416,6 +414,8 @@ def transfer(parameters, fraction, amplitude_ps, frequencies, seed=None, cycles=
     for f in frequencies:
         probe = amplitude_ps * 1e-12 * np.sin(2 * np.pi * f * k * PERIOD)
         run = simulate(p, total, locked_logic(p, units), reference_s=probe, noise_s=noise)
+        # The DCO's own noise is independent of the probe, so it is left out
+        # of the output to keep the estimate's variance down.
         tone = np.exp(-2j * np.pi * f * k[warm:] * PERIOD)
         output = np.sum((run["x"][warm:-1] - np.mean(run["x"][warm:-1])) * tone)
         gains.append(abs(output / np.sum(probe[warm:] * tone)))
