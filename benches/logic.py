@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
-"""Logic bench: the self-checking loop cases around the real-number models, and the reset test,
-both in Icarus."""
+"""Logic bench: the self-checking loop cases around the real-number models, the models' own
+cases and the reset test, all in Icarus."""
 
 import os
 import re
@@ -13,7 +13,9 @@ MODELS = [ROOT / "model" / name for name in ("dco_rnm.sv", "divider_rnm.sv", "td
 PHASES = 4
 # three cold starts, ten tenths of a coarse step at three corners, two restarts, the override,
 # two range misses, the ramp, the handover, the step and the stopped divider
-EXPECTED_CASES = 3 + 30 * PHASES + 2 + 1 + 2 + 1 + 1 + 1 + 1
+LOOP_CASES = 3 + 30 * PHASES + 2 + 1 + 2 + 1 + 1 + 1 + 1
+MODEL_CASES = 15
+CORNERS = ("tt", "ss", "ff")
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
@@ -22,15 +24,17 @@ class BenchError(RuntimeError):
     pass
 
 
+# SIMULATION
+
 def folder():
     path = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "logic-bench"))
     path.mkdir(parents=True, exist_ok=True)
     return path
 
 
-def build(bench, work):
-    sources = sorted((ROOT / "rtl").glob("*.sv"))
-    if not sources:
+def build(bench, work, rtl=True):
+    sources = sorted((ROOT / "rtl").glob("*.sv")) if rtl else []
+    if rtl and not sources:
         raise BenchError("no RTL in rtl/")
     target = work / f"{bench}.vvp"
     command = ["iverilog", "-g2012", "-I", str(ROOT / "model"), "-s", bench, "-o", str(target),
@@ -42,15 +46,17 @@ def build(bench, work):
     return target
 
 
-def simulate(bench, work, args=()):
-    result = subprocess.run(["vvp", "-n", str(build(bench, work)), *args], capture_output=True,
-                            text=True, cwd=work)
+def simulate(bench, work, args=(), rtl=True):
+    result = subprocess.run(["vvp", "-n", str(build(bench, work, rtl)), *args],
+                            capture_output=True, text=True, cwd=work)
     log = result.stdout + result.stderr
     (work / f"{bench}.log").write_text(log)
     if result.returncode != 0:
         raise BenchError(f"{bench} exited with {result.returncode}")
     return log.splitlines()
 
+
+# LOG READING
 
 def value(lines, name, bench):
     found = [line for line in lines if re.match(rf"^{name} = ", line)]
@@ -62,46 +68,63 @@ def value(lines, name, bench):
     return float(match.group(1))
 
 
-def logic_cases(work):
-    lines = simulate("logic_tb", work, [f"+phases={PHASES}"])
+def judge_cases(lines, bench, expected):
+    """Failures of a self-checking bench: its FAIL lines and its assertion messages, the RTL's
+    included. The bench must print every case and count its failed cases as the lines show."""
     passed = [line for line in lines if line.startswith("PASS ")]
     failed = [line for line in lines if line.startswith("FAIL ")]
     errors = [line for line in lines if line.startswith("ERROR")]
-    cases = int(value(lines, "cases", "logic_tb"))
-    printed_failures = int(value(lines, "failures", "logic_tb"))
-    if cases != EXPECTED_CASES or len(passed) + len(failed) != cases:
-        raise BenchError(f"logic_tb ran {cases} cases with {len(passed)} PASS and {len(failed)} "
-                         f"FAIL lines, expected {EXPECTED_CASES}")
-    if printed_failures != len(failed):
-        raise BenchError(f"logic_tb counts {printed_failures} failures and prints {len(failed)}")
-    for line in passed + failed:
-        print(f"# {line}")
-    for line in errors:
-        print(f"# {line}")
-    lock_times = [line for line in lines if line.startswith("lock_us_")]
-    if len(lock_times) != 3:
-        raise BenchError(f"logic_tb printed {len(lock_times)} lock times, expected 3")
-    failures = len(failed) if failed or not errors else len(errors)
-    return failures, lock_times
+    cases = value(lines, "cases", bench)
+    printed = value(lines, "failures", bench)
+    if cases != expected or len(passed) + len(failed) != expected:
+        raise BenchError(f"{bench} ran {cases:g} cases with {len(passed)} PASS and {len(failed)} "
+                         f"FAIL lines, expected {expected}")
+    if printed != len(failed):
+        raise BenchError(f"{bench} counts {printed:g} failures and prints {len(failed)}")
+    return len(failed) + len(errors), passed + failed + errors
 
 
-def reset_test(work):
-    lines = simulate("reset_tb", work)
-    verdicts = [line for line in lines if line.startswith(("PASS reset_tb", "FAIL reset_tb"))]
-    if not verdicts:
+def lock_times(lines):
+    """The cold starts' lock times, one a corner; a case with no lock prints 'failed'."""
+    times = {}
+    for corner in CORNERS:
+        found = [line for line in lines if line.startswith(f"lock_us_{corner} = ")]
+        if len(found) != 1:
+            raise BenchError(f"logic_tb printed {len(found)} lock times at {corner}")
+        match = re.match(rf"^lock_us_{corner} = ({NUMBER}|failed)$", found[0])
+        if not match:
+            raise BenchError(f"logic_tb: cannot read '{found[0]}'")
+        times[corner] = None if match.group(1) == "failed" else float(match.group(1))
+    return times
+
+
+def judge_reset(lines):
+    if not any(line.startswith(("PASS reset_tb", "FAIL reset_tb")) for line in lines):
         raise BenchError("reset_tb printed no verdict")
-    for line in verdicts:
-        print(f"# {line}")
     return int(value(lines, "unknown_outputs", "reset_tb"))
 
 
+# RUN
+
 def main():
     work = folder()
-    failures, lock_times = logic_cases(work)
-    unknown = reset_test(work)
-    for line in lock_times:
-        print(line if re.match(rf"^lock_us_\w+ = {NUMBER}$", line) else f"# {line}, no lock")
-    print(f"failures = {failures}")
+    loop_lines = simulate("logic_tb", work, [f"+phases={PHASES}"])
+    loop_failures, loop_records = judge_cases(loop_lines, "logic_tb", LOOP_CASES)
+    times = lock_times(loop_lines)
+    model_lines = simulate("rnm_models_tb", work, rtl=False)
+    model_failures, model_records = judge_cases(model_lines, "rnm_models_tb", MODEL_CASES)
+    reset_lines = simulate("reset_tb", work)
+    unknown = judge_reset(reset_lines)
+
+    for line in model_records + loop_records:
+        print(f"# {line}")
+    for line in reset_lines:
+        if line.startswith(("PASS reset_tb", "FAIL reset_tb")):
+            print(f"# {line}")
+    for corner, time in times.items():
+        print(f"lock_us_{corner} = {time:.3f}" if time is not None else
+              f"# lock_us_{corner}: no lock within 100 us")
+    print(f"failures = {loop_failures + model_failures}")
     print(f"unknown_outputs = {unknown}")
     return 0
 

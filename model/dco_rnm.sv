@@ -12,8 +12,7 @@ module dco_rnm (
 
   // CORNER FIGURES
   real cubic [0:3];        // 1/f^2 in 1/GHz^2 against x/32, highest power first
-  real origin;             // x of coarse 0 fine 0, coarse LSB
-  real bit_weight [0:5];   // coarse LSB
+  real bit_weight [0:5];   // coarse LSB, the mean step of codes 0 to 31
   real unit_weight [0:3];  // coarse LSB, fine unit of core k
   real weight_error [0:5]; // coarse LSB, added to the bit weights
   bit  configured = 1'b0;
@@ -26,7 +25,6 @@ module dco_rnm (
 
   task automatic configure(input int corner);
     for (int k = 0; k < 4; k++) cubic[k] = rnm_cubic(corner, k);
-    origin = rnm_origin(corner, 0);
     for (int b = 0; b < 6; b++) begin
       bit_weight[b] = rnm_bit_weight(corner, b);
       weight_error[b] = 0.0;
@@ -69,11 +67,16 @@ module dco_rnm (
   function automatic real code_hz(input logic [5:0] coarse_code, input logic [31:0] fine_code);
     real x;
     real y;
-    x = origin;
+    logic [31:0] core_bits;
+    x = 0.0;
     for (int b = 0; b < 6; b++)
       if (coarse_code[b]) x += bit_weight[b] + weight_error[b];
-    for (int k = 0; k < 4; k++)
-      x += unit_weight[k] * $countones(fine_code & (32'h1111_1111 << k));
+    // Icarus 13 miscounts $countones of some expressions, so the mask goes
+    // into a variable first.
+    for (int k = 0; k < 4; k++) begin
+      core_bits = fine_code & (32'h1111_1111 << k);
+      x += unit_weight[k] * $countones(core_bits);
+    end
     x = x / 32.0;
     y = ((cubic[0] * x + cubic[1]) * x + cubic[2]) * x + cubic[3];
     return 1.0e9 / $sqrt(y);

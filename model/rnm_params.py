@@ -9,7 +9,7 @@ import sys
 from pathlib import Path
 
 import numpy as np
-from scipy.optimize import brentq
+from scipy.optimize import least_squares
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
@@ -65,14 +65,18 @@ def collect(sources):
                     if target.exists():
                         shutil.rmtree(target)
                     shutil.copytree(folder, target)
-                    (target / "source.txt").write_text(f"{folder.relative_to(ROOT)}\n")
+                    (target / "source.txt").write_text(f"{shown(folder)}\n")
                     break
+
+
+def shown(path):
+    return str(path.relative_to(ROOT)) if path.is_relative_to(ROOT) else str(path)
 
 
 def run_folder(bench, corner):
     folder = RUNS / bench / corner
     if not finished(folder, bench):
-        raise RunError(f"no finished {bench} run at {corner} in {folder.relative_to(ROOT)}")
+        raise RunError(f"no finished {bench} run at {corner} in {shown(folder)}")
     return folder
 
 
@@ -104,8 +108,34 @@ def source_of(bench, corner):
 
 
 # DCO
-# The cubic of the tuning bench is refitted to the logged runs. Each coarse bit's weight is the
-# position of its single-bit run on that cubic, so a bit that is not binary stays so in the model.
+# 1/f^2 is a cubic of the tank position x/32, where x sums the weights of the set coarse bits and
+# fine units. The six bit weights, the fine unit and the cubic are fitted together to every
+# logged run. The scale of x is free, so the five lower bits are held to 31 together, and the
+# coarse LSB is the mean step of codes 0 to 31; a heavy or light bit 5 then shows at the carry.
+
+def fit_dco(freqs, shares):
+    points = [(c, f, 1e18 / hz ** 2) for (c, f), hz in sorted(freqs.items())]
+
+    def position(params, coarse, fine):
+        x = sum(params[b] for b in range(6) if coarse >> b & 1)
+        return x + params[6] * sum(shares[k % 4] for k in range(fine))
+
+    def residuals(params):
+        cubic = params[7:]
+        fitted = [np.polyval(cubic, position(params, c, f) / 32) / y - 1 for c, f, y in points]
+        return fitted + [1e-3 * (sum(params[:5]) - 31.0)]
+
+    top = max(points, key=lambda p: p[0])
+    slope = (points[0][2] - top[2]) / max(1, top[0])
+    start = [1.0, 2.0, 4.0, 8.0, 16.0, 32.0, 0.07, 0.0, 0.0, -32 * slope, points[0][2]]
+    solution = least_squares(residuals, start, x_scale="jac", xtol=1e-12, ftol=1e-12)
+    if not solution.success:
+        raise RunError(f"DCO fit failed: {solution.message}")
+    params = solution.x
+    if params[6] <= 0 or min(params[:6]) <= 0:
+        raise RunError("the DCO fit gives a code that lowers the frequency")
+    return params
+
 
 def dco_figures(corner):
     values = figures("tuning", corner)
@@ -116,30 +146,24 @@ def dco_figures(corner):
         if match:
             freqs[(int(match.group(1)), int(match.group(2)))] = float(match.group(3)) * 1e9
     needed = [(0, 0)] + [(1 << b, 0) for b in range(6)] + [(code, 16 + n) for n in range(5)]
+    needed += [(62, 0), (63, 0), (63, 32)]
     missing = [key for key in needed if key not in freqs]
     if missing:
         raise RunError(f"tuning at {corner} has no run at (coarse, fine) {missing}")
 
-    points = [(c, f, hz) for (c, f), hz in sorted(freqs.items())]
     shares = tuning.unit_shares([freqs[(code, 16 + n)] for n in range(5)])
-    model = tuning.fit_model(points, shares)
-    cubic = model["cubic"]
-
-    def position(hz):
-        value = 1e18 / hz ** 2
-        return brentq(lambda x: np.polyval(cubic, x / 32) - value, -32.0, 96.0)
-
-    origin = position(freqs[(0, 0)])
-    bits = [position(freqs[(1 << b, 0)]) - origin for b in range(6)]
-
+    params = fit_dco(freqs, shares)
+    bits = [float(w) for w in params[:6]]
+    units = [float(params[6] * share) for share in shares]
+    cubic = [float(c) for c in params[7:]]
     def model_hz(coarse, fine):
-        x = origin + sum(bits[b] for b in range(6) if coarse >> b & 1)
-        x += sum(model["weights"][k % 4] for k in range(fine))
+        x = sum(bits[b] for b in range(6) if coarse >> b & 1)
+        x += sum(units[k % 4] for k in range(fine))
         return 1e9 / np.sqrt(np.polyval(cubic, x / 32))
 
     errors = [model_hz(c, f) - hz for (c, f), hz in freqs.items()]
     return {
-        "cubic": cubic, "origin": origin, "bits": bits, "units": model["weights"],
+        "cubic": cubic, "bits": bits, "units": units,
         "lock_code": code, "runs": len(freqs),
         "fit_error_mhz": float(np.max(np.abs(errors)) / 1e6),
         "coarse_step_mhz": figure(values, "coarse_step_mhz", "tuning", corner),
@@ -206,8 +230,6 @@ def render(dco, tdc, first_edges, sources):
     lines.append("")
     lines += table_function("rnm_cubic", "1/f^2 in 1/GHz^2 against x/32, highest power first",
                             [dco[c]["cubic"] for c in CORNERS])
-    lines += table_function("rnm_origin", "x of coarse 0 fine 0, coarse LSB",
-                            [[dco[c]["origin"]] for c in CORNERS])
     lines += table_function("rnm_bit_weight", "coarse bit weights, coarse LSB",
                             [dco[c]["bits"] for c in CORNERS])
     lines += table_function("rnm_unit_weight", "fine unit of each core, coarse LSB",
@@ -244,7 +266,7 @@ def main():
               + f", units {np.mean(fit['units']):.4f}, fit error {fit['fit_error_mhz']:.2f} MHz, "
               f"thresholds " + " ".join(f"{t:.1f}" for t in tdc[c])
               + ", first edges " + " ".join(f"{t:.0f}" for t in first_edges[c]))
-    print(f"wrote {OUTPUT.relative_to(ROOT)}")
+    print(f"wrote {shown(OUTPUT)}")
     return 0
 
 

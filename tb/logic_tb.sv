@@ -480,7 +480,10 @@ module logic_tb;
     finish_case(ok, record());
   endtask
 
-  // Second review, case 3: div_clk stops in lock, and lock must fall.
+  // Second review, case 3: div_clk stops in lock, and lock must fall within
+  // two 32-cycle activity checks and the synchroniser.
+  localparam int StopLimit = 66;
+
   task automatic div_stop();
     bit ok;
     int stop_cycle;
@@ -496,7 +499,7 @@ module logic_tb;
       if (!lock && drop_cycle < 0) drop_cycle = cycle;
       if (lock && drop_cycle >= 0) drop_cycle = -2;
     end
-    ok = lock_cycle >= 0 && drop_cycle > 0 && drop_cycle - stop_cycle <= 100;
+    ok = lock_cycle >= 0 && drop_cycle > 0 && drop_cycle - stop_cycle <= StopLimit;
     finish_case(ok, $sformatf("lock fell %0d cycles after div_clk stopped, %s",
                               drop_cycle < 0 ? drop_cycle : drop_cycle - stop_cycle, record()));
     halt = 1'b0;
