@@ -5,6 +5,7 @@ points (ngspice has no periodic noise analysis and its devices are silent in tra
 import argparse
 import re
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -24,28 +25,29 @@ F_GUESS = 4.0e9
 
 # KICKS
 # A kick is a 10 ps trapezoid (4 ps edges); its time is its charge centroid. The drain kicks step
-# by a twelfth of a cycle more than SPACING_CYCLES, so that they sweep one cycle. They run first,
-# then the kicks into vt and last those into the gate node t0p. A kick into vt leaves a phase
-# that relaxes with the tap's charge over about 0.8 ns, so those kicks wait 17 cycles, and the
-# two of them have opposite signs to show that they stay linear.
+# by a twelfth of a cycle more than SPACING_CYCLES, so that they sweep one cycle; the kicks into
+# the gate node t0p follow them.
 KICK_EDGE = 4e-12
 KICK_FLAT = 2e-12
 DRAIN_CHARGE = 100e-15
 GATE_CHARGE = 100e-15
-SUPPLY_CHARGE = 1e-12
 DRAIN_KICKS = 12
 GATE_KICKS = 4
-SUPPLY_KICKS = 2
 SPACING_CYCLES = 5
-SUPPLY_SPACING_CYCLES = 20
 SKIP_CYCLES = 3
-SUPPLY_SKIP_CYCLES = 17
-SUPPLY_SPREAD_BOUND = 0.2
 FIRST_KICK_NS = 11.0
 LEAD_NS = 1.5
 DRAIN_HARMONICS = 4
 GATE_HARMONICS = 1
 DRAIN_COIL = 0.4e-9               # Ld/4 of a corner, for the size of the tank's charge swing
+
+# SUPPLY PUSHING
+# Charge kicked into vt leaves a phase of a few mrad that relaxes over about 0.8 ns and is not
+# linear at 1 pC, so the supply's ISF is read as the quasi-static pushing instead: two 50-step
+# runs with PUSH_AMPS added into vt and taken out, read like dco_sim's runs after the bias has
+# settled. Their common drift and the trap method's offset cancel in the difference.
+PUSH_AMPS = 0.6e-3
+PUSH_STEPS_PER_CYCLE = 50
 
 # NOISE
 # the white level is read at the last point of the sweep, 10^9.6 Hz, near the carrier
@@ -240,18 +242,15 @@ def kick_source(name, node, kicks):
 
 
 def kick_plan(first=FIRST_KICK_NS * 1e-9, period=1 / F_GUESS):
-    """{node: [(time, charge, cycles skipped after it)]} of the one kicked run."""
+    """{node: [(time, charge, cycles skipped after it)]} of the kicked run."""
     drain_step = (SPACING_CYCLES + 1.0 / DRAIN_KICKS) * period
     drain = [(first + index * drain_step, DRAIN_CHARGE, SKIP_CYCLES)
              for index in range(DRAIN_KICKS)]
-    supply_first = drain[-1][0] + SPACING_CYCLES * period
-    supply = [(supply_first + index * SUPPLY_SPACING_CYCLES * period,
-               SUPPLY_CHARGE * (-1) ** index, SUPPLY_SKIP_CYCLES) for index in range(SUPPLY_KICKS)]
-    gate_first = supply[-1][0] + SUPPLY_SPACING_CYCLES * period
+    gate_first = drain[-1][0] + (SPACING_CYCLES + 0.5) * period
     gate_step = (SPACING_CYCLES + 1.0 / GATE_KICKS) * period
     gate = [(gate_first + index * gate_step, GATE_CHARGE, SKIP_CYCLES)
             for index in range(GATE_KICKS)]
-    return {"xdco.d0p": drain, "xdco.vt": supply, "t0p": gate}
+    return {"xdco.d0p": drain, "t0p": gate}
 
 
 def run_length(plan):
@@ -336,6 +335,51 @@ def read_binary_raw(path):
         raise spicerun.SimulationError(f"{path}: {len(body)} bytes for {count} x {points} values")
     table = np.frombuffer(body, dtype="<f8").reshape(points, count)
     return {name: table[:, index].copy() for index, name in enumerate(names)}
+
+
+def push_run(coarse, fine, amps, tag):
+    """Frequency (Hz) and supply current (A) of one 50-step run with amps added into vt, read over
+    dco_sim's window after the project's settling rule."""
+    body = dco_sim.deck_body(coarse, fine, dco_sim.STOP_NS, dco_sim.WINDOW_NS,
+                             steps_per_cycle=PUSH_STEPS_PER_CYCLE, f_guess=F_GUESS, stress=False,
+                             tag=tag, settle_probe=True)
+    line = f"* a steady current into vt, the stimulus of the pushing\nIpush 0 xdco.vt DC {amps:.6g}"
+    body = body.replace(".control", line + "\n\n.control", 1)
+    spicerun.run(body, tag, parents=dco_sim.PARENTS)
+    folder = spicerun.workdir(tag)
+    taps = dco_sim.read_vectors(folder / f"{tag}_taps.txt")
+    bias = dco_sim.read_vectors(folder / f"{tag}_bias.txt")
+    if "frequency" not in bias or "zbias" not in bias:
+        raise spicerun.SimulationError(f"{tag}: no bias impedance in the AC run")
+    tau = dco_sim.bias_time_constant(bias["frequency"], bias["zbias"])
+    time = taps["time"]
+    swing = taps["v(t0p)"] - taps["v(t0n)"]
+    start = (dco_sim.STOP_NS - dco_sim.WINDOW_NS) * 1e-9
+    risen = dco_sim.swing_rise_at(time, swing, start)
+    if dco_sim.amplitude_settled_at(time, swing, start) > start:
+        raise spicerun.SimulationError(f"{tag}: the swing settles inside the window")
+    if start - risen < dco_sim.BIAS_TAUS * tau:
+        raise spicerun.SimulationError(f"{tag}: the window opens before the bias has settled")
+    inside = time >= start
+    return (dco_sim.crossing_frequency(time[inside], swing[inside]),
+            -float(np.mean(taps["i(vddo)"][inside])))
+
+
+def pushing(coarse, fine, tag):
+    """Frequency pushing by a current into vt (Hz/A) from one run with PUSH_AMPS in and one with
+    it out, and the mean ISF at vt (rad/C) that it gives."""
+    up, current_up = push_run(coarse, fine, PUSH_AMPS, f"{tag}_up")
+    down, current_down = push_run(coarse, fine, -PUSH_AMPS, f"{tag}_down")
+    slope = pushing_slope(up, down, PUSH_AMPS)
+    return {"hz_per_amp": slope, "isf": 2 * np.pi * slope, "freq_up_hz": up,
+            "freq_down_hz": down, "source_current_a": 0.5 * (current_up + current_down)}
+
+
+def pushing_slope(freq_up, freq_down, amps):
+    values = np.array([freq_up, freq_down, amps], dtype=float)
+    if not np.all(np.isfinite(values)) or amps <= 0 or min(freq_up, freq_down) <= 0:
+        raise spicerun.SimulationError(f"pushing needs two positive frequencies: {values}")
+    return (freq_up - freq_down) / (2 * amps)
 
 
 def port_signal(vectors):
@@ -663,7 +707,8 @@ def at_offset(curve, offset):
 def measure(coarse=None, fine=FINE, name="pn"):
     """Phase noise of the DCO at the corner that spicerun.corner() gives, by source.
 
-    One kicked transient runs at STEPS_PER_CYCLE, then one .noise deck. Returns
+    One kicked transient runs at STEPS_PER_CYCLE beside the two pushing runs, then one .noise
+    deck. Returns
     offset_hz, total_dbc_hz and by_source (dBc/Hz at each offset), l1mhz_dbc and l10mhz_dbc,
     the same by source at 1 and 10 MHz, freq_hz, swing_v, isf (phase grid and the ISFs in rad/C),
     kick (sizes), checks and runs (ngspice's points and seconds). Every figure is an estimate from
@@ -675,30 +720,27 @@ def measure(coarse=None, fine=FINE, name="pn"):
             raise spicerun.SimulationError(f"no lock code for corner {corner['name']}")
         coarse = LOCK_CODES[corner["name"]]
     plan = kick_plan()
-    vectors = run_kicked(coarse, fine, plan, f"{name}_kicks")
-    result = analyse(vectors, plan, f"{name}_noise")
+    with ThreadPoolExecutor(2) as pool:
+        kicked = pool.submit(run_kicked, coarse, fine, plan, f"{name}_kicks")
+        pushed = pool.submit(pushing, coarse, fine, f"{name}_push")
+        vectors, push = kicked.result(), pushed.result()
+    result = analyse(vectors, plan, push, f"{name}_noise")
     result.update(corner=corner["name"], coarse=coarse, fine=fine)
     return result
 
 
-def analyse(vectors, plan, noise_tag):
-    """The phase noise by source from one kicked run and the noise deck that it sets up."""
+def analyse(vectors, plan, push, noise_tag):
+    """The phase noise by source from the kicked run, the pushing and the noise deck that they
+    set up."""
     samples, checks = read_kicks(vectors, plan)
     drain = isf_fit(*samples["xdco.d0p"], harmonics=DRAIN_HARMONICS)
     gate = isf_fit(*samples["t0p"], harmonics=GATE_HARMONICS)
-    supply_values = samples["xdco.vt"][1]
-    supply_spread = float(np.ptp(supply_values) / abs(np.mean(supply_values)))
-    if supply_spread > SUPPLY_SPREAD_BOUND:
-        raise spicerun.SimulationError(
-            f"the kicks into vt disagree by {supply_spread:.0%}: {supply_values}")
-    checks["supply_spread"] = supply_spread
-
     first_kick = plan["xdco.d0p"][0][0]
     instants, period = cycle_instants(vectors, first_kick)
     start = instants[0]
     theta = 2 * np.pi * (instants - start) / period
     isf = {"drain": isf_eval(drain, theta), "drain_opposite": isf_eval(drain, theta + np.pi),
-           "supply": np.full(theta.size, float(np.mean(supply_values)))}
+           "supply": np.full(theta.size, push["isf"])}
     devices = noisy_devices()
     densities = run_noise(devices, vectors, instants, noise_tag)
     sources = by_source(isf, densities, devices, vectors, start, period)
@@ -718,13 +760,13 @@ def analyse(vectors, plan, noise_tag):
         "by_source_1mhz": {key: at_offset(curve, 1e6) for key, curve in sources.items()},
         "by_source_10mhz": {key: at_offset(curve, 10e6) for key, curve in sources.items()},
         "isf": {"phase": grid, "drain": isf_eval(drain, grid), "gate": isf_eval(gate, grid),
-                "supply_mean": float(np.mean(supply_values)),
-                "supply_samples": supply_values, "drain_samples": samples["xdco.d0p"],
+                "supply_mean": push["isf"], "drain_samples": samples["xdco.d0p"],
                 "gate_samples": samples["t0p"],
                 "drain_fit_rms": float(np.sqrt(np.mean((drain_fit - samples["xdco.d0p"][1]) ** 2))),
                 "gate_projected_rms": float(np.sqrt(np.mean(isf_eval(drain, grid) ** 2))
                                             * gate_node / node)},
-        "kick": {"drain_c": DRAIN_CHARGE, "gate_c": GATE_CHARGE, "supply_c": SUPPLY_CHARGE,
+        "pushing": push,
+        "kick": {"drain_c": DRAIN_CHARGE, "gate_c": GATE_CHARGE,
                  "swing_charge_c": swing_charge,
                  "largest_step_rad": float(np.max(np.abs(samples["xdco.d0p"][1])) * DRAIN_CHARGE)},
         "checks": checks,
@@ -782,6 +824,7 @@ def main():
     print(f"pn_isf_gate_rms = {np.sqrt(np.mean(isf['gate'][:-1] ** 2)):.4e}")
     print(f"pn_isf_gate_projected_rms = {isf['gate_projected_rms']:.4e}")
     print(f"pn_isf_supply_mean = {isf['supply_mean']:.4e}")
+    print(f"pn_pushing_mhz_per_ma = {result['pushing']['hz_per_amp'] / 1e9:.4f}")
     print(f"pn_kick_share = {result['kick']['drain_c'] / result['kick']['swing_charge_c']:.4f}")
     for figure, value in result["checks"].items():
         print(f"pn_{figure} = {value:.6g}")
