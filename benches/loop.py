@@ -32,6 +32,8 @@ CYCLES = 10
 SIGN_MARGIN_PS = 6.0           # codes are judged where the phase error is larger than this
 LOCK_BOUND_PS = 16.0           # in lock before the step: within two nominal TDC steps
 CORRECTION_RANGE = (0.5, 1.5)  # measured over expected change of the div_clk period
+FAST_EDGES = 6                 # reference edges 2 ns apart while the logic counts to the restart
+FAST_SPACING = 2e-9
 
 # SETTLING RUN
 RESET_TIME = 20e-9
@@ -43,7 +45,8 @@ SETTLE_BOUND = 1               # abs(code) in lock
 HOLD_CYCLES = 64
 SETTLE_OPTIONS = "method=trap"  # reltol at its default of 1e-3, as in the TDC bench
 SETTLE_MAX_STEP = 400e-12
-ENABLE_AFTER_BIAS = 10         # reference edges from the release to the enable, bias wait aside
+ENABLE_AFTER_BIAS = 6          # rising edges from the release to the enable, bias wait aside (RESTART_CYCLES 1)
+RESTART_CYCLES = 1             # DivResetCycles of both runs
 BEHAVIOURAL_TDC_STEP_PS = 8.0  # for the loop closed on behavioural blocks alone
 
 PROGRESS = threading.Lock()
@@ -218,7 +221,7 @@ def enable_cycles():
     return ENABLE_AFTER_BIAS + BIAS_WAIT
 
 
-def settle(fit, tdc="transistor", name="settle", options=None):
+def settle(fit, tdc="transistor", name="settle", options=None, max_step=None):
     """Behavioural DCO and divider, TDC on transistors (or behavioural), logic in d_cosim.
 
     The run starts with the DCO OFFSET_HZ off the preset's lock point and
@@ -227,13 +230,14 @@ def settle(fit, tdc="transistor", name="settle", options=None):
     folder = spicerun.workdir(name)
     preset = preset_code(fit)
     integrator_lsb = int(round(preset * 2 ** decks.FRACTION_BITS))
-    model_line = decks.compile_logic(folder, fit["coarse"], integrator_lsb, bias_wait=BIAS_WAIT)
+    model_line = decks.compile_logic(folder, fit["coarse"], integrator_lsb, bias_wait=BIAS_WAIT,
+                                     reset_cycles=RESTART_CYCLES)
 
     reference_delay = 1e-9
     offset_ps = fit["divider_delay_s"] * 1e12 - reference_delay * 1e12
     # Until the enable the fine register holds the preset's whole units, so
     # the phase drifts; the start is set back by that drift.
-    enable_time = reference_delay + (int(RESET_TIME / PERIOD) + 1 + enable_cycles()) * PERIOD
+    enable_time = reference_delay + (int(RESET_TIME / PERIOD) + enable_cycles()) * PERIOD
     before_hz = fit["f_zero_hz"] + fit["hz_per_unit"] * int(preset) + OFFSET_HZ
     drift_ps = (before_hz / decks.TARGET_HZ - 1) * enable_time * 1e12
     lead0 = offset_ps - PHASE_ERROR_PS - drift_ps
@@ -253,7 +257,7 @@ vvdd vdd 0 {{vdd}}
 .control
 set wr_singlescale
 set wr_vecnames
-tran 50p {stop} 0 {SETTLE_MAX_STEP}
+tran 50p {stop} 0 {max_step or SETTLE_MAX_STEP}
 wrdata {name}.dat v(ref_clk) v(div_clk) v(code) v(integ) v(fine_count) v(lead) v(loop_enable)
 rusage all
 echo settle_done = 1
@@ -313,7 +317,8 @@ def judge_settling(run):
 def transistor_deck(fit, integrator, edges, stop, name):
     folder = spicerun.workdir(name)
     integrator_lsb = int(round(integrator * 2 ** decks.FRACTION_BITS))
-    model_line = decks.compile_logic(folder, fit["coarse"], integrator_lsb, bias_wait=1, reset_cycles=1)
+    model_line = decks.compile_logic(folder, fit["coarse"], integrator_lsb, bias_wait=BIAS_WAIT,
+                                     reset_cycles=RESTART_CYCLES)
     step = 1 / (decks.TARGET_HZ * 50)
     body = [decks.reference_pwl(edges, stop),
             decks.transistor_loop(fit["coarse"], int(integrator)),
@@ -353,6 +358,18 @@ def first_div_edge(probe, vdd):
     return float(div_edges[0]), float(np.mean(pin_edges[:count] - source_edges[:count]))
 
 
+def reference_grid(count):
+    """Reference edges for the transistor runs.
+
+    Up to the divider restart the logic only counts reference edges, so the
+    first FAST_EDGES come 2 ns apart; that shortens both runs by about 30 ns
+    of the most costly deck. The bias settles in under 10 ns (five of its
+    time constants at ss) and the DCO is read from the first div_clk edge on."""
+    fast = 1e-9 + np.arange(FAST_EDGES) * FAST_SPACING
+    regular = fast[-1] + np.arange(1, count + 1) * PERIOD
+    return np.concatenate([fast, regular])
+
+
 def transistor_cycles(fit, integrator):
     """Ten reference cycles with every analog block on transistors, started in lock.
 
@@ -360,8 +377,9 @@ def transistor_cycles(fit, integrator):
     second run places the reference edges on it, then makes div_clk late by
     PHASE_STEP_PS from comparison STEP_AT on."""
     vdd = spicerun.corner()["vdd"]
-    grid = 1e-9 + np.arange(40) * PERIOD
-    probe = timed("probe", transistor_deck, fit, integrator, grid, 5.5 * PERIOD, "cycles_probe")
+    grid = reference_grid(4)
+    probe = timed("probe", transistor_deck, fit, integrator, grid, grid[FAST_EDGES - 1] + 1.75 * PERIOD,
+                  "cycles_probe")
     first, buffer_delay = first_div_edge(probe, vdd)
 
     comparisons = np.arange(CYCLES + 1)
@@ -509,7 +527,7 @@ def plot_settling(run, path, corner):
 
 
 # BENCHES
-def simulate_loop(threads, fit_file, settle_only, settle_options):
+def simulate_loop(threads, fit_file, settle_only, settle_options, cycles_only=False, settle_max_step=None):
     # The settling run and the ten cycles are independent, so they run side
     # by side once the DCO and divider are fitted; the ten cycles start from
     # the fitted preset, which is the lock point of the fit.
@@ -518,16 +536,28 @@ def simulate_loop(threads, fit_file, settle_only, settle_options):
             fit, lane_jobs = json.loads(Path(fit_file).read_text()), {}
         else:
             fit, lane_jobs = measure_blocks(pool, lane, noise=False)
-        settling = pool.submit(timed, "settling run", settle, fit, options=settle_options)
+        settling = None if cycles_only else pool.submit(timed, "settling run", settle, fit,
+                                                        options=settle_options, max_step=settle_max_step)
         if not settle_only:
             second = pool if threads - 1 >= 2 else lane
             cycling = second.submit(transistor_cycles, fit, preset_code(fit))
         add_lane(fit, lane_jobs)
         (spicerun.workdir(".") / "fit.json").write_text(json.dumps(fit, indent=1))
         print_fit(fit)
-        settled = settling.result()
+        settled = None if cycles_only else settling.result()
         cycles = None if settle_only else cycling.result()
     return fit, settled, cycles
+
+
+def print_cycles(cycles):
+    print("cycle_errors_ps: " + " ".join(f"{e:.1f}" for e in cycles["errors_ps"]))
+    print("cycle_codes: " + " ".join(str(c) for c in cycles["codes"]))
+    print("cycle_periods_ns: " + " ".join(f"{p:.5f}" for p in cycles["periods_ns"]))
+    print(f"sign_faults = {cycles['sign_faults']}")
+    print(f"start_lock_fault = {cycles['lock_fault']}")
+    print(f"correction_ratio = {cycles['correction_ratio']:.3f}")
+    print(f"correction_fault = {cycles['correction_fault']}")
+    print(f"power_mw = {cycles['power_mw']:.2f}")
 
 
 def print_model(figures):
@@ -554,7 +584,8 @@ def print_fit(fit):
     print("fit_thresholds_ps: " + " ".join(f"{t:.2f}" for t in fit["thresholds_ps"]))
 
 
-def loop_bench(plot, threads, fit_file=None, settle_only=False, settle_options=None, reread=False):
+def loop_bench(plot, threads, fit_file=None, settle_only=False, settle_options=None, reread=False,
+               cycles_only=False, settle_max_step=None):
     if reread:
         fit = json.loads((spicerun.workdir(".") / "fit.json").read_text())
         settled = read_settling(spicerun.workdir("settle") / "settle.dat", spicerun.corner()["vdd"])
@@ -562,7 +593,11 @@ def loop_bench(plot, threads, fit_file=None, settle_only=False, settle_options=N
         cycles = None if settle_only else reread_cycles(fit)
         print_fit(fit)
     else:
-        fit, settled, cycles = simulate_loop(threads, fit_file, settle_only, settle_options)
+        fit, settled, cycles = simulate_loop(threads, fit_file, settle_only, settle_options, cycles_only,
+                                             settle_max_step)
+    if cycles_only:
+        print_cycles(cycles)
+        return
 
     settle_faults, report = judge_settling(settled)
     for key, value in report.items():
@@ -576,18 +611,11 @@ def loop_bench(plot, threads, fit_file=None, settle_only=False, settle_options=N
         print(f"model_error_settling_pct = {compare_settling(fit, settled):.2f}")
         return
 
-    print("cycle_errors_ps: " + " ".join(f"{e:.1f}" for e in cycles["errors_ps"]))
-    print("cycle_codes: " + " ".join(str(c) for c in cycles["codes"]))
-    print("cycle_periods_ns: " + " ".join(f"{p:.5f}" for p in cycles["periods_ns"]))
+    print_cycles(cycles)
     print(f"count_errors = {cycles['count_errors'] + fit['divider_count_errors']}")
-    print(f"sign_faults = {cycles['sign_faults']}")
-    print(f"start_lock_fault = {cycles['lock_fault']}")
-    print(f"correction_ratio = {cycles['correction_ratio']:.3f}")
-    print(f"correction_fault = {cycles['correction_fault']}")
     faults = (settle_faults + cycles["count_errors"] + fit["divider_count_errors"]
               + cycles["sign_faults"] + cycles["lock_fault"] + cycles["correction_fault"])
     print(f"lock_faults = {faults}")
-    print(f"power_mw = {cycles['power_mw']:.2f}")
 
     settling_error = compare_settling(fit, settled)
     print(f"model_error_settling_pct = {settling_error:.2f}")
@@ -604,6 +632,8 @@ def main():
     parser.add_argument("--fit", help="fit.json of an earlier loop bench run, in place of the fit")
     parser.add_argument("--settle-only", action="store_true", help="the settling run and its comparison alone")
     parser.add_argument("--settle-options", help="ngspice options of the settling run")
+    parser.add_argument("--settle-max-step", type=float, help="largest time step of the settling run (s)")
+    parser.add_argument("--cycles-only", action="store_true", help="the ten transistor cycles alone")
     parser.add_argument("--reread", action="store_true",
                         help="judge again the data that a loop bench run left in its folder")
     args = parser.parse_args()
@@ -613,7 +643,8 @@ def main():
     if args.bench == "model":
         model_bench(args.threads)
     else:
-        loop_bench(args.plot, args.threads, args.fit, args.settle_only, args.settle_options, args.reread)
+        loop_bench(args.plot, args.threads, args.fit, args.settle_only, args.settle_options, args.reread,
+                   args.cycles_only, args.settle_max_step)
     children = os.times()
     print(f"cpu_minutes = {(children.children_user + children.children_system) / 60:.1f}")
     progress(f"{args.bench} bench done")

@@ -134,16 +134,23 @@ def capture_loads(supply):
 
 
 def reference_pwl(rising_edges, stop, edge_s=50e-12):
-    """Reference clock with rising edges at the given times and a falling edge half a period later."""
+    """Reference clock with rising edges at the given times.
+
+    Each falling edge comes half a period later, or halfway to the next
+    rising edge where that is sooner."""
     points = ["0 0"]
     half = 0.5 / REFERENCE_HZ
-    for rise in rising_edges:
-        if rise + half > stop:
+    edges = list(rising_edges)
+    for index, rise in enumerate(edges):
+        width = half
+        if index + 1 < len(edges):
+            width = min(half, 0.5 * (edges[index + 1] - rise))
+        if rise + width > stop:
             break
         points.append(f"{rise - edge_s / 2:.6e} 0")
         points.append(f"{rise + edge_s / 2:.6e} {{vdd}}")
-        points.append(f"{rise + half - edge_s / 2:.6e} {{vdd}}")
-        points.append(f"{rise + half + edge_s / 2:.6e} 0")
+        points.append(f"{rise + width - edge_s / 2:.6e} {{vdd}}")
+        points.append(f"{rise + width + edge_s / 2:.6e} 0")
     return "vref ref_src 0 pwl(" + " ".join(points) + ")\n"
 
 
