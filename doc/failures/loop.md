@@ -25,3 +25,11 @@ Seen in the first ten-cycle run with every block on transistors (loop bench at t
 Cause: the logic's outputs in d_cosim are undefined at the operating point, so the code pins started at mid-rail. The banks' switch nodes took their operating point there and, once the codes settled, recovered through their bias resistors over more than 100 ns with the switches partly on, which adds loss and capacitance. A deck with the same cells and the codes set by resistors ran at 3.9997 GHz with 0.73 V, and the same logic-driven deck with the code pins held at the preset during the operating point ran at 4.0000 GHz with 0.73 V (15 ns runs at tt, plain ngspice).
 
 Fix: the bench holds the code pins and div_rst at the preset levels during the operating point. The checks now also require the loop to be in lock before the phase step (error within 16 ps) and the phase error to shrink after it. The slow recovery of the banks from a mid-rail code is a property of the DCO that a power-up with undefined codes would show, and it stays in the open items with the start-up bench.
+
+## No div_clk edge in the probe after the new sequencer
+
+Seen in the first loop bench run at tt after the sequencer landed (schematic, `python3 benches/loop.py --bench loop --threads 2`): the probe of the ten transistor cycles ran 44 ns and found no div_clk edge, so the bench stopped with an error after 19 minutes.
+
+Cause: the sequencer now passes through a bias wait and a restart state, and the settling run's logic was still built with four restart cycles. In manual mode with one bias-wait cycle and one restart cycle, div_rst falls on the fifth rising reference edge after the release of rst_n and the loop enable rises on the seventh (Icarus run of the wrapper), so the first div_clk edge came after the probe had ended.
+
+Fix: both runs build the logic with one bias-wait and one restart cycle. The transistor runs reach the restart on six reference edges 2 ns apart, after which the edges are 8 ns apart, so the first div_clk edge comes near 19 ns and the probe runs 25 ns. The logic only counts those edges, and the bias has settled by then (five time constants are under 10 ns at ss). The settling run reads the loop enable from the logic (dstate) rather than counting edges.
