@@ -43,8 +43,9 @@ into div_clk edges, delayed by the fitted divider delay. Both clocks reach the
 transistor TDC through kit inverters with 3 fF of wire, the TDC outputs carry
 the capture flops' load, and div_clk also reaches the logic.
 
-The logic leaves reset in manual mode with the fitted coarse code and the
-integrator preset on the fitted lock point. The DCO runs 1.0 MHz slow against
+The logic leaves reset in manual mode with the fitted coarse code, the
+integrator preset on the fitted lock point, one bias-wait cycle and one
+restart cycle. The DCO runs 1.0 MHz slow against
 that point, and the start phase is chosen so that div_clk is about 40 ps late
 when the loop enable rises. The run goes on for 200 comparisons after the
 enable. Comparison 0 is the reference edge at which the enable rises, whose
@@ -65,8 +66,11 @@ Every analog block is on transistors (bomrell_analog with the bias block, the
 DCO, the divider chain, the TDC and the output buffer into the serializer pin
 load), and the logic drives the codes through kit buffers. The logic starts
 from the fitted coarse code and preset, and the code pins are held at the
-preset through the operating point. A probe run finds the first div_clk edge
-after the divider restart, and the reference edges of the second run are
+preset through the operating point. Until the divider restart the logic only
+counts reference edges, so the first six come 2 ns apart and the rest 8 ns
+apart. div_rst then falls on the fifth edge after the release of rst_n (11 ns),
+and the first div_clk edge comes near 19 ns, when the bias has settled. A probe
+run of 25 ns finds that edge, and the reference edges of the second run are
 placed on it, so the start in lock holds by construction. From comparison 4 on
 the reference edges come 20 ps early, which makes div_clk 20 ps late.
 
