@@ -248,3 +248,39 @@ def test_edge_moved_by_the_pulse_itself_is_left_out():
     rise, fall = phase_noise.edges(time, signal)
     steps, _, _ = phase_noise.phase_steps(rise, fall, kicks)
     assert np.allclose(steps, [0.01, -0.01], atol=3e-4)
+
+
+# PUSHING
+
+def test_pushing_slope_and_its_sign():
+    assert phase_noise.pushing_slope(4.0006e9, 3.9994e9, 0.6e-3) == pytest.approx(1e9)
+    assert phase_noise.pushing_slope(3.9994e9, 4.0006e9, 0.6e-3) == pytest.approx(-1e9)
+
+
+def test_pushing_refuses_garbled_input():
+    for args in ((np.nan, 4e9, 1e-3), (4e9, 4e9, 0.0), (4e9, -4e9, 1e-3)):
+        with pytest.raises(spicerun.SimulationError):
+            phase_noise.pushing_slope(*args)
+
+
+# PLAN AND PROJECTION
+
+def test_drain_kicks_sweep_one_cycle():
+    plan = phase_noise.kick_plan()
+    times = np.array([kick[0] for kick in plan["xdco.d0p"]])
+    phases = np.sort((times * phase_noise.F_GUESS % 1) * 2 * np.pi)
+    gaps = np.diff(np.concatenate([phases, [phases[0] + 2 * np.pi]]))
+    assert gaps.max() < np.pi / phase_noise.DRAIN_HARMONICS
+    assert all(kick[1] > 0 for kick in plan["xdco.d0p"])
+
+
+def test_fundamental_of_a_node_difference():
+    time = np.linspace(0, 2e-9, 4001)
+    vectors = {"time": time, "v(a)": 0.6 + 0.3 * np.sin(2 * np.pi * FREQ * time),
+               "v(b)": 0.6 - 0.1 * np.sin(2 * np.pi * FREQ * time)}
+    value = phase_noise.fundamental(vectors, "a", "b", 0.5e-9, PERIOD)
+    assert abs(value) == pytest.approx(0.4, rel=1e-3)
+    assert abs(phase_noise.fundamental(vectors, "a", None, 0.5e-9, PERIOD)) == pytest.approx(
+        0.3, rel=1e-3)
+    with pytest.raises(spicerun.SimulationError):
+        phase_noise.fundamental(vectors, "a", "missing", 0.5e-9, PERIOD)
