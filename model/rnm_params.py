@@ -184,10 +184,13 @@ def tdc_figures(corner):
 
 
 def divider_figures(corner):
+    """The chain's div_clk period, checked against the ratio at the bench's drive (the DCO's top
+    frequency times 1.05 where the bench prints it, else its fixed 4.8 GHz)."""
     values = figures("divider", corner)
     errors = figure(values, "count_errors", "divider", corner)
     period = figure(values, "period_ns", "divider", corner)
-    expected = DIVIDE_RATIO / DIVIDER_TEST_HZ * 1e9
+    drive = values.get("drive_ghz", DIVIDER_TEST_HZ / 1e9) * 1e9
+    expected = DIVIDE_RATIO / drive * 1e9
     if errors != 0 or abs(period / expected - 1) > 0.01:
         raise RunError(f"divider at {corner} does not divide by {DIVIDE_RATIO}: "
                        f"{errors:g} count errors, period {period:g} ns")

@@ -444,14 +444,17 @@ module logic_tb;
   endtask
 
   // Second review, case 1: drift through the carry at 31/32 and the next step,
-  // with bit 5 heavy and bits 0 to 4 light by 0.1 LSB each.
+  // with bit 5 heavy and bits 0 to 4 light by 0.1 LSB each. +lower_error=N
+  // sets the lower bits' error in thousandths of an LSB, to find the margin.
   task automatic handover_carry();
     bit ok;
     int start_coarse;
+    int lower_error;
+    if (!$value$plusargs("lower_error=%d", lower_error)) lower_error = 100;
     start_case("handover_carry", Tt, 0, 0.0);
     trace_handovers = 1'b1;
     u_dco.set_weight_error(5, 0.1);
-    for (int b = 0; b < 5; b++) u_dco.set_weight_error(b, -0.1);
+    for (int b = 0; b < 5; b++) u_dco.set_weight_error(b, -lower_error / 1000.0);
     u_dco.set_offset(offset_for(31, 20.0));
     wait_lock(LockLimit);
     cycles(200);
