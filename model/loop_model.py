@@ -405,7 +405,12 @@ def probe_frequencies(cycles, low=0.2e6, high=40e6, points=18):
 
 
 def transfer(parameters, fraction, amplitude_ps, frequencies, seed=None, cycles=8192, warm=1024):
-    """|H| of the jitter transfer at each probe frequency, from a sinusoidal reference phase."""
+    """Complex jitter transfer at each probe frequency, from a sinusoidal reference phase.
+
+    The output is the DCO's whole phase at the reference edges, noise
+    included, because the loop removes the noise in band and the estimate's
+    variance is then lowest.
+    """
     p, units = at_fraction(parameters, fraction)
     total = warm + cycles
     noise = None if seed is None else dco_noise(p, total, 1, seed)
@@ -414,11 +419,9 @@ def transfer(parameters, fraction, amplitude_ps, frequencies, seed=None, cycles=
     for f in frequencies:
         probe = amplitude_ps * 1e-12 * np.sin(2 * np.pi * f * k * PERIOD)
         run = simulate(p, total, locked_logic(p, units), reference_s=probe, noise_s=noise)
-        # The DCO's own noise is independent of the probe, so it is left out
-        # of the output to keep the estimate's variance down.
+        output = run["x"][:-1] if noise is None else run["x"][:-1] + noise[:total]
         tone = np.exp(-2j * np.pi * f * k[warm:] * PERIOD)
-        output = np.sum((run["x"][warm:-1] - np.mean(run["x"][warm:-1])) * tone)
-        gains.append(abs(output / np.sum(probe[warm:] * tone)))
+        gains.append(np.sum((output[warm:] - np.mean(output[warm:])) * tone) / np.sum(probe[warm:] * tone))
     return np.array(gains)
 
 
@@ -534,8 +537,8 @@ def probe_figures(parameters, amplitude_ps, seeds, frequencies, fractions=FRACTI
     """Worst bandwidth (farthest outside or nearest a limit of 1 to 5 MHz) and peaking over the fractions."""
     bandwidths, peakings = [], []
     for fraction in fractions:
-        gains = np.mean([transfer(parameters, fraction, amplitude_ps, frequencies, seed=seed)
-                         for seed in seeds], axis=0)
+        gains = np.abs(np.mean([transfer(parameters, fraction, amplitude_ps, frequencies, seed=seed)
+                                for seed in seeds], axis=0))
         bandwidth, peaking = bandwidth_and_peaking(frequencies, gains)
         bandwidths.append(bandwidth)
         peakings.append(peaking)

@@ -179,3 +179,14 @@ def test_blocks_with_garbled_thresholds_are_refused():
     del blocks["f16_hz"]
     with pytest.raises(KeyError):
         lm.parameters_from_blocks(blocks)
+
+
+def test_probe_is_followed_in_band_and_filtered_out_of_it():
+    # The DCO's noise makes the bang-bang loop act near its linear gain. A
+    # probe scaled wrong by 2 would read 6 dB, and a sign error would read a
+    # gain near -1 at low frequency.
+    p = dataclasses.replace(lm.LoopParameters(), white_fm=10 ** -11.5 * 1e12)
+    frequencies = lm.probe_frequencies(8192)[[2, 17]]
+    gains = lm.transfer(p, 0.25, 0.5, frequencies, seed=1)
+    assert abs(gains[0] - 1.0) < 0.2
+    assert abs(gains[1]) < 0.5
