@@ -24,6 +24,8 @@ THREADS = int(os.environ.get("BOMRELL_THREADS", 3))  # ngspice runs at once in o
 # FIT
 FIT_TRIES = 4                  # coarse codes tried at most before the fine runs
 FINE_LOW, FINE_HIGH = 8, 24
+DIVIDER_READ = 6e-9            # first div_clk edge read; the reset is released at 2 ns
+DIVIDER_STOP = 30e-9
 
 # TEN TRANSISTOR CYCLES
 PHASE_STEP_PS = 20.0           # div_clk made late by this from comparison STEP_AT on
@@ -141,12 +143,12 @@ def fit_dco(pool):
 def fit_divider():
     """Count and delay of the divider chain on transistors, from a 4.0 GHz drive."""
     name = "fit_divider"
-    body = decks.divider_delay_deck(decks.TARGET_HZ) + """
+    body = decks.divider_delay_deck(decks.TARGET_HZ) + f"""
 .option method=trap
 .control
 set wr_singlescale
 set wr_vecnames
-tran 5p 48n 0 5p
+tran 5p {DIVIDER_STOP} 0 5p
 wrdata fit_divider.dat v(inp) v(inn) v(div_clk)
 echo divider_done = 1
 .endc
@@ -159,7 +161,7 @@ echo divider_done = 1
     vdd = spicerun.corner()["vdd"]
     div_edges = measure.crossings(time_axis, div, vdd / 2, "rise")
     drive_edges = measure.crossings(time_axis, drive, 0.0, "rise")
-    div_edges = div_edges[div_edges > 20e-9]
+    div_edges = div_edges[div_edges > DIVIDER_READ]
     if div_edges.size < 3:
         raise spicerun.SimulationError("divider gave fewer than three edges")
     counts = measure.cycles_between(drive_edges, div_edges)
@@ -168,17 +170,20 @@ echo divider_done = 1
             "divider_count_errors": int(np.sum(counts != decks.RATIO))}
 
 
-def measure_blocks(pool, lane, noise):
+def measure_blocks(pool, lane, model):
     """Block figures at the corner: the DCO and divider fit on the pool, the rest on the lane.
 
-    Returns the fit once the DCO and divider are in, and the lane's futures,
-    which the caller adds with add_lane()."""
+    Only the model bench runs the restart deck and the phase noise, which the
+    model's lock and jitter figures need and its trajectories do not. Returns
+    the fit once the DCO and divider are in, and the lane's futures, which
+    the caller adds with add_lane()."""
     divider = pool.submit(timed, "divider fit", fit_divider)
-    lane_jobs = {"thresholds_ps": lane.submit(timed, "tdc thresholds", tdc_thresholds),
-                 "restart_error_ps": lane.submit(timed, "divider restart", restart_error_ps)}
+    lane_jobs = {"thresholds_ps": lane.submit(timed, "tdc thresholds", tdc_thresholds)}
+    if model:
+        lane_jobs["restart_error_ps"] = lane.submit(timed, "divider restart", restart_error_ps)
     fit = fit_dco(pool)
     fit.update(divider.result())
-    if noise:
+    if model:
         lane_jobs["phase_noise"] = pool.submit(timed, "phase noise", phase_noise_curve, fit["coarse"])
     return fit, lane_jobs
 
@@ -198,10 +203,14 @@ def add_lane(fit, lane_jobs):
 
 
 def model_blocks(fit):
+    import loop_model
+    # The loop bench does not run the restart deck: its trajectories start
+    # after the restart, so the model's default stands in there.
+    restart = fit.get("restart_error_ps", loop_model.LoopParameters().restart_error_ps)
     blocks = {"fine_hz_per_unit": fit["hz_per_unit"], "coarse_step_hz": fit["coarse_step_hz"],
               "f16_hz": fit["f16_hz"], "coarse_lock_code": fit["coarse"],
               "thresholds_ps": fit["thresholds_ps"], "divider_delay_s": fit["divider_delay_s"],
-              "restart_error_ps": fit["restart_error_ps"]}
+              "restart_error_ps": restart}
     if "phase_noise" in fit:
         blocks["phase_noise"] = fit["phase_noise"]
     return blocks
@@ -535,7 +544,7 @@ def simulate_loop(threads, fit_file, settle_only, settle_options, cycles_only=Fa
         if fit_file:
             fit, lane_jobs = json.loads(Path(fit_file).read_text()), {}
         else:
-            fit, lane_jobs = measure_blocks(pool, lane, noise=False)
+            fit, lane_jobs = measure_blocks(pool, lane, model=False)
         settling = None if cycles_only else pool.submit(timed, "settling run", settle, fit,
                                                         options=settle_options, max_step=settle_max_step)
         if not settle_only:
@@ -568,7 +577,7 @@ def print_model(figures):
 def model_bench(threads):
     import loop_model
     with ThreadPoolExecutor(max_workers=threads - 1) as pool, ThreadPoolExecutor(max_workers=1) as lane:
-        fit = add_lane(*measure_blocks(pool, lane, noise=True))
+        fit = add_lane(*measure_blocks(pool, lane, model=True))
     print_fit(fit)
     figures = timed("loop model", loop_model.run, model_blocks(fit))
     print_model(figures)
@@ -580,7 +589,8 @@ def print_fit(fit):
     print(f"fit_fine_mhz = {fit['hz_per_unit'] / 1e6:.4f}")
     print(f"fit_coarse_step_mhz = {fit['coarse_step_hz'] / 1e6:.3f}")
     print(f"fit_divider_delay_ps = {fit['divider_delay_s'] * 1e12:.1f}")
-    print(f"fit_restart_error_ps = {fit['restart_error_ps']:.1f}")
+    if "restart_error_ps" in fit:
+        print(f"fit_restart_error_ps = {fit['restart_error_ps']:.1f}")
     print("fit_thresholds_ps: " + " ".join(f"{t:.2f}" for t in fit["thresholds_ps"]))
 
 
