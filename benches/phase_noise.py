@@ -32,13 +32,13 @@ KICK_FLAT = 2e-12
 DRAIN_CHARGE = 100e-15
 GATE_CHARGE = 100e-15
 DRAIN_KICKS = 12
-GATE_KICKS = 4
+GATE_KICKS = 6
 SPACING_CYCLES = 5
 SKIP_CYCLES = 3
 FIRST_KICK_NS = 11.0
 LEAD_NS = 1.5
 DRAIN_HARMONICS = 4
-GATE_HARMONICS = 1
+GATE_HARMONICS = 2
 DRAIN_COIL = 0.4e-9               # Ld/4 of a corner, for the size of the tank's charge swing
 
 # SUPPLY PUSHING
@@ -104,7 +104,7 @@ def phase_steps(rise, fall, kicks, skip_cycles=SKIP_CYCLES, degree=3):
 
     The edge times are fitted in one least-squares solve: a polynomial in the half-cycle index
     takes up the slow drift of the frequency, a constant the offset of the falling edges, and one
-    step for each kick. The edges from a quarter cycle before a kick to skip_cycles (one figure,
+    step for each kick, with a constant for the odd cycles. The edges from a quarter cycle before a kick to skip_cycles (one figure,
     or one a kick) after it are left out, because the amplitude is still settling there."""
     times, falling = merged_edges(rise, fall)
     kicks = np.asarray(kicks, dtype=float)
@@ -128,13 +128,15 @@ def phase_steps(rise, fall, kicks, skip_cycles=SKIP_CYCLES, degree=3):
     scaled = 2 * index / (times.size - 1) - 1
     columns = [scaled ** power for power in range(degree + 1)]
     columns.append(falling.astype(float))
+    # the divider on the taps makes alternate cycles differ by a few femtoseconds
+    columns.append((index // 2) % 2)
     columns += [(times > kick).astype(float) for kick in kicks]
     matrix = np.column_stack(columns)[keep]
     solution, _, rank, _ = np.linalg.lstsq(matrix, times[keep], rcond=None)
     if rank < matrix.shape[1]:
         raise spicerun.SimulationError("the phase fit is singular")
     residual = times[keep] - matrix @ solution
-    shifts = solution[degree + 2:]
+    shifts = solution[degree + 3:]
     scale = 2 * np.pi / period
     slope = np.polynomial.polynomial.polyder(solution[:degree + 1])
     half_periods = np.polynomial.polynomial.polyval([-1.0, 1.0], slope) * 2 / (times.size - 1)
@@ -346,6 +348,10 @@ def push_run(coarse, fine, amps, tag):
     line = f"* a steady current into vt, the stimulus of the pushing\nIpush 0 xdco.vt DC {amps:.6g}"
     body = body.replace(".control", line + "\n\n.control", 1)
     spicerun.run(body, tag, parents=dco_sim.PARENTS)
+    return read_push(tag)
+
+
+def read_push(tag):
     folder = spicerun.workdir(tag)
     taps = dco_sim.read_vectors(folder / f"{tag}_taps.txt")
     bias = dco_sim.read_vectors(folder / f"{tag}_bias.txt")
@@ -700,6 +706,16 @@ def by_source(isf, densities, devices, vectors, start, period):
     return {name: power_sum_dbc(curves) for name, curves in groups.items()}
 
 
+def flicker_range(isf, error, densities):
+    """The pair's flicker at each offset with the drain ISF moved by -error and +error, since
+    only a small part of the ISF, its mean over the conducting phase, carries the flicker."""
+    white, excess = split_density(densities, "pair", isf["drain"].size)
+    zeros = np.zeros_like(white)
+    curves = [cyclostationary_dbc(isf["drain"] + sign * error, zeros, excess, OFFSETS)
+              + 10 * np.log10(PAIRS) for sign in (-1, 1)]
+    return np.minimum(*curves), np.maximum(*curves)
+
+
 def at_offset(curve, offset):
     return float(np.interp(np.log10(offset), np.log10(OFFSETS), curve))
 
@@ -745,13 +761,15 @@ def analyse(vectors, plan, push, noise_tag):
     densities = run_noise(devices, vectors, instants, noise_tag)
     sources = by_source(isf, densities, devices, vectors, start, period)
     total = power_sum_dbc(list(sources.values()))
+    drain_fit = isf_eval(drain, samples["xdco.d0p"][0])
+    fit_error = float(np.sqrt(np.mean((drain_fit - samples["xdco.d0p"][1]) ** 2)))
+    flicker_low, flicker_high = flicker_range(isf, fit_error, densities)
 
     freq = 1 / period
     node = abs(fundamental(vectors, "xdco.d0p", None, start, period))
     swing_charge = node / ((2 * np.pi * freq) ** 2 * DRAIN_COIL)
     gate_node = abs(fundamental(vectors, "t0p", None, start, period))
     grid = np.linspace(0, 2 * np.pi, 73)
-    drain_fit = isf_eval(drain, samples["xdco.d0p"][0])
     return {
         "freq_hz": freq,
         "swing_v": checks["swing_v"],
@@ -759,10 +777,11 @@ def analyse(vectors, plan, push, noise_tag):
         "l1mhz_dbc": at_offset(total, 1e6), "l10mhz_dbc": at_offset(total, 10e6),
         "by_source_1mhz": {key: at_offset(curve, 1e6) for key, curve in sources.items()},
         "by_source_10mhz": {key: at_offset(curve, 10e6) for key, curve in sources.items()},
+        "pair_flicker_range_1mhz": (at_offset(flicker_low, 1e6), at_offset(flicker_high, 1e6)),
         "isf": {"phase": grid, "drain": isf_eval(drain, grid), "gate": isf_eval(gate, grid),
                 "supply_mean": push["isf"], "drain_samples": samples["xdco.d0p"],
                 "gate_samples": samples["t0p"],
-                "drain_fit_rms": float(np.sqrt(np.mean((drain_fit - samples["xdco.d0p"][1]) ** 2))),
+                "drain_fit_rms": fit_error,
                 "gate_projected_rms": float(np.sqrt(np.mean(isf_eval(drain, grid) ** 2))
                                             * gate_node / node)},
         "pushing": push,
@@ -818,7 +837,11 @@ def main():
     for key in SOURCES:
         print(f"pn_{key}_1mhz_dbc = {result['by_source_1mhz'][key]:.2f}")
         print(f"pn_{key}_10mhz_dbc = {result['by_source_10mhz'][key]:.2f}")
+    low, high = result["pair_flicker_range_1mhz"]
+    print(f"pn_pair_flicker_1mhz_low_dbc = {low:.2f}")
+    print(f"pn_pair_flicker_1mhz_high_dbc = {high:.2f}")
     isf = result["isf"]
+    print(f"pn_isf_drain_fit_rms = {isf['drain_fit_rms']:.4e}")
     print(f"pn_isf_drain_rms = {np.sqrt(np.mean(isf['drain'][:-1] ** 2)):.4e}")
     print(f"pn_isf_drain_mean = {np.mean(isf['drain'][:-1]):.4e}")
     print(f"pn_isf_gate_rms = {np.sqrt(np.mean(isf['gate'][:-1] ** 2)):.4e}")
