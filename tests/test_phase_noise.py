@@ -284,3 +284,15 @@ def test_fundamental_of_a_node_difference():
         0.3, rel=1e-3)
     with pytest.raises(spicerun.SimulationError):
         phase_noise.fundamental(vectors, "a", "missing", 0.5e-9, PERIOD)
+
+
+def test_alternate_cycles_of_unequal_length_leave_the_steps_alone():
+    # odd cycles 10 fs late, as the divider on the taps makes them
+    kicks = PERIOD * (10.37 + 6 * np.arange(6))
+    jumps = 1e-2 * np.array([1, -2, 3, 0.5, -0.7, 2])
+    rise, fall = phase_noise.edges(*kicked_sine(jumps, kicks, cycles=50))
+    rise = rise + 10e-15 * (np.arange(rise.size) % 2)
+    fall = fall + 10e-15 * (np.arange(fall.size) % 2)
+    steps, residual, _ = phase_noise.phase_steps(rise, fall, kicks)
+    assert np.allclose(steps, jumps, atol=2e-4)
+    assert residual < 1e-4
