@@ -28,7 +28,7 @@ ngspice's devices are silent in transient, so every random figure below is an es
 | jitter_ps | rms of the output time error from 10 kHz to 100 MHz (Hann-windowed periodogram, linear trend removed), over 2^16 cycles after 2048 cycles in lock, at fine-code fractions 0, 0.005, 0.02, 0.25, 0.5, 0.75, 0.98 and 0.995 and seeds 1, 2 and 3. The worst run, noisy or noiseless. |
 | jitter_deterministic_ps | the same from the noiseless run, worst over the fractions: the limit cycle with the modulator |
 | jitter_random_ps | the quadrature difference of the noisy and the noiseless run at the same fraction, worst over fractions and seeds |
-| bandwidth_mhz, peaking_db | jitter transfer from div_clk's phase to a 0.5 ps peak sine on the reference, at 18 frequencies from 0.2 to 40 MHz with a whole number of periods in 8192 cycles, averaged over the three seeds. The -3 dB point and the largest gain. Bandwidth is the fraction's value farthest outside, or nearest a limit of, 1 to 5 MHz, and peaking the largest. |
+| bandwidth_mhz, peaking_db | jitter transfer from a 0.5 ps peak sine on the reference to the DCO's whole phase (noise included) at the reference edges, at 18 frequencies from 0.2 to 40 MHz with a whole number of periods in 8192 cycles after 1024, averaged over the three seeds as a complex gain, at fractions 0, 0.25, 0.5 and 0.75. The -3 dB point and the largest gain. Bandwidth is the fraction's value farthest outside, or nearest a limit of, 1 to 5 MHz, and peaking the largest. |
 | bandwidth_low_mhz, bandwidth_high_mhz | the smallest and largest -3 dB point over the fractions |
 | probe_1ps_bandwidth_mhz, probe_1ps_peaking_db | the same sweep at 1 ps |
 | probe_step_bandwidth_mhz, probe_step_peaking_db | the same sweep at one TDC step, (θ7 - θ0)/7, for the datasheet |
@@ -51,10 +51,10 @@ With the RTL's gains (acquire Kp 1152, Ki 16, track Kp 384, Ki 8, SlewCode 5):
 | jitter_ps | <= 1.5 (stretch 1.3) | 0.73 | 0.80 | 0.62 |
 | jitter_deterministic_ps | | 0.73 | 0.80 | 0.62 |
 | jitter_random_ps | | 0.34 | 0.37 | 0.28 |
-| bandwidth_mhz (low to high) | 1 to 5 | 7.66 (4.10 to 7.66) | 9.63 (4.32 to 9.63) | 6.40 (3.94 to 6.40) |
-| peaking_db | <= 1.5 | 1.31 | 1.55 | 1.18 |
-| probe_step_bandwidth_mhz | | 0.91 | 0.78 | 1.07 |
-| probe_step_peaking_db | | 0.82 | 1.15 | 0.77 |
+| bandwidth_mhz (low to high) | 1 to 5 | 7.66 (4.08 to 7.66) | 9.66 (4.29 to 9.66) | 6.41 (3.93 to 6.41) |
+| peaking_db | <= 1.5 | 1.03 | 1.27 | 0.88 |
+| probe_1ps_bandwidth_mhz, peaking_db | | 4.38, 0.74 | 4.71, 0.75 | 3.73, 0.80 |
+| probe_step_bandwidth_mhz, peaking_db | | 0.91, 0.81 | 0.78, 1.14 | 1.07, 0.75 |
 | max_track_step_mhz | | 3.75 | 4.13 | 3.17 |
 | lock_us | <= 100 | 81.2 | 81.0 | 82.0 |
 | lock_failures | | 0 | 0 | 0 |
@@ -67,20 +67,20 @@ With the track gains changed to Kp 192 and Ki 1 (`--set kp_track=192 --set ki_tr
 | jitter_ps | <= 1.5 (stretch 1.3) | 0.69 | 0.76 | 0.58 |
 | jitter_deterministic_ps | | 0.69 | 0.76 | 0.58 |
 | jitter_random_ps | | 0.27 | 0.31 | 0.21 |
-| bandwidth_mhz (low to high) | 1 to 5 | 1.81 (1.81 to 2.57) | 3.17 (1.86 to 3.17) | 1.77 (1.77 to 2.09) |
-| peaking_db | <= 1.5 | 1.21 | 1.32 | 1.09 |
-| probe_step_bandwidth_mhz | | 0.36 | 0.29 | 0.40 |
-| probe_step_peaking_db | | 0.45 | 0.30 | 0.42 |
+| bandwidth_mhz (low to high) | 1 to 5 | 1.81 (1.81 to 2.57) | 3.16 (1.86 to 3.16) | 1.78 (1.78 to 2.09) |
+| peaking_db | <= 1.5 | 0.97 | 1.07 | 0.72 |
+| probe_1ps_bandwidth_mhz, peaking_db | | 1.60, 0.67 | 1.67, 0.82 | 1.48, 0.41 |
+| probe_step_bandwidth_mhz, peaking_db | | 0.36, 0.42 | 0.29, 0.29 | 0.40, 0.39 |
 | max_track_step_mhz | | 3.75 | 4.12 | 3.17 |
 | lock_us | <= 100 | 82.8 | 82.6 | 84.0 |
 | lock_failures | | 0 | 0 | 0 |
 | budget_total_ps | | 0.42 | 0.45 | 0.36 |
 
-A run takes 70 to 81 CPU seconds a corner on this machine.
+A run takes 78 to 99 CPU seconds a corner on this machine, with the other benches running beside it.
 
 We read the results as follows:
 
-- The RTL's track gains miss the bandwidth row at every corner and the peaking row at ss. With Kp 192 and Ki 1 every row is met at every corner. The gains are parameters of the logic (KpTrack, KiTrack), and until the RTL takes the new values the model runs with the RTL's defaults, as its tests require.
+- The RTL's track gains miss the bandwidth row at every corner. With Kp 192 and Ki 1 every row is met at every corner. The gains are parameters of the logic (KpTrack, KiTrack), and until the RTL takes the new values the model runs with the RTL's defaults, as its tests require.
 - The bandwidth moves more with the fraction of the lock point's fine code than with the corner. In lock the detector's gain is set by the phase error's spread, which is mostly the modulator's dither and is smallest at half a unit.
 - The jitter is set by its deterministic part, a limit cycle near whole fine codes in which the count steps by one unit every few cycles. It scales with the fine step and hardly with the gains. The noisy runs at those fractions read slightly below the noiseless ones, because the noise breaks the limit cycle up. The random part (0.2 to 0.4 ps) is the rise of the noisy runs elsewhere, which is larger than the DCO's own high-passed noise in the linear budget (0.06 to 0.09 ps) because the noise also randomises the bang-bang steps.
 - The linear budget reads about 0.3 ps below the model, because it misses the whole-code limit cycle. This is the reason why the jitter row is taken from the time-domain run.

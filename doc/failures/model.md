@@ -2,11 +2,11 @@
 
 ## Track gains too fast for the bandwidth row
 
-Seen in the model run on the schematic block figures with the first track gains (`python3 model/loop_model.py tests/cases/model_blocks_CORNER.json` at tt, ss and ff, Kp 384 and Ki 8 in track): the 0.5 ps probe gave a bandwidth of 4.1 to 7.7 MHz at tt, 4.3 to 9.6 MHz at ss and 3.9 to 6.4 MHz at ff over the fractions of the lock point's fine code, against the specification's 1 to 5 MHz, and 1.55 dB of peaking at ss against 1.5 dB.
+Seen in the model run on the schematic block figures with the first track gains (`python3 model/loop_model.py tests/cases/model_blocks_CORNER.json` at tt, ss and ff, Kp 384 and Ki 8 in track): the 0.5 ps probe gave a bandwidth of 4.1 to 7.7 MHz at tt, 4.3 to 9.7 MHz at ss and 3.9 to 6.4 MHz at ff over the fractions of the lock point's fine code, against the specification's 1 to 5 MHz.
 
 Cause: in lock the TDC gives only codes -1 and +1, so the detector's gain is set by the spread of the phase error, which is mostly the modulator's dither. At half a unit the modulator toggles every cycle and its dither is smallest, so the loop gain and the bandwidth are largest there. The spread scales with the fine step, so the bandwidth moves less over the corners than over the fraction.
 
-Fix: track gains of Kp 192 (3/64 unit a code unit) and Ki 1 (1/4096), chosen from a sweep of Kp 160 to 384 and Ki 1 to 8 at every corner. Halving Kp alone left the damping low, because the damping goes as Kp over the square root of Ki. With Kp 192 and Ki 1 the model gives 1.8 to 3.2 MHz and at most 1.3 dB at every corner (see the loop model note). The values belong to the logic's parameters and stand as a proposal until the RTL takes them, and until then the model runs with the RTL's own defaults and misses the row.
+Fix: track gains of Kp 192 (3/64 unit a code unit) and Ki 1 (1/4096), chosen from a sweep of Kp 160 to 384 and Ki 1 to 8 at every corner. Halving Kp alone left the damping low, because the damping goes as Kp over the square root of Ki. With Kp 192 and Ki 1 the model gives 1.8 to 3.2 MHz and at most 1.07 dB at every corner (see the loop model note). The values belong to the logic's parameters and stand as a proposal until the RTL takes them, and until then the model runs with the RTL's own defaults and misses the row.
 
 ## Slew rule short of a 2 MHz step under the first loss rule
 
@@ -23,3 +23,11 @@ Seen in a scan of the noiseless run at tt over the fraction of the lock point's 
 Cause: near a whole code the word sits a P step either side of the integer, so the modulator carries on most cycles and then drops. The fine count then steps by one unit in an 8-cycle limit cycle, and the phase moves by a whole fine step's worth (1.39 ps at tt).
 
 Fix: the jitter runs add fractions 0.005, 0.02, 0.98 and 0.995.
+
+## Probe estimate biased by the DCO's noise
+
+Seen in runs of the 0.5 ps probe at tt with the phase-noise curve moved to -105 and -125 dBc/Hz at 1 MHz (track Kp 192, Ki 1): 2.1 and 1.9 dB of peaking, against 1.2 dB at -115 dBc/Hz, with the low-frequency gains scattered by about 1 dB between neighbouring probe frequencies. The first model runs at the three corners read 1.31, 1.55 and 1.18 dB with the RTL's gains.
+
+Cause: the transfer was read from the DCO's phase without its own noise. In band the loop cancels that noise, so the phase without it holds the loop's whole correction, which is large at low frequency (about 0.04 ps a 15 kHz bin at 1 MHz for -105 dBc/Hz, against the probe's 0.35 ps rms). Averaging the magnitudes over the seeds then biased every point upwards.
+
+Fix: the transfer is read from the DCO's whole phase, noise included, and averaged over the seeds as a complex gain before its magnitude is taken. The same runs then read 0.7, 1.0 and 1.8 dB at -105, -115 and -125 dBc/Hz at tt, and the RTL's gains read 1.03, 1.27 and 0.88 dB at tt, ss and ff. The 1.8 dB at -125 dBc/Hz is not a bias but the quiet DCO's own behaviour, which the loop model note describes.
