@@ -14,9 +14,9 @@ MARGIN = 1.05
 TOP = (63, 32)
 
 # Source resistance of one side of tap 0, from `python3 benches/dco_sim.py tap` at tt (coarse 36,
-# fine 16, 2 kohm rppd across the pair). It is a tank resistance, so it changes little over the
-# band.
-TAP_SOURCE_OHMS = 300.0
+# fine 16): 2 kohm of rppd across the pair took the swing from 0.703 to 0.634 V. It was measured
+# at tt only and is used at every corner.
+TAP_SOURCE_OHMS = 109.0
 
 DRIVE = ("fin", "swing", "tapdc", "rsrc")
 

@@ -13,9 +13,9 @@ Bomrell divider chain count at 1.05 times the DCO's highest frequency
 * benches/divider.py sets the drive from a DCO run at the corner; these are
 * the values at tt
 .param fin=4.53e9
-.param swing=0.70
-.param tapdc=0.57
-.param rsrc=300
+.param swing=0.80
+.param tapdc=0.56
+.param rsrc=109
 .param trelease=1n
 
 * SUPPLIES
