@@ -9,13 +9,13 @@ One PMOS source from vdd feeds the four supply taps (vt), decoupled by MIM. The 
 | Port | Direction | Description |
 |---|---|---|
 | vdd, vss | supply | 1.2 V |
-| vbp | in | gate of the bias block's PMOS mirror unit |
+| vbp | in | gate line of the bias block's PMOS diode (32 units) |
 | c0 to c5 | in | coarse code, binary, CMOS levels |
 | f0 to f31 | in | fine code, thermometer, CMOS levels |
 | t0p, t0n | out | core 0's gate nodes, to cml_div2 |
 | t2p, t2n | out | core 2's gate nodes, to outbuf |
 
-Each tap carries the gate sinusoid at the DC level of vt (about 0.6 V) and is loaded by its consumer's 30 fF MIM input. Cores 1 and 3 carry dummy inputs of the same size.
+Each tap carries the gate sinusoid at the DC level of vt (0.56 V at tt) and is loaded by its consumer's 30 fF MIM input. Cores 1 and 3 carry dummy inputs of the same size.
 
 ## Sizes
 
@@ -29,7 +29,7 @@ Each tap carries the gate sinusoid at the DC level of vt (about 0.6 V) and is lo
 | gate coupling wire | rppd 10u/0.4u, about 17 Ω | the drain value scaled by Lg/Ld |
 | fixed drain MIM | 19.64 µm square a core | coarse 32, fine 16 at 3.96 GHz (tt), which centres the band between ss and ff |
 | fixed gate MIM | 6.33 µm square a core | second resonance near 3f at mid band |
-| supply source | 1808u/0.5u ng=452 | 226 bias units, 12.0 mA at tt, set by the stress at the top of the band at ff |
+| supply source | 1808u/0.5u ng=452 | 226 bias units, 11.3 mA at tt, set by the stress at the top of the band at ff |
 | tap decoupling | four 50 µm squares, 15 pF | |
 | fine unit | 1.875 µm MIM pair, 1.5u switch, rppd 0.5u/95u | 1.34 fF differential, 0.68 MHz at 4 GHz (tt) |
 | coarse bank | see below | binary, 4.92 fF a core for bit 0 |
@@ -46,29 +46,58 @@ Every coarse bit is split evenly over the four cores and has one pair of drivers
 | 4 | 11.330 | 80u, 40 fingers | 0.5u/18u | 2u |
 | 5 | 16.010 | 158u, 79 fingers | 0.5u/9u | 4u |
 
+## Bias and settling
+
+The supply source's gate (vbp) is driven by a diode of 32 PMOS units, each the source's own unit, fed by 32 NMOS units from the iref diode. vbn for the divider and the buffer is rebuilt from vbp in a diode of two units, so that the CML tails' kicks on vbn do not reach the DCO. The bias draws 1.75 mA (2.1 mW at tt, an AC and operating-point run of the bias with the supply source on a 0.57 V drain), against 0.5 mW in the plan's budget.
+
+There is no RC filter on vbp. The source's gate is about 8 pF, and its Cgd carries every step of vt onto vbp, at start-up and at every code change. With one diode unit and a 5 kohm, 2 pF filter the pole sat at 2.05 MHz and the current recovered over some 300 ns (see doc/failures/dco.md). The 32-unit diode puts the pole near 1.2 ns on the DCO deck. We weighed the noise that the filter would have removed with the same AC run and a .noise run of the supply source's drain current:
+
+| Bias | vbp pole | Current noise at 1 / 10 / 100 MHz (nA/√Hz) | 1 to 100 MHz (µA rms) | Jitter from 1 to 100 MHz |
+|---|---|---|---|---|
+| one unit, 5 kohm, 2 pF | 2.05 MHz | 2.05 / 0.26 / 0.046 | 2.5 | 63 fs |
+| 32 units, no filter | 186 MHz | 1.20 / 0.58 / 0.37 | 4.8 | 49 fs |
+
+The jitter column takes the pushing of 1.3 MHz/mA read from the unsettled 80 ns run at tt (current and frequency moving together), with no help from the loop. Above 3 MHz the new bias is noisier, but the supply source's own flicker noise dominates below that, and the 32 units halve the mirror's share of it. Either way the bias adds well under 0.1 ps to the 1.5 ps budget, so we chose the pole for settling. At 10 MHz the bias alone gives -145 dBc/Hz.
+
+Every DCO run of benches/dco_sim.py (tuning, the loop bench's fit and the phase-noise bench) now runs 16 ns and reads its last 3 ns. Each deck has a zero-current AC probe on vbp, and an AC run after the transient gives the bias pole at that corner. The run fails when the window starts less than five bias time constants after the swing first reached 90% of its final value, when the swing moves by more than 2% inside the window, or when the frequency or the supply current moves between the window's two halves by more than 50 kHz (a tenth of the smallest fine step, 0.59 MHz at ff) or 0.3%.
+
+| Settling (tuning bench, every run) | tt | ss | ff | Bound |
+|---|---|---|---|---|
+| bias time constant, slowest run (ns) | 1.19 | 1.34 | 1.08 | |
+| least margin past five time constants (ns) | 4.36 | 1.77 | 3.30 | above 0 |
+| largest frequency drift over the window (kHz) | 19.3 | 17.4 | 49.4 | 50 |
+| largest current drift over the window (%) | 0.039 | 0.103 | 0.156 | 0.3 |
+
+The ff column comes from a run of 14 ns read over its last 3 ns, with the first form of the drift reader, which took each half's crossings apart. That reader's ends fell back to a straight line and put a few tens of kHz into the drift (the tt run that stopped at coarse 62 read -50.2 kHz, the present reader -16.6 kHz on the same waveforms). The slowest start is coarse 0 at ss, which reaches 90% of its swing at 4.5 ns, and it set the 16 ns length.
+
 ## Results
 
-All figures come from schematic runs. The tuning rows were read with `signoff sim -j 2 signoff/bomrell.toml tuning --corner tt,ss,ff`, which runs benches/tuning.py at each corner (20 or 21 DCO transients of 8 ns at 50 steps a cycle). The bench measures the bit weights, one fine unit in each core, the lock code's fine range and step, and the codes at both ends of the bank. A cubic of 1/f² against the code's position, fitted to these runs, fills in the other codes (rms error 21 to 29 ppm of the frequency).
+All figures come from schematic runs. The tuning rows were read with `signoff sim -j 2 signoff/bomrell.toml tuning --corner tt,ss --out build/signoff-bias` (16 ns runs) and, for ff, the same command with 14 ns runs. The bench runs benches/tuning.py at each corner (20 or 21 DCO transients at 50 steps a cycle). It measures the bit weights, one fine unit in each core, the lock code's fine range and step, and the codes at both ends of the bank. A cubic of 1/f² against the code's position, fitted to these runs, fills in the other codes (rms error 19 to 28 ppm of the frequency).
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
 | dco_low_ghz (range_low) | 3.690 | 3.535 | 3.868 | at most 3.90 |
-| dco_high_ghz (range_high) | 4.303 | 4.134 | 4.500 | at least 4.10 |
-| fine_step_mhz | 0.694 | 0.761 | 0.586 | at most 0.8 |
-| fine_span_steps | 2.144 | 2.296 | 2.122 | at least 2 |
-| coarse_step_mhz | 10.08 | 10.57 | 8.72 | 8 to 12 |
-| dco_stress_v | 1.455 | 1.350 | 1.542 | at most 1.6 |
+| dco_high_ghz (range_high) | 4.300 | 4.133 | 4.495 | at least 4.10 |
+| fine_step_mhz | 0.673 | 0.757 | 0.589 | at most 0.8 |
+| fine_span_steps | 2.147 | 2.295 | 2.118 | at least 2 |
+| coarse_step_mhz | 9.99 | 10.53 | 8.69 | 8 to 12 |
+| dco_stress_v | 1.403 | 1.301 | 1.494 | at most 1.6 |
 | coarse_lock_code | 36 | 51 | 16 | |
-| dco_current_ma | 11.98 | 11.36 | 12.67 | |
-| coarse 0, fine 0 (GHz) | 3.682 | 3.527 | 3.860 | |
-| coarse 63, fine 32 (GHz) | 4.315 | 4.147 | 4.512 | |
-| bench wall time (min) | 9.6 | 8.9 | 9.4 | about 15 |
+| dco_current_ma | 11.30 | 10.77 | 11.96 | |
+| tap swing at the lock code (V) | 0.702 | 0.674 | 0.720 | |
+| coarse 0, fine 0 (GHz) | 3.683 | 3.527 | 3.860 | |
+| coarse 63, fine 32 (GHz) | 4.313 | 4.146 | 4.508 | |
+| ngspice transient time, all runs (min) | 17.4 | 16.7 | 15.9 (14 ns runs) | |
 
-Every row is met at every corner. The worst stress is the drain-gate voltage of a pair device at coarse 63, fine 32, where the swing is largest. The tightest margins are the fine step at ss, the stress and the coarse step at ff, and the band's ends, which are 32 MHz from their limits at ff and 34 MHz at ss.
+Every row is met at every corner. The settled current is 226 times the 50 µA unit, 0.7 mA below what the earlier, unsettled runs read, so the swing and the stress fell and the band moved down by about 0.5 MHz at tt. The tightest margins are the fine step at ss (0.04 MHz), the coarse step at ff (0.69 MHz), and the band's ends, 32 MHz from their limits at ff and 33 MHz at ss. The worst stress is now 0.11 V under the limit at ff.
 
 ![DCO frequency against coarse code at tt, ss and ff, from the tuning bench runs](tuning.png)
 
-doc/tuning.png is drawn by `python3 benches/plot_tuning.py` from the tuning.json that each corner's run leaves in build/signoff/bomrell.sim.tuning/spec/tuning/CORNER/tuning/. Its title names the bench, the view and the corners.
+doc/tuning.png is drawn by `python3 benches/plot_tuning.py FOLDER...`, given the corner folders that the tuning runs leave under the run folder's spec/tuning/ (here copies of build/signoff-bias/spec/tuning/tt, ss and ff). Its title names the bench, the view and the corners.
+
+### Tap source
+
+`BOMRELL_CORNER=tt python3 benches/dco_sim.py tap --coarse 36` (schematic) runs the lock code at tt twice, the second time with 2 kohm of rppd across t0p and t0n. The swing of t0p fell from 0.703 to 0.634 V. The supply is a current source, so the tap behaves as a current into the tank's resistance, which gives 109 ohm on each side. The divider bench drives its chain through this resistance (doc/divider.md). It was not measured at ss or ff.
 
 ### Coarse bank alone
 
@@ -83,6 +112,6 @@ Two dco_sim runs at ff (coarse 31 and 32, fine 16, 8 ns) stepped 11.13 MHz, wher
 
 ## Open points
 
-- Phase noise pays about 1.5 dB for the cut from 14 mA to 12 mA (tap swing 0.738 V against 0.874 V at tt). The loop's jitter estimate must use the DCO at 226 units.
+- Phase noise pays for the cut from 14 mA to 11.3 mA (tap swing 0.702 V at the settled bias against 0.874 V at 14.6 mA, tt). The loop's jitter estimate must use the DCO at 226 units and the settled bias.
 - The bench's frequencies read about 0.12% low at 50 steps a cycle (doc/cpu_budget.md).
 - Start-up into the in-phase mode was checked by the correlation of taps 0 and 2 (above 0.99) in every tuning run, but not from a start that favours another mode.
