@@ -86,6 +86,17 @@ We read the results as follows:
 - The linear budget reads about 0.3 ps below the model, because it misses the whole-code limit cycle. This is the reason why the jitter row is taken from the time-domain run.
 - Track follows steps of 3.2 MHz or more at every corner with SlewCode 5, against the 2 MHz that the review asked for.
 
+The peaking depends on the DCO's noise, which the model bench has not measured yet. With the curve moved to -125 dBc/Hz at 1 MHz (`python3 model/loop_model.py tests/cases/model_blocks_quiet_CORNER.json --set kp_track=192 --set ki_track=1`, model) the proposed gains read:
+
+| Figure | Limit | tt | ss | ff |
+|---|---|---|---|---|
+| jitter_ps | <= 1.5 | 0.71 | 0.79 | 0.62 |
+| bandwidth_mhz (low to high) | 1 to 5 | 3.07 (1.98 to 3.07) | 3.75 (1.93 to 3.75) | 1.89 (1.89 to 2.18) |
+| peaking_db | <= 1.5 | 1.80 | 1.73 | 1.00 |
+| probe_1ps_peaking_db | | 0.27 | 0.25 | 0.33 |
+
+The excess is not a resonance. At a whole fine code the quiet loop's gain is 1.4 to 1.8 dB above one from 0.2 to 1 MHz, because a 0.5 ps probe moves the mean of the whole-code limit cycle (1.39 ps peak to peak at tt) by more than itself. At -115 dBc/Hz and above the DCO's noise breaks the limit cycle up, and the 1 ps probe stays under 0.4 dB in both cases. Changing the gains does not remove it (Kp 256 read the same 1.4 to 1.7 dB), and a dither in the modulator would be a change of the logic. The row is therefore open until the model bench's own phase-noise curve is in.
+
 ## Interface for the loop bench
 
 | Function | Arguments | Returns |
