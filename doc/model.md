@@ -95,7 +95,7 @@ The peaking depends on the DCO's noise, which the model bench has not measured y
 | peaking_db | <= 1.5 | 1.80 | 1.73 | 1.00 |
 | probe_1ps_peaking_db | | 0.27 | 0.25 | 0.33 |
 
-The excess is not a resonance. At a whole fine code the quiet loop's gain is 1.4 to 1.8 dB above one from 0.2 to 1 MHz, because a 0.5 ps probe moves the mean of the whole-code limit cycle (1.39 ps peak to peak at tt) by more than itself. At -115 dBc/Hz and above the DCO's noise breaks the limit cycle up, and the 1 ps probe stays under 0.4 dB in both cases. Changing the gains does not remove it (Kp 256 read the same 1.4 to 1.7 dB), and a dither in the modulator would be a change of the logic. The row is therefore open until the model bench's own phase-noise curve is in.
+The excess is not a resonance. A sweep of loop_model.transfer() at tt, fraction 0, with the quiet curve and seeds 1 to 3 (model) read the gain 0.9 to 1.8 dB above one from 0.2 to 1 MHz, because a 0.5 ps probe moves the mean of the whole-code limit cycle (1.39 ps peak to peak at tt) by more than itself. At -115 dBc/Hz and above the DCO's noise breaks the limit cycle up, and the 1 ps probe stays under 0.4 dB in both cases. Changing the gains does not remove it (track Kp 256 read 1.2 to 1.7 dB in the same sweep), and a dither in the modulator would be a change of the logic. The row is therefore open until the model bench's own phase-noise curve is in.
 
 ## Interface for the loop bench
 
