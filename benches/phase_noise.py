@@ -850,6 +850,7 @@ def main():
     print(f"pn_isf_supply_mean = {isf['supply_mean']:.4e}")
     print(f"pn_pushing_mhz_per_ma = {result['pushing']['hz_per_amp'] / 1e9:.4f}")
     print(f"pn_kick_share = {result['kick']['drain_c'] / result['kick']['swing_charge_c']:.4f}")
+    print(f"pn_largest_step_rad = {result['kick']['largest_step_rad']:.4g}")
     for figure, value in result["checks"].items():
         print(f"pn_{figure} = {value:.6g}")
     print(f"pn_points = {result['run'].get('points', float('nan')):.0f}")
