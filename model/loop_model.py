@@ -24,8 +24,8 @@ class LoopParameters:
     fine_max: int = 32
     kp_acquire: int = 1152       # LSB of 2^-12 unit a code unit
     ki_acquire: int = 16
-    kp_track: int = 384
-    ki_track: int = 8
+    kp_track: int = 192
+    ki_track: int = 1
     slew_code: int = 5
     handover_units: int = 59392  # 14.5 units
     handover_hold: int = 16

@@ -19,8 +19,8 @@ module bomrell_ctrl #(
   // filter
   parameter int          KpAcquire      = 1152,
   parameter int          KiAcquire      = 16,
-  parameter int          KpTrack        = 384,
-  parameter int          KiTrack        = 8,
+  parameter int          KpTrack        = 192,
+  parameter int          KiTrack        = 1,
   parameter int          SlewCode       = 5,
   parameter int          HandoverUnits  = 59392,         // 14.5 units
   parameter int          HandoverHold   = 16,

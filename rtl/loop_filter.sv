@@ -6,8 +6,8 @@ module loop_filter #(
   parameter int FineMax   = 32,   // integrator and sum ceiling, fine units
   parameter int KpAcquire = 1152, // 9/32 unit per code unit
   parameter int KiAcquire = 16,   // 1/256 unit per code unit per cycle
-  parameter int KpTrack   = 384,  // 3/32
-  parameter int KiTrack   = 8,    // 1/512
+  parameter int KpTrack   = 192,  // 3/64
+  parameter int KiTrack   = 1,    // 1/4096
   parameter int SlewCode  = 5,    // abs(code) that takes the acquire gains in track
   parameter int Width     = IntBits + FracBits
 ) (

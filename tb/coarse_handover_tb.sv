@@ -107,24 +107,24 @@ module coarse_handover_tb;
 
     // THRESHOLDS
     // Integer part 5 and 27 stay, 4 and 28 step, with the integrator moved by
-    // exactly the shift plus this cycle's track step (Ki 8 for code +1).
+    // exactly the shift plus this cycle's track step.
     start_at((5 << 12) + 100, 1, 32);
     edge_step();
-    report(coarse == 32 && integ == before_integ + 8, "integer part 5: no step");
+    report(coarse == 32 && integ == before_integ + u_filter.KiTrack, "integer part 5: no step");
     start_at((4 << 12) + 4095, 1, 32);
     #0.1;
-    report(down && !up && shift == Shift && word == clamp((4 << 12) + 4095 + Shift + 384),
+    report(down && !up && shift == Shift && word == clamp((4 << 12) + 4095 + Shift + u_filter.KpTrack),
            $sformatf("integer part 4: down, word %0d includes the shift", word));
     edge_step();
-    report(coarse == 31 && integ == (4 << 12) + 4095 + Shift + 8,
+    report(coarse == 31 && integ == (4 << 12) + 4095 + Shift + u_filter.KiTrack,
            $sformatf("integer part 4: coarse 32 to %0d and integrator %0d at the same edge", coarse,
                      integ));
     start_at((27 << 12) + 4095, -1, 32);
     edge_step();
-    report(coarse == 32 && integ == before_integ - 8, "integer part 27: no step");
+    report(coarse == 32 && integ == before_integ - u_filter.KiTrack, "integer part 27: no step");
     start_at(28 << 12, -1, 32);
     edge_step();
-    report(coarse == 33 && integ == (28 << 12) - Shift - 8,
+    report(coarse == 33 && integ == (28 << 12) - Shift - u_filter.KiTrack,
            $sformatf("integer part 28: coarse 32 to %0d, integrator %0d", coarse, integ));
     start_at(32 << 12, 9, 40);
     edge_step();
@@ -134,10 +134,10 @@ module coarse_handover_tb;
     // ENDS OF THE COARSE RANGE
     start_at(2 << 12, -1, 0);
     edge_step();
-    report(coarse == 0 && !down && integ == before_integ - 8, "coarse 0 never steps down");
+    report(coarse == 0 && !down && integ == before_integ - u_filter.KiTrack, "coarse 0 never steps down");
     start_at(30 << 12, 1, 63);
     edge_step();
-    report(coarse == 63 && !up && integ == before_integ + 8, "coarse 63 never steps up");
+    report(coarse == 63 && !up && integ == before_integ + u_filter.KiTrack, "coarse 63 never steps up");
 
     // DISARMED OUTSIDE TRACK
     @(negedge clk);
@@ -152,14 +152,14 @@ module coarse_handover_tb;
 
     // ACQUIRE GAINS AFTER A STEP
     // The step edge uses the track gains, the next 16 edges the acquire gains
-    // (Ki 16 for code +1), then track again.
+    // for code +1, then track again.
     start_at(4 << 12, 1, 32);
     edge_step();
     held = 0;
     for (int n = 0; n < 20; n++) begin
       edge_step();
-      if (int'(integ) - before_integ == 16) held++;
-      else if (int'(integ) - before_integ != 8) held = -100;
+      if (int'(integ) - before_integ == u_filter.KiAcquire) held++;
+      else if (int'(integ) - before_integ != u_filter.KiTrack) held = -100;
     end
     report(held == 16, $sformatf("acquire gains for %0d cycles after the step (16)", held));
 
@@ -220,8 +220,9 @@ module coarse_handover_tb;
     // In track, abs(code) >= 5 takes the acquire gains for that cycle only.
     start_at(16 << 12, 3, 32);
     edge_step();
-    report(int'(integ) - before_integ == 24,
-           $sformatf("code +3 in track: step %0d LSB (24)", int'(integ) - before_integ));
+    report(int'(integ) - before_integ == 3 * u_filter.KiTrack,
+           $sformatf("code +3 in track: step %0d LSB (%0d)", int'(integ) - before_integ,
+                     3 * u_filter.KiTrack));
     start_at(16 << 12, 5, 32);
     #0.1;
     report(acquire && word == (16 << 12) + 5 * 1152, $sformatf("code +5: P term %0d LSB (5760)",
@@ -239,13 +240,15 @@ module coarse_handover_tb;
                                                       int'(integ) - before_integ));
     @(negedge clk) code = -3;
     edge_step();
-    report(int'(integ) - before_integ == -3 * 8, $sformatf("code -3 after -7: step %0d LSB (-24)",
-                                                     int'(integ) - before_integ));
+    report(int'(integ) - before_integ == -3 * u_filter.KiTrack,
+           $sformatf("code -3 after -7: step %0d LSB (%0d)", int'(integ) - before_integ,
+                     -3 * u_filter.KiTrack));
     slew = 1'b0;
     start_at(16 << 12, 9, 32);
     edge_step();
-    report(int'(integ) - before_integ == 9 * 8, $sformatf("slew rule off, code +9: step %0d LSB (72)",
-                                                    int'(integ) - before_integ));
+    report(int'(integ) - before_integ == 9 * u_filter.KiTrack,
+           $sformatf("slew rule off, code +9: step %0d LSB (%0d)", int'(integ) - before_integ,
+                     9 * u_filter.KiTrack));
 
     $display("RESULT failures=%0d", failures);
     if (failures != 0) $fatal(1, "FAIL coarse_handover_tb failures=%0d", failures);

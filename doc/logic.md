@@ -130,7 +130,7 @@ Writes to addresses 5 and 6 are ignored, and a write to address 4 acts on the lo
 | Window0 | 2048 | count window of bit 0 and of the neighbour, cycles |
 | CountUnits | 11469 (2.8 units) | 6.12 fine units a count of the 2048-cycle window |
 | KpAcquire, KiAcquire | 1152, 16 | acquire gains, LSB of 2^-12 fine unit a code unit |
-| KpTrack, KiTrack | 384, 8 | track gains |
+| KpTrack, KiTrack | 192, 1 | track gains, set by the loop model for bandwidth and peaking (see the model note) |
 | SlewCode | 5 | abs(code) that takes the acquire gains in track |
 | HandoverUnits | 59392 (14.5 units) | integrator shift of a coarse step, 6.12 |
 | HandoverHold | 16 | acquire-gain edges after a handover |

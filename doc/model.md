@@ -44,7 +44,7 @@ The lock sequence counts 4 cycles (synchroniser, reset state, search start) and 
 
 Each column is from one run of `python3 model/loop_model.py tests/cases/model_blocks_CORNER.json` (model). The block figures in those files are from the schematic runs recorded in the README and in the DCO and TDC notes: fine step, coarse step, the lock coarse code and the TDC thresholds. The other inputs were not simulated. The phase noise is the plan's budget, the restart error the architecture's bound of 500 ps, and f16 is set to 4.0 GHz. These figures will be replaced by the model bench's own runs.
 
-With the RTL's gains (acquire Kp 1152, Ki 16, track Kp 384, Ki 8, SlewCode 5):
+With the first track gains (acquire Kp 1152, Ki 16, track Kp 384, Ki 8, SlewCode 5), run with `--set kp_track=384 --set ki_track=8`:
 
 | Figure | Limit | tt | ss | ff |
 |---|---|---|---|---|
@@ -60,7 +60,7 @@ With the RTL's gains (acquire Kp 1152, Ki 16, track Kp 384, Ki 8, SlewCode 5):
 | lock_failures | | 0 | 0 | 0 |
 | budget_total_ps | | 0.43 | 0.47 | 0.36 |
 
-With the track gains changed to Kp 192 and Ki 1 (`--set kp_track=192 --set ki_track=1`, the rest as above):
+With the track gains that the logic now has, Kp 192 and Ki 1 (then run with `--set kp_track=192 --set ki_track=1`, now the defaults, the rest as above):
 
 | Figure | Limit | tt | ss | ff |
 |---|---|---|---|---|
@@ -80,13 +80,13 @@ A run takes 78 to 99 CPU seconds a corner on this machine, with the other benche
 
 We read the results as follows:
 
-- The RTL's track gains miss the bandwidth row at every corner. With Kp 192 and Ki 1 every row is met at every corner. The gains are parameters of the logic (KpTrack, KiTrack), and until the RTL takes the new values the model runs with the RTL's defaults, as its tests require.
+- The first track gains missed the bandwidth row at every corner. With Kp 192 and Ki 1 every row is met at every corner, so the logic's KpTrack and KiTrack now default to 192 and 1, and the model's parameters follow them, as its tests require.
 - The bandwidth moves more with the fraction of the lock point's fine code than with the corner. In lock the detector's gain is set by the phase error's spread, which is mostly the modulator's dither and is smallest at half a unit.
 - The jitter is set by its deterministic part, a limit cycle near whole fine codes in which the count steps by one unit every few cycles. It scales with the fine step and hardly with the gains. The noisy runs at those fractions read slightly below the noiseless ones, because the noise breaks the limit cycle up. The random part (0.2 to 0.4 ps) is the rise of the noisy runs elsewhere, which is larger than the DCO's own high-passed noise in the linear budget (0.06 to 0.09 ps) because the noise also randomises the bang-bang steps.
 - The linear budget reads about 0.3 ps below the model, because it misses the whole-code limit cycle. This is the reason why the jitter row is taken from the time-domain run.
 - Track follows steps of 3.2 MHz or more at every corner with SlewCode 5, against the 2 MHz that the review asked for.
 
-The peaking depends on the DCO's noise, which the model bench has not measured yet. With the curve moved to -125 dBc/Hz at 1 MHz (`python3 model/loop_model.py tests/cases/model_blocks_quiet_CORNER.json --set kp_track=192 --set ki_track=1`, model) the proposed gains read:
+The peaking depends on the DCO's noise, which the model bench has not measured yet. With the curve moved to -125 dBc/Hz at 1 MHz (`python3 model/loop_model.py tests/cases/model_blocks_quiet_CORNER.json`, model) the present gains read:
 
 | Figure | Limit | tt | ss | ff |
 |---|---|---|---|---|
