@@ -53,16 +53,19 @@ CSTOP1 stop1 0 5f
 CSTOP2 stop2 0 5f
 
 .option method=trap
-.tran 4p 48n
+* 60 ns holds seven div_clk periods down to 4.2 GHz
+.tran 4p 60n
+.csparam drive={fin}
 
 .control
 set num_threads=1
 run
 
 * DIV_CLK PERIODS
-* Rising edges 2 to 7 after release give five periods. A missing edge reads
-* as -1 and counts as an error.
-let nominal = 32/4.8e9
+* Rising edges 2 to 7 after release give five periods. A period off by more
+* than half a cycle counts as an error. A missing edge fails its measure, which
+* ngspice reports as an error, so the run is void.
+let nominal = 32/drive
 let errors = 0
 let first = -1
 meas tran first when v(div_clk)=0.6 rise=2 from=1n
