@@ -17,11 +17,11 @@ Vdut vdd_dut 0 {vdd}
 Vaux vdd_aux 0 {vdd}
 
 * CLOCK EDGES
-* Both sources start with one full 700 ps pulse for the power run. Every
+* Both sources start as two periods of 125 MHz for the power run. Every
 * comparison after it is a fresh transient with one rising edge on each pin,
 * and the control block moves the stop edge with alter.
-Vref ref_in 0 PULSE({vdd} 0 200p 30p 30p 700p 10n)
-Vdiv div_in 0 PULSE({vdd} 0 200p 30p 30p 700p 10n)
+Vref ref_in 0 PULSE({vdd} 0 200p 30p 30p 3.97n 8n)
+Vdiv div_in 0 PULSE({vdd} 0 200p 30p 30p 3.97n 8n)
 Xref start ref_in vdd_aux 0 sg13g2_inv_2
 Xdiv stop div_in vdd_aux 0 sg13g2_inv_2
 Cstart start 0 3f  ; wire-load estimate
@@ -55,7 +55,8 @@ Cq7 q7 0 5f  ; wire-load estimate
 * its own and is destroyed once read.
 setplot const
 let lead = 200p
-let run_time = 1.7n
+let run_time = 4.2n
+let settle_time = 3.7n
 let coarse_first = -48p
 let coarse_pitch = 8p
 let coarse_count = 15
@@ -67,6 +68,7 @@ let readings = vector(8 * budget) * 0
 let low = vector(8) * 0
 let high = vector(8) * 0
 let alive = vector(8) * 0
+let moving = vector(8 * budget) * 0
 let runs = 0
 let broken = 0
 let power = 0
@@ -74,16 +76,15 @@ let supply = 0
 let middle = 0
 
 * POWER RUN
-* One comparison at e = 0 with both edges of a 700 ps pulse. The charge of
-* that cycle, with the static current over the rest of an 8 ns period, gives
-* the power at 125 MHz.
-tran 100p $&run_time 0 400p
+* Two periods at e = 0, and the charge of the second one. The first brings
+* the hold latches out of their operating point, where they sit between
+* their two states and draw current.
+tran 100p 16.2n 0 400p
 let vsup = v(vdd_dut)[0]
-let idle = -i(vdut)[0]
 let half = vsup / 2
 let cycle = 0
-meas tran cycle integ i(vdut) from=0 to=$&run_time > /dev/null
-let power[0] = vsup * (-cycle + idle * (8n - run_time)) / 8n
+meas tran cycle integ i(vdut) from=8.2n to=16.2n > /dev/null
+let power[0] = -vsup * cycle / 8n
 let supply[0] = vsup
 let middle[0] = half
 destroy $curplot
@@ -161,6 +162,16 @@ while runs lt budget
   let level[5] = v(q5)[last]
   let level[6] = v(q6)[last]
   let level[7] = v(q7)[last]
+  * The outputs are read 4 ns after the start edge, where the logic captures
+  * them. Near a threshold the sense amplifier can take over 1 ns to resolve,
+  * so every output is also read 500 ps earlier, and a change in between is
+  * kept and sized at the end.
+  let early = vector(8) * 0
+  foreach bit 0 1 2 3 4 5 6 7
+    let before = -10
+    meas tran before find v(q$bit) at=$&settle_time > /dev/null
+    let early[$bit] = before
+  end
   if (start_edge lt 0) or (stop_edge lt 0)
     let broken[0] = 1
   end
@@ -170,6 +181,9 @@ while runs lt budget
   while bit lt 8
     let high_level = level[bit] gt middle
     let readings[8 * runs + bit] = high_level
+    if (early[bit] lt -5) or ((early[bit] gt middle) ne high_level)
+      let moving[8 * runs + bit] = 1
+    end
     if (runs ge coarse_count) and alive[bit] and (shift gt low[bit]) and (shift lt high[bit])
       if high_level
         let high[bit] = shift
@@ -209,6 +223,8 @@ while bit lt 8
     let k = k + 1
   end
   set name = $&bit
+  let bracket = (high[bit] - low[bit]) * 1e12
+  echo "threshold $name: bracket $&bracket ps, $&wrong readings against it"
   if (alive[bit] eq 0) or (high[bit] - low[bit] gt resolution) or (wrong gt 1) or far or broken
     echo "t{$name}_ps = failed"
     let found = 0
@@ -216,6 +232,25 @@ while bit lt 8
     echo "t{$name}_ps = $&value"
   end
   let bit = bit + 1
+end
+
+* SLOW DECISIONS
+* The widest distance from its threshold at which an output was still moving
+* 3.5 ns after the start edge.
+let slow = 0
+let k = 0
+while k lt runs
+  let bit = 0
+  while bit lt 8
+    if moving[8 * k + bit]
+      let distance = abs((errors[k] + pin) * 1e12 - theta[bit])
+      if distance gt slow
+        let slow = distance
+      end
+    end
+    let bit = bit + 1
+  end
+  let k = k + 1
 end
 
 * STEP
@@ -252,6 +287,11 @@ if broken
   echo "power_mw = failed"
 else
   echo "power_mw = $&power_mw"
+end
+if broken
+  echo "slow_ps = failed"
+else
+  echo "slow_ps = $&slow"
 end
 echo "comparisons = $&runs"
 .endc
