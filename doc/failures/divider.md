@@ -39,3 +39,11 @@ Seen in benches/restart.sp at ff (schematic, eight phases): first_edge_ps from -
 Cause: the delay from the 2 GHz clock to div_clk is about 280 ps shorter at ff than at ss, and the window had been centred on tt.
 
 Fix: two more inverters in the div_clk buffer. The same bench then read a worst of 240 ps at tt, 366 ps at ss and 386 ps at ff.
+
+## Every period counted wrong at the tap's own drive
+
+Seen in the first runs of the divider bench driven like the DCO's tap (`signoff sim -j 2 signoff/bomrell.toml divider restart outbuf --corner tt,ss,ff --out build/signoff-bias`, schematic): at tt (4.528 GHz) and ss (4.353 GHz) the run stopped on a failed measure of the seventh div_clk edge, with count_errors = 5, although the four edges it found were exactly 32 input periods apart (7.067 ns at tt). ff (4.733 GHz) passed.
+
+Cause: the deck still timed each period against 32 periods of 4.8 GHz and stopped at 48 ns, both set for the earlier fixed drive. At 4.53 GHz a period reads 33.9 cycles, and the seventh edge falls after 48 ns.
+
+Fix: the deck takes the expected period from its own drive (.csparam) and runs to 60 ns. The same command then read no count error at any corner.
