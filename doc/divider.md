@@ -47,23 +47,27 @@ Estimated wire loads of 1 to 4 fF are placed on the clock gates, latch outputs a
 
 ## Results
 
-All figures are from the schematic. The divider bench drives the chain at 4.8 GHz with 0.3 V a side through 100 ohm, with the bias block on 50 uA and the TDC stop load on div_clk, and counts five div_clk periods. power_mw is the chain alone.
+All figures are from the schematic. The divider bench (benches/divider.py) first runs the DCO at the top of its band (coarse 63, fine 32) at the corner and reads its frequency and core 0's tap swing and DC level. It then drives the chain at 1.05 times that frequency, with that swing and DC level, through the tap's own source resistance of 109 ohm a side (measured at tt, see doc/dco.md), with the bias block and the TDC stop load on div_clk. It counts five div_clk periods against 32 input periods. pin_swing is the swing that reaches inp, a little under the DCO's because the chain's input now loads the source. power_mw is the chain alone.
 
-| Run (benches/divider.sp, signoff sim) | count_errors | period_ns | power_mw |
+| Run (`signoff sim -j 2 signoff/bomrell.toml divider --corner tt,ss,ff --out build/signoff-bias-div`) | tt | ss | ff |
 |---|---|---|---|
-| tt | 0 | 6.6667 | 1.55 |
-| ss | 0 | 6.6667 | 1.28 |
-| ff | 0 | 6.6667 | 1.80 |
+| DCO top frequency (GHz) | 4.313 | 4.146 | 4.508 |
+| drive (GHz) | 4.528 | 4.353 | 4.733 |
+| tap swing, peak a side (V) | 0.793 | 0.732 | 0.848 |
+| pin swing, peak a side (V) | 0.786 | 0.726 | 0.840 |
+| count_errors (divider_margin, at most 0) | 0 | 0 | 0 |
+| period_ns | 7.0669 | 7.3513 | 6.7609 |
+| power_mw | 1.93 | 1.45 | 2.44 |
 
-At tt, a copy of the divider bench with a separate supply on the TSPC stages gives 1.24 mW for cml_div2 and 0.31 mW for both TSPC stages, against budgets of 4 and 2 mW. Copies of the divider bench run with plain ngspice showed no count error at 3.7 GHz (ss and ff) or at 5.5 GHz (ss). At ss with 0.22 V a side every measured period was right, but the CML /2 started dividing about 2 ns late, so that run lost its last edge to the window.
+The earlier drive was 0.3 V a side at 4.8 GHz through 100 ohm at every corner, and the chain took 1.55 mW at tt there. The larger swing of the real tap raises the converter's and the TSPC stages' power. At tt, a copy of that earlier bench with a separate supply on the TSPC stages gave 1.24 mW for cml_div2 and 0.31 mW for both TSPC stages, against budgets of 4 and 2 mW. Copies of the earlier bench run with plain ngspice showed no count error at 3.7 GHz (ss and ff) or at 5.5 GHz (ss). At ss with 0.22 V a side every measured period was right, but the CML /2 started dividing about 2 ns late.
 
-The restart bench releases rst 0.5 ns after a ref_clk edge with a 4.0 GHz drive, at eight start phases spread over one 2 GHz period, and reads the first div_clk rising edge against the next ref_clk rising edge.
+The restart bench releases rst 0.5 ns after a ref_clk edge with a 4.0 GHz drive of 0.3 V a side through 100 ohm, at eight start phases spread over one 2 GHz period, and reads the first div_clk rising edge against the next ref_clk rising edge. It still uses the earlier sine drive (see Not covered).
 
-| Run (benches/restart.sp, signoff sim) | first_edge_ps over the eight phases | first_edge_abs_ps |
+| Run (`signoff sim -j 2 signoff/bomrell.toml divider restart outbuf --corner tt,ss,ff --out build/signoff-bias`) | first_edge_ps over the eight phases | first_edge_abs_ps |
 |---|---|---|
 | tt | -240 to +198 | 240 |
-| ss | -72 to +366 | 366 |
-| ff | -386 to +51 | 386 |
+| ss | -70 to +368 | 368 |
+| ff | -388 to +49 | 388 |
 
 The spread at each corner is the 500 ps of the free-running 2 GHz phase. The window moves by about 280 ps between ss and ff because the delay from the 2 GHz clock to div_clk (two TSPC flops and eight inverters) scales with the corner. Two extra inverters in the div_clk buffer place the window between the two corners. It can be moved further in steps of 250 ps by the sampling edge of the first retiming flop, and in steps of 1 ns by the ring's reset state.
 
@@ -71,6 +75,7 @@ The largest terminal voltage on any device of the chain was 1.52 V (on a first-s
 
 ## Not covered
 
-- The benches drive the chain from a sinusoid, not from the DCO's tap.
+- The restart bench still drives the chain with 0.3 V a side through 100 ohm. Its window moves with the CML /2's delay, which depends on the swing, so restart_edge has not been read at the tap's swing.
+- The tap's source resistance was measured at tt only and is used at every corner.
 - Mismatch is not run. A mismatch offset in the CML latch only helps it start.
-- The crossings of the specification's ranges have not been run.
+- The crossings are in doc/crossings.md.
