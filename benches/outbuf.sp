@@ -26,7 +26,7 @@ XBIAS vaux 0 iref vbn vbp bias
 
 * DCO
 * coarse 36, fine 16 is the lock code at tt; it runs at 3.84 GHz at ss and
-* near 4.2 GHz at ff
+* 4.19 GHz at ff
 Rc0 c0 0 1k
 Rc1 c1 0 1k
 Rc2 c2 vaux 1k

@@ -28,26 +28,23 @@ Estimated wire loads of 1 to 5 fF are placed on every internal net.
 
 ## Results
 
-All figures come from benches/outbuf.sp on the schematic, run with plain ngspice in /tmp/outbuf. The tap amplitude (amp) and frequency (freq) were changed in the deck's .param line and the step kept at 50 a cycle. Duty is measured at vdd/2 over eight cycles after 8 ns, and power is the buffer's own supply with the pin load.
+The buffer bench (benches/outbuf.sp) is driven by the running DCO. It holds the bias block, the DCO at coarse 36, fine 16 (the lock code at tt), cml_div2 on core 0's tap and the buffer on core 2's tap, with the serializer clock pin (sg13g2_inv_8 and 50 fF) on out. The deck sets no temperature, so each corner runs at its own. Duty is measured at vdd/2 over eight cycles after 10 ns, five bias time constants after the DCO's swing has built up (doc/dco.md), and power is the buffer's own supply with the pin load. All figures are from the schematic.
 
-| Corner | amp (V) | freq (GHz) | duty_pct | rise_ps | fall_ps | power_mw |
-|---|---|---|---|---|---|---|
-| tt | 0.3 | 4.0 | 49.99 | 20.7 | 19.9 | 5.91 |
-| tt | 0.5 | 4.0 | 49.87 | 20.6 | 20.1 | 5.97 |
-| tt | 0.3 | 3.7 / 4.5 | 49.97 / 50.02 | 21.0 / 20.7 | 20.1 / 20.0 | 5.74 / 6.17 |
-| ss | 0.3 | 4.0 | 49.50 | 28.4 | 28.1 | 4.91 |
-| ss | 0.5 | 4.0 | 49.38 | 28.3 | 28.1 | 5.03 |
-| ss | 0.3 | 3.7 / 4.5 | 49.69 / 48.01 | 28.4 / 28.8 | 28.2 / 28.3 | 4.82 / 4.97 |
-| ss | 0.5 | 3.7 / 4.5 | 49.48 / 48.73 | 28.3 / 28.3 | 28.1 / 28.1 | 4.92 / 5.14 |
-| ff | 0.3 | 4.0 | 50.14 | 15.7 | 15.3 | 6.73 |
-| ff | 0.5 | 4.0 | 50.09 | 15.4 | 15.0 | 6.77 |
-| ff | 0.3 | 3.7 / 4.5 | 50.13 / 50.10 | 15.5 / 15.5 | 15.1 / 15.2 | 6.51 / 7.07 |
-| ff | 0.5 | 3.7 / 4.5 | 50.13 / 50.05 | 15.8 / 15.5 | 15.3 / 15.1 | 6.55 / 7.12 |
+| Run (`signoff sim -j 2 signoff/bomrell.toml divider restart outbuf --corner tt,ss,ff --out build/signoff-bias`) | tt | ss | ff |
+|---|---|---|---|
+| temperature (C) | 27 | 125 | -40 |
+| DCO frequency (GHz) | 4.002 | 3.842 | 4.188 |
+| duty_pct | 49.82 | 49.55 | 49.94 |
+| rise_ps | 20.8 | 28.3 | 15.6 |
+| fall_ps | 20.2 | 28.1 | 15.2 |
+| power_mw | 5.98 | 4.89 | 7.11 |
 
-The tt power of 5.9 mW leaves about 2 mW of the 8 mW for the corrector. The CML stages take about 3.6 mW of it.
+The tap swings 0.70 V at tt and 0.67 to 0.72 V over the corners at the lock code, against the 0.3 to 0.5 V of the earlier sine drive, so the CML stages are well overdriven. The tt power of 6.0 mW leaves about 2 mW of the 8 mW for the corrector. The CML stages take about 3.6 mW of it.
+
+The earlier results of this note came from a sine source of 0.3 or 0.5 V behind 100 ohm, in a deck that held .temp 27, so its ss and ff rows ran at 27 C. They are withdrawn. Those sweeps showed the weakest point at ss with a 0.3 V tap at 4.5 GHz (duty 48.0%), which the DCO's own swing does not reach.
 
 ## Limits
 
-- The weakest point is ss at 4.5 GHz with a 0.3 V tap. There the inverters up to c have a gain near one, the duty falls to 48.0% and the period read over eight cycles is off by 0.01%, so the edges are not yet fully regular.
+- The bench runs one code. At ss the DCO at coarse 36 runs at 3.84 GHz and at ff at 4.19 GHz, not at the lock frequency.
 - Mismatch was not simulated. The duty spec of 50 ± 2% applies after trim and belongs to the corrector's bench.
-- The bench holds the tap at a fixed 0.6 V DC behind 100 ohm. The DCO's own tap impedance and its harmonics were not modelled.
+- The crossings are in doc/crossings.md.

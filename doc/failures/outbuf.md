@@ -14,3 +14,11 @@ Seen in benches/outbuf.sp at ss with freq = 4.5 GHz and amp = 0.3 V (schematic, 
 
 ## AC-coupled second CML stage made ss worse
 Seen in benches/outbuf.sp at ss with freq = 4.5 GHz and amp = 0.3 V (schematic, a trial with the second stage AC coupled and biased 0.1 V below vdd): the duty fell to 38.3% and the swing at qn did not grow. We did not trace the cause and went back to the DC-coupled second stage.
+
+## Bench held its own temperature
+
+Seen in a run of benches/outbuf.sp at tt, ss and ff under signoff: the deck set .temp 27, so the ss and ff runs were made at 27 C and not at 125 C and -40 C, and signoff refused those two runs. The results at ss and ff in the earlier note were all taken at 27 C.
+
+Cause: the line was left over from the deck's first runs with plain ngspice.
+
+Fix: the deck sets no temperature and is now driven by the running DCO, not by a sine behind 100 ohm. `signoff sim -j 2 signoff/bomrell.toml divider restart outbuf --corner tt,ss,ff --out build/signoff-bias` then read 49.8%, 49.6% and 49.9% duty at 27, 125 and -40 C.
