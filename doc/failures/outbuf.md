@@ -17,7 +17,7 @@ Seen in benches/outbuf.sp at ss with freq = 4.5 GHz and amp = 0.3 V (schematic, 
 
 ## Bench held its own temperature
 
-Seen in a run of benches/outbuf.sp at tt, ss and ff under signoff: the deck set .temp 27, so the ss and ff runs were made at 27 C and not at 125 C and -40 C, and signoff refused those two runs. The results at ss and ff in the earlier note were all taken at 27 C.
+Reported in "Review of the first loop" (item L7) from a run of benches/outbuf.sp at tt, ss and ff under signoff: the deck set .temp 27, so the ss and ff runs were made at 27 C and not at 125 C and -40 C, and signoff refused those two runs. The results at ss and ff in the earlier note were all taken at 27 C.
 
 Cause: the line was left over from the deck's first runs with plain ngspice.
 
