@@ -11,7 +11,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
-RUNS = ROOT / "build/signoff/bomrell.sim.tuning/spec/tuning"
+RUNS = ROOT / "build/signoff/bomrell/spec/tuning"
 COLORS = {"tt": "tab:blue", "ss": "tab:red", "ff": "tab:green"}
 
 
