@@ -36,7 +36,9 @@ DRAIN_KICKS = 12
 GATE_KICKS = 6
 SPACING_CYCLES = 5
 SKIP_CYCLES = 3
-FIRST_KICK_NS = 11.0
+# the kicks wait past the recovery of the closed coarse switches' nodes after the start-up, which
+# still moved the frequency by 19 kHz/ns at 11 to 41 ns at ff
+FIRST_KICK_NS = 20.0
 LEAD_NS = 1.5
 DRAIN_HARMONICS = 4
 GATE_HARMONICS = 2
