@@ -71,3 +71,11 @@ Seen in the first settled run at ss (dco_sim, coarse 36, fine 16, 13 ns): the fr
 Cause: the crossings were read by a straight line between the two samples around each one. The waveform's curvature leaves an error that beats with the 5 ps time step over about 16 cycles, which moves a six-cycle window's frequency by tens of kHz.
 
 Fix: each crossing is read from the cubic through four samples. The same run then gave 6.3 kHz between the halves, and the period-by-period frequency lost its sawtooth.
+
+## Coarse switch nodes still recovering 30 ns after start-up
+
+Seen in the kicked run of the phase-noise bench at ff (schematic, coarse 16, fine 16, kicks from 11 ns): the frequency fell by 563 kHz between 9.5 and 34.5 ns, where the project's drift bound (50 kHz in 3 ns) allows 363 kHz over the 21.8 ns of kicks. vbp held within 0.1 mV over the run. The nodes of the closed coarse switches did not: bit 5's switch node sat at -48 mV at 5 ns, -20 mV at 11 ns, -12 mV at 15 ns and -4 mV from 25 ns on, and its driver output (d5_s) followed from -34 mV. The open bit 4's node fell from 0.576 V to 0.565 V over the same time.
+
+Cause: the start-up swing pumps the closed switches' nodes below ground through the MIM pairs, and they recover through the bias resistors and the drivers over some 10 ns, so the switches' resistance and junction capacitance move the frequency while they do. dco_sim's read window (13 to 16 ns) sits inside this recovery at ff.
+
+Fix: the phase-noise bench starts its kicks at 20 ns. The bank's bias network is unchanged, so a faster recovery (lower bias resistance on the closed bits, or a start with the switch nodes held at their final level) is still open.
