@@ -47,3 +47,19 @@ Seen in the first runs of the divider bench driven like the DCO's tap (`signoff 
 Cause: the deck still timed each period against 32 periods of 4.8 GHz and stopped at 48 ns, both set for the earlier fixed drive. At 4.53 GHz a period reads 33.9 cycles, and the seventh edge falls after 48 ns.
 
 Fix: the deck takes the expected period from its own drive (.csparam) and runs to 60 ns. The same command then read no count error at any corner.
+
+## No division at ss with fast passives from the 0.3 V restart drive
+
+Seen in the restart bench at the crossing ss_bcs (ss transistors, 125 C, 1.14 V, bcs passives; `make crossings`, schematic): no div_clk edge followed the release at any of the eight start phases, so every first_edge_ps read 99999 and the measure failed. At the same crossing the divider bench, driven like the tap (0.73 V a side at 4.35 GHz), counted every period right.
+
+Cause: not traced. The restart bench still drives the CML /2 with 0.3 V a side through 100 ohm, and the bcs resistors lower the latch loads by 10%, which cuts the latch gain at ss.
+
+Fix: none yet. The restart bench should take the tap's swing, as the divider bench now does, and the CML /2's sensitivity at ss with bcs passives must then be read again.
+
+## First div_clk edge a whole 1 GHz period early when fast and hot at low supply
+
+Seen in the restart bench at the crossing ff_hot_low (ff, 125 C, 1.14 V, bcs passives; `make crossings`, schematic): first_edge_ps from -842 to -1279, so restart_edge read 1279 ps against its 500 ps limit. The spread over the eight phases is the usual 500 ps, but the whole window sits one period of tspc_div2's output early.
+
+Cause: not traced. The count from the release to the first edge is one 1 GHz period short, which points at the reset retiming in tspc_div2 or at the reset state of the tspc_div8 ring, whose held nodes leak most at ff and 125 C.
+
+Fix: none yet. The divider cells were not changed in this round.
