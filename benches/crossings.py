@@ -2,7 +2,6 @@
 """Runs each block's shortest bench at the crossings of the corners and writes doc/crossings.md."""
 
 import argparse
-import csv
 import re
 import subprocess
 import sys
@@ -78,46 +77,32 @@ def run_one(crossing, bench):
 # READING
 
 def read_log(path):
-    """Exit code, minutes and the figures a run printed."""
+    """Exit code, minutes, the figures a run printed and signoff's verdict on each row."""
     if not path.exists():
         return None
     text = path.read_text()
     match = re.search(r"^exit (-?\d+), ([\d.]+) min$", text, re.MULTILINE)
     if not match:
         raise ValueError(f"{path} has no exit line")
-    figures = {}
+    figures, rows = {}, []
     for line in text.splitlines():
-        found = re.match(rf"^\s*([A-Za-z_][\w.]*)\s*=\s*({NUMBER})\s*$", line)
-        if found:
-            figures[found.group(1).split(".")[-1].lower()] = float(found.group(2))
+        # signoff sim prints each run's figures as "BENCH CORNER: name=value, ..."
+        if re.match(r"^\w+ \w+: ", line):
+            for name, value in re.findall(rf"(\w+)=({NUMBER})(?=,|$)", line):
+                figures[name.lower()] = float(value)
+        verdict = re.match(r"^row (\w+), (met|missed|not measured)\b[^:]*:?\s*(.*)$", line)
+        if verdict:
+            rows.append(verdict.groups())
     return {"exit": int(match.group(1)), "minutes": float(match.group(2)), "figures": figures,
-            "text": text}
-
-
-def read_rows(folder):
-    """(row, value, status) of every row that the run judged, from signoff's table."""
-    table = folder / "spec/table.md"
-    values = folder / "spec/values.csv"
-    if not table.exists() or not values.exists():
-        return None
-    by_row = {}
-    with values.open() as handle:
-        for entry in csv.DictReader(handle):
-            by_row.setdefault(entry["row"], entry["value"])
-    rows = []
-    for line in table.read_text().splitlines()[2:]:
-        cells = [cell.strip() for cell in line.strip().strip("|").split("|")]
-        if len(cells) < 8:
-            raise ValueError(f"{table}: a row of the table has {len(cells)} cells")
-        rows.append((cells[0], cells[1], cells[2], cells[3], cells[7]))
-    return rows
+            "rows": rows, "text": text}
 
 
 def failure_line(text):
     for line in text.splitlines():
-        if re.search(r"failed|error|Error", line) and not line.startswith("$"):
-            return line.strip()[:160]
-    return "no message"
+        if re.search(r"exited with|failed|missed|not measured|Error", line) \
+                and not line.startswith(("$", "row ")):
+            return line.strip()[:200]
+    return "see the log"
 
 
 # DOCUMENT
@@ -157,12 +142,12 @@ def write_doc():
                 out.append(f"| {crossing} | not run |" + " |" * len(wanted) + " |")
                 missing.append(f"{bench} at {crossing}")
                 continue
-            rows = read_rows(RUNS / crossing / bench) or []
-            unmet = [f"{row} ({worst} {unit}, {limit})" for row, limit, worst, unit, status
-                     in rows if status.lower() not in ("met", "pass", "passed")]
+            unmet = [f"{row} {state}: {words}" for row, state, words in result["rows"]
+                     if state != "met"]
             state = f"exit {result['exit']}, {result['minutes']:.0f} min"
             if result["exit"] != 0:
-                state += f": {failure_line(result['text'])}"
+                if not unmet:
+                    state += f": {failure_line(result['text'])}"
                 failed.append(f"{bench} at {crossing}")
             cells = [number(result["figures"][key]) if key in result["figures"] else "none"
                      for key in wanted]
