@@ -133,7 +133,7 @@ def write_doc():
     for block, bench, owned, wanted in BLOCKS:
         out += [f"## {block} ({bench})", ""]
         if not owned:
-            out += ["This block is not ours. Its results are listed here for its owner.", ""]
+            out += ["The TDC is listed as run. Its design was not changed with these runs.", ""]
         out += ["| Crossing | Run | " + " | ".join(wanted) + " | Rows not met |",
                 "|---|---|" + "---|" * len(wanted) + "---|"]
         for crossing, _, _ in CROSSINGS:
@@ -144,7 +144,7 @@ def write_doc():
                 continue
             unmet = [f"{row} {state}: {words}" for row, state, words in result["rows"]
                      if state != "met"]
-            state = f"exit {result['exit']}, {result['minutes']:.0f} min"
+            state = f"exit {result['exit']}, {result['minutes']:.1f} min"
             if result["exit"] != 0:
                 if not unmet:
                     state += f": {failure_line(result['text'])}"
