@@ -851,6 +851,7 @@ def main():
     print(f"pn_isf_gate_projected_rms = {isf['gate_projected_rms']:.4e}")
     print(f"pn_isf_supply_mean = {isf['supply_mean']:.4e}")
     print(f"pn_pushing_mhz_per_ma = {result['pushing']['hz_per_amp'] / 1e9:.4f}")
+    print(f"pn_source_current_ma = {result['pushing']['source_current_a'] * 1e3:.3f}")
     print(f"pn_kick_share = {result['kick']['drain_c'] / result['kick']['swing_charge_c']:.4f}")
     print(f"pn_largest_step_rad = {result['kick']['largest_step_rad']:.4g}")
     for figure, value in result["checks"].items():
