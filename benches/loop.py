@@ -38,7 +38,7 @@ FAST_EDGES = 6                 # reference edges 2 ns apart while the logic coun
 FAST_SPACING = 2e-9
 
 # SETTLING RUN
-RESET_TIME = 20e-9
+RESET_TIME = 4e-9
 BIAS_WAIT = 1                  # the behavioural DCO has no bias to wait for
 PHASE_ERROR_PS = 40.0          # div_clk late at the loop enable
 OFFSET_HZ = -1.0e6             # DCO slow against the preset's lock point
@@ -242,8 +242,9 @@ def settle(fit, tdc="transistor", name="settle", options=None, max_step=None):
     model_line = decks.compile_logic(folder, fit["coarse"], integrator_lsb, bias_wait=BIAS_WAIT,
                                      reset_cycles=RESTART_CYCLES)
 
+    # error at the TDC pins = divider delay - lead - the reference's mid-edge
     reference_delay = 1e-9
-    offset_ps = fit["divider_delay_s"] * 1e12 - reference_delay * 1e12
+    offset_ps = (fit["divider_delay_s"] - reference_delay - decks.REFERENCE_EDGE / 2) * 1e12
     # Until the enable the fine register holds the preset's whole units, so
     # the phase drifts; the start is set back by that drift.
     enable_time = reference_delay + (int(RESET_TIME / PERIOD) + enable_cycles()) * PERIOD

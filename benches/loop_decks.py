@@ -69,40 +69,43 @@ def behavioural_dco_divider(fit, lead0_ps, offset_hz=0.0, sharpness=100):
     """Phase-integrator DCO and divider fitted to the transistor runs.
 
     Node lead is div_clk's lead on an ideal 125 MHz clock in ps; div_clk's
-    rising edges fall at k*T - lead + the divider's delay. The edges of
-    div_beh take about 1.3 ns / sharpness, and the kit buffers behind it set
-    the edges that the TDC sees."""
+    rising edges fall at k*T - lead + the divider's delay. div_beh is div_clk
+    inverted, with 10-90% edges of about 2.8 ns / sharpness, and the kit
+    inverter behind it sets the edge that the TDC sees."""
     frequency = f"{fit['f_zero_hz'] + offset_hz} + {fit['hz_per_unit']}*v(fine_count)"
     return f"""
 * BEHAVIOURAL DCO AND DIVIDER
 clead lead 0 1p
 blead 0 lead i = ({frequency})/{TARGET_HZ} - 1
 .ic v(lead)={lead0_ps}
-bdiv div_beh 0 v = {{vdd}}/2*(1 + tanh({sharpness}*sin(2*pi*{REFERENCE_HZ}*(time + v(lead)*1e-12 - {fit['divider_delay_s']}))))
+bdiv div_beh 0 v = {{vdd}}/2*(1 - tanh({sharpness}*sin(2*pi*{REFERENCE_HZ}*(time + v(lead)*1e-12 - {fit['divider_delay_s']}))))
 bdco_hz dco_hz 0 v = {frequency}
 """
 
 
-def reference_source(delay_s, edge_s=50e-12):
+REFERENCE_EDGE = 30e-12
+
+
+def reference_source(delay_s, edge_s=REFERENCE_EDGE):
+    """ref_clk inverted: its falling edges, 30 ps long, start at delay_s plus k periods."""
     period = 1 / REFERENCE_HZ
     return f"""
 * REFERENCE
-vref ref_src 0 pulse(0 {{vdd}} {delay_s} {edge_s} {edge_s} {period / 2 - edge_s} {period})
+vref ref_src 0 pulse({{vdd}} 0 {delay_s} {edge_s} {edge_s} {period / 2 - edge_s} {period})
 """
 
 
 def buffered_clocks():
-    """Kit inverter pairs between the sources and the TDC, for real edges."""
+    """The TDC's inputs driven as in its threshold deck, so that the thresholds measured there apply.
+
+    Each clock reaches the TDC through one inv_2 with 3 fF of wire, and the
+    logic through an inverter of its own."""
     return """
-* CLOCK BUFFERS
-xref1 ref_b ref_src vdd 0 sg13g2_inv_2
-xref2 ref_clk ref_b vdd 0 sg13g2_inv_4
-xdiv1 div_b div_beh vdd 0 sg13g2_inv_2
-xdiv2 div_clk div_b vdd 0 sg13g2_inv_4
-xref_logic ref_logic_b ref_clk vdd 0 sg13g2_inv_1
-xref_logic2 ref_logic ref_logic_b vdd 0 sg13g2_inv_1
-xdiv_logic div_logic_b div_clk vdd 0 sg13g2_inv_1
-xdiv_logic2 div_logic div_logic_b vdd 0 sg13g2_inv_1
+* CLOCKS
+xref ref_clk ref_src vdd 0 sg13g2_inv_2
+xdiv div_clk div_beh vdd 0 sg13g2_inv_2
+xref_logic ref_logic ref_src vdd 0 sg13g2_inv_1
+xdiv_logic div_logic div_beh vdd 0 sg13g2_inv_1
 """
 
 
