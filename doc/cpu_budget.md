@@ -27,37 +27,94 @@ We compared the default solver (Sparse) with `.option klu` on the same transient
 
 KLU agrees with Sparse to within 1e-10, but it only shortens the factor and solve steps, which take 7% to 10% of a run (2.6 s against 4.1 s in the first pair). The gain is smaller than the spread between runs, so the decks keep the default solver. `dco_sim.measure(..., solver="klu")` repeats the comparison.
 
-## Per DCO transient
+## Settling run
 
-| Run | Steps | Minutes (at 16 ms a step) |
-|---|---|---|
-| tuning run, 8 ns at 50 steps a cycle | 1620 (measured) | 0.4 (measured) |
-| 12 ns at 50 steps a cycle | about 2420 | 0.65 |
-| 12 ns at 200 steps a cycle | about 9620 | 2.6 |
-| ten reference cycles (80 ns) at 50 steps a cycle | about 16000 | 4.3, more with the TDC and dividers |
+The settling run of the loop bench holds the transistor TDC (337 PSP devices),
+a behavioural DCO and divider, kit inverters and the logic in d_cosim. We
+profiled 14-cycle cuts of it at tt, two at a time, with ngspice's `rusage all`
+(scratch decks made by loop_decks, the old settling deck's start, schematic).
+
+| Cut | Time points | Rejected | Iterations | Time (s) |
+|---|---|---|---|---|
+| reltol 1e-4, step limit 100 ps (the old setting) | 11953 | 3269 | 40851 | 162 |
+| the same with trtol=1 | 11953 | | 40851 | 161 |
+| reltol 1e-4, step limit 400 ps | 11241 | | 39224 | 182 |
+| reltol 1e-3 (default), step limit 100 ps | 5493 | | 20102 | 95 |
+| reltol 1e-3, div_beh edges three times slower | 5441 | | 19822 | 95 |
+
+About 90% of the time goes to loading the matrix. XSPICE cuts trtol to 1 for
+its A devices by itself, so the trtol option changes nothing. The step limit and
+the divider's edges hardly matter, and the tolerance halves the points. The
+settling run now uses reltol 1e-3, the TDC bench's own setting, with a 400 ps
+step limit.
+
+The whole settling run (210 reference cycles, tt, schematic, fit of the run
+below) then took 2252 s of ngspice time: 85,855 accepted and 36,166 rejected
+time points and 457,936 iterations, that is 409 accepted points a cycle. About
+176 of them fall in the 1.5 ns after the rising clock edges and about 218 in the
+3 ns after the falling edges, where the short cuts had only 1 ns of activity.
+The run is therefore 2.3 times the cost that the cuts promised, and it sets the
+loop bench's wall time.
+
+The comparison of the old and new tolerance on the whole settling run
+(`python3 benches/loop.py --bench loop --fit FIT --settle-only --settle-options
+"method=trap reltol=1e-4" --settle-max-step 100e-12`) was stopped after 30
+minutes of CPU to free its slot, so it is not recorded. The 14-cycle cuts at the
+two tolerances gave the same codes for ten comparisons and the same lead to
+0.002 ps, then one decision that differed where the phase error sat on a
+threshold.
+
+## Divider fit
+
+The divider fit reads the divider chain's first div_clk edges. In the run at tt
+(48 ns, ngspice's default tolerances) the delay of every edge from the first at
+9.79 ns to the fifth was 41.83 ps with 32 counts in every period, so the fit now
+reads from 6 ns and stops at 30 ns, which takes 18 ns off the run and moves the
+delay by less than 0.01 ps.
+
+## Loop and model benches at tt
+
+Run with `BOMRELL_CORNER=tt python3 benches/loop.py --bench loop --threads 2`
+(schematic) on a machine with a load of 8 to 11 on its 8 cores, so the times
+may read high by a few tens of percent. Times are from the bench's progress
+lines or ngspice's `rusage`.
+
+| Run | Minutes |
+|---|---|
+| DCO fit, 7 runs of 15 ns | 0.5 to 1.0 each, 5.3 in all |
+| divider fit, 48 ns (30 ns now) | 4.1 |
+| TDC threshold deck | 4.5 |
+| restart deck (model bench only) | 2.6 |
+| settling run, 210 cycles | 37.5 |
+| probe, 44 ns of every block on transistors (12.9 s a ns) | 9.5 |
+| loop model in Python (model/loop_model.py run() on this fit) | 3.2 |
+
+The phase-noise run of the model bench took 9.0 minutes at tt and 9.2 at ss
+(pn_kicks, ngspice's `rusage`, phase-noise bench development runs). The settling
+run's bench process counted 33.2 CPU minutes against 37.5 of ngspice's elapsed
+time.
 
 ## CI budget
 
-The tuning rows were timed with `signoff sim -j 2 signoff/bomrell.toml tuning --corner tt,ss,ff` (schematic). Every other row is an estimate made from the 20 ms step of the first bank, so it reads about 20% high for the present deck.
+Minutes a corner, from the runs above, except where marked as an estimate.
 
 | Bench | Runs a corner | CPU minutes a corner | Three corners |
 |---|---|---|---|
-| tuning | 20 or 21 DCO runs of 8 ns | 9.6 tt, 8.9 ss, 9.4 ff (timed, wall) | 28 |
-| model | DCO gain (3 runs), impulse sensitivity (30 ns at 200 steps a cycle), .noise, TDC and divider decks | about 15 | 45 |
-| loop | DCO and divider fit (8 runs), settling run of 150 cycles with the transistor TDC, beside a probe and ten transistor reference cycles (two threads) | about 75 CPU, 43 wall (timed) | 225 |
-| startup | one 15 ns DCO run | 1 | 3 |
-| spread | 10 mismatch samples of 12 ns | 10 (tt only) | 10 |
-| spur | 100 ns at 50 steps a cycle | 7 | 21 |
-| tdc | 161 comparisons at trtol 1 | 12 tt, 8 ss, 14 ff (timed) | 34 |
-| tdc, mismatch | 10 samples at tt | 120 | 120 |
-| divider, restart, outbuf, dcc | no DCO on transistors | about 5 | 15 |
-| four faults | short rows again at every corner | | about 20 |
-| total | | | about 540 |
+| loop | DCO fit (7), divider fit, TDC deck, settling run (210 cycles), probe (25 ns) and ten transistor cycles (104 ns, estimate from the probe's 12.9 s a ns) | about 80 (fit 12, settling 38, probe 5, cycles 22) | 240 |
+| model | DCO fit (7), divider fit, TDC deck, restart deck, phase noise, model | about 30 | 90 |
+| tuning | 17 DCO runs of 15 ns (signoff-bias runs at tt and ff) | 15 tt, 14 ff | 44 |
+| tdc | threshold deck | 4.5 | 14 |
+| tdc, mismatch | 10 samples at tt | 45 | 45 |
+| divider, restart, outbuf | no DCO on transistors | about 3 each (estimate) | 27 |
+| startup, spread, spur, dcc, faults | not built | about 60 (estimate from the DCO step) | 60 |
+| total | | | about 520 |
 
-Spread over the 8 cores, about 540 CPU minutes take a little over an hour of wall time, and the loop at one corner (43 minutes of wall time) sets the floor. This fits CI's 120 minutes but misses the 30-minute aim. The settling run with the transistor TDC and the TDC's own mismatch samples are the ones to shorten, for example with a TDC deck that steps the latches more coarsely where no decision is made.
+About 520 CPU minutes spread over 8 cores take a little over an hour, and the
+loop bench at one corner (fit, then the settling run of 38 minutes beside the
+probe and ten cycles of about 27) takes about 42 minutes of wall time with three
+threads. Both miss the 45-minute CI aim and the 30-minute aim for the loop
+bench. The settling run's activity after the falling clock edges is the next
+thing to cut, and the model and loop benches measure the same blocks twice,
+because benches share no results.
 
-Note that `signoff sim` empties its output folder on every call, so the three corners of the tuning bench must run in one call (as above) for benches/plot_tuning.py to find them together.
-
-## Loop bench, timed
-
-`signoff sim -j 3 signoff/bomrell.toml loop --corner tt,ss,ff` (schematic) took 43 minutes of wall time for the three corners side by side. The fit took 8 to 12 minutes a corner. The settling run costs about 14 s of CPU a reference cycle, because each clock edge runs the TDC's 337 devices at steps of about 4 ps, so its 150 cycles took about 30 minutes. The probe and the ten transistor cycles ran beside it in a second thread and took about 20 minutes. The loop bench is the longest job of a CI run, so the whole run takes about an hour of wall time, over the 30-minute aim and inside the 120-minute limit.
+Note that `signoff sim` empties its output folder on every call, so the three corners of the tuning bench must run in one call for benches/plot_tuning.py to find them together.

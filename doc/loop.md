@@ -39,9 +39,13 @@ model.peaking_db, model.lock_us and the others that the model gives
 The behavioural DCO is a phase integrator. Its node `lead` holds div_clk's lead
 on an ideal 125 MHz clock in ps, and it integrates the fitted frequency of the
 fine count that the logic drives. The behavioural divider turns that phase
-into div_clk edges, delayed by the fitted divider delay. Both clocks reach the
-transistor TDC through kit inverters with 3 fF of wire, the TDC outputs carry
-the capture flops' load, and div_clk also reaches the logic.
+into div_clk edges, delayed by the fitted divider delay. Each clock reaches the
+transistor TDC through one inv_2 with 3 fF of wire and the logic through an
+inverter of its own, and the TDC outputs carry the capture flops' load, as in
+the TDC's threshold deck. The thresholds that the model takes from that deck
+then hold in the settling run too. A first run with two inverters (inv_2 and
+inv_4) ahead of the TDC settled about 5 ps away from the threshold deck's lock
+point.
 
 The logic leaves reset in manual mode with the fitted coarse code, the
 integrator preset on the fitted lock point, one bias-wait cycle and one
@@ -57,8 +61,7 @@ at least. settle_cycles is the first comparison of that stretch, counted from
 the enable.
 
 The run is made at ngspice's default reltol of 1e-3, the TDC bench's own
-setting, with a largest step of 400 ps. The comparison with the tighter
-setting is in doc/cpu_budget.md.
+setting, with a largest step of 400 ps (see doc/cpu_budget.md).
 
 ## Ten cycles on transistors
 
