@@ -33,3 +33,19 @@ Seen in the first loop bench run at tt after the sequencer landed (schematic, `p
 Cause: the sequencer now passes through a bias wait and a restart state, and the settling run's logic was still built with four restart cycles. In manual mode with one bias-wait cycle and one restart cycle, div_rst falls on the fifth rising reference edge after the release of rst_n and the loop enable rises on the seventh (Icarus run of the wrapper), so the first div_clk edge came after the probe had ended.
 
 Fix: both runs build the logic with one bias-wait and one restart cycle. The transistor runs reach the restart on six reference edges 2 ns apart, after which the edges are 8 ns apart, so the first div_clk edge comes near 19 ns and the probe runs 25 ns. The logic only counts those edges, and the bias has settled by then (five time constants are under 10 ns at ss). The settling run reads the loop enable from the logic (dstate) rather than counting edges.
+
+## Settling run 50% away from the model and 3 ps from its start
+
+Seen in the settling run at tt on the fit of the first run (schematic, `python3 benches/loop.py --bench loop --fit build/loop/tt2/fit.json --settle-only`): model_error_settling_pct read 49.8. The loop settled at comparison 118 and held to the end, but it started only 3.1 ps late instead of 40, so the model's peak was 13.9 ps, and the run settled with the phase error near 0.5 ps and code +1, where the model, with the threshold deck's thresholds, sat near 5 ps.
+
+Cause: the start phase left out the reference's mid-edge (25 ps of its 50 ps edge) and drifted about 6 ps less than estimated during the 20 ns reset. The TDC saw its clocks through two inverters (inv_2, then inv_4) and the logic's clock buffers, a drive its threshold deck does not have, which moved its thresholds by about 3 to 5 ps against the deck's.
+
+Fix: the start phase counts the reference's mid-edge and the reset is 4 ns long. The TDC is driven as in its threshold deck (one inv_2 and 3 fF on each input, the logic on its own inverters).
+
+## Settling run over its time
+
+Seen in the same run: the settling run took 2252 s of ngspice time (37.5 minutes), against about 20 minutes that 14-cycle cuts of the deck had promised. It holds 409 accepted points a cycle, 30% of the tried points rejected, with about 218 points a cycle spread over the 3 ns after each falling clock edge.
+
+Cause: not found yet. The short cuts had their activity within 1 ns of each edge.
+
+Fix: not made yet. The loop bench takes about 42 minutes of wall time at one corner.
