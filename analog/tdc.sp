@@ -3,15 +3,15 @@
 * START LINE
 XMsin0n sb0 start vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1  ; small first gate keeps the ref_clk load near 2.5 fF
 XMsin0p sb0 start vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
-XMsin1n st_0 sb0 vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+XMsin1n st_0 sb0 vss vss sg13_lv_nmos w=1u l=0.13u ng=1  ; ramp into the line
 XMsin1p st_0 sb0 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
 * Every stage is skewed for the rising tap edge. The first inverter pulls the mid
 * node down through a wide NMOS and the second pulls the tap up through a wide
 * PMOS of 0.2 um length, because at 0.13 um the PMOS delay follows its length
 * mismatch. The narrow devices only return the line between comparisons.
-XMs1an sm1 st_0 vss vss sg13_lv_nmos w=5u l=0.13u ng=1  ; 5 um, 6 um on the stop line: this ratio sets the step
-XMs1ap sm1 st_0 vdd vdd sg13_lv_pmos w=2.5u l=0.2u ng=1  ; restores the mid node
-XMs1bn st_1 sm1 vss vss sg13_lv_nmos w=2.5u l=0.13u ng=1  ; restores the tap
+XMs1an sm1 st_0 vss vss sg13_lv_nmos w=5u l=0.13u ng=1  ; its ratio to the 6 um stop stage sets the step
+XMs1ap sm1 st_0 vdd vdd sg13_lv_pmos w=2.5u l=0.2u ng=1  ; returns the mid node
+XMs1bn st_1 sm1 vss vss sg13_lv_nmos w=2.5u l=0.13u ng=1  ; returns the tap
 XMs1bp st_1 sm1 vdd vdd sg13_lv_pmos w=10u l=0.2u ng=1  ; drives the tap
 XMs2an sm2 st_1 vss vss sg13_lv_nmos w=5u l=0.13u ng=1
 XMs2ap sm2 st_1 vdd vdd sg13_lv_pmos w=2.5u l=0.2u ng=1
@@ -60,7 +60,7 @@ XMfin0p fb0 stop vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 XMfin1n ft_0 fb0 vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 XMfin1p ft_0 fb0 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
 XMtrimf vss ft_0 vss vss sg13_lv_nmos w=4.3u l=0.13u ng=1  ; gate load that centres threshold 3 on the lock point
-XMf1an fm1 ft_0 vss vss sg13_lv_nmos w=6u l=0.13u ng=1  ; stronger than the start line by the ratio that sets the step
+XMf1an fm1 ft_0 vss vss sg13_lv_nmos w=6u l=0.13u ng=1  ; fast line
 XMf1ap fm1 ft_0 vdd vdd sg13_lv_pmos w=3u l=0.2u ng=1
 XMf1bn ft_1 fm1 vss vss sg13_lv_nmos w=3u l=0.13u ng=1
 XMf1bp ft_1 fm1 vdd vdd sg13_lv_pmos w=12u l=0.2u ng=1
@@ -190,8 +190,11 @@ Cwft10 ft_10 vss 1.5f
 Cwsb sb0 vss 1f
 Cwfb fb0 vss 1f
 
+* FLOPS
+* Flop i takes its data from start stage i+3 and its clock from stop stage i+2.
+
 * STAGE 0
-XMc0an cm0 ft_2 vss vss sg13_lv_nmos w=4u l=0.15u ng=1  ; wide clock input, its Vt set the old mismatch
+XMc0an cm0 ft_2 vss vss sg13_lv_nmos w=4u l=0.15u ng=1  ; 4 um, so its Vt mismatch moves the threshold little
 XMc0ap cm0 ft_2 vdd vdd sg13_lv_pmos w=4u l=0.2u ng=1
 XMc0bn ck0 cm0 vss vss sg13_lv_nmos w=4u l=0.13u ng=1
 XMc0bp ck0 cm0 vdd vdd sg13_lv_pmos w=12u l=0.2u ng=1  ; drives the clock edge, 0.2 um for its length mismatch

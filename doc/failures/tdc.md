@@ -39,3 +39,67 @@ Seen on the tdc bench at ss (schematic, 41 comparisons of 2 ps), with data buffe
 Cause: the step follows the gate load that the data buffers put on the start line's mid node, and it grows by about 1.45 times from tt to ss.
 
 Fix: data buffers of 0.44/0.88 um, with the stop-line trim cut from 3 to 2.4 um so that threshold 3 stays at e = 0.
+
+## Step spread under mismatch
+
+Seen in the full CI run (`signoff run`, tdc bench at tt, 10 mismatch samples, schematic): the largest step reached 17.5 ps, and 5 of the 10 samples were over 12 ps, against 7.5 ps without mismatch.
+
+Cause: a 100 mV gate offset on the first clock-buffer NMOS of one flop (0.5/0.13 um) moved its threshold by 13.3 ps, about 2 ps for one sigma of its Vt, and that buffer sits in two adjacent steps. The step itself was a load difference of about 2.6 fF a stage, so a fraction of a femtofarad of wire would also have moved it.
+
+Fix: see the next two entries. The flops now take their clock and data through buffers of 4 um, and the step comes from the width ratio of the two lines.
+
+## First resize still spread by the PMOS length
+
+Seen in a short arrival-time deck at tt (schematic, 10 fixed seeds, both edges 300 ps apart so that no latch fires near its data): with buffers of 2/4 um at 0.2 um on every line node and plain line inverters of 2.5/5 and 3/6 um at 0.13 um, the step spread by 2.4 ps (one sigma) about its nominal 8 ps.
+
+Cause: one sigma of gate length (2 nm) on a line PMOS of 0.13 um moved the next thresholds by 1.1 to 1.4 ps, while the same length change on an NMOS moved them by under 0.1 ps. Every stage has one PMOS that drives its tap up and one NMOS that pulls its mid node down, so both lines added this term to every step.
+
+Fix: every PMOS that drives a rising edge (line, clock buffer, data buffer) is 0.2 um long, and the lines are skewed, with narrow devices for the edge that only returns the line. The spread fell to 1.5 ps in the same deck.
+
+## Wide skewed stages did not set the step
+
+Seen in the same arrival-time deck at tt: with the tap PMOS three times the NMOS width at 0.2 um, start stages of 5 um and stop stages of 6.5 um gave a step under 1 ps, and 7.5 um on the stop line gave a negative step.
+
+Cause: the gate of the tap PMOS was most of the load on the mid node, so the stage delay no longer depended on the width and both lines ran at their self-loaded speed.
+
+Fix: the tap PMOS is twice the NMOS width, and the start and stop stages are 5 and 6 um, which gives the step from their ratio.
+
+## Threshold moved with the time since the last comparison
+
+Seen on the old circuit at tt (schematic): the single-comparison deck put every threshold 3.0 to 4.4 ps below the figures of the sweep of 161 comparisons at a 1.5 ns period. In a deck of two comparisons, the second one read the thresholds of the sweep whether the first had read all ones or all zeros.
+
+Cause: the tail node of each sense amplifier was left floating while the clock was low. It charged through the input device held on by dn, so at the next clock edge it sat at 0.725 V after 800 ps of precharge and at 1.008 V when settled. The aperture of the flop, and every threshold with it, therefore followed the low time of the clock, which is 4 ns in the chip and 0.8 ns in the old sweep.
+
+Fix: a fifth precharge device of 0.3 um pulls the tail to vdd while the clock is low, so the input pair is off and every node of the sense amplifier starts each comparison from the same state.
+
+## Sweep over the CI budget
+
+Seen in the timed runs of the tdc bench (schematic): 12 minutes at tt, 8 at ss and 14 at ff for 161 comparisons at trtol 1.
+
+Cause: each comparison costs 4 to 7 s of CPU with trtol at 1, and the sweep spent most of its comparisons between thresholds, where no output changes.
+
+Fix: the deck now finds each threshold by bisection, after a coarse pass of 15 comparisons 8 ps apart, down to a bracket of 0.5 ps, the resolution of the old sweep. It takes 41 to 49 comparisons.
+
+## Outputs read before the last flops had decided
+
+Seen in `signoff sim signoff/bomrell.toml tdc --corner tt,ss,ff` with the first bisection deck, which read the outputs 1.5 ns after the start edge: at ss thresholds 5 and 6 came out 6.5 ps apart against 9 to 10 ps for the others, and threshold 7 was failed.
+
+Cause: at ss a start edge needs about 1.2 ns to reach the last tap, and the flop behind it then needs its decision and the hold latch, so the last outputs were read while still moving.
+
+Fix: the deck reads every output 4 ns after the start edge, where the logic captures it, and reads it again 500 ps earlier to size any output that still moves.
+
+## Slow decisions near a threshold
+
+Seen in the deck above at tt and ss once the outputs were read twice: outputs still moved between 3.5 and 4 ns after the start edge, but only on comparisons within 0.25 ps of their threshold. A run of single comparisons at tt with e within 1 ps above threshold 0 showed q0 fall to 0 about 1 ns after the start edge and rise to 1 only 1.3 to 1.8 ns after it.
+
+Cause: when the clock comes a little ahead of the data, the sense amplifier starts to discharge op through the dn side. dn then falls and cuts that side off, and op is left near 0.55 V while on discharges slowly, so the latch regenerates from an almost balanced state long after the edges, and the hold latch first follows the wrong side.
+
+Fix: none yet in the circuit. The deck now reads the outputs at the capture instant and prints slow_ps, the widest distance from its threshold at which an output still moved, so the effect is sized on every run. A latch that holds its input pair on during the decision, or an arbiter, would remove it.
+
+## Threshold 3 off the lock point at ss
+
+Seen in the same `signoff sim` run: threshold 3 sat at -1.1 ps at tt, +0.8 ps at ff and -6.3 ps at ss, against the aim of a tenth of a step.
+
+Cause: the offset is made of one start stage, five steps, the clock buffer against the data buffer, and the 33 ps aperture of the flop. The aperture and the buffers grow more than the line stages from tt to ss.
+
+Fix: none yet. The codes -1 and +1 stay about one step wide at ss, so the loop still has no dead band, but it locks with div_clk about 6 ps early there.
