@@ -396,6 +396,7 @@ module logic_tb;
     start_case("coarse_override", Tt, 0, 0.0);
     code = centre_code();
     u_dco.set_offset(offset_for(code, 24.0));
+    cycles(8);
     write_register(RegCoarse, 8'(code - 1));
     write_register(RegFine, 8'h40);
     write_register(RegControl, 8'h01);
