@@ -1,0 +1,111 @@
+# DCO phase noise
+
+ngspice has no periodic steady-state or periodic noise analysis, and its devices are silent in a transient. Every phase-noise figure here is therefore an estimate, built from sensitivities simulated on the schematic DCO and from the device noise that .noise gives at the bias points of the cycle. It is not a simulated spectrum. benches/phase_noise.py makes the estimate at one corner. The loop bench calls its `measure()` at the lock code of its DCO fit when it runs the model, and its command line prints the figures and draws doc/phase_noise.png.
+
+We follow the impulse sensitivity function (ISF) method of the RF course text ("Enhancing Student Engagement in RF Integrated Circuit Course through Simulation Practices Using Cadence and EMX", Section 3.2), with the ISF read from kicked transients in place of a periodic analysis.
+
+## Method
+
+### Impulse sensitivity
+
+One transient of the whole DCO deck of benches/dco_sim.py (bias block, codes through 1 kΩ, cml_div2 on tap 0 and outbuf on tap 2) runs at the corner's lock code with fine 16, with the trap method at 200 steps a cycle. The kicks start at 20 ns. The run checks the project's settling rule for DCO runs before them, that is the swing risen more than five bias time constants earlier (read from the run's own AC run of vbp) and settled to 2%. The later start waits out the recovery of the closed coarse switches' nodes after the start-up. The phase fit's drift over the kicks must stay within the project's drift bound (50 kHz in 3 ns) taken as a rate, else the run fails.
+
+- 12 kicks of 100 fC into drain node d0p, five cycles and a twelfth apart, so that they sweep one cycle.
+- 6 kicks of 100 fC into gate node g1p of core 1. The gate of core 0 is tap t0p, and a kick there can flip the divider that it drives, which moves the phase far more than the kick itself (seen at tt as one reading five times the others).
+
+Each kick is a 10 ps trapezoid. The phase is read from the zero crossings of the drain port d0p - d0n. All edge times after the lead-in are fitted in one least-squares solve: a cubic in the edge index for the slow drift of the frequency, a constant for the falling edges, a constant for the odd cycles (the divider on the taps makes alternate cycles differ by a few femtoseconds) and one step for each kick. The edges from a quarter cycle before a kick to three cycles after it are left out. The quarter cycle covers the pulse, whose charge moves the drain voltage directly, and the three cycles let the amplitude settle. The ISF sample is the phase step over the kick's charge, in rad/C, at the phase of the kick from the last rising edge.
+
+A Fourier series is fitted to the samples, to the 4th harmonic at the drain and the 2nd at the gate. The ISF of d0n is that of d0p half a cycle later, and the ISF of a differential current into the drain port is their difference.
+
+### Supply pushing
+
+Charge kicked into the tap vt leaves a phase that relaxes with the tap's charge over about 0.8 ns. At 1 pC the response is not linear: +1 pC and -1 pC both advanced the phase, by 1.9 and 5.4 mrad (tt). The supply source and the bias mirror only matter at low offsets, where their noise is slow against that relaxation, so their ISF is taken as the quasi-static pushing instead. Two 16 ns runs at 50 steps a cycle add 0.6 mA into vt and take it out, with a DC current source at vt as the stimulus. They are read over dco_sim's window after the same settling rule, and the mean ISF at vt is 2π times the slope of frequency against current. Both runs share the drift and the trap method's offset, which cancel in the difference.
+
+### Device noise at the bias points
+
+Each noisy device of the tank is copied into a .noise deck between ideal sources at its terminal voltages, and the current of one terminal's source, through a unit current-controlled voltage source, is the output. ngspice's summary of each device's contribution then gives its noise current density. The copies take their sizes from the analog files.
+
+| Source | Copy | Bias points | Like devices |
+|---|---|---|---|
+| cross-coupled pair | XM0p, drain current | 16 instants of the last cycle before the kicks | 8 |
+| fine switches | unit 0 (open) and unit 16 (closed) | 16 instants | 16 each |
+| coarse switches | bit 0 to 5 of core 0 | 16 instants | 4 each |
+| bank bias resistors | both rppd of each of the above | mean of the cycle | as their switch |
+| coil loss | the six series resistors of coil_pi | mean of the cycle | 4 |
+| supply source | XMS with a bias block of its own, drain at vt | 16 instants | 1 |
+| bias mirror | the devices of that bias block, through vbp | 16 instants | 1 |
+| other | drain and gate coupling wires, gate return, dummy tap loads | mean of the cycle | 4, 4, 1, 4 |
+
+The .noise sweep runs from 10 kHz to 10^9.6 Hz at 10 points a decade. The last point stands for the white level near the carrier, and the excess over it at each offset is flicker.
+
+### Phase noise
+
+A noise current with ISF h (rad/C), white density S_w and excess density S_x gives
+
+L(f) = [ mean(h·√S_x)² + mean(h²·S_w) ] / (2 (2πf)²),
+
+with the means taken over the 16 instants of the cycle. The white part enters through the ISF's rms value and the slow excess through its mean, weighted by the instant's noise. This is how the pair's flicker is up-converted. The pair uses the drain ISF directly. The supply source and the bias mirror use the pushing. Every other source is referred to the drain port by the ratio of its terminal voltage's fundamental to the port's and uses the port's differential ISF. The gate kicks check that projection.
+
+The charge swing of a drain node is taken as its fundamental over the reactance of the drain coil's Ld/4 (0.4 nH) at the run's frequency.
+
+## Results
+
+All figures are estimates from simulated sensitivities and device noise on the schematic. Each corner was run standalone with `BOMRELL_CORNER=CORNER python3 benches/phase_noise.py` on the committed sources (the tt run with `--plot`), at the tuning bench's lock code with fine 16, after the bias block of 32 diode units was committed.
+
+At ff the run fails its drift check and gives no figures: the frequency fell by 551 kHz over the kicks, where the bound allows 363 kHz, because the coarse bank's open bits are still recovering from the start-up (see the DCO failure notes). measure() raises there, so the model bench has no DCO phase noise at ff until the bank is mended.
+
+| Source | tt, 1 MHz | tt, 10 MHz | ss, 1 MHz | ss, 10 MHz |
+|---|---|---|---|---|
+| pair, thermal | -129.8 | -149.8 | -129.0 | -149.0 |
+| pair, flicker | -141.8 | -171.8 | -150.8 | -180.8 |
+| coil loss | -133.4 | -153.4 | -131.9 | -151.9 |
+| bank switches and bias resistors | -143.1 | -163.1 | -141.3 | -161.3 |
+| supply source | -150.5 | -175.3 | -155.4 | -180.0 |
+| bias mirror, through vbp | -127.6 | -154.0 | -133.4 | -159.5 |
+| wires, gate return, dummy loads | -152.1 | -172.1 | -150.7 | -170.7 |
+| total | -124.7 | -147.0 | -126.1 | -146.8 |
+
+All figures are in dBc/Hz. The pair's flicker rests on a small part of the drain ISF, its mean weighted by the instants at which the pair conducts. Moving the whole ISF by the rms error of its fit gives -143.9 to -140.0 dBc/Hz at 1 MHz at tt and -161.7 to -146.1 at ss, so that row is good to a few dB only.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| coarse code, fine code | 36, 16 | 51, 16 | 16, 16 |
+| frequency (GHz) | 4.0069 | 4.0004 | not read |
+| drain port swing, peak (V) | 0.978 | 0.942 | |
+| supply source current (mA) | 11.30 | 10.77 | |
+| drain ISF, rms (rad/pC) | 0.092 | 0.094 | |
+| the same, normalized to the node's charge swing | 0.18 | 0.18 | |
+| rms error of the drain ISF's fit (rad/pC) | 0.0019 | 0.0019 | |
+| gate ISF rms, measured against projected (rad/pC) | 0.133 against 0.125 | 0.176 against 0.128 | |
+| pushing by a current into vt (MHz/mA) | 0.491 | 0.275 | |
+| rms residual of the phase fit (mrad) | 0.33 | 0.56 | |
+| drift over the kicks (kHz) | -325 | -242 | -551 |
+| kicked run, time points and seconds | 35088, 406 | 35088, 400 | |
+| pushing runs, seconds each | 49, 54 | 35, 42 | |
+
+The kick of 100 fC is 5.1% (tt) and 5.3% (ss) of a drain node's charge swing, about 1.95 pC. The largest phase step it leaves is 14.9 mrad. The normalized ISF of 0.18 rms is about a quarter of the 0.71 of a single LC tank's sine, as expected when a kick into one node is shared by four coupled cores.
+
+A corner takes about 8.5 CPU minutes and 7 minutes of wall time, with the two pushing runs beside the kicked run (two ngspice processes at most), at the machine's load during these runs.
+
+![DCO phase noise by source at tt, an estimate from simulated sensitivities and device noise](phase_noise.png)
+
+doc/phase_noise.png is drawn by the tt run above with `--plot`.
+
+## Against the plan
+
+The plan's jitter budget (architecture plan, Budgets) counts the DCO at -115 dBc/Hz at 1 MHz, worth 0.07 ps rms at ss. The estimate is -124.7 dBc/Hz at tt and -126.1 dBc/Hz at ss, so that line holds with about 10 dB to spare, and the DCO adds well under 0.07 ps. The figure of merit is 185.5 dBc/Hz at tt and 187.3 dBc/Hz at ss, taken with the supply source's power (1.2 V at 11.30 mA, 1.14 V at 10.77 mA).
+
+Note that at tt the largest single source at 1 MHz is the bias mirror's flicker, which reaches the tank through vbp, the supply source's gain and the pushing of 0.49 MHz/mA. It sits 2 dB above the pair's thermal noise and falls by about 26 dB a decade, so it sets the total below about 2 MHz. At ss the pushing is 0.27 MHz/mA and the mirror drops 6 dB. The pushing of the bias noise is the figure to watch when vbp or the supply source is changed.
+
+The drain coils' loss can be checked by hand. Q = 11 gives 110 Ω from a corner node to vt, and four such corners with the measured drain ISF give -131.9 dBc/Hz at 1 MHz at tt, against -133.4 dBc/Hz for all coil resistors by projection. The transformer's coupling moves the drain coil's current, which the projection takes from the simulated voltages.
+
+## Not modelled
+
+- The reference current is an ideal 50 µA source, so its own noise is not in the bias mirror's figure.
+- The divider, buffer and dummy loads on the taps add their input resistors only. Their own devices, the code drivers and the switches' gate nodes are left out.
+- The pair's gate current noise is not summed. The gate ISF is measured, but only to check the projection.
+- Sources are taken as uncorrelated, and the sources other than the pair, the switches, the supply source and the mirror are taken as stationary.
+- The projection uses the fundamental of each device's voltage, so noise near the third harmonic of the class-F tank is weighted like noise near the carrier.
+- The supply's ISF is the quasi-static pushing, which holds well below the 0.8 ns relaxation of vt. At 100 MHz it is an approximation.
+- The phase of a drain kick is read from three cycles after it. In an earlier run at tt with wider gaps, a drain kick's step reached 73% of its final value two cycles after the kick and 98% four cycles after it, so the readings may be a few percent short.
+- Noise on vdd and on the code inputs is not included.
