@@ -1,6 +1,4 @@
 #!/usr/bin/env python3
-"""DCO phase noise by source, estimated from kicked transients and .noise at the cycle's bias
-points (ngspice has no periodic noise analysis and its devices are silent in transient)."""
 
 import argparse
 import re
@@ -15,7 +13,6 @@ import dco_sim  # noqa: E402
 import spicerun  # noqa: E402
 
 ROOT = spicerun.ROOT
-BOLTZMANN = 1.380649e-23
 
 # lock codes of the tuning bench (coarse near 4.0 GHz at fine 16)
 LOCK_CODES = {"tt": 36, "ss": 51, "ff": 16}
