@@ -475,7 +475,7 @@ def fundamental(vectors, node_a, node_b, start, period, points=64):
 def instance_fields(cell, name):
     """Nodes, model and parameters of one instance line of analog/CELL.sp."""
     for line in (ROOT / "analog" / f"{cell}.sp").read_text().splitlines():
-        fields = line.split()
+        fields = without_comment(line).split()
         if fields and fields[0].lower() == name.lower():
             params = [field for field in fields[1:] if "=" in field]
             others = [field for field in fields[1:] if "=" not in field]
@@ -483,11 +483,16 @@ def instance_fields(cell, name):
     raise spicerun.SimulationError(f"no instance {name} in analog/{cell}.sp")
 
 
+def without_comment(line):
+    """A netlist line without its end-of-line comment (; or $)."""
+    return re.split(r";|\s\$", line, maxsplit=1)[0]
+
+
 def coil_resistors():
     """(name, node a, node b, ohms) of the series resistors of coil_pi."""
     found = []
     for line in (ROOT / "analog/coil_pi.sp").read_text().splitlines():
-        fields = line.split()
+        fields = without_comment(line).split()
         if len(fields) == 4 and fields[0][0] in "Rr":
             found.append((fields[0].lower(), fields[1].lower(), fields[2].lower(),
                           spice_number(fields[3])))

@@ -296,3 +296,13 @@ def test_alternate_cycles_of_unequal_length_leave_the_steps_alone():
     steps, residual, _ = phase_noise.phase_steps(rise, fall, kicks)
     assert np.allclose(steps, jumps, atol=2e-4)
     assert residual < 1e-4
+
+
+def test_instance_lines_lose_their_end_comments():
+    assert phase_noise.without_comment("XM1 d g 0 0 sg13_lv_nmos w=1u ; two units").split() == [
+        "XM1", "d", "g", "0", "0", "sg13_lv_nmos", "w=1u"]
+    assert phase_noise.without_comment("R1 a b 1k $ wire").split() == ["R1", "a", "b", "1k"]
+    nodes, model, params = phase_noise.instance_fields("dco", "XMS")
+    assert model == "sg13_lv_pmos" and "w=" in params and len(nodes) == 4
+    with pytest.raises(spicerun.SimulationError):
+        phase_noise.instance_fields("dco", "XNOSUCH")
