@@ -23,8 +23,9 @@ F_GUESS = 4.0e9
 # KICKS
 # A kick is a 10 ps trapezoid (4 ps edges); its time is its charge centroid. The drain kicks step
 # by a twelfth of a cycle more than SPACING_CYCLES, so that they sweep one cycle. The gate kicks
-# follow them on core 1's gate node g1p, because a kick on tap t0p can flip the divider that it
-# drives, which moves the phase by more than the kick itself.
+# follow them on g1n, whose corner carries tap t2p of the buffer. A kick on tap t0p, or on g1p,
+# which shares a corner with t0n, can flip the divider on tap 0, and that moves the phase by
+# several times the kick's own step.
 KICK_EDGE = 4e-12
 KICK_FLAT = 2e-12
 DRAIN_CHARGE = 100e-15
@@ -252,7 +253,7 @@ def kick_plan(first=FIRST_KICK_NS * 1e-9, period=1 / F_GUESS):
     gate_step = (SPACING_CYCLES + 1.0 / GATE_KICKS) * period
     gate = [(gate_first + index * gate_step, GATE_CHARGE, SKIP_CYCLES)
             for index in range(GATE_KICKS)]
-    return {"xdco.d0p": drain, "xdco.g1p": gate}
+    return {"xdco.d0p": drain, "xdco.g1n": gate}
 
 
 def run_length(plan):
@@ -263,7 +264,7 @@ def run_length(plan):
 def observed_nodes():
     """Nodes whose voltages over one cycle give the bias points and the mode's projections."""
     nodes = ["xdco.d0p", "xdco.d0n", "t0p", "t0n", "xdco.vt", "xdco.vg", "xdco.d3n", "xdco.g3n",
-             "xdco.g1p", "xdco.y1p", "vbp"]
+             "xdco.g1n", "xdco.y1p", "vbp"]
     for unit in (0, FINE):
         nodes += [f"xdco.xcore.f{unit}_{end}" for end in ("a", "b", "g", "s")]
     for bit in range(6):
@@ -755,7 +756,7 @@ def analyse(vectors, plan, push, noise_tag):
     set up."""
     samples, checks = read_kicks(vectors, plan)
     drain = isf_fit(*samples["xdco.d0p"], harmonics=DRAIN_HARMONICS)
-    gate = isf_fit(*samples["xdco.g1p"], harmonics=GATE_HARMONICS)
+    gate = isf_fit(*samples["xdco.g1n"], harmonics=GATE_HARMONICS)
     first_kick = plan["xdco.d0p"][0][0]
     instants, period = cycle_instants(vectors, first_kick)
     start = instants[0]
@@ -773,7 +774,7 @@ def analyse(vectors, plan, push, noise_tag):
     freq = 1 / period
     node = abs(fundamental(vectors, "xdco.d0p", None, start, period))
     swing_charge = node / ((2 * np.pi * freq) ** 2 * DRAIN_COIL)
-    gate_node = abs(fundamental(vectors, "xdco.g1p", None, start, period))
+    gate_node = abs(fundamental(vectors, "xdco.g1n", None, start, period))
     grid = np.linspace(0, 2 * np.pi, 73)
     return {
         "freq_hz": freq,
@@ -785,7 +786,7 @@ def analyse(vectors, plan, push, noise_tag):
         "pair_flicker_range_1mhz": (at_offset(flicker_low, 1e6), at_offset(flicker_high, 1e6)),
         "isf": {"phase": grid, "drain": isf_eval(drain, grid), "gate": isf_eval(gate, grid),
                 "supply_mean": push["isf"], "drain_samples": samples["xdco.d0p"],
-                "gate_samples": samples["xdco.g1p"],
+                "gate_samples": samples["xdco.g1n"],
                 "drain_fit_rms": fit_error,
                 "gate_projected_rms": float(np.sqrt(np.mean(isf_eval(drain, grid) ** 2))
                                             * gate_node / node)},
