@@ -21,11 +21,15 @@ on the other decks.
 | DCO at fine 8 and 24 on that code, and at fine 16 on the next code | fine gain, coarse step | both |
 | divider chain (CML /2, TSPC /2, TSPC /8, loaded by the TDC) from a 4.0 GHz drive | divider delay and count | both |
 | benches/tdc.sp at the corner | the eight TDC thresholds | both |
-| benches/restart.sp at the corner | the first div_clk edge after the restart | both |
+| benches/restart.sp at the corner | the first div_clk edge after the restart | model |
 | phase_noise.measure() | DCO phase noise | model |
 
 The DCO runs come from benches/dco_sim.py. A project deck is run with the
-corner's header and netlist in place of its own model and cell lines.
+corner's header and netlist in place of its own model and cell lines. The
+divider fit reads the chain's first three div_clk edges after its reset. The
+loop bench leaves out the restart deck and the phase noise, which only the
+model's lock and jitter figures need, and the model's default restart error
+stands in for its trajectories, which start after the restart.
 
 ## Model bench
 
@@ -115,7 +119,7 @@ loop.model_error_pct is the worse of the two.
 | loop.model_error_pct | the worse of model_error_settling_pct and model_error_cycles_pct |
 | loop.settle_cycles | comparisons from the enable to the settled stretch (-1 if not settled) |
 | loop.correction_ratio | measured over expected change of the div_clk period after the step |
-| loop.fit_* | the fitted coarse code, frequency at fine 16, fine gain, coarse step, divider delay and restart error |
+| loop.fit_* | the fitted coarse code, frequency at fine 16, fine gain, coarse step and divider delay |
 | loop.cpu_minutes | CPU time of the bench's ngspice runs |
 
 ## Running it

@@ -46,6 +46,6 @@ Fix: the start phase counts the reference's mid-edge and the reset is 4 ns long.
 
 Seen in the same run: the settling run took 2252 s of ngspice time (37.5 minutes), against about 20 minutes that 14-cycle cuts of the deck had promised. It holds 409 accepted points a cycle, 30% of the tried points rejected, with about 218 points a cycle spread over the 3 ns after each falling clock edge.
 
-Cause: not found yet. The short cuts had their activity within 1 ns of each edge.
+Cause: not confirmed. The short cuts, made before the TDC's lines were skewed for the rising tap edge, had their activity within 1 ns of each edge. The skewed lines now return between comparisons through their narrow devices, which is where the extra points fall.
 
 Fix: not made yet. The loop bench takes about 42 minutes of wall time at one corner.
