@@ -23,9 +23,8 @@ F_GUESS = 4.0e9
 # KICKS
 # A kick is a 10 ps trapezoid (4 ps edges); its time is its charge centroid. The drain kicks step
 # by a twelfth of a cycle more than SPACING_CYCLES, so that they sweep one cycle. The gate kicks
-# follow them on g1n, whose corner carries tap t2p of the buffer. A kick on tap t0p, or on g1p,
-# which shares a corner with t0n, can flip the divider on tap 0, and that moves the phase by
-# several times the kick's own step.
+# follow them on g1n, away from the taps. One gate reading in six has come out several times the
+# others on t0p, g1p and g1n alike, for a reason not yet found, so the gate ISF is a rough check.
 KICK_EDGE = 4e-12
 KICK_FLAT = 2e-12
 DRAIN_CHARGE = 100e-15

@@ -11,7 +11,7 @@ We follow the impulse sensitivity function (ISF) method of the RF course text ("
 One transient of the whole DCO deck of benches/dco_sim.py (bias block, codes through 1 kΩ, cml_div2 on tap 0 and outbuf on tap 2) runs at the corner's lock code with fine 16, with the trap method at 200 steps a cycle. The kicks start at 20 ns. The run checks the project's settling rule for DCO runs before them, that is the swing risen more than five bias time constants earlier (read from the run's own AC run of vbp) and settled to 2%. The later start waits out the recovery of the closed coarse switches' nodes after the start-up. The phase fit's drift over the kicks must stay within the project's drift bound (50 kHz in 3 ns) taken as a rate, else the run fails.
 
 - 12 kicks of 100 fC into drain node d0p, five cycles and a twelfth apart, so that they sweep one cycle.
-- 6 kicks of 100 fC into gate node g1p of core 1. The gate of core 0 is tap t0p, and a kick there can flip the divider that it drives, which moves the phase far more than the kick itself (seen at tt as one reading five times the others).
+- 6 kicks of 100 fC into gate node g1n of core 1, away from the taps.
 
 Each kick is a 10 ps trapezoid. The phase is read from the zero crossings of the drain port d0p - d0n. All edge times after the lead-in are fitted in one least-squares solve: a cubic in the edge index for the slow drift of the frequency, a constant for the falling edges, a constant for the odd cycles (the divider on the taps makes alternate cycles differ by a few femtoseconds) and one step for each kick. The edges from a quarter cycle before a kick to three cycles after it are left out. The quarter cycle covers the pulse, whose charge moves the drain voltage directly, and the three cycles let the amplitude settle. The ISF sample is the phase step over the kick's charge, in rad/C, at the phase of the kick from the last rising edge.
 
@@ -44,7 +44,7 @@ A noise current with ISF h (rad/C), white density S_w and excess density S_x giv
 
 L(f) = [ mean(h·√S_x)² + mean(h²·S_w) ] / (2 (2πf)²),
 
-with the means taken over the 16 instants of the cycle. The white part enters through the ISF's rms value and the slow excess through its mean, weighted by the instant's noise. This is how the pair's flicker is up-converted. The pair uses the drain ISF directly. The supply source and the bias mirror use the pushing. Every other source is referred to the drain port by the ratio of its terminal voltage's fundamental to the port's and uses the port's differential ISF. The gate kicks check that projection.
+with the means taken over the 16 instants of the cycle. The white part enters through the ISF's rms value and the slow excess through its mean, weighted by the instant's noise. This is how the pair's flicker is up-converted. The pair uses the drain ISF directly. The supply source and the bias mirror use the pushing. Every other source is referred to the drain port by the ratio of its terminal voltage's fundamental to the port's and uses the port's differential ISF. The gate kicks were meant to check that projection, but they do not yet (see Not modelled).
 
 The charge swing of a drain node is taken as its fundamental over the reactance of the drain coil's Ld/4 (0.4 nH) at the run's frequency.
 
@@ -52,7 +52,7 @@ The charge swing of a drain node is taken as its fundamental over the reactance 
 
 All figures are estimates from simulated sensitivities and device noise on the schematic. Each corner was run standalone with `BOMRELL_CORNER=CORNER python3 benches/phase_noise.py` on the committed sources (the tt run with `--plot`), at the tuning bench's lock code with fine 16, after the bias block of 32 diode units was committed.
 
-At ff the run fails its drift check and gives no figures: the frequency fell by 551 kHz over the kicks, where the bound allows 363 kHz, because the coarse bank's open bits are still recovering from the start-up (see the DCO failure notes). measure() raises there, so the model bench has no DCO phase noise at ff until the bank is mended.
+At ff the run fails its drift check and gives no figures: the frequency fell by 551 kHz over the kicks, where the bound allows 363 kHz, because the coarse bank's open bits are still recovering from the start-up (see the DCO failure notes). measure() raises there, so the loop bench's model run has no DCO phase noise at ff until the bank is mended.
 
 | Source | tt, 1 MHz | tt, 10 MHz | ss, 1 MHz | ss, 10 MHz |
 |---|---|---|---|---|
@@ -103,7 +103,8 @@ The drain coils' loss can be checked by hand. Q = 11 gives 110 Ω from a corner 
 
 - The reference current is an ideal 50 µA source, so its own noise is not in the bias mirror's figure.
 - The divider, buffer and dummy loads on the taps add their input resistors only. Their own devices, the code drivers and the switches' gate nodes are left out.
-- The pair's gate current noise is not summed. The gate ISF is measured, but only to check the projection.
+- The pair's gate current noise is not summed.
+- The projection of the sources away from the drain nodes is not checked. In every run so far, with the gate kicks on t0p, on g1p and on g1n, one of the six gate readings came out three to five times the others (0.48 rad/pC against at most 0.13 at tt on g1n), for a reason not yet found. The gate ISF's rms is therefore given for information only.
 - Sources are taken as uncorrelated, and the sources other than the pair, the switches, the supply source and the mirror are taken as stationary.
 - The projection uses the fundamental of each device's voltage, so noise near the third harmonic of the class-F tank is weighted like noise near the carrier.
 - The supply's ISF is the quasi-static pushing, which holds well below the 0.8 ns relaxation of vt. At 100 MHz it is an approximation.
