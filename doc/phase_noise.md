@@ -56,16 +56,16 @@ At ff the run fails its drift check and gives no figures: the frequency fell by 
 
 | Source | tt, 1 MHz | tt, 10 MHz | ss, 1 MHz | ss, 10 MHz |
 |---|---|---|---|---|
-| pair, thermal | -129.8 | -149.8 | -129.0 | -149.0 |
-| pair, flicker | -141.8 | -171.8 | -150.8 | -180.8 |
-| coil loss | -133.4 | -153.4 | -131.9 | -151.9 |
-| bank switches and bias resistors | -143.1 | -163.1 | -141.3 | -161.3 |
+| pair, thermal | -129.8 | -149.8 | -129.2 | -149.2 |
+| pair, flicker | -142.0 | -172.0 | -164.3 | -194.4 |
+| coil loss | -133.4 | -153.4 | -132.1 | -152.1 |
+| bank switches and bias resistors | -143.1 | -163.1 | -141.5 | -161.5 |
 | supply source | -150.5 | -175.3 | -155.4 | -180.0 |
 | bias mirror, through vbp | -127.6 | -154.0 | -133.4 | -159.5 |
-| wires, gate return, dummy loads | -152.1 | -172.1 | -150.7 | -170.7 |
-| total | -124.7 | -147.0 | -126.1 | -146.8 |
+| wires, gate return, dummy loads | -152.1 | -172.1 | -150.9 | -170.9 |
+| total | -124.7 | -147.1 | -126.3 | -146.9 |
 
-All figures are in dBc/Hz. The pair's flicker rests on a small part of the drain ISF, its mean weighted by the instants at which the pair conducts. Moving the whole ISF by the rms error of its fit gives -143.9 to -140.0 dBc/Hz at 1 MHz at tt and -161.7 to -146.1 at ss, so that row is good to a few dB only.
+All figures are in dBc/Hz. The pair's flicker rests on a small part of the drain ISF, its mean weighted by the instants at which the pair conducts, and that weighted mean nearly cancels. Moving the whole ISF by the rms error of its fit, either way, raises the row to at most -140.2 dBc/Hz at 1 MHz at tt and -151.8 at ss, which would still leave the totals within 0.3 dB. The row is good to an upper bound only.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
@@ -73,19 +73,27 @@ All figures are in dBc/Hz. The pair's flicker rests on a small part of the drain
 | frequency (GHz) | 4.0069 | 4.0004 | not read |
 | drain port swing, peak (V) | 0.978 | 0.942 | |
 | supply source current (mA) | 11.30 | 10.77 | |
-| drain ISF, rms (rad/pC) | 0.092 | 0.094 | |
-| the same, normalized to the node's charge swing | 0.18 | 0.18 | |
+| drain ISF, rms (rad/pC) | 0.092 | 0.092 | |
+| the same, times the node's charge swing | 0.18 | 0.17 | |
 | rms error of the drain ISF's fit (rad/pC) | 0.0019 | 0.0019 | |
-| gate ISF rms, measured against projected (rad/pC) | 0.133 against 0.125 | 0.176 against 0.128 | |
+| gate ISF rms, measured against projected (rad/pC), for information | 0.192 against 0.124 | 0.164 against 0.126 | |
 | pushing by a current into vt (MHz/mA) | 0.491 | 0.275 | |
-| rms residual of the phase fit (mrad) | 0.33 | 0.56 | |
-| drift over the kicks (kHz) | -325 | -242 | -551 |
-| kicked run, time points and seconds | 35088, 406 | 35088, 400 | |
-| pushing runs, seconds each | 49, 54 | 35, 42 | |
+| rms residual of the phase fit (mrad) | 0.22 | 0.57 | |
+| drift over the kicks (kHz) | -272 | +45 | -551 |
+| kicked run, time points and seconds | 35088, 478 | 35088, 451 | |
+| pushing runs, seconds each | 59, 55 | 59, 58 | |
 
-The kick of 100 fC is 5.1% (tt) and 5.3% (ss) of a drain node's charge swing, about 1.95 pC. The largest phase step it leaves is 14.9 mrad. The normalized ISF of 0.18 rms is about a quarter of the 0.71 of a single LC tank's sine, as expected when a kick into one node is shared by four coupled cores.
+The drain ISF at tt, for charge into d0p, by the kick's phase from the port's rising zero crossing:
 
-A corner takes about 8.5 CPU minutes and 7 minutes of wall time, with the two pushing runs beside the kicked run (two ngspice processes at most), at the machine's load during these runs.
+| Phase (cycle) | 0.060 | 0.141 | 0.154 | 0.235 | 0.328 | 0.419 | 0.509 | 0.599 | 0.689 | 0.781 | 0.873 | 0.967 |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| ISF (rad/pC) | +0.068 | +0.117 | +0.122 | +0.055 | -0.084 | -0.114 | -0.147 | -0.108 | -0.028 | +0.024 | +0.090 | +0.092 |
+
+It is largest near the zero crossings and passes through zero near the peaks, as for an LC tank, with the asymmetry of the class-F waveform. Its mean is -0.003 rad/pC, 3% of its rms.
+
+The kick of 100 fC is 5.1% (tt) and 5.3% (ss) of a drain node's charge swing, about 1.95 pC. The largest phase step it leaves is 14.7 mrad (tt). The normalized ISF of 0.18 rms is about a quarter of the 0.71 of a single LC tank's sine, as expected when a kick into one node is shared by four coupled cores.
+
+A corner takes about 10 CPU minutes and 8 minutes of wall time, with the two pushing runs beside the kicked run (two ngspice processes at most), at the machine's load during these runs.
 
 ![DCO phase noise by source at tt, an estimate from simulated sensitivities and device noise](phase_noise.png)
 
@@ -93,7 +101,7 @@ doc/phase_noise.png is drawn by the tt run above with `--plot`.
 
 ## Against the plan
 
-The plan's jitter budget (architecture plan, Budgets) counts the DCO at -115 dBc/Hz at 1 MHz, worth 0.07 ps rms at ss. The estimate is -124.7 dBc/Hz at tt and -126.1 dBc/Hz at ss, so that line holds with about 10 dB to spare, and the DCO adds well under 0.07 ps. The figure of merit is 185.5 dBc/Hz at tt and 187.3 dBc/Hz at ss, taken with the supply source's power (1.2 V at 11.30 mA, 1.14 V at 10.77 mA).
+The plan's jitter budget (architecture plan, Budgets) counts the DCO at -115 dBc/Hz at 1 MHz, worth 0.07 ps rms at ss. The estimate is -124.7 dBc/Hz at tt and -126.3 dBc/Hz at ss, so that line holds with about 10 dB to spare, and the DCO adds well under 0.07 ps. The figure of merit is 185.5 dBc/Hz at tt and 187.4 dBc/Hz at ss, taken with the supply source's power (1.2 V at 11.30 mA, 1.14 V at 10.77 mA).
 
 Note that at tt the largest single source at 1 MHz is the bias mirror's flicker, which reaches the tank through vbp, the supply source's gain and the pushing of 0.49 MHz/mA. It sits 2 dB above the pair's thermal noise and falls by about 26 dB a decade, so it sets the total below about 2 MHz. At ss the pushing is 0.27 MHz/mA and the mirror drops 6 dB. The pushing of the bias noise is the figure to watch when vbp or the supply source is changed.
 
