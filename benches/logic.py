@@ -12,8 +12,8 @@ ROOT = Path(__file__).resolve().parent.parent
 MODELS = [ROOT / "model" / name for name in ("dco_rnm.sv", "divider_rnm.sv", "tdc_rnm.sv")]
 PHASES = 4
 # three cold starts, ten tenths of a coarse step at three corners, two restarts, the override,
-# two range misses, the ramp, the handover, the step and the stopped divider
-LOOP_CASES = 3 + 30 * PHASES + 2 + 1 + 2 + 1 + 1 + 1 + 1
+# two range misses, two ramps, the handover, the step and the stopped divider
+LOOP_CASES = 3 + 30 * PHASES + 2 + 1 + 2 + 2 + 1 + 1 + 1
 MODEL_CASES = 15
 CORNERS = ("tt", "ss", "ff")
 

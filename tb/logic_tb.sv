@@ -423,21 +423,23 @@ module logic_tb;
                               dbg_cal_fail, searches, cycle, lock, coarse));
   endtask
 
-  // R1: the DCO ramps by two fine units over 2000 cycles, up and then down.
-  task automatic ramp();
+  // R1: the DCO ramps by two fine units over the given cycles, up and then
+  // down. Over 2000 cycles the ramp is faster than the track integrator can
+  // follow at abs(code) <= 1; over 20000 it is about half that rate.
+  task automatic ramp(input string name, input int ramp_cycles);
     bit ok;
     real unit_hz;
     real rate;
-    start_case("ramp_2_units", Tt, 0, 0.0);
+    start_case(name, Tt, 0, 0.0);
     wait_lock(LockLimit);
     cycles(200);
     unit_hz = u_dco.count_hz(coarse, 17) - u_dco.count_hz(coarse, 16);
-    rate = 2.0 * unit_hz / (2000.0 * RefPeriodPs * 1.0e-12);
+    rate = 2.0 * unit_hz / (ramp_cycles * RefPeriodPs * 1.0e-12);
     watching = 1'b1;
     u_dco.set_drift(rate);
-    cycles(2000);
+    cycles(ramp_cycles);
     u_dco.set_drift(-rate);
-    cycles(2000);
+    cycles(ramp_cycles);
     u_dco.set_drift(0.0);
     cycles(500);
     ok = lock_cycle >= 0 && window_code <= 1 && lock_drops == 0 && returns == 0;
@@ -541,7 +543,10 @@ module logic_tb;
       range_miss("range_miss_high", 1'b1);
       range_miss("range_miss_low", 1'b0);
     end
-    if (selected("ramp")) ramp();
+    if (selected("ramp")) begin
+      ramp("ramp_2_units", 2000);
+      ramp("ramp_2_units_slow", 20000);
+    end
     if (selected("handover_carry")) handover_carry();
     if (selected("step_2mhz")) step_2mhz();
     if (selected("div_stop")) div_stop();
