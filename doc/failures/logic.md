@@ -39,3 +39,11 @@ The neighbour rule counted t+1 whenever the bit 0 trial t read E >= 0, so an exa
 ## Testbench timing, third round
 
 Three failures in the new benches were errors in the benches. In lock_detect_tb two runs of saturated codes of opposite sign were placed back to back, which is one run of 375 and rightly lost lock, so every run now starts after a quiet code. In coarse_handover_tb a disarm case reloaded the integrator at an enabled edge and stepped before the check. In band_search_tb the fast-trial case tested the trial's count on the wrong side of 2048. No unit bench showed the logic itself wrong.
+
+## Coarse handover across the carry with bit-weight errors
+
+The logic bench's handover_carry case (`signoff sim signoff/bomrell.toml logic`, model parameters from the runs named in model/rnm_params.svh) locks at coarse 31 and drifts the DCO down at 50 kHz/us, with bit 5 heavy and bits 0 to 4 light by 0.1 LSB each. The step from 31 to 32 is then about 1.56 coarse LSB at tt, against the 0.99 LSB that the fixed HandoverUnits of 14.5 fine units stands for. Within 2 us of that handover the phase error reached 966 ps, the saturated-run rule lost lock and the sequencer searched again. Run with `+lower_error=0` (bit 5 heavy by 0.1 LSB alone) the case kept lock through both handovers with a worst error of 17 ps. With `+lower_error=50` the first handover held, but the handover was not re-armed while the drift kept the code above 1, so the integrator reached its 32-unit clamp and lock fell at 494 us. The cause is one shift for every transition where the second review's case 1 asks for each transition's shift from the simulated bit weights. It is not fixed, and the case stays in the bench as a miss.
+
+## Two-unit ramp in track
+
+Since the track gains became Kp 3/64 and Ki 1/4096, the logic bench's ramp_2_units case (two fine units over 2000 cycles, up and back) reaches a code of 5, where the slew rule takes the acquire gains, and lock is held. At abs(code) <= 1 the track integrator moves 1/4096 unit a cycle, a quarter of that ramp's rate. The case stays as a miss. ramp_2_units_slow (the same ramp over 20000 cycles, about half the integrator's rate) holds abs(code) <= 1.
