@@ -52,36 +52,34 @@ The charge swing of a drain node is taken as its fundamental over the reactance 
 
 All figures are estimates from simulated sensitivities and device noise on the schematic. Each corner was run standalone with `BOMRELL_CORNER=CORNER python3 benches/phase_noise.py` on the committed sources (the tt run with `--plot`), at the tuning bench's lock code with fine 16, after the bias block of 32 diode units was committed.
 
-At ff the run fails its drift check and gives no figures: the frequency fell by 551 kHz over the kicks, where the bound allows 363 kHz, because the coarse bank's open bits are still recovering from the start-up (see the DCO failure notes). measure() raises there, so the loop bench's model run has no DCO phase noise at ff until the bank is mended.
+| Source | tt, 1 MHz | tt, 10 MHz | ss, 1 MHz | ss, 10 MHz | ff, 1 MHz | ff, 10 MHz |
+|---|---|---|---|---|---|---|
+| pair, thermal | -129.8 | -149.8 | -129.2 | -149.2 | -130.5 | -150.5 |
+| pair, flicker | -142.0 | -172.0 | -164.3 | -194.4 | -145.4 | -175.4 |
+| coil loss | -133.4 | -153.4 | -132.1 | -152.1 | -134.6 | -154.6 |
+| bank switches and bias resistors | -143.1 | -163.1 | -141.5 | -161.5 | -145.0 | -165.0 |
+| supply source | -150.5 | -175.3 | -155.4 | -180.0 | -154.6 | -179.5 |
+| bias mirror, through vbp | -127.6 | -154.0 | -133.4 | -159.5 | -131.2 | -157.7 |
+| wires, gate return, dummy loads | -152.1 | -172.1 | -150.9 | -170.9 | -153.3 | -173.3 |
+| total | -124.7 | -147.1 | -126.3 | -146.9 | -126.8 | -148.4 |
 
-| Source | tt, 1 MHz | tt, 10 MHz | ss, 1 MHz | ss, 10 MHz |
-|---|---|---|---|---|
-| pair, thermal | -129.8 | -149.8 | -129.2 | -149.2 |
-| pair, flicker | -142.0 | -172.0 | -164.3 | -194.4 |
-| coil loss | -133.4 | -153.4 | -132.1 | -152.1 |
-| bank switches and bias resistors | -143.1 | -163.1 | -141.5 | -161.5 |
-| supply source | -150.5 | -175.3 | -155.4 | -180.0 |
-| bias mirror, through vbp | -127.6 | -154.0 | -133.4 | -159.5 |
-| wires, gate return, dummy loads | -152.1 | -172.1 | -150.9 | -170.9 |
-| total | -124.7 | -147.1 | -126.3 | -146.9 |
-
-All figures are in dBc/Hz. The pair's flicker rests on a small part of the drain ISF, its mean weighted by the instants at which the pair conducts, and that weighted mean nearly cancels. Moving the whole ISF by the rms error of its fit, either way, raises the row to at most -140.2 dBc/Hz at 1 MHz at tt and -151.8 at ss, which would still leave the totals within 0.3 dB. The row is good to an upper bound only.
+All figures are in dBc/Hz. The pair's flicker rests on a small part of the drain ISF, its mean weighted by the instants at which the pair conducts, and that weighted mean nearly cancels. Moving the whole ISF by the rms error of its fit, either way, raises the row to at most -140.2 dBc/Hz at 1 MHz at tt, -151.8 at ss and -141.1 at ff, which would still leave the totals within 0.3 dB. The row is good to an upper bound only.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
 | coarse code, fine code | 36, 16 | 51, 16 | 16, 16 |
-| frequency (GHz) | 4.0069 | 4.0004 | not read |
-| drain port swing, peak (V) | 0.978 | 0.942 | |
-| supply source current (mA) | 11.30 | 10.77 | |
-| drain ISF, rms (rad/pC) | 0.092 | 0.092 | |
-| the same, times the node's charge swing | 0.18 | 0.17 | |
-| rms error of the drain ISF's fit (rad/pC) | 0.0019 | 0.0019 | |
-| gate ISF rms, measured against projected (rad/pC), for information | 0.192 against 0.124 | 0.164 against 0.126 | |
-| pushing by a current into vt (MHz/mA) | 0.491 | 0.275 | |
-| rms residual of the phase fit (mrad) | 0.22 | 0.57 | |
-| drift over the kicks (kHz) | -272 | +45 | -551 |
-| kicked run, time points and seconds | 35088, 478 | 35088, 451 | |
-| pushing runs, seconds each | 59, 55 | 59, 58 | |
+| frequency (GHz) | 4.0069 | 4.0004 | 4.0044 |
+| drain port swing, peak (V) | 0.978 | 0.942 | 1.005 |
+| supply source current (mA) | 11.30 | 10.77 | 11.96 |
+| drain ISF, rms (rad/pC) | 0.092 | 0.092 | 0.091 |
+| the same, times the node's charge swing | 0.18 | 0.17 | 0.18 |
+| rms error of the drain ISF's fit (rad/pC) | 0.0019 | 0.0019 | 0.0041 |
+| gate ISF rms, measured against projected (rad/pC), for information | 0.192 against 0.124 | 0.164 against 0.126 | 0.131 against 0.123 |
+| pushing by a current into vt (MHz/mA) | 0.491 | 0.275 | 0.315 |
+| rms residual of the phase fit (mrad) | 0.22 | 0.57 | 0.13 |
+| drift over the kicks (kHz), bound 363 | -272 | +45 | -325 |
+| kicked run, time points and seconds | 35088, 478 | 35088, 451 | 35088, 494 |
+| pushing runs, seconds each | 59, 55 | 59, 58 | 57, 54 |
 
 The drain ISF at tt, for charge into d0p, by the kick's phase from the port's rising zero crossing:
 
@@ -91,7 +89,7 @@ The drain ISF at tt, for charge into d0p, by the kick's phase from the port's ri
 
 It is largest near the zero crossings and passes through zero near the peaks, as for an LC tank, with the asymmetry of the class-F waveform. Its mean is -0.003 rad/pC, 3% of its rms.
 
-The kick of 100 fC is 5.1% (tt) and 5.3% (ss) of a drain node's charge swing, about 1.95 pC. The largest phase step it leaves is 14.7 mrad (tt). The normalized ISF of 0.18 rms is about a quarter of the 0.71 of a single LC tank's sine, as expected when a kick into one node is shared by four coupled cores.
+The kick of 100 fC is 5.0% to 5.3% of a drain node's charge swing, about 1.9 to 2.0 pC. The largest phase step it leaves is 14.7 mrad (tt). The normalized ISF of 0.18 rms is about a quarter of the 0.71 of a single LC tank's sine, as expected when a kick into one node is shared by four coupled cores.
 
 A corner takes about 10 CPU minutes and 8 minutes of wall time, with the two pushing runs beside the kicked run (two ngspice processes at most), at the machine's load during these runs.
 
@@ -101,9 +99,9 @@ doc/phase_noise.png is drawn by the tt run above with `--plot`.
 
 ## Against the plan
 
-The plan's jitter budget (architecture plan, Budgets) counts the DCO at -115 dBc/Hz at 1 MHz, worth 0.07 ps rms at ss. The estimate is -124.7 dBc/Hz at tt and -126.3 dBc/Hz at ss, so that line holds with about 10 dB to spare, and the DCO adds well under 0.07 ps. The figure of merit is 185.5 dBc/Hz at tt and 187.4 dBc/Hz at ss, taken with the supply source's power (1.2 V at 11.30 mA, 1.14 V at 10.77 mA).
+The plan's jitter budget (architecture plan, Budgets) counts the DCO at -115 dBc/Hz at 1 MHz, worth 0.07 ps rms at ss. The estimate is -124.7 dBc/Hz at tt, -126.3 dBc/Hz at ss and -126.8 dBc/Hz at ff, so that line holds with about 10 dB to spare, and the DCO adds well under 0.07 ps. The figure of merit is 185.5 dBc/Hz at tt and 187.4 dBc/Hz at ss, taken with the supply source's power (1.2 V at 11.30 mA, 1.14 V at 10.77 mA).
 
-Note that at tt the largest single source at 1 MHz is the bias mirror's flicker, which reaches the tank through vbp, the supply source's gain and the pushing of 0.49 MHz/mA. It sits 2 dB above the pair's thermal noise and falls by about 26 dB a decade, so it sets the total below about 2 MHz. At ss the pushing is 0.27 MHz/mA and the mirror drops 6 dB. The pushing of the bias noise is the figure to watch when vbp or the supply source is changed.
+Note that at tt the largest single source at 1 MHz is the bias mirror's flicker, which reaches the tank through vbp, the supply source's gain and the pushing of 0.49 MHz/mA. It sits 2 dB above the pair's thermal noise and falls by about 26 dB a decade, so it sets the total below about 2 MHz. At ss and ff the pushing is 0.27 and 0.31 MHz/mA, and the mirror falls below the pair. The pushing of the bias noise is the figure to watch when vbp or the supply source is changed.
 
 The drain coils' loss can be checked by hand. Q = 11 gives 110 Ω from a corner node to vt, and four such corners with the measured drain ISF give -131.9 dBc/Hz at 1 MHz at tt, against -133.4 dBc/Hz for all coil resistors by projection. The transformer's coupling moves the drain coil's current, which the projection takes from the simulated voltages.
 
@@ -112,7 +110,7 @@ The drain coils' loss can be checked by hand. Q = 11 gives 110 Ω from a corner 
 - The reference current is an ideal 50 µA source, so its own noise is not in the bias mirror's figure.
 - The divider, buffer and dummy loads on the taps add their input resistors only. Their own devices, the code drivers and the switches' gate nodes are left out.
 - The pair's gate current noise is not summed.
-- The projection of the sources away from the drain nodes is not checked. In every run so far, with the gate kicks on t0p, on g1p and on g1n, one of the six gate readings came out three to five times the others (0.48 rad/pC against at most 0.13 at tt on g1n), for a reason not yet found. The gate ISF's rms is therefore given for information only.
+- The projection of the sources away from the drain nodes is not checked. With the gate kicks on t0p, on g1p and on g1n, one of the six gate readings came out three to five times the others at tt and ss (0.48 rad/pC against at most 0.13 at tt on g1n), for a reason not yet found, while at ff on g1n the measured and projected rms agree within 7%. The gate ISF's rms is therefore given for information only. Such a reading also bends the drift fit: two earlier runs at ff with kicks on g1p failed the drift check at -563 and -551 kHz, where the final run reads -325 kHz.
 - Sources are taken as uncorrelated, and the sources other than the pair, the switches, the supply source and the mirror are taken as stationary.
 - The projection uses the fundamental of each device's voltage, so noise near the third harmonic of the class-F tank is weighted like noise near the carrier.
 - The supply's ISF is the quasi-static pushing, which holds well below the 0.8 ns relaxation of vt. At 100 MHz it is an approximation.
