@@ -34,7 +34,7 @@ GATE_KICKS = 6
 SPACING_CYCLES = 5
 SKIP_CYCLES = 3
 # the kicks wait past the recovery of the closed coarse switches' nodes after the start-up, which
-# still moved the frequency by 19 kHz/ns at 11 to 41 ns at ff
+# lasts until about 25 ns at ff
 FIRST_KICK_NS = 20.0
 LEAD_NS = 1.5
 DRAIN_HARMONICS = 4
