@@ -80,6 +80,10 @@ let middle = 0
 * the hold latches out of their operating point, where they sit between
 * their two states and draw current.
 tran 100p 16.2n 0 400p
+if time[length(time) - 1] lt 16.2n - 1p
+  destroy $curplot
+  tran 100p 16.2n 0 5p
+end
 let vsup = v(vdd_dut)[0]
 let half = vsup / 2
 let cycle = 0
@@ -147,7 +151,17 @@ while runs lt budget
   end
   let delay = lead + shift
   alter @vdiv[pulse] = [ $&supply 0 $&delay 30p 30p 3n 10n ]
+  * A run that stops early ("Timestep too small" at a start-line node has been
+  * seen) is run again with a step limit of 5 ps, and a second stop voids the
+  * deck.
   tran 100p $&run_time 0 400p
+  if time[length(time) - 1] lt run_time - 1p
+    destroy $curplot
+    tran 100p $&run_time 0 5p
+    if time[length(time) - 1] lt run_time - 1p
+      let broken[0] = 1
+    end
+  end
   let start_edge = -1
   let stop_edge = -1
   meas tran start_edge when v(start)=$&middle rise=1 > /dev/null

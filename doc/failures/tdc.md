@@ -100,6 +100,14 @@ Fix: none yet in the circuit. The deck now reads the outputs at the capture inst
 
 Seen in the same `signoff sim` run: threshold 3 sat at -1.1 ps at tt, +0.8 ps at ff and -6.3 ps at ss, against the aim of a tenth of a step.
 
-Cause: the offset is made of one start stage, five steps, the clock buffer against the data buffer, and the 33 ps aperture of the flop. The aperture and the buffers grow more than the line stages from tt to ss.
+Cause: the offset is made of one start stage, five steps, the clock buffer against the data buffer, and the 34 ps aperture of the flop. The aperture and the buffers grow more than the line stages from tt to ss.
 
 Fix: none yet. The codes -1 and +1 stay about one step wide at ss, so the loop still has no dead band, but it locks with div_clk about 6 ps early there.
+
+## Comparison stopped with "Timestep too small"
+
+Seen in attempt 2 of the mismatch row (`signoff sim signoff/bomrell.toml tdc --corner tt,ss,ff --samples 10 -j 2`, tt sample 7): the 42nd comparison stopped at 2.36 ns with a time step of 5e-22 s at xdut.sb0, the output of the small start input inverter, long after the edges had passed it. The deck then read outputs from the stopped run, and signoff voided the sample, so the row was printed as not measured.
+
+Cause: not found. The same node stopped the old sweep twice (see above).
+
+Fix: the deck runs a stopped comparison once more with a step limit of 5 ps and voids itself if that stops too. Sample 7 run again this way from signoff's own netlist gave a step of 9.5 ps. signoff still voids a log that shows the first stop, so the row needs a run that does not stop.
