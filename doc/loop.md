@@ -130,3 +130,24 @@ it starts and ends, with the minutes since the start. `make plots` writes
 doc/lock_transient.png from that run. `--reread` judges again the data that a
 run left in its folder, and `--fit FILE --settle-only` repeats the settling
 run on an earlier fit, for example with other `--settle-options`.
+
+## Results at tt
+
+Schematic, the fit of `BOMRELL_CORNER=tt python3 benches/loop.py --bench loop --threads 2`
+(coarse 36, 4.00197 GHz at fine 16, 0.6708 MHz a fine unit, 9.995 MHz a coarse
+step, thresholds -23.78 to +23.35 ps with threshold 3 at -4.28 ps), then
+`--fit FIT --cycles-only` and `--fit FIT --settle-only` on it.
+
+| Figure | Value |
+|---|---|
+| ten cycles: errors before the step (ps) | 0.0, -0.6, -1.1, -1.6 |
+| ten cycles: errors after the step (ps) | 18.0, 16.4, 13.6, 10.6, 7.6, 5.8, 3.0 |
+| ten cycles: codes | 3, 1, 1, 1, 7, 7, 7, 5, 5, 3 |
+| correction_ratio | 0.916 |
+| count, sign, start and correction faults | 0 |
+| power_mw | 24.14 |
+| probe (25 ns) and ten cycles (103 ns), ngspice time | 5.8 and 25.9 minutes |
+
+The settling run with the TDC driven as in its threshold deck and the model
+comparisons of both runs were not finished when this note was written, and
+nothing here was run at ss or ff.
