@@ -151,10 +151,10 @@ while runs lt budget
   end
   let delay = lead + shift
   alter @vdiv[pulse] = [ $&supply 0 $&delay 30p 30p 3n 10n ]
-  * A run that stops early ("Timestep too small" at a start-line node has been
-  * seen) is run again with a step limit of 5 ps, and a second stop voids the
-  * deck.
-  tran 100p $&run_time 0 400p
+  * The step limit of 50 ps avoids a stop ("Timestep too small" at xdut.sb0)
+  * seen with 400 ps. A run that still stops early is run again with 5 ps, and
+  * a second stop voids the deck.
+  tran 100p $&run_time 0 50p
   if time[length(time) - 1] lt run_time - 1p
     destroy $curplot
     tran 100p $&run_time 0 5p

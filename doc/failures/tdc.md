@@ -110,4 +110,4 @@ Seen in attempt 2 of the mismatch row (`signoff sim signoff/bomrell.toml tdc --c
 
 Cause: not found. The same node stopped the old sweep twice (see above).
 
-Fix: the deck runs a stopped comparison once more with a step limit of 5 ps and voids itself if that stops too. Sample 7 run again this way from signoff's own netlist gave a step of 9.5 ps. signoff still voids a log that shows the first stop, so the row needs a run that does not stop.
+Fix: every comparison now runs with a step limit of 50 ps, and a comparison that still stops is run once more at 5 ps before the deck voids itself. Sample 7 run again from signoff's own netlist with the 50 ps limit did not stop and gave a step of 9.5 ps, with every threshold within 0.02 ps of a run that repeated the stopped comparison at 5 ps.
