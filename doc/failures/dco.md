@@ -83,3 +83,11 @@ The frequency fell by 325 kHz over the kicks from 20 to 42 ns, within the bench'
 Cause: the start-up swing pumps the switch nodes through the MIM pairs, and they recover through the bias resistors and the drivers. An open bit's driver is a PMOS from vt with its gate at 0 V, so it has only vt (0.55 V) of gate drive, which at -40 °C is close to its threshold, and it pulls the node back over tens of nanoseconds. The switches' junction capacitance moves the frequency while the nodes move. dco_sim's read window (13 to 16 ns) sits inside this recovery at ff.
 
 Fix: open. The phase-noise bench starts its kicks at 20 ns, after the closed bits have recovered. The open bits need a stronger pull to vt (for example a larger PMOS or a driver with more gate drive).
+
+## Fine span under two coarse steps at ss with fast passives
+
+Seen in the tuning bench at the crossing ss_bcs (ss transistors, 125 C, 1.14 V, bcs passives; `make crossings`, schematic, 16 ns runs): fine_span read 1.958 coarse steps against at least 2, with a fine step of 0.566 MHz and a coarse step of 9.23 MHz on lock code 15. Every other tuning row was met there, and the span read 2.12 to 2.29 at tt, ss, ff and the other three crossings.
+
+Cause: not traced. The bcs MIM is 10% smaller, which moves the lock code from 51 to 15, and the ss switches and the fine unit's long bias resistors leave a larger share of the fine unit's MIM out of the tank than of the coarse bits' MIM.
+
+Fix: none in this round. The fine unit must grow by about 3% against the coarse bit 0, or the coarse LSB shrink, and the fine step at ss (0.757 MHz against 0.8) limits how far the unit can grow.
