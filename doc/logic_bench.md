@@ -1,0 +1,102 @@
+# Logic bench
+
+The logic bench closes the loop around bomrell_ctrl with real-number models of the DCO, the divider and the TDC, and runs the start-up, calibration and tracking cases in Icarus. It is a zero-delay RTL run, so it has no corner of its own. Each model instead carries the figures of tt, ss and ff from the transistor benches, and every case picks its corner. The bench also runs the models' own cases and the reset test.
+
+| File | Contents |
+|---|---|
+| model/dco_rnm.sv | DCO frequency from coarse[5:0] and fine[31:0] |
+| model/divider_rnm.sv | div_clk edges from the integrated DCO phase |
+| model/tdc_rnm.sv | tdc_q[7:0] from the div_clk and ref_clk edges |
+| model/rnm_params.py | writes model/rnm_params.svh from the signoff runs |
+| tb/logic_tb.sv | the loop cases |
+| tb/rnm_models_tb.sv | known-answer cases of the three models |
+| tb/reset_tb.sv | reset test of every output of bomrell_ctrl |
+| benches/logic.py | builds and runs the three benches and prints the figures |
+
+## Models
+
+None of the models makes an event per DCO cycle. A 100 us cold start takes about 4 s of Icarus time.
+
+**DCO.** The frequency is 1/sqrt(P(x/32)), where P is a cubic and x is the tank position in coarse LSB, the sum of the weights of the set coarse bits and of the set fine units (unit i sits in core i mod 4). It is recomputed on every code change. A testbench can add a frequency offset, a linear drift in Hz/s and an error on any bit weight. A step is an offset change, and a range that misses 4.0 GHz is an offset larger than the range's distance from it. An unknown code gives 0 Hz, so the divider stops.
+
+**Divider.** The model integrates the DCO phase and schedules the next div_clk edge at 32 cycles, so a code change moves only the edges after it. div_rst holds div_clk low. After its release the first rising edge comes where the restart bench put it at 4.0 GHz, 32 DCO cycles plus the bench's first-edge error, so a slow DCO also makes the first edge late. The restart bench gives eight first-edge errors for eight start phases of the free-running CML /2, and a case chooses one. A halt input stops the edges, as a stopped DCO or divider stage would. The model also gives the exact edge time as a real, so the TDC is not limited by the time step.
+
+**TDC.** At each div_clk edge, flop i reads the level of ref_clk at e = theta_i before the edge, which gives q_i = 1 for e > theta_i near lock, all ones for div_clk up to 4 ns late and all zeros when it is early, as the vernier lines do. Here e = t(div_clk) - t(ref_clk) and theta_i are the thresholds of the tdc bench. tdc_q changes 1.5 ns after the stop edge (the output timing in the TDC note, not a bench figure), well before the falling-edge capture 4 ns after the reference edge.
+
+## Parameters
+
+`make rnm-params` runs model/rnm_params.py. It copies the finished tuning, tdc, divider and restart runs from build/signoff-bias, build/signoff-tdc and build/signoff-rnm (the first that holds a finished run wins) into build/rnm-runs, reads their logs and writes model/rnm_params.svh. A missing or unfinished run, thresholds out of order, a divider that does not divide by 32 or a tuning run that the fit needs stops it with a message.
+
+The bit weights, the fine unit and the cubic are fitted together to every logged tuning run. The scale of x is free, so the five lower bits are held to 31 in sum, and the coarse LSB is the mean step of codes 0 to 31. A heavy or light bit 5 then shows as the carry from 31 to 32. Each core's share of the fine unit comes from the runs at fine 16 to 20 at the lock code.
+
+The figures below are from schematic runs. The tuning run at tt is `signoff sim signoff/bomrell.toml tuning --corner tt -j 1 --samples 0 --out build/signoff-rnm`, the one at ss came from `signoff sim signoff/bomrell.toml restart divider tdc tuning --corner tt,ss,ff -j 1 --out build/signoff-rnm` (whose tt and ff tuning runs stopped on a bias check then being changed), and the one at ff from a tuning run into build/signoff-bias. The tdc runs are `signoff sim signoff/bomrell.toml tdc --corner tt,ss,ff -j 1 --samples 0` on a clean export of commit 3f4fe4f. The divider runs (tt and ss into build/signoff-bias-div, ff into build/signoff-bias) and the restart runs (build/signoff-bias) are `signoff sim` of those benches at each corner. The tuning runs at tt and ss were made while the bias was being reworked, so the three corners do not all come from one bias design. model/rnm_params.svh names the folder of every run in its header, and `make rnm-params` must be run again on the final runs.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| tuning runs fitted | 21 | 21 | 20 |
+| largest fit error (MHz) | 0.09 | 0.02 | 0.15 |
+| lock code of the tuning bench | 36 | 51 | 16 |
+| bit weights 0 to 5 (coarse LSB) | 1.012, 1.989, 3.987, 8.014, 15.998, 31.962 | 1.025, 2.006, 3.999, 7.996, 15.974, 31.948 | 1.002, 1.979, 4.008, 8.035, 15.976, 31.953 |
+| carry from 31 to 32 (coarse LSB) | 0.962 | 0.948 | 0.953 |
+| fine unit, mean of the cores (coarse LSB) | 0.0681 | 0.0697 | 0.0665 |
+| coarse step at the lock code (MHz) | 9.99 | 10.57 | 8.69 |
+| largest fine step (MHz) | 0.673 | 0.761 | 0.589 |
+| TDC thresholds t0 to t7 (ps) | -21.8, -15.1, -7.8, -1.1, 5.7, 12.2, 19.4, 26.2 | -32.8, -24.3, -15.2, -6.3, 3.2, 12.2, 21.1, 30.3 | -14.7, -9.7, -4.6, 0.8, 5.8, 11.3, 16.3, 21.8 |
+| restart first edges 1 to 8 (ps) | 198, 135, 73, 10, -52, -115, -177, -240 | -70, 368, 305, 243, 180, 118, 55, -7 | -201, -263, -326, -388, 49, -13, -76, -138 |
+| divider period at its drive (ns) | 7.067 | 7.351 | 6.761 |
+
+The fine unit of one coarse step is 14.7 units at tt, 14.3 at ss and 15.0 at ff, against the logic's fixed HandoverUnits of 14.5.
+
+## Cases
+
+benches/logic.py runs `vvp` on tb/logic_tb.sv with four start phases, then tb/rnm_models_tb.sv and tb/reset_tb.sv. It fails when a bench does not compile, exits non-zero, prints fewer cases than it should, or counts its failures differently from its FAIL lines. It prints `failures` (every FAIL line and every assertion message, the RTL's own included), `unknown_outputs` from the reset test, and `lock_us_tt`, `lock_us_ss` and `lock_us_ff` from the cold starts.
+
+Every loop case starts from rst_n low, with the models set for its corner, and releases rst_n 1 ns after a falling reference edge. The testbench checks at every rising edge that no output is unknown, that fine is a thermometer code, that lock implies track, that the code is odd and within -7 to +9 while the loop runs, and that coarse moves by at most one code an edge in track. A slip is counted when the reference edge nearest a div_clk edge is not the one that the count of div_clk edges since the last restart expects.
+
+| Case | Setting | Pass when |
+|---|---|---|
+| cold_start_tt, _ss, _ff | DCO at the corner, no offset | lock within 100 us, no lock drop, no return to the search, no slip in the 1000 cycles after lock |
+| search_sweep_CORNER_tN_pM | 4.0 GHz moved by N tenths of a coarse step, start phase M of 4 (div_clk shifted by M quarters of a reference period and restart phase M) | as above, one search only, fine count within 4 to 28 after lock |
+| restart_300ps, restart_minus_300ps | every divider restart 300 ps late or early | lock within 100 us, no loss event, one search |
+| coarse_override | manual mode from the bias wait, coarse one code below the right code with 4.0 GHz at fine 24 of the right code, so out of the fine bank's reach | back to the search 4000 cycles (within 2) after the loop enable, with no loss event, then lock |
+| range_miss_high, range_miss_low | the whole range 20 MHz above or below 4.0 GHz | cal_fail set, lock low and no unknown output 200 cycles after the sequencer fails |
+| ramp_2_units | after lock, a ramp of two fine units over 2000 cycles, then back over 2000 | abs(code) <= 1 through both ramps and 500 cycles after |
+| handover_carry | bit 5 heavy and bits 0 to 4 light by 0.1 LSB each, locked at coarse 31, DCO drifting down at 50 kHz/us | two handovers (31 to 32 and 32 to 33) with no lock drop, no return to the search and no slip |
+| step_2mhz | after lock, +2 MHz for 1000 cycles, then back | no lock drop, no return to the search, no slip |
+| div_stop | after lock, div_clk stopped | lock falls within 66 cycles (two activity checks and the synchroniser) and stays low |
+
+The drift of the handover case is far faster than any temperature drift, to keep the run short. Its weight errors are the worst signs for the 31 to 32 carry within a tolerance of 0.1 LSB a bit, so that step is 0.6 LSB away from the bank's own.
+
+rnm_models_tb checks the direction of the fine and coarse steps, a bit weight error that makes code 1 equal code 2, the offset and drift, the divider's first edge and period at 4 and 2 GHz and with a 300 ps first-edge error, the halt, and the TDC's count of ones just above and below thresholds 3, 7 and 0 and at 2 ns either way.
+
+reset_tb drives rst_n low 1 ps into the run, so that every flop with an asynchronous reset sees the edge (the div_clk domain gets no clock in reset), holds it for 20 cycles, releases it and runs 3000 cycles into the band search. It checks all 12 outputs after every edge of ref_clk and counts each output that is ever unknown.
+
+## Results
+
+From `signoff sim signoff/bomrell.toml logic --out build/signoff-logic` on the RTL and parameters at commit 9073bc9 (model, RTL in Icarus 13). The bench took about 14 minutes of one core on a loaded machine (an earlier standalone run, 8.3 CPU minutes). It printed `failures = 2` and `unknown_outputs = 0`, so logic_reset is met and logic_bench is missed.
+
+| Case | Result |
+|---|---|
+| cold_start_tt, _ss, _ff | pass, lock at 81.53, 80.88 and 81.94 us, worst error after lock 7.2 ps |
+| search_sweep, 40 cases a corner | pass, all 120; lock at 64.0 to 83.3 us, fine count 9 to 25 after lock, worst error after lock 15.0 ps (ss) |
+| restart_300ps, restart_minus_300ps | pass, lock at 82.02 and 81.95 us, no loss event |
+| coarse_override | pass, back to the search exactly 4000 cycles after the enable, then lock on code 36 or 37 (113.89 us from the release) |
+| range_miss_high, range_miss_low | pass, cal_fail after three searches, at 28788 and 22548 cycles |
+| ramp_2_units | **fail**, the code reached 5 in the ramp (lock held) |
+| ramp_2_units_slow | pass, abs(code) <= 1 |
+| handover_carry | **fail**, lock fell 2 us after the 31 to 32 handover (error 966 ps), then a second search |
+| step_2mhz | pass, worst error 49.6 ps, no slip and no loss |
+| div_stop | pass, lock fell 25 cycles after div_clk stopped |
+| rnm_models_tb, 15 cases | pass |
+| reset_tb | pass, 12 outputs at 6041 clock edges, none unknown |
+
+The lock times are about 80 us, against the specification's 100 us and the plan's budget of 65 us. Six count windows and the neighbour check with their 32-cycle waits take 9472 cycles (75.8 us) after the 256-cycle bias wait, and a search that counts the target exactly skips the neighbour (the sweep's 64 us cases).
+
+## Misses
+
+Both misses are in the logic and stay in the bench. The doc/failures notes of the logic give the runs.
+
+- handover_carry: the handover shifts the integrator by one HandoverUnits for every transition. With the worst signs of 0.1 LSB a bit, the 31 to 32 step is 0.57 coarse LSB (about 8 fine units) off that shift, and the loop loses lock. With bit 5 heavy alone (`+lower_error=0`) the case passes. With the lower bits light by 0.05 LSB the carry holds but the next handover is not re-armed while the fast drift keeps the code above 1, and the integrator clamps.
+- ramp_2_units: the ramp over 2000 cycles is four times faster than the track integrator at abs(code) <= 1, so the slew rule takes over. The same ramp over 20000 cycles passes.
+
+The logic fault (tests/faults/logic_loss_in_acquire.patch, loss rules armed in acquisition) was applied to an export of the tree under build/ and benches/logic.py run there. coarse_override then went back to the search 939 cycles after the enable on a loss, the RTL's own assertion fired twice, and the bench printed `failures = 5`. Because logic_bench already fails on the clean tree, signoff cannot yet see the fault turn it from pass to fail.
