@@ -73,7 +73,7 @@ reset_tb drives rst_n low 1 ps into the run, so that every flop with an asynchro
 
 ## Results
 
-From `signoff sim signoff/bomrell.toml logic --out build/signoff-logic` on the RTL and parameters at commit 9073bc9 (model, RTL in Icarus 13). The bench took about 14 minutes of one core on a loaded machine (an earlier standalone run, 8.3 CPU minutes). It printed `failures = 2` and `unknown_outputs = 0`, so logic_reset is met and logic_bench is missed.
+From `signoff sim signoff/bomrell.toml logic --out build/signoff-logic` on the RTL and parameters at commit 9073bc9 (model, RTL in Icarus 13). The bench took about 14 minutes of one core on a loaded machine (an earlier standalone run with provisional parameters took 8.3 CPU minutes). It printed `failures = 2` and `unknown_outputs = 0`, so logic_reset is met and logic_bench is missed.
 
 | Case | Result |
 |---|---|
