@@ -100,6 +100,15 @@ Threshold shifts for a 100 mV source in series with the gate of one device of fl
 
 | Device | W/L (um) | Shift of t5 for +100 mV (ps) | Per sigma of Vt (ps) |
 |---|---|---|---|
+| clock buffer, first stage NMOS (XMc5an) | 4/0.15 | +8.11 | 0.41 |
+| clock buffer, second stage PMOS (XMc5bp) | 12/0.2 | -6.35 | 0.09 |
+| data buffer NMOS, dn (XMg5nn) | 4/0.15 | -3.88 | 0.20 |
+| data buffer PMOS, dp (XMg5pp) | 4/0.2 | +0.97 | 0.02 |
+| start stage NMOS (XMs8an) | 5/0.13 | -8.32 | 0.40 |
+| start stage tap PMOS (XMs8bp) | 10/0.2 | +7.41 | 0.12 |
+| latch input, dp side (XMi5p) | 2/0.13 | -0.87 | 0.07 |
+
+Without an offset the same run gave t5 = 12.50 ps, and each shift carries the 0.25 ps bracket of its two runs. In attempt 1 the first clock-buffer NMOS (0.5/0.13 um) moved its threshold by 13.3 ps for 100 mV, about 2 ps a sigma. The clock buffer and a line stage now give about 0.4 ps a sigma each. Gate length also varies in the kit's model (2 nm at one sigma), which is why every PMOS that drives a rising edge is 0.2 um long.
 
 ## Testbench history
 
@@ -128,4 +137,4 @@ Every threshold moved down by 3.0 to 4.4 ps, and the steps agree within 1 ps. Th
 - The testbench needs trtol = 1. With the default the latch decisions move by several picoseconds and the thresholds come out of order (see doc/failures/tdc.md).
 - The mismatch samples vary every device of the block and of the testbench's driving inverters. The pin offset is measured on every run, so the drivers move e but not the thresholds.
 - Threshold 3 is 6.3 ps below the lock point at ss (see Thresholds).
-- A comparison that stops early is run once more with a step limit of 5 ps, but signoff still voids a run whose log shows the stop. The limit of 50 ps has not stopped so far.
+- A comparison that stops early is run once more with a step limit of 5 ps, but signoff still voids a run whose log shows the stop. With the limit of 50 ps sample 7 ran without a stop, and the other runs have not been repeated with it.
