@@ -78,7 +78,7 @@ Threshold 3 sits within 0.15 of a step of the lock point at tt and ff, but 6.3 p
 
 ## Slow decisions near a threshold
 
-When the stop edge arrives a fraction of a picosecond ahead of the data, the sense amplifier starts to pull op down while dn is still high. dn then falls and dp rises, so the y side is cut off and op is left at about 0.55 V while on discharges slowly through a weakly driven x side. In three single comparisons at tt with e 0.75 to 0.95 ps above threshold 0, q0 first fell to 0 about 1 ns after the start edge and rose to 1 only 1.3 to 1.8 ns after it. Every output had settled 3.5 ns after the start edge in every run so far except within slow_ps of its threshold (0.25 ps at most). The logic captures 4 ns after the reference edge, so the code it reads near a threshold is the settled one, and an output caught while still moving is a metastable capture within that fraction of a picosecond.
+When the stop edge arrives a fraction of a picosecond ahead of the data, the sense amplifier starts to pull op down while dn is still high. dn then falls and dp rises, so the y side is cut off and op is left at about 0.55 V while on discharges slowly through a weakly driven x side. In three single comparisons at tt with e 0.75 to 0.95 ps above threshold 0, q0 first fell to 0 about 1 ns after the start edge and rose to 1 only 1.3 to 1.8 ns after it. In the runs above every output had settled 3.5 ns after the start edge, except within slow_ps of its threshold (0.25 ps at most). The logic captures 4 ns after the reference edge, so the code it reads near a threshold is the settled one, and an output caught while still moving is a metastable capture within that fraction of a picosecond.
 
 ## Mismatch
 
