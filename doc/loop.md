@@ -147,7 +147,16 @@ step, thresholds -23.78 to +23.35 ps with threshold 3 at -4.28 ps), then
 | count, sign, start and correction faults | 0 |
 | power_mw | 24.14 |
 | probe (25 ns) and ten cycles (103 ns), ngspice time | 5.8 and 25.9 minutes |
+| settling run: phase error at the enable (ps) | 34.27 |
+| settle_cycles | -1 (not held to the end) |
+| model_error_settling_pct, model_error_cycles_pct | 20.90, 7.13 |
+| lock_faults | 1 |
+| settling run, ngspice time | 2472 s (41.2 minutes) |
 
-The settling run with the TDC driven as in its threshold deck and the model
-comparisons of both runs were not finished when this note was written, and
-nothing here was run at ss or ff.
+The figures come from `--reread` on the folder of both runs. The settling run
+reached code +1 near comparison 55 and held it, with one +3 in every few, to
+comparison 130. From there the code stayed at +3 and the phase error grew from
+4 ps to 8.7 ps by comparison 200, so the run is a lock fault
+(doc/failures/loop.md). doc/lock_transient.png shows this run, written by
+`python3 benches/plot_loop.py --data build/loop/tt3/settle/settle.dat`.
+Nothing here was run at ss or ff, and the model bench was not run.

@@ -49,3 +49,11 @@ Seen in the same run: the settling run took 2252 s of ngspice time (37.5 minutes
 Cause: not confirmed. The short cuts, made before the TDC's lines were skewed for the rising tap edge, had their activity within 1 ns of each edge. The skewed lines now return between comparisons through their narrow devices, which is where the extra points fall.
 
 Fix: not made yet. The loop bench takes about 42 minutes of wall time at one corner.
+
+## Settling run drifts off lock in track
+
+Seen in the settling run at tt with the TDC driven as in its threshold deck (schematic, `--fit FIT --settle-only`, start 34.3 ps late with the DCO 1.0 MHz slow): the code reached +1 near comparison 55 and held it to comparison 130, then stayed at +3 to the end while the phase error grew from 4 ps to 8.7 ps. settle_cycles read -1 and the loop bench's lock_faults 1. The model from the same start differs from the run by 20.9% of its peak.
+
+Cause: not found yet. The logic's state (dstate) was not recorded in this run, so a change of sequencer state or gains near comparison 130 is not ruled out.
+
+Fix: not made yet.
