@@ -54,7 +54,9 @@ time points and 457,936 iterations, that is 409 accepted points a cycle. About
 176 of them fall in the 1.5 ns after the rising clock edges and about 218 in the
 3 ns after the falling edges, where the short cuts had only 1 ns of activity.
 The run is therefore 2.3 times the cost that the cuts promised, and it sets the
-loop bench's wall time.
+loop bench's wall time. The next settling run, with the TDC driven as in its
+threshold deck (`--fit FIT --settle-only`, tt), took 2472 s, and its bench
+process counted 38.1 CPU minutes.
 
 The comparison of the old and new tolerance on the whole settling run
 (`python3 benches/loop.py --bench loop --fit FIT --settle-only --settle-options
