@@ -33,6 +33,7 @@ class LoopParameters:
     handover_high: int = 28
     acquire_cycles: int = 32
     lock_cycles: int = 64
+    one_sided_run: int = 16      # codes of one sign that restart the count to track
     saturated_run: int = 256     # consecutive saturated codes for a loss
     slip_window: int = 256       # div_clk count window in track
     slip_tolerance: int = 1
@@ -170,6 +171,8 @@ class LoopLogic:
         self.blocked = False
         self.rearm = 0
         self.saturated = 0
+        self.streak = 0
+        self.positive = False
         self.slip_timer = 0
         self.slip_start = None
         return self.count()
@@ -252,13 +255,21 @@ class LoopLogic:
                 self.slip_timer += 1
         loss_event = self.track and (slipped or self.saturated == p.saturated_run)
 
+        # ONE-SIDED RUN
+        # A long run of codes of one sign means the frequency has not settled.
+        positive = code > 0
+        run = self.streak + 1 if positive == self.positive else 1
+        one_sided = run >= p.one_sided_run
+        self.streak = min(run, p.one_sided_run)
+        self.positive = positive
+
         # LOCK DETECTION
         # A loss clears lock and holds the quiet count until the loop is reloaded.
         if self.loss or loss_event:
             self.quiet = 0
             self.lock = False
             self.loss = True
-        elif not -1 <= code <= 1:
+        elif not -1 <= code <= 1 or (one_sided and not self.track):
             self.quiet = 0
         elif not self.track:
             if self.quiet == p.acquire_cycles - 1:

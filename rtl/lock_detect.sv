@@ -4,6 +4,7 @@ module lock_detect #(
   parameter int CountBits         = 12,
   parameter int AcquireCycles     = 32, // quiet cycles before the track gains
   parameter int LockCycles        = 64, // further quiet cycles before lock
+  parameter int OneSidedRun       = 16, // codes of one sign that restart the count to track
   parameter int SlipWindow        = 256, // div_clk count window in track, cycles
   parameter int SlipTolerance     = 1,   // count error in a window that is not a slip
   parameter int SaturatedRun      = 256, // consecutive saturated codes for a loss
@@ -26,6 +27,7 @@ module lock_detect #(
   localparam int PeriodBits    = $clog2(ActivityCycles);
   localparam int SlipBits      = $clog2(SlipWindow);
   localparam int SaturatedBits = $clog2(SaturatedRun + 1);
+  localparam int StreakBits    = $clog2(OneSidedRun + 1);
 
   logic quiet;
   logic saturated;
@@ -113,6 +115,36 @@ module lock_detect #(
     end
   end
 
+  // ONE-SIDED RUN
+  // In acquire a long run of codes of one sign means that the frequency has
+  // not settled although abs(code) <= 1. Track's small integral gain would
+  // then leave the residual for hundreds of cycles, so the run restarts the
+  // count to track. The odd code has no zero, so its sign bit is the sign.
+  logic [StreakBits-1:0] streak_q;
+  logic                  positive_q;
+  logic                  positive;
+  logic [StreakBits-1:0] streak_next;
+  logic                  one_sided;
+
+  assign positive    = !code_i[CodeBits-1];
+  assign streak_next = (positive != positive_q) ? StreakBits'(1) :
+                       (streak_q == StreakBits'(OneSidedRun)) ? streak_q :
+                       streak_q + 1'b1;
+  assign one_sided   = streak_next == StreakBits'(OneSidedRun);
+
+  always_ff @(posedge clk_i or negedge rst_ni) begin : one_sided_run
+    if (!rst_ni) begin
+      streak_q   <= '0;
+      positive_q <= 1'b0;
+    end else if (!enable_i) begin
+      streak_q   <= '0;
+      positive_q <= 1'b0;
+    end else begin
+      streak_q   <= streak_next;
+      positive_q <= positive;
+    end
+  end
+
   // QUIET RUN COUNTER
   // Both thresholds count consecutive cycles with abs(code) <= 1. A larger
   // code restarts the count but never returns the filter to acquire. A failed
@@ -139,7 +171,7 @@ module lock_detect #(
       count_q <= '0;
       lock_q  <= 1'b0;
       loss_q  <= 1'b1;
-    end else if (!quiet || inactive) begin
+    end else if (!quiet || inactive || (one_sided && !track_q)) begin
       count_q <= '0;
     end else if (!track_q) begin
       if (count_q == RunBits'(AcquireCycles - 1)) begin

@@ -94,6 +94,12 @@ module bomrell_ctrl_tb;
     .dbg_loop_enable(auto_enable)
   );
 
+  logic alternate = 1'b0;
+
+  always @(negedge ref_clk) begin : alternate_codes
+    if (alternate) #0.5 tdc_q = (tdc_q == 8'h0F) ? 8'h07 : 8'h0F;
+  end
+
   // Codes alternate between +1 and -1 once the loop runs, as in lock.
   always @(negedge ref_clk) begin
     #0.5 auto_tdc_q = (auto_tdc_q == 8'h0F) ? 8'h07 : 8'h0F;
@@ -292,9 +298,23 @@ module bomrell_ctrl_tb;
            $sformatf("code -1 lowers fine: integrator %0d, mean fine %0.3f", dbg_integ,
                      fine_total / 256.0));
 
+    // ONE-SIDED CODES
+    // A run of +1 codes holds acquire, since the frequency has not settled.
+    restart(8'h0F);
+    wait_enable(edges);
+    track_edges = 0;
+    while (dbg_track !== 1'b1 && track_edges < 200) begin
+      @(posedge ref_clk);
+      track_edges++;
+      #0.5;
+    end
+    report(dbg_track === 1'b0, $sformatf("200 codes of +1 stay in acquire (track %b)", dbg_track));
+
     // TRACK AND LOCK
+    // Codes alternate between +1 and -1, as in lock.
     restart(8'h07);
     wait_enable(edges);
+    alternate = 1'b1;
     track_edges = 0;
     while (dbg_track !== 1'b1 && track_edges < 200) begin
       @(posedge ref_clk);
@@ -307,6 +327,7 @@ module bomrell_ctrl_tb;
       lock_edges++;
       #0.5;
     end
+    alternate = 1'b0;
     report(track_edges == 32 && lock_edges == 64,
            $sformatf("track after %0d quiet cycles, lock %0d cycles later", track_edges,
                      lock_edges));
@@ -314,16 +335,20 @@ module bomrell_ctrl_tb;
     // A large code restarts the quiet count.
     restart(8'h0F);
     wait_enable(edges);
+    alternate = 1'b1;
     repeat (20) @(posedge ref_clk);
+    alternate = 1'b0;
     tdc_q = 8'h03;
     @(posedge ref_clk);
     tdc_q = 8'h0F;
+    alternate = 1'b1;
     track_edges = 0;
     while (dbg_track !== 1'b1 && track_edges < 200) begin
       @(posedge ref_clk);
       track_edges++;
       #0.5;
     end
+    alternate = 1'b0;
     report(track_edges == 32,
            $sformatf("code -3 restarts the count, track %0d edges after it", track_edges));
 

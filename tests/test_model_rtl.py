@@ -136,6 +136,7 @@ def rtl_default(module, name):
     ("lock_detect", "SaturatedRun", "saturated_run"),
     ("lock_detect", "SlipWindow", "slip_window"),
     ("lock_detect", "SlipTolerance", "slip_tolerance"),
+    ("lock_detect", "OneSidedRun", "one_sided_run"),
     ("coarse_handover", "RearmCycles", "rearm_cycles"),
     ("coarse_handover", "RearmCode", "rearm_code"),
     ("band_search", "SettleCycles", "search_wait"),

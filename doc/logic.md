@@ -79,7 +79,7 @@ The div_clk counter is 12 bits, binary in the div_clk domain with a registered G
 
 ## Lock detection
 
-lock_detect counts consecutive cycles with abs(code) <= 1. After AcquireCycles (32) it sets the track flag, and after LockCycles (64) more it asserts lock. A larger code restarts the count but does not leave track. Three loss rules are armed in track only:
+lock_detect counts consecutive cycles with abs(code) <= 1. After AcquireCycles (32) it sets the track flag, and after LockCycles (64) more it asserts lock. A larger code restarts the count but does not leave track. In acquire, a run of OneSidedRun (16) codes of one sign also restarts the count, because such a run means that the integrator is still ramping toward the frequency and the phase error only sits inside the centre codes. Track's integral gain is 16 times smaller, so a loop that entered track on such a run left its residual frequency error for hundreds of cycles at a code of +3 (see the loop's failure notes). Three loss rules are armed in track only:
 - a cycle slip, seen when the div_clk count over a window of SlipWindow (256) cycles differs from 256 by more than SlipTolerance (1);
 - SaturatedRun (256) consecutive saturated codes (-7 or +9, in any mix);
 - a div_clk that did not advance by 28 to 36 counts over the last 32 cycles, checked every 32 cycles from the loop enable.
@@ -136,6 +136,7 @@ Writes to addresses 5 and 6 are ignored, and a write to address 4 acts on the lo
 | HandoverHold | 16 | acquire-gain edges after a handover |
 | AcquireCycles | 32 | quiet cycles before track |
 | LockCycles | 64 | further quiet cycles before lock |
+| OneSidedRun | 16 | codes of one sign that restart the count to track, in acquire |
 
 The module parameters below the top keep their defaults:
 
@@ -170,9 +171,10 @@ The filter word, the integrator and the preset are unsigned with 6 integer and 1
 12. Lock detection. D is the synchronised div_clk count before edge k, and differences of D are taken mod 4096. With the loop disabled, the quiet count Q, the period counter P, the saturated run R, the slip timer W, track T, lock L and loss X are all 0, and the snapshots Ca and Cs take D. With the loop enabled:
     - activity: inactive = (P[k-1] = 31) and D - Ca[k-1] outside 28 to 36; P[k] = (P[k-1] + 1) mod 32, and Ca[k] = D when P[k-1] = 31;
     - saturated run: R[k] = min(R[k-1] + 1, 256) when e is -7 or +9, else 0;
+    - one-sided run: with s = (e > 0), S[k] = min(S[k-1] + 1, 16) when s = s[k-1], else 1 (S and s[k-1] are 0 with the loop disabled), and one-sided = (S[k] = 16);
     - slip window: when T[k-1] = 0, W[k] = 0 and Cs[k] = D; otherwise slipped = (W[k-1] = 255) and D - Cs[k-1] outside 255 to 257, and at W[k-1] = 255 W[k] = 0 and Cs[k] = D, else W[k] = W[k-1] + 1;
     - loss event = T[k-1] and (inactive or slipped or R[k] = 256);
-    - if X[k-1] or the loss event: Q[k] = 0, L[k] = 0, X[k] = 1; else if abs(e) > 1 or inactive: Q[k] = 0; else if T[k-1] = 0: T[k] = 1 and Q[k] = 0 at Q[k-1] = 31, else Q[k] = Q[k-1] + 1; else if L[k-1] = 0: L[k] = 1 at Q[k-1] = 63, else Q[k] = Q[k-1] + 1.
+    - if X[k-1] or the loss event: Q[k] = 0, L[k] = 0, X[k] = 1; else if abs(e) > 1 or inactive or (one-sided and T[k-1] = 0): Q[k] = 0; else if T[k-1] = 0: T[k] = 1 and Q[k] = 0 at Q[k-1] = 31, else Q[k] = Q[k-1] + 1; else if L[k-1] = 0: L[k] = 1 at Q[k-1] = 63, else Q[k] = Q[k-1] + 1.
 
 The integrator's reset value is 0, but the loop is disabled through reset and the bias wait, so it holds the preset from the first edge after the synchroniser releases. Gains are per unit of the odd code, and a positive code (div_clk late, DCO slow) raises the integrator and the word. The model mirrors these steps bit for bit.
 

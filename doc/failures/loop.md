@@ -57,3 +57,11 @@ Seen in the settling run at tt with the TDC driven as in its threshold deck (sch
 Cause: not found yet. The logic's state (dstate) was not recorded in this run, so a change of sequencer state or gains near comparison 130 is not ruled out.
 
 Fix: not made yet.
+
+## Settling run left at a code of +3 after entering track
+
+Seen in the settling run at tt (loop bench, schematic, `python3 benches/loop.py --settle-only` on one fit, started 40 ps late with the DCO 1.0 MHz slow). The code came down to +1 and stayed at +1, one-sided, from about comparison 70. The logic took that as quiet and entered track near comparison 130, while the integrator was still ramping toward the frequency. From there the code sat at +3 with the phase error growing from 4 to 8.7 ps, and the run never held abs(code) <= 1 to its end (lock_faults = 1). The loop model, started the same way, gave the same trajectory (the last code above 1 at cycle 366).
+
+Cause: the switch to track counted 32 cycles with abs(code) <= 1, which a run of codes of one sign also meets. Track's integral gain (1/4096 of a unit a code unit, set for the bandwidth row) is 16 times smaller than acquire's, so the residual of about 0.1 unit took hundreds of cycles to clear.
+
+Fix: in acquire, a run of 16 codes of one sign restarts the count to track (lock_detect, OneSidedRun). The model with the same rule and the same start gives its last code above 1 at cycle 85, and the bench at tt is to be run again on it.
