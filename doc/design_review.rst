@@ -26,16 +26,22 @@ First review
      - serious
      - 12 fractional bits in the integrator and the P+I sum, with the
        modulator fed from the same word.
-     - ``tb/tb_loop_filter.sv`` (make rtl-test): the integrator's slope for a
+     - ``tb/loop_filter_tb.sv`` (make rtl-test): the integrator's slope for a
        held code equals Ki in LSBs, at both settings. The model bench's
-       peaking comes with the model.
+       peaking at every corner from the RTL's parameters, checked against the
+       RTL by ``tests/test_model_rtl.py``. The logic bench's ramp of 2 units
+       after lock (a listed miss at a ramp of 2 units in 2000 cycles with the
+       track gains that the bandwidth row needs; met over 20000 cycles).
    * - R2
      - In lock the TDC acts as a sign detector, so linear bandwidth and
        jitter figures were wrong.
      - serious
      - Separate tracking gains and a time-domain model with the measured
        thresholds.
-     - Comes with the model (rows bandwidth, peaking, jitter are open).
+     - The model bench (``benches/loop.py --bench model``): bandwidth and
+       peaking from the 0.5 ps probe, the one-step probe printed apart, jitter
+       from the time series; ``tests/test_model_loop.py`` runs the pure
+       proportional bang-bang loop worked out by hand.
    * - R3
      - Symmetric thresholds left a dead band of plus or minus 4 ps around lock.
      - serious
@@ -47,12 +53,15 @@ First review
        bank's reach.
      - serious
      - Neighbour count, longer final windows, preset integrator, handover.
-     - Comes with the band search and the model (row lock_time is open).
+     - The logic bench's sweep of the target across one coarse step in
+       tenths at four window phases and three corners (``tb/logic_tb.sv``),
+       and the model's lock time over window phases.
    * - R5
      - Loss rules fired during acquisition, and acquisition had no exit.
      - serious
      - Loss armed in track only, acquisition timeout, cal_fail.
-     - Comes with the sequencer and the logic bench.
+     - The logic bench's cases restart_300ps, coarse_override and
+       range_miss (``tb/logic_tb.sv``), and ``tb/sequencer_tb.sv``.
    * - R6
      - Divider release far from the reference edge slipped cycles.
      - moderate
@@ -63,7 +72,9 @@ First review
      - The half-cycle path from TDC capture to the fine code.
      - moderate
      - Fast adders, only sum, rounding and decode in the path.
-     - Comes with the flow script (slack rows open).
+     - The assertion in ``rtl/bomrell_ctrl.sv`` that a code change reaches
+       fine[31:0] at the next rising edge, run in every RTL bench. The flow
+       script's half-cycle slack is not built yet.
    * - R8
      - A full DCO sweep exceeds the CI budget.
      - serious
@@ -75,14 +86,15 @@ First review
      - moderate
      - The agreement row also compares 200 cycles of the settling run after
        a frequency step.
-     - Comes with the model (row model_agreement is open).
+     - The loop bench's model_error_pct, the worse of the two comparisons,
+       and ``tests/test_model_agreement.py`` (a trajectory scaled by 2 reads
+       at least 50%).
 
 Second review
 -------------
 
 These cases were found by reading the plan and the specification. Each was
-worked through the plan again here; none was simulated yet, because the parts
-that carry them are not built.
+worked through the plan again before the parts that carry them were built.
 
 .. list-table::
    :header-rows: 1
@@ -101,8 +113,10 @@ that carry them are not built.
      - serious
      - Take each transition's shift from the simulated bit weights, carries
        included, and use the acquire gains during a handover.
-     - Not built yet (coarse handover). Open item ``handover_carry``: a model
-       case that crosses 31/32 with mismatched weights and keeps lock.
+     - Built with one shift for every transition, the acquire gains for 16
+       cycles after a handover and a re-arm after 64 quiet cycles. The logic
+       bench's case that drifts through the 31/32 carry with weights off by
+       0.1 LSB loses lock, a listed miss; open item ``handover_carry``.
    * - 2
      - A 256-cycle first window resolves 15.6 MHz a count, so 23% of start
        phases clear bit 5 for a code 12 MHz fast, and the search ends out of
@@ -110,8 +124,9 @@ that carry them are not built.
      - serious
      - 1024-cycle windows for the first four bits, and the neighbour chosen
        by the sign of the count error.
-     - Not built yet (band search). Open item ``band_search_windows``: the
-       logic bench sweeps start phase and DCO offset.
+     - Built with 1024-cycle windows for bits 5 to 1. The logic bench's
+       sweep over the target and the window phase (``tb/logic_tb.sv``, 120
+       runs over three corners) locked every time within 100 us.
    * - 3
      - When the DCO or a divider stage stops, the TDC flops get no clock, the
        code freezes at plus or minus 1, and lock stays high (in acquire a
@@ -119,9 +134,9 @@ that carry them are not built.
      - serious
      - Check in the ref_clk domain that the div_clk Gray counter advances by
        about 32 in every 32 cycles, else clear lock and treat it as loss.
-     - Still open in the present control, whose lock rule reads the code
-       alone. Open item ``lock_div_activity``: a stopped-div_clk case in the
-       logic bench, with the full lock detector.
+     - Built in ``rtl/lock_detect.sv``. ``tb/lock_detect_tb.sv`` and the
+       logic bench's div_stop case: lock fell 25 cycles after div_clk
+       stopped.
    * - 4
      - Only the phase-spread bench would use the extracted DCO, so a drawn
        bank 50 fF heavier per core could pull the top of the range below
@@ -237,3 +252,80 @@ windows, the preset gain over the corners, the budget's arithmetic (about
 lock (phase rms unchanged under a 0.5 ps probe), the 14.5-unit shift at the
 nominal weights, and manual mode locking from any start phase within the
 acquisition timeout.
+
+Review of the first loop
+------------------------
+
+The landed netlists, benches and notes of the first closed loop were read as
+a designer would read them, with two short decks run at tt. Each fault that
+held is below, with the repair made.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - The TDC's mismatch came from the per-flop clock buffers (2 ps a sigma
+       of Vt for one 0.5/0.13 um device sitting in two thresholds), and 5 of
+       10 samples read a step over 12 ps.
+     - serious
+     - Equal 4 um loads on every line node, a 4/0.15 um first clock-buffer
+       stage, 0.2 um PMOS on rising edges, the step set by the ratio of the
+       start and stop stages. Sensitivities are listed in the TDC note.
+     - The tdc bench with 10 samples at tt (row tdc_step_mismatch, attempt
+       2: worst 9.5 ps, none over 12 ps, see the TDC note).
+   * - L2
+     - The step was a difference of about 2.6 fF of load with no wire loads,
+       so 1 fF of wire would put the ss step near 13 ps.
+     - serious
+     - Wire-load estimates on every line, tap and output node; the step set
+       by device sizes; the deck fails on thresholds out of order.
+     - The tdc bench at tt, ss and ff (step 7.4, 9.5, 5.5 ps). Threshold 3
+       sits 6.3 ps off the lock point at ss, which the model takes from the
+       measured thresholds.
+   * - L3
+     - The bias pole sat near 2 MHz with the supply source's gate counted, and
+       the DCO benches read before it settled.
+     - serious
+     - A diode-connected bias of 32 units with no RC filter on vbp (pole
+       about 1.2 ns); every DCO run is judged settled before its read
+       window; the bias mirror's noise is in the phase-noise estimate.
+     - ``benches/dco_sim.py`` settling checks in every tuning, fit and
+       phase-noise run; the phase-noise note's bias-mirror source.
+   * - L4
+     - The loop note did not describe the bench, settling was counted from
+       reset, and the correction check accepted any shortening of the period.
+     - serious
+     - The note rewritten from the code; settling counted from the loop
+       enable; a frequency offset at the start; the correction judged
+       against its expected size.
+     - ``tests/test_loop_judge.py``: corrections of half and twice the
+       expected size are faults, the right size is not.
+   * - L5
+     - The track gains could not follow a 2 MHz step.
+     - serious
+     - The slew rule (acquire gains while abs(code) >= 5) and loss on a real
+       slip rather than on saturation.
+     - The logic bench's step_2mhz case; the model's max_track_step_mhz
+       (3.2 to 4.1 MHz over the corners).
+   * - L6
+     - CI took over an hour with a third of the benches.
+     - serious
+     - The loop and model rows first; a bisecting TDC deck (6 minutes a run
+       against 8 to 14); the settling run at the default tolerance. The
+       settling run with the transistor TDC still takes about 40 minutes a
+       corner, so CI stays above its aim (see the CPU budget).
+     - The CI run's wall time and the CPU budget note.
+   * - L7
+     - The divider and buffer benches drove 0.3 V against a 0.74 V tap swing,
+       and the buffer bench fixed its own temperature.
+     - moderate
+     - The divider bench drives at the tap's swing behind its measured
+       109 ohm; the buffer bench is driven by the running DCO and takes the
+       corner's temperature. The restart deck still uses the 0.3 V drive.
+     - divider_margin at every corner; the outbuf bench at 125 C and -40 C.
