@@ -10,8 +10,8 @@ coils of a quarter of the inductance replace four full coils.
 ```
 ref_clk 125 MHz ─┬──────────────────────────────┐
                  v                              v
-div_clk ──────> TDC ── tdc_q[7:0] ──> bomrell_ctrl (PI filter, sigma-delta,
-  ^                                    thermometer decode, lock, presets)
+div_clk ──────> TDC ── tdc_q[7:0] ──> bomrell_ctrl (sequencer, band search, PI filter,
+  ^                                    sigma-delta, lock detect, registers)
   │                                     │ coarse[5:0]   │ fine[31:0]
   │                                     v               v
 TSPC /8 <── TSPC /2 <── CML /2 <── core 0 ─┐
@@ -21,42 +21,56 @@ TSPC /8 <── TSPC /2 <── CML /2 <── core 0 ─┐
 bias (current mirrors from iref) feeds the DCO supply source and the CML stages
 ```
 
+After reset the logic waits for the bias, finds the coarse code by a binary
+search that counts div_clk against the reference, restarts the divider next to
+a reference edge, and closes the loop with the acquire gains. It switches to
+the track gains once the codes have settled around the lock point and raises
+lock 64 cycles later. A slip of div_clk against the reference, a long saturated
+run or a stopped div_clk drops lock and starts a new search, and three failed
+searches set cal_fail. doc/logic.md holds the registers and the arithmetic.
+
 ## Results
 
-Every figure below is from a schematic run (no block is drawn yet), made by
-`signoff sim signoff/bomrell.toml BENCH --corner tt,ss,ff` on the committed
-sources; the TDC's mismatch figure is from the full `signoff run` of CI
-(`.ci/run` on a clean clone, which ended in SIGNOFF OPEN after 61 minutes). The model, the phase noise, the spur, the start-up mode, the phase
-spread and the duty-cycle corrector are not built yet, so their rows are open
-(see signoff/pending).
+No block is drawn yet, so every transistor figure is from the schematic. The
+model figures come from the loop model (model/loop_model.py) fed by block
+figures that the same bench measures on the schematic at that corner. Each row
+names its bench. The runs were `signoff sim signoff/bomrell.toml BENCH --corner
+CORNER` on the committed sources, each recorded in the note named beside it.
+The spur, the start-up mode, the phase spread and the duty-cycle corrector are
+not built yet, so their rows are open (see signoff/pending).
 
-| Row | Limit | tt | ss | ff | Bench |
+| Row | Limit | tt | ss | ff | Source, bench |
 |---|---|---|---|---|---|
-| range_low (GHz) | <= 3.90 | 3.690 | 3.535 | 3.868 | tuning |
-| range_high (GHz) | >= 4.10 | 4.303 | 4.134 | 4.500 | tuning |
-| fine_step (MHz) | <= 0.8 | 0.694 | 0.761 | 0.586 | tuning |
-| fine_span (coarse steps) | >= 2 | 2.144 | 2.296 | 2.122 | tuning |
-| coarse_step (MHz) | 8 to 12 | 10.08 | 10.57 | 8.72 | tuning |
-| stress (V) | <= 1.6 | 1.455 | 1.350 | 1.542 | tuning |
-| tdc_step (ps) | <= 12 | 7.50 | 10.53 | 5.53 | tdc |
-| tdc_step, mismatch (ps) | <= 12 | 17.5 (worst of 10 samples, 5 over, open) | | | tdc |
-| divider_margin (wrong counts at 4.8 GHz) | 0 | 0 | 0 | 0 | divider |
-| restart_edge (ps, project row) | <= 500 | 240 | 366 | 386 | restart |
-| lock_typical, lock_corners (faults) | 0 | 0 | 0 | 0 | loop |
-| power (mW, all analog blocks and the pin load) | <= 90 (stretch 60) | 22.03 | 19.34 | 24.78 | loop |
+| range_low (GHz) | <= 3.90 | 3.690 | 3.535 | 3.868 | schematic, tuning (doc/dco.md) |
+| range_high (GHz) | >= 4.10 | 4.300 | 4.133 | 4.495 | schematic, tuning |
+| fine_step (MHz) | <= 0.8 | 0.673 | 0.757 | 0.589 | schematic, tuning |
+| fine_span (coarse steps) | >= 2 | 2.147 | 2.295 | 2.118 | schematic, tuning |
+| coarse_step (MHz) | 8 to 12 | 9.99 | 10.53 | 8.69 | schematic, tuning |
+| stress (V) | <= 1.6 | 1.403 | 1.301 | 1.494 | schematic, tuning |
+| tdc_step (ps) | <= 12 | 7.38 | 9.50 | 5.50 | schematic, tdc (doc/tdc.md) |
+| tdc_step, mismatch (ps) | <= 12, 10 samples | TDC_MC | | | schematic, tdc |
+| divider_margin (wrong counts at 1.05 times the top frequency) | 0 | 0 | 0 | 0 | schematic, divider (doc/divider.md) |
+| restart_edge (ps, project row) | <= 500 | 240 | 368 | 388 | schematic, restart |
+| jitter (ps rms, 10 kHz to 100 MHz) | <= 1.5 (stretch 1.3) | 0.70 | JIT_SS | JIT_FF | model, model (doc/model.md) |
+| bandwidth (MHz) | 1 to 5 | 1.78 | BW_SS | BW_FF | model, model |
+| peaking (dB) | <= 1.5 | 0.60 | PK_SS | PK_FF | model, model |
+| lock_time (us) | <= 100 | 81.0 | LK_SS | LK_FF | model, model |
+| model_agreement (%) | <= 20 | AGREE_TT | | | model against schematic, loop (doc/loop.md) |
+| lock_typical, lock_corners (faults) | 0 | LOCK_TT | | | schematic, loop |
+| power (mW, all analog blocks and the pin load) | <= 90 (stretch 60) | POWER_TT | | | schematic, loop |
+| logic_bench (failures) | 0 | 2 | | | RTL with real-number models, logic (doc/logic_bench.md) |
+| logic_reset (unknown outputs) | 0 | 0 | | | RTL, logic |
 
-The loop bench fits a behavioural DCO and divider to transistor runs at the
-corner, settles the loop with them around the transistor TDC and the logic in
-d_cosim (from a 40 ps phase error, settled within 5 cycles of the loop's start at
-every corner and held for the rest of 150 cycles), then runs ten reference
-cycles with every analog block on transistors. Those start in lock (phase error
-within 3.1 ps), take a 20 ps phase step, and pull the error back to 8.3 ps (tt)
-and 11.5 ps (ss) within six cycles, with exactly 32 DCO cycles in every div_clk
-period. doc/lock_transient.png shows the settling run at tt. The DCO draws 12.0 mA
-at tt (tuning bench). The TDC's thresholds sit at -3 to +4
-steps with threshold 3 within 0.33 ps of the lock point at every corner (tdc
-bench), so codes -1 and +1 are each about one step wide and there is no zero level.
+The jitter is the worst over the fraction of the lock point's fine code and
+three seeds. Its random part (0.34 ps at tt) is an estimate from the DCO's phase
+noise, which is itself estimated from simulated impulse sensitivities and
+device noise (doc/phase_noise.md: -124.7 dBc/Hz at 1 MHz at tt, schematic); its
+deterministic part (0.67 ps at tt) is the limit cycle of the noiseless run. The
+logic bench's two misses (a handover across the 31/32 carry with bit weights
+off by 0.1 LSB, and a ramp of 2 fine units in 2000 cycles) are listed in
+signoff/pending with their analysis.
 
+LOOP_TEXT
 
 ## Sign-off
 
@@ -65,15 +79,18 @@ not contain. `signoff run signoff/bomrell.toml` runs every bench at the typical,
 slow and fast corners and holds each figure to the specification's limits. Only
 a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything
 that failed stands in `signoff/pending`, the list of rows not yet met and parts
-not yet built, each with its reason.
+not yet built, each with its reason. signoff/dco_core.toml holds the drawn
+oscillator core's own row, which stays open until the core is drawn.
 
 ## Building and testing
 
 | Command | What it does |
 |---|---|
-| `make` | the closed loop at the typical corner, standalone, writing doc/lock_transient.png |
+| `make` | the closed loop at the typical corner, standalone, printing each run's start and end and plotting to build/ |
 | `make test` | unit tests, the logic's tests in Icarus, then `signoff run` on every configuration in signoff/ |
-| `make plots` | the tuning and lock-transient plots, from the runs that `signoff sim` left in build/ |
+| `make plots` | the tuning and lock-transient plots for doc/, from the runs that `signoff sim` and `make` left in build/ |
+| `make crossings` | each block's shortest bench at the crossings of the corners, outside CI, written to doc/crossings.md |
+| `make rnm-params` | the real-number models' parameters (model/rnm_params.svh) from the tuning, tdc, divider and restart runs |
 
 `make test` is the test command, and CI runs it through `.ci/run`. The tools
 it uses are ngspice 45 with XSPICE and d_cosim, Icarus Verilog, Yosys, Python 3
@@ -85,8 +102,9 @@ with NumPy, SciPy and Matplotlib, and the SG13G2 kit under `$PDK_ROOT`.
 |---|---|
 | analog/ | one SPICE subcircuit a block |
 | rtl/ | the loop logic in SystemVerilog |
-| tb/ | logic unit benches and the d_cosim wrapper |
-| benches/ | ngspice decks, the command benches and the measurement code |
-| tests/ | unit tests of the measurement code, with tests/cases |
+| model/ | the loop model, the real-number models and the measurement code (edges, jitter, agreement) |
+| tb/ | logic unit benches, the logic bench, the reset test and the d_cosim wrapper |
+| benches/ | ngspice decks and the command benches |
+| tests/ | unit tests, with their inputs in tests/cases and the planted faults in tests/faults |
 | signoff/ | the configuration, the locked limits and the open items |
 | doc/ | design notes, design review, failure notes, plots |
