@@ -13,21 +13,24 @@ def window_count(frequency_hz, window, phase):
     return int(np.floor(phase + window * PERIOD * frequency_hz / DIVIDE))
 
 
-def search(parameters, dco, rng):
+def search(parameters, dco, rng, counter=None):
     """MSB-first search with the neighbour check.
 
     Returns the kept coarse code, the integrator preset (LSB) and the
     reference cycles used. Every window is counted with fine at 16 units
-    from a random phase of div_clk.
+    from a random phase of div_clk, or by counter(code, window) when given.
     """
     p = parameters
+    if counter is None:
+        def counter(trial, window):
+            return window_count(dco.frequency(trial, 16), window, rng.random())
     code = 0
     cycles = 0
 
     # BINARY SEARCH
     for bit, window in zip(range(5, -1, -1), p.search_windows):
         trial = code | (1 << bit)
-        count = window_count(dco.frequency(trial, 16), window, rng.random())
+        count = counter(trial, window)
         cycles += p.search_wait + window
         if count < window:
             code = trial
@@ -39,7 +42,7 @@ def search(parameters, dco, rng):
     kept, error = last, last_error
     neighbour = last + 1 if last_error > 0 else last - 1
     if last_error != 0 and neighbour <= 63:
-        count = window_count(dco.frequency(neighbour, 16), p.neighbour_window, rng.random())
+        count = counter(neighbour, p.neighbour_window)
         cycles += p.search_wait + p.neighbour_window
         if abs(p.neighbour_window - count) < abs(last_error):
             kept, error = neighbour, p.neighbour_window - count
@@ -114,3 +117,47 @@ def lock_sweep(parameters, steps=11, phases=20):
             results.append(outcome)
     return results
 
+
+
+def carried_counter(parameters, dco, phase, lag=3):
+    """Window counts for search() with div_clk's phase carried from window to window.
+
+    phase is div_clk's phase (periods) at the first window's start. After a
+    window the counted code runs on for lag cycles (the count's two
+    synchroniser flops and the coarse register), then the next code for the
+    rest of the wait.
+    """
+    state = {"phase": phase, "last": None}
+
+    def counter(code, window):
+        f = dco.frequency(code, 16)
+        if state["last"] is not None:
+            state["phase"] += (lag * state["last"] + (parameters.search_wait - lag) * f) * PERIOD / DIVIDE
+        start = state["phase"]
+        state["phase"] += window * PERIOD * f / DIVIDE
+        state["last"] = f
+        return int(np.floor(state["phase"]) - np.floor(start))
+
+    return counter
+
+
+def lock_case(parameters, dco, phase, restart_error_ps, lag=3):
+    """One set lock sequence from reset release: kept code, preset and lock cycles.
+
+    The search counts with carried_counter(), and the acquisition starts from
+    the given restart error with the DCO's own coarse and fine steps at the
+    kept code. lock_cycles is None without lock before the timeout.
+    """
+    p = parameters
+    coarse, preset, used = search(p, dco, None, carried_counter(p, dco, phase, lag))
+    above = min(coarse + 1, 63)
+    local = dataclasses.replace(
+        p, coarse_lock_code=coarse, f16_hz=dco.frequency(coarse, 16),
+        coarse_step_hz=dco.frequency(above, 16) - dco.frequency(above - 1, 16),
+        fine_weights_hz=tuple(np.diff([dco.frequency(coarse, n) for n in range(p.fine_max + 1)])))
+    run = simulate(local, p.acquire_timeout, LoopLogic(local, preset, coarse=coarse),
+                   error_s=restart_error_ps * 1e-12, stop=lambda state, k: state.lock)
+    lock = run["lock_cycle"]
+    if lock is not None:
+        lock += p.start_cycles + p.bias_wait + used + p.restart_cycles
+    return {"coarse": coarse, "preset": preset, "search_cycles": used, "lock_cycles": lock}

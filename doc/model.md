@@ -97,6 +97,8 @@ The peaking depends on the DCO's noise, which the model bench has not measured y
 
 The excess is not a resonance. A sweep of loop_model.transfer() at tt, fraction 0, with the quiet curve and seeds 1 to 3 (model) read the gain 0.9 to 1.8 dB above one from 0.2 to 1 MHz, because a 0.5 ps probe moves the mean of the whole-code limit cycle (1.39 ps peak to peak at tt) by more than itself. At -115 dBc/Hz and above the DCO's noise breaks the limit cycle up, and the 1 ps probe stays under 0.4 dB in both cases. Changing the gains does not remove it (track Kp 256 read 1.2 to 1.7 dB in the same sweep), and a dither in the modulator would be a change of the logic. The row is therefore open until the model bench's own phase-noise curve is in.
 
+The lock time from reset release was compared with the logic bench on one case, the cold start at tt: the DCO of model/rnm_params.svh (bit weights, core fine units and cubic, no offset), the restart bench's first edge at start phase 0 (197.55 ps), the first window's phase from the divider's release one edge before the search, the phase carried from window to window (band_search.carried_counter), and the first edge carried to the first enabled edge as the restart error (197.70 ps). The model's seven window counts (1015, 1056, 1035, 1025, 1019, 2044, 2049), kept code 36 and preset of 13.2 units are those of the RTL in Icarus. band_search.lock_case gives lock at 80.096 us and the bench's `lock_us_tt` is 80.104 us, one reference cycle apart, because the bench reads lock one edge after it is set. The lock_us row above is the slowest of the model's sweep, not this case. `python3 -m pytest tests/test_lock_time_agreement.py` runs both (the bench as `vvp -n logic_tb.vvp +group=cold_start`, which has no selector for tt alone) in about 18 s and allows 32 cycles (0.256 us), since one code read differently near a threshold restarts the 32 quiet codes to track.
+
 ## Interface for the loop bench
 
 | Function | Arguments | Returns |
