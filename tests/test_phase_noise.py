@@ -1,3 +1,5 @@
+import shutil
+import subprocess
 import sys
 from pathlib import Path
 
@@ -180,16 +182,39 @@ def test_power_sum():
 CASES = Path(__file__).resolve().parent / "cases"
 
 
-def test_raw_reader_gives_the_resistor_its_thermal_noise():
-    raw = phase_noise.read_raw(CASES / "phase_noise_small.raw")
+def run_case(folder, deck, raw):
+    """Runs one of the small decks in tests/cases with the kit's models and returns its raw file."""
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not on the PATH")
+    text = (CASES / deck).read_text().replace(".lib cornerMOSlv.lib", f".lib {spicerun.MODELS}/cornerMOSlv.lib")
+    (folder / deck).write_text(text)
+    spicerun.write_spiceinit(folder)
+    proc = subprocess.run(["ngspice", "-b", deck], cwd=folder, capture_output=True, text=True, timeout=120)
+    if proc.returncode != 0 or not (folder / raw).exists():
+        pytest.fail(f"ngspice could not run {deck}: {proc.stdout[-400:]} {proc.stderr[-400:]}")
+    return folder / raw
+
+
+@pytest.fixture(scope="module")
+def small_raw(tmp_path_factory):
+    return run_case(tmp_path_factory.mktemp("noise"), "phase_noise_small.sp", "phase_noise_small.raw")
+
+
+@pytest.fixture(scope="module")
+def tran_raw(tmp_path_factory):
+    return run_case(tmp_path_factory.mktemp("tran"), "phase_noise_tran.sp", "phase_noise_tran.raw")
+
+
+def test_raw_reader_gives_the_resistor_its_thermal_noise(small_raw):
+    raw = phase_noise.read_raw(small_raw)
     assert np.allclose(raw["frequency"], [1e6, 1e7, 1e8, 1e9])
     density = phase_noise.device_densities(raw, ["onoise_rpnres_m"])
     # 4kT/R for 1 kohm at 27 C
     assert np.allclose(density, 4 * 1.380649e-23 * 300.15 / 1e3, rtol=1e-4)
 
 
-def test_raw_reader_keeps_the_flicker_of_the_device():
-    raw = phase_noise.read_raw(CASES / "phase_noise_small.raw")
+def test_raw_reader_keeps_the_flicker_of_the_device(small_raw):
+    raw = phase_noise.read_raw(small_raw)
     density = phase_noise.device_densities(raw, ["onoise_n.xpnmos_0."])
     # the parts (flicker, thermal, ...) are not counted twice: the total is the sum of the parts
     parts = [name for name in raw if name.startswith("onoise_n.xpnmos_0.nsg13_lv_nmos_")]
@@ -198,8 +223,8 @@ def test_raw_reader_keeps_the_flicker_of_the_device():
     assert density[-1] == pytest.approx(raw["onoise_n.xpnmos_0.nsg13_lv_nmos"][-1] ** 2)
 
 
-def test_raw_reader_refuses_a_cut_file_and_a_missing_device(tmp_path):
-    text = (CASES / "phase_noise_small.raw").read_text().splitlines()
+def test_raw_reader_refuses_a_cut_file_and_a_missing_device(tmp_path, small_raw):
+    text = small_raw.read_text().splitlines()
     cut = tmp_path / "cut.raw"
     cut.write_text("\n".join(text[:-5]) + "\n")
     with pytest.raises(spicerun.SimulationError):
@@ -208,15 +233,15 @@ def test_raw_reader_refuses_a_cut_file_and_a_missing_device(tmp_path):
     garbled.write_text("\n".join(line for line in text if not line.startswith("No. Points")))
     with pytest.raises(spicerun.SimulationError):
         phase_noise.read_raw(garbled)
-    raw = phase_noise.read_raw(CASES / "phase_noise_small.raw")
+    raw = phase_noise.read_raw(small_raw)
     with pytest.raises(spicerun.SimulationError):
         phase_noise.device_densities(raw, ["onoise_n.xpnabsent_0."])
 
 
 # BINARY WAVEFORMS
 
-def test_binary_raw_reader_reads_a_known_sine():
-    raw = phase_noise.read_binary_raw(CASES / "phase_noise_tran.raw")
+def test_binary_raw_reader_reads_a_known_sine(tran_raw):
+    raw = phase_noise.read_binary_raw(tran_raw)
     assert set(raw) == {"time", "v(a)", "v(b)"}
     assert np.allclose(raw["v(a)"], np.sin(2 * np.pi * 1e9 * raw["time"]), atol=1e-9)
     # the RC lags the source: its rising crossing comes later
@@ -227,8 +252,8 @@ def test_binary_raw_reader_reads_a_known_sine():
     assert lag == pytest.approx(np.arctan(2 * np.pi * 1e9 * 100 * 1e-12), abs=0.03)
 
 
-def test_binary_raw_reader_refuses_a_cut_file(tmp_path):
-    data = (CASES / "phase_noise_tran.raw").read_bytes()
+def test_binary_raw_reader_refuses_a_cut_file(tmp_path, tran_raw):
+    data = tran_raw.read_bytes()
     cut = tmp_path / "cut.raw"
     cut.write_bytes(data[:-8])
     with pytest.raises(spicerun.SimulationError):

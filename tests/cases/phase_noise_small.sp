@@ -1,6 +1,5 @@
 noise densities of one resistor and one MOS, for tests/test_phase_noise.py
-* made phase_noise_small.raw with ngspice-45 and the kit start-up file, the .lib path prefixed with
-* $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models
+* run by the test in a temporary folder, with the .lib path prefixed with the kit's model folder
 .lib cornerMOSlv.lib mos_tt
 Vref vref 0 DC 0 AC 1
 Rref vref 0 1k

@@ -1,5 +1,5 @@
 binary raw file of a 1 GHz sine through an RC, for tests/test_phase_noise.py
-* made phase_noise_tran.raw with ngspice-45: ngspice -b phase_noise_tran.sp
+* run by the test in a temporary folder
 V1 a 0 SIN(0 1 1e9)
 R1 a b 100
 C1 b 0 1p
