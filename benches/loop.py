@@ -46,7 +46,9 @@ COMPARE_CYCLES = 200
 SETTLE_BOUND = 1               # abs(code) in lock
 HOLD_CYCLES = 64
 SETTLE_OPTIONS = "method=trap"  # reltol at its default of 1e-3, as in the TDC bench
-SETTLE_MAX_STEP = 400e-12
+# The TDC bench's step limit. At 400 ps the settling run at ss stopped on
+# "Timestep too small" after 1.04 us, as the TDC bench once did at that limit.
+SETTLE_MAX_STEP = 50e-12
 ENABLE_AFTER_BIAS = 6          # rising edges from the release to the enable, bias wait aside (RESTART_CYCLES 1)
 RESTART_CYCLES = 1             # DivResetCycles of both runs
 BEHAVIOURAL_TDC_STEP_PS = 8.0  # for the loop closed on behavioural blocks alone

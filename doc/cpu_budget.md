@@ -45,8 +45,12 @@ profiled 14-cycle cuts of it at tt, two at a time, with ngspice's `rusage all`
 About 90% of the time goes to loading the matrix. XSPICE cuts trtol to 1 for
 its A devices by itself, so the trtol option changes nothing. The step limit and
 the divider's edges hardly matter, and the tolerance halves the points. The
-settling run now uses reltol 1e-3, the TDC bench's own setting, with a 400 ps
-step limit.
+settling run now uses reltol 1e-3, the TDC bench's own setting, with the TDC
+bench's 50 ps step limit. A 400 ps limit stopped the settling run at ss on
+"Timestep too small" at 1.04 us in the clean-clone CI run of commit 972a337,
+after 37 minutes (47,318 points accepted and 20,332 rejected), the same stop
+that the TDC bench met at that limit; the 50 ps limit has not been run through
+a whole settling run yet.
 
 The whole settling run (210 reference cycles, tt, schematic, fit of the run
 below) then took 2252 s of ngspice time: 85,855 accepted and 36,166 rejected

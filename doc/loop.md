@@ -65,7 +65,8 @@ at least. settle_cycles is the first comparison of that stretch, counted from
 the enable.
 
 The run is made at ngspice's default reltol of 1e-3, the TDC bench's own
-setting, with a largest step of 400 ps (see doc/cpu_budget.md).
+setting, with a largest step of 50 ps, the TDC bench's limit (see
+doc/cpu_budget.md).
 
 ## Ten cycles on transistors
 

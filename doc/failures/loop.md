@@ -65,3 +65,11 @@ Seen in the settling run at tt (loop bench, schematic, `python3 benches/loop.py 
 Cause: the switch to track counted 32 cycles with abs(code) <= 1, which a run of codes of one sign also meets. Track's integral gain (1/4096 of a unit a code unit, set for the bandwidth row) is 16 times smaller than acquire's, so the residual of about 0.1 unit took hundreds of cycles to clear.
 
 Fix: in acquire, a run of 16 codes of one sign restarts the count to track (lock_detect, OneSidedRun). The model with the same rule and the same start gives its last code above 1 at cycle 85, and the bench at tt is to be run again on it.
+
+## Settling run stopped at ss on "Timestep too small"
+
+Seen in the clean-clone CI run of commit 972a337 (loop bench at ss, schematic): the settling run stopped at 1.036 us of 1.663 us with "Timestep too small; timestep = 5e-22: cause unrecorded", after 47,318 accepted and 20,332 rejected time points, so the bench printed no figure and lock_corners failed at ss.
+
+Cause: not traced to a node. The run used a 400 ps step limit at reltol 1e-3. The TDC bench met the same stop (at the start line's first node) on one mismatch sample with a 400 ps limit, and ran it through at 50 ps.
+
+Fix: the settling run takes the TDC bench's 50 ps step limit, and the loop bench's time limit is raised to 110 minutes for the extra points. The fix has not yet been run through a whole settling run at ss.
