@@ -34,8 +34,10 @@ searches set cal_fail. doc/logic.md holds the registers and the arithmetic.
 No block is drawn yet, so every transistor figure is from the schematic. The
 model figures come from the loop model (model/loop_model.py) fed by block
 figures that the same bench measures on the schematic at that corner. Each row
-names its bench. The runs were `signoff sim signoff/bomrell.toml BENCH --corner
-CORNER` on the committed sources, each recorded in the note named beside it.
+names its bench. The tuning, divider and restart figures are from `signoff sim
+signoff/bomrell.toml BENCH --corner tt,ss,ff` runs recorded in the notes named
+beside them; every other figure is from the `signoff run` of a clean-clone
+`.ci/run` on commit 972a337, which took 82 minutes of wall time on 8 cores.
 The spur, the start-up mode, the phase spread and the duty-cycle corrector are
 not built yet, so their rows are open (see signoff/pending).
 
@@ -48,16 +50,16 @@ not built yet, so their rows are open (see signoff/pending).
 | coarse_step (MHz) | 8 to 12 | 9.99 | 10.53 | 8.69 | schematic, tuning |
 | stress (V) | <= 1.6 | 1.403 | 1.301 | 1.494 | schematic, tuning |
 | tdc_step (ps) | <= 12 | 7.38 | 9.50 | 5.50 | schematic, tdc (doc/tdc.md) |
-| tdc_step, mismatch (ps) | <= 12, 10 samples | TDC_MC | | | schematic, tdc |
+| tdc_step, mismatch (ps) | <= 12, 10 samples | 9.5 (worst of 10) | | | schematic, tdc |
 | divider_margin (wrong counts at 1.05 times the top frequency) | 0 | 0 | 0 | 0 | schematic, divider (doc/divider.md) |
 | restart_edge (ps, project row) | <= 500 | 240 | 368 | 388 | schematic, restart |
-| jitter (ps rms, 10 kHz to 100 MHz) | <= 1.5 (stretch 1.3) | 0.70 | JIT_SS | JIT_FF | model, model (doc/model.md) |
-| bandwidth (MHz) | 1 to 5 | 1.78 | BW_SS | BW_FF | model, model |
-| peaking (dB) | <= 1.5 | 0.60 | PK_SS | PK_FF | model, model |
-| lock_time (us) | <= 100 | 81.0 | LK_SS | LK_FF | model, model |
-| model_agreement (%) | <= 20 | AGREE_TT | | | model against schematic, loop (doc/loop.md) |
-| lock_typical, lock_corners (faults) | 0 | LOCK_TT | | | schematic, loop |
-| power (mW, all analog blocks and the pin load) | <= 90 (stretch 60) | POWER_TT | | | schematic, loop |
+| jitter (ps rms, 10 kHz to 100 MHz) | <= 1.5 (stretch 1.3) | 0.70 | 0.79 | 0.60 | model, model (doc/model.md) |
+| bandwidth (MHz) | 1 to 5 | 1.78 | 3.25 | 1.70 | model, model |
+| peaking (dB) | <= 1.5 | 0.60 | 0.38 | 0.61 | model, model |
+| lock_time (us) | <= 100 | 81.0 | 80.8 | 82.0 | model, model |
+| model_agreement (%) | <= 20 | 16.3 | no figure (open) | 25.8 (open) | model against schematic, loop (doc/loop.md) |
+| lock_typical, lock_corners (faults) | 0 | 0 | no figure (see below) | 0 | schematic, loop |
+| power (mW, all analog blocks and the pin load) | <= 90 (stretch 60) | 24.14 | | | schematic, loop |
 | logic_bench (failures) | 0 | 2 | | | RTL with real-number models, logic (doc/logic_bench.md) |
 | logic_reset (unknown outputs) | 0 | 0 | | | RTL, logic |
 
@@ -70,7 +72,18 @@ logic bench's two misses (a handover across the 31/32 carry with bit weights
 off by 0.1 LSB, and a ramp of 2 fine units in 2000 cycles) are listed in
 signoff/pending with their analysis.
 
-LOOP_TEXT
+The loop bench fits a behavioural DCO and divider to transistor runs at the
+corner and runs the settling run with them around the transistor TDC and the
+RTL in d_cosim, from a phase error of about 40 ps with the DCO 1 MHz slow. It
+settled 91 (tt) and 86 (ff) comparisons after the loop enable and held
+abs(code) <= 1 to the end of 200. The ten reference cycles with every analog
+block on transistors started in lock, took a 20 ps phase step and pulled it
+back with a correction of 0.92 (tt) and 0.94 (ff) of its expected size, with
+32 DCO cycles in every div_clk period. At ss the settling run stopped on
+"Timestep too small" at 1.04 us with a 400 ps step limit, so the bench gave no
+figure there and lock_corners was not met in that run. The run now uses the TDC
+bench's 50 ps limit (doc/failures/loop.md), which has not been through a whole
+CI run yet.
 
 ## Sign-off
 

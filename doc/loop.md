@@ -132,32 +132,32 @@ doc/lock_transient.png from that run. `--reread` judges again the data that a
 run left in its folder, and `--fit FILE --settle-only` repeats the settling
 run on an earlier fit, for example with other `--settle-options`.
 
-## Results at tt
+## Results
 
-Schematic, the fit of `BOMRELL_CORNER=tt python3 benches/loop.py --bench loop --threads 2`
-(coarse 36, 4.00197 GHz at fine 16, 0.6708 MHz a fine unit, 9.995 MHz a coarse
-step, thresholds -23.78 to +23.35 ps with threshold 3 at -4.28 ps), then
-`--fit FIT --cycles-only` and `--fit FIT --settle-only` on it.
+From the `signoff run` of a clean-clone `.ci/run` on commit 972a337
+(schematic). The settling run then used a 400 ps step limit, and at ss it
+stopped on "Timestep too small" at 1.04 us, so the bench gave no figure there
+(doc/failures/loop.md). The limit is now 50 ps, which has not been through a
+whole settling run yet.
 
-| Figure | Value |
-|---|---|
-| ten cycles: errors before the step (ps) | 0.0, -0.6, -1.1, -1.6 |
-| ten cycles: errors after the step (ps) | 18.0, 16.4, 13.6, 10.6, 7.6, 5.8, 3.0 |
-| ten cycles: codes | 3, 1, 1, 1, 7, 7, 7, 5, 5, 3 |
-| correction_ratio | 0.916 |
-| count, sign, start and correction faults | 0 |
-| power_mw | 24.14 |
-| probe (25 ns) and ten cycles (103 ns), ngspice time | 5.8 and 25.9 minutes |
-| settling run: phase error at the enable (ps) | 34.27 |
-| settle_cycles | -1 (not held to the end) |
-| model_error_settling_pct, model_error_cycles_pct | 20.90, 7.13 |
-| lock_faults | 1 |
-| settling run, ngspice time | 2472 s (41.2 minutes) |
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| fit: coarse code, fine unit (MHz), coarse step (MHz) | 36, 0.6707, 9.994 | 51, 0.7550, 10.530 | 16, 0.5752, 8.690 |
+| TDC thresholds, threshold 3 (ps) | -1.11 | -6.29 | 0.78 |
+| settling run: error at the enable (ps), settle_cycles | 34.3, 91 | stopped | 43.7, 86 |
+| ten cycles: errors after the step (ps) | 18.0 to 3.0 | | 11.4 to -9.1 |
+| correction_ratio | 0.917 | | 0.937 |
+| count, sign, start and correction faults | 0 | | 0 |
+| lock_faults | 0 | no figure | 0 |
+| power_mw | 24.14 | | 27.40 |
+| model_error_settling_pct, model_error_cycles_pct | 6.16, 16.26 | | 3.87, 25.82 |
+| model_error_pct (limit 20) | 16.26 | | 25.82 |
+| CPU minutes of the bench | 84.4 | | 88.8 |
 
-The figures come from `--reread` on the folder of both runs. The settling run
-reached code +1 near comparison 55 and held it, with one +3 in every few, to
-comparison 130. From there the code stayed at +3 and the phase error grew from
-4 ps to 8.7 ps by comparison 200, so the run is a lock fault
-(doc/failures/loop.md). doc/lock_transient.png shows this run, written by
-`python3 benches/plot_loop.py --data build/loop/tt3/settle/settle.dat`.
-Nothing here was run at ss or ff, and the model bench was not run.
+At ff the model's pull-back after the phase step is slower than the
+transistors', which take the error from 11.4 ps through zero to -9.1 ps within
+six cycles. The row stays open with its figures in signoff/pending.
+
+doc/lock_transient.png shows the settling run at tt of that CI run, drawn by
+`python3 benches/plot_loop.py --corner tt --data .../loop/tt/settle/settle.dat
+--out doc/lock_transient.png`.

@@ -99,6 +99,31 @@ The excess is not a resonance. A sweep of loop_model.transfer() at tt, fraction 
 
 The lock time from reset release was compared with the logic bench on one case, the cold start at tt: the DCO of model/rnm_params.svh (bit weights, core fine units and cubic, no offset), the restart bench's first edge at start phase 0 (197.55 ps), the first window's phase from the divider's release one edge before the search, the phase carried from window to window (band_search.carried_counter), and the first edge carried to the first enabled edge as the restart error (197.70 ps). The model's seven window counts (1015, 1056, 1035, 1025, 1019, 2044, 2049), kept code 36 and preset of 13.2 units are those of the RTL in Icarus. band_search.lock_case gives lock at 80.096 us and the bench's `lock_us_tt` is 80.104 us, one reference cycle apart, because the bench reads lock one edge after it is set. The lock_us row above is the slowest of the model's sweep, not this case. `python3 -m pytest tests/test_lock_time_agreement.py` runs both (the bench as `vvp -n logic_tb.vvp +group=cold_start`, which has no selector for tt alone) in about 18 s and allows 32 cycles (0.256 us), since one code read differently near a threshold restarts the 32 quiet codes to track.
 
+## Model bench
+
+The model bench (`benches/loop.py --bench model`) measures the blocks on the
+schematic at the corner (the DCO's fine unit and coarse step from the fit, the
+TDC thresholds from the threshold deck, the divider's delay and restart error,
+and the phase noise from benches/phase_noise.py) and runs the model on them.
+From the `signoff run` of a clean-clone `.ci/run` on commit 972a337 (model on
+schematic block figures):
+
+| Figure | Limit | tt | ss | ff |
+|---|---|---|---|---|
+| jitter_ps | <= 1.5 (stretch 1.3) | 0.70 | 0.79 | 0.60 |
+| jitter_deterministic_ps, jitter_random_ps | | 0.67, 0.34 | 0.75, 0.39 | 0.57, 0.29 |
+| bandwidth_mhz | 1 to 5 | 1.78 | 3.25 | 1.70 |
+| peaking_db | <= 1.5 | 0.60 | 0.38 | 0.61 |
+| probe_step_bandwidth_mhz, peaking_db | | 0.35, 0.41 | 0.30, 0.36 | 0.39, 0.41 |
+| max_track_step_mhz | | 3.62 | 4.07 | 3.12 |
+| lock_us | <= 100 | 81.0 | 80.8 | 82.0 |
+| CPU minutes of the bench | | 27.7 | 26.9 | 28.1 |
+
+The random part is an estimate from the DCO's phase noise, itself estimated
+from simulated impulse sensitivities and device noise. With the measured phase
+noise (about -125 dBc/Hz at 1 MHz) the peaking stays under 0.7 dB, unlike the
+quiet-curve runs above.
+
 ## Interface for the loop bench
 
 | Function | Arguments | Returns |

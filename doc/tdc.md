@@ -88,6 +88,7 @@ The row tdc_step_mismatch holds the largest step of each of 10 fixed-seed sample
 |---|---|---|---|---|
 | 1 | line inverters 1/2 um, clock buffer 0.5/1 then 2/4 um, data buffers 0.44/0.88 um, all at 0.13 um | full CI run (`signoff run`, schematic) | 17.5 ps | 5 |
 | 2 | this design | `signoff sim signoff/bomrell.toml tdc --corner tt,ss,ff --samples 10 -j 2` (schematic) | 9.50 ps | 0 |
+| 2 | this design, 50 ps step limit | clean-clone CI run of commit 972a337 (`signoff run`, schematic) | 9.50 ps | 0, all 10 measured, row met |
 
 In attempt 2 signoff printed the row as not measured, because one comparison of sample 7 stopped with "Timestep too small" at xdut.sb0 and signoff voids a run whose log shows an ngspice error (see doc/failures/tdc.md). Sample 7 was run again with ngspice from the netlist that signoff wrote for it, with the present deck, whose comparisons have a step limit of 50 ps. It did not stop, and its figures are in the table. The other figures in this note were made with the deck's earlier limit of 400 ps, and on sample 7 the two limits gave the same thresholds within 0.02 ps. The samples at ss and ff that the same command started were stopped, since the row is judged at tt.
 
