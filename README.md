@@ -37,7 +37,7 @@ figures that the same bench measures on the schematic at that corner. Each row
 names its bench. The tuning, divider and restart figures are from `signoff sim
 signoff/bomrell.toml BENCH --corner tt,ss,ff` runs recorded in the notes named
 beside them; every other figure is from the `signoff run` of a clean-clone
-`.ci/run` on commit 972a337, which took 82 minutes of wall time on 8 cores.
+`.ci/run` on commit 972a337, which took 85 minutes of wall time on 8 cores.
 The spur, the start-up mode, the phase spread and the duty-cycle corrector are
 not built yet, so their rows are open (see signoff/pending).
 

@@ -123,4 +123,13 @@ bench. The settling run's activity after the falling clock edges is the next
 thing to cut, and the model and loop benches measure the same blocks twice,
 because benches share no results.
 
+The clean-clone `.ci/run` of commit 972a337 took 85 minutes of wall time and
+507 minutes of user CPU on 8 cores. Its loop bench printed 84.4 (tt) and 88.8
+(ff) CPU minutes, its model bench 27.7, 26.9 and 28.1 (tt, ss, ff), and the
+fault check's rerun of the logic bench took 12 minutes. Under that load the DCO
+fit alone took 15 minutes a corner against 5 on a quiet machine. The CI aim of
+45 minutes is missed by the loop bench, whose settling run with the transistor
+TDC sets the floor, and by the model and loop benches measuring the same
+blocks twice.
+
 Note that `signoff sim` empties its output folder on every call, so the three corners of the tuning bench must run in one call for benches/plot_tuning.py to find them together.
