@@ -82,8 +82,9 @@ back with a correction of 0.92 (tt) and 0.94 (ff) of its expected size, with
 32 DCO cycles in every div_clk period. At ss the settling run stopped on
 "Timestep too small" at 1.04 us with a 400 ps step limit, so the bench gave no
 figure there and lock_corners was not met in that run. The run now uses the TDC
-bench's 50 ps limit (doc/failures/loop.md), which has not been through a whole
-CI run yet.
+bench's 50 ps limit (doc/failures/loop.md). A standalone rerun of the settling
+run at ss with it settled 55 comparisons after the enable and held to the end;
+the ten cycles at ss and a whole CI run with the new limit were not run.
 
 ## Sign-off
 

@@ -49,8 +49,8 @@ settling run now uses reltol 1e-3, the TDC bench's own setting, with the TDC
 bench's 50 ps step limit. A 400 ps limit stopped the settling run at ss on
 "Timestep too small" at 1.04 us in the clean-clone CI run of commit 972a337,
 after 37 minutes (47,318 points accepted and 20,332 rejected), the same stop
-that the TDC bench met at that limit; the 50 ps limit has not been run through
-a whole settling run yet.
+that the TDC bench met at that limit; a standalone rerun at ss with the 50 ps limit ran
+through in 37.9 minutes on a partly loaded machine.
 
 The whole settling run (210 reference cycles, tt, schematic, fit of the run
 below) then took 2252 s of ngspice time: 85,855 accepted and 36,166 rejected

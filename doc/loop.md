@@ -137,8 +137,10 @@ run on an earlier fit, for example with other `--settle-options`.
 From the `signoff run` of a clean-clone `.ci/run` on commit 972a337
 (schematic). The settling run then used a 400 ps step limit, and at ss it
 stopped on "Timestep too small" at 1.04 us, so the bench gave no figure there
-(doc/failures/loop.md). The limit is now 50 ps, which has not been through a
-whole settling run yet.
+(doc/failures/loop.md). The limit is now 50 ps. A standalone rerun of the
+settling run at ss with it, on the same fit, settled 55 comparisons after the
+enable and held to the end, with model_error_settling_pct 2.54 (schematic);
+the ten cycles at ss were not rerun.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|

@@ -72,4 +72,4 @@ Seen in the clean-clone CI run of commit 972a337 (loop bench at ss, schematic): 
 
 Cause: not traced to a node. The run used a 400 ps step limit at reltol 1e-3. The TDC bench met the same stop (at the start line's first node) on one mismatch sample with a 400 ps limit, and ran it through at 50 ps.
 
-Fix: the settling run takes the TDC bench's 50 ps step limit, and the loop bench's time limit is raised to 110 minutes for the extra points. The fix has not yet been run through a whole settling run at ss.
+Fix: the settling run takes the TDC bench's 50 ps step limit, and the loop bench's time limit is raised to 110 minutes for the extra points. A standalone rerun of the settling run at ss with the 50 ps limit (`BOMRELL_CORNER=ss python3 benches/loop.py --bench loop --fit FIT --settle-only` on the CI run's fit, schematic) ran through: settle_cycles 55, model_error_settling_pct 2.54, 37.9 minutes. The ten transistor cycles at ss and a whole CI run with the new limit have not been run yet.
