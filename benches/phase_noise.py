@@ -420,7 +420,7 @@ def read_kicks(vectors, plan):
 
 def settle_checks(time, signal, first_kick, tau):
     """The project's settling rule before the first kick: the swing risen at least five bias time
-    constants earlier and settled to 2% over the lead-in cycles."""
+    constants earlier and settled to 2% over the run-in cycles."""
     start = first_kick - LEAD_NS * 1e-9
     before = time < first_kick
     risen = dco_sim.swing_rise_at(time[before], signal[before], start)
@@ -430,7 +430,7 @@ def settle_checks(time, signal, first_kick, tau):
             f"the kicks start {(start - risen) * 1e9:.2f} ns after the start-up, less than "
             f"{dco_sim.BIAS_TAUS} bias time constants of {tau * 1e9:.2f} ns")
     if settled > start:
-        raise spicerun.SimulationError("the swing settles after the lead-in starts")
+        raise spicerun.SimulationError("the swing settles after the run-in starts")
     lead = before & (time >= start)
     return {"bias_tau_s": float(tau), "risen_s": risen, "settled_s": settled,
             "swing_v": float(0.5 * np.ptp(signal[lead])),

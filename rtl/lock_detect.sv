@@ -147,7 +147,8 @@ module lock_detect #(
 
   // QUIET RUN COUNTER
   // Both thresholds count consecutive cycles with abs(code) <= 1. A larger
-  // code restarts the count but never returns the filter to acquire. A failed
+  // code, or in acquire a one-sided run, restarts the count but never returns
+  // the filter to acquire. A failed
   // activity check also restarts it, so a frozen code cannot reach track.
   logic [RunBits-1:0] count_q;
   logic               lock_q;

@@ -13,7 +13,7 @@ One transient of the whole DCO deck of benches/dco_sim.py (bias block, codes thr
 - 12 kicks of 100 fC into drain node d0p, five cycles and a twelfth apart, so that they sweep one cycle.
 - 6 kicks of 100 fC into gate node g1n of core 1, away from the taps.
 
-Each kick is a 10 ps trapezoid. The phase is read from the zero crossings of the drain port d0p - d0n. All edge times after the lead-in are fitted in one least-squares solve: a cubic in the edge index for the slow drift of the frequency, a constant for the falling edges, a constant for the odd cycles (the divider on the taps makes alternate cycles differ by a few femtoseconds) and one step for each kick. The edges from a quarter cycle before a kick to three cycles after it are left out. The quarter cycle covers the pulse, whose charge moves the drain voltage directly, and the three cycles let the amplitude settle. The ISF sample is the phase step over the kick's charge, in rad/C, at the phase of the kick from the last rising edge.
+Each kick is a 10 ps trapezoid. The phase is read from the zero crossings of the drain port d0p - d0n. All edge times after the run-in are fitted in one least-squares solve: a cubic in the edge index for the slow drift of the frequency, a constant for the falling edges, a constant for the odd cycles (the divider on the taps makes alternate cycles differ by a few femtoseconds) and one step for each kick. The edges from a quarter cycle before a kick to three cycles after it are left out. The quarter cycle covers the pulse, whose charge moves the drain voltage directly, and the three cycles let the amplitude settle. The ISF sample is the phase step over the kick's charge, in rad/C, at the phase of the kick from the last rising edge.
 
 A Fourier series is fitted to the samples, to the 4th harmonic at the drain and the 2nd at the gate. The ISF of d0n is that of d0p half a cycle later, and the ISF of a differential current into the drain port is their difference.
 
