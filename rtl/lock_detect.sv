@@ -148,8 +148,8 @@ module lock_detect #(
   // QUIET RUN COUNTER
   // Both thresholds count consecutive cycles with abs(code) <= 1. A larger
   // code, or in acquire a one-sided run, restarts the count but never returns
-  // the filter to acquire. A failed
-  // activity check also restarts it, so a frozen code cannot reach track.
+  // the filter to acquire. A failed activity check also restarts it, so a
+  // frozen code cannot reach track.
   logic [RunBits-1:0] count_q;
   logic               lock_q;
   logic               loss_q;
