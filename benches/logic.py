@@ -6,16 +6,35 @@ import os
 import re
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 MODELS = [ROOT / "model" / name for name in ("dco_rnm.sv", "divider_rnm.sv", "tdc_rnm.sv")]
 PHASES = 4
+CORNERS = ("tt", "ss", "ff")
+PROCESSES = 4  # Icarus runs at a time
+
+# The loop cases run as groups, one vvp process each, with the search sweep
+# split by corner and start phase. Each entry is the group's folder, its
+# plusargs and the cases it must print.
+LOOP_GROUPS = (
+    *((f"search_sweep_{corner}_p{phase}",
+       ("+group=search_sweep", f"+corner={corner}", f"+phase={phase}"), 10)
+      for corner in CORNERS for phase in range(PHASES)),
+    ("range_miss", ("+group=range_miss",), 2),
+    ("handover_carry", ("+group=handover_carry",), 1),
+    ("ramp", ("+group=ramp",), 2),
+    ("cold_start", ("+group=cold_start",), 3),
+    ("restart", ("+group=restart",), 2),
+    ("coarse_override", ("+group=coarse_override",), 1),
+    ("step_2mhz", ("+group=step_2mhz",), 1),
+    ("div_stop", ("+group=div_stop",), 1),
+)
 # three cold starts, ten tenths of a coarse step at three corners, two restarts, the override,
 # two range misses, two ramps, the handover, the step and the stopped divider
 LOOP_CASES = 3 + 30 * PHASES + 2 + 1 + 2 + 2 + 1 + 1 + 1
 MODEL_CASES = 15
-CORNERS = ("tt", "ss", "ff")
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
@@ -46,13 +65,15 @@ def build(bench, work, rtl=True):
     return target
 
 
-def simulate(bench, work, args=(), rtl=True):
-    result = subprocess.run(["vvp", "-n", str(build(bench, work, rtl)), *args],
-                            capture_output=True, text=True, cwd=work)
+def run(binary, work, args=()):
+    """Runs a built bench in its own folder and returns its log lines."""
+    work.mkdir(parents=True, exist_ok=True)
+    result = subprocess.run(["vvp", "-n", str(binary), *args], capture_output=True, text=True,
+                            cwd=work)
     log = result.stdout + result.stderr
-    (work / f"{bench}.log").write_text(log)
+    (work / f"{binary.stem}.log").write_text(log)
     if result.returncode != 0:
-        raise BenchError(f"{bench} exited with {result.returncode}")
+        raise BenchError(f"{binary.stem} in {work.name} exited with {result.returncode}")
     return log.splitlines()
 
 
@@ -84,6 +105,24 @@ def judge_cases(lines, bench, expected):
     return len(failed) + len(errors), passed + failed + errors
 
 
+def judge_groups(logs, groups=LOOP_GROUPS, expected=LOOP_CASES):
+    """Failures over the loop groups, each judged as a bench of its own. A group
+    with no log or an empty one is an error, never a group of zero cases."""
+    if sum(count for _, _, count in groups) != expected:
+        raise BenchError(f"the loop groups hold {sum(c for _, _, c in groups)} cases, "
+                         f"expected {expected}")
+    failures = 0
+    records = []
+    for name, _, count in groups:
+        lines = logs.get(name)
+        if not lines:
+            raise BenchError(f"logic_tb group {name} printed nothing")
+        group_failures, group_records = judge_cases(lines, f"logic_tb {name}", count)
+        failures += group_failures
+        records += group_records
+    return failures, records
+
+
 def lock_times(lines):
     """The cold starts' lock times, one a corner; a case with no lock prints 'failed'."""
     times = {}
@@ -108,12 +147,28 @@ def judge_reset(lines):
 
 def main():
     work = folder()
-    loop_lines = simulate("logic_tb", work, [f"+phases={PHASES}"])
-    loop_failures, loop_records = judge_cases(loop_lines, "logic_tb", LOOP_CASES)
-    times = lock_times(loop_lines)
-    model_lines = simulate("rnm_models_tb", work, rtl=False)
-    model_failures, model_records = judge_cases(model_lines, "rnm_models_tb", MODEL_CASES)
-    reset_lines = simulate("reset_tb", work)
+    loop_binary = build("logic_tb", work)
+    model_binary = build("rnm_models_tb", work, rtl=False)
+    reset_binary = build("reset_tb", work)
+
+    jobs = {name: (loop_binary, work / name, (f"+phases={PHASES}", *args))
+            for name, args, _ in LOOP_GROUPS}
+    jobs["rnm_models_tb"] = (model_binary, work / "rnm_models_tb", ())
+    jobs["reset_tb"] = (reset_binary, work / "reset_tb", ())
+    with ThreadPoolExecutor(max_workers=PROCESSES) as pool:
+        futures = {name: pool.submit(run, *job) for name, job in jobs.items()}
+        try:
+            logs = {name: future.result() for name, future in futures.items()}
+        except BenchError:
+            for future in futures.values():
+                future.cancel()
+            raise
+
+    loop_failures, loop_records = judge_groups(logs)
+    times = lock_times([line for name, _, _ in LOOP_GROUPS for line in logs[name]])
+    model_failures, model_records = judge_cases(logs["rnm_models_tb"], "rnm_models_tb",
+                                                MODEL_CASES)
+    reset_lines = logs["reset_tb"]
     unknown = judge_reset(reset_lines)
 
     for line in model_records + loop_records:

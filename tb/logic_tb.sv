@@ -354,13 +354,16 @@ module logic_tb;
   endtask
 
   // R4: 4.0 GHz moved across one coarse step in tenths, each from several
-  // start phases of div_clk against the count windows.
-  task automatic search_sweep(input int corner, input string corner_name, input int phases);
+  // start phases of div_clk against the count windows. only_phase of -1 runs
+  // every phase.
+  task automatic search_sweep(input int corner, input string corner_name, input int phases,
+                              input int only_phase);
     bit ok;
     int code;
     real step_hz;
     for (int tenth = 0; tenth < 10; tenth++) begin
       for (int phase = 0; phase < phases; phase++) begin
+        if (only_phase >= 0 && phase != only_phase) continue;
         start_case($sformatf("search_sweep_%s_t%0d_p%0d", corner_name, tenth, phase), corner,
                    phase % 8, phase * RefPeriodPs / phases);
         code = centre_code();
@@ -466,8 +469,9 @@ module logic_tb;
     while (handovers < 2 && cycle < lock_cycle + 80000) @(posedge ref_clk);
     u_dco.set_drift(0.0);
     cycles(1000);
-    ok = lock_cycle >= 0 && start_coarse == 31 && handovers >= 2 && lock_drops == 0 &&
-         returns == 0 && worst_slip == 0;
+    // Exactly two steps, both up, so a step back to 31 does not count.
+    ok = lock_cycle >= 0 && start_coarse == 31 && handovers == 2 && coarse == 33 &&
+         lock_drops == 0 && returns == 0 && worst_slip == 0;
     finish_case(ok, $sformatf("coarse %0d to %0d, %0d handovers, %s", start_coarse, coarse,
                               handovers, record()));
   endtask
@@ -514,26 +518,34 @@ module logic_tb;
   // RUN
   int phases = 4;
 
-  // A +group=NAME argument runs one group of cases, while debugging.
+  // +group=NAME runs one group of cases. +corner=NAME and +phase=M narrow
+  // the search sweep to one corner and one start phase, so that the bench
+  // can run the sweep as several processes.
   string group = "";
+  string only_corner = "";
+  int    only_phase = -1;
 
   function automatic bit selected(input string name);
     return group == "" || group == name;
   endfunction
 
+  function automatic bit sweep_corner(input string name);
+    return selected("search_sweep") && (only_corner == "" || only_corner == name);
+  endfunction
+
   initial begin
     if (!$value$plusargs("phases=%d", phases)) phases = 4;
     if (!$value$plusargs("group=%s", group)) group = "";
+    if (!$value$plusargs("corner=%s", only_corner)) only_corner = "";
+    if (!$value$plusargs("phase=%d", only_phase)) only_phase = -1;
     if (selected("cold_start")) begin
       cold_start(Tt, "tt");
       cold_start(Ss, "ss");
       cold_start(Ff, "ff");
     end
-    if (selected("search_sweep")) begin
-      search_sweep(Tt, "tt", phases);
-      search_sweep(Ss, "ss", phases);
-      search_sweep(Ff, "ff", phases);
-    end
+    if (sweep_corner("tt")) search_sweep(Tt, "tt", phases, only_phase);
+    if (sweep_corner("ss")) search_sweep(Ss, "ss", phases, only_phase);
+    if (sweep_corner("ff")) search_sweep(Ff, "ff", phases, only_phase);
     if (selected("restart")) begin
       restart_error("restart_300ps", 300.0);
       restart_error("restart_minus_300ps", -300.0);

@@ -61,3 +61,58 @@ def test_reset_counts():
 def test_truncated_reset_log_fails():
     with pytest.raises(logic.BenchError):
         logic.judge_reset(lines("reset_truncated.log"))
+
+
+# UNION OF THE LOOP GROUPS
+GROUPS = (("cold_start", (), 3), ("search_sweep_ss_p2", (), 2))
+
+
+def group_logs():
+    return {"cold_start": lines("all_pass.log"), "search_sweep_ss_p2": lines("group_sweep.log")}
+
+
+def test_groups_add_up():
+    failures, records = logic.judge_groups(group_logs(), GROUPS, 5)
+    assert failures == 1
+    assert len(records) == 5
+    assert records[3].startswith("PASS search_sweep_ss_t0_p2")
+
+
+def test_bench_groups_cover_every_case_once():
+    names = [name for name, _, _ in logic.LOOP_GROUPS]
+    assert len(names) == len(set(names))
+    assert sum(count for _, _, count in logic.LOOP_GROUPS) == logic.LOOP_CASES == 133
+
+
+@pytest.mark.parametrize("drop", ["cold_start", "search_sweep_ss_p2"])
+def test_missing_group_fails(drop):
+    logs = group_logs()
+    del logs[drop]
+    with pytest.raises(logic.BenchError, match=drop):
+        logic.judge_groups(logs, GROUPS, 5)
+
+
+def test_silent_group_fails():
+    logs = group_logs()
+    logs["search_sweep_ss_p2"] = []
+    with pytest.raises(logic.BenchError, match="printed nothing"):
+        logic.judge_groups(logs, GROUPS, 5)
+
+
+def test_group_with_wrong_count_fails():
+    for groups, expected in ((GROUPS[:1] + (("search_sweep_ss_p2", (), 3),), 6),
+                             ((("cold_start", (), 2),) + GROUPS[1:], 4)):
+        with pytest.raises(logic.BenchError):
+            logic.judge_groups(group_logs(), groups, expected)
+
+
+def test_groups_short_of_the_total_fail():
+    with pytest.raises(logic.BenchError):
+        logic.judge_groups(group_logs(), GROUPS, 6)
+
+
+def test_lock_times_from_the_union():
+    union = [line for name in ("cold_start", "search_sweep_ss_p2") for line in group_logs()[name]]
+    assert logic.lock_times(union)["ss"] == pytest.approx(80.328)
+    with pytest.raises(logic.BenchError):
+        logic.lock_times(union + lines("all_pass.log"))
