@@ -18,6 +18,9 @@ KICK_AMPS = 1e-3
 TAPS = ("t0p", "t0n", "t2p", "t2n")
 SOLVER = "sparse"
 
+# usual lock codes (coarse nearest 4.0 GHz at fine 16, tuning bench), where searches start
+LOCK_CODES = {"tt": 36, "ss": 51, "ff": 16}
+
 # SETTLING
 # The start-up kicks vbp through the supply source's Cgd until the swing has built up, so the read
 # window starts five bias time constants after the swing first reaches 90% of its final value,
@@ -493,7 +496,7 @@ def measure(coarse, fine_count, stop_ns=STOP_NS, window_ns=WINDOW_NS, steps_per_
     body = deck_body(coarse, fine_count, stop_ns, window_ns, steps_per_cycle, f_guess, stress,
                      tag=name, solver=solver, settle_probe=settle_check,
                      extra_lines=extra_lines)
-    spicerun.run(body, name, parents=PARENTS, timeout=timeout)
+    spicerun.run(body, name, parents=PARENTS, timeout=timeout, shared=True)
     folder = spicerun.workdir(name)
     log = (folder / f"{name}.log").read_text()
     start = (stop_ns - window_ns) * 1e-9

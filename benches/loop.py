@@ -19,11 +19,11 @@ import measure  # noqa: E402
 import spicerun  # noqa: E402
 
 PERIOD = 1 / decks.REFERENCE_HZ
-THREADS = int(os.environ.get("BOMRELL_THREADS", 3))  # ngspice runs at once in one bench
+THREADS = int(os.environ.get("BOMRELL_THREADS", 5))  # ngspice runs at once in one bench
 
 # FIT
-FIT_TRIES = 4                  # coarse codes tried at most before the fine runs
-FINE_LOW, FINE_HIGH = 8, 24
+FIT_TRIES = 4                  # rounds of the lock code search at most
+UNITS = 32
 DIVIDER_READ = 6e-9            # first div_clk edge read; the reset is released at 2 ns
 DIVIDER_STOP = 30e-9
 
@@ -86,11 +86,12 @@ def run_project_deck(path, name):
         if word.startswith(".param vdd") and "=" in word and word.split()[1].startswith("vdd="):
             continue
         kept.append(line)
-    return spicerun.run("\n".join(kept), name)
+    return spicerun.run("\n".join(kept), name, shared=True)
 
 
 def tdc_thresholds():
-    figures = run_project_deck("benches/tdc.sp", "tdc_thresholds")
+    with spicerun.lowered():
+        figures = run_project_deck("benches/tdc.sp", "tdc_thresholds")
     names = [f"t{i}_ps" for i in range(8)]
     missing = [name for name in names if name not in figures]
     if missing:
@@ -102,7 +103,8 @@ def tdc_thresholds():
 
 
 def restart_error_ps():
-    figures = run_project_deck("benches/restart.sp", "restart_error")
+    with spicerun.lowered():
+        figures = run_project_deck("benches/restart.sp", "restart_error")
     if "first_edge_ps" not in figures:
         raise spicerun.SimulationError("restart deck gave no first_edge_ps")
     return figures["first_edge_ps"]
@@ -110,34 +112,36 @@ def restart_error_ps():
 
 # FIT
 def fit_dco(pool):
-    """Coarse code nearest 4.0 GHz at fine 16, its neighbour and the fine gain, on transistors."""
-    def dco(coarse, fine):
-        return pool.submit(timed, f"dco c{coarse} f{fine}", dco_sim.measure, coarse, fine,
-                           name=f"fit_c{coarse}_f{fine}")
+    """Coarse code nearest 4.0 GHz at fine 16, its neighbour's step and the fine gain, on transistors.
 
-    low, high = (future.result() for future in [dco(0, 16), dco(63, 16)])
-    slope = (high["freq"] - low["freq"]) / 63
-    if slope <= 0:
-        raise spicerun.SimulationError("the coarse code does not raise the frequency")
-    runs = {0: low, 63: high}
-    code = int(np.clip(round((decks.TARGET_HZ - low["freq"]) / slope), 0, 63))
+    The runs are the tuning bench's own at the lock code (fine 16 with the tank's stress read,
+    fine 0 and 32, and the next code at fine 16), so that a build runs them once. The search
+    starts from the corner's usual lock code and moves by the measured coarse step."""
+    def dco(coarse, fine, stress=False):
+        return pool.submit(timed, f"dco c{coarse} f{fine}", dco_sim.measure, coarse, fine,
+                           stress=stress)
+
+    code = dco_sim.LOCK_CODES.get(spicerun.corner()["name"], 32)
+    tried = set()
     for _ in range(FIT_TRIES):
-        if code not in runs:
-            runs[code] = dco(code, 16).result()
-        move = int(round((decks.TARGET_HZ - runs[code]["freq"]) / slope))
-        if move == 0 or not 0 <= code + move <= 63 or code + move in runs:
+        tried.add(code)
+        neighbour = code + 1 if code < 63 else code - 1
+        jobs = {"f16": dco(code, 16, stress=True), "next": dco(neighbour, 16),
+                "low": dco(code, 0), "high": dco(code, UNITS)}
+        runs = {key: job.result() for key, job in jobs.items()}
+        coarse_step = (runs["next"]["freq"] - runs["f16"]["freq"]) / (neighbour - code)
+        if coarse_step <= 0:
+            raise spicerun.SimulationError("the coarse code does not raise the frequency")
+        move = int(round((decks.TARGET_HZ - runs["f16"]["freq"]) / coarse_step))
+        if move == 0 or not 0 <= code + move <= 63 or code + move in tried:
             break
         code += move
-    neighbour = code + 1 if code < 63 else code - 1
-    jobs = [dco(code, FINE_LOW), dco(code, FINE_HIGH)]
-    if neighbour not in runs:
-        runs[neighbour] = dco(neighbour, 16).result()
-    low_fine, high_fine = jobs[0].result(), jobs[1].result()
-    hz_per_unit = (high_fine["freq"] - low_fine["freq"]) / (FINE_HIGH - FINE_LOW)
+    else:
+        raise spicerun.SimulationError(f"no lock code after {FIT_TRIES} rounds of the search")
+    hz_per_unit = (runs["high"]["freq"] - runs["low"]["freq"]) / UNITS
     if hz_per_unit <= 0:
         raise spicerun.SimulationError("the fine code does not raise the frequency")
-    f16 = runs[code]["freq"]
-    coarse_step = (runs[neighbour]["freq"] - f16) / (neighbour - code)
+    f16 = runs["f16"]["freq"]
     return {"coarse": code, "f16_hz": f16, "hz_per_unit": hz_per_unit,
             "f_zero_hz": f16 - 16 * hz_per_unit, "coarse_step_hz": coarse_step}
 
@@ -155,7 +159,7 @@ wrdata fit_divider.dat v(inp) v(inn) v(div_clk)
 echo divider_done = 1
 .endc
 """
-    figures = spicerun.run(body, name)
+    figures = spicerun.run(body, name, shared=True)
     if figures.get("divider_done") != 1:
         raise spicerun.SimulationError("divider run did not finish")
     data = np.loadtxt(spicerun.workdir(name) / "fit_divider.dat", skiprows=1, ndmin=2)
@@ -193,7 +197,8 @@ def measure_blocks(pool, lane, model):
 def phase_noise_curve(coarse):
     """The DCO's phase noise at the lock code, all sources together."""
     import phase_noise
-    result = phase_noise.measure(coarse=coarse, fine=16, name="phase_noise")
+    with spicerun.lowered():
+        result = phase_noise.measure(coarse=coarse, fine=16, name="phase_noise")
     return {"offset_hz": [float(f) for f in result["offset_hz"]],
             "dbc_hz": [float(level) for level in result["total_dbc_hz"]]}
 

@@ -14,8 +14,7 @@ import spicerun  # noqa: E402
 
 ROOT = spicerun.ROOT
 
-# lock codes of the tuning bench (coarse near 4.0 GHz at fine 16)
-LOCK_CODES = {"tt": 36, "ss": 51, "ff": 16}
+LOCK_CODES = dco_sim.LOCK_CODES
 FINE = 16
 STEPS_PER_CYCLE = 200
 F_GUESS = 4.0e9
@@ -741,7 +740,7 @@ def measure(coarse=None, fine=FINE, name="pn"):
             raise spicerun.SimulationError(f"no lock code for corner {corner['name']}")
         coarse = LOCK_CODES[corner["name"]]
     plan = kick_plan()
-    with ThreadPoolExecutor(2) as pool:
+    with ThreadPoolExecutor(2, initializer=spicerun.same_priority()) as pool:
         kicked = pool.submit(run_kicked, coarse, fine, plan, f"{name}_kicks")
         pushed = pool.submit(pushing, coarse, fine, f"{name}_push")
         vectors, push = kicked.result(), pushed.result()

@@ -174,8 +174,7 @@ def netlist_view():
 def run(results, coarse, fine, stress=False):
     key = (coarse, fine)
     if key not in results or (stress and "stress" not in results[key]):
-        result = dco_sim.measure(coarse, fine, STOP_NS, WINDOW_NS, stress=stress,
-                                 name=f"tuning_c{coarse}_f{fine}")
+        result = dco_sim.measure(coarse, fine, STOP_NS, WINDOW_NS, stress=stress)
         if result["mode_corr"] < 0.99:
             raise spicerun.SimulationError(
                 f"coarse {coarse} fine {fine}: taps 0 and 2 not in phase "
@@ -209,6 +208,7 @@ def points(results):
 
 
 def main():
+    spicerun.background = True
     results = {}
 
     # BIT WEIGHTS
