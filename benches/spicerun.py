@@ -102,7 +102,6 @@ def write_spiceinit(folder):
 # that fails is never stored, so its twin runs and fails on its own.
 
 CACHE = ROOT / "build" / "spice-cache"
-SIGNOFF_BANNER = re.compile(r"^\* The cells of bench ")
 
 
 def logical_lines(lines):
@@ -129,7 +128,7 @@ def split_subcircuits(lines):
             blocks[current].append(line)
             if keyword == ".ends":
                 current = None
-        elif not SIGNOFF_BANNER.match(line):
+        elif line.strip() and not line.lstrip().startswith("*"):
             outside.append(line)
     return blocks, outside
 
