@@ -39,6 +39,11 @@ class LoopParameters:
     slip_tolerance: int = 1
     rearm_cycles: int = 64       # quiet codes after a handover before the next
     rearm_code: int = 1
+    reverse_low: int = 2         # integer part that steps down right after a step up
+    reverse_high: int = 30       # and up right after a step down
+    boost_shift: int = 3         # integrator step x8 after a long one-sided run in track
+    boost_run: int = 32          # codes of one sign that start the boost
+    boost_code: int = 1          # largest abs(code) boosted, except while a step settles
 
     # SEQUENCER AND BAND SEARCH
     bias_wait: int = 256
@@ -170,6 +175,8 @@ class LoopLogic:
         self.hold = 0
         self.blocked = False
         self.rearm = 0
+        self.last_step = 0
+        self.boost = False
         self.saturated = 0
         self.streak = 0
         self.positive = False
@@ -184,12 +191,15 @@ class LoopLogic:
         """Fine count while the loop is held (integer part, accumulator clear)."""
         return self.integrator >> self.p.frac_bits
 
-    def gains(self, code):
+    def gains(self, code, boosted=False):
+        """Kp and the integrator step's gain; a one-sided run in track shifts the latter."""
         p = self.p
         self.acquire = not self.track or self.hold > 0 or abs(code) >= p.slew_code
-        if self.acquire:
-            return p.kp_acquire, p.ki_acquire
-        return p.kp_track, p.ki_track
+        kp, ki = (p.kp_acquire, p.ki_acquire) if self.acquire else (p.kp_track, p.ki_track)
+        self.boost = self.track and boosted and (abs(code) <= p.boost_code or self.blocked)
+        if self.boost:
+            ki <<= p.boost_shift
+        return kp, ki
 
     def edge(self, code, div_count=None):
         """One rising edge on the code captured at the falling edge before it.
@@ -203,16 +213,29 @@ class LoopLogic:
         # HANDOVER DECISION
         # Taken from the registers before this edge. The shift enters the base
         # of both the word and the integrator at the same edge as the coarse step.
+        # A step back against the last one needs the integrator past the reverse
+        # threshold, because a carry that misses the shift lands near the first.
         units = self.integrator >> p.frac_bits
         armed = self.track and not self.blocked
+        low = p.reverse_low if self.last_step > 0 else p.handover_low
+        high = p.reverse_high if self.last_step < 0 else p.handover_high
         shift = coarse_step = 0
-        if armed and units <= p.handover_low and self.coarse != 0:
+        if armed and units <= low and self.coarse != 0:
             shift, coarse_step = p.handover_units, -1
-        elif armed and units >= p.handover_high and self.coarse != 63:
+        elif armed and units >= high and self.coarse != 63:
             shift, coarse_step = -p.handover_units, 1
 
+        # ONE-SIDED RUN
+        # A long run of codes of one sign means the frequency has not settled.
+        positive = code > 0
+        run = self.streak + 1 if positive == self.positive else 1
+        one_sided = run >= p.one_sided_run
+        boosted = run >= p.boost_run
+        self.streak = min(run, max(p.one_sided_run, p.boost_run))
+        self.positive = positive
+
         # P+I AND MODULATOR
-        kp, ki = self.gains(code)
+        kp, ki = self.gains(code, boosted)
         base = self.integrator + shift
         self.word = self.clamp(base + kp * code)
         self.integrator = self.clamp(base + ki * code)
@@ -228,6 +251,7 @@ class LoopLogic:
             self.handovers += 1
             self.blocked = True
             self.rearm = 0
+            self.last_step = coarse_step
         else:
             if self.hold > 0:
                 self.hold -= 1
@@ -255,14 +279,6 @@ class LoopLogic:
                 self.slip_timer += 1
         loss_event = self.track and (slipped or self.saturated == p.saturated_run)
 
-        # ONE-SIDED RUN
-        # A long run of codes of one sign means the frequency has not settled.
-        positive = code > 0
-        run = self.streak + 1 if positive == self.positive else 1
-        one_sided = run >= p.one_sided_run
-        self.streak = min(run, p.one_sided_run)
-        self.positive = positive
-
         # LOCK DETECTION
         # A loss clears lock and holds the quiet count until the loop is reloaded.
         if self.loss or loss_event:
@@ -287,13 +303,14 @@ class LoopLogic:
 
 # LOOP
 def simulate(parameters, cycles, logic, error_s=0.0, offset_hz=0.0, step_hz=0.0, step_cycle=None,
-             reference_s=None, noise_s=None, samples=1, stop=None):
+             reference_s=None, noise_s=None, samples=1, stop=None, drift_hz=None):
     """Runs the closed loop for a number of reference cycles.
 
     x[k] is div_clk's delay on reference edge k (s). The fine count taken at
     edge k sets the DCO over [k, k+1], and it comes from the code of edge k-1,
     so the loop has one reference cycle of latency. noise_s is the DCO's
-    free-running time error on a grid of samples points a cycle.
+    free-running time error on a grid of samples points a cycle, and drift_hz
+    a frequency offset a cycle added to the DCO.
     """
     p = parameters
     dco = Dco(p)
@@ -333,6 +350,8 @@ def simulate(parameters, cycles, logic, error_s=0.0, offset_hz=0.0, step_hz=0.0,
         f = dco.frequency(logic.coarse, count) + offset_hz
         if step_cycle is not None and k >= step_cycle:
             f += step_hz
+        if drift_hz is not None:
+            f += drift_hz[k]
         frequency[k] = f
         x[k + 1] = x[k] + PERIOD * (1.0 - f / TARGET_HZ)
         codes[k] = code

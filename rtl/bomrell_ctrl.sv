@@ -22,6 +22,7 @@ module bomrell_ctrl #(
   parameter int          KpTrack        = 192,
   parameter int          KiTrack        = 1,
   parameter int          SlewCode       = 5,
+  parameter int          BoostShift     = 3,             // integrator step x8 on a long one-sided run
   parameter int          HandoverUnits  = 59392,         // 14.5 units
   parameter int          HandoverHold   = 16,
   // lock
@@ -204,6 +205,7 @@ module bomrell_ctrl #(
   logic [7:0]        tdc_capture_q;
   logic signed [4:0] code;
   logic signed [4:0] filter_code;
+  logic              boost_run;
 
   always_ff @(negedge ref_clk or negedge rst_sync_n) begin : tdc_capture
     if (!rst_sync_n) begin
@@ -237,7 +239,8 @@ module bomrell_ctrl #(
     .div_count_i(div_count),
     .track_o    (track),
     .lock_o     (lock_q),
-    .loss_o     (loss)
+    .loss_o     (loss),
+    .boost_run_o(boost_run)
   );
 
   // COARSE HANDOVER
@@ -245,6 +248,7 @@ module bomrell_ctrl #(
   logic               step_up;
   logic signed [Width:0] shift;
   logic               boost;
+  logic               settling;
 
   coarse_handover #(
     .FracBits     (FracBits),
@@ -261,7 +265,8 @@ module bomrell_ctrl #(
     .down_o  (step_down),
     .up_o    (step_up),
     .shift_o (shift),
-    .boost_o (boost)
+    .boost_o (boost),
+    .settling_o(settling)
   );
 
   // COARSE REGISTER
@@ -306,7 +311,8 @@ module bomrell_ctrl #(
     .KiAcquire(KiAcquire),
     .KpTrack  (KpTrack),
     .KiTrack  (KiTrack),
-    .SlewCode (SlewCode)
+    .SlewCode (SlewCode),
+    .BoostShift(BoostShift)
   ) u_loop_filter (
     .clk_i    (ref_clk),
     .rst_ni   (rst_sync_n),
@@ -314,6 +320,8 @@ module bomrell_ctrl #(
     .track_i  (filter_track),
     .fast_i   (automatic_gains && boost),
     .slew_i   (automatic_gains && !slew_off),
+    .boost_i  (automatic_gains && track && boost_run),
+    .settle_i (settling),
     .code_i   (filter_code),
     .preset_i (preset),
     .shift_i  (shift),

@@ -4,6 +4,8 @@ module coarse_handover #(
   parameter int IntBits       = 6,
   parameter int LowUnits      = 4,     // step down at or below, integer part
   parameter int HighUnits     = 28,    // step up at or above
+  parameter int ReverseLow    = 2,     // step down at or below, right after a step up
+  parameter int ReverseHigh   = 30,    // step up at or above, right after a step down
   parameter int HandoverUnits = 59392, // 6.12, fine units of one coarse step (14.5)
   parameter int HandoverHold  = 16,    // acquire-gain cycles after a step
   parameter int RearmCycles   = 64,    // quiet cycles after a step before the next
@@ -20,7 +22,8 @@ module coarse_handover #(
   output logic                down_o,    // step coarse down at this edge
   output logic                up_o,      // step coarse up at this edge
   output logic signed [Width:0] shift_o, // integrator shift at this edge
-  output logic                boost_o    // acquire gains this cycle
+  output logic                boost_o,   // acquire gains this cycle
+  output logic                settling_o // a step has not yet been followed by RearmCycles quiet codes
 );
 
   localparam int HoldBits  = $clog2(HandoverHold + 1);
@@ -29,13 +32,37 @@ module coarse_handover #(
 
   logic [IntBits-1:0] units;
   logic               armed;
+  logic [IntBits-1:0] low;
+  logic [IntBits-1:0] high;
+  logic               last_up_q;
+  logic               last_down_q;
 
   // The decision reads registers only, so the coarse code and the integrator
   // move together at the next edge and the half-cycle path is not lengthened.
   assign units   = integ_i[Width-1:FracBits];
-  assign down_o  = armed && units <= IntBits'(LowUnits) && coarse_i != 6'd0;
-  assign up_o    = armed && units >= IntBits'(HighUnits) && coarse_i != 6'd63;
+  assign low     = last_up_q ? IntBits'(ReverseLow) : IntBits'(LowUnits);
+  assign high    = last_down_q ? IntBits'(ReverseHigh) : IntBits'(HighUnits);
+  assign down_o  = armed && units <= low && coarse_i != 6'd0;
+  assign up_o    = armed && units >= high && coarse_i != 6'd63;
   assign shift_o = down_o ? Shift : (up_o ? -Shift : '0);
+
+  // LAST DIRECTION
+  // A carry that misses the shift by several units (bit weights off by
+  // 0.1 LSB at 31 to 32) settles near the opposite threshold. A step back
+  // therefore needs the integrator past ReverseLow or ReverseHigh, else the
+  // loop would return to the code it has just left.
+  always_ff @(posedge clk_i or negedge rst_ni) begin : last_direction
+    if (!rst_ni) begin
+      last_up_q   <= 1'b0;
+      last_down_q <= 1'b0;
+    end else if (!enable_i) begin
+      last_up_q   <= 1'b0;
+      last_down_q <= 1'b0;
+    end else if (down_o || up_o) begin
+      last_up_q   <= up_o;
+      last_down_q <= down_o;
+    end
+  end
 
   // ACQUIRE-GAIN HOLD
   logic [HoldBits-1:0] hold_q;
@@ -63,8 +90,9 @@ module coarse_handover #(
   logic                 blocked_q;
   logic                 quiet;
 
-  assign quiet = (code_i >= -CodeBits'(RearmCode)) && (code_i <= CodeBits'(RearmCode));
-  assign armed = enable_i && !blocked_q;
+  assign quiet      = (code_i >= -CodeBits'(RearmCode)) && (code_i <= CodeBits'(RearmCode));
+  assign armed      = enable_i && !blocked_q;
+  assign settling_o = blocked_q;
 
   always_ff @(posedge clk_i or negedge rst_ni) begin : rearm
     if (!rst_ni) begin
@@ -94,6 +122,11 @@ module coarse_handover #(
       assert (!(down_o && up_o)) else $error("coarse stepped both ways");
       assert (HandoverUnits > 0 && HandoverUnits < ((HighUnits - LowUnits - 1) << FracBits))
         else $error("handover shift %0d would land past the other threshold", HandoverUnits);
+      assert (!(last_up_q && last_down_q)) else $error("last step both ways");
+      assert (!(down_o && last_up_q) || units <= IntBits'(ReverseLow))
+        else $error("stepped back down at %0d units", units);
+      assert (!(up_o && last_down_q) || units >= IntBits'(ReverseHigh))
+        else $error("stepped back up at %0d units", units);
     end
   end
 `endif

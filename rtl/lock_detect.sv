@@ -5,6 +5,7 @@ module lock_detect #(
   parameter int AcquireCycles     = 32, // quiet cycles before the track gains
   parameter int LockCycles        = 64, // further quiet cycles before lock
   parameter int OneSidedRun       = 16, // codes of one sign that restart the count to track
+  parameter int BoostRun          = 32, // codes of one sign that start the integrator boost
   parameter int SlipWindow        = 256, // div_clk count window in track, cycles
   parameter int SlipTolerance     = 1,   // count error in a window that is not a slip
   parameter int SaturatedRun      = 256, // consecutive saturated codes for a loss
@@ -20,14 +21,16 @@ module lock_detect #(
   input  logic [CountBits-1:0]       div_count_i, // synchronised div_clk count
   output logic                       track_o,
   output logic                       lock_o,
-  output logic                       loss_o       // held until enable_i falls
+  output logic                       loss_o,      // held until enable_i falls
+  output logic                       boost_run_o  // this code ends a run of BoostRun
 );
 
   localparam int RunBits       = $clog2(AcquireCycles > LockCycles ? AcquireCycles : LockCycles);
   localparam int PeriodBits    = $clog2(ActivityCycles);
   localparam int SlipBits      = $clog2(SlipWindow);
   localparam int SaturatedBits = $clog2(SaturatedRun + 1);
-  localparam int StreakBits    = $clog2(OneSidedRun + 1);
+  localparam int StreakMax     = OneSidedRun > BoostRun ? OneSidedRun : BoostRun;
+  localparam int StreakBits    = $clog2(StreakMax + 1);
 
   logic quiet;
   logic saturated;
@@ -120,6 +123,7 @@ module lock_detect #(
   // not settled although abs(code) <= 1. Track's small integral gain would
   // then leave the residual for hundreds of cycles, so the run restarts the
   // count to track. The odd code has no zero, so its sign bit is the sign.
+  // The same counter runs on to BoostRun for the filter's boost in track.
   logic [StreakBits-1:0] streak_q;
   logic                  positive_q;
   logic                  positive;
@@ -128,9 +132,9 @@ module lock_detect #(
 
   assign positive    = !code_i[CodeBits-1];
   assign streak_next = (positive != positive_q) ? StreakBits'(1) :
-                       (streak_q == StreakBits'(OneSidedRun)) ? streak_q :
+                       (streak_q == StreakBits'(StreakMax)) ? streak_q :
                        streak_q + 1'b1;
-  assign one_sided   = streak_next == StreakBits'(OneSidedRun);
+  assign one_sided   = streak_next >= StreakBits'(OneSidedRun);
 
   always_ff @(posedge clk_i or negedge rst_ni) begin : one_sided_run
     if (!rst_ni) begin
@@ -190,9 +194,10 @@ module lock_detect #(
     end
   end
 
-  assign track_o = track_q;
-  assign lock_o  = lock_q;
-  assign loss_o  = loss_q;
+  assign track_o     = track_q;
+  assign lock_o      = lock_q;
+  assign loss_o      = loss_q;
+  assign boost_run_o = streak_next >= StreakBits'(BoostRun);
 
 `ifndef SYNTHESIS
   initial begin : check_windows

@@ -9,6 +9,8 @@ module loop_filter #(
   parameter int KpTrack   = 192,  // 3/64
   parameter int KiTrack   = 1,    // 1/4096
   parameter int SlewCode  = 5,    // abs(code) that takes the acquire gains in track
+  parameter int BoostShift = 3,   // integrator step x8 in a boost
+  parameter int BoostCode  = 1,   // largest abs(code) boosted outside a handover's settling
   parameter int Width     = IntBits + FracBits
 ) (
   input  logic                       clk_i,
@@ -17,6 +19,8 @@ module loop_filter #(
   input  logic                       track_i,  // tracking gains
   input  logic                       fast_i,   // acquire gains this cycle, whatever track_i
   input  logic                       slew_i,   // slew rule enabled
+  input  logic                       boost_i,  // long one-sided run in track
+  input  logic                       settle_i, // a coarse step is settling, boost any code
   input  logic signed [CodeBits-1:0] code_i,
   input  logic        [Width-1:0]    preset_i, // integer and fraction
   input  logic signed [Width:0]      shift_i,  // added to the integrator at this edge
@@ -67,6 +71,23 @@ module loop_filter #(
     end
   end
 
+  // RUN BOOST
+  // A slow one-sided drift in track outruns KiTrack at abs(code) <= 1, and a
+  // carry that misses the handover shift outruns the slew rule. The top raises
+  // boost_i after 32 codes of one sign in track, and only the integrator step
+  // grows, so the P term and the half-cycle word keep the gains the bandwidth
+  // needs. Shorter runs are common in lock and raised the peaking. Larger codes
+  // are boosted only while a step settles, because a boost at any code gave
+  // 6.7 dB of peaking to a reference wander of one TDC step.
+  localparam logic signed [CodeBits-1:0] BoostHigh = CodeBits'(BoostCode);
+  localparam logic signed [CodeBits-1:0] BoostLow  = CodeBits'(-BoostCode);
+
+  logic                      boosting;
+  logic signed [SumBits-1:0] i_boosted;
+
+  assign boosting  = boost_i && (settle_i || (code_i <= BoostHigh && code_i >= BoostLow));
+  assign i_boosted = boosting ? (i_step <<< BoostShift) : i_step;
+
   // INTEGRATOR
   always_ff @(posedge clk_i or negedge rst_ni) begin : integrator
     if (!rst_ni) begin
@@ -74,7 +95,7 @@ module loop_filter #(
     end else if (load_i) begin
       integ_q <= clamp($signed({3'b000, preset_i}));
     end else begin
-      integ_q <= clamp(base + i_step);
+      integ_q <= clamp(base + i_boosted);
     end
   end
 
@@ -97,6 +118,16 @@ module loop_filter #(
     if (rst_ni) begin
       assert (integ_q <= Width'(Ceiling))
         else $error("integrator %0d above ceiling", integ_q);
+    end
+  end
+
+  always @(posedge clk_i) begin : check_boost
+    if (rst_ni && !load_i && boosting) begin
+      assert (i_boosted == i_step * (1 << BoostShift) &&
+              (i_step == 0 || (i_boosted < 0) == (code_i < 0)))
+        else $error("boosted step %0d from code %0d", i_boosted, code_i);
+      assert (settle_i || (code_i <= BoostHigh && code_i >= BoostLow))
+        else $error("code %0d boosted outside a handover's settling", code_i);
     end
   end
 `endif

@@ -16,6 +16,7 @@ module coarse_handover_tb;
   logic              up;
   logic signed [18:0] shift;
   logic              boost;
+  logic              settling;
   logic [17:0]       word;
   logic [17:0]       integ;
   logic              acquire;
@@ -32,7 +33,8 @@ module coarse_handover_tb;
     .down_o  (down),
     .up_o    (up),
     .shift_o (shift),
-    .boost_o (boost)
+    .boost_o (boost),
+    .settling_o(settling)
   );
 
   loop_filter u_filter (
@@ -42,6 +44,8 @@ module coarse_handover_tb;
     .track_i  (1'b1),
     .fast_i   (boost),
     .slew_i   (slew),
+    .boost_i  (1'b0),
+    .settle_i (settling),
     .code_i   (code),
     .preset_i (preset),
     .shift_i  (shift),
@@ -101,6 +105,34 @@ module coarse_handover_tb;
   int held;
   int first_coarse;
   int step_at;
+
+  // A first step from start_units, 70 quiet edges, then the integrator
+  // loaded at second_units (the handover stays enabled through the load).
+  task automatic reverse(input int start_units, input int start_code, input int second_units,
+                         input bit steps, input string text);
+    int moved;
+    bit settled;
+    start_at(start_units << 12, start_code, 32);
+    edge_step();
+    first_coarse = coarse;
+    settled = !settling;
+    for (int n = 0; n < 70; n++) begin
+      @(negedge clk) code = (n % 2) ? -1 : 1;
+      edge_step();
+    end
+    settled = !settled && !settling;
+    @(negedge clk);
+    load   = 1'b1;
+    preset = 18'(second_units << 12);
+    @(negedge clk);
+    load   = 1'b0;
+    code   = 5'sd1;
+    #0.1;
+    moved = int'(down) - int'(up);
+    report(first_coarse != 32 && (moved != 0) == steps && settled,
+           $sformatf("%s (coarse %0d, down %b, up %b, settling set by the step and cleared by the re-arm %b)",
+                     text, first_coarse, down, up, settled));
+  endtask
 
   initial begin
     #20 rst_n = 1'b1;
@@ -202,7 +234,7 @@ module coarse_handover_tb;
     edge_step();
     @(negedge clk);
     load   = 1'b1;
-    preset = 18'(4 << 12);
+    preset = 18'(2 << 12);
     step_at = -1;
     for (int n = 1; n <= 100 && step_at < 0; n++) begin
       edge_step();
@@ -214,7 +246,20 @@ module coarse_handover_tb;
            $sformatf("up then down: second step at edge %0d (65), coarse %0d", step_at, coarse));
     start_at(4 << 12, 1, 32);
     #0.1;
-    report(down, "disarming the handover for one edge clears the wait");
+    report(down, "disarming the handover for one edge clears the wait and the last direction");
+
+    // REVERSE THRESHOLDS
+    // After a step up, integer parts 4 and 3 hold and 2 steps down; after a
+    // step down, 28 and 29 hold and 30 steps up. The same direction keeps 4
+    // and 28. Each integrator is loaded after the re-arm, with quiet codes.
+    reverse(28, -1, 4, 1'b0, "after a step up, integer part 4 holds");
+    reverse(28, -1, 3, 1'b0, "after a step up, integer part 3 holds");
+    reverse(28, -1, 2, 1'b1, "after a step up, integer part 2 steps down");
+    reverse(28, -1, 28, 1'b1, "after a step up, integer part 28 steps up again");
+    reverse(4, 1, 28, 1'b0, "after a step down, integer part 28 holds");
+    reverse(4, 1, 29, 1'b0, "after a step down, integer part 29 holds");
+    reverse(4, 1, 30, 1'b1, "after a step down, integer part 30 steps up");
+    reverse(4, 1, 4, 1'b1, "after a step down, integer part 4 steps down again");
 
     // SLEW RULE
     // In track, abs(code) >= 5 takes the acquire gains for that cycle only.

@@ -13,6 +13,7 @@ module lock_detect_tb;
   logic              track;
   logic              lock;
   logic              loss;
+  logic              boost_run;
   int                failures = 0;
 
   div_counter u_counter (
@@ -32,7 +33,8 @@ module lock_detect_tb;
     .div_count_i(div_count),
     .track_o    (track),
     .lock_o     (lock),
-    .loss_o     (loss)
+    .loss_o     (loss),
+    .boost_run_o(boost_run)
   );
 
   always #4 clk = ~clk;
@@ -107,10 +109,34 @@ module lock_detect_tb;
     end
   endtask
 
+  // A code of the other sign, then codes of this sign. first is the code of
+  // the run that raises boost_run_o, read before the edge that takes it, and
+  // dropped tells that a code of the other sign clears it at once.
+  task automatic one_sided_run(input int value, input int other, output int first,
+                               output bit dropped);
+    cycle(other);
+    first = -1;
+    for (int n = 1; n <= 40; n++) begin
+      @(negedge clk);
+      #0.5 code = 5'(value);
+      #1;
+      if (boost_run && first < 0) first = n;
+      @(posedge clk);
+      #0.1;
+    end
+    @(negedge clk);
+    #0.5 code = 5'(other);
+    #1 dropped = !boost_run;
+    @(posedge clk);
+    #0.1;
+  endtask
+
   int  track_at;
   int  lock_at;
   bit  lost;
   int  loss_at;
+  int  first;
+  bit  dropped;
 
   initial begin
     #20 rst_n = 1'b1;
@@ -262,6 +288,16 @@ module lock_detect_tb;
     end
     report(track_at < 0, "div_clk 20% fast never reaches track");
     div_period = 8.0;
+
+    // BOOST RUN
+    // The sign alone counts, so +1 and +3 or -1 and -7 make one run.
+    relock(track_at, lock_at);
+    one_sided_run(1, -1, first, dropped);
+    report(first == 32 && dropped, $sformatf("codes of +1: boost run at the %0d-th (32), cleared by -1 %b",
+                                             first, dropped));
+    one_sided_run(-7, 3, first, dropped);
+    report(first == 32 && dropped, $sformatf("codes of -7: boost run at the %0d-th (32), cleared by +3 %b",
+                                             first, dropped));
 
     // DISABLE CLEARS
     @(negedge clk) enable = 1'b0;

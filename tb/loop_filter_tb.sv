@@ -16,6 +16,8 @@ module loop_filter_tb;
 
   logic              fast = 1'b0;
   logic              slew = 1'b0;
+  logic              boost = 1'b0;
+  logic              settle = 1'b0;
   logic signed [18:0] shift = '0;
   logic              acquire;
 
@@ -26,6 +28,8 @@ module loop_filter_tb;
     .track_i  (track),
     .fast_i   (fast),
     .slew_i   (slew),
+    .boost_i  (boost),
+    .settle_i (settle),
     .code_i   (code),
     .preset_i (preset),
     .shift_i  (shift),
@@ -68,6 +72,12 @@ module loop_filter_tb;
     name = "acquire";
     if (setting) name = "track";
     ki = setting ? u_dut.KiTrack : u_dut.KiAcquire;
+    if (boost && (settle || (held >= -1 && held <= 1))) begin
+      ki = ki << u_dut.BoostShift;
+      name = {name, " boosted"};
+    end else if (boost) begin
+      name = {name, " boost armed, not settling"};
+    end
     kp = setting ? u_dut.KpTrack : u_dut.KpAcquire;
     preset_to(16 << FracBits);
     track = setting;
@@ -101,6 +111,22 @@ module loop_filter_tb;
     slope(1'b1, -3, 512);
     slope(1'b0, 9, 64);
     slope(1'b0, -7, 64);
+
+    // RUN BOOST
+    // Eight times the integrator step at abs(code) <= 1, and at any code while
+    // a step settles, in either setting, the P term unchanged. Larger codes
+    // outside the settling keep their step.
+    boost = 1'b1;
+    slope(1'b1, 1, 512);
+    slope(1'b1, -1, 512);
+    slope(1'b1, -3, 512);
+    slope(1'b0, 9, 64);
+    settle = 1'b1;
+    slope(1'b1, -3, 512);
+    slope(1'b0, 9, 32);
+    slope(1'b0, -7, 32);
+    settle = 1'b0;
+    boost = 1'b0;
 
     // SIGN
     preset_to(16 << FracBits);

@@ -190,3 +190,68 @@ def test_probe_is_followed_in_band_and_filtered_out_of_it():
     gains = lm.transfer(p, 0.25, 0.5, frequencies, seed=1)
     assert abs(gains[0] - 1.0) < 0.2
     assert abs(gains[1]) < 0.5
+
+
+# RUN BOOST AND REVERSE THRESHOLDS
+def ramp_codes(parameters, ramp_cycles=2000, settle=500):
+    """Largest abs(code) of the locked loop while the DCO ramps by two fine units and back."""
+    p, units = lm.at_fraction(parameters, 0.3)
+    rate = 2.0 * p.fine_hz_per_unit / ramp_cycles
+    k = np.arange(settle + 2 * ramp_cycles + 500) - settle
+    drift = rate * np.clip(np.minimum(k, 2 * ramp_cycles - k), 0, None)
+    run = lm.simulate(p, k.size, lm.locked_logic(p, units), drift_hz=drift)
+    return int(np.max(np.abs(run["code"][settle:]))), run["loss_cycle"]
+
+
+def test_run_boost_holds_a_two_unit_ramp_within_one_code():
+    p = lm.LoopParameters()
+    assert ramp_codes(p) == (1, None)
+    assert ramp_codes(dataclasses.replace(p, boost_shift=0))[0] >= 5
+
+
+def test_run_boost_shifts_the_integrator_step_only():
+    p = lm.LoopParameters()
+    logic = lm.LoopLogic(p, 16 << 12, track=True, lock=True)
+    steps = []
+    for _ in range(36):
+        before = logic.integrator
+        logic.edge(1)
+        steps.append(logic.integrator - before)
+        assert logic.word - before == p.kp_track
+    assert steps == [1] * 31 + [8] * 5
+    before = logic.integrator
+    logic.edge(-1)
+    assert logic.integrator - before == -1 and not logic.boost
+
+
+def reverse_step(first_units, first_code, second_units):
+    """Coarse step after a first step from first_units and 70 quiet edges, with the integrator
+    then at second_units."""
+    p = lm.LoopParameters()
+    logic = lm.LoopLogic(p, first_units << 12, track=True, lock=True)
+    logic.edge(first_code)
+    first = logic.coarse
+    for n in range(70):
+        logic.edge(1 if n % 2 else -1)
+    logic.integrator = (second_units << 12) + 2048
+    logic.edge(1)
+    return first - 32, logic.coarse - first
+
+
+@pytest.mark.parametrize("first_units, first_code, second_units, expected", [
+    (28, -1, 4, (1, 0)), (28, -1, 3, (1, 0)), (28, -1, 2, (1, -1)), (28, -1, 28, (1, 1)),
+    (4, 1, 28, (-1, 0)), (4, 1, 29, (-1, 0)), (4, 1, 30, (-1, 1)), (4, 1, 4, (-1, -1)),
+])
+def test_reverse_thresholds(first_units, first_code, second_units, expected):
+    assert reverse_step(first_units, first_code, second_units) == expected
+
+
+def test_run_boost_leaves_larger_codes_alone_outside_a_step():
+    p = lm.LoopParameters()
+    logic = lm.LoopLogic(p, 16 << 12, track=True, lock=True)
+    steps = []
+    for _ in range(40):
+        before = logic.integrator
+        logic.edge(3)
+        steps.append(logic.integrator - before)
+    assert steps == [3 * p.ki_track] * 40

@@ -19,7 +19,8 @@ SEED = 7
 
 
 def stimulus():
-    """Enable and code a cycle: acquire, lock, slew, handovers both ways with re-arm, loss, reload, clamps."""
+    """Enable and code a cycle: acquire, lock, slew, run boost, handovers both ways with re-arm and
+    reverse thresholds, loss, reload, clamps."""
     rng = np.random.default_rng(SEED)
     odd = np.arange(-7, 10, 2)
     segments = [
@@ -32,6 +33,17 @@ def stimulus():
         (1, [-5] * 300),
         (1, rng.choice([-1, 1], 80)),
         *[(1, codes) for _ in range(8) for codes in ([5] * 300, rng.choice([-1, 1], 80))],
+        (1, rng.choice([-1, 1], 80)),
+        (1, [-5] * 720),
+        (1, [1] * 50),
+        (1, rng.choice([-1, 1], 100)),
+        (1, [-5] * 30),
+        (1, rng.choice([-1, 1], 80)),
+        (1, [5] * 630),
+        (1, [-1] * 50),
+        (1, rng.choice([-1, 1], 100)),
+        (1, [5] * 30),
+        (1, rng.choice([-1, 1], 80)),
         (1, [9] * 300),
         (1, rng.choice(odd, 50)),
         (0, [0] * 3),
@@ -71,6 +83,36 @@ def test_stimulus_reaches_every_case():
     assert min(coarse) < 32 and max(coarse) > 33
     assert any(row[7] for row in rows) and any(row[8] for row in rows)
     assert 0 in integrator and 32 << 12 in integrator
+
+
+def test_stimulus_reaches_boost_and_reverse_thresholds():
+    """Boosted edges at abs(code) <= 1 and, while a step settles, at larger codes; edges held
+    between the reverse and the normal threshold; and a reverse step each way."""
+    p = loop_model.LoopParameters()
+    logic = loop_model.LoopLogic(p, PRESET)
+    boosted_quiet = boosted_large = held_down = held_up = 0
+    reverse_steps = set()
+    for line in stimulus().splitlines()[1:]:
+        enable, code = (int(field) for field in line.split())
+        units, armed, last, coarse = (logic.integrator >> p.frac_bits, logic.track and not logic.blocked,
+                                      logic.last_step, logic.coarse)
+        if not enable:
+            logic.load(PRESET, code)
+            continue
+        logic.edge(code)
+        boosted_quiet += logic.boost and abs(code) <= p.boost_code
+        boosted_large += logic.boost and abs(code) > p.boost_code
+        step = logic.coarse - coarse
+        if armed and last > 0 and p.reverse_low < units <= p.handover_low:
+            held_down += step == 0
+        if armed and last < 0 and p.handover_high <= units < p.reverse_high:
+            held_up += step == 0
+        if step and step == -last:
+            reverse_steps.add((step, units))
+    assert boosted_quiet > 20 and boosted_large > 100 and held_down > 10 and held_up > 10
+    assert {(-1, p.reverse_low), (1, p.reverse_high)} <= reverse_steps
+    assert all(units <= p.reverse_low if step < 0 else units >= p.reverse_high
+               for step, units in reverse_steps)
 
 
 def test_rtl_arithmetic_equals_model(tmp_path):
@@ -139,6 +181,12 @@ def rtl_default(module, name):
     ("lock_detect", "OneSidedRun", "one_sided_run"),
     ("coarse_handover", "RearmCycles", "rearm_cycles"),
     ("coarse_handover", "RearmCode", "rearm_code"),
+    ("coarse_handover", "ReverseLow", "reverse_low"),
+    ("coarse_handover", "ReverseHigh", "reverse_high"),
+    ("loop_filter", "BoostShift", "boost_shift"),
+    ("lock_detect", "BoostRun", "boost_run"),
+    ("loop_filter", "BoostCode", "boost_code"),
+    ("bomrell_ctrl", "BoostShift", "boost_shift"),
     ("band_search", "SettleCycles", "search_wait"),
     ("band_search", "NeighbourWindow", "neighbour_window"),
     ("band_search", "CountUnits", "count_units"),

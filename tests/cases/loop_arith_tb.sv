@@ -25,6 +25,8 @@ module loop_arith_tb;
   logic                    step_up;
   logic signed [Width:0]   shift;
   logic                    boost;
+  logic                    boost_run;
+  logic                    settling;
 
   lock_detect u_lock_detect (
     .clk_i      (clk),
@@ -34,7 +36,8 @@ module loop_arith_tb;
     .div_count_i(div_count),
     .track_o    (track),
     .lock_o     (lock),
-    .loss_o     (loss)
+    .loss_o     (loss),
+    .boost_run_o(boost_run)
   );
 
   coarse_handover u_coarse_handover (
@@ -47,7 +50,8 @@ module loop_arith_tb;
     .down_o  (step_down),
     .up_o    (step_up),
     .shift_o (shift),
-    .boost_o (boost)
+    .boost_o (boost),
+    .settling_o(settling)
   );
 
   loop_filter u_loop_filter (
@@ -57,6 +61,8 @@ module loop_arith_tb;
     .track_i  (track),
     .fast_i   (boost),
     .slew_i   (1'b1),
+    .boost_i  (track && boost_run),
+    .settle_i (settling),
     .code_i   (code),
     .preset_i (preset),
     .shift_i  (shift),

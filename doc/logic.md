@@ -2,7 +2,7 @@
 
 The loop logic runs on ref_clk at 125 MHz. After reset it waits for the bias, finds the coarse code with a counter-based binary search on div_clk, restarts the divider and closes the loop. It captures the TDC thermometer on the falling edge of ref_clk, decodes it to the odd code, filters it with a proportional-integral filter and drives the fine bank through a first-order sigma-delta modulator and a thermometer decoder. The decode, the P+I sum, the modulator and the thermometer decode form a half-cycle path into the fine register, so a TDC comparison made at one rising edge reaches fine[31:0] at the next rising edge, one reference cycle later.
 
-In track the logic follows drift on its own. When the integrator nears either end of the fine bank, the coarse code steps by one and the integrator moves by the fine units of one coarse step at the same edge. A large code in track takes the acquire gains for that cycle (slew rule). Loss of lock, an acquisition that does not lock and a search that ends out of reach all lead back to the band search, and three failures in a row set cal_fail.
+In track the logic follows drift on its own. When the integrator nears either end of the fine bank, the coarse code steps by one and the integrator moves by the fine units of one coarse step at the same edge. A large code in track takes the acquire gains for that cycle (slew rule), and a long run of codes of one sign multiplies the integrator step by eight (run boost). Loss of lock, an acquisition that does not lock and a search that ends out of reach all lead back to the band search, and three failures in a row set cal_fail.
 
 | Module | Function |
 |---|---|
@@ -10,9 +10,9 @@ In track the logic follows drift on its own. When the integrator nears either en
 | sequencer | reset, bias wait, band search, divider restart, acquire, track, cal_fail |
 | band_search | binary search of coarse[5:0], neighbour check, integrator preset |
 | div_counter | div_clk edge counter, Gray-coded and synchronised into ref_clk by two flops |
-| lock_detect | track and lock from quiet codes, loss from a cycle slip, a long saturated run or a stopped div_clk |
-| coarse_handover | coarse step and integrator shift in track, acquire-gain hold and re-arm after a step |
-| loop_filter | integrator and P+I sum, acquire and track gains, slew rule, clamps, preset |
+| lock_detect | track and lock from quiet codes, loss from a cycle slip, a long saturated run or a stopped div_clk, one-sided run |
+| coarse_handover | coarse step and integrator shift in track, reverse thresholds, acquire-gain hold and re-arm after a step, settling flag for the boost |
+| loop_filter | integrator and P+I sum, acquire and track gains, slew rule, run boost, clamps, preset |
 | sigma_delta | first-order modulator from the 12-bit fraction to an integer fine count |
 | thermometer | fine count 0 to 32 to fine[31:0], filled from bit 0 |
 | tdc_decode | counts the ones of tdc_q and gives the code 2n-7 |
@@ -90,15 +90,21 @@ We dropped the earlier rule of 16 saturated codes in 32 cycles. At ff (fine step
 
 A loss clears lock and stays set until the loop is disabled. It also sets the loss flag in the status register. In acquire a failed activity check restarts the quiet count, and it has priority over the step into track, so a code frozen at plus or minus 1 by a stopped divider cannot reach track. The 32-cycle check periods are aligned to the enable, so a quiet run of 32 always contains one check.
 
-## Coarse handover and slew rule
+## Coarse handover, slew rule and run boost
 
 In track, at an edge where the integrator's integer part (from its register, before the edge) is at most 4, the coarse code steps down by one and HandoverUnits (14.5 units) is added to the integrator. At 28 or more the coarse code steps up and the same amount is subtracted. Coarse 0 never steps down and coarse 63 never steps up. The shift enters the P+I word of the same edge, so coarse and fine move together and the DCO sees no one-cycle excursion. The acquire gains then hold for the next HandoverHold (16) edges.
 
 After a step the handover is blocked until RearmCycles (64) consecutive edges have seen abs(code) <= RearmCode (1), counted from the edge after the step. The next step can come at the 65th edge after a step at the earliest. A shift that misses the true coarse step by several units (bit weights off by 0.1 LSB at a carry such as 31 to 32) leaves the integrator near a threshold, and without the wait the loop would step again while still settling, back and forth. The block is cleared whenever the handover is disarmed (loop disabled, out of track, handover off or loop hold).
 
+A step against the direction of the last one needs the integrator further out. After a step up, the next step down comes at an integer part of at most ReverseLow (2) instead of 4, and after a step down the next step up comes at ReverseHigh (30) or more. Steps in the same direction keep 4 and 28. A carry that differs from HandoverUnits settles that much nearer the opposite threshold. With bit 5 heavy and bits 0 to 4 light by 0.1 LSB each, the 31 to 32 carry is about 23.4 units at tt, so a step up at 28 settles near 4.6 units, and with the single threshold the loop stepped back to 31 and then up again, over and over. The reverse thresholds hold a carry that is up to 10.5 units larger than the shift (28 - 14.5 - 3) and then step on in the same direction as the drift goes on. The last direction is cleared whenever the handover is disarmed, like the re-arm block.
+
 In track, an edge whose code has abs(code) >= SlewCode (5) uses the acquire Kp and Ki for that edge only. The rule follows the code that enters the filter, so it is off when the loop is held.
 
-HandoverUnits is a single value for every transition. The second review's case 1 (a mismatched major carry at 31/32) asks for each transition's shift from the simulated bit weights, which is not built, and stays open as handover_carry. The re-arm keeps such a carry from stepping back and forth, but the residual after the shift is still settled by the loop.
+In track, an edge whose code ends a run of BoostRun (32) codes of one sign takes its integrator step shifted left by BoostShift (3), and the boost lasts until the sign changes. It applies to codes with abs(code) <= BoostCode (1), and to every code while a handover settles (from the step until the re-arm), with whichever gains the edge uses. The P term and the word are unchanged, so the half-cycle path and the small-signal gains stay as the model set them. The track integrator follows at most 1 LSB a cycle at abs(code) <= 1, which is 2 units in 8192 cycles. A drift of 2 units in 2000 cycles (4.1 LSB a cycle) therefore pushed the code out to 5 before the slew rule caught it. With the boost, the same drift holds the code on one side for 32 edges, the integrator then moves 8 LSB a cycle until the sign changes, and the code stays within ±1. After a carry that misses the shift by about 9 units, the boost on the acquire gains (128 LSB a code unit) settles the residual before the 256 saturated codes that would end in a loss. Outside that settling, larger codes keep their step, because a boost at every code gave 6.7 dB of peaking in the model's transfer for a reference wander of one TDC step (6.9 ps at tt, 0.5 MHz). The run is counted by the same counter that holds acquire on a one-sided run, and the boost is off with gain select 1 or 2.
+
+The run of 32 is chosen so that the boost stays off in lock. A boost after 16 codes also held the ramp, but runs of 16 are common while the P term alone holds a small offset, and the model's peaking rose from 0.68 to 1.85 dB at tt and above 1.5 dB at every corner. After 32 codes the model's transfer figures are the same as without the boost, and a run of 48 or 64 lets the ramp reach a code of 3.
+
+HandoverUnits is still a single value for every transition. The second review's case 1 (a mismatched major carry at 31/32) asks for each transition's shift from the simulated bit weights, which is not built. The reverse thresholds and the run boost let the loop settle such a carry in track instead, at the cost of a phase excursion of a few hundred ps while it does (see the logic bench note).
 
 ## Registers
 
@@ -107,7 +113,7 @@ HandoverUnits is a single value for every transition. The second review's case 1
 | 0 | control | read, write | ControlReset | 0 manual mode, 1 restart strobe (reads 0), 2 loop hold (filter code forced to 0, no handover), 3 handover off, 4 slew rule off, 5 to 7 read 0 |
 | 1 | coarse override | read, write | CoarsePreset | [5:0] coarse code for manual mode |
 | 2 | fine override | read, write | IntegPreset[17:10] | integrator preset for manual mode in 6.2 fine units, writes above 0x80 (32 units) clamp to 0x80 |
-| 3 | gain select | read, write | 0 | [1:0]: 0 and 3 automatic, 1 acquire gains always, 2 track gains always; 1 and 2 turn off the slew rule and the hold after a handover |
+| 3 | gain select | read, write | 0 | [1:0]: 0 and 3 automatic, 1 acquire gains always, 2 track gains always; 1 and 2 turn off the slew rule, the run boost and the hold after a handover |
 | 4 | status | read, write 1 to clear bit 4 | loss flag 0 | 7 lock, 6 track, 5 cal_fail, 4 loss flag (set by any loss of lock in track, held until a write with bit 4 set), [3:0] sequencer state |
 | 5 | coarse read-back | read | | [5:0] coarse output |
 | 6 | fine read-back | read | | integrator [17:10], 6.2 fine units |
@@ -132,6 +138,7 @@ Writes to addresses 5 and 6 are ignored, and a write to address 4 acts on the lo
 | KpAcquire, KiAcquire | 1152, 16 | acquire gains, LSB of 2^-12 fine unit a code unit |
 | KpTrack, KiTrack | 192, 1 | track gains, set by the loop model for bandwidth and peaking (see the model note) |
 | SlewCode | 5 | abs(code) that takes the acquire gains in track |
+| BoostShift | 3 | left shift of the integrator step on a one-sided run in track |
 | HandoverUnits | 59392 (14.5 units) | integrator shift of a coarse step, 6.12 |
 | HandoverHold | 16 | acquire-gain edges after a handover |
 | AcquireCycles | 32 | quiet cycles before track |
@@ -145,8 +152,11 @@ The module parameters below the top keep their defaults:
 | band_search | SettleCycles | 32 | wait after each coarse change, cycles |
 | band_search | PresetLow, PresetHigh | 4, 28 | preset clamp, fine units |
 | coarse_handover | LowUnits, HighUnits | 4, 28 | integer parts that step down and up |
+| coarse_handover | ReverseLow, ReverseHigh | 2, 30 | integer parts that step down right after a step up, and up right after a step down |
 | coarse_handover | RearmCycles | 64 | consecutive quiet edges after a step before the next |
 | coarse_handover | RearmCode | 1 | largest abs(code) counted as quiet by the re-arm |
+| lock_detect | BoostRun | 32 | codes of one sign in a row that start the integrator boost in track |
+| loop_filter | BoostCode | 1 | largest abs(code) boosted while no handover settles |
 | lock_detect | SlipWindow | 256 | div_clk count window in track, cycles |
 | lock_detect | SlipTolerance | 1 | count error of a window that is not a slip |
 | lock_detect | SaturatedRun | 256 | consecutive saturated codes for a loss |
@@ -159,11 +169,11 @@ The filter word, the integrator and the preset are unsigned with 6 integer and 1
 
 1. Capture. At the falling edge before k the capture register takes tdc_q (cleared in reset).
 2. Decode. n is the number of ones in the capture register and e = 2n - 7, from -7 to +9. The filter takes e_f = 0 when the loop is held and e_f = e otherwise. lock_detect takes e.
-3. Handover decision, from registers. Enabled is loop enabled, track flag, handover on and no hold, and armed is enabled with the re-arm block G[k-1] clear. With u = I[k-1] >> 12, down = armed and u <= 4 and coarse[k-1] != 0, up = armed and u >= 28 and coarse[k-1] != 63. The shift S is +59392 for down, -59392 for up and 0 otherwise.
-4. Gain selection. In automatic gain select the acquire gains are used when the track flag is low, or the hold counter H[k-1] is not zero, or the slew rule is on and abs(e_f) >= 5. Otherwise the track gains are used. Gain select 1 always takes the acquire gains and 2 always the track gains.
+3. Handover decision, from registers. Enabled is loop enabled, track flag, handover on and no hold, and armed is enabled with the re-arm block G[k-1] clear. The low threshold is 2 when the last step was up (Lu[k-1]) and 4 otherwise, and the high threshold is 30 when the last step was down (Ld[k-1]) and 28 otherwise. With u = I[k-1] >> 12, down = armed and u <= low and coarse[k-1] != 0, up = armed and u >= high and coarse[k-1] != 63. The shift S is +59392 for down, -59392 for up and 0 otherwise.
+4. Gain selection. In automatic gain select the acquire gains are used when the track flag is low, or the hold counter H[k-1] is not zero, or the slew rule is on and abs(e_f) >= 5. Otherwise the track gains are used. Gain select 1 always takes the acquire gains and 2 always the track gains. The boost b is set in automatic gain select when the track flag T[k-1] is set, S[k] >= 32 (step 12), that is when this edge's code is at least the 32nd of one sign in a row, and either abs(e_f) <= 1 or the re-arm block G[k-1] is set.
 5. P+I sum and clamp. B = I[k-1] + S, and the word is v[k] = clamp(B + Kp·e_f), where clamp() limits to 0 to 131072. With the loop disabled v[k] = clamp(preset).
-6. Integrator step and clamp. I[k] = clamp(B + Ki·e_f), or clamp(preset) with the loop disabled. The word uses B before this edge's step, which keeps the step adder off the half-cycle path.
-7. Handover. At the same edge coarse[k] = coarse[k-1] - 1 for down and + 1 for up, H[k] = 16, G[k] = 1 and U[k] = 0. Otherwise H[k] = H[k-1] - 1 if not zero. With G[k-1] set and no step, U[k] = 0 when abs(e) > 1, U[k] = 0 and G[k] = 0 when U[k-1] = 63, and U[k] = U[k-1] + 1 otherwise. H, G and U are cleared whenever the handover is not enabled.
+6. Integrator step and clamp. I[k] = clamp(B + Ki·e_f), or clamp(B + 8·Ki·e_f) when b is set, or clamp(preset) with the loop disabled. The word uses B before this edge's step, which keeps the step adder off the half-cycle path.
+7. Handover. At the same edge coarse[k] = coarse[k-1] - 1 for down and + 1 for up, H[k] = 16, G[k] = 1, U[k] = 0, Lu[k] = up and Ld[k] = down. Otherwise H[k] = H[k-1] - 1 if not zero. With G[k-1] set and no step, U[k] = 0 when abs(e) > 1, U[k] = 0 and G[k] = 0 when U[k-1] = 63, and U[k] = U[k-1] + 1 otherwise. Lu and Ld keep their values between steps. H, G, U, Lu and Ld are cleared whenever the handover is not enabled.
 8. Modulator. With r = v[k] mod 4096, the carry is c = 1 when A[k-1] + r >= 4096 and the loop is enabled, and A[k] = (A[k-1] + r) mod 4096. With the loop disabled c = 0 and A[k] = 0.
 9. Fine count and thermometer. f = (v[k] >> 12) + c, at most 32 because v = 131072 has no fraction. fine_d[i] = 1 for i < f.
 10. Fine register. fine[k] = fine_d. It resets to the thermometer of 16 units, or of IntegPreset's integer part when ControlReset selects manual mode.
@@ -171,7 +181,7 @@ The filter word, the integrator and the preset are unsigned with 6 integer and 1
 12. Lock detection. D is the synchronised div_clk count before edge k, and differences of D are taken mod 4096. With the loop disabled, the quiet count Q, the period counter P, the saturated run R, the slip timer W, track T, lock L and loss X are all 0, and the snapshots Ca and Cs take D. With the loop enabled:
     - activity: inactive = (P[k-1] = 31) and D - Ca[k-1] outside 28 to 36; P[k] = (P[k-1] + 1) mod 32, and Ca[k] = D when P[k-1] = 31;
     - saturated run: R[k] = min(R[k-1] + 1, 256) when e is -7 or +9, else 0;
-    - one-sided run: with s = (e > 0), S[k] = min(S[k-1] + 1, 16) when s = s[k-1], else 1 (S and s[k-1] are 0 with the loop disabled), and one-sided = (S[k] = 16);
+    - one-sided run: with s = (e > 0), S[k] = min(S[k-1] + 1, 32) when s = s[k-1], else 1 (S and s[k-1] are 0 with the loop disabled), and one-sided = (S[k] >= 16);
     - slip window: when T[k-1] = 0, W[k] = 0 and Cs[k] = D; otherwise slipped = (W[k-1] = 255) and D - Cs[k-1] outside 255 to 257, and at W[k-1] = 255 W[k] = 0 and Cs[k] = D, else W[k] = W[k-1] + 1;
     - loss event = T[k-1] and (inactive or slipped or R[k] = 256);
     - if X[k-1] or the loss event: Q[k] = 0, L[k] = 0, X[k] = 1; else if abs(e) > 1 or inactive or (one-sided and T[k-1] = 0): Q[k] = 0; else if T[k-1] = 0: T[k] = 1 and Q[k] = 0 at Q[k-1] = 31, else Q[k] = Q[k-1] + 1; else if L[k-1] = 0: L[k] = 1 at Q[k-1] = 63, else Q[k] = Q[k-1] + 1.
@@ -236,12 +246,12 @@ benches/cosim_smoke.sp (`make cosim-smoke`) drives ref_clk and div_clk from puls
 |---|---|
 | tdc_decode_tb | the nine thermometer codes give -7 to +9, and three bubbles give the code of their count of ones |
 | thermometer_tb | counts 0, 1, 31 and 32, then every other count |
-| loop_filter_tb | integrator slope for held codes in both settings, exactly Ki·code LSB a cycle; P term exactly Kp·code; sign; preset with a fraction; clamps at 0 and 32 units |
+| loop_filter_tb | integrator slope for held codes in both settings, exactly Ki·code LSB a cycle; P term exactly Kp·code; sign; preset with a fraction; clamps at 0 and 32 units; with the boost, eight times the step at codes +1 and -1, and at -3, +9 and -7 while a step settles, in both settings, the plain step at -3 and +9 outside the settling, and the same P term throughout |
 | sigma_delta_tb | the count averaged over 4096 cycles equals the input within one LSB for seven inputs from 0 to 32.0, and moves by at most one; integer part when disabled |
 | div_counter_tb | at div_clk periods of 8.0, 7.937, 8.191, 3.1 and 29 ns over 3000 cycles, the synchronised count never steps back, steps by at most the edges of one period plus one, and trails the true count by at most the two-flop latency; a stopped div_clk holds the count; the Gray copy moves one bit an edge (assertion) |
 | band_search_tb | a behavioural DCO of 10.08 MHz a code, locking at coarse 36.0 to 37.0 in tenths and at 16.4, 51.7, 0.3 and 62.8, from random window phases: the kept code lies within half a step plus 2 MHz of 4.0 GHz, the preset equals 16 units + (2048 - N) x 2.8 units for the kept code's count N (floor or ceiling), the search takes 9442 cycles, or 7362 when no neighbour is counted; the neighbour below a fast trial and above a slow one, with the trial kept and the preset from the trial's count; the neighbour kept with the preset from its own count, below a trial 4 counts fast (lock at 36.3) and above one 4 counts slow (37.7); no neighbour and 7362 cycles when trial 37 counts exactly 2048; code 63 at -4 MHz kept and in reach; code 63 at -40 MHz, code 0 at +40 MHz and a stopped div_clk fail; a second start restarts |
-| lock_detect_tb | track at the 32nd and lock at the 96th quiet edge; at a div_clk of exactly 125 MHz, 16 saturated codes in 32 cycles, runs of 120 and 255, and three runs of 255 split by a quiet code keep lock, and the 256th saturated code in a row loses it, for -7 alone and for +9 and -7 alternating; 300 codes of +7 and -5 are not saturated; a one-period pause of div_clk (255 counts in a window) keeps lock, a two-period pause (254) loses it within 256 cycles, and a div_clk 1.2% fast loses it within 512; the first window ends 256 edges after the track flag; 300 saturated codes in acquire raise no loss; a stopped div_clk loses lock within 34 cycles in track and never reaches track from a frozen +1 in acquire; div_clk 10% fast locks and is lost at the end of the first window, 20% fast never reaches track |
-| coarse_handover_tb | with the filter: integer parts 5 and 27 do not step, 4 and 28 do, with the coarse code and the integrator (shift plus this edge's step) moving at the same edge and the shift in the same edge's word; no step at coarse 0 or 63 or when disarmed; acquire gains for exactly 16 edges after a step; with the integrator reloaded past a threshold right after a step, the next step comes 65 edges later (down then down, up then up, up then down), a code of +3 restarts the 64-edge count, and one disarmed edge clears the wait; slew rule at +5, -5, -7 and not at +3 or -3, off by its input |
+| lock_detect_tb | track at the 32nd and lock at the 96th quiet edge; at a div_clk of exactly 125 MHz, 16 saturated codes in 32 cycles, runs of 120 and 255, and three runs of 255 split by a quiet code keep lock, and the 256th saturated code in a row loses it, for -7 alone and for +9 and -7 alternating; 300 codes of +7 and -5 are not saturated; a one-period pause of div_clk (255 counts in a window) keeps lock, a two-period pause (254) loses it within 256 cycles, and a div_clk 1.2% fast loses it within 512; the first window ends 256 edges after the track flag; 300 saturated codes in acquire raise no loss; a stopped div_clk loses lock within 34 cycles in track and never reaches track from a frozen +1 in acquire; div_clk 10% fast locks and is lost at the end of the first window, 20% fast never reaches track; the boost run at the 32nd code of one sign (+1 and -7), cleared by a code of the other sign |
+| coarse_handover_tb | with the filter: integer parts 5 and 27 do not step, 4 and 28 do, with the coarse code and the integrator (shift plus this edge's step) moving at the same edge and the shift in the same edge's word; no step at coarse 0 or 63 or when disarmed; acquire gains for exactly 16 edges after a step; with the integrator reloaded past a threshold right after a step, the next step comes 65 edges later (down then down, up then up, and up then down from an integer part of 2), a code of +3 restarts the 64-edge count, and one disarmed edge clears the wait and the last direction; after a step up integer parts 4 and 3 hold and 2 steps down, after a step down 28 and 29 hold and 30 steps up, and a step in the same direction keeps 4 and 28, with the settling flag set by each step and cleared by the re-arm; slew rule at +5, -5, -7 and not at +3 or -3, off by its input |
 | regs_tb | reset values from parameters set away from the defaults; read-only registers ignore writes; the loss flag is held after a one-cycle loss, kept by a write of 0 to bit 4, cleared by a write of 1, and set when a loss meets the clearing write; field widths and the fine clamp; the restart strobe is one cycle and reads back 0; a write touches its own register only |
 | sequencer_tb | search 257 edges after release; div_rst high 4 edges in the restart and the loop enabled 2 edges after it falls; timeout exactly 4000 cycles after the enable, in acquire and in track without lock; three failures set cal_fail and hold it; a lock clears the count; the restart strobe from Failed; a loss in track starts a search; manual mode skips the search, times out into an automatic search and restarts in manual on the strobe |
 | bomrell_ctrl_tb | reset test (no x or z on any output after every ref_clk edge, including an asynchronous reset mid-run); ramp and clamp at code +9; div_rst timing; codes frozen for two cycles; a code step reaches fine at the next rising edge; sign; track and lock; automatic start to lock with the edge counts above (search without a neighbour count); manual mode and a restart through the register port |
@@ -249,4 +259,4 @@ benches/cosim_smoke.sp (`make cosim-smoke`) drives ref_clk and div_clk from puls
 
 The top also checks the R7 latency on every enabled edge with an assertion: the fine count after a rising edge must equal the count rebuilt from the capture register, the integrator, the shift and the modulator before the edge. A scratch copy of the RTL with one extra register between the capture and the decode (built in build/logic, not kept) made this assertion fire three times in bomrell_ctrl_tb and failed that bench's own R7 and quiet-count checks.
 
-`make rtl-synth` runs `read_slang` and `synth` in yosys with bomrell_ctrl as the top. The run at this commit reported no latch and no warning from the read, and 317 flip-flops among 2590 generic cells before mapping to the kit's cells. The slip window, the saturated run, the re-arm and the loss flag take as many flip-flops as the 32-cycle saturation history they replace. Much of the growth over the first version is the preset multiplier in band_search. Timing of the half-cycle path is left to the flow script.
+`make rtl-synth` runs `read_slang` and `synth` in yosys with bomrell_ctrl as the top. The run at this commit reported no latch and no warning from the read, and 326 flip-flops among 2677 generic cells before mapping to the kit's cells. The slip window, the saturated run, the re-arm and the loss flag take as many flip-flops as the 32-cycle saturation history they replace. Much of the growth over the first version is the preset multiplier in band_search. Timing of the half-cycle path is left to the flow script.
