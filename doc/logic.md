@@ -102,7 +102,7 @@ In track, an edge whose code has abs(code) >= SlewCode (5) uses the acquire Kp a
 
 In track, an edge whose code ends a run of BoostRun (32) codes of one sign takes its integrator step shifted left by BoostShift (3), and the boost lasts until the sign changes. It applies to codes with abs(code) <= BoostCode (1), and to every code while a handover settles (from the step until the re-arm), with whichever gains the edge uses. The P term and the word are unchanged, so the half-cycle path and the small-signal gains stay as the model set them. The track integrator follows at most 1 LSB a cycle at abs(code) <= 1, which is 2 units in 8192 cycles. A drift of 2 units in 2000 cycles (4.1 LSB a cycle) therefore pushed the code out to 5 before the slew rule caught it. With the boost, the same drift holds the code on one side for 32 edges, the integrator then moves 8 LSB a cycle until the sign changes, and the code stays within ±1. After a carry that misses the shift by about 9 units, the boost on the acquire gains (128 LSB a code unit) settles the residual before the 256 saturated codes that would end in a loss. Outside that settling, larger codes keep their step, because a boost at every code gave 6.7 dB of peaking in the model's transfer for a reference wander of one TDC step (6.9 ps at tt, 0.5 MHz). The run is counted by the same counter that holds acquire on a one-sided run, and the boost is off with gain select 1 or 2.
 
-The run of 32 is chosen so that the boost stays off in lock. A boost after 16 codes also held the ramp, but runs of 16 are common while the P term alone holds a small offset, and the model's peaking rose from 0.68 to 1.85 dB at tt and above 1.5 dB at every corner. After 32 codes the model's transfer figures are the same as without the boost, and a run of 48 or 64 lets the ramp reach a code of 3.
+The run of 32 keeps the boost out of the small-signal transfer. A boost after 16 codes also held the ramp, but runs of 16 are common while the P term alone holds a small offset, and the model's peaking rose from 0.68 to 1.85 dB at tt and above 1.5 dB at every corner. With 32 codes the model's jitter, bandwidth and peaking at tt and ff are exactly those without the boost, and at ss the bandwidth moved from 4.82 to 4.54 MHz (see the logic bench note). A run of 48 or 64 let the model's ramp reach a code of 3.
 
 HandoverUnits is still a single value for every transition. The second review's case 1 (a mismatched major carry at 31/32) asks for each transition's shift from the simulated bit weights, which is not built. The reverse thresholds and the run boost let the loop settle such a carry in track instead, at the cost of a phase excursion of a few hundred ps while it does (see the logic bench note).
 

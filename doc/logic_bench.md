@@ -49,7 +49,7 @@ The fine unit of one coarse step is 14.7 units at tt, 14.3 at ss and 15.0 at ff,
 
 ## Cases
 
-benches/logic.py runs `vvp` on tb/logic_tb.sv with four start phases, then tb/rnm_models_tb.sv and tb/reset_tb.sv. It fails when a bench does not compile, exits non-zero, prints fewer cases than it should, or counts its failures differently from its FAIL lines. It prints `failures` (every FAIL line and every assertion message, the RTL's own included), `unknown_outputs` from the reset test, and `lock_us_tt`, `lock_us_ss` and `lock_us_ff` from the cold starts.
+benches/logic.py compiles tb/logic_tb.sv, tb/rnm_models_tb.sv and tb/reset_tb.sv once and runs them as 22 `vvp` processes, at most four at a time, each in its own folder under $SIGNOFF_DIR. The loop cases are split into groups by the testbench's plusargs: `+group=NAME` picks a group, and the search sweep is split further by `+corner=` and `+phase=` into twelve processes of ten cases. The longest process runs for well under two minutes. Each group is judged on its own and then added up. The bench fails when a bench does not compile, a process exits non-zero, a group prints nothing, a group prints a different number of cases or PASS and FAIL lines than it holds, or counts its failures differently from its FAIL lines. The groups must hold 133 loop cases together, and the three lock times must each be printed once over all of them. It prints `failures` (every FAIL line and every assertion message, the RTL's own included), `unknown_outputs` from the reset test, and `lock_us_tt`, `lock_us_ss` and `lock_us_ff` from the cold starts.
 
 Every loop case starts from rst_n low, with the models set for its corner, and releases rst_n 1 ns after a falling reference edge. The testbench checks at every rising edge that no output is unknown, that fine is a thermometer code, that lock implies track, that the code is odd and within -7 to +9 while the loop runs, and that coarse moves by at most one code an edge in track. A slip is counted when the reference edge nearest a div_clk edge is not the one that the count of div_clk edges since the last restart expects.
 
@@ -61,7 +61,7 @@ Every loop case starts from rst_n low, with the models set for its corner, and r
 | coarse_override | manual mode from the bias wait, coarse one code below the right code with 4.0 GHz at fine 24 of the right code, so out of the fine bank's reach | back to the search 4000 cycles (within 2) after the loop enable, with no loss event, then lock |
 | range_miss_high, range_miss_low | the whole range 20 MHz above or below 4.0 GHz | cal_fail set, lock low and no unknown output 200 cycles after the sequencer fails |
 | ramp_2_units | after lock, a ramp of two fine units over 2000 cycles, then back over 2000 | abs(code) <= 1 through both ramps and 500 cycles after |
-| handover_carry | bit 5 heavy and bits 0 to 4 light by 0.1 LSB each, locked at coarse 31, DCO drifting down at 50 kHz/us | two handovers (31 to 32 and 32 to 33) with no lock drop, no return to the search and no slip |
+| handover_carry | bit 5 heavy and bits 0 to 4 light by 0.1 LSB each, locked at coarse 31, DCO drifting down at 50 kHz/us | exactly two handovers, 31 to 32 and then 32 to 33, with no lock drop, no return to the search and no slip |
 | step_2mhz | after lock, +2 MHz for 1000 cycles, then back | no lock drop, no return to the search, no slip |
 | div_stop | after lock, div_clk stopped | lock falls within 66 cycles (two activity checks and the synchroniser) and stays low |
 
@@ -73,30 +73,55 @@ reset_tb drives rst_n low 1 ps into the run, so that every flop with an asynchro
 
 ## Results
 
-From `signoff sim signoff/bomrell.toml logic --out build/signoff-logic` on the RTL and parameters at commit 9073bc9 (model, RTL in Icarus 13). The bench took about 14 minutes of one core on a loaded machine (an earlier standalone run with provisional parameters took 8.3 CPU minutes). It printed `failures = 2` and `unknown_outputs = 0`, so logic_reset is met and logic_bench is missed.
+From `time python3 benches/logic.py` with SIGNOFF_DIR set to a run folder under build/, on the RTL and model parameters of commit 6175f2f (RTL and real-number models in Icarus 13). It printed `failures = 0` and `unknown_outputs = 0`, so logic_reset and logic_bench are both met.
 
 | Case | Result |
 |---|---|
-| cold_start_tt, _ss, _ff | pass, lock at 81.53, 80.88 and 81.94 us, worst error after lock 7.2 ps |
-| search_sweep, 40 cases a corner | pass, all 120; lock at 64.0 to 83.3 us, fine count 9 to 25 after lock, worst error after lock 15.0 ps (ss) |
-| restart_300ps, restart_minus_300ps | pass, lock at 82.02 and 81.95 us, no loss event |
-| coarse_override | pass, back to the search exactly 4000 cycles after the enable, then lock on code 36 or 37 (113.89 us from the release) |
+| cold_start_tt, _ss, _ff | pass, lock at 80.10, 79.49 and 80.36 us, worst error after lock 7.1 ps |
+| search_sweep, 40 cases a corner | pass, all 120; lock at 62.6 to 81.6 us, fine count 9 to 25 after lock, worst error after lock 7.8 ps (ss) |
+| restart_300ps, restart_minus_300ps | pass, lock at 80.45 and 80.47 us, no loss event |
+| coarse_override | pass, back to the search 4000 cycles after the enable, then lock on code 36 or 37 (112.30 us from the release) |
 | range_miss_high, range_miss_low | pass, cal_fail after three searches, at 28788 and 22548 cycles |
-| ramp_2_units | **fail**, the code reached 5 in the ramp (lock held) |
-| ramp_2_units_slow | pass, abs(code) <= 1 |
-| handover_carry | **fail**, lock fell 2 us after the 31 to 32 handover (error 966 ps), then a second search |
-| step_2mhz | pass, worst error 49.6 ps, no slip and no loss |
-| div_stop | pass, lock fell 25 cycles after div_clk stopped |
+| ramp_2_units | pass, abs(code) <= 1, worst error after lock 4.1 ps |
+| ramp_2_units_slow | pass, abs(code) <= 1, worst error after lock 2.5 ps |
+| handover_carry | pass, 31 to 32 at 185.1 us and 32 to 33 at 483.7 us, no lock drop, worst error after lock 367 ps |
+| step_2mhz | pass, worst error 48.7 ps, no slip and no loss |
+| div_stop | pass, lock fell 11 cycles after div_clk stopped |
 | rnm_models_tb, 15 cases | pass |
 | reset_tb | pass, 12 outputs at 6041 clock edges, none unknown |
 
-The lock times are about 80 us, against the specification's 100 us and the plan's budget of 65 us. Six count windows and the neighbour check with their 32-cycle waits take 9472 cycles (75.8 us) after the 256-cycle bias wait, and a search that counts the target exactly skips the neighbour (the sweep's 64 us cases).
+The lock times are about 80 us, against the specification's 100 us and the plan's budget of 65 us. Six count windows and the neighbour check with their 32-cycle waits take 9472 cycles (75.8 us) after the 256-cycle bias wait, and a search that counts the target exactly skips the neighbour (the sweep's 63 us cases).
 
-## Misses
+The handover case's worst error comes from the settling after the 31 to 32 step, where the carry is about 9 fine units larger than the shift. The run boost settles it before 256 saturated codes in a row would end in a loss, and the excursion stays far from a slip (4 ns).
 
-Both misses are in the logic and stay in the bench. The doc/failures notes of the logic give the runs.
+## Run time
 
-- handover_carry: the handover shifts the integrator by one HandoverUnits for every transition. With the worst signs of 0.1 LSB a bit, the 31 to 32 step is 0.57 coarse LSB (about 8 fine units) off that shift, and the loop loses lock. With bit 5 heavy alone (`+lower_error=0`) the case passes. With the lower bits light by 0.05 LSB the carry holds but the next handover is not re-armed while the fast drift keeps the code above 1, and the integrator clamps.
-- ramp_2_units: the ramp over 2000 cycles is four times faster than the track integrator at abs(code) <= 1, so the slew rule takes over. The same ramp over 20000 cycles passes.
+The bench ran as one `vvp` process until the cases were split into groups. Both figures below are `time python3 benches/logic.py` on this machine, which other jobs were loading at the same time.
 
-The logic fault (tests/faults/logic_loss_in_acquire.patch, loss rules armed in acquisition) was applied to an export of the tree under build/ and benches/logic.py run there. coarse_override then went back to the search 939 cycles after the enable on a loss, the RTL's own assertion fired twice, and the bench printed `failures = 5`. Because logic_bench already fails on the clean tree, signoff cannot yet see the fault turn it from pass to fail.
+| Run | Wall time | CPU time | Load average during the run |
+|---|---|---|---|
+| one process, commit 4191cb0 | 16 min 46 s | 13 min 31 s | 1 at the start, 15 to 22 for most of the run |
+| 22 processes, four at a time, commit 6175f2f | 3 min 44 s | 13 min 7 s | about 7 to 9 |
+
+The longest process in the second run was the ramp group (74 s), followed by handover_carry (67 s) and the search-sweep groups (40 to 58 s each).
+
+## Earlier misses
+
+Attempt 1 (commit 9073bc9) missed two cases, and attempt 2 changed the logic for both. The doc/failures notes of the logic give the runs.
+
+- ramp_2_units reached a code of 5. The track integrator follows at most a quarter of that ramp's rate at abs(code) <= 1, so the slew rule took over. The run boost (loop logic note, Coarse handover, slew rule and run boost) now follows it within ±1.
+- handover_carry lost lock 2 us after the 31 to 32 step (error 966 ps), because the step is 0.57 coarse LSB (about 9 fine units) off the single HandoverUnits. The boost now settles that residual, and the reverse thresholds keep the loop from stepping straight back to 31, where the settled integrator lies inside the old threshold.
+
+Both rules leave the model's rows as they were. The loop model (`python3 model/loop_model.py BLOCKS`, model) was run at each corner before and after the change on the same block figures. These were the fit figures that the last CI run's model bench printed, with the phase-noise curve fitted to the totals at 1 and 10 MHz in the phase-noise note, because the CI run does not print its curve. Its peaking and bandwidth therefore differ from the CI run's own.
+
+| Figure | tt before | tt after | ss before | ss after | ff before | ff after |
+|---|---|---|---|---|---|---|
+| jitter (ps) | 0.691 | 0.691 | 0.787 | 0.787 | 0.598 | 0.598 |
+| bandwidth (MHz) | 1.79 | 1.79 | 4.82 | 4.54 | 1.73 | 1.73 |
+| peaking (dB) | 0.683 | 0.683 | 0.658 | 0.659 | 0.699 | 0.699 |
+| lock time (us) | 80.8 | 80.5 | 80.8 | 80.8 | 82.0 | 82.0 |
+| peaking for a probe of one TDC step (dB) | 0.42 | 1.50 | 0.36 | 1.25 | 0.40 | 2.36 |
+
+The last row is not a row of the specification. It is the model's transfer for a reference wander as large as one TDC step, where the boost now adds up to 2 dB.
+
+The logic fault (tests/faults/logic_loss_in_acquire.patch, loss rules armed in acquisition) was applied with `patch -p1` to an export of commit 6175f2f, and benches/logic.py was run there. coarse_override went back to the search 939 cycles after the enable on a loss, the RTL's own assertion fired twice, and the bench printed `failures = 3`, against 0 on the clean tree. signoff's own faults check was not run to its end, because it begins with a run of every row of the specification, transistor benches included.

@@ -42,8 +42,24 @@ Three failures in the new benches were errors in the benches. In lock_detect_tb 
 
 ## Coarse handover across the carry with bit-weight errors
 
-The logic bench's handover_carry case (`signoff sim signoff/bomrell.toml logic`, model parameters from the runs named in model/rnm_params.svh) locks at coarse 31 and drifts the DCO down at 50 kHz/us, with bit 5 heavy and bits 0 to 4 light by 0.1 LSB each. The step from 31 to 32 is then about 1.56 coarse LSB at tt, against the 0.99 LSB that the fixed HandoverUnits of 14.5 fine units stands for. Within 2 us of that handover the phase error reached 966 ps, the saturated-run rule lost lock and the sequencer searched again. Run with `+lower_error=0` (bit 5 heavy by 0.1 LSB alone) the case kept lock through both handovers with a worst error of 17 ps. With `+lower_error=50` the first handover held, but the handover was not re-armed while the drift kept the code above 1, so the integrator reached its 32-unit clamp and lock fell at 494 us. The cause is one shift for every transition where the second review's case 1 asks for each transition's shift from the simulated bit weights. It is not fixed, and the case stays in the bench as a miss.
+The logic bench's handover_carry case (`signoff sim signoff/bomrell.toml logic`, model parameters from the runs named in model/rnm_params.svh) locks at coarse 31 and drifts the DCO down at 50 kHz/us, with bit 5 heavy and bits 0 to 4 light by 0.1 LSB each. The step from 31 to 32 is then about 1.56 coarse LSB at tt, against the 0.99 LSB that the fixed HandoverUnits of 14.5 fine units stands for. Within 2 us of that handover the phase error reached 966 ps, the saturated-run rule lost lock and the sequencer searched again. Run with `+lower_error=0` (bit 5 heavy by 0.1 LSB alone) the case kept lock through both handovers with a worst error of 17 ps. With `+lower_error=50` the first handover held, but the handover was not re-armed while the drift kept the code above 1, so the integrator reached its 32-unit clamp and lock fell at 494 us. The cause is one shift for every transition where the second review's case 1 asks for each transition's shift from the simulated bit weights. It was not fixed in that attempt, and the case stayed in the bench as a miss (attempt 2 below).
 
 ## Two-unit ramp in track
 
-Since the track gains became Kp 3/64 and Ki 1/4096, the logic bench's ramp_2_units case (two fine units over 2000 cycles, up and back) reaches a code of 5, where the slew rule takes the acquire gains, and lock is held. At abs(code) <= 1 the track integrator moves 1/4096 unit a cycle, a quarter of that ramp's rate. The case stays as a miss. ramp_2_units_slow (the same ramp over 20000 cycles, about half the integrator's rate) holds abs(code) <= 1.
+Since the track gains became Kp 3/64 and Ki 1/4096, the logic bench's ramp_2_units case (two fine units over 2000 cycles, up and back) reaches a code of 5, where the slew rule takes the acquire gains, and lock is held. At abs(code) <= 1 the track integrator moves 1/4096 unit a cycle, a quarter of that ramp's rate. The case stayed as a miss in that attempt. ramp_2_units_slow (the same ramp over 20000 cycles, about half the integrator's rate) holds abs(code) <= 1.
+
+## Run boost after 16 codes raised the peaking
+
+The first run boost multiplied the integrator step by eight from the 16th code of one sign in track, the run that already holds acquire. It held ramp_2_units within ±1 in the loop model and in the logic bench. The model run of the three corners (`python3 model/loop_model.py` on the block figures of the last CI run's model bench, with the phase-noise curve fitted to the totals at 1 and 10 MHz in the phase-noise note) then read a peaking of 1.85 dB at tt, 1.87 dB at ss and 1.64 dB at ff, against 0.68, 0.66 and 0.70 dB without the boost. Runs of 16 are common in lock, where the P term alone holds a small offset while the track integrator creeps, so the boost raised the integral gain in the small-signal regime. The boost now starts at the 32nd code of one sign. At tt the transfer figures are then exactly those without the boost, and the ramp still holds ±1.
+
+## Run boost at every code peaked a large reference wander
+
+The boost after 32 codes first applied at every code. Its model run at tt, ss and ff left the specification's transfer figures (0.5 ps probe) as they were, but the transfer for a probe of one TDC step (6.9 ps at tt) read 7.3 dB of peaking at tt, 7.7 dB at ss and 6.9 dB at ff, against 0.36 to 0.42 dB without the boost. At 0.37 to 0.7 MHz such a probe holds the code at 3 or more for runs longer than 32, and the boosted integrator overshot. The boost now applies at abs(code) <= 1, and at larger codes only while a handover settles (from the step until the re-arm), where the mismatched carry needs it. The same sweep at tt, fraction 0, then read at most 1.5 dB, against 6.7 dB with the boost at every code.
+
+## Mismatched carry stepping straight back
+
+With the run boost, a scratch loop-model case at coarse 31 with the 31 to 32 carry 8.9 units above HandoverUnits (drift as in handover_carry) kept lock, but stepped 31, 32, 31, 32, 31, 32 in 1300 cycles. The carry of about 23.4 units leaves the integrator settled near 4.6 units after a step up at 28, which is inside the step-down threshold, and the 64-edge re-arm only delays the step back. A step against the direction of the last one now needs an integer part of at most 2 (down) or at least 30 (up). The same case then stepped 31 to 32 and 32 to 33 only, at tt, ss and ff and with the carry error of either sign.
+
+## Coarse handover across the carry, attempt 2
+
+With the reverse thresholds and the run boost, the logic bench (`python3 benches/logic.py` on the RTL of commit 6175f2f) printed `failures = 0`. handover_carry stepped 31 to 32 at 185.1 us and 32 to 33 at 483.7 us with no lock drop, no return to the search and no slip, and its worst phase error after lock was 367 ps, during the settling after the first step. The case now also fails when the second handover is a step back, so the pass means two steps up. ramp_2_units held abs(code) <= 1 with a worst error of 4.1 ps after lock.
