@@ -92,7 +92,7 @@ From `time python3 benches/logic.py` with SIGNOFF_DIR set to a run folder under 
 
 The lock times are about 80 us, against the specification's 100 us and the plan's budget of 65 us. Six count windows and the neighbour check with their 32-cycle waits take 9472 cycles (75.8 us) after the 256-cycle bias wait, and a search that counts the target exactly skips the neighbour (the sweep's 63 us cases).
 
-The handover case's worst error comes from the settling after the 31 to 32 step, where the carry is about 9 fine units larger than the shift. The run boost settles it before 256 saturated codes in a row would end in a loss, and the excursion stays far from a slip (4 ns). The margin was read from the same case run alone (`vvp logic_tb.vvp +group=handover_carry +lower_error=N`, RTL of commit 6175f2f). With bit 5 heavy alone (N = 0) the worst error was 16.6 ps, and with the lower bits light by 0.05 LSB each it was 123 ps, both passing. With 0.15 LSB each the carry is about 12.7 units off the shift, past the 10.5 units that the reverse thresholds hold. The integrator then ran into its floor, lock fell 2.1 us after the first step and the sequencer searched again, so the design holds the review's tolerance of 0.1 LSB a bit but not half as much again.
+The handover case's worst error comes from the settling after the 31 to 32 step, where the carry is about 9 fine units larger than the shift. The run boost settles it before 256 saturated codes in a row would end in a loss, and the excursion stays far from a slip (4 ns). The margin was read from the same case run alone (`vvp logic_tb.vvp +group=handover_carry +lower_error=N`, RTL of commit 6175f2f). With bit 5 heavy alone (N = 0) the worst error was 16.6 ps, and with the lower bits light by 0.05 LSB each it was 123 ps, both passing. With 0.15 LSB each the carry is about 12 units off the shift, past the 10.5 units that the reverse thresholds hold. The integrator then ran into its floor, lock fell 2.1 us after the first step and the sequencer searched again, so the design holds the review's tolerance of 0.1 LSB a bit but not half as much again.
 
 ## Run time
 
