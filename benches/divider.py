@@ -59,6 +59,7 @@ def main():
     for name in ("count_errors", "period_ns", "power_mw", "pin_swing_v"):
         value = figures[name]
         print(f"{name} = {int(value):d}" if name == "count_errors" else f"{name} = {value:.6g}")
+    spicerun.print_cpu_minutes()
     return 0
 
 

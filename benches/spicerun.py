@@ -299,3 +299,10 @@ def read_table(path):
     if data.size == 0:
         raise SimulationError(f"{path} is empty")
     return data
+
+
+def print_cpu_minutes():
+    """CPU time of every simulation this process has waited for."""
+    children = os.times()
+    print(f"cpu_minutes = {(children.children_user + children.children_system) / 60:.1f}")
+

@@ -285,6 +285,7 @@ def main():
 
     for name, value in figures.items():
         print(f"{name} = {value:d}" if name == "coarse_lock_code" else f"{name} = {value:.6g}")
+    spicerun.print_cpu_minutes()
     return 0
 
 

@@ -455,22 +455,33 @@ def transfer(parameters, fraction, amplitude_ps, frequencies, seed=None, cycles=
     return np.array(gains)
 
 
-def bandwidth_and_peaking(frequencies, gains):
-    """-3 dB frequency (Hz) and peaking (dB) of a jitter transfer."""
+def bandwidth_and_peaking(frequencies, gains, bounded=False):
+    """-3 dB frequency (Hz) and peaking (dB) of a jitter transfer.
+
+    A -3 dB point outside the probed frequencies raises, unless bounded asks
+    for the nearest probe frequency in its place and a third value that says
+    on which side it lies (-1 below the lowest probe, +1 above the highest)."""
     frequencies = np.asarray(frequencies, dtype=float)
     gains_db = 20 * np.log10(np.asarray(gains, dtype=float))
     if frequencies.size < 3 or frequencies.shape != gains_db.shape or not np.all(np.isfinite(gains_db)):
         raise ValueError("transfer needs matching finite gains at three or more frequencies")
     if np.any(np.diff(frequencies) <= 0):
         raise ValueError("probe frequencies must increase")
+    peaking = float(max(0.0, gains_db.max()))
     below = np.nonzero(gains_db < -3.0)[0]
     if below.size == 0 or below[0] == 0:
-        raise ValueError("the -3 dB point lies outside the probed frequencies")
+        if not bounded:
+            raise ValueError("the -3 dB point lies outside the probed frequencies")
+        if below.size == 0:
+            return float(frequencies[-1]), peaking, 1
+        return float(frequencies[0]), peaking, -1
     i = below[0]
     f0, f1 = np.log(frequencies[i - 1]), np.log(frequencies[i])
     g0, g1 = gains_db[i - 1], gains_db[i]
     corner = np.exp(f0 + (-3.0 - g0) * (f1 - f0) / (g1 - g0))
-    return float(corner), float(max(0.0, gains_db.max()))
+    if bounded:
+        return float(corner), peaking, 0
+    return float(corner), peaking
 
 
 # TRACKING
@@ -564,17 +575,23 @@ def tdc_step_ps(parameters):
 
 
 def probe_figures(parameters, amplitude_ps, seeds, frequencies, fractions=FRACTIONS):
-    """Worst bandwidth (farthest outside or nearest a limit of 1 to 5 MHz) and peaking over the fractions."""
-    bandwidths, peakings = [], []
+    """Worst bandwidth (farthest outside or nearest a limit of 1 to 5 MHz) and peaking over the
+    fractions, and how many fractions put the -3 dB point outside the probes.
+
+    Such a fraction counts with the nearest probe frequency, a bound that lies
+    beyond the true bandwidth, so that a loop that no longer tracks the probe
+    still gives a figure."""
+    bandwidths, peakings, outside = [], [], 0
     for fraction in fractions:
         gains = np.abs(np.mean([transfer(parameters, fraction, amplitude_ps, frequencies, seed=seed)
                                 for seed in seeds], axis=0))
-        bandwidth, peaking = bandwidth_and_peaking(frequencies, gains)
+        bandwidth, peaking, side = bandwidth_and_peaking(frequencies, gains, bounded=True)
         bandwidths.append(bandwidth)
         peakings.append(peaking)
+        outside += side != 0
     bandwidths = np.array(bandwidths)
     worst = bandwidths[np.argmax(np.abs(np.log(bandwidths / np.sqrt(1e6 * 5e6))))]
-    return worst, max(peakings), bandwidths.min(), bandwidths.max()
+    return worst, max(peakings), bandwidths.min(), bandwidths.max(), outside
 
 
 def run(blocks, seeds=(1, 2, 3), parameters=None, fractions=FRACTIONS, jitter_fractions=JITTER_FRACTIONS):
@@ -605,16 +622,19 @@ def run(blocks, seeds=(1, 2, 3), parameters=None, fractions=FRACTIONS, jitter_fr
 
     # JITTER TRANSFER
     frequencies = probe_frequencies(8192)
-    bandwidth, peaking, low, high = probe_figures(p, 0.5, seeds, frequencies, fractions)
+    bandwidth, peaking, low, high, outside = probe_figures(p, 0.5, seeds, frequencies, fractions)
     figures["bandwidth_mhz"] = bandwidth / 1e6
     figures["bandwidth_low_mhz"] = low / 1e6
     figures["bandwidth_high_mhz"] = high / 1e6
+    figures["bandwidth_outside_probes"] = outside
     figures["peaking_db"] = peaking
-    bandwidth, peaking, _, _ = probe_figures(p, 1.0, seeds, frequencies, fractions)
+    bandwidth, peaking, _, _, outside = probe_figures(p, 1.0, seeds, frequencies, fractions)
     figures["probe_1ps_bandwidth_mhz"] = bandwidth / 1e6
+    figures["probe_1ps_outside_probes"] = outside
     figures["probe_1ps_peaking_db"] = peaking
-    bandwidth, peaking, _, _ = probe_figures(p, tdc_step_ps(p), seeds, frequencies, fractions)
+    bandwidth, peaking, _, _, outside = probe_figures(p, tdc_step_ps(p), seeds, frequencies, fractions)
     figures["probe_step_bandwidth_mhz"] = bandwidth / 1e6
+    figures["probe_step_outside_probes"] = outside
     figures["probe_step_peaking_db"] = peaking
 
     # TRACKING AND LOCK

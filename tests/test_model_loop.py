@@ -145,6 +145,21 @@ def test_transfer_reader_rejects_garbled_input():
         lm.bandwidth_and_peaking(frequencies, np.linspace(1, 0.1, 9))
 
 
+
+def test_bounded_reader_names_the_side_of_a_point_outside_the_probes():
+    frequencies = np.geomspace(2e5, 4e7, 10)
+    # a loop that no longer follows the probe: already -6 dB at the lowest probe
+    assert lm.bandwidth_and_peaking(frequencies, np.full(10, 0.5), bounded=True) == (2e5, 0.0, -1)
+    # a flat transfer: the -3 dB point lies above the highest probe
+    top, peaking, side = lm.bandwidth_and_peaking(frequencies, np.full(10, 1.2), bounded=True)
+    assert (top, side) == (pytest.approx(4e7), 1)
+    assert peaking == pytest.approx(20 * np.log10(1.2))
+    # inside the probes it reads as the strict reader does
+    gains = 1 / np.sqrt(1 + (frequencies / 3e6) ** 2)
+    corner, _, side = lm.bandwidth_and_peaking(frequencies, gains, bounded=True)
+    assert side == 0 and corner == pytest.approx(lm.bandwidth_and_peaking(frequencies, gains)[0])
+
+
 # BAND SEARCH
 def test_search_keeps_the_nearer_code_and_presets_from_its_count():
     p = dataclasses.replace(lm.LoopParameters(), f16_hz=lm.TARGET_HZ + 0.3 * 10.08e6, coarse_lock_code=36)

@@ -133,3 +133,32 @@ TDC sets the floor, and by the model and loop benches measuring the same
 blocks twice.
 
 Note that `signoff sim` empties its output folder on every call, so the three corners of the tuning bench must run in one call for benches/plot_tuning.py to find them together.
+
+## Shared runs and priority
+
+The model and loop benches measure the same blocks at a corner, and the tuning bench runs the
+same DCO decks at the lock code, so a signoff run used to simulate them two or three times. In
+the clean-clone CI run of commit 972a337 the model and loop benches each spent about 15 minutes
+on their own copy of the fit before anything else could start. Three changes followed.
+
+- A run that a bench marks as shared (every DCO run, the divider fit, the TDC thresholds and the
+  restart deck) is keyed by what ngspice reads: the deck's own lines, the kit's files by path and
+  section, the start-up file, the ngspice binary, and of the project's included files the lines
+  outside subcircuits and the subcircuits that the deck reaches. The first bench to ask runs it
+  under a file lock in build/spice-cache, and the others copy its folder and write `shared_from`
+  beside the copy. A failed run is never stored. A change to a cell that a deck does not reach
+  leaves its key alone, so a planted fault in one block reruns only the decks that hold it.
+- The lock code search starts from the corner's usual code and moves by the measured coarse step.
+  Its four runs (fine 16 with the tank's stress nodes, fine 0 and 32, and the next code at fine
+  16) are the tuning bench's own, and run side by side. The fine gain is taken over the whole
+  bank, (f32 - f0)/32, which read 0.6707, 0.7550 and 0.5752 MHz in the CI run's tuning bench
+  against 0.6707, 0.7550 and 0.5752 MHz from the old fit's (f24 - f8)/16 at tt, ss and ff, so
+  no model figure moves.
+- Runs that nothing waits for (the TDC thresholds, the restart deck, the phase noise and every
+  tuning run) start at nice 10, so that the settling run and the fit it waits for keep their
+  cores when the machine is full.
+
+In a standalone pair of `signoff sim ... model` and `... loop` runs at tt (commit a2fd083, the
+tuning bench beside them), the loop bench's settling run started 4.4 minutes after the start,
+against 14.9 minutes in the CI run, and the model bench took five of its seven block runs from the
+loop bench's.

@@ -32,6 +32,7 @@ ngspice's devices are silent in transient, so every random figure below is an es
 | bandwidth_low_mhz, bandwidth_high_mhz | the smallest and largest -3 dB point over the fractions |
 | probe_1ps_bandwidth_mhz, probe_1ps_peaking_db | the same sweep at 1 ps |
 | probe_step_bandwidth_mhz, probe_step_peaking_db | the same sweep at one TDC step, (θ7 - θ0)/7, for the datasheet |
+| bandwidth_outside_probes, probe_1ps_outside_probes, probe_step_outside_probes | fractions whose -3 dB point lies outside 0.2 to 40 MHz. Such a fraction counts with the nearest probe frequency, a bound beyond the true bandwidth (below 0.2 MHz when the loop no longer follows the probe), so that a broken loop still fails the row instead of stopping the bench. |
 | max_track_step_mhz | the largest DCO frequency step, of either sign at every fraction, that track follows from lock with no slip past T/2, no loss of lock and abs(code) <= 1 over the last 64 of 3000 cycles. Found by bisection from 0 to 40 MHz in 12 steps. |
 | lock_us, lock_failures | the lock sequence from reset release with the target moved across one coarse step in tenths, 20 window phases each, the first two with the restart error at full size of each sign and the rest drawn within it. lock_us is the slowest, and a failure is a sequence with no lock, a second search, a slip, a loss in the 512 cycles after lock or a fine count outside 4 to 28. |
 | budget_*_ps | a linear budget by source, as a cross-check: the modulator's residue T·Kf/(f0·√12), one proportional step of the bang-bang limit cycle, the DCO's noise high-passed at bandwidth_low_mhz, and their root sum of squares |

@@ -73,3 +73,11 @@ Seen in the clean-clone CI run of commit 972a337 (loop bench at ss, schematic): 
 Cause: not traced to a node. The run used a 400 ps step limit at reltol 1e-3. The TDC bench met the same stop (at the start line's first node) on one mismatch sample with a 400 ps limit, and ran it through at 50 ps.
 
 Fix: the settling run takes the TDC bench's 50 ps step limit, and the loop bench's time limit is raised to 110 minutes for the extra points. A standalone rerun of the settling run at ss with the 50 ps limit (`BOMRELL_CORNER=ss python3 benches/loop.py --bench loop --fit FIT --settle-only` on the CI run's fit, schematic) ran through: settle_cycles 55, model_error_settling_pct 2.54, 37.9 minutes. The ten transistor cycles at ss and a whole CI run with the new limit have not been run yet.
+
+## Model against the ten transistor cycles at ff: 25.8%
+
+Seen in the clean-clone CI run of commit 972a337 (loop bench at ff, schematic): model_error_cycles_pct 25.82 against the limit of 20 (16.26 at tt). Reading the run's own data again (`loop.reread_cycles` on the run's folder, and the model started from the same state) gives the model's errors 11.3, 10.3, 5.9, 2.6, -1.9, -4.0, -6.2 ps after the step against the transistors' 11.4, 9.3, 5.1, 0.6, -2.7, -5.9, -9.1 ps. The transistor loop pulls back harder, and the largest difference (2.9 ps at the last cycle) is 26% of the 11.3 ps peak.
+
+Cause (found by reading the codes, not yet confirmed by a run): the TDC in the transistor loop reads as if its thresholds were lower than those of the TDC bench, by about 3 to 5 ps at ff and 5 to 7 ps at tt. At ff it gave +1 at -2.7 ps, where threshold 3 of the TDC bench sits at +0.78 ps, and +5 at 9.3 ps, below threshold 5 at 11.28 ps. At tt it gave +5 at 7.6 ps (threshold 5 at 12.26 ps) and +7 at 13.6 ps (threshold 6 at 19.39 ps). At tt the same kind of offset gives 16.3%, inside the limit, against a larger peak (17.6 ps). The TDC bench drives both inputs through one inv_2 with 3 fF of wire, while in the loop the start comes from the bench's inv_4 and the stop straight from the TSPC /8 output, whose slower edge delays the stop line's first stage. The model takes the TDC bench's thresholds, so it sees smaller codes than the transistors after the step.
+
+Fix: not made yet (model_agreement stays at attempt 1). Either the TDC thresholds that the model and loop benches use are measured with the TDC driven as in the loop, or matched buffers are placed in front of the TDC's two inputs inside the IP and the TDC bench drives through the same buffers.
