@@ -33,8 +33,8 @@ GATE_KICKS = 6
 SPACING_CYCLES = 5
 SKIP_CYCLES = 3
 # the kicks wait past the recovery of the closed coarse switches' nodes after the start-up, which
-# lasts until about 25 ns at ff
-FIRST_KICK_NS = 20.0
+# lasts until about 25 ns at ff; at 20 ns coarse 52 at ss still drifted 391 kHz over the kicks
+FIRST_KICK_NS = 30.0
 LEAD_NS = 1.5
 DRAIN_HARMONICS = 4
 GATE_HARMONICS = 2

@@ -30,8 +30,8 @@ First review
        held code equals Ki in LSBs, at both settings. The model bench's
        peaking at every corner from the RTL's parameters, checked against the
        RTL by ``tests/test_model_rtl.py``. The logic bench's ramp of 2 units
-       after lock (a listed miss at a ramp of 2 units in 2000 cycles with the
-       track gains that the bandwidth row needs; met over 20000 cycles).
+       after lock, over 2000 and over 20000 cycles (both met since the run
+       boost of the track integrator, doc/logic.md).
    * - R2
      - In lock the TDC acts as a sign detector, so linear bandwidth and
        jitter figures were wrong.
@@ -114,9 +114,13 @@ worked through the plan again before the parts that carry them were built.
      - Take each transition's shift from the simulated bit weights, carries
        included, and use the acquire gains during a handover.
      - Built with one shift for every transition, the acquire gains for 16
-       cycles after a handover and a re-arm after 64 quiet cycles. The logic
-       bench's case that drifts through the 31/32 carry with weights off by
-       0.1 LSB loses lock, a listed miss; open item ``handover_carry``.
+       cycles after a handover, a re-arm after 64 quiet cycles, thresholds of
+       2 and 30 for a step against the last one, and the run boost while a
+       handover settles. The logic bench's case that drifts through the 31/32
+       carry with weights off by 0.1 LSB keeps lock through two handovers
+       (worst error 367 ps while it settles), and loses it at 0.15 LSB. Each
+       transition's own shift from the simulated weights is not built; open
+       item ``handover_carry``.
    * - 2
      - A 256-cycle first window resolves 15.6 MHz a count, so 23% of start
        phases clear bit 5 for a code 12 MHz fast, and the search ends out of

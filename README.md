@@ -37,7 +37,8 @@ figures that the same bench measures on the schematic at that corner. Each row
 names its bench. The tuning, divider and restart figures are from `signoff sim
 signoff/bomrell.toml BENCH --corner tt,ss,ff` runs recorded in the notes named
 beside them; every other figure is from the `signoff run` of a clean-clone
-`.ci/run` on commit 972a337, which took 85 minutes of wall time on 8 cores.
+`.ci/run` on commit a405671, which took 74 minutes of wall time and 525 minutes
+of CPU on 8 cores (doc/cpu_budget.md).
 The spur, the start-up mode, the phase spread and the duty-cycle corrector are
 not built yet, so their rows are open (see signoff/pending).
 
@@ -54,13 +55,13 @@ not built yet, so their rows are open (see signoff/pending).
 | divider_margin (wrong counts at 1.05 times the top frequency) | 0 | 0 | 0 | 0 | schematic, divider (doc/divider.md) |
 | restart_edge (ps, project row) | <= 500 | 240 | 368 | 388 | schematic, restart |
 | jitter (ps rms, 10 kHz to 100 MHz) | <= 1.5 (stretch 1.3) | 0.70 | 0.79 | 0.60 | model, model (doc/model.md) |
-| bandwidth (MHz) | 1 to 5 | 1.78 | 3.25 | 1.70 | model, model |
-| peaking (dB) | <= 1.5 | 0.60 | 0.38 | 0.61 | model, model |
-| lock_time (us) | <= 100 | 81.0 | 80.8 | 82.0 | model, model |
-| model_agreement (%) | <= 20 | 16.3 | no figure (open) | 25.8 (open) | model against schematic, loop (doc/loop.md) |
-| lock_typical, lock_corners (faults) | 0 | 0 | no figure (see below) | 0 | schematic, loop |
+| bandwidth (MHz) | 1 to 5 | 1.78 | 3.26 | 1.71 | model, model |
+| peaking (dB) | <= 1.5 | 0.59 | 0.40 | 0.61 | model, model |
+| lock_time (us) | <= 100 | 80.5 | 80.8 | 82.1 | model, model |
+| model_agreement (%) | <= 20 | 16.3 | 19.5 | 25.8 (open) | model against schematic, loop (doc/loop.md) |
+| lock_typical, lock_corners (faults) | 0 | 0 | 0 | 0 | schematic, loop |
 | power (mW, all analog blocks and the pin load) | <= 90 (stretch 60) | 24.14 | | | schematic, loop |
-| logic_bench (failures) | 0 | 2 | | | RTL with real-number models, logic (doc/logic_bench.md) |
+| logic_bench (failures) | 0 | 0 | | | RTL with real-number models, logic (doc/logic_bench.md) |
 | logic_reset (unknown outputs) | 0 | 0 | | | RTL, logic |
 
 The jitter is the worst over the fraction of the lock point's fine code and
@@ -68,23 +69,22 @@ three seeds. Its random part (0.34 ps at tt) is an estimate from the DCO's phase
 noise, which is itself estimated from simulated impulse sensitivities and
 device noise (doc/phase_noise.md: -124.7 dBc/Hz at 1 MHz at tt, schematic); its
 deterministic part (0.67 ps at tt) is the limit cycle of the noiseless run. The
-logic bench's two misses (a handover across the 31/32 carry with bit weights
-off by 0.1 LSB, and a ramp of 2 fine units in 2000 cycles) are listed in
-signoff/pending with their analysis.
+logic bench passes all 149 of its cases since the run boost of the track
+integrator and the reverse handover thresholds (doc/logic.md); the handover
+case keeps lock with bit weights off by 0.1 LSB and loses it at 0.15 LSB.
 
 The loop bench fits a behavioural DCO and divider to transistor runs at the
 corner and runs the settling run with them around the transistor TDC and the
 RTL in d_cosim, from a phase error of about 40 ps with the DCO 1 MHz slow. It
-settled 91 (tt) and 86 (ff) comparisons after the loop enable and held
+settled 91 (tt), 49 (ss) and 87 (ff) comparisons after the loop enable and held
 abs(code) <= 1 to the end of 200. The ten reference cycles with every analog
 block on transistors started in lock, took a 20 ps phase step and pulled it
-back with a correction of 0.92 (tt) and 0.94 (ff) of its expected size, with
-32 DCO cycles in every div_clk period. At ss the settling run stopped on
-"Timestep too small" at 1.04 us with a 400 ps step limit, so the bench gave no
-figure there and lock_corners was not met in that run. The run now uses the TDC
-bench's 50 ps limit (doc/failures/loop.md). A standalone rerun of the settling
-run at ss with it settled 55 comparisons after the enable and held to the end;
-the ten cycles at ss and a whole CI run with the new limit were not run.
+back with a correction of 0.92 (tt), 0.97 (ss) and 0.94 (ff) of its expected
+size, with 32 DCO cycles in every div_clk period. The model follows the
+settling run within 5.7%, 3.4% and 6.1%, and the ten cycles within 16.3%, 19.5%
+and 25.8%. At ff the transistor TDC reads a few picoseconds below the TDC
+bench's thresholds that the model takes (doc/failures/loop.md), so
+model_agreement stays open there.
 
 ## Sign-off
 

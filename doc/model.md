@@ -125,6 +125,17 @@ from simulated impulse sensitivities and device noise. With the measured phase
 noise (about -125 dBc/Hz at 1 MHz) the peaking stays under 0.7 dB, unlike the
 quiet-curve runs above.
 
+## Planted circuit fault
+
+tests/faults/fine_bus_stuck.patch ties the gate drivers of fine units 8 to 31 to vss, as a
+stuck-at-0 on the upper part of the fine code bus would, so those switches never open and only
+eight units tune. signoff applies it to a copy and reruns the bandwidth row at every corner. In
+the fault check of the clean-clone CI run of commit a405671 the fit read a fine gain of 0.1666
+MHz at tt and 0.1444 MHz at ff (a quarter of the bank's), and the model's bandwidth fell to 0.89
+and 0.83 MHz, below the row's 1 MHz, with no lock in the band-search sweep (lock_us has no value).
+At ss the bench stopped on the phase-noise run's drift check (doc/failures/model.md), which the
+later start of the kicks removes.
+
 ## Interface for the loop bench
 
 | Function | Arguments | Returns |

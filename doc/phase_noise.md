@@ -8,7 +8,7 @@ We follow the impulse sensitivity function (ISF) method of the RF course text ("
 
 ### Impulse sensitivity
 
-One transient of the whole DCO deck of benches/dco_sim.py (bias block, codes through 1 kΩ, cml_div2 on tap 0 and outbuf on tap 2) runs at the corner's lock code with fine 16, with the trap method at 200 steps a cycle. The kicks start at 20 ns. The run checks the project's settling rule for DCO runs before them, that is the swing risen more than five bias time constants earlier (read from the run's own AC run of vbp) and settled to 2%. The later start waits out the recovery of the closed coarse switches' nodes after the start-up. The phase fit's drift over the kicks must stay within the project's drift bound (50 kHz in 3 ns) taken as a rate, else the run fails.
+One transient of the whole DCO deck of benches/dco_sim.py (bias block, codes through 1 kΩ, cml_div2 on tap 0 and outbuf on tap 2) runs at the corner's lock code with fine 16, with the trap method at 200 steps a cycle. The kicks start at 30 ns. The run checks the project's settling rule for DCO runs before them, that is the swing risen more than five bias time constants earlier (read from the run's own AC run of vbp) and settled to 2%. The later start waits out the recovery of the closed coarse switches' nodes after the start-up. The phase fit's drift over the kicks must stay within the project's drift bound (50 kHz in 3 ns) taken as a rate, else the run fails.
 
 - 12 kicks of 100 fC into drain node d0p, five cycles and a twelfth apart, so that they sweep one cycle.
 - 6 kicks of 100 fC into gate node g1n of core 1, away from the taps.

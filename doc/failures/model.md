@@ -31,3 +31,11 @@ Seen in runs of the 0.5 ps probe at tt with the phase-noise curve moved to -105 
 Cause: the transfer was read from the DCO's phase without its own noise. In band the loop cancels that noise, so the phase without it holds the loop's whole correction, which is large at low frequency (about 0.04 ps a 15 kHz bin at 1 MHz for -105 dBc/Hz, against the probe's 0.35 ps rms). Averaging the magnitudes over the seeds then biased every point upwards.
 
 Fix: the transfer is read from the DCO's whole phase, noise included, and averaged over the seeds as a complex gain before its magnitude is taken. The same runs then read 0.7, 1.0 and 1.8 dB at -105, -115 and -125 dBc/Hz at tt, and the RTL's gains read 1.03, 1.27 and 0.88 dB at tt, ss and ff. The 1.8 dB at -125 dBc/Hz is not a bias but the quiet DCO's own behaviour, which the loop model note describes.
+
+## Model bench stopped by the phase-noise drift check under the circuit fault
+
+Seen in the fault check of the clean-clone CI run of commit a405671: with the fine code bus stuck (tests/faults/fine_bus_stuck.patch) the model bench gave bandwidths of 0.89 MHz at tt and 0.83 MHz at ff, but stopped at ss on "the frequency drifts -391 kHz over the kicks", so signoff counted an error there and no catch. A second fault tried in its place (every fine unit's MIM at a quarter of its area) stopped the same way at ss (-393 kHz, coarse 49), while the clean run at the lock code 51 drifted +45 kHz. The bound is 377 kHz over the 22.6 ns of kicks.
+
+Cause (inferred from the runs below, not traced to a node): the kicks started at 20 ns, before the DCO had settled at every code. The start waits for the recovery of the closed coarse switches' nodes after the start-up, and codes 49 and 52 at ss close other bank bits than 51. The clean runs sat close to the bound as well (-272 kHz at tt and -325 kHz at ff, 72% and 86% of it).
+
+Fix: the kicks start at 30 ns. Standalone runs of `phase_noise.measure` with the later start gave -185, +53 and -324 kHz at tt, ss and ff on the clean DCO, and -244 kHz for the stuck bus at ss (coarse 52). The total at 1 MHz moved from -124.7, -126.3 and -126.8 dBc/Hz to -124.72, -126.26 and -126.79 dBc/Hz, within the note's own rounding. The kicked run takes about a quarter longer (662 s at tt on a partly loaded machine). The drift at ff is not the banks' (it is the same at both starts) and stays at 86% of the bound; the start-up bench is to find its source (open item dco_bank_recovery).
