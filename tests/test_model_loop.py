@@ -224,15 +224,22 @@ def test_run_boost_holds_a_two_unit_ramp_within_one_code():
     assert ramp_codes(dataclasses.replace(p, boost_shift=0))[0] >= 5
 
 
+def integrator_steps(logic, code, count):
+    """The integrator's step at each of count edges of one code, and the P term's at each."""
+    steps, proportional = [], []
+    for _ in range(count):
+        before = logic.integrator
+        logic.edge(code)
+        steps.append(logic.integrator - before)
+        proportional.append(logic.word - before)
+    return steps, proportional
+
+
 def test_run_boost_shifts_the_integrator_step_only():
     p = lm.LoopParameters()
     logic = lm.LoopLogic(p, 16 << 12, track=True, lock=True)
-    steps = []
-    for _ in range(36):
-        before = logic.integrator
-        logic.edge(1)
-        steps.append(logic.integrator - before)
-        assert logic.word - before == p.kp_track
+    steps, proportional = integrator_steps(logic, 1, 36)
+    assert proportional == [p.kp_track] * 36
     assert steps == [1] * 31 + [8] * 5
     before = logic.integrator
     logic.edge(-1)
@@ -264,9 +271,5 @@ def test_reverse_thresholds(first_units, first_code, second_units, expected):
 def test_run_boost_leaves_larger_codes_alone_outside_a_step():
     p = lm.LoopParameters()
     logic = lm.LoopLogic(p, 16 << 12, track=True, lock=True)
-    steps = []
-    for _ in range(40):
-        before = logic.integrator
-        logic.edge(3)
-        steps.append(logic.integrator - before)
+    steps, _ = integrator_steps(logic, 3, 40)
     assert steps == [3 * p.ki_track] * 40
