@@ -137,8 +137,9 @@ wall time and 525 minutes of user CPU on 8 cores: 60 minutes for the rows, 14
 for the two faults, and 2 for the unit and RTL tests. The table gives each bench's
 start and end in minutes from the start of the rows, read from its run folder,
 and the CPU minutes that the command benches print (their own ngspice runs only,
-so a run that a bench copies from another counts where it ran). The TDC,
-restart and outbuf benches are signoff's own decks and print no CPU time.
+so a run that a bench copies from another counts where it ran). The TDC and
+restart benches are signoff's own decks and print no CPU time, and the outbuf bench
+did not run, because no row uses it.
 
 | Bench | Corner | Start | End | CPU minutes |
 |---|---|---|---|---|
