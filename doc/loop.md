@@ -11,14 +11,16 @@ transistors for the whole acquisition would take several hours a corner.
 
 ## Block figures
 
-Both benches measure the blocks at the corner. Up to three ngspice runs go at
-once (`--threads`, or BOMRELL_THREADS), two on the DCO and divider fit and one
-on the other decks.
+Both benches measure the blocks at the corner. Up to five ngspice runs go at
+once (`--threads`, or BOMRELL_THREADS), four on the DCO and divider fit and one
+on the other decks. The DCO, divider, TDC and restart runs are shared: when the
+model and loop benches (or the tuning bench) ask for the same deck on the same
+cells in one build, it runs once and the others copy its folder
+(doc/cpu_budget.md).
 
 | Run | Result | Bench |
 |---|---|---|
-| DCO at fine 16 on coarse 0 and 63, then on the code nearest 4.0 GHz (at most four tries) | lock coarse code, frequency at fine 16 | both |
-| DCO at fine 8 and 24 on that code, and at fine 16 on the next code | fine gain, coarse step | both |
+| DCO at fine 16 (with the tank's stress nodes), 0 and 32 on the corner's usual lock code, and at fine 16 on the next code, side by side; again on a code moved by the measured coarse step until fine 16 is within half a step of 4.0 GHz (at most four rounds) | lock coarse code, frequency at fine 16, fine gain (f32 - f0)/32, coarse step | both |
 | divider chain (CML /2, TSPC /2, TSPC /8, loaded by the TDC) from a 4.0 GHz drive | divider delay and count | both |
 | benches/tdc.sp at the corner | the eight TDC thresholds | both |
 | benches/restart.sp at the corner | the first div_clk edge after the restart | model |
