@@ -37,8 +37,8 @@ figures that the same bench measures on the schematic at that corner. Each row
 names its bench. The tuning, divider and restart figures are from `signoff sim
 signoff/bomrell.toml BENCH --corner tt,ss,ff` runs recorded in the notes named
 beside them; every other figure is from the `signoff run` of a clean-clone
-`.ci/run` on commit a405671, which took 74 minutes of wall time and 525 minutes
-of CPU on 8 cores (doc/cpu_budget.md).
+`.ci/run` on commit c617645, which took 64.5 minutes of wall time and 457
+minutes of CPU on 8 cores (doc/cpu_budget.md).
 The spur, the start-up mode, the phase spread and the duty-cycle corrector are
 not built yet, so their rows are open (see signoff/pending).
 
@@ -55,8 +55,8 @@ not built yet, so their rows are open (see signoff/pending).
 | divider_margin (wrong counts at 1.05 times the top frequency) | 0 | 0 | 0 | 0 | schematic, divider (doc/divider.md) |
 | restart_edge (ps, project row) | <= 500 | 240 | 368 | 388 | schematic, restart |
 | jitter (ps rms, 10 kHz to 100 MHz) | <= 1.5 (stretch 1.3) | 0.70 | 0.79 | 0.60 | model, model (doc/model.md) |
-| bandwidth (MHz) | 1 to 5 | 1.78 | 3.26 | 1.71 | model, model |
-| peaking (dB) | <= 1.5 | 0.59 | 0.40 | 0.61 | model, model |
+| bandwidth (MHz) | 1 to 5 | 1.78 | 3.26 | 1.73 | model, model |
+| peaking (dB) | <= 1.5 | 0.65 | 0.40 | 0.61 | model, model |
 | lock_time (us) | <= 100 | 80.5 | 80.8 | 82.1 | model, model |
 | model_agreement (%) | <= 20 | 16.3 | 19.5 | 25.8 (open) | model against schematic, loop (doc/loop.md) |
 | lock_typical, lock_corners (faults) | 0 | 0 | 0 | 0 | schematic, loop |

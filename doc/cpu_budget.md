@@ -129,49 +129,56 @@ The clean-clone `.ci/run` of commit 972a337 took 85 minutes of wall time and
 fault check's rerun of the logic bench took 12 minutes. Under that load the DCO
 fit alone took 15 minutes a corner against 5 on a quiet machine.
 
-## The CI run of commit a405671
+## The CI runs of commits a405671 and c617645
 
 With the shared runs, the lower priority and the logic bench split over four
 Icarus processes, the clean-clone `.ci/run` of commit a405671 took 74 minutes of
-wall time and 525 minutes of user CPU on 8 cores: 60 minutes for the rows, 14
-for the two faults, and 2 for the unit and RTL tests. The table gives each bench's
-start and end in minutes from the start of the rows, read from its run folder,
-and the CPU minutes that the command benches print (their own ngspice runs only,
-so a run that a bench copies from another counts where it ran). The TDC and
-restart benches are signoff's own decks and print no CPU time, and the outbuf bench
-did not run, because no row uses it.
+wall time and 525 minutes of user CPU on 8 cores, and ended in SIGNOFF FAIL
+because the circuit fault's model bench stopped at ss (doc/failures/model.md).
+With that mended, the run of commit c617645 took 64.5 minutes and 457 CPU
+minutes and ended in SIGNOFF OPEN: 2 minutes for the unit and RTL tests, 52 for
+the rows and 12 for the two faults. The table gives each bench's start and end
+in the run of c617645, in minutes from the start of the rows, read from its run
+folder, and the CPU minutes that the command benches print (their own ngspice
+runs only, so a run that a bench copies from another counts where it ran). The
+TDC and restart benches are signoff's own decks and print no CPU time, and the
+outbuf bench did not run, because no row uses it.
 
 | Bench | Corner | Start | End | CPU minutes |
 |---|---|---|---|---|
-| loop | tt, ss, ff | 0 | 46.9, 43.7, 47.9 | 84.2, 75.2, 89.6 |
-| model | tt, ss, ff | 0 | 36.7, 36.4, 36.9 | 13.0, 12.8, 13.9 |
-| tuning | tt, ss | 0 | 40.8, 40.1 | 14.8, 14.1 |
-| tuning | ff | 36.5 | 50.5 | 13.3 |
-| tdc | tt, ss, ff | 36.7 to 40.1 | 44.0 to 47.4 | |
-| tdc | 10 samples at tt | 40.8 to 50.6 | 48.0 to 59.1 | |
-| divider | tt, ss, ff | 51.3 to 53.5 | 53.5 to 56.7 | 2.4, 2.2, 2.4 |
-| logic | | 53.7 | 58.2 | |
-| restart | tt, ss, ff | 54.8 to 56.7 | 58.2 to 59.5 | |
+| loop | tt, ss, ff | 0 | 41.6, 37.4, 41.9 | 77.0, 68.4, 82.6 |
+| model | tt, ss, ff | 0 | 34.2, 34.2, 34.4 | 12.7, 12.6, 12.8 |
+| tuning | tt, ss | 0 | 37.2, 35.8 | 12.8, 12.0 |
+| tuning | ff | 34.2 | 46.7 | 11.8 |
+| tdc | tt, ss, ff | 34.2 to 35.8 | 39.4 to 41.3 | |
+| tdc | 10 samples at tt | 37.2 to 45.3 | 42.8 to 51.7 | |
+| divider | tt, ss, ff | 45.6 to 47.1 | 47.6 to 49.2 | 2.0, 1.5, 1.8 |
+| logic | | 47.6 | 50.7 | |
+| restart | tt, ss, ff | 47.6 to 48.4 | 50.0 to 50.7 | |
 
-- The loop bench's settling run started 2.5 minutes into the run and took 41 to
-  45 minutes at the three corners, against 37.5 on a quiet machine. It sets the
-  floor of the rows, and the ten transistor cycles with their probe (about 30
-  CPU minutes a corner) run beside it.
+- The loop bench's settling run started about 3 minutes into the run and took
+  34.5 to 39 minutes at the three corners, against 37.5 on a quiet machine. It
+  sets the floor of the rows, and the ten transistor cycles with their probe
+  (about 30 CPU minutes a corner) run beside it.
 - signoff runs at most eight benches at once, and it starts them in the order of
   the locked rows. The loop, model and tuning benches hold all eight places for
-  the first 36 minutes, so the TDC bench and its ten mismatch samples (about 7
+  the first 34 minutes, so the TDC bench and its ten mismatch samples (about 6
   minutes each) only start then, and they set the last ten minutes.
 - The faults run after the rows. The circuit fault reruns the model bench at
-  three corners on a changed DCO, so its DCO runs and its phase noise (9 minutes)
-  run again, while its TDC, divider and restart runs are copied from the rows'.
+  three corners on a changed DCO, so its DCO runs and its phase noise (about 10
+  minutes) run again, while its TDC, divider and restart runs are copied from
+  the rows'.
 
-The aim of 45 minutes is not met. The whole run used 525 CPU minutes,
-which is 66 minutes of 8 busy cores, and the three settling runs (about 130 CPU
-minutes) cannot start before the fit. Next in line are the probe of the ten
-cycles (about 5 minutes a corner, which a stop and resume of one run would
-save) and the TDC bench's nominal runs (the same deck as the fit's). The
-phase-noise run now starts its kicks at 30 ns instead of 20 (doc/failures/model.md), which
-adds about a quarter to it and to the fault check's model bench.
+The aim of 45 minutes is not met. The run used 457 CPU minutes, which is 57
+minutes of 8 busy cores, and the three settling runs (about 110 CPU minutes)
+cannot start before the fit. Next in line are the probe of the ten cycles
+(about 5 minutes a corner, which a stop and resume of one run would save) and
+the TDC bench's nominal runs (the same deck as the fit's). The phase-noise run
+now starts its kicks at 30 ns instead of 20 (doc/failures/model.md), which adds
+about a quarter to it and to the fault check's model bench. With the later kicks
+the model's figures at tt moved from 0.700 to 0.697 ps of jitter and from 0.59
+to 0.65 dB of peaking, the largest change, because the probe runs carry the DCO's
+noise.
 
 Note that `signoff sim` empties its output folder on every call, so the three corners of the tuning bench must run in one call for benches/plot_tuning.py to find them together.
 

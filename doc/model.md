@@ -106,19 +106,25 @@ The model bench (`benches/loop.py --bench model`) measures the blocks on the
 schematic at the corner (the DCO's fine unit and coarse step from the fit, the
 TDC thresholds from the threshold deck, the divider's delay and restart error,
 and the phase noise from benches/phase_noise.py) and runs the model on them.
-From the `signoff run` of a clean-clone `.ci/run` on commit 972a337 (model on
+From the `signoff run` of a clean-clone `.ci/run` on commit c617645 (model on
 schematic block figures):
 
 | Figure | Limit | tt | ss | ff |
 |---|---|---|---|---|
 | jitter_ps | <= 1.5 (stretch 1.3) | 0.70 | 0.79 | 0.60 |
-| jitter_deterministic_ps, jitter_random_ps | | 0.67, 0.34 | 0.75, 0.39 | 0.57, 0.29 |
-| bandwidth_mhz | 1 to 5 | 1.78 | 3.25 | 1.70 |
-| peaking_db | <= 1.5 | 0.60 | 0.38 | 0.61 |
-| probe_step_bandwidth_mhz, peaking_db | | 0.35, 0.41 | 0.30, 0.36 | 0.39, 0.41 |
-| max_track_step_mhz | | 3.62 | 4.07 | 3.12 |
-| lock_us | <= 100 | 81.0 | 80.8 | 82.0 |
-| CPU minutes of the bench | | 27.7 | 26.9 | 28.1 |
+| jitter_deterministic_ps, jitter_random_ps | | 0.67, 0.33 | 0.75, 0.39 | 0.57, 0.29 |
+| bandwidth_mhz | 1 to 5 | 1.78 | 3.26 | 1.73 |
+| peaking_db | <= 1.5 | 0.65 | 0.40 | 0.61 |
+| probe_1ps_bandwidth_mhz, peaking_db | | 1.52, 0.35 | 1.71, 0.80 | 1.28, 0.37 |
+| probe_step_bandwidth_mhz, peaking_db | | 0.52, 1.45 | 0.46, 1.19 | 0.56, 2.37 |
+| max_track_step_mhz | | 3.62 | 4.09 | 3.12 |
+| lock_us | <= 100 | 80.5 | 80.8 | 82.1 |
+| CPU minutes of the bench | | 12.7 | 12.6 | 12.8 |
+
+The bench's CPU time fell from about 28 minutes in the run of commit 972a337,
+because its fit is now shared with the loop and tuning benches. The run boost
+of the track integrator (doc/logic.md) raised the peaking for a probe of one
+TDC step from about 0.4 dB to the figures above (doc/logic_bench.md).
 
 The random part is an estimate from the DCO's phase noise, itself estimated
 from simulated impulse sensitivities and device noise. With the measured phase
@@ -130,11 +136,12 @@ quiet-curve runs above.
 tests/faults/fine_bus_stuck.patch ties the gate drivers of fine units 8 to 31 to vss, as a
 stuck-at-0 on the upper part of the fine code bus would, so those switches never open and only
 eight units tune. signoff applies it to a copy and reruns the bandwidth row at every corner. In
-the fault check of the clean-clone CI run of commit a405671 the fit read a fine gain of 0.1666
-MHz at tt and 0.1444 MHz at ff (a quarter of the bank's), and the model's bandwidth fell to 0.89
-and 0.83 MHz, below the row's 1 MHz, with no lock in the band-search sweep (lock_us has no value).
-At ss the bench stopped on the phase-noise run's drift check (doc/failures/model.md), which the
-later start of the kicks removes.
+the fault check of the clean-clone CI run of commit c617645 the fit read a fine gain of 0.1666,
+0.1889 and 0.1444 MHz at tt, ss and ff (a quarter of the bank's), and the model's bandwidth fell
+to 0.89, 0.95 and 0.83 MHz, below the row's 1 MHz, with no lock in the band-search sweep
+(lock_us has no value). In the run of commit a405671 the bench had stopped at ss on the
+phase-noise run's drift check (doc/failures/model.md), which the later start of the kicks
+removed.
 
 ## Interface for the loop bench
 
