@@ -321,9 +321,14 @@ held is below, with the repair made.
      - CI took over an hour with a third of the benches.
      - serious
      - The loop and model rows first; a bisecting TDC deck (6 minutes a run
-       against 8 to 14); the settling run at the default tolerance. The
-       settling run with the transistor TDC still takes about 40 minutes a
-       corner, so CI stays above its aim (see the CPU budget).
+       against 8 to 14); the settling run at the default tolerance; block
+       runs shared between the model, loop and tuning benches; the lock code
+       searched from the usual one in one round of four runs; runs that
+       nothing waits for at a lower priority; the logic bench in four Icarus
+       processes. CI went from 85 to 64.5 minutes on 8 cores, still above its
+       aim, because the settling run with the transistor TDC takes 35 to 39
+       minutes a corner and the circuit fault reruns the model bench after
+       the rows (see the CPU budget).
      - The CI run's wall time and the CPU budget note.
    * - L7
      - The divider and buffer benches drove 0.3 V against a 0.74 V tap swing,
