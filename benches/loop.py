@@ -663,8 +663,7 @@ def main():
     else:
         loop_bench(args.plot, args.threads, args.fit, args.settle_only, args.settle_options, args.reread,
                    args.cycles_only, args.settle_max_step)
-    children = os.times()
-    print(f"cpu_minutes = {(children.children_user + children.children_system) / 60:.1f}")
+    spicerun.print_cpu_minutes()
     progress(f"{args.bench} bench done")
 
 

@@ -95,11 +95,10 @@ def write_spiceinit(folder):
 
 # SHARED RUNS
 # The model, loop and tuning benches measure some of the same blocks at a
-# corner with the same decks. A run marked shared is keyed by everything that
-# ngspice reads (the deck, the contents of every file it includes, the start-up
-# file and the ngspice binary), and a second bench that asks for the same key
-# gets a copy of the first one's folder instead of running it again. A run
-# that fails is never stored, so its twin runs and fails on its own.
+# corner with the same decks. A run marked shared is keyed by what ngspice
+# reads for it (run_key), and a second bench that asks for the same key gets a
+# copy of the first one's folder instead of running it again. A run that fails
+# is never stored, so its twin runs and fails on its own.
 
 CACHE = ROOT / "build" / "spice-cache"
 
@@ -134,23 +133,24 @@ def split_subcircuits(lines):
 
 
 def instantiated(lines):
-    """Names of the subcircuits that the X lines among lines call."""
+    """Every word of the X lines among lines that could name a subcircuit.
+
+    Node names come along too; they only make the key reach more cells than
+    the deck uses, never fewer."""
     names = set()
     for line in lines:
-        words = [word for word in line.split() if "=" not in word]
-        if len(words) >= 2 and words[0][0] in "xX":
-            names.add(words[-1].lower())
+        words = line.split()
+        if words and words[0][0] in "xX":
+            names.update(word.lower() for word in words[1:] if "=" not in word)
     return names
 
 
-def run_key(deck_text, folder):
-    """A digest of what ngspice reads for the deck: its own lines, the kit's files by path and
-    section, and of the project's included files their lines outside subcircuits and the
-    subcircuits that the deck reaches, so that a change in a cell that a deck does not use
-    leaves its key alone."""
-    digest = hashlib.sha256()
-    blocks, own = {}, []
-    for line in logical_lines(deck_text.splitlines()):
+def read_lines(lines, blocks, own, depth=0):
+    """Sorts a deck's lines into own lines and subcircuit blocks, reading the project's included
+    files (and theirs) in place of their paths; the kit's files count by path and section."""
+    if depth > 8:
+        raise SimulationError("included files nest more than eight deep")
+    for line in logical_lines(lines):
         words = line.split()
         if len(words) >= 2 and words[0].lower() in (".include", ".lib"):
             path = Path(words[1])
@@ -162,10 +162,18 @@ def run_key(deck_text, folder):
             found, outside = split_subcircuits(path.read_text(errors="replace").splitlines())
             blocks.update(found)
             own.append(f"{words[0]} {' '.join(words[2:])}")
-            own.extend(outside)
+            read_lines(outside, blocks, own, depth + 1)
         else:
             own.append(line)
 
+
+def run_key(deck_text, folder):
+    """A digest of what ngspice reads for the deck: its own lines, the kit's files by path and
+    section, and of the project's included files their lines outside subcircuits and the
+    subcircuits that the deck reaches, so that a change in a cell that a deck does not use
+    leaves its key alone."""
+    blocks, own = {}, []
+    read_lines(deck_text.splitlines(), blocks, own)
     reached, waiting = set(), instantiated(own)
     while waiting:
         name = waiting.pop()
@@ -173,6 +181,8 @@ def run_key(deck_text, folder):
             continue
         reached.add(name)
         waiting |= instantiated(blocks[name])
+
+    digest = hashlib.sha256()
     for line in own:
         digest.update(line.encode() + b"\n")
     for name in sorted(reached):
@@ -193,7 +203,6 @@ def copy_folder(source, target):
 # The loop bench's settling run and what it waits for are the longest chain in
 # a signoff run, so runs that nothing waits for go at a lower priority.
 BACKGROUND_NICE = 10
-background = False
 _thread = threading.local()
 
 
@@ -216,13 +225,13 @@ def same_priority():
     return initializer
 
 
-def run(deck_body, name, title=None, timeout=3600, parents=(), shared=False, low_priority=None):
+def run(deck_body, name, title=None, timeout=3600, parents=(), shared=False):
     """Writes and runs one deck; returns the figures it printed as 'name = value'.
 
     deck_body holds the circuit and a .control block; parents lists project files
     (levels above the cells, such as analog/dco.sp) that the deck includes.
-    shared lets an identical run of another bench in this build stand in, and low_priority
-    (by default the module's background flag) starts ngspice at a lower priority."""
+    shared lets an identical run of another bench in this build stand in. Inside lowered(), ngspice
+    starts at a lower priority."""
     cfg = corner()
     folder = workdir(name)
     write_spiceinit(folder)
@@ -235,9 +244,7 @@ def run(deck_body, name, title=None, timeout=3600, parents=(), shared=False, low
     lines.append(".end")
     deck = folder / f"{name}.sp"
     deck.write_text("\n".join(lines) + "\n")
-    if low_priority is None:
-        low_priority = background or getattr(_thread, "lowered", False)
-    nice = BACKGROUND_NICE if low_priority else 0
+    nice = BACKGROUND_NICE if getattr(_thread, "lowered", False) else 0
     if not shared:
         return simulate(deck, name, folder, timeout, nice)
 
@@ -305,4 +312,3 @@ def print_cpu_minutes():
     """CPU time of every simulation this process has waited for."""
     children = os.times()
     print(f"cpu_minutes = {(children.children_user + children.children_system) / 60:.1f}")
-

@@ -208,7 +208,11 @@ def points(results):
 
 
 def main():
-    spicerun.background = True
+    with spicerun.lowered():
+        return measure_all()
+
+
+def measure_all():
     results = {}
 
     # BIT WEIGHTS

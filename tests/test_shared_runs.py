@@ -79,7 +79,22 @@ def test_continued_instance_line_reaches_its_cell():
          ".subckt leaf a", "r1 a 0 1", ".ends", ".param k=1"])
     assert set(blocks) == {"top", "leaf"}
     assert outside == [".param k=1"]
-    assert spicerun.instantiated(blocks["top"]) == {"leaf"}
+    assert "leaf" in spicerun.instantiated(blocks["top"])
+
+
+def test_key_follows_a_cell_called_with_parameters_and_a_nested_include(tmp_path):
+    folder = tmp_path / "run"
+    folder.mkdir()
+    (folder / ".spiceinit").write_text("set num_threads=1\n")
+    inner = tmp_path / "inner.sp"
+    outer = tmp_path / "outer.sp"
+    outer.write_text(f".include {inner}\n")
+    deck = f"title\n.include {outer}\nx1 a b leaf params: r = 5\n.end\n"
+
+    def key(ohms):
+        inner.write_text(f".subckt leaf a b r=1\nr1 a b {ohms}\n.ends\n")
+        return spicerun.run_key(deck, folder)
+    assert key(1000) != key(2000)
 
 
 def test_lowered_runs_start_at_the_lower_priority(bench, monkeypatch):
