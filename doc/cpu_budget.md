@@ -70,6 +70,16 @@ two tolerances gave the same codes for ten comparisons and the same lead to
 0.002 ps, then one decision that differed where the phase error sat on a
 threshold.
 
+## Settling run options tried
+
+Before the shared runs we cut the settling run to 20 comparisons at tt and ran
+it four ways at once on the CI run's fit (scratch runs, schematic, the same
+machine): the present trap method took 365 s, the gear method 467 s, trap with
+vntol 1e-5 and abstol 1e-11 336 s, and trap with XSPICE's forced trtol lifted
+back to 7 (`set xtrtol=7`) 169 s. The last moved the phase error at the loop
+enable by 2.7 ps and changed a code, and the tolerances moved it by 0.3 ps, so
+the settling run keeps its options.
+
 ## Divider fit
 
 The divider fit reads the divider chain's first div_clk edges. In the run at tt

@@ -136,7 +136,7 @@ quiet-curve runs above.
 tests/faults/fine_bus_stuck.patch ties the gate drivers of fine units 8 to 31 to vss, as a
 stuck-at-0 on the upper part of the fine code bus would, so those switches never open and only
 eight units tune. signoff applies it to a copy and reruns the bandwidth row at every corner. In
-the fault check of the clean-clone CI run of commit c617645 the fit read a fine gain of 0.1666,
+the fault check of the clean-clone CI run of commit c617645 (model on schematic block figures) the fit read a fine gain of 0.1666,
 0.1889 and 0.1444 MHz at tt, ss and ff (a quarter of the bank's), and the model's bandwidth fell
 to 0.89, 0.95 and 0.83 MHz, below the row's 1 MHz, with no lock in the band-search sweep
 (lock_us has no value). In the run of commit a405671 the bench had stopped at ss on the

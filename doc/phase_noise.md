@@ -50,7 +50,7 @@ The charge swing of a drain node is taken as its fundamental over the reactance 
 
 ## Results
 
-All figures are estimates from simulated sensitivities and device noise on the schematic. Each corner was run standalone with `BOMRELL_CORNER=CORNER python3 benches/phase_noise.py` on the committed sources (the tt run with `--plot`), at the tuning bench's lock code with fine 16, after the bias block of 32 diode units was committed.
+All figures are estimates from simulated sensitivities and device noise on the schematic. Each corner was run standalone with `BOMRELL_CORNER=CORNER python3 benches/phase_noise.py` on the committed sources (the tt run with `--plot`), at the tuning bench's lock code with fine 16, after the bias block of 32 diode units was committed. Those runs started the kicks at 20 ns. Standalone runs of `phase_noise.measure` with the kicks at 30 ns, as the bench now does, gave totals of -124.72, -126.26 and -126.79 dBc/Hz at 1 MHz at tt, ss and ff (schematic), within the rounding of the table, and doc/phase_noise.png was not redrawn.
 
 | Source | tt, 1 MHz | tt, 10 MHz | ss, 1 MHz | ss, 10 MHz | ff, 1 MHz | ff, 10 MHz |
 |---|---|---|---|---|---|---|

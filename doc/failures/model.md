@@ -34,8 +34,16 @@ Fix: the transfer is read from the DCO's whole phase, noise included, and averag
 
 ## Model bench stopped by the phase-noise drift check under the circuit fault
 
-Seen in the fault check of the clean-clone CI run of commit a405671: with the fine code bus stuck (tests/faults/fine_bus_stuck.patch) the model bench gave bandwidths of 0.89 MHz at tt and 0.83 MHz at ff, but stopped at ss on "the frequency drifts -391 kHz over the kicks", so signoff counted an error there and no catch. A second fault tried in its place (every fine unit's MIM at a quarter of its area) stopped the same way at ss (-393 kHz, coarse 49), while the clean run at the lock code 51 drifted +45 kHz. The bound is 377 kHz over the 22.6 ns of kicks.
+Seen in the fault check of the clean-clone CI run of commit a405671 (model on schematic block figures): with the fine code bus stuck (tests/faults/fine_bus_stuck.patch) the model bench gave bandwidths of 0.89 MHz at tt and 0.83 MHz at ff, but stopped at ss on "the frequency drifts -391 kHz over the kicks", so signoff counted an error there and no catch. A second fault tried in its place (every fine unit's MIM at a quarter of its area) stopped the same way at ss (-393 kHz, coarse 49), while the clean run at the lock code 51 drifted +45 kHz. The bound is 377 kHz over the 22.6 ns of kicks.
 
 Cause (inferred from the runs below, not traced to a node): the kicks started at 20 ns, before the DCO had settled at every code. The start waits for the recovery of the closed coarse switches' nodes after the start-up, and codes 49 and 52 at ss close other bank bits than 51. The clean runs sat close to the bound as well (-272 kHz at tt and -325 kHz at ff, 72% and 86% of it).
 
 Fix: the kicks start at 30 ns. Standalone runs of `phase_noise.measure` with the later start gave -185, +53 and -324 kHz at tt, ss and ff on the clean DCO, and -244 kHz for the stuck bus at ss (coarse 52). The total at 1 MHz moved from -124.7, -126.3 and -126.8 dBc/Hz to -124.72, -126.26 and -126.79 dBc/Hz, within the note's own rounding. The kicked run takes about a quarter longer (662 s at tt on a partly loaded machine). The drift at ff is not the banks' (it is the same at both starts) and stays at 86% of the bound; the start-up bench is to find its source (open item dco_bank_recovery).
+
+## Model bench stopped when the -3 dB point left the probed range
+
+Seen in a standalone model bench at tt on a copy with the fine code bus stuck (commit c1ab54d with tests/faults/fine_bus_stuck.patch, model on schematic block figures): the bench stopped with "the -3 dB point lies outside the probed frequencies", so the fault could not fail the bandwidth row.
+
+Cause: with a quarter of the fine gain the lock point lies outside the fine range, and the transfer for a probe of one TDC step was already below -3 dB at the lowest probe (0.2 MHz). The reader raised for any point outside 0.2 to 40 MHz, which is right for a garbled transfer but stopped the whole bench for a loop that no longer tracks.
+
+Fix: the model's probe sweeps read the transfer with `bandwidth_and_peaking(..., bounded=True)`, which gives the nearest probe frequency, a bound beyond the true bandwidth, and the side it lies on; the bench prints how many fractions did so (bandwidth_outside_probes and the like). The strict reader still raises. In the CI run of commit c617645 the fault's bandwidths read 0.89, 0.95 and 0.83 MHz, and every clean figure printed 0 outside the probes.
