@@ -1,8 +1,10 @@
 #!/usr/bin/env python3
 import dataclasses
 import json
+import multiprocessing
 import sys
 from collections import deque
+from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -574,17 +576,26 @@ def tdc_step_ps(parameters):
     return (parameters.thresholds_ps[-1] - parameters.thresholds_ps[0]) / 7.0
 
 
-def probe_figures(parameters, amplitude_ps, seeds, frequencies, fractions=FRACTIONS):
+def probe_figures(parameters, amplitude_ps, seeds, frequencies, fractions=FRACTIONS, pool=None):
     """Worst bandwidth (farthest outside or nearest a limit of 1 to 5 MHz) and peaking over the
     fractions, and how many fractions put the -3 dB point outside the probes.
 
     Such a fraction counts with the nearest probe frequency, a bound that lies
     beyond the true bandwidth, so that a loop that no longer tracks the probe
     still gives a figure."""
+    jobs = submit_transfers(pool or SerialPool(), parameters, amplitude_ps, seeds, frequencies, fractions)
+    return transfer_figures(frequencies, jobs)
+
+
+def submit_transfers(pool, parameters, amplitude_ps, seeds, frequencies, fractions):
+    return [[pool.submit(transfer, parameters, fraction, amplitude_ps, frequencies, seed=seed)
+             for seed in seeds] for fraction in fractions]
+
+
+def transfer_figures(frequencies, jobs):
     bandwidths, peakings, outside = [], [], 0
-    for fraction in fractions:
-        gains = np.abs(np.mean([transfer(parameters, fraction, amplitude_ps, frequencies, seed=seed)
-                                for seed in seeds], axis=0))
+    for row in jobs:
+        gains = np.abs(np.mean([job.result() for job in row], axis=0))
         bandwidth, peaking, side = bandwidth_and_peaking(frequencies, gains, bounded=True)
         bandwidths.append(bandwidth)
         peakings.append(peaking)
@@ -594,52 +605,98 @@ def probe_figures(parameters, amplitude_ps, seeds, frequencies, fractions=FRACTI
     return worst, max(peakings), bandwidths.min(), bandwidths.max(), outside
 
 
-def run(blocks, seeds=(1, 2, 3), parameters=None, fractions=FRACTIONS, jitter_fractions=JITTER_FRACTIONS):
-    """Every figure of the model at one corner, from the block figures."""
+# WORKER PROCESSES
+# Every run below is seeded and independent of the others, so a worker gives
+# the same bits as the serial path, and the results are reduced in the serial
+# order. Workers are forked, so they inherit the caller's sys.path and modules.
+MAX_WORKERS = 4
+
+
+class Done:
+    def __init__(self, value):
+        self.value = value
+
+    def result(self):
+        return self.value
+
+
+class SerialPool:
+    def submit(self, function, *args, **kwargs):
+        return Done(function(*args, **kwargs))
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, *exc):
+        return False
+
+
+def model_pool(workers):
+    if not 1 <= workers <= MAX_WORKERS:
+        raise ValueError(f"workers must lie between 1 and {MAX_WORKERS}")
+    if workers == 1:
+        return SerialPool()
+    return ProcessPoolExecutor(max_workers=workers, mp_context=multiprocessing.get_context("fork"))
+
+
+def run(blocks, seeds=(1, 2, 3), parameters=None, fractions=FRACTIONS, jitter_fractions=JITTER_FRACTIONS,
+        workers=MAX_WORKERS):
+    """Every figure of the model at one corner, from the block figures, over workers processes
+    (1 runs everything in this one)."""
     import band_search
 
     p = parameters_from_blocks(blocks, parameters)
     figures = {}
-
-    # JITTER
-    # The deterministic part is the noiseless run. The random part is the
-    # quadrature difference of the noisy and the noiseless run at the same
-    # fraction, because the bang-bang loop mixes the two. DCO noise can break
-    # up a limit cycle and leave a noisy run below the noiseless one, so the
-    # total is the worst of every run, noisy or not.
-    total, random_part, deterministic = [], [], []
-    for fraction in jitter_fractions:
-        quiet = jitter_run(p, fraction, None)
-        deterministic.append(quiet)
-        for seed in seeds:
-            noisy = jitter_run(p, fraction, seed)
-            total.append(max(noisy, quiet))
-            random_part.append(np.sqrt(max(noisy ** 2 - quiet ** 2, 0.0)))
-    figures["jitter_ps"] = max(total) * 1e12
-    figures["jitter_random_ps"] = max(random_part) * 1e12
-    figures["jitter_deterministic_ps"] = max(deterministic) * 1e12
-    figures["jitter_worst_fraction"] = jitter_fractions[int(np.argmax(total)) // len(seeds)]
-
-    # JITTER TRANSFER
     frequencies = probe_frequencies(8192)
-    bandwidth, peaking, low, high, outside = probe_figures(p, 0.5, seeds, frequencies, fractions)
-    figures["bandwidth_mhz"] = bandwidth / 1e6
-    figures["bandwidth_low_mhz"] = low / 1e6
-    figures["bandwidth_high_mhz"] = high / 1e6
-    figures["bandwidth_outside_probes"] = outside
-    figures["peaking_db"] = peaking
-    bandwidth, peaking, _, _, outside = probe_figures(p, 1.0, seeds, frequencies, fractions)
-    figures["probe_1ps_bandwidth_mhz"] = bandwidth / 1e6
-    figures["probe_1ps_outside_probes"] = outside
-    figures["probe_1ps_peaking_db"] = peaking
-    bandwidth, peaking, _, _, outside = probe_figures(p, tdc_step_ps(p), seeds, frequencies, fractions)
-    figures["probe_step_bandwidth_mhz"] = bandwidth / 1e6
-    figures["probe_step_outside_probes"] = outside
-    figures["probe_step_peaking_db"] = peaking
+    amplitudes = (0.5, 1.0, tdc_step_ps(p))
 
-    # TRACKING AND LOCK
-    figures["max_track_step_mhz"] = max_track_step(p, fractions) / 1e6
-    sweep = band_search.lock_sweep(p)
+    # Longest runs first, so that the short jitter runs fill the workers at the end.
+    with model_pool(workers) as pool:
+        probes = [submit_transfers(pool, p, amplitude, seeds, frequencies, fractions) for amplitude in amplitudes]
+        track = pool.submit(max_track_step, p, fractions)
+        sweep_job = pool.submit(band_search.lock_sweep, p)
+        jitter_jobs = [[pool.submit(jitter_run, p, fraction, seed) for seed in (None,) + tuple(seeds)]
+                       for fraction in jitter_fractions]
+
+        # JITTER
+        # The deterministic part is the noiseless run. The random part is the
+        # quadrature difference of the noisy and the noiseless run at the same
+        # fraction, because the bang-bang loop mixes the two. DCO noise can break
+        # up a limit cycle and leave a noisy run below the noiseless one, so the
+        # total is the worst of every run, noisy or not.
+        total, random_part, deterministic = [], [], []
+        for quiet_job, *noisy_jobs in jitter_jobs:
+            quiet = quiet_job.result()
+            deterministic.append(quiet)
+            for job in noisy_jobs:
+                noisy = job.result()
+                total.append(max(noisy, quiet))
+                random_part.append(np.sqrt(max(noisy ** 2 - quiet ** 2, 0.0)))
+        figures["jitter_ps"] = max(total) * 1e12
+        figures["jitter_random_ps"] = max(random_part) * 1e12
+        figures["jitter_deterministic_ps"] = max(deterministic) * 1e12
+        figures["jitter_worst_fraction"] = jitter_fractions[int(np.argmax(total)) // len(seeds)]
+
+        # JITTER TRANSFER
+        bandwidth, peaking, low, high, outside = transfer_figures(frequencies, probes[0])
+        figures["bandwidth_mhz"] = bandwidth / 1e6
+        figures["bandwidth_low_mhz"] = low / 1e6
+        figures["bandwidth_high_mhz"] = high / 1e6
+        figures["bandwidth_outside_probes"] = outside
+        figures["peaking_db"] = peaking
+        bandwidth, peaking, _, _, outside = transfer_figures(frequencies, probes[1])
+        figures["probe_1ps_bandwidth_mhz"] = bandwidth / 1e6
+        figures["probe_1ps_outside_probes"] = outside
+        figures["probe_1ps_peaking_db"] = peaking
+        bandwidth, peaking, _, _, outside = transfer_figures(frequencies, probes[2])
+        figures["probe_step_bandwidth_mhz"] = bandwidth / 1e6
+        figures["probe_step_outside_probes"] = outside
+        figures["probe_step_peaking_db"] = peaking
+
+        # TRACKING AND LOCK
+        figures["max_track_step_mhz"] = track.result() / 1e6
+        sweep = sweep_job.result()
+
     locked = [r["lock_cycles"] for r in sweep if r["lock_cycles"] is not None]
     figures["lock_us"] = (max(locked) if len(locked) == len(sweep) else float("nan")) * PERIOD * 1e6
     figures["lock_failures"] = sum(
@@ -660,6 +717,8 @@ def main(argv):
     parser.add_argument("blocks", help="JSON file of block figures")
     parser.add_argument("--set", action="append", default=[], metavar="NAME=VALUE",
                         help="override an integer loop parameter, for example kp_track=192")
+    parser.add_argument("--workers", type=int, default=MAX_WORKERS,
+                        help=f"model processes at once, 1 to {MAX_WORKERS} (1 runs serially)")
     options = parser.parse_args(argv[1:])
 
     base = LoopParameters()
@@ -671,7 +730,7 @@ def main(argv):
         print(f"# {name} = {int(value)}")
 
     blocks = json.loads(Path(options.blocks).read_text())
-    for name, value in run(blocks, parameters=base).items():
+    for name, value in run(blocks, parameters=base, workers=options.workers).items():
         print(f"{name} = {value:.6g}")
     return 0
 
