@@ -110,6 +110,13 @@ The phase-noise run of the model bench took 9.0 minutes at tt and 9.2 at ss
 run's bench process counted 33.2 CPU minutes against 37.5 of ngspice's elapsed
 time.
 
+The loop model now spreads its runs over four forked processes, with the same
+figures to the last bit (doc/model.md). On the block figures of a loop-bench
+fit at tt (schematic), `python3 model/loop_model.py BLOCKS` took 122 s alone and
+40 s with `--workers 4`, for 128 CPU seconds against 120, with a load of 6 to 8
+on the machine. The model bench's `cpu_minutes` now include these processes,
+about 2 CPU minutes a corner, beside its ngspice runs.
+
 ## CI budget
 
 Minutes a corner, from the runs above, except where marked as an estimate.

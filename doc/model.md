@@ -126,6 +126,18 @@ because its fit is now shared with the loop and tuning benches. The run boost
 of the track integrator (doc/logic.md) raised the peaking for a probe of one
 TDC step from about 0.4 dB to the figures above (doc/logic_bench.md).
 
+The model's runs (32 jitter runs, 36 probe runs, the track-step bisection and
+the lock sweep) are seeded and independent, so `loop_model.run` hands them to
+forked worker processes, four by default and at most (`workers`, or `--workers`
+on the command line), and reduces their results in the serial order. One
+worker runs everything in the calling process. On the block figures of a
+loop-bench fit at tt (schematic, with the phase-noise curve -124.7 and
+-147.1 dBc/Hz at 1 and 10 MHz), `python3 model/loop_model.py BLOCKS` took 122 s
+before the change and 40 s with four workers, for 128 s of CPU against 120 s,
+on a machine with a load of 6 to 8. Both printed the same figures, and the
+figures of `run()` at one and at four workers had the same repr as before the
+change. tests/test_model_workers.py repeats the comparison on a small case.
+
 The random part is an estimate from the DCO's phase noise, itself estimated
 from simulated impulse sensitivities and device noise. With the measured phase
 noise (about -125 dBc/Hz at 1 MHz) the peaking stays under 0.7 dB, unlike the
@@ -148,7 +160,7 @@ removed.
 | Function | Arguments | Returns |
 |---|---|---|
 | `loop_model.parameters_from_blocks(blocks, base=None)` | block figures: fine_hz_per_unit, coarse_step_hz, f16_hz, thresholds_ps (eight), restart_error_ps, and optionally coarse_lock_code, fine_weights_hz, divider_delay_s, phase_noise ({offset_hz, dbc_hz} or None) | LoopParameters |
-| `loop_model.run(blocks, seeds=(1, 2, 3), parameters=None)` | as above, with optional base parameters | dict of the figures above |
+| `loop_model.run(blocks, seeds=(1, 2, 3), parameters=None, workers=4)` | as above, with optional base parameters and the number of worker processes (1 to 4) | dict of the figures above |
 | `loop_model.trajectory(parameters, cycles, integrator, error_ps=0, offset_hz=0, step_hz=0, step_cycle=None, track=True, coarse=None)` | integrator in LSB, start error, DCO offset, optional step from a cycle | error_ps, code, count and integrator per cycle |
 | `loop_model.LoopLogic(parameters, integrator, coarse=None, track=False, lock=False)` and `loop_model.simulate(parameters, cycles, logic, error_s=0, offset_hz=0, step_hz=0, step_cycle=None, reference_s=None, noise_s=None, samples=1)` | the same at a lower level, with a reference phase per cycle | x (s) per edge, code, count, integrator, coarse, frequency, track, lock and loss cycles |
 | `agreement.compare(model, measured)` | two trajectories of equal length | largest difference in percent of the model's peak |
@@ -163,4 +175,5 @@ The divider's delay is a constant shift of div_clk, which the loop removes, so i
 | tests/test_model_rtl.py | a fixed sequence of 7267 codes (tests/cases/loop_arith_stimulus.txt, seed 7) through the RTL's loop_filter, sigma_delta, thermometer, coarse_handover and lock_detect in Icarus (tests/cases/loop_arith_tb.sv). Word, count, gain flag, integrator, coarse, fine, track, lock and loss must equal the model on every cycle, through acquire, lock, slew, handovers both ways with their re-arm, a saturated-run loss, a reload and both clamps. Every parameter default that the model mirrors is parsed from rtl/ and compared. |
 | tests/test_model_loop.py | a proportional bang-bang loop whose 6-cycle limit cycle and in-band jitter (0.865 of one cycle's phase step) are worked out by hand in the test, the TDC's code, saturation and wrap, the DCO's weights, the phase-noise fit and the noise sequence's variance, known first- and second-order transfers, the band search and the lock sequence, and refused block figures |
 | tests/test_jitter.py | a tone, two tones and white time error of known level, tones just outside and just inside each band edge, a frequency offset, and empty, NaN, mis-shaped, unevenly sampled, short, coarsely sampled or swapped-band input, which must raise |
+| tests/test_model_workers.py | the figures of a small run (one fraction of each kind, two seeds) and of one probe sweep through a pool equal those of the serial path to the last bit, and a worker count outside 1 to 4 is refused |
 | tests/test_model_agreement.py | equal, doubled, halved, offset and inverted trajectories, and garbled ones, which must raise |
