@@ -69,15 +69,18 @@ XMS3 q3 rstb vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
 * OUTPUT BUFFER
 * Four stages where two would do. The extra delay centres the first div_clk
 * edge between the slow and fast corners, whose chain delays differ by
-* about 280 ps.
-XMO1 o1 q3 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+* about 280 ps. The stages taper up so that div_clk reaches the TDC with the
+* edge of its threshold bench (an inv_2 from a sharp edge, 26 to 28 ps 10-90%
+* at tt); at 0.5/1 um before a 2/4 um output it was 49 ps and the stop line
+* started late by 3 to 7 ps.
+XMO1 o1 q3 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1  ; light load on q3
 XMO2 o1 q3 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
-XMO5 o2 o1 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-XMO6 o2 o1 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
-XMO7 qn o2 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-XMO8 qn o2 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
-XMO3 out qn vss vss sg13_lv_nmos w=2u l=0.13u ng=2   ; TDC stop input and 20 fF of wire
-XMO4 out qn vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2
+XMO5 o2 o1 vss vss sg13_lv_nmos w=1u l=0.13u ng=1  ; taper of about 2 a stage
+XMO6 o2 o1 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+XMO7 qn o2 vss vss sg13_lv_nmos w=2u l=0.13u ng=1
+XMO8 qn o2 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1
+XMO3 out qn vss vss sg13_lv_nmos w=3u l=0.13u ng=2  ; 29 ps at tt and 22 ps at ff into the TDC stop, 5 fF of wire and the logic's inv_1
+XMO4 out qn vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2
 
 * WIRE LOADS
 * wire-load estimates

@@ -172,8 +172,10 @@ echo divider_done = 1
         raise spicerun.SimulationError("divider gave fewer than three edges")
     counts = measure.cycles_between(drive_edges, div_edges)
     before = drive_edges[np.searchsorted(drive_edges, div_edges[0]) - 1]
+    rise = measure.transition_times(time_axis, div, 0.1 * vdd, 0.9 * vdd, "rise")
     return {"divider_delay_s": float(div_edges[0] - before),
-            "divider_count_errors": int(np.sum(counts != decks.RATIO))}
+            "divider_count_errors": int(np.sum(counts != decks.RATIO)),
+            "divider_rise_s": float(np.max(rise[-3:]))}
 
 
 def measure_blocks(pool, lane, model):
@@ -597,6 +599,8 @@ def print_fit(fit):
     print(f"fit_fine_mhz = {fit['hz_per_unit'] / 1e6:.4f}")
     print(f"fit_coarse_step_mhz = {fit['coarse_step_hz'] / 1e6:.3f}")
     print(f"fit_divider_delay_ps = {fit['divider_delay_s'] * 1e12:.1f}")
+    if "divider_rise_s" in fit:
+        print(f"fit_divider_rise_ps = {fit['divider_rise_s'] * 1e12:.1f}")
     if "restart_error_ps" in fit:
         print(f"fit_restart_error_ps = {fit['restart_error_ps']:.1f}")
     print("fit_thresholds_ps: " + " ".join(f"{t:.2f}" for t in fit["thresholds_ps"]))
@@ -615,6 +619,7 @@ def loop_bench(plot, threads, fit_file=None, settle_only=False, settle_options=N
                                              settle_max_step)
     if cycles_only:
         print_cycles(cycles)
+        print(f"model_error_cycles_pct = {compare_cycles(fit, preset_code(fit), cycles):.2f}")
         return
 
     settle_faults, report = judge_settling(settled)

@@ -215,7 +215,8 @@ ik2 xtop.t2n xtop.t2p pulse(0 {kick_amps} 20p 10p 10p 40p 1)
 
 
 def divider_delay_deck(frequency, amplitude=0.8):
-    """The divider chain alone from a sinusoid standing in for the DCO's core 0 tap."""
+    """The divider chain alone from a sinusoid standing in for the DCO's core 0 tap, with
+    div_clk loaded as in the loop (TDC, wire and the logic's input)."""
     return f"""
 vvdd vdd 0 {{vdd}}
 iiref vdd iref 50u
@@ -230,4 +231,6 @@ xdiv2 vdd 0 clk2g rst clk1g tspc_div2
 xdiv8 vdd 0 clk1g rst div_clk tspc_div8
 vstart start 0 0
 xtdc vdd 0 start div_clk q0 q1 q2 q3 q4 q5 q6 q7 tdc
+cdiv_wire div_clk 0 3f  ; wire-load estimate
+xdiv_logic div_logic_b div_clk vdd 0 sg13g2_inv_1
 """

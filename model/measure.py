@@ -46,6 +46,23 @@ def frequency(time, value, level=0.0, start=None):
     return (edges.size - 1) / (edges[-1] - edges[0])
 
 
+def transition_times(time, value, low, high, edge="rise"):
+    """Time from low to high (rise) or from high to low (fall) of each whole transition."""
+    if not low < high:
+        raise MeasurementError("the low level must lie below the high level")
+    first, last = (low, high) if edge == "rise" else (high, low)
+    starts = crossings(time, value, first, edge)
+    ends = crossings(time, value, last, edge)
+    times = []
+    for start in starts:
+        later = ends[ends > start]
+        if later.size and not np.any((starts > start) & (starts < later[0])):
+            times.append(later[0] - start)
+    if not times:
+        raise MeasurementError(f"no whole {edge} transition between {low} and {high}")
+    return np.array(times)
+
+
 def cycles_between(fast_edges, slow_edges):
     """Number of fast edges in each interval between consecutive slow edges."""
     fast_edges = np.asarray(fast_edges, dtype=float)

@@ -73,3 +73,45 @@ def test_garbled_input_fails(time, value):
 def test_flat_signal_has_no_frequency():
     with pytest.raises(measure.MeasurementError):
         measure.frequency(np.arange(10.0), np.zeros(10))
+
+
+def ramps(rise_s, fall_s, period=1e-9, count=3, step=1e-13):
+    """Trapezoid between 0 and 1 with the given 0-100% rise and fall times."""
+    time = np.arange(0, count * period, step)
+    phase = np.mod(time, period)
+    value = np.clip(np.minimum((phase - 0.1e-9) / rise_s, (0.6e-9 - phase) / fall_s + 1), 0, 1)
+    return time, value
+
+
+def test_transition_times_of_known_ramps():
+    time, value = ramps(20e-12, 50e-12)
+    rise = measure.transition_times(time, value, 0.1, 0.9, "rise")
+    fall = measure.transition_times(time, value, 0.1, 0.9, "fall")
+    assert rise == pytest.approx(np.full(3, 16e-12), abs=2e-14)
+    assert fall == pytest.approx(np.full(3, 40e-12), abs=2e-14)
+
+
+def test_transition_times_tell_double():
+    time, value = ramps(40e-12, 40e-12)
+    assert measure.transition_times(time, value, 0.1, 0.9)[0] == pytest.approx(32e-12, abs=2e-14)
+
+
+def test_transition_times_skip_a_runt():
+    time = np.linspace(0, 1e-9, 1001)
+    value = np.interp(time, [0, 0.1e-9, 0.2e-9, 0.3e-9, 0.5e-9, 0.52e-9],
+                      [0, 0.5, 0, 0, 1, 1])
+    times = measure.transition_times(time, value, 0.1, 0.9)
+    assert times.size == 1
+    assert times[0] == pytest.approx(0.16e-9, abs=2e-12)
+
+
+@pytest.mark.parametrize("low, high", [(0.9, 0.1), (0.5, 0.5)])
+def test_transition_levels_out_of_order_fail(low, high):
+    time, value = ramps(20e-12, 20e-12)
+    with pytest.raises(measure.MeasurementError):
+        measure.transition_times(time, value, low, high)
+
+
+def test_flat_signal_has_no_transition():
+    with pytest.raises(measure.MeasurementError):
+        measure.transition_times(np.arange(10.0), np.zeros(10), 0.1, 0.9)

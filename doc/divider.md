@@ -41,7 +41,7 @@ tspc_div8 is a twisted ring of four inverting TSPC flops with one inverter, whic
 | tspc_div8 clock buffer | 0.5/1 um, 1.5/3 um | sixteen flop clock gates |
 | tspc_div8 flops | 1 um, input NMOS 0.5 um | 1.2 GHz at ss |
 | reset devices | 0.5 um | hold a node that nothing drives |
-| div_clk buffer | three 0.5/1 um stages, then 2/4 um | two sg13g2_inv_2 inputs and 20 fF, with delay for centring |
+| div_clk buffer | 0.5/1, 1/2 and 2/4 um, then 3/6 um | delay for centring, and the TDC bench's stop edge (29 ps at tt) into the TDC, 5 fF of wire and the logic's inv_1 |
 
 Estimated wire loads of 1 to 4 fF are placed on the clock gates, latch outputs and stage outputs.
 

@@ -80,4 +80,6 @@ Seen in the clean-clone CI run of commit 972a337 (loop bench at ff, schematic): 
 
 Cause (found by reading the codes, not yet confirmed by a run): the TDC in the transistor loop reads as if its thresholds were lower than those of the TDC bench, by about 3 to 5 ps at ff and 5 to 7 ps at tt. At ff it gave +1 at -2.7 ps, where threshold 3 of the TDC bench sits at +0.78 ps, and +5 at 9.3 ps, below threshold 5 at 11.28 ps. At tt it gave +5 at 7.6 ps (threshold 5 at 12.26 ps) and +7 at 13.6 ps (threshold 6 at 19.39 ps). At tt the same kind of offset gives 16.3%, inside the limit, against a larger peak (17.6 ps). The TDC bench drives both inputs through one inv_2 with 3 fF of wire, while in the loop the start comes from the bench's inv_4 and the stop straight from the TSPC /8 output, whose slower edge delays the stop line's first stage. The model takes the TDC bench's thresholds, so it sees smaller codes than the transistors after the step.
 
-Fix: not made yet (model_agreement stays at attempt 1). Either the TDC thresholds that the model and loop benches use are measured with the TDC driven as in the loop, or matched buffers are placed in front of the TDC's two inputs inside the IP and the TDC bench drives through the same buffers.
+The edges were then measured (10-90%, schematic). In the CI run of commit c617645 div_clk rose in 43 to 47 ps at ff and tt and 55 to 60 ps at ss at the TDC's stop pin in the ten cycles, against 24 to 28 ps for the inv_2 outputs that drive both TDC inputs in the settling run, and 23 to 28 ps for ref_clk from the bench's inv_4. The TSPC /8's third buffer stage (0.5/1 um) drove a 2/4 um output stage, so the output stage's input was slow.
+
+Fix (model_agreement attempt 2): the TSPC /8's buffer tapers up, 0.5/1, 1/2 and 2/4 um before a 3/6 um output, so that div_clk rises in 29 ps at tt and 22 ps at ff into the TDC stop, 5 fF of wire and the logic's inv_1 (a scratch divider deck with those loads, the chain driven as in the divider fit; 49 and 37 ps before). The divider fit now carries the same loads and prints the edge as fit_divider_rise_ps. Rerun of the ten cycles (`python3 benches/loop.py --bench loop --cycles-only --threads 4`, standalone, schematic): model_error_cycles_pct 13.16 at tt and 12.99 at ff, against 16.26 and 25.82. Of the 20 codes of both runs (read again from their folders), 18 are those that the TDC bench's thresholds give for the same phase error, and the other two came at 0.03 ps from threshold 3 (tt) and 0.07 ps from threshold 5 (ff), well inside the bench's 0.5 ps brackets.
