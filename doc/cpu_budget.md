@@ -227,3 +227,37 @@ In a standalone pair of `signoff sim ... model` and `... loop` runs at tt (commi
 tuning bench beside them), the loop bench's settling run started 4.4 minutes after the start,
 against 14.9 minutes in the CI run, and the model bench took five of its seven block runs from the
 loop bench's.
+
+## TDC and restart benches
+
+The TDC and restart benches are command benches. benches/project_deck.py runs
+benches/tdc.sp or benches/restart.sp through `loop.run_project_deck` under the
+loop bench's own run names (tdc_thresholds, restart_error), with signoff's
+header and netlist, so the run is keyed exactly as in the loop and model benches
+and a corner's nominal run is simulated once, by whichever bench asks first. The
+script prints every `name = number` line of the deck's log as ngspice printed
+it, and exits non-zero when the run fails, a figure reads failed, or a figure
+that a row reads (step_ps, first_edge_abs_ps) is missing. A mismatch sample's
+header holds the mismatch sections and the sample's seed, so every sample has
+its own key and runs.
+
+We ran `signoff sim -j 3 signoff/bomrell.toml tdc --corner tt` (nominal and ten
+samples, schematic) and `signoff sim signoff/bomrell.toml restart --corner tt,ff`
+with the deck benches and then with the command benches, on the same tree.
+
+- Every figure line of every run (tt, the ten samples, restart at tt and ff)
+  was identical, and the eleven TDC runs gave eleven different sets (step_ps
+  7.0 to 9.5 ps over the samples against 7.375 at tt).
+- The command benches printed 6.7 CPU minutes for the nominal TDC run, 6.3 to
+  7.5 for each sample, and 2.4 and 2.5 for restart at tt and ff.
+- A second call of each copied its nominal runs from build/spice-cache
+  (`shared_from` in the run folders, 0.0 CPU minutes, 2 s).
+- The key of the TDC run at tt (5586bbc7120d58cd637283ef) is the one that the
+  same deck gets with the model bench's header and nine-cell netlist at tt,
+  and the key of the restart run at tt (e405377526114b5a39e4f165) the one it
+  gets with the divider bench's eight-cell netlist at tt.
+
+In a whole run the model bench and the TDC and restart benches therefore run
+each nominal deck once a corner, which saves about 7 CPU minutes of TDC and 2.5
+of restart a corner, about 28 for the three corners. The ten mismatch samples
+still run, about 7 CPU minutes each.
