@@ -114,7 +114,9 @@ The loop model now spreads its runs over four forked processes, with the same
 figures to the last bit (doc/model.md). On the block figures of a loop-bench
 fit at tt (schematic), `python3 model/loop_model.py BLOCKS` took 122 s alone and
 40 s with `--workers 4`, for 128 CPU seconds against 120, with a load of 6 to 8
-on the machine. The model bench's `cpu_minutes` now include these processes,
+on the machine. In a standalone model bench at tt (`python3 benches/loop.py
+--bench model --threads 3`, commit 16599cc) its "loop model" step took 0.5
+minutes. The model bench's `cpu_minutes` now include these processes,
 about 2 CPU minutes a corner, beside its ngspice runs.
 
 ## CI budget

@@ -137,6 +137,9 @@ before the change and 40 s with four workers, for 128 s of CPU against 120 s,
 on a machine with a load of 6 to 8. Both printed the same figures, and the
 figures of `run()` at one and at four workers had the same repr as before the
 change. tests/test_model_workers.py repeats the comparison on a small case.
+In `SIGNOFF_DIR=build/h8/tt BOMRELL_CORNER=tt python3 benches/loop.py --bench
+model --threads 3` (schematic, commit 16599cc) the bench's "loop model" step
+took 0.5 minutes, against 1.6 to 3.2 before.
 
 The random part is an estimate from the DCO's phase noise, itself estimated
 from simulated impulse sensitivities and device noise. With the measured phase
