@@ -325,10 +325,13 @@ held is below, with the repair made.
        runs shared between the model, loop and tuning benches; the lock code
        searched from the usual one in one round of four runs; runs that
        nothing waits for at a lower priority; the logic bench in four Icarus
-       processes. CI went from 85 to 64.5 minutes on 8 cores, still above its
-       aim, because the settling run with the transistor TDC takes 35 to 39
-       minutes a corner and the circuit fault reruns the model bench after
-       the rows (see the CPU budget).
+       processes; the TDC and restart benches sharing their nominal runs; the
+       loop model on four worker processes. CI went from 85 to 64.5 minutes
+       on 8 cores and was 69.8 minutes in the last run, on a more loaded
+       machine. The aim is out of reach with the rows as they stand, because
+       the settling run with the transistor TDC takes 37.5 minutes after the
+       fit and the circuit fault reruns the model bench after the rows, a
+       floor of about 52 minutes (see the CPU budget).
      - The CI run's wall time and the CPU budget note.
    * - L7
      - The divider and buffer benches drove 0.3 V against a 0.74 V tap swing,

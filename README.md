@@ -34,10 +34,8 @@ searches set cal_fail. doc/logic.md holds the registers and the arithmetic.
 No block is drawn yet, so every transistor figure is from the schematic. The
 model figures come from the loop model (model/loop_model.py) fed by block
 figures that the same bench measures on the schematic at that corner. Each row
-names its bench. The tuning, divider and restart figures are from `signoff sim
-signoff/bomrell.toml BENCH --corner tt,ss,ff` runs recorded in the notes named
-beside them; every other figure is from the `signoff run` of a clean-clone
-`.ci/run` on commit c617645, which took 64.5 minutes of wall time and 457
+names its bench. Every figure is from the `signoff run` of a clean-clone
+`.ci/run` on commit 4cf785c, which took 69.8 minutes of wall time and 497
 minutes of CPU on 8 cores (doc/cpu_budget.md).
 The spur, the start-up mode, the phase spread and the duty-cycle corrector are
 not built yet, so their rows are open (see signoff/pending).
@@ -46,21 +44,21 @@ not built yet, so their rows are open (see signoff/pending).
 |---|---|---|---|---|---|
 | range_low (GHz) | <= 3.90 | 3.690 | 3.535 | 3.868 | schematic, tuning (doc/dco.md) |
 | range_high (GHz) | >= 4.10 | 4.300 | 4.133 | 4.495 | schematic, tuning |
-| fine_step (MHz) | <= 0.8 | 0.673 | 0.757 | 0.589 | schematic, tuning |
+| fine_step (MHz) | <= 0.8 | 0.673 | 0.757 | 0.590 | schematic, tuning |
 | fine_span (coarse steps) | >= 2 | 2.147 | 2.295 | 2.118 | schematic, tuning |
 | coarse_step (MHz) | 8 to 12 | 9.99 | 10.53 | 8.69 | schematic, tuning |
 | stress (V) | <= 1.6 | 1.403 | 1.301 | 1.494 | schematic, tuning |
 | tdc_step (ps) | <= 12 | 7.38 | 9.50 | 5.50 | schematic, tdc (doc/tdc.md) |
 | tdc_step, mismatch (ps) | <= 12, 10 samples | 9.5 (worst of 10) | | | schematic, tdc |
 | divider_margin (wrong counts at 1.05 times the top frequency) | 0 | 0 | 0 | 0 | schematic, divider (doc/divider.md) |
-| restart_edge (ps, project row) | <= 500 | 240 | 368 | 388 | schematic, restart |
+| restart_edge (ps, project row) | <= 500 | 251 | 350 | 395 | schematic, restart |
 | jitter (ps rms, 10 kHz to 100 MHz) | <= 1.5 (stretch 1.3) | 0.70 | 0.79 | 0.60 | model, model (doc/model.md) |
 | bandwidth (MHz) | 1 to 5 | 1.78 | 3.26 | 1.73 | model, model |
 | peaking (dB) | <= 1.5 | 0.65 | 0.40 | 0.61 | model, model |
-| lock_time (us) | <= 100 | 80.5 | 80.8 | 82.1 | model, model |
-| model_agreement (%) | <= 20 | 16.3 | 19.5 | 25.8 (open) | model against schematic, loop (doc/loop.md) |
+| lock_time (us) | <= 100 | 80.6 | 80.8 | 82.1 | model, model |
+| model_agreement (%) | <= 20 | 13.2 | 17.2 | 13.0 | model against schematic, loop (doc/loop.md) |
 | lock_typical, lock_corners (faults) | 0 | 0 | 0 | 0 | schematic, loop |
-| power (mW, all analog blocks and the pin load) | <= 90 (stretch 60) | 24.14 | | | schematic, loop |
+| power (mW, all analog blocks and the pin load) | <= 90 (stretch 60) | 24.15 | | | schematic, loop |
 | logic_bench (failures) | 0 | 0 | | | RTL with real-number models, logic (doc/logic_bench.md) |
 | logic_reset (unknown outputs) | 0 | 0 | | | RTL, logic |
 
@@ -76,15 +74,16 @@ case keeps lock with bit weights off by 0.1 LSB and loses it at 0.15 LSB.
 The loop bench fits a behavioural DCO and divider to transistor runs at the
 corner and runs the settling run with them around the transistor TDC and the
 RTL in d_cosim, from a phase error of about 40 ps with the DCO 1 MHz slow. It
-settled 91 (tt), 49 (ss) and 87 (ff) comparisons after the loop enable and held
+settled 84 (tt), 42 (ss) and 87 (ff) comparisons after the loop enable and held
 abs(code) <= 1 to the end of 200. The ten reference cycles with every analog
 block on transistors started in lock, took a 20 ps phase step and pulled it
-back with a correction of 0.92 (tt), 0.97 (ss) and 0.94 (ff) of its expected
+back with a correction of 0.88 (tt), 0.93 (ss) and 0.92 (ff) of its expected
 size, with 32 DCO cycles in every div_clk period. The model follows the
-settling run within 5.7%, 3.4% and 6.1%, and the ten cycles within 16.3%, 19.5%
-and 25.8%. At ff the transistor TDC reads a few picoseconds below the TDC
-bench's thresholds that the model takes (doc/failures/loop.md), so
-model_agreement stays open there.
+settling run within 5.3%, 2.7% and 3.8%, and the ten cycles within 13.2%, 17.2%
+and 13.0%. The divider's output buffer now gives div_clk the edge with which
+the TDC's thresholds are measured (29 ps at tt), so the transistor TDC in the
+loop gives the codes that the model takes from the TDC bench
+(doc/failures/loop.md).
 
 ## Sign-off
 

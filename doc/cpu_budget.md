@@ -199,6 +199,55 @@ the model's figures at tt moved from 0.700 to 0.697 ps of jitter and from 0.59
 to 0.65 dB of peaking, the largest change, because the probe runs carry the DCO's
 noise.
 
+## The CI run of commit 4cf785c
+
+With the TDC and restart benches sharing their nominal runs, the loop model on
+four worker processes and the divider's new output buffer, the clean-clone
+`.ci/run` of commit 4cf785c took 69.8 minutes of wall time and 497 minutes of
+user CPU on 8 cores, and ended in SIGNOFF OPEN on both configurations: 2
+minutes for the unit and RTL tests, 54.8 for the rows and 13.5 for the two
+faults. Times are in minutes from the start of the rows, read from the run
+folders as before. The TDC and restart benches are now command benches, and a
+nominal run that they copied shows 0.0 CPU minutes.
+
+| Bench | Corner | Start | End | CPU minutes |
+|---|---|---|---|---|
+| loop | tt, ss, ff | 0 | 46.4, 43.0, 47.2 | 83.1, 72.9, 88.9 |
+| model | tt, ss, ff | 0 | 36.8, 35.9, 36.8 | 16.6, 17.2, 16.6 |
+| tuning | tt, ss | 0 | 40.7, 39.6 | 14.5, 13.6 |
+| tuning | ff | 35.9 | 50.9 | 13.5 |
+| tdc | tt, ss, ff | 36.8 | 36.8 | 0.0 (copied) |
+| tdc | 10 samples at tt | 36.8 to 47.2 | 44.7 to 54.7 | 6.2 to 7.9 each |
+| divider | tt, ss, ff | 48.0 to 50.2 | 50.2 to 52.8 | 2.2, 2.2, 2.3 |
+| restart | tt, ss, ff | 51.0 | 51.0 | 0.0 (copied) |
+| logic | | 50.9 | 54.8 | |
+
+- The shared TDC and restart runs took about 28 CPU minutes out of the rows, as
+  measured in their `signoff sim` runs, but the rows ended 3 minutes later than
+  in the run of c617645. The settling runs took 39.9 to 43.7 minutes against
+  34.5 to 39, and the loop, tuning and divider benches' CPU times rose by 7% to
+  47% for the same runs, so the machine ran each process more slowly than
+  before. The model bench's rose by 31%, about 2 minutes of it its worker
+  processes. The load average read 13 to 17 at three looks during the first 35
+  minutes.
+- The model bench's lane waited 28 minutes for the TDC thresholds that the loop
+  bench ran at the lower priority, so the model benches kept their three places
+  until 36 minutes, and the TDC samples started only then, as before.
+- The fault check took 13.5 minutes against 12. The faulted model bench's phase
+  noise took 9.0 to 10.4 minutes beside the logic fault's four Icarus processes.
+
+The 45-minute aim is out of reach with the rows as they stand. The settling run
+(200 comparisons after the loop enable on the transistor TDC, at the TDC
+bench's tolerances) cannot start before the DCO and divider fit of about 3
+minutes and takes 37.5 minutes on a quiet machine, so the rows cannot end
+before about 41 minutes. signoff runs the faults after the rows, and the circuit
+fault's model bench needs its DCO runs (1.6 to 2.7 minutes) and its phase noise
+(7 to 10 minutes) again. With the 2 minutes of unit and RTL tests this gives a
+floor of about 52 minutes on an idle machine, and the rows' 400 to 430 CPU
+minutes (the runs' totals less the faults' benches) keep the 8 cores busy for
+about 50 minutes. The best run so far is that
+of c617645, at 64.5 minutes.
+
 Note that `signoff sim` empties its output folder on every call, so the three corners of the tuning bench must run in one call for benches/plot_tuning.py to find them together.
 
 ## Shared runs and priority

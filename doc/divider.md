@@ -69,6 +69,8 @@ The restart bench releases rst 0.5 ns after a ref_clk edge with a 4.0 GHz drive 
 | ss | -70 to +368 | 368 |
 | ff | -388 to +49 | 388 |
 
+With the div_clk buffer tapered up to a 3/6 um output (doc/failures/loop.md), the restart bench in the clean-clone CI run of commit 4cf785c gave first_edge_abs_ps 250.7, 349.6 and 395.5 at tt, ss and ff. The divider bench's table above is from before that change.
+
 The spread at each corner is the 500 ps of the free-running 2 GHz phase. The window moves by about 280 ps between ss and ff because the delay from the 2 GHz clock to div_clk (two TSPC flops and eight inverters) scales with the corner. Two extra inverters in the div_clk buffer place the window between the two corners. It can be moved further in steps of 250 ps by the sampling edge of the first retiming flop, and in steps of 1 ns by the ring's reset state.
 
 The largest terminal voltage on any device of the chain was 1.52 V (on a first-stage PMOS of tspc_div8, where the clock lifts the node between the stacked PMOS above vdd). This is from a 12 ns copy of the divider bench at ff, run with plain ngspice, against the 1.6 V limit.

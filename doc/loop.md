@@ -136,31 +136,28 @@ run on an earlier fit, for example with other `--settle-options`.
 
 ## Results
 
-From the `signoff run` of a clean-clone `.ci/run` on commit 972a337
-(schematic). The settling run then used a 400 ps step limit, and at ss it
-stopped on "Timestep too small" at 1.04 us, so the bench gave no figure there
-(doc/failures/loop.md). The limit is now 50 ps. A standalone rerun of the
-settling run at ss with it, on the same fit, settled 55 comparisons after the
-enable and held to the end, with model_error_settling_pct 2.54 (schematic);
-the ten cycles at ss were not rerun.
+From the `signoff run` of a clean-clone `.ci/run` on commit 4cf785c
+(schematic).
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
 | fit: coarse code, fine unit (MHz), coarse step (MHz) | 36, 0.6707, 9.994 | 51, 0.7550, 10.530 | 16, 0.5752, 8.690 |
+| fit: divider delay (ps), div_clk rise 10-90% (ps) | 47.4, 28.9 | 53.5, 38.8 | 122.8, 21.9 |
 | TDC thresholds, threshold 3 (ps) | -1.11 | -6.29 | 0.78 |
-| settling run: error at the enable (ps), settle_cycles | 34.3, 91 | stopped | 43.7, 86 |
-| ten cycles: errors after the step (ps) | 18.0 to 3.0 | | 11.4 to -9.1 |
-| correction_ratio | 0.917 | | 0.937 |
-| count, sign, start and correction faults | 0 | | 0 |
-| lock_faults | 0 | no figure | 0 |
-| power_mw | 24.14 | | 27.40 |
-| model_error_settling_pct, model_error_cycles_pct | 6.16, 16.26 | | 3.87, 25.82 |
-| model_error_pct (limit 20) | 16.26 | | 25.82 |
-| CPU minutes of the bench | 84.4 | | 88.8 |
+| settling run: error at the enable (ps), settle_cycles | 34.0, 84 | 57.1, 42 | 43.7, 87 |
+| ten cycles: errors after the step (ps) | 17.9 to 8.1 | 23.4 to 13.3 | 11.4 to -5.7 |
+| correction_ratio | 0.878 | 0.934 | 0.924 |
+| count, sign, start and correction faults | 0 | 0 | 0 |
+| lock_faults | 0 | 0 | 0 |
+| power_mw | 24.15 | 21.16 | 27.40 |
+| model_error_settling_pct, model_error_cycles_pct | 5.33, 13.16 | 2.68, 17.17 | 3.80, 12.99 |
+| model_error_pct (limit 20) | 13.16 | 17.17 | 12.99 |
+| CPU minutes of the bench | 83.1 | 72.9 | 88.9 |
 
-At ff the model's pull-back after the phase step is slower than the
-transistors', which take the error from 11.4 ps through zero to -9.1 ps within
-six cycles. The row stays open with its figures in signoff/pending.
+Before the divider's output buffer was tapered (run of commit c617645), the
+ten cycles gave 16.26%, 19.52% and 25.82%, because div_clk reached the TDC with
+a slower edge than in the TDC bench and the transistor TDC read 3 to 7 ps low
+against the thresholds that the model takes (doc/failures/loop.md).
 
 doc/lock_transient.png shows the settling run at tt of that CI run, drawn by
 `python3 benches/plot_loop.py --corner tt --data .../loop/tt/settle/settle.dat

@@ -106,7 +106,7 @@ The model bench (`benches/loop.py --bench model`) measures the blocks on the
 schematic at the corner (the DCO's fine unit and coarse step from the fit, the
 TDC thresholds from the threshold deck, the divider's delay and restart error,
 and the phase noise from benches/phase_noise.py) and runs the model on them.
-From the `signoff run` of a clean-clone `.ci/run` on commit c617645 (model on
+From the `signoff run` of a clean-clone `.ci/run` on commit 4cf785c (model on
 schematic block figures):
 
 | Figure | Limit | tt | ss | ff |
@@ -118,11 +118,14 @@ schematic block figures):
 | probe_1ps_bandwidth_mhz, peaking_db | | 1.52, 0.35 | 1.71, 0.80 | 1.28, 0.37 |
 | probe_step_bandwidth_mhz, peaking_db | | 0.52, 1.45 | 0.46, 1.19 | 0.56, 2.37 |
 | max_track_step_mhz | | 3.62 | 4.09 | 3.12 |
-| lock_us | <= 100 | 80.5 | 80.8 | 82.1 |
-| CPU minutes of the bench | | 12.7 | 12.6 | 12.8 |
+| lock_us | <= 100 | 80.6 | 80.8 | 82.1 |
+| CPU minutes of the bench | | 16.6 | 17.2 | 16.6 |
 
-The bench's CPU time fell from about 28 minutes in the run of commit 972a337,
-because its fit is now shared with the loop and tuning benches. The run boost
+The run of commit c617645 gave the same figures to the digits shown, except a
+lock time of 80.5 us at tt, before the divider's output buffer was tapered. The
+bench's CPU time fell from about 28 minutes in the run of commit 972a337 to 12.7
+there, because its fit is shared with the loop and tuning benches, and rose to
+about 17 here with the model's worker processes on a more loaded machine. The run boost
 of the track integrator (doc/logic.md) raised the peaking for a probe of one
 TDC step from about 0.4 dB to the figures above (doc/logic_bench.md).
 
@@ -151,7 +154,7 @@ quiet-curve runs above.
 tests/faults/fine_bus_stuck.patch ties the gate drivers of fine units 8 to 31 to vss, as a
 stuck-at-0 on the upper part of the fine code bus would, so those switches never open and only
 eight units tune. signoff applies it to a copy and reruns the bandwidth row at every corner. In
-the fault check of the clean-clone CI run of commit c617645 (model on schematic block figures) the fit read a fine gain of 0.1666,
+the fault checks of the clean-clone CI runs of commits c617645 and 4cf785c (model on schematic block figures, the same figures in both) the fit read a fine gain of 0.1666,
 0.1889 and 0.1444 MHz at tt, ss and ff (a quarter of the bank's), and the model's bandwidth fell
 to 0.89, 0.95 and 0.83 MHz, below the row's 1 MHz, with no lock in the band-search sweep
 (lock_us has no value). In the run of commit a405671 the bench had stopped at ss on the

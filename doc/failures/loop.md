@@ -82,4 +82,6 @@ Cause (found by reading the codes, not yet confirmed by a run): the TDC in the t
 
 The edges were then measured (10-90%, schematic). In the CI run of commit c617645 div_clk rose in 43 to 47 ps at ff and tt and 55 to 60 ps at ss at the TDC's stop pin in the ten cycles, against 24 to 28 ps for the inv_2 outputs that drive both TDC inputs in the settling run, and 23 to 28 ps for ref_clk from the bench's inv_4. The TSPC /8's third buffer stage (0.5/1 um) drove a 2/4 um output stage, so the output stage's input was slow.
 
-Fix (model_agreement attempt 2): the TSPC /8's buffer tapers up, 0.5/1, 1/2 and 2/4 um before a 3/6 um output, so that div_clk rises in 29 ps at tt and 22 ps at ff into the TDC stop, 5 fF of wire and the logic's inv_1 (a scratch divider deck with those loads, the chain driven as in the divider fit; 49 and 37 ps before). The divider fit now carries the same loads and prints the edge as fit_divider_rise_ps. Rerun of the ten cycles (`python3 benches/loop.py --bench loop --cycles-only --threads 4`, standalone, schematic): model_error_cycles_pct 13.16 at tt, 17.17 at ss and 12.99 at ff, against 16.26, 19.52 and 25.82. At ss div_clk now rises in 38.8 ps (fit_divider_rise_ps), and two of its ten codes differ from the bench's, at 0.08 ps from threshold 4 and 0.21 ps from threshold 6. Of the 20 codes at tt and ff (read again from their folders), 18 are those that the TDC bench's thresholds give for the same phase error, and the other two came at 0.03 ps from threshold 3 (tt) and 0.07 ps from threshold 5 (ff), well inside the bench's 0.5 ps brackets.
+Fix (model_agreement attempt 2): the TSPC /8's buffer tapers up, 0.5/1, 1/2 and 2/4 um before a 3/6 um output, so that div_clk rises in 29 ps at tt and 22 ps at ff into the TDC stop, 5 fF of wire and the logic's inv_1 (a scratch divider deck with those loads, the chain driven as in the divider fit; 49 and 37 ps before). The divider fit now carries the same loads and prints the edge as fit_divider_rise_ps, which read 28.9, 38.8 and 21.9 ps at tt, ss and ff in the CI run of commit 4cf785c. Rerun of the ten cycles (`python3 benches/loop.py --bench loop --cycles-only --threads 4`, standalone, schematic): model_error_cycles_pct 13.16 at tt, 17.17 at ss and 12.99 at ff, against 16.26, 19.52 and 25.82. At ss div_clk now rises in 38.8 ps (fit_divider_rise_ps), and two of its ten codes differ from the bench's, at 0.08 ps from threshold 4 and 0.21 ps from threshold 6. Of the 20 codes at tt and ff (read again from their folders), 18 are those that the TDC bench's thresholds give for the same phase error, and the other two came at 0.03 ps from threshold 3 (tt) and 0.07 ps from threshold 5 (ff), well inside the bench's 0.5 ps brackets.
+
+The clean-clone CI run of commit 4cf785c gave the same cycle figures (13.16, 17.17 and 12.99%, with 5.33, 2.68 and 3.80% against the settling runs), so model_agreement is met at every corner.
