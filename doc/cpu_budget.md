@@ -233,7 +233,7 @@ nominal run that they copied shows 0.0 CPU minutes.
 - The model bench's lane waited 28 minutes for the TDC thresholds that the loop
   bench ran at the lower priority, so the model benches kept their three places
   until 36 minutes, and the TDC samples started only then, as before.
-- The fault check took 13.5 minutes against 12. The faulted model bench's phase
+- The fault check took 13.5 minutes against 11.7. The faulted model bench's phase
   noise took 9.0 to 10.4 minutes beside the logic fault's four Icarus processes.
 
 The 45-minute aim is out of reach with the rows as they stand. The settling run
