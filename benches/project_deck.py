@@ -1,6 +1,5 @@
 #!/usr/bin/env python3
 import argparse
-import re
 import sys
 from pathlib import Path
 
@@ -8,13 +7,11 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import loop  # noqa: E402
 import spicerun  # noqa: E402
 
-FIGURE = re.compile(rf"^\s*([A-Za-z_][\w.]*)\s*=\s*({spicerun.NUMBER})\s*$")
-
 
 def figure_lines(log):
     """Every 'name = number' line of a log, with the value as ngspice printed it."""
     return [f"{match.group(1)} = {match.group(2)}"
-            for match in (FIGURE.match(line) for line in log.splitlines()) if match]
+            for match in (spicerun.FIGURE_LINE.match(line) for line in log.splitlines()) if match]
 
 
 def main(argv):
@@ -27,7 +24,8 @@ def main(argv):
                         help="figures that the rows read")
     args = parser.parse_args(argv[1:])
 
-    # The loop bench waits for these runs, so they keep the normal priority here.
+    # The run keeps the priority of the first bench that asks for it. The loop
+    # and model benches start theirs at the lower one.
     try:
         figures = loop.run_project_deck(args.deck, args.name)
         log = (spicerun.workdir(args.name) / f"{args.name}.log").read_text()

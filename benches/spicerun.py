@@ -27,6 +27,7 @@ FATAL = re.compile(r"^\s*Error|timestep too small|Transient solution failed|abor
                    r"singular matrix|could not find|unknown subckt", re.IGNORECASE)
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+FIGURE_LINE = re.compile(rf"^\s*([A-Za-z_][\w.]*)\s*=\s*({NUMBER})\s*$")  # name = number
 
 
 class SimulationError(RuntimeError):
@@ -289,7 +290,7 @@ def simulate(deck, name, folder, timeout, nice=0):
 def parse_figures(log, folder=None):
     figures = {}
     for line in log.splitlines():
-        match = re.match(rf"^\s*([A-Za-z_][\w.]*)\s*=\s*({NUMBER})\s*$", line)
+        match = FIGURE_LINE.match(line)
         if match:
             figures[match.group(1).lower()] = float(match.group(2))
             continue
