@@ -41,7 +41,7 @@ tspc_div8 is a twisted ring of four inverting TSPC flops with one inverter, whic
 | tspc_div8 clock buffer | 0.5/1 um, 1.5/3 um | sixteen flop clock gates |
 | tspc_div8 flops | 1 um, input NMOS 0.5 um | 1.2 GHz at ss |
 | reset devices | 0.5 um | hold a node that nothing drives |
-| div_clk buffer | 0.5/1, 1/2 and 2/4 um, then 3/6 um | delay for centring, and the TDC bench's stop edge (29 ps at tt) into the TDC, 5 fF of wire and the logic's inv_1 |
+| div_clk buffer | 0.5/1, 1/2 and 2/4 um, then 3/6 um | delay for centring, and the TDC bench's stop edge (fit_divider_rise_ps 28.9 at tt in the CI run of commit 4cf785c) into the TDC, 5 fF of wire and the logic's inv_1 |
 
 Estimated wire loads of 1 to 4 fF are placed on the clock gates, latch outputs and stage outputs.
 
@@ -61,7 +61,7 @@ All figures are from the schematic. The divider bench (benches/divider.py) first
 
 The earlier drive was 0.3 V a side at 4.8 GHz through 100 ohm at every corner, and the chain took 1.55 mW at tt there. The larger swing of the real tap raises the converter's and the TSPC stages' power. At tt, a copy of that earlier bench with a separate supply on the TSPC stages gave 1.24 mW for cml_div2 and 0.31 mW for both TSPC stages, against budgets of 4 and 2 mW. Copies of the earlier bench run with plain ngspice showed no count error at 3.7 GHz (ss and ff) or at 5.5 GHz (ss). At ss with 0.22 V a side every measured period was right, but the CML /2 started dividing about 2 ns late.
 
-The restart bench releases rst 0.5 ns after a ref_clk edge with a 4.0 GHz drive of 0.3 V a side through 100 ohm, at eight start phases spread over one 2 GHz period, and reads the first div_clk rising edge against the next ref_clk rising edge. It still uses the earlier sine drive (see Not covered).
+The restart bench releases rst 0.5 ns after a ref_clk edge with a 4.0 GHz drive of 0.3 V a side through 100 ohm, at eight start phases spread over one 2 GHz period, and reads the first div_clk rising edge against the next ref_clk rising edge. It still uses the earlier sine drive (see Not covered). signoff runs it through benches/project_deck.py, and the model bench copies its run at each corner.
 
 | Run (`signoff sim -j 2 signoff/bomrell.toml divider restart outbuf --corner tt,ss,ff --out build/signoff-bias`) | first_edge_ps over the eight phases | first_edge_abs_ps |
 |---|---|---|

@@ -52,6 +52,8 @@ Every PMOS that drives a rising edge is 0.2 um long. At 0.13 um one sigma of gat
 
 The tdc testbench (benches/tdc.sp) drives start and stop through sg13g2_inv_2 from pulse sources with 30 ps edges and loads each q with an sg13g2_inv_1 input and 5 fF of wire. Every comparison is a transient of its own that starts from the operating point, with one rising edge on each pin, and the outputs are read 4 ns after the start edge, where the logic captures them. A first pass of 15 comparisons steps e from -48 to +64 ps in 8 ps. Each later comparison halves the widest bracket that is still open, and all eight outputs of every comparison narrow the brackets they fall in, until every bracket is 0.5 ps or less. A threshold is the middle of its bracket, with the pin offset measured on every run added. A threshold is printed as failed if it is not crossed, if its bracket stays wider than 0.5 ps, or if a reading disagrees with it by more than 1 ps or more than once. The step is failed if any threshold is, and also if any two adjacent thresholds are out of order or equal.
 
+signoff runs the testbench as a command bench through benches/project_deck.py, under the name that the loop and model benches give the same deck, so each corner's nominal run is simulated once and copied by the others (doc/cpu_budget.md). The mismatch samples run on their own.
+
 The testbench also reads every output 500 ps before the capture instant. Near a threshold the sense amplifier can take over 1 ns to resolve (see below), and slow_ps gives the widest distance from its threshold at which an output still moved in that window.
 
 Thresholds from `signoff sim signoff/bomrell.toml tdc --corner tt,ss,ff --samples 10 -j 2` (schematic with wire-load estimates, 45 to 50 comparisons a run):
