@@ -467,7 +467,7 @@ def rusage(log):
 
 
 def measure(coarse, fine_count, stop_ns=STOP_NS, window_ns=WINDOW_NS, steps_per_cycle=50,
-            stress=False, name=None, f_guess=4.0e9, timeout=3600, solver=SOLVER,
+            stress=False, name=None, f_guess=4.0e9, solver=SOLVER,
             settle_check=True, drift_bound_hz=DRIFT_BOUND_HZ,
             current_drift_bound=CURRENT_DRIFT_BOUND, extra_lines=()):
     """Runs one transient of the whole DCO at the corner that spicerun.corner() gives (signoff's
@@ -496,7 +496,7 @@ def measure(coarse, fine_count, stop_ns=STOP_NS, window_ns=WINDOW_NS, steps_per_
     body = deck_body(coarse, fine_count, stop_ns, window_ns, steps_per_cycle, f_guess, stress,
                      tag=name, solver=solver, settle_probe=settle_check,
                      extra_lines=extra_lines)
-    spicerun.run(body, name, parents=PARENTS, timeout=timeout, shared=True)
+    spicerun.run(body, name, parents=PARENTS)
     folder = spicerun.workdir(name)
     log = (folder / f"{name}.log").read_text()
     start = (stop_ns - window_ns) * 1e-9

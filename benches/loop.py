@@ -86,7 +86,7 @@ def run_project_deck(path, name):
         if word.startswith(".param vdd") and "=" in word and word.split()[1].startswith("vdd="):
             continue
         kept.append(line)
-    return spicerun.run("\n".join(kept), name, shared=True)
+    return spicerun.run("\n".join(kept), name)
 
 
 def tdc_thresholds():
@@ -159,7 +159,7 @@ wrdata fit_divider.dat v(inp) v(inn) v(div_clk)
 echo divider_done = 1
 .endc
 """
-    figures = spicerun.run(body, name, shared=True)
+    figures = spicerun.run(body, name)
     if figures.get("divider_done") != 1:
         raise spicerun.SimulationError("divider run did not finish")
     data = np.loadtxt(spicerun.workdir(name) / "fit_divider.dat", skiprows=1, ndmin=2)

@@ -1,10 +1,7 @@
 """Runs ngspice decks for the command benches, under signoff or on their own."""
 
-import fcntl
-import hashlib
 import os
 import re
-import shutil
 import subprocess
 import threading
 import tomllib
@@ -94,112 +91,6 @@ def write_spiceinit(folder):
     (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
 
 
-# SHARED RUNS
-# The model, loop and tuning benches measure some of the same blocks at a
-# corner with the same decks. A run marked shared is keyed by what ngspice
-# reads for it (run_key), and a second bench that asks for the same key gets a
-# copy of the first one's folder instead of running it again. A run that fails
-# is never stored, so its twin runs and fails on its own.
-
-CACHE = ROOT / "build" / "spice-cache"
-
-
-def logical_lines(lines):
-    """SPICE lines with their '+' continuations joined."""
-    joined = []
-    for line in lines:
-        if line.startswith("+") and joined:
-            joined[-1] += " " + line[1:]
-        else:
-            joined.append(line)
-    return joined
-
-
-def split_subcircuits(lines):
-    """The .subckt blocks of a file by lower-case name, and the lines outside them."""
-    blocks, outside, current = {}, [], None
-    for line in logical_lines(lines):
-        words = line.split()
-        keyword = words[0].lower() if words else ""
-        if keyword == ".subckt" and len(words) > 1:
-            current = words[1].lower()
-            blocks[current] = [line]
-        elif current is not None:
-            blocks[current].append(line)
-            if keyword == ".ends":
-                current = None
-        elif line.strip() and not line.lstrip().startswith("*"):
-            outside.append(line)
-    return blocks, outside
-
-
-def instantiated(lines):
-    """Every word of the X lines among lines that could name a subcircuit.
-
-    Node names come along too; they only make the key reach more cells than
-    the deck uses, never fewer."""
-    names = set()
-    for line in lines:
-        words = line.split()
-        if words and words[0][0] in "xX":
-            names.update(word.lower() for word in words[1:] if "=" not in word)
-    return names
-
-
-def read_lines(lines, blocks, own, depth=0):
-    """Sorts a deck's lines into own lines and subcircuit blocks, reading the project's included
-    files (and theirs) in place of their paths; the kit's files count by path and section."""
-    if depth > 8:
-        raise SimulationError("included files nest more than eight deep")
-    for line in logical_lines(lines):
-        words = line.split()
-        if len(words) >= 2 and words[0].lower() in (".include", ".lib"):
-            path = Path(words[1])
-            if not path.is_file():
-                raise SimulationError(f"included file {path} is missing")
-            if str(path).startswith(str(PDK_ROOT)):
-                own.append(line)
-                continue
-            found, outside = split_subcircuits(path.read_text(errors="replace").splitlines())
-            blocks.update(found)
-            own.append(f"{words[0]} {' '.join(words[2:])}")
-            read_lines(outside, blocks, own, depth + 1)
-        else:
-            own.append(line)
-
-
-def run_key(deck_text, folder):
-    """A digest of what ngspice reads for the deck: its own lines, the kit's files by path and
-    section, and of the project's included files their lines outside subcircuits and the
-    subcircuits that the deck reaches, so that a change in a cell that a deck does not use
-    leaves its key alone."""
-    blocks, own = {}, []
-    read_lines(deck_text.splitlines(), blocks, own)
-    reached, waiting = set(), instantiated(own)
-    while waiting:
-        name = waiting.pop()
-        if name in reached or name not in blocks:
-            continue
-        reached.add(name)
-        waiting |= instantiated(blocks[name])
-
-    digest = hashlib.sha256()
-    for line in own:
-        digest.update(line.encode() + b"\n")
-    for name in sorted(reached):
-        digest.update("\n".join(blocks[name]).encode() + b"\n")
-    digest.update((folder / ".spiceinit").read_bytes())
-    ngspice = shutil.which("ngspice")
-    digest.update(f"{ngspice} {os.path.getmtime(ngspice) if ngspice else 0}".encode())
-    return digest.hexdigest()[:24]
-
-
-def copy_folder(source, target):
-    for item in source.iterdir():
-        if item.is_file() and item.name != ".spiceinit":
-            shutil.copy2(item, target / item.name)
-
-
 # PRIORITY
 # The loop bench's settling run and what it waits for are the longest chain in
 # a signoff run, so runs that nothing waits for go at a lower priority.
@@ -226,13 +117,12 @@ def same_priority():
     return initializer
 
 
-def run(deck_body, name, title=None, timeout=3600, parents=(), shared=False):
+def run(deck_body, name, title=None, parents=()):
     """Writes and runs one deck; returns the figures it printed as 'name = value'.
 
     deck_body holds the circuit and a .control block; parents lists project files
     (levels above the cells, such as analog/dco.sp) that the deck includes.
-    shared lets an identical run of another bench in this build stand in. Inside lowered(), ngspice
-    starts at a lower priority."""
+    Inside lowered(), ngspice starts at a lower priority."""
     cfg = corner()
     folder = workdir(name)
     write_spiceinit(folder)
@@ -246,37 +136,13 @@ def run(deck_body, name, title=None, timeout=3600, parents=(), shared=False):
     deck = folder / f"{name}.sp"
     deck.write_text("\n".join(lines) + "\n")
     nice = BACKGROUND_NICE if getattr(_thread, "lowered", False) else 0
-    if not shared:
-        return simulate(deck, name, folder, timeout, nice)
-
-    CACHE.mkdir(parents=True, exist_ok=True)
-    key = run_key(deck.read_text(), folder)
-    stored = CACHE / key
-    with open(CACHE / f"{key}.lock", "w") as lock:
-        fcntl.flock(lock, fcntl.LOCK_EX)
-        if not stored.is_dir():
-            figures = simulate(deck, name, folder, timeout, nice)
-            partial = CACHE / f"{key}.partial"
-            shutil.rmtree(partial, ignore_errors=True)
-            partial.mkdir()
-            copy_folder(folder, partial)
-            (partial / "source").write_text(f"{folder}\n")
-            partial.rename(stored)
-            return figures
-    copy_folder(stored, folder)
-    source = (stored / "source").read_text().strip()
-    (folder / "shared_from").write_text(f"{source}\n")
-    return parse_figures((folder / f"{name}.log").read_text(), folder)
+    return simulate(deck, name, folder, nice)
 
 
-def simulate(deck, name, folder, timeout, nice=0):
+def simulate(deck, name, folder, nice=0):
     env = dict(os.environ, PDK_ROOT=str(PDK_ROOT), PDK="ihp-sg13g2")
     command = ["nice", "-n", str(nice), "ngspice", "-b", deck.name] if nice else ["ngspice", "-b", deck.name]
-    try:
-        proc = subprocess.run(command, cwd=folder, env=env,
-                              capture_output=True, text=True, timeout=timeout)
-    except subprocess.TimeoutExpired as err:
-        raise SimulationError(f"{name}: ngspice ran past {timeout} s") from err
+    proc = subprocess.run(command, cwd=folder, env=env, capture_output=True, text=True)
     log = proc.stdout + proc.stderr
     (folder / f"{name}.log").write_text(log)
     if proc.returncode != 0:

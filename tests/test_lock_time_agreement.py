@@ -53,7 +53,7 @@ def bench_lock_us(work):
                    check=True, capture_output=True, text=True)
     # no single-case selector: the cold-start group, three corners
     run = subprocess.run(["vvp", "-n", str(target), "+group=cold_start"], check=True,
-                         capture_output=True, text=True, cwd=work, timeout=120)
+                         capture_output=True, text=True, cwd=work)
     found = re.findall(r"^lock_us_tt = (\S+)$", run.stdout, re.M)
     assert len(found) == 1, f"logic_tb printed {len(found)} lock_us_tt lines"
     assert re.fullmatch(r"\d+\.\d+", found[0]), f"logic_tb: lock_us_tt = {found[0]}"

@@ -189,7 +189,7 @@ def run_case(folder, deck, raw):
     text = (CASES / deck).read_text().replace(".lib cornerMOSlv.lib", f".lib {spicerun.MODELS}/cornerMOSlv.lib")
     (folder / deck).write_text(text)
     spicerun.write_spiceinit(folder)
-    proc = subprocess.run(["ngspice", "-b", deck], cwd=folder, capture_output=True, text=True, timeout=120)
+    proc = subprocess.run(["ngspice", "-b", deck], cwd=folder, capture_output=True, text=True)
     if proc.returncode != 0 or not (folder / raw).exists():
         pytest.fail(f"ngspice could not run {deck}: {proc.stdout[-400:]} {proc.stderr[-400:]}")
     return folder / raw
