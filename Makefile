@@ -3,7 +3,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 CORNER ?= tt
 
-.PHONY: all deps loop test unit rtl-test cosim signoff plots crossings clean
+.PHONY: all deps loop test unit rtl-test cosim layout layout-png signoff plots crossings clean
 
 all: loop
 
@@ -28,12 +28,12 @@ loop: deps cosim
 unit: deps
 	$(PYTHON) -m pytest -q tests
 
-test: unit rtl-test cosim signoff
+test: unit rtl-test cosim layout signoff
 
 # Every configuration runs at once, the first at normal priority and the rest
 # at nice 10, so that the loop bench's long chain keeps its cores. Each run's
 # output goes to build/signoff-NAME.log and is printed when all have ended.
-signoff: deps cosim
+signoff: deps cosim layout
 	@mkdir -p build; pids=""; first=1; for config in $(CONFIGS); do \
 	  name=$$(basename $$config .toml); \
 	  if [ $$first = 1 ]; then priority=""; first=0; else priority="nice -n 10"; fi; \
@@ -43,6 +43,17 @@ signoff: deps cosim
 	done; for entry in $$pids; do \
 	  echo "signoff run signoff/$${entry#*:}.toml"; cat build/signoff-$${entry#*:}.log; \
 	done; exit $$status
+
+# LAYOUT
+# The drawn dco_core, from the kit's PCells in KLayout's Python. It takes a few
+# seconds, so it always runs.
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
+
+layout:
+	$(KLAYOUT_PYTHON) layout/dco_core.py build/gds/dco_core.gds
+
+layout-png: layout
+	$(KLAYOUT_PYTHON) layout/plot_dco_core.py build/gds/dco_core.gds doc/dco_core_layout.png
 
 # plots from the runs that signoff sim left in build/signoff, and the lock
 # transient from the run of make loop at tt

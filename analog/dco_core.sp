@@ -14,14 +14,15 @@ XM3n d3n g3p vss vss sg13_lv_nmos w=24u l=0.13u ng=8
 * COUPLING WIRES
 * about 5 ohm, the optimum of the mode-rejection resistor for 0.35 nH trunk and 0.1 nH legs at 4 GHz
 * (gate wires scaled by Lg/Ld)
-XRD0 d0p d3n vss rppd w=30u l=0.3u b=0
-XRD1 d1p d0n vss rppd w=30u l=0.3u b=0
-XRD2 d2p d1n vss rppd w=30u l=0.3u b=0
-XRD3 d3p d2n vss rppd w=30u l=0.3u b=0
-XRG0 g0p g3n vss rppd w=10u l=0.4u b=0
-XRG1 g1p g0n vss rppd w=10u l=0.4u b=0
-XRG2 g2p g1n vss rppd w=10u l=0.4u b=0
-XRG3 g3p g2n vss rppd w=10u l=0.4u b=0
+* drawn at 0.5u, the least rppd length (Rppd.e), and widened to keep 4.9 and 17.4 ohm with the heads
+XRD0 d0p d3n vss rppd w=40.5u l=0.5u b=0
+XRD1 d1p d0n vss rppd w=40.5u l=0.5u b=0
+XRD2 d2p d1n vss rppd w=40.5u l=0.5u b=0
+XRD3 d3p d2n vss rppd w=40.5u l=0.5u b=0
+XRG0 g0p g3n vss rppd w=11.5u l=0.5u b=0
+XRG1 g1p g0n vss rppd w=11.5u l=0.5u b=0
+XRG2 g2p g1n vss rppd w=11.5u l=0.5u b=0
+XRG3 g3p g2n vss rppd w=11.5u l=0.5u b=0
 
 * FIXED TANK
 * drain MIM puts coarse 32, fine 16 at 3.96 GHz (tt), a little low so that ff, 5% faster, still reaches 3.9 GHz
@@ -34,24 +35,6 @@ XCG0 g0p g0n cap_cmim w=6.330u l=6.330u
 XCG1 g1p g1n cap_cmim w=6.330u l=6.330u
 XCG2 g2p g2n cap_cmim w=6.330u l=6.330u
 XCG3 g3p g3n cap_cmim w=6.330u l=6.330u
-
-* WIRE-LOAD ESTIMATES
-Cwd0p d0p vss 10f
-Cwg0p g0p vss 5f
-Cwd0n d0n vss 10f
-Cwg0n g0n vss 5f
-Cwd1p d1p vss 10f
-Cwg1p g1p vss 5f
-Cwd1n d1n vss 10f
-Cwg1n g1n vss 5f
-Cwd2p d2p vss 10f
-Cwg2p g2p vss 5f
-Cwd2n d2n vss 10f
-Cwg2n g2n vss 5f
-Cwd3p d3p vss 10f
-Cwg3p g3p vss 5f
-Cwd3n d3n vss 10f
-Cwg3n g3n vss 5f
 
 * FINE BANK
 * unit k in core k mod 4, 1.34 fF differential on against off, 0.68 MHz at 4 GHz (tt)
