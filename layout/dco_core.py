@@ -174,21 +174,21 @@ def hub(core):
     rect(core, M2, 100.5, 49.2, 103.8, 49.8)
     rect(core, M2, 101.7, 49.2, 102.3, 53.85)
     via(core, 102.0, 53.5, "Metal2", "TopMetal1", columns=2, rows=2)
-    rect(core, TM1, 100.5, 52.5, 103.5, 55.0)
+    rect(core, TM1, 100.5, 52.5, 103.5, 73.0)
     rect(core, M2, 108.5, 49.2, 123.05, 49.8)
     via(core, 122.7, 49.5, "Metal2", "TopMetal1", columns=2, rows=2)
 
-    # XCD: top on dp, bottom on dn
-    place(core, "cmim", 98.5, 56.0, w="19.640u", l="19.640u")
-    rect(core, TM1, 97.3, 54.8, 119.34, 76.84)
-    rect(core, M5, 118.0, 60.0, 124.0, 64.0)
-    via(core, 122.7, 62.0, "Metal5", "TopMetal1", columns=2, rows=2)
+    # XCD: top on dp, bottom on dn, kept clear of the gn bar below it to avoid drain-gate coupling
+    place(core, "cmim", 98.5, 73.5, w="19.640u", l="19.640u")
+    rect(core, TM1, 97.3, 72.3, 119.34, 94.34)
+    rect(core, M5, 118.0, 80.0, 124.0, 84.0)
+    via(core, 122.7, 82.0, "Metal5", "TopMetal1", columns=2, rows=2)
 
     # drain columns over the bank and the exits
-    rect(core, TM1, 116.4, ROW_BASE + 0.4, 119.475, 56.0)
+    rect(core, TM1, 116.4, ROW_BASE + 0.4, 119.475, 73.0)
     rect(core, TM1, 121.2, ROW_BASE + 0.4, 124.275, DRAIN_WINDOW[1])
     rect(core, TM1, 121.2, DRAIN_WINDOW[0], CORE, DRAIN_WINDOW[1])
-    rect(core, TM1, 105.0, 76.0, 115.0, 121.5)
+    rect(core, TM1, 105.0, 94.0, 115.0, 121.5)
     rect(core, TM1, DRAIN_WINDOW[0], 121.0, DRAIN_WINDOW[1], CORE)
 
     # gates: gn leaves to the right on Metal4, gp leaves upwards on Metal4
@@ -232,16 +232,17 @@ def draw_core():
 
 # SQUARE AND COUPLING WIRES
 # Core i is core 0 turned by i quarter turns about the centre, so its drains dp and dn face
-# the nodes Ni and Ni+1. Junction i sits in the gap after core i and joins dn and gn of core i
-# to dp and gp of core i+1 through the mode-rejection resistors.
+# the nodes Ni and Ni+1. The gap after core i holds the node Ni+1, where the mode-rejection
+# wires join dn and gn of core i to dp and gp of core i+1.
 
 def turn(i):
     return [db.DTrans(0, False, 0, 0), db.DTrans(1, False, SIDE, 0),
             db.DTrans(2, False, SIDE, SIDE), db.DTrans(3, False, 0, SIDE)][i]
 
 
-def junction(cell, window, width, top_layer):
-    """One coupling wire and its via rows; returns its label layer and the two label points."""
+def coupling_wire(name, window, width, top_layer):
+    """One rppd across the gap with rows of vias up to the exits on either side."""
+    cell = layout.create_cell(name)
     low, high = window
     resistor(cell, CORE + GAP / 2 + 0.25, low + 0.5, width, "0.5u")
     body_high = low + 0.5 + float(width.rstrip("u"))
@@ -255,32 +256,30 @@ def junction(cell, window, width, top_layer):
     layer = TM1 if top_layer == "TopMetal1" else M4
     rect(cell, layer, CORE - 0.5, low, CORE + 2.5, high)
     rect(cell, layer, CORE + 5.5, low, CORE + GAP + 0.5, high)
-    middle = (low + high) / 2
-    return layer, db.DPoint(CORE + 1.0, middle), db.DPoint(CORE + 7.0, middle)
+    return cell
 
 
 def draw_top():
     top = layout.create_cell("dco_core")
     core = draw_core()
     for i in range(4):
-        nxt = (i + 1) % 4
-        place_at = turn(i)
-        top.insert(db.DCellInstArray(core.cell_index(), place_at))
-        joint = layout.create_cell(f"junction{i}")
-        # 40.5u and 11.5u at the least rppd length keep the schematic's 5 and 17 ohm
-        for net, window, width, via_top in (("d", DRAIN_WINDOW, "40.5u", "TopMetal1"),
-                                            ("g", GATE_WINDOW, "11.5u", "Metal4")):
-            layer, left, right = junction(joint, window, width, via_top)
-            for text, point in ((f"{net}{i}n", left), (f"{net}{nxt}p", right)):
-                point = place_at * point
-                label(top, layer, text, point.x, point.y)
-        top.insert(db.DCellInstArray(joint.cell_index(), place_at))
+        top.insert(db.DCellInstArray(core.cell_index(), turn(i)))
 
-        # code inputs: unit k sits in core k mod 4
-        for row in range(8):
-            unit = i + 4 * row
-            point = place_at * db.DPoint(0.3, ROW_BASE + row * ROW_PITCH - 0.33)
-            label(top, M1, f"f{unit}", point.x, point.y)
+    # 40.5u and 11.5u at the least rppd length keep the schematic's 4.9 and 17.4 ohm
+    wires = [coupling_wire("drain_wire", DRAIN_WINDOW, "40.5u", "TopMetal1"),
+             coupling_wire("gate_wire", GATE_WINDOW, "11.5u", "Metal4")]
+    for wire in range(8):
+        top.insert(db.DCellInstArray(wires[wire // 4].cell_index(), turn(wire % 4)))
+
+    # LABELS
+    # drains and gates on their exits, code inputs on their bars (unit k sits in core k mod 4)
+    for i in range(4):
+        exits = ((f"d{i}p", TM1, 100.0, CORE - 2.0), (f"d{i}n", TM1, CORE - 2.0, 100.0),
+                 (f"g{i}p", M4, 64.0, CORE - 2.0), (f"g{i}n", M4, CORE - 2.0, 64.0))
+        exits += tuple((f"f{i + 4 * row}", M1, 0.3, ROW_BASE + row * ROW_PITCH - 0.33) for row in range(8))
+        for text, layer, x, y in exits:
+            point = turn(i) * db.DPoint(x, y)
+            label(top, layer, text, point.x, point.y)
 
     # SUPPLY RINGS
     for net, (low, high) in RINGS.items():
