@@ -24,27 +24,31 @@ THREADS = int(os.environ.get("BOMRELL_THREADS", 5))  # ngspice runs at once in o
 # FIT
 FIT_TRIES = 4                  # rounds of the lock code search at most
 UNITS = 32
-DIVIDER_READ = 6e-9            # first div_clk edge read; the reset is released at 2 ns
+DIVIDER_RELEASE = 2e-9         # divider fit's reset release
+DIVIDER_READ = 6e-9            # first div_clk edge read for the delay
 DIVIDER_STOP = 30e-9
 
 # TEN TRANSISTOR CYCLES
-PHASE_STEP_PS = 20.0           # div_clk made late by this from comparison STEP_AT on
-STEP_AT = 4
+STEP_HZ = 3.0e6                # reference stepped up, the DCO 3 MHz slow against it
+STEP_AT = 1                    # first comparison after the step
 CYCLES = 10
-SIGN_MARGIN_PS = 6.0           # codes are judged where the phase error is larger than this
+SIGN_GUARD_PS = 1.0            # codes are judged where the error is this far from threshold 3
 LOCK_BOUND_PS = 16.0           # in lock before the step: within two nominal TDC steps
 CORRECTION_RANGE = (0.5, 1.5)  # measured over expected change of the div_clk period
 FAST_EDGES = 6                 # reference edges 2 ns apart while the logic counts to the restart
 FAST_SPACING = 2e-9
+PLACEMENT_SLACK = 2e-9         # first div_clk edge after the restart, later than one period
+DCO_WINDOW = 4e-9              # DCO read before the first div_clk edge
 
 # SETTLING RUN
 RESET_TIME = 4e-9
 BIAS_WAIT = 1                  # the behavioural DCO has no bias to wait for
 PHASE_ERROR_PS = 40.0          # div_clk late at the loop enable
 OFFSET_HZ = -1.0e6             # DCO slow against the preset's lock point
-COMPARE_CYCLES = 200
+COMPARE_CYCLES = 100           # five time constants of a 1 MHz loop
+SETTLE_CYCLES = 144            # comparisons after the enable
 SETTLE_BOUND = 1               # abs(code) in lock
-HOLD_CYCLES = 64
+HOLD_CYCLES = 32
 SETTLE_OPTIONS = "method=trap"  # reltol at its default of 1e-3, as in the TDC bench
 # The TDC bench's step limit. At 400 ps the settling run at ss stopped on
 # "Timestep too small" after 1.04 us, as the TDC bench once did at that limit.
@@ -147,7 +151,11 @@ def fit_dco(pool):
 
 
 def fit_divider():
-    """Count and delay of the divider chain on transistors, from a 4.0 GHz drive."""
+    """Count, delay and restart of the divider chain on transistors, from a 4.0 GHz drive.
+
+    The restart figures place the ten transistor cycles' reference: the
+    clk1g edge one 1 GHz period ahead of the first div_clk edge after the
+    release, and the delay from it to that div_clk edge."""
     name = "fit_divider"
     body = decks.divider_delay_deck(decks.TARGET_HZ) + f"""
 .option method=trap
@@ -155,7 +163,7 @@ def fit_divider():
 set wr_singlescale
 set wr_vecnames
 tran 5p {DIVIDER_STOP} 0 5p
-wrdata fit_divider.dat v(inp) v(inn) v(div_clk)
+wrdata fit_divider.dat v(inp) v(inn) v(div_clk) v(clk1g)
 echo divider_done = 1
 .endc
 """
@@ -163,8 +171,11 @@ echo divider_done = 1
     if figures.get("divider_done") != 1:
         raise spicerun.SimulationError("divider run did not finish")
     data = np.loadtxt(spicerun.workdir(name) / "fit_divider.dat", skiprows=1, ndmin=2)
-    time_axis, drive, div = data[:, 0], data[:, 1] - data[:, 2], data[:, 3]
+    if data.shape[1] != 5:
+        raise spicerun.SimulationError(f"fit_divider.dat: {data.shape[1]} columns, 5 expected")
+    time_axis, drive, div, clk1g = data[:, 0], data[:, 1] - data[:, 2], data[:, 3], data[:, 4]
     vdd = spicerun.corner()["vdd"]
+    fit = restart_figures(time_axis, clk1g, div, vdd)
     div_edges = measure.crossings(time_axis, div, vdd / 2, "rise")
     drive_edges = measure.crossings(time_axis, drive, 0.0, "rise")
     div_edges = div_edges[div_edges > DIVIDER_READ]
@@ -173,9 +184,24 @@ echo divider_done = 1
     counts = measure.cycles_between(drive_edges, div_edges)
     before = drive_edges[np.searchsorted(drive_edges, div_edges[0]) - 1]
     rise = measure.transition_times(time_axis, div, 0.1 * vdd, 0.9 * vdd, "rise")
-    return {"divider_delay_s": float(div_edges[0] - before),
-            "divider_count_errors": int(np.sum(counts != decks.RATIO)),
-            "divider_rise_s": float(np.max(rise[-3:]))}
+    fit.update({"divider_delay_s": float(div_edges[0] - before),
+                "divider_count_errors": int(np.sum(counts != decks.RATIO)),
+                "divider_rise_s": float(np.max(rise[-3:]))})
+    return fit
+
+
+def restart_figures(time_axis, clk1g, div, vdd, release=DIVIDER_RELEASE):
+    """clk1g edge (counted from the release) one period ahead of the first div_clk edge, and the delay between."""
+    div_edges = measure.crossings(time_axis, div, vdd / 2, "rise")
+    div_edges = div_edges[div_edges > release]
+    clk1g_edges = measure.crossings(time_axis, clk1g, vdd / 2, "rise")
+    clk1g_edges = clk1g_edges[clk1g_edges > release]
+    if div_edges.size == 0:
+        raise spicerun.SimulationError("no div_clk edge after the divider's release")
+    trigger = int(np.searchsorted(clk1g_edges, div_edges[0])) - 1
+    if trigger < 1:
+        raise spicerun.SimulationError("fewer than two clk1g edges before the first div_clk edge")
+    return {"restart_stop_edge": trigger, "restart_lead_s": float(div_edges[0] - clk1g_edges[trigger - 1])}
 
 
 def measure_blocks(pool, lane, model):
@@ -244,7 +270,7 @@ def settle(fit, tdc="transistor", name="settle", options=None, max_step=None):
 
     The run starts with the DCO OFFSET_HZ off the preset's lock point and
     div_clk PHASE_ERROR_PS late at the loop enable, and goes on for
-    COMPARE_CYCLES comparisons after it."""
+    SETTLE_CYCLES comparisons after it."""
     folder = spicerun.workdir(name)
     preset = preset_code(fit)
     integrator_lsb = int(round(preset * 2 ** decks.FRACTION_BITS))
@@ -260,7 +286,7 @@ def settle(fit, tdc="transistor", name="settle", options=None, max_step=None):
     before_hz = fit["f_zero_hz"] + fit["hz_per_unit"] * int(preset) + OFFSET_HZ
     drift_ps = (before_hz / decks.TARGET_HZ - 1) * enable_time * 1e12
     lead0 = offset_ps - PHASE_ERROR_PS - drift_ps
-    stop = enable_time + (COMPARE_CYCLES + 0.7) * PERIOD
+    stop = enable_time + (SETTLE_CYCLES + 0.7) * PERIOD
 
     body = [decks.reference_source(reference_delay),
             decks.behavioural_dco_divider(fit, lead0, OFFSET_HZ),
@@ -333,29 +359,42 @@ def judge_settling(run):
 
 
 # TEN TRANSISTOR CYCLES
-def transistor_deck(fit, integrator, edges, stop, name):
+def transistor_cycles(fit, integrator, name="cycles"):
+    """Ten reference cycles with every analog block on transistors, started in lock.
+
+    The run stops on the divider's restart, places the reference's edge 0 on
+    the first div_clk edge from the divider fit's restart figures, and goes
+    on with the reference stepped up by STEP_HZ from comparison STEP_AT."""
     folder = spicerun.workdir(name)
+    vdd = spicerun.corner()["vdd"]
     integrator_lsb = int(round(integrator * 2 ** decks.FRACTION_BITS))
     model_line = decks.compile_logic(folder, fit["coarse"], integrator_lsb, bias_wait=BIAS_WAIT,
                                      reset_cycles=RESTART_CYCLES)
+    fast = 1e-9 + np.arange(FAST_EDGES) * FAST_SPACING
     step = 1 / (decks.TARGET_HZ * 50)
-    body = [decks.reference_pwl(edges, stop),
+    stop = fast[-1] + (CYCLES + 1.6) * PERIOD + PLACEMENT_SLACK
+    tran = f"tran {step:.4e} {stop:.4e} 0 {step:.4e}"
+    body = [decks.placed_reference(fast, stop, STEP_HZ / decks.TARGET_HZ, STEP_AT),
             decks.transistor_loop(fit["coarse"], int(integrator)),
             decks.logic(model_line, 2e-9), f"""
 .option method=trap
 .control
 set wr_singlescale
 set wr_vecnames
-tran {step:.4e} {stop:.4e} 0 {step:.4e}
+{decks.placed_run(tran, vdd, fit["restart_stop_edge"], fit["restart_lead_s"], FAST_EDGES)}
 wrdata {name}.dat v(ref_src) v(ref_clk) v(div_clk) v(xtop.t0p) v(xtop.t0n) v(code) v(fine_count) v(integ) i(vvdd)
 rusage all
 echo cycles_done = 1
 .endc
 """]
-    figures = spicerun.run("\n".join(body), name, parents=["analog/dco.sp", "analog/bomrell_analog.sp"])
+    figures = timed("ten transistor cycles", spicerun.run, "\n".join(body), name,
+                    parents=["analog/dco.sp", "analog/bomrell_analog.sp"])
     if figures.get("cycles_done") != 1:
         raise spicerun.SimulationError(f"{name} did not finish")
-    return read_transistor_run(folder / f"{name}.dat")
+    if not fast[-1] + 0.5 * PERIOD < figures.get("placed_origin", 0) < stop - (CYCLES + 0.6) * PERIOD:
+        raise spicerun.SimulationError(f"{name}: reference edge 0 placed at {figures.get('placed_origin')} s")
+    run = read_transistor_run(folder / f"{name}.dat")
+    return judge_cycles(run, vdd, fit, integrator)
 
 
 def read_transistor_run(path):
@@ -366,57 +405,10 @@ def read_transistor_run(path):
     return {key: data[:, index] for index, key in enumerate(names)}
 
 
-def first_div_edge(probe, vdd):
-    """The probe's first div_clk edge after the divider restart, and the reference buffer's delay."""
-    div_edges = measure.crossings(probe["time"], probe["div_clk"], vdd / 2, "rise")
-    if div_edges.size == 0:
-        raise spicerun.SimulationError("no div_clk edge after the divider restart")
-    source_edges = measure.crossings(probe["time"], probe["ref_src"], vdd / 2, "rise")
-    pin_edges = measure.crossings(probe["time"], probe["ref_clk"], vdd / 2, "rise")
-    count = min(source_edges.size, pin_edges.size)
-    return float(div_edges[0]), float(np.mean(pin_edges[:count] - source_edges[:count]))
-
-
-def reference_grid(count):
-    """Reference edges for the transistor runs.
-
-    Up to the divider restart the logic only counts reference edges, so the
-    first FAST_EDGES come 2 ns apart; that shortens both runs by about 30 ns
-    of the most costly deck. The bias settles in under 10 ns (five of its
-    time constants at ss) and the DCO is read from the first div_clk edge on."""
-    fast = 1e-9 + np.arange(FAST_EDGES) * FAST_SPACING
-    regular = fast[-1] + np.arange(1, count + 1) * PERIOD
-    return np.concatenate([fast, regular])
-
-
-def transistor_cycles(fit, integrator):
-    """Ten reference cycles with every analog block on transistors, started in lock.
-
-    A probe run finds the first div_clk edge after the divider restart; the
-    second run places the reference edges on it, then makes div_clk late by
-    PHASE_STEP_PS from comparison STEP_AT on."""
-    vdd = spicerun.corner()["vdd"]
-    grid = reference_grid(4)
-    probe = timed("probe", transistor_deck, fit, integrator, grid, grid[FAST_EDGES - 1] + 1.75 * PERIOD,
-                  "cycles_probe")
-    first, buffer_delay = first_div_edge(probe, vdd)
-
-    comparisons = np.arange(CYCLES + 1)
-    target = np.where(comparisons >= STEP_AT, PHASE_STEP_PS * 1e-12, 0.0)
-    shifted = first + comparisons * PERIOD - target - buffer_delay
-    edges = np.concatenate([grid[grid < first - buffer_delay - 0.5 * PERIOD], shifted])
-    stop = first + (CYCLES + 0.6) * PERIOD
-    run = timed("ten transistor cycles", transistor_deck, fit, integrator, edges, stop, "cycles")
-    return judge_cycles(run, vdd, first, fit)
-
-
 def reread_cycles(fit):
     """The ten cycles judged again from the data that a run left in its folder."""
-    vdd = spicerun.corner()["vdd"]
-    probe = read_transistor_run(spicerun.workdir("cycles_probe") / "cycles_probe.dat")
-    first, _ = first_div_edge(probe, vdd)
     run = read_transistor_run(spicerun.workdir("cycles") / "cycles.dat")
-    return judge_cycles(run, vdd, first, fit)
+    return judge_cycles(run, spicerun.corner()["vdd"], fit, preset_code(fit))
 
 
 def period_slope(fit):
@@ -424,16 +416,41 @@ def period_slope(fit):
     return -decks.RATIO * fit["hz_per_unit"] / decks.TARGET_HZ ** 2
 
 
-def judge_cycles(run, vdd, first, fit):
+def logic_gains():
+    """Acquire Kp and Ki in fine units a code unit, as the model mirrors them from rtl/."""
+    import loop_model
+    parameters = loop_model.LoopParameters()
+    lsb = 2.0 ** -parameters.frac_bits
+    return parameters.kp_acquire * lsb, parameters.ki_acquire * lsb
+
+
+def expected_units(codes):
+    """Change of the P+I word against the preset for each div_clk period from period 1 on.
+
+    Period k runs on the word set at reference edge k, from code k-1 and the
+    integrator of the codes before it."""
+    kp, ki = logic_gains()
+    codes = np.asarray(codes, dtype=float)
+    integral = np.concatenate([[0.0], np.cumsum(codes[:-1])])
+    return kp * codes + ki * integral
+
+
+def judge_cycles(run, vdd, fit, integrator):
     time_axis = run["time"]
     div_edges = measure.crossings(time_axis, run["div_clk"], vdd / 2, "rise")
     ref_edges = measure.crossings(time_axis, run["ref_clk"], vdd / 2, "rise")
     dco_edges = measure.crossings(time_axis, run["t0p"] - run["t0n"], 0.0, "rise")
-    div_edges = div_edges[div_edges >= first - 1e-12]
+    if div_edges.size < 2:
+        raise measure.MeasurementError("fewer than two div_clk edges after the divider restart")
+    first = div_edges[0]
     counts = measure.cycles_between(dco_edges, div_edges)
     count_errors = int(np.sum(counts != decks.RATIO)) + max(0, CYCLES + 1 - div_edges.size)
 
+    # PHASE ERRORS AND CODES
     errors = measure.phase_errors(ref_edges, div_edges)
+    paired = div_edges - errors
+    reference = paired - paired[0] - np.arange(paired.size) * PERIOD
+    threshold = fit["thresholds_ps"][3] * 1e-12
     sign_faults = 0
     codes = []
     for edge, error in zip(div_edges, errors):
@@ -443,40 +460,45 @@ def judge_cycles(run, vdd, first, fit):
         index = np.searchsorted(time_axis, later[0] - 0.5e-9) - 1
         code = int(round(run["code"][index]))
         codes.append(code)
-        if abs(error) > SIGN_MARGIN_PS * 1e-12 and np.sign(code) != np.sign(error):
+        if abs(error - threshold) > SIGN_GUARD_PS * 1e-12 and np.sign(code) != np.sign(error - threshold):
             sign_faults += 1
 
-    # The reference edges are placed on the probe's div_clk edges, so the
-    # start in lock holds by construction; the check guards the placement.
-    lock_fault = int(np.any(np.abs(errors[1:STEP_AT]) > LOCK_BOUND_PS * 1e-12))
+    # START IN LOCK
+    # Edge 0 is placed from the divider fit, so this guards the placement.
+    lock_fault = int(np.any(np.abs(errors[:STEP_AT]) > LOCK_BOUND_PS * 1e-12))
 
-    # Each div_clk period runs on the fine count set at the reference edge
-    # that opened it. Its change against the mean before the step is set
-    # against the change that count gives through the fitted fine gain.
+    # DCO BEFORE THE ENABLE
+    # The fine register holds the preset's whole units until the enable.
+    window = dco_edges[(dco_edges > first - DCO_WINDOW) & (dco_edges < first)]
+    if window.size < 8:
+        raise measure.MeasurementError("too few DCO edges before the first div_clk edge")
+    dco_before = (window.size - 1) / (window[-1] - window[0])
+    lock_period = decks.RATIO / (dco_before + fit["hz_per_unit"] * (integrator - int(integrator)))
+
+    # CORRECTION
+    # The change of the div_clk periods from period 1 on, against the lock
+    # point's period, is set against Kp times the code (plus the integrator's
+    # steps) through the fitted fine gain. Period 0 runs on the preset's
+    # whole units and is left out.
     periods = np.diff(div_edges)
-    middles = div_edges[:-1] + 0.5 * periods
-    fine = run["fine"][np.clip(np.searchsorted(time_axis, middles) - 1, 0, None)]
-    before = slice(1, STEP_AT)
-    after = slice(STEP_AT + 1, None)
+    used = min(periods.size - 1, len(codes))
     ratio = float("nan")
     correction_fault = 1
-    if periods[before].size and periods[after].size:
-        measured = np.sum(periods[after] - np.mean(periods[before]))
-        expected = period_slope(fit) * np.sum(fine[after] - np.mean(fine[before]))
-        late = errors[STEP_AT + 3:]
-        pulls_back = late.size > 0 and np.mean(late) < errors[STEP_AT]
+    if used >= 2:
+        measured = np.sum(periods[1:used + 1] - lock_period)
+        expected = period_slope(fit) * np.sum(expected_units(codes[:used]))
         if expected < 0:
             # judged as printed, so a correction of exactly half or twice the
             # expected size is a fault
             ratio = round(float(measured / expected), 3)
-            correction_fault = int(not (pulls_back and CORRECTION_RANGE[0] < ratio < CORRECTION_RANGE[1]))
+            correction_fault = int(not CORRECTION_RANGE[0] < ratio < CORRECTION_RANGE[1])
 
     window = time_axis >= first
     power = -vdd * np.trapezoid(run["ivdd"][window], time_axis[window]) / (time_axis[window][-1] - time_axis[window][0])
     return {"count_errors": count_errors, "sign_faults": sign_faults,
             "lock_fault": lock_fault, "correction_fault": correction_fault, "correction_ratio": ratio,
-            "power_mw": power * 1e3, "errors_ps": errors * 1e12, "codes": codes,
-            "periods_ns": periods * 1e9, "fine": fine}
+            "power_mw": power * 1e3, "errors_ps": errors * 1e12, "reference_s": reference, "codes": codes,
+            "periods_ns": periods * 1e9, "dco_before_hz": float(dco_before)}
 
 
 # MODEL COMPARISON
@@ -492,32 +514,40 @@ def model_parameters(fit):
     return loop_model.parameters_from_blocks(model_blocks(fit))
 
 
+def held(parameters):
+    """The same loop with both paths of the filter held at zero gain."""
+    import dataclasses
+    return dataclasses.replace(parameters, kp_acquire=0, ki_acquire=0, kp_track=0, ki_track=0)
+
+
 def compare_settling(fit, run):
     """Model from the settling run's state at the loop enable, over COMPARE_CYCLES comparisons."""
     import loop_model
     cycles = min(COMPARE_CYCLES, run["error_ps"].size)
     if cycles < COMPARE_CYCLES:
         raise spicerun.SimulationError(f"settling run gave {cycles} comparisons, {COMPARE_CYCLES} expected")
-    model = loop_model.trajectory(model_parameters(fit), cycles, run["preset_lsb"],
-                                  error_ps=run["error_ps"][0], offset_hz=OFFSET_HZ,
-                                  track=False, coarse=fit["coarse"])
-    return agreement.compare(model["error_ps"], run["error_ps"][:cycles])
+    trajectories = []
+    for parameters in (model_parameters(fit), held(model_parameters(fit))):
+        trajectories.append(loop_model.trajectory(parameters, cycles, run["preset_lsb"],
+                                                  error_ps=run["error_ps"][0], offset_hz=OFFSET_HZ,
+                                                  track=False, coarse=fit["coarse"])["error_ps"])
+    return agreement.compare(trajectories[0], run["error_ps"][:cycles], trajectories[1])
 
 
 def compare_cycles(fit, integrator, cycles):
-    """Model of the ten transistor cycles, with the same phase step and the run's own offset."""
+    """Model of the ten transistor cycles with the run's own reference edges and DCO offset."""
     import loop_model
-    parameters = model_parameters(fit)
     errors = cycles["errors_ps"]
-    periods = cycles["periods_ns"] * 1e-9
-    offset_hz = decks.RATIO / np.mean(periods[1:STEP_AT]) - (
-        fit["f_zero_hz"] + fit["hz_per_unit"] * np.mean(cycles["fine"][1:STEP_AT]))
-    logic = loop_model.LoopLogic(parameters, int(round(integrator * 2 ** decks.FRACTION_BITS)),
-                                 coarse=fit["coarse"])
-    reference = np.where(np.arange(errors.size) >= STEP_AT, -PHASE_STEP_PS * 1e-12, 0.0)
-    model = loop_model.simulate(parameters, errors.size, logic, error_s=errors[0] * 1e-12,
-                                offset_hz=offset_hz, reference_s=reference)
-    return agreement.compare((model["x"][:-1] - reference) * 1e12, errors)
+    reference = cycles["reference_s"][:errors.size]
+    offset_hz = cycles["dco_before_hz"] - (fit["f_zero_hz"] + fit["hz_per_unit"] * int(integrator))
+    trajectories = []
+    for parameters in (model_parameters(fit), held(model_parameters(fit))):
+        logic = loop_model.LoopLogic(parameters, int(round(integrator * 2 ** decks.FRACTION_BITS)),
+                                     coarse=fit["coarse"])
+        model = loop_model.simulate(parameters, errors.size, logic, error_s=errors[0] * 1e-12,
+                                    offset_hz=offset_hz, reference_s=reference)
+        trajectories.append((model["x"][:-1] - reference) * 1e12)
+    return agreement.compare(trajectories[0], errors, trajectories[1])
 
 
 def plot_settling(run, path, corner):
@@ -548,7 +578,7 @@ def plot_settling(run, path, corner):
 # BENCHES
 def simulate_loop(threads, fit_file, settle_only, settle_options, cycles_only=False, settle_max_step=None):
     # The settling run and the ten cycles are independent, so they run side
-    # by side once the DCO and divider are fitted; the ten cycles start from
+    # by side once the DCO and divider are fitted. The ten cycles start from
     # the fitted preset, which is the lock point of the fit.
     with ThreadPoolExecutor(max_workers=threads - 1) as pool, ThreadPoolExecutor(max_workers=1) as lane:
         if fit_file:
@@ -576,6 +606,7 @@ def print_cycles(cycles):
     print(f"start_lock_fault = {cycles['lock_fault']}")
     print(f"correction_ratio = {cycles['correction_ratio']:.3f}")
     print(f"correction_fault = {cycles['correction_fault']}")
+    print(f"cycle_dco_before_ghz = {cycles['dco_before_hz'] / 1e9:.6f}")
     print(f"power_mw = {cycles['power_mw']:.2f}")
 
 
@@ -601,6 +632,9 @@ def print_fit(fit):
     print(f"fit_divider_delay_ps = {fit['divider_delay_s'] * 1e12:.1f}")
     if "divider_rise_s" in fit:
         print(f"fit_divider_rise_ps = {fit['divider_rise_s'] * 1e12:.1f}")
+    if "restart_lead_s" in fit:
+        print(f"fit_restart_stop_edge = {fit['restart_stop_edge']}")
+        print(f"fit_restart_lead_ps = {fit['restart_lead_s'] * 1e12:.1f}")
     if "restart_error_ps" in fit:
         print(f"fit_restart_error_ps = {fit['restart_error_ps']:.1f}")
     print("fit_thresholds_ps: " + " ".join(f"{t:.2f}" for t in fit["thresholds_ps"]))

@@ -1,6 +1,8 @@
 import subprocess
 from pathlib import Path
 
+import numpy as np
+
 ROOT = Path(__file__).resolve().parent.parent
 REFERENCE_HZ = 125e6
 RATIO = 32
@@ -155,6 +157,54 @@ def reference_pwl(rising_edges, stop, edge_s=50e-12):
         points.append(f"{rise + width - edge_s / 2:.6e} {{vdd}}")
         points.append(f"{rise + width + edge_s / 2:.6e} 0")
     return "vref ref_src 0 pwl(" + " ".join(points) + ")\n"
+
+
+def placed_reference(fast_edges, stop, step_fraction, step_at, edge_s=50e-12):
+    """Reference for the ten transistor cycles: counting edges, then a clock placed during the run.
+
+    The first edges come from a PWL source. Node ref_origin holds the time of
+    the placed clock's edge 0; it starts a second beyond the run, and the run's
+    control block sets it once the divider has restarted. From the middle of
+    period step_at - 1 the placed clock runs fast by step_fraction, which the
+    loop sees as the DCO stepping down by step_fraction of 4.0 GHz. Its edges
+    have the PWL edges' slope at mid-swing.
+    """
+    period = 1 / REFERENCE_HZ
+    sharpness = period / (np.pi * edge_s)
+    elapsed = "(time - v(ref_origin))"
+    stepped = f"max({elapsed} - {(step_at - 0.5) * period:.6e}, 0)"
+    phase = f"({elapsed} + {step_fraction:.6e}*{stepped})/{period:.6e}"
+    gate = f"0.5*(1 + tanh(({elapsed} + {period / 4:.6e})/20e-12))"
+    return f"""
+* REFERENCE
+vorigin ref_origin 0 dc 1
+{reference_pwl(fast_edges, stop, edge_s).replace("vref ref_src 0", "vgrid ref_grid 0")}
+bref ref_src 0 v = v(ref_grid) + {{vdd}}/2*(1 + tanh({sharpness:.4f}*sin(2*pi*{phase})))*{gate}
+"""
+
+
+def placed_run(tran_line, vdd, stop_edge, lead_s, buffer_edge):
+    """Control lines that run tran_line, stop it on clk1g's rising edge stop_edge and place edge 0.
+
+    Edge 0 of the placed reference reaches the TDC lead_s after that clk1g
+    edge, which is the chain's delay from the same edge to its first div_clk
+    edge in the divider fit. The reference buffer's delay is read on PWL edge
+    buffer_edge of the same run.
+    """
+    half = vdd / 2
+    lines = [f"stop when v(xtop.clk1g) > {half}", tran_line]
+    for _ in range(stop_edge - 1):
+        lines += ["delete all", f"stop when v(xtop.clk1g) < {half}", "resume",
+                  "delete all", f"stop when v(xtop.clk1g) > {half}", "resume"]
+    lines += [f"meas tran restart_edge when v(xtop.clk1g)={half} rise={stop_edge}",
+              f"meas tran source_edge when v(ref_src)={half} rise={buffer_edge}",
+              f"meas tran pin_edge when v(ref_clk)={half} rise={buffer_edge}",
+              f"let origin = restart_edge + {lead_s:.6e} - (pin_edge - source_edge)",
+              "echo placed_origin = $&origin",
+              "alter vorigin dc = $&origin",
+              "delete all",
+              "resume"]
+    return "\n".join(lines)
 
 
 def transistor_loop(coarse_code, fine_count, kick_amps=1e-3):

@@ -7,13 +7,17 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model"))
 import loop  # noqa: E402
+import loop_decks as decks  # noqa: E402
 import measure  # noqa: E402
 import spicerun  # noqa: E402
 
 PERIOD = loop.PERIOD
 VDD = 1.2
-FIT = {"hz_per_unit": 0.69e6, "f_zero_hz": 4.0e9 - 16.5 * 0.69e6}
+FIT = {"hz_per_unit": 0.69e6, "f_zero_hz": 4.0e9 - 16.5 * 0.69e6,
+       "thresholds_ps": [-23.8, -17.8, -10.8, -4.3, 3.2, 10.2, 16.2, 23.3]}
+PRESET = 16.5
 SLOPE = loop.period_slope(FIT)
+BEFORE_HZ = FIT["f_zero_hz"] + 16 * FIT["hz_per_unit"]
 
 
 def square(time, rising, width=PERIOD / 2, edge=20e-12):
@@ -26,54 +30,63 @@ def square(time, rising, width=PERIOD / 2, edge=20e-12):
     return value
 
 
-def synthetic_run(fine, codes, gain=1.0, dco_cycles=32, drop_div_edges=0, start_ps=0.5):
-    """Ten cycles whose div_clk periods follow the fine count through gain times the fitted slope.
+def synthetic_run(codes, gain=1.0, dco_cycles=32, drop_div_edges=0, start_ps=0.5, before_hz=BEFORE_HZ):
+    """Ten cycles whose div_clk periods follow Kp times the code through gain times the fitted slope.
 
-    The reference edges move 20 ps early from comparison STEP_AT on, as in the bench."""
-    time = np.arange(0, 13 * PERIOD, 2e-12)
-    comparisons = np.arange(len(fine) + 1)
-    reference = 4e-9 + comparisons * PERIOD - np.where(comparisons >= loop.STEP_AT, 20e-12, 0.0)
-    periods = PERIOD + gain * SLOPE * (np.asarray(fine, dtype=float) - 16.5)
-    divider = 4e-9 + start_ps * 1e-12 + np.concatenate([[0.0], np.cumsum(periods)])
+    The reference runs fast by STEP_HZ from the middle of period STEP_AT - 1,
+    as in the bench, and the DCO runs at before_hz up to the first div_clk edge."""
+    time = np.arange(0, 14 * PERIOD, 2e-12)
+    start = 4e-9
+    comparisons = np.arange(len(codes) + 2)
+    fraction = loop.STEP_HZ / 4.0e9
+    late = np.maximum(comparisons - loop.STEP_AT + 0.5, 0.0)
+    reference = start + comparisons * PERIOD - fraction * PERIOD * late / (1 + fraction)
+    lock_period = decks.RATIO / 4.0e9
+    periods = np.concatenate([[decks.RATIO / BEFORE_HZ],
+                              lock_period + gain * SLOPE * loop.expected_units(codes)[:-1]])
+    divider = start + start_ps * 1e-12 + np.concatenate([[0.0], np.cumsum(periods)])
     if drop_div_edges:
         divider = divider[:-drop_div_edges]
     # DCO phase runs dco_cycles cycles from one div_clk edge to the next
     phase = np.interp(time, divider, np.arange(divider.size) * dco_cycles)
+    phase = np.where(time < divider[0], (time - divider[0]) * before_hz, phase)
     slope = dco_cycles / PERIOD
-    phase = np.where(time < divider[0], (time - divider[0]) * slope, phase)
     phase = np.where(time > divider[-1], (divider.size - 1) * dco_cycles + (time - divider[-1]) * slope, phase)
     dco = np.sin(2 * np.pi * (phase - 0.25))
     code = np.zeros_like(time)
-    fine_trace = np.full_like(time, fine[0])
     for index, value in enumerate(codes):
         code[time >= reference[index] + PERIOD / 2] = value
-    for index, value in enumerate(fine):
-        fine_trace[time >= reference[index] + 0.1e-9] = value
     return {"time": time, "ref_clk": square(time, reference), "div_clk": square(time, divider),
-            "t0p": dco / 2, "t0n": -dco / 2, "code": code, "fine": fine_trace,
+            "t0p": dco / 2, "t0n": -dco / 2, "code": code, "fine": np.zeros_like(time),
             "ivdd": np.full_like(time, -0.01)}
 
 
-# fine counts in lock (dither about 16.5), then the pull-back after the step
-GOOD_FINE = [16, 17, 16, 17, 16, 22, 21, 20, 19, 18]
-GOOD_CODES = [1, -1, 1, -1, 7, 5, 5, 3, 3, 1]
+# in lock at the start, then the codes of the ramp that the step brings
+GOOD_CODES = [1, 1, 3, 5, 7, 9, 9, 9, 9, 9]
 
 
-def judge(fine=GOOD_FINE, codes=GOOD_CODES, **kwargs):
-    run = synthetic_run(fine, codes, **kwargs)
-    first = measure.crossings(run["time"], run["div_clk"], VDD / 2, "rise")[0]
-    return loop.judge_cycles(run, VDD, first, FIT)
+def judge(codes=GOOD_CODES, **kwargs):
+    return loop.judge_cycles(synthetic_run(codes, **kwargs), VDD, FIT, PRESET)
 
 
-def test_locked_run_with_pull_back_has_no_fault():
+def test_locked_run_with_the_expected_correction_has_no_fault():
     result = judge()
     assert result["count_errors"] == 0
     assert result["sign_faults"] == 0
     assert result["lock_fault"] == 0
     assert result["correction_fault"] == 0
     assert result["correction_ratio"] == pytest.approx(1.0, abs=0.01)
-    assert result["errors_ps"][loop.STEP_AT] == pytest.approx(20.5, abs=0.05)
+    assert result["errors_ps"][0] == pytest.approx(0.5, abs=0.05)
+    assert result["dco_before_hz"] == pytest.approx(BEFORE_HZ, rel=1e-6)
     assert result["power_mw"] == pytest.approx(12.0, rel=1e-3)
+
+
+def test_reference_offsets_follow_the_step():
+    result = judge()
+    step = loop.STEP_HZ / 4.0e9 * PERIOD
+    assert result["reference_s"][0] == 0.0
+    assert result["reference_s"][loop.STEP_AT] == pytest.approx(-0.5 * step, rel=1e-2)
+    assert np.diff(result["reference_s"][loop.STEP_AT:]) == pytest.approx(-step, rel=1e-2)
 
 
 def test_correction_of_half_the_expected_size_is_a_fault():
@@ -94,14 +107,40 @@ def test_correction_of_the_wrong_sign_is_a_fault():
     assert result["correction_fault"] == 1
 
 
-def test_no_change_of_the_fine_count_is_a_fault():
-    assert judge(fine=[16, 17] * 5)["correction_fault"] == 1
+def test_no_correction_is_a_fault():
+    result = judge(gain=0.0)
+    assert result["correction_ratio"] == pytest.approx(0.0, abs=0.01)
+    assert result["correction_fault"] == 1
+
+
+def test_correction_judged_against_the_dco_read_before_the_enable():
+    # A DCO 0.2 unit fast before the enable moves the lock point's period, and
+    # every period after it by the same amount.
+    fast = BEFORE_HZ + 0.2 * FIT["hz_per_unit"]
+    result = judge(before_hz=fast)
+    assert result["dco_before_hz"] == pytest.approx(fast, rel=1e-6)
+    assert result["correction_ratio"] != pytest.approx(1.0, abs=0.01)
 
 
 def test_code_of_wrong_sign_is_caught():
     codes = list(GOOD_CODES)
     codes[5] = -7
     assert judge(codes=codes)["sign_faults"] == 1
+
+
+def test_sign_judged_against_threshold_3():
+    # -2 ps lies above threshold 3 at -4.3 ps, so the code must be positive
+    codes = list(GOOD_CODES)
+    assert judge(codes=codes, start_ps=-2.0)["sign_faults"] == 0
+    codes[0] = -1
+    assert judge(codes=codes, start_ps=-2.0)["sign_faults"] == 1
+    assert judge(codes=codes, start_ps=-7.0)["sign_faults"] == 0
+
+
+def test_code_inside_the_guard_is_not_judged():
+    codes = list(GOOD_CODES)
+    codes[0] = -1
+    assert judge(codes=codes, start_ps=-4.3 + 0.8 * loop.SIGN_GUARD_PS)["sign_faults"] == 0
 
 
 def test_start_out_of_lock_is_caught():
@@ -116,14 +155,23 @@ def test_missing_div_clk_edges_count_as_errors():
     assert judge(drop_div_edges=3)["count_errors"] >= 3
 
 
+def test_run_without_div_clk_edges_fails():
+    run = synthetic_run(GOOD_CODES)
+    run["div_clk"] = np.zeros_like(run["time"])
+    with pytest.raises(measure.MeasurementError):
+        loop.judge_cycles(run, VDD, FIT, PRESET)
+
+
 def test_settling_counted_from_the_enable():
-    settled = {"code": np.array([9] * 20 + [1, -1] * 90)}
+    settled = {"code": np.array([9] * 20 + [1, -1] * 62)}
     faults, report = loop.judge_settling(settled)
     assert faults == 0 and report["settle_cycles"] == 20
-    ringing = {"code": np.array([9] * 20 + [3, -3] * 90)}
+    ringing = {"code": np.array([9] * 20 + [3, -3] * 62)}
     assert loop.judge_settling(ringing)[0] == 1
-    late = {"code": np.array([9] * 150 + [1, -1] * 25)}
+    late = {"code": np.array([9] * (loop.SETTLE_CYCLES - loop.HOLD_CYCLES + 1) + [1] * (loop.HOLD_CYCLES - 1))}
     assert loop.judge_settling(late) == (1, {"settle_cycles": -1})
+    held = {"code": np.array([9] * (loop.SETTLE_CYCLES - loop.HOLD_CYCLES) + [1] * loop.HOLD_CYCLES)}
+    assert loop.judge_settling(held) == (0, {"settle_cycles": loop.SETTLE_CYCLES - loop.HOLD_CYCLES})
 
 
 def test_worst_model_error_in_both_orders():
