@@ -192,10 +192,14 @@ def hub(core):
     rect(core, TM1, DRAIN_WINDOW[0], 121.0, DRAIN_WINDOW[1], CORE)
 
     # gates: gn leaves to the right on Metal4, gp leaves upwards on Metal4
+    # The bars are 2 um wide and widen to the coupling wire only at the exit, to keep their
+    # capacitance to the substrate low.
     via(core, 98.8, 47.5, "Metal1", "Metal4")
-    rect(core, M4, 98.3, 47.2, 99.3, 58.5)
-    rect(core, M4, 72.0, GATE_WINDOW[0], CORE, GATE_WINDOW[1])
-    rect(core, M4, GATE_WINDOW[0], 72.0, GATE_WINDOW[1], CORE)
+    rect(core, M4, 98.3, 47.2, 99.3, 64.0)
+    rect(core, M4, 72.0, 63.0, CORE, 65.0)
+    rect(core, M4, CORE - 3.0, GATE_WINDOW[0], CORE, GATE_WINDOW[1])
+    rect(core, M4, 63.0, 72.0, 65.0, CORE)
+    rect(core, M4, GATE_WINDOW[0], CORE - 3.0, GATE_WINDOW[1], CORE)
     via(core, 107.0, 47.5, "Metal1", "Metal3")
     rect(core, M3, 106.7, 45.7, 107.3, 47.6)
     rect(core, M3, 63.7, 45.7, 107.3, 46.3)
