@@ -14,7 +14,7 @@ ROOT = Path(__file__).resolve().parent.parent
 OUT = Path(sys.argv[1]) if len(sys.argv) > 1 else ROOT / "build/gds/dco_core.gds"
 
 # LAYERS
-ACTIV, GATPOLY, NWELL = (1, 0), (5, 0), (31, 0)
+GATPOLY, NWELL = (5, 0), (31, 0)
 M1, M2, M3, M4, M5, TM1 = (8, 0), (10, 0), (30, 0), (50, 0), (67, 0), (126, 0)
 LABEL = {M1: (8, 25), M2: (10, 25), M3: (30, 25), M4: (50, 25), M5: (67, 25), TM1: (126, 25)}
 
