@@ -95,10 +95,10 @@ end
 if abs(integ6 - want6) > 0.25
   let failures = failures + 1
 end
-if abs(fine4 - 27) > 0.01
+if abs(fine4 - 26) > 0.01
   let failures = failures + 1
 end
-if abs(fine5 - 31) > 0.01
+if abs(fine5 - 30) > 0.01
   let failures = failures + 1
 end
 if abs(fine6 - 32) > 0.01
@@ -121,7 +121,7 @@ if abs(enable_rise - 2164.0e-9) > 0.1e-9
 end
 echo "cosim_smoke integrator LSB at 4, 5, 6 us: $&integ4 $&integ5 $&integ6"
 echo "cosim_smoke expected:                     $&want4 $&want5 $&want6"
-echo "cosim_smoke fine count at 4, 5, 6 us: $&fine4 $&fine5 $&fine6 (expected 27 31 32)"
+echo "cosim_smoke fine count at 4, 5, 6 us: $&fine4 $&fine5 $&fine6 (expected 26 30 32)"
 echo "cosim_smoke state at 1 and 6 us: $&state1 $&state6 (expected 1 4), coarse $&coarse6"
 echo "cosim_smoke loop enable at $&enable_rise s (expected 2.164e-06), div_rst falls at $&divrst_fall s"
 echo "cosim_smoke failures=$&failures"

@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from loop_model import PERIOD, DIVIDE, TARGET_HZ, Dco, LoopLogic, simulate  # noqa: E402
+from loop_core import PERIOD, DIVIDE, TARGET_HZ, Dco, LoopLogic, simulate  # noqa: E402
 
 
 def window_count(frequency_hz, window, phase):
@@ -116,7 +116,6 @@ def lock_sweep(parameters, steps=11, phases=20):
             outcome["position"] = float(position)
             results.append(outcome)
     return results
-
 
 
 def carried_counter(parameters, dco, phase, lag=3):

@@ -3,7 +3,6 @@ import dataclasses
 import json
 import multiprocessing
 import sys
-from collections import deque
 from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
@@ -11,70 +10,10 @@ import numpy as np
 from scipy.optimize import nnls
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import band_search  # noqa: E402
 import jitter  # noqa: E402
-
-REFERENCE_HZ = 125e6
-DIVIDE = 32
-TARGET_HZ = REFERENCE_HZ * DIVIDE
-PERIOD = 1.0 / REFERENCE_HZ
-
-
-@dataclasses.dataclass
-class LoopParameters:
-    # LOGIC, AS IN rtl/
-    frac_bits: int = 12
-    fine_max: int = 32
-    kp_acquire: int = 1152       # LSB of 2^-12 unit a code unit
-    ki_acquire: int = 16
-    kp_track: int = 192
-    ki_track: int = 1
-    slew_code: int = 5
-    handover_units: int = 59392  # 14.5 units
-    handover_hold: int = 16
-    handover_low: int = 4
-    handover_high: int = 28
-    acquire_cycles: int = 32
-    lock_cycles: int = 64
-    one_sided_run: int = 16      # codes of one sign that restart the count to track
-    saturated_run: int = 256     # consecutive saturated codes for a loss
-    slip_window: int = 256       # div_clk count window in track
-    slip_tolerance: int = 1
-    rearm_cycles: int = 64       # quiet codes after a handover before the next
-    rearm_code: int = 1
-    reverse_low: int = 2         # integer part that steps down right after a step up
-    reverse_high: int = 30       # and up right after a step down
-    boost_shift: int = 3         # integrator step x8 after a long one-sided run in track
-    boost_run: int = 32          # codes of one sign that start the boost
-    boost_code: int = 1          # largest abs(code) boosted, except while a step settles
-
-    # SEQUENCER AND BAND SEARCH
-    bias_wait: int = 256
-    search_windows: tuple = (1024, 1024, 1024, 1024, 1024, 2048)
-    search_wait: int = 32
-    neighbour_window: int = 2048
-    count_units: int = 11469     # 2.8 units a count of a 2048 window
-    preset_low: int = 4 << 12
-    preset_high: int = 28 << 12
-    acquire_timeout: int = 4000
-    searches: int = 3
-    start_cycles: int = 4        # synchroniser, reset state, search start
-    restart_cycles: int = 8      # search finish, done, divider restart
-
-    # BLOCKS
-    fine_hz_per_unit: float = 0.694e6
-    fine_weights_hz: tuple = None  # 32 unit weights, unit 0 first
-    coarse_step_hz: float = 10.08e6
-    coarse_lock_code: int = 32
-    f16_hz: float = TARGET_HZ
-    thresholds_ps: tuple = (-20.3, -14.3, -7.3, 0.16, 7.2, 13.2, 19.7, 26.7)
-    divider_delay_s: float = 0.0
-    restart_error_ps: float = 500.0
-    white_fm: float = 0.0        # L(f) = white_fm / f^2 + flicker_fm / f^3
-    flicker_fm: float = 0.0
-
-    @property
-    def ceiling(self):
-        return self.fine_max << self.frac_bits
+from loop_core import (DIVIDE, LFSR_BITS, PERIOD, REFERENCE_HZ, TARGET_HZ, BatchLogic, Dco,  # noqa: E402,F401
+                       LoopLogic, LoopParameters, lfsr_next, simulate, simulate_batch, tdc_code)
 
 
 # PHASE NOISE
@@ -113,263 +52,6 @@ def dco_noise(parameters, cycles, samples, seed):
     return np.concatenate([[0.0], np.cumsum(y) * step])
 
 
-# DCO
-class Dco:
-    def __init__(self, parameters):
-        self.p = parameters
-        if parameters.fine_weights_hz is None:
-            self.fine_hz = parameters.fine_hz_per_unit * (np.arange(parameters.fine_max + 1) - 16)
-        else:
-            weights = np.asarray(parameters.fine_weights_hz, dtype=float)
-            if weights.shape != (parameters.fine_max,):
-                raise ValueError("fine_weights_hz needs one weight a fine unit")
-            total = np.concatenate([[0.0], np.cumsum(weights)])
-            self.fine_hz = total - total[16]
-
-    def frequency(self, coarse, count):
-        p = self.p
-        return p.f16_hz + (coarse - p.coarse_lock_code) * p.coarse_step_hz + self.fine_hz[count]
-
-
-# TDC
-def tdc_code(error_s, thresholds_ps):
-    """Odd code 2n-7 of the phase error (div_clk late is positive).
-
-    The error is wrapped into one reference period first, because the TDC
-    compares each reference edge with the nearest div_clk edge.
-    """
-    wrapped = (error_s + 0.5 * PERIOD) % PERIOD - 0.5 * PERIOD
-    error_ps = wrapped * 1e12
-    ones = 0
-    for threshold in thresholds_ps:
-        if error_ps > threshold:
-            ones += 1
-    return 2 * ones - 7
-
-
-# LOGIC
-class LoopLogic:
-    """Filter, modulator, handover and lock detection, bit for bit as rtl/."""
-
-    def __init__(self, parameters, integrator, coarse=None, track=False, lock=False):
-        p = parameters
-        self.p = p
-        self.mask = (1 << p.frac_bits) - 1
-        self.coarse = p.coarse_lock_code if coarse is None else coarse
-        self.handovers = 0
-        self.load(integrator)
-        self.track = track
-        self.lock = lock
-
-    def load(self, preset, code=0):
-        """Loop held: integrator at the preset, modulator and lock detection cleared.
-
-        The acquire flag still shows the gains that the registers before this
-        edge select, as the RTL's flag does.
-        """
-        p = self.p
-        self.acquire = not getattr(self, "track", False) or getattr(self, "hold", 0) > 0 or abs(code) >= p.slew_code
-        self.integrator = self.clamp(preset)
-        self.word = self.integrator
-        self.accumulator = 0
-        self.track = self.lock = self.loss = False
-        self.quiet = 0
-        self.hold = 0
-        self.blocked = False
-        self.rearm = 0
-        self.last_step = 0
-        self.boost = False
-        self.saturated = 0
-        self.streak = 0
-        self.positive = False
-        self.slip_timer = 0
-        self.slip_start = None
-        return self.count()
-
-    def clamp(self, value):
-        return min(max(value, 0), self.p.ceiling)
-
-    def count(self):
-        """Fine count while the loop is held (integer part, accumulator clear)."""
-        return self.integrator >> self.p.frac_bits
-
-    def gains(self, code, boosted=False):
-        """Kp and the integrator step's gain; a one-sided run in track shifts the latter."""
-        p = self.p
-        self.acquire = not self.track or self.hold > 0 or abs(code) >= p.slew_code
-        kp, ki = (p.kp_acquire, p.ki_acquire) if self.acquire else (p.kp_track, p.ki_track)
-        self.boost = self.track and boosted and (abs(code) <= p.boost_code or self.blocked)
-        if self.boost:
-            ki <<= p.boost_shift
-        return kp, ki
-
-    def edge(self, code, div_count=None):
-        """One rising edge on the code captured at the falling edge before it.
-
-        div_count is the synchronised div_clk count at this edge, or None
-        where div_clk is known to run without a slip. Returns the fine count
-        that the fine register takes at this edge.
-        """
-        p = self.p
-
-        # HANDOVER DECISION
-        # Taken from the registers before this edge. The shift enters the base
-        # of both the word and the integrator at the same edge as the coarse step.
-        # A step back against the last one needs the integrator past the reverse
-        # threshold, because a carry that misses the shift lands near the first.
-        units = self.integrator >> p.frac_bits
-        armed = self.track and not self.blocked
-        low = p.reverse_low if self.last_step > 0 else p.handover_low
-        high = p.reverse_high if self.last_step < 0 else p.handover_high
-        shift = coarse_step = 0
-        if armed and units <= low and self.coarse != 0:
-            shift, coarse_step = p.handover_units, -1
-        elif armed and units >= high and self.coarse != 63:
-            shift, coarse_step = -p.handover_units, 1
-
-        # ONE-SIDED RUN
-        # A long run of codes of one sign means the frequency has not settled.
-        positive = code > 0
-        run = self.streak + 1 if positive == self.positive else 1
-        one_sided = run >= p.one_sided_run
-        boosted = run >= p.boost_run
-        self.streak = min(run, max(p.one_sided_run, p.boost_run))
-        self.positive = positive
-
-        # P+I AND MODULATOR
-        kp, ki = self.gains(code, boosted)
-        base = self.integrator + shift
-        self.word = self.clamp(base + kp * code)
-        self.integrator = self.clamp(base + ki * code)
-        total = self.accumulator + (self.word & self.mask)
-        carry = total >> p.frac_bits
-        self.accumulator = total & self.mask
-        count = (self.word >> p.frac_bits) + carry
-
-        # COARSE STEP, GAIN HOLD AND RE-ARM
-        if coarse_step:
-            self.coarse += coarse_step
-            self.hold = p.handover_hold
-            self.handovers += 1
-            self.blocked = True
-            self.rearm = 0
-            self.last_step = coarse_step
-        else:
-            if self.hold > 0:
-                self.hold -= 1
-            if self.blocked:
-                if abs(code) > p.rearm_code:
-                    self.rearm = 0
-                elif self.rearm == p.rearm_cycles - 1:
-                    self.rearm = 0
-                    self.blocked = False
-                else:
-                    self.rearm += 1
-
-        # LOSS OF LOCK
-        # A saturated run or a slip of div_clk's count, both armed in track.
-        saturated = code == -7 or code == 9
-        self.saturated = min(self.saturated + 1, p.saturated_run) if saturated else 0
-        slipped = False
-        if div_count is not None:
-            if not self.track or self.slip_start is None:
-                self.slip_timer, self.slip_start = 0, div_count
-            elif self.slip_timer == p.slip_window - 1:
-                slipped = abs(div_count - self.slip_start - p.slip_window) > p.slip_tolerance
-                self.slip_timer, self.slip_start = 0, div_count
-            else:
-                self.slip_timer += 1
-        loss_event = self.track and (slipped or self.saturated == p.saturated_run)
-
-        # LOCK DETECTION
-        # A loss clears lock and holds the quiet count until the loop is reloaded.
-        if self.loss or loss_event:
-            self.quiet = 0
-            self.lock = False
-            self.loss = True
-        elif not -1 <= code <= 1 or (one_sided and not self.track):
-            self.quiet = 0
-        elif not self.track:
-            if self.quiet == p.acquire_cycles - 1:
-                self.quiet = 0
-                self.track = True
-            else:
-                self.quiet += 1
-        elif not self.lock:
-            if self.quiet == p.lock_cycles - 1:
-                self.lock = True
-            else:
-                self.quiet += 1
-        return count
-
-
-# LOOP
-def simulate(parameters, cycles, logic, error_s=0.0, offset_hz=0.0, step_hz=0.0, step_cycle=None,
-             reference_s=None, noise_s=None, samples=1, stop=None, drift_hz=None):
-    """Runs the closed loop for a number of reference cycles.
-
-    x[k] is div_clk's delay on reference edge k (s). The fine count taken at
-    edge k sets the DCO over [k, k+1], and it comes from the code of edge k-1,
-    so the loop has one reference cycle of latency. noise_s is the DCO's
-    free-running time error on a grid of samples points a cycle, and drift_hz
-    a frequency offset a cycle added to the DCO.
-    """
-    p = parameters
-    dco = Dco(p)
-    thresholds = p.thresholds_ps
-    x = np.empty(cycles + 1)
-    frequency = np.empty(cycles)
-    codes = np.empty(cycles, dtype=int)
-    counts = np.empty(cycles, dtype=int)
-    integrators = np.empty(cycles, dtype=int)
-    coarse = np.empty(cycles, dtype=int)
-    lock_cycle = track_cycle = loss_cycle = None
-
-    x[0] = error_s
-    count = logic.count()
-    code = None
-    # div_clk's count reaches the logic through two flops
-    lead = int(np.ceil(-error_s / PERIOD))
-    div_counts = deque([lead - 2, lead - 1], maxlen=2)
-    for k in range(cycles):
-        if code is not None:
-            count = logic.edge(code, div_counts[0])
-        div_counts.append(k + int(np.ceil(-x[k] / PERIOD)))
-        if track_cycle is None and logic.track:
-            track_cycle = k
-        if lock_cycle is None and logic.lock:
-            lock_cycle = k
-        if loss_cycle is None and logic.loss:
-            loss_cycle = k
-
-        seen = x[k]
-        if noise_s is not None:
-            seen += noise_s[k * samples]
-        if reference_s is not None:
-            seen -= reference_s[k]
-        code = tdc_code(seen, thresholds)
-
-        f = dco.frequency(logic.coarse, count) + offset_hz
-        if step_cycle is not None and k >= step_cycle:
-            f += step_hz
-        if drift_hz is not None:
-            f += drift_hz[k]
-        frequency[k] = f
-        x[k + 1] = x[k] + PERIOD * (1.0 - f / TARGET_HZ)
-        codes[k] = code
-        counts[k] = count
-        integrators[k] = logic.integrator
-        coarse[k] = logic.coarse
-        if stop is not None and stop(logic, k):
-            cycles = k + 1
-            break
-
-    return {"x": x[:cycles + 1], "code": codes[:cycles], "count": counts[:cycles],
-            "integrator": integrators[:cycles], "coarse": coarse[:cycles],
-            "frequency": frequency[:cycles], "track_cycle": track_cycle,
-            "lock_cycle": lock_cycle, "loss_cycle": loss_cycle}
-
-
 def output_error(run, samples, noise_s=None):
     """DCO time error on the fine grid: piecewise linear between edges plus noise."""
     x = run["x"]
@@ -397,8 +79,29 @@ def at_fraction(parameters, fraction):
     return dataclasses.replace(p, f16_hz=float(f16)), whole + fraction
 
 
-def locked_logic(parameters, units):
-    return LoopLogic(parameters, int(round(units * (1 << parameters.frac_bits))), track=True, lock=True)
+def dither_start(seed):
+    """Rounding LFSR state at the start of a run with DCO noise seed seed, or None for the logic's own.
+
+    Each noise seed gets its own dither as well, so that the seeds average
+    the dither's noise too.
+    """
+    if seed is None:
+        return None
+    return 1 + (int(seed) * 2654435761) % ((1 << LFSR_BITS) - 1)
+
+
+def locked_logic(parameters, units, seed=None):
+    return LoopLogic(parameters, int(round(units * (1 << parameters.frac_bits))), track=True, lock=True,
+                     dither_seed=dither_start(seed))
+
+
+def locked_batch(parameters, fractions, seeds):
+    """BatchLogic locked at each run's fraction with its seed's dither, and each run's f16_hz."""
+    points = [at_fraction(parameters, fraction) for fraction in fractions]
+    integrators = [int(round(units * (1 << parameters.frac_bits))) for _, units in points]
+    dither = [parameters.dither_seed if dither_start(seed) is None else dither_start(seed) for seed in seeds]
+    logic = BatchLogic(parameters, integrators, track=True, lock=True, dither_seed=dither)
+    return logic, np.array([shifted.f16_hz for shifted, _ in points])
 
 
 def trajectory(parameters, cycles, integrator, error_ps=0.0, offset_hz=0.0, step_hz=0.0, step_cycle=None,
@@ -421,11 +124,30 @@ def jitter_run(parameters, fraction, seed, cycles=1 << 16, warm=2048, samples=8)
     p, units = at_fraction(parameters, fraction)
     total = warm + cycles
     noise = None if seed is None else dco_noise(p, total, samples, seed)
-    run = simulate(p, total, locked_logic(p, units), noise_s=noise, samples=samples)
-    time, error = output_error(run, samples, noise)
+    run = simulate(p, total, locked_logic(p, units, seed), noise_s=noise, samples=samples)
+    return run_jitter(run["x"], samples, noise, warm, cycles)
+
+
+def run_jitter(x, samples, noise, warm, cycles):
+    time, error = output_error({"x": x}, samples, noise)
     start = warm * samples
     return jitter.integrated_jitter(time[start:start + cycles * samples],
                                     error[start:start + cycles * samples])
+
+
+def jitter_grid(parameters, fractions, seeds, cycles=1 << 16, warm=2048, samples=8):
+    """jitter_run() at every fraction and seed as one batch, bit for bit; rows are fractions."""
+    total = warm + cycles
+    noise = np.array([np.zeros(total * samples + 1) if seed is None else
+                      dco_noise(parameters, total, samples, seed) for seed in seeds])
+    pairs = [(i, j) for i in range(len(fractions)) for j in range(len(seeds))]
+    logic, f16 = locked_batch(parameters, [fractions[i] for i, _ in pairs], [seeds[j] for _, j in pairs])
+    run = simulate_batch(parameters, total, logic, f16, noise=noise, noise_index=[j for _, j in pairs],
+                         samples=samples)
+    values = np.empty((len(fractions), len(seeds)))
+    for row, (i, j) in enumerate(pairs):
+        values[i, j] = run_jitter(run["x"][row], samples, None if seeds[j] is None else noise[j], warm, cycles)
+    return values
 
 
 # JITTER TRANSFER
@@ -446,23 +168,62 @@ def transfer(parameters, fraction, amplitude_ps, frequencies, seed=None, cycles=
     p, units = at_fraction(parameters, fraction)
     total = warm + cycles
     noise = None if seed is None else dco_noise(p, total, 1, seed)
-    k = np.arange(total)
     gains = []
     for f in frequencies:
-        probe = amplitude_ps * 1e-12 * np.sin(2 * np.pi * f * k * PERIOD)
-        run = simulate(p, total, locked_logic(p, units), reference_s=probe, noise_s=noise)
+        probe = probe_wave(amplitude_ps, f, total)
+        run = simulate(p, total, locked_logic(p, units, seed), reference_s=probe, noise_s=noise)
         output = run["x"][:-1] if noise is None else run["x"][:-1] + noise[:total]
-        tone = np.exp(-2j * np.pi * f * k[warm:] * PERIOD)
-        gains.append(np.sum((output[warm:] - np.mean(output[warm:])) * tone) / np.sum(probe[warm:] * tone))
+        gains.append(tone_gain(output, probe, f, warm))
     return np.array(gains)
+
+
+def probe_wave(amplitude_ps, frequency, total):
+    return amplitude_ps * 1e-12 * np.sin(2 * np.pi * frequency * np.arange(total) * PERIOD)
+
+
+def tone_gain(output, probe, frequency, warm):
+    tone = np.exp(-2j * np.pi * frequency * np.arange(warm, output.size) * PERIOD)
+    return np.sum((output[warm:] - np.mean(output[warm:])) * tone) / np.sum(probe[warm:] * tone)
+
+
+def transfer_grid(parameters, fractions, amplitude_ps, frequencies, seeds, cycles=8192, warm=1024, chunk=1536):
+    """transfer() at every fraction and seed, bit for bit, as batches of at most chunk runs.
+
+    Returns the complex gains indexed by fraction, seed and frequency.
+    """
+    total = warm + cycles
+    waves = np.array([probe_wave(amplitude_ps, f, total) for f in frequencies])
+    noise = np.array([np.zeros(total + 1) if seed is None else dco_noise(parameters, total, 1, seed)
+                      for seed in seeds])
+    runs = [(i, j, m) for i in range(len(fractions)) for j in range(len(seeds)) for m in range(len(frequencies))]
+    gains = np.empty((len(fractions), len(seeds), len(frequencies)), dtype=complex)
+    for first in range(0, len(runs), chunk):
+        batch = runs[first:first + chunk]
+        logic, f16 = locked_batch(parameters, [fractions[i] for i, _, _ in batch], [seeds[j] for _, j, _ in batch])
+        run = simulate_batch(parameters, total, logic, f16, waves=waves, wave_index=[m for _, _, m in batch],
+                             noise=noise, noise_index=[j for _, j, _ in batch])
+        for row, (i, j, m) in enumerate(batch):
+            output = run["x"][row, :-1] if seeds[j] is None else run["x"][row, :-1] + noise[j, :total]
+            gains[i, j, m] = tone_gain(output, waves[m], frequencies[m], warm)
+    return gains
+
+
+# A transfer must be below ROLL_OFF_DB at ROLL_OFF_FACTOR times its -3 dB point
+# and at every probe above, so that a plateau just under -3 dB, or a gain that
+# comes back up, is not read as a bandwidth. A first-order loop reads -12.3 dB.
+ROLL_OFF_FACTOR = 4.0
+ROLL_OFF_DB = -10.0
 
 
 def bandwidth_and_peaking(frequencies, gains, bounded=False):
     """-3 dB frequency (Hz) and peaking (dB) of a jitter transfer.
 
-    A -3 dB point outside the probed frequencies raises, unless bounded asks
-    for the nearest probe frequency in its place and a third value that says
-    on which side it lies (-1 below the lowest probe, +1 above the highest)."""
+    A -3 dB point outside the probed frequencies raises, and so does a
+    transfer that does not roll off, unless bounded asks for a bound in place
+    of the bandwidth and a third value that says what it is: 0 a bandwidth, -1
+    the lowest probe (already below -3 dB there), +1 the highest probe (never
+    below -3 dB) and +2 the highest probe for a transfer that does not roll off.
+    """
     frequencies = np.asarray(frequencies, dtype=float)
     gains_db = 20 * np.log10(np.asarray(gains, dtype=float))
     if frequencies.size < 3 or frequencies.shape != gains_db.shape or not np.all(np.isfinite(gains_db)):
@@ -481,6 +242,19 @@ def bandwidth_and_peaking(frequencies, gains, bounded=False):
     f0, f1 = np.log(frequencies[i - 1]), np.log(frequencies[i])
     g0, g1 = gains_db[i - 1], gains_db[i]
     corner = np.exp(f0 + (-3.0 - g0) * (f1 - f0) / (g1 - g0))
+
+    # ROLL-OFF
+    far = ROLL_OFF_FACTOR * corner
+    if far > frequencies[-1]:
+        highest = np.inf
+    else:
+        at_far = np.interp(np.log(far), np.log(frequencies), gains_db)
+        highest = max(at_far, gains_db[frequencies > far].max(initial=-np.inf))
+    if not highest < ROLL_OFF_DB:
+        if not bounded:
+            raise ValueError(f"the transfer does not roll off: {highest:.1f} dB at or above "
+                             f"{ROLL_OFF_FACTOR:g} times its -3 dB point of {corner / 1e6:.3g} MHz")
+        return float(frequencies[-1]), peaking, 2
     if bounded:
         return float(corner), peaking, 0
     return float(corner), peaking
@@ -535,9 +309,18 @@ def linear_budget(parameters, bandwidth_hz, f_low=10e3, f_high=100e6):
 
 # FIGURES
 # The deterministic jitter peaks within a few hundredths of a unit of a whole
-# fine code, so the jitter runs add fractions there.
+# fine code, so the jitter runs add fractions there. The probes run on a grid
+# of fractions (probe_grid), and the track steps on four.
 FRACTIONS = (0.0, 0.25, 0.5, 0.75)
 JITTER_FRACTIONS = (0.0, 0.005, 0.02, 0.25, 0.5, 0.75, 0.98, 0.995)
+
+
+def probe_grid(parameters):
+    """Fractions of the lock point's fine code for the probes: steps of 0.01, and a half and a whole
+    track Kp either side of a whole code."""
+    kp = parameters.kp_track / (1 << parameters.frac_bits)
+    near = (0.5 * kp, kp, 1.0 - kp, 1.0 - 0.5 * kp)
+    return tuple(sorted({round(0.01 * step, 2) for step in range(100)} | {round(f, 6) for f in near}))
 
 
 def parameters_from_blocks(blocks, base=None):
@@ -577,32 +360,47 @@ def tdc_step_ps(parameters):
 
 
 def probe_figures(parameters, amplitude_ps, seeds, frequencies, fractions=FRACTIONS, pool=None):
-    """Worst bandwidth (farthest outside or nearest a limit of 1 to 5 MHz) and peaking over the
-    fractions, and how many fractions put the -3 dB point outside the probes.
-
-    Such a fraction counts with the nearest probe frequency, a bound that lies
-    beyond the true bandwidth, so that a loop that no longer tracks the probe
-    still gives a figure."""
+    """transfer_figures() of one probe amplitude over the fractions."""
     jobs = submit_transfers(pool or SerialPool(), parameters, amplitude_ps, seeds, frequencies, fractions)
-    return transfer_figures(frequencies, jobs)
+    return transfer_figures(frequencies, fractions, collect_transfers(jobs))
+
+
+# Fractions a transfer job, so that four workers share a probe's grid evenly.
+PROBE_JOB_FRACTIONS = 26
 
 
 def submit_transfers(pool, parameters, amplitude_ps, seeds, frequencies, fractions):
-    return [[pool.submit(transfer, parameters, fraction, amplitude_ps, frequencies, seed=seed)
-             for seed in seeds] for fraction in fractions]
+    return [pool.submit(transfer_grid, parameters, fractions[first:first + PROBE_JOB_FRACTIONS], amplitude_ps,
+                        frequencies, tuple(seeds))
+            for first in range(0, len(fractions), PROBE_JOB_FRACTIONS)]
 
 
-def transfer_figures(frequencies, jobs):
-    bandwidths, peakings, outside = [], [], 0
-    for row in jobs:
-        gains = np.abs(np.mean([job.result() for job in row], axis=0))
-        bandwidth, peaking, side = bandwidth_and_peaking(frequencies, gains, bounded=True)
+def collect_transfers(jobs):
+    return np.concatenate([job.result() for job in jobs], axis=0)
+
+
+def transfer_figures(frequencies, fractions, gains):
+    """Bandwidth and peaking over the fractions, from complex gains indexed by fraction, seed and
+    frequency (averaged over the seeds before the magnitude is taken).
+
+    The bandwidth is the fraction's value farthest outside, or nearest a limit
+    of, 1 to 5 MHz. A fraction whose -3 dB point lies outside the probes, or
+    whose transfer does not roll off, counts with a probe frequency beyond the
+    true bandwidth, so that a broken loop still gives a figure that fails.
+    """
+    bandwidths, peakings, sides = [], [], []
+    for row in gains:
+        bandwidth, peaking, side = bandwidth_and_peaking(frequencies, np.abs(np.mean(row, axis=0)), bounded=True)
         bandwidths.append(bandwidth)
         peakings.append(peaking)
-        outside += side != 0
-    bandwidths = np.array(bandwidths)
-    worst = bandwidths[np.argmax(np.abs(np.log(bandwidths / np.sqrt(1e6 * 5e6))))]
-    return worst, max(peakings), bandwidths.min(), bandwidths.max(), outside
+        sides.append(side)
+    bandwidths, sides = np.array(bandwidths), np.array(sides)
+    worst = int(np.argmax(np.abs(np.log(bandwidths / np.sqrt(1e6 * 5e6)))))
+    peak = int(np.argmax(peakings))
+    return {"bandwidth": bandwidths[worst], "bandwidth_fraction": fractions[worst],
+            "peaking": peakings[peak], "peaking_fraction": fractions[peak],
+            "low": bandwidths.min(), "high": bandwidths.max(),
+            "outside": int(np.sum((sides == 1) | (sides == -1))), "flat": int(np.sum(sides == 2))}
 
 
 # WORKER PROCESSES
@@ -639,59 +437,55 @@ def model_pool(workers):
     return ProcessPoolExecutor(max_workers=workers, mp_context=multiprocessing.get_context("fork"))
 
 
-def run(blocks, seeds=(1, 2, 3), parameters=None, fractions=FRACTIONS, jitter_fractions=JITTER_FRACTIONS,
+def run(blocks, seeds=(1, 2, 3), parameters=None, fractions=None, jitter_fractions=JITTER_FRACTIONS,
         workers=MAX_WORKERS):
     """Every figure of the model at one corner, from the block figures, over workers processes
     (1 runs everything in this one)."""
-    import band_search
-
     p = parameters_from_blocks(blocks, parameters)
+    fractions = probe_grid(p) if fractions is None else tuple(fractions)
     figures = {}
     frequencies = probe_frequencies(8192)
-    amplitudes = (0.5, 1.0, tdc_step_ps(p))
+    amplitudes = {"": 0.5, "probe_1ps_": 1.0, "probe_step_": tdc_step_ps(p)}
+    jitter_seeds = (None,) + tuple(seeds)
 
-    # Longest runs first, so that the short jitter runs fill the workers at the end.
+    # Longest runs first, so that the short ones fill the workers at the end.
     with model_pool(workers) as pool:
-        probes = [submit_transfers(pool, p, amplitude, seeds, frequencies, fractions) for amplitude in amplitudes]
-        track = pool.submit(max_track_step, p, fractions)
+        probes = {name: submit_transfers(pool, p, amplitude, seeds, frequencies, fractions)
+                  for name, amplitude in amplitudes.items()}
+        jitter_job = pool.submit(jitter_grid, p, jitter_fractions, jitter_seeds)
         sweep_job = pool.submit(band_search.lock_sweep, p)
-        jitter_jobs = [[pool.submit(jitter_run, p, fraction, seed) for seed in (None,) + tuple(seeds)]
-                       for fraction in jitter_fractions]
+        track = pool.submit(max_track_step, p, FRACTIONS)
 
         # JITTER
-        # The deterministic part is the noiseless run. The random part is the
-        # quadrature difference of the noisy and the noiseless run at the same
-        # fraction, because the bang-bang loop mixes the two. DCO noise can break
-        # up a limit cycle and leave a noisy run below the noiseless one, so the
-        # total is the worst of every run, noisy or not.
-        total, random_part, deterministic = [], [], []
-        for quiet_job, *noisy_jobs in jitter_jobs:
-            quiet = quiet_job.result()
-            deterministic.append(quiet)
-            for job in noisy_jobs:
-                noisy = job.result()
-                total.append(max(noisy, quiet))
-                random_part.append(np.sqrt(max(noisy ** 2 - quiet ** 2, 0.0)))
-        figures["jitter_ps"] = max(total) * 1e12
-        figures["jitter_random_ps"] = max(random_part) * 1e12
-        figures["jitter_deterministic_ps"] = max(deterministic) * 1e12
+        # The deterministic part is the run without DCO noise, which still holds
+        # the dither and the limit cycle. The random part is the quadrature
+        # difference of the noisy and the quiet run at the same fraction, because
+        # the bang-bang loop mixes the two. DCO noise can break up a limit cycle
+        # and leave a noisy run below the quiet one, so the total is the worst of
+        # every run, noisy or not.
+        values = jitter_job.result()
+        quiet, noisy = values[:, :1], values[:, 1:]
+        total = np.maximum(noisy, quiet)
+        figures["jitter_ps"] = total.max() * 1e12
+        figures["jitter_random_ps"] = np.sqrt(np.maximum(noisy ** 2 - quiet ** 2, 0.0)).max() * 1e12
+        figures["jitter_deterministic_ps"] = quiet.max() * 1e12
         figures["jitter_worst_fraction"] = jitter_fractions[int(np.argmax(total)) // len(seeds)]
 
         # JITTER TRANSFER
-        bandwidth, peaking, low, high, outside = transfer_figures(frequencies, probes[0])
-        figures["bandwidth_mhz"] = bandwidth / 1e6
-        figures["bandwidth_low_mhz"] = low / 1e6
-        figures["bandwidth_high_mhz"] = high / 1e6
-        figures["bandwidth_outside_probes"] = outside
-        figures["peaking_db"] = peaking
-        bandwidth, peaking, _, _, outside = transfer_figures(frequencies, probes[1])
-        figures["probe_1ps_bandwidth_mhz"] = bandwidth / 1e6
-        figures["probe_1ps_outside_probes"] = outside
-        figures["probe_1ps_peaking_db"] = peaking
-        bandwidth, peaking, _, _, outside = transfer_figures(frequencies, probes[2])
-        figures["probe_step_bandwidth_mhz"] = bandwidth / 1e6
-        figures["probe_step_outside_probes"] = outside
-        figures["probe_step_peaking_db"] = peaking
+        # The rows take the 0.5 ps probe. The worst fraction of each figure is
+        # printed with it.
+        for name, jobs in probes.items():
+            result = transfer_figures(frequencies, fractions, collect_transfers(jobs))
+            figures[f"{name}bandwidth_mhz"] = result["bandwidth"] / 1e6
+            figures[f"{name}bandwidth_fraction"] = result["bandwidth_fraction"]
+            if not name:
+                figures["bandwidth_low_mhz"] = result["low"] / 1e6
+                figures["bandwidth_high_mhz"] = result["high"] / 1e6
+            figures[f"{name}peaking_db"] = result["peaking"]
+            figures[f"{name}peaking_fraction"] = result["peaking_fraction"]
+            figures[f"{name or 'bandwidth_'}outside_probes"] = result["outside"]
+            figures[f"{name or 'bandwidth_'}flat_fractions"] = result["flat"]
+        figures["probe_fractions"] = len(fractions)
 
         # TRACKING AND LOCK
         figures["max_track_step_mhz"] = track.result() / 1e6

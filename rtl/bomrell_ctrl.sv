@@ -388,15 +388,19 @@ module bomrell_ctrl #(
     longint kp;
     longint sum;
     longint ceiling;
-    longint carry;
+    longint rounded;
+    longint total;
     ones    = ones_of({24'd0, tdc_capture_q});
     kp      = acquire_gains ? KpAcquire : KpTrack;
     ceiling = longint'(Units) << FracBits;
     sum     = longint'(integ) + longint'(shift) + kp * (2 * ones - 7);
     if (sum < 0) sum = 0;
     if (sum > ceiling) sum = ceiling;
-    carry   = ((sum % 4096) + longint'(u_sigma_delta.acc_q)) >= 4096;
-    expected_count  = int'(sum / 4096 + carry);
+    rounded = ((sum % 4096) + longint'(u_sigma_delta.acc_q) + longint'(u_sigma_delta.lfsr_q[11:0])) / 4096;
+    total   = sum / 4096 + rounded - longint'(u_sigma_delta.round_q);
+    if (total < 0) total = 0;
+    if (total > Units) total = Units;
+    expected_count  = int'(total);
     latency_pending = rst_sync_n && loop_enable && !hold;
   end
 

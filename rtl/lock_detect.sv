@@ -1,4 +1,4 @@
-// Acquire-to-track switch, lock indicator and loss of lock from cycle slips, saturation and div_clk activity.
+// Acquire-to-track switch, lock indicator and loss of lock from cycle slips, phase wraps, saturation and div_clk activity.
 module lock_detect #(
   parameter int CodeBits          = 5,
   parameter int CountBits         = 12,
@@ -86,6 +86,32 @@ module lock_detect #(
     end
   end
 
+  // PHASE WRAP
+  // A code saturated at one end right after one saturated at the other means
+  // that the error crossed half a reference period, a slip of one div_clk
+  // cycle. The slip window cannot see a single slip, because it must pass one
+  // count of synchroniser error, and the saturated run restarts at every slip
+  // that passes through the centre codes.
+  logic high_q;
+  logic low_q;
+  logic wrapped;
+
+  assign wrapped = (high_q && code_i == CodeBits'(SaturatedLow)) ||
+                   (low_q && code_i == CodeBits'(SaturatedHigh));
+
+  always_ff @(posedge clk_i or negedge rst_ni) begin : phase_wrap
+    if (!rst_ni) begin
+      high_q <= 1'b0;
+      low_q  <= 1'b0;
+    end else if (!enable_i) begin
+      high_q <= 1'b0;
+      low_q  <= 1'b0;
+    end else begin
+      high_q <= code_i == CodeBits'(SaturatedHigh);
+      low_q  <= code_i == CodeBits'(SaturatedLow);
+    end
+  end
+
   // SLIP WINDOW
   // Windows run back to back from the edge that enters track, and each starts
   // from the last one's end snapshot, so a synchroniser reading one count off
@@ -159,7 +185,8 @@ module lock_detect #(
   logic               loss_q;
   logic               loss_event;
 
-  assign loss_event = track_q && (inactive || slipped || saturated_next == SaturatedBits'(SaturatedRun));
+  assign loss_event = track_q && (inactive || slipped || wrapped ||
+                                 saturated_next == SaturatedBits'(SaturatedRun));
 
   always_ff @(posedge clk_i or negedge rst_ni) begin : run_counter
     if (!rst_ni) begin

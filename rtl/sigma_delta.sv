@@ -1,9 +1,10 @@
-// First-order sigma-delta modulator from the filter word to a fine count.
+// First-order sigma-delta modulator with dithered rounding, from the filter word to a fine count.
 module sigma_delta #(
-  parameter int FracBits = 12,
-  parameter int IntBits  = 6,
-  parameter int FineMax  = 32,
-  parameter int Width    = IntBits + FracBits
+  parameter int FracBits   = 12,
+  parameter int IntBits    = 6,
+  parameter int FineMax    = 32,
+  parameter int DitherSeed = 1597334677, // LFSR state at the enable, nonzero
+  parameter int Width      = IntBits + FracBits
 ) (
   input  logic               clk_i,
   input  logic               rst_ni,
@@ -12,25 +13,76 @@ module sigma_delta #(
   output logic [IntBits-1:0] count_o
 );
 
-  logic [FracBits-1:0] acc_q;
-  logic [FracBits:0]   acc_sum;
-  logic                carry;
+  localparam int LfsrBits = 31;
 
-  assign acc_sum = {1'b0, acc_q} + {1'b0, word_i[FracBits-1:0]};
-  assign carry   = enable_i & acc_sum[FracBits];
-  assign count_o = word_i[Width-1:FracBits] + IntBits'(carry);
+  logic [FracBits-1:0] acc_q;
+  logic                round_q;  // rounding bit of the last edge
+  logic [LfsrBits-1:0] lfsr_q;
+  logic [FracBits:0]   acc_sum;
+  logic [FracBits+1:0] round_sum;
+  logic [1:0]          rounded;
+  logic                round;
+  logic [IntBits-1:0]  units;
+  logic [IntBits+1:0]  count_full;
+  logic                negative;
+
+  // ROUNDING
+  // The DCO integrates the count, so the first-order loop alone leaves the
+  // phase at each reference edge on a grid of whole fine units that turns with
+  // the word's fraction, and the bang-bang gain then follows the fraction. The
+  // phase is instead rounded up or down at random with the probability of its
+  // fraction: the carry is taken against acc + fraction + dither, and the last
+  // edge's rounding bit is taken back, so the mean count stays the word.
+  assign acc_sum    = {1'b0, acc_q} + {1'b0, word_i[FracBits-1:0]};
+  assign round_sum  = {2'b00, acc_q} + {2'b00, word_i[FracBits-1:0]} + {2'b00, lfsr_q[FracBits-1:0]};
+  assign rounded    = round_sum[FracBits+1:FracBits];
+  assign round      = rounded[1] | (rounded[0] & ~acc_sum[FracBits]);
+  assign units      = word_i[Width-1:FracBits];
+  assign count_full = {2'b00, units} + {{IntBits{1'b0}}, rounded} - {{IntBits+1{1'b0}}, round_q};
+  assign negative   = count_full[IntBits+1];
+
+  // The count leaves the bank's range only with the word at a clamp, where
+  // the loop is open anyway.
+  always_comb begin : decode
+    if (!enable_i) begin
+      count_o = units;
+    end else if (negative) begin
+      count_o = '0;
+    end else if (count_full > (IntBits+2)'(FineMax)) begin
+      count_o = IntBits'(FineMax);
+    end else begin
+      count_o = IntBits'(count_full);
+    end
+  end
+
+  // LFSR
+  // x^31 + x^3 + 1, advanced twelve steps an edge, so each edge takes twelve
+  // fresh bits from the low end of the register.
+  logic [FracBits-1:0] fresh;
+
+  assign fresh = lfsr_q[FracBits-1:0] ^ lfsr_q[FracBits+2:3];
 
   always_ff @(posedge clk_i or negedge rst_ni) begin : accumulator
     if (!rst_ni) begin
-      acc_q <= '0;
+      acc_q   <= '0;
+      round_q <= 1'b0;
+      lfsr_q  <= LfsrBits'(DitherSeed);
     end else if (!enable_i) begin
-      acc_q <= '0;
+      acc_q   <= '0;
+      round_q <= 1'b0;
+      lfsr_q  <= LfsrBits'(DitherSeed);
     end else begin
-      acc_q <= acc_sum[FracBits-1:0];
+      acc_q   <= acc_sum[FracBits-1:0];
+      round_q <= round;
+      lfsr_q  <= {fresh, lfsr_q[LfsrBits-1:FracBits]};
     end
   end
 
 `ifndef SYNTHESIS
+  initial begin : check_seed
+    assert (LfsrBits'(DitherSeed) != '0) else $error("dither seed is zero");
+  end
+
   always @(posedge clk_i) begin : check_count
     if (rst_ni) begin
       assert (count_o <= IntBits'(FineMax))

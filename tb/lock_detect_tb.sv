@@ -173,7 +173,23 @@ module lock_detect_tb;
       cycle((n % 2) ? 9 : -7);
       if (loss) loss_at = n;
     end
-    report(loss_at == 256, $sformatf("+9 and -7 alternating: loss at code %0d (256)", loss_at));
+    report(loss_at == 2, $sformatf("+9 and -7 alternating: wrap loss at code %0d (2)", loss_at));
+
+    // PHASE WRAP
+    // Saturated at one end and then at the other is a slip, each way. A pass
+    // through the centre codes is none.
+    relock(track_at, lock_at);
+    loss_at = -1;
+    for (int n = 1; n <= 40 && loss_at < 0; n++) begin
+      cycle(n <= 20 ? 9 : (n <= 22 ? 1 : -7));
+      if (loss) loss_at = n;
+    end
+    report(loss_at < 0 && lock, "+9, a quiet code and -7 keep lock");
+    for (int n = 1; n <= 20 && loss_at < 0; n++) begin
+      cycle(n <= 10 ? -7 : 9);
+      if (loss) loss_at = n;
+    end
+    report(loss_at == 11 && !lock, $sformatf("-7 then +9: wrap loss at code %0d (11)", loss_at));
 
     // Codes of 7 and -5 are large but not saturated.
     relock(track_at, lock_at);

@@ -145,7 +145,6 @@ def test_transfer_reader_rejects_garbled_input():
         lm.bandwidth_and_peaking(frequencies, np.linspace(1, 0.1, 9))
 
 
-
 def test_bounded_reader_names_the_side_of_a_point_outside_the_probes():
     frequencies = np.geomspace(2e5, 4e7, 10)
     # a loop that no longer follows the probe: already -6 dB at the lowest probe
@@ -158,6 +157,33 @@ def test_bounded_reader_names_the_side_of_a_point_outside_the_probes():
     gains = 1 / np.sqrt(1 + (frequencies / 3e6) ** 2)
     corner, _, side = lm.bandwidth_and_peaking(frequencies, gains, bounded=True)
     assert side == 0 and corner == pytest.approx(lm.bandwidth_and_peaking(frequencies, gains)[0])
+
+
+def test_reader_fails_on_a_plateau_under_minus_3_db():
+    # a first-order fall to -3.4 dB that then stays flat, as at half a unit with the plain modulator
+    frequencies = lm.probe_frequencies(8192)
+    gains = np.maximum(1 / np.sqrt(1 + (frequencies / 3e6) ** 2), 10 ** (-3.4 / 20))
+    with pytest.raises(ValueError, match="roll off"):
+        lm.bandwidth_and_peaking(frequencies, gains)
+    assert lm.bandwidth_and_peaking(frequencies, gains, bounded=True) == (frequencies[-1], 0.0, 2)
+
+
+def test_reader_fails_on_a_gain_that_comes_back():
+    # a dip to -12 dB near 8 MHz and back above -10 dB by 20 MHz
+    frequencies = lm.probe_frequencies(8192)
+    gains_db = -20 * np.log10(np.sqrt(1 + (frequencies / 2e6) ** 2)) + 12 * np.exp(-np.log(frequencies / 25e6) ** 2)
+    with pytest.raises(ValueError, match="roll off"):
+        lm.bandwidth_and_peaking(frequencies, 10 ** (gains_db / 20))
+
+
+@pytest.mark.parametrize("slope, rolls_off", [(3.25, False), (3.75, True)])
+def test_roll_off_is_judged_at_four_times_the_bandwidth(slope, rolls_off):
+    # -3 dB at 2 MHz, then slope dB an octave: -9.5 or -10.5 dB at 8 MHz
+    frequencies = np.geomspace(2e5, 4e7, 60)
+    gains = 10 ** (np.minimum(0.0, -3.0 - slope * np.log2(frequencies / 2e6)) / 20)
+    corner, _, side = lm.bandwidth_and_peaking(frequencies, gains, bounded=True)
+    assert side == (0 if rolls_off else 2)
+    assert corner == pytest.approx(2e6, rel=0.01) if rolls_off else corner == pytest.approx(4e7)
 
 
 # BAND SEARCH
@@ -203,7 +229,7 @@ def test_probe_is_followed_in_band_and_filtered_out_of_it():
     p = dataclasses.replace(lm.LoopParameters(), white_fm=10 ** -11.5 * 1e12)
     frequencies = lm.probe_frequencies(8192)[[2, 17]]
     gains = lm.transfer(p, 0.25, 0.5, frequencies, seed=1)
-    assert abs(gains[0] - 1.0) < 0.2
+    assert abs(abs(gains[0]) - 1.0) < 0.2 and gains[0].real > 0.5
     assert abs(gains[1]) < 0.5
 
 

@@ -1,4 +1,4 @@
-// Filter, modulator, handover and lock detection driven by a code file, one line a cycle out.
+// Filter, modulator, handover and lock detection driven by a code and div_clk count file, one line a cycle out.
 `timescale 1ns/1ps
 module loop_arith_tb;
 
@@ -10,6 +10,7 @@ module loop_arith_tb;
   logic signed [4:0]       code = '0;
   logic [Width-1:0]        preset = 18'h10A5C; // 16.65 units
   logic [11:0]             div_count = '0;
+  int                      line_advance = 1;
   logic [5:0]              coarse_q = 6'd32;
 
   logic [Width-1:0]        word;
@@ -91,7 +92,7 @@ module loop_arith_tb;
       div_count <= '0;
     end else begin
       fine_q    <= fine_d;
-      div_count <= div_count + 1'b1;
+      div_count <= div_count + line_advance[11:0];
       if (step_down) coarse_q <= coarse_q - 1'b1;
       else if (step_up) coarse_q <= coarse_q + 1'b1;
     end
@@ -121,8 +122,8 @@ module loop_arith_tb;
     #10 rst_n = 1'b1;
     forever begin
       @(negedge clk);
-      got = $fscanf(file, "%d %d\n", line_enable, line_code);
-      if (got != 2) begin
+      got = $fscanf(file, "%d %d %d\n", line_enable, line_code, line_advance);
+      if (got != 3) begin
         $display("END %0d", cycles);
         $finish;
       end
