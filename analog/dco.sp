@@ -28,8 +28,6 @@ Cwvg vg vss 20f
 
 * CORES AND BANKS
 Xcore vdd vss vt d0p d0n d1p d1n d2p d2n d3p d3n t0p t0n g1p g1n t2p t2n g3p g3n f0 f1 f2 f3 f4 f5 f6 f7 f8 f9 f10 f11 f12 f13 f14 f15 f16 f17 f18 f19 f20 f21 f22 f23 f24 f25 f26 f27 f28 f29 f30 f31 dco_core
-* wire loads of the schematic core, dropped once the extracted core is simulated
-Xwires vss d0p d0n d1p d1n d2p d2n d3p d3n t0p t0n g1p g1n t2p t2n g3p g3n dco_core_wires
 Xcoarse vdd vss vt d0p d0n d1p d1n d2p d2n d3p d3n c0 c1 c2 c3 c4 c5 dco_coarse
 
 * DUMMY TAP LOADS
