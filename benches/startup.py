@@ -1,3 +1,4 @@
+import argparse
 import os
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -69,7 +70,7 @@ def kick_lines(mode):
     return lines
 
 
-def deck(mode, coarse, fine_count, tag):
+def deck(mode, coarse, fine_count, tag, stop_ns=STOP_NS):
     step = 1 / (4.0e9 * STEPS_PER_CYCLE)
     fine = " ".join(f"f{unit}" for unit in range(32))
     lines = [f".include {spicerun.STDCELL_SPICE}", ".option method=trap", "",
@@ -88,20 +89,20 @@ def deck(mode, coarse, fine_count, tag):
     lines += kick_lines(mode)
     vectors = [f"v({node})" for node in DRAINS] + ["i(vddo)"]
     lines += ["", ".save " + " ".join(vectors),
-              f".tran {step:.4e} {STOP_NS}n 0 {step:.4e}",
+              f".tran {step:.4e} {stop_ns}n 0 {step:.4e}",
               ".control", "set wr_singlescale", "set wr_vecnames", "run",
               f"wrdata {tag}.txt " + " ".join(vectors), ".endc"]
     return "\n".join(lines)
 
 
-def read_kick(vectors, mode):
+def read_kick(vectors, mode, stop_ns=STOP_NS):
     """Figures of one kicked run from its drain voltages."""
     for node in DRAINS:
         if f"v({node})" not in vectors:
             raise MeasurementError(f"no v({node}) in the run")
     time = vectors["time"]
     cores = [vectors[f"v(xdco.d{core}p)"] - vectors[f"v(xdco.d{core}n)"] for core in range(4)]
-    stop = STOP_NS * 1e-9
+    stop = stop_ns * 1e-9
     if time[-1] < stop * (1 - 1e-3):
         raise MeasurementError(f"the run stops at {time[-1] * 1e9:.2f} ns")
     stop = time[-1]
@@ -137,19 +138,42 @@ def read_kick(vectors, mode):
     return figures, strongest
 
 
-def run_kick(mode, coarse):
+def run_kick(mode, coarse, stop_ns=STOP_NS):
     tag = f"startup_{mode}"
-    spicerun.run(deck(mode, coarse, FINE_COUNT, tag), tag, parents=dco_sim.PARENTS)
-    vectors = dco_sim.read_vectors(spicerun.workdir(tag) / f"{tag}.txt")
-    return read_kick(vectors, mode)
+    spicerun.run(deck(mode, coarse, FINE_COUNT, tag, stop_ns), tag, parents=dco_sim.PARENTS)
+    return dco_sim.read_vectors(spicerun.workdir(tag) / f"{tag}.txt")
 
 
-def main():
+def print_recovery(vectors, step_ns):
+    """In-phase amplitude and the strongest other mode over each step of a long run."""
+    time = vectors["time"]
+    cores = [vectors[f"v(xdco.d{core}p)"] - vectors[f"v(xdco.d{core}n)"] for core in range(4)]
+    for start in np.arange(step_ns, time[-1] * 1e9 - step_ns / 2, step_ns):
+        amplitudes = modes.mode_amplitudes(time, cores, start * 1e-9, (start + step_ns) * 1e-9)
+        db, _ = modes.other_mode_db(amplitudes)
+        print(f"# {start:6.1f} ns: in-phase {amplitudes['in_phase']:.4f} V, other {db:.1f} dB")
+
+
+def main(argv):
+    parser = argparse.ArgumentParser(description="Start-up of the DCO from kicks towards the "
+                                     "other coupled modes, at the corner that signoff sets")
+    parser.add_argument("--kick", choices=KICKS, help="one kick only, for a long run")
+    parser.add_argument("--stop", type=float, default=STOP_NS, help="run length, ns")
+    parser.add_argument("--trace", type=float, default=0,
+                        help="print the amplitudes over steps of this many ns")
+    args = parser.parse_args(argv[1:])
+    kicks = (args.kick,) if args.kick else KICKS
+
     corner = spicerun.corner()["name"]
     coarse = dco_sim.LOCK_CODES.get(corner, 32)
     try:
-        with ThreadPoolExecutor(max_workers=max(1, min(THREADS, len(KICKS)))) as pool:
-            results = dict(zip(KICKS, pool.map(lambda mode: run_kick(mode, coarse), KICKS)))
+        with ThreadPoolExecutor(max_workers=max(1, min(THREADS, len(kicks)))) as pool:
+            runs = dict(zip(kicks, pool.map(lambda mode: run_kick(mode, coarse, args.stop), kicks)))
+        if args.trace:
+            for mode, vectors in runs.items():
+                print(f"# kick towards {mode}")
+                print_recovery(vectors, args.trace)
+        results = {mode: read_kick(vectors, mode, args.stop) for mode, vectors in runs.items()}
     except (spicerun.SimulationError, MeasurementError, OSError) as err:
         print(f"startup: {err}", file=sys.stderr)
         return 1
@@ -158,7 +182,7 @@ def main():
         for name, value in figures.items():
             print(f"kick_{mode}_{name} = {value:.2f}")
         print(f"# kick towards {mode}: strongest other mode {strongest}")
-    worst = max(KICKS, key=lambda mode: results[mode][0]["other_db"])
+    worst = max(kicks, key=lambda mode: results[mode][0]["other_db"])
     print(f"other_mode_db = {results[worst][0]['other_db']:.2f}")
     print(f"settle_ns = {max(figures['settle_ns'] for figures, _ in results.values()):.2f}")
     print(f"# coarse {coarse}, fine {FINE_COUNT} at {corner}; worst after the kick towards {worst}")
@@ -167,4 +191,4 @@ def main():
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(main(sys.argv))
