@@ -179,7 +179,8 @@ def hub(core):
     via(core, 122.7, 49.5, "Metal2", "TopMetal1", columns=2, rows=2)
 
     # XCD: top on dp, bottom on dn, kept clear of the gn bar below it to avoid drain-gate coupling
-    place(core, "cmim", 98.5, 73.5, w="19.640u", l="19.640u")
+    # Its upper right corner stays where the 19.64 um MIM had it, so the Metal5 exit still lands.
+    place(core, "cmim", 99.16, 74.16, w="18.980u", l="18.980u")
     rect(core, TM1, 97.3, 72.3, 119.34, 94.34)
     rect(core, M5, 118.0, 80.0, 124.0, 84.0)
     via(core, 122.7, 82.0, "Metal5", "TopMetal1", columns=2, rows=2)
