@@ -30,7 +30,8 @@ DIVIDER_STOP = 30e-9
 
 # TEN TRANSISTOR CYCLES
 STEP_HZ = 3.0e6                # reference stepped up, the DCO 3 MHz slow against it
-STEP_AT = 1                    # first comparison after the step
+STEP_AT = 1                    # first comparison after the step, counted from the enable
+ENABLE_EDGE = 1                # placed edges from the first div_clk edge to the loop enable
 CYCLES = 10
 SIGN_GUARD_PS = 1.0            # codes are judged where the error is this far from threshold 3
 LOCK_BOUND_PS = 16.0           # in lock before the step: within two nominal TDC steps
@@ -48,7 +49,7 @@ OFFSET_HZ = -1.0e6             # DCO slow against the preset's lock point
 COMPARE_CYCLES = 100           # five time constants of a 1 MHz loop
 SETTLE_CYCLES = 144            # comparisons after the enable
 SETTLE_BOUND = 1               # abs(code) in lock
-HOLD_CYCLES = 32
+HOLD_CYCLES = 32               # the quiet codes that the logic takes before track
 SETTLE_OPTIONS = "method=trap"  # reltol at its default of 1e-3, as in the TDC bench
 # The TDC bench's step limit. At 400 ps the settling run at ss stopped on
 # "Timestep too small" after 1.04 us, as the TDC bench once did at that limit.
@@ -359,30 +360,39 @@ def judge_settling(run):
 
 
 # TEN TRANSISTOR CYCLES
+def fast_edges():
+    return 1e-9 + np.arange(FAST_EDGES) * FAST_SPACING
+
+
 def transistor_cycles(fit, integrator, name="cycles"):
     """Ten reference cycles with every analog block on transistors, started in lock.
 
-    The run stops on the divider's restart, places the reference's edge 0 on
-    the first div_clk edge from the divider fit's restart figures, and goes
-    on with the reference stepped up by STEP_HZ from comparison STEP_AT."""
+    The run stops on the divider's restart and places the reference's edge 0
+    on the first div_clk edge, from the divider fit's restart figures. The
+    loop enable rises ENABLE_EDGE edges later, and the reference steps up by
+    STEP_HZ from comparison STEP_AT after the enable. Returns the run's
+    record, which judge_cycles() reads once the TDC fit is in."""
     folder = spicerun.workdir(name)
     vdd = spicerun.corner()["vdd"]
     integrator_lsb = int(round(integrator * 2 ** decks.FRACTION_BITS))
     model_line = decks.compile_logic(folder, fit["coarse"], integrator_lsb, bias_wait=BIAS_WAIT,
                                      reset_cycles=RESTART_CYCLES)
-    fast = 1e-9 + np.arange(FAST_EDGES) * FAST_SPACING
+    fast = fast_edges()
     step = 1 / (decks.TARGET_HZ * 50)
-    stop = fast[-1] + (CYCLES + 1.6) * PERIOD + PLACEMENT_SLACK
+    tail = (ENABLE_EDGE + CYCLES + 0.6) * PERIOD
+    stop = fast[-1] + PERIOD + PLACEMENT_SLACK + tail
     tran = f"tran {step:.4e} {stop:.4e} 0 {step:.4e}"
-    body = [decks.placed_reference(fast, stop, STEP_HZ / decks.TARGET_HZ, STEP_AT),
+    # div_rst is released on the sixth edge
+    guard = fast[-2] + 0.5 * FAST_SPACING
+    body = [decks.placed_reference(fast, stop, STEP_HZ / decks.TARGET_HZ, ENABLE_EDGE + STEP_AT),
             decks.transistor_loop(fit["coarse"], int(integrator)),
             decks.logic(model_line, 2e-9), f"""
 .option method=trap
 .control
 set wr_singlescale
 set wr_vecnames
-{decks.placed_run(tran, vdd, fit["restart_stop_edge"], fit["restart_lead_s"], FAST_EDGES)}
-wrdata {name}.dat v(ref_src) v(ref_clk) v(div_clk) v(xtop.t0p) v(xtop.t0n) v(code) v(fine_count) v(integ) i(vvdd)
+{decks.placed_run(tran, vdd, guard, fit["restart_stop_edge"], fit["restart_lead_s"], FAST_EDGES)}
+wrdata {name}.dat v(ref_src) v(ref_clk) v(div_clk) v(xtop.t0p) v(xtop.t0n) v(code) v(fine_count) v(integ) i(vvdd) v(loop_enable)
 rusage all
 echo cycles_done = 1
 .endc
@@ -391,15 +401,14 @@ echo cycles_done = 1
                     parents=["analog/dco.sp", "analog/bomrell_analog.sp"])
     if figures.get("cycles_done") != 1:
         raise spicerun.SimulationError(f"{name} did not finish")
-    if not fast[-1] + 0.5 * PERIOD < figures.get("placed_origin", 0) < stop - (CYCLES + 0.6) * PERIOD:
+    if not fast[-1] + 0.5 * PERIOD < figures.get("placed_origin", 0) < stop - tail:
         raise spicerun.SimulationError(f"{name}: reference edge 0 placed at {figures.get('placed_origin')} s")
-    run = read_transistor_run(folder / f"{name}.dat")
-    return judge_cycles(run, vdd, fit, integrator)
+    return read_transistor_run(folder / f"{name}.dat")
 
 
 def read_transistor_run(path):
     data = np.loadtxt(path, skiprows=1, ndmin=2)
-    names = ["time", "ref_src", "ref_clk", "div_clk", "t0p", "t0n", "code", "fine", "integ", "ivdd"]
+    names = ["time", "ref_src", "ref_clk", "div_clk", "t0p", "t0n", "code", "fine", "integ", "ivdd", "enable"]
     if data.shape[1] != len(names):
         raise spicerun.SimulationError(f"{path}: {data.shape[1]} columns, {len(names)} expected")
     return {key: data[:, index] for index, key in enumerate(names)}
@@ -437,24 +446,45 @@ def expected_units(codes):
 
 def judge_cycles(run, vdd, fit, integrator):
     time_axis = run["time"]
+    placed = measure.crossings(time_axis, run["ref_clk"], vdd / 2, "rise")
+    placed = placed[placed > fast_edges()[-1] + 0.5 * PERIOD]
+    enable = measure.crossings(time_axis, run["enable"], vdd / 2, "rise")
+    if placed.size < ENABLE_EDGE + 2 or enable.size != 1:
+        raise measure.MeasurementError(f"{placed.size} placed reference edges and {enable.size} loop enables")
+    if not placed[ENABLE_EDGE] < enable[0] < placed[ENABLE_EDGE] + 0.5 * PERIOD:
+        raise measure.MeasurementError("the loop enable did not rise on the expected reference edge")
     div_edges = measure.crossings(time_axis, run["div_clk"], vdd / 2, "rise")
-    ref_edges = measure.crossings(time_axis, run["ref_clk"], vdd / 2, "rise")
+    div_edges = div_edges[div_edges > placed[0] - 0.5 * PERIOD]
     dco_edges = measure.crossings(time_axis, run["t0p"] - run["t0n"], 0.0, "rise")
-    if div_edges.size < 2:
-        raise measure.MeasurementError("fewer than two div_clk edges after the divider restart")
-    first = div_edges[0]
+    if div_edges.size < ENABLE_EDGE + 2:
+        raise measure.MeasurementError("too few div_clk edges after the divider restart")
     counts = measure.cycles_between(dco_edges, div_edges)
-    count_errors = int(np.sum(counts != decks.RATIO)) + max(0, CYCLES + 1 - div_edges.size)
+    count_errors = int(np.sum(counts != decks.RATIO)) + max(0, ENABLE_EDGE + CYCLES + 1 - div_edges.size)
 
-    # PHASE ERRORS AND CODES
-    errors = measure.phase_errors(ref_edges, div_edges)
+    # START IN LOCK
+    # Edge 0 is placed from the divider fit, so this guards the placement.
+    errors = measure.phase_errors(placed, div_edges)
+    lock_fault = int(np.any(np.abs(errors[:ENABLE_EDGE + STEP_AT]) > LOCK_BOUND_PS * 1e-12))
+
+    # DCO BEFORE THE ENABLE
+    # The fine register holds the preset's whole units until the enable.
+    window = dco_edges[(dco_edges > div_edges[0] - DCO_WINDOW) & (dco_edges < div_edges[0])]
+    if window.size < 8:
+        raise measure.MeasurementError("too few DCO edges before the first div_clk edge")
+    dco_before = (window.size - 1) / (window[-1] - window[0])
+    lock_period = decks.RATIO / (dco_before + fit["hz_per_unit"] * (integrator - int(integrator)))
+
+    # CODES FROM THE ENABLE
+    # Comparison 0 is the reference edge at which the enable rises.
+    div_edges = div_edges[ENABLE_EDGE:]
+    errors = errors[ENABLE_EDGE:]
     paired = div_edges - errors
     reference = paired - paired[0] - np.arange(paired.size) * PERIOD
     threshold = fit["thresholds_ps"][3] * 1e-12
     sign_faults = 0
     codes = []
     for edge, error in zip(div_edges, errors):
-        later = ref_edges[ref_edges > edge + 0.5 * PERIOD]
+        later = placed[placed > edge + 0.5 * PERIOD]
         if later.size == 0:
             break
         index = np.searchsorted(time_axis, later[0] - 0.5e-9) - 1
@@ -462,18 +492,6 @@ def judge_cycles(run, vdd, fit, integrator):
         codes.append(code)
         if abs(error - threshold) > SIGN_GUARD_PS * 1e-12 and np.sign(code) != np.sign(error - threshold):
             sign_faults += 1
-
-    # START IN LOCK
-    # Edge 0 is placed from the divider fit, so this guards the placement.
-    lock_fault = int(np.any(np.abs(errors[:STEP_AT]) > LOCK_BOUND_PS * 1e-12))
-
-    # DCO BEFORE THE ENABLE
-    # The fine register holds the preset's whole units until the enable.
-    window = dco_edges[(dco_edges > first - DCO_WINDOW) & (dco_edges < first)]
-    if window.size < 8:
-        raise measure.MeasurementError("too few DCO edges before the first div_clk edge")
-    dco_before = (window.size - 1) / (window[-1] - window[0])
-    lock_period = decks.RATIO / (dco_before + fit["hz_per_unit"] * (integrator - int(integrator)))
 
     # CORRECTION
     # The change of the div_clk periods from period 1 on, against the lock
@@ -493,7 +511,7 @@ def judge_cycles(run, vdd, fit, integrator):
             ratio = round(float(measured / expected), 3)
             correction_fault = int(not CORRECTION_RANGE[0] < ratio < CORRECTION_RANGE[1])
 
-    window = time_axis >= first
+    window = time_axis >= div_edges[0]
     power = -vdd * np.trapezoid(run["ivdd"][window], time_axis[window]) / (time_axis[window][-1] - time_axis[window][0])
     return {"count_errors": count_errors, "sign_faults": sign_faults,
             "lock_fault": lock_fault, "correction_fault": correction_fault, "correction_ratio": ratio,
@@ -594,7 +612,9 @@ def simulate_loop(threads, fit_file, settle_only, settle_options, cycles_only=Fa
         (spicerun.workdir(".") / "fit.json").write_text(json.dumps(fit, indent=1))
         print_fit(fit)
         settled = None if cycles_only else settling.result()
-        cycles = None if settle_only else cycling.result()
+        cycles = None
+        if not settle_only:
+            cycles = judge_cycles(cycling.result(), spicerun.corner()["vdd"], fit, preset_code(fit))
     return fit, settled, cycles
 
 

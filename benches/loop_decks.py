@@ -21,7 +21,7 @@ BRIDGED_STATE = ["cal_fail", "loop_enable", "state3", "state2", "state1", "state
 def compile_logic(folder, coarse, integrator_lsb, bias_wait=1, reset_cycles=4):
     """Builds the logic in manual mode with this run's presets and returns its .model line."""
     sources = sorted(str(p) for p in (ROOT / "rtl").glob("*.sv"))
-    target = folder / "bomrell_cosim.vvp"
+    target = (folder / "bomrell_cosim.vvp").resolve()
     command = ["iverilog", "-g2012", "-s", "bomrell_cosim",
                "-P", f"bomrell_cosim.CoarsePreset={int(coarse)}",
                "-P", f"bomrell_cosim.IntegPreset={int(integrator_lsb)}",
@@ -183,20 +183,24 @@ bref ref_src 0 v = v(ref_grid) + {{vdd}}/2*(1 + tanh({sharpness:.4f}*sin(2*pi*{p
 """
 
 
-def placed_run(tran_line, vdd, stop_edge, lead_s, buffer_edge):
-    """Control lines that run tran_line, stop it on clk1g's rising edge stop_edge and place edge 0.
+def placed_run(tran_line, vdd, guard_s, stop_edge, lead_s, buffer_edge):
+    """Control lines that run tran_line and place the reference's edge 0 during it.
 
-    Edge 0 of the placed reference reaches the TDC lead_s after that clk1g
-    edge, which is the chain's delay from the same edge to its first div_clk
-    edge in the divider fit. The reference buffer's delay is read on PWL edge
+    The divider runs free until the restart, so the run first waits for
+    guard_s, then for div_rst's release, then stops on clk1g's rising edge
+    stop_edge after the release. Edge 0 reaches the TDC lead_s after that
+    edge, the chain's delay from the same edge to its first div_clk edge in
+    the divider fit. The reference buffers' delay is read on PWL edge
     buffer_edge of the same run.
     """
     half = vdd / 2
-    lines = [f"stop when v(xtop.clk1g) > {half}", tran_line]
-    for _ in range(stop_edge - 1):
+    lines = [f"stop when time > {guard_s:.6e}", tran_line,
+             "delete all", f"stop when v(div_rst_pin) < {half}", "resume",
+             f"meas tran release when v(div_rst_pin)={half} fall=1 from={guard_s:.6e}"]
+    for _ in range(stop_edge):
         lines += ["delete all", f"stop when v(xtop.clk1g) < {half}", "resume",
                   "delete all", f"stop when v(xtop.clk1g) > {half}", "resume"]
-    lines += [f"meas tran restart_edge when v(xtop.clk1g)={half} rise={stop_edge}",
+    lines += [f"meas tran restart_edge when v(xtop.clk1g)={half} rise={stop_edge} from=$&release",
               f"meas tran source_edge when v(ref_src)={half} rise={buffer_edge}",
               f"meas tran pin_edge when v(ref_clk)={half} rise={buffer_edge}",
               f"let origin = restart_edge + {lead_s:.6e} - (pin_edge - source_edge)",

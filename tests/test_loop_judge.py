@@ -30,19 +30,22 @@ def square(time, rising, width=PERIOD / 2, edge=20e-12):
     return value
 
 
-def synthetic_run(codes, gain=1.0, dco_cycles=32, drop_div_edges=0, start_ps=0.5, before_hz=BEFORE_HZ):
+def synthetic_run(codes, gain=1.0, dco_cycles=32, drop_div_edges=0, start_ps=0.5, before_hz=BEFORE_HZ,
+                  enable_edge=loop.ENABLE_EDGE):
     """Ten cycles whose div_clk periods follow Kp times the code through gain times the fitted slope.
 
-    The reference runs fast by STEP_HZ from the middle of period STEP_AT - 1,
-    as in the bench, and the DCO runs at before_hz up to the first div_clk edge."""
-    time = np.arange(0, 14 * PERIOD, 2e-12)
-    start = 4e-9
-    comparisons = np.arange(len(codes) + 2)
+    The counting edges come 2 ns apart and the placed edges from 19 ns, the
+    loop enable rises on placed edge enable_edge, and the reference runs fast
+    by STEP_HZ from the middle of period STEP_AT - 1 after the enable, as in
+    the bench. The DCO runs at before_hz up to the first div_clk edge."""
+    time = np.arange(0, 19e-9 + 14 * PERIOD, 2e-12)
+    start = 19e-9
+    placed = np.arange(len(codes) + loop.ENABLE_EDGE + 2)
     fraction = loop.STEP_HZ / 4.0e9
-    late = np.maximum(comparisons - loop.STEP_AT + 0.5, 0.0)
-    reference = start + comparisons * PERIOD - fraction * PERIOD * late / (1 + fraction)
+    late = np.maximum(placed - loop.ENABLE_EDGE - loop.STEP_AT + 0.5, 0.0)
+    reference = start + placed * PERIOD - fraction * PERIOD * late / (1 + fraction)
     lock_period = decks.RATIO / 4.0e9
-    periods = np.concatenate([[decks.RATIO / BEFORE_HZ],
+    periods = np.concatenate([np.full(loop.ENABLE_EDGE + 1, lock_period),
                               lock_period + gain * SLOPE * loop.expected_units(codes)[:-1]])
     divider = start + start_ps * 1e-12 + np.concatenate([[0.0], np.cumsum(periods)])
     if drop_div_edges:
@@ -55,10 +58,11 @@ def synthetic_run(codes, gain=1.0, dco_cycles=32, drop_div_edges=0, start_ps=0.5
     dco = np.sin(2 * np.pi * (phase - 0.25))
     code = np.zeros_like(time)
     for index, value in enumerate(codes):
-        code[time >= reference[index] + PERIOD / 2] = value
-    return {"time": time, "ref_clk": square(time, reference), "div_clk": square(time, divider),
-            "t0p": dco / 2, "t0n": -dco / 2, "code": code, "fine": np.zeros_like(time),
-            "ivdd": np.full_like(time, -0.01)}
+        code[time >= reference[loop.ENABLE_EDGE + index] + PERIOD / 2] = value
+    enable = np.where(time > reference[enable_edge] + 70e-12, VDD, 0.0)
+    return {"time": time, "ref_clk": square(time, np.concatenate([loop.fast_edges(), reference])),
+            "div_clk": square(time, divider), "t0p": dco / 2, "t0n": -dco / 2, "code": code,
+            "fine": np.zeros_like(time), "ivdd": np.full_like(time, -0.01), "enable": enable}
 
 
 # in lock at the start, then the codes of the ramp that the step brings
@@ -148,11 +152,16 @@ def test_start_out_of_lock_is_caught():
 
 
 def test_wrong_count_is_caught():
-    assert judge(dco_cycles=31)["count_errors"] == 10
+    assert judge(dco_cycles=31)["count_errors"] == loop.ENABLE_EDGE + loop.CYCLES
 
 
 def test_missing_div_clk_edges_count_as_errors():
     assert judge(drop_div_edges=3)["count_errors"] >= 3
+
+
+def test_enable_on_the_wrong_edge_fails():
+    with pytest.raises(measure.MeasurementError):
+        loop.judge_cycles(synthetic_run(GOOD_CODES, enable_edge=loop.ENABLE_EDGE + 1), VDD, FIT, PRESET)
 
 
 def test_run_without_div_clk_edges_fails():
