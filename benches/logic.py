@@ -30,10 +30,13 @@ LOOP_GROUPS = (
     ("coarse_override", ("+group=coarse_override",), 1),
     ("step_2mhz", ("+group=step_2mhz",), 1),
     ("div_stop", ("+group=div_stop",), 1),
+    ("slip_step_up", ("+group=slip_step_up",), 4),
+    ("slip_step_down", ("+group=slip_step_down",), 4),
 )
 # three cold starts, ten tenths of a coarse step at three corners, two restarts, the override,
-# two range misses, two ramps, the handover, the step and the stopped divider
-LOOP_CASES = 3 + 30 * PHASES + 2 + 1 + 2 + 2 + 1 + 1 + 1
+# two range misses, two ramps, the handover, the step, the stopped divider and eight larger steps
+LOOP_CASES = 3 + 30 * PHASES + 2 + 1 + 2 + 2 + 1 + 1 + 1 + 8
+SLIP_CASES = ("8mhz", "12mhz", "16mhz", "20mhz", "minus_8mhz", "minus_12mhz", "minus_16mhz", "minus_20mhz")
 MODEL_CASES = 15
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
@@ -137,6 +140,20 @@ def lock_times(lines):
     return times
 
 
+def loss_detect_times(lines, cases=SLIP_CASES):
+    """Time from the first slip to lock low (us) of each large-step case that slipped. A case
+    prints at most one such line, and only a case that it names."""
+    times = {}
+    for line in lines:
+        if not line.startswith("loss_detect_us_"):
+            continue
+        match = re.match(rf"^loss_detect_us_step_(\w+) = ({NUMBER})$", line)
+        if not match or match.group(1) not in cases or match.group(1) in times:
+            raise BenchError(f"logic_tb: cannot read '{line}'")
+        times[match.group(1)] = float(match.group(2))
+    return times
+
+
 def judge_reset(lines):
     if not any(line.startswith(("PASS reset_tb", "FAIL reset_tb")) for line in lines):
         raise BenchError("reset_tb printed no verdict")
@@ -165,7 +182,9 @@ def main():
             raise
 
     loop_failures, loop_records = judge_groups(logs)
-    times = lock_times([line for name, _, _ in LOOP_GROUPS for line in logs[name]])
+    loop_lines = [line for name, _, _ in LOOP_GROUPS for line in logs[name]]
+    times = lock_times(loop_lines)
+    detect = loss_detect_times(loop_lines)
     model_failures, model_records = judge_cases(logs["rnm_models_tb"], "rnm_models_tb",
                                                 MODEL_CASES)
     reset_lines = logs["reset_tb"]
@@ -179,6 +198,12 @@ def main():
     for corner, time in times.items():
         print(f"lock_us_{corner} = {time:.3f}" if time is not None else
               f"# lock_us_{corner}: no lock within 100 us")
+    for case, time in detect.items():
+        print(f"# step_{case}: lock low {time:.3f} us after the first slip")
+    if detect:
+        print(f"loss_detect_us = {max(detect.values()):.3f}")
+    else:
+        print("# loss_detect_us: no large step slipped")
     print(f"failures = {loop_failures + model_failures}")
     print(f"unknown_outputs = {unknown}")
     return 0

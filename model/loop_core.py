@@ -27,6 +27,7 @@ class LoopParameters:
     lock_cycles: int = 64
     one_sided_run: int = 16      # codes of one sign that restart the count to track
     saturated_run: int = 256     # consecutive saturated codes for a loss
+    saturated_share: int = 224   # saturated codes in one slip window for a loss
     slip_window: int = 256       # div_clk count window in track
     slip_tolerance: int = 1
     count_bits: int = 12         # div_clk count, taken mod 2^12
@@ -153,6 +154,7 @@ class LoopLogic:
         self.boost = False
         self.saturated = 0
         self.last_saturated = 0
+        self.share = 0
         self.streak = 0
         self.positive = False
         self.slip_timer = 0
@@ -246,23 +248,27 @@ class LoopLogic:
                     self.rearm += 1
 
         # LOSS OF LOCK
-        # A saturated run, a phase wrap from one saturated end to the other, or
-        # a slip of div_clk's count, all armed in track.
+        # A saturated run, a phase wrap from one saturated end to the other, a
+        # saturated share of a slip window, or a slip of div_clk's count, all
+        # armed in track. The slip window restarts at the first count of a run
+        # that starts in track.
         saturated = code == -7 or code == 9
         self.saturated = min(self.saturated + 1, p.saturated_run) if saturated else 0
         wrapped = (self.last_saturated == 9 and code == -7) or (self.last_saturated == -7 and code == 9)
         self.last_saturated = code if saturated else 0
+        restart = not self.track or (div_count is not None and self.slip_start is None)
+        window_end = not restart and self.slip_timer == p.slip_window - 1
+        share = self.share + saturated if self.track else 0
+        self.share = 0 if not self.track or window_end else share
         slipped = False
-        if div_count is not None:
-            if not self.track or self.slip_start is None:
-                self.slip_timer, self.slip_start = 0, div_count
-            elif self.slip_timer == p.slip_window - 1:
+        if div_count is not None and (restart or window_end):
+            if window_end:
                 advance = (div_count - self.slip_start) % (1 << p.count_bits)
                 slipped = abs(advance - p.slip_window) > p.slip_tolerance
-                self.slip_timer, self.slip_start = 0, div_count
-            else:
-                self.slip_timer += 1
-        loss_event = self.track and (slipped or wrapped or self.saturated == p.saturated_run)
+            self.slip_start = div_count
+        self.slip_timer = 0 if restart or window_end else self.slip_timer + 1
+        loss_event = self.track and (slipped or wrapped or share >= p.saturated_share
+                                     or self.saturated == p.saturated_run)
 
         # LOCK DETECTION
         # A loss clears lock and holds the quiet count until the loop is reloaded.
@@ -386,13 +392,14 @@ class BatchLogic:
         self.acquire = ~self.track
         self.boost = np.zeros(size, dtype=bool)
         self.handovers = np.zeros(size, dtype=np.int64)
-        for name in ("quiet", "hold", "rearm", "last_step", "saturated", "last_saturated", "streak",
+        for name in ("quiet", "hold", "rearm", "last_step", "saturated", "last_saturated", "share", "streak",
                      "slip_timer", "slip_start"):
             setattr(self, name, np.zeros(size, dtype=np.int64))
         self.blocked = np.zeros(size, dtype=bool)
         self.positive = np.zeros(size, dtype=bool)
         self.slip_started = False
         self.saturated_any = False
+        self.share_any = False
         self.none = np.zeros(size, dtype=bool)
 
     def count(self):
@@ -480,22 +487,28 @@ class BatchLogic:
             self.last_saturated = np.where(saturated, code, 0)
             self.saturated_any = bool(saturated.any())
             lost = lost | (self.track & (wrapped | (self.saturated == p.saturated_run)))
-        if div_count is not None:
-            restart = ~self.track
-            window_end = self.slip_timer == p.slip_window - 1
-            if not self.slip_started or restart.any() or window_end.any():
-                if not self.slip_started:
-                    restart = ~none
-                window_end = ~restart & window_end
+        restart = ~self.track
+        if div_count is not None and not self.slip_started:
+            restart = ~none
+        window_end = self.slip_timer == p.slip_window - 1
+        if restart.any() or window_end.any():
+            window_end = ~restart & window_end
+            renew = restart | window_end
+            if div_count is not None:
                 advance = (div_count - self.slip_start) % (1 << p.count_bits)
                 slipped = window_end & (np.abs(advance - p.slip_window) > p.slip_tolerance)
-                renew = restart | window_end
                 self.slip_start = np.where(renew, div_count, self.slip_start)
-                self.slip_timer = np.where(renew, 0, self.slip_timer + 1)
-                self.slip_started = True
                 lost = lost | (self.track & slipped)
-            else:
-                self.slip_timer = self.slip_timer + 1
+                self.slip_started = True
+            self.slip_timer = np.where(renew, 0, self.slip_timer + 1)
+        else:
+            window_end = none
+            self.slip_timer = self.slip_timer + 1
+        if saturated.any() or self.share_any:
+            share = np.where(self.track, self.share + saturated, 0)
+            self.share = np.where(~self.track | window_end, 0, share)
+            self.share_any = bool(self.share.any())
+            lost = lost | (self.track & (share >= p.saturated_share))
 
         # LOCK DETECTION
         noisy = (magnitude > 1) | (one_sided & ~self.track)

@@ -12,6 +12,7 @@ from scipy.optimize import nnls
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import band_search  # noqa: E402
 import jitter  # noqa: E402
+# The cycle core's names are re-exported for the benches and tests.
 from loop_core import (DIVIDE, LFSR_BITS, PERIOD, REFERENCE_HZ, TARGET_HZ, BatchLogic, Dco,  # noqa: E402,F401
                        LoopLogic, LoopParameters, lfsr_next, simulate, simulate_batch, tdc_code)
 
@@ -291,13 +292,14 @@ def max_track_step(parameters, fractions=(0.0, 0.25, 0.5, 0.75), high_hz=40e6, i
 def linear_budget(parameters, bandwidth_hz, f_low=10e3, f_high=100e6):
     """Rms jitter (s) by source from linear estimates, as a cross-check.
 
-    The modulator's error is a first-order shaped fine-unit error, so the
-    time error it leaves is T K/f0 times a uniform residue. The bang-bang
-    limit cycle is taken as a square wave of one proportional step of phase.
-    The DCO's noise is high-passed at the loop's bandwidth.
+    The modulator leaves a time error of T K/f0 times its phase residue: a
+    uniform residue (variance 1/12) without the dither, and with it a random
+    rounding whose variance u(1 - u) averages 1/6 over the fraction u. The
+    bang-bang limit cycle is taken as a square wave of one proportional step
+    of phase. The DCO's noise is high-passed at the loop's bandwidth.
     """
     p = parameters
-    modulator = PERIOD * p.fine_hz_per_unit / TARGET_HZ / np.sqrt(12.0)
+    modulator = PERIOD * p.fine_hz_per_unit / TARGET_HZ / np.sqrt(6.0 if p.dither else 12.0)
     limit_cycle = PERIOD * p.kp_track / (1 << p.frac_bits) * p.fine_hz_per_unit / TARGET_HZ
     f = np.geomspace(f_low, f_high, 2000)
     s_x = 2.0 * (p.white_fm / f ** 2 + p.flicker_fm / f ** 3) / (2 * np.pi * TARGET_HZ) ** 2

@@ -9,6 +9,7 @@ module lock_detect #(
   parameter int SlipWindow        = 256, // div_clk count window in track, cycles
   parameter int SlipTolerance     = 1,   // count error in a window that is not a slip
   parameter int SaturatedRun      = 256, // consecutive saturated codes for a loss
+  parameter int SaturatedShare    = 224, // saturated codes in one slip window for a loss
   parameter int ActivityCycles    = 32, // div_clk check period
   parameter int ActivityTolerance = 4,  // div_clk counts either side of ActivityCycles
   parameter int SaturatedLow      = -7,
@@ -88,10 +89,7 @@ module lock_detect #(
 
   // PHASE WRAP
   // A code saturated at one end right after one saturated at the other means
-  // that the error crossed half a reference period, a slip of one div_clk
-  // cycle. The slip window cannot see a single slip, because it must pass one
-  // count of synchroniser error, and the saturated run restarts at every slip
-  // that passes through the centre codes.
+  // that the error crossed half a reference period in one cycle.
   logic high_q;
   logic low_q;
   logic wrapped;
@@ -128,6 +126,29 @@ module lock_detect #(
   assign slipped      = slip_end &&
                         ((slip_advance < CountBits'(SlipWindow - SlipTolerance)) ||
                          (slip_advance > CountBits'(SlipWindow + SlipTolerance)));
+
+  // SATURATED SHARE
+  // A loop that slips cycles holds the code saturated except for a few codes
+  // at each slip, which break the saturated run. The TDC's code near half a
+  // period runs through the thresholds again, mirrored, so a slip does not
+  // always show as a wrap either. The saturated codes are therefore also
+  // counted in each slip window, and a share of them loses lock.
+  logic [SlipBits:0] share_q;
+  logic [SlipBits:0] share_next;
+  logic              crowded;
+
+  assign share_next = share_q + (SlipBits+1)'(saturated);
+  assign crowded    = share_next >= (SlipBits+1)'(SaturatedShare);
+
+  always_ff @(posedge clk_i or negedge rst_ni) begin : saturated_share
+    if (!rst_ni) begin
+      share_q <= '0;
+    end else if (!enable_i || !track_q || slip_end) begin
+      share_q <= '0;
+    end else begin
+      share_q <= share_next;
+    end
+  end
 
   always_ff @(posedge clk_i or negedge rst_ni) begin : slip_window
     if (!rst_ni) begin
@@ -185,7 +206,7 @@ module lock_detect #(
   logic               loss_q;
   logic               loss_event;
 
-  assign loss_event = track_q && (inactive || slipped || wrapped ||
+  assign loss_event = track_q && (inactive || slipped || wrapped || crowded ||
                                  saturated_next == SaturatedBits'(SaturatedRun));
 
   always_ff @(posedge clk_i or negedge rst_ni) begin : run_counter

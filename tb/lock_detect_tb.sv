@@ -147,25 +147,34 @@ module lock_detect_tb;
            $sformatf("track at cycle %0d, lock at %0d (32 and 96)", track_at, lock_at));
 
     // SATURATION WITHOUT A SLIP
-    // div_clk stays at 125 MHz, so no window slips. Short bursts and runs up to
-    // 255 saturated codes keep lock, the 256th in a row loses it.
+    // div_clk stays at 125 MHz, so no window slips. Short bursts, runs up to
+    // 255 and up to 223 saturated codes in one slip window keep lock; the 256th
+    // in a row or the 224th in a window loses it. The first window ends 256
+    // edges after the track flag, 192 edges after lock.
     spread(16, 9, lost);
     report(!lost && lock, "16 codes of +9 in 32 cycles keep lock");
     spread(16, -7, lost);
     report(!lost && lock, "16 codes of -7 in 32 cycles keep lock");
     saturate(120, 9, loss_at);
     report(loss_at < 0 && lock, "120 codes of +9 in a row keep lock");
-    saturate(255, -7, loss_at);
-    report(loss_at < 0 && lock, "255 codes of -7 in a row keep lock");
+    relock(track_at, lock_at);
+    saturate(191, -7, loss_at);
+    report(loss_at < 0 && lock, "191 codes of -7 to the end of a window keep lock");
     lost = 1'b0;
-    for (int n = 0; n < 3; n++) begin
-      saturate(255, 9, loss_at);
-      if (loss_at > 0) lost = 1'b1;
-      cycle(1);
+    for (int n = 0; n < 4 * 256; n++) begin
+      cycle((n % 256) >= 106 ? 9 : 1);
+      if (loss) lost = 1'b1;
     end
-    report(!lost && lock, "three runs of 255 saturated codes split by a quiet code keep lock");
+    report(!lost && lock, "150 saturated codes in each of four windows keep lock");
+    relock(track_at, lock_at);
     saturate(400, -7, loss_at);
-    report(loss_at == 256 && !lock, $sformatf("-7 in a row: loss at code %0d (256)", loss_at));
+    report(loss_at == 256 && !lock, $sformatf("-7 in a row across two windows: loss at code %0d (256)", loss_at));
+    relock(track_at, lock_at);
+    saturate(191, 9, loss_at);
+    saturate(120, 9, loss_at);
+    saturate(120, 9, loss_at);
+    report(loss_at == 104 && !lock,
+           $sformatf("two runs of +9 in one window: loss at code %0d of the second, the window's 224th (104)", loss_at));
     relock(track_at, lock_at);
     lost = 1'b0;
     loss_at = -1;

@@ -116,6 +116,7 @@ module logic_tb;
   real   restart_ps = 0.0;
   int    div_edges = 0;
   int    worst_slip = 0;
+  int    first_slip_cycle = -1; // first slip in the case, kept through a restart
   logic [3:0] state_before = '0;
   logic       lock_before = 1'b0;
   logic [5:0] coarse_before = '0;
@@ -213,6 +214,7 @@ module logic_tb;
       div_edges++;
       nearest = int'((div_edge_ps - restart_ps) / RefPeriodPs);
       if (abs_int(nearest - div_edges) > worst_slip) worst_slip = abs_int(nearest - div_edges);
+      if (worst_slip > 0 && first_slip_cycle < 0) first_slip_cycle = cycle;
     end
   end
 
@@ -289,6 +291,7 @@ module logic_tb;
     worst_error_ps = 0.0;
     slip_armed = 1'b0;
     worst_slip = 0;
+    first_slip_cycle = -1;
     state_before = '0;
     lock_before = 1'b0;
     @(negedge ref_clk);
@@ -490,6 +493,49 @@ module logic_tb;
     finish_case(ok, record());
   endtask
 
+  // DCO steps in track that the loop may not follow. Without a lock drop
+  // there must be no slip. A drop must come before the first slip or within
+  // 5 us of it, and the loop must lock again with the step still on.
+  localparam int SlipDetectLimit = 625;
+  localparam int RelockLimit     = 12500;
+
+  task automatic slip_step(input string name, input real step_hz);
+    bit ok;
+    int step_cycle;
+    int drop_cycle;
+    int slip_cycle;
+    string when;
+    start_case(name, Tt, 0, 0.0);
+    wait_lock(LockLimit);
+    cycles(200);
+    step_cycle = cycle;
+    drop_cycle = -1;
+    u_dco.set_offset(step_hz);
+    repeat (1000) begin
+      @(posedge ref_clk);
+      if (!lock && drop_cycle < 0) drop_cycle = cycle;
+    end
+    slip_cycle = first_slip_cycle;
+    if (drop_cycle >= 0) begin
+      while (!lock && cycle < drop_cycle + RelockLimit) @(posedge ref_clk);
+    end
+    if (drop_cycle < 0) begin
+      ok = lock_cycle >= 0 && slip_cycle < 0;
+      finish_case(ok, $sformatf("no lock drop, %s", record()));
+    end else begin
+      ok = (slip_cycle < 0 || drop_cycle - slip_cycle <= SlipDetectLimit) && lock;
+      when = "before any slip";
+      if (slip_cycle >= 0) begin
+        when = $sformatf("%0.3f us after the first slip", (drop_cycle - slip_cycle) * RefPeriodPs * 1.0e-6);
+        $display("loss_detect_us_%s = %0.3f", name, (drop_cycle - slip_cycle) * RefPeriodPs * 1.0e-6);
+      end
+      finish_case(ok, $sformatf("lock low %0.3f us after the step, %s, locked again at %0.2f us, %s",
+                                (drop_cycle - step_cycle) * RefPeriodPs * 1.0e-6, when,
+                                cycle * RefPeriodPs * 1.0e-6, record()));
+    end
+    u_dco.set_offset(0.0);
+  endtask
+
   // Second review, case 3: div_clk stops in lock, and lock must fall within
   // two 32-cycle activity checks and the synchroniser.
   localparam int StopLimit = 66;
@@ -562,6 +608,18 @@ module logic_tb;
     if (selected("handover_carry")) handover_carry();
     if (selected("step_2mhz")) step_2mhz();
     if (selected("div_stop")) div_stop();
+    if (selected("slip_step_up")) begin
+      slip_step("step_8mhz", 8.0e6);
+      slip_step("step_12mhz", 12.0e6);
+      slip_step("step_16mhz", 16.0e6);
+      slip_step("step_20mhz", 20.0e6);
+    end
+    if (selected("slip_step_down")) begin
+      slip_step("step_minus_8mhz", -8.0e6);
+      slip_step("step_minus_12mhz", -12.0e6);
+      slip_step("step_minus_16mhz", -16.0e6);
+      slip_step("step_minus_20mhz", -20.0e6);
+    end
     $display("cases = %0d", cases);
     $display("failures = %0d", failures);
     $finish;

@@ -53,6 +53,19 @@ def test_missing_lock_time_fails():
         logic.lock_times(lines("miscounted.log"))
 
 
+def test_loss_detect_times():
+    times = logic.loss_detect_times(lines("loss_detect.log"))
+    assert times == {"12mhz": pytest.approx(0.016), "minus_20mhz": pytest.approx(0.008)}
+
+
+@pytest.mark.parametrize("text", ["loss_detect_us_step_12mhz = soon",
+                                  "loss_detect_us_step_3mhz = 0.016",
+                                  "loss_detect_us_step_12mhz = 0.016\nloss_detect_us_step_12mhz = 0.024"])
+def test_garbled_or_repeated_loss_detect_time_fails(text):
+    with pytest.raises(logic.BenchError):
+        logic.loss_detect_times(text.splitlines())
+
+
 def test_reset_counts():
     assert logic.judge_reset(lines("reset_pass.log")) == 0
     assert logic.judge_reset(lines("reset_two.log")) == 2
@@ -81,7 +94,7 @@ def test_groups_add_up():
 def test_bench_groups_cover_every_case_once():
     names = [name for name, _, _ in logic.LOOP_GROUPS]
     assert len(names) == len(set(names))
-    assert sum(count for _, _, count in logic.LOOP_GROUPS) == logic.LOOP_CASES == 133
+    assert sum(count for _, _, count in logic.LOOP_GROUPS) == logic.LOOP_CASES == 141
 
 
 @pytest.mark.parametrize("drop", ["cold_start", "search_sweep_ss_p2"])

@@ -71,6 +71,17 @@ def stimulus():
         (0, [0] * 3),
         (1, [9] * 5),
         (1, [-7] * 5),
+        # a saturated share of one slip window, and a run of 256 split over two windows
+        (0, [0] * 3),
+        (1, rng.choice(quiet, 298)),
+        (1, [9] * 150),
+        (1, [1]),
+        (1, [9] * 90),
+        (0, [0] * 3),
+        (1, rng.choice(quiet, 416)),
+        (1, [-7] * 300),
+        (0, [0] * 3),
+        (1, rng.choice(quiet, 120)),
         # a count one high that is no slip, then two low that are
         (1, rng.choice(quiet, 400)),
         (1, [1], 2),
@@ -148,15 +159,30 @@ def test_stimulus_reaches_boost_and_reverse_thresholds():
 
 
 def test_stimulus_reaches_loss_rules():
-    """Losses from a saturated run, a wrap each way and a slip of two counts, and none from a wrap in
-    acquire, a pass through the centre codes or one count of synchroniser error."""
+    """Losses from a saturated run, a saturated share of a window, a wrap each way and a slip of two
+    counts, and none from a wrap in acquire, a pass through the centre codes or one count of
+    synchroniser error."""
     text = stimulus()
-    codes = [int(line.split()[1]) for line in text.splitlines()[1:]]
-    loss = [row[8] for row in model_lines(text)]
-    onsets = [(codes[k - 1], codes[k]) for k in range(1, len(loss)) if loss[k] and not loss[k - 1]]
-    assert len(onsets) == 5
-    assert (9, 9) in onsets and (9, -7) in onsets and (-7, 9) in onsets
-    assert abs(onsets[-1][0]) == abs(onsets[-1][1]) == 1
+    p = loop_model.LoopParameters()
+    logic = loop_model.LoopLogic(p, PRESET)
+    div_count = 0
+    onsets = []
+    for line in text.splitlines()[1:]:
+        enable, code, advance = (int(field) for field in line.split())
+        before = logic.loss, logic.last_saturated
+        if enable:
+            logic.edge(code, div_count)
+        else:
+            logic.load(PRESET, code)
+        div_count = (div_count + advance) % 4096
+        if logic.loss and not before[0]:
+            onsets.append((before[1], code, logic.saturated))
+    kinds = [(last, code) for last, code, _ in onsets]
+    assert len(onsets) == 7
+    assert (9, -7) in kinds and (-7, 9) in kinds
+    assert any(last == code and run == p.saturated_run for last, code, run in onsets)
+    assert sum(last == code and run < p.saturated_run for last, code, run in onsets) == 2
+    assert onsets[-1][:2] == (0, 1) or abs(onsets[-1][1]) == 1
 
 
 def test_stimulus_reaches_dither():
@@ -233,6 +259,8 @@ def rtl_default(module, name):
     ("coarse_handover", "HandoverUnits", "handover_units"),
     ("coarse_handover", "HandoverHold", "handover_hold"),
     ("lock_detect", "SaturatedRun", "saturated_run"),
+    ("lock_detect", "SaturatedShare", "saturated_share"),
+    ("lock_detect", "CountBits", "count_bits"),
     ("lock_detect", "SlipWindow", "slip_window"),
     ("lock_detect", "SlipTolerance", "slip_tolerance"),
     ("lock_detect", "OneSidedRun", "one_sided_run"),
