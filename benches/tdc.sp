@@ -30,6 +30,29 @@ Cstop stop 0 3f  ; wire-load estimate
 * DEVICE UNDER TEST
 Xdut vdd_dut 0 start stop q0 q1 q2 q3 q4 q5 q6 q7 tdc
 
+* OPERATING POINT GUESS
+* Each transient starts from the operating point. Without a guess its first
+* Newton pass fails and gmin stepping takes about 280 iterations, a sixth of a
+* comparison. The guess is the state that stepping reached at tt (lines at
+* rest, latches precharged, every q at 1). At ss stepping left four hold
+* latches between their states, so the guess also fixes where they start.
+.nodeset v(xdut.sb0)={vdd} v(xdut.st_0)=0 v(xdut.sm1)={vdd} v(xdut.st_1)=0 v(xdut.sm2)={vdd} v(xdut.st_2)=0
++ v(xdut.sm3)={vdd} v(xdut.st_3)=0 v(xdut.sm4)={vdd} v(xdut.st_4)=0 v(xdut.sm5)={vdd} v(xdut.st_5)=0
++ v(xdut.sm6)={vdd} v(xdut.st_6)=0 v(xdut.sm7)={vdd} v(xdut.st_7)=0 v(xdut.sm8)={vdd} v(xdut.st_8)=0
++ v(xdut.sm9)={vdd} v(xdut.st_9)=0 v(xdut.sm10)={vdd} v(xdut.st_10)=0 v(xdut.sm11)={vdd} v(xdut.st_11)=0
+.nodeset v(xdut.fb0)={vdd} v(xdut.ft_0)=0 v(xdut.fm1)={vdd} v(xdut.ft_1)=0 v(xdut.fm2)={vdd} v(xdut.ft_2)=0
++ v(xdut.fm3)={vdd} v(xdut.ft_3)=0 v(xdut.fm4)={vdd} v(xdut.ft_4)=0 v(xdut.fm5)={vdd} v(xdut.ft_5)=0
++ v(xdut.fm6)={vdd} v(xdut.ft_6)=0 v(xdut.fm7)={vdd} v(xdut.ft_7)=0 v(xdut.fm8)={vdd} v(xdut.ft_8)=0
++ v(xdut.fm9)={vdd} v(xdut.ft_9)=0 v(xdut.fm10)={vdd} v(xdut.ft_10)=0
+.nodeset v(xdut.tail0)={vdd} v(xdut.on0)={vdd} v(xdut.op0)={vdd} v(q0)={vdd} v(xdut.qn0)=0
++ v(xdut.tail1)={vdd} v(xdut.on1)={vdd} v(xdut.op1)={vdd} v(q1)={vdd} v(xdut.qn1)=0
++ v(xdut.tail2)={vdd} v(xdut.on2)={vdd} v(xdut.op2)={vdd} v(q2)={vdd} v(xdut.qn2)=0
++ v(xdut.tail3)={vdd} v(xdut.on3)={vdd} v(xdut.op3)={vdd} v(q3)={vdd} v(xdut.qn3)=0
++ v(xdut.tail4)={vdd} v(xdut.on4)={vdd} v(xdut.op4)={vdd} v(q4)={vdd} v(xdut.qn4)=0
++ v(xdut.tail5)={vdd} v(xdut.on5)={vdd} v(xdut.op5)={vdd} v(q5)={vdd} v(xdut.qn5)=0
++ v(xdut.tail6)={vdd} v(xdut.on6)={vdd} v(xdut.op6)={vdd} v(q6)={vdd} v(xdut.qn6)=0
++ v(xdut.tail7)={vdd} v(xdut.on7)={vdd} v(xdut.op7)={vdd} v(q7)={vdd} v(xdut.qn7)=0
+
 * CAPTURE LOADS
 * An inv_1 input is a little heavier than the D pin of sg13g2_dfrbp_1
 Xld0 qn0 q0 vdd_aux 0 sg13g2_inv_1
@@ -57,9 +80,9 @@ setplot const
 let lead = 200p
 let run_time = 4.2n
 let settle_time = 3.7n
-let coarse_first = -48p
 let coarse_pitch = 8p
-let coarse_count = 15
+let coarse_bottom = -48p
+let coarse_top = 64p
 let resolution = 0.5p
 let budget = 60
 let errors = vector(budget) * 0
@@ -70,6 +93,13 @@ let high = vector(8) * 0
 let alive = vector(8) * 0
 let moving = vector(8 * budget) * 0
 let runs = 0
+let coarse_count = 0
+* phase 0 at e = 0, 1 coarse down, 2 coarse up, 3 bisection
+let phase = 0
+let steps_down = 0
+let steps_up = 0
+let ones = 0
+let top_seen = 0
 let broken = 0
 let power = 0
 let supply = 0
@@ -77,8 +107,8 @@ let middle = 0
 
 * POWER RUN
 * Two periods at e = 0, and the charge of the second one. The first brings
-* the hold latches out of their operating point, where they sit between
-* their two states and draw current.
+* the lines and the hold latches from the operating point to the state they
+* keep from one reference cycle to the next.
 tran 100p 16.2n 0 400p
 if time[length(time) - 1] lt 16.2n - 1p
   destroy $curplot
@@ -96,43 +126,32 @@ setplot const
 if power le 0
   let broken = 1
 end
-alter @vref[pulse] = [ $&supply 0 $&lead 30p 30p 3n 10n ]
+
+* The pins stay high to the end of every comparison. The logic captures q on
+* the falling edge of ref_clk, so in the chip no falling edge comes before the
+* read, and a falling edge inside the run would only cost time.
+alter @vref[pulse] = [ $&supply 0 $&lead 30p 30p 8n 16n ]
 
 * COMPARISONS
-* The first comparisons step e over a coarse grid. Each later one halves the
-* widest open bracket of a threshold, and its eight outputs narrow every
-* bracket that it falls in. The thresholds are kept in source delay, and the
-* pin offset measured on every run is added at the end.
+* The coarse pass starts at e = 0 and steps by coarse_pitch, first down until
+* every output reads 0, then up until every output reads 1, within the
+* coarse_bottom to coarse_top grid. Each later comparison halves the widest
+* open bracket of a threshold, and its eight outputs narrow every bracket that
+* it falls in. The thresholds are kept in source delay, and the pin offset
+* measured on every run is added at the end.
 while runs lt budget
-  if runs lt coarse_count
-    let shift = coarse_first + runs * coarse_pitch
-  else
-    if runs eq coarse_count
-      let bit = 0
-      while bit lt 8
-        let low[bit] = coarse_first - coarse_pitch
-        let high[bit] = coarse_first + coarse_count * coarse_pitch
-        let zero = 0
-        let one = 0
-        let k = 0
-        while k lt coarse_count
-          if readings[8 * k + bit] gt 0
-            let one = 1
-            if errors[k] lt high[bit]
-              let high[bit] = errors[k]
-            end
-          else
-            let zero = 1
-            if errors[k] gt low[bit]
-              let low[bit] = errors[k]
-            end
-          end
-          let k = k + 1
-        end
-        let alive[bit] = zero * one * (high[bit] gt low[bit])
-        let bit = bit + 1
-      end
-    end
+  if phase eq 0
+    let shift = 0
+  end
+  if phase eq 1
+    let steps_down = steps_down + 1
+    let shift = -steps_down * coarse_pitch
+  end
+  if phase eq 2
+    let steps_up = steps_up + 1
+    let shift = steps_up * coarse_pitch
+  end
+  if phase eq 3
     let widest = 0
     let pick = -1
     let bit = 0
@@ -150,7 +169,8 @@ while runs lt budget
     let shift = (low[pick] + high[pick]) / 2
   end
   let delay = lead + shift
-  alter @vdiv[pulse] = [ $&supply 0 $&delay 30p 30p 3n 10n ]
+  alter @vdiv[pulse] = [ $&supply 0 $&delay 30p 30p 8n 16n ]
+
   * The step limit of 50 ps avoids a stop ("Timestep too small" at xdut.sb0)
   * seen with 400 ps. A run that still stops early is run again with 5 ps, and
   * a second stop voids the deck.
@@ -176,6 +196,7 @@ while runs lt budget
   let level[5] = v(q5)[last]
   let level[6] = v(q6)[last]
   let level[7] = v(q7)[last]
+
   * The outputs are read 4 ns after the start edge, where the logic captures
   * them. Near a threshold the sense amplifier can take over 1 ns to resolve,
   * so every output is also read 500 ps earlier, and a change in between is
@@ -198,7 +219,7 @@ while runs lt budget
     if (early[bit] lt -5) or ((early[bit] gt middle) ne high_level)
       let moving[8 * runs + bit] = 1
     end
-    if (runs ge coarse_count) and alive[bit] and (shift gt low[bit]) and (shift lt high[bit])
+    if (phase eq 3) and alive[bit] and (shift gt low[bit]) and (shift lt high[bit])
       if high_level
         let high[bit] = shift
       else
@@ -209,7 +230,63 @@ while runs lt budget
   end
   destroy $curplot
   setplot const
+  let ones = 0
+  let bit = 0
+  while bit lt 8
+    let ones = ones + readings[8 * runs + bit]
+    let bit = bit + 1
+  end
   let runs = runs + 1
+
+  * coarse pass
+  if phase eq 2
+    if (ones eq 8) or (shift gt coarse_top - 1p)
+      let phase = 3
+    end
+  end
+  if phase eq 1
+    if (ones eq 0) or (shift lt coarse_bottom + 1p)
+      let phase = 2 + top_seen
+    end
+  end
+  if phase eq 0
+    let phase = 1
+    if ones eq 0
+      let phase = 2
+    end
+    if ones eq 8
+      let top_seen = 1
+    end
+  end
+
+  * brackets from the coarse pass
+  if (phase eq 3) and (coarse_count eq 0)
+    let coarse_count = runs
+    let bit = 0
+    while bit lt 8
+      let low[bit] = coarse_bottom - coarse_pitch
+      let high[bit] = coarse_top + coarse_pitch
+      let zero = 0
+      let one = 0
+      let k = 0
+      while k lt coarse_count
+        if readings[8 * k + bit] gt 0
+          let one = 1
+          if errors[k] lt high[bit]
+            let high[bit] = errors[k]
+          end
+        else
+          let zero = 1
+          if errors[k] gt low[bit]
+            let low[bit] = errors[k]
+          end
+        end
+        let k = k + 1
+      end
+      let alive[bit] = zero * one * (high[bit] gt low[bit])
+      let bit = bit + 1
+    end
+  end
 end
 
 * THRESHOLDS
