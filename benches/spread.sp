@@ -15,13 +15,6 @@ Bomrell phase spread of the four DCO cores under mismatch
 .param vdd=1.2
 .option method=trap
 
-* CORE WIRE LOADS
-* Left empty, since the drawn core's extraction carries its own wire
-* capacitance. Where dco_core_wires is a listed cell, signoff replaces this
-* definition with the estimates of the schematic core.
-.subckt dco_core_wires vss d0p d0n d1p d1n d2p d2n d3p d3n g0p g0n g1p g1n g2p g2n g3p g3n
-.ends dco_core_wires
-
 * SUPPLIES
 * The DCO has its own source, so the post script can check its current for drift.
 VDD vdd 0 {vdd}
