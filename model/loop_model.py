@@ -317,12 +317,12 @@ FRACTIONS = (0.0, 0.25, 0.5, 0.75)
 JITTER_FRACTIONS = (0.0, 0.005, 0.02, 0.25, 0.5, 0.75, 0.98, 0.995)
 
 
-def probe_grid(parameters):
-    """Fractions of the lock point's fine code for the probes: steps of 0.01, and a half and a whole
-    track Kp either side of a whole code."""
+def probe_grid(parameters, steps=100):
+    """Fractions of the lock point's fine code for the probes: steps of 1/steps, and a half and a
+    whole track Kp either side of a whole code."""
     kp = parameters.kp_track / (1 << parameters.frac_bits)
     near = (0.5 * kp, kp, 1.0 - kp, 1.0 - 0.5 * kp)
-    return tuple(sorted({round(0.01 * step, 2) for step in range(100)} | {round(f, 6) for f in near}))
+    return tuple(sorted({round(step / steps, 6) for step in range(steps)} | {round(f, 6) for f in near}))
 
 
 def parameters_from_blocks(blocks, base=None):
@@ -444,15 +444,19 @@ def run(blocks, seeds=(1, 2, 3), parameters=None, fractions=None, jitter_fractio
     """Every figure of the model at one corner, from the block figures, over workers processes
     (1 runs everything in this one)."""
     p = parameters_from_blocks(blocks, parameters)
-    fractions = probe_grid(p) if fractions is None else tuple(fractions)
     figures = {}
     frequencies = probe_frequencies(8192)
     amplitudes = {"": 0.5, "probe_1ps_": 1.0, "probe_step_": tdc_step_ps(p)}
     jitter_seeds = (None,) + tuple(seeds)
 
+    # The rows' probe takes the whole grid, and the two probes for the
+    # datasheet every other step of it, which saves a third of the model's CPU.
+    grids = {name: probe_grid(p, 100 if not name else 50) if fractions is None else tuple(fractions)
+             for name in amplitudes}
+
     # Longest runs first, so that the short ones fill the workers at the end.
     with model_pool(workers) as pool:
-        probes = {name: submit_transfers(pool, p, amplitude, seeds, frequencies, fractions)
+        probes = {name: submit_transfers(pool, p, amplitude, seeds, frequencies, grids[name])
                   for name, amplitude in amplitudes.items()}
         jitter_job = pool.submit(jitter_grid, p, jitter_fractions, jitter_seeds)
         sweep_job = pool.submit(band_search.lock_sweep, p)
@@ -477,7 +481,7 @@ def run(blocks, seeds=(1, 2, 3), parameters=None, fractions=None, jitter_fractio
         # The rows take the 0.5 ps probe. The worst fraction of each figure is
         # printed with it.
         for name, jobs in probes.items():
-            result = transfer_figures(frequencies, fractions, collect_transfers(jobs))
+            result = transfer_figures(frequencies, grids[name], collect_transfers(jobs))
             figures[f"{name}bandwidth_mhz"] = result["bandwidth"] / 1e6
             figures[f"{name}bandwidth_fraction"] = result["bandwidth_fraction"]
             if not name:
@@ -487,7 +491,7 @@ def run(blocks, seeds=(1, 2, 3), parameters=None, fractions=None, jitter_fractio
             figures[f"{name}peaking_fraction"] = result["peaking_fraction"]
             figures[f"{name or 'bandwidth_'}outside_probes"] = result["outside"]
             figures[f"{name or 'bandwidth_'}flat_fractions"] = result["flat"]
-        figures["probe_fractions"] = len(fractions)
+        figures["probe_fractions"] = len(grids[""])
 
         # TRACKING AND LOCK
         figures["max_track_step_mhz"] = track.result() / 1e6
