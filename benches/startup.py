@@ -32,7 +32,8 @@ RELEASE_EDGE_PS = 50
 
 # RUN AND READING
 # The window is read twice, so that an other mode that still grows is seen. The open coarse bits
-# keep the amplitude creeping up for over 100 ns (doc/startup.md), which only lowers the figure.
+# keep the amplitude creeping up for over 100 ns after the mid-rail start (doc/startup.md), and
+# the figure follows it by well under 1 dB.
 STOP_NS = 16.0
 WINDOW_NS = 4.0
 STEPS_PER_CYCLE = 50
@@ -148,8 +149,11 @@ def print_recovery(vectors, step_ns):
     """In-phase amplitude and the strongest other mode over each step of a long run."""
     time = vectors["time"]
     cores = [vectors[f"v(xdco.d{core}p)"] - vectors[f"v(xdco.d{core}n)"] for core in range(4)]
-    for start in np.arange(step_ns, time[-1] * 1e9 - step_ns / 2, step_ns):
-        amplitudes = modes.mode_amplitudes(time, cores, start * 1e-9, (start + step_ns) * 1e-9)
+    last = time[-1] * 1e9
+    for index in range(1, int(np.floor(last / step_ns + 1e-3))):
+        start = index * step_ns
+        stop = min(start + step_ns, last)
+        amplitudes = modes.mode_amplitudes(time, cores, start * 1e-9, stop * 1e-9)
         db, _ = modes.other_mode_db(amplitudes)
         print(f"# {start:6.1f} ns: in-phase {amplitudes['in_phase']:.4f} V, other {db:.1f} dB")
 
