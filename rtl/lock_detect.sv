@@ -128,11 +128,9 @@ module lock_detect #(
                          (slip_advance > CountBits'(SlipWindow + SlipTolerance)));
 
   // SATURATED SHARE
-  // A loop that slips cycles holds the code saturated except for a few codes
-  // at each slip, which break the saturated run. The TDC's code near half a
-  // period runs through the thresholds again, mirrored, so a slip does not
-  // always show as a wrap either. The saturated codes are therefore also
-  // counted in each slip window, and a share of them loses lock.
+  // A slipping loop holds the code saturated except for a few codes at each
+  // slip, which restart the saturated run. Near half a period the TDC runs
+  // through its thresholds again, so a slip is not always a wrap either.
   logic [SlipBits:0] share_q;
   logic [SlipBits:0] share_next;
   logic              crowded;

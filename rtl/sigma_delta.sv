@@ -27,12 +27,11 @@ module sigma_delta #(
   logic                negative;
 
   // ROUNDING
-  // The DCO integrates the count, so the first-order loop alone leaves the
-  // phase at each reference edge on a grid of whole fine units that turns with
-  // the word's fraction, and the bang-bang gain then follows the fraction. The
-  // phase is instead rounded up or down at random with the probability of its
-  // fraction: the carry is taken against acc + fraction + dither, and the last
-  // edge's rounding bit is taken back, so the mean count stays the word.
+  // The first-order loop alone leaves the DCO's phase on a grid of whole fine
+  // units that turns with the word's fraction, and the bang-bang gain then
+  // follows the fraction. The phase is rounded up or down at random instead:
+  // the carry is also taken with the dither added, and the last edge's
+  // rounding bit is taken back, so the mean count stays the word.
   assign acc_sum    = {1'b0, acc_q} + {1'b0, word_i[FracBits-1:0]};
   assign round_sum  = {2'b00, acc_q} + {2'b00, word_i[FracBits-1:0]} + {2'b00, lfsr_q[FracBits-1:0]};
   assign rounded    = round_sum[FracBits+1:FracBits];
