@@ -91,3 +91,11 @@ Seen in the tuning bench at the crossing ss_bcs (ss transistors, 125 C, 1.14 V, 
 Cause: not traced. The bcs MIM is 10% smaller, which moves the lock code from 51 to 15, and the ss switches and the fine unit's long bias resistors leave a larger share of the fine unit's MIM out of the tank than of the coarse bits' MIM.
 
 Fix: none in this round. The fine unit must grow by about 3% against the coarse bit 0, or the coarse LSB shrink, and the fine step at ss (0.757 MHz against 0.8) limits how far the unit can grow.
+
+## Amplitude still rising 100 ns after a mid-rail start of the code pins
+
+Seen in the start-up bench's long runs (`python3 benches/startup.py --kick mode3 --stop 150 --trace 10` with the header and netlist of the corner's bench run, extracted dco_core, the other cells schematic). At tt the in-phase amplitude rose from 0.703 V at 10 ns to 0.817 V at 100 ns and 0.852 V at 130 ns, still rising by about 1.2 mV/ns. At ff it rose from 0.832 V at 10 ns to 1.028 V at 100 ns and held 1.035 to 1.036 V from 110 to 140 ns. In a draft of the bench at tt (schematic core, 20 steps a cycle) the switch node of the open bit 5 (d5c0_a) started at -0.19 V and had only reached -0.09 V at 140 ns, and that of the open bit 2 moved from -0.14 V to +0.52 V.
+
+Cause: with the code pins at mid-rail in the operating point, every bank driver sits halfway and the switch nodes start near ground. The swing builds up within about 2 ns, before the open bits' nodes have reached vt, and the switch junctions pump them below ground. An open bit pulls its nodes back only through its driver's PMOS from vt and its bias resistors (the same weak pull as in the entry on the coarse bank nodes at ff above). The swing grows as the nodes recover.
+
+Fix: open. The open bits need a stronger pull to vt. The start-up bench reads its figure at 12 to 16 ns, where the swing moves by under 2% inside the window, and the figure moved by only 0.6 dB over the tt run (doc/startup.md). The row dco_bank_recovery stays in signoff/pending.
