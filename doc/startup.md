@@ -4,7 +4,7 @@ The four cores of the DCO sit on a square transformer, so the tank has four coup
 
 ## Modes
 
-We read each core's differential drain signal (dip minus din) and project the four signals onto the mode vectors of the paper's Z-matrix analysis. Core i has its drains on corners i and i+1, so in the in-phase mode adjacent cores read with opposite signs.
+We read each core's differential drain signal (d0p minus d0n for core 0) and project the four signals onto the mode vectors of the paper's Z-matrix analysis. Core i has its drains on corners i and i+1, so in the in-phase mode adjacent cores read with opposite signs.
 
 | Mode | Weights on cores 0 to 3 | Coupling wires that carry current |
 |---|---|---|
@@ -20,7 +20,7 @@ Modes 3 and 4 have the same frequency, so any mix of the two is also a mode. The
 benches/startup.py runs three transients at the corner, one for each kick, with the whole DCO (analog/dco.sp) at the corner's usual lock code (coarse 36, 51 and 16 at tt, ss and ff, fine 16).
 - The bias block, the supply source and the real tap loads are the ones of the tuning bench (cml_div2 on t0, outbuf and the pin's inv_8 on t2).
 - Every code pin is held at mid-rail in the operating point and is driven to its code from the start of the run by an sg13g2_buf_1, as the loop's logic drives it. Each buffer input steps from mid-rail to its level in 50 ps, and each pin carries 5 fF of wire.
-- The kick is a 40 ps, 20 mA current pulse across each core's drains at 20 ps, weighted by the mode's vector. It puts about 0.5 V into mode 3 or 4. Mode 2 takes only about 10 mV because the wires shunt it, which is still over 40 dB above the in-phase mode at that time.
+- The kick is a 40 ps, 20 mA current pulse across each core's drains at 20 ps, weighted by the mode's vector. It puts about 0.5 V into mode 3 or 4. Mode 2 takes only about 10 mV because the wires shunt it, which is still about 40 dB above the in-phase mode at that time.
 - Each run lasts 16 ns at 50 steps a cycle (trap). The figure is read over 12 to 16 ns and again over 8 to 12 ns.
 
 The bench fails a run when the in-phase amplitude is under 0.1 V, when the in-phase swing moves by more than 2% inside the window, when the figure rises by more than 1 dB from the earlier window to the later one, or when the kick did not put more into its mode than into the in-phase mode over 0.1 to 0.35 ns.
@@ -46,10 +46,10 @@ Each corner was run with `signoff sim signoff/bomrell.toml startup --corner C --
 | modes 3 and 4 after the mode 3 kick (dB) | -67.6, -67.7 | -69.0, -68.9 | -67.2, -67.3 |
 | settle_ns (mode 2 kick) | 4.96 | 7.04 | 4.12 |
 | settle_ns (mode 3 kick) | 1.87 | 2.66 | 1.83 |
-| in-phase amplitude (V, one core) | 0.70 | 0.68 | 0.83 |
+| in-phase amplitude (V peak, one core's drain pair) | 0.70 | 0.68 | 0.83 |
 | CPU (min) | 5.5 | 5.1 | 5.4 |
 
-Every kick settles into the in-phase mode well inside the first 8 ns. What stays in the other modes is not a decaying start but a steady residue of the unequal tap loads (the divider on core 0, the buffer on core 2), and it is the same for all three kicks. The mode 2 kick is the slowest start, because it leaves the in-phase mode about 40 dB below mode 2 and much lower than the other kicks do.
+Every kick settles into the in-phase mode well inside the first 8 ns. What stays in the other modes is the same for all three kicks and in both windows, so it is a steady residue of the DCO's own asymmetry (such as the divider on core 0 against the buffer on core 2) and not what is left of the kick. The mode 2 kick is the slowest start, because it leaves the in-phase mode about 40 dB below mode 2 and much lower than the other kicks do.
 
 ## Bank recovery after a mid-rail start
 
