@@ -134,8 +134,10 @@ def bank_row(core, y):
     via(core, 115.49, y + 0.49, "Metal1", "Metal3")
 
     # MIM pair: CFa top on dp, CFb top on dn, bottoms on A and B
-    place(core, "cmim", 117.0, y + 1.0, w="1.875u", l="1.875u")
-    place(core, "cmim", 121.8, y + 1.0, w="1.875u", l="1.875u")
+    # The pair grew downwards from 1.875 um, so that the top edges keep their Metal5 gap to the B
+    # strap and their overlap with the B exit.
+    place(core, "cmim", 117.0, y + 0.885, w="1.990u", l="1.990u")
+    place(core, "cmim", 121.8, y + 0.885, w="1.990u", l="1.990u")
     via(core, 113.5, y + 3.05, "Metal1", "Metal5")
     rect(core, M5, 113.3, y + 2.8, 116.5, y + 3.3)
     via(core, 113.5, y + 4.05, "Metal1", "Metal5")
