@@ -50,29 +50,39 @@ Every PMOS that drives a rising edge is 0.2 um long. At 0.13 um one sigma of gat
 
 ## Thresholds
 
-The tdc testbench (benches/tdc.sp) drives start and stop through sg13g2_inv_2 from pulse sources with 30 ps edges and loads each q with an sg13g2_inv_1 input and 5 fF of wire. Every comparison is a transient of its own that starts from the operating point, with one rising edge on each pin, and the outputs are read 4 ns after the start edge, where the logic captures them. A first pass of 15 comparisons steps e from -48 to +64 ps in 8 ps. Each later comparison halves the widest bracket that is still open, and all eight outputs of every comparison narrow the brackets they fall in, until every bracket is 0.5 ps or less. A threshold is the middle of its bracket, with the pin offset measured on every run added. A threshold is printed as failed if it is not crossed, if its bracket stays wider than 0.5 ps, or if a reading disagrees with it by more than 1 ps or more than once. The step is failed if any threshold is, and also if any two adjacent thresholds are out of order or equal.
+The tdc testbench (benches/tdc.sp) drives start and stop through sg13g2_inv_2 from pulse sources with 30 ps edges and loads each q with an sg13g2_inv_1 input and 5 fF of wire. Every comparison is a transient of its own that starts from the operating point and has one rising edge on each pin. The outputs are read 4 ns after the start edge. This is where the logic captures them, on the falling edge of ref_clk, so both pins are held high until the end of the run, as in the chip.
 
-signoff runs the testbench as a command bench through benches/project_deck.py, under the name that the loop and model benches give the same deck, so each corner's nominal run is simulated once and copied by the others (doc/cpu_budget.md). The mismatch samples run on their own.
+The search runs in two parts:
+
+- A coarse pass starts at e = 0 and steps by 8 ps, first down until all eight outputs read 0, then up until all read 1. It stays inside -48 to +64 ps, so a threshold outside that range is never crossed.
+- Each later comparison halves the widest bracket that is still open, and all eight outputs of every comparison narrow the brackets they fall in. The search ends when every bracket is 0.5 ps or less (at most 60 comparisons).
+
+A threshold is the middle of its bracket plus the pin offset measured on every run, so it is known to within ±0.25 ps. It is printed as failed if it is not crossed, if its bracket stays wider than 0.5 ps, or if a reading disagrees with it by more than 1 ps or more than once. The step is failed if any threshold is, and also if any two adjacent thresholds are out of order or equal. The step row has more than 2 ps of margin, but we keep the 0.5 ps bracket because slow_ps and the 1 ps disagreement check are sized against it, and a coarser search puts fewer comparisons near each threshold.
 
 The testbench also reads every output 500 ps before the capture instant. Near a threshold the sense amplifier can take over 1 ns to resolve (see below), and slow_ps gives the widest distance from its threshold at which an output still moved in that window.
 
-Thresholds from `signoff sim signoff/bomrell.toml tdc --corner tt,ss,ff --samples 10 -j 2` (schematic with wire-load estimates, 45 to 50 comparisons a run):
+Each transient gets an operating-point guess (.nodeset) on both lines, the sense-amplifier nodes and the hold latches, with every q at 1. Without it the first Newton pass failed on every comparison and gmin stepping took about 280 iterations. The guess names inner nodes of the schematic, and ngspice ignores a guess on a node that does not exist, so a netlist with other node names runs slower, and its hold latches start wherever gmin stepping leaves them.
+
+signoff runs the testbench at every corner and mismatch sample, and the loop and model benches run the same deck for their TDC thresholds (benches/loop.py).
+
+Thresholds at each corner, one `signoff sim signoff/bomrell.toml tdc --corner C --samples 0 -j 1` run a corner (schematic with wire-load estimates):
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| t0_ps | -21.75 | -32.79 | -14.73 |
-| t1_ps | -15.13 | -24.29 | -9.73 |
-| t2_ps | -7.75 | -15.16 | -4.60 |
-| t3_ps (offset_ps) | -1.13 | -6.29 | 0.77 |
-| t4_ps | 5.75 | 3.21 | 5.77 |
-| t5_ps | 12.25 | 12.21 | 11.27 |
-| t6_ps | 19.37 | 21.09 | 16.27 |
-| t7_ps | 26.25 | 30.34 | 21.77 |
-| step_ps (largest) | 7.38 | 9.50 | 5.50 |
-| width_m1_ps | 6.63 | 8.88 | 5.38 |
+| t0_ps | -21.75 | -32.75 | -14.75 |
+| t1_ps | -15.25 | -23.75 | -9.75 |
+| t2_ps | -7.75 | -14.75 | -4.75 |
+| t3_ps (offset_ps) | -1.13 | -6.25 | 0.75 |
+| t4_ps | 5.75 | 3.25 | 5.75 |
+| t5_ps | 12.25 | 12.25 | 11.25 |
+| t6_ps | 19.38 | 21.13 | 16.38 |
+| t7_ps | 26.25 | 30.25 | 21.75 |
+| step_ps (largest) | 7.50 | 9.50 | 5.50 |
+| width_m1_ps | 6.63 | 8.50 | 5.50 |
 | width_p1_ps | 6.88 | 9.50 | 5.00 |
-| slow_ps | 0.13 | 0.25 | 0 |
+| slow_ps | 0.25 | 0.25 | 0 |
 | power_mw at 125 MHz | 0.74 | 0.65 | 0.88 |
+| comparisons | 41 | 43 | 36 |
 
 The widths are t3 - t2 and t4 - t3, the ranges of e that give the codes -1 and +1, so there is no zero code. Power is the charge of one settled 8 ns period at e = 0 (the second of two) times the supply.
 
@@ -80,7 +90,7 @@ Threshold 3 sits within 0.15 of a step of the lock point at tt and ff, but 6.3 p
 
 ## Slow decisions near a threshold
 
-When the stop edge arrives a fraction of a picosecond ahead of the data, the sense amplifier starts to pull op down while dn is still high. dn then falls and dp rises, so the y side is cut off and op is left at about 0.55 V while on discharges slowly through a weakly driven x side. In three single comparisons at tt with e 0.75 to 0.95 ps above threshold 0, q0 first fell to 0 about 1 ns after the start edge and rose to 1 only 1.3 to 1.8 ns after it. In the runs above every output had settled 3.5 ns after the start edge, except within slow_ps of its threshold (0.25 ps at most). The logic captures 4 ns after the reference edge, so the code it reads near a threshold is the settled one, and an output caught while still moving is a metastable capture within that fraction of a picosecond.
+When the stop edge arrives a fraction of a picosecond ahead of the data, the sense amplifier starts to pull op down while dn is still high. dn then falls and dp rises, so the y side is cut off and op is left at about 0.55 V while on discharges slowly through a weakly driven x side. In three single comparisons at tt with e 0.75 to 0.95 ps above threshold 0, q0 first fell to 0 about 1 ns after the start edge and rose to 1 only 1.3 to 1.8 ns after it. In the runs above every output had settled 3.5 ns after the start edge, except within slow_ps of its threshold (0.25 ps at most). The logic captures 4 ns after the reference edge, so the code it reads near a threshold is the settled one, and an output caught while still moving is a metastable capture within that fraction of a picosecond. Such a comparison can land on either side at the capture instant, and two runs of the same circuit that place a comparison there can then differ by one bracket (see Testbench history).
 
 ## Mismatch
 
@@ -92,14 +102,14 @@ The row tdc_step_mismatch holds the largest step of each of 10 fixed-seed sample
 | 2 | this design | `signoff sim signoff/bomrell.toml tdc --corner tt,ss,ff --samples 10 -j 2` (schematic) | 9.50 ps | 0 |
 | 2 | this design, 50 ps step limit | clean-clone CI run of commit 972a337 (`signoff run`, schematic) | 9.50 ps | 0, all 10 measured, row met |
 
-In attempt 2 signoff printed the row as not measured, because one comparison of sample 7 stopped with "Timestep too small" at xdut.sb0 and signoff voids a run whose log shows an ngspice error (see doc/failures/tdc.md). Sample 7 was run again with ngspice from the netlist that signoff wrote for it, with the present deck, whose comparisons have a step limit of 50 ps. It did not stop, and its figures are in the table. The other figures in this note were made with the deck's earlier limit of 400 ps, and on sample 7 the two limits gave the same thresholds within 0.02 ps. The samples at ss and ff that the same command started were stopped, since the row is judged at tt.
+In attempt 2 signoff printed the row as not measured, because one comparison of sample 7 stopped with "Timestep too small" at xdut.sb0 and signoff voids a run whose log shows an ngspice error (see TDC design failures). Sample 7 was run again with ngspice from the netlist that signoff wrote for it, with the deck of that time and a step limit of 50 ps. It did not stop, and its figures are in the table. The other sample figures below were made with the earlier limit of 400 ps, and on sample 7 the two limits gave the same thresholds within 0.02 ps. The samples at ss and ff that the same command started were stopped, since the row is judged at tt.
 
 | Sample | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 |
 |---|---|---|---|---|---|---|---|---|---|---|
 | step_ps | 7.00 | 8.63 | 8.88 | 8.63 | 8.88 | 9.13 | 9.50 | 7.63 | 9.50 | 7.63 |
 | offset_ps | -1.84 | 3.87 | -7.83 | -0.62 | -3.75 | -8.67 | 4.44 | -0.19 | 2.77 | -5.53 |
 
-Threshold shifts for a 100 mV source in series with the gate of one device of flop 5 at a time, at tt. Each figure is t5 from benches/tdc.sp with its first pass narrowed to 0 to 24 ps in steps of 4 ps, bisection to 0.25 ps on threshold 5 alone, and the power run left out. The last column scales the shift to one sigma of Vt from the kit's mismatch model (3.9 mV um for NMOS and 2.2 mV um for PMOS over the square root of the gate area).
+Threshold shifts for a 100 mV source in series with the gate of one device of flop 5 at a time, at tt. Each figure is t5 from the bisection deck of that time with its first pass narrowed to 0 to 24 ps in steps of 4 ps, bisection to 0.25 ps on threshold 5 alone, and the power run left out. The last column scales the shift to one sigma of Vt from the kit's mismatch model (3.9 mV um for NMOS and 2.2 mV um for PMOS over the square root of the gate area).
 
 | Device | W/L (um) | Shift of t5 for +100 mV (ps) | Per sigma of Vt (ps) |
 |---|---|---|---|
@@ -115,7 +125,9 @@ Without an offset the same run gave t5 = 12.50 ps, and each shift carries the 0.
 
 ## Testbench history
 
-The previous testbench swept e from -40 to +40 ps in 161 comparisons of 0.5 ps at a 1.5 ns period, with each comparison following the last. It took 12 minutes at tt, 8 at ss and 14 at ff. The bisection deck reaches the same 0.5 ps bracket in 45 to 50 comparisons. In the `signoff sim` run above each run took 5.7 minutes at tt, 5.6 at ss and 6.5 at ff, with two runs side by side and other jobs on the machine, against the aim of 5 minutes. A comparison costs about 7 s of CPU at tt. Its operating point takes 1 to 3.5 s of that, because the hold latches sit between their two states there and ngspice falls back to gmin stepping.
+The first testbench swept e from -40 to +40 ps in 161 comparisons of 0.5 ps at a 1.5 ns period, with each comparison following the last. It took 12 minutes at tt, 8 at ss and 14 at ff. The bisection deck that replaced it reached the same 0.5 ps bracket in 45 to 50 comparisons and took 5.8 to 7.1 CPU minutes a run.
+
+### Bisection deck, first version
 
 Both decks read the previous circuit (the one of attempt 1) at tt. The sweep's figures are those of its recorded run, and the sweep was not run again. The bisection deck, in its first version that read the outputs 1.5 ns after the start edge, was run with ngspice on the same netlist.
 
@@ -132,12 +144,63 @@ Both decks read the previous circuit (the one of attempt 1) at tt. The sweep's f
 | step_ps | 7.50 | 7.50 |
 | comparisons, minutes | 161, 12 | 46, 3.3 |
 
-Every threshold moved down by 3.0 to 4.4 ps, and the steps agree within 1 ps. The cause is in the old circuit, not in the method. A deck of two comparisons at the sweep's period read the sweep's thresholds 2 and 3 (between -8 and -7 ps, and between -1 and 0 ps, in 1 ps steps) whether the first comparison had read all zeros or all ones. The floating tail of the sense amplifier sat at 0.725 V after 800 ps of precharge and at 1.008 V when settled, and the bisection deck starts every comparison settled (see doc/failures/tdc.md). The present circuit precharges the tail, so its thresholds no longer depend on the time since the last comparison. The sweep cannot be run on the present circuit, because its lines need about 3.2 ns at tt to return after a falling edge, longer than the sweep's 800 ps low time.
+Every threshold moved down by 3.0 to 4.4 ps, and the steps agree within 1 ps. The cause is in the old circuit, not in the method. A deck of two comparisons at the sweep's period read the sweep's thresholds 2 and 3 (between -8 and -7 ps, and between -1 and 0 ps, in 1 ps steps) whether the first comparison had read all zeros or all ones. The floating tail of the sense amplifier sat at 0.725 V after 800 ps of precharge and at 1.008 V when settled, and the bisection deck starts every comparison settled (see TDC design failures). The present circuit precharges the tail, so its thresholds no longer depend on the time since the last comparison. The sweep cannot be run on the present circuit, because its lines need about 3.2 ns at tt to return after a falling edge, longer than the sweep's 800 ps low time.
+
+### CPU cut
+
+One run of the previous deck at tt (49 comparisons, 5.8 CPU minutes alone on a quiet machine) was read from ngspice's rusage after every transient:
+
+- The power run took about 4640 Newton iterations, 25 s.
+- A comparison took about 1640 iterations. About 280 of them went to the operating point, where the first Newton pass failed and ngspice fell back to gmin stepping, and about 320 to the return of both lines after a falling edge that the deck put 3 ns after the rising one, before the read.
+- The rest went to the decisions (0.2 to 1.4 ns, under trtol = 1) and to the 50 ps step limit up to the read.
+
+The present deck gives the operating point its guess (12 iterations), holds both pins high to the read, and starts the coarse pass at e = 0, which saves 7 to 9 comparisons. A single comparison at tt now takes about 1050 iterations. Several comparisons in one transient at 125 MHz were not used, because each would carry the lines' return and the rest of the period, which costs more than the operating point does with the guess.
+
+Both decks were run through signoff on the same schematic, the previous one from a copy of it. The tt run of the previous deck ran alone on a quiet machine. Every other run shared a machine with a load average of 10 to 15 on 8 cores, and the ss, ff and sample runs of the two decks ran side by side, so their CPU minutes are higher than on a quiet machine. Samples 1 and 2 are signoff's fixed-seed samples at tt (`--samples 2`).
+
+| Figure | tt, previous | tt, present | ss, previous | ss, present | ff, previous | ff, present |
+|---|---|---|---|---|---|---|
+| t0_ps | -21.74 | -21.75 | -32.79 | -32.75 | -14.72 | -14.75 |
+| t1_ps | -15.12 | -15.25 | -24.29 | -23.75 | -9.72 | -9.75 |
+| t2_ps | -7.74 | -7.75 | -15.16 | -14.75 | -4.59 | -4.75 |
+| t3_ps | -1.11 | -1.13 | -6.29 | -6.25 | 0.78 | 0.75 |
+| t4_ps | 5.76 | 5.75 | 3.21 | 3.25 | 5.78 | 5.75 |
+| t5_ps | 12.26 | 12.25 | 12.21 | 12.25 | 11.28 | 11.25 |
+| t6_ps | 19.39 | 19.38 | 21.09 | 21.13 | 16.28 | 16.38 |
+| t7_ps | 26.26 | 26.25 | 30.34 | 30.25 | 21.78 | 21.75 |
+| step_ps | 7.38 | 7.50 | 9.50 | 9.50 | 5.50 | 5.50 |
+| width_m1_ps | 6.63 | 6.63 | 8.88 | 8.50 | 5.38 | 5.50 |
+| width_p1_ps | 6.88 | 6.88 | 9.50 | 9.50 | 5.00 | 5.00 |
+| slow_ps | 0.13 | 0.25 | 0.25 | 0.25 | 0 | 0 |
+| power_mw | 0.740 | 0.740 | 0.648 | 0.648 | 0.876 | 0.876 |
+| comparisons | 49 | 41 | 50 | 43 | 45 | 36 |
+| CPU minutes | 5.8 (quiet) | 4.2 | 7.1 | 4.3 | 6.8 | 3.9 |
+
+| Figure | sample 1, previous | sample 1, present | sample 2, previous | sample 2, present |
+|---|---|---|---|---|
+| t0_ps | -18.33 | -18.32 | -17.12 | -17.12 |
+| t1_ps | -12.70 | -12.70 | -10.12 | -10.12 |
+| t2_ps | -6.83 | -6.70 | -3.99 | -4.12 |
+| t3_ps | -1.83 | -1.82 | 3.88 | 3.88 |
+| t4_ps | 4.80 | 4.68 | 10.88 | 10.88 |
+| t5_ps | 11.30 | 11.30 | 17.38 | 17.26 |
+| t6_ps | 18.30 | 18.80 | 26.01 | 26.01 |
+| t7_ps | 24.80 | 24.80 | 31.51 | 31.38 |
+| step_ps | 7.00 | 7.50 | 8.63 | 8.75 |
+| slow_ps | 0.25 | 0.25 | 0.13 | 0.25 |
+| comparisons | 49 | 42 | 49 | 41 |
+
+The `--samples 2` command, which also runs nominal tt, took 12.3 CPU minutes with the present deck and 20.8 with the previous one, side by side (4.1 and 6.9 minutes a run). A CI run holds 17 runs of the deck (11 in the tdc bench and 6 in the loop and model benches), so on that machine they take about 70 CPU minutes in place of about 117.
+
+Most thresholds agree within 0.16 ps, and the power within 0.1%. Three differ by more than the ±0.25 ps of a single threshold: t1 and t2 at ss (0.54 and 0.41 ps) and t6 of sample 1 (0.50 ps). For t1 at ss and t6 of sample 1 we ran single comparisons of both kinds from signoff's netlists, 0.125 to 0.25 ps apart. In both decks the outputs at the bracket edge were still moving between 3.7 ns and the read (e = -24.0 ps for t1 at ss, 18.55 to 18.68 ps for t6 of sample 1). At e = -24.0 ps and 18.55 ps the previous deck read 1, with the output rising only after its falling edge at 3.3 ns, while the present deck read 0. Both brackets end at that comparison, so their middles lie about 0.5 ps apart. These are the slow decisions that slow_ps sizes, and neither deck resolves a threshold closer than that. The step moved by 0.5 ps at most, which is what two thresholds of ±0.25 ps allow.
+
+At ss the previous deck's operating point left the hold latches of flops 0, 2, 5 and 6 at 0.62 V, between their two states, and the other four at 0. The guess now starts every latch at 1. Flops 3, 4 and 7 started at 0 in the previous deck and moved by under 0.1 ps, so the start state of a latch moved its threshold by less than 0.1 ps.
 
 ## Limits of the testbench
 
-- Every comparison starts from the operating point with one rising edge on each pin. The lines' return after a falling edge is covered only by the power run, which runs two periods of 125 MHz at 50% duty.
-- The testbench needs trtol = 1. With the default the latch decisions move by several picoseconds and the thresholds come out of order (see doc/failures/tdc.md).
+- Every comparison starts from the operating point with one rising edge on each pin, and the pins stay high to the read. The lines' return after a falling edge, and the hold of q across it, are covered only by the power run, which runs two periods of 125 MHz at 50% duty and reads no output.
+- The testbench needs trtol = 1. With the default the latch decisions move by several picoseconds and the thresholds come out of order (see TDC design failures).
 - The mismatch samples vary every device of the block and of the testbench's driving inverters. The pin offset is measured on every run, so the drivers move e but not the thresholds.
 - Threshold 3 is 6.3 ps below the lock point at ss (see Thresholds).
-- A comparison that stops early is run once more with a step limit of 5 ps, but signoff still voids a run whose log shows the stop. With the limit of 50 ps sample 7 ran without a stop, and the other runs have not been repeated with it.
+- The operating-point guess names nodes inside the schematic. On a netlist that renames them, ngspice drops the guess without a message and every comparison again pays for gmin stepping.
+- A comparison that stops early is run once more with a step limit of 5 ps, but signoff still voids a run whose log shows the stop. With the limit of 50 ps no run of the present deck has stopped (tt, ss, ff and samples 1 and 2 above).
