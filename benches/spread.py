@@ -1,5 +1,3 @@
-"""Post script of the spread deck: phase spread of the four DCO cores over the settled window."""
-
 import os
 import sys
 from pathlib import Path

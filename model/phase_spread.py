@@ -1,5 +1,3 @@
-"""Phase spread between the coupled cores of the DCO, from zero crossings."""
-
 from pathlib import Path
 
 import numpy as np
