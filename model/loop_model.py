@@ -120,11 +120,12 @@ def trajectory(parameters, cycles, integrator, error_ps=0.0, offset_hz=0.0, step
 
 
 # JITTER
-def jitter_run(parameters, fraction, seed, cycles=1 << 16, warm=2048, samples=8):
-    """Integrated jitter (s) of the locked loop, with DCO noise or without (seed None)."""
+def jitter_run(parameters, fraction, seed, cycles=1 << 16, warm=2048, samples=8, quiet=False):
+    """Integrated jitter (s) of the locked loop with the dither of seed, with its DCO noise or, when
+    quiet (or seed None), without."""
     p, units = at_fraction(parameters, fraction)
     total = warm + cycles
-    noise = None if seed is None else dco_noise(p, total, samples, seed)
+    noise = None if seed is None or quiet else dco_noise(p, total, samples, seed)
     run = simulate(p, total, locked_logic(p, units, seed), noise_s=noise, samples=samples)
     return run_jitter(run["x"], samples, noise, warm, cycles)
 
@@ -137,17 +138,20 @@ def run_jitter(x, samples, noise, warm, cycles):
 
 
 def jitter_grid(parameters, fractions, seeds, cycles=1 << 16, warm=2048, samples=8):
-    """jitter_run() at every fraction and seed as one batch, bit for bit; rows are fractions."""
+    """jitter_run() at every fraction and seed, quiet and noisy, as one batch, bit for bit.
+
+    Returns the jitter indexed by fraction, seed and quiet (0) or noisy (1).
+    """
     total = warm + cycles
-    noise = np.array([np.zeros(total * samples + 1) if seed is None else
-                      dco_noise(parameters, total, samples, seed) for seed in seeds])
-    pairs = [(i, j) for i in range(len(fractions)) for j in range(len(seeds))]
-    logic, f16 = locked_batch(parameters, [fractions[i] for i, _ in pairs], [seeds[j] for _, j in pairs])
-    run = simulate_batch(parameters, total, logic, f16, noise=noise, noise_index=[j for _, j in pairs],
-                         samples=samples)
-    values = np.empty((len(fractions), len(seeds)))
-    for row, (i, j) in enumerate(pairs):
-        values[i, j] = run_jitter(run["x"][row], samples, None if seeds[j] is None else noise[j], warm, cycles)
+    noise = np.array([np.zeros(total * samples + 1)] + [dco_noise(parameters, total, samples, seed)
+                                                         for seed in seeds])
+    runs = [(i, j, noisy) for i in range(len(fractions)) for j in range(len(seeds)) for noisy in (0, 1)]
+    logic, f16 = locked_batch(parameters, [fractions[i] for i, _, _ in runs], [seeds[j] for _, j, _ in runs])
+    run = simulate_batch(parameters, total, logic, f16, noise=noise,
+                         noise_index=[(j + 1) * noisy for _, j, noisy in runs], samples=samples)
+    values = np.empty((len(fractions), len(seeds), 2))
+    for row, (i, j, noisy) in enumerate(runs):
+        values[i, j, noisy] = run_jitter(run["x"][row], samples, noise[j + 1] if noisy else None, warm, cycles)
     return values
 
 
@@ -447,7 +451,6 @@ def run(blocks, seeds=(1, 2, 3), parameters=None, fractions=None, jitter_fractio
     figures = {}
     frequencies = probe_frequencies(8192)
     amplitudes = {"": 0.5, "probe_1ps_": 1.0, "probe_step_": tdc_step_ps(p)}
-    jitter_seeds = (None,) + tuple(seeds)
 
     # The rows' probe takes the whole grid, and the two probes for the
     # datasheet every other step of it, which saves a third of the model's CPU.
@@ -458,19 +461,19 @@ def run(blocks, seeds=(1, 2, 3), parameters=None, fractions=None, jitter_fractio
     with model_pool(workers) as pool:
         probes = {name: submit_transfers(pool, p, amplitude, seeds, frequencies, grids[name])
                   for name, amplitude in amplitudes.items()}
-        jitter_job = pool.submit(jitter_grid, p, jitter_fractions, jitter_seeds)
+        jitter_job = pool.submit(jitter_grid, p, jitter_fractions, tuple(seeds))
         sweep_job = pool.submit(band_search.lock_sweep, p)
         track = pool.submit(max_track_step, p, FRACTIONS)
 
         # JITTER
-        # The deterministic part is the run without DCO noise, which still holds
-        # the dither and the limit cycle. The random part is the quadrature
-        # difference of the noisy and the quiet run at the same fraction, because
-        # the bang-bang loop mixes the two. DCO noise can break up a limit cycle
-        # and leave a noisy run below the quiet one, so the total is the worst of
-        # every run, noisy or not.
+        # Each seed runs with its own dither, once with its DCO noise and once
+        # without. The deterministic part is the run without noise, which holds
+        # the rounding and the limit cycle. The random part is the quadrature
+        # difference of the two, because the bang-bang loop mixes them. DCO noise
+        # can break up a limit cycle and leave a noisy run below the quiet one,
+        # so the total is the worst of every run, noisy or not.
         values = jitter_job.result()
-        quiet, noisy = values[:, :1], values[:, 1:]
+        quiet, noisy = values[..., 0], values[..., 1]
         total = np.maximum(noisy, quiet)
         figures["jitter_ps"] = total.max() * 1e12
         figures["jitter_random_ps"] = np.sqrt(np.maximum(noisy ** 2 - quiet ** 2, 0.0)).max() * 1e12

@@ -94,10 +94,10 @@ def test_transfer_grid_equals_transfer():
 
 def test_jitter_grid_equals_jitter_run():
     p = lm.parameters_from_blocks(BLOCKS)
-    values = lm.jitter_grid(p, (0.005, 0.5), (None, 3), warm=256)
+    values = lm.jitter_grid(p, (0.005, 0.5), (3,), warm=256)
     for i, fraction in enumerate((0.005, 0.5)):
-        for j, seed in enumerate((None, 3)):
-            assert values[i, j] == lm.jitter_run(p, fraction, seed, warm=256)
+        assert values[i, 0, 0] == lm.jitter_run(p, fraction, 3, warm=256, quiet=True)
+        assert values[i, 0, 1] == lm.jitter_run(p, fraction, 3, warm=256)
 
 
 def test_batch_refuses_a_zero_dither_seed():
