@@ -1,6 +1,6 @@
 # Loop logic
 
-The loop logic runs on ref_clk at 125 MHz. After reset it waits for the bias, finds the coarse code with a counter-based binary search on div_clk, restarts the divider and closes the loop. It captures the TDC thermometer on the falling edge of ref_clk, decodes it to the odd code, filters it with a proportional-integral filter and drives the fine bank through a first-order sigma-delta modulator and a thermometer decoder. The decode, the P+I sum, the modulator and the thermometer decode form a half-cycle path into the fine register, so a TDC comparison made at one rising edge reaches fine[31:0] at the next rising edge, one reference cycle later.
+The loop logic runs on ref_clk at 125 MHz. After reset it waits for the bias, finds the coarse code with a counter-based binary search on div_clk, restarts the divider and closes the loop. It captures the TDC thermometer on the falling edge of ref_clk, decodes it to the odd code, filters it with a proportional-integral filter and drives the fine bank through a first-order sigma-delta modulator with dithered rounding and a thermometer decoder. The decode, the P+I sum, the modulator and the thermometer decode form a half-cycle path into the fine register, so a TDC comparison made at one rising edge reaches fine[31:0] at the next rising edge, one reference cycle later.
 
 In track the logic follows drift on its own. When the integrator nears either end of the fine bank, the coarse code steps by one and the integrator moves by the fine units of one coarse step at the same edge. A large code in track takes the acquire gains for that cycle (slew rule), and a long run of codes of one sign multiplies the integrator step by eight (run boost). Loss of lock, an acquisition that does not lock and a search that ends out of reach all lead back to the band search, and three failures in a row set cal_fail.
 
@@ -10,10 +10,10 @@ In track the logic follows drift on its own. When the integrator nears either en
 | sequencer | reset, bias wait, band search, divider restart, acquire, track, cal_fail |
 | band_search | binary search of coarse[5:0], neighbour check, integrator preset |
 | div_counter | div_clk edge counter, Gray-coded and synchronised into ref_clk by two flops |
-| lock_detect | track and lock from quiet codes, loss from a cycle slip, a long saturated run or a stopped div_clk, one-sided run |
+| lock_detect | track and lock from quiet codes, loss from a phase wrap, a cycle slip, a long saturated run or a stopped div_clk, one-sided run |
 | coarse_handover | coarse step and integrator shift in track, reverse thresholds, acquire-gain hold and re-arm after a step, settling flag for the boost |
 | loop_filter | integrator and P+I sum, acquire and track gains, slew rule, run boost, clamps, preset |
-| sigma_delta | first-order modulator from the 12-bit fraction to an integer fine count |
+| sigma_delta | first-order modulator from the 12-bit fraction to an integer fine count, with rounding dithered by a 31-bit LFSR |
 | thermometer | fine count 0 to 32 to fine[31:0], filled from bit 0 |
 | tdc_decode | counts the ones of tdc_q and gives the code 2n-7 |
 | regs | eight 8-bit registers, sticky loss flag |
@@ -79,16 +79,31 @@ The div_clk counter is 12 bits, binary in the div_clk domain with a registered G
 
 ## Lock detection
 
-lock_detect counts consecutive cycles with abs(code) <= 1. After AcquireCycles (32) it sets the track flag, and after LockCycles (64) more it asserts lock. A larger code restarts the count but does not leave track. In acquire, a run of OneSidedRun (16) codes of one sign also restarts the count, because such a run means that the integrator is still ramping toward the frequency and the phase error only sits inside the centre codes. Track's integral gain is 16 times smaller, so a loop that entered track on such a run left its residual frequency error for hundreds of cycles at a code of +3 (see the loop's failure notes). Three loss rules are armed in track only:
+lock_detect counts consecutive cycles with abs(code) <= 1. After AcquireCycles (32) it sets the track flag, and after LockCycles (64) more it asserts lock. A larger code restarts the count but does not leave track. In acquire, a run of OneSidedRun (16) codes of one sign also restarts the count, because such a run means that the integrator is still ramping toward the frequency and the phase error only sits inside the centre codes. Track's integral gain is 16 times smaller, so a loop that entered track on such a run left its residual frequency error for hundreds of cycles at a code of +3 (see the loop's failure notes). Five loss rules are armed in track only:
+- a phase wrap, a saturated code directly after one saturated at the other end (+9 then -7, or -7 then +9);
+- a saturated share, SaturatedShare (224) saturated codes within one slip window;
 - a cycle slip, seen when the div_clk count over a window of SlipWindow (256) cycles differs from 256 by more than SlipTolerance (1);
-- SaturatedRun (256) consecutive saturated codes (-7 or +9, in any mix);
+- SaturatedRun (256) consecutive saturated codes (-7 or +9);
 - a div_clk that did not advance by 28 to 36 counts over the last 32 cycles, checked every 32 cycles from the loop enable.
+
+A loop that slips holds its code saturated except for a few codes at each slip, where the error passes the TDC's range. Those codes restart the saturated run, and the window rule passes one count of error, so neither of them sees a slip that stays alone for a window. The saturated share does: 224 saturated codes in one slip window drop lock. Counted from the edge where the code saturates, the drop comes within 224 cycles, or within 447 when too little of the window is left, 3.6 us in all. The wrap rule acts at the next edge when the code jumps straight from one end to the other. Near half a reference period the TDC reads the falling edge of ref_clk, so its code runs back through the thresholds there, and a slip shows as a direct jump only when the error moves more than about 50 ps in a cycle. The logic bench drops lock in every step of 8 to 20 MHz, before the first slip or at most 0.9 us after it (doc/logic_bench.md). We state a loss-of-lock detection time of 3.6 us from the first slip for the datasheet.
 
 The slip windows run back to back from the edge that enters track, and each starts from the count read at the end of the one before. The synchroniser can read the count one early or late in lock, so a window of 255 or 257 is not a slip, and the next window makes up that reading. A slip is seen at the end of the window that holds it (or the next one when the slip straddles two windows), at most 512 cycles after it. The saturated run raises the loss at its 256th code.
 
 We dropped the earlier rule of 16 saturated codes in 32 cycles. At ff (fine step 0.59 MHz, TDC step 7 ps) a DCO step of +2 MHz in track holds the code saturated for about 100 cycles before the integrator catches up, and the loop does not slip until the step nears 9 MHz, so that rule lost lock on a step that the loop follows.
 
 A loss clears lock and stays set until the loop is disabled. It also sets the loss flag in the status register. In acquire a failed activity check restarts the quiet count, and it has priority over the step into track, so a code frozen at plus or minus 1 by a stopped divider cannot reach track. The 32-cycle check periods are aligned to the enable, so a quiet run of 32 always contains one check.
+
+## Modulator
+
+The DCO integrates the fine count, so a plain first-order modulator leaves the DCO's phase at each reference edge on a grid of whole fine units (1.35 ps at tt). The grid turns with the word's fraction, and the bang-bang loop's small-signal gain then depends on where the lock point's fraction puts it: a plateau with no roll-off at half a unit, 5.4 MHz at 0.055 at ss (doc/failures/model.md). The modulator now rounds the phase up or down at random, with the probability of its fraction, so that the detector's small-signal gain is the same at every fraction. Within a few thousandths of a unit of a whole code the grid hardly turns, and there only the DCO's own noise moves the phase off it (loop model note, Results).
+
+At each enabled edge, with r the word's fraction and D the low 12 bits of the LFSR:
+- the accumulator takes (A + r) mod 4096 as before, with the carry c;
+- the rounding sum is A + r + D, and its bits 13:12 give m = c + q, where q is this edge's rounding bit;
+- the count is the word's integer part + m - q', where q' is the last edge's rounding bit, clamped to 0 to 32.
+
+The count therefore lies from one below to two above the integer part, and from the loop enable on, the summed count differs from the summed word by at most one unit either way. The clamp only acts with the word at 0 or 32 units. The LFSR is x^31 + x^3 + 1, stepped twelve places an edge by an XOR of the register with itself shifted by three, so every edge takes twelve new bits. It restarts from DitherSeed whenever the loop is disabled, so each acquisition repeats the same sequence and the model can start from it. The rounding adds the 3-input sum and a 2-bit correction to the half-cycle path, and the LFSR itself is register to register.
 
 ## Coarse handover, slew rule and run boost
 
@@ -157,9 +172,11 @@ The module parameters below the top keep their defaults:
 | coarse_handover | RearmCode | 1 | largest abs(code) counted as quiet by the re-arm |
 | lock_detect | BoostRun | 32 | codes of one sign in a row that start the integrator boost in track |
 | loop_filter | BoostCode | 1 | largest abs(code) boosted while no handover settles |
+| sigma_delta | DitherSeed | 1597334677 | LFSR state at the loop enable, nonzero |
 | lock_detect | SlipWindow | 256 | div_clk count window in track, cycles |
 | lock_detect | SlipTolerance | 1 | count error of a window that is not a slip |
 | lock_detect | SaturatedRun | 256 | consecutive saturated codes for a loss |
+| lock_detect | SaturatedShare | 224 | saturated codes in one slip window for a loss |
 | lock_detect | ActivityCycles, ActivityTolerance | 32, 4 | div_clk activity check period and tolerance, counts |
 | sequencer | SearchTries | 3 | failures in a row before Failed |
 
@@ -174,16 +191,18 @@ The filter word, the integrator and the preset are unsigned with 6 integer and 1
 5. P+I sum and clamp. B = I[k-1] + S, and the word is v[k] = clamp(B + Kp·e_f), where clamp() limits to 0 to 131072. With the loop disabled v[k] = clamp(preset).
 6. Integrator step and clamp. I[k] = clamp(B + Ki·e_f), or clamp(B + 8·Ki·e_f) when b is set, or clamp(preset) with the loop disabled. The word uses B before this edge's step, which keeps the step adder off the half-cycle path.
 7. Handover. At the same edge coarse[k] = coarse[k-1] - 1 for down and + 1 for up, H[k] = 16, G[k] = 1, U[k] = 0, Lu[k] = up and Ld[k] = down. Otherwise H[k] = H[k-1] - 1 if not zero. With G[k-1] set and no step, U[k] = 0 when abs(e) > 1, U[k] = 0 and G[k] = 0 when U[k-1] = 63, and U[k] = U[k-1] + 1 otherwise. Lu and Ld keep their values between steps. H, G, U, Lu and Ld are cleared whenever the handover is not enabled.
-8. Modulator. With r = v[k] mod 4096, the carry is c = 1 when A[k-1] + r >= 4096 and the loop is enabled, and A[k] = (A[k-1] + r) mod 4096. With the loop disabled c = 0 and A[k] = 0.
-9. Fine count and thermometer. f = (v[k] >> 12) + c, at most 32 because v = 131072 has no fraction. fine_d[i] = 1 for i < f.
+8. Modulator. With r = v[k] mod 4096 and D = Z[k-1] mod 4096, the low 12 bits of the LFSR, the carry is c = 1 when A[k-1] + r >= 4096, m = (A[k-1] + r + D) >> 12 and q = m - c. Then A[k] = (A[k-1] + r) mod 4096, R[k] = q, and Z[k] = (Z[k-1] >> 12) + (z << 19) with z = (Z[k-1] xor (Z[k-1] >> 3)) mod 4096. With the loop disabled A[k] = 0, R[k] = 0 and Z[k] = DitherSeed.
+9. Fine count and thermometer. With the loop enabled f = (v[k] >> 12) + m - R[k-1], clamped to 0 to 32, and with it disabled f = v[k] >> 12. fine_d[i] = 1 for i < f.
 10. Fine register. fine[k] = fine_d. It resets to the thermometer of 16 units, or of IntegPreset's integer part when ControlReset selects manual mode.
 11. Preset. The preset is the manual preset {fine override, IntegPreset[9:0]} when the sequencer runs in manual mode. Otherwise it is the band search's preset, which is 16 units from reset, from each search's start and after a failed search.
-12. Lock detection. D is the synchronised div_clk count before edge k, and differences of D are taken mod 4096. With the loop disabled, the quiet count Q, the period counter P, the saturated run R, the slip timer W, track T, lock L and loss X are all 0, and the snapshots Ca and Cs take D. With the loop enabled:
-    - activity: inactive = (P[k-1] = 31) and D - Ca[k-1] outside 28 to 36; P[k] = (P[k-1] + 1) mod 32, and Ca[k] = D when P[k-1] = 31;
-    - saturated run: R[k] = min(R[k-1] + 1, 256) when e is -7 or +9, else 0;
+12. Lock detection. C is the synchronised div_clk count before edge k, and differences of C are taken mod 4096. With the loop disabled, the quiet count Q, the period counter P, the saturated run N, the slip timer W, track T, lock L and loss X are all 0, and the snapshots Ca and Cs take C. With the loop enabled:
+    - activity: inactive = (P[k-1] = 31) and C - Ca[k-1] outside 28 to 36; P[k] = (P[k-1] + 1) mod 32, and Ca[k] = C when P[k-1] = 31;
+    - saturated run: N[k] = min(N[k-1] + 1, 256) when e is -7 or +9, else 0;
+    - phase wrap: wrapped = (e = -7 and the last code was +9) or (e = +9 and the last code was -7), the last code being that of the edge before while the loop was enabled;
     - one-sided run: with s = (e > 0), S[k] = min(S[k-1] + 1, 32) when s = s[k-1], else 1 (S and s[k-1] are 0 with the loop disabled), and one-sided = (S[k] >= 16);
-    - slip window: when T[k-1] = 0, W[k] = 0 and Cs[k] = D; otherwise slipped = (W[k-1] = 255) and D - Cs[k-1] outside 255 to 257, and at W[k-1] = 255 W[k] = 0 and Cs[k] = D, else W[k] = W[k-1] + 1;
-    - loss event = T[k-1] and (inactive or slipped or R[k] = 256);
+    - slip window: when T[k-1] = 0, W[k] = 0 and Cs[k] = C; otherwise slipped = (W[k-1] = 255) and C - Cs[k-1] outside 255 to 257, and at W[k-1] = 255 W[k] = 0 and Cs[k] = C, else W[k] = W[k-1] + 1;
+    - saturated share: when T[k-1] = 0, M[k] = 0; otherwise h = M[k-1] + 1 when e is -7 or +9, else M[k-1], crowded = (h >= 224), and M[k] = 0 at W[k-1] = 255, else h;
+    - loss event = T[k-1] and (inactive or slipped or wrapped or crowded or N[k] = 256);
     - if X[k-1] or the loss event: Q[k] = 0, L[k] = 0, X[k] = 1; else if abs(e) > 1 or inactive or (one-sided and T[k-1] = 0): Q[k] = 0; else if T[k-1] = 0: T[k] = 1 and Q[k] = 0 at Q[k-1] = 31, else Q[k] = Q[k-1] + 1; else if L[k-1] = 0: L[k] = 1 at Q[k-1] = 63, else Q[k] = Q[k-1] + 1.
 
 The integrator's reset value is 0, but the loop is disabled through reset and the bias wait, so it holds the preset from the first edge after the synchroniser releases. Gains are per unit of the odd code, and a positive code (div_clk late, DCO slow) raises the integrator and the word. The model mirrors these steps bit for bit.
@@ -235,7 +254,7 @@ benches/cosim_smoke.sp (`make cosim-smoke`) drives ref_clk and div_clk from puls
 | integrator at 4 µs | 65536 + 144·229 = 98512 | 98512 |
 | integrator at 5 µs | 65536 + 144·354 = 116512 | 116512 |
 | integrator at 6 µs | clamped, 131072 | 131072 |
-| fine count at 4, 5, 6 µs | 27, 31, 32 | 27, 31, 32 |
+| fine count at 4, 5, 6 µs | 26, 30, 32 | 26, 30, 32 |
 | state at 6 µs, coarse | 4 (acquire), 32 | 4, 32 |
 
 ## Tests
@@ -247,16 +266,16 @@ benches/cosim_smoke.sp (`make cosim-smoke`) drives ref_clk and div_clk from puls
 | tdc_decode_tb | the nine thermometer codes give -7 to +9, and three bubbles give the code of their count of ones |
 | thermometer_tb | counts 0, 1, 31 and 32, then every other count |
 | loop_filter_tb | integrator slope for held codes in both settings, exactly Ki·code LSB a cycle; P term exactly Kp·code; sign; preset with a fraction; clamps at 0 and 32 units; with the boost, eight times the step at codes +1 and -1, and at -3, +9 and -7 while a step settles, in both settings, the plain step at -3 and +9 outside the settling, and the same P term throughout |
-| sigma_delta_tb | the count averaged over 4096 cycles equals the input within one LSB for seven inputs from 0 to 32.0, and moves by at most one; integer part when disabled |
+| sigma_delta_tb | over 4096 cycles at six inputs from 1.0 to 31.0 units, the summed count less the summed input (the DCO's phase error) spreads less than two units, and the count stays from one below to two above the integer part; a half-unit input leaves four phase values, where the plain first-order loop leaves two; the same count sequence after every enable; the count clamped to 32 at 32.0 units and to 0 at 0; integer part when disabled |
 | div_counter_tb | at div_clk periods of 8.0, 7.937, 8.191, 3.1 and 29 ns over 3000 cycles, the synchronised count never steps back, steps by at most the edges of one period plus one, and trails the true count by at most the two-flop latency; a stopped div_clk holds the count; the Gray copy moves one bit an edge (assertion) |
 | band_search_tb | a behavioural DCO of 10.08 MHz a code, locking at coarse 36.0 to 37.0 in tenths and at 16.4, 51.7, 0.3 and 62.8, from random window phases: the kept code lies within half a step plus 2 MHz of 4.0 GHz, the preset equals 16 units + (2048 - N) x 2.8 units for the kept code's count N (floor or ceiling), the search takes 9442 cycles, or 7362 when no neighbour is counted; the neighbour below a fast trial and above a slow one, with the trial kept and the preset from the trial's count; the neighbour kept with the preset from its own count, below a trial 4 counts fast (lock at 36.3) and above one 4 counts slow (37.7); no neighbour and 7362 cycles when trial 37 counts exactly 2048; code 63 at -4 MHz kept and in reach; code 63 at -40 MHz, code 0 at +40 MHz and a stopped div_clk fail; a second start restarts |
-| lock_detect_tb | track at the 32nd and lock at the 96th quiet edge; at a div_clk of exactly 125 MHz, 16 saturated codes in 32 cycles, runs of 120 and 255, and three runs of 255 split by a quiet code keep lock, and the 256th saturated code in a row loses it, for -7 alone and for +9 and -7 alternating; 300 codes of +7 and -5 are not saturated; a one-period pause of div_clk (255 counts in a window) keeps lock, a two-period pause (254) loses it within 256 cycles, and a div_clk 1.2% fast loses it within 512; the first window ends 256 edges after the track flag; 300 saturated codes in acquire raise no loss; a stopped div_clk loses lock within 34 cycles in track and never reaches track from a frozen +1 in acquire; div_clk 10% fast locks and is lost at the end of the first window, 20% fast never reaches track; the boost run at the 32nd code of one sign (+1 and -7), cleared by a code of the other sign |
+| lock_detect_tb | track at the 32nd and lock at the 96th quiet edge; at a div_clk of exactly 125 MHz, 16 saturated codes in 32 cycles, a run of 120, 191 codes to the end of a window and 150 codes in each of four windows keep lock, a run of -7 across two windows loses it at its 256th code, and two runs of +9 in one window at the window's 224th saturated code; +9 then -7 loses lock at the second code, -7 then +9 at the first +9, and +9, a quiet code and -7 keep it; 300 codes of +7 and -5 are not saturated; a one-period pause of div_clk (255 counts in a window) keeps lock, a two-period pause (254) loses it within 256 cycles, and a div_clk 1.2% fast loses it within 512; the first window ends 256 edges after the track flag; 300 saturated codes in acquire raise no loss; a stopped div_clk loses lock within 34 cycles in track and never reaches track from a frozen +1 in acquire; div_clk 10% fast locks and is lost at the end of the first window, 20% fast never reaches track; the boost run at the 32nd code of one sign (+1 and -7), cleared by a code of the other sign |
 | coarse_handover_tb | with the filter: integer parts 5 and 27 do not step, 4 and 28 do, with the coarse code and the integrator (shift plus this edge's step) moving at the same edge and the shift in the same edge's word; no step at coarse 0 or 63 or when disarmed; acquire gains for exactly 16 edges after a step; with the integrator reloaded past a threshold right after a step, the next step comes 65 edges later (down then down, up then up, and up then down from an integer part of 2), a code of +3 restarts the 64-edge count, and one disarmed edge clears the wait and the last direction; after a step up integer parts 4 and 3 hold and 2 steps down, after a step down 28 and 29 hold and 30 steps up, and a step in the same direction keeps 4 and 28, with the settling flag set by each step and cleared by the re-arm; slew rule at +5, -5, -7 and not at +3 or -3, off by its input |
 | regs_tb | reset values from parameters set away from the defaults; read-only registers ignore writes; the loss flag is held after a one-cycle loss, kept by a write of 0 to bit 4, cleared by a write of 1, and set when a loss meets the clearing write; field widths and the fine clamp; the restart strobe is one cycle and reads back 0; a write touches its own register only |
 | sequencer_tb | search 257 edges after release; div_rst high 4 edges in the restart and the loop enabled 2 edges after it falls; timeout exactly 4000 cycles after the enable, in acquire and in track without lock; three failures set cal_fail and hold it; a lock clears the count; the restart strobe from Failed; a loss in track starts a search; manual mode skips the search, times out into an automatic search and restarts in manual on the strobe |
 | bomrell_ctrl_tb | reset test (no x or z on any output after every ref_clk edge, including an asynchronous reset mid-run); ramp and clamp at code +9; div_rst timing; codes frozen for two cycles; a code step reaches fine at the next rising edge; sign; track and lock; automatic start to lock with the edge counts above (search without a neighbour count); manual mode and a restart through the register port |
 | bomrell_cosim_tb | the wrapper's bias wait, loop enable edge and the smoke deck's reference values |
 
-The top also checks the R7 latency on every enabled edge with an assertion: the fine count after a rising edge must equal the count rebuilt from the capture register, the integrator, the shift and the modulator before the edge. A scratch copy of the RTL with one extra register between the capture and the decode (built in build/logic, not kept) made this assertion fire three times in bomrell_ctrl_tb and failed that bench's own R7 and quiet-count checks.
+The top also checks the R7 latency on every enabled edge with an assertion: the fine count after a rising edge must equal the count rebuilt from the capture register, the integrator, the shift and the modulator's accumulator, LFSR and rounding bit before the edge. A scratch copy of the RTL with one extra register between the capture and the decode (built in build/logic, not kept) made this assertion fire three times in bomrell_ctrl_tb and failed that bench's own R7 and quiet-count checks.
 
-`make rtl-synth` runs `read_slang` and `synth` in yosys with bomrell_ctrl as the top. The run at this commit reported no latch and no warning from the read, and 326 flip-flops among 2677 generic cells before mapping to the kit's cells. The slip window, the saturated run, the re-arm and the loss flag take as many flip-flops as the 32-cycle saturation history they replace. Much of the growth over the first version is the preset multiplier in band_search. Timing of the half-cycle path is left to the flow script.
+`make rtl-synth` runs `read_slang` and `synth` in yosys with bomrell_ctrl as the top. The run at this commit reported no latch and no warning from the read, and 360 flip-flops among 2866 generic cells before mapping to the kit's cells. The dithered rounding and the wrap rule added 34 flip-flops (the LFSR, the rounding bit and the two saturation flags) and 189 cells to the 326 and 2677 before them. The slip window, the saturated run, the re-arm and the loss flag take as many flip-flops as the 32-cycle saturation history they replace. Much of the growth over the first version is the preset multiplier in band_search. Timing of the half-cycle path is left to the flow script.

@@ -49,7 +49,7 @@ The fine unit of one coarse step is 14.7 units at tt, 14.3 at ss and 15.0 at ff,
 
 ## Cases
 
-benches/logic.py compiles tb/logic_tb.sv, tb/rnm_models_tb.sv and tb/reset_tb.sv once and runs them as 22 `vvp` processes, at most four at a time, each in its own folder under $SIGNOFF_DIR. The loop cases are split into groups by the testbench's plusargs: `+group=NAME` picks a group, and the search sweep is split further by `+corner=` and `+phase=` into twelve processes of ten cases. The longest process runs for well under two minutes. Each group is judged on its own and then added up. The bench fails when a bench does not compile, a process exits non-zero, a group prints nothing, a group prints a different number of cases or PASS and FAIL lines than it holds, or counts its failures differently from its FAIL lines. The groups must hold 133 loop cases together, and the three lock times must each be printed once over all of them. It prints `failures` (every FAIL line and every assertion message, the RTL's own included), `unknown_outputs` from the reset test, and `lock_us_tt`, `lock_us_ss` and `lock_us_ff` from the cold starts.
+benches/logic.py compiles tb/logic_tb.sv, tb/rnm_models_tb.sv and tb/reset_tb.sv once and runs them as 24 `vvp` processes, at most four at a time, each in its own folder under $SIGNOFF_DIR. The loop cases are split into groups by the testbench's plusargs: `+group=NAME` picks a group, and the search sweep is split further by `+corner=` and `+phase=` into twelve processes of ten cases. The longest process runs for well under two minutes. Each group is judged on its own and then added up. The bench fails when a bench does not compile, a process exits non-zero, a group prints nothing, a group prints a different number of cases or PASS and FAIL lines than it holds, or counts its failures differently from its FAIL lines. The groups must hold 141 loop cases together, and the three lock times must each be printed once over all of them. It prints `failures` (every FAIL line and every assertion message, the RTL's own included), `unknown_outputs` from the reset test, `lock_us_tt`, `lock_us_ss` and `lock_us_ff` from the cold starts, and `loss_detect_us`, the longest time from the first slip to lock low over the large steps that slipped (none if none slipped).
 
 Every loop case starts from rst_n low, with the models set for its corner, and releases rst_n 1 ns after a falling reference edge. The testbench checks at every rising edge that no output is unknown, that fine is a thermometer code, that lock implies track, that the code is odd and within -7 to +9 while the loop runs, and that coarse moves by at most one code an edge in track. A slip is counted when the reference edge nearest a div_clk edge is not the one that the count of div_clk edges since the last restart expects.
 
@@ -64,6 +64,7 @@ Every loop case starts from rst_n low, with the models set for its corner, and r
 | handover_carry | bit 5 heavy and bits 0 to 4 light by 0.1 LSB each, locked at coarse 31, DCO drifting down at 50 kHz/us | exactly two handovers, 31 to 32 and then 32 to 33, with no lock drop, no return to the search and no slip |
 | step_2mhz | after lock, +2 MHz for 1000 cycles, then back | no lock drop, no return to the search, no slip |
 | div_stop | after lock, div_clk stopped | lock falls within 66 cycles (two activity checks and the synchroniser) and stays low |
+| step_8mhz to step_20mhz, step_minus_8mhz to step_minus_20mhz | 200 cycles after lock, the DCO steps by 8, 12, 16 or 20 MHz of either sign and stays there | lock held with no slip, or lock low before the first slip or within 5 us (625 cycles) of it and lock again within 100 us of the drop |
 
 The drift of the handover case is far faster than any temperature drift, to keep the run short. Its weight errors are the worst signs for the 31 to 32 carry within a tolerance of 0.1 LSB a bit, so that step is 0.6 LSB away from the bank's own.
 
@@ -73,37 +74,43 @@ reset_tb drives rst_n low 1 ps into the run, so that every flop with an asynchro
 
 ## Results
 
-From `time python3 benches/logic.py` with SIGNOFF_DIR set to a run folder under build/, on the RTL and model parameters of commit 6175f2f (RTL and real-number models in Icarus 13). It printed `failures = 0` and `unknown_outputs = 0`, so logic_reset and logic_bench are both met.
+From `signoff sim signoff/bomrell.toml logic` on commit 914b413 (RTL and real-number models in Icarus 13). It printed `failures = 0` and `unknown_outputs = 0`, so logic_reset and logic_bench are both met, and `loss_detect_us = 0.912`.
 
 | Case | Result |
 |---|---|
-| cold_start_tt, _ss, _ff | pass, lock at 80.10, 79.49 and 80.36 us, worst error after lock 7.1 ps |
-| search_sweep, 40 cases a corner | pass, all 120; lock at 62.6 to 81.6 us, fine count 9 to 25 after lock, worst error after lock 7.8 ps (ss) |
-| restart_300ps, restart_minus_300ps | pass, lock at 80.45 and 80.47 us, no loss event |
-| coarse_override | pass, back to the search 4000 cycles after the enable, then lock on code 36 or 37 (112.30 us from the release) |
+| cold_start_tt, _ss, _ff | pass, lock at 80.10, 79.46 and 80.30 us, worst error after lock 7.9 ps |
+| search_sweep, 40 cases a corner | pass, all 120; lock at 62.6 to 81.6 us, fine count 8 to 26 after lock, worst error after lock 9.0 ps |
+| restart_300ps, restart_minus_300ps | pass, lock at 80.42 and 80.53 us, no loss event |
+| coarse_override | pass, back to the search 4000 cycles after the enable, then lock on code 36 or 37 (112.24 us from the release) |
 | range_miss_high, range_miss_low | pass, cal_fail after three searches, at 28788 and 22548 cycles |
-| ramp_2_units | pass, abs(code) <= 1, worst error after lock 4.1 ps |
-| ramp_2_units_slow | pass, abs(code) <= 1, worst error after lock 2.5 ps |
-| handover_carry | pass, 31 to 32 at 185.1 us and 32 to 33 at 483.7 us, no lock drop, worst error after lock 367 ps |
-| step_2mhz | pass, worst error 48.7 ps, no slip and no loss |
+| ramp_2_units | pass, abs(code) <= 1, worst error after lock 6.3 ps |
+| ramp_2_units_slow | pass, abs(code) <= 1, worst error after lock 3.1 ps |
+| handover_carry | pass, 31 to 32 and 32 to 33, no lock drop, worst error after lock 367 ps |
+| step_2mhz | pass, worst error 49.7 ps, no slip and no loss |
 | div_stop | pass, lock fell 11 cycles after div_clk stopped |
+| step_8mhz, step_12mhz, step_minus_8mhz, step_minus_12mhz | pass, lock low 1.81 to 1.82 us after the step and before any slip, lock again 61 to 78 us later |
+| step_16mhz, step_minus_16mhz | pass, lock low 0.624 and 0.536 us after the first slip |
+| step_20mhz, step_minus_20mhz | pass, lock low 0.912 and 0.872 us after the first slip |
 | rnm_models_tb, 15 cases | pass |
 | reset_tb | pass, 12 outputs at 6041 clock edges, none unknown |
 
 The lock times are about 80 us, against the specification's 100 us and the plan's budget of 65 us. Six count windows and the neighbour check with their 32-cycle waits take 9472 cycles (75.8 us) after the 256-cycle bias wait, and a search that counts the target exactly skips the neighbour (the sweep's 63 us cases).
 
-The handover case's worst error comes from the settling after the 31 to 32 step, where the carry is about 9 fine units larger than the shift. The run boost settles it before 256 saturated codes in a row would end in a loss, and the excursion stays far from a slip (4 ns). The margin was read from the same case run alone (`vvp logic_tb.vvp +group=handover_carry +lower_error=N`, RTL of commit 6175f2f). With bit 5 heavy alone (N = 0) the worst error was 16.6 ps, and with the lower bits light by 0.05 LSB each it was 123 ps, both passing. With 0.15 LSB each the carry is about 12 units off the shift, past the 10.5 units that the reverse thresholds hold. The integrator then ran into its floor, lock fell 2.1 us after the first step and the sequencer searched again, so the design holds the review's tolerance of 0.1 LSB a bit but not half as much again.
+Every large step dropped lock through the saturated share of a slip window (loop logic note, Lock detection). The step came 200 edges after lock, 8 edges into a window, so lock fell 1.81 to 1.82 us later in every case. With the step later in a window, that window can fall short of 224 and the drop comes in the next one, at most 447 saturated codes (3.6 us) after the code saturated. A slipping loop saturates before its first slip, so while the code stays saturated the drop comes at most 3.6 us after the first slip at any alignment. The 16 and 20 MHz steps slipped first, 1.2 and 0.9 us after the step, and the 8 and 12 MHz steps had not slipped yet. No case dropped lock through the wrap rule. We give 3.6 us from the first slip as the loss-of-lock detection time for the datasheet, with 0.9 us as the longest that the bench measured.
+
+The handover case's worst error comes from the settling after the 31 to 32 step, where the carry is about 9 fine units larger than the shift. The run boost settles it before the saturated rules end in a loss, and the excursion stays far from a slip (4 ns). The margin was read from the same case run alone (`vvp logic_tb.vvp +group=handover_carry +lower_error=N`, RTL of commit 6175f2f, before the dithered modulator). With bit 5 heavy alone (N = 0) the worst error was 16.6 ps, and with the lower bits light by 0.05 LSB each it was 123 ps, both passing. With 0.15 LSB each the carry is about 12 units off the shift, past the 10.5 units that the reverse thresholds hold. The integrator then ran into its floor, lock fell 2.1 us after the first step and the sequencer searched again, so the design holds the review's tolerance of 0.1 LSB a bit but not half as much again.
 
 ## Run time
 
-The bench ran as one `vvp` process until the cases were split into groups. Both figures below are `time python3 benches/logic.py` on this machine, which other jobs were loading at the same time.
+The bench ran as one `vvp` process until the cases were split into groups. The figures below are wall and CPU time on this machine, which other jobs were loading at the same time.
 
 | Run | Wall time | CPU time | Load average during the run |
 |---|---|---|---|
 | one process, commit 4191cb0 | 16 min 46 s | 13 min 31 s | 1 at the start, 15 to 22 for most of the run |
 | 22 processes, four at a time, commit 6175f2f | 3 min 44 s | 13 min 7 s | about 7 to 9 |
+| 24 processes, four at a time, commit 914b413 | 8 min 51 s | 11 min 23 s | about 11 to 15 |
 
-The longest process in the second run was the ramp group (74 s), followed by handover_carry (67 s) and the search-sweep groups (40 to 58 s each).
+The longest processes are the search-sweep groups, the ramp group and handover_carry. The two groups of large steps run four cases each, every one with a second search.
 
 ## Earlier misses
 

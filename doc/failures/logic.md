@@ -63,3 +63,11 @@ With the run boost, a scratch loop-model case at coarse 31 with the 31 to 32 car
 ## Coarse handover across the carry, attempt 2
 
 With the reverse thresholds and the run boost, the logic bench (`python3 benches/logic.py` on the RTL of commit 6175f2f) printed `failures = 0`. handover_carry stepped 31 to 32 at 185.1 us and 32 to 33 at 483.7 us with no lock drop, no return to the search and no slip, and its worst phase error after lock was 367 ps, during the settling after the first step. The case now also fails when the second handover is a step back, so the pass means two steps up. ramp_2_units held abs(code) <= 1 with a worst error of 4.1 ps after lock.
+
+## Lock held while the loop slipped cycles
+
+Seen in the logic bench with added cases of a DCO step in track (tb/logic_tb.sv, `slip_step_up` and `slip_step_down` groups at tt, RTL of commit 18ee720): steps of +12, +16 and +20 MHz and of -16 MHz slipped two to five div_clk cycles in the 8 us after the step while lock stayed high, and the loop went on in track. The review's copy of the bench had shown the same for 12, 16 and 20 MHz, with lock high for 10 to 29 us.
+
+Cause: the slip window passes one count of synchroniser error, so one slip alone is not a loss, and a loop that slips passes through the centre codes at every slip, which restarts the run of 256 saturated codes. The phase-wrap rule of that commit (a saturated code right after one saturated at the other end) caught the -8, -12 and -20 MHz steps but not the others. Near half a reference period the TDC reads the falling edge of ref_clk, so its code runs back through the thresholds in about 50 ps and a slip shows as a quick pass through the middle codes as often as a direct jump.
+
+Fix: lock_detect also counts the saturated codes in each 256-cycle slip window and loses lock at the 224th (SaturatedShare). The wrap rule stays, since it acts at the first slip when the jump is direct. In the logic bench of commit 914b413 every step of 8 to 20 MHz of either sign dropped lock 1.81 to 1.82 us after the step, before the first slip or 0.54 to 0.91 us after it, and locked again with the step still on (doc/logic_bench.md). A share of 192 dropped lock 1.56 us after the step in the same cases. In the loop model (tests/cases block figures, model) the share lowers the largest step that track follows without a loss from 3.17 to 2.92 MHz at ff, and a share of 192 to 2.67 MHz, against the 2 MHz of the step case. We kept 224 for the wider margin.

@@ -47,3 +47,19 @@ Seen in a standalone model bench at tt on a copy with the fine code bus stuck (c
 Cause: with a quarter of the fine gain the lock point lies outside the fine range, and the transfer for a probe of one TDC step was already below -3 dB at the lowest probe (0.2 MHz). The reader raised for any point outside 0.2 to 40 MHz, which is right for a garbled transfer but stopped the whole bench for a loop that no longer tracks.
 
 Fix: the model's probe sweeps read the transfer with `bandwidth_and_peaking(..., bounded=True)`, which gives the nearest probe frequency, a bound beyond the true bandwidth, and the side it lies on; the bench prints how many fractions did so (bandwidth_outside_probes and the like). The strict reader still raises. In the CI run of commit c617645 the fault's bandwidths read 0.89, 0.95 and 0.83 MHz, and every clean figure printed 0 outside the probes.
+
+## Bandwidth and peaking followed the fraction of the lock point's fine code
+
+Seen in `transfer()` runs at ss (block figures of tests/cases/model_blocks_ss.json, 0.5 ps probe, seeds 1 to 3, 8192 cycles, model) with the plain first-order modulator: 5.38 MHz at fraction 0.055, against the specification's 5 MHz, and at fraction 0.5 a gain of -3.1 to -4.4 dB from 4.5 to 40 MHz that never rolled off, so the reader took the start of a plateau for the bandwidth. Fraction 0 dipped to -7.8 dB near 8 MHz and came back to -1.7 dB at 29 MHz. The rows had probed fractions 0, 0.25, 0.5 and 0.75 only, and the ss bandwidth had read 4.82, 4.54 and 3.26 MHz in successive runs.
+
+Cause: the DCO integrates the fine count, so with the plain modulator the DCO's phase at each reference edge lies on a grid of whole fine units (1.35 ps at tt, 1.51 ps at ss) that turns by the word's fraction every cycle. The track Kp of 192 LSB is 0.047 of a unit, well inside one grid step, so the bang-bang detector's gain is set by how the grid points fall around the TDC's centre threshold, which is a property of the fraction. At half a unit the phase takes two values half a unit apart and the gain is far too high. Near a whole code the grid turns slowly and the loop follows it as a low-frequency sawtooth.
+
+Fix: the modulator rounds the phase up or down at random with the probability of its fraction (a 31-bit LFSR into a rounding sum beside the accumulator, loop logic note, Modulator). The probability that the phase lies above the threshold then rises linearly over one unit whatever the fraction, so the detector's gain is the same at every fraction. The same runs read 1.94, 1.99 and 1.95 MHz at fractions 0, 0.055 and 0.5, each rolling off to below -14 dB at 8.4 MHz. The probes now run on 104 fractions (steps of 0.01 and half and one Kp either side of a whole code), and the bandwidth reader fails a transfer that is not below -10 dB at four times its -3 dB point and above (loop model note, Figures). The track gains were kept, because the model meets the rows with them at every corner. At a whole code the grid does not turn at all, and the peaking there still depends on the DCO's noise (1.81 dB at tt with a white -125 dBc/Hz curve, 0.10 dB with the curve of the last CI run's fit, loop model note).
+
+## Peaking of a probe of one TDC step
+
+Seen in the model bench of the CI run of commit 4cf785c (model on schematic block figures): a probe of one TDC step read 2.37 dB of peaking at ff. It is not a row of the specification. The model runs on the block figures in tests/cases (dithered modulator, 104 fractions) read it at up to 1.90, 2.19 and 2.72 dB at tt, ss and ff.
+
+Cause: in a run of 32 codes of one sign the run boost steps the integrator by 8 LSB at abs(code) = 1 but by 3 LSB at abs(code) = 3, so a slow reference wander of about one TDC step is integrated faster while it is small than while it is large.
+
+Not fixed. A scratch model run at ff (`transfer()` at fractions 0 and 0.05, seeds 1 to 3, model) that gave abs(code) = 3 in a boosted run at least the step of abs(code) = 1 (9 LSB) raised the peaking to 5.1 dB, so the step is not cheap to even out. A boost of four times would follow at most 4 LSB a cycle, short of the 4.1 LSB a cycle of the logic bench's two-unit ramp. The figure is listed in signoff/pending (step_probe_peaking).
