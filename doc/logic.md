@@ -278,4 +278,4 @@ benches/cosim_smoke.sp (`make cosim-smoke`) drives ref_clk and div_clk from puls
 
 The top also checks the R7 latency on every enabled edge with an assertion: the fine count after a rising edge must equal the count rebuilt from the capture register, the integrator, the shift and the modulator's accumulator, LFSR and rounding bit before the edge. A scratch copy of the RTL with one extra register between the capture and the decode (built in build/logic, not kept) made this assertion fire three times in bomrell_ctrl_tb and failed that bench's own R7 and quiet-count checks.
 
-`make rtl-synth` runs `read_slang` and `synth` in yosys with bomrell_ctrl as the top. The run at this commit reported no latch and no warning from the read, and 360 flip-flops among 2866 generic cells before mapping to the kit's cells. The dithered rounding and the wrap rule added 34 flip-flops (the LFSR, the rounding bit and the two saturation flags) and 189 cells to the 326 and 2677 before them. The slip window, the saturated run, the re-arm and the loss flag take as many flip-flops as the 32-cycle saturation history they replace. Much of the growth over the first version is the preset multiplier in band_search. Timing of the half-cycle path is left to the flow script.
+`make rtl-synth` runs `read_slang` and `synth` in yosys with bomrell_ctrl as the top. The run at this commit reported no latch and no warning from the read, and 369 flip-flops among 2929 generic cells before mapping to the kit's cells. The dithered rounding and the two new loss rules added 43 flip-flops (the LFSR, the rounding bit, the two saturation flags and the 9-bit share count) and 252 cells to the 326 and 2677 before them. The slip window, the saturated run, the re-arm and the loss flag take as many flip-flops as the 32-cycle saturation history they replace. Much of the growth over the first version is the preset multiplier in band_search. Timing of the half-cycle path is left to the flow script.
