@@ -32,7 +32,7 @@ READ_PERIODS = 13
 TAIL = 0.5e-9                  # run past the window so that its last edge is read
 BAND = (10e6, 200e6)
 TREND_BOUND_DB = 0.5           # worst spur under a quadratic against a cubic trend
-CARRIER_BOUND_HZ = 20e6        # about two coarse steps from 4.0 GHz
+SEARCH_ROUNDS = 3
 
 SIGNALS = ["v(xtop.t2p)", "v(xtop.t2n)", "v(xtop.t0p)", "v(xtop.t0n)", "v(ser_clk)",
            "v(f16)", "v(div_clk)", "v(xtop.vbp)", "i(vvdd)"]
@@ -101,6 +101,31 @@ def simulate(coarse, stop, name, toggle=True):
             dco_sim.rusage((folder / f"{name}.log").read_text()))
 
 
+# LOCK CODE
+def lock_code(corner_name):
+    """Coarse code nearest 4.0 GHz at fine 16, from DCO runs with the tap loads alone.
+
+    The corner's usual code and the next one give the coarse step, and the search moves by it
+    until it stays put."""
+    def frequency(code):
+        return dco_sim.measure(code, HELD_FINE, name=f"lock_c{code}")["freq"]
+
+    code = dco_sim.LOCK_CODES.get(corner_name, 32)
+    neighbour = code + 1 if code < 63 else code - 1
+    found = {code: frequency(code), neighbour: frequency(neighbour)}
+    step = (found[neighbour] - found[code]) / (neighbour - code)
+    if step <= 0:
+        raise spicerun.SimulationError("the coarse code does not raise the frequency")
+    for _ in range(SEARCH_ROUNDS):
+        nearest = min(found, key=lambda key: abs(found[key] - decks.TARGET_HZ))
+        target = nearest + int(round((decks.TARGET_HZ - found[nearest]) / step))
+        target = min(max(target, 0), 63)
+        if target in found:
+            return nearest, found[nearest], step
+        found[target] = frequency(target)
+    raise spicerun.SimulationError(f"no lock code after {SEARCH_ROUNDS} rounds of the search")
+
+
 # CHECKS
 def settled(waves, bias, start):
     """Bias time constant, swing rise and settling times; raises when the window starts early."""
@@ -165,7 +190,7 @@ def main():
 
     cfg = spicerun.corner()
     vdd = cfg["vdd"]
-    coarse = dco_sim.LOCK_CODES[cfg["name"]]
+    coarse, lock_hz, step = lock_code(cfg["name"])
     start = READ_START
     stop = start + args.periods * PERIOD
     name = "spur_held" if args.held else "spur"
@@ -176,7 +201,8 @@ def main():
         toggle_edges(waves, start, stop, vdd)
     results = read_spur(waves, start, stop, vdd)
     tap, pin = results["tap"], results["pin"]
-    if abs(tap["carrier_hz"] - decks.TARGET_HZ) > CARRIER_BOUND_HZ:
+    # the whole top may sit a little apart from the DCO runs, but not by a coarse step
+    if abs(tap["carrier_hz"] - decks.TARGET_HZ) > step:
         raise spicerun.SimulationError(
             f"the DCO runs at {tap['carrier_hz'] / 1e9:.4f} GHz at coarse {coarse}, fine 16")
 
@@ -185,6 +211,8 @@ def main():
           f"{'held at 0' if args.held else 'toggling'}, window {start * 1e9:g} to "
           f"{stop * 1e9:g} ns, bias pole {tau * 1e9:.2f} ns, swing at 90% at "
           f"{risen * 1e9:.2f} ns and within 2% from {calm * 1e9:.2f} ns")
+    print(f"coarse = {coarse}")
+    print(f"lock_run_ghz = {lock_hz / 1e9:.5f}")
     print(f"dco_ghz = {tap['carrier_hz'] / 1e9:.5f}")
     print(f"drift_khz = {tap['drift_hz'] / 1e3:.2f}")
     print(f"trend_db = {max(tap['trend_db'], pin['trend_db'], key=abs):.3f}")
