@@ -144,7 +144,7 @@ def settled(waves, bias, start):
     return tau, risen, calm
 
 
-def toggle_edges(waves, start, stop, vdd):
+def toggle_edges(waves, start, stop, vdd, periods):
     """Edges of the toggling line inside the window; two a period, each from rail to rail."""
     time, line = waves["time"], waves["v(f16)"]
     inside = (time >= start) & (time < stop)
@@ -153,7 +153,7 @@ def toggle_edges(waves, start, stop, vdd):
         raise spicerun.SimulationError(f"the toggling line swings only {low:.3f} to {high:.3f} V")
     above = line[inside] > vdd / 2
     count = int(np.count_nonzero(above[1:] != above[:-1]))
-    if abs(count - 2 * READ_PERIODS) > 1:
+    if abs(count - 2 * periods) > 1:
         raise spicerun.SimulationError(f"the toggling line changed {count} times in the window")
     return count
 
@@ -198,7 +198,7 @@ def main():
 
     tau, risen, calm = settled(waves, bias, start)
     if not args.held:
-        toggle_edges(waves, start, stop, vdd)
+        toggle_edges(waves, start, stop, vdd, args.periods)
     results = read_spur(waves, start, stop, vdd)
     tap, pin = results["tap"], results["pin"]
     # the whole top may sit a little apart from the DCO runs, but not by a coarse step
