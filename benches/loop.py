@@ -24,7 +24,6 @@ THREADS = int(os.environ.get("BOMRELL_THREADS", 5))  # ngspice runs at once in o
 # FIT
 FIT_TRIES = 4                  # rounds of the lock code search at most
 UNITS = 32
-LOCAL_UNITS = (2, 3)           # loop bench's gain runs, units below and above the preset's whole units
 DIVIDER_RELEASE = 2e-9         # divider fit's reset release
 DIVIDER_READ = 6e-9            # first div_clk edge read for the delay
 DIVIDER_STOP = 30e-9
@@ -206,22 +205,6 @@ def restart_figures(time_axis, clk1g, div, vdd, release=DIVIDER_RELEASE):
     return {"restart_stop_edge": trigger, "restart_lead_s": float(div_edges[0] - clk1g_edges[trigger - 1])}
 
 
-def local_fine_gain(pool, fit):
-    """Fine gain over the units next to the lock point, from two DCO runs on the lock code.
-
-    The ten transistor cycles move the fine count by a few units about the
-    preset, where the gain reads about 11% below the whole bank's average at tt."""
-    below = int(preset_code(fit)) - LOCAL_UNITS[0]
-    above = int(preset_code(fit)) + LOCAL_UNITS[1]
-    jobs = [pool.submit(timed, f"dco c{fit['coarse']} f{count}", dco_sim.measure, fit["coarse"], count)
-            for count in (below, above)]
-    low, high = (job.result()["freq"] for job in jobs)
-    gain = (high - low) / (above - below)
-    if gain <= 0:
-        raise spicerun.SimulationError("the fine code does not raise the frequency next to the lock point")
-    return {"local_hz_per_unit": gain, "local_units": [below, above]}
-
-
 def measure_blocks(pool, lane, model):
     """Block figures at the corner: the DCO and divider fit on the pool, the rest on the lane.
 
@@ -234,8 +217,6 @@ def measure_blocks(pool, lane, model):
     if model:
         lane_jobs["restart_error_ps"] = lane.submit(timed, "divider restart", restart_error_ps)
     fit = fit_dco(pool)
-    if not model:
-        fit.update(local_fine_gain(pool, fit))
     fit.update(divider.result())
     if model:
         lane_jobs["phase_noise"] = pool.submit(timed, "phase noise", phase_noise_curve, fit["coarse"])
@@ -440,8 +421,8 @@ def reread_cycles(fit):
 
 
 def period_slope(fit):
-    """Change of the div_clk period (s) for one fine unit more next to the lock point, from the fit."""
-    return -decks.RATIO * fit["local_hz_per_unit"] / decks.TARGET_HZ ** 2
+    """Change of the div_clk period (s) for one fine unit more, from the fit."""
+    return -decks.RATIO * fit["hz_per_unit"] / decks.TARGET_HZ ** 2
 
 
 def logic_gains():
@@ -491,7 +472,7 @@ def judge_cycles(run, vdd, fit, integrator):
     if window.size < 8:
         raise measure.MeasurementError("too few DCO edges before the first div_clk edge")
     dco_before = (window.size - 1) / (window[-1] - window[0])
-    lock_period = decks.RATIO / (dco_before + fit["local_hz_per_unit"] * (integrator - int(integrator)))
+    lock_period = decks.RATIO / (dco_before + fit["hz_per_unit"] * (integrator - int(integrator)))
 
     # CODES FROM THE ENABLE
     # Comparison 0 is the reference edge at which the enable rises.
@@ -546,19 +527,9 @@ def worst_error(settling_pct, cycles_pct):
     return max(values)
 
 
-def model_parameters(fit, local=False):
-    """Loop model on the fit, with the fine gain next to the lock point where local is set.
-
-    The local gain keeps the fit's frequency at the preset's whole units, from
-    which the ten cycles read the DCO's offset."""
+def model_parameters(fit):
     import loop_model
-    blocks = model_blocks(fit)
-    if local:
-        units = int(preset_code(fit))
-        base = fit["f_zero_hz"] + fit["hz_per_unit"] * units
-        blocks["fine_hz_per_unit"] = fit["local_hz_per_unit"]
-        blocks["f16_hz"] = base + fit["local_hz_per_unit"] * (16 - units)
-    return loop_model.parameters_from_blocks(blocks)
+    return loop_model.parameters_from_blocks(model_blocks(fit))
 
 
 def held(parameters):
@@ -588,7 +559,7 @@ def compare_cycles(fit, integrator, cycles):
     reference = cycles["reference_s"][:errors.size]
     offset_hz = cycles["dco_before_hz"] - (fit["f_zero_hz"] + fit["hz_per_unit"] * int(integrator))
     trajectories = []
-    for parameters in (model_parameters(fit, local=True), held(model_parameters(fit, local=True))):
+    for parameters in (model_parameters(fit), held(model_parameters(fit))):
         logic = loop_model.LoopLogic(parameters, int(round(integrator * 2 ** decks.FRACTION_BITS)),
                                      coarse=fit["coarse"])
         model = loop_model.simulate(parameters, errors.size, logic, error_s=errors[0] * 1e-12,
@@ -681,8 +652,6 @@ def print_fit(fit):
     print(f"fit_divider_delay_ps = {fit['divider_delay_s'] * 1e12:.1f}")
     if "divider_rise_s" in fit:
         print(f"fit_divider_rise_ps = {fit['divider_rise_s'] * 1e12:.1f}")
-    if "local_hz_per_unit" in fit:
-        print(f"fit_local_fine_mhz = {fit['local_hz_per_unit'] / 1e6:.4f}")
     if "restart_lead_s" in fit:
         print(f"fit_restart_stop_edge = {fit['restart_stop_edge']}")
         print(f"fit_restart_lead_ps = {fit['restart_lead_s'] * 1e12:.1f}")

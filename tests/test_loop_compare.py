@@ -10,7 +10,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model"))
 import loop  # noqa: E402
 import loop_model  # noqa: E402
 
-FIT = {"coarse": 36, "f16_hz": 4.0e9 - 0.3 * 0.69e6, "hz_per_unit": 0.69e6, "local_hz_per_unit": 0.69e6, "coarse_step_hz": 10.0e6,
+FIT = {"coarse": 36, "f16_hz": 4.0e9 - 0.3 * 0.69e6, "hz_per_unit": 0.69e6, "coarse_step_hz": 10.0e6,
        "f_zero_hz": 4.0e9 - 16.3 * 0.69e6, "thresholds_ps": [-23.8, -17.8, -10.8, -4.3, 3.2, 10.2, 16.2, 23.3],
        "divider_delay_s": 250e-12, "restart_error_ps": -240.0}
 PRESET_LSB = int(round(loop.preset_code(FIT) * 4096))
@@ -58,9 +58,9 @@ def reference_offsets(size):
     return -fraction * loop.PERIOD * late / (1 + fraction)
 
 
-def model_cycles(offset_hz, kp_scale=1.0, fit=FIT):
+def model_cycles(offset_hz, kp_scale=1.0):
     """The ten cycles as the model gives them, in the form that judge_cycles returns."""
-    parameters = loop.model_parameters(fit, local=True)
+    parameters = loop.model_parameters(FIT)
     parameters = dataclasses.replace(parameters, kp_acquire=int(round(parameters.kp_acquire * kp_scale)))
     logic = loop_model.LoopLogic(parameters, PRESET_LSB, coarse=FIT["coarse"])
     size = loop.CYCLES + 1
@@ -92,18 +92,3 @@ def test_ten_cycles_with_the_dco_offset_misread_differ():
     cycles = model_cycles(0.2e6)
     cycles["dco_before_hz"] += 1.0e6
     assert loop.compare_cycles(FIT, loop.preset_code(FIT), cycles) > 20.0
-
-
-def test_ten_cycles_compared_on_the_gain_next_to_the_lock_point():
-    weaker = dict(FIT, local_hz_per_unit=0.55e6)
-    cycles = model_cycles(0.2e6, fit=weaker)
-    assert loop.compare_cycles(weaker, loop.preset_code(weaker), cycles) == pytest.approx(0.0, abs=1e-6)
-    assert loop.compare_cycles(FIT, loop.preset_code(FIT), cycles) > 10.0
-
-
-def test_local_gain_keeps_the_frequency_at_the_whole_units():
-    weaker = dict(FIT, local_hz_per_unit=0.55e6)
-    units = int(loop.preset_code(FIT))
-    dco = loop_model.Dco(loop.model_parameters(weaker, local=True))
-    assert dco.frequency(FIT["coarse"], units) == pytest.approx(FIT["f_zero_hz"] + units * FIT["hz_per_unit"])
-    assert dco.frequency(FIT["coarse"], units + 1) - dco.frequency(FIT["coarse"], units) == pytest.approx(0.55e6)

@@ -13,7 +13,7 @@ import spicerun  # noqa: E402
 
 PERIOD = loop.PERIOD
 VDD = 1.2
-FIT = {"hz_per_unit": 0.69e6, "local_hz_per_unit": 0.69e6, "f_zero_hz": 4.0e9 - 16.5 * 0.69e6,
+FIT = {"hz_per_unit": 0.69e6, "f_zero_hz": 4.0e9 - 16.5 * 0.69e6,
        "thresholds_ps": [-23.8, -17.8, -10.8, -4.3, 3.2, 10.2, 16.2, 23.3]}
 PRESET = 16.5
 SLOPE = loop.period_slope(FIT)
