@@ -32,7 +32,7 @@ Seen in the first loop bench run at tt after the sequencer landed (schematic, `p
 
 Cause: the sequencer now passes through a bias wait and a restart state, and the settling run's logic was still built with four restart cycles. In manual mode with one bias-wait cycle and one restart cycle, div_rst falls on the fifth rising reference edge after the release of rst_n and the loop enable rises on the seventh (Icarus run of the wrapper), so the first div_clk edge came after the probe had ended.
 
-Fix: both runs build the logic with one bias-wait and one restart cycle. The transistor runs reach the restart on six reference edges 2 ns apart, after which the edges are 8 ns apart, so the first div_clk edge comes near 19 ns and the probe runs 25 ns. The logic only counts those edges, and the bias has settled by then (five time constants are under 10 ns at ss). The settling run reads the loop enable from the logic (dstate) rather than counting edges.
+Fix: both runs build the logic with one bias-wait and one restart cycle. The transistor runs reach the restart on six reference edges 2 ns apart, after which the edges are 8 ns apart, so the first div_clk edge comes near 19 ns and the probe ran 25 ns. The probe has since gone, and the reference edge at the enable is placed within the ten-cycle run itself (doc/loop.md). The logic only counts those edges, and the bias has settled by then (five time constants are under 10 ns at ss). The settling run reads the loop enable from the logic (dstate) rather than counting edges.
 
 ## Settling run 50% away from the model and 3 ps from its start
 
@@ -48,7 +48,7 @@ Seen in the same run: the settling run took 2252 s of ngspice time (37.5 minutes
 
 Cause: not confirmed. The short cuts, made before the TDC's lines were skewed for the rising tap edge, had their activity within 1 ns of each edge. The skewed lines now return between comparisons through their narrow devices, which is where the extra points fall.
 
-Fix: not made yet. The loop bench takes about 42 minutes of wall time at one corner.
+Fix: the cost per cycle is unchanged, and the run is shorter instead. It lasts 144 comparisons after the enable rather than 200, of which the first 100 (five time constants of a 1 MHz loop) are compared with the model and the rest show a hold of at least 32 comparisons (doc/loop.md).
 
 ## Settling run drifts off lock in track
 
@@ -85,3 +85,27 @@ The edges were then measured (10-90%, schematic). In the CI run of commit c61764
 Fix (model_agreement attempt 2): the TSPC /8's buffer tapers up, 0.5/1, 1/2 and 2/4 um before a 3/6 um output, so that div_clk rises in 29 ps at tt and 22 ps at ff into the TDC stop, 5 fF of wire and the logic's inv_1 (a scratch divider deck with those loads, the chain driven as in the divider fit; 49 and 37 ps before). The divider fit now carries the same loads and prints the edge as fit_divider_rise_ps, which read 28.9, 38.8 and 21.9 ps at tt, ss and ff in the CI run of commit 4cf785c. Rerun of the ten cycles (`python3 benches/loop.py --bench loop --cycles-only --threads 4`, standalone, schematic): model_error_cycles_pct 13.16 at tt, 17.17 at ss and 12.99 at ff, against 16.26, 19.52 and 25.82. At ss div_clk now rises in 38.8 ps (fit_divider_rise_ps), and two of its ten codes differ from the bench's, at 0.08 ps from threshold 4 and 0.21 ps from threshold 6. Of the 20 codes at tt and ff (read again from their folders), 18 are those that the TDC bench's thresholds give for the same phase error, and the other two came at 0.03 ps from threshold 3 (tt) and 0.07 ps from threshold 5 (ff), well inside the bench's 0.5 ps brackets.
 
 The clean-clone CI run of commit 4cf785c gave the same cycle figures (13.16, 17.17 and 12.99%, with 5.33, 2.68 and 3.80% against the settling runs), so model_agreement is met at every corner.
+
+## Agreement figure blind to a wrong proportional gain
+
+Seen when the agreement routine was run on the model against itself from the ten cycles' start at tt (design review of the logic and model step, item M2, model): with Kp at 0.7 times the logic's the figure read 13.3%, at 1.5 times 19.9%, and with no loop at all 55 to 60%, so a proportional gain off by 40% passed the 20% row.
+
+Cause: compare() divided by the model's peak, which was the 20 ps phase step put on the reference, while the loop corrects only about 10 ps of it within ten cycles. The correction check took its expected size from the fine counts that the logic drove, so it checked the DCO's fine gain but not Kp.
+
+Fix: compare() now divides by the loop's own correction, the model's trajectory less the same model run with the filter held at zero gain. The ten cycles get a frequency step instead of the phase step, the reference running 3 MHz in 4.0 GHz fast from the middle of the first period, and their correction is set against Kp times the code plus the integrator's steps through the fitted fine gain. In the model at tt, Kp at 0.7 and 1.4 times the logic's then reads 21 to 50% over 50 fractions of the lock point and three dither seeds, and a held loop 100%. The ss and ff block figures of tests/cases give 18 to 50% and 27 to 43%. The tests are tests/test_model_agreement.py and tests/test_loop_compare.py.
+
+## Code sign judged against zero
+
+Seen by reading judge_cycles() against the TDC fit of the CI run of commit 4cf785c: the ten cycles judged each code's sign against a phase error of zero, wherever the error was larger than 6 ps. Threshold 3, the lock point, sat at -6.29 ps at ss, so a correct code of +1 at -6.1 ps would have been a sign fault, and a code of -1 anywhere between threshold 3 and zero would have passed.
+
+Cause: the check assumed a TDC centred on zero.
+
+Fix: the sign is judged against threshold 3 of the corner's TDC fit, wherever the error lies more than 1 ps from it. After the divider's taper, every code of the ten cycles that differed from the TDC bench's thresholds came within 0.21 ps of a threshold. tests/test_loop_judge.py covers both sides of threshold 3 and the guard.
+
+## Model against the ten transistor cycles at tt: 25.2%
+
+Seen in the first loop bench run at tt with the frequency step and the normalisation by the loop's correction (`signoff sim signoff/bomrell.toml loop --corner tt`, commit ddf184e, drawn dco_core extracted and the other blocks schematic): model_error_cycles_pct read 25.19 against the limit of 20. The transistor errors after the enable were -5.2, -2.6, 3.0, 9.5, 14.3, 18.9, 23.5, 27.2, 30.7, 33.4 and 36.8 ps, and the model from the same start gave 33.7 ps at the last cycle, against 46.0 ps for the held loop. The codes were the same except one at 25.2 ps in the model, below threshold 7 (26.25 ps). The correction ratio read 0.695.
+
+Cause: the transistor DCO is still settling during the run. Read over 2 ns windows, it ran 0.90 MHz above the fit at its start count at 8 ns, 0.31 MHz at 12 ns and 0.22 to 0.19 MHz from 30 to 42 ns, and at fine 16 it fell from 0.72 to 0.68 MHz above 4.0 GHz between 52 and 73 ns, about -4 kHz a ns. Each code change itself settles within 1 ns, at 0.53 to 0.59 MHz a unit against the fit's 0.555. The model holds the offset read before the enable for the whole run, so the transistor loop falls behind it by about 3 ps over the ten cycles, and the lock period that the correction check reads before the enable is too short by the same drift. The same model with a drift of -20 to -35 kHz a cycle added (simulate's drift_hz, read on the run's data) gives 8.5 and 6.3%. Its source is not confirmed. The open item dco_bank_recovery records a slow recovery of the banks after a mid-rail start, but here the code pins start at their preset levels.
+
+Fix, attempt 1: the ten cycles took their fine gain from two DCO runs next to the lock point (units 13 and 18 on code 36) instead of the whole bank. The gain read 0.5554 MHz a unit, the same as the bank's average, and the figure stayed at 25.19% (the same run judged again), so the bench went back to the bank's average. Not fixed yet. A start of the ten cycles after the DCO has settled would cost about 13 CPU s a ns of wait on every corner.
