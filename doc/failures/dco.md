@@ -99,3 +99,28 @@ Seen in the start-up bench's long runs (`python3 benches/startup.py --kick mode3
 Cause: with the code pins at mid-rail in the operating point, every bank driver sits halfway and the switch nodes start near ground. The swing builds up within about 2 ns, before the open bits' nodes have reached vt, and the switch junctions pump them below ground. An open bit pulls its nodes back only through its driver's PMOS from vt and its bias resistors (the same weak pull as in the entry on the coarse bank nodes at ff above). The swing grows as the nodes recover.
 
 Fix: open. The open bits need a stronger pull to vt. The start-up bench reads its figure at 12 to 16 ns, where the swing moves by under 2% inside the window, and the figure moved by only 0.6 dB over the tt run (doc/startup.md). The row dco_bank_recovery stays in signoff/pending.
+
+## Planted circuit faults that no run reached
+
+Seen when the models configuration moved to the drawn dco_core: both circuit faults in tests/faults patched analog/dco_core.sp, while every bench of that configuration simulates the core that signoff extracts (capacitance only) from build/gds/dco_core.gds. The cells netlist that signoff hands the model bench holds the extracted subcircuit (cells.spice of the model run below), so neither patch changed a deck. The fault fine_bus_stuck (row bandwidth) would have left its row passing and failed the fault check. The coupling-wire patch belonged to no [[fault]] entry, and the start-up bench had not seen it on the schematic core either (-65.62 dB against -65.18 dB at tt, doc/startup.md).
+
+Cause: a patch of a drawn cell's schematic reaches only its LVS, because the benches simulate the layout.
+
+Fix: the circuit faults now patch analog/dco.sp, the parent that every bench includes from the tree.
+- fine_bus_stuck ties fine code lines 8 to 31 to vss on the Xcore line. The model bench at tt on a patched copy (`BOMRELL_THREADS=2 signoff sim signoff/bomrell.toml model --corner tt --out build/faults/model_tt` inside the copy, after `make layout`) read a fine gain of 0.164 MHz a unit, bandwidth_mhz 0.793 and peaking 5.18 dB, in 42 CPU minutes. It was not run at ss or ff.
+- coarse_bank_wrong_drain types d1n for d2n on the Xcoarse line, so core 2's coarse bank hangs across corner 2, whose two legs swing together in the wanted mode. It replaces the coupling-wire patch, which was deleted.
+
+The start-up bench on a copy with coarse_bank_wrong_drain (`BOMRELL_THREADS=1 signoff sim signoff/bomrell.toml startup --corner C --out build/faults/startup_C`, extracted dco_core, other cells schematic) caught it at every corner:
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| other_mode_db (dB, at most -30) | -21.23 | -24.21 | -18.94 |
+| mode 4 after the mode 2 kick (dB) | -21.45 | -24.43 | -19.41 |
+| in-phase amplitude (V) | 0.72 | 0.70 | 0.83 |
+| settle_ns | 2.67 | 3.70 | 2.41 |
+| CPU (min) | 5.5 | 5.2 | 4.6 |
+
+We tried three other slips in analog/dco.sp first, with kicked runs of the start-up bench's deck (`python3 benches/startup.py --kick K` from a patched tree, with the header and cells of a bench run) and one whole bench run.
+- Core 0's gate pins exchanged on the Xcore line (t0p and t0n) read -6.47 dB after every kick in the whole bench at tt. At ss the in-phase swing after the mode 2 kick grew slowly (0.011 V at 2 ns, 0.30 V at 12 ns) and still moved by more than 2% in the read window, so the bench stopped with an error, which is no catch.
+- Corner 1's gate coil ends exchanged (g1p and t0n) read -64.10 dB after the mode 3 kick at tt. Both legs of a corner swing together in the wanted mode, so it moves nothing there.
+- Corner 1's drain coil on d3n in place of d0n read -4.0 dB after the mode 2 kick at ss, but that kick no longer favoured mode 2 (-5.3 dB), so the bench stopped with an error.
