@@ -100,6 +100,16 @@ Cause: with the code pins at mid-rail in the operating point, every bank driver 
 
 Fix: open. The open bits need a stronger pull to vt. The start-up bench reads its figure at 12 to 16 ns, where the swing moves by under 2% inside the window, and the figure moved by only 0.6 dB over the tt run (doc/startup.md). The row dco_bank_recovery stays in signoff/pending.
 
+## Band low and fine span under two steps on the extracted core
+
+Seen in the tuning bench at tt on the C-extracted dco_core (`signoff sim signoff/bomrell.toml tuning --corner tt --out build/extract/tuning_tt`, drawing of commit f570ca7, 19.64 µm drain MIM, 1.875 µm fine MIM). Every code ran 1.6 to 2.3% below the schematic: coarse 1, fine 0 at 3.633 GHz against 3.690 and coarse 62, fine 32 at 4.203 GHz against 4.300. The fine unit fell to 0.0568 coarse steps against 0.0680, so the fine step was 0.558 MHz and the span 1.787 coarse steps. The bench needs each frequency inside the fine range of two neighbouring codes, so with a span under two steps the band broke into one overlap at each code, and it read range_low 3.994 GHz and range_high 4.002 GHz. A second run at ss on the same drawing was stopped after coarse 16; it read coarse 0, fine 0 at 3.477 GHz against 3.527 on the schematic.
+
+Cause: two separate effects of the wiring.
+- The band. The extraction adds about 26 fF to vss on each drain node (10 fF estimated), 12 to 16 fF on each gate node (5 fF estimated) and 11.4 fF between dp and dn of each core. Compared code by code with the schematic run at tt, the extracted core sits 7.7 coarse LSB lower at codes 0 to 8, the same shift at each code, so it acts as a fixed capacitance of about 38 fF a core (bit 0 is 4.98 fF a core on the bank bench).
+- The fine unit. Each switch node picks up about 2 fF of wiring, 1.3 fF of it to the other switch node of the same unit (the B strap runs on Metal5 0.3 µm from A's bottom plate). With the switch open this capacitance keeps more of the MIM in the tank, so the unit moved 0.835 of its schematic step. The coarse bits are not drawn and kept their steps (9.97 MHz at the tt lock code against 9.99).
+
+Fix: the drain MIM went from 19.64 to 18.98 µm (38 fF less a core), and the fine MIM pair from 1.875 to 1.99 µm, which gives a 1.34 fF step with the drawn switch nodes by the series model of the unit. Both were changed in the schematic and the drawing. DRC and LVS pass on the new drawing, and the tuning bench was run again at tt, ss and ff (doc/dco.md).
+
 ## Planted circuit faults that no run reached
 
 Seen when the models configuration moved to the drawn dco_core: both circuit faults in tests/faults patched analog/dco_core.sp, while every bench of that configuration simulates the core that signoff extracts (capacitance only) from build/gds/dco_core.gds. The cells netlist that signoff hands the model bench holds the extracted subcircuit (cells.spice of the model run below), so neither patch changed a deck. The fault fine_bus_stuck (row bandwidth) would have left its row passing and failed the fault check. The coupling-wire patch belonged to no [[fault]] entry, and the start-up bench had not seen it on the schematic core either (-65.62 dB against -65.18 dB at tt, doc/startup.md).
