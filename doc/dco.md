@@ -27,13 +27,13 @@ Each tap carries the gate sinusoid at the DC level of vt (0.56 V at tt) and is l
 | pair devices | 24u/0.13u ng=8, eight in all | gm 10 mS at 1.5 mA, gm·Rp = 4.5 against 2 |
 | drain coupling wire | rppd 30u/0.3u, about 5 Ω | optimum mode-rejection resistor for the 0.35 and 0.1 nH coil parts at 4 GHz |
 | gate coupling wire | rppd 10u/0.4u, about 17 Ω | the drain value scaled by Lg/Ld |
-| fixed drain MIM | 19.64 µm square a core | coarse 32, fine 16 at 3.96 GHz (tt), which centres the band between ss and ff |
+| fixed drain MIM | 18.98 µm square a core | coarse 32, fine 16 at 3.96 GHz (tt) with the extracted wiring, which centres the band between ss and ff (19.64 µm on the schematic with estimated wires) |
 | fixed gate MIM | 6.33 µm square a core | second resonance near 3f at mid band |
 | supply source | 1808u/0.5u ng=452 | 226 bias units, 11.3 mA at tt, set by the stress at the top of the band at ff |
 | tap decoupling | four 50 µm squares, 15 pF | |
-| fine unit | 1.875 µm MIM pair, 1.5u switch, rppd 0.5u/95u | 1.34 fF differential, 0.68 MHz at 4 GHz (tt) |
+| fine unit | 1.99 µm MIM pair, 1.5u switch, rppd 0.5u/95u | 1.34 fF differential with the drawn switch nodes, 0.68 MHz at 4 GHz (tt) (1.875 µm before the extraction) |
 | coarse bank | see below | binary, 4.92 fF a core for bit 0 |
-| wire loads | 10 fF a drain node, 5 fF a gate node, 30 fF on vt, 20 fF on vg | estimate |
+| wire loads | extracted inside dco_core, 30 fF on vt and 20 fF on vg outside it | the vt and vg figures are estimates |
 
 Every coarse bit is split evenly over the four cores and has one pair of drivers for all four. The MIM sides were solved on the bank alone so that bit b steps exactly 2^b times bit 0, with bit 0 made 1% heavy to keep the carries slightly negative at tt. The bias resistors shrink with the bit so that an open bit b > 0 loses 2^(b-1) times as much as bit 0. A major carry then leaves the tank's loss, the swing and the frequency's share of the swing unchanged. The switches are 0.4 µm wide per fF of MIM in 2 µm fingers.
 
@@ -72,7 +72,7 @@ The ff column comes from a run of 14 ns read over its last 3 ns, with the first 
 
 ## Results
 
-All figures come from schematic runs. The tuning rows were read with `signoff sim -j 2 signoff/bomrell.toml tuning --corner tt,ss --out build/signoff-bias` (16 ns runs) and, for ff, the same command with 14 ns runs. The bench runs benches/tuning.py at each corner (20 or 21 DCO transients at 50 steps a cycle). It measures the bit weights, one fine unit in each core, the lock code's fine range and step, and the codes at both ends of the bank. A cubic of 1/f² against the code's position, fitted to these runs, fills in the other codes (rms error 19 to 28 ppm of the frequency).
+All figures in this section come from schematic runs with the 19.64 µm drain MIM, the 1.875 µm fine MIM and the estimated wire loads, before the core was drawn. The figures of the extracted core follow in the next section. The tuning rows were read with `signoff sim -j 2 signoff/bomrell.toml tuning --corner tt,ss --out build/signoff-bias` (16 ns runs) and, for ff, the same command with 14 ns runs. The bench runs benches/tuning.py at each corner (20 or 21 DCO transients at 50 steps a cycle). It measures the bit weights, one fine unit in each core, the lock code's fine range and step, and the codes at both ends of the bank. A cubic of 1/f² against the code's position, fitted to these runs, fills in the other codes (rms error 19 to 28 ppm of the frequency).
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
@@ -109,6 +109,43 @@ doc/tuning.png is drawn by `python3 benches/plot_tuning.py FOLDER...`, given the
 | carry errors, bits 1 to 5 (LSB) | -0.015 to -0.029 | -0.028 to -0.086 | -0.018 to +0.040 |
 
 Two dco_sim runs at ff (coarse 31 and 32, fine 16, 8 ns) stepped 11.13 MHz, where the bench's model gives 9.97 MHz, so the carry at 4.14 GHz is 0.12 LSB larger in the DCO than on the bank alone. The tap swing moved by only 0.4% across it (it moved 2.6% before the bias resistors were scaled). The fine span of 2.12 steps at ff just covers such a carry. The bench's model assumes binary bits, so a carry error of this size would not show in the band edges.
+
+## Extracted core
+
+Every bench that lists dco_core in signoff/bomrell.toml (tuning, model, loop, divider, startup, spur) now simulates the core as Magic extracts it from the drawing, with capacitance only (doc/dco_core_layout.md). The other cells stay schematic. The extraction carries the wiring that the schematic approximated with 10 fF on each drain node and 5 fF on each gate node, so those estimates were removed from analog/dco.sp.
+
+The first tuning run on the extracted core missed range_low, range_high and fine_span at tt (`signoff sim signoff/bomrell.toml tuning --corner tt --out build/extract/tuning_tt`, 19.64 µm drain MIM, 1.875 µm fine MIM). Every code ran 7.7 coarse LSB low, with coarse 1, fine 0 at 3.633 GHz and coarse 62, fine 32 at 4.203 GHz. The fine unit fell to 0.558 MHz, so the span was 1.787 coarse steps and the band broke at every code. The coarse step (9.97 MHz), the stress (1.379 V) and the current (11.29 mA) hardly moved. The causes and the two resizes are in doc/failures/dco.md. We cut the drain MIM to 18.98 µm and grew the fine MIM pair to 1.99 µm in the schematic and the drawing, and the bench then met every row at the three corners.
+
+The extracted columns below come from `signoff sim signoff/bomrell.toml tuning --corner C --out build/extract/tuning_C_final` on commit df4fbc6, one corner at a time. The six rows of the schematic columns come from the CI run of commit 4cf785c, and the current, lock code and tap swing from the schematic runs of the Results section.
+
+| Figure | tt schematic | tt extracted | ss schematic | ss extracted | ff schematic | ff extracted | Limit |
+|---|---|---|---|---|---|---|---|
+| dco_low_ghz | 3.690 | 3.686 | 3.535 | 3.536 | 3.868 | 3.858 | at most 3.90 |
+| dco_high_ghz | 4.300 | 4.291 | 4.133 | 4.131 | 4.495 | 4.478 | at least 4.10 |
+| fine_step_mhz | 0.673 | 0.659 | 0.757 | 0.739 | 0.590 | 0.581 | at most 0.8 |
+| fine_span_steps | 2.147 | 2.120 | 2.295 | 2.249 | 2.118 | 2.154 | at least 2 |
+| coarse_step_mhz | 9.99 | 9.92 | 10.53 | 10.45 | 8.69 | 8.56 | 8 to 12 |
+| dco_stress_v | 1.403 | 1.413 | 1.301 | 1.325 | 1.494 | 1.500 | at most 1.6 |
+| dco_current_ma | 11.30 | 11.29 | 10.77 | 10.77 | 11.96 | 11.95 | |
+| coarse_lock_code | 36 | 36 | 51 | 51 | 16 | 17 | |
+| tap swing at the lock code (V) | 0.702 | 0.725 | 0.674 | 0.697 | 0.720 | 0.755 | |
+| bench CPU time (min) | 15.8 | 28.3 | | 28.2 | | 31.5 | |
+
+The band's ends are back within 17 MHz of the schematic's, and the smallest margins are still the top of the band at ss (31 MHz), the coarse step at ff (0.56 MHz) and the stress at ff (0.10 V). The fine unit came back to 0.0675 coarse steps at tt against 0.0680 on the schematic. The tap swing is 3 to 5% higher than on the schematic at the same current, which raised the stress by up to 0.024 V. The bench takes almost twice the CPU time of the schematic runs, because the extracted core holds about 1,500 wiring capacitors and simulates each pair device as eight separate fingers.
+
+The model bench fits its own DCO at the lock code. One run at tt on the extracted core (`BOMRELL_THREADS=2 signoff sim signoff/bomrell.toml model --corner tt --out build/extract/model_tt`, commit 9e07285) met all four of its rows:
+
+| Figure | tt extracted | tt schematic | Limit |
+|---|---|---|---|
+| fit_fine_mhz | 0.6570 | 0.6707 | |
+| fit_f16_ghz | 3.9966 | | |
+| fit_coarse_step_mhz | 9.916 | | |
+| jitter (ps rms) | 0.640 | 0.70 | at most 1.5 (stretch 1.3) |
+| bandwidth (MHz) | 1.683 | 1.78 | 1 to 5 |
+| peaking (dB) | 0.624 | 0.65 | at most 1.5 |
+| lock time (µs) | 80.6 | 80.6 | at most 100 |
+
+The schematic column is the CI run of commit 4cf785c, made before the dithered modulator, so the loop figures differ for that reason too. The run took 33.8 CPU minutes, 15.4 of them in the phase-noise runs. The model and loop benches were not run at ss or ff on the extracted core.
 
 ## Open points
 
