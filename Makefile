@@ -30,14 +30,13 @@ unit: deps
 
 test: unit rtl-test cosim layout signoff
 
-# Every configuration runs at once, the first at normal priority and the rest
-# at nice 10, so that the loop bench's long chain keeps its cores. Each run's
-# output goes to build/signoff-NAME.log and is printed when all have ended.
+# Every configuration runs at once, so that the drawn core's short run fits
+# beside the long loop benches. Each run's output goes to
+# build/signoff-NAME.log and is printed when all have ended.
 signoff: deps cosim layout
-	@mkdir -p build; pids=""; first=1; for config in $(CONFIGS); do \
+	@mkdir -p build; pids=""; for config in $(CONFIGS); do \
 	  name=$$(basename $$config .toml); \
-	  if [ $$first = 1 ]; then priority=""; first=0; else priority="nice -n 10"; fi; \
-	  $$priority signoff run $$config > build/signoff-$$name.log 2>&1 & pids="$$pids $$!:$$name"; \
+	  signoff run $$config > build/signoff-$$name.log 2>&1 & pids="$$pids $$!:$$name"; \
 	done; status=0; for entry in $$pids; do \
 	  wait $${entry%%:*} || status=1; \
 	done; for entry in $$pids; do \
