@@ -326,7 +326,8 @@ held is below, with the repair made.
        searched from the usual one in one round of four runs; runs that
        nothing waits for at a lower priority; the logic bench in four Icarus
        processes; the TDC and restart benches sharing their nominal runs; the
-       loop model on four worker processes. CI went from 85 to 64.5 minutes
+       loop model on four worker processes (the shared runs were later
+       removed, item M3). CI went from 85 to 64.5 minutes
        on 8 cores and was 69.8 minutes in the last run, on a more loaded
        machine. The aim is out of reach with the rows as they stand, because
        the settling run with the transistor TDC takes 37.5 minutes after the
@@ -341,3 +342,95 @@ held is below, with the repair made.
        109 ohm; the buffer bench is driven by the running DCO and takes the
        corner's temperature. The restart deck still uses the 0.3 V drive.
      - divider_margin at every corner; the outbuf bench at 125 C and -40 C.
+
+Review of the logic and model step
+----------------------------------
+
+The logic, the loop model, the phase-noise bench and the TDC, bias, DCO,
+loop and model benches were read as a designer would read them, and the
+project's own model functions were run on block figures from the notes. Each
+fault that held is below, with the repair made.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - M1
+     - The track Kp was below the first-order modulator's granularity, so the
+       DCO's phase sat on a whole-unit grid that turned with the fraction of
+       the lock point's code, and the bang-bang gain followed it: 5.38 MHz at
+       fraction 0.055 and a plateau at 0.5 (ss, model).
+     - serious
+     - The modulator rounds the phase up or down at random with the
+       probability of its fraction, from a seeded 31-bit LFSR beside the
+       accumulator, in the RTL and bit for bit in the model. The rows are
+       judged as the worst over 104 fractions (steps of 0.01, and a half and
+       a whole track Kp either side of a whole code), and the bandwidth
+       reader fails a transfer that is not below -10 dB at four times its
+       -3 dB point. At a whole code only the DCO's noise moves the phase off
+       the grid, so the peaking there depends on the noise (open item
+       ``peaking_whole_code``).
+     - ``tests/test_model_rtl.py`` (RTL against model with the dither, a wrap,
+       the saturated share and a slip), ``tests/test_model_batch.py``, the
+       roll-off and plateau tests in ``tests/test_model_loop.py``,
+       ``tb/sigma_delta_tb.sv``; the model bench at tt, ss and ff.
+   * - M2
+     - The agreement figure was read against the injected 20 ps step, of
+       which the loop corrects about half in ten cycles, so Kp off by 0.6 or
+       1.5 still read under 20%; the correction check took its size from the
+       fine counts the logic drove, so it checked the fine gain but not Kp.
+     - serious
+     - compare() divides by the loop's own correction, the model's
+       trajectory less the same run with the filter held. The ten cycles
+       take a 3 MHz frequency step of the reference, and their correction is
+       judged against Kp times the code plus the integrator's steps through
+       the fitted fine gain. The sign of each code is judged against
+       threshold 3 of the corner's TDC, not against zero.
+     - ``tests/test_model_agreement.py`` and ``tests/test_loop_compare.py``
+       (Kp x0.7 and x1.4 read over 20%, a held loop 100%, a doubled
+       trajectory over 50%), ``tests/test_loop_judge.py``; the loop bench at
+       tt, ss and ff. The ten cycles read over 20% at tt and ss, because the
+       transistor DCO still drifts after its start (open row
+       ``model_agreement``, attempt 1).
+   * - M3
+     - Runs were shared between benches through a cache in build/, and every
+       ngspice run stopped at 3600 s of wall time, so a busier machine failed
+       the settling run for time, not for its design.
+     - serious
+     - The cache and the seconds limits are removed. Every bench runs its own
+       simulations, and the TDC and restart benches are plain decks again.
+       signoff's minutes per bench are the only watchdog.
+     - The CI run, with each bench's CPU minutes from its own runs in the CPU
+       budget note.
+   * - M4
+     - With the oscillator rows, the corrector and no cache the CI run would
+       pass the 120-minute landing limit.
+     - serious
+     - The TDC deck runs at about 0.6 of its CPU time (an operating-point
+       guess, no falling edge before the read and a shorter coarse pass,
+       every figure within 0.16 ps but three within 0.54 ps). The settling
+       run stops 144 comparisons after the enable instead of 210 and is
+       compared over 100, five time constants of a 1 MHz loop. The ten
+       transistor cycles are placed in lock within one run, without the
+       probe run. The two signoff configurations run side by side. Each new
+       bench's CPU minutes a corner were measured before it joined (start-up
+       5.5, spread 0.8 to 1.7 a sample, spur 28 to 31). The extracted core
+       about doubles every DCO run (tuning 28 to 31 CPU minutes a corner
+       against 16), so the cuts do not bring the run under the aim.
+     - The clean-clone CI run's wall time and the CPU budget note; the open
+       row ``ci_time``.
+   * - M5
+     - DCO steps of 12, 16 and 20 MHz in track slipped cycles while lock
+       stayed high for 10 to 29 us.
+     - moderate
+     - In track, lock drops on 224 saturated codes within one 256-cycle slip
+       window, or on a direct jump from one saturated code to the other.
+     - The logic bench's cases of DCO steps of plus and minus 8, 12, 16 and
+       20 MHz in track (lock low at most 0.91 us after the first slip, then
+       relock), ``tb/lock_detect_tb.sv``, ``tests/test_model_rtl.py``, and
+       loss_detect_us printed by the logic bench.

@@ -151,4 +151,4 @@ The schematic column is the CI run of commit 4cf785c, made before the dithered m
 
 - Phase noise pays for the cut from 14 mA to 11.3 mA (tap swing 0.702 V at the settled bias against 0.874 V at 14.6 mA, tt). The loop's jitter estimate must use the DCO at 226 units and the settled bias.
 - The bench's frequencies read about 0.12% low at 50 steps a cycle (doc/cpu_budget.md).
-- Start-up into the in-phase mode was checked by the correlation of taps 0 and 2 (above 0.99) in every tuning run, but not from a start that favours another mode.
+- Start-up into the in-phase mode is checked by the correlation of taps 0 and 2 (above 0.99) in every tuning run, and from kicks that favour each other mode by the start-up bench (doc/startup.md).

@@ -23,10 +23,10 @@ Three Metal4 rings around the square carry vss, vt and vdd, and Metal3 rails fro
 | Item | PCell and size | Place |
 |---|---|---|
 | pair XMip, XMin | nmos 24u/0.13u, ng=8 | inner corner |
-| XCD, XCG | cmim 19.64 µm, 6.33 µm | inner corner |
+| XCD, XCG | cmim 18.98 µm, 6.33 µm | inner corner |
 | drain wire XRDi | rppd 40.5u/0.5u | gap before core i, 78.5 to 119 µm from the outer edge |
 | gate wire XRGi | rppd 11.5u/0.5u | gap before core i, 58.5 to 70 µm from the outer edge |
-| fine MIM pair | cmim 1.875 µm | under the dp and dn columns |
+| fine MIM pair | cmim 1.99 µm | under the dp and dn columns |
 | fine switch | nmos 1.5u | inner end of the row |
 | bias resistors | rppd 0.5u/95u | along the row |
 | inverters | nmos 0.5u, pmos 0.75u (vdd), pmos 0.5u (vt) | outer end of the row |
@@ -69,10 +69,10 @@ The removed wire-load estimates were 10 fF to ground on each drain node and 5 fF
 | gip | 16.3 | 20.0 | 5 |
 | gin | 12.1 | 17.9 | 5 |
 
-The "all wiring" column adds the couplings to other nets, mainly 11.4 fF between dp and dn of a core, 5.4 fF across each drain wire and 1.9 fF between gp and gn. Over the 16 nodes the load to vss is 320 fF against the 120 fF estimated. The extra drain load will lower the band, and the gate load will move the second resonance. No DCO bench has run on the extracted core yet, so the tuning and loop figures still come from the schematic with the estimates.
+The "all wiring" column adds the couplings to other nets, mainly 11.4 fF between dp and dn of a core, 5.4 fF across each drain wire and 1.9 fF between gp and gn. Over the 16 nodes the load to vss is 320 fF against the 120 fF estimated. The extra drain load lowered the band by about 7.7 coarse steps and the switch nodes' wiring took a sixth of the fine step, so the drain MIM went from 19.64 to 18.98 µm and the fine MIM pair from 1.875 to 1.99 µm (doc/dco.md, doc/failures/dco.md).
 
 ## Wire-load estimates kept for the schematic
 
-The 16 estimates moved unchanged from analog/dco_core.sp into analog/dco_core_wires.sp, which analog/dco.sp instantiates beside Xcore. The cell is listed in spicerun's CELLS, in the [[cell]] list of signoff/bomrell.toml and in every bench that lists dco_core. Once the extracted core is simulated, dco.sp drops that instance.
+Every bench of both configurations now simulates the C-extracted core, so the 16 estimates were dropped from the design.
 
 `signoff sim -j 1 signoff/bomrell.toml tuning --corner tt --out build/layout/tuning` on the schematic with the moved estimates (and the coupling wires still at 30u/0.3u and 10u/0.4u) gave the figures of the README exactly: 3.690 GHz low, 4.300 GHz high, fine step 0.673 MHz, fine span 2.147 coarse steps, coarse step 9.99 MHz and stress 1.403 V. The bench took 15.8 CPU minutes. The wider coupling wires came after this run and no tuning run has been made with them.

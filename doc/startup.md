@@ -64,6 +64,8 @@ The code pins' mid-rail start leaves the open coarse bits' switch nodes near gro
 
 The residue in the other modes grows a little faster than the in-phase amplitude, so the figure rose by 0.6 dB at tt and 0.8 dB at ff over these runs. That leaves over 30 dB to the limit, so the bench reads its figure at 12 to 16 ns, where the swing moves by under 2% inside the window, instead of waiting for the banks. The recovery itself stays an open item of the DCO (doc/failures/dco.md).
 
-## Coupling-wire fault
+## Circuit fault
 
-tests/faults/coupling_wire_open.patch leaves the far end of XRD1 on a net of its own, so corner 1's two drain legs are no longer tied. The start-up bench does not see it. On the schematic core at tt (`signoff sim ... --schematic` on a copy of the tree with the patch applied) it read -65.62 dB, against -65.18 dB without the patch. The wanted mode carries no current in the wires, and the other three drain wires and four gate wires still damp modes 2 to 4. A draft of the bench (schematic core at tt, with the coupling wires as sized before the layout was drawn, 16 ns at 40 steps a cycle) read the figure within 1 dB of the intact DCO with XRD1 or XRG1 open, for the kicks it was run with. Only with all eight wires open did the mode 2 kick start mode 2, which then held 44 dB above the in-phase mode, so the bench does see the loss of the mode rejection as a whole. A single open wire therefore needs a bench under mismatch, where the wires set how closely the cores' phases follow each other. The models configuration also simulates dco_core from its drawing, which this schematic patch does not reach.
+The start-up row guards against a coarse bank wired to the wrong corner. tests/faults/coarse_bank_wrong_drain.patch types d1n where d2n belongs on the Xcoarse line of analog/dco.sp, so core 2's coarse bank sits across corner 2, whose two legs swing together in the wanted mode, and core 2 tunes apart from the other three. On a patched copy the bench read -21.23, -24.21 and -18.94 dB at tt, ss and ff against the limit of -30 dB (doc/failures/dco.md).
+
+An open coupling wire was tried first and is not caught by this bench. With XRD1 open the schematic core read -65.62 dB at tt against -65.18 dB intact, because the wanted mode carries no current in the wires and the other seven wires still damp modes 2 to 4. Only with all eight wires open did mode 2 win (44 dB above the in-phase mode). That patch edited analog/dco_core.sp, which the runs of the drawn core no longer read, so it was dropped.

@@ -78,7 +78,7 @@ Seen in the timed runs of the tdc bench (schematic): 12 minutes at tt, 8 at ss a
 
 Cause: each comparison costs 4 to 7 s of CPU with trtol at 1, and the sweep spent most of its comparisons between thresholds, where no output changes.
 
-Fix: the deck now finds each threshold by bisection, after a coarse pass of 15 comparisons 8 ps apart, down to a bracket of 0.5 ps, the resolution of the old sweep. It takes 41 to 49 comparisons.
+Fix: the deck finds each threshold by bisection down to a bracket of 0.5 ps, the resolution of the old sweep. Its coarse pass was first 15 comparisons 8 ps apart (41 to 49 comparisons in all). It now starts at zero error and steps 8 ps each way only until every output has turned, and each comparison starts from an operating-point guess, which gives 36 to 43 comparisons and about 0.6 of the CPU time (doc/tdc.md).
 
 ## Outputs read before the last flops had decided
 
