@@ -5,33 +5,34 @@ script, benches/loop.py. Both take their cells from signoff's netlist at the
 corner and run the logic as RTL in d_cosim. The `model` bench measures the
 blocks that the loop model needs and runs the model. The `loop` bench measures
 what the comparison with the model needs, then runs a settling run with a
-behavioural DCO and divider around the transistor TDC and ten reference cycles
-with every analog block on transistors. A closed loop with every block on
-transistors for the whole acquisition would take several hours a corner.
+behavioural DCO and divider around the transistor TDC, and ten reference
+cycles with every analog block on transistors. A closed loop with every block
+on transistors for the whole acquisition would take several hours a corner.
 
 ## Block figures
 
-Both benches measure the blocks at the corner. Up to five ngspice runs go at
-once (`--threads`, or BOMRELL_THREADS), four on the DCO and divider fit and one
-on the other decks. The DCO, divider, TDC and restart runs are shared: when the
-model and loop benches (or the tuning bench) ask for the same deck on the same
-cells in one build, it runs once and the others copy its folder
-(doc/cpu_budget.md).
+Both benches measure the blocks at the corner. Up to `--threads` ngspice runs
+(or BOMRELL_THREADS) go at once, all but one on the DCO and divider fit and one
+on the other decks. Every bench runs its own decks, and no run is shared
+between benches.
 
 | Run | Result | Bench |
 |---|---|---|
-| DCO at fine 16 (with the tank's stress nodes), 0 and 32 on the corner's usual lock code, and at fine 16 on the next code, side by side; again on a code moved by the measured coarse step until fine 16 is within half a step of 4.0 GHz (at most four rounds) | lock coarse code, frequency at fine 16, fine gain (f32 - f0)/32, coarse step | both |
-| divider chain (CML /2, TSPC /2, TSPC /8, loaded by the TDC) from a 4.0 GHz drive | divider delay and count | both |
+| DCO at fine 16 (with the tank's stress nodes), 0 and 32 on the corner's usual lock code, and at fine 16 on the next code, side by side. Again on a code moved by the measured coarse step until fine 16 is within half a step of 4.0 GHz (at most four rounds). | lock coarse code, frequency at fine 16, fine gain (f32 - f0)/32, coarse step | both |
+| divider chain (CML /2, TSPC /2, TSPC /8, loaded by the TDC) from a 4.0 GHz drive, reset released at 2 ns | divider delay and count, the restart figures below | both |
 | benches/tdc.sp at the corner | the eight TDC thresholds | both |
 | benches/restart.sp at the corner | the first div_clk edge after the restart | model |
 | phase_noise.measure() | DCO phase noise | model |
 
 The DCO runs come from benches/dco_sim.py. A project deck is run with the
 corner's header and netlist in place of its own model and cell lines. The
-divider fit reads the chain's first three div_clk edges after its reset. The
-loop bench leaves out the restart deck and the phase noise, which only the
-model's lock and jitter figures need, and the model's default restart error
-stands in for its trajectories, which start after the restart.
+divider delay is read on the first div_clk edges after 6 ns. The restart
+figures are the clk1g edge, counted from the release, that comes one 1 GHz
+period ahead of the first div_clk edge, and the delay from that edge to the
+div_clk edge (fit_restart_stop_edge, fit_restart_lead_ps). The loop bench
+leaves out the restart deck and the phase noise, which only the model's lock
+and jitter figures need, and the model's default restart error stands in for
+its trajectories, which start after the restart.
 
 ## Model bench
 
@@ -49,26 +50,31 @@ into div_clk edges, delayed by the fitted divider delay. Each clock reaches the
 transistor TDC through one inv_2 with 3 fF of wire and the logic through an
 inverter of its own, and the TDC outputs carry the capture flops' load, as in
 the TDC's threshold deck. The thresholds that the model takes from that deck
-then hold in the settling run too. A first run with two inverters (inv_2 and
-inv_4) ahead of the TDC settled about 5 ps away from the threshold deck's lock
-point.
+then hold in the settling run too.
 
 The logic leaves reset in manual mode with the fitted coarse code, the
 integrator preset on the fitted lock point, one bias-wait cycle and one
-restart cycle. The DCO runs 1.0 MHz slow against
-that point, and the start phase is chosen so that div_clk is about 40 ps late
-when the loop enable rises. The run goes on for 200 comparisons after the
-enable. Comparison 0 is the reference edge at which the enable rises, whose
-code is the first to move the filter. Per comparison the bench reads the phase
-error at the TDC pins, the code and the integrator.
+restart cycle. The DCO runs 1.0 MHz slow against that point, which is the
+frequency step that the loop answers, and the start phase is chosen so that
+div_clk is about 40 ps late when the loop enable rises. Comparison 0 is the
+reference edge at which the enable rises, whose code is the first to move the
+filter. Per comparison the bench reads the phase error at the TDC pins, the
+code and the integrator.
 
-The run must reach abs(code) <= 1 and hold it to its end, for 64 comparisons
-at least. settle_cycles is the first comparison of that stretch, counted from
-the enable.
+The run lasts 144 comparisons after the enable. The first 100 of them are
+compared with the model. That is five time constants of a loop with a 1 MHz
+bandwidth, the lowest that the specification allows, so the window covers
+five time constants at every corner that meets the bandwidth row. The model
+bench read 1.73 to 3.26 MHz (6 to 12 cycles a time constant) in the CI run of
+commit 4cf785c. The rest of the run shows the hold. It must reach
+abs(code) <= 1 and hold it to its end, for at least 32 comparisons, which is
+the count of quiet codes that the logic itself takes before it enters track.
+settle_cycles is the first comparison of that stretch, counted from the
+enable, so it must not exceed 112. The run used to last 200 comparisons with
+a hold of 64.
 
 The run is made at ngspice's default reltol of 1e-3, the TDC bench's own
-setting, with a largest step of 50 ps, the TDC bench's limit (see
-doc/cpu_budget.md).
+setting, with a largest step of 50 ps, the TDC bench's limit.
 
 ## Ten cycles on transistors
 
@@ -77,41 +83,67 @@ DCO, the divider chain, the TDC and the output buffer into the serializer pin
 load), and the logic drives the codes through kit buffers. The logic starts
 from the fitted coarse code and preset, and the code pins are held at the
 preset through the operating point. Until the divider restart the logic only
-counts reference edges, so the first six come 2 ns apart and the rest 8 ns
-apart. div_rst then falls on the fifth edge after the release of rst_n (11 ns),
-and the first div_clk edge comes near 19 ns, when the bias has settled. A probe
-run of 25 ns finds that edge, and the reference edges of the second run are
-placed on it, so the start in lock holds by construction. From comparison 4 on
-the reference edges come 20 ps early, which makes div_clk 20 ps late.
+counts reference edges, so the first six come 2 ns apart from a PWL source.
+div_rst is released on the sixth of them (11 ns), the first div_clk edge
+comes about 8 ns later, and the loop enable rises on the reference edge after
+that one.
+
+The reference edge at the first div_clk edge is placed within the same run,
+so that the loop starts in lock without a probe run. The run stops after
+div_rst's release on the clk1g edge named by the divider fit, one 1 GHz
+period ahead of the first div_clk edge. The control block then reads that
+edge and the reference buffers' delay on the sixth PWL edge, sets the origin
+of a second reference source (a sine through tanh, with the PWL edges' slope
+at mid-swing) to the edge plus fit_restart_lead_ps less the buffers' delay,
+and resumes. Comparison 0 is the next edge, at which the loop enable rises.
+From the middle of its period the placed reference runs fast by 3 MHz in
+4.0 GHz (0.075%), so the loop sees the DCO step 3 MHz slow. The step is a
+frequency step because a phase step of 20 ps left a correction of about 10 ps
+after ten cycles, too little to show a proportional gain off by 40%
+(doc/failures/loop.md).
 
 The run checks:
 
-- that every div_clk period holds exactly 32 DCO cycles (a missing edge counts
-  as a wrong count);
-- that every code has the sign of the measured phase error wherever that error
-  is larger than 6 ps;
-- that the phase error before the step is within 16 ps;
-- the size of the correction. Each div_clk period runs on the fine count set at
-  the reference edge that opened it. The change of the periods after the step
-  against their mean before it is set against the change that the fine counts
-  give through the fitted fine gain (32 times the gain over 4.0 GHz squared, in
-  s a unit). The ratio must lie strictly between 0.5 and 1.5, and the phase
-  error must shrink after the step. In lock the fine count moves by Kp times
-  the code plus the modulator's dither, so the fine count carries the expected
-  correction with its dither.
+- that every div_clk period from the first after the restart holds exactly
+  32 DCO cycles (a missing edge counts as a wrong count);
+- that every code from the enable on has the sign of the phase error against
+  threshold 3 of the TDC fit (the lock point), wherever the error lies more
+  than 1 ps from it;
+- that the phase error is within 16 ps at the placed edge and at comparison 0,
+  which guards the placement;
+- the size of the correction. Period k of div_clk after the enable runs on
+  the P+I word set at reference edge k from code k-1. The sum of the periods
+  from period 1 on, less the lock point's period, is set against Kp times each
+  code plus the integrator's steps (Ki times the codes before), through the
+  fitted fine gain (32 times the gain over 4.0 GHz squared, in s a unit).
+  Kp and Ki are the acquire gains, 1152 and 16 LSB of 2^-12 unit,
+  which the loop model mirrors from rtl/. The lock point's period comes from
+  the DCO's frequency over the 4 ns before the first div_clk edge, when the
+  fine register holds the preset's whole units, plus the preset's fraction
+  through the fitted gain. The ratio must lie strictly between 0.5 and 1.5. The
+  modulator's dither cancels in the sum to within one unit.
 
 ## Comparison with the model
 
 The model's agreement routine (model/agreement.py) gives the largest
 difference between the model's phase error and the measured one, in percent
-of the model's peak. The model starts from each run's own state:
+of the loop's own correction. The correction is the model's trajectory less
+the same model run with both filter paths held at zero gain. The model starts
+from each run's own state:
 
 - settling run: from the preset, the measured phase error at comparison 0 and
-  the 1.0 MHz offset, in acquire, over 200 comparisons;
-- ten cycles: from the preset and the first measured error, with the DCO
-  offset read from the periods before the step, and the same 20 ps step.
+  the 1.0 MHz offset, in acquire, over the first 100 comparisons;
+- ten cycles: from the preset and the measured error at comparison 0, with the
+  DCO's offset read before the enable (cycle_dco_before_ghz against the fit
+  at the preset's whole units) and the reference edges as measured at the TDC pin.
 
-loop.model_error_pct is the worse of the two.
+loop.model_error_pct is the worse of the two. The held run drifts without
+limit after a frequency step, so the settling comparison reads small once its
+window is long. The ten cycles are the sensitive one. With the block figures
+of tests/cases/model_blocks_tt.json (model), proportional gains of 0.7 and 1.4
+times the logic's read 21 to 50% against the logic's own gain, over 50
+fractions of the lock point from 0 to 0.98 and three dither seeds. The ss
+file gives 18 to 50% and the ff file 27 to 43%.
 
 ## Figures
 
@@ -121,8 +153,9 @@ loop.model_error_pct is the worse of the two.
 | loop.power_mw | the IP's own supply over the ten cycles: bias, DCO, dividers, TDC and output buffer into the pin load |
 | loop.model_error_pct | the worse of model_error_settling_pct and model_error_cycles_pct |
 | loop.settle_cycles | comparisons from the enable to the settled stretch (-1 if not settled) |
-| loop.correction_ratio | measured over expected change of the div_clk period after the step |
-| loop.fit_* | the fitted coarse code, frequency at fine 16, fine gain, coarse step and divider delay |
+| loop.correction_ratio | measured over expected change of the div_clk periods in the ten cycles |
+| loop.cycle_dco_before_ghz | the DCO before the enable in the ten cycles |
+| loop.fit_* | the fitted coarse code, frequency at fine 16, fine gain, coarse step, divider delay and restart figures |
 | loop.cpu_minutes | CPU time of the bench's ngspice runs |
 
 ## Running it
@@ -131,34 +164,60 @@ loop.model_error_pct is the worse of the two.
 plots the settling run to build/. Every simulation prints a line on stderr when
 it starts and ends, with the minutes since the start. `make plots` writes
 doc/lock_transient.png from that run. `--reread` judges again the data that a
-run left in its folder, and `--fit FILE --settle-only` repeats the settling
-run on an earlier fit, for example with other `--settle-options`.
+run left in its folder, and `--fit FILE --settle-only` or `--cycles-only`
+repeats one of the two runs on an earlier fit.
 
 ## Results
 
-From the `signoff run` of a clean-clone `.ci/run` on commit 4cf785c
-(schematic).
+Each column is one `signoff sim signoff/bomrell.toml loop --corner CORNER` run
+with BOMRELL_THREADS=3 (2 at ff), on the drawn dco_core extracted and the
+other blocks on schematic. The three runs started on different commits, because
+the DCO and the logic moved while they ran. tt ran on ddf184e, before the
+fine-bank MIM pair of dco_core was grown to 1.99 um, and ss and ff on aa785e5
+and e2bc87b, after it. The bench's own code was the same in all three.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| fit: coarse code, fine unit (MHz), coarse step (MHz) | 36, 0.6707, 9.994 | 51, 0.7550, 10.530 | 16, 0.5752, 8.690 |
-| fit: divider delay (ps), div_clk rise 10-90% (ps) | 47.4, 28.9 | 53.5, 38.8 | 122.8, 21.9 |
-| TDC thresholds, threshold 3 (ps) | -1.11 | -6.29 | 0.78 |
-| settling run: error at the enable (ps), settle_cycles | 34.0, 84 | 57.1, 42 | 43.7, 87 |
-| ten cycles: errors after the step (ps) | 17.9 to 8.1 | 23.4 to 13.3 | 11.4 to -5.7 |
-| correction_ratio | 0.878 | 0.934 | 0.924 |
+| fit: coarse code, fine unit (MHz), coarse step (MHz) | 36, 0.5554, 9.946 | 52, 0.7407, 11.150 | 17, 0.5761, 8.557 |
+| fit: divider delay (ps), div_clk rise (ps) | 47.4, 28.9 | 53.5, 38.8 | 122.8, 21.9 |
+| fit: restart stop edge, restart lead (ps) | 6, 1360.5 | 6, 1505.2 | 6, 1262.1 |
+| TDC threshold 3 (ps) | -1.13 | -6.25 | 0.75 |
+| settling run: error at the enable (ps), settle_cycles | 39.97, 90 | 22.09, 85 | 43.91, 85 |
+| ten cycles: errors from the enable (ps) | -5.2 to 36.8 | -5.2 to 37.9 | -5.4 to 23.3 |
+| ten cycles: codes | -1 -1 1 3 5 5 7 9 9 9 | 1 1 3 3 5 5 7 7 9 9 | -3 -1 1 1 3 5 5 7 7 7 |
+| cycle_dco_before_ghz | 4.000292 | 4.000003 | 4.000790 |
+| correction_ratio | 0.695 | 0.784 | 0.840 |
 | count, sign, start and correction faults | 0 | 0 | 0 |
 | lock_faults | 0 | 0 | 0 |
-| power_mw | 24.15 | 21.16 | 27.40 |
-| model_error_settling_pct, model_error_cycles_pct | 5.33, 13.16 | 2.68, 17.17 | 3.80, 12.99 |
-| model_error_pct (limit 20) | 13.16 | 17.17 | 12.99 |
-| CPU minutes of the bench | 83.1 | 72.9 | 88.9 |
+| power_mw | 24.14 | 21.16 | 27.39 |
+| model_error_settling_pct, model_error_cycles_pct | 0.79, 25.19 | 1.12, 22.70 | 0.65, 14.54 |
+| model_error_pct (limit 20) | 25.19 | 22.70 | 14.54 |
+| CPU minutes of the bench | 70.6 | 68.0 | 81.5 |
 
-Before the divider's output buffer was tapered (run of commit c617645), the
-ten cycles gave 16.26%, 19.52% and 25.82%, because div_clk reached the TDC with
-a slower edge than in the TDC bench and the transistor TDC read 3 to 7 ps low
-against the thresholds that the model takes (doc/failures/loop.md).
+Read again from the runs' data, the placed reference edge came 4.67, 5.28
+and 3.83 ps after the first div_clk edge at tt, ss and ff, inside the 16 ps
+bound, so the restart lead in the loop is about 4 to 5 ps shorter than in the
+divider fit.
 
-doc/lock_transient.png shows the settling run at tt of that CI run, drawn by
-`python3 benches/plot_loop.py --corner tt --data .../loop/tt/settle/settle.dat
---out doc/lock_transient.png`.
+The ten cycles miss the agreement row at tt and ss and meet it at ff. The
+transistor DCO still drifts down by about 4 kHz a ns during the run, which the
+model does not follow (doc/failures/loop.md), so model_agreement stays an open
+item.
+
+The CI run of commit 4cf785c, on the schematic dco_core with its wire-load
+estimates, the plain first-order modulator and the old bench (200 comparisons,
+a probe run and a 20 ps phase step judged against the step's peak), read
+settle_cycles 84, 42 and 87, model_error_settling_pct 5.33, 2.68 and 3.80,
+model_error_cycles_pct 13.16, 17.17 and 12.99, correction_ratio 0.878, 0.934
+and 0.924, a power of 24.15 mW at tt and 83.1, 72.9 and 88.9 CPU minutes. The
+DCO, the modulator and the figures' definitions have changed since, so only the
+power compares like for like, and it moved by 0.01 mW at tt. settle_cycles
+moved by 6, 43 and -2 comparisons with the new DCO and modulator. The settling run is the same deck stopped earlier, so its trajectory up
+to comparison 144 is what the 200-comparison run would give, and settle_cycles
+can only change through the DCO and the logic. At tt the settling run took
+2344 s of ngspice time for 69,033 accepted points (about 460 a comparison) on a
+machine with a load of 10 to 15, and the ten cycles 2319 s.
+
+doc/lock_transient.png shows the settling run at tt of the CI run of commit
+4cf785c (200 comparisons), drawn by `python3 benches/plot_loop.py --corner tt
+--data .../loop/tt/settle/settle.dat --out doc/lock_transient.png`.
