@@ -143,7 +143,7 @@ removed.
 | `loop_model.trajectory(parameters, cycles, integrator, error_ps=0, offset_hz=0, step_hz=0, step_cycle=None, track=True, coarse=None)` | integrator in LSB, start error, DCO offset, optional step from a cycle | error_ps, code, count and integrator per cycle |
 | `loop_model.transfer_grid(parameters, fractions, amplitude_ps, frequencies, seeds)` and `loop_model.jitter_grid(parameters, fractions, seeds)` | probe amplitude, fractions, frequencies and noise seeds (None for none) | complex gains by fraction, seed and frequency, and the jitter (s) by fraction and seed |
 | `loop_model.LoopLogic(parameters, integrator, coarse=None, track=False, lock=False, dither_seed=None)` and `loop_model.simulate(parameters, cycles, logic, error_s=0, offset_hz=0, step_hz=0, step_cycle=None, reference_s=None, noise_s=None, samples=1)` | the same at a lower level, with a reference phase per cycle | x (s) per edge, code, count, integrator, coarse, frequency, track, lock and loss cycles |
-| `agreement.compare(model, measured)` | two trajectories of equal length | largest difference in percent of the model's peak |
+| `agreement.compare(model, measured, held)` | three trajectories of equal length, the third the model with the filter held | largest difference in percent of the loop's own correction, the largest of model less held |
 | `jitter.integrated_jitter(time, error, f_low=10e3, f_high=100e6)` | uniformly sampled time error (s) | rms jitter (s) |
 
 The divider's delay is a constant shift of div_clk, which the loop removes, so it enters only through the restart error that the restart bench measures. The command line prints every figure as `name = value`, and `--set NAME=VALUE` overrides an integer loop parameter.
