@@ -18,8 +18,9 @@ KICK_AMPS = 1e-3
 TAPS = ("t0p", "t0n", "t2p", "t2n")
 SOLVER = "sparse"
 
-# usual lock codes (coarse nearest 4.0 GHz at fine 16, tuning bench), where searches start
-LOCK_CODES = {"tt": 36, "ss": 51, "ff": 16}
+# usual lock codes (coarse nearest 4.0 GHz at fine 16 in the loop fit, extracted core), where
+# searches start; a stale code costs the fit a second round of four DCO runs
+LOCK_CODES = {"tt": 36, "ss": 52, "ff": 17}
 
 # SETTLING
 # The start-up kicks vbp through the supply source's Cgd until the swing has built up, so the read

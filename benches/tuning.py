@@ -4,6 +4,7 @@
 import json
 import os
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -19,6 +20,7 @@ WINDOW_NS = dco_sim.WINDOW_NS
 FINE_MID = 16
 CODES = 64
 UNITS = 32
+THREADS = int(os.environ.get("BOMRELL_THREADS", 4))  # DCO runs at once
 
 
 # FREQUENCY MODEL
@@ -203,29 +205,42 @@ def settling(results):
     }
 
 
+def run_all(pool, results, requests):
+    """Runs the (coarse, fine, stress) requests that results does not hold yet, side by side."""
+    wanted = {}
+    for coarse, fine, stress in requests:
+        key = (coarse, fine)
+        if key in results and (not stress or "stress" in results[key]):
+            continue
+        wanted[key] = wanted.get(key, False) or stress
+    jobs = [pool.submit(run, results, coarse, fine, stress) for (coarse, fine), stress in wanted.items()]
+    for job in jobs:
+        job.result()
+
+
 def points(results):
     return [(c, f, r["freq"]) for (c, f), r in sorted(results.items())]
 
 
 def main():
     with spicerun.lowered():
-        return measure_all()
+        with ThreadPoolExecutor(THREADS, initializer=spicerun.same_priority()) as pool:
+            return measure_all(pool)
 
 
-def measure_all():
+def measure_all(pool):
     results = {}
 
     # BIT WEIGHTS
-    run(results, 0, 0, stress=True)
-    for bit in range(6):
-        run(results, 1 << bit, 0)
+    run_all(pool, results, [(0, 0, True)] + [(1 << bit, 0, False) for bit in range(6)]
+            + [(0, UNITS, False)])
 
     # FINE UNITS, ONE A CORE
     # fine 16 to 20 switch units 16 to 19, which sit in cores 0 to 3; the first lock code comes
     # from a model with equal units
-    run(results, 0, UNITS)
     model = fit_model(points(results))
     code = lock_code(lambda c, f: model_frequency(model, c, f))
+    run_all(pool, results, [(code, FINE_MID + n, n == 0) for n in range(5)])
     shares = unit_shares([run(results, code, FINE_MID + n, stress=(n == 0)) for n in range(5)])
     model = fit_model(points(results), shares)
     code = lock_code(lambda c, f: model_frequency(model, c, f))
@@ -233,6 +248,8 @@ def measure_all():
         raise spicerun.SimulationError("lock code at the top of the bank")
 
     # LOCK CODE
+    run_all(pool, results, [(code, FINE_MID + n, n == 0) for n in range(5)]
+            + [(code, 0, False), (code, UNITS, False), (code + 1, FINE_MID, False)])
     fine_freqs = [run(results, code, FINE_MID + n, stress=(n == 0)) for n in range(5)]
     fine_step = largest_step(fine_freqs)
     shares = unit_shares(fine_freqs)
@@ -241,7 +258,10 @@ def measure_all():
     coarse_step = run(results, code + 1, FINE_MID) - run(results, code, FINE_MID)
 
     # BAND EDGES
-    for edge in (1, CODES - 2, CODES - 1):
+    edges = (1, CODES - 2, CODES - 1)
+    run_all(pool, results, [(edge, 0, False) for edge in edges]
+            + [(edge, UNITS, edge == CODES - 1) for edge in edges])
+    for edge in edges:
         run(results, edge, 0)
         run(results, edge, UNITS, stress=(edge == CODES - 1))
     model = fit_model(points(results), shares)
