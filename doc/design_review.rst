@@ -417,7 +417,9 @@ fault that held is below, with the repair made.
        run stops 144 comparisons after the enable instead of 210 and is
        compared over 100, five time constants of a 1 MHz loop. The ten
        transistor cycles are placed in lock within one run, without the
-       probe run. The two signoff configurations run side by side. Each new
+       probe run. The two signoff configurations run side by side, the lock
+       searches start from the extracted core's codes, and the tuning bench
+       runs its independent DCO runs four at a time. Each new
        bench's CPU minutes a corner were measured before it joined (start-up
        5.5, spread 0.8 to 1.7 a sample, spur 28 to 31). The extracted core
        about doubles every DCO run (tuning 28 to 31 CPU minutes a corner
