@@ -74,11 +74,11 @@ the same bench measured at that corner.
 | logic_bench (failures) | 0 | 0 | | | RTL with real-number models, logic (doc/logic_bench.md) |
 | logic_reset (unknown outputs) | 0 | 0 | | | RTL, logic |
 
-- The model bench at ss stopped in the CI run, because the phase-noise run's
-  frequency drifted -371 kHz over its kicks, just past the bench's bound
-  (doc/failures/model.md). The model's figures at ss on the typed block
-  figures of tests/cases read 1.82 to 2.06 MHz, 1.12 dB and 0.74 ps
-  (doc/model.md).
+- The model bench at ss stops, because the phase-noise run's frequency
+  drifts -371 kHz over its kicks on the extracted core, just past the bench's
+  bound (doc/failures/model.md, open rows pn_drift and the four model rows).
+  The model's figures at ss on the typed schematic block figures of
+  tests/cases read 1.82 to 2.06 MHz, 1.12 dB and 0.74 ps (doc/model.md).
 - model_agreement misses at ss. The transistor DCO still drifts down by a few
   kHz a nanosecond during the ten cycles, which the model does not follow
   (doc/failures/loop.md, open row model_agreement).

@@ -63,3 +63,11 @@ Seen in the model bench of the CI run of commit 4cf785c (model on schematic bloc
 Cause: in a run of 32 codes of one sign the run boost steps the integrator by 8 LSB at abs(code) = 1 but by 3 LSB at abs(code) = 3, so a slow reference wander of about one TDC step is integrated faster while it is small than while it is large.
 
 Not fixed. A scratch model run at ff (`transfer()` at fractions 0 and 0.05, seeds 1 to 3, model) that gave abs(code) = 3 in a boosted run at least the step of abs(code) = 1 (9 LSB) raised the peaking to 5.1 dB, so the step is not cheap to even out. A boost of four times would follow at most 4 LSB a cycle, short of the 4.1 LSB a cycle of the logic bench's two-unit ramp. The figure is listed in signoff/pending (step_probe_peaking).
+
+## Model bench stopped at ss by the phase-noise drift check on the extracted core
+
+Seen in the clean-clone CI run of commit 767040d (model bench at ss, drawn dco_core extracted): the phase-noise run at coarse 52 drifted -371 kHz over its kicks, past the bound of about 363 kHz for their 21.8 ns, and the bench stopped, so jitter, bandwidth, peaking and lock time have no figure at ss. tt and ff passed. Before the first kick (6 to 30 ns) the taps of that run fell by about 5 kHz a ns at ss, which accounts for about a third of the drift read over the kicks.
+
+Cause (not confirmed): the banks' slow recovery after the start (open item dco_bank_recovery), which the extracted core's wiring on the switch nodes makes slower.
+
+Attempt 1: standalone runs of `phase_noise.measure` on the CI run's extracted netlists with the kicks at 60 ns (and 90 ns at ss, not finished) passed the check at every corner, +139, -263 and -192 kHz at ss, tt and ff. But their totals at 1 MHz read -123.3, -118.7 and -116.0 dBc/Hz, 3 to 11 dB above the estimates of the 30 ns runs, and the cause was not found, so the start stays at 30 ns and the rows stay open at ss (signoff/pending, pn_drift). The fix is in the DCO: a stronger pull of the open bank nodes to vt, so that the oscillator settles before the kicks.
