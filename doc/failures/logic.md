@@ -71,3 +71,11 @@ Seen in the logic bench with added cases of a DCO step in track (tb/logic_tb.sv,
 Cause: the slip window passes one count of synchroniser error, so one slip alone is not a loss, and a loop that slips passes through the centre codes at every slip, which restarts the run of 256 saturated codes. The phase-wrap rule of that commit (a saturated code right after one saturated at the other end) caught the -8, -12 and -20 MHz steps but not the others. Near half a reference period the TDC reads the falling edge of ref_clk, so its code runs back through the thresholds in about 50 ps and a slip shows as a quick pass through the middle codes as often as a direct jump.
 
 Fix: lock_detect also counts the saturated codes in each 256-cycle slip window and loses lock at the 224th (SaturatedShare). The wrap rule stays, since it acts at the first slip when the jump is direct. In the logic bench of commit 914b413 every step of 8 to 20 MHz of either sign dropped lock 1.81 to 1.82 us after the step, before the first slip or 0.54 to 0.91 us after it, and locked again with the step still on (doc/logic_bench.md). A share of 192 dropped lock 1.56 us after the step in the same cases. In the loop model (tests/cases block figures, model) the share lowers the largest step that track follows without a loss from 3.17 to 2.92 MHz at ff, and a share of 192 to 2.67 MHz, against the 2 MHz of the step case. We kept 224 for the wider margin.
+
+## Logic fault's patch left behind by the new loss rules
+
+Seen with `patch --dry-run -p1` on tests/faults/logic_loss_in_acquire.patch before the last CI run: its hunk in rtl/lock_detect.sv failed, so signoff could not have planted the fault.
+
+Cause: the saturated-share and wrap rules changed the loss_event line that the patch edits, and the patch was not made again with the RTL.
+
+Fix: the patch is made again from the present RTL, with the same slip (loss rules armed in acquisition, in lock_detect and in the sequencer).
