@@ -8,12 +8,18 @@
 * leaves the tank loss unchanged; unequal loss moved the amplitude, and with it the frequency, by 0.2 LSB
 * switches 0.4 um per fF of MIM in 2 um fingers
 * one pair of drivers a bit serves all four cores
+* an open bit's bias node D_s is pulled to vt by the PMOS and by an NMOS on the code pin, a fifth of
+* the bit's switch width: the PMOS alone (0.5 um, |Vgs| = vt) left D_s of bits 4 and 5 tens of mV
+* above vt 60 ns after start-up at ss, a time constant of 50 to 90 ns that moved the frequency
+* about 4 kHz a ns (DCO design failures, open bank nodes); a closed bit's D_s is pulled to vss by an NMOS of a
+* twentieth of the switch width
 
 * BIT 0
 XMD0gn D0_g c0 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 XMD0gp D0_g c0 vdd vdd sg13_lv_pmos w=0.75u l=0.13u ng=1
 XMD0sn D0_s D0_g vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 XMD0sp D0_s D0_g vt vt sg13_lv_pmos w=0.5u l=0.13u ng=1
+XMD0st D0_s c0 vt vss sg13_lv_nmos w=1u l=0.13u ng=1
 XCD0C0a d0p D0C0_a cap_cmim w=3.160u l=3.160u
 XCD0C0b d0n D0C0_b cap_cmim w=3.160u l=3.160u
 XMD0C0 D0C0_a D0_g D0C0_b vss sg13_lv_nmos w=6u l=0.13u ng=3
@@ -40,6 +46,7 @@ XMD1gn D1_g c1 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 XMD1gp D1_g c1 vdd vdd sg13_lv_pmos w=0.75u l=0.13u ng=1
 XMD1sn D1_s D1_g vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 XMD1sp D1_s D1_g vt vt sg13_lv_pmos w=0.5u l=0.13u ng=1
+XMD1st D1_s c1 vt vss sg13_lv_nmos w=2.5u l=0.13u ng=1
 XCD1C0a d0p D1C0_a cap_cmim w=4.295u l=4.295u
 XCD1C0b d0n D1C0_b cap_cmim w=4.295u l=4.295u
 XMD1C0 D1C0_a D1_g D1C0_b vss sg13_lv_nmos w=12u l=0.13u ng=6
@@ -64,8 +71,9 @@ XRD1C3b D1C3_b D1_s vss rppd w=0.5u l=115u b=0
 * BIT 2
 XMD2gn D2_g c2 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 XMD2gp D2_g c2 vdd vdd sg13_lv_pmos w=0.75u l=0.13u ng=1
-XMD2sn D2_s D2_g vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMD2sn D2_s D2_g vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 XMD2sp D2_s D2_g vt vt sg13_lv_pmos w=0.5u l=0.13u ng=1
+XMD2st D2_s c2 vt vss sg13_lv_nmos w=4u l=0.13u ng=2
 XCD2C0a d0p D2C0_a cap_cmim w=5.765u l=5.765u
 XCD2C0b d0n D2C0_b cap_cmim w=5.765u l=5.765u
 XMD2C0 D2C0_a D2_g D2C0_b vss sg13_lv_nmos w=20u l=0.13u ng=10
@@ -90,8 +98,9 @@ XRD2C3b D2C3_b D2_s vss rppd w=0.5u l=67.5u b=0
 * BIT 3
 XMD3gn D3_g c3 vss vss sg13_lv_nmos w=1u l=0.13u ng=2
 XMD3gp D3_g c3 vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=2
-XMD3sn D3_s D3_g vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMD3sn D3_s D3_g vss vss sg13_lv_nmos w=2u l=0.13u ng=1
 XMD3sp D3_s D3_g vt vt sg13_lv_pmos w=0.5u l=0.13u ng=1
+XMD3st D3_s c3 vt vss sg13_lv_nmos w=8u l=0.13u ng=4
 XCD3C0a d0p D3C0_a cap_cmim w=8.040u l=8.040u
 XCD3C0b d0n D3C0_b cap_cmim w=8.040u l=8.040u
 XMD3C0 D3C0_a D3_g D3C0_b vss sg13_lv_nmos w=40u l=0.13u ng=20
@@ -116,8 +125,9 @@ XRD3C3b D3C3_b D3_s vss rppd w=0.5u l=35.5u b=0
 * BIT 4
 XMD4gn D4_g c4 vss vss sg13_lv_nmos w=2u l=0.13u ng=4
 XMD4gp D4_g c4 vdd vdd sg13_lv_pmos w=3u l=0.13u ng=4
-XMD4sn D4_s D4_g vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMD4sn D4_s D4_g vss vss sg13_lv_nmos w=4u l=0.13u ng=2
 XMD4sp D4_s D4_g vt vt sg13_lv_pmos w=0.5u l=0.13u ng=1
+XMD4st D4_s c4 vt vss sg13_lv_nmos w=16u l=0.13u ng=8
 XCD4C0a d0p D4C0_a cap_cmim w=11.330u l=11.330u
 XCD4C0b d0n D4C0_b cap_cmim w=11.330u l=11.330u
 XMD4C0 D4C0_a D4_g D4C0_b vss sg13_lv_nmos w=80u l=0.13u ng=40
@@ -142,8 +152,9 @@ XRD4C3b D4C3_b D4_s vss rppd w=0.5u l=18u b=0
 * BIT 5
 XMD5gn D5_g c5 vss vss sg13_lv_nmos w=4u l=0.13u ng=8
 XMD5gp D5_g c5 vdd vdd sg13_lv_pmos w=6u l=0.13u ng=8
-XMD5sn D5_s D5_g vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMD5sn D5_s D5_g vss vss sg13_lv_nmos w=8u l=0.13u ng=4
 XMD5sp D5_s D5_g vt vt sg13_lv_pmos w=0.5u l=0.13u ng=1
+XMD5st D5_s c5 vt vss sg13_lv_nmos w=31.5u l=0.13u ng=16
 XCD5C0a d0p D5C0_a cap_cmim w=16.010u l=16.010u
 XCD5C0b d0n D5C0_b cap_cmim w=16.010u l=16.010u
 XMD5C0 D5C0_a D5_g D5C0_b vss sg13_lv_nmos w=158u l=0.13u ng=79

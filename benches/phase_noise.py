@@ -32,10 +32,18 @@ DRAIN_KICKS = 12
 GATE_KICKS = 6
 SPACING_CYCLES = 5
 SKIP_CYCLES = 3
-# the kicks wait past the recovery of the closed coarse switches' nodes after the start-up, which
-# lasts until about 25 ns at ff; at 20 ns coarse 52 at ss still drifted 391 kHz over the kicks
-FIRST_KICK_NS = 30.0
+# the kicks wait past the start-up of the bank's bias nodes: with the open bits pulled to vt through
+# the NMOS on their code pin, a 60 ns run at ss (coarse 52, fine 16) moved 18 kHz from 16 to 22 ns
+# and under 2 kHz from 28 ns on, where the weaker pull had drifted 4 kHz a ns past 50 ns
+FIRST_KICK_NS = 16.0
 LEAD_NS = 1.5
+# The drift check reads the frequency in two windows that no kick disturbs: the lead before the
+# first kick and a tail that starts TAIL_WAIT_NS after the last kick. Each kick moves the swing by
+# about a quarter, and the frequency between kicks 5 cycles apart wanders by up to 1 MHz while the
+# swing relaxes (ss, coarse 52), so the phase fit's cubic, which ends on such a stretch, is no
+# measure of the circuit's drift; its figure is kept as fit_drift_hz.
+TAIL_WAIT_NS = 3.0
+TAIL_NS = 2.0
 DRAIN_HARMONICS = 4
 GATE_HARMONICS = 2
 DRAIN_COIL = 0.4e-9               # Ld/4 of a corner, for the size of the tank's charge swing
@@ -256,7 +264,7 @@ def kick_plan(first=FIRST_KICK_NS * 1e-9, period=1 / F_GUESS):
 
 def run_length(plan):
     last = max(kicks[-1][0] for kicks in plan.values())
-    return last + (SPACING_CYCLES + 2) / F_GUESS
+    return last + TAIL_WAIT_NS * 1e-9 + TAIL_NS * 1e-9
 
 
 def observed_nodes():
@@ -403,18 +411,36 @@ def read_kicks(vectors, plan):
     checks = settle_checks(time, signal, times[0], vectors["bias_tau"])
     after = time >= times[0] - LEAD_NS * 1e-9
     rise, fall = edges(time[after], signal[after])
-    steps, residual, drift = phase_steps(rise, fall, times, [kick[2] for kick in kicks])
-    # the project's bound on drift over a read window, taken as a rate over the kicks
-    bound = dco_sim.DRIFT_BOUND_HZ * (times[-1] - times[0]) / (dco_sim.WINDOW_NS * 1e-9)
+    steps, residual, fit_drift = phase_steps(rise, fall, times, [kick[2] for kick in kicks])
+    drift, span = tail_drift(time, signal, times[0], times[-1], checks["freq_hz"])
+    # the project's bound on drift over a read window, taken as a rate from the lead to the tail
+    bound = dco_sim.DRIFT_BOUND_HZ * span / (dco_sim.WINDOW_NS * 1e-9)
     if abs(drift) > bound:
-        raise spicerun.SimulationError(f"the frequency drifts {drift / 1e3:.0f} kHz over the kicks")
+        raise spicerun.SimulationError(
+            f"the frequency drifts {drift / 1e3:.0f} kHz from the lead to the tail, over "
+            f"{span * 1e9:.1f} ns (bound {bound / 1e3:.0f} kHz)")
     phases = kick_phases(rise, times)
     samples = {node: ([], []) for node in plan}
     for (_, charge, _, node), step, phase in zip(kicks, steps, phases):
         samples[node][0].append(phase)
         samples[node][1].append(step / charge)
-    checks.update(fit_residual_rad=residual, drift_hz=drift)
+    checks.update(fit_residual_rad=residual, drift_hz=drift, fit_drift_hz=fit_drift)
     return {node: (np.array(a), np.array(b)) for node, (a, b) in samples.items()}, checks
+
+
+def tail_drift(time, signal, first_kick, last_kick, lead_freq):
+    """Frequency of the tail window (the run's last TAIL_NS, which must start TAIL_WAIT_NS or more
+    after the last kick) less lead_freq, the frequency of the LEAD_NS before the first kick, and
+    the time (s) from the lead's middle to the tail's."""
+    start = time[-1] - TAIL_NS * 1e-9
+    if start < last_kick + TAIL_WAIT_NS * 1e-9 * (1 - 1e-6):
+        raise spicerun.SimulationError(
+            f"the tail starts {(start - last_kick) * 1e9:.2f} ns after the last kick, "
+            f"less than {TAIL_WAIT_NS} ns")
+    tail = time >= start
+    freq = dco_sim.crossing_frequency(time[tail], signal[tail])
+    lead_middle = first_kick - 0.5 * LEAD_NS * 1e-9
+    return freq - lead_freq, (start + 0.5 * TAIL_NS * 1e-9) - lead_middle
 
 
 def settle_checks(time, signal, first_kick, tau):

@@ -22,6 +22,12 @@ CELLS = ["coil_pi", "bias", "dco_core", "dco_coarse", "cml_div2", "tspc_div2", "
 # failed gmin step that source stepping then mends are not among them
 FATAL = re.compile(r"^\s*Error|timestep too small|Transient solution failed|aborted|"
                    r"singular matrix|could not find|unknown subckt", re.IGNORECASE)
+# KLU, unlike the default solver, can find the matrix singular on the operating point's first
+# iteration and then mend it by gmin or source stepping (the model bench's pushing run at tt); such
+# a warning counts only when no stepping completes within the next few lines
+SINGULAR = re.compile(r"singular matrix", re.IGNORECASE)
+MENDED = re.compile(r"(gmin|source) stepping completed", re.IGNORECASE)
+MEND_LINES = 8
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 FIGURE_LINE = re.compile(rf"^\s*([A-Za-z_][\w.]*)\s*=\s*({NUMBER})\s*$")  # name = number
@@ -147,10 +153,23 @@ def simulate(deck, name, folder, nice=0):
     (folder / f"{name}.log").write_text(log)
     if proc.returncode != 0:
         raise SimulationError(f"{name}: ngspice exited {proc.returncode}, see {folder}/{name}.log")
-    for line in log.splitlines():
-        if FATAL.search(line):
-            raise SimulationError(f"{name}: {line.strip()}")
+    fatal = fatal_line(log)
+    if fatal is not None:
+        raise SimulationError(f"{name}: {fatal}")
     return parse_figures(log, folder)
+
+
+def fatal_line(log):
+    """The first line of an ngspice log that says the run stopped or went wrong, else None."""
+    lines = log.splitlines()
+    for index, line in enumerate(lines):
+        if not FATAL.search(line):
+            continue
+        if SINGULAR.search(line) and any(MENDED.search(later)
+                                         for later in lines[index + 1:index + 1 + MEND_LINES]):
+            continue
+        return line.strip()
+    return None
 
 
 def parse_figures(log, folder=None):

@@ -2,7 +2,7 @@
 
 The DCO is a square-geometry quad-core class-F oscillator after "A Compact and Low Phase Noise Square-Geometry Quad-Core Class-F VCO Using Parallel Inductor-Sharing Technique" (Sections III-A to IV-A). Four drain nodes N0 to N3 sit at the corners of the square transformer. Core i has its drains on Ni and Ni+1 and takes each gate from the gate coil of the other node, so adjacent corners swing in antiphase and the four cores run in phase. Each corner's coil splits into two legs, one to each core, and a short rppd wire joins the two legs' ends at the drain and at the gate. The wanted mode puts no current into these wires, while the other coupled modes lose Q in them.
 
-One PMOS source from vdd feeds the four supply taps (vt), decoupled by MIM. The gate coils return to vt through 160 Ω, which damps the common mode of the cores (see doc/failures/dco.md). Both banks sit on the drain nodes and are MIM pairs with an NMOS switch between them. A code bit at 1 opens the switch and raises the frequency. The switch nodes are biased through rppd from an inverter supplied by vt, so an open switch's nodes sit at the drain DC level and its junctions stay reverse biased.
+One PMOS source from vdd feeds the four supply taps (vt), decoupled by MIM. The gate coils return to vt through 160 Ω, which damps the common mode of the cores (see doc/failures/dco.md). Both banks sit on the drain nodes and are MIM pairs with an NMOS switch between them. A code bit at 1 opens the switch and raises the frequency. The switch nodes are biased through rppd from an inverter supplied by vt, helped by an NMOS from vt on the code pin, so an open switch's nodes sit at the drain DC level and its junctions stay reverse biased.
 
 ## Ports
 
@@ -37,14 +37,16 @@ Each tap carries the gate sinusoid at the DC level of vt (0.56 V at tt) and is l
 
 Every coarse bit is split evenly over the four cores and has one pair of drivers for all four. The MIM sides were solved on the bank alone so that bit b steps exactly 2^b times bit 0, with bit 0 made 1% heavy to keep the carries slightly negative at tt. The bias resistors shrink with the bit so that an open bit b > 0 loses 2^(b-1) times as much as bit 0. A major carry then leaves the tank's loss, the swing and the frequency's share of the swing unchanged. The switches are 0.4 µm wide per fF of MIM in 2 µm fingers.
 
-| Bit | MIM side, each of the pair (µm) | Switch | Bias rppd | Driver NMOS |
-|---|---|---|---|---|
-| 0 | 3.160 | 6u, 3 fingers | 0.5u/95u | 0.5u |
-| 1 | 4.295 | 12u, 6 fingers | 0.5u/115u | 0.5u |
-| 2 | 5.765 | 20u, 10 fingers | 0.5u/67.5u | 0.5u |
-| 3 | 8.040 | 40u, 20 fingers | 0.5u/35.5u | 1u |
-| 4 | 11.330 | 80u, 40 fingers | 0.5u/18u | 2u |
-| 5 | 16.010 | 158u, 79 fingers | 0.5u/9u | 4u |
+An open bit's bias node is pulled to vt by the inverter's PMOS (0.5 µm, with only vt of gate drive) and by an NMOS from vt whose gate is the code pin itself, a fifth of the switch width; a closed bit's node is pulled to vss by an NMOS of a twentieth of the switch width. With the PMOS alone the open bits' nodes followed vt's fall at start-up on a 20 to 90 ns time constant, and the frequency crept down by about 4 kHz a ns (see DCO design failures, coarse bank nodes).
+
+| Bit | MIM side, each of the pair (µm) | Switch | Bias rppd | Gate driver NMOS | Open pull NMOS | Closed pull NMOS |
+|---|---|---|---|---|---|---|
+| 0 | 3.160 | 6u, 3 fingers | 0.5u/95u | 0.5u | 1u | 0.5u |
+| 1 | 4.295 | 12u, 6 fingers | 0.5u/115u | 0.5u | 2.5u | 0.5u |
+| 2 | 5.765 | 20u, 10 fingers | 0.5u/67.5u | 0.5u | 4u | 1u |
+| 3 | 8.040 | 40u, 20 fingers | 0.5u/35.5u | 1u | 8u | 2u |
+| 4 | 11.330 | 80u, 40 fingers | 0.5u/18u | 2u | 16u | 4u |
+| 5 | 16.010 | 158u, 79 fingers | 0.5u/9u | 4u | 31.5u | 8u |
 
 ## Bias and settling
 

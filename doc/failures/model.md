@@ -68,6 +68,8 @@ Not fixed. A scratch model run at ff (`transfer()` at fractions 0 and 0.05, seed
 
 Seen in the clean-clone CI run of commit 767040d (model bench at ss, drawn dco_core extracted): the phase-noise run at coarse 52 drifted -371 kHz over its kicks, past the bound of about 363 kHz for their 21.8 ns, and the bench stopped, so jitter, bandwidth, peaking and lock time have no figure at ss. tt and ff passed. Before the first kick (6 to 30 ns) the taps of that run fell by about 5 kHz a ns at ss, which accounts for about a third of the drift read over the kicks.
 
-Cause (not confirmed): the banks' slow recovery after the start (open item dco_bank_recovery), which the extracted core's wiring on the switch nodes makes slower.
+Cause, in two parts. The open coarse bits' bias nodes followed vt's fall at start-up on a 20 to 90 ns time constant, which moved the frequency by about 4 kHz a ns for the whole run (DCO design failures, coarse bank nodes). And the check read the drift from the phase fit's cubic, whose end lay on the stretch just after the last kicks: each 100 fC kick moves the swing by about a quarter, and between kicks 5 cycles apart the frequency wandered by up to 1 MHz while the swing relaxed (kicks of the run at ss below, read kick to kick), so the cubic's end slope was partly the kicks' own.
 
 Attempt 1: standalone runs of `phase_noise.measure` on the CI run's extracted netlists with the kicks at 60 ns (and 90 ns at ss, not finished) passed the check at every corner, +139, -263 and -192 kHz at ss, tt and ff. But their totals at 1 MHz read -123.3, -118.7 and -116.0 dBc/Hz, 3 to 11 dB above the estimates of the 30 ns runs, and the cause was not found, so the start stays at 30 ns and the rows stay open at ss (signoff/pending, pn_drift). The fix is in the DCO: a stronger pull of the open bank nodes to vt, so that the oscillator settles before the kicks.
+
+Attempt 2 (fix): the bank's open bits are now pulled to vt by an NMOS on the code pin, the kicks start at 16 ns instead of 30, and the drift check reads the frequency in two windows that no kick disturbs, the 1.5 ns lead before the first kick and the last 2 ns of the run, 3 ns after the last kick, against the same bound taken as a rate over the time between them; the cubic's figure is kept as fit_drift_hz. With the new bank and the kicks at 16 ns, a first run at ss with the old check still stopped at -389 kHz. With the tail added, the model bench at ss (`signoff sim signoff/bomrell.toml model --corner ss`) ran to its end: lead to tail -80 kHz over about 29 ns, the cubic -190 kHz, and every model row met (jitter 0.73 ps, bandwidth 1.59 MHz, peaking 0.58 dB, lock time 80.8 us), in 24.1 CPU minutes. The kicks themselves are still large enough to leave the swing relaxing when the next one comes, which may bias the sensitivity they read; that is open as pn_kick_size.
