@@ -109,3 +109,5 @@ Seen in the first loop bench run at tt with the frequency step and the normalisa
 Cause: the transistor DCO is still settling during the run. Read over 2 ns windows, it ran 0.90 MHz above the fit at its start count at 8 ns, 0.31 MHz at 12 ns and 0.22 to 0.19 MHz from 30 to 42 ns, and at fine 16 it fell from 0.72 to 0.68 MHz above 4.0 GHz between 52 and 73 ns, about -4 kHz a ns. Each code change itself settles within 1 ns, at 0.53 to 0.59 MHz a unit against the fit's 0.555. The model holds the offset read before the enable for the whole run, so the transistor loop falls behind it by about 3 ps over the ten cycles, and the lock period that the correction check reads before the enable is too short by the same drift. The same model with a drift of -20 to -35 kHz a cycle added (simulate's drift_hz, read on the run's data) gives 8.5 and 6.3%. The DCO alone drifts the same way. A 110 ns run of the DCO deck (benches/dco_sim.py on the tt run's netlist, coarse 36, fine 15) read 3.999753 GHz over 100 to 110 ns, 0.19 MHz below what the fit's 13 to 16 ns window gives at that count. It matches the open item dco_bank_recovery, where the open coarse bits' switch nodes are pumped below ground during the start and the in-phase amplitude rises for over 100 ns, but which node sets the frequency's drift was not traced.
 
 Fix, attempt 1: the ten cycles took their fine gain from two DCO runs next to the lock point (units 13 and 18 on code 36) instead of the whole bank. The gain read 0.5554 MHz a unit, the same as the bank's average, and the figure stayed at 25.19% (the same run judged again), so the bench went back to the bank's average. Not fixed yet. A start of the ten cycles after the DCO has settled would cost about 13 CPU s a ns of wait on every corner.
+
+Fix, attempt 2: the drift was the coarse bank's open bits, whose bias nodes followed vt's fall at start-up on a 20 to 90 ns time constant (DCO design failures, coarse bank nodes); they are now pulled to vt by an NMOS on the code pin. The loop bench at ss (`signoff sim signoff/bomrell.toml loop --corner ss`, commit fc82056, drawn dco_core extracted, the other blocks schematic) then read model_error_pct 8.07, against 22.70 in the CI run of commit 767040d, with lock_faults 0, in 49.6 CPU minutes. tt and ff were not run on their own; the CI run of the issue's end gives them.
