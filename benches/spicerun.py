@@ -23,11 +23,13 @@ CELLS = ["coil_pi", "bias", "dco_core", "dco_coarse", "cml_div2", "tspc_div2", "
 FATAL = re.compile(r"^\s*Error|timestep too small|Transient solution failed|aborted|"
                    r"singular matrix|could not find|unknown subckt", re.IGNORECASE)
 # KLU, unlike the default solver, can find the matrix singular on the operating point's first
-# iteration and then mend it by gmin or source stepping (the model bench's pushing run at tt); such
-# a warning counts only when no stepping completes within the next few lines
+# iterations and then mend it by gmin or source stepping (the model bench's pushing run at tt, the
+# loop bench's ten cycles at tt); such a warning counts only when the lines after it, past blank
+# lines, the steppings that ngspice starts or gives up and further singular warnings, do not
+# reach a stepping that completes
 SINGULAR = re.compile(r"singular matrix", re.IGNORECASE)
 MENDED = re.compile(r"(gmin|source) stepping completed", re.IGNORECASE)
-MEND_LINES = 8
+STEPPING = re.compile(r"^\s*(Note: Starting .*stepping|Warning: .*stepping failed)\s*$", re.IGNORECASE)
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 FIGURE_LINE = re.compile(rf"^\s*([A-Za-z_][\w.]*)\s*=\s*({NUMBER})\s*$")  # name = number
@@ -165,11 +167,21 @@ def fatal_line(log):
     for index, line in enumerate(lines):
         if not FATAL.search(line):
             continue
-        if SINGULAR.search(line) and any(MENDED.search(later)
-                                         for later in lines[index + 1:index + 1 + MEND_LINES]):
+        if SINGULAR.search(line) and mended(lines[index + 1:]):
             continue
         return line.strip()
     return None
+
+
+def mended(after):
+    """Whether the lines after a singular-matrix warning go on to a completed stepping."""
+    for line in after:
+        if MENDED.search(line):
+            return True
+        if not line.strip() or STEPPING.match(line) or SINGULAR.search(line):
+            continue
+        return False
+    return False
 
 
 def parse_figures(log, folder=None):

@@ -22,8 +22,33 @@ def test_a_singular_matrix_with_no_stepping_after_it_fails():
     assert spicerun.fatal_line(log) == "Warning: singular matrix:  check node x1"
 
 
-def test_a_stepping_far_after_the_warning_does_not_mend_it():
-    log = "Warning: singular matrix:  check node x1\n" + "line\n" * 20 + "Note: Source stepping completed\n"
+# the loop bench's ten cycles at tt, from the CI run of commit 47dfad1
+CYCLES_OP = """Warning: singular matrix:  check node xtop.xdco.xcore.f2_g
+
+Note: Starting dynamic gmin stepping
+Warning: Dynamic gmin stepping failed
+Note: Starting true gmin stepping
+Warning: singular matrix:  check node xtop.xdco.xcore.f2_g
+
+Warning: True gmin stepping failed
+Note: Starting source stepping
+Note: Source stepping completed
+1 : condition met: stop  when time > 1e-08
+"""
+
+
+def test_a_singular_op_that_source_stepping_mends_after_failed_gmin_steps_is_no_failure():
+    assert spicerun.fatal_line(CYCLES_OP) is None
+
+
+def test_an_op_whose_every_stepping_fails_still_fails():
+    log = CYCLES_OP.replace("Note: Source stepping completed", "Warning: Source stepping failed")
+    log += "Error: no convergence in the operating point\n"
+    assert spicerun.fatal_line(log) == "Warning: singular matrix:  check node xtop.xdco.xcore.f2_g"
+
+
+def test_a_stepping_after_other_output_does_not_mend_it():
+    log = "Warning: singular matrix:  check node x1\nline\nNote: Source stepping completed\n"
     assert spicerun.fatal_line(log) == "Warning: singular matrix:  check node x1"
 
 

@@ -53,7 +53,7 @@ Every kick settles into the in-phase mode well inside the first 8 ns. What stays
 
 ## Bank recovery after a mid-rail start
 
-The code pins' mid-rail start leaves the open coarse bits' switch nodes near ground while the swing builds up, and the swing then pumps them below ground through the switch junctions. An open bit pulls its nodes back to vt only through its driver's PMOS and the long bias resistors, so the in-phase amplitude keeps creeping up long after the start-up. We followed this in single runs of 150 ns from the mode 3 kick, with the bench's deck and the header and netlist of the corner's bench run (`python3 benches/startup.py --kick mode3 --stop 150 --trace 10`).
+The code pins' mid-rail start leaves the open coarse bits' switch nodes near ground while the swing builds up, and the swing then pumps them below ground through the switch junctions. With the first bank an open bit pulled its nodes back to vt only through its driver's PMOS and the long bias resistors, so the in-phase amplitude kept creeping up long after the start-up. We followed this in single runs of 150 ns from the mode 3 kick, with the bench's deck and the header and netlist of the corner's bench run (`python3 benches/startup.py --kick mode3 --stop 150 --trace 10`).
 
 | Window starting at | 10 ns | 50 ns | 100 ns | 130 ns |
 |---|---|---|---|---|
@@ -62,7 +62,9 @@ The code pins' mid-rail start leaves the open coarse bits' switch nodes near gro
 | in-phase amplitude at ff (V) | 0.832 | 0.931 | 1.028 | 1.036 |
 | other modes at ff (dB) | -64.2 | -63.6 | -63.4 | -63.4 |
 
-The residue in the other modes grows a little faster than the in-phase amplitude, so the figure rose by 0.6 dB at tt and 0.8 dB at ff over these runs. That leaves over 30 dB to the limit, so the bench reads its figure at 12 to 16 ns, where the swing moves by under 2% inside the window, instead of waiting for the banks. The recovery itself stays an open item of the DCO (doc/failures/dco.md).
+The residue in the other modes grows a little faster than the in-phase amplitude, so the figure rose by 0.6 dB at tt and 0.8 dB at ff over these runs. That leaves over 30 dB to the limit, so the bench reads its figure at 12 to 16 ns, where the swing moves by under 2% inside the window, instead of waiting for the banks. 
+
+The bank now pulls each open bit's bias node to vt through an NMOS on the code pin as well (DCO design failures, amplitude still rising). The same run at tt, 100 ns long, on the header of the start-up run at tt with the new bank put into its cells, read an in-phase amplitude of 0.983 V at 10 ns and 0.983 to 0.985 V in every 10 ns window to 80 ns, with the other modes at -63.8 dB throughout. The start-up table above is from the earlier bank; the CI run of the issue's end gives the figures of the new one.
 
 ## Circuit fault
 
