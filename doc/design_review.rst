@@ -394,9 +394,10 @@ fault that held is below, with the repair made.
      - ``tests/test_model_agreement.py`` and ``tests/test_loop_compare.py``
        (Kp x0.7 and x1.4 read over 20%, a held loop 100%, a doubled
        trajectory over 50%), ``tests/test_loop_judge.py``; the loop bench at
-       tt, ss and ff. The ten cycles read over 20% at tt and ss, because the
-       transistor DCO still drifts after its start (open row
-       ``model_agreement``, attempt 1).
+       tt, ss and ff. The ten cycles first read over 20% at tt and ss,
+       because the transistor DCO drifted after its start; with the coarse
+       bank's open bits pulled to vt through an NMOS on the code pin they
+       read 3.67, 8.07 and 17.66% in the CI run of commit 94afbfd.
    * - M3
      - Runs were shared between benches through a cache in build/, and every
        ngspice run stopped at 3600 s of wall time, so a busier machine failed
@@ -423,9 +424,14 @@ fault that held is below, with the repair made.
        bench's CPU minutes a corner were measured before it joined (start-up
        5.5, spread 0.8 to 1.7 a sample, spur 28 to 31). The extracted core
        about doubles every DCO run (tuning 28 to 31 CPU minutes a corner
-       against 16), so the cuts do not bring the run under the aim.
-     - The clean-clone CI run's wall time and the CPU budget note; the open
-       row ``ci_time``.
+       against 16). Later the DCO and loop decks moved to KLU, the
+       phase-noise kicks start at 16 ns instead of 30, and the fine-bus fault
+       runs the tuning bench instead of the model bench: tuning 20 to 24,
+       model 25 and loop 50 to 63 CPU minutes a corner.
+     - The clean-clone CI run of commit 94afbfd: the rows took 74.7 minutes
+       (CPU budget note). The spur bench's 25-minute chain starts only at 48
+       minutes, in the limits file's order of rows, so the run is not yet
+       under the review's 80 minutes; the open row ``ci_time``.
    * - M5
      - DCO steps of 12, 16 and 20 MHz in track slipped cycles while lock
        stayed high for 10 to 29 us.

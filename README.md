@@ -42,57 +42,58 @@ simulated from its schematic.
 ## Results
 
 Each figure names its run. "CI run" is the clean-clone `.ci/run` of commit
-767040d, which was stopped 57 minutes into the rows (see ci_time in
-signoff/pending): the drawn core's configuration had ended with SIGNOFF PASS,
-and the loop and model benches had ended at every corner. The other figures
-come from `signoff sim` runs of single benches on the same design, named in
-the notes. Model figures come from the loop model fed by block figures that
-the same bench measured at that corner.
+94afbfd, with an empty HOME on 8 cores: signoff/dco_core.toml ended with
+SIGNOFF PASS, and every row of signoff/bomrell.toml that has a bench was met at
+every corner it names (see Sign-off below for the verdict). Model figures come
+from the loop model fed by block figures that the same bench measured at that
+corner. "Extracted core" means the drawn dco_core's C-extracted netlist with
+every other block from its schematic.
 
 | Row | Limit | tt | ss | ff | Source, run |
 |---|---|---|---|---|---|
-| range_low (GHz) | <= 3.90 | 3.686 | 3.536 | 3.858 | extracted core, tuning (doc/dco.md) |
-| range_high (GHz) | >= 4.10 | 4.291 | 4.131 | 4.478 | extracted core, tuning |
-| fine_step (MHz) | <= 0.8 | 0.659 | 0.739 | 0.581 | extracted core, tuning |
-| fine_span (coarse steps) | >= 2 | 2.120 | 2.249 | 2.154 | extracted core, tuning |
-| coarse_step (MHz) | 8 to 12 | 9.92 | 10.45 | 8.56 | extracted core, tuning |
-| stress (V) | <= 1.6 | 1.413 | 1.325 | 1.500 | extracted core, tuning |
-| startup_mode (dB) | <= -30 | -64.60 | -65.86 | -64.06 | extracted core, startup (doc/startup.md) |
-| phase_spread (deg, 10 samples at tt) | <= 3 | 0.072 (worst) | | | extracted core, spread in signoff/dco_core.toml, CI run (doc/spread.md) |
-| spur (dBc, 10 to 200 MHz) | <= -42 | -56.94 | -54.43 | -56.66 | extracted core, spur (doc/spur.md) |
+| range_low (GHz) | <= 3.90 | 3.686 | 3.536 | 3.858 | extracted core, tuning, CI run (doc/dco.md) |
+| range_high (GHz) | >= 4.10 | 4.291 | 4.131 | 4.478 | extracted core, tuning, CI run |
+| fine_step (MHz) | <= 0.8 | 0.658 | 0.742 | 0.581 | extracted core, tuning, CI run |
+| fine_span (coarse steps) | >= 2 | 2.121 | 2.126 | 2.155 | extracted core, tuning, CI run |
+| coarse_step (MHz) | 8 to 12 | 9.91 | 11.15 | 8.55 | extracted core, tuning, CI run |
+| stress (V) | <= 1.6 | 1.413 | 1.324 | 1.500 | extracted core, tuning, CI run |
+| startup_mode (dB) | <= -30 | -63.20 | -63.99 | -63.32 | extracted core, startup, CI run (doc/startup.md) |
+| phase_spread (deg, 10 samples at tt) | <= 3 | 0.093 (worst) | | | extracted core, spread, CI run, both configurations (doc/spread.md) |
+| spur (dBc, 10 to 200 MHz) | <= -42 | -55.52 | -54.44 | -56.66 | extracted core, spur, CI run (doc/spur.md) |
 | tdc_step (ps) | <= 12 | 7.5 | 9.5 | 5.5 | schematic, tdc, CI run (doc/tdc.md) |
-| tdc_step, mismatch (ps) | <= 12, 10 samples | 9.5 (worst of 10) | | | schematic, tdc, CI run of 4cf785c with the earlier deck |
-| divider_margin (wrong counts at 1.05 times the top frequency) | 0 | 0 | 0 | 0 | schematic core, divider, CI run of 4cf785c (doc/divider.md) |
-| restart_edge (ps, project row) | <= 500 | 251 | 350 | 395 | schematic, restart, CI run of 4cf785c |
-| jitter (ps rms, 10 kHz to 100 MHz) | <= 1.5 (stretch 1.3) | 0.64 | not measured | 0.55 | model, model, CI run (doc/model.md) |
-| bandwidth (MHz) | 1 to 5 | 1.68 | not measured | 1.75 | model, model, CI run |
-| peaking (dB) | <= 1.5 | 0.62 | not measured | 0.96 | model, model, CI run |
-| lock_time (us) | <= 100 | 80.6 | not measured | 81.8 | model, model, CI run |
-| model_agreement (%) | <= 20 | 19.5 | 22.7 | 14.5 | model against the loop's runs, loop, CI run (doc/loop.md) |
-| lock_typical, lock_corners (faults) | 0 | 0 | 0 | 0 | extracted core and schematic, loop, CI run |
-| power (mW, all analog blocks and the pin load) | <= 90 (stretch 60) | 24.14 | | | extracted core and schematic, loop, CI run |
-| logic_bench (failures) | 0 | 0 | | | RTL with real-number models, logic (doc/logic_bench.md) |
-| logic_reset (unknown outputs) | 0 | 0 | | | RTL, logic |
+| tdc_step, mismatch (ps) | <= 12, 10 samples | 9.5 (worst of 10) | | | schematic, tdc, CI run |
+| divider_margin (wrong counts at 1.05 times the top frequency) | 0 | 0 | 0 | 0 | extracted core, divider, CI run (doc/divider.md) |
+| restart_edge (ps, project row) | <= 500 | 251 | 350 | 395 | schematic, restart, CI run |
+| jitter (ps rms, 10 kHz to 100 MHz) | <= 1.5 (stretch 1.3) | 0.64 | 0.73 | 0.55 | model, model, CI run (doc/model.md) |
+| bandwidth (MHz) | 1 to 5 | 1.61 | 1.59 | 1.75 | model, model, CI run |
+| peaking (dB) | <= 1.5 | 0.64 | 0.58 | 0.85 | model, model, CI run |
+| lock_time (us) | <= 100 | 80.6 | 80.8 | 81.8 | model, model, CI run |
+| model_agreement (%) | <= 20 | 3.7 | 8.1 | 17.7 | model against the loop's runs, loop, CI run (doc/loop.md) |
+| lock_typical, lock_corners (faults) | 0 | 0 | 0 | 0 | extracted core, loop, CI run |
+| power (mW, all analog blocks and the pin load) | <= 90 (stretch 60) | 24.14 | | | extracted core, loop, CI run |
+| logic_bench (failures) | 0 | 0 | | | RTL with real-number models, logic, CI run (doc/logic_bench.md) |
+| logic_reset (unknown outputs) | 0 | 0 | | | RTL, logic, CI run |
 
-- The model bench at ss stops, because the phase-noise run's frequency
-  drifts -371 kHz over its kicks on the extracted core, just past the bench's
-  bound (doc/failures/model.md, open rows pn_drift and the four model rows).
-  The model's figures at ss on the typed schematic block figures of
-  tests/cases read 1.82 to 2.06 MHz, 1.12 dB and 0.74 ps (doc/model.md).
-- model_agreement misses at ss. The transistor DCO still drifts down by a few
-  kHz a nanosecond during the ten cycles, which the model does not follow
-  (doc/failures/loop.md, open row model_agreement).
+- The coarse bank's open bits are now pulled to vt by an NMOS on the code pin
+  as well as by their driver's PMOS. Before, their bias nodes followed vt's
+  fall at start-up for 20 to 90 ns, the DCO's frequency crept down by about
+  4 kHz a nanosecond, the model bench stopped at ss on its phase-noise drift
+  check, and model_agreement read 22.7% at ss (doc/failures/dco.md,
+  doc/failures/model.md, doc/failures/loop.md).
 - The jitter is the worst over 104 fractions of the lock point's fine code and
-  three seeds. Its random part (0.34 ps at tt) is an estimate from the DCO's
-  phase noise, which is itself estimated from simulated impulse sensitivities
-  and device noise; its deterministic part (0.63 ps at tt) is the limit cycle of
+  three seeds. Its random part is an estimate from the DCO's phase noise,
+  which is itself estimated from simulated impulse sensitivities and device
+  noise (open item pn_kick_size); its deterministic part is the limit cycle of
   the noiseless run.
 - The loop bench's settling run (behavioural DCO and divider fitted to the
   corner's transistor runs, the transistor TDC and the RTL in d_cosim) settled
-  68, 85 and 85 comparisons after the loop enable. The ten reference cycles with
+  68, 89 and 90 comparisons after the loop enable. The ten reference cycles with
   every analog block on transistors took a 3 MHz frequency step and pulled it
-  back with a correction of 0.79, 0.78 and 0.84 of its expected size.
-- Loss of lock is flagged within 3.6 us of the first slip (doc/logic.md).
+  back with a correction of 0.95, 0.91 and 0.91 of its expected size.
+- Loss of lock is flagged within 0.91 us of the first slip (doc/logic.md).
+- The CI run took 94.4 minutes, 74.7 of them for the rows of
+  signoff/bomrell.toml and 17.6 for its faults (doc/cpu_budget.md, open item
+  ci_time).
 
 ## Sign-off
 
@@ -103,7 +104,11 @@ a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything
 that failed stands in `signoff/pending`, the list of rows not yet met and parts
 not yet built, each with its reason. signoff/dco_core.toml holds the drawn
 oscillator core: DRC, LVS, its extraction, the phase spread on the extracted
-core and the layout fault. It ended with SIGNOFF PASS in the CI run.
+core and the layout fault. It ended with SIGNOFF PASS in the CI run, and
+signoff/bomrell.toml with SIGNOFF OPEN: what failed there is the corrector's
+duty row, the flow's rows and the total-power goal that needs the flow's
+figure, which are not built yet and stand in
+signoff/pending. Its three planted faults were each caught.
 
 ## Building and testing
 

@@ -1,24 +1,28 @@
 # CPU budget
 
-ngspice's time per step on the DCO deck sets the CPU time of every transistor bench. On the schematic core it was about 16 ms a step at 50 steps a cycle. The drawn core's C-extracted netlist (about 1,500 capacitors, and the cross-coupled pairs simulated finger by finger) about doubles it, so every bench that holds the DCO now costs about twice what it did.
+ngspice's time per step on the DCO deck sets the CPU time of every transistor bench. The drawn core's C-extracted netlist (about 1,500 capacitors, and the cross-coupled pairs simulated finger by finger) costs about 1.5 times the schematic's a step (a 4 ns DCO deck at tt, 15.3 s against 10.1 s). KLU runs the same deck in about 0.75 to 0.85 of the default solver's time, and the loop benches' whole-loop decks are on it as well. The phase-noise bench's kicks start at 16 ns instead of 30 now that the coarse bank settles.
 
 ## Last CI run
 
-The clean-clone `.ci/run` of commit 767040d (empty HOME, 8 cores) took 3 minutes for the unit and RTL tests and the drawing, then started both signoff configurations at 19:05. signoff/dco_core.toml ended with SIGNOFF PASS in about 15 minutes. The run of signoff/bomrell.toml was stopped 57 minutes into the rows, after the model bench at ss had stopped on its phase-noise drift check (doc/failures/model.md), so its verdict was already lost and the rest could not end inside the session. Times are minutes from the start of the rows, read from the run folders, and the CPU minutes are those that the command benches print.
+The clean-clone `.ci/run` of commit 94afbfd (empty HOME, 8 cores) started both signoff configurations at 01:14. signoff/dco_core.toml ended with SIGNOFF PASS in about 12 minutes. The rows of signoff/bomrell.toml took 74.7 minutes (4481 s) and its three faults 17.6 more (1053 s), and the whole `.ci/run` ended with exit 0 after 94.4 minutes (5666 s). Start and end are minutes from the start of the rows, read from the run folders' times; CPU minutes are those that the command benches print (the deck benches print none).
 
-| Bench | Corner | Start | End | CPU minutes |
+| Bench | Corners | Start | End | CPU minutes a corner |
 |---|---|---|---|---|
-| loop | tt, ss, ff | 0 | 40, 38, 50 | 69.4, 67.9, 84.3 |
-| model | tt, ss, ff | 0 | 54, 54 (stopped), 55 | 36.6, not printed, 44.4 |
-| tuning | tt, ss | 0 | not ended at 57 | |
-| tuning | ff | 38 | not ended at 57 | |
-| tdc | tt, ss, ff | 40, 44, 49 | 44, 49, 53 | |
-| tdc, 10 samples at tt | | 50 to 56 | sample 1 at 55, the others not ended | |
-
-The benches that had not started by then were measured alone with `signoff sim` at each corner on a loaded machine (load 10 to 15), on the drawn core: tuning 28.3, 28.2 and 31.5 CPU minutes, spur 31.0, 27.6 and 29.4, startup 5.5, 5.1 and 5.4, spread 15 to 17 for its ten samples, and the logic bench 11.4. The fault that reruns the model bench (fine_bus_stuck) took 42 CPU minutes at tt alone.
+| loop | tt, ss, ff | 0 | 34, 31, 35 | 56.2, 49.9, 62.6 |
+| model | tt, ss, ff | 0 | 44, 43, 43 | 25.6, 25.3, 25.5 |
+| tuning | tt, ss | 0 | 39, 40 | 19.8, 23.9 |
+| tuning | ff | 31 | 52 | 22.8 |
+| tdc | tt, ss, ff, 10 samples at tt | 34 | 48 | |
+| divider | tt, ss, ff | 46 | 50 | 2.3, 2.1, 2.4 |
+| spur | tt, ss, ff | 48 | 74, 72, 74 | 24.4, 22.9, 24.5 |
+| startup | tt, ss, ff | 48 | 50, 50, 52 | 4.1, 4.0, 4.3 |
+| spread | 10 samples at tt | 52 | 56 | |
+| restart | tt, ss, ff | 54 | 57 to 58 | |
+| logic | tt | 54 | 58 | |
+| faults | three (tuning, start-up and logic benches on patched copies) | 75 | 92 | |
 
 ## Reading
 
-- The rows need about 620 CPU minutes and the faults about 150, which is about 96 minutes of 8 busy cores before any wait. The run is therefore over the 80 minutes that the review allows and near the landing limit of 120. The specification's aim of 30 minutes is far out of reach (open row ci_time).
-- The loop benches run their settling run and ten cycles at normal priority and everything else at nice 10, so their chain ended by 50 minutes. The runs at nice 10 starved meanwhile: the TDC thresholds inside the loop and model benches took 36 to 38 minutes of wall time for about 4 of CPU, and the tuning bench had made only two of its runs a corner by 37 minutes.
-- Two cuts followed this run. The usual lock codes now match the extracted core (36, 52 and 17), which saves the loop and model fits a second round of four DCO runs at ss and ff, about 10 CPU minutes each. The tuning bench now runs its independent DCO runs four at a time, which shortens its chain from 21 runs to five rounds without changing a run.
+- The command benches printed about 400 CPU minutes; with the deck benches and the faults the run needs about 500, about 63 minutes of 8 busy cores. It took longer because signoff starts the benches in the order of the rows in the limits file: the spur bench, a chain of about 25 minutes (a lock search, then one 118 ns run of the whole loop), started only at 48 minutes, and from 58 to 74 minutes its three runs were all that ran.
+- The runs that the loop and model benches start at nice 10 (the TDC thresholds, the divider restart and the phase-noise run) waited behind the normal-priority runs: the TDC thresholds took 33 minutes of wall time for about 4 of CPU, and the model benches, which wait on the phase-noise run, ended at 43 to 44 minutes.
+- The run is inside the landing limit of 120 minutes but over the review's 80 and far from the specification's aim of 30 minutes (open item ci_time). The cuts that remain are the spur bench's chain (its lock search and long run), a priority that does not starve what a bench waits for, and the extracted netlist's cost a step.

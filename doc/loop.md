@@ -219,5 +219,5 @@ can only change through the DCO and the logic. At tt the settling run took
 machine with a load of 10 to 15, and the ten cycles 2319 s.
 
 doc/lock_transient.png shows the settling run at tt of the CI run of commit
-4cf785c (200 comparisons), drawn by `python3 benches/plot_loop.py --corner tt
+94afbfd (144 comparisons, DCO fitted on the extracted core), drawn by `python3 benches/plot_loop.py --corner tt
 --data .../loop/tt/settle/settle.dat --out doc/lock_transient.png`.

@@ -49,6 +49,8 @@ Each corner was run with `signoff sim signoff/bomrell.toml startup --corner C --
 | in-phase amplitude (V peak, one core's drain pair) | 0.70 | 0.68 | 0.83 |
 | CPU (min) | 5.5 | 5.1 | 5.4 |
 
+The table is from the first bank. With the open-bit pull of the new bank, the clean-clone CI run of commit 94afbfd read other_mode_db -63.20, -63.99 and -63.32 dB at tt, ss and ff (every kick within 0.01 dB of the worst), settle_ns 5.37, 6.87 and 4.61, an in-phase amplitude of 1.01, 0.97 and 1.04 V and 4.1, 4.0 and 4.3 CPU minutes. The amplitude is higher because the open bits' switch nodes now reach vt before the swing builds up.
+
 Every kick settles into the in-phase mode well inside the first 8 ns. What stays in the other modes is the same for all three kicks and in both windows, so it is a steady residue of the DCO's own asymmetry (such as the divider on core 0 against the buffer on core 2) and not what is left of the kick. The mode 2 kick is the slowest start, because it leaves the in-phase mode about 40 dB below mode 2 and much lower than the other kicks do.
 
 ## Bank recovery after a mid-rail start

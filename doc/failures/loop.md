@@ -111,3 +111,11 @@ Cause: the transistor DCO is still settling during the run. Read over 2 ns windo
 Fix, attempt 1: the ten cycles took their fine gain from two DCO runs next to the lock point (units 13 and 18 on code 36) instead of the whole bank. The gain read 0.5554 MHz a unit, the same as the bank's average, and the figure stayed at 25.19% (the same run judged again), so the bench went back to the bank's average. Not fixed yet. A start of the ten cycles after the DCO has settled would cost about 13 CPU s a ns of wait on every corner.
 
 Fix, attempt 2: the drift was the coarse bank's open bits, whose bias nodes followed vt's fall at start-up on a 20 to 90 ns time constant (DCO design failures, coarse bank nodes); they are now pulled to vt by an NMOS on the code pin. The loop bench at ss (`signoff sim signoff/bomrell.toml loop --corner ss`, commit fc82056, drawn dco_core extracted, the other blocks schematic) then read model_error_pct 8.07, against 22.70 in the CI run of commit 767040d, with lock_faults 0, in 49.6 CPU minutes. tt and ff were not run on their own; the CI run of the issue's end gives them.
+
+## Loop bench stopped at tt on a singular matrix that the operating point mended
+
+Seen in the clean-clone CI run of commit 47dfad1 (loop bench at tt, decks on KLU): the ten transistor cycles ran to their end (cycles_done = 1), but the bench stopped on "Warning: singular matrix: check node xtop.xdco.xcore.f2_g", so lock_typical, model_agreement and power had no figure at tt. In the log the warning came on the operating point's first iteration; dynamic and true gmin stepping failed, the warning came again, and source stepping then completed.
+
+Cause: KLU, unlike the default solver, can find the matrix singular on the operating point's first iterations. The first rule that let such a warning pass looked for a completed stepping within eight lines of it, and here it came nine lines later.
+
+Fix: spicerun.fatal_line() now lets a singular-matrix warning pass only when the lines after it, past blank lines, the steppings that ngspice starts or gives up and further singular warnings, reach a stepping that completes; anything else after it counts as a failure. tests/test_spicerun.py holds this log, the same log with every stepping failed, and a stepping that comes after other output.
