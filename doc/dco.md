@@ -147,7 +147,9 @@ The model bench fits its own DCO at the lock code. One run at tt on the extracte
 | peaking (dB) | 0.624 | 0.65 | at most 1.5 |
 | lock time (µs) | 80.6 | 80.6 | at most 100 |
 
-The schematic column is the CI run of commit 4cf785c, made before the dithered modulator, so the loop figures differ for that reason too. The run took 33.8 CPU minutes, 15.4 of them in the phase-noise runs. The model and loop benches were not run at ss or ff on the extracted core.
+The schematic column is the CI run of commit 4cf785c, made before the dithered modulator, so the loop figures differ for that reason too. The run took 33.8 CPU minutes, 15.4 of them in the phase-noise runs. The model and loop benches were not run at ss or ff on the extracted core in that step.
+
+After the coarse bank got its open-bit pull (commit fc82056), the clean-clone CI run of commit 94afbfd read the same tuning figures at tt and ff as the extracted columns above, to the digits shown. At ss the bench chose lock code 52 instead of 51, where the step from 51 is a carry: fine_step 0.742 MHz, fine_span 2.126, coarse_step 11.15 MHz, and the band 3.536 to 4.131 GHz with stress 1.324 V as before. The model and loop benches ran at all three corners in that run; their figures are in the README.
 
 ## Open points
 
