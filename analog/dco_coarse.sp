@@ -8,11 +8,11 @@
 * leaves the tank loss unchanged; unequal loss moved the amplitude, and with it the frequency, by 0.2 LSB
 * switches 0.4 um per fF of MIM in 2 um fingers
 * one pair of drivers a bit serves all four cores
-* an open bit's bias node D_s is pulled to vt by the PMOS and by an NMOS on the code pin, a fifth of
-* the bit's switch width: the PMOS alone (0.5 um, |Vgs| = vt) left D_s of bits 4 and 5 tens of mV
-* above vt 60 ns after start-up at ss, a time constant of 50 to 90 ns that moved the frequency
-* about 4 kHz a ns (DCO design failures, open bank nodes); a closed bit's D_s is pulled to vss by an NMOS of a
-* twentieth of the switch width
+* an open bit's bias node D_s is pulled to vt by the PMOS and by an NMOS on the code pin (XMDbst), a
+* fifth of the bit's switch width: the PMOS alone (0.5 um, |Vgs| = vt) left D_s of bits 4 and 5 10 to
+* 16 mV above vt 58 ns after start-up at ss, on a time constant of 50 to 90 ns that moved the
+* frequency about 4 kHz a ns (DCO design failures, coarse bank nodes still moving after start-up);
+* a closed bit's D_s is pulled to vss by an NMOS (XMDbsn) of a twentieth of the switch width
 
 * BIT 0
 XMD0gn D0_g c0 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1

@@ -16,9 +16,7 @@ IREF = 50e-6
 CODE_OHMS = 1e3
 KICK_AMPS = 1e-3
 TAPS = ("t0p", "t0n", "t2p", "t2n")
-# KLU ran a 4 ns DCO deck of the extracted core in 0.75 to 0.85 of the default solver's time, its
-# bias AC run equal to ten digits
-SOLVER = "klu"
+SOLVER = "klu"  # as in spicerun.TRAN_OPTIONS; the bias pole's AC run agreed with the default to ten digits
 
 # usual lock codes (coarse nearest 4.0 GHz at fine 16 in the loop fit, extracted core), where
 # searches start; a stale code costs the fit a second round of four DCO runs

@@ -50,9 +50,7 @@ COMPARE_CYCLES = 100           # five time constants of a 1 MHz loop
 SETTLE_CYCLES = 144            # comparisons after the enable
 SETTLE_BOUND = 1               # abs(code) in lock
 HOLD_CYCLES = 32               # the quiet codes that the logic takes before track
-# reltol at its default of 1e-3, as in the TDC bench; KLU ran 3 ns of the spur bench's whole-loop deck
-# in 0.56 of the default solver's time
-SETTLE_OPTIONS = "method=trap klu"
+SETTLE_OPTIONS = spicerun.TRAN_OPTIONS  # reltol at its default of 1e-3, as in the TDC bench
 # The TDC bench's step limit. At 400 ps the settling run at ss stopped on
 # "Timestep too small" after 1.04 us, as the TDC bench once did at that limit.
 SETTLE_MAX_STEP = 50e-12
@@ -161,7 +159,7 @@ def fit_divider():
     release, and the delay from it to that div_clk edge."""
     name = "fit_divider"
     body = decks.divider_delay_deck(decks.TARGET_HZ) + f"""
-.option method=trap klu
+.option {spicerun.TRAN_OPTIONS}
 .control
 set wr_singlescale
 set wr_vecnames
@@ -389,7 +387,7 @@ def transistor_cycles(fit, integrator, name="cycles"):
     body = [decks.placed_reference(fast, stop, STEP_HZ / decks.TARGET_HZ, ENABLE_EDGE + STEP_AT),
             decks.transistor_loop(fit["coarse"], int(integrator)),
             decks.logic(model_line, 2e-9), f"""
-.option method=trap klu
+.option {spicerun.TRAN_OPTIONS}
 .control
 set wr_singlescale
 set wr_vecnames

@@ -37,13 +37,14 @@ SKIP_CYCLES = 3
 # and under 2 kHz from 28 ns on, where the weaker pull had drifted 4 kHz a ns past 50 ns
 FIRST_KICK_NS = 16.0
 LEAD_NS = 1.5
-# The drift check reads the frequency in two windows that no kick disturbs: the lead before the
-# first kick and a tail that starts TAIL_WAIT_NS after the last kick. Each kick moves the swing by
-# about a quarter, and the frequency between kicks 5 cycles apart wanders by up to 1 MHz while the
-# swing relaxes (ss, coarse 52), so the phase fit's cubic, which ends on such a stretch, is no
-# measure of the circuit's drift; its figure is kept as fit_drift_hz.
-TAIL_WAIT_NS = 3.0
-TAIL_NS = 2.0
+# DRIFT
+# The oscillator's drift is the frequency of the run's last END_NS, which begin END_WAIT_NS after
+# the last kick, less that of the LEAD_NS run-in before the first kick; no kick falls in either
+# window. Each kick moves the swing by about a quarter, and between kicks 5 cycles apart the
+# frequency wanders by up to 1 MHz while the swing relaxes (ss, coarse 52), so the slope of the
+# phase fit's cubic at its ends is partly the kicks' own; it is kept as fit_drift_hz.
+END_WAIT_NS = 3.0
+END_NS = 2.0
 DRAIN_HARMONICS = 4
 GATE_HARMONICS = 2
 DRAIN_COIL = 0.4e-9               # Ld/4 of a corner, for the size of the tank's charge swing
@@ -264,7 +265,7 @@ def kick_plan(first=FIRST_KICK_NS * 1e-9, period=1 / F_GUESS):
 
 def run_length(plan):
     last = max(kicks[-1][0] for kicks in plan.values())
-    return last + TAIL_WAIT_NS * 1e-9 + TAIL_NS * 1e-9
+    return last + (END_WAIT_NS + END_NS) * 1e-9
 
 
 def observed_nodes():
@@ -412,13 +413,13 @@ def read_kicks(vectors, plan):
     after = time >= times[0] - LEAD_NS * 1e-9
     rise, fall = edges(time[after], signal[after])
     steps, residual, fit_drift = phase_steps(rise, fall, times, [kick[2] for kick in kicks])
-    drift, span = tail_drift(time, signal, times[0], times[-1], checks["freq_hz"])
-    # the project's bound on drift over a read window, taken as a rate from the lead to the tail
+    drift, span = end_drift(time, signal, times[0], times[-1], checks["freq_hz"])
+    # dco_sim's settling bound on drift over its read window, as a rate over the two windows' span
     bound = dco_sim.DRIFT_BOUND_HZ * span / (dco_sim.WINDOW_NS * 1e-9)
     if abs(drift) > bound:
         raise spicerun.SimulationError(
-            f"the frequency drifts {drift / 1e3:.0f} kHz from the lead to the tail, over "
-            f"{span * 1e9:.1f} ns (bound {bound / 1e3:.0f} kHz)")
+            f"the frequency drifts {drift / 1e3:.0f} kHz from the run-in to the end of the run, "
+            f"{span * 1e9:.1f} ns apart (bound {bound / 1e3:.0f} kHz)")
     phases = kick_phases(rise, times)
     samples = {node: ([], []) for node in plan}
     for (_, charge, _, node), step, phase in zip(kicks, steps, phases):
@@ -428,19 +429,19 @@ def read_kicks(vectors, plan):
     return {node: (np.array(a), np.array(b)) for node, (a, b) in samples.items()}, checks
 
 
-def tail_drift(time, signal, first_kick, last_kick, lead_freq):
-    """Frequency of the tail window (the run's last TAIL_NS, which must start TAIL_WAIT_NS or more
-    after the last kick) less lead_freq, the frequency of the LEAD_NS before the first kick, and
-    the time (s) from the lead's middle to the tail's."""
-    start = time[-1] - TAIL_NS * 1e-9
-    if start < last_kick + TAIL_WAIT_NS * 1e-9 * (1 - 1e-6):
+def end_drift(time, signal, first_kick, last_kick, run_in_freq):
+    """Frequency of the run's last END_NS, which must begin END_WAIT_NS or more after the last
+    kick, less run_in_freq, the frequency of the LEAD_NS before the first kick; and the time (s)
+    between the middles of the two windows."""
+    start = time[-1] - END_NS * 1e-9
+    if start < last_kick + END_WAIT_NS * 1e-9 * (1 - 1e-6):
         raise spicerun.SimulationError(
-            f"the tail starts {(start - last_kick) * 1e9:.2f} ns after the last kick, "
-            f"less than {TAIL_WAIT_NS} ns")
-    tail = time >= start
-    freq = dco_sim.crossing_frequency(time[tail], signal[tail])
-    lead_middle = first_kick - 0.5 * LEAD_NS * 1e-9
-    return freq - lead_freq, (start + 0.5 * TAIL_NS * 1e-9) - lead_middle
+            f"the end window begins {(start - last_kick) * 1e9:.2f} ns after the last kick, "
+            f"less than {END_WAIT_NS} ns")
+    end = time >= start
+    freq = dco_sim.crossing_frequency(time[end], signal[end])
+    run_in_middle = first_kick - 0.5 * LEAD_NS * 1e-9
+    return freq - run_in_freq, (start + 0.5 * END_NS * 1e-9) - run_in_middle
 
 
 def settle_checks(time, signal, first_kick, tau):

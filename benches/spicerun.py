@@ -31,6 +31,12 @@ SINGULAR = re.compile(r"singular matrix", re.IGNORECASE)
 MENDED = re.compile(r"(gmin|source) stepping completed", re.IGNORECASE)
 STEPPING = re.compile(r"^\s*(Note: Starting .*stepping|Warning: .*stepping failed)\s*$", re.IGNORECASE)
 
+# Options of the transient decks of the whole DCO and the loop. KLU ran a 4 ns DCO deck of the
+# extracted core in 0.75 to 0.85 of the default solver's time, and the ten cycles' deck at ss in
+# about 0.7 (1074 s for 23,012 points against 1498 s under a heavier load); KLU is not used for
+# .noise, which it breaks.
+TRAN_OPTIONS = "method=trap klu"
+
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 FIGURE_LINE = re.compile(rf"^\s*([A-Za-z_][\w.]*)\s*=\s*({NUMBER})\s*$")  # name = number
 

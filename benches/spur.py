@@ -82,8 +82,7 @@ def deck_body(coarse, stop, name, toggle=True):
               "ipole 0 xtop.vbp DC 0 AC 1", ""]
     for first in range(0, len(SIGNALS), 8):
         lines.append(".save " + " ".join(SIGNALS[first:first + 8]))
-    # KLU ran 3 ns of this deck at tt in 66 s against the default solver's 117 s
-    lines += [".option method=trap klu", ".control", "set wr_singlescale", "set wr_vecnames",
+    lines += [f".option {spicerun.TRAN_OPTIONS}", ".control", "set wr_singlescale", "set wr_vecnames",
               f"tran {step:.4e} {stop:.4e} 0 {step:.4e}", "rusage all",
               f"wrdata {name}.dat " + " ".join(SIGNALS),
               "ac dec 20 1e6 1e10", "let zbias = mag(v(xtop.vbp))", f"wrdata {name}_bias.dat zbias",

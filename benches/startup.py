@@ -74,7 +74,7 @@ def kick_lines(mode):
 def deck(mode, coarse, fine_count, tag, stop_ns=STOP_NS):
     step = 1 / (4.0e9 * STEPS_PER_CYCLE)
     fine = " ".join(f"f{unit}" for unit in range(32))
-    lines = [f".include {spicerun.STDCELL_SPICE}", ".option method=trap klu", "",
+    lines = [f".include {spicerun.STDCELL_SPICE}", f".option {spicerun.TRAN_OPTIONS}", "",
              "* SUPPLY AND BIAS",
              "Vdd vdd 0 {vdd}",
              "Vddo vddo 0 {vdd}",

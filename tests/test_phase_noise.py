@@ -333,7 +333,7 @@ def test_instance_lines_lose_their_end_comments():
         phase_noise.instance_fields("dco", "XNOSUCH")
 
 
-# DRIFT FROM THE LEAD TO THE TAIL
+# DRIFT FROM THE RUN-IN TO THE END OF THE RUN
 
 def two_tone(first_hz, second_hz, switch, stop, steps=200):
     """A sine at first_hz up to switch and at second_hz after it, phase continuous."""
@@ -343,32 +343,32 @@ def two_tone(first_hz, second_hz, switch, stop, steps=200):
     return time, np.sin(phase + 0.3)
 
 
-def lead_and_tail(delta_hz):
-    """Lead before a first kick at 10 ns, last kick at 20 ns, tail over the run's last TAIL_NS."""
+def run_in_and_end(delta_hz):
+    """First kick at 10 ns, last kick at 20 ns, the run ending END_WAIT_NS + END_NS later."""
     first, last = 10e-9, 20e-9
-    stop = last + (phase_noise.TAIL_WAIT_NS + phase_noise.TAIL_NS) * 1e-9
+    stop = last + (phase_noise.END_WAIT_NS + phase_noise.END_NS) * 1e-9
     time, signal = two_tone(FREQ, FREQ + delta_hz, 15e-9, stop)
-    lead = (time >= first - phase_noise.LEAD_NS * 1e-9) & (time < first)
-    lead_freq = phase_noise.dco_sim.crossing_frequency(time[lead], signal[lead])
-    return phase_noise.tail_drift(time, signal, first, last, lead_freq)
+    run_in = (time >= first - phase_noise.LEAD_NS * 1e-9) & (time < first)
+    run_in_freq = phase_noise.dco_sim.crossing_frequency(time[run_in], signal[run_in])
+    return phase_noise.end_drift(time, signal, first, last, run_in_freq)
 
 
 @pytest.mark.parametrize("delta_hz", [2e6, -0.5e6])
-def test_tail_drift_reads_a_known_step_with_its_sign(delta_hz):
-    drift, span = lead_and_tail(delta_hz)
+def test_end_drift_reads_a_known_step_with_its_sign(delta_hz):
+    drift, span = run_in_and_end(delta_hz)
     assert drift == pytest.approx(delta_hz, rel=0.02)
-    # from the lead's middle (9.25 ns) to the tail's (24 ns)
+    # from the run-in's middle (9.25 ns) to the end window's (24 ns)
     assert span == pytest.approx(14.75e-9, rel=1e-3)
 
 
-def test_tail_drift_refuses_a_tail_inside_the_last_kicks_wait():
+def test_end_drift_refuses_an_end_window_inside_the_last_kicks_wait():
     time, signal = two_tone(FREQ, FREQ, 15e-9, 22e-9)
     with pytest.raises(spicerun.SimulationError):
-        phase_noise.tail_drift(time, signal, 10e-9, 20e-9, FREQ)
+        phase_noise.end_drift(time, signal, 10e-9, 20e-9, FREQ)
 
 
-def test_tail_drift_refuses_a_garbled_tail():
+def test_end_drift_refuses_a_garbled_end_window():
     time, signal = two_tone(FREQ, FREQ, 15e-9, 25e-9)
     signal[-50] = np.nan
     with pytest.raises(spicerun.SimulationError):
-        phase_noise.tail_drift(time, signal, 10e-9, 20e-9, FREQ)
+        phase_noise.end_drift(time, signal, 10e-9, 20e-9, FREQ)

@@ -49,7 +49,7 @@ Each corner was run with `signoff sim signoff/bomrell.toml startup --corner C --
 | in-phase amplitude (V peak, one core's drain pair) | 0.70 | 0.68 | 0.83 |
 | CPU (min) | 5.5 | 5.1 | 5.4 |
 
-The table is from the first bank. With the open-bit pull of the new bank, the clean-clone CI run of commit 94afbfd read other_mode_db -63.20, -63.99 and -63.32 dB at tt, ss and ff (every kick within 0.01 dB of the worst), settle_ns 5.37, 6.87 and 4.61, an in-phase amplitude of 1.01, 0.97 and 1.04 V and 4.1, 4.0 and 4.3 CPU minutes. The amplitude is higher because the open bits' switch nodes now reach vt before the swing builds up.
+The table is from the first bank. With the open-bit pull of the new bank, the clean-clone CI run of commit 94afbfd (extracted core, the other cells schematic) read other_mode_db -63.20, -63.99 and -63.32 dB at tt, ss and ff (every kick within 0.01 dB of the worst), settle_ns 5.37, 6.87 and 4.61, an in-phase amplitude of 1.01, 0.97 and 1.04 V and 4.1, 4.0 and 4.3 CPU minutes. The amplitude is higher because the open bits' switch nodes now reach vt before the swing builds up.
 
 Every kick settles into the in-phase mode well inside the first 8 ns. What stays in the other modes is the same for all three kicks and in both windows, so it is a steady residue of the DCO's own asymmetry (such as the divider on core 0 against the buffer on core 2) and not what is left of the kick. The mode 2 kick is the slowest start, because it leaves the in-phase mode about 40 dB below mode 2 and much lower than the other kicks do.
 
@@ -66,7 +66,7 @@ The code pins' mid-rail start leaves the open coarse bits' switch nodes near gro
 
 The residue in the other modes grows a little faster than the in-phase amplitude, so the figure rose by 0.6 dB at tt and 0.8 dB at ff over these runs. That leaves over 30 dB to the limit, so the bench reads its figure at 12 to 16 ns, where the swing moves by under 2% inside the window, instead of waiting for the banks. 
 
-The bank now pulls each open bit's bias node to vt through an NMOS on the code pin as well (DCO design failures, amplitude still rising). The same run at tt, 100 ns long, on the header of the start-up run at tt with the new bank put into its cells, read an in-phase amplitude of 0.983 V at 10 ns and 0.983 to 0.985 V in every 10 ns window to 80 ns, with the other modes at -63.8 dB throughout. The start-up table above is from the earlier bank; the CI run of the issue's end gives the figures of the new one.
+The bank now pulls each open bit's bias node to vt through an NMOS on the code pin as well (DCO design failures, amplitude still rising). The same run at tt, 100 ns long, on the header and cells of a start-up run at tt (extracted core of an earlier drawing, the other cells schematic) with the new bank put into the cells, read an in-phase amplitude of 0.983 V at 10 ns and 0.983 to 0.985 V in every 10 ns window to 80 ns, with the other modes at -63.8 dB throughout. The start-up table of the Results section is from the earlier bank; the figures of the new one are given under it.
 
 ## Circuit fault
 

@@ -82,7 +82,7 @@ The frequency fell by 325 kHz over the kicks from 20 to 42 ns, within the bench'
 
 Cause: the start-up swing pumps the switch nodes through the MIM pairs, and they recover through the bias resistors and the drivers. An open bit's driver is a PMOS from vt with its gate at 0 V, so it has only vt (0.55 V) of gate drive, which at -40 °C is close to its threshold, and it pulls the node back over tens of nanoseconds. The switches' junction capacitance moves the frequency while the nodes move. dco_sim's read window (13 to 16 ns) sits inside this recovery at ff.
 
-Fix: every bit's bias node now has an NMOS from vt gated by the code pin beside the PMOS, a fifth of the bit's switch width (1 to 31.5 µm), and the NMOS that pulls a closed bit's node to vss grew to a twentieth of the switch width (0.5 to 8 µm). The PMOS alone left the node a few tens of mV from vt, on a time constant of about 20 ns (bit 2) to 90 ns (bit 5), because the start-up moves vt by about 40 mV and the PMOS has only vt of gate drive. In scratch runs of the bank alone at ss (coarse 52, a 0.6 V drive, vt stepped from 0.62 to 0.58 V; the deck was not kept), an NMOS of a tenth of the switch width brought the open bits' bias nodes within 10 mV of vt by 8 ns and one of a quarter within 3 mV, against up to 18 mV still at 76 ns with the PMOS alone; the fifth chosen lies between them. A 60 ns run of the whole DCO at ss (coarse 52, fine 16, extracted core of an earlier drawing, 50 steps a cycle) then moved 18 kHz from 16 to 22 ns and under 2 kHz from 28 ns on, where the old bank fell about 4 kHz a ns to the end of the run.
+Fix: every bit's bias node now has an NMOS from vt gated by the code pin beside the PMOS, a fifth of the bit's switch width (1 to 31.5 µm), and the NMOS that pulls a closed bit's node to vss grew to a twentieth of the switch width (0.5 to 8 µm). The PMOS alone left the node a few tens of mV from vt, on a time constant of about 20 ns (bit 2) to 90 ns (bit 5), because the start-up moves vt by about 40 mV and the PMOS has only vt of gate drive. In scratch runs of the schematic bank alone at ss (coarse 52, a 0.6 V drive, vt stepped from 0.62 to 0.58 V; the deck was not kept), an NMOS of a tenth of the switch width brought the open bits' bias nodes within 10 mV of vt by 8 ns and one of a quarter within 3 mV, against up to 18 mV still at 76 ns with the PMOS alone; the fifth chosen lies between them. A 60 ns run of the whole DCO at ss (coarse 52, fine 16, extracted core of an earlier drawing, 50 steps a cycle) then moved 18 kHz from 16 to 22 ns and under 2 kHz from 28 ns on, where the old bank fell about 4 kHz a ns to the end of the run.
 
 ## Fine span under two coarse steps at ss with fast passives
 
@@ -98,7 +98,7 @@ Seen in the start-up bench's long runs (`python3 benches/startup.py --kick mode3
 
 Cause: with the code pins at mid-rail in the operating point, every bank driver sits halfway and the switch nodes start near ground. The swing builds up within about 2 ns, before the open bits' nodes have reached vt, and the switch junctions pump them below ground. An open bit pulls its nodes back only through its driver's PMOS from vt and its bias resistors (the same weak pull as in the entry on the coarse bank nodes at ff above). The swing grows as the nodes recover.
 
-Fix: the stronger pull of the entry on the coarse bank nodes above; the NMOS on the code pin also sets the node from the pin as soon as the pin leaves mid-rail. The same long run at tt (`python3 benches/startup.py --kick mode3 --stop 100 --trace 10`, the header and cells of a start-up run at tt with the new bank put in) read an in-phase amplitude of 0.983 V at 10 ns and 0.983 to 0.985 V in every 10 ns step to 80 ns, with the other modes at -63.8 dB throughout.
+Fix: the stronger pull of the entry on the coarse bank nodes above; the NMOS on the code pin also sets the node from the pin as soon as the pin leaves mid-rail. The same long run at tt (`python3 benches/startup.py --kick mode3 --stop 100 --trace 10`, the header and cells of a start-up run at tt, extracted core of an earlier drawing, with the new bank put in) read an in-phase amplitude of 0.983 V at 10 ns and 0.983 to 0.985 V in every 10 ns step to 80 ns, with the other modes at -63.8 dB throughout.
 
 ## Band low and fine span under two steps on the extracted core
 

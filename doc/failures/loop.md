@@ -110,7 +110,7 @@ Cause: the transistor DCO is still settling during the run. Read over 2 ns windo
 
 Fix, attempt 1: the ten cycles took their fine gain from two DCO runs next to the lock point (units 13 and 18 on code 36) instead of the whole bank. The gain read 0.5554 MHz a unit, the same as the bank's average, and the figure stayed at 25.19% (the same run judged again), so the bench went back to the bank's average. Not fixed yet. A start of the ten cycles after the DCO has settled would cost about 13 CPU s a ns of wait on every corner.
 
-Fix, attempt 2: the drift was the coarse bank's open bits, whose bias nodes followed vt's fall at start-up on a 20 to 90 ns time constant (DCO design failures, coarse bank nodes); they are now pulled to vt by an NMOS on the code pin. The loop bench at ss (`signoff sim signoff/bomrell.toml loop --corner ss`, commit fc82056, drawn dco_core extracted, the other blocks schematic) then read model_error_pct 8.07, against 22.70 in the CI run of commit 767040d, with lock_faults 0, in 49.6 CPU minutes. tt and ff were not run on their own; the CI run of the issue's end gives them.
+Fix, attempt 2: the drift was the coarse bank's open bits, whose bias nodes followed vt's fall at start-up on a 20 to 90 ns time constant (DCO design failures, coarse bank nodes); they are now pulled to vt by an NMOS on the code pin. The loop bench at ss (`signoff sim signoff/bomrell.toml loop --corner ss`, commit fc82056, drawn dco_core extracted, the other blocks schematic) then read model_error_pct 8.07, against 22.70 in the CI run of commit 767040d, with lock_faults 0, in 49.6 CPU minutes. tt and ff were not run on their own; the clean-clone CI run of commit 94afbfd read 3.67% at tt and 17.66% at ff, with lock_faults 0 at every corner.
 
 ## Loop bench stopped at tt on a singular matrix that the operating point mended
 

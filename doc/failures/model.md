@@ -38,7 +38,7 @@ Seen in the fault check of the clean-clone CI run of commit a405671 (model on sc
 
 Cause (inferred from the runs below, not traced to a node): the kicks started at 20 ns, before the DCO had settled at every code. The start waits for the recovery of the closed coarse switches' nodes after the start-up, and codes 49 and 52 at ss close other bank bits than 51. The clean runs sat close to the bound as well (-272 kHz at tt and -325 kHz at ff, 72% and 86% of it).
 
-Fix: the kicks start at 30 ns. Standalone runs of `phase_noise.measure` with the later start gave -185, +53 and -324 kHz at tt, ss and ff on the clean DCO, and -244 kHz for the stuck bus at ss (coarse 52). The total at 1 MHz moved from -124.7, -126.3 and -126.8 dBc/Hz to -124.72, -126.26 and -126.79 dBc/Hz, within the note's own rounding. The kicked run takes about a quarter longer (662 s at tt on a partly loaded machine). The drift at ff is not the banks' (it is the same at both starts) and stays at 86% of the bound; the start-up bench is to find its source (open item dco_bank_recovery).
+Fix: the kicks start at 30 ns (16 ns since the bank's fix, see the last entry). Standalone runs of `phase_noise.measure` with the later start gave -185, +53 and -324 kHz at tt, ss and ff on the clean DCO, and -244 kHz for the stuck bus at ss (coarse 52). The total at 1 MHz moved from -124.7, -126.3 and -126.8 dBc/Hz to -124.72, -126.26 and -126.79 dBc/Hz, within the note's own rounding. The kicked run takes about a quarter longer (662 s at tt on a partly loaded machine). The drift at ff is not the banks' (it is the same at both starts) and stays at 86% of the bound; the start-up bench is to find its source (open item dco_bank_recovery).
 
 ## Model bench stopped when the -3 dB point left the probed range
 
@@ -72,4 +72,4 @@ Cause, in two parts. The open coarse bits' bias nodes followed vt's fall at star
 
 Attempt 1: standalone runs of `phase_noise.measure` on the CI run's extracted netlists with the kicks at 60 ns (and 90 ns at ss, not finished) passed the check at every corner, +139, -263 and -192 kHz at ss, tt and ff. But their totals at 1 MHz read -123.3, -118.7 and -116.0 dBc/Hz, 3 to 11 dB above the estimates of the 30 ns runs, and the cause was not found, so the start stays at 30 ns and the rows stay open at ss (signoff/pending, pn_drift). The fix is in the DCO: a stronger pull of the open bank nodes to vt, so that the oscillator settles before the kicks.
 
-Attempt 2 (fix): the bank's open bits are now pulled to vt by an NMOS on the code pin, the kicks start at 16 ns instead of 30, and the drift check reads the frequency in two windows that no kick disturbs, the 1.5 ns lead before the first kick and the last 2 ns of the run, 3 ns after the last kick, against the same bound taken as a rate over the time between them; the cubic's figure is kept as fit_drift_hz. With the new bank and the kicks at 16 ns, a first run at ss with the old check still stopped at -389 kHz. With the tail added, the model bench at ss (`signoff sim signoff/bomrell.toml model --corner ss`) ran to its end: lead to tail -80 kHz over about 29 ns, the cubic -190 kHz, and every model row met (jitter 0.73 ps, bandwidth 1.59 MHz, peaking 0.58 dB, lock time 80.8 us), in 24.1 CPU minutes. The kicks themselves are still large enough to leave the swing relaxing when the next one comes, which may bias the sensitivity they read; that is open as pn_kick_size.
+Attempt 2 (fix): the bank's open bits are now pulled to vt by an NMOS on the code pin, the kicks start at 16 ns instead of 30, and the drift check reads the frequency in two windows that no kick disturbs, the 1.5 ns run-in before the first kick and the last 2 ns of the run, which begin 3 ns after the last kick, against the same bound taken as a rate over the time between them; the cubic's figure is kept as fit_drift_hz. With the new bank and the kicks at 16 ns, but the run still ending 7 cycles after the last kick and the cubic still judged, a first model bench run at ss stopped at -389 kHz. With the end window added (`signoff sim signoff/bomrell.toml model --corner ss`, the tree of commit fc82056, drawn dco_core extracted, other blocks schematic), the bench ran to its end: -80 kHz from the run-in to the end window over about 29 ns, the cubic -190 kHz, and every model row met (jitter 0.73 ps, bandwidth 1.59 MHz, peaking 0.58 dB, lock time 80.8 us), in 24.1 CPU minutes. The CI run of commit 94afbfd met them at every corner (README). The kicks are still large enough to leave the swing relaxing when the next one comes, which may bias the sensitivities that they read; that is open as pn_kick_size.
