@@ -425,9 +425,8 @@ fault that held is below, with the repair made.
        5.5, spread 0.8 to 1.7 a sample, spur 28 to 31). The extracted core
        about doubles every DCO run (tuning 28 to 31 CPU minutes a corner
        against 16). Later the DCO and loop decks moved to KLU, the
-       phase-noise kicks start at 16 ns instead of 30, and the fine-bus fault
-       runs the tuning bench instead of the model bench: tuning 20 to 24,
-       model 25 and loop 50 to 63 CPU minutes a corner.
+       phase-noise kicks start at 16 ns instead of 30: tuning 20 to 24, model
+       25 and loop 50 to 63 CPU minutes a corner.
      - The clean-clone CI run of commit 94afbfd: the rows took 74.7 minutes
        (CPU budget note). The spur bench's 25-minute chain starts only at 48
        minutes, in the limits file's order of rows, so the run is not yet

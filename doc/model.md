@@ -132,7 +132,12 @@ the fault checks of the clean-clone CI runs of commits c617645 and 4cf785c (mode
 to 0.89, 0.95 and 0.83 MHz, below the row's 1 MHz, with no lock in the band-search sweep
 (lock_us has no value). In the run of commit a405671 the bench had stopped at ss on the
 phase-noise run's drift check (doc/failures/model.md), which the later start of the kicks
-removed.
+removed. On the extracted core with the bank's open-bit pull (`signoff sim signoff/bomrell.toml model
+--corner C` on a patched copy of commit 8cfb48f, other blocks schematic) the fit read 0.164, 0.184
+and 0.144 MHz a unit at tt, ss and ff, and the bandwidth 0.79, 0.90 and 0.68 MHz, with peaking of
+5.08, 3.68 and 3.88 dB and no lock time. For the CI run of commit 94afbfd the fault had been moved
+to the tuning bench's fine_span row (lines 24 to 31 stuck, caught at 1.59 to 1.61 steps); it came
+back to this row, because one circuit fault must move a row of the model.
 
 ## Interface for the loop bench
 
