@@ -3,7 +3,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 CORNER ?= tt
 
-.PHONY: all deps loop test unit rtl-test cosim layout layout-png signoff plots crossings clean
+.PHONY: all deps loop test unit rtl-test cosim layout layout-png signoff plots datasheet crossings clean
 
 all: loop
 
@@ -59,6 +59,12 @@ layout-png: layout
 plots: deps
 	$(PYTHON) benches/plot_tuning.py
 	$(PYTHON) benches/plot_loop.py --corner tt --out doc/lock_transient.png
+
+# DATASHEET
+# doc/datasheet.md and README's results table from the reports of the last
+# signoff run in build/signoff; RUN names that run in the text.
+datasheet: deps
+	$(PYTHON) benches/datasheet.py --run "$(RUN)"
 
 # CROSSINGS
 # Outside CI: each block's shortest bench at four crossings of the corners,
