@@ -441,3 +441,31 @@ fault that held is below, with the repair made.
        20 MHz in track (lock low at most 0.91 us after the first slip, then
        relock), ``tb/lock_detect_tb.sv``, ``tests/test_model_rtl.py``, and
        loss_detect_us printed by the logic bench.
+
+The same review listed lesser points for the designers. Their state:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Point
+     - State
+   * - The one-TDC-step probe peaks at 2.37 dB at ff, because the run boost
+       gives abs(code) = 1 a larger integrator step than abs(code) = 3.
+     - Open item ``step_probe_peaking`` (attempt 1). The probe is not a row
+       and is printed for the datasheet.
+   * - The ten cycles judged the code's sign against zero with a 6 ps margin,
+       0.29 ps from threshold 3 at ss.
+     - Judged against threshold 3 of the corner's TDC (M2 above).
+   * - Every DCO and loop deck starts the DCO with an in-phase kick, so every
+       DCO figure rests on the start-up result.
+     - The start-up bench starts the DCO from a kick that favours each other
+       mode and reads the in-phase mode ahead by 63 to 64 dB at tt, ss and ff
+       (row startup_mode, CI run of commit 94afbfd).
+   * - model/band_search.py and model/loop_model.py imported each other.
+     - Both import model/loop_core.py, and band_search.py imports nothing
+       else of the model.
+   * - The TDC step under mismatch is judged at tt only, and at ss the nominal
+       9.5 ps plus tt's spread would put the worst near 12 ps.
+     - Not run. The mismatch samples at ss cost about 50 CPU minutes outside
+       CI; they stand in the open item ``crossings``.
