@@ -13,7 +13,7 @@ ROOT = Path(__file__).resolve().parent.parent
 MODELS = [ROOT / "model" / name for name in ("dco_rnm.sv", "divider_rnm.sv", "tdc_rnm.sv")]
 PHASES = 4
 CORNERS = ("tt", "ss", "ff")
-PROCESSES = 4  # Icarus runs at a time
+PROCESSES = int(os.environ.get("BOMRELL_THREADS", 4))  # Icarus runs at a time
 
 # The loop cases run as groups, one vvp process each, with the search sweep
 # split by corner and start phase. Each entry is the group's folder, its
@@ -22,6 +22,8 @@ LOOP_GROUPS = (
     *((f"search_sweep_{corner}_p{phase}",
        ("+group=search_sweep", f"+corner={corner}", f"+phase={phase}"), 10)
       for corner in CORNERS for phase in range(PHASES)),
+    ("dcc_ramp_up", ("+group=dcc_ramp_up",), 1),
+    ("dcc_ramp_down", ("+group=dcc_ramp_down",), 1),
     ("range_miss", ("+group=range_miss",), 2),
     ("handover_carry", ("+group=handover_carry",), 1),
     ("ramp", ("+group=ramp",), 2),
@@ -32,10 +34,16 @@ LOOP_GROUPS = (
     ("div_stop", ("+group=div_stop",), 1),
     ("slip_step_up", ("+group=slip_step_up",), 4),
     ("slip_step_down", ("+group=slip_step_down",), 4),
+    ("dcc_search_plus", ("+group=dcc_search_plus",), 6),
+    ("dcc_search_minus", ("+group=dcc_search_minus",), 6),
+    ("dcc_clamp", ("+group=dcc_clamp",), 2),
+    ("dcc_relock", ("+group=dcc_relock",), 1),
+    ("dcc_manual", ("+group=dcc_manual",), 1),
 )
 # three cold starts, ten tenths of a coarse step at three corners, two restarts, the override,
-# two range misses, two ramps, the handover, the step, the stopped divider and eight larger steps
-LOOP_CASES = 3 + 30 * PHASES + 2 + 1 + 2 + 2 + 1 + 1 + 1 + 8
+# two range misses, two ramps, the handover, the step, the stopped divider, eight larger steps,
+# and the duty trim's twelve searches, two ramps, two clamps, relock and manual trim
+LOOP_CASES = 3 + 30 * PHASES + 2 + 1 + 2 + 2 + 1 + 1 + 1 + 8 + 12 + 2 + 2 + 1 + 1
 SLIP_CASES = ("8mhz", "12mhz", "16mhz", "20mhz", "minus_8mhz", "minus_12mhz", "minus_16mhz", "minus_20mhz")
 MODEL_CASES = 15
 

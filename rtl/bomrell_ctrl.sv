@@ -27,12 +27,16 @@ module bomrell_ctrl #(
   parameter int          HandoverHold   = 16,
   // lock
   parameter int          AcquireCycles  = 32,
-  parameter int          LockCycles     = 64
+  parameter int          LockCycles     = 64,
+  // duty-cycle trim
+  parameter int          DccSettle      = 8,             // trial to decision, cycles
+  parameter int          DccRefresh     = 4096           // track step period, cycles
 ) (
   input  logic              ref_clk,
   input  logic              rst_n,           // asynchronous, active low
   input  logic              div_clk,
   input  logic [7:0]        tdc_q,
+  input  logic              duty_hi,         // asynchronous, from the corrector
   input  logic [2:0]        reg_addr,
   input  logic [7:0]        reg_wdata,
   input  logic              reg_we,
@@ -97,6 +101,10 @@ module bomrell_ctrl #(
   logic [5:0] coarse_override;
   logic [7:0] fine_override;
   logic [1:0] gain_select;
+  logic       dcc_manual;
+  logic [5:0] dcc_manual_code;
+  logic [5:0] dcc_trim_q;
+  logic       dcc_limit;
 
   regs #(
     .ControlReset(ControlReset),
@@ -118,6 +126,8 @@ module bomrell_ctrl #(
     .state_i          (state),
     .coarse_i         (coarse_q),
     .integ_i          (integ),
+    .dcc_trim_i       (dcc_trim_q),
+    .dcc_limit_i      (dcc_limit),
     .manual_o         (manual_mode),
     .restart_o        (restart),
     .hold_o           (hold),
@@ -126,7 +136,8 @@ module bomrell_ctrl #(
     .coarse_override_o(coarse_override),
     .fine_override_o  (fine_override),
     .gain_select_o    (gain_select),
-    .dcc_trim_o       (dcc_trim)
+    .dcc_manual_o     (dcc_manual),
+    .dcc_trim_o       (dcc_manual_code)
   );
 
   // DIV_CLK COUNT
@@ -358,11 +369,28 @@ module bomrell_ctrl #(
     end
   end
 
+  // DUTY-CYCLE TRIM
+  dcc_trim #(
+    .CodeReset    (DccTrimReset),
+    .SettleCycles (DccSettle),
+    .RefreshCycles(DccRefresh)
+  ) u_dcc_trim (
+    .clk_i        (ref_clk),
+    .rst_ni       (rst_sync_n),
+    .lock_i       (lock_q),
+    .manual_i     (dcc_manual),
+    .manual_code_i(dcc_manual_code),
+    .duty_hi_i    (duty_hi),
+    .trim_o       (dcc_trim_q),
+    .limit_o      (dcc_limit)
+  );
+
   // OUTPUTS
   assign coarse          = coarse_q;
   assign fine            = fine_q;
   assign div_rst         = div_rst_q;
   assign lock            = lock_q;
+  assign dcc_trim        = dcc_trim_q;
   assign dbg_code        = code;
   assign dbg_integ       = integ;
   assign dbg_track       = track;

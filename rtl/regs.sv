@@ -20,6 +20,8 @@ module regs #(
   input  logic [3:0]  state_i,
   input  logic [5:0]  coarse_i,
   input  logic [17:0] integ_i,
+  input  logic [5:0]  dcc_trim_i,      // code at the corrector's pin
+  input  logic        dcc_limit_i,
   // control
   output logic        manual_o,
   output logic        restart_o,       // one-cycle pulse
@@ -29,7 +31,8 @@ module regs #(
   output logic [5:0]  coarse_override_o,
   output logic [7:0]  fine_override_o, // 6.2 fine units
   output logic [1:0]  gain_select_o,
-  output logic [5:0]  dcc_trim_o
+  output logic        dcc_manual_o,
+  output logic [5:0]  dcc_trim_o       // manual trim code
 );
 
   localparam logic [2:0] Control        = 3'd0;
@@ -50,6 +53,7 @@ module regs #(
   logic [7:0] fine_q;
   logic [1:0] gain_q;
   logic [5:0] dcc_trim_q;
+  logic       dcc_manual_q;
   logic [7:0] fine_readback;
   logic       loss_flag_q;
 
@@ -63,7 +67,8 @@ module regs #(
       coarse_q   <= CoarseReset;
       fine_q     <= FineReset;
       gain_q     <= GainReset;
-      dcc_trim_q <= DccTrimReset;
+      dcc_trim_q   <= DccTrimReset;
+      dcc_manual_q <= 1'b0;
     end else begin
       restart_q <= 1'b0;
       if (we_i) begin
@@ -75,7 +80,10 @@ module regs #(
           CoarseOverride: coarse_q   <= wdata_i[5:0];
           FineOverride:   fine_q     <= (wdata_i > 8'h80) ? 8'h80 : wdata_i;
           GainSelect:     gain_q     <= wdata_i[1:0];
-          DccTrim:        dcc_trim_q <= wdata_i[5:0];
+          DccTrim: begin
+            dcc_trim_q   <= wdata_i[5:0];
+            dcc_manual_q <= wdata_i[6];
+          end
           default: ;
         endcase
       end
@@ -105,7 +113,7 @@ module regs #(
       Status:         rdata_o = {lock_i, track_i, cal_fail_i, loss_flag_q, state_i};
       CoarseReadback: rdata_o = {2'b00, coarse_i};
       FineReadback:   rdata_o = fine_readback;
-      default:        rdata_o = {2'b00, dcc_trim_q};
+      default:        rdata_o = {dcc_limit_i, dcc_manual_q, dcc_trim_i};
     endcase
   end
 
@@ -117,6 +125,7 @@ module regs #(
   assign coarse_override_o = coarse_q;
   assign fine_override_o   = fine_q;
   assign gain_select_o     = gain_q;
+  assign dcc_manual_o      = dcc_manual_q;
   assign dcc_trim_o        = dcc_trim_q;
 
 `ifndef SYNTHESIS

@@ -3,7 +3,7 @@
 RTL_ROOT    := $(abspath $(dir $(lastword $(MAKEFILE_LIST)))..)
 RTL_SOURCES := $(sort $(wildcard $(RTL_ROOT)/rtl/*.sv))
 RTL_BENCHES := tdc_decode thermometer loop_filter sigma_delta div_counter band_search lock_detect \
-               coarse_handover regs sequencer bomrell_ctrl bomrell_cosim
+               coarse_handover dcc_trim regs sequencer bomrell_ctrl bomrell_cosim
 RTL_BUILD   := $(RTL_ROOT)/build/rtl
 COSIM_BUILD := $(RTL_ROOT)/build/cosim
 

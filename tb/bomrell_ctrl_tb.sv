@@ -36,6 +36,7 @@ module bomrell_ctrl_tb;
     .rst_n          (rst_n),
     .div_clk        (div_clk),
     .tdc_q          (tdc_q),
+    .duty_hi        (1'b0),
     .reg_addr       (3'd0),
     .reg_wdata      (8'h00),
     .reg_we         (1'b0),
@@ -68,6 +69,7 @@ module bomrell_ctrl_tb;
   logic              auto_div_rst;
   logic              auto_lock;
   logic [5:0]        auto_trim;
+  logic              auto_duty_hi;
   logic [3:0]        auto_state;
   logic              auto_cal_fail;
   logic              auto_enable;
@@ -77,6 +79,7 @@ module bomrell_ctrl_tb;
     .rst_n          (auto_rst_n),
     .div_clk        (div_clk),
     .tdc_q          (auto_tdc_q),
+    .duty_hi        (auto_duty_hi),
     .reg_addr       (auto_addr),
     .reg_wdata      (auto_wdata),
     .reg_we         (auto_we),
@@ -93,6 +96,9 @@ module bomrell_ctrl_tb;
     .dbg_cal_fail   (auto_cal_fail),
     .dbg_loop_enable(auto_enable)
   );
+
+  // The duty crosses 50 % between trim codes 20 and 21.
+  assign #20 auto_duty_hi = auto_trim >= 6'd21;
 
   logic alternate = 1'b0;
 
@@ -368,6 +374,16 @@ module bomrell_ctrl_tb;
            $sformatf("automatic start: search at edge %0d, loop enable at %0d, lock at %0d (%0.2f us), status %b",
                      auto_search_at, auto_enable_at, auto_lock_at, auto_lock_at * 0.008, auto_rdata));
 
+    // DUTY-CYCLE TRIM
+    // The search runs in the 49 edges after lock and leaves the code below 50 %.
+    repeat (60) @(posedge ref_clk);
+    @(negedge ref_clk);
+    auto_addr = 3'd7;
+    #0.5;
+    report(auto_trim == 6'd20 && auto_rdata == 8'd20,
+           $sformatf("trim search after lock: pin %0d, read-back %h", auto_trim, auto_rdata));
+    auto_addr = 3'd4;
+
     // REGISTER PORT
     // Manual mode and a restart through the port: the coarse override must
     // reach the coarse output and the status must show the restart.
@@ -382,8 +398,15 @@ module bomrell_ctrl_tb;
     report(auto_coarse == 6'd45 && auto_fine == 32'h000F_FFFF && !auto_lock,
            $sformatf("manual restart: coarse %0d, fine %h (20 units), lock %b", auto_coarse, auto_fine,
                      auto_lock));
-    auto_write(7, 8'd21);
-    report(auto_trim == 6'd21, "DCC trim written through the port");
+    auto_write(7, 8'h40 | 8'd23);
+    @(posedge ref_clk);
+    #0.5;
+    auto_addr = 3'd7;
+    #0.5;
+    report(auto_trim == 6'd23 && auto_rdata == 8'h57,
+           $sformatf("manual DCC trim 23 written through the port: pin %0d, read-back %h", auto_trim,
+                     auto_rdata));
+    auto_addr = 3'd4;
 
     // SUMMARY
     report(div_rst_misplaced == 0, $sformatf("div_rst moved off a rising edge %0d times",

@@ -19,6 +19,7 @@ module logic_tb;
   localparam logic [2:0] RegControl = 3'd0;
   localparam logic [2:0] RegCoarse  = 3'd1;
   localparam logic [2:0] RegFine    = 3'd2;
+  localparam logic [2:0] RegDccTrim = 3'd7;
 
   logic              ref_clk = 1'b0;
   logic              rst_n;  // unknown until the first case, so its fall resets every flop
@@ -34,6 +35,7 @@ module logic_tb;
   logic              div_rst;
   logic              lock;
   logic [5:0]        dcc_trim;
+  logic              duty_hi;
   logic signed [4:0] dbg_code;
   logic [17:0]       dbg_integ;
   logic              dbg_track;
@@ -49,6 +51,7 @@ module logic_tb;
     .rst_n          (rst_n),
     .div_clk        (div_clk),
     .tdc_q          (tdc_q),
+    .duty_hi        (duty_hi),
     .reg_addr       (reg_addr),
     .reg_wdata      (reg_wdata),
     .reg_we         (reg_we),
@@ -218,6 +221,36 @@ module logic_tb;
     end
   end
 
+  // DUTY MODEL
+  // duty = d0 + gain x (code - 32) + drift, from the pin code of 20 ns ago.
+  // duty_hi is unknown until the case's first lock, as a detector that
+  // settles with the PLL would be.
+  localparam real DetectorDelayPs = 20000.0;
+
+  real        duty_d0 = 50.0;     // %
+  real        duty_gain = 0.4;    // % a code
+  real        duty_offset = 0.0;  // detector threshold above 50 %
+  real        duty_drift = 0.0;   // % a us
+  real        duty_from_ps = 0.0;
+  logic [5:0] duty_code = 6'd32;
+
+  always @(dcc_trim) duty_code <= #(DetectorDelayPs) dcc_trim;
+
+  function automatic real duty_at(input int code);
+    return duty_d0 + duty_gain * (code - 32) + duty_drift * ($realtime - duty_from_ps) * 1.0e-6;
+  endfunction
+
+  task automatic detect();
+    duty_hi = lock_cycle < 0 ? 1'bx : duty_at(duty_code) > 50.0 + duty_offset;
+  endtask
+
+  always @(duty_code) detect();
+
+  always @(posedge ref_clk) begin : detector
+    #2900;
+    detect();
+  end
+
   // ASSERTIONS
   always @(posedge ref_clk) begin : code_checks
     if (rst_n && !outputs_unknown()) begin
@@ -294,6 +327,10 @@ module logic_tb;
     first_slip_cycle = -1;
     state_before = '0;
     lock_before = 1'b0;
+    duty_d0 = 50.0;
+    duty_gain = 0.4;
+    duty_offset = 0.0;
+    duty_drift = 0.0;
     @(negedge ref_clk);
     #1000;
     rst_n = 1'b1;
@@ -561,6 +598,180 @@ module logic_tb;
     halt = 1'b0;
   endtask
 
+  // DUTY-CYCLE TRIM
+  // The search takes 49 cycles from lock, so 60 cycles after lock the code is
+  // final. Each case checks the code against a successive approximation on
+  // the static duty model and against the code nearest 50 %.
+  localparam int DccSearchWait = 60;
+  localparam int DccRefresh    = 4096;
+
+  function automatic real magnitude(input real value);
+    return value < 0.0 ? -value : value;
+  endfunction
+
+  function automatic int sar_code();
+    int code = 0;
+    for (int b = 5; b >= 0; b--)
+      if (!(duty_at(code | (1 << b)) > 50.0 + duty_offset)) code |= 1 << b;
+    return code;
+  endfunction
+
+  function automatic int best_code();
+    int best = 0;
+    for (int code = 1; code < 64; code++)
+      if (magnitude(duty_at(code) - 50.0) < magnitude(duty_at(best) - 50.0)) best = code;
+    return best;
+  endfunction
+
+  task automatic set_duty_drift(input real rate);
+    duty_d0 = duty_at(32);
+    duty_drift = rate;
+    duty_from_ps = $realtime;
+  endtask
+
+  task automatic read_register(input logic [2:0] addr, output logic [7:0] data);
+    @(negedge ref_clk);
+    reg_addr = addr;
+    #1000;
+    data = reg_rdata;
+    reg_addr = RegControl;
+  endtask
+
+  task automatic dcc_search(input string name, input int corner, input real d0, input real gain,
+                            input real offset);
+    bit ok;
+    logic [7:0] readback;
+    int expected;
+    int best;
+    start_case(name, corner, 0, 0.0);
+    duty_d0 = d0;
+    duty_gain = gain;
+    duty_offset = offset;
+    wait_lock(LockLimit);
+    cycles(DccSearchWait);
+    read_register(RegDccTrim, readback);
+    expected = sar_code();
+    best = best_code();
+    ok = lock_cycle >= 0 && int'(dcc_trim) == expected && abs_int(int'(dcc_trim) - best) <= 1 &&
+         readback == {2'b00, dcc_trim} && lock_drops == 0;
+    finish_case(ok, $sformatf("d0 %0.1f %%, %0.1f %% a code, offset %0.2f %%: code %0d, expected %0d, best %0d, duty %0.2f %%, read-back %h, lock %0.2f us",
+                              d0, gain, offset, dcc_trim, expected, best, duty_at(int'(dcc_trim)),
+                              readback, lock_us()));
+  endtask
+
+  // Review item 5: a part that locks cold and warms up. The duty drifts by
+  // 2 % over 500 us from the searched code, and holds for 100 us after.
+  task automatic dcc_ramp(input string name, input int corner, input real gain, input real offset,
+                          input real change);
+    bit ok;
+    logic [7:0] readback;
+    int start_code;
+    real worst;
+    start_case(name, corner, 0, 0.0);
+    duty_d0 = 49.8;
+    duty_gain = gain;
+    duty_offset = offset;
+    wait_lock(LockLimit);
+    cycles(DccSearchWait);
+    start_code = int'(dcc_trim);
+    set_duty_drift(change / 500.0);
+    worst = 0.0;
+    for (int n = 1; n <= 62500 + 12500; n++) begin
+      @(posedge ref_clk);
+      if (n == 62500) set_duty_drift(0.0);
+      if (magnitude(duty_at(int'(dcc_trim)) - 50.0) > worst)
+        worst = magnitude(duty_at(int'(dcc_trim)) - 50.0);
+    end
+    read_register(RegDccTrim, readback);
+    ok = lock_cycle >= 0 && worst <= 2.0 && abs_int(int'(dcc_trim) - start_code) >= 4 &&
+         abs_int(int'(dcc_trim) - best_code()) <= 1 && !readback[7] && lock_drops == 0;
+    finish_case(ok, $sformatf("%0.1f %% over 500 us at %0.1f %% a code: code %0d to %0d, best %0d, worst duty %0.2f %% off 50 %%, limit %b, %s",
+                              change, gain, start_code, dcc_trim, best_code(), worst, readback[7],
+                              record()));
+  endtask
+
+  // d0 out of the trim range: the search ends at the clamp, and dcc_limit
+  // is set after the first refresh.
+  task automatic dcc_clamp(input string name, input real d0, input int clamp);
+    bit ok;
+    logic [7:0] early;
+    logic [7:0] late;
+    start_case(name, Tt, 0, 0.0);
+    duty_d0 = d0;
+    duty_gain = 0.3;
+    wait_lock(LockLimit);
+    cycles(DccSearchWait);
+    read_register(RegDccTrim, early);
+    cycles(2 * DccRefresh);
+    read_register(RegDccTrim, late);
+    ok = lock_cycle >= 0 && early == {2'b00, 6'(clamp)} && late == {2'b10, 6'(clamp)} &&
+         int'(dcc_trim) == clamp && lock_drops == 0;
+    finish_case(ok, $sformatf("d0 %0.1f %%: code %0d, read-back %h after the search and %h two refreshes later",
+                              d0, dcc_trim, early, late));
+  endtask
+
+  // A 20 MHz DCO step drops lock. The code must hold while lock is low, with
+  // the duty moved, and a new search must run after the relock.
+  task automatic dcc_relock();
+    bit ok;
+    bit held;
+    int first_code;
+    int first_expected;
+    int drop_cycle;
+    start_case("dcc_relock", Tt, 0, 0.0);
+    duty_d0 = 47.0;
+    first_expected = sar_code();
+    wait_lock(LockLimit);
+    cycles(DccSearchWait);
+    first_code = int'(dcc_trim);
+    u_dco.set_offset(20.0e6);
+    duty_d0 = 53.0;
+    while (lock && cycle < lock_cycle + 2000) @(posedge ref_clk);
+    drop_cycle = cycle;
+    held = 1'b1;
+    while (!lock && cycle < drop_cycle + RelockLimit) begin
+      @(posedge ref_clk);
+      if (int'(dcc_trim) != first_code) held = 1'b0;
+    end
+    cycles(DccSearchWait);
+    ok = lock && lock_drops == 1 && held && first_code == first_expected &&
+         int'(dcc_trim) == sar_code() && int'(dcc_trim) != first_code;
+    finish_case(ok, $sformatf("code %0d (expected %0d) held for %0.2f us with lock low, %0d after the relock, expected %0d",
+                              first_code, first_expected,
+                              (cycle - DccSearchWait - drop_cycle) * RefPeriodPs * 1.0e-6, dcc_trim,
+                              sar_code()));
+    u_dco.set_offset(0.0);
+  endtask
+
+  // Manual trim in lock, then back to automatic, which searches again.
+  task automatic dcc_manual();
+    bit ok;
+    bit held;
+    logic [7:0] manual_readback;
+    logic [7:0] auto_readback;
+    int searched;
+    start_case("dcc_manual", Tt, 0, 0.0);
+    duty_d0 = 51.0;
+    wait_lock(LockLimit);
+    cycles(DccSearchWait);
+    searched = int'(dcc_trim);
+    write_register(RegDccTrim, 8'h40 | 8'd10);
+    cycles(2);
+    held = 1'b1;
+    repeat (2 * DccRefresh) begin
+      @(posedge ref_clk);
+      if (dcc_trim != 6'd10) held = 1'b0;
+    end
+    read_register(RegDccTrim, manual_readback);
+    write_register(RegDccTrim, 8'd10);
+    cycles(DccSearchWait);
+    read_register(RegDccTrim, auto_readback);
+    ok = lock && lock_drops == 0 && held && manual_readback == 8'h4A && searched == sar_code() &&
+         int'(dcc_trim) == searched && auto_readback == {2'b00, dcc_trim};
+    finish_case(ok, $sformatf("searched %0d, manual 10 held over two refreshes (read-back %h), %0d after manual off (read-back %h)",
+                              searched, manual_readback, dcc_trim, auto_readback));
+  endtask
+
   // RUN
   int phases = 4;
 
@@ -620,6 +831,30 @@ module logic_tb;
       slip_step("step_minus_16mhz", -16.0e6);
       slip_step("step_minus_20mhz", -20.0e6);
     end
+    if (selected("dcc_search_plus")) begin
+      dcc_search("dcc_search_44_plus", Tt, 44.1, 0.3, 0.15);
+      dcc_search("dcc_search_46_plus", Tt, 46.6, 0.5, 0.15);
+      dcc_search("dcc_search_49_plus", Tt, 48.9, 0.3, 0.15);
+      dcc_search("dcc_search_51_plus", Tt, 51.3, 0.5, 0.15);
+      dcc_search("dcc_search_54_plus", Tt, 53.7, 0.3, 0.15);
+      dcc_search("dcc_search_56_plus", Tt, 55.9, 0.5, 0.15);
+    end
+    if (selected("dcc_search_minus")) begin
+      dcc_search("dcc_search_44_minus", Ss, 44.1, 0.5, -0.15);
+      dcc_search("dcc_search_46_minus", Ss, 46.6, 0.3, -0.15);
+      dcc_search("dcc_search_49_minus", Ss, 48.9, 0.5, -0.15);
+      dcc_search("dcc_search_51_minus", Ss, 51.3, 0.3, -0.15);
+      dcc_search("dcc_search_54_minus", Ss, 53.7, 0.5, -0.15);
+      dcc_search("dcc_search_56_minus", Ss, 55.9, 0.3, -0.15);
+    end
+    if (selected("dcc_ramp_up")) dcc_ramp("dcc_ramp_up", Tt, 0.4, 0.1, 2.0);
+    if (selected("dcc_ramp_down")) dcc_ramp("dcc_ramp_down", Ff, 0.3, -0.1, -2.0);
+    if (selected("dcc_clamp")) begin
+      dcc_clamp("dcc_clamp_low", 38.0, 63);
+      dcc_clamp("dcc_clamp_high", 62.0, 0);
+    end
+    if (selected("dcc_relock")) dcc_relock();
+    if (selected("dcc_manual")) dcc_manual();
     $display("cases = %0d", cases);
     $display("failures = %0d", failures);
     $finish;

@@ -14,6 +14,8 @@ module regs_tb;
   logic [3:0]  state = 4'd5;
   logic [5:0]  coarse = 6'd37;
   logic [17:0] integ = 18'h1_2345;
+  logic [5:0]  dcc_pin = 6'd41;
+  logic        dcc_limit = 1'b0;
   logic        manual;
   logic        restart;
   logic        hold;
@@ -22,6 +24,7 @@ module regs_tb;
   logic [5:0]  coarse_override;
   logic [7:0]  fine_override;
   logic [1:0]  gain_select;
+  logic        dcc_manual;
   logic [5:0]  dcc_trim;
   int          failures = 0;
 
@@ -46,6 +49,8 @@ module regs_tb;
     .state_i          (state),
     .coarse_i         (coarse),
     .integ_i          (integ),
+    .dcc_trim_i       (dcc_pin),
+    .dcc_limit_i      (dcc_limit),
     .manual_o         (manual),
     .restart_o        (restart),
     .hold_o           (hold),
@@ -54,6 +59,7 @@ module regs_tb;
     .coarse_override_o(coarse_override),
     .fine_override_o  (fine_override),
     .gain_select_o    (gain_select),
+    .dcc_manual_o     (dcc_manual),
     .dcc_trim_o       (dcc_trim)
   );
 
@@ -105,7 +111,8 @@ module regs_tb;
     read_all();
     report(value[3] == 8'd2 && gain_select == 2'd2, "gain select resets to 2");
     read_all();
-    report(value[7] == 8'd17 && dcc_trim == 6'd17, "DCC trim resets to 17");
+    report(value[7] == 8'd41 && dcc_trim == 6'd17 && !dcc_manual,
+           $sformatf("DCC trim %h: manual code resets to 17, automatic, pin code 41 read back", value[7]));
 
     // READ-ONLY REGISTERS
     read_all();
@@ -171,7 +178,13 @@ module regs_tb;
     write(3, 8'h03);
     report(gain_select == 2'd3, "gain select 3");
     write(7, 8'hC5);
-    report(dcc_trim == 6'h05, "DCC trim takes six bits");
+    read_all();
+    report(dcc_trim == 6'h05 && dcc_manual && value[7] == 8'h69,
+           $sformatf("DCC trim %h: manual code 5 and manual trim set, bit 7 not written", value[7]));
+    dcc_limit = 1'b1;
+    dcc_pin   = 6'd5;
+    read_all();
+    report(value[7] == 8'hC5, $sformatf("DCC trim %h: limit flag and pin code read back", value[7]));
 
     // RESTART STROBE
     restart_cycles = 0;
@@ -190,7 +203,8 @@ module regs_tb;
     // A write on another address leaves every other register alone.
     write(3, 8'h01);
     read_all();
-    report(value[1] == 8'd63 && value[2] == 8'h23 && value[7] == 8'h05 && value[0] == 8'h01,
+    report(value[1] == 8'd63 && value[2] == 8'h23 && value[7] == 8'hC5 && dcc_trim == 6'h05 &&
+           value[0] == 8'h01,
            "writes touch their own register only");
 
     $display("RESULT failures=%0d", failures);

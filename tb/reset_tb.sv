@@ -33,6 +33,7 @@ module reset_tb;
     .rst_n          (rst_n),
     .div_clk        (div_clk),
     .tdc_q          (tdc_q),
+    .duty_hi        (1'bx),    // the corrector's detector is not settled before the first lock
     .reg_addr       (reg_addr),
     .reg_wdata      (reg_wdata),
     .reg_we         (reg_we),

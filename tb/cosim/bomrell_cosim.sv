@@ -35,6 +35,7 @@ module bomrell_cosim #(
     .rst_n          (din[9]),
     .div_clk        (din[10]),
     .tdc_q          (din[7:0]),
+    .duty_hi        (1'b0),    // the loop's transistor run holds the trim at code 32
     .reg_addr       (3'd0),
     .reg_wdata      (8'h00),
     .reg_we         (1'b0),
