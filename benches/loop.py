@@ -95,8 +95,7 @@ def run_project_deck(path, name):
 
 
 def tdc_thresholds():
-    with spicerun.lowered():
-        figures = run_project_deck("benches/tdc.sp", "tdc_thresholds")
+    figures = run_project_deck("benches/tdc.sp", "tdc_thresholds")
     names = [f"t{i}_ps" for i in range(8)]
     missing = [name for name in names if name not in figures]
     if missing:
@@ -108,31 +107,36 @@ def tdc_thresholds():
 
 
 def restart_error_ps():
-    with spicerun.lowered():
-        figures = run_project_deck("benches/restart.sp", "restart_error")
+    figures = run_project_deck("benches/restart.sp", "restart_error")
     if "first_edge_ps" not in figures:
         raise spicerun.SimulationError("restart deck gave no first_edge_ps")
     return figures["first_edge_ps"]
 
 
 # FIT
-def fit_dco(pool):
+def dco_round(pool, coarse):
+    """The four DCO runs of one round of the fit at a coarse code, submitted to the pool."""
+    def dco(code, fine, stress=False):
+        return pool.submit(timed, f"dco c{code} f{fine}", dco_sim.measure, code, fine, stress=stress)
+
+    neighbour = coarse + 1 if coarse < 63 else coarse - 1
+    return {"f16": dco(coarse, 16, stress=True), "next": dco(neighbour, 16),
+            "low": dco(coarse, 0), "high": dco(coarse, UNITS)}
+
+
+def fit_dco(pool, first=None):
     """Coarse code nearest 4.0 GHz at fine 16, its neighbour's step and the fine gain, on transistors.
 
     The runs are the tuning bench's own at the lock code (fine 16 with the tank's stress read,
     fine 0 and 32, and the next code at fine 16), so that a build runs them once. The search
-    starts from the corner's usual lock code and moves by the measured coarse step."""
-    def dco(coarse, fine, stress=False):
-        return pool.submit(timed, f"dco c{coarse} f{fine}", dco_sim.measure, coarse, fine,
-                           stress=stress)
-
+    starts from the corner's usual lock code, whose round may already be in first, and moves by
+    the measured coarse step."""
     code = dco_sim.LOCK_CODES.get(spicerun.corner()["name"], 32)
     tried = set()
+    jobs = first or dco_round(pool, code)
     for _ in range(FIT_TRIES):
         tried.add(code)
         neighbour = code + 1 if code < 63 else code - 1
-        jobs = {"f16": dco(code, 16, stress=True), "next": dco(neighbour, 16),
-                "low": dco(code, 0), "high": dco(code, UNITS)}
         runs = {key: job.result() for key, job in jobs.items()}
         coarse_step = (runs["next"]["freq"] - runs["f16"]["freq"]) / (neighbour - code)
         if coarse_step <= 0:
@@ -141,6 +145,7 @@ def fit_dco(pool):
         if move == 0 or not 0 <= code + move <= 63 or code + move in tried:
             break
         code += move
+        jobs = dco_round(pool, code)
     else:
         raise spicerun.SimulationError(f"no lock code after {FIT_TRIES} rounds of the search")
     hz_per_unit = (runs["high"]["freq"] - runs["low"]["freq"]) / UNITS
@@ -205,31 +210,15 @@ def restart_figures(time_axis, clk1g, div, vdd, release=DIVIDER_RELEASE):
     return {"restart_stop_edge": trigger, "restart_lead_s": float(div_edges[0] - clk1g_edges[trigger - 1])}
 
 
-def measure_blocks(pool, lane, model):
-    """Block figures at the corner: the DCO and divider fit on the pool, the rest on the lane.
-
-    Only the model bench runs the restart deck and the phase noise, which the
-    model's lock and jitter figures need and its trajectories do not. Returns
-    the fit once the DCO and divider are in, and the lane's futures, which
-    the caller adds with add_lane()."""
+def measure_blocks(pool, lane):
+    """Block figures at the corner: the DCO and divider fit on the pool, the TDC thresholds on the
+    lane. Returns the fit once the DCO and divider are in, and the lane's futures, which the
+    caller adds with add_lane()."""
     divider = pool.submit(timed, "divider fit", fit_divider)
     lane_jobs = {"thresholds_ps": lane.submit(timed, "tdc thresholds", tdc_thresholds)}
-    if model:
-        lane_jobs["restart_error_ps"] = lane.submit(timed, "divider restart", restart_error_ps)
     fit = fit_dco(pool)
     fit.update(divider.result())
-    if model:
-        lane_jobs["phase_noise"] = pool.submit(timed, "phase noise", phase_noise_curve, fit["coarse"])
     return fit, lane_jobs
-
-
-def phase_noise_curve(coarse):
-    """The DCO's phase noise at the lock code, all sources together."""
-    import phase_noise
-    with spicerun.lowered():
-        result = phase_noise.measure(coarse=coarse, fine=16, name="phase_noise")
-    return {"offset_hz": [float(f) for f in result["offset_hz"]],
-            "dbc_hz": [float(level) for level in result["total_dbc_hz"]]}
 
 
 def add_lane(fit, lane_jobs):
@@ -602,7 +591,7 @@ def simulate_loop(threads, fit_file, settle_only, settle_options, cycles_only=Fa
         if fit_file:
             fit, lane_jobs = json.loads(Path(fit_file).read_text()), {}
         else:
-            fit, lane_jobs = measure_blocks(pool, lane, model=False)
+            fit, lane_jobs = measure_blocks(pool, lane)
         settling = None if cycles_only else pool.submit(timed, "settling run", settle, fit,
                                                         options=settle_options, max_step=settle_max_step)
         if not settle_only:
@@ -637,11 +626,45 @@ def print_model(figures):
 
 def model_bench(threads):
     import loop_model
-    with ThreadPoolExecutor(max_workers=threads - 1) as pool, ThreadPoolExecutor(max_workers=1) as lane:
-        fit = add_lane(*measure_blocks(pool, lane, model=True))
+    import phase_noise
+    code = dco_sim.LOCK_CODES.get(spicerun.corner()["name"], 32)
+    with ThreadPoolExecutor(max_workers=threads) as pool:
+        def submit(label, function, *args):
+            return pool.submit(timed, label, function, *args)
+
+        # The kicked runs are the longest in the bench, so they start first, at the corner's usual
+        # lock code; the fit's own code replaces it below only when the two differ.
+        noise = phase_noise.start(submit, code, phase_noise.FINE, "phase_noise")
+        first = dco_round(pool, code)
+        divider = submit("divider fit", fit_divider)
+        thresholds = submit("tdc thresholds", tdc_thresholds)
+        restart = submit("divider restart", restart_error_ps)
+
+        fit = fit_dco(pool, first)
+        fit.update(divider.result())
+        if fit["coarse"] != code:
+            progress(f"fit moved the lock code from {code} to {fit['coarse']}: phase noise again")
+            phase_noise.cancel(noise)
+            noise = phase_noise.start(submit, fit["coarse"], phase_noise.FINE,
+                                      f"phase_noise_c{fit['coarse']}")
+        fit["thresholds_ps"] = thresholds.result()
+        fit["restart_error_ps"] = restart.result()
+        result = timed("phase-noise analysis", phase_noise.finish, noise)
+    fit["phase_noise"] = {"offset_hz": [float(f) for f in result["offset_hz"]],
+                          "dbc_hz": [float(level) for level in result["total_dbc_hz"]]}
     print_fit(fit)
+    print_phase_noise(result)
     figures = timed("loop model", loop_model.run, model_blocks(fit))
     print_model(figures)
+
+
+def print_phase_noise(result):
+    print(f"pn_coarse = {result['coarse']}")
+    print(f"pn_l1mhz_dbc = {result['l1mhz_dbc']:.2f}")
+    print(f"pn_l10mhz_dbc = {result['l10mhz_dbc']:.2f}")
+    print(f"pn_isf_drain_fit_rms = {result['isf']['drain_fit_rms'] * 1e-12:.5f}")  # rad/pC
+    print(f"pn_isf_drain_rms = {np.sqrt(np.mean(result['isf']['drain'][:-1] ** 2)) * 1e-12:.5f}")
+    print(f"pn_drift_khz = {result['checks']['drift_hz'] / 1e3:.1f}")
 
 
 def print_fit(fit):

@@ -32,6 +32,8 @@ DRAIN_KICKS = 12
 GATE_KICKS = 6
 SPACING_CYCLES = 5
 SKIP_CYCLES = 3
+GATE_PHASE = (DRAIN_KICKS - 1) / DRAIN_KICKS + 0.5  # first gate kick, cycles past the drain kicks' span
+KICK_RUNS = 1
 # the kicks wait past the start-up of the bank's bias nodes: with the open bits pulled to vt through
 # the NMOS on their code pin, a 60 ns run at ss (coarse 52, fine 16) moved 18 kHz from 16 to 22 ns
 # and under 2 kHz from 28 ns on, where the weaker pull had drifted 4 kHz a ns past 50 ns
@@ -251,16 +253,25 @@ def kick_source(name, node, kicks):
     return f"{name} 0 {node} PWL({values})"
 
 
-def kick_plan(first=FIRST_KICK_NS * 1e-9, period=1 / F_GUESS):
-    """{node: [(time, charge, cycles skipped after it)]} of the kicked run."""
-    drain_step = (SPACING_CYCLES + 1.0 / DRAIN_KICKS) * period
-    drain = [(first + index * drain_step, DRAIN_CHARGE, SKIP_CYCLES)
-             for index in range(DRAIN_KICKS)]
-    gate_first = drain[-1][0] + (SPACING_CYCLES + 0.5) * period
-    gate_step = (SPACING_CYCLES + 1.0 / GATE_KICKS) * period
-    gate = [(gate_first + index * gate_step, GATE_CHARGE, SKIP_CYCLES)
-            for index in range(GATE_KICKS)]
-    return {"xdco.d0p": drain, "xdco.g1n": gate}
+def kick_plans(runs=KICK_RUNS, first=FIRST_KICK_NS * 1e-9, period=1 / F_GUESS,
+               spacing=SPACING_CYCLES):
+    """One plan {node: [(time, charge, cycles skipped after it)]} for each kicked run.
+
+    Drain kick i falls i/DRAIN_KICKS of a cycle after a whole number of cycles from first, and gate
+    kick j 5/12 + j/GATE_KICKS after one, however many runs share them; run k takes kicks k,
+    k + runs, and so on, spacing cycles and a part of a cycle apart."""
+    if runs < 1 or DRAIN_KICKS % runs or GATE_KICKS % runs:
+        raise spicerun.SimulationError(f"{runs} kicked runs do not share the kicks evenly")
+    plans = []
+    for run in range(runs):
+        drain = [(first + (count * spacing + index / DRAIN_KICKS) * period, DRAIN_CHARGE, SKIP_CYCLES)
+                 for count, index in enumerate(range(run, DRAIN_KICKS, runs))]
+        whole = len(drain) * spacing
+        gate = [(first + (whole + count * spacing + GATE_PHASE + index / GATE_KICKS) * period,
+                 GATE_CHARGE, SKIP_CYCLES)
+                for count, index in enumerate(range(run, GATE_KICKS, runs))]
+        plans.append({"xdco.d0p": drain, "xdco.g1n": gate})
+    return plans
 
 
 def run_length(plan):
@@ -379,14 +390,12 @@ def read_push(tag):
             -float(np.mean(taps["i(vddo)"][inside])))
 
 
-def pushing(coarse, fine, tag):
-    """Frequency pushing by a current into vt (Hz/A) from one run with PUSH_AMPS in and one with
-    it out, and the mean ISF at vt (rad/C) that it gives."""
-    up, current_up = push_run(coarse, fine, PUSH_AMPS, f"{tag}_up")
-    down, current_down = push_run(coarse, fine, -PUSH_AMPS, f"{tag}_down")
-    slope = pushing_slope(up, down, PUSH_AMPS)
-    return {"hz_per_amp": slope, "isf": 2 * np.pi * slope, "freq_up_hz": up,
-            "freq_down_hz": down, "source_current_a": 0.5 * (current_up + current_down)}
+def pushing_figures(freq_up, current_up, freq_down, current_down):
+    """Frequency pushing by a current into vt (Hz/A) from the run with PUSH_AMPS in and the one
+    with it out, and the mean ISF at vt (rad/C) that it gives."""
+    slope = pushing_slope(freq_up, freq_down, PUSH_AMPS)
+    return {"hz_per_amp": slope, "isf": 2 * np.pi * slope, "freq_up_hz": freq_up,
+            "freq_down_hz": freq_down, "source_current_a": 0.5 * (current_up + current_down)}
 
 
 def pushing_slope(freq_up, freq_down, amps):
@@ -427,6 +436,22 @@ def read_kicks(vectors, plan):
         samples[node][1].append(step / charge)
     checks.update(fit_residual_rad=residual, drift_hz=drift, fit_drift_hz=fit_drift)
     return {node: (np.array(a), np.array(b)) for node, (a, b) in samples.items()}, checks
+
+
+def merged_kicks(runs, plans):
+    """read_kicks() of every kicked run, the samples of a node joined in the runs' order. The
+    checks before the kicks are the first run's, and the fit and drift figures the largest of
+    any run."""
+    if not runs or len(runs) != len(plans):
+        raise spicerun.SimulationError(f"{len(runs)} kicked runs for {len(plans)} plans")
+    readings = [read_kicks(vectors, plan) for vectors, plan in zip(runs, plans)]
+    samples = {node: tuple(np.concatenate([reading[0][node][part] for reading in readings])
+                           for part in (0, 1))
+               for node in readings[0][0]}
+    checks = dict(readings[0][1])
+    for figure in ("fit_residual_rad", "drift_hz", "fit_drift_hz"):
+        checks[figure] = max((reading[1][figure] for reading in readings), key=abs)
+    return samples, checks
 
 
 def end_drift(time, signal, first_kick, last_kick, run_in_freq):
@@ -754,32 +779,58 @@ def at_offset(curve, offset):
 def measure(coarse=None, fine=FINE, name="pn"):
     """Phase noise of the DCO at the corner that spicerun.corner() gives, by source.
 
-    One kicked transient runs at STEPS_PER_CYCLE beside the two pushing runs, then one .noise
+    The kicked runs at STEPS_PER_CYCLE and the two pushing runs go side by side, then one .noise
     deck. Returns
     offset_hz, total_dbc_hz and by_source (dBc/Hz at each offset), l1mhz_dbc and l10mhz_dbc,
     the same by source at 1 and 10 MHz, freq_hz, swing_v, isf (phase grid and the ISFs in rad/C),
     kick (sizes), checks and runs (ngspice's points and seconds). Every figure is an estimate from
     simulated sensitivities and device noise. Raises spicerun.SimulationError when a run fails or
     a reading does not hold."""
-    corner = spicerun.corner()
     if coarse is None:
-        if corner["name"] not in LOCK_CODES:
-            raise spicerun.SimulationError(f"no lock code for corner {corner['name']}")
-        coarse = LOCK_CODES[corner["name"]]
-    plan = kick_plan()
-    with ThreadPoolExecutor(2, initializer=spicerun.same_priority()) as pool:
-        kicked = pool.submit(run_kicked, coarse, fine, plan, f"{name}_kicks")
-        pushed = pool.submit(pushing, coarse, fine, f"{name}_push")
-        vectors, push = kicked.result(), pushed.result()
-    result = analyse(vectors, plan, push, f"{name}_noise")
-    result.update(corner=corner["name"], coarse=coarse, fine=fine)
+        corner_name = spicerun.corner()["name"]
+        if corner_name not in LOCK_CODES:
+            raise spicerun.SimulationError(f"no lock code for corner {corner_name}")
+        coarse = LOCK_CODES[corner_name]
+    with ThreadPoolExecutor(KICK_RUNS + 2) as pool:
+        started = start(lambda label, function, *args: pool.submit(function, *args), coarse, fine,
+                        name)
+        return finish(started)
+
+
+def start(submit, coarse, fine=FINE, name="pn"):
+    """Submits the kicked and pushing runs through submit(label, function, *args), which returns
+    a future, kicked runs first; finish() reads them."""
+    plans = kick_plans()
+    tags = [f"{name}_kicks"] if len(plans) == 1 else [f"{name}_kicks{k}" for k in range(len(plans))]
+    kicked = [submit(f"kicked run {tag}", run_kicked, coarse, fine, plan, tag)
+              for plan, tag in zip(plans, tags)]
+    pushed = [submit(f"pushing run {name}_push_{way}", push_run, coarse, fine, sign * PUSH_AMPS,
+                     f"{name}_push_{way}") for way, sign in (("up", 1), ("down", -1))]
+    return {"coarse": coarse, "fine": fine, "name": name, "plans": plans, "kicked": kicked,
+            "pushed": pushed}
+
+
+def cancel(started):
+    """Drops the runs of start() that have not begun; those running go on to their end."""
+    for job in started["kicked"] + started["pushed"]:
+        job.cancel()
+
+
+def finish(started):
+    """The phase noise from the runs of start(), once they have ended."""
+    vectors = [job.result() for job in started["kicked"]]
+    (up, current_up), (down, current_down) = (job.result() for job in started["pushed"])
+    push = pushing_figures(up, current_up, down, current_down)
+    result = analyse(vectors, started["plans"], push, f"{started['name']}_noise")
+    result.update(corner=spicerun.corner()["name"], coarse=started["coarse"], fine=started["fine"])
     return result
 
 
-def analyse(vectors, plan, push, noise_tag):
-    """The phase noise by source from the kicked run, the pushing and the noise deck that they
-    set up."""
-    samples, checks = read_kicks(vectors, plan)
+def analyse(runs, plans, push, noise_tag):
+    """The phase noise by source from the kicked runs (vectors of each, with its plan), the pushing
+    and the noise deck that they set up. The bias points are those of the first run."""
+    samples, checks = merged_kicks(runs, plans)
+    vectors, plan = runs[0], plans[0]
     drain = isf_fit(*samples["xdco.d0p"], harmonics=DRAIN_HARMONICS)
     gate = isf_fit(*samples["xdco.g1n"], harmonics=GATE_HARMONICS)
     first_kick = plan["xdco.d0p"][0][0]
@@ -820,7 +871,8 @@ def analyse(vectors, plan, push, noise_tag):
                  "swing_charge_c": swing_charge,
                  "largest_step_rad": float(np.max(np.abs(samples["xdco.d0p"][1])) * DRAIN_CHARGE)},
         "checks": checks,
-        "run": vectors["run"],
+        "run": {key: sum(run["run"].get(key, float("nan")) for run in runs)
+                for key in ("points", "seconds")},
     }
 
 

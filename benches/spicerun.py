@@ -106,8 +106,10 @@ def write_spiceinit(folder):
 
 
 # PRIORITY
-# The loop bench's settling run and what it waits for are the longest chain in
-# a signoff run, so runs that nothing waits for go at a lower priority.
+# Only the tuning bench lowers its runs, since its chain is shorter than those of
+# the loop, model and spur benches beside it in a signoff run. A run on a bench's
+# own longest chain must never be lowered: at nice 10 the model bench's
+# phase-noise run took 35 minutes of wall time behind normal-priority runs.
 BACKGROUND_NICE = 10
 _thread = threading.local()
 

@@ -291,12 +291,74 @@ def test_pushing_refuses_garbled_input():
 # PLAN AND PROJECTION
 
 def test_drain_kicks_sweep_one_cycle():
-    plan = phase_noise.kick_plan()
+    plan = phase_noise.kick_plans(1)[0]
     times = np.array([kick[0] for kick in plan["xdco.d0p"]])
     phases = np.sort((times * phase_noise.F_GUESS % 1) * 2 * np.pi)
     gaps = np.diff(np.concatenate([phases, [phases[0] + 2 * np.pi]]))
     assert gaps.max() < np.pi / phase_noise.DRAIN_HARMONICS
     assert all(kick[1] > 0 for kick in plan["xdco.d0p"])
+
+
+def cycles_after_first(plan, node):
+    first = phase_noise.FIRST_KICK_NS * 1e-9
+    return np.array([(kick[0] - first) * phase_noise.F_GUESS for kick in plan[node]])
+
+
+def test_one_run_keeps_the_plan_of_five_cycles_and_a_part():
+    plan = phase_noise.kick_plans(1)[0]
+    drain = cycles_after_first(plan, "xdco.d0p")
+    gate = cycles_after_first(plan, "xdco.g1n")
+    assert drain.size == 12 and gate.size == 6
+    assert np.allclose(np.diff(drain), 5 + 1 / 12)
+    assert np.allclose(np.diff(gate), 5 + 1 / 6)
+    assert gate[0] - drain[-1] == pytest.approx(5.5)
+
+
+@pytest.mark.parametrize("runs", [2, 3, 6])
+def test_runs_share_the_kick_phases_of_one_run(runs):
+    def phases(plans, node):
+        cycles = np.concatenate([cycles_after_first(plan, node) for plan in plans])
+        return np.sort(np.round(cycles % 1, 9) % 1)
+
+    one, split = phase_noise.kick_plans(1), phase_noise.kick_plans(runs)
+    assert len(split) == runs
+    for node in ("xdco.d0p", "xdco.g1n"):
+        assert np.allclose(phases(split, node), phases(one, node))
+    for plan in split:
+        drain = cycles_after_first(plan, "xdco.d0p")
+        times = np.concatenate([drain, cycles_after_first(plan, "xdco.g1n")])
+        assert drain[0] < 1
+        assert np.diff(times).min() >= phase_noise.SKIP_CYCLES + 1
+        assert phase_noise.run_length(plan) < phase_noise.run_length(one[0])
+
+
+def test_runs_that_split_the_kicks_unevenly_fail():
+    for runs in (0, 5):
+        with pytest.raises(spicerun.SimulationError):
+            phase_noise.kick_plans(runs)
+
+
+def test_kicked_runs_join_their_samples_and_keep_the_worst_figures(monkeypatch):
+    readings = {
+        "a": ({"xdco.d0p": (np.array([0.1, 0.2]), np.array([1.0, 2.0]))},
+              {"swing_v": 1.0, "fit_residual_rad": 2e-4, "drift_hz": -30e3, "fit_drift_hz": 5e3}),
+        "b": ({"xdco.d0p": (np.array([0.3]), np.array([3.0]))},
+              {"swing_v": 0.5, "fit_residual_rad": 1e-4, "drift_hz": 20e3, "fit_drift_hz": -9e3}),
+    }
+    monkeypatch.setattr(phase_noise, "read_kicks", lambda vectors, plan: readings[vectors])
+    for order in (["a", "b"], ["b", "a"]):
+        samples, checks = phase_noise.merged_kicks(order, [None, None])
+        phases, values = samples["xdco.d0p"]
+        assert list(values) == [readings[key][0]["xdco.d0p"][1][i]
+                                for key in order for i in range(len(readings[key][0]["xdco.d0p"][1]))]
+        assert checks["fit_residual_rad"] == 2e-4
+        assert checks["drift_hz"] == -30e3
+        assert checks["fit_drift_hz"] == -9e3
+        assert checks["swing_v"] == readings[order[0]][1]["swing_v"]
+    with pytest.raises(spicerun.SimulationError):
+        phase_noise.merged_kicks(["a"], [None, None])
+    with pytest.raises(spicerun.SimulationError):
+        phase_noise.merged_kicks([], [])
 
 
 def test_fundamental_of_a_node_difference():
