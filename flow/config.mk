@@ -1,0 +1,34 @@
+BOMRELL_FLOW_DIR := $(abspath $(dir $(lastword $(MAKEFILE_LIST))))
+
+export DESIGN_NAME = bomrell_ctrl
+export PLATFORM    = ihp-sg13g2
+
+# SOURCES
+ifeq ($(strip $(BOMRELL_RTL)),)
+  $(error BOMRELL_RTL is empty: run the flow through flow/flow.py)
+endif
+export VERILOG_FILES      = $(BOMRELL_RTL)
+export SYNTH_HDL_FRONTEND = slang
+export SDC_FILE           = $(BOMRELL_FLOW_DIR)/bomrell_ctrl.sdc
+
+# CORNERS
+export CORNERS           = slow fast
+export HOLD_SLACK_MARGIN = 0.1
+
+# FLOORPLAN AND PLACEMENT
+export CORE_UTILIZATION = 40
+export PLACE_DENSITY    = 0.55
+export MAKE_TRACKS      = $(BOMRELL_FLOW_DIR)/make_tracks.tcl
+
+# CLOCK TREE
+# Liberty allows a fanout of 8, and the tree is held to it like any net.
+export CTS_CLUSTER_SIZE  = 8
+export CTS_BUF_DISTANCE  = 100
+
+# ROUTING
+export FASTROUTE_TCL        = $(BOMRELL_FLOW_DIR)/fastroute.tcl
+export FILL_CELLS           = sg13g2_fill_1 sg13g2_fill_2
+export PRE_DETAIL_ROUTE_TCL = $(BOMRELL_FLOW_DIR)/pre_route.tcl
+
+# TIMING REPAIR
+export SKIP_LAST_GASP = 1

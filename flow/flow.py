@@ -1,0 +1,181 @@
+#!/usr/bin/env python3
+"""Logic flow: bomrell_ctrl through the kit's stock OpenROAD flow, then timing and power of
+the routed block one library corner at a time."""
+
+import os
+import re
+import shutil
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+FLOW = ROOT / "flow"
+DESIGN = "bomrell_ctrl"
+PLATFORM = "ihp-sg13g2"
+THREADS = min(int(os.environ.get("BOMRELL_THREADS", 2)), 2)  # OpenROAD threads
+ACTIVITY = 0.2  # transitions a ref_clk cycle on every data net
+
+LIBERTY = {
+    "slow": "sg13g2_stdcell_slow_1p08V_125C.lib",
+    "fast": "sg13g2_stdcell_fast_1p32V_m40C.lib",
+    "typ": "sg13g2_stdcell_typ_1p20V_25C.lib",
+}
+CORNER_FIGURES = {
+    "slow": ("setup_slack_ns", "half_cycle_starts", "half_cycle_ends", "half_cycle_slack_ns"),
+    "fast": ("hold_slack_ns",),
+    "typ": ("power_mw",),
+}
+
+
+class FlowError(Exception):
+    pass
+
+
+# READERS
+def read_figures(text, names):
+    """The 'figure NAME VALUE' lines of a Tcl run, each name exactly once."""
+    found = {}
+    for line in text.splitlines():
+        if not line.startswith("figure "):
+            continue
+        parts = line.split()
+        if len(parts) != 3:
+            raise FlowError(f"unreadable figure line: {line!r}")
+        name, value = parts[1], parts[2]
+        if name in found:
+            raise FlowError(f"figure {name} printed twice")
+        try:
+            found[name] = float(value)
+        except ValueError:
+            raise FlowError(f"figure {name} is not a number: {value!r}") from None
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise FlowError(f"figures not printed: {', '.join(missing)}")
+    return found
+
+
+def route_violations(log_text, report_text):
+    """Violations left by the detailed router: its last count in the log, which must
+    match the entries of its DRC report."""
+    counts = re.findall(r"Number of violations = (\d+)", log_text)
+    if not counts:
+        raise FlowError("the detailed route log gives no violation count")
+    logged = int(counts[-1])
+    listed = len(re.findall(r"^\s*violation type:", report_text, re.MULTILINE))
+    if logged != listed:
+        raise FlowError(f"the route log counts {logged} violations and its report lists {listed}")
+    return logged
+
+
+def antenna_violations(log_text):
+    """Nets and pins that break the antenna rule, from check_antennas."""
+    nets = re.findall(r"Found (\d+) net violations", log_text)
+    pins = re.findall(r"Found (\d+) pin violations", log_text)
+    if len(nets) != 1 or len(pins) != 1:
+        raise FlowError("check_antennas gave no single net and pin count")
+    return int(nets[0]), int(pins[0])
+
+
+def unannotated_drivers(report_text):
+    """Drivers without parasitics in a timing run's annotation report."""
+    counts = re.findall(r"Found (\d+) unannotated drivers", report_text)
+    if len(counts) != 1:
+        raise FlowError("no parasitic annotation count in the timing report")
+    return int(counts[0])
+
+
+# RUNS
+def run(command, log, env):
+    with open(log, "w") as out:
+        status = subprocess.run(command, stdout=out, stderr=subprocess.STDOUT, env=env).returncode
+    if status != 0:
+        raise FlowError(f"{command[0]} ended with status {status}, see {log}")
+    return log.read_text()
+
+
+def rtl_sources():
+    """The RTL file list, from the same make file that the unit benches use."""
+    command = ["make", "-s", "--no-print-directory", "-C", str(ROOT), "-f", "rtl/rtl.mk",
+               "--eval=flow-sources: ; @echo $(RTL_SOURCES)", "flow-sources"]
+    sources = subprocess.run(command, capture_output=True, text=True, check=True).stdout.split()
+    if not sources or not all(Path(source).is_file() for source in sources):
+        raise FlowError(f"rtl/rtl.mk lists no usable sources: {sources}")
+    return sources
+
+
+def main():
+    start = time.time()
+    run_dir = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "flow").resolve()
+    work = run_dir / "orfs"
+    if work.exists():
+        shutil.rmtree(work)
+    work.mkdir(parents=True)
+    flow_home = Path(os.environ.get("FLOW_HOME", "/opt/orfs/flow"))
+    platform = flow_home / "platforms" / PLATFORM
+
+    env = dict(os.environ, BOMRELL_RTL=" ".join(rtl_sources()))
+
+    # STOCK FLOW
+    run(["make", "-C", str(flow_home), f"DESIGN_CONFIG={FLOW / 'config.mk'}",
+         f"WORK_HOME={work}", f"NUM_CORES={THREADS}", "finish"], run_dir / "orfs.log", env)
+    results = work / "results" / PLATFORM / DESIGN / "base"
+    reports = work / "reports" / PLATFORM / DESIGN / "base"
+    logs = work / "logs" / PLATFORM / DESIGN / "base"
+    drc = route_violations((logs / "5_2_route.log").read_text(),
+                           (reports / "5_route_drc.rpt").read_text())
+
+    # EXTRACTION, ANTENNAS, CELLS
+    extract_env = dict(env, BOMRELL_ODB=str(results / "6_final.odb"), BOMRELL_OUT=str(run_dir),
+                       BOMRELL_RCX_RULES=str(platform / "rcx_patterns.rules"))
+    text = run(["openroad", "-no_init", "-no_splash", "-exit", "-threads", str(THREADS),
+                str(FLOW / "extract.tcl")], run_dir / "extract.log", extract_env)
+    antenna_nets, antenna_pins = antenna_violations(text)
+    block = read_figures(text, ("cells", "cell_area_um2", "area_um2"))
+
+    # TIMING AND POWER
+    figures = {}
+    for corner, names in CORNER_FIGURES.items():
+        report = run_dir / f"sta_{corner}.rpt"
+        sta_env = dict(env, BOMRELL_CORNER=corner, BOMRELL_REPORT=str(report),
+                       BOMRELL_LIBERTY=str(platform / "lib" / LIBERTY[corner]),
+                       BOMRELL_NETLIST=str(results / "6_final.v"),
+                       BOMRELL_SPEF=str(run_dir / f"{corner}.spef"),
+                       BOMRELL_SDC=str(FLOW / f"{DESIGN}.sdc"), BOMRELL_ACTIVITY=str(ACTIVITY))
+        text = run(["sta", "-no_splash", "-exit", str(FLOW / "sta.tcl")],
+                   run_dir / f"sta_{corner}.log", sta_env)
+        if unannotated_drivers(report.read_text()):
+            raise FlowError(f"nets without parasitics at the {corner} corner, see {report}")
+        figures.update(read_figures(text, names))
+    if figures["half_cycle_starts"] != 8 or figures["half_cycle_ends"] != 32:
+        raise FlowError("the half-cycle path does not run from the 8 capture registers "
+                        "to the 32 fine registers")
+
+    children = os.times()
+    printed = {
+        "violations": drc + antenna_nets + antenna_pins,
+        "drc_violations": drc,
+        "antenna_nets": antenna_nets,
+        "antenna_pins": antenna_pins,
+        "setup_slack_ns": figures["setup_slack_ns"],
+        "hold_slack_ns": figures["hold_slack_ns"],
+        "half_cycle_slack_ns": figures["half_cycle_slack_ns"],
+        "power_mw": figures["power_mw"],
+        "cells": int(block["cells"]),
+        "cell_area_um2": block["cell_area_um2"],
+        "area_um2": block["area_um2"],
+        "cpu_minutes": (children.children_user + children.children_system) / 60,
+        "wall_minutes": (time.time() - start) / 60,
+    }
+    for name, value in printed.items():
+        print(f"{name} = {value}" if isinstance(value, int) else f"{name} = {value:.3f}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (FlowError, OSError, subprocess.CalledProcessError) as error:
+        print(f"flow: {error}", file=sys.stderr)
+        sys.exit(1)
