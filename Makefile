@@ -3,7 +3,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 CORNER ?= tt
 
-.PHONY: all deps loop test unit rtl-test cosim layout layout-png signoff plots datasheet crossings clean
+.PHONY: all deps loop test unit rtl-test cosim layout layout-png signoff plots datasheet crossings flow clean
 
 all: loop
 
@@ -72,6 +72,11 @@ datasheet: deps
 # repeated.
 crossings: deps
 	$(PYTHON) benches/crossings.py --run
+
+# LOGIC FLOW
+# bomrell_ctrl through the stock OpenROAD flow, standalone in build/flow.
+flow:
+	$(PYTHON) flow/flow.py
 
 clean:
 	rm -rf build
