@@ -218,6 +218,8 @@ def transistor_loop(coarse_code, fine_count, kick_amps=1e-3):
     q = " ".join(f"q{i}" for i in range(8))
     drivers = [f"xbf{i} f{i} fine{i} vdd_bench 0 sg13g2_buf_1" for i in range(32)]
     drivers += [f"xbc{i} c{i} coarse{i} vdd_bench 0 sg13g2_buf_1" for i in range(6)]
+    drivers += [f"xbt{i} dcc_trim{i} {'vdd_bench' if i == 5 else '0'} vdd_bench 0 sg13g2_buf_1"
+                for i in range(6)]
     levels = [f"v(c{i})={{vdd}}" if (coarse_code >> i) & 1 else f"v(c{i})=0" for i in range(6)]
     levels += [f"v(f{i})={{vdd}}" if i < fine_count else f"v(f{i})=0" for i in range(32)]
     levels.append("v(div_rst_pin)={vdd}")
@@ -251,12 +253,19 @@ xbrst div_rst_pin div_rst vdd_bench 0 sg13g2_buf_1
 * ANALOG TOP
 xtop vdd 0 iref ref_clk div_rst_pin {coarse}
 + {fine}
-+ {q} div_clk ser_clk bomrell_analog
++ {q} div_clk ser_clk
++ dcc_trim0 dcc_trim1 dcc_trim2 dcc_trim3 dcc_trim4 dcc_trim5 duty_hi bomrell_analog
 
 * WIRES TO THE IP
 cref_wire ref_clk 0 3f  ; wire-load estimate
 cdiv_wire div_clk 0 3f  ; wire-load estimate
 {capture_loads("vdd_bench")}
+* DUTY TRIM
+* The trim is held at code 32, the first step of its search, and duty_hi
+* drives an inv_1, a little heavier than the synchroniser flop's D pin.
+xld_duty duty_hi_b duty_hi vdd_bench 0 sg13g2_inv_1
+cduty_wire duty_hi 0 5f  ; wire-load estimate
+
 * SERIALIZER CLOCK PIN
 xpin pin_out ser_clk vdd_bench 0 sg13g2_inv_8
 cpin ser_clk 0 50f
