@@ -157,7 +157,10 @@ worked through the plan again before the parts that carry them were built.
      - moderate
      - Keep sampling duty_hi in track and move the trim by at most one code
        at a time; add a case that starts hot from the cold code.
-     - Not built yet (corrector). Open item ``dcc_refresh``.
+     - Built in ``rtl/dcc_trim.sv`` (one code a refresh of 4096 cycles in
+       lock). ``tb/dcc_trim_tb.sv`` and the logic bench's dcc_ramp_up and
+       dcc_ramp_down cases, where the duty drifts 2 % over 500 us after the
+       search and the trim keeps it within 50 ± 2 % (logic bench note).
 
 Review of the changed plan
 --------------------------

@@ -31,7 +31,10 @@ loop's gain does not depend on the fraction of the lock point's code. A slip of
 div_clk against the reference, 224 saturated codes in a 256-cycle window, a
 jump from one saturated code to the other, a long saturated run or a stopped
 div_clk drops lock and starts a new search, and three failed searches set
-cal_fail. doc/logic.md holds the registers and the arithmetic.
+cal_fail. After each lock the logic trims the duty-cycle corrector by a
+successive approximation on its duty comparator, and then moves the trim by at
+most one code every 33 us to follow temperature. doc/logic.md holds the
+registers and the arithmetic.
 
 The oscillator core (dco_core: the four cross-coupled pairs, the coupling
 wires, the fixed MIM and the fine bank) is drawn by layout/dco_core.py in the

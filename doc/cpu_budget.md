@@ -27,3 +27,4 @@ The clean-clone `.ci/run` of commit 94afbfd (empty HOME, 8 cores) started both s
 - The runs that the loop and model benches start at nice 10 (the TDC thresholds, the divider restart and the phase-noise run) waited behind the normal-priority runs: the TDC thresholds took 33 minutes of wall time for about 4 of CPU, and the model benches, which wait on the phase-noise run, ended at 43 to 44 minutes.
 - The run is inside the landing limit of 120 minutes but over the review's 80 and far from the specification's aim of 30 minutes (open item ci_time). The cuts that remain are the spur bench's chain (its lock search and long run), a priority that does not starve what a bench waits for, and the extracted netlist's cost a step.
 - Since that run the fine-bus fault reruns the model bench again, as one circuit fault must move a row of the model: about 25 CPU minutes a corner against the tuning bench's 20 to 24, and a chain of about 20 minutes (model bench on a patched copy at tt, ss and ff side by side, commit 8cfb48f). No whole CI run was made of it.
+- The logic bench now also runs the duty trim's cases, seven groups that took 249 s together. With one process at a time the whole bench took 20.2 minutes of wall time and 19.5 CPU minutes on a machine loaded to about 6 or 7 (commit aa315ef). No whole CI run was made of it.

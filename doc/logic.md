@@ -2,7 +2,7 @@
 
 The loop logic runs on ref_clk at 125 MHz. After reset it waits for the bias, finds the coarse code with a counter-based binary search on div_clk, restarts the divider and closes the loop. It captures the TDC thermometer on the falling edge of ref_clk, decodes it to the odd code, filters it with a proportional-integral filter and drives the fine bank through a first-order sigma-delta modulator with dithered rounding and a thermometer decoder. The decode, the P+I sum, the modulator and the thermometer decode form a half-cycle path into the fine register, so a TDC comparison made at one rising edge reaches fine[31:0] at the next rising edge, one reference cycle later.
 
-In track the logic follows drift on its own. When the integrator nears either end of the fine bank, the coarse code steps by one and the integrator moves by the fine units of one coarse step at the same edge. A large code in track takes the acquire gains for that cycle (slew rule), and a long run of codes of one sign multiplies the integrator step by eight (run boost). Loss of lock, an acquisition that does not lock and a search that ends out of reach all lead back to the band search, and three failures in a row set cal_fail.
+In track the logic follows drift on its own. When the integrator nears either end of the fine bank, the coarse code steps by one and the integrator moves by the fine units of one coarse step at the same edge. A large code in track takes the acquire gains for that cycle (slew rule), and a long run of codes of one sign multiplies the integrator step by eight (run boost). Loss of lock, an acquisition that does not lock and a search that ends out of reach all lead back to the band search, and three failures in a row set cal_fail. After each lock the logic also trims the duty-cycle corrector by a successive approximation on its duty comparator, and then follows the duty in lock.
 
 | Module | Function |
 |---|---|
@@ -16,6 +16,7 @@ In track the logic follows drift on its own. When the integrator nears either en
 | sigma_delta | first-order modulator from the 12-bit fraction to an integer fine count, with rounding dithered by a 31-bit LFSR |
 | thermometer | fine count 0 to 32 to fine[31:0], filled from bit 0 |
 | tdc_decode | counts the ones of tdc_q and gives the code 2n-7 |
+| dcc_trim | duty_hi synchroniser, trim search after lock, one-code steps in lock, clamp flag, registered trim output |
 | regs | eight 8-bit registers, sticky loss flag |
 
 ## Ports
@@ -26,13 +27,14 @@ In track the logic follows drift on its own. When the integrator nears either en
 | rst_n | in | asynchronous reset, active low, released through a two-flop synchroniser |
 | div_clk | in | 125 MHz feedback clock, counted by the band search and the activity check |
 | tdc_q[7:0] | in | TDC thermometer, bit i set when the phase error passes threshold i |
+| duty_hi | in | corrector's duty comparator, high when the duty at the serializer clock pin is above 50 %, asynchronous |
 | reg_addr[2:0], reg_wdata[7:0], reg_we | in | register write port, ref_clk domain |
 | reg_rdata[7:0] | out | register read port, combinational from reg_addr |
 | coarse[5:0] | out | coarse code, registered |
 | fine[31:0] | out | fine thermometer, registered on the rising edge of ref_clk |
 | div_rst | out | divider reset, registered, high in reset, bias wait and the restart |
 | lock | out | lock indicator |
-| dcc_trim[5:0] | out | DCC trim code, from register 7 |
+| dcc_trim[5:0] | out | DCC trim code, registered, from the trim search or from register 7 in manual trim |
 | dbg_code[4:0] | out | signed code decoded from the captured tdc_q |
 | dbg_integ[17:0] | out | integrator, integer part in [17:12] |
 | dbg_track | out | lock_detect is in track |
@@ -121,6 +123,20 @@ The run of 32 keeps the boost out of the small-signal transfer. A boost after 16
 
 HandoverUnits is still a single value for every transition. The second review's case 1 (a mismatched major carry at 31/32) asks for each transition's shift from the simulated bit weights, which is not built. The reverse thresholds and the run boost let the loop settle such a carry in track instead, at the cost of a phase excursion of a few hundred ps while it does (see the logic bench note).
 
+## Duty-cycle trim
+
+dcc_trim drives the corrector's code dcc_trim[5:0] from its comparator output duty_hi. The code is offset binary with 32 at the centre, and a higher code gives a larger duty at the serializer clock pin, by about 0.3 to 0.5 % a code. duty_hi is high when that duty is above 50 %. It is asynchronous to ref_clk, so it passes through two flops, and nothing reads it before lock. The detector may therefore be unknown until the PLL has locked.
+
+At the first edge with lock high and manual trim off, the search sets code 32. Each trial takes DccSettle (8) cycles. The trial code is set at one edge and reaches the pin register at the next, and the synchronised duty_hi is read eight edges after the first. A high duty_hi clears the trial bit, and the next bit down is set at that same edge. Bits 5 to 0 take 48 cycles, so the code at the pin is final at the 50th edge after lock rises (0.4 us). The search ends on the highest code whose duty reads below the detector's threshold, which is within one code of the code nearest 50 % while the detector's offset stays under half a code.
+
+The decision reads duty_hi as the first flop took it two edges earlier, five cycles after the pin moved. The detector must therefore settle within 40 ns of a trim step, less the flop's setup time. The corrector's detector is expected to settle within about 20 ns, and dcc_trim_tb passes with one that settles in 36 ns.
+
+In lock the code moves by at most one every DccRefresh (4096) cycles, 32.8 us. At the end of each refresh period duty_hi is sampled VoteSamples (5) times, VoteSpacing (8) cycles apart, and the code steps down when most samples are high and up otherwise. At the best code the trim therefore dithers by one code, a duty step of 0.3 to 0.5 % every 33 us. It can follow up to one code a refresh, about 10 % of duty a millisecond, which is far above any temperature drift. The first step comes one refresh after the search.
+
+The code clamps at 0 and 63. When a refresh would take it past either end, the code stays and dcc_limit is set. The next step back clears the flag, and so does the start of a search. A set dcc_limit therefore means that the corrector has been out of range for at least one whole refresh period.
+
+Out of lock the code and dcc_limit hold, and the next lock starts a new search from 32. Manual trim (register 7, bit 6) puts register 7's code on the pin at the next edge and stops the search, which keeps its own code. Clearing the bit while in lock starts a new search. The pin register is loaded in both modes, so the trim lines never see the mode switch as a glitch.
+
 ## Registers
 
 | Address | Name | Access | Reset | Bits |
@@ -132,9 +148,9 @@ HandoverUnits is still a single value for every transition. The second review's 
 | 4 | status | read, write 1 to clear bit 4 | loss flag 0 | 7 lock, 6 track, 5 cal_fail, 4 loss flag (set by any loss of lock in track, held until a write with bit 4 set), [3:0] sequencer state |
 | 5 | coarse read-back | read | | [5:0] coarse output |
 | 6 | fine read-back | read | | integrator [17:10], 6.2 fine units |
-| 7 | DCC trim | read, write | DccTrimReset | [5:0] drives dcc_trim |
+| 7 | DCC trim | read, write | DccTrimReset, manual trim off | [5:0] manual trim code when written, the dcc_trim output when read; 6 manual trim; 7 dcc_limit (read only) |
 
-Writes to addresses 5 and 6 are ignored, and a write to address 4 acts on the loss flag only. A loss at the same edge as the clearing write leaves the flag set. The registers are reset by the synchronised reset. In manual mode the integrator preset is the fine override in its upper eight bits with IntegPreset[9:0] below them, so a wrapper can start from any 6.12 value while the register keeps eight bits.
+Writes to addresses 5 and 6 are ignored, a write to address 4 acts on the loss flag only, and a write to address 7 leaves bit 7 alone. Note that address 7 does not read back the manual code in automatic trim, because it reads the code at the pin. A loss at the same edge as the clearing write leaves the flag set. The registers are reset by the synchronised reset. In manual mode the integrator preset is the fine override in its upper eight bits with IntegPreset[9:0] below them, so a wrapper can start from any 6.12 value while the register keeps eight bits.
 
 ## Parameters
 
@@ -143,7 +159,9 @@ Writes to addresses 5 and 6 are ignored, and a write to address 4 acts on the lo
 | ControlReset | 8'h00 | control register at reset, bit 0 selects manual mode |
 | CoarsePreset | 32 | coarse override at reset, and the coarse register's reset value |
 | IntegPreset | 16 << 12 (16.0 units) | manual integrator preset, 6 integer and 12 fractional bits |
-| DccTrimReset | 32 | DCC trim at reset |
+| DccTrimReset | 32 | DCC trim at reset, and register 7's manual code |
+| DccSettle | 8 | cycles from a trim trial to its decision |
+| DccRefresh | 4096 | cycles between trim steps in lock |
 | BiasWaitCycles | 256 | bias wait, cycles |
 | DivResetCycles | 4 | edges that div_rst stays high in the restart |
 | AcquireTimeout | 4000 | cycles from the loop enable without lock before a failure |
@@ -179,6 +197,8 @@ The module parameters below the top keep their defaults:
 | lock_detect | SaturatedShare | 224 | saturated codes in one slip window for a loss |
 | lock_detect | ActivityCycles, ActivityTolerance | 32, 4 | div_clk activity check period and tolerance, counts |
 | sequencer | SearchTries | 3 | failures in a row before Failed |
+| dcc_trim | VoteSamples | 5 | duty_hi samples at the end of each refresh, odd |
+| dcc_trim | VoteSpacing | 8 | cycles between those samples, a power of two |
 
 ## Arithmetic
 
@@ -228,7 +248,7 @@ A search that ends without a neighbour count is 2080 cycles shorter. bomrell_ctr
 
 ## Cosimulation in ngspice
 
-The wrapper bomrell_cosim (tb/cosim/bomrell_cosim.sv, timescale 1 ps) packs the ports of bomrell_ctrl into one input and three outputs and sets ControlReset to manual mode. Its parameters CoarsePreset, IntegPreset, BiasWaitCycles (default 256) and DivResetCycles (default 4) are passed through. The register port is tied off. The Icarus shim of d_cosim moves at most 32 bits a port, so the outputs are split. Inputs come first and outputs next, each in declaration order, and within a port the first pin of the d_cosim vector is the most significant bit.
+The wrapper bomrell_cosim (tb/cosim/bomrell_cosim.sv, timescale 1 ps) packs the ports of bomrell_ctrl into one input and three outputs and sets ControlReset to manual mode. Its parameters CoarsePreset, IntegPreset, BiasWaitCycles (default 256) and DivResetCycles (default 4) are passed through. The register port is tied off. duty_hi is tied low and dcc_trim is not brought out, because the loop's transistor run holds the corrector's trim at code 32. The Icarus shim of d_cosim moves at most 32 bits a port, so the outputs are split. Inputs come first and outputs next, each in declaration order, and within a port the first pin of the d_cosim vector is the most significant bit.
 
 | d_cosim pins | Port | Bits, first pin first |
 |---|---|---|
@@ -271,11 +291,12 @@ benches/cosim_smoke.sp (`make cosim-smoke`) drives ref_clk and div_clk from puls
 | band_search_tb | a behavioural DCO of 10.08 MHz a code, locking at coarse 36.0 to 37.0 in tenths and at 16.4, 51.7, 0.3 and 62.8, from random window phases: the kept code lies within half a step plus 2 MHz of 4.0 GHz, the preset equals 16 units + (2048 - N) x 2.8 units for the kept code's count N (floor or ceiling), the search takes 9442 cycles, or 7362 when no neighbour is counted; the neighbour below a fast trial and above a slow one, with the trial kept and the preset from the trial's count; the neighbour kept with the preset from its own count, below a trial 4 counts fast (lock at 36.3) and above one 4 counts slow (37.7); no neighbour and 7362 cycles when trial 37 counts exactly 2048; code 63 at -4 MHz kept and in reach; code 63 at -40 MHz, code 0 at +40 MHz and a stopped div_clk fail; a second start restarts |
 | lock_detect_tb | track at the 32nd and lock at the 96th quiet edge; at a div_clk of exactly 125 MHz, 16 saturated codes in 32 cycles, a run of 120, 191 codes to the end of a window and 150 codes in each of four windows keep lock, a run of -7 across two windows loses it at its 256th code, and two runs of +9 in one window at the window's 224th saturated code; +9 then -7 loses lock at the second code, -7 then +9 at the first +9, and +9, a quiet code and -7 keep it; 300 codes of +7 and -5 are not saturated; a one-period pause of div_clk (255 counts in a window) keeps lock, a two-period pause (254) loses it within 256 cycles, and a div_clk 1.2% fast loses it within 512; the first window ends 256 edges after the track flag; 300 saturated codes in acquire raise no loss; a stopped div_clk loses lock within 34 cycles in track and never reaches track from a frozen +1 in acquire; div_clk 10% fast locks and is lost at the end of the first window, 20% fast never reaches track; the boost run at the 32nd code of one sign (+1 and -7), cleared by a code of the other sign |
 | coarse_handover_tb | with the filter: integer parts 5 and 27 do not step, 4 and 28 do, with the coarse code and the integrator (shift plus this edge's step) moving at the same edge and the shift in the same edge's word; no step at coarse 0 or 63 or when disarmed; acquire gains for exactly 16 edges after a step; with the integrator reloaded past a threshold right after a step, the next step comes 65 edges later (down then down, up then up, and up then down from an integer part of 2), a code of +3 restarts the 64-edge count, and one disarmed edge clears the wait and the last direction; after a step up integer parts 4 and 3 hold and 2 steps down, after a step down 28 and 29 hold and 30 steps up, and a step in the same direction keeps 4 and 28, with the settling flag set by each step and cleared by the re-arm; slew rule at +5, -5, -7 and not at +3 or -3, off by its input |
-| regs_tb | reset values from parameters set away from the defaults; read-only registers ignore writes; the loss flag is held after a one-cycle loss, kept by a write of 0 to bit 4, cleared by a write of 1, and set when a loss meets the clearing write; field widths and the fine clamp; the restart strobe is one cycle and reads back 0; a write touches its own register only |
+| dcc_trim_tb | with duty_hi unknown for 300 cycles before lock the outputs stay known and the code holds its reset value; the trials at the pin (32, 16, 24, 28, 26, 27, 26) and the decision 49 edges after lock; 100 searches with d0 from 44 to 56 % in steps of 0.5 %, at 0.3 and 0.5 % a code and detector offsets of +0.15 and -0.15 %, each on the expected code and within one code of the best; a detector that settles in 36 ns; in lock, a 2 % step followed by five single steps exactly 4096 cycles apart, then a dither within 0.30 % of 50 %, and a 2 % ramp over 500 us within 0.39 % of 50 %; the vote, where three high samples of five step down and two step up; the clamps at 63 and 0, with dcc_limit set after the first refresh, held, and cleared by the step back and by a new search; the code held when lock falls in the third trial and in lock, and a new search from 32 after each relock; manual trim at the next edge, held over two refreshes, and a new search when it is cleared; asynchronous reset |
+| regs_tb | reset values from parameters set away from the defaults; read-only registers ignore writes; the loss flag is held after a one-cycle loss, kept by a write of 0 to bit 4, cleared by a write of 1, and set when a loss meets the clearing write; field widths and the fine clamp; register 7 reads the pin code, the manual trim bit and dcc_limit, and ignores writes to bit 7; the restart strobe is one cycle and reads back 0; a write touches its own register only |
 | sequencer_tb | search 257 edges after release; div_rst high 4 edges in the restart and the loop enabled 2 edges after it falls; timeout exactly 4000 cycles after the enable, in acquire and in track without lock; three failures set cal_fail and hold it; a lock clears the count; the restart strobe from Failed; a loss in track starts a search; manual mode skips the search, times out into an automatic search and restarts in manual on the strobe |
-| bomrell_ctrl_tb | reset test (no x or z on any output after every ref_clk edge, including an asynchronous reset mid-run); ramp and clamp at code +9; div_rst timing; codes frozen for two cycles; a code step reaches fine at the next rising edge; sign; track and lock; automatic start to lock with the edge counts above (search without a neighbour count); manual mode and a restart through the register port |
+| bomrell_ctrl_tb | reset test (no x or z on any output after every ref_clk edge, including an asynchronous reset mid-run); ramp and clamp at code +9; div_rst timing; codes frozen for two cycles; a code step reaches fine at the next rising edge; sign; track and lock; automatic start to lock with the edge counts above (search without a neighbour count); the trim search after that lock, with the duty crossing 50 % between codes 20 and 21, ends on 20 at the pin and in register 7; manual mode and a restart through the register port, and manual trim code 23 through register 7 |
 | bomrell_cosim_tb | the wrapper's bias wait, loop enable edge and the smoke deck's reference values |
 
 The top also checks the R7 latency on every enabled edge with an assertion: the fine count after a rising edge must equal the count rebuilt from the capture register, the integrator, the shift and the modulator's accumulator, LFSR and rounding bit before the edge. A scratch copy of the RTL with one extra register between the capture and the decode (built in build/logic, not kept) made this assertion fire three times in bomrell_ctrl_tb and failed that bench's own R7 and quiet-count checks.
 
-`make rtl-synth` runs `read_slang` and `synth` in yosys with bomrell_ctrl as the top. The run at this commit reported no latch and no warning from the read, and 369 flip-flops among 2929 generic cells before mapping to the kit's cells. The dithered rounding and the two new loss rules added 43 flip-flops (the LFSR, the rounding bit, the two saturation flags and the 9-bit share count) and 252 cells to the 326 and 2677 before them. The slip window, the saturated run, the re-arm and the loss flag take as many flip-flops as the 32-cycle saturation history they replace. Much of the growth over the first version is the preset multiplier in band_search. Timing of the half-cycle path is left to the flow script.
+`make rtl-synth` runs `read_slang` and `synth` in yosys with bomrell_ctrl as the top. The run at this commit reported no latch and no warning from the read, and 406 flip-flops among 3154 generic cells before mapping to the kit's cells. The duty-cycle trim added 37 flip-flops and 225 cells to the 369 and 2929 before it, most of them in the 12-bit refresh timer, the code and the pin register. Before that, the dithered rounding and the two new loss rules added 43 flip-flops (the LFSR, the rounding bit, the two saturation flags and the 9-bit share count) and 252 cells to the 326 and 2677 before them. The slip window, the saturated run, the re-arm and the loss flag take as many flip-flops as the 32-cycle saturation history they replace. Much of the growth over the first version is the preset multiplier in band_search. Timing of the half-cycle path is left to the flow script.

@@ -1,6 +1,6 @@
 # Logic bench
 
-The logic bench closes the loop around bomrell_ctrl with real-number models of the DCO, the divider and the TDC, and runs the start-up, calibration and tracking cases in Icarus. It is a zero-delay RTL run, so it has no corner of its own. Each model instead carries the figures of tt, ss and ff from the transistor benches, and every case picks its corner. The bench also runs the models' own cases and the reset test.
+The logic bench closes the loop around bomrell_ctrl with real-number models of the DCO, the divider and the TDC, and runs the start-up, calibration and tracking cases in Icarus. A duty model of the corrector closes the trim loop as well. It is a zero-delay RTL run, so it has no corner of its own. Each model instead carries the figures of tt, ss and ff from the transistor benches, and every case picks its corner. The bench also runs the models' own cases and the reset test.
 
 | File | Contents |
 |---|---|
@@ -8,7 +8,7 @@ The logic bench closes the loop around bomrell_ctrl with real-number models of t
 | model/divider_rnm.sv | div_clk edges from the integrated DCO phase |
 | model/tdc_rnm.sv | tdc_q[7:0] from the div_clk and ref_clk edges |
 | model/rnm_params.py | writes model/rnm_params.svh from the signoff runs |
-| tb/logic_tb.sv | the loop cases |
+| tb/logic_tb.sv | the loop cases, the duty model and the trim cases |
 | tb/rnm_models_tb.sv | known-answer cases of the three models |
 | tb/reset_tb.sv | reset test of every output of bomrell_ctrl |
 | benches/logic.py | builds and runs the three benches and prints the figures |
@@ -20,6 +20,8 @@ None of the models makes an event per DCO cycle. A 100 us cold start takes about
 **DCO.** The frequency is 1/sqrt(P(x/32)), where P is a cubic and x is the tank position in coarse LSB, the sum of the weights of the set coarse bits and of the set fine units (unit i sits in core i mod 4). It is recomputed on every code change. A testbench can add a frequency offset, a linear drift in Hz/s and an error on any bit weight. A step is an offset change, and a range that misses 4.0 GHz is an offset larger than the range's distance from it. An unknown code gives 0 Hz, so the divider stops.
 
 **Divider.** The model integrates the DCO phase and schedules the next div_clk edge at 32 cycles, so a code change moves only the edges after it. div_rst holds div_clk low. After its release the first rising edge comes where the restart bench put it at 4.0 GHz, 32 DCO cycles plus the bench's first-edge error, so a slow DCO also makes the first edge late. The restart bench gives eight first-edge errors for eight start phases of the free-running CML /2, and a case chooses one. A halt input stops the edges, as a stopped DCO or divider stage would. The model also gives the exact edge time as a real, so the TDC is not limited by the time step.
+
+**Duty.** The corrector is modelled in tb/logic_tb.sv as duty = d0 + gain x (code - 32) + drift, where the code is the one at the pin 20 ns earlier, the detector's settling time. duty_hi is high when the duty is above 50 % plus the detector's offset. It is evaluated 2.9 ns after each reference edge and whenever the delayed code changes, and it is unknown until the case's first lock. Every case sets d0 = 50 %, 0.4 % a code and no offset unless it names its own.
 
 **TDC.** At each div_clk edge, flop i reads the level of ref_clk at e = theta_i before the edge, which gives q_i = 1 for e > theta_i near lock, all ones for div_clk up to 4 ns late and all zeros when it is early, as the vernier lines do. Here e = t(div_clk) - t(ref_clk) and theta_i are the thresholds of the tdc bench. tdc_q changes 1.5 ns after the stop edge (the output timing in the TDC note, not a bench figure), well before the falling-edge capture 4 ns after the reference edge.
 
@@ -49,9 +51,9 @@ The fine unit of one coarse step is 14.7 units at tt, 14.3 at ss and 15.0 at ff,
 
 ## Cases
 
-benches/logic.py compiles tb/logic_tb.sv, tb/rnm_models_tb.sv and tb/reset_tb.sv once and runs them as 24 `vvp` processes, at most four at a time, each in its own folder under $SIGNOFF_DIR. The loop cases are split into groups by the testbench's plusargs: `+group=NAME` picks a group, and the search sweep is split further by `+corner=` and `+phase=` into twelve processes of ten cases. The longest process runs for well under two minutes. Each group is judged on its own and then added up. The bench fails when a bench does not compile, a process exits non-zero, a group prints nothing, a group prints a different number of cases or PASS and FAIL lines than it holds, or counts its failures differently from its FAIL lines. The groups must hold 141 loop cases together, and the three lock times must each be printed once over all of them. It prints `failures` (every FAIL line and every assertion message, the RTL's own included), `unknown_outputs` from the reset test, `lock_us_tt`, `lock_us_ss` and `lock_us_ff` from the cold starts, and `loss_detect_us`, the longest time from the first slip to lock low over the large steps that slipped (none if none slipped).
+benches/logic.py compiles tb/logic_tb.sv, tb/rnm_models_tb.sv and tb/reset_tb.sv once and runs them as 31 `vvp` processes, at most four at a time (BOMRELL_THREADS sets another number), each in its own folder under $SIGNOFF_DIR. The loop cases are split into groups by the testbench's plusargs: `+group=NAME` picks a group, and the search sweep is split further by `+corner=` and `+phase=` into twelve processes of ten cases. The longest process runs for well under two minutes. Each group is judged on its own and then added up. The bench fails when a bench does not compile, a process exits non-zero, a group prints nothing, a group prints a different number of cases or PASS and FAIL lines than it holds, or counts its failures differently from its FAIL lines. The groups must hold 159 loop cases together, and the three lock times must each be printed once over all of them. It prints `failures` (every FAIL line and every assertion message, the RTL's own included), `unknown_outputs` from the reset test, `lock_us_tt`, `lock_us_ss` and `lock_us_ff` from the cold starts, and `loss_detect_us`, the longest time from the first slip to lock low over the large steps that slipped (none if none slipped).
 
-Every loop case starts from rst_n low, with the models set for its corner, and releases rst_n 1 ns after a falling reference edge. The testbench checks at every rising edge that no output is unknown, that fine is a thermometer code, that lock implies track, that the code is odd and within -7 to +9 while the loop runs, and that coarse moves by at most one code an edge in track. A slip is counted when the reference edge nearest a div_clk edge is not the one that the count of div_clk edges since the last restart expects.
+Every loop case starts from rst_n low, with the models set for its corner, and releases rst_n 1 ns after a falling reference edge. The testbench checks at every rising edge that no output is unknown, that fine is a thermometer code, that lock implies track, that the code is odd and within -7 to +9 while the loop runs, and that coarse moves by at most one code an edge in track. Since duty_hi is unknown until each case's first lock, that check also covers the trim's synchroniser in every case. A slip is counted when the reference edge nearest a div_clk edge is not the one that the count of div_clk edges since the last restart expects.
 
 | Case | Setting | Pass when |
 |---|---|---|
@@ -65,16 +67,21 @@ Every loop case starts from rst_n low, with the models set for its corner, and r
 | step_2mhz | after lock, +2 MHz for 1000 cycles, then back | no lock drop, no return to the search, no slip |
 | div_stop | after lock, div_clk stopped | lock falls within 66 cycles (two activity checks and the synchroniser) and stays low |
 | step_8mhz to step_20mhz, step_minus_8mhz to step_minus_20mhz | 200 cycles after lock, the DCO steps by 8, 12, 16 or 20 MHz of either sign and stays there | lock held with no slip, or lock low before the first slip or within 5 us (625 cycles) of it and lock again within 100 us of the drop |
+| dcc_search_D_plus, dcc_search_D_minus | d0 of 44.1, 46.6, 48.9, 51.3, 53.7 and 55.9 %, 0.3 and 0.5 % a code in turn, detector offset +0.15 % (tt) or -0.15 % (ss) | 60 cycles after lock, the code is the one that a successive approximation on the model gives, within one code of the code nearest 50 %, and read back in register 7 |
+| dcc_ramp_up, dcc_ramp_down | d0 of 49.8 %, then a drift of +2 % over 500 us (tt, 0.4 % a code, offset +0.1 %) or -2 % (ff, 0.3 % a code, offset -0.1 %) from the searched code, and 100 us more | the duty at the pin within 50 ± 2 % from the search to the end, the code moved by at least 4 and ends within one code of the best, dcc_limit low, no lock drop |
+| dcc_clamp_low, dcc_clamp_high | d0 of 38 or 62 % at 0.3 % a code, out of the trim range | code 63 or 0 after the search with dcc_limit low, and dcc_limit set two refreshes later |
+| dcc_relock | d0 of 47 %, then a 20 MHz DCO step and d0 of 53 % | the code from the search held every cycle while lock is low, and the new search after the relock ends on the code for 53 % |
+| dcc_manual | d0 of 51 %, then manual trim with code 10 and back | code 10 at the pin over two refreshes, register 7 reads 0x4A, and the search after manual trim ends on the first search's code |
 
 The drift of the handover case is far faster than any temperature drift, to keep the run short. Its weight errors are the worst signs for the 31 to 32 carry within a tolerance of 0.1 LSB a bit, so that step is 0.6 LSB away from the bank's own.
 
 rnm_models_tb checks the direction of the fine and coarse steps, a bit weight error that makes code 1 equal code 2, the offset and drift, the divider's first edge and period at 4 and 2 GHz and with a 300 ps first-edge error, the halt, and the TDC's count of ones just above and below thresholds 3, 7 and 0 and at 2 ns either way.
 
-reset_tb drives rst_n low 1 ps into the run, so that every flop with an asynchronous reset sees the edge (the div_clk domain gets no clock in reset), holds it for 20 cycles, releases it and runs 3000 cycles into the band search. It checks all 12 outputs after every edge of ref_clk and counts each output that is ever unknown.
+reset_tb drives rst_n low 1 ps into the run, so that every flop with an asynchronous reset sees the edge (the div_clk domain gets no clock in reset), holds it for 20 cycles, releases it and runs 3000 cycles into the band search. duty_hi is held unknown throughout, as a detector that has not settled would be, since the run ends before any lock. It checks all 12 outputs after every edge of ref_clk and counts each output that is ever unknown.
 
 ## Results
 
-From `signoff sim signoff/bomrell.toml logic` on commit 914b413 (RTL and real-number models in Icarus 13). It printed `failures = 0` and `unknown_outputs = 0`, so logic_reset and logic_bench are both met, and `loss_detect_us = 0.912`.
+From `BOMRELL_THREADS=1 signoff sim signoff/bomrell.toml logic --out build/rtl/logic` on commit aa315ef (RTL and real-number models in Icarus 13). It printed `failures = 0` and `unknown_outputs = 0`, so logic_reset and logic_bench are both met, and `loss_detect_us = 0.912`. Every case that the run of commit 914b413 held gave the same figures as there, so the trim logic leaves the loop alone.
 
 | Case | Result |
 |---|---|
@@ -91,6 +98,13 @@ From `signoff sim signoff/bomrell.toml logic` on commit 914b413 (RTL and real-nu
 | step_8mhz, step_12mhz, step_minus_8mhz, step_minus_12mhz | pass, lock low 1.81 to 1.82 us after the step and before any slip, lock again 61 to 78 us later |
 | step_16mhz, step_minus_16mhz | pass, lock low 0.624 and 0.536 us after the first slip |
 | step_20mhz, step_minus_20mhz | pass, lock low 0.912 and 0.872 us after the first slip |
+| dcc_search, 6 cases with offset +0.15 % | pass, on the code nearest 50 % in all six, duty 49.8 to 50.1 % |
+| dcc_search, 6 cases with offset -0.15 % | pass, one code below the code nearest 50 % in all six (the detector reads 49.85 % as 50 %), duty 49.4 to 49.8 % |
+| dcc_ramp_up | pass, code 32 to 28, worst duty 0.46 % off 50 %, no lock drop |
+| dcc_ramp_down | pass, code 32 to 40 (best 39), worst duty 0.52 % off 50 %, no lock drop |
+| dcc_clamp_low, dcc_clamp_high | pass, codes 63 and 0, register 7 read 0x3F and 0x00 after the search and 0xBF and 0x80 two refreshes later |
+| dcc_relock | pass, code 39 held for 78.18 us with lock low, 24 after the relock |
+| dcc_manual | pass, code 29 from the search, 10 held in manual trim (0x4A read back), 29 again after manual trim was cleared |
 | rnm_models_tb, 15 cases | pass |
 | reset_tb | pass, 12 outputs at 6041 clock edges, none unknown |
 
@@ -109,8 +123,9 @@ The bench ran as one `vvp` process until the cases were split into groups. The f
 | one process, commit 4191cb0 | 16 min 46 s | 13 min 31 s | 1 at the start, 15 to 22 for most of the run |
 | 22 processes, four at a time, commit 6175f2f | 3 min 44 s | 13 min 7 s | about 7 to 9 |
 | 24 processes, four at a time, commit 914b413 | 8 min 51 s | 11 min 23 s | about 11 to 15 |
+| 31 processes, one at a time, commit aa315ef | 20 min 10 s | 19 min 29 s | about 6 to 7 |
 
-The longest processes are the search-sweep groups, the ramp group and handover_carry. The two groups of large steps run four cases each, every one with a second search.
+The longest processes are the search-sweep groups (48 to 58 s each in the run of commit aa315ef, one process at a time), the ramp group (73 s), handover_carry (75 s) and the two trim ramps (66 and 70 s). The seven trim groups took 249 s of that run's 1210 s. The two groups of large steps run four cases each, every one with a second search.
 
 ## Earlier misses
 

@@ -79,3 +79,7 @@ Seen with `patch --dry-run -p1` on tests/faults/logic_loss_in_acquire.patch befo
 Cause: the saturated-share and wrap rules changed the loss_event line that the patch edits, and the patch was not made again with the RTL.
 
 Fix: the patch is made again from the present RTL, with the same slip (loss rules armed in acquisition, in lock_detect and in the sequencer).
+
+## Unknown-output check in the trim testbench
+
+The first run of dcc_trim_tb, before the trim logic was committed, failed two checks (the outputs before lock and after the first search) while trim and limit printed known values. The checks tested `$isunknown` on the concatenation of trim and limit, which Icarus 13 reads as unknown with every bit known, as logic_tb's own note on its outputs says. The bench now tests each output on its own, and both checks pass. The logic was not at fault.
