@@ -99,7 +99,7 @@ From `BOMRELL_THREADS=1 signoff sim signoff/bomrell.toml logic --out build/rtl/l
 | step_16mhz, step_minus_16mhz | pass, lock low 0.624 and 0.536 us after the first slip |
 | step_20mhz, step_minus_20mhz | pass, lock low 0.912 and 0.872 us after the first slip |
 | dcc_search, 6 cases with offset +0.15 % | pass, on the code nearest 50 % in all six, duty 49.8 to 50.1 % |
-| dcc_search, 6 cases with offset -0.15 % | pass, one code below the code nearest 50 % in all six (the detector reads 49.85 % as 50 %), duty 49.4 to 49.8 % |
+| dcc_search, 6 cases with offset -0.15 % | pass, one code below the code nearest 50 % in all six (the detector's threshold sits at 49.85 %), duty 49.4 to 49.8 % |
 | dcc_ramp_up | pass, code 32 to 28, worst duty 0.46 % off 50 %, no lock drop |
 | dcc_ramp_down | pass, code 32 to 40 (best 39), worst duty 0.52 % off 50 %, no lock drop |
 | dcc_clamp_low, dcc_clamp_high | pass, codes 63 and 0, register 7 read 0x3F and 0x00 after the search and 0xBF and 0x80 two refreshes later |
