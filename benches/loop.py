@@ -124,30 +124,36 @@ def dco_round(pool, coarse):
             "low": dco(coarse, 0), "high": dco(coarse, UNITS)}
 
 
-def fit_dco(pool, first=None):
+def fit_dco(pool, first=None, moved=None):
     """Coarse code nearest 4.0 GHz at fine 16, its neighbour's step and the fine gain, on transistors.
 
     The runs are the tuning bench's own at the lock code (fine 16 with the tank's stress read,
     fine 0 and 32, and the next code at fine 16), so that a build runs them once. The search
     starts from the corner's usual lock code, whose round may already be in first, and moves by
-    the measured coarse step."""
+    the measured coarse step, calling moved(code) at each move."""
     code = dco_sim.LOCK_CODES.get(spicerun.corner()["name"], 32)
     tried = set()
     jobs = first or dco_round(pool, code)
     for _ in range(FIT_TRIES):
         tried.add(code)
         neighbour = code + 1 if code < 63 else code - 1
-        runs = {key: job.result() for key, job in jobs.items()}
-        coarse_step = (runs["next"]["freq"] - runs["f16"]["freq"]) / (neighbour - code)
+        f16 = jobs["f16"].result()["freq"]
+        coarse_step = (jobs["next"].result()["freq"] - f16) / (neighbour - code)
         if coarse_step <= 0:
             raise spicerun.SimulationError("the coarse code does not raise the frequency")
-        move = int(round((decks.TARGET_HZ - runs["f16"]["freq"]) / coarse_step))
+        move = int(round((decks.TARGET_HZ - f16) / coarse_step))
         if move == 0 or not 0 <= code + move <= 63 or code + move in tried:
             break
+        # the fine gain is read at the final code only
+        jobs["low"].cancel()
+        jobs["high"].cancel()
         code += move
+        if moved:
+            moved(code)
         jobs = dco_round(pool, code)
     else:
         raise spicerun.SimulationError(f"no lock code after {FIT_TRIES} rounds of the search")
+    runs = {key: job.result() for key, job in jobs.items()}
     hz_per_unit = (runs["high"]["freq"] - runs["low"]["freq"]) / UNITS
     if hz_per_unit <= 0:
         raise spicerun.SimulationError("the fine code does not raise the frequency")
@@ -628,25 +634,33 @@ def model_bench(threads):
     import loop_model
     import phase_noise
     code = dco_sim.LOCK_CODES.get(spicerun.corner()["name"], 32)
-    with ThreadPoolExecutor(max_workers=threads) as pool:
+    with ThreadPoolExecutor(max_workers=phase_noise.KICK_RUNS) as kicks, \
+            ThreadPoolExecutor(max_workers=max(1, threads - phase_noise.KICK_RUNS)) as pool:
+        def kick(label, function, *args):
+            return kicks.submit(timed, label, function, *args)
+
         def submit(label, function, *args):
             return pool.submit(timed, label, function, *args)
 
-        # The kicked runs are the longest in the bench, so they start first, at the corner's usual
-        # lock code; the fit's own code replaces it below only when the two differ.
-        noise = phase_noise.start(submit, code, phase_noise.FINE, "phase_noise")
+        # The kicked runs are the bench's longest, so they start at once at the corner's usual
+        # lock code and have their own workers. Each move of the fit's search stops them and
+        # starts them again at the new code.
         first = dco_round(pool, code)
+        noise = phase_noise.start(kick, submit, code, phase_noise.FINE, "phase_noise")
+
+        def moved(new_code):
+            nonlocal noise
+            progress(f"the fit moved to coarse {new_code}: phase-noise runs at {noise['coarse']} stopped")
+            phase_noise.cancel(noise)
+            noise = phase_noise.start(kick, submit, new_code, phase_noise.FINE, f"phase_noise_c{new_code}")
+
         divider = submit("divider fit", fit_divider)
         thresholds = submit("tdc thresholds", tdc_thresholds)
         restart = submit("divider restart", restart_error_ps)
-
-        fit = fit_dco(pool, first)
+        fit = fit_dco(pool, first, moved)
         fit.update(divider.result())
-        if fit["coarse"] != code:
-            progress(f"fit moved the lock code from {code} to {fit['coarse']}: phase noise again")
-            phase_noise.cancel(noise)
-            noise = phase_noise.start(submit, fit["coarse"], phase_noise.FINE,
-                                      f"phase_noise_c{fit['coarse']}")
+        if noise["coarse"] != fit["coarse"]:
+            raise spicerun.SimulationError(f"phase noise at coarse {noise['coarse']}, fit at {fit['coarse']}")
         fit["thresholds_ps"] = thresholds.result()
         fit["restart_error_ps"] = restart.result()
         result = timed("phase-noise analysis", phase_noise.finish, noise)

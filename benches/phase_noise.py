@@ -33,7 +33,7 @@ GATE_KICKS = 6
 SPACING_CYCLES = 5
 SKIP_CYCLES = 3
 GATE_PHASE = (DRAIN_KICKS - 1) / DRAIN_KICKS + 0.5  # first gate kick, cycles past the drain kicks' span
-KICK_RUNS = 1
+KICK_RUNS = 2
 # the kicks wait past the start-up of the bank's bias nodes: with the open bits pulled to vt through
 # the NMOS on their code pin, a 60 ns run at ss (coarse 52, fine 16) moved 18 kHz from 16 to 22 ns
 # and under 2 kHz from 28 ns on, where the weaker pull had drifted 4 kHz a ns past 50 ns
@@ -792,28 +792,31 @@ def measure(coarse=None, fine=FINE, name="pn"):
             raise spicerun.SimulationError(f"no lock code for corner {corner_name}")
         coarse = LOCK_CODES[corner_name]
     with ThreadPoolExecutor(KICK_RUNS + 2) as pool:
-        started = start(lambda label, function, *args: pool.submit(function, *args), coarse, fine,
-                        name)
-        return finish(started)
+        def submit(label, function, *args):
+            return pool.submit(function, *args)
+        return finish(start(submit, submit, coarse, fine, name))
 
 
-def start(submit, coarse, fine=FINE, name="pn"):
-    """Submits the kicked and pushing runs through submit(label, function, *args), which returns
-    a future, kicked runs first; finish() reads them."""
+def start(kick, push, coarse, fine=FINE, name="pn"):
+    """Submits the kicked runs through kick(label, function, *args) and the pushing runs through
+    push(label, function, *args), each of which returns a future; finish() reads them."""
     plans = kick_plans()
     tags = [f"{name}_kicks"] if len(plans) == 1 else [f"{name}_kicks{k}" for k in range(len(plans))]
-    kicked = [submit(f"kicked run {tag}", run_kicked, coarse, fine, plan, tag)
+    kicked = [kick(f"kicked run {tag}", run_kicked, coarse, fine, plan, tag)
               for plan, tag in zip(plans, tags)]
-    pushed = [submit(f"pushing run {name}_push_{way}", push_run, coarse, fine, sign * PUSH_AMPS,
-                     f"{name}_push_{way}") for way, sign in (("up", 1), ("down", -1))]
+    push_tags = [f"{name}_push_up", f"{name}_push_down"]
+    pushed = [push(f"pushing run {tag}", push_run, coarse, fine, sign * PUSH_AMPS, tag)
+              for tag, sign in zip(push_tags, (1, -1))]
     return {"coarse": coarse, "fine": fine, "name": name, "plans": plans, "kicked": kicked,
-            "pushed": pushed}
+            "pushed": pushed, "tags": tags + push_tags}
 
 
 def cancel(started):
-    """Drops the runs of start() that have not begun; those running go on to their end."""
+    """Drops the runs of start() that have not begun and stops those that have."""
     for job in started["kicked"] + started["pushed"]:
         job.cancel()
+    for tag in started["tags"]:
+        spicerun.stop(tag)
 
 
 def finish(started):

@@ -155,12 +155,41 @@ def run(deck_body, name, title=None, parents=()):
     return simulate(deck, name, folder, nice)
 
 
+# RUNS IN FLIGHT
+# A bench that finds a run's premise wrong (a lock code that the fit moves) stops it by name.
+_running = {}
+_stopped = set()
+_running_lock = threading.Lock()
+
+
+def stop(name):
+    """Ends the ngspice run of that name if it is running, and keeps it from starting later."""
+    with _running_lock:
+        _stopped.add(name)
+        process = _running.get(name)
+    if process is not None:
+        process.kill()
+
+
 def simulate(deck, name, folder, nice=0):
     env = dict(os.environ, PDK_ROOT=str(PDK_ROOT), PDK="ihp-sg13g2")
     command = ["nice", "-n", str(nice), "ngspice", "-b", deck.name] if nice else ["ngspice", "-b", deck.name]
-    proc = subprocess.run(command, cwd=folder, env=env, capture_output=True, text=True)
-    log = proc.stdout + proc.stderr
+    with _running_lock:
+        if name in _stopped:
+            raise SimulationError(f"{name}: stopped")
+        proc = subprocess.Popen(command, cwd=folder, env=env, stdout=subprocess.PIPE,
+                                stderr=subprocess.PIPE, text=True)
+        _running[name] = proc
+    try:
+        stdout, stderr = proc.communicate()
+    finally:
+        with _running_lock:
+            _running.pop(name, None)
+            stopped = name in _stopped
+    log = stdout + stderr
     (folder / f"{name}.log").write_text(log)
+    if stopped:
+        raise SimulationError(f"{name}: stopped")
     if proc.returncode != 0:
         raise SimulationError(f"{name}: ngspice exited {proc.returncode}, see {folder}/{name}.log")
     fatal = fatal_line(log)

@@ -1,5 +1,9 @@
 import sys
+import threading
+import time
 from pathlib import Path
+
+import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 import spicerun  # noqa: E402
@@ -59,3 +63,36 @@ def test_a_failed_transient_still_fails():
 
 def test_a_clean_log_passes():
     assert spicerun.fatal_line("Note: Starting source stepping\nNote: Source stepping completed\n") is None
+
+
+# STOPPING A RUN
+
+LONG_DECK = """long run
+v1 a 0 sin(0 1 1g)
+r1 a 0 1k
+.control
+tran 1p 1m
+echo never_here = 1
+.endc
+.end
+"""
+
+
+def test_a_run_stopped_by_name_ends_and_fails(tmp_path):
+    deck = tmp_path / "long.sp"
+    deck.write_text(LONG_DECK)
+    timer = threading.Timer(1.0, spicerun.stop, args=("long_stopped",))
+    timer.start()
+    began = time.monotonic()
+    with pytest.raises(spicerun.SimulationError, match="stopped"):
+        spicerun.simulate(deck, "long_stopped", tmp_path)
+    assert time.monotonic() - began < 20
+
+
+def test_a_run_stopped_before_it_starts_never_runs(tmp_path):
+    deck = tmp_path / "long.sp"
+    deck.write_text(LONG_DECK)
+    spicerun.stop("never_started")
+    with pytest.raises(spicerun.SimulationError, match="stopped"):
+        spicerun.simulate(deck, "never_started", tmp_path)
+    assert not (tmp_path / "never_started.log").exists()

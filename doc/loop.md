@@ -11,10 +11,12 @@ on transistors for the whole acquisition would take several hours a corner.
 
 ## Block figures
 
-Both benches measure the blocks at the corner. Up to `--threads` ngspice runs
-(or BOMRELL_THREADS) go at once, all but one on the DCO and divider fit and one
-on the other decks. Every bench runs its own decks, and no run is shared
-between benches.
+Both benches measure the blocks at the corner, up to `--threads` ngspice runs
+(or BOMRELL_THREADS) at once. In the loop bench all but one of them serve the
+DCO and divider fit, and one the TDC thresholds. The model bench gives two of
+them to the phase-noise kicked runs, which start at once at the corner's usual
+lock code, and the rest to every other run, the DCO round at that code first.
+Every bench runs its own decks, and no run is shared between benches.
 
 | Run | Result | Bench |
 |---|---|---|
@@ -22,7 +24,7 @@ between benches.
 | divider chain (CML /2, TSPC /2, TSPC /8, loaded by the TDC) from a 4.0 GHz drive, reset released at 2 ns | divider delay and count, the restart figures below | both |
 | benches/tdc.sp at the corner | the eight TDC thresholds | both |
 | benches/restart.sp at the corner | the first div_clk edge after the restart | model |
-| phase_noise.measure() | DCO phase noise | model |
+| benches/phase_noise.py: two kicked runs, two pushing runs, then a .noise deck | DCO phase noise | model |
 
 The DCO runs come from benches/dco_sim.py. A project deck is run with the
 corner's header and netlist in place of its own model and cell lines. The
