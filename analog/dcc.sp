@@ -19,8 +19,8 @@ CWTB tb5 vss 2f                                          $ wire-load estimate, t
 * Each leg's switch takes the complement, so a bit at 1 adds its leg to the
 * pull-up and takes the matching leg out of the pull-down. Both edges of t
 * then move the same way, and the pin's high time grows with the code.
-XNB t in vss vss sg13_lv_nmos w=3.5u l=0.13u ng=2          $ base, sets the LSB near 0.4% at tt
-XPB t in vdd vdd sg13_lv_pmos w=7u l=0.13u ng=4
+XNB t in vss vss sg13_lv_nmos w=4u l=0.13u ng=2            $ base, sets the LSB near 0.4% at tt
+XPB t in vdd vdd sg13_lv_pmos w=6u l=0.13u ng=4
 XNI0 t in sn0 vss sg13_lv_nmos w=0.15u l=0.13u ng=1        $ unit leg at the narrowest finger
 XNS0 sn0 tb0 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1      $ switch twice the leg, so the leg sets the strength
 XNI1 t in sn1 vss sg13_lv_nmos w=0.3u l=0.13u ng=2
@@ -64,12 +64,14 @@ XCS2 fs2 vss cap_cmim w=5u l=5u                          $ 38 fF beside the comp
 
 * HALF-SUPPLY REFERENCE
 * The divider's ratio alone sets the threshold, so its two resistors are wide
-* and long. The filter after it copies the pin's filter.
-XRDT vdd half vss rppd w=1u l=80u b=0                    $ 21 kohm, 29 uA
-XRDB half vss vss rppd w=1u l=80u b=0
-XRR1 half fr1 vss rppd w=0.5u l=19u b=0
+* and long. The filter after it has the pin filter's capacitors and a quarter
+* of its resistance, because the comparator's gate kicks this side when the
+* trim steps far and it must recover inside one wait.
+XRDT vdd half vss rppd w=1u l=40u b=0                    $ 10.4 kohm, 55 uA
+XRDB half vss vss rppd w=1u l=40u b=0
+XRR1 half fr1 vss rppd w=0.5u l=5u b=0                   $ 2.6 kohm, no DC current
 XCR1 fr1 vss cap_cmim w=7u l=7u
-XRR2 fr1 fr2 vss rppd w=0.5u l=19u b=0
+XRR2 fr1 fr2 vss rppd w=0.5u l=5u b=0
 XCR2 fr2 vss cap_cmim w=5u l=5u
 CWHALF half vss 2f                                       $ wire-load estimate
 

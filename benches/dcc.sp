@@ -156,6 +156,5 @@ echo "trim_code = $&code"
 echo "end_decision = $&high"
 echo "dcc_power_mw = $&dccpower"
 echo "buffer_power_mw = $&bufpower"
-rusage cputime
 .endc
 .end

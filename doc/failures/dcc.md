@@ -1,0 +1,13 @@
+# Duty-cycle corrector design failures
+
+## Trim far too strong, pin stopped at the end codes
+Seen in a standalone sweep deck at tt (schematic, the first trim stage with 0.6/1.2 um bases and the present unit legs, not kept): the duty moved about 1.1% a code around code 32, read 31.4% at code 16 and 67.4% at code 48, and the pin did not toggle at codes 0 and 63. With small bases the unit leg was a large share of each side's strength and the stage's own delay was long. We grew the bases to 3.5/7 um, which brought the step near code 32 to 0.36% at tt, and later to 4/6 um (below).
+
+## Comparator too slow to resolve the last bits
+Seen in a standalone run of the search deck at tt (schematic, a 50 uA tail, 4/1 um loads and a 16/1 um second stage, not kept): bit 1 was read as 0 with the filtered pin 1.9 mV above the reference, and duty_hi rose only about 17 ns after the difference changed sign. The second stage's gate and its Miller capacitance hung on the mirror's output, which had to slew back from a rail on a microampere or two. We doubled the tail to 100 uA and cut the loads and the second stage to 4/0.5 um, after which duty_hi followed a sign change of about 1 mV within 3 ns.
+
+## Trimmed duty low at ss
+Seen in `signoff sim -j 2 signoff/bomrell.toml dcc --corner ss --out build/dcc/ss1` (the design of commit 1d2ac2f, schematic, 3.5/7 um bases): the row was met, but the trimmed duty of the eight samples ranged from 48.76% to 49.85%, and every sample ended below 50%. The untrimmed duty at code 32 ranged from 50.6% to 57.0%, so the searches ended at codes 19 to 30, where the step at ss is up to 1.2%. The search keeps the highest code that reads below 50%, so the result sits up to one step low. We moved the bases to 4/6 um, which puts code 32 at 50.8% at ss, 50.1% at tt and 49.8% at ff on nominal devices (benches/dcc_sweep.py), near the middle of the trim where its steps are smallest.
+
+## Reference kicked by a large trim step
+Seen in `BOMRELL_CORNER=ss python3 benches/dcc_sweep.py` (schematic, 4/6 um bases, the reference filter a copy of the pin filter behind a 21 kohm divider): after the step from code 32 to 0 the reference node fell by about 60 mV and came back with a time constant near 5 ns, so the filtered difference needed 24 ns to settle within 1.2 mV. The comparator's input gates couple the reference to the swinging nodes inside the comparator, and the charge had to leave through about 30 kohm. We cut the divider to 10.4 kohm a side and the reference's filter resistors to 2.6 kohm. The same step then settled in 16.8 ns.
