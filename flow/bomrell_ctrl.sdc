@@ -34,7 +34,7 @@ set port_budget [expr {0.2 * $clk_period}]
 set register_inputs {}
 foreach port $data_inputs {
   set name [get_full_name $port]
-  if {$name ne "rst_n" && ![string match {tdc_q*} $name]} { lappend register_inputs $port }
+  if {$name ni {rst_n duty_hi} && ![string match {tdc_q*} $name]} { lappend register_inputs $port }
 }
 set_input_delay -max $port_budget -clock ref_clk $register_inputs
 set_input_delay -min 0.0 -clock ref_clk $register_inputs
@@ -44,11 +44,13 @@ set_output_delay -max $port_budget -clock ref_clk [all_outputs]
 set_output_delay -min 0.0 -clock ref_clk [all_outputs]
 
 # ASYNCHRONOUS PATHS
-# rst_n is released through the two-flop synchroniser, and the div_clk count
-# crosses in Gray code. Both keep a bound of one period on the data path, so
-# the Gray bits cannot skew past one div_clk edge, and no hold check.
-set_input_delay 0.0 -clock ref_clk [get_ports rst_n]
-set_max_delay $clk_period -ignore_clock_latency -from [get_ports rst_n]
-set_false_path -hold -from [get_ports rst_n]
+# rst_n and the corrector's duty_hi enter through two-flop synchronisers, and
+# the div_clk count crosses in Gray code. Each keeps a bound of one period on
+# the data path, so the Gray bits cannot skew past one div_clk edge, and has
+# no hold check.
+set asynchronous_inputs [get_ports {rst_n duty_hi}]
+set_input_delay 0.0 -clock ref_clk $asynchronous_inputs
+set_max_delay $clk_period -ignore_clock_latency -from $asynchronous_inputs
+set_false_path -hold -from $asynchronous_inputs
 set_max_delay 7.0 -ignore_clock_latency -from [get_clocks div_clk] -to [get_clocks ref_clk]
 set_false_path -hold -from [get_clocks div_clk] -to [get_clocks ref_clk]

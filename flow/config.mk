@@ -16,8 +16,8 @@ export CORNERS           = slow fast
 export HOLD_SLACK_MARGIN = 0.1
 
 # FLOORPLAN AND PLACEMENT
-export CORE_UTILIZATION = 40
-export PLACE_DENSITY    = 0.55
+export CORE_UTILIZATION = 55
+export PLACE_DENSITY    = 0.65
 export MAKE_TRACKS      = $(BOMRELL_FLOW_DIR)/make_tracks.tcl
 
 # CLOCK TREE
@@ -31,4 +31,8 @@ export FILL_CELLS           = sg13g2_fill_1 sg13g2_fill_2
 export PRE_DETAIL_ROUTE_TCL = $(BOMRELL_FLOW_DIR)/pre_route.tcl
 
 # TIMING REPAIR
-export SKIP_LAST_GASP = 1
+# Repair follows the worst path only. Once the worst slack is positive every
+# path is met, and while it is not, the sweep over all failing endpoints took
+# most of the flow's CPU time for no gain in the worst slack.
+export SKIP_LAST_GASP   = 1
+export TNS_END_PERCENT  = 0

@@ -1,0 +1,17 @@
+# Logic flow failures
+
+## Half-cycle path at the slow corner
+
+Every run so far misses setup at the slow library by about 5 ns, always on the half-cycle path from the TDC capture register (falling edge of ref_clk) to the fine register. In the first run (build/flow/try1, 40% utilisation) the flow's repair after clock tree synthesis left -4.89 ns on fine[23], and the path had 37 gates after the capture register's clock-to-output. The logic from the capture register's output to the fine register's input took 8.06 ns against about 3.3 ns that the half period leaves after clock uncertainty, setup time and the register's own delay. The gate netlist alone (no wires, slow library, 5% derates) already reads -4.79 ns.
+
+The cause is in the logic. The decode, the P+I sum with its clamp, the modulator's three-input rounding sum, the count with its clamp and the thermometer decode sit in series in the half period, and synthesis keeps the sums as wide signed arithmetic. The repair in the flow sizes gates and buffers nets, which recovered about 0.6 ns and no more. The fix must come from the logic: a shorter half-cycle path (for example precomputed P terms for the eight possible codes, narrower sums, or a carry-save rounding sum) or a change of the capture edge with the latency that the model would then have to take. No setting of the flow closes 5 ns, so setup_slack stays open with the figure of the last run.
+
+We also tried ORFS's swap of arithmetic operators (SWAP_ARITH_OPERATORS = 1) in a scratch run of synthesis. It stops in synthesis unless OPENROAD_HIERARCHICAL is set as well, and it was not pursued further.
+
+## Global route congestion
+
+The first run stopped in global routing with GRT-0116, one vertical overflow of 3 tracks (capacity 20, usage 23) near the right edge of the core. The timing repair after global routing had inserted 111 buffers and sized up 130 gates on the failing half-cycle paths, and the incremental route could not place their nets. The run used a layer adjustment of 0.3 and a placement density of 0.60. We lowered the adjustment to 0.25 and, in the later runs, limited the repair to the worst path (TNS_END_PERCENT = 0), which inserts far fewer buffers while the worst slack is negative. The next run routed globally without overflow.
+
+## Detailed routing time
+
+At 40% utilisation (build/flow/try3) the detailed router's first iteration took 9.8 CPU minutes and left 1520 violations, most of them Metal2 shorts and spacing. The core was 363 um square for about 4,800 cells, the router carried 129 mm of wire, and the whole flow was heading past 30 CPU minutes. We stopped that run and raised the utilisation to 55% with a placement density of 0.65, which shortens every wire, including those of the half-cycle path.
