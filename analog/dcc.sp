@@ -79,10 +79,10 @@ CWHALF half vss 2f                                       $ wire-load estimate
 XMIS ds fs2 tail vss sg13_lv_nmos w=8u l=1u ng=2           $ 8 um2 a side, about 2 mV of offset sigma
 XMIR dr fr2 tail vss sg13_lv_nmos w=8u l=1u ng=2
 XMT tail vbn vss vss sg13_lv_nmos w=4u l=0.5u ng=2         $ two mirror units, 100 uA
-XMLS ds ds vdd vdd sg13_lv_pmos w=4u l=0.5u ng=2           $ small for a fast dr
+XMLS ds ds vdd vdd sg13_lv_pmos w=4u l=0.5u ng=2
 XMLR dr ds vdd vdd sg13_lv_pmos w=4u l=0.5u ng=2
-XMO o dr vdd vdd sg13_lv_pmos w=4u l=0.5u ng=2             $ a load's copy, so o sits at its trip point at balance
-XMOS o vbn vss vss sg13_lv_nmos w=2u l=0.5u ng=1           $ one mirror unit, 50 uA
+XMAN o dr vss vss sg13_lv_nmos w=0.5u l=0.5u ng=1          $ small gate on dr, so dr swings fast
+XMAP o dr vdd vdd sg13_lv_pmos w=1u l=0.5u ng=1            $ long, to keep the current low while dr sits near its trip
 XMHN duty_hi o vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1    $ drives the synchroniser's first flop
 XMHP duty_hi o vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 CWDS ds vss 1f                                           $ wire-load estimate
