@@ -2,7 +2,9 @@
 """Reference spur of the whole oscillator with one fine unit toggling at the reference rate."""
 
 import argparse
+import os
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -33,6 +35,7 @@ TAIL = 0.5e-9                  # run past the window so that its last edge is re
 BAND = (10e6, 200e6)
 TREND_BOUND_DB = 0.5           # worst spur under a quadratic against a cubic trend
 SEARCH_ROUNDS = 3
+THREADS = int(os.environ.get("BOMRELL_THREADS", 3))  # ngspice runs at once
 
 SIGNALS = ["v(xtop.t2p)", "v(xtop.t2n)", "v(xtop.t0p)", "v(xtop.t0n)", "v(ser_clk)",
            "v(f16)", "v(div_clk)", "v(xtop.vbp)", "i(vvdd)"]
@@ -102,17 +105,18 @@ def simulate(coarse, stop, name, toggle=True):
 
 
 # LOCK CODE
-def lock_code(corner_name):
+def lock_code(corner_name, pool):
     """Coarse code nearest 4.0 GHz at fine 16, from DCO runs with the tap loads alone.
 
-    The corner's usual code and the next one give the coarse step, and the search moves by it
-    until it stays put."""
+    The corner's usual code and the next one, run side by side, give the coarse step, and the
+    search moves by it until it stays put."""
     def frequency(code):
-        return dco_sim.measure(code, HELD_FINE, name=f"lock_c{code}")["freq"]
+        return pool.submit(lambda: dco_sim.measure(code, HELD_FINE, name=f"lock_c{code}")["freq"])
 
     code = dco_sim.LOCK_CODES.get(corner_name, 32)
     neighbour = code + 1 if code < 63 else code - 1
-    found = {code: frequency(code), neighbour: frequency(neighbour)}
+    jobs = {code: frequency(code), neighbour: frequency(neighbour)}
+    found = {key: job.result() for key, job in jobs.items()}
     step = (found[neighbour] - found[code]) / (neighbour - code)
     if step <= 0:
         raise spicerun.SimulationError("the coarse code does not raise the frequency")
@@ -122,7 +126,7 @@ def lock_code(corner_name):
         target = min(max(target, 0), 63)
         if target in found:
             return nearest, found[nearest], step
-        found[target] = frequency(target)
+        found[target] = frequency(target).result()
     raise spicerun.SimulationError(f"no lock code after {SEARCH_ROUNDS} rounds of the search")
 
 
@@ -190,11 +194,22 @@ def main():
 
     cfg = spicerun.corner()
     vdd = cfg["vdd"]
-    coarse, lock_hz, step = lock_code(cfg["name"])
     start = READ_START
     stop = start + args.periods * PERIOD
     name = "spur_held" if args.held else "spur"
-    waves, bias, usage = simulate(coarse, stop + TAIL, name, toggle=not args.held)
+    preset = dco_sim.LOCK_CODES.get(cfg["name"], 32)
+
+    # LONG RUN BESIDE THE SEARCH
+    # The long run starts at once at the corner's usual lock code. When the search ends on another
+    # code it runs again there, after the first has ended, since a running ngspice is not stopped.
+    with ThreadPoolExecutor(max(1, THREADS)) as pool:
+        first = pool.submit(simulate, preset, stop + TAIL, name, not args.held)
+        coarse, lock_hz, step = lock_code(cfg["name"], pool)
+        if coarse == preset:
+            waves, bias, usage = first.result()
+        else:
+            first.cancel()
+            waves, bias, usage = simulate(coarse, stop + TAIL, f"{name}_c{coarse}", not args.held)
 
     tau, risen, calm = settled(waves, bias, start)
     if not args.held:

@@ -12,7 +12,7 @@ benches/spur.py is a command bench. It builds its deck from the loop bench's tra
 
 The inputs of the held code drivers are tied to the bench's rails. Fine units 0 to 15 are on. Unit 16 sits in core 0, and its driver's input is the logic's copy of the reference (a buf_1 on ref_logic), so the line rises and falls once in every 8 ns period. The fine code therefore steps between 16 and 17 at 125 MHz, with real edges, while the coarse code stays at the lock code.
 
-The lock code is found first with the DCO decks of benches/dco_sim.py (16 ns, tap loads only, fine 16). The search starts from the corner's usual code (36, 51 and 16 at tt, ss and ff), measures the coarse step from it and the next code, and moves by that step until it stays put. The bench first ran at the usual code alone, and at tt it stopped on its frequency check at 3.927 GHz, on the drawn core before its fixed drain MIM was shrunk for the extracted wiring.
+The lock code is found with the DCO decks of benches/dco_sim.py (16 ns, tap loads only, fine 16). The search runs the corner's usual code (36, 52 and 17 at tt, ss and ff) and the next code side by side, takes the coarse step from them, and moves by that step until it stays put. The long run does not wait for the search. It starts at once at the usual code, and it is run again at the searched code only when the two differ, after the first run has ended. The bench first ran at the usual code alone, and at tt it stopped on its frequency check at 3.927 GHz, on the drawn core before its fixed drain MIM was shrunk for the extracted wiring.
 
 The transient runs 118.5 ns at 50 steps of a 4.0 GHz cycle (trap, one thread). The read window is 14 to 118 ns, 13 reference periods. After the run an AC analysis of vbp gives the bias pole. The bench stops with an error when:
 - the window starts less than five bias time constants after the tap swing reached 90% of its final value, or the swing still moves by more than 2% inside the window,
