@@ -73,3 +73,5 @@ The DCO drifts by 95 to 270 kHz over the window, downwards, as the bank nodes re
 ## Cost
 
 The spur run is the whole top for 118.5 ns, 23,906 time points, and it took 1547 s (tt), 1368 s (ss) and 1502 s (ff) of ngspice's transient time, 57 to 65 ms a point. The two lock-search runs add about 3 minutes. The bench therefore takes 27.6 to 31.0 CPU minutes a corner, about three times the 10 minutes that it was sized for. Against the DCO deck's 16 ms a step, the TDC, the divider chain, the output buffer and 38 code drivers nearly triple the device count, and the extracted core added about a third to the time against the schematic core (1151 s in the development run). A window of 8 periods would save about 7 minutes a corner but would read the band accurately only from 31 MHz.
+
+The long run no longer waits for the lock search. At tt (`BOMRELL_THREADS=2 signoff sim signoff/bomrell.toml spur --corner tt --out build/ci/spur_tt`, commit 62598bd's bench, extracted core) the search's two DCO runs ended 2.4 minutes in, beside the long run, and the bench ended with it after 26.3 minutes, with 26.2 CPU minutes on a machine with a load of about 7. It read -55.52 dBc at tap 2, as the CI run of commit 94afbfd did, and -55.51 dBc at the pin against -55.56. The tree of this run already held the duty-cycle corrector between the output buffer and the pin, which the CI run did not.
