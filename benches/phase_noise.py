@@ -20,10 +20,13 @@ STEPS_PER_CYCLE = 200
 F_GUESS = 4.0e9
 
 # KICKS
-# A kick is a 10 ps trapezoid (4 ps edges); its time is its charge centroid. The drain kicks step
-# by a twelfth of a cycle more than SPACING_CYCLES, so that they sweep one cycle. The gate kicks
+# A kick is a 10 ps trapezoid (4 ps edges); its time is its charge centroid. Drain kick i falls
+# i/12 of a cycle past a whole number of cycles, so that the kicks sweep one cycle. The gate kicks
 # follow them on g1n, away from the taps. One gate reading in six has come out several times the
 # others on t0p, g1p and g1n alike, for a reason not yet found, so the gate ISF is a rough check.
+# KICK_RUNS runs side by side share the kicks, each taking every other one. At tt one run of
+# 42.8 ns took 11.4 minutes and two of 31.5 ns took 7.4, since each repeats only the 16 ns before
+# the first kick.
 KICK_EDGE = 4e-12
 KICK_FLAT = 2e-12
 DRAIN_CHARGE = 100e-15
