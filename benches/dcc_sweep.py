@@ -67,9 +67,16 @@ def step_response(swing, vdd):
     of duty) of its final value, and at which duty_hi last crosses half the supply."""
     time, _, columns = run((32, 0), STEP_STOP, "step_32_0", swing)
     difference = columns["v(xdcc.fs2)"] - columns["v(xdcc.fr2)"]
-    final = np.mean(difference[time > STEP_STOP - 2e-9])
-    outside = np.nonzero((np.abs(difference - final) > 1.2e-3) & (time > STEP_AT))[0]
-    settled = time[outside[-1]] - STEP_AT if outside.size else 0.0
+
+    # Average over one 4 GHz cycle, because the ripple alone is several mV.
+    grid = np.arange(STEP_AT, STEP_STOP, 1e-12)
+    sampled = np.interp(grid, time, difference)
+    width = 250
+    average = np.convolve(sampled, np.ones(width) / width, mode="valid")
+    grid = grid[width - 1:]
+    final = np.mean(average[grid > STEP_STOP - 2e-9])
+    outside = np.nonzero(np.abs(average - final) > 1.2e-3)[0]
+    settled = grid[outside[-1]] - STEP_AT if outside.size else 0.0
     flips = duty.crossings(time, columns["v(duty_hi)"], vdd / 2, rising=False)
     flips = flips[flips > STEP_AT]
     if flips.size == 0:
