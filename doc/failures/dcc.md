@@ -10,7 +10,7 @@ Seen in a standalone run of the search deck at tt (schematic, a 50 uA tail, 4/1 
 Seen in `signoff sim -j 2 signoff/bomrell.toml dcc --corner ss --out build/dcc/ss1` (the design of commit 1d2ac2f, schematic, 3.5/7 um bases): the row was met, but the trimmed duty of the eight samples ranged from 48.76% to 49.85%, and every sample ended below 50%. The untrimmed duty at code 32 ranged from 50.6% to 57.0%, so the searches ended at codes 19 to 30, where the step at ss is up to 1.2%. The search keeps the highest code that reads below 50%, so the result sits up to one step low. We moved the bases to 4/6 um, which puts code 32 at 50.8% at ss, 50.1% at tt and 49.8% at ff on nominal devices (benches/dcc_sweep.py), near the middle of the trim where its steps are smallest.
 
 ## Reference kicked by a large trim step
-Seen in `BOMRELL_CORNER=ss python3 benches/dcc_sweep.py` (schematic, 4/6 um bases, the reference filter a copy of the pin filter behind a 21 kohm divider): after the step from code 32 to 0 the reference node fell by about 60 mV and came back with a time constant near 5 ns, so the filtered difference needed 24 ns to settle within 1.2 mV. The comparator's input gates couple the reference to the swinging nodes inside the comparator, and the charge had to leave through about 30 kohm. We cut the divider to 10.4 kohm a side and the reference's filter resistors to 2.6 kohm. The same step then settled in 16.8 ns.
+Seen in `BOMRELL_CORNER=ss python3 benches/dcc_sweep.py` (schematic, 4/6 um bases, the reference filter a copy of the pin filter behind a 21 kohm divider): after the step from code 32 to 0 the reference node fell by about 60 mV and came back with a time constant near 5 ns, and the filtered difference, read then without averaging out the ripple, took 24 ns to stay within 1.2 mV. The comparator's input gates couple the reference to the swinging nodes inside the comparator, and the charge had to leave through about 30 kohm. We cut the divider to 10.4 kohm a side and the reference's filter resistors to 2.6 kohm. The same reading then gave 16.8 ns. The sweep now averages over one cycle, and with the present comparator it gives 15.2 ns at ss.
 
 ## Comparator slow near its decision
 Seen in a rerun of sample 7 of `signoff sim -j 2 signoff/bomrell.toml dcc --corner ss --out build/dcc/ss2` with the comparator's nodes written out (commit 5a5fa96, schematic, a 4/0.5 um PMOS second stage on dr with a one-unit sink): the bench met the row at ss, but every sample ended below 50% (48.67% to 49.39%). In sample 7 bit 1 was read as 1 with the filtered pin 10.7 mV below the reference, because 12 ns after the step from code 28 the second stage's output had only come back to mid-rail. While that stage is in its linear region the Miller capacitance of its gate hangs on dr, which the first stage drives with about 10 uA. We replaced the second stage with a small long-channel inverter on dr. The same sample then read bit 1 correctly and ended on code 28, about 3 mV above the reference.
