@@ -79,11 +79,15 @@ def antenna_violations(log_text):
 
 
 def unannotated_drivers(report_text):
-    """Drivers without parasitics in a timing run's annotation report."""
-    counts = re.findall(r"Found (\d+) unannotated drivers", report_text)
-    if len(counts) != 1:
+    """Drivers without parasitics in a timing run's annotation report. The clock
+    tree's dummy loads (clkload*) leave their outputs open, so they need none."""
+    match = re.search(r"Found (\d+) unannotated drivers\.\n((?: \S+\n)*)", report_text)
+    if not match:
         raise FlowError("no parasitic annotation count in the timing report")
-    return int(counts[0])
+    pins = match.group(2).split()
+    if len(pins) != int(match.group(1)):
+        raise FlowError("the annotation report does not list every unannotated driver")
+    return [pin for pin in pins if not re.fullmatch(r"clkload\d+/[XY]", pin)]
 
 
 # RUNS

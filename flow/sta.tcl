@@ -12,7 +12,7 @@ read_spef $::env(BOMRELL_SPEF)
 
 # CONSTRAINTS AND ANNOTATION
 check_setup -verbose > $report
-report_parasitic_annotation >> $report
+report_parasitic_annotation -report_unannotated >> $report
 
 proc figure {name value} {
   puts [format "figure %s %.4f" $name $value]

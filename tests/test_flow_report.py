@@ -71,7 +71,15 @@ def test_missing_antenna_count_fails():
         flow.antenna_violations("[INFO ANT-0002] Found 0 net violations.\n")
 
 
-def test_annotation_count():
-    assert flow.unannotated_drivers("Found 4 unannotated drivers.\n") == 4
+def test_annotation_leaves_out_open_dummy_loads():
+    report = "Found 3 unannotated drivers.\n clkload0/Y\n clkload12/X\n _4021_/Y\n" \
+             "Found 0 partially unannotated drivers.\n"
+    assert flow.unannotated_drivers(report) == ["_4021_/Y"]
+    assert flow.unannotated_drivers("Found 0 unannotated drivers.\n") == []
+
+
+def test_annotation_report_must_be_whole():
     with pytest.raises(flow.FlowError):
         flow.unannotated_drivers("report_parasitic_annotation\n")
+    with pytest.raises(flow.FlowError):
+        flow.unannotated_drivers("Found 2 unannotated drivers.\n clkload0/Y\n")
