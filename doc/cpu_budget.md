@@ -30,4 +30,4 @@ The clean-clone `.ci/run` of commit 94afbfd (empty HOME, 8 cores) started both s
 - The logic bench now also runs the duty trim's cases, seven groups that took 249 s together. With one process at a time the whole bench took 20.2 minutes of wall time and 19.5 CPU minutes on a machine loaded to about 6 or 7 (commit aa315ef). No whole CI run was made of it.
 - The duty bench (dcc) runs eight mismatch samples at each of tt, ss and ff, one 84 ns transient a sample. `signoff sim -j 2` took 11.2, 10.2 and 10.7 CPU minutes at tt, ss and ff, 1.27 to 1.40 a sample and about 32 for the three corners (commit 5a2570e, Duty-cycle corrector note, Results). No whole CI run was made of it.
 
-Since that run the model bench starts its phase-noise kicked runs at once and at normal priority, as two runs of alternate kicks on two workers of their own, and every other run shares the remaining workers (Loop model note, Run order). None of the loop and model benches' runs is lowered any more, and only the tuning bench still runs at nice 10. At tt (`BOMRELL_THREADS=3 signoff sim signoff/bomrell.toml model --corner tt --out build/ci/model_tt_split`, commit e6705ad) the bench ended after 13.1 minutes and 31.9 CPU minutes, against 44.1 minutes and 25.6 CPU minutes in the CI run. Its kicked runs took 7.3 and 7.4 minutes, where the one kicked run took 11.4 at normal priority and 35.1 at nice 10. With one kicked run the bench printed the CI run's figures to the last digit, and with two the phase-noise curve moved by 0.02 dB at most and the peaking by 0.035 dB, inside the curve's own error. SS_SENTENCE The spur bench now starts its 118 ns run at once, at the corner's usual lock code, beside its lock search, and at tt it ended with that run after 26.3 minutes with the CI run's -55.52 dBc at tap 2. In the fault phase the fine-bus fault moves the fit at tt to code 37, which now costs the model bench one DCO round before its kicked runs start again. No whole CI run has been made of these changes.
+Since that run the model bench starts its phase-noise kicked runs at once and at normal priority, as two runs of alternate kicks on two workers of their own, and every other run shares the remaining workers (Loop model note, Run order). None of the loop and model benches' runs is lowered any more, and only the tuning bench still runs at nice 10. At tt (`BOMRELL_THREADS=3 signoff sim signoff/bomrell.toml model --corner tt --out build/ci/model_tt_split`, the two kicked runs of commit e6705ad) the bench ended after 13.1 minutes and 31.9 CPU minutes, against 44.1 minutes and 25.6 CPU minutes in the CI run. Its kicked runs took 7.3 and 7.4 minutes, where the one kicked run took 11.4 at normal priority and 35.1 at nice 10. With one kicked run the bench printed the CI run's figures to the last digit, and with two the phase-noise curve moved by 0.02 dB at most and the peaking by 0.035 dB, inside the curve's own error. At ss the bench ended after 13.6 minutes and 27.5 CPU minutes against 43.0 and 25.3, with the curve 0.09 dB lower at 1 MHz and the bandwidth 0.026 MHz higher, also inside the curve's error. The spur bench now starts its 118 ns run at once, at the corner's usual lock code, beside its lock search, and at tt it ended with that run after 26.3 minutes with the CI run's -55.52 dBc at tap 2. In the fault phase the fine-bus fault moves the fit at tt to code 37, which now costs the model bench one DCO round before its kicked runs start again. No whole CI run has been made of these changes.

@@ -116,6 +116,28 @@ TDC step from about 0.4 dB to the figures above (doc/logic_bench.md).
 
 The figures above are from the CI run of commit 4cf785c, with the plain first-order modulator and four fractions. The model bench has not been run since the dithered modulator, the probe grid and the roll-off reader came in. The block figures of tests/cases give the model's own figures for them (Results).
 
+### Run order
+
+The phase-noise kicked runs are the bench's longest runs. They start at once at the corner's usual lock code, as two runs of alternate kicks on two workers of their own (DCO phase noise note), and every other run shares the remaining workers, the DCO round at that code first. Whenever the fit's search moves to another code, the bench stops the phase-noise runs and starts them again there. In the CI run of commit 94afbfd the phase-noise run started only after the fit, at nice 10, and the bench ended after 44.1 minutes at tt.
+
+The table compares that run with `BOMRELL_THREADS=3 signoff sim signoff/bomrell.toml model --corner C` and two kicked runs (extracted core, other blocks schematic). The tt run was made on commit f4450a4 with KICK_RUNS set to 2, which gives the decks of commit e6705ad, and the ss run on commit e6705ad.
+
+| Figure | Limit | CI run, tt | two runs, tt | CI run, ss | two runs, ss |
+|---|---|---|---|---|---|
+| jitter_ps | <= 1.5 (stretch 1.3) | 0.6369 | 0.6363 | 0.7320 | 0.7306 |
+| jitter_random_ps | | 0.3323 | 0.3312 | 0.4000 | 0.3983 |
+| bandwidth_mhz (fraction 0) | 1 to 5 | 1.6124 | 1.6154 | 1.5858 | 1.6118 |
+| peaking_db (fraction) | <= 1.5 | 0.637 (0.01) | 0.672 (0.01) | 0.584 (0.99) | 0.594 (0.67) |
+| lock_us | <= 100 | 80.608 | 80.608 | 80.784 | 80.784 |
+| phase noise at 1 and 10 MHz (dBc/Hz) | | -118.65, -143.76 | -118.66, -143.78 | -123.05, -145.79 | -122.96, -145.72 |
+| wall minutes, CPU minutes | | 44.1, 25.6 | 13.1, 31.9 | 43.0, 25.3 | 13.6, 27.5 |
+
+With one kicked run in place of two (commit f4450a4) the bench printed every figure of the CI run to the last digit, in 12.5 minutes and 30.1 CPU minutes (the CI run's 25.6 were for the same decks on a machine loaded differently), so the order and the priority move no figure. The two runs move the phase-noise curve by 0.01 to 0.02 dB at tt and by 0.07 to 0.09 dB at ss, inside its own error (the drain ISF's fit leaves 2.7% of its rms at tt and 5.5% at ss, about 0.2 and 0.5 dB in the drain sources), and the model's figures follow it. The fit's figures are the same to the last digit. The figures read at or next to a whole code move most, the peaking at tt by 0.035 dB and the bandwidth at ss by 0.026 MHz (1.6%), because there the DCO's noise is what moves the phase off its grid, and the bandwidth rises where the curve is quieter. We kept the two runs, since no figure moved by more than the curve's own error carries.
+
+At three threads the other runs share one worker and end after the kicked runs (7.3 and 7.4 minutes), so the bench's chain was those other runs and the 1.2-minute loop model. With the default of five threads they share three workers. From the run times above (1.0 to 1.3 minutes for each DCO and pushing run, 2.6 to 3.0 for the divider fit and the restart deck, 4.5 for the TDC thresholds) they need about 6 minutes there. The bench should then end about 9 minutes after its start, but this was not run.
+
+A copy of the bench that started at coarse 35 at tt (the usual code set to 35 in a wrapper, run standalone on the netlist and header of the run above, with three threads) stopped its phase-noise runs when the fit moved to 36, ran them again there, and printed every figure of the run at coarse 36 to the last digit. It took 28.4 minutes and 55.9 CPU minutes, because with one worker for the other runs the move came only after the whole first round of the fit, 7.5 minutes in. The search now moves as soon as fine 16 at both codes is in.
+
 ## Batch runs and workers
 
 The probes take 5616 runs for the rows (104 fractions, three seeds and 18 frequencies) and 2916 for each probe for the datasheet, 9216 cycles each, and the jitter 48 runs of 67584 cycles. Run one at a time in Python, at about 14 us a cycle, these would take about 25 CPU minutes a corner. The cycle core therefore has a batch path: BatchLogic holds each register of LoopLogic as an array with one element a run, and simulate_batch() steps every run of a batch through the same cycle. Each operation is the scalar one applied element by element in the same order, so every run gives the same bits as LoopLogic and simulate() (tests/test_model_batch.py compares them on runs that reach every path of the logic). The rare paths (handover, boost, hold, re-arm, saturation, slip window end, lock changes) are skipped in a cycle where no run is on them. transfer_grid() runs a probe amplitude over fractions and seeds as batches of at most 1536 runs (about 115 MB of phase record each), and jitter_grid() runs the jitter fractions and seeds as one batch. The track-step bisection and the lock sweep stay scalar, since each of their runs stops on its own condition.
@@ -163,3 +185,4 @@ The divider's delay is a constant shift of div_clk, which the loop removes, so i
 | tests/test_jitter.py | a tone, two tones and white time error of known level, tones just outside and just inside each band edge, a frequency offset, and empty, NaN, mis-shaped, unevenly sampled, short, coarsely sampled or swapped-band input, which must raise |
 | tests/test_model_workers.py | the figures of a small run (one fraction of each kind, two seeds) and of one probe sweep through a pool equal those of the serial path to the last bit, and a worker count outside 1 to 4 is refused |
 | tests/test_model_agreement.py | equal, doubled, halved, offset and inverted trajectories, and garbled ones, which must raise |
+| tests/test_loop_fit.py | the bench's lock-code search on a made-up DCO 16 MHz low, 13 MHz high and within half a step at the usual code: it reports each move (to 38, to 35, none) before that code's runs and gives the step and fine gain it was built with, and a bank that does not tune fails |

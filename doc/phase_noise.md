@@ -1,6 +1,6 @@
 # DCO phase noise
 
-ngspice has no periodic steady-state or periodic noise analysis, and its devices are silent in a transient. Every phase-noise figure here is therefore an estimate, built from sensitivities simulated on the schematic DCO and from the device noise that .noise gives at the bias points of the cycle. It is not a simulated spectrum. benches/phase_noise.py makes the estimate at one corner. The loop bench calls its `measure()` at the lock code of its DCO fit when it runs the model, and its command line prints the figures and draws doc/phase_noise.png.
+ngspice has no periodic steady-state or periodic noise analysis, and its devices are silent in a transient. Every phase-noise figure here is therefore an estimate, built from sensitivities simulated on the schematic DCO and from the device noise that .noise gives at the bias points of the cycle. It is not a simulated spectrum. benches/phase_noise.py makes the estimate at one corner, and its command line prints the figures and draws doc/phase_noise.png. The model bench starts the same runs at the corner's usual lock code (36, 52 and 17 at tt, ss and ff) beside its DCO fit, so that they do not wait for it. When the fit's search moves to another code, the runs are stopped and started again at that code.
 
 We follow the impulse sensitivity function (ISF) method of the RF course text ("Enhancing Student Engagement in RF Integrated Circuit Course through Simulation Practices Using Cadence and EMX", Section 3.2), with the ISF read from kicked transients in place of a periodic analysis.
 
@@ -8,12 +8,14 @@ We follow the impulse sensitivity function (ISF) method of the RF course text ("
 
 ### Impulse sensitivity
 
-One transient of the whole DCO deck of benches/dco_sim.py (bias block, codes through 1 kΩ, cml_div2 on tap 0 and outbuf on tap 2) runs at the corner's lock code with fine 16, with the trap method at 200 steps a cycle. The kicks start at 16 ns. The run checks the project's settling rule for DCO runs before them, that is the swing risen more than five bias time constants earlier (read from the run's own AC run of vbp) and settled to 2%. The start waits out the coarse bank's bias nodes after the start-up (DCO design failures, coarse bank nodes). The frequency of the 1.5 ns run-in before the first kick and that of the run's last 2 ns, which begin 3 ns after the last kick, must differ by no more than the project's drift bound (50 kHz in 3 ns) taken as a rate over the time between them, else the run fails. Both windows are free of kicks: between kicks the frequency wanders by up to 1 MHz while the swing relaxes, so the phase fit's own drift, which is also kept, is no measure of the circuit's.
+Two transients of the whole DCO deck of benches/dco_sim.py (bias block, codes through 1 kΩ, cml_div2 on tap 0 and outbuf on tap 2) run side by side at the corner's lock code with fine 16, with the trap method at 200 steps a cycle. Each holds half of the kicks below, and the kicks start at 16 ns in both. Each run checks the project's settling rule for DCO runs before them, that is the swing risen more than five bias time constants earlier (read from the run's own AC run of vbp) and settled to 2%. The start waits out the coarse bank's bias nodes after the start-up (DCO design failures, coarse bank nodes). The frequency of the 1.5 ns run-in before the first kick and that of the run's last 2 ns, which begin 3 ns after the last kick, must differ by no more than the project's drift bound (50 kHz in 3 ns) taken as a rate over the time between them, else the run fails. Both windows are free of kicks: between kicks the frequency wanders by up to 1 MHz while the swing relaxes, so the phase fit's own drift, which is also kept, is no measure of the circuit's.
 
-- 12 kicks of 100 fC into drain node d0p, five cycles and a twelfth apart, so that they sweep one cycle.
-- 6 kicks of 100 fC into gate node g1n of core 1, away from the taps.
+- 12 kicks of 100 fC into drain node d0p, kick i at i/12 of a cycle past a whole number of cycles from the first, so that they sweep one cycle.
+- 6 kicks of 100 fC into gate node g1n of core 1, away from the taps, kick j at 5/12 + j/6 of a cycle.
 
-Each kick is a 10 ps trapezoid. The phase is read from the zero crossings of the drain port d0p - d0n. All edge times after the run-in are fitted in one least-squares solve: a cubic in the edge index for the slow drift of the frequency, a constant for the falling edges, a constant for the odd cycles (the divider on the taps makes alternate cycles differ by a few femtoseconds) and one step for each kick. The edges from a quarter cycle before a kick to three cycles after it are left out. The quarter cycle covers the pulse, whose charge moves the drain voltage directly, and the three cycles let the amplitude settle. The ISF sample is the phase step over the kick's charge, in rad/C, at the phase of the kick from the last rising edge.
+The first run takes the even kicks and the second the odd ones, five cycles and a sixth apart, with the gate kicks 5.5 cycles or more after a run's last drain kick. The two runs together hold the kick phases of a single run with every kick five cycles and a twelfth apart, which the bench used before. Each run is 31.5 ns long against 42.8 ns for the single run, because the 16 ns before the first kick are the same in both.
+
+Each kick is a 10 ps trapezoid. The phase is read from the zero crossings of the drain port d0p - d0n. All edge times after the run-in are fitted in one least-squares solve for each run: a cubic in the edge index for the slow drift of the frequency, a constant for the falling edges, a constant for the odd cycles (the divider on the taps makes alternate cycles differ by a few femtoseconds) and one step for each kick. The edges from a quarter cycle before a kick to three cycles after it are left out. The quarter cycle covers the pulse, whose charge moves the drain voltage directly, and the three cycles let the amplitude settle. The ISF sample is the phase step over the kick's charge, in rad/C, at the phase of the kick from the last rising edge.
 
 A Fourier series is fitted to the samples, to the 4th harmonic at the drain and the 2nd at the gate. The ISF of d0n is that of d0p half a cycle later, and the ISF of a differential current into the drain port is their difference.
 
@@ -91,7 +93,25 @@ It is largest near the zero crossings and passes through zero near the peaks, as
 
 The kick of 100 fC is 5.0% to 5.3% of a drain node's charge swing, about 1.9 to 2.0 pC. The largest phase step it leaves is 14.7 mrad (tt). The normalized ISF of 0.18 rms is about a quarter of the 0.71 of a single LC tank's sine, as expected when a kick into one node is shared by four coupled cores.
 
-A corner takes about 10 CPU minutes and 8 minutes of wall time, with the two pushing runs beside the kicked run (two ngspice processes at most), at the machine's load during these runs.
+In those standalone runs a corner took about 10 CPU minutes and 8 minutes of wall time, with the two pushing runs beside one kicked run (two ngspice processes at most), at the machine's load during these runs.
+
+### Two kicked runs against one
+
+The model bench's own runs on the extracted core compare the single kicked run with the two runs of alternate kicks. The CI run of commit 94afbfd had one kicked run, and its figures were read again here from that run's own kicked, pushing and noise files with the bench's reader, since the bench did not print them then. The other two columns are `BOMRELL_THREADS=3 signoff sim signoff/bomrell.toml model --corner tt`, on commit f4450a4 (one run, the same decks as the CI run) and on the same commit with KICK_RUNS set to 2 (the decks of commit e6705ad).
+
+| Figure at tt | CI run, one kicked run | one kicked run | two kicked runs |
+|---|---|---|---|
+| total at 1 MHz (dBc/Hz) | -118.65 | -118.65 | -118.66 |
+| total at 10 MHz (dBc/Hz) | -143.76 | -143.76 | -143.78 |
+| drain ISF, rms (rad/pC) | 0.0873 | 0.0873 | 0.0864 |
+| rms error of the drain ISF's fit (rad/pC) | 0.0024 | 0.0024 | 0.0021 |
+| drift from the run-in to the end (kHz) | -25.9 | -25.9 | -30.0 (the larger of the two runs) |
+| wall minutes of the kicked runs | 35.1, at nice 10 | 11.4 | 7.3 and 7.4 |
+
+At ss (coarse 52) the CI run read -123.05 and -145.79 dBc/Hz at 1 and 10 MHz, a drain ISF of 0.0918 rad/pC rms with a fit error of 0.0050 and a drift of -80.5 kHz, and the two runs -122.96 and -145.72 dBc/Hz, 0.0925 rad/pC with 0.0043, and -70.9 kHz, in 6.3 and 6.5 minutes.
+
+The single run on the current code gave the CI run's figures to the last digit. With two runs the ISF's rms moved by 1% at tt and 0.8% at ss, against fit errors of 2.7% and 5.5% of it, and the totals by 0.01 to 0.02 dB at tt and 0.07 to 0.09 dB at ss. At 1 MHz the total is set by the bias mirror through the pushing, which the split does not touch. Two runs cost about 1.5 times the CPU of one (31.5 ns each against 42.8 ns), because each repeats the 16 ns before the first kick.
+
 
 ![DCO phase noise by source at tt, an estimate from simulated sensitivities and device noise](phase_noise.png)
 
