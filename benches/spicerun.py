@@ -107,9 +107,9 @@ def write_spiceinit(folder):
 
 # PRIORITY
 # Only the tuning bench lowers its runs, since its chain is shorter than those of
-# the loop, model and spur benches beside it in a signoff run. A run on a bench's
-# own longest chain must never be lowered: at nice 10 the model bench's
-# phase-noise run took 35 minutes of wall time behind normal-priority runs.
+# the loop, model and spur benches beside it in a signoff run. Their runs must not
+# be lowered: at nice 10 the model bench's kicked phase-noise run took 35 minutes
+# of wall time behind normal-priority runs, against 11 at normal priority.
 BACKGROUND_NICE = 10
 _thread = threading.local()
 

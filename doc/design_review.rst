@@ -330,8 +330,8 @@ held is below, with the repair made.
        nothing waits for at a lower priority; the logic bench in four Icarus
        processes; the TDC and restart benches sharing their nominal runs; the
        loop model on four worker processes (the shared runs were later
-       removed, item M3). Later still, no run that a bench waits for is
-       lowered, and the model bench's phase-noise runs start at once as two
+       removed, item M3). Later still, no run of the loop and model benches
+       is lowered, and the model bench's phase-noise runs start at once as two
        runs (44.1 to 13.1 minutes at tt in a run of its own, CPU budget note,
        Reading). CI went from 85 to 64.5 minutes
        on 8 cores and was 69.8 minutes in the last run, on a more loaded
