@@ -782,8 +782,8 @@ def at_offset(curve, offset):
 def measure(coarse=None, fine=FINE, name="pn"):
     """Phase noise of the DCO at the corner that spicerun.corner() gives, by source.
 
-    The kicked runs at STEPS_PER_CYCLE and the two pushing runs go side by side, then one .noise
-    deck. Returns
+    The kicked runs at STEPS_PER_CYCLE go side by side with the two pushing runs, which take one
+    worker in turn, then one .noise deck. Returns
     offset_hz, total_dbc_hz and by_source (dBc/Hz at each offset), l1mhz_dbc and l10mhz_dbc,
     the same by source at 1 and 10 MHz, freq_hz, swing_v, isf (phase grid and the ISFs in rad/C),
     kick (sizes), checks and runs (ngspice's points and seconds). Every figure is an estimate from
@@ -794,7 +794,7 @@ def measure(coarse=None, fine=FINE, name="pn"):
         if corner_name not in LOCK_CODES:
             raise spicerun.SimulationError(f"no lock code for corner {corner_name}")
         coarse = LOCK_CODES[corner_name]
-    with ThreadPoolExecutor(KICK_RUNS + 2) as pool:
+    with ThreadPoolExecutor(KICK_RUNS + 1) as pool:
         def submit(label, function, *args):
             return pool.submit(function, *args)
         return finish(start(submit, submit, coarse, fine, name))
