@@ -14,4 +14,12 @@ The first run stopped in global routing with GRT-0116, one vertical overflow of 
 
 ## Detailed routing time
 
-At 40% utilisation (build/flow/try3) the detailed router's first iteration took 9.8 CPU minutes and left 1520 violations, most of them Metal2 shorts and spacing. The core was 363 um square for about 4,800 cells, the router carried 129 mm of wire, and the whole flow was heading past 30 CPU minutes. We stopped that run and raised the utilisation to 55% with a placement density of 0.65, which shortens every wire, including those of the half-cycle path.
+At 40% utilisation (build/flow/try3) the detailed router's first iteration took 9.8 CPU minutes and left 1520 violations, most of them Metal2 shorts and spacing. The core was 363 um square for about 4,800 cells and the router carried 129 mm of wire, so we stopped that run and raised the utilisation to 55% with a placement density of 0.65. The first iteration was no faster. In the bench run at commit 7f06596 (build/flow/sim1) it left 1484 violations, the router needed five iterations to reach zero, and it took 32.4 of the run's 44.7 CPU minutes (26.3 minutes of wall time on two threads). The Metal2 violations of the early iterations point at the track grid or at pin access rather than at congestion, since Metal4 and Metal5 carry under 5 mm of wire. This is still open and keeps the bench far over the 15 CPU minutes that its share of CI allows.
+
+## Logic power
+
+The same run read 7.62 mW at the typical library with 0.2 transitions a cycle on every data net, against the specification's 5 mW. The clock tree took 2.80 mW and the registers 3.19 mW, most of it the internal power of their clock pins, so the two pass 5 mW with no data activity at all. The tree is built from sg13g2_buf_16 throughout and carries 46 dummy loads (clkload0 to clkload45) for balance. Smaller clock buffers (CTS_BUF_LIST) and clock gating of the registers that are idle in lock (band search, sequencer counters, register block) are the next attempts. logic_power stays open.
+
+## Unannotated dummy loads
+
+The first bench run (build/flow/sim1) routed cleanly and then stopped at the slow corner, because 46 drivers had no parasitics. They were all outputs of the clock tree's dummy loads, which are left open on purpose and have no net to extract. The script now lists the unannotated drivers and fails on any other than a clkload output. The timing figures of that run were read again with the corrected script from the same routed database.
