@@ -74,7 +74,8 @@ First review
      - Fast adders, only sum, rounding and decode in the path.
      - The assertion in ``rtl/bomrell_ctrl.sv`` that a code change reaches
        fine[31:0] at the next rising edge, run in every RTL bench. The flow
-       script's half-cycle slack is not built yet.
+       bench prints the path's slack at the slow library with 5% derates. It
+       read -5.042 ns at commit efa3f3b, so the row setup_slack is open.
    * - R8
      - A full DCO sweep exceeds the CI budget.
      - serious
