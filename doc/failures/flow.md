@@ -2,7 +2,7 @@
 
 ## Half-cycle path at the slow corner
 
-Every run so far misses setup at the slow library by about 5 ns, always on the half-cycle path from the TDC capture register (falling edge of ref_clk) to the fine register. In the first run (build/flow/try1, 40% utilisation) the flow's repair after clock tree synthesis left -4.89 ns on fine[23], and the path had 37 gates after the capture register's clock-to-output. The logic from the capture register's output to the fine register's input took 8.06 ns against about 3.3 ns that the half period leaves after clock uncertainty, setup time and the register's own delay. The gate netlist alone (no wires, slow library, 5% derates) already reads -4.79 ns.
+Every run so far misses setup at the slow library by about 5 ns, always on the half-cycle path from the TDC capture register (falling edge of ref_clk) to the fine register. In the first run (build/flow/try1, 40% utilisation) the flow's repair after clock tree synthesis left -4.89 ns on fine[23], and the path had 37 gates after the capture register's clock-to-output. The logic from the capture register's output to the fine register's input took 8.06 ns against about 3.3 ns that the half period leaves after clock uncertainty, setup time and the register's own delay. The gate netlist alone (no wires, slow library, 5% derates) already reads -4.79 ns. The bench run at commit efa3f3b (build/flow/sim, 55% utilisation) read -5.042 ns on the same path after routing.
 
 The cause is in the logic. The decode, the P+I sum with its clamp, the modulator's three-input rounding sum, the count with its clamp and the thermometer decode sit in series in the half period, and synthesis keeps the sums as wide signed arithmetic. The repair in the flow sizes gates and buffers nets, which recovered about 0.6 ns and no more. The fix must come from the logic: a shorter half-cycle path (for example precomputed P terms for the eight possible codes, narrower sums, or a carry-save rounding sum) or a change of the capture edge with the latency that the model would then have to take. No setting of the flow closes 5 ns, so setup_slack stays open with the figure of the last run.
 
