@@ -17,7 +17,10 @@ div_clk ──────> TDC ── tdc_q[7:0] ──> bomrell_ctrl (sequence
 TSPC /8 <── TSPC /2 <── CML /2 <── core 0 ─┐
                                            DCO: four class-F cores, four shared drain coils
           dummy loads on cores 1, 3 ───────┤
-                                   core 2 ─┴─> outbuf (CML to CMOS) ──> ser_clk 4 GHz
+                                   core 2 ─┴─> outbuf (CML to CMOS) ──> dcc trim ──> ser_clk 4 GHz
+                                                                            ^           │
+                          bomrell_ctrl dcc_trim[5:0] ───────────────────────┘           v
+                          bomrell_ctrl duty_hi <── duty comparator <───────────────── RC filter
 bias (current mirrors from iref) feeds the DCO supply source and the CML stages
 ```
 
@@ -127,12 +130,15 @@ signoff/pending. Its three planted faults were each caught.
 | `make layout` | the drawing of dco_core, build/gds/dco_core.gds (never committed) |
 | `make layout-png` | doc/dco_core_layout.png from that drawing |
 | `make datasheet RUN="..."` | doc/datasheet.md and the results table above, from the reports that `signoff run` left in build/signoff |
+| `make flow` | the logic through the stock OpenROAD flow, standalone in build/flow |
 | `make crossings` | each block's shortest bench at the crossings of the corners, outside CI, written to doc/crossings.md |
 | `make rnm-params` | the real-number models' parameters (model/rnm_params.svh) from the tuning, tdc, divider and restart runs |
 
 `make test` is the test command, and CI runs it through `.ci/run`. The tools
-it uses are ngspice 45 with XSPICE and d_cosim, Icarus Verilog, Yosys, Python 3
-with NumPy, SciPy and Matplotlib, and the SG13G2 kit under `$PDK_ROOT`.
+it uses are ngspice 45 with XSPICE and d_cosim, Icarus Verilog, Yosys with its
+built-in read_slang, OpenROAD with OpenSTA and the stock OpenROAD flow scripts
+under `$FLOW_HOME`, Python 3 with NumPy, SciPy and Matplotlib, and the SG13G2
+kit under `$PDK_ROOT`.
 
 ## Repository
 
