@@ -54,11 +54,16 @@ layout:
 layout-png: layout
 	$(KLAYOUT_PYTHON) layout/plot_dco_core.py build/gds/dco_core.gds doc/dco_core_layout.png
 
-# plots from the runs that signoff sim left in build/signoff, and the lock
-# transient from the run of make loop at tt
+# The tuning curves, lock transient and phase noise by source at tt from the
+# runs of one signoff run of signoff/bomrell.toml in SIGNOFF (default
+# build/signoff); RUN names that run on each plot.
+SIGNOFF ?= build/signoff
+BOMRELL_RUNS = $(SIGNOFF)/bomrell/spec
+
 plots: deps
-	$(PYTHON) benches/plot_tuning.py
-	$(PYTHON) benches/plot_loop.py --corner tt --out doc/lock_transient.png
+	$(PYTHON) benches/plot_tuning.py --run "$(RUN)" $(BOMRELL_RUNS)/tuning/tt $(BOMRELL_RUNS)/tuning/ss $(BOMRELL_RUNS)/tuning/ff
+	$(PYTHON) benches/plot_loop.py --corner tt --run "$(RUN)" --data $(BOMRELL_RUNS)/loop/tt/settle/settle.dat --out doc/lock_transient.png
+	$(PYTHON) benches/phase_noise.py --run "$(RUN)" --data $(BOMRELL_RUNS)/model/tt/phase_noise.json --plot doc/phase_noise.png
 
 # DATASHEET
 # doc/datasheet.md and README's results table from the reports of the last

@@ -43,6 +43,18 @@ EXTRA = [
     ("flow", "area_um2", "area of the placed logic", "um2", ["tt"]),
 ]
 
+# PINS OF THE IP
+PINS = [
+    ("vdd, vss", "supply", "1.2 V +- 5 %, one supply for the analog blocks and the logic"),
+    ("iref", "in", "50 uA bias current into the bias block"),
+    ("ref_clk", "in", "125 MHz reference, CMOS"),
+    ("rst_n", "in", "asynchronous reset, active low"),
+    ("reg_addr[2:0], reg_wdata[7:0], reg_we", "in", "register write port, ref_clk domain"),
+    ("reg_rdata[7:0]", "out", "register read port"),
+    ("lock", "out", "lock indicator, ref_clk domain"),
+    ("ser_clk", "out", "4.0 GHz CMOS clock to the serializer's clock pin"),
+]
+
 PLOTS = [
     ("doc/tuning.png", "DCO tuning curves"),
     ("doc/lock_transient.png", "lock transient of the settling run"),
@@ -224,6 +236,15 @@ def write(run, signoff_dir):
         "quad-core class-F DCO whose adjacent cores share their drain coils. The output leaves "
         "through a CML-to-CMOS buffer and the duty-cycle corrector to the serializer clock pin "
         "(an sg13g2_inv_8 input with 50 fF of wire).",
+        "",
+        "## Pins",
+        "",
+        "| Pin | Direction | Description |",
+        "|---|---|---|",
+        *[f"| {pin} | {direction} | {text} |" for pin, direction, text in PINS],
+        "",
+        "The register map and the logic's own ports are in doc/logic.md (sections Ports and "
+        "Registers).",
         "",
         "## Conditions",
         "",

@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 
 import argparse
+import json
 import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -889,7 +890,37 @@ LABELS = {"pair_thermal": "pair, thermal", "pair_flicker": "pair, flicker", "coi
           "bias_mirror": "bias mirror (through vbp)", "other": "wires, gate return, dummy loads"}
 
 
-def plot(result, path, command):
+def save(result, path, view):
+    """The curves that plot() draws, for a plot of a bench's run after the bench has ended."""
+    record = {"corner": result["corner"], "coarse": int(result["coarse"]),
+              "fine": int(result["fine"]), "freq_hz": float(result["freq_hz"]), "view": view,
+              "offset_hz": [float(value) for value in result["offset_hz"]],
+              "total_dbc_hz": [float(value) for value in result["total_dbc_hz"]],
+              "by_source": {key: [float(value) for value in result["by_source"][key]]
+                            for key in SOURCES}}
+    Path(path).write_text(json.dumps(record, indent=1))
+
+
+def load(path):
+    record = json.loads(Path(path).read_text())
+    for key in ("corner", "coarse", "fine", "freq_hz", "view", "offset_hz", "total_dbc_hz",
+                "by_source"):
+        if key not in record:
+            raise ValueError(f"{path} has no {key}")
+    missing = [key for key in SOURCES if key not in record["by_source"]]
+    if missing:
+        raise ValueError(f"{path} has no curve of {', '.join(missing)}")
+    size = len(record["offset_hz"])
+    if size == 0 or any(len(curve) != size for curve in
+                        [record["total_dbc_hz"], *record["by_source"].values()]):
+        raise ValueError(f"{path}: curves and offsets differ in length")
+    record["offset_hz"] = np.array(record["offset_hz"])
+    record["total_dbc_hz"] = np.array(record["total_dbc_hz"])
+    record["by_source"] = {key: np.array(curve) for key, curve in record["by_source"].items()}
+    return record
+
+
+def plot(result, path, command, view="schematic"):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
@@ -906,7 +937,7 @@ def plot(result, path, command):
     axes.grid(True, which="both", linewidth=0.3)
     axes.legend(fontsize=7, loc="lower left")
     axes.set_title(f"DCO phase noise at {result['corner']}, coarse {result['coarse']}, fine "
-                   f"{result['fine']}, {result['freq_hz'] / 1e9:.4f} GHz (schematic)\n"
+                   f"{result['fine']}, {result['freq_hz'] / 1e9:.4f} GHz ({view})\n"
                    "estimate from simulated sensitivities and device noise, not a periodic "
                    f"noise analysis\n{command}", fontsize=7)
     figure.tight_layout()
@@ -918,7 +949,15 @@ def main():
     parser = argparse.ArgumentParser(description="DCO phase noise by source at one corner")
     parser.add_argument("--coarse", type=int, help="coarse code, else the corner's lock code")
     parser.add_argument("--plot", help="PNG of L(f) by source")
+    parser.add_argument("--data", help="phase_noise.json of a model bench run: plot it, run nothing")
+    parser.add_argument("--run", help="the run that --data came from, for the plot's title")
     args = parser.parse_args()
+    if args.data:
+        if not args.plot or not args.run:
+            parser.error("--data needs --plot and --run")
+        record = load(args.data)
+        plot(record, args.plot, f"model bench, {args.run}", record["view"])
+        return
     result = measure(coarse=args.coarse)
     print(f"pn_freq_ghz = {result['freq_hz'] / 1e9:.6f}")
     print(f"pn_l1mhz_dbc = {result['l1mhz_dbc']:.2f}")

@@ -30,7 +30,7 @@ def load(folder):
     return record
 
 
-def plot(records, output):
+def plot(records, output, run=None):
     figure, axis = plt.subplots(figsize=(6.0, 3.8), dpi=100)
     for record in records:
         corner = record["corner"]
@@ -56,7 +56,8 @@ def plot(records, output):
     axis.set_ylabel("frequency (GHz)")
     views = sorted({record["view"] for record in records})
     corners = ", ".join(record["corner"] for record in records)
-    axis.set_title(f"DCO tuning: tuning bench, {' and '.join(views)}, corners {corners}\n"
+    source = f", {run}" if run else ""
+    axis.set_title(f"DCO tuning: tuning bench{source}, {' and '.join(views)}, corners {corners}\n"
                    "shaded: model, fine 0 to 32; dots: runs; bars: lock code's fine range; "
                    "dotted: band edges", fontsize=7)
     axis.legend(fontsize=6, loc="upper left")
@@ -70,6 +71,7 @@ def main(argv):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("folders", nargs="*", help="run folders of the tuning bench, one a corner")
     parser.add_argument("--output", default=str(ROOT / "doc/tuning.png"))
+    parser.add_argument("--run", help="the run that the folders came from, for the title")
     args = parser.parse_args(argv)
     folders = args.folders or [RUNS / corner for corner in ("tt", "ss", "ff")]
     try:
@@ -77,7 +79,7 @@ def main(argv):
     except (OSError, ValueError) as err:
         print(f"plot_tuning: {err}", file=sys.stderr)
         return 1
-    plot(records, args.output)
+    plot(records, args.output, args.run)
     return 0
 
 

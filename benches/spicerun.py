@@ -247,3 +247,15 @@ def print_cpu_minutes():
     """CPU time of every simulation this process has waited for."""
     children = os.times()
     print(f"cpu_minutes = {(children.children_user + children.children_system) / 60:.1f}")
+
+
+def netlist_view():
+    """schematic or extracted, from the netlists that signoff wrote for this run."""
+    netlist = os.environ.get("SIGNOFF_NETLIST")
+    if not netlist:
+        return "schematic"
+    folder = Path(netlist).resolve().parents[3] / "netlists"
+    names = [path.name for path in folder.glob("*.spice")]
+    if names and all(".schematic." in name for name in names):
+        return "schematic"
+    return "extracted"

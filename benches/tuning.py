@@ -159,18 +159,6 @@ def worst_stress(results):
     return worst
 
 
-def netlist_view():
-    """schematic or extracted, from the netlists that signoff wrote for this run."""
-    netlist = os.environ.get("SIGNOFF_NETLIST")
-    if not netlist:
-        return "schematic"
-    folder = Path(netlist).resolve().parents[3] / "netlists"
-    names = [path.name for path in folder.glob("*.spice")]
-    if names and all(".schematic." in name for name in names):
-        return "schematic"
-    return "extracted"
-
-
 # RUNS
 
 def run(results, coarse, fine, stress=False):
@@ -296,7 +284,7 @@ def measure_all(pool):
 
     # RECORD FOR THE PLOT
     record = {
-        "bench": "tuning", "corner": spicerun.corner()["name"], "view": netlist_view(),
+        "bench": "tuning", "corner": spicerun.corner()["name"], "view": spicerun.netlist_view(),
         "lock_code": code, "figures": figures, "model": model,
         "fmin_ghz": [f / 1e9 for f in fmin], "fmax_ghz": [f / 1e9 for f in fmax],
         "runs": [{"coarse": c, "fine": f, "freq_ghz": r["freq"] / 1e9,

@@ -1,3 +1,4 @@
+import json
 import shutil
 import subprocess
 import sys
@@ -434,3 +435,46 @@ def test_end_drift_refuses_a_garbled_end_window():
     signal[-50] = np.nan
     with pytest.raises(spicerun.SimulationError):
         phase_noise.end_drift(time, signal, 10e-9, 20e-9, FREQ)
+
+
+# SAVED CURVES
+
+def saved_result():
+    offsets = np.logspace(4, 8, 9)
+    return {"corner": "ss", "coarse": 52, "fine": 16, "freq_hz": 3.98e9, "offset_hz": offsets,
+            "total_dbc_hz": -60.0 - 20 * np.log10(offsets / 1e4),
+            "by_source": {key: -70.0 - index - 20 * np.log10(offsets / 1e4)
+                          for index, key in enumerate(phase_noise.SOURCES)}}
+
+
+def test_saved_curves_read_back(tmp_path):
+    result = saved_result()
+    phase_noise.save(result, tmp_path / "pn.json", "extracted")
+    record = phase_noise.load(tmp_path / "pn.json")
+    assert record["view"] == "extracted" and record["coarse"] == 52
+    assert np.allclose(record["total_dbc_hz"], result["total_dbc_hz"])
+    for key in phase_noise.SOURCES:
+        assert np.allclose(record["by_source"][key], result["by_source"][key])
+
+
+def test_saved_curves_missing_source_fail(tmp_path):
+    result = saved_result()
+    phase_noise.save(result, tmp_path / "pn.json", "extracted")
+    record = json.loads((tmp_path / "pn.json").read_text())
+    del record["by_source"]["coil"]
+    (tmp_path / "pn.json").write_text(json.dumps(record))
+    with pytest.raises(ValueError):
+        phase_noise.load(tmp_path / "pn.json")
+
+
+def test_saved_curves_short_curve_fails(tmp_path):
+    result = saved_result()
+    phase_noise.save(result, tmp_path / "pn.json", "extracted")
+    record = json.loads((tmp_path / "pn.json").read_text())
+    record["total_dbc_hz"] = record["total_dbc_hz"][:-1]
+    (tmp_path / "pn.json").write_text(json.dumps(record))
+    with pytest.raises(ValueError):
+        phase_noise.load(tmp_path / "pn.json")
+    (tmp_path / "garbled.json").write_text("{\"corner\": ")
+    with pytest.raises(ValueError):
+        phase_noise.load(tmp_path / "garbled.json")
