@@ -292,7 +292,9 @@ def write(run, signoff_dir):
         "",
         *[f"- {label}: ![{label}]({Path(path).name})" for path, label in PLOTS],
         "",
-        "The plots are drawn from CI runs by `make plots` and `make layout-png`; each plot's title names its run.",
+        "`make plots` draws the tuning curves, the lock transient and the phase noise from the "
+        "runs of the signoff run named above, and each of these plots names that run. "
+        "`make layout-png` draws the layout from layout/dco_core.py's drawing.",
         "",
         "## Not run, or not met",
         "",
