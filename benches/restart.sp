@@ -11,8 +11,15 @@ Bomrell divider restart against the reference edge
 
 .param vdd=1.2
 .param fin=4.0e9
-.param swing=0.3
 .param shift=0
+
+* CORE 0 TAP
+* Peak swing a side at the lock code on the extracted core, chosen by the
+* corner's supply as in the duty bench, at vt's DC level and through one side
+* of the tank.
+.param tapswing={vdd < 1.17 ? 0.697 : (vdd > 1.23 ? 0.755 : 0.725)}
+.param tapdc=0.56
+.param tapohms=109
 
 * SUPPLIES
 VCHAIN vddc 0 {vdd}
@@ -23,18 +30,20 @@ IREF vdda iref 50u
 XBIAS vdda 0 iref vbn vbp bias
 
 * TAP DRIVE
-VTP tp 0 sin(0.7 {swing} {fin} 0 0 0)
-VTN tn 0 sin(0.7 {swing} {fin} 0 0 180)
-RTP tp inp 100
-RTN tn inn 100
+VTP tp 0 sin({tapdc} {tapswing} {fin} 0 0 0)
+VTN tn 0 sin({tapdc} {tapswing} {fin} 0 0 180)
+RTP tp inp {tapohms}
+RTN tn inn {tapohms}
 
 * REFERENCE AND RESET
-* Both sources are inverted by kit cells. ref_clk rises near 3 ns and 11 ns.
-* rst is asserted at 1 ns on the running chain and falls 0.5 ns after the
-* first ref_clk edge. shift moves both against the free-running 2 GHz phase.
+* Both sources are inverted by kit cells. ref_clk rises near 3, 11 and 19 ns.
+* rst is asserted at 9 ns, once the bias and the CML stage run (at ff, 125 C
+* and 1.14 V the CML stage first toggles near 3 ns), and falls 0.5 ns after
+* the ref_clk edge at 11 ns. shift moves both against the free-running 2 GHz
+* phase.
 VREF refin 0 pulse({vdd} 0 {3n+shift} 50p 50p 3.95n 8n)
 XREF ref_clk refin vdda 0 sg13g2_inv_1
-VRST rstin 0 pulse({vdd} 0 {1n+shift} 50p 50p 2.45n 20n)
+VRST rstin 0 pulse({vdd} 0 {9n+shift} 50p 50p 2.45n 40n)
 XRST rst rstin vdda 0 sg13g2_inv_1
 
 * CHAIN
@@ -51,7 +60,7 @@ XLOAD4 start2 ref_clk vdda 0 sg13g2_inv_2
 CWREF ref_clk 0 20f
 
 .option method=trap
-.tran 5p 13n
+.tran 5p 21n
 
 .control
 set num_threads=1

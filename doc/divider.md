@@ -61,15 +61,15 @@ All figures are from the schematic. The divider bench (benches/divider.py) first
 
 The earlier drive was 0.3 V a side at 4.8 GHz through 100 ohm at every corner, and the chain took 1.55 mW at tt there. The larger swing of the real tap raises the converter's and the TSPC stages' power. At tt, a copy of that earlier bench with a separate supply on the TSPC stages gave 1.24 mW for cml_div2 and 0.31 mW for both TSPC stages, against budgets of 4 and 2 mW. Copies of the earlier bench run with plain ngspice showed no count error at 3.7 GHz (ss and ff) or at 5.5 GHz (ss). At ss with 0.22 V a side every measured period was right, but the CML /2 started dividing about 2 ns late.
 
-The restart bench releases rst 0.5 ns after a ref_clk edge with a 4.0 GHz drive of 0.3 V a side through 100 ohm, at eight start phases spread over one 2 GHz period, and reads the first div_clk rising edge against the next ref_clk rising edge. It still uses the earlier sine drive (see Not covered). signoff runs it through benches/project_deck.py, and the model bench copies its run at each corner.
+The restart bench drives the chain with the core 0 tap's swing at the lock code (0.725, 0.697 and 0.755 V peak a side at tt, ss and ff, chosen by the supply as in the duty bench) at the DC level of vt and through the tap's 109 ohm a side. It lets the bias and the CML stage run for 9 ns, asserts rst, releases it 0.5 ns after a ref_clk edge, and reads the first div_clk rising edge against the next ref_clk rising edge, at eight start phases spread over one 2 GHz period. signoff runs it as a deck, and the model bench runs it again at its own corner.
 
-| Run (`signoff sim -j 2 signoff/bomrell.toml divider restart outbuf --corner tt,ss,ff --out build/signoff-bias`) | first_edge_ps over the eight phases | first_edge_abs_ps |
+| Run (`signoff sim signoff/bomrell.toml restart --corner C --samples 0 -j 1`, commit d502d00 with the deck below) | first_edge_ps over the eight phases | first_edge_abs_ps |
 |---|---|---|
-| tt | -240 to +198 | 240 |
-| ss | -70 to +368 | 368 |
-| ff | -388 to +49 | 388 |
+| tt | -258 to +180 | 257.9 |
+| ss | -40 to +398 | 398.2 |
+| ff | -404 to +34 | 404.0 |
 
-With the div_clk buffer tapered up to a 3/6 um output (doc/failures/loop.md), the restart bench in the clean-clone CI run of commit 4cf785c gave first_edge_abs_ps 250.7, 349.6 and 395.5 at tt, ss and ff. The divider bench's table above is from before that change.
+Before this deck, rst was asserted at 1 ns with a 0.3 V drive through 100 ohm, and the CI run of commit 4cf785c read 250.7, 349.6 and 395.5 ps (Divider design failures, restart bench on a chain that had not started).
 
 The spread at each corner is the 500 ps of the free-running 2 GHz phase. The window moves by about 280 ps between ss and ff because the delay from the 2 GHz clock to div_clk (two TSPC flops and eight inverters) scales with the corner. Two extra inverters in the div_clk buffer place the window between the two corners. It can be moved further in steps of 250 ps by the sampling edge of the first retiming flop, and in steps of 1 ns by the ring's reset state.
 
@@ -77,7 +77,6 @@ The largest terminal voltage on any device of the chain was 1.52 V (on a first-s
 
 ## Not covered
 
-- The restart bench still drives the chain with 0.3 V a side through 100 ohm. Its window moves with the CML /2's delay, which depends on the swing, so restart_edge has not been read at the tap's swing.
 - The tap's source resistance was measured at tt only and is used at every corner.
 - Mismatch is not run. A mismatch offset in the CML latch only helps it start.
 - The crossings are in doc/crossings.md.

@@ -63,3 +63,12 @@ Seen in the restart bench at the crossing ff_hot_low (ff, 125 C, 1.14 V, bcs pas
 Cause: not traced. The count from the release to the first edge is one 1 GHz period short, which points at the reset retiming in tspc_div2 or at the reset state of the tspc_div8 ring, whose held nodes leak most at ff and 125 C.
 
 Fix: none yet. The divider cells were not changed in this round.
+
+## Restart bench on a chain that had not started
+
+Seen in the crossing runs of the restart bench: first_edge_abs_ps read 1279 ps at ff, 125 C and 1.14 V with bcs passives, and the measure found no edge at ss, 125 C and 1.14 V with bcs passives. At the first of these, the CML /2 first toggled near 3.1 ns, after rst had been asserted at 1 ns, so the retiming flops of tspc_div2 never saw the reset, clk1 sat high through it, and the ring started one 1 GHz cycle early.
+
+Cause: the bench asserted and released rst while the bias and the CML stage were still starting from cold, with a 0.3 V drive that is well under the tap's swing. In the product the DCO and the chain run for microseconds before a restart.
+
+Fix: the bench now drives the tap's swing, DC level and source resistance, lets the chain run for 9 ns and asserts rst only then. The same crossings read 306 ps (ff, hot, low supply), 392 ps (ss with bcs passives), 384 ps (ss, cold) and 393 ps (ff with wcs passives), and tt, ss and ff read 258, 398 and 404 ps (`signoff sim build/crossings/bomrell_crossings.toml restart --corner X --samples 0 -j 1`, commit d502d00 with the new deck).
+
