@@ -63,7 +63,7 @@ The earlier drive was 0.3 V a side at 4.8 GHz through 100 ohm at every corner, a
 
 The restart bench drives the chain with the core 0 tap's swing at the lock code (0.725, 0.697 and 0.755 V peak a side at tt, ss and ff, chosen by the supply as in the duty bench) at the DC level of vt and through the tap's 109 ohm a side. It lets the bias and the CML stage run for 9 ns, asserts rst, releases it 0.5 ns after a ref_clk edge, and reads the first div_clk rising edge against the next ref_clk rising edge, at eight start phases spread over one 2 GHz period. signoff runs it as a deck, and the model bench runs it again at its own corner.
 
-| Run (`signoff sim signoff/bomrell.toml restart --corner C --samples 0 -j 1`, commit d502d00 with the deck below) | first_edge_ps over the eight phases | first_edge_abs_ps |
+| Run (`signoff sim signoff/bomrell.toml restart --corner C --samples 0 -j 1`, the deck of commit 44d0936) | first_edge_ps over the eight phases | first_edge_abs_ps |
 |---|---|---|
 | tt | -258 to +180 | 257.9 |
 | ss | -40 to +398 | 398.2 |

@@ -70,5 +70,5 @@ Seen in the crossing runs of the restart bench: first_edge_abs_ps read 1279 ps a
 
 Cause: the bench asserted and released rst while the bias and the CML stage were still starting from cold, with a 0.3 V drive that is well under the tap's swing. In the product the DCO and the chain run for microseconds before a restart.
 
-Fix: the bench now drives the tap's swing, DC level and source resistance, lets the chain run for 9 ns and asserts rst only then. The same crossings read 306 ps (ff, hot, low supply), 392 ps (ss with bcs passives), 384 ps (ss, cold) and 393 ps (ff with wcs passives), and tt, ss and ff read 258, 398 and 404 ps (`signoff sim build/crossings/bomrell_crossings.toml restart --corner X --samples 0 -j 1`, commit d502d00 with the new deck).
+Fix: the bench now drives the tap's swing, DC level and source resistance, lets the chain run for 9 ns and asserts rst only then. The same crossings read 306 ps (ff, hot, low supply), 392 ps (ss with bcs passives), 384 ps (ss, cold) and 393 ps (ff with wcs passives), and tt, ss and ff read 258, 398 and 404 ps (`signoff sim build/crossings/bomrell_crossings.toml restart --corner X --samples 0 -j 1`, the deck of commit 44d0936).
 
