@@ -111,3 +111,12 @@ Seen in attempt 2 of the mismatch row (`signoff sim signoff/bomrell.toml tdc --c
 Cause: not found. The same node stopped the old sweep twice (see above).
 
 Fix: every comparison now runs with a step limit of 50 ps, and a comparison that still stops is run once more at 5 ps before the deck voids itself. Sample 7 run again from signoff's own netlist with the 50 ps limit did not stop and gave a step of 9.5 ps, with every threshold within 0.02 ps of a run that repeated the stopped comparison at 5 ps.
+
+## Step over 12 ps under mismatch at ss
+
+Seen in `signoff sim signoff/bomrell.toml tdc --corner ss --samples 10 -j 2` (schematic, commit 0d8901b): the largest step of the ten samples ran from 10.0 to 12.875 ps, and four samples passed 12 ps. The nominal step there is 9.5 ps. The thresholds of the samples spread by 6 to 7.7 ps (one sigma) each, and the step by 0.95 ps.
+
+Cause: at ss the nominal step leaves 2.5 ps to the limit, and the flops' offsets, which move single thresholds by several picoseconds, widen the largest gap between two neighbours by more than that in four samples of ten. The row itself is judged at tt, where the worst of ten is 9.5 ps.
+
+Fix: none yet. A smaller nominal step at ss (a start stage closer to the stop stage) changes the loop's gain at every corner, and larger sense-amplifier input pairs cost the clock load of the stop line. It is listed with the crossings.
+
