@@ -34,8 +34,8 @@ The bench uses two OpenROAD threads (BOMRELL_THREADS, at most 2). Every tool it 
 | HOLD_SLACK_MARGIN | 0.1 ns | hold is repaired with some margin, because the routed parasitics differ from the flow's estimates |
 | CORE_UTILIZATION, PLACE_DENSITY | 55%, 0.65 | a core of 327 um instead of the 364 um of 40%, which shortens the wires of the half-cycle path a little |
 | MAKE_TRACKS | 0.48 um across, 0.42 um up on Metal1 to Metal5 | the platform's own tracks miss the cells' pin grid |
-| FASTROUTE_TCL | layer adjustment 0.25 | 0.3 left one overflowing global-route cell |
-| CTS_CLUSTER_SIZE, CTS_BUF_DISTANCE | 8, 100 um | the Liberty fanout limit of 8 holds on the clock tree too |
+| FASTROUTE_TCL | layer adjustment 0.6 on Metal2, 0.5 on Metal3, 0.25 on Metal4 and Metal5 | Metal2 carries every pin access, and a lighter global route there cut the detailed router's first violations from 1560 to 1105 |
+| CTS_ARGS | sg13g2_buf_4 only, no dummy loads, clusters of up to 8 sinks within 100 um, buffers 200 um apart | the Liberty fanout limit of 8 holds on the clock tree too, and the tree takes 0.74 mW instead of the 2.80 mW of the sg13g2_buf_16 tree |
 | FILL_CELLS | sg13g2_fill_1, sg13g2_fill_2 | no decap cells, placed before detailed routing so that the router's count covers them |
 | TNS_END_PERCENT, SKIP_LAST_GASP | 0, 1 | repair follows the worst path only, see below |
 
@@ -73,20 +73,26 @@ violations is the detailed router's final count (its log and its DRC report must
 
 ## Results
 
-Every figure below comes from the bench run `signoff sim signoff/bomrell.toml flow --out build/flow/sim` at commit efa3f3b, on the RTL of commit aa315ef (with dcc_trim and duty_hi). The timing and power figures are from the routed layout with its extracted parasitics.
+Every figure below comes from the bench run `BOMRELL_THREADS=2 signoff sim signoff/bomrell.toml flow --out build/flow/power2` at commit ebb5733. The timing and power figures are from the routed layout with its extracted parasitics.
 
 | Figure | Value | Limit | Result |
 |---|---|---|---|
 | violations (route DRC, antenna nets and pins) | 0 (0, 0, 0) | 0 | met |
-| setup_slack_ns, slow | -5.042 | >= 0 | missed |
-| half_cycle_slack_ns, slow | -5.042 | | the worst setup path |
-| hold_slack_ns, fast | 0.101 | >= 0 | met |
-| power_mw, typical | 7.615 | <= 5 | missed |
-| cells (fillers left out) | 5011 | | |
-| cell_area_um2 | 67866 | | |
+| setup_slack_ns, slow | -4.804 | >= 0 | missed |
+| half_cycle_slack_ns, slow | -4.804 | | the worst setup path |
+| hold_slack_ns, fast | 0.098 | >= 0 | met |
+| power_mw, typical | 5.491 | <= 5 | missed |
+| cells (fillers left out) | 4893 | | |
+| cell_area_um2 | 63295 | | |
 | area_um2 (outline, 363.6 um square) | 132201 | | |
 
-The run took 43.2 CPU minutes and 24.1 minutes of wall time. Detailed routing took about three quarters of the CPU time, and its first iteration left about 1,500 violations that four more iterations removed. Setup misses on the half-cycle path alone, whose logic takes about 8 ns against the 3.3 ns that the half period leaves. Power misses because the clock tree (2.80 mW) and the registers' clock pins already pass 5 mW. Both are open items, and the causes and the next attempts are in the flow's failure notes. With the loop's 24.14 mW of the last CI run, the total is 31.8 mW against 90 mW.
+| Power group (typical) | mW |
+|---|---|
+| registers | 3.166 |
+| combinational | 1.586 |
+| clock tree (64 sg13g2_buf_4) | 0.739 |
+
+The run took 10.1 CPU minutes and 5.8 minutes of wall time, of which detailed routing took 6.8 CPU minutes. Setup misses on the half-cycle path alone. Power misses because the registers' clock pins and the data logic at 0.2 transitions a cycle already take 4.75 mW. Both are open items in the flow's failure notes.
 
 ## Not run
 

@@ -14,11 +14,26 @@ The first run stopped in global routing with GRT-0116, one vertical overflow of 
 
 ## Detailed routing time
 
-At 40% utilisation (build/flow/try3) the detailed router's first iteration took 9.8 CPU minutes and left 1520 violations, most of them Metal2 shorts and spacing. The core was 363 um square for about 4,800 cells and the router carried 129 mm of wire, so we stopped that run and raised the utilisation to 55% with a placement density of 0.65. The first iteration was no faster. In the bench run at commit 7f06596 (build/flow/sim1) it left 1484 violations, the router needed five iterations to reach zero, and it took 32.4 of the run's 44.7 CPU minutes (26.3 minutes of wall time on two threads). The Metal2 violations of the early iterations point at the track grid or at pin access rather than at congestion, since Metal4 and Metal5 carry under 5 mm of wire. This is still open and keeps the bench far over the 15 CPU minutes that its share of CI allows.
+At 40% utilisation (build/flow/try3) the detailed router's first iteration took 9.8 CPU minutes and left 1520 violations, most of them Metal2 shorts and spacing. The core was 363 um square for about 4,800 cells and the router carried 129 mm of wire, so we stopped that run and raised the utilisation to 55% with a placement density of 0.65. The first iteration was no faster. In the bench run at commit 7f06596 (build/flow/sim1) it left 1484 violations, the router needed five iterations to reach zero, and it took 32.4 of the run's 44.7 CPU minutes (26.3 minutes of wall time on two threads). The Metal2 violations of the early iterations point at the track grid or at pin access rather than at congestion, since Metal4 and Metal5 carry under 5 mm of wire. The track grid is not the cause. The tracks of flow/make_tracks.tcl follow the LEF pitches (0.48 um on the vertical layers, 0.42 um on the horizontal ones), the rows start on both grids, and 271 of the library's 282 signal pins have an on-grid via point.
+
+Two changes brought the time down. The first is the new clock tree (see Logic power). With it and the old global route, the router went from 1560 violations through 679, 616 and 6 to zero in 10.6 CPU minutes (scratch run on two threads). The global route had put almost every wire on Metal2 and Metal3 (31% and 26% of their capacity, under 1% on Metal4 and Metal5). We raised the layer adjustment to 0.6 on Metal2 and 0.5 on Metal3, which moved the long vertical runs to Metal4 with no overflow. The first iteration then left 1105 violations (1105, 345, 322, 5, 0), and the router took 7.0 CPU minutes. In the bench run at commit ebb5733 (build/flow/power2) detailed routing took 6.8 CPU minutes and the whole run 10.1 CPU minutes and 5.8 minutes of wall time, with no route or antenna violation.
 
 ## Logic power
 
 The same run read 7.62 mW at the typical library with 0.2 transitions a cycle on every data net, against the specification's 5 mW. The clock tree took 2.80 mW and the registers 3.19 mW, most of it the internal power of their clock pins, so the two pass 5 mW with no data activity at all. The tree is built from sg13g2_buf_16 throughout and carries 46 dummy loads (clkload0 to clkload45) for balance. Smaller clock buffers (CTS_BUF_LIST) and clock gating of the registers that are idle in lock (band search, sequencer counters, register block) are the next attempts. logic_power stays open.
+
+In attempt 2 we compared clock trees after CTS in scratch runs, with placement parasitics and the same activity:
+
+| Tree | Buffers | Clock tree (mW) | Total (mW) | Clock pin slew, slow (ns) |
+|---|---|---|---|---|
+| sg13g2_buf_16, dummy loads (as before) | 99 | 2.84 | 7.66 | 0.057 |
+| sg13g2_buf_8, dummy loads | 99 | 1.69 | 6.51 | |
+| sg13g2_buf_4, dummy loads | 99 | 1.07 | 5.87 | |
+| sg13g2_buf_4, no dummy loads | 99 | 0.96 | 5.76 | |
+| sg13g2_buf_4, no dummy loads, 100 um clusters, 200 um spacing | 64 | 0.78 | 5.56 | 0.112 |
+| sg13g2_buf_2, same clusters | 64 | 0.63 | 5.41 | 0.174 |
+
+We kept sg13g2_buf_4 with the larger clusters, because sg13g2_buf_2 gains 0.15 mW for a clock slew of 0.17 ns and a longer insertion delay. The bench run at commit ebb5733 (build/flow/power2) read 5.491 mW: registers 3.166, combinational 1.586 and clock tree 0.739. Setup stayed at -4.804 ns on the half-cycle path and hold at 0.098 ns. The registers and the data logic alone take 4.75 mW, so no clock tree reaches 5 mW, and gating of the idle registers is the remaining step.
 
 ## Unannotated dummy loads
 
