@@ -24,7 +24,8 @@ export MAKE_TRACKS      = $(BOMRELL_FLOW_DIR)/make_tracks.tcl
 # CTS_ARGS replaces every argument of clock_tree_synthesis, because the dummy
 # loads can only be turned off there. Liberty allows a fanout of 8, and the
 # tree is held to it like any net. sg13g2_buf_4 alone keeps the clock pins'
-# slew near 0.11 ns at the slow library for a quarter of the buf_16 tree's power.
+# slew near 0.11 ns at the slow library for a quarter of the power of a
+# sg13g2_buf_16 tree.
 export CTS_ARGS = -sink_clustering_enable -repair_clock_nets \
                   -sink_clustering_size 8 -sink_clustering_max_diameter 100 \
                   -distance_between_buffers 200 -buf_list sg13g2_buf_4 \
