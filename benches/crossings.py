@@ -16,15 +16,21 @@ CROSSING_CONFIG = RUNS / "bomrell_crossings.toml"
 DOC = ROOT / "doc/crossings.md"
 
 # name, words, corner settings
+# The duty bench's tap swing at a crossing is the dco_tap_v of that crossing's tuning run
+# (schematic core), since the deck's own rule picks it by the supply alone.
 CROSSINGS = [
     ("ss_cold", "slow and cold",
-     {"process": "ss", "vdd": 1.14, "temp": -40, "res": "wcs", "cap": "wcs", "hbt": "wcs"}),
+     {"process": "ss", "vdd": 1.14, "temp": -40, "res": "wcs", "cap": "wcs", "hbt": "wcs",
+      "params": {"tapswing": 0.7076}}),
     ("ff_hot_low", "fast and hot at low supply",
-     {"process": "ff", "vdd": 1.14, "temp": 125, "res": "bcs", "cap": "bcs", "hbt": "bcs"}),
+     {"process": "ff", "vdd": 1.14, "temp": 125, "res": "bcs", "cap": "bcs", "hbt": "bcs",
+      "params": {"tapswing": 0.6466}}),
     ("ss_bcs", "slow transistors, fast passives",
-     {"process": "ss", "vdd": 1.14, "temp": 125, "res": "bcs", "cap": "bcs", "hbt": "bcs"}),
+     {"process": "ss", "vdd": 1.14, "temp": 125, "res": "bcs", "cap": "bcs", "hbt": "bcs",
+      "params": {"tapswing": 0.6392}}),
     ("ff_wcs", "fast transistors, slow passives",
-     {"process": "ff", "vdd": 1.26, "temp": -40, "res": "wcs", "cap": "wcs", "hbt": "wcs"}),
+     {"process": "ff", "vdd": 1.26, "temp": -40, "res": "wcs", "cap": "wcs", "hbt": "wcs",
+      "params": {"tapswing": 0.7395}}),
 ]
 
 # block, bench, owned here, figures to show
@@ -38,7 +44,12 @@ BLOCKS = [
     ("restart", "restart", True, ["first_edge_abs_ps"]),
     ("output buffer", "outbuf", True, ["duty_pct", "rise_ps", "fall_ps", "power_mw"]),
     ("TDC", "tdc", False, ["step_ps"]),
+    ("duty-cycle corrector", "dcc", True, ["duty_pct", "untrimmed_pct", "worst_cycle_pct",
+                                           "trim_code", "dcc_power_mw", "tap_swing_v"]),
 ]
+
+# mismatch samples of the benches whose rows have them
+SAMPLES = {"dcc": 8}
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
@@ -53,7 +64,13 @@ def write_config():
     for name, _, settings in CROSSINGS:
         lines += ["[[corner]]", f'name = "{name}"']
         for key, value in settings.items():
-            lines.append(f'{key} = "{value}"' if isinstance(value, str) else f"{key} = {value}")
+            if isinstance(value, dict):
+                pairs = ", ".join(f"{parameter} = {level}" for parameter, level in value.items())
+                lines.append(f"{key} = {{{pairs}}}")
+            elif isinstance(value, str):
+                lines.append(f'{key} = "{value}"')
+            else:
+                lines.append(f"{key} = {value}")
         lines.append("")
     RUNS.mkdir(parents=True, exist_ok=True)
     CROSSING_CONFIG.write_text("\n".join(lines))
@@ -63,13 +80,15 @@ def run_one(crossing, bench):
     folder = RUNS / crossing / bench
     log = RUNS / crossing / f"{bench}.log"
     command = ["signoff", "sim", str(CROSSING_CONFIG.relative_to(ROOT)), bench, "--corner",
-               crossing, "--samples", "0", "-j", "1", "--out",
+               crossing, "--samples", str(SAMPLES.get(bench, 0)), "-j", "1", "--out",
                str(folder.relative_to(ROOT))]
+    commit = subprocess.run(["git", "describe", "--always", "--dirty"], cwd=ROOT,
+                            capture_output=True, text=True).stdout.strip() or "unknown"
     start = time.time()
     proc = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     minutes = (time.time() - start) / 60
     log.parent.mkdir(parents=True, exist_ok=True)
-    log.write_text(f"$ {' '.join(command)}\n" + proc.stdout + proc.stderr
+    log.write_text(f"$ {' '.join(command)}\ncommit {commit}\n" + proc.stdout + proc.stderr
                    + f"\nexit {proc.returncode}, {minutes:.1f} min\n")
     print(f"{crossing} {bench}: exit {proc.returncode}, {minutes:.1f} min", flush=True)
 
@@ -175,7 +194,7 @@ def main(argv):
     if args.run:
         write_config()
         # short benches first
-        order = ["restart", "divider", "outbuf", "tdc", "tuning"]
+        order = ["restart", "divider", "outbuf", "tdc", "dcc", "tuning"]
         jobs = [(crossing, bench) for bench in order for crossing, _, _ in CROSSINGS
                 if (not args.only or bench in args.only)
                 and not (RUNS / crossing / f"{bench}.log").exists()]

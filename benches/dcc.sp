@@ -13,6 +13,8 @@ Bomrell duty-cycle corrector: trim search and duty at the serializer clock pin
 * CORE 2 TAP
 * Peak swing a side at the lock code on the extracted core (tuning runs at tt,
 * ss and ff), chosen here by the corner's supply. The tap's DC level is vt's.
+* A corner that sets tapswing as a parameter overrides this rule, because
+* signoff places its parameters after the deck's own. The crossings do that.
 .param tapswing={vdd < 1.17 ? 0.697 : (vdd > 1.23 ? 0.755 : 0.725)}
 .param tapdc=0.56
 .param tapohms=109                              $ one side of the tank, measured at tt
@@ -152,9 +154,12 @@ if (bufcurrent ge 0) | (dcccurrent ge 0)
 end
 let dccpower = -1e3 * dcccurrent * supply
 let bufpower = -1e3 * bufcurrent * supply
+let tapsource = @vtp[sin]
+let swing = tapsource[1]
 echo "trim_code = $&code"
 echo "end_decision = $&high"
 echo "dcc_power_mw = $&dccpower"
 echo "buffer_power_mw = $&bufpower"
+echo "tap_swing_v = $&swing"
 .endc
 .end
