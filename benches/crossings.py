@@ -96,24 +96,31 @@ def run_one(crossing, bench):
 # READING
 
 def read_log(path):
-    """Exit code, minutes, the figures a run printed and signoff's verdict on each row."""
+    """Exit code, minutes, commit, the figures a run printed and signoff's verdict on each row."""
     if not path.exists():
         return None
     text = path.read_text()
     match = re.search(r"^exit (-?\d+), ([\d.]+) min$", text, re.MULTILINE)
     if not match:
         raise ValueError(f"{path} has no exit line")
+    commit = re.search(r"^commit (\S+)$", text, re.MULTILINE)
     figures, rows = {}, []
     for line in text.splitlines():
-        # signoff sim prints each run's figures as "BENCH CORNER: name=value, ..."
+        # one run prints "BENCH CORNER: name=value, ...", and mismatch samples print
+        # "BENCH CORNER mismatch: name=low..high(sigma s)" or a lone value when all agree
         if re.match(r"^\w+ \w+: ", line):
             for name, value in re.findall(rf"(\w+)=({NUMBER})(?=,|$)", line):
                 figures[name.lower()] = float(value)
+        elif re.match(r"^\w+ \w+ mismatch: ", line):
+            spread = rf"(\w+)=({NUMBER})(?:\.\.({NUMBER})\(sigma [^)]*\))?(?=,|$)"
+            for name, low, high in re.findall(spread, line):
+                figures[name.lower()] = (float(low), float(high if high else low))
         verdict = re.match(r"^row (\w+), (met|missed|not measured)\b[^:]*:?\s*(.*)$", line)
         if verdict:
             rows.append(verdict.groups())
-    return {"exit": int(match.group(1)), "minutes": float(match.group(2)), "figures": figures,
-            "rows": rows, "text": text}
+    return {"exit": int(match.group(1)), "minutes": float(match.group(2)),
+            "commit": commit.group(1) if commit else None, "figures": figures, "rows": rows,
+            "text": text}
 
 
 def failure_line(text):
@@ -127,9 +134,50 @@ def failure_line(text):
 # DOCUMENT
 
 def number(value):
+    if isinstance(value, tuple):
+        low, high = value
+        return number(low) if low == high else f"{number(low)} to {number(high)}"
     if abs(value) >= 100 or value == int(value):
         return f"{value:.0f}" if value == int(value) else f"{value:.1f}"
     return f"{value:.4g}"
+
+
+def previous_sections():
+    """Each block's section of the document as it stands, by its heading."""
+    if not DOC.exists():
+        return {}
+    sections, heading = {}, None
+    for line in DOC.read_text().splitlines():
+        if line.startswith("## "):
+            heading = line
+            sections[heading] = []
+        elif heading:
+            sections[heading].append(line)
+    return {heading: "\n".join(lines).strip().splitlines() for heading, lines in sections.items()}
+
+
+def kept_states(lines, bench):
+    """Runs that failed and runs not made, read back from a kept section's table."""
+    failed, missing = [], []
+    for line in lines:
+        match = re.match(r"^\| (\w+) \| (?:exit (-?\d+)|(not run))", line)
+        if not match:
+            continue
+        if match.group(3):
+            missing.append(f"{bench} at {match.group(1)}")
+        elif int(match.group(2)) != 0:
+            failed.append(f"{bench} at {match.group(1)}")
+    return failed, missing
+
+
+NOTES = {
+    "dcc": ["Each figure is the range over the bench's eight mismatch samples. The tap swing at "
+            "a crossing is that crossing's dco_tap_v in the DCO table, set as the corner's "
+            "tapswing parameter, and tap_swing_v prints the amplitude the deck used. Those "
+            "tuning runs simulated the schematic core before it was drawn, and at tt, ss and ff "
+            "the extracted core swings 3 to 5% higher than the schematic (DCO note, section "
+            "Extracted core).", ""],
+}
 
 
 def write_doc():
@@ -137,26 +185,44 @@ def write_doc():
            "build/crossings; edit the script, not this file -->", "",
            "# Crossings", "",
            "Each block's shortest bench is run once at four crossings of the specification's "
-           "ranges, on the schematic, with no mismatch samples. Each crossing is a corner of a "
+           "ranges, on the schematic. Each crossing is a corner of a "
            "configuration that adds it to the project's configuration "
            "(build/crossings/bomrell_crossings.toml, written by the script), and each run is "
            "`signoff sim build/crossings/bomrell_crossings.toml BENCH --corner CROSSING "
-           "--samples 0`.", "",
+           "--samples N`. N is 8 for the duty bench (dcc), the samples of its row, and 0 for "
+           "every other bench.", "",
+           "A block's table is written from its logs in build/crossings. A block with no log "
+           "there keeps the table that the last generation wrote, so the tables can come from "
+           "runs of different commits. The Run column names the commit where the log "
+           "records it.", "",
            "| Crossing | Transistors | Supply (V) | Temperature (C) | Passives |",
            "|---|---|---|---|---|"]
     for name, words, settings in CROSSINGS:
         out.append(f"| {name} ({words}) | {settings['process']} | {settings['vdd']} | "
                    f"{settings['temp']} | {settings['res']} |")
     out.append("")
+    previous = previous_sections()
     missing, failed = [], []
     for block, bench, owned, wanted in BLOCKS:
-        out += [f"## {block} ({bench})", ""]
+        heading = f"## {block} ({bench})"
+        results = {crossing: read_log(RUNS / crossing / f"{bench}.log")
+                   for crossing, _, _ in CROSSINGS}
+
+        # tables of earlier runs
+        if all(result is None for result in results.values()) and heading in previous:
+            kept_failed, kept_missing = kept_states(previous[heading], bench)
+            failed += kept_failed
+            missing += kept_missing
+            out += [heading, ""] + previous[heading] + [""]
+            continue
+
+        out += [heading, ""]
         if not owned:
             out += ["The TDC is listed as run. Its design was not changed with these runs.", ""]
+        out += NOTES.get(bench, [])
         out += ["| Crossing | Run | " + " | ".join(wanted) + " | Rows not met |",
                 "|---|---|" + "---|" * len(wanted) + "---|"]
-        for crossing, _, _ in CROSSINGS:
-            result = read_log(RUNS / crossing / f"{bench}.log")
+        for crossing, result in results.items():
             if result is None:
                 out.append(f"| {crossing} | not run |" + " |" * len(wanted) + " |")
                 missing.append(f"{bench} at {crossing}")
@@ -164,6 +230,8 @@ def write_doc():
             unmet = [f"{row} {state}: {words}" for row, state, words in result["rows"]
                      if state != "met"]
             state = f"exit {result['exit']}, {result['minutes']:.1f} min"
+            if result["commit"]:
+                state += f", commit {result['commit']}"
             if result["exit"] != 0:
                 if not unmet:
                     state += f": {failure_line(result['text'])}"
@@ -173,6 +241,7 @@ def write_doc():
             out.append(f"| {crossing} | {state} | " + " | ".join(cells) + " | "
                        + ("; ".join(unmet) if unmet else "none") + " |")
         out.append("")
+
     out += ["## Summary", ""]
     if failed:
         out.append("Runs that stopped or failed: " + ", ".join(failed) + ".")
