@@ -2,7 +2,9 @@
 
 # Crossings
 
-Each block's shortest bench is run once at four crossings of the specification's ranges, on the schematic, with no mismatch samples. Each crossing is a corner of a configuration that adds it to the project's configuration (build/crossings/bomrell_crossings.toml, written by the script), and each run is `signoff sim build/crossings/bomrell_crossings.toml BENCH --corner CROSSING --samples 0`.
+Each block's shortest bench is run once at four crossings of the specification's ranges, on the schematic. Each crossing is a corner of a configuration that adds it to the project's configuration (build/crossings/bomrell_crossings.toml, written by the script), and each run is `signoff sim build/crossings/bomrell_crossings.toml BENCH --corner CROSSING --samples N`. N is 8 for the duty bench (dcc), the samples of its row, and 0 for every other bench.
+
+A block's table is written from its logs in build/crossings. A block with no log there keeps the table that the last generation wrote, so the tables can come from runs of different commits. The Run column names the commit where the log records it.
 
 | Crossing | Transistors | Supply (V) | Temperature (C) | Passives |
 |---|---|---|---|---|
@@ -57,6 +59,17 @@ The TDC is listed as run. Its design was not changed with these runs.
 | ff_hot_low | exit 0, 5.9 min | 7.5 | none |
 | ss_bcs | exit 0, 6.0 min | 9.5 | none |
 | ff_wcs | exit 0, 6.6 min | 5.5 | none |
+
+## duty-cycle corrector (dcc)
+
+Each figure is the range over the bench's eight mismatch samples. The tap swing at a crossing is that crossing's dco_tap_v in the DCO table, set as the corner's tapswing parameter, and tap_swing_v prints the amplitude the deck used. Those tuning runs simulated the schematic core before it was drawn, and at tt, ss and ff the extracted core swings 3 to 5% higher than the schematic (DCO note, section Extracted core).
+
+| Crossing | Run | duty_pct | untrimmed_pct | worst_cycle_pct | trim_code | dcc_power_mw | tap_swing_v | Rows not met |
+|---|---|---|---|---|---|---|---|---|
+| ss_cold | exit 0, 4.2 min, commit dd67044 | 49.96 to 50.95 | 45.05 to 50.95 | 49.96 to 50.95 | 32 to 42 | 1.471 to 1.484 | 0.7076 | none |
+| ff_hot_low | exit 0, 4.1 min, commit dd67044 | 49.51 to 50.12 | 48.78 to 51.9 | 49.51 to 50.12 | 27 to 35 | 1.665 to 1.684 | 0.6466 | none |
+| ss_bcs | exit 0, 3.8 min, commit dd67044 | 49.81 to 50.63 | 44.78 to 55.24 | 49.8 to 50.63 | 24 to 41 | 1.449 to 1.466 | 0.6392 | none |
+| ff_wcs | exit 0, 4.2 min, commit dd67044 | 49.52 to 50.02 | 48.96 to 51.05 | 49.52 to 50.02 | 28 to 35 | 2.026 to 2.049 | 0.7395 | none |
 
 ## Summary
 

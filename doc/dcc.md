@@ -59,13 +59,13 @@ The filtered pin carries 3.7 to 8.3 mV peak to peak of 4 GHz ripple (ss to ff, c
 
 ## Duty bench
 
-The bench (benches/dcc.sp, signoff bench dcc) holds the bias block for vbn, the output buffer, the corrector, the pin load (sg13g2_inv_8 input and 50 fF of wire, 20 fF on the serializer's net) and duty_hi loaded by an inv_1 standing for the synchroniser's first flop. A differential 4 GHz sinusoid at the tap's DC level of 0.56 V drives the buffer through 109 ohm a side, the tap's source resistance measured at tt (DCO note, section Tap source). The amplitude is the tap swing at the lock code on the extracted core, 0.725, 0.697 and 0.755 V peak a side at tt, ss and ff (DCO note, section Extracted core, runs `signoff sim signoff/bomrell.toml tuning --corner C --out build/extract/tuning_C_final` on commit df4fbc6). The deck picks the amplitude from the corner's supply, so a crossing run takes the swing of the corner with the same supply.
+The bench (benches/dcc.sp, signoff bench dcc) holds the bias block for vbn, the output buffer, the corrector, the pin load (sg13g2_inv_8 input and 50 fF of wire, 20 fF on the serializer's net) and duty_hi loaded by an inv_1 standing for the synchroniser's first flop. A differential 4 GHz sinusoid at the tap's DC level of 0.56 V drives the buffer through 109 ohm a side, the tap's source resistance measured at tt (DCO note, section Tap source). The amplitude is the tap swing at the lock code on the extracted core, 0.725, 0.697 and 0.755 V peak a side at tt, ss and ff (DCO note, section Extracted core, runs `signoff sim signoff/bomrell.toml tuning --corner C --out build/extract/tuning_C_final` on commit df4fbc6). The deck picks the amplitude from the corner's supply. A corner can set the parameter tapswing instead, because signoff places a corner's parameters after the deck's own. The crossing corners do this with the swing of their own tuning runs (section Crossings).
 
 We drive a sinusoid rather than the DCO because the DCO's swing needs about 10 ns to build and settle, and the extracted core costs far more a step than the buffer and the corrector. Each of the 24 mismatch samples would then cost several times as much. The sinusoid lacks the tap's third harmonic. The buffer's first CML stage limits at this swing, so the harmonic should move the crossings little, but this was not checked against the DCO.
 
 The trim pins are driven from the bench's levels through sg13g2_buf_1 cells. The search runs inside one transient. The deck stops the transient at the end of each wait, reads duty_hi, alters the levels of the next code and resumes, so each sample keeps its mismatch through the search. The wait is 12 ns, five time constants of the detector's filter (the sum of its RC products, about 2.3 ns with the comparator's gate taken as 40 fF). Code 32 is applied from the start, and the filters start at half the supply. After bit 0 the final code is held for one more wait. The duty is then read over the last 4 ns (16 cycles), and duty_hi at the end is printed as end_decision.
 
-benches/duty.py reads the pin's waveform, finds the crossings of vdd/2 with linear interpolation and prints duty_pct, the mean high time over the mean period of the whole cycles in the window. It also prints untrimmed_pct, the duty at code 32 over the 4 ns before the first decision, and worst_cycle_pct, the cycle farthest from 50%. The deck prints trim_code, end_decision, dcc_power_mw (the corrector with the pin load) and buffer_power_mw. tests/test_duty.py holds the reader's tests.
+benches/duty.py reads the pin's waveform, finds the crossings of vdd/2 with linear interpolation and prints duty_pct, the mean high time over the mean period of the whole cycles in the window. It also prints untrimmed_pct, the duty at code 32 over the 4 ns before the first decision, and worst_cycle_pct, the cycle farthest from 50%. The deck prints trim_code, end_decision, dcc_power_mw (the corrector with the pin load), buffer_power_mw and tap_swing_v, the amplitude it used. tests/test_duty.py holds the reader's tests.
 
 ## Results
 
@@ -80,7 +80,7 @@ All figures are from the schematic. The row's figures come from `signoff sim -j 
 | dcc_power_mw | 1.75 to 1.77 | 1.44 to 1.45 | 2.04 to 2.07 |
 | buffer_power_mw | 5.77 to 6.08 | 4.82 to 4.96 | 6.71 to 7.15 |
 
-The row (48 to 52%) is met at every corner, with at least 1.36% of margin. At tt the buffer and the corrector take 7.5 to 7.8 mW with the pin load. The corrector's 1.8 mW includes the pin drivers, which the buffer drove before.
+The row (48 to 52%) is met at every corner, with at least 1.36% of margin. After the deck began to print tap_swing_v, `signoff sim -j 1 signoff/bomrell.toml dcc --corner C --out build/dcc/check_C` at tt and ss on commit dd67044 gave the same figures as the table, and ff was not rerun. At tt the buffer and the corrector take 7.5 to 7.8 mW with the pin load. The corrector's 1.8 mW includes the pin drivers, which the buffer drove before.
 
 The trim sweep comes from `BOMRELL_CORNER=C python3 benches/dcc_sweep.py -j 2` at each corner (nominal devices, schematic), with the run folders under build/dcc/sweep. It holds each code for 8 ns and reads the duty over the last 4 ns. A second run steps the code from 32 to 0 and follows the filtered difference at the comparator, averaged over one 4 GHz cycle.
 
@@ -107,10 +107,36 @@ The eight samples of a corner took 11.2, 10.2 and 10.7 CPU minutes at tt, ss and
 
 The loop bench was not run with the corrector. A 3 ns run of the whole-analog deck that the loop and spur benches share, built by the spur bench's deck function at tt with code 32 on the trim, the schematic core and the corrector of commit 5a5fa96 (plain ngspice), parsed and ran. Its operating point was found by source stepping. Its power was not read, because the DCO had not settled.
 
+## Crossings
+
+We ran the bench with its eight mismatch samples at the four crossings of the Crossings note with `python3 benches/crossings.py --run --only dcc --jobs 2` on commit dd67044. The script runs `signoff sim build/crossings/bomrell_crossings.toml dcc --corner CROSSING --samples 8 -j 1` for each crossing, two at a time, and writes the run folders to build/crossings/CROSSING/dcc. All cells are schematic.
+
+The tap swing at a crossing is the dco_tap_v of that crossing's tuning run in the Crossings note (run folders build/crossings/CROSSING/tuning). Those runs simulated the schematic core with the 19.64 um drain MIM, before the core was drawn. At tt, ss and ff the extracted core swings 3 to 5% more than that schematic, so the swings below are probably a little low.
+
+| Figure | ss_cold | ff_hot_low | ss_bcs | ff_wcs |
+|---|---|---|---|---|
+| tap_swing_v (V) | 0.7076 | 0.6466 | 0.6392 | 0.7395 |
+| duty_pct, eight samples (%) | 49.96 to 50.95 | 49.51 to 50.13 | 49.81 to 50.63 | 49.52 to 50.02 |
+| untrimmed_pct at code 32 (%) | 45.05 to 50.95 | 48.78 to 51.90 | 44.78 to 55.24 | 48.96 to 51.05 |
+| trim_code | 32 to 42 | 27 to 35 | 24 to 41 | 28 to 35 |
+| end_decision high | 3 of 8 | 1 of 8 | 0 of 8 | 0 of 8 |
+| dcc_power_mw | 1.47 to 1.48 | 1.66 to 1.68 | 1.45 to 1.47 | 2.03 to 2.05 |
+| buffer_power_mw | 4.68 to 5.01 | 5.70 to 5.88 | 4.82 to 5.00 | 6.64 to 7.06 |
+
+The row (48 to 52%) is met at every crossing. The worst sample is sample 2 at ss_cold at 50.95%, which leaves 1.05% of margin. The 32 samples took 16.3 CPU minutes (user time of the whole command), about 0.5 CPU minutes a sample. An earlier run of the same deck (commit c863ccd) gave the same figures to every digit printed.
+
+At ss_cold, samples 2 and 7 end at code 32 with duty_hi high and a duty of 50.9%. Their first decision read duty_hi low at code 32, and every later bit was cleared. We reran sample 2 in plain ngspice from its run deck with the filtered nodes written out. The difference between fs2 and fr2, averaged over a 4 GHz cycle, was 7.1 mV at the first decision (12 ns) and still rising, and 8.6 mV at the end of the run, where duty_hi was high. Two effects add up here:
+
+- the comparator needs about 8 mV at its input before duty_hi goes high in this sample (0.7% of duty at 1.14 V). This is the first inverter's systematic offset described under Sizes plus the sample's mismatch, and it is well above the 3 mV seen in sample 7 at ss.
+- the pin filter approaches its final level with a time constant near 3.7 ns (read between 6 and 12 ns) at wcs passives and -40 C, so the first decision misses about 1.5 mV of that level.
+
+The search then keeps code 32 where a lower code would have been closer to 50%, and the trimmed duty sits near the comparator's threshold instead of one step below 50%.
+
 ## Limits
 
 - The tap is a sinusoid, not the running DCO, and its source resistance was measured at tt only.
 - The trim step grows with the delay of the trimmed stage, so it is about 0.24% at ff and 0.63% at ss against an aim of 0.3 to 0.5%.
 - The bench does not run the synchroniser or the logic. The logic's wait per bit must cover the detector's settling given above.
 - The loop and spur benches hold the corrector at code 32 through the analog top, so the loop bench's power figure includes it from its next run.
-- The bench has not been run at the crossings of the corners.
+- The tap swings at the crossings come from the schematic core's tuning runs, not from the extracted core.
+- At ss_cold the detector's threshold sits near 0.7% of duty above 50%, about a third of the row's margin.
