@@ -35,10 +35,10 @@ A block's table is written from its logs in build/crossings. A block with no log
 
 | Crossing | Run | first_edge_abs_ps | Rows not met |
 |---|---|---|---|
-| ss_cold | exit 0, 2.0 min | 402.5 | none |
-| ff_hot_low | exit 1, 2.2 min | 1279.2 | restart_edge missed: 1279.17 ps (at most 500) at ff_hot_low |
-| ss_bcs | exit 1, 2.1 min | none | restart_edge not measured: 1 of 1 runs gave no value: at ss_bcs, the measure first found nothing, and other figures rest on it; see build/crossings/ss_bcs/restart/spec/restart/ss_bcs/run.log |
-| ff_wcs | exit 0, 2.2 min | 384.4 | none |
+| ss_cold | exit 0, 1.4 min, commit af530b4 | 384.0 | none |
+| ff_hot_low | exit 0, 1.4 min, commit af530b4 | 305.4 | none |
+| ss_bcs | exit 0, 1.4 min, commit af530b4 | 393.1 | none |
+| ff_wcs | exit 0, 1.4 min, commit af530b4 | 392.7 | none |
 
 ## output buffer (outbuf)
 
@@ -73,4 +73,4 @@ Each figure is the range over the bench's eight mismatch samples. The tap swing 
 
 ## Summary
 
-Runs that stopped or failed: tuning at ss_bcs, restart at ff_hot_low, restart at ss_bcs.
+Runs that stopped or failed: tuning at ss_bcs.
