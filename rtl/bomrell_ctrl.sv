@@ -214,9 +214,10 @@ module bomrell_ctrl #(
   // Captured on the falling edge, half a period after the comparison. From here
   // to the fine register is a half-cycle path.
   logic [7:0]        tdc_capture_q;
+  logic [3:0]        ones;
   logic signed [4:0] code;
-  logic signed [4:0] filter_code;
-  logic              boost_run;
+  logic              boost_pos;
+  logic              boost_neg;
 
   always_ff @(negedge ref_clk or negedge rst_sync_n) begin : tdc_capture
     if (!rst_sync_n) begin
@@ -231,10 +232,9 @@ module bomrell_ctrl #(
     .CodeBits(5)
   ) u_tdc_decode (
     .tdc_q_i(tdc_capture_q),
+    .ones_o (ones),
     .code_o (code)
   );
-
-  assign filter_code = hold ? 5'sd0 : code;
 
   // LOCK
   lock_detect #(
@@ -251,7 +251,9 @@ module bomrell_ctrl #(
     .track_o    (track),
     .lock_o     (lock_q),
     .loss_o     (loss),
-    .boost_run_o(boost_run)
+    .boost_run_o(),
+    .boost_pos_o(boost_pos),
+    .boost_neg_o(boost_neg)
   );
 
   // COARSE HANDOVER
@@ -307,7 +309,11 @@ module bomrell_ctrl #(
   assign preset          = manual ? {fine_override, IntegPreset[9:0]} : search_preset;
 
   // FILTER, MODULATOR, DECODE
-  logic [Width-1:0]   word;
+  // The filter and the modulator work out the next state for each of the nine
+  // codes from registers, and the ones count of the capture register picks
+  // one. Only the count, the pick and the thermometer lie on the half-cycle
+  // path.
+  logic [8:0][Width-1:0] words;
   logic [IntBits-1:0] count;
   logic [Units-1:0]   fine_d;
   logic [Units-1:0]   fine_q;
@@ -316,7 +322,7 @@ module bomrell_ctrl #(
   loop_filter #(
     .FracBits (FracBits),
     .IntBits  (IntBits),
-    .CodeBits (5),
+    .Stages   (8),
     .FineMax  (Units),
     .KpAcquire(KpAcquire),
     .KiAcquire(KiAcquire),
@@ -327,18 +333,21 @@ module bomrell_ctrl #(
   ) u_loop_filter (
     .clk_i    (ref_clk),
     .rst_ni   (rst_sync_n),
-    .load_i   (~loop_enable),
-    .track_i  (filter_track),
-    .fast_i   (automatic_gains && boost),
-    .slew_i   (automatic_gains && !slew_off),
-    .boost_i  (automatic_gains && track && boost_run),
-    .settle_i (settling),
-    .code_i   (filter_code),
-    .preset_i (preset),
-    .shift_i  (shift),
-    .word_o   (word),
-    .integ_o  (integ),
-    .acquire_o(acquire_gains)
+    .load_i     (~loop_enable),
+    .hold_i     (hold),
+    .track_i    (filter_track),
+    .fast_i     (automatic_gains && boost),
+    .slew_i     (automatic_gains && !slew_off),
+    .boost_pos_i(automatic_gains && track && boost_pos),
+    .boost_neg_i(automatic_gains && track && boost_neg),
+    .settle_i   (settling),
+    .ones_i     (ones),
+    .preset_i   (preset),
+    .shift_i    (shift),
+    .words_o    (words),
+    .word_o     (),
+    .integ_o    (integ),
+    .acquire_o  (acquire_gains)
   );
 
   sigma_delta #(
@@ -349,7 +358,8 @@ module bomrell_ctrl #(
     .clk_i   (ref_clk),
     .rst_ni  (rst_sync_n),
     .enable_i(loop_enable),
-    .word_i  (word),
+    .words_i (words),
+    .pick_i  (ones),
     .count_o (count)
   );
 

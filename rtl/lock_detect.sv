@@ -23,7 +23,9 @@ module lock_detect #(
   output logic                       track_o,
   output logic                       lock_o,
   output logic                       loss_o,      // held until enable_i falls
-  output logic                       boost_run_o  // this code ends a run of BoostRun
+  output logic                       boost_run_o, // this code ends a run of BoostRun
+  output logic                       boost_pos_o, // a positive code would end such a run
+  output logic                       boost_neg_o  // a negative code would end such a run
 );
 
   localparam int RunBits       = $clog2(AcquireCycles > LockCycles ? AcquireCycles : LockCycles);
@@ -245,6 +247,14 @@ module lock_detect #(
   assign loss_o      = loss_q;
   assign boost_run_o = streak_next >= StreakBits'(BoostRun);
 
+  // The filter needs the boost of either sign from registers alone, ahead of
+  // the code on the half-cycle path.
+  logic [StreakBits-1:0] streak_more;
+
+  assign streak_more = (streak_q == StreakBits'(StreakMax)) ? streak_q : streak_q + 1'b1;
+  assign boost_pos_o = (positive_q ? streak_more : StreakBits'(1)) >= StreakBits'(BoostRun);
+  assign boost_neg_o = (positive_q ? StreakBits'(1) : streak_more) >= StreakBits'(BoostRun);
+
 `ifndef SYNTHESIS
   initial begin : check_windows
     assert (SlipWindow * 3 / 2 < (1 << CountBits))
@@ -257,6 +267,8 @@ module lock_detect #(
       assert (!lock_q || track_q) else $error("lock asserted in acquire");
       assert (!loss_q || track_q) else $error("loss of lock outside track");
       assert (!(lock_q && loss_q)) else $error("lock held through a loss");
+      assert (boost_run_o == (positive ? boost_pos_o : boost_neg_o))
+        else $error("boost of the code's sign differs from the run's");
     end
   end
 `endif

@@ -2,7 +2,7 @@
 module loop_filter #(
   parameter int FracBits  = 12,
   parameter int IntBits   = 6,
-  parameter int CodeBits  = 5,
+  parameter int Stages    = 8,    // TDC thresholds, Stages + 1 codes
   parameter int FineMax   = 32,   // integrator and sum ceiling, fine units
   parameter int KpAcquire = 1152, // 9/32 unit per code unit
   parameter int KiAcquire = 16,   // 1/256 unit per code unit per cycle
@@ -11,30 +11,34 @@ module loop_filter #(
   parameter int SlewCode  = 5,    // abs(code) that takes the acquire gains in track
   parameter int BoostShift = 3,   // integrator step x8 in a boost
   parameter int BoostCode  = 1,   // largest abs(code) boosted outside a handover's settling
-  parameter int Width     = IntBits + FracBits
+  parameter int Width     = IntBits + FracBits,
+  parameter int Codes     = Stages + 1,
+  parameter int OnesBits  = $clog2(Stages + 1)
 ) (
-  input  logic                       clk_i,
-  input  logic                       rst_ni,
-  input  logic                       load_i,   // hold the integrator at preset_i
-  input  logic                       track_i,  // tracking gains
-  input  logic                       fast_i,   // acquire gains this cycle, whatever track_i
-  input  logic                       slew_i,   // slew rule enabled
-  input  logic                       boost_i,  // long one-sided run in track
-  input  logic                       settle_i, // a coarse step is settling, boost any code
-  input  logic signed [CodeBits-1:0] code_i,
-  input  logic        [Width-1:0]    preset_i, // integer and fraction
-  input  logic signed [Width:0]      shift_i,  // added to the integrator at this edge
-  output logic        [Width-1:0]    word_o,   // P+I sum, clamped
-  output logic        [Width-1:0]    integ_o,
-  output logic                       acquire_o // acquire gains in use this cycle
+  input  logic                        clk_i,
+  input  logic                        rst_ni,
+  input  logic                        load_i,      // hold the integrator at preset_i
+  input  logic                        hold_i,      // every candidate takes code 0
+  input  logic                        track_i,     // tracking gains
+  input  logic                        fast_i,      // acquire gains this cycle, whatever track_i
+  input  logic                        slew_i,      // slew rule enabled
+  input  logic                        boost_pos_i, // long run of positive codes in track
+  input  logic                        boost_neg_i, // long run of negative codes in track
+  input  logic                        settle_i,    // a coarse step is settling, boost any code
+  input  logic [OnesBits-1:0]         ones_i,      // TDC ones, code 2*ones - Stages + 1
+  input  logic [Width-1:0]            preset_i,    // integer and fraction
+  input  logic signed [Width:0]       shift_i,     // added to the integrator at this edge
+  output logic [Codes-1:0][Width-1:0] words_o,     // P+I sum for each code, clamped
+  output logic [Width-1:0]            word_o,      // the sum of this cycle's code
+  output logic [Width-1:0]            integ_o,
+  output logic                        acquire_o    // acquire gains in use this cycle
 );
 
   // Three guard bits cover the signed P term and the shift on top of the
   // full-scale integrator.
-  localparam int SumBits = Width + 3;
+  localparam int CodeBits = OnesBits + 1;
+  localparam int SumBits  = Width + 3;
   localparam logic signed [SumBits-1:0] Ceiling = SumBits'(FineMax) <<< FracBits;
-  localparam logic signed [CodeBits-1:0] SlewHigh = CodeBits'(SlewCode);
-  localparam logic signed [CodeBits-1:0] SlewLow  = CodeBits'(-SlewCode);
 
   function automatic logic [Width-1:0] clamp(logic signed [SumBits-1:0] value);
     if (value < 0) begin
@@ -45,73 +49,70 @@ module loop_filter #(
     return Width'(value);
   endfunction
 
-  logic        [Width-1:0]   integ_q;
-  logic signed [SumBits-1:0] base;
-  logic signed [SumBits-1:0] p_term;
-  logic signed [SumBits-1:0] i_step;
-  logic                      slewing;
-  logic                      acquire;
+  logic [Width-1:0]                  integ_q;
+  logic signed [SumBits-1:0]         base;
+  logic [Codes-1:0][Width-1:0]       integ_next;
+  logic [Codes-1:0]                  acquire;
+  logic [Codes-1:0]                  boosting;
+  logic [OnesBits-1:0]               pick;
 
   // The shift depends on registers only, so base is ready long before the
   // code arrives on the half-cycle path.
   assign base = $signed({3'b000, integ_q}) + SumBits'(shift_i);
 
-  // SLEW RULE
-  assign slewing = slew_i && (code_i >= SlewHigh || code_i <= SlewLow);
-  assign acquire = !track_i || fast_i || slewing;
-
-  // GAIN PRODUCTS
-  always_comb begin : gains
-    if (acquire) begin
-      p_term = SumBits'(code_i * KpAcquire);
-      i_step = SumBits'(code_i * KiAcquire);
-    end else begin
-      p_term = SumBits'(code_i * KpTrack);
-      i_step = SumBits'(code_i * KiTrack);
+  // ONE STEP FOR EVERY CODE
+  // The code comes from the capture register half a cycle before the edge,
+  // too late for the sums. Each of the Codes possible codes gets its own sum
+  // and integrator step from registers alone, and the ones count only picks
+  // one of them (half-cycle path of the design review's item R7).
+  //
+  // Slew rule: in track, abs(code) >= SlewCode takes the acquire gains.
+  //
+  // Run boost: a slow one-sided drift in track outruns KiTrack at
+  // abs(code) <= 1, and a carry that misses the handover shift outruns the
+  // slew rule. The top raises boost_pos_i or boost_neg_i after 32 codes of one
+  // sign in track, and only the integrator step grows, so the P term keeps the
+  // gain the bandwidth needs. Shorter runs are common in lock and raised the
+  // peaking. Larger codes are boosted only while a step settles, because a
+  // boost at any code gave 6.7 dB of peaking to a reference wander of one TDC
+  // step.
+  always_comb begin : candidates
+    for (int k = 0; k < Codes; k++) begin : candidate
+      int                        code;
+      logic signed [SumBits-1:0] p_term;
+      logic signed [SumBits-1:0] i_step;
+      code        = hold_i ? 0 : 2 * k - (Stages - 1);
+      acquire[k]  = !track_i || fast_i || (slew_i && (code >= SlewCode || code <= -SlewCode));
+      boosting[k] = (code > 0 ? boost_pos_i : boost_neg_i) &&
+                    (settle_i || (code <= BoostCode && code >= -BoostCode));
+      p_term = SumBits'(code * (acquire[k] ? KpAcquire : KpTrack));
+      i_step = SumBits'(code * (acquire[k] ? KiAcquire : KiTrack));
+      if (boosting[k]) i_step = i_step <<< BoostShift;
+      if (load_i) begin
+        words_o[k]    = clamp($signed({3'b000, preset_i}));
+        integ_next[k] = clamp($signed({3'b000, preset_i}));
+      end else begin
+        words_o[k]    = clamp(base + p_term);
+        integ_next[k] = clamp(base + i_step);
+      end
     end
   end
 
-  // RUN BOOST
-  // A slow one-sided drift in track outruns KiTrack at abs(code) <= 1, and a
-  // carry that misses the handover shift outruns the slew rule. The top raises
-  // boost_i after 32 codes of one sign in track, and only the integrator step
-  // grows, so the P term and the half-cycle word keep the gains the bandwidth
-  // needs. Shorter runs are common in lock and raised the peaking. Larger codes
-  // are boosted only while a step settles, because a boost at any code gave
-  // 6.7 dB of peaking to a reference wander of one TDC step.
-  localparam logic signed [CodeBits-1:0] BoostHigh = CodeBits'(BoostCode);
-  localparam logic signed [CodeBits-1:0] BoostLow  = CodeBits'(-BoostCode);
-
-  logic                      boosting;
-  logic signed [SumBits-1:0] i_boosted;
-
-  assign boosting  = boost_i && (settle_i || (code_i <= BoostHigh && code_i >= BoostLow));
-  assign i_boosted = boosting ? (i_step <<< BoostShift) : i_step;
+  // PICK
+  assign pick      = ones_i > OnesBits'(Stages) ? OnesBits'(Stages) : ones_i;
+  assign word_o    = words_o[pick];
+  assign acquire_o = acquire[pick];
 
   // INTEGRATOR
   always_ff @(posedge clk_i or negedge rst_ni) begin : integrator
     if (!rst_ni) begin
       integ_q <= '0;
-    end else if (load_i) begin
-      integ_q <= clamp($signed({3'b000, preset_i}));
     end else begin
-      integ_q <= clamp(base + i_boosted);
+      integ_q <= integ_next[pick];
     end
   end
 
-  // P+I SUM
-  // The sum takes the integrator before this cycle's step, so the step adder
-  // stays off the half-cycle path into the modulator.
-  always_comb begin : proportional_integral
-    if (load_i) begin
-      word_o = clamp($signed({3'b000, preset_i}));
-    end else begin
-      word_o = clamp(base + p_term);
-    end
-  end
-
-  assign integ_o   = integ_q;
-  assign acquire_o = acquire;
+  assign integ_o = integ_q;
 
 `ifndef SYNTHESIS
   always @(posedge clk_i) begin : check_range
@@ -122,12 +123,11 @@ module loop_filter #(
   end
 
   always @(posedge clk_i) begin : check_boost
-    if (rst_ni && !load_i && boosting) begin
-      assert (i_boosted == i_step * (1 << BoostShift) &&
-              (i_step == 0 || (i_boosted < 0) == (code_i < 0)))
-        else $error("boosted step %0d from code %0d", i_boosted, code_i);
-      assert (settle_i || (code_i <= BoostHigh && code_i >= BoostLow))
-        else $error("code %0d boosted outside a handover's settling", code_i);
+    int code;
+    code = hold_i ? 0 : 2 * int'(pick) - (Stages - 1);
+    if (rst_ni && !load_i && boosting[pick]) begin
+      assert (settle_i || (code <= BoostCode && code >= -BoostCode))
+        else $error("code %0d boosted outside a handover's settling", code);
     end
   end
 `endif

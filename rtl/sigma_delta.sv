@@ -3,14 +3,17 @@ module sigma_delta #(
   parameter int FracBits   = 12,
   parameter int IntBits    = 6,
   parameter int FineMax    = 32,
+  parameter int Codes      = 9,          // candidate words, one for each TDC code
   parameter int DitherSeed = 1597334677, // LFSR state at the enable, nonzero
-  parameter int Width      = IntBits + FracBits
+  parameter int Width      = IntBits + FracBits,
+  parameter int PickBits   = $clog2(Codes)
 ) (
-  input  logic               clk_i,
-  input  logic               rst_ni,
-  input  logic               enable_i, // low: accumulator cleared, integer part out
-  input  logic [Width-1:0]   word_i,   // at most FineMax units
-  output logic [IntBits-1:0] count_o
+  input  logic                        clk_i,
+  input  logic                        rst_ni,
+  input  logic                        enable_i, // low: accumulator cleared, integer part out
+  input  logic [Codes-1:0][Width-1:0] words_i,  // at most FineMax units
+  input  logic [PickBits-1:0]         pick_i,   // the word of this cycle
+  output logic [IntBits-1:0]          count_o
 );
 
   localparam int LfsrBits = 31;
@@ -18,13 +21,12 @@ module sigma_delta #(
   logic [FracBits-1:0] acc_q;
   logic                round_q;  // rounding bit of the last edge
   logic [LfsrBits-1:0] lfsr_q;
-  logic [FracBits:0]   acc_sum;
-  logic [FracBits+1:0] round_sum;
-  logic [1:0]          rounded;
-  logic                round;
-  logic [IntBits-1:0]  units;
-  logic [IntBits+1:0]  count_full;
-  logic                negative;
+  logic [FracBits:0]   dithered; // accumulator plus dither, ahead of the word
+
+  logic [Codes-1:0][FracBits-1:0] acc_next;
+  logic [Codes-1:0]               round_next;
+  logic [Codes-1:0][IntBits-1:0]  counts;
+  logic [PickBits-1:0]            pick;
 
   // ROUNDING
   // The first-order loop alone leaves the DCO's phase on a grid of whole fine
@@ -32,27 +34,44 @@ module sigma_delta #(
   // follows the fraction. The phase is rounded up or down at random instead:
   // the carry is also taken with the dither added, and the last edge's
   // rounding bit is taken back, so the mean count stays the word.
-  assign acc_sum    = {1'b0, acc_q} + {1'b0, word_i[FracBits-1:0]};
-  assign round_sum  = {2'b00, acc_q} + {2'b00, word_i[FracBits-1:0]} + {2'b00, lfsr_q[FracBits-1:0]};
-  assign rounded    = round_sum[FracBits+1:FracBits];
-  assign round      = rounded[1] | (rounded[0] & ~acc_sum[FracBits]);
-  assign units      = word_i[Width-1:FracBits];
-  assign count_full = {2'b00, units} + {{IntBits{1'b0}}, rounded} - {{IntBits+1{1'b0}}, round_q};
-  assign negative   = count_full[IntBits+1];
+  //
+  // Every candidate word is modulated, and pick_i, which arrives on the
+  // half-cycle path, only selects the count and the next state.
+  assign dithered = {1'b0, acc_q} + {1'b0, lfsr_q[FracBits-1:0]};
 
-  // The count leaves the bank's range only with the word at a clamp, where
-  // the loop is open anyway.
-  always_comb begin : decode
-    if (!enable_i) begin
-      count_o = units;
-    end else if (negative) begin
-      count_o = '0;
-    end else if (count_full > (IntBits+2)'(FineMax)) begin
-      count_o = IntBits'(FineMax);
-    end else begin
-      count_o = IntBits'(count_full);
+  always_comb begin : candidates
+    for (int k = 0; k < Codes; k++) begin : candidate
+      logic [Width-1:0]    word;
+      logic [FracBits:0]   acc_sum;
+      logic [FracBits+1:0] round_sum;
+      logic [1:0]          rounded;
+      logic [IntBits-1:0]  units;
+      logic [IntBits+1:0]  count_full;
+      word       = words_i[k];
+      acc_sum    = {1'b0, acc_q} + {1'b0, word[FracBits-1:0]};
+      round_sum  = {1'b0, dithered} + {2'b00, word[FracBits-1:0]};
+      rounded    = round_sum[FracBits+1:FracBits];
+      units      = word[Width-1:FracBits];
+      count_full = {2'b00, units} + {{IntBits{1'b0}}, rounded} - {{IntBits+1{1'b0}}, round_q};
+      acc_next[k]   = acc_sum[FracBits-1:0];
+      round_next[k] = rounded[1] | (rounded[0] & ~acc_sum[FracBits]);
+
+      // The count leaves the bank's range only with the word at a clamp,
+      // where the loop is open anyway.
+      if (!enable_i) begin
+        counts[k] = units;
+      end else if (count_full[IntBits+1]) begin
+        counts[k] = '0;
+      end else if (count_full > (IntBits+2)'(FineMax)) begin
+        counts[k] = IntBits'(FineMax);
+      end else begin
+        counts[k] = IntBits'(count_full);
+      end
     end
   end
+
+  assign pick    = pick_i > PickBits'(Codes - 1) ? PickBits'(Codes - 1) : pick_i;
+  assign count_o = counts[pick];
 
   // LFSR
   // x^31 + x^3 + 1, advanced twelve steps an edge, so each edge takes twelve
@@ -71,8 +90,8 @@ module sigma_delta #(
       round_q <= 1'b0;
       lfsr_q  <= LfsrBits'(DitherSeed);
     end else begin
-      acc_q   <= acc_sum[FracBits-1:0];
-      round_q <= round;
+      acc_q   <= acc_next[pick];
+      round_q <= round_next[pick];
       lfsr_q  <= {fresh, lfsr_q[LfsrBits-1:FracBits]};
     end
   end

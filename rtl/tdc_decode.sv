@@ -4,6 +4,7 @@ module tdc_decode #(
   parameter int CodeBits = 5
 ) (
   input  logic        [Stages-1:0]   tdc_q_i, // q_i set when the error passes threshold i
+  output logic        [CodeBits-2:0] ones_o,  // n, the thresholds passed
   output logic signed [CodeBits-1:0] code_o   // 2n-Stages+1, never zero
 );
 
@@ -20,6 +21,7 @@ module tdc_decode #(
   end
 
   // ODD CODE
+  assign ones_o = ones[CodeBits-2:0];
   assign code_o = CodeBits'({ones, 1'b0}) - CodeBits'(Stages - 1);
 
 endmodule

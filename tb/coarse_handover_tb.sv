@@ -37,21 +37,28 @@ module coarse_handover_tb;
     .settling_o(settling)
   );
 
+  logic [3:0] ones;
+
+  assign ones = 4'((int'(code) + 7) / 2);
+
   loop_filter u_filter (
-    .clk_i    (clk),
-    .rst_ni   (rst_n),
-    .load_i   (load),
-    .track_i  (1'b1),
-    .fast_i   (boost),
-    .slew_i   (slew),
-    .boost_i  (1'b0),
-    .settle_i (settling),
-    .code_i   (code),
-    .preset_i (preset),
-    .shift_i  (shift),
-    .word_o   (word),
-    .integ_o  (integ),
-    .acquire_o(acquire)
+    .clk_i      (clk),
+    .rst_ni     (rst_n),
+    .load_i     (load),
+    .hold_i     (1'b0),
+    .track_i    (1'b1),
+    .fast_i     (boost),
+    .slew_i     (slew),
+    .boost_pos_i(1'b0),
+    .boost_neg_i(1'b0),
+    .settle_i   (settling),
+    .ones_i     (ones),
+    .preset_i   (preset),
+    .shift_i    (shift),
+    .words_o    (),
+    .word_o     (word),
+    .integ_o    (integ),
+    .acquire_o  (acquire)
   );
 
   always_ff @(posedge clk) begin : coarse_register

@@ -20,22 +20,30 @@ module loop_filter_tb;
   logic              settle = 1'b0;
   logic signed [18:0] shift = '0;
   logic              acquire;
+  logic              hold = 1'b0;
+  logic [3:0]        ones;
+  logic [8:0][17:0]  words;
+
+  assign ones = 4'((int'(code) + 7) / 2);
 
   loop_filter u_dut (
-    .clk_i    (clk),
-    .rst_ni   (rst_n),
-    .load_i   (load),
-    .track_i  (track),
-    .fast_i   (fast),
-    .slew_i   (slew),
-    .boost_i  (boost),
-    .settle_i (settle),
-    .code_i   (code),
-    .preset_i (preset),
-    .shift_i  (shift),
-    .word_o   (word),
-    .integ_o  (integ),
-    .acquire_o(acquire)
+    .clk_i      (clk),
+    .rst_ni     (rst_n),
+    .load_i     (load),
+    .hold_i     (hold),
+    .track_i    (track),
+    .fast_i     (fast),
+    .slew_i     (slew),
+    .boost_pos_i(boost),
+    .boost_neg_i(boost),
+    .settle_i   (settle),
+    .ones_i     (ones),
+    .preset_i   (preset),
+    .shift_i    (shift),
+    .words_o    (words),
+    .word_o     (word),
+    .integ_o    (integ),
+    .acquire_o  (acquire)
   );
 
   always #4 clk = ~clk;
@@ -139,6 +147,39 @@ module loop_filter_tb;
     #1 report(word < 18'(16 << FracBits), "sign: code -1 lowers the sum");
     @(negedge clk);
     report(integ < 18'(16 << FracBits), "sign: code -1 lowers the integrator");
+
+    // EVERY CANDIDATE
+    // Each of the nine words must be the sum for its own code, with the slew
+    // rule judged on that code, whatever code is picked.
+    begin
+      int errors;
+      int expected;
+      int cand;
+      preset_to(16 << FracBits);
+      track = 1'b1;
+      slew  = 1'b1;
+      code  = 5'sd1;
+      errors = 0;
+      #1;
+      for (int k = 0; k < 9; k++) begin
+        cand = 2 * k - 7;
+        expected = (16 << FracBits) + cand * ((cand >= 5 || cand <= -5) ? u_dut.KpAcquire : u_dut.KpTrack);
+        if (int'(words[k]) != expected) errors++;
+      end
+      report(errors == 0 && word == words[4], $sformatf("nine candidate words: %0d wrong", errors));
+
+      // Hold gives code 0 to every candidate, so the sum and the integrator stay.
+      hold = 1'b1;
+      code = 5'sd7;
+      #1;
+      errors = 0;
+      for (int k = 0; k < 9; k++) if (int'(words[k]) != (16 << FracBits)) errors++;
+      @(negedge clk);
+      report(errors == 0 && integ == 18'(16 << FracBits),
+             $sformatf("hold: %0d candidate words off the integrator, integrator %0d", errors, integ));
+      hold  = 1'b0;
+      slew  = 1'b0;
+    end
 
     // PRESET WITH FRACTION
     preset_to(18'h0_9A5C);

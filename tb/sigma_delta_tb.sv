@@ -19,7 +19,8 @@ module sigma_delta_tb;
     .clk_i   (clk),
     .rst_ni  (rst_n),
     .enable_i(enable),
-    .word_i  (word),
+    .words_i ({9{word}}),
+    .pick_i  (4'd4),
     .count_o (count)
   );
 

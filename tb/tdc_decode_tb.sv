@@ -3,20 +3,23 @@ module tdc_decode_tb;
 
   logic        [7:0] tdc_q;
   logic signed [4:0] code;
+  logic        [3:0] ones;
   int                failures = 0;
 
   tdc_decode u_dut (
     .tdc_q_i(tdc_q),
+    .ones_o (ones),
     .code_o (code)
   );
 
   task automatic check(input logic [7:0] pattern, input int expected, input string label);
     tdc_q = pattern;
     #1;
-    if (code === 5'(expected)) begin
-      $display("PASS tdc_decode %s q=%b code=%0d", label, pattern, code);
+    if (code === 5'(expected) && ones === 4'((expected + 7) / 2)) begin
+      $display("PASS tdc_decode %s q=%b code=%0d ones=%0d", label, pattern, code, ones);
     end else begin
-      $display("FAIL tdc_decode %s q=%b code=%0d expected %0d", label, pattern, code, expected);
+      $display("FAIL tdc_decode %s q=%b code=%0d ones=%0d expected %0d", label, pattern, code,
+               ones, expected);
       failures++;
     end
   endtask

@@ -26,8 +26,13 @@ module loop_arith_tb;
   logic                    step_up;
   logic signed [Width:0]   shift;
   logic                    boost;
-  logic                    boost_run;
+  logic                    boost_pos;
+  logic                    boost_neg;
   logic                    settling;
+  logic [3:0]              ones;
+  logic [8:0][Width-1:0]   words;
+
+  assign ones = 4'((int'(code) + 7) / 2);
 
   lock_detect u_lock_detect (
     .clk_i      (clk),
@@ -38,7 +43,9 @@ module loop_arith_tb;
     .track_o    (track),
     .lock_o     (lock),
     .loss_o     (loss),
-    .boost_run_o(boost_run)
+    .boost_run_o(),
+    .boost_pos_o(boost_pos),
+    .boost_neg_o(boost_neg)
   );
 
   coarse_handover u_coarse_handover (
@@ -56,27 +63,31 @@ module loop_arith_tb;
   );
 
   loop_filter u_loop_filter (
-    .clk_i    (clk),
-    .rst_ni   (rst_n),
-    .load_i   (~enable),
-    .track_i  (track),
-    .fast_i   (boost),
-    .slew_i   (1'b1),
-    .boost_i  (track && boost_run),
-    .settle_i (settling),
-    .code_i   (code),
-    .preset_i (preset),
-    .shift_i  (shift),
-    .word_o   (word),
-    .integ_o  (integ),
-    .acquire_o(acquire)
+    .clk_i      (clk),
+    .rst_ni     (rst_n),
+    .load_i     (~enable),
+    .hold_i     (1'b0),
+    .track_i    (track),
+    .fast_i     (boost),
+    .slew_i     (1'b1),
+    .boost_pos_i(track && boost_pos),
+    .boost_neg_i(track && boost_neg),
+    .settle_i   (settling),
+    .ones_i     (ones),
+    .preset_i   (preset),
+    .shift_i    (shift),
+    .words_o    (words),
+    .word_o     (word),
+    .integ_o    (integ),
+    .acquire_o  (acquire)
   );
 
   sigma_delta u_sigma_delta (
     .clk_i   (clk),
     .rst_ni  (rst_n),
     .enable_i(enable),
-    .word_i  (word),
+    .words_i (words),
+    .pick_i  (ones),
     .count_o (count)
   );
 
