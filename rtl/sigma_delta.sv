@@ -39,35 +39,29 @@ module sigma_delta #(
   // half-cycle path, only selects the count and the next state.
   assign dithered = {1'b0, acc_q} + {1'b0, lfsr_q[FracBits-1:0]};
 
-  always_comb begin : candidates
-    for (int k = 0; k < Codes; k++) begin : candidate
-      logic [Width-1:0]    word;
-      logic [FracBits:0]   acc_sum;
-      logic [FracBits+1:0] round_sum;
-      logic [1:0]          rounded;
-      logic [IntBits-1:0]  units;
-      logic [IntBits+1:0]  count_full;
-      word       = words_i[k];
-      acc_sum    = {1'b0, acc_q} + {1'b0, word[FracBits-1:0]};
-      round_sum  = {1'b0, dithered} + {2'b00, word[FracBits-1:0]};
-      rounded    = round_sum[FracBits+1:FracBits];
-      units      = word[Width-1:FracBits];
-      count_full = {2'b00, units} + {{IntBits{1'b0}}, rounded} - {{IntBits+1{1'b0}}, round_q};
-      acc_next[k]   = acc_sum[FracBits-1:0];
-      round_next[k] = rounded[1] | (rounded[0] & ~acc_sum[FracBits]);
+  for (genvar k = 0; k < Codes; k++) begin : candidate
+    logic [FracBits-1:0] fraction;
+    logic [FracBits:0]   acc_sum;
+    logic [FracBits+1:0] round_sum;
+    logic [1:0]          rounded;
+    logic [IntBits-1:0]  units;
+    logic [IntBits+1:0]  count_full;
 
-      // The count leaves the bank's range only with the word at a clamp,
-      // where the loop is open anyway.
-      if (!enable_i) begin
-        counts[k] = units;
-      end else if (count_full[IntBits+1]) begin
-        counts[k] = '0;
-      end else if (count_full > (IntBits+2)'(FineMax)) begin
-        counts[k] = IntBits'(FineMax);
-      end else begin
-        counts[k] = IntBits'(count_full);
-      end
-    end
+    assign fraction      = words_i[k][FracBits-1:0];
+    assign units         = words_i[k][Width-1:FracBits];
+    assign acc_sum       = {1'b0, acc_q} + {1'b0, fraction};
+    assign round_sum     = {1'b0, dithered} + {2'b00, fraction};
+    assign rounded       = round_sum[FracBits+1:FracBits];
+    assign count_full    = {2'b00, units} + {{IntBits{1'b0}}, rounded} - {{IntBits+1{1'b0}}, round_q};
+    assign acc_next[k]   = acc_sum[FracBits-1:0];
+    assign round_next[k] = rounded[1] | (rounded[0] & ~acc_sum[FracBits]);
+
+    // The count leaves the bank's range only with the word at a clamp,
+    // where the loop is open anyway.
+    assign counts[k] = !enable_i                               ? units :
+                       count_full[IntBits+1]                   ? '0 :
+                       count_full > (IntBits+2)'(FineMax)      ? IntBits'(FineMax) :
+                                                                 IntBits'(count_full);
   end
 
   assign pick    = pick_i > PickBits'(Codes - 1) ? PickBits'(Codes - 1) : pick_i;
