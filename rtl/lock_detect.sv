@@ -75,9 +75,14 @@ module lock_detect #(
   logic [SaturatedBits-1:0] saturated_q;
   logic [SaturatedBits-1:0] saturated_next;
 
+  // The code arrives on the half-cycle path, so the run's end is judged on
+  // the register for a saturated code and the code only selects it.
+  logic saturated_full;
+
   assign saturated_next = !saturated ? '0 :
                           (saturated_q == SaturatedBits'(SaturatedRun)) ? saturated_q :
                           saturated_q + 1'b1;
+  assign saturated_full = saturated && saturated_q >= SaturatedBits'(SaturatedRun - 1);
 
   always_ff @(posedge clk_i or negedge rst_ni) begin : saturated_run
     if (!rst_ni) begin
@@ -137,8 +142,13 @@ module lock_detect #(
   logic [SlipBits:0] share_next;
   logic              crowded;
 
-  assign share_next = share_q + (SlipBits+1)'(saturated);
-  assign crowded    = share_next >= (SlipBits+1)'(SaturatedShare);
+  logic crowded_if_saturated;
+  logic crowded_if_not;
+
+  assign share_next           = share_q + (SlipBits+1)'(saturated);
+  assign crowded_if_saturated = share_q >= (SlipBits+1)'(SaturatedShare - 1);
+  assign crowded_if_not       = share_q >= (SlipBits+1)'(SaturatedShare);
+  assign crowded              = saturated ? crowded_if_saturated : crowded_if_not;
 
   always_ff @(posedge clk_i or negedge rst_ni) begin : saturated_share
     if (!rst_ni) begin
@@ -181,7 +191,15 @@ module lock_detect #(
   assign streak_next = (positive != positive_q) ? StreakBits'(1) :
                        (streak_q == StreakBits'(StreakMax)) ? streak_q :
                        streak_q + 1'b1;
-  assign one_sided   = streak_next >= StreakBits'(OneSidedRun);
+  logic [StreakBits-1:0] streak_more;
+  logic                  one_sided_pos;
+  logic                  one_sided_neg;
+
+  // Both signs are judged on the registers, and the code's sign selects.
+  assign streak_more   = (streak_q == StreakBits'(StreakMax)) ? streak_q : streak_q + 1'b1;
+  assign one_sided_pos = (positive_q ? streak_more : StreakBits'(1)) >= StreakBits'(OneSidedRun);
+  assign one_sided_neg = (positive_q ? StreakBits'(1) : streak_more) >= StreakBits'(OneSidedRun);
+  assign one_sided     = positive ? one_sided_pos : one_sided_neg;
 
   always_ff @(posedge clk_i or negedge rst_ni) begin : one_sided_run
     if (!rst_ni) begin
@@ -206,8 +224,7 @@ module lock_detect #(
   logic               loss_q;
   logic               loss_event;
 
-  assign loss_event = track_q && (inactive || slipped || wrapped || crowded ||
-                                 saturated_next == SaturatedBits'(SaturatedRun));
+  assign loss_event = track_q && (inactive || slipped || wrapped || crowded || saturated_full);
 
   always_ff @(posedge clk_i or negedge rst_ni) begin : run_counter
     if (!rst_ni) begin
@@ -249,9 +266,6 @@ module lock_detect #(
 
   // The filter needs the boost of either sign from registers alone, ahead of
   // the code on the half-cycle path.
-  logic [StreakBits-1:0] streak_more;
-
-  assign streak_more = (streak_q == StreakBits'(StreakMax)) ? streak_q : streak_q + 1'b1;
   assign boost_pos_o = (positive_q ? streak_more : StreakBits'(1)) >= StreakBits'(BoostRun);
   assign boost_neg_o = (positive_q ? StreakBits'(1) : streak_more) >= StreakBits'(BoostRun);
 
@@ -269,6 +283,12 @@ module lock_detect #(
       assert (!(lock_q && loss_q)) else $error("lock held through a loss");
       assert (boost_run_o == (positive ? boost_pos_o : boost_neg_o))
         else $error("boost of the code's sign differs from the run's");
+      assert (one_sided == (streak_next >= StreakBits'(OneSidedRun)))
+        else $error("one-sided run judged on the wrong sign");
+      assert (crowded == (share_next >= (SlipBits+1)'(SaturatedShare)))
+        else $error("saturated share judged on the wrong count");
+      assert (saturated_full == (saturated_next == SaturatedBits'(SaturatedRun)))
+        else $error("saturated run's end judged on the wrong count");
     end
   end
 `endif

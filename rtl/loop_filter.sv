@@ -39,6 +39,8 @@ module loop_filter #(
   localparam int CodeBits = OnesBits + 1;
   localparam int SumBits  = Width + 3;
   localparam logic signed [SumBits-1:0] Ceiling = SumBits'(FineMax) <<< FracBits;
+  localparam int KiMax    = KiAcquire > KiTrack ? KiAcquire : KiTrack;
+  localparam int StepBits = $clog2(((Stages + 1) * KiMax) << BoostShift) + 2; // signed step
 
   function automatic logic [Width-1:0] clamp(logic signed [SumBits-1:0] value);
     if (value < 0) begin
@@ -49,16 +51,24 @@ module loop_filter #(
     return Width'(value);
   endfunction
 
-  logic [Width-1:0]                  integ_q;
+  logic signed [SumBits-1:0]         base_q;
+  logic signed [StepBits-1:0]        step_q;
+  logic [Width-1:0]                  integ;
   logic signed [SumBits-1:0]         base;
-  logic [Codes-1:0][Width-1:0]       integ_next;
+  logic [Codes-1:0][StepBits-1:0]    steps;
   logic [Codes-1:0]                  acquire;
   logic [Codes-1:0]                  boosting;
   logic [OnesBits-1:0]               pick;
 
+  // INTEGRATOR
+  // The integrator is kept as the last edge's base and the step that its code
+  // picked, and is added up early in the next cycle. Only a step picked by the
+  // code then lies on the half-cycle path, not the sum and clamp behind it.
+  assign integ = clamp(base_q + SumBits'(step_q));
+
   // The shift depends on registers only, so base is ready long before the
   // code arrives on the half-cycle path.
-  assign base = $signed({3'b000, integ_q}) + SumBits'(shift_i);
+  assign base = $signed({3'b000, integ}) + SumBits'(shift_i);
 
   // ONE STEP FOR EVERY CODE
   // The code comes from the capture register half a cycle before the edge,
@@ -88,13 +98,8 @@ module loop_filter #(
       p_term = SumBits'(code * (acquire[k] ? KpAcquire : KpTrack));
       i_step = SumBits'(code * (acquire[k] ? KiAcquire : KiTrack));
       if (boosting[k]) i_step = i_step <<< BoostShift;
-      if (load_i) begin
-        words_o[k]    = clamp($signed({3'b000, preset_i}));
-        integ_next[k] = clamp($signed({3'b000, preset_i}));
-      end else begin
-        words_o[k]    = clamp(base + p_term);
-        integ_next[k] = clamp(base + i_step);
-      end
+      steps[k]   = StepBits'(i_step);
+      words_o[k] = load_i ? clamp($signed({3'b000, preset_i})) : clamp(base + p_term);
     end
   end
 
@@ -103,22 +108,26 @@ module loop_filter #(
   assign word_o    = words_o[pick];
   assign acquire_o = acquire[pick];
 
-  // INTEGRATOR
   always_ff @(posedge clk_i or negedge rst_ni) begin : integrator
     if (!rst_ni) begin
-      integ_q <= '0;
+      base_q <= '0;
+      step_q <= '0;
+    end else if (load_i) begin
+      base_q <= $signed({3'b000, clamp($signed({3'b000, preset_i}))});
+      step_q <= '0;
     end else begin
-      integ_q <= integ_next[pick];
+      base_q <= base;
+      step_q <= steps[pick];
     end
   end
 
-  assign integ_o = integ_q;
+  assign integ_o = integ;
 
 `ifndef SYNTHESIS
   always @(posedge clk_i) begin : check_range
     if (rst_ni) begin
-      assert (integ_q <= Width'(Ceiling))
-        else $error("integrator %0d above ceiling", integ_q);
+      assert (integ <= Width'(Ceiling))
+        else $error("integrator %0d above ceiling", integ);
     end
   end
 
