@@ -36,6 +36,12 @@ export FASTROUTE_TCL        = $(BOMRELL_FLOW_DIR)/fastroute.tcl
 export FILL_CELLS           = sg13g2_fill_1 sg13g2_fill_2
 export PRE_DETAIL_ROUTE_TCL = $(BOMRELL_FLOW_DIR)/pre_route.tcl
 
+# The fillers are placed before detailed routing, so a diode that the repair
+# after detailed routing inserts finds no room (DPL-0036). Antennas are
+# repaired after global routing instead, and any left after detailed routing
+# count as violations.
+export SKIP_ANTENNA_REPAIR_POST_DRT = 1
+
 # TIMING REPAIR
 # Repair follows the worst path only. Once the worst slack is positive every
 # path is met, and while it is not, the sweep over all failing endpoints took

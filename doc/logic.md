@@ -1,6 +1,6 @@
 # Loop logic
 
-The loop logic runs on ref_clk at 125 MHz. After reset it waits for the bias, finds the coarse code with a counter-based binary search on div_clk, restarts the divider and closes the loop. It captures the TDC thermometer on the falling edge of ref_clk, decodes it to the odd code, filters it with a proportional-integral filter and drives the fine bank through a first-order sigma-delta modulator with dithered rounding and a thermometer decoder. The decode, the P+I sum, the modulator and the thermometer decode form a half-cycle path into the fine register, so a TDC comparison made at one rising edge reaches fine[31:0] at the next rising edge, one reference cycle later.
+The loop logic runs on ref_clk at 125 MHz. After reset it waits for the bias, finds the coarse code with a counter-based binary search on div_clk, restarts the divider and closes the loop. It captures the TDC thermometer on the falling edge of ref_clk, decodes it to the odd code, filters it with a proportional-integral filter and drives the fine bank through a first-order sigma-delta modulator with dithered rounding and a thermometer decoder. A TDC comparison made at one rising edge reaches fine[31:0] at the next rising edge, one reference cycle later, so the path from the capture register to the fine register has half a cycle. The filter and the modulator therefore work out their next state for each of the nine possible codes from registers alone, in the full cycle, and the ones count of the capture register only picks one of the nine. The ones count, the pick and the thermometer decode are all that lie on the half-cycle path.
 
 In track the logic follows drift on its own. When the integrator nears either end of the fine bank, the coarse code steps by one and the integrator moves by the fine units of one coarse step at the same edge. A large code in track takes the acquire gains for that cycle (slew rule), and a long run of codes of one sign multiplies the integrator step by eight (run boost). Loss of lock, an acquisition that does not lock and a search that ends out of reach all lead back to the band search, and three failures in a row set cal_fail. After each lock the logic also trims the duty-cycle corrector by a successive approximation on its duty comparator, and then follows the duty in lock.
 
@@ -12,10 +12,10 @@ In track the logic follows drift on its own. When the integrator nears either en
 | div_counter | div_clk edge counter, Gray-coded and synchronised into ref_clk by two flops |
 | lock_detect | track and lock from quiet codes, loss from a phase wrap, a cycle slip, a long saturated run or a stopped div_clk, one-sided run |
 | coarse_handover | coarse step and integrator shift in track, reverse thresholds, acquire-gain hold and re-arm after a step, settling flag for the boost |
-| loop_filter | integrator and P+I sum, acquire and track gains, slew rule, run boost, clamps, preset |
-| sigma_delta | first-order modulator from the 12-bit fraction to an integer fine count, with rounding dithered by a 31-bit LFSR |
+| loop_filter | P+I sum for each of the nine codes, integrator kept as base and picked step, acquire and track gains, slew rule, run boost, clamps, preset |
+| sigma_delta | first-order modulator from the 12-bit fraction to an integer fine count for each of the nine words, rounding dithered by a 31-bit LFSR, pick by the ones count |
 | thermometer | fine count 0 to 32 to fine[31:0], filled from bit 0 |
-| tdc_decode | counts the ones of tdc_q and gives the code 2n-7 |
+| tdc_decode | counts the ones of tdc_q and gives the count n and the code 2n-7 |
 | dcc_trim | duty_hi synchroniser, trim search after lock, one-code steps in lock, clamp flag, registered trim output |
 | regs | eight 8-bit registers, sticky loss flag |
 
@@ -105,7 +105,7 @@ At each enabled edge, with r the word's fraction and D the low 12 bits of the LF
 - the rounding sum is A + r + D, and its bits 13:12 give m = c + q, where q is this edge's rounding bit;
 - the count is the word's integer part + m - q', where q' is the last edge's rounding bit, clamped to 0 to 32.
 
-The count therefore lies from one below to two above the integer part, and from the loop enable on, the summed count differs from the summed word by at most one unit either way. The clamp only acts with the word at 0 or 32 units. The LFSR is x^31 + x^3 + 1, stepped twelve places an edge by an XOR of the register with itself shifted by three, so every edge takes twelve new bits. It restarts from DitherSeed whenever the loop is disabled, so each acquisition repeats the same sequence and the model can start from it. The rounding adds the 3-input sum and a 2-bit correction to the half-cycle path, and the LFSR itself is register to register.
+The count therefore lies from one below to two above the integer part, and from the loop enable on, the summed count differs from the summed word by at most one unit either way. The clamp only acts with the word at 0 or 32 units. The LFSR is x^31 + x^3 + 1, stepped twelve places an edge by an XOR of the register with itself shifted by three, so every edge takes twelve new bits. It restarts from DitherSeed whenever the loop is disabled, so each acquisition repeats the same sequence and the model can start from it. The rounding sum and the count are worked out for each of the nine words, and the LFSR itself is register to register.
 
 ## Coarse handover, slew rule and run boost
 
@@ -117,7 +117,7 @@ A step against the direction of the last one needs the integrator further out. A
 
 In track, an edge whose code has abs(code) >= SlewCode (5) uses the acquire Kp and Ki for that edge only. The rule follows the code that enters the filter, so it is off when the loop is held.
 
-In track, an edge whose code ends a run of BoostRun (32) codes of one sign takes its integrator step shifted left by BoostShift (3), and the boost lasts until the sign changes. It applies to codes with abs(code) <= BoostCode (1), and to every code while a handover settles (from the step until the re-arm), with whichever gains the edge uses. The P term and the word are unchanged, so the half-cycle path and the small-signal gains stay as the model set them. The track integrator follows at most 1 LSB a cycle at abs(code) <= 1, which is 2 units in 8192 cycles. A drift of 2 units in 2000 cycles (4.1 LSB a cycle) therefore pushed the code out to 5 before the slew rule caught it. With the boost, the same drift holds the code on one side for 32 edges, the integrator then moves 8 LSB a cycle until the sign changes, and the code stays within ±1. After a carry that misses the shift by about 9 units, the boost on the acquire gains (128 LSB a code unit) settles the residual before the 256 saturated codes that would end in a loss. Outside that settling, larger codes keep their step, because a boost at every code gave 6.7 dB of peaking in the model's transfer for a reference wander of one TDC step (6.9 ps at tt, 0.5 MHz). The run is counted by the same counter that holds acquire on a one-sided run, and the boost is off with gain select 1 or 2.
+In track, an edge whose code ends a run of BoostRun (32) codes of one sign takes its integrator step shifted left by BoostShift (3), and the boost lasts until the sign changes. It applies to codes with abs(code) <= BoostCode (1), and to every code while a handover settles (from the step until the re-arm), with whichever gains the edge uses. The P term and the word are unchanged, so the small-signal gains stay as the model set them. lock_detect gives the boost for a positive and for a negative code from its registers, and each of the nine candidates takes the one of its own sign. The track integrator follows at most 1 LSB a cycle at abs(code) <= 1, which is 2 units in 8192 cycles. A drift of 2 units in 2000 cycles (4.1 LSB a cycle) therefore pushed the code out to 5 before the slew rule caught it. With the boost, the same drift holds the code on one side for 32 edges, the integrator then moves 8 LSB a cycle until the sign changes, and the code stays within ±1. After a carry that misses the shift by about 9 units, the boost on the acquire gains (128 LSB a code unit) settles the residual before the 256 saturated codes that would end in a loss. Outside that settling, larger codes keep their step, because a boost at every code gave 6.7 dB of peaking in the model's transfer for a reference wander of one TDC step (6.9 ps at tt, 0.5 MHz). The run is counted by the same counter that holds acquire on a one-sided run, and the boost is off with gain select 1 or 2.
 
 The run of 32 keeps the boost out of the small-signal transfer. A boost after 16 codes also held the ramp, but runs of 16 are common while the P term alone holds a small offset, and the model's peaking rose from 0.68 to 1.85 dB at tt and above 1.5 dB at every corner. With 32 codes the model's jitter, bandwidth and peaking at tt and ff are exactly those without the boost, and at ss the bandwidth moved from 4.82 to 4.54 MHz (see the logic bench note). A run of 48 or 64 let the model's ramp reach a code of 3.
 
@@ -209,7 +209,7 @@ The filter word, the integrator and the preset are unsigned with 6 integer and 1
 3. Handover decision, from registers. Enabled is loop enabled, track flag, handover on and no hold, and armed is enabled with the re-arm block G[k-1] clear. The low threshold is 2 when the last step was up (Lu[k-1]) and 4 otherwise, and the high threshold is 30 when the last step was down (Ld[k-1]) and 28 otherwise. With u = I[k-1] >> 12, down = armed and u <= low and coarse[k-1] != 0, up = armed and u >= high and coarse[k-1] != 63. The shift S is +59392 for down, -59392 for up and 0 otherwise.
 4. Gain selection. In automatic gain select the acquire gains are used when the track flag is low, or the hold counter H[k-1] is not zero, or the slew rule is on and abs(e_f) >= 5. Otherwise the track gains are used. Gain select 1 always takes the acquire gains and 2 always the track gains. The boost b is set in automatic gain select when the track flag T[k-1] is set, S[k] >= 32 (step 12), that is when this edge's code is at least the 32nd of one sign in a row, and either abs(e_f) <= 1 or the re-arm block G[k-1] is set.
 5. P+I sum and clamp. B = I[k-1] + S, and the word is v[k] = clamp(B + Kp·e_f), where clamp() limits to 0 to 131072. With the loop disabled v[k] = clamp(preset).
-6. Integrator step and clamp. I[k] = clamp(B + Ki·e_f), or clamp(B + 8·Ki·e_f) when b is set, or clamp(preset) with the loop disabled. The word uses B before this edge's step, which keeps the step adder off the half-cycle path.
+6. Integrator step and clamp. I[k] = clamp(B + Ki·e_f), or clamp(B + 8·Ki·e_f) when b is set, or clamp(preset) with the loop disabled. The word uses B before this edge's step. The RTL keeps I[k] as B and the step in two registers and adds them early in the next cycle, which gives the same I[k] to every reader.
 7. Handover. At the same edge coarse[k] = coarse[k-1] - 1 for down and + 1 for up, H[k] = 16, G[k] = 1, U[k] = 0, Lu[k] = up and Ld[k] = down. Otherwise H[k] = H[k-1] - 1 if not zero. With G[k-1] set and no step, U[k] = 0 when abs(e) > 1, U[k] = 0 and G[k] = 0 when U[k-1] = 63, and U[k] = U[k-1] + 1 otherwise. Lu and Ld keep their values between steps. H, G, U, Lu and Ld are cleared whenever the handover is not enabled.
 8. Modulator. With r = v[k] mod 4096 and D = Z[k-1] mod 4096, the low 12 bits of the LFSR, the carry is c = 1 when A[k-1] + r >= 4096, m = (A[k-1] + r + D) >> 12 and q = m - c. Then A[k] = (A[k-1] + r) mod 4096, R[k] = q, and Z[k] = (Z[k-1] >> 12) + (z << 19) with z = (Z[k-1] xor (Z[k-1] >> 3)) mod 4096. With the loop disabled A[k] = 0, R[k] = 0 and Z[k] = DitherSeed.
 9. Fine count and thermometer. With the loop enabled f = (v[k] >> 12) + m - R[k-1], clamped to 0 to 32, and with it disabled f = v[k] >> 12. fine_d[i] = 1 for i < f.
