@@ -214,7 +214,8 @@ module bomrell_ctrl #(
   // Captured on the falling edge, half a period after the comparison. From here
   // to the fine register is a half-cycle path.
   logic [7:0]        tdc_capture_q;
-  logic [3:0]        ones;
+  logic [2:0]        ones_low;
+  logic [2:0]        ones_high;
   logic signed [4:0] code;
   logic              boost_pos;
   logic              boost_neg;
@@ -232,7 +233,9 @@ module bomrell_ctrl #(
     .CodeBits(5)
   ) u_tdc_decode (
     .tdc_q_i(tdc_capture_q),
-    .ones_o (ones),
+    .ones_o (),
+    .low_o  (ones_low),
+    .high_o (ones_high),
     .code_o (code)
   );
 
@@ -329,7 +332,8 @@ module bomrell_ctrl #(
     .KpTrack  (KpTrack),
     .KiTrack  (KiTrack),
     .SlewCode (SlewCode),
-    .BoostShift(BoostShift)
+    .BoostShift(BoostShift),
+    .HandoverUnits(HandoverUnits)
   ) u_loop_filter (
     .clk_i    (ref_clk),
     .rst_ni   (rst_sync_n),
@@ -341,9 +345,11 @@ module bomrell_ctrl #(
     .boost_pos_i(automatic_gains && track && boost_pos),
     .boost_neg_i(automatic_gains && track && boost_neg),
     .settle_i   (settling),
-    .ones_i     (ones),
+    .low_i      (ones_low),
+    .high_i     (ones_high),
     .preset_i   (preset),
-    .shift_i    (shift),
+    .down_i     (step_down),
+    .up_i       (step_up),
     .words_o    (words),
     .word_o     (),
     .integ_o    (integ),
@@ -359,7 +365,8 @@ module bomrell_ctrl #(
     .rst_ni  (rst_sync_n),
     .enable_i(loop_enable),
     .words_i (words),
-    .pick_i  (ones),
+    .low_i   (ones_low),
+    .high_i  (ones_high),
     .count_o (count)
   );
 

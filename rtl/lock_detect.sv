@@ -145,7 +145,7 @@ module lock_detect #(
   logic crowded_if_saturated;
   logic crowded_if_not;
 
-  assign share_next           = share_q + (SlipBits+1)'(saturated);
+  assign share_next           = saturated ? share_q + 1'b1 : share_q;
   assign crowded_if_saturated = share_q >= (SlipBits+1)'(SaturatedShare - 1);
   assign crowded_if_not       = share_q >= (SlipBits+1)'(SaturatedShare);
   assign crowded              = saturated ? crowded_if_saturated : crowded_if_not;

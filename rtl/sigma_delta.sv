@@ -5,14 +5,14 @@ module sigma_delta #(
   parameter int FineMax    = 32,
   parameter int Codes      = 9,          // candidate words, one for each TDC code
   parameter int DitherSeed = 1597334677, // LFSR state at the enable, nonzero
-  parameter int Width      = IntBits + FracBits,
-  parameter int PickBits   = $clog2(Codes)
+  parameter int Width      = IntBits + FracBits
 ) (
   input  logic                        clk_i,
   input  logic                        rst_ni,
   input  logic                        enable_i, // low: accumulator cleared, integer part out
   input  logic [Codes-1:0][Width-1:0] words_i,  // at most FineMax units
-  input  logic [PickBits-1:0]         pick_i,   // the word of this cycle
+  input  logic [2:0]                  low_i,    // TDC ones in the lower half
+  input  logic [2:0]                  high_i,   // and in the upper half, which pick the word
   output logic [IntBits-1:0]          count_o
 );
 
@@ -26,7 +26,9 @@ module sigma_delta #(
   logic [Codes-1:0][FracBits-1:0] acc_next;
   logic [Codes-1:0]               round_next;
   logic [Codes-1:0][IntBits-1:0]  counts;
-  logic [PickBits-1:0]            pick;
+  logic [Codes-1:0][FracBits:0]   next_state;
+  logic [FracBits-1:0]            acc_d;
+  logic                           round_d;
 
   // ROUNDING
   // The first-order loop alone leaves the DCO's phase on a grid of whole fine
@@ -64,8 +66,23 @@ module sigma_delta #(
                                                                  IntBits'(count_full);
   end
 
-  assign pick    = pick_i > PickBits'(Codes - 1) ? PickBits'(Codes - 1) : pick_i;
-  assign count_o = counts[pick];
+  for (genvar k = 0; k < Codes; k++) begin : state
+    assign next_state[k] = {round_next[k], acc_next[k]};
+  end
+
+  code_pick #(.Width(IntBits)) u_pick_count (
+    .candidates_i(counts),
+    .low_i       (low_i),
+    .high_i      (high_i),
+    .pick_o      (count_o)
+  );
+
+  code_pick #(.Width(FracBits + 1)) u_pick_state (
+    .candidates_i(next_state),
+    .low_i       (low_i),
+    .high_i      (high_i),
+    .pick_o      ({round_d, acc_d})
+  );
 
   // LFSR
   // x^31 + x^3 + 1, advanced twelve steps an edge, so each edge takes twelve
@@ -84,8 +101,8 @@ module sigma_delta #(
       round_q <= 1'b0;
       lfsr_q  <= LfsrBits'(DitherSeed);
     end else begin
-      acc_q   <= acc_next[pick];
-      round_q <= round_next[pick];
+      acc_q   <= acc_d;
+      round_q <= round_d;
       lfsr_q  <= {fresh, lfsr_q[LfsrBits-1:FracBits]};
     end
   end

@@ -25,6 +25,11 @@ module loop_filter_tb;
   logic [8:0][17:0]  words;
 
   assign ones = 4'((int'(code) + 7) / 2);
+  logic [2:0] ones_low;
+  logic [2:0] ones_high;
+
+  assign ones_low  = ones > 4 ? 3'd4 : 3'(ones);
+  assign ones_high = 3'(ones - 4'(ones_low));
 
   loop_filter u_dut (
     .clk_i      (clk),
@@ -37,9 +42,11 @@ module loop_filter_tb;
     .boost_pos_i(boost),
     .boost_neg_i(boost),
     .settle_i   (settle),
-    .ones_i     (ones),
+    .low_i      (ones_low),
+    .high_i     (ones_high),
     .preset_i   (preset),
-    .shift_i    (shift),
+    .down_i     (1'b0),
+    .up_i       (1'b0),
     .words_o    (words),
     .word_o     (word),
     .integ_o    (integ),

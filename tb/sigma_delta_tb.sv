@@ -20,7 +20,8 @@ module sigma_delta_tb;
     .rst_ni  (rst_n),
     .enable_i(enable),
     .words_i ({9{word}}),
-    .pick_i  (4'd4),
+    .low_i   (3'd2),
+    .high_i  (3'd2),
     .count_o (count)
   );
 

@@ -203,7 +203,8 @@ def test_rtl_arithmetic_equals_model(tmp_path):
         if shutil.which(tool) is None:
             pytest.fail(f"{tool} not found")
     sources = [ROOT / "rtl" / f"{name}.sv" for name in
-               ("loop_filter", "sigma_delta", "thermometer", "lock_detect", "coarse_handover")]
+               ("loop_filter", "sigma_delta", "code_pick", "thermometer", "lock_detect",
+                "coarse_handover")]
     binary = tmp_path / "loop_arith_tb.vvp"
     subprocess.run(["iverilog", "-g2012", "-s", "loop_arith_tb", "-o", str(binary), str(BENCH),
                     *map(str, sources)], check=True)
@@ -254,6 +255,7 @@ def rtl_default(module, name):
     ("loop_filter", "KpTrack", "kp_track"),
     ("loop_filter", "KiTrack", "ki_track"),
     ("loop_filter", "SlewCode", "slew_code"),
+    ("loop_filter", "HandoverUnits", "handover_units"),
     ("coarse_handover", "LowUnits", "handover_low"),
     ("coarse_handover", "HighUnits", "handover_high"),
     ("coarse_handover", "HandoverUnits", "handover_units"),

@@ -33,6 +33,11 @@ module loop_arith_tb;
   logic [8:0][Width-1:0]   words;
 
   assign ones = 4'((int'(code) + 7) / 2);
+  logic [2:0] ones_low;
+  logic [2:0] ones_high;
+
+  assign ones_low  = ones > 4 ? 3'd4 : 3'(ones);
+  assign ones_high = 3'(ones - 4'(ones_low));
 
   lock_detect u_lock_detect (
     .clk_i      (clk),
@@ -73,9 +78,11 @@ module loop_arith_tb;
     .boost_pos_i(track && boost_pos),
     .boost_neg_i(track && boost_neg),
     .settle_i   (settling),
-    .ones_i     (ones),
+    .low_i      (ones_low),
+    .high_i     (ones_high),
     .preset_i   (preset),
-    .shift_i    (shift),
+    .down_i     (step_down),
+    .up_i       (step_up),
     .words_o    (words),
     .word_o     (word),
     .integ_o    (integ),
@@ -87,7 +94,8 @@ module loop_arith_tb;
     .rst_ni  (rst_n),
     .enable_i(enable),
     .words_i (words),
-    .pick_i  (ones),
+    .low_i   (ones_low),
+    .high_i  (ones_high),
     .count_o (count)
   );
 
