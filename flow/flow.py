@@ -152,8 +152,9 @@ def main():
         if unannotated_drivers(report.read_text()):
             raise FlowError(f"nets without parasitics at the {corner} corner, see {report}")
         figures.update(read_figures(text, names))
-    if figures["half_cycle_starts"] != 8 or figures["half_cycle_ends"] != 32:
-        raise FlowError("the half-cycle path does not run from the 8 capture registers "
+    # Three copies of the 8-bit capture register start the half-cycle path.
+    if figures["half_cycle_starts"] != 24 or figures["half_cycle_ends"] != 32:
+        raise FlowError("the half-cycle path does not run from the 24 capture registers "
                         "to the 32 fine registers")
 
     children = os.times()

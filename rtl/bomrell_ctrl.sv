@@ -212,19 +212,30 @@ module bomrell_ctrl #(
 
   // TDC CAPTURE
   // Captured on the falling edge, half a period after the comparison. From here
-  // to the fine register is a half-cycle path.
-  logic [7:0]        tdc_capture_q;
-  logic [2:0]        ones_low;
-  logic [2:0]        ones_high;
+  // to the fine register is a half-cycle path. The capture is kept three times,
+  // for the code, for the fine count's pick and for the state's pick, so that
+  // no ones count drives all nine candidates of every register. The copies
+  // differ in polarity or reset value, or synthesis would merge them again.
+  logic [7:0]        tdc_capture_q;  // code, lock detection, debug
+  logic [7:0]        count_capture_n; // fine count pick, inverted
+  logic [7:0]        state_capture_q; // integrator and modulator state pick
+  logic [2:0]        count_low;
+  logic [2:0]        count_high;
+  logic [2:0]        state_low;
+  logic [2:0]        state_high;
   logic signed [4:0] code;
   logic              boost_pos;
   logic              boost_neg;
 
   always_ff @(negedge ref_clk or negedge rst_sync_n) begin : tdc_capture
     if (!rst_sync_n) begin
-      tdc_capture_q <= 8'h00;
+      tdc_capture_q   <= 8'h00;
+      count_capture_n <= 8'hFF;
+      state_capture_q <= 8'hFF;
     end else begin
-      tdc_capture_q <= tdc_q;
+      tdc_capture_q   <= tdc_q;
+      count_capture_n <= ~tdc_q;
+      state_capture_q <= tdc_q;
     end
   end
 
@@ -234,9 +245,31 @@ module bomrell_ctrl #(
   ) u_tdc_decode (
     .tdc_q_i(tdc_capture_q),
     .ones_o (),
-    .low_o  (ones_low),
-    .high_o (ones_high),
+    .low_o  (),
+    .high_o (),
     .code_o (code)
+  );
+
+  tdc_decode #(
+    .Stages  (8),
+    .CodeBits(5)
+  ) u_count_decode (
+    .tdc_q_i(~count_capture_n),
+    .ones_o (),
+    .low_o  (count_low),
+    .high_o (count_high),
+    .code_o ()
+  );
+
+  tdc_decode #(
+    .Stages  (8),
+    .CodeBits(5)
+  ) u_state_decode (
+    .tdc_q_i(state_capture_q),
+    .ones_o (),
+    .low_o  (state_low),
+    .high_o (state_high),
+    .code_o ()
   );
 
   // LOCK
@@ -316,7 +349,7 @@ module bomrell_ctrl #(
   // codes from registers, and the ones count of the capture register picks
   // one. Only the count, the pick and the thermometer lie on the half-cycle
   // path.
-  logic [8:0][Width-1:0] words;
+  logic [8:0][Width+2:0] sums;
   logic [IntBits-1:0] count;
   logic [Units-1:0]   fine_d;
   logic [Units-1:0]   fine_q;
@@ -345,12 +378,13 @@ module bomrell_ctrl #(
     .boost_pos_i(automatic_gains && track && boost_pos),
     .boost_neg_i(automatic_gains && track && boost_neg),
     .settle_i   (settling),
-    .low_i      (ones_low),
-    .high_i     (ones_high),
+    .low_i      (state_low),
+    .high_i     (state_high),
     .preset_i   (preset),
     .down_i     (step_down),
     .up_i       (step_up),
-    .words_o    (words),
+    .sums_o     (sums),
+    .words_o    (),
     .word_o     (),
     .integ_o    (integ),
     .acquire_o  (acquire_gains)
@@ -364,9 +398,11 @@ module bomrell_ctrl #(
     .clk_i   (ref_clk),
     .rst_ni  (rst_sync_n),
     .enable_i(loop_enable),
-    .words_i (words),
-    .low_i   (ones_low),
-    .high_i  (ones_high),
+    .sums_i  (sums),
+    .count_low_i (count_low),
+    .count_high_i(count_high),
+    .state_low_i (state_low),
+    .state_high_i(state_high),
     .count_o (count)
   );
 
@@ -454,6 +490,14 @@ module bomrell_ctrl #(
       assert (ones_of(fine_q) == expected_count)
         else $error("fine count %0d, expected %0d from the last capture", ones_of(fine_q),
                     expected_count);
+    end
+  end
+
+  always @(posedge ref_clk) begin : check_capture_copies
+    if (rst_sync_n) begin
+      assert (count_capture_n == ~tdc_capture_q && state_capture_q == tdc_capture_q)
+        else $error("capture copies differ: %b %b %b", tdc_capture_q, ~count_capture_n,
+                    state_capture_q);
     end
   end
 

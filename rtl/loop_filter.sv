@@ -30,7 +30,8 @@ module loop_filter #(
   input  logic [Width-1:0]            preset_i,    // integer and fraction
   input  logic                        down_i,      // coarse steps down: integrator + HandoverUnits
   input  logic                        up_i,        // coarse steps up: integrator - HandoverUnits
-  output logic [Codes-1:0][Width-1:0] words_o,     // P+I sum for each code, clamped
+  output logic [Codes-1:0][Width+2:0] sums_o,      // P+I sum for each code, signed, before the clamp
+  output logic [Codes-1:0][Width-1:0] words_o,     // the same sums clamped
   output logic [Width-1:0]            word_o,      // the sum of this cycle's code
   output logic [Width-1:0]            integ_o,
   output logic                        acquire_o    // acquire gains in use this cycle
@@ -102,7 +103,8 @@ module loop_filter #(
                                                    : shifted(Code * KiAcquire, down_i, up_i)) :
                                       (boosting[k] ? shifted((Code * KiTrack) << BoostShift, down_i, up_i)
                                                    : shifted(Code * KiTrack, down_i, up_i));
-    assign words_o[k]    = load_i ? clamp($signed({3'b000, preset_i})) : clamp(base + p_offset);
+    assign sums_o[k]     = load_i ? $signed({3'b000, preset_i}) : base + p_offset;
+    assign words_o[k]    = clamp(sums_o[k]);
     assign integ_next[k] = load_i ? clamp($signed({3'b000, preset_i})) : clamp(base + i_offset);
   end
 

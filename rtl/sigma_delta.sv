@@ -5,14 +5,17 @@ module sigma_delta #(
   parameter int FineMax    = 32,
   parameter int Codes      = 9,          // candidate words, one for each TDC code
   parameter int DitherSeed = 1597334677, // LFSR state at the enable, nonzero
-  parameter int Width      = IntBits + FracBits
+  parameter int Width      = IntBits + FracBits,
+  parameter int SumBits    = Width + 3
 ) (
   input  logic                        clk_i,
   input  logic                        rst_ni,
   input  logic                        enable_i, // low: accumulator cleared, integer part out
-  input  logic [Codes-1:0][Width-1:0] words_i,  // at most FineMax units
-  input  logic [2:0]                  low_i,    // TDC ones in the lower half
-  input  logic [2:0]                  high_i,   // and in the upper half, which pick the word
+  input  logic [Codes-1:0][SumBits-1:0] sums_i, // signed words before their clamp to 0 and FineMax
+  input  logic [2:0]                  count_low_i,  // TDC ones in the lower half
+  input  logic [2:0]                  count_high_i, // and in the upper half, which pick the count
+  input  logic [2:0]                  state_low_i,  // the same from another copy of the
+  input  logic [2:0]                  state_high_i, // capture, which pick the next state
   output logic [IntBits-1:0]          count_o
 );
 
@@ -37,33 +40,57 @@ module sigma_delta #(
   // the carry is also taken with the dither added, and the last edge's
   // rounding bit is taken back, so the mean count stays the word.
   //
-  // Every candidate word is modulated, and pick_i, which arrives on the
-  // half-cycle path, only selects the count and the next state.
-  assign dithered = {1'b0, acc_q} + {1'b0, lfsr_q[FracBits-1:0]};
+  // Every candidate word is modulated, and the TDC's ones, which arrive on
+  // the half-cycle path, only pick the count and the next state. The words
+  // come unclamped. A clamped word (0 or FineMax units) has no fraction, so
+  // its rounding is the dither's own carry, and the clamp is decided beside
+  // the sums rather than ahead of them.
+  localparam logic [SumBits-1:0] Ceiling = SumBits'(FineMax) << FracBits;
+
+  logic                 carry_clamped; // rounding carry of a word without fraction
+  logic [IntBits+1:0]   count_low;     // count of a word clamped to 0
+  logic [IntBits+1:0]   count_high;    // and to FineMax
+
+  assign dithered      = {1'b0, acc_q} + {1'b0, lfsr_q[FracBits-1:0]};
+  assign carry_clamped = dithered[FracBits];
+  assign count_low     = {{IntBits+1{1'b0}}, carry_clamped} - {{IntBits+1{1'b0}}, round_q};
+  assign count_high    = (IntBits+2)'(FineMax) + {{IntBits+1{1'b0}}, carry_clamped} -
+                         {{IntBits+1{1'b0}}, round_q};
 
   for (genvar k = 0; k < Codes; k++) begin : candidate
+    logic [SumBits-1:0]  sum;
+    logic                low;
+    logic                high;
     logic [FracBits-1:0] fraction;
+    logic [IntBits-1:0]  units;
     logic [FracBits:0]   acc_sum;
     logic [FracBits+1:0] round_sum;
     logic [1:0]          rounded;
-    logic [IntBits-1:0]  units;
     logic [IntBits+1:0]  count_full;
 
-    assign fraction      = words_i[k][FracBits-1:0];
-    assign units         = words_i[k][Width-1:FracBits];
-    assign acc_sum       = {1'b0, acc_q} + {1'b0, fraction};
-    assign round_sum     = {1'b0, dithered} + {2'b00, fraction};
-    assign rounded       = round_sum[FracBits+1:FracBits];
-    assign count_full    = {2'b00, units} + {{IntBits{1'b0}}, rounded} - {{IntBits+1{1'b0}}, round_q};
-    assign acc_next[k]   = acc_sum[FracBits-1:0];
-    assign round_next[k] = rounded[1] | (rounded[0] & ~acc_sum[FracBits]);
+    assign sum        = sums_i[k];
+    assign low        = sum[SumBits-1];
+    assign high       = !low && sum > Ceiling;
+    assign fraction   = sum[FracBits-1:0];
+    assign units      = sum[Width-1:FracBits];
+    assign acc_sum    = {1'b0, acc_q} + {1'b0, fraction};
+    assign round_sum  = {1'b0, dithered} + {2'b00, fraction};
+    assign rounded    = round_sum[FracBits+1:FracBits];
+    assign count_full = {2'b00, units} + {{IntBits{1'b0}}, rounded} - {{IntBits+1{1'b0}}, round_q};
+
+    assign acc_next[k]   = (low || high) ? acc_q : acc_sum[FracBits-1:0];
+    assign round_next[k] = (low || high) ? carry_clamped :
+                                           rounded[1] | (rounded[0] & ~acc_sum[FracBits]);
 
     // The count leaves the bank's range only with the word at a clamp,
     // where the loop is open anyway.
-    assign counts[k] = !enable_i                               ? units :
-                       count_full[IntBits+1]                   ? '0 :
-                       count_full > (IntBits+2)'(FineMax)      ? IntBits'(FineMax) :
-                                                                 IntBits'(count_full);
+    assign counts[k] = !enable_i ? (low ? '0 : high ? IntBits'(FineMax) : units) :
+                       low       ? (count_low[IntBits+1] ? '0 : IntBits'(count_low)) :
+                       high      ? (count_high > (IntBits+2)'(FineMax) ? IntBits'(FineMax)
+                                                                        : IntBits'(count_high)) :
+                       count_full[IntBits+1]              ? '0 :
+                       count_full > (IntBits+2)'(FineMax) ? IntBits'(FineMax) :
+                                                            IntBits'(count_full);
   end
 
   for (genvar k = 0; k < Codes; k++) begin : state
@@ -72,15 +99,15 @@ module sigma_delta #(
 
   code_pick #(.Width(IntBits)) u_pick_count (
     .candidates_i(counts),
-    .low_i       (low_i),
-    .high_i      (high_i),
+    .low_i       (count_low_i),
+    .high_i      (count_high_i),
     .pick_o      (count_o)
   );
 
   code_pick #(.Width(FracBits + 1)) u_pick_state (
     .candidates_i(next_state),
-    .low_i       (low_i),
-    .high_i      (high_i),
+    .low_i       (state_low_i),
+    .high_i      (state_high_i),
     .pick_o      ({round_d, acc_d})
   );
 

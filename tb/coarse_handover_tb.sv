@@ -62,6 +62,7 @@ module coarse_handover_tb;
     .preset_i   (preset),
     .down_i     (down),
     .up_i       (up),
+    .sums_o     (),
     .words_o    (),
     .word_o     (word),
     .integ_o    (integ),

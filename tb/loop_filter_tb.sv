@@ -47,6 +47,7 @@ module loop_filter_tb;
     .preset_i   (preset),
     .down_i     (1'b0),
     .up_i       (1'b0),
+    .sums_o     (),
     .words_o    (words),
     .word_o     (word),
     .integ_o    (integ),

@@ -19,9 +19,11 @@ module sigma_delta_tb;
     .clk_i   (clk),
     .rst_ni  (rst_n),
     .enable_i(enable),
-    .words_i ({9{word}}),
-    .low_i   (3'd2),
-    .high_i  (3'd2),
+    .sums_i  ({9{3'b000, word}}),
+    .count_low_i (3'd2),
+    .count_high_i(3'd2),
+    .state_low_i (3'd2),
+    .state_high_i(3'd2),
     .count_o (count)
   );
 

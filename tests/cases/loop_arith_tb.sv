@@ -30,7 +30,7 @@ module loop_arith_tb;
   logic                    boost_neg;
   logic                    settling;
   logic [3:0]              ones;
-  logic [8:0][Width-1:0]   words;
+  logic [8:0][Width+2:0]   sums;
 
   assign ones = 4'((int'(code) + 7) / 2);
   logic [2:0] ones_low;
@@ -83,7 +83,8 @@ module loop_arith_tb;
     .preset_i   (preset),
     .down_i     (step_down),
     .up_i       (step_up),
-    .words_o    (words),
+    .sums_o     (sums),
+    .words_o    (),
     .word_o     (word),
     .integ_o    (integ),
     .acquire_o  (acquire)
@@ -93,9 +94,11 @@ module loop_arith_tb;
     .clk_i   (clk),
     .rst_ni  (rst_n),
     .enable_i(enable),
-    .words_i (words),
-    .low_i   (ones_low),
-    .high_i  (ones_high),
+    .sums_i  (sums),
+    .count_low_i (ones_low),
+    .count_high_i(ones_high),
+    .state_low_i (ones_low),
+    .state_high_i(ones_high),
     .count_o (count)
   );
 

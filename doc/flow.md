@@ -65,7 +65,7 @@ flow/extract.tcl reads the final database and extracts it with the platform's Op
 | fast, 1.32 V, -40 °C | 0.89 | hold_slack_ns (removal included) |
 | typical, 1.20 V, 25 °C | 1.0 | power_mw |
 
-A timing run whose SPEF leaves any driver unannotated fails. The half-cycle figure must come from the 8 capture registers to the 32 fine registers, or the run fails.
+A timing run whose SPEF leaves any driver unannotated fails. The half-cycle figure must come from the 24 capture registers (three copies of tdc_q) to the 32 fine registers, or the run fails.
 
 Power is OpenSTA's vectorless estimate with every data net at 0.2 transitions a ref_clk cycle and the clocks at their own rate. In lock the registers average about 0.1. The LFSR and the modulator's accumulator toggle half the time, the counters' low bits and the integrator's fraction less, and the registers, the search and the sequencer not at all. We doubled that for the combinational nets and their glitches.
 

@@ -283,9 +283,9 @@ benches/cosim_smoke.sp (`make cosim-smoke`) drives ref_clk and div_clk from puls
 
 | Testbench | Checks |
 |---|---|
-| tdc_decode_tb | the nine thermometer codes give -7 to +9, and three bubbles give the code of their count of ones |
+| tdc_decode_tb | the nine thermometer codes give -7 to +9 and their count of ones, and three bubbles give the code and count of their ones |
 | thermometer_tb | counts 0, 1, 31 and 32, then every other count |
-| loop_filter_tb | integrator slope for held codes in both settings, exactly Ki·code LSB a cycle; P term exactly Kp·code; sign; preset with a fraction; clamps at 0 and 32 units; with the boost, eight times the step at codes +1 and -1, and at -3, +9 and -7 while a step settles, in both settings, the plain step at -3 and +9 outside the settling, and the same P term throughout |
+| loop_filter_tb | integrator slope for held codes in both settings, exactly Ki·code LSB a cycle; P term exactly Kp·code; sign; preset with a fraction; clamps at 0 and 32 units; with the boost, eight times the step at codes +1 and -1, and at -3, +9 and -7 while a step settles, in both settings, the plain step at -3 and +9 outside the settling, and the same P term throughout; the nine candidate words each with its own code's gains under the slew rule, the picked one among them; hold gives every candidate the integrator and keeps it |
 | sigma_delta_tb | over 4096 cycles at six inputs from 1.0 to 31.0 units, the summed count less the summed input (the DCO's phase error) spreads less than two units, and the count stays from one below to two above the integer part; a half-unit input leaves four phase values, where the plain first-order loop leaves two; the same count sequence after every enable; the count clamped to 32 at 32.0 units and to 0 at 0; integer part when disabled |
 | div_counter_tb | at div_clk periods of 8.0, 7.937, 8.191, 3.1 and 29 ns over 3000 cycles, the synchronised count never steps back, steps by at most the edges of one period plus one, and trails the true count by at most the two-flop latency; a stopped div_clk holds the count; the Gray copy moves one bit an edge (assertion) |
 | band_search_tb | a behavioural DCO of 10.08 MHz a code, locking at coarse 36.0 to 37.0 in tenths and at 16.4, 51.7, 0.3 and 62.8, from random window phases: the kept code lies within half a step plus 2 MHz of 4.0 GHz, the preset equals 16 units + (2048 - N) x 2.8 units for the kept code's count N (floor or ceiling), the search takes 9442 cycles, or 7362 when no neighbour is counted; the neighbour below a fast trial and above a slow one, with the trial kept and the preset from the trial's count; the neighbour kept with the preset from its own count, below a trial 4 counts fast (lock at 36.3) and above one 4 counts slow (37.7); no neighbour and 7362 cycles when trial 37 counts exactly 2048; code 63 at -4 MHz kept and in reach; code 63 at -40 MHz, code 0 at +40 MHz and a stopped div_clk fail; a second start restarts |
