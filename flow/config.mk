@@ -9,6 +9,7 @@ ifeq ($(strip $(BOMRELL_RTL)),)
 endif
 export VERILOG_FILES      = $(BOMRELL_RTL)
 export SYNTH_HDL_FRONTEND = slang
+export VERILOG_DEFINES    = -D SG13G2
 export SDC_FILE           = $(BOMRELL_FLOW_DIR)/bomrell_ctrl.sdc
 
 # CORNERS

@@ -43,10 +43,29 @@ if {$corner eq "fast"} {
 }
 
 # POWER
-# Every data net is given the same activity, in transitions a ref_clk cycle.
-# The clock nets toggle at their own rate.
+# Every data net is given the same activity, in transitions a ref_clk cycle,
+# high half the time. The clock nets toggle at their own rate, and a gated clock
+# as OpenSTA's clock-gate model gives it from that of the clock and the enable.
+# OpenSTA propagates no activity while a global one is set, and every pin behind
+# a clock gate would then read the full clock rate. The global activity is
+# therefore used only to find the data pins, which then get it one by one.
 if {$corner eq "typ"} {
-  set_power_activity -global -activity $::env(BOMRELL_ACTIVITY) -clock [get_clocks ref_clk]
+  set activity $::env(BOMRELL_ACTIVITY)
+  set ref_clk [get_clocks ref_clk]
+  set_power_activity -global -activity $activity -clock $ref_clk
+  set data_pins {}
+  foreach pin [get_pins -hierarchical *] {
+    if {[lindex [get_property $pin activity] 2] eq "global"} { lappend data_pins $pin }
+  }
+  set data_ports {}
+  foreach port [all_inputs] {
+    if {[lindex [get_property $port activity] 2] eq "global"} { lappend data_ports $port }
+  }
+  unset_power_activity -global
+  set_power_activity -pins $data_pins -activity $activity -duty 0.5 -clock $ref_clk
+  set_power_activity -input_ports $data_ports -activity $activity -duty 0.5 -clock $ref_clk
+
   report_power -digits 4 >> $report
+  figure clock_gates [llength [get_cells -hierarchical -filter "ref_name == sg13g2_lgcp_1"]]
   figure power_mw [expr {1e3 * [lindex [sta::design_power [sta::cmd_scene]] 3]}]
 }

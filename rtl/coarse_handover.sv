@@ -51,31 +51,34 @@ module coarse_handover #(
   // 0.1 LSB at 31 to 32) settles near the opposite threshold. A step back
   // therefore needs the integrator past ReverseLow or ReverseHigh, else the
   // loop would return to the code it has just left.
-  always_ff @(posedge clk_i or negedge rst_ni) begin : last_direction
-    if (!rst_ni) begin
-      last_up_q   <= 1'b0;
-      last_down_q <= 1'b0;
-    end else if (!enable_i) begin
-      last_up_q   <= 1'b0;
-      last_down_q <= 1'b0;
+  logic last_up_d;
+  logic last_down_d;
+
+  always_comb begin : last_direction
+    last_up_d   = last_up_q;
+    last_down_d = last_down_q;
+    if (!enable_i) begin
+      last_up_d   = 1'b0;
+      last_down_d = 1'b0;
     end else if (down_o || up_o) begin
-      last_up_q   <= up_o;
-      last_down_q <= down_o;
+      last_up_d   = up_o;
+      last_down_d = down_o;
     end
   end
 
   // ACQUIRE-GAIN HOLD
   logic [HoldBits-1:0] hold_q;
+  logic [HoldBits-1:0] hold_d;
 
-  always_ff @(posedge clk_i or negedge rst_ni) begin : hold_counter
-    if (!rst_ni) begin
-      hold_q <= '0;
-    end else if (!enable_i) begin
-      hold_q <= '0;
+  always_comb begin : hold_counter
+    if (!enable_i) begin
+      hold_d = '0;
     end else if (down_o || up_o) begin
-      hold_q <= HoldBits'(HandoverHold);
+      hold_d = HoldBits'(HandoverHold);
     end else if (hold_q != '0) begin
-      hold_q <= hold_q - 1'b1;
+      hold_d = hold_q - 1'b1;
+    end else begin
+      hold_d = hold_q;
     end
   end
 
@@ -87,32 +90,64 @@ module coarse_handover #(
   // quiet codes in a row, counted from the edge after the step, so the loop
   // judges the new coarse code only once it has settled on it.
   logic [RearmBits-1:0] quiet_q;
+  logic [RearmBits-1:0] quiet_d;
   logic                 blocked_q;
+  logic                 blocked_d;
   logic                 quiet;
 
   assign quiet      = (code_i >= -CodeBits'(RearmCode)) && (code_i <= CodeBits'(RearmCode));
   assign armed      = enable_i && !blocked_q;
   assign settling_o = blocked_q;
 
-  always_ff @(posedge clk_i or negedge rst_ni) begin : rearm
-    if (!rst_ni) begin
-      quiet_q   <= '0;
-      blocked_q <= 1'b0;
-    end else if (!enable_i) begin
-      quiet_q   <= '0;
-      blocked_q <= 1'b0;
+  always_comb begin : rearm
+    quiet_d   = quiet_q;
+    blocked_d = blocked_q;
+    if (!enable_i) begin
+      quiet_d   = '0;
+      blocked_d = 1'b0;
     end else if (down_o || up_o) begin
-      quiet_q   <= '0;
-      blocked_q <= 1'b1;
+      quiet_d   = '0;
+      blocked_d = 1'b1;
     end else if (blocked_q) begin
       if (!quiet) begin
-        quiet_q <= '0;
+        quiet_d = '0;
       end else if (quiet_q == RearmBits'(RearmCycles - 1)) begin
-        quiet_q   <= '0;
-        blocked_q <= 1'b0;
+        quiet_d   = '0;
+        blocked_d = 1'b0;
       end else begin
-        quiet_q <= quiet_q + 1'b1;
+        quiet_d = quiet_q + 1'b1;
       end
+    end
+  end
+
+  // REGISTERS
+  // Between steps in track nothing here moves, so the gate opens only for a
+  // step, the hold and re-arm counts after it, and the clear on leaving track.
+  logic handover_clk;
+  logic handover_enable;
+
+  assign handover_enable = !rst_ni || down_o || up_o || hold_q != '0 || blocked_q ||
+                           (!enable_i && (last_up_q || last_down_q || quiet_q != '0));
+
+  clock_gate u_handover_gate (
+    .clk_i   (clk_i),
+    .enable_i(handover_enable),
+    .clk_o   (handover_clk)
+  );
+
+  always_ff @(posedge handover_clk or negedge rst_ni) begin : registers
+    if (!rst_ni) begin
+      last_up_q   <= 1'b0;
+      last_down_q <= 1'b0;
+      hold_q      <= '0;
+      quiet_q     <= '0;
+      blocked_q   <= 1'b0;
+    end else begin
+      last_up_q   <= last_up_d;
+      last_down_q <= last_down_d;
+      hold_q      <= hold_d;
+      quiet_q     <= quiet_d;
+      blocked_q   <= blocked_d;
     end
   end
 
@@ -127,6 +162,14 @@ module coarse_handover #(
         else $error("stepped back down at %0d units", units);
       assert (!(up_o && last_down_q) || units >= IntBits'(ReverseHigh))
         else $error("stepped back up at %0d units", units);
+    end
+  end
+
+  always @(posedge clk_i) begin : check_gate
+    if (rst_ni && !handover_enable) begin
+      assert ({last_up_d, last_down_d, hold_d, quiet_d, blocked_d} ==
+              {last_up_q, last_down_q, hold_q, quiet_q, blocked_q})
+        else $error("handover registers change behind a closed clock gate");
     end
   end
 `endif

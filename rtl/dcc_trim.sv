@@ -74,57 +74,64 @@ module dcc_trim #(
   // SEARCH AND TRACK
   // Out of lock or in manual mode the code and the limit flag hold, and the
   // next rise of run starts a new search from code 32.
-  always_ff @(posedge clk_i or negedge rst_ni) begin : control
-    if (!rst_ni) begin
-      state_q <= Idle;
-      timer_q <= '0;
-      bit_q   <= 3'd5;
-      code_q  <= CodeReset;
-      votes_q <= '0;
-      limit_q <= 1'b0;
-    end else if (!run) begin
-      state_q <= Idle;
-      timer_q <= '0;
-      votes_q <= '0;
+  state_e               state_d;
+  logic [TimerBits-1:0] timer_d;
+  logic [2:0]           bit_d;
+  logic [5:0]           code_d;
+  logic [VoteBits-1:0]  votes_d;
+  logic                 limit_d;
+
+  always_comb begin : control
+    state_d = state_q;
+    timer_d = timer_q;
+    bit_d   = bit_q;
+    code_d  = code_q;
+    votes_d = votes_q;
+    limit_d = limit_q;
+
+    if (!run) begin
+      state_d = Idle;
+      timer_d = '0;
+      votes_d = '0;
     end else begin
       case (state_q)
         Idle: begin
-          state_q <= Search;
-          bit_q   <= 3'd5;
-          code_q  <= 6'b10_0000;
-          limit_q <= 1'b0;
+          state_d = Search;
+          bit_d   = 3'd5;
+          code_d  = 6'b10_0000;
+          limit_d = 1'b0;
         end
 
         Search: begin
           if (!decide) begin
-            timer_q <= timer_q + 1'b1;
+            timer_d = timer_q + 1'b1;
           end else begin
-            timer_q <= '0;
+            timer_d = '0;
             if (bit_q == 3'd0) begin
-              code_q  <= kept;
-              state_q <= Track;
+              code_d  = kept;
+              state_d = Track;
             end else begin
-              code_q <= kept | (trial >> 1);
-              bit_q  <= bit_q - 1'b1;
+              code_d = kept | (trial >> 1);
+              bit_d  = bit_q - 1'b1;
             end
           end
         end
 
         Track: begin
-          timer_q <= refresh ? '0 : timer_q + 1'b1;
-          if (sample) votes_q <= votes_q + VoteBits'(duty_hi);
+          timer_d = refresh ? '0 : timer_q + 1'b1;
+          if (sample) votes_d = votes_q + VoteBits'(duty_hi);
           if (refresh) begin
-            votes_q <= '0;
+            votes_d = '0;
             if ((lower && code_q == 6'd0) || (!lower && code_q == 6'd63)) begin
-              limit_q <= 1'b1;
+              limit_d = 1'b1;
             end else begin
-              limit_q <= 1'b0;
-              code_q  <= lower ? code_q - 1'b1 : code_q + 1'b1;
+              limit_d = 1'b0;
+              code_d  = lower ? code_q - 1'b1 : code_q + 1'b1;
             end
           end
         end
 
-        default: state_q <= Idle;
+        default: state_d = Idle;
       endcase
     end
   end
@@ -132,12 +139,74 @@ module dcc_trim #(
   // PIN REGISTER
   // Registered so that the corrector's trim lines never see the mux switch.
   logic [5:0] trim_q;
+  logic [5:0] trim_d;
 
-  always_ff @(posedge clk_i or negedge rst_ni) begin : pin_register
+  assign trim_d = manual_i ? manual_code_i : code_q;
+
+  // DECISION REGISTERS
+  // In lock the decisions move only at the votes and the refresh, and the pin
+  // register one edge after the code.
+  logic decision_clk;
+  logic decision_enable;
+
+  assign decision_enable = !rst_ni || (run ? state_q != Track : state_q != Idle) || sample ||
+                           refresh || trim_d != trim_q;
+
+  clock_gate u_decision_gate (
+    .clk_i   (clk_i),
+    .enable_i(decision_enable),
+    .clk_o   (decision_clk)
+  );
+
+  always_ff @(posedge decision_clk or negedge rst_ni) begin : decision_registers
     if (!rst_ni) begin
-      trim_q <= CodeReset;
+      state_q <= Idle;
+      bit_q   <= 3'd5;
+      code_q  <= CodeReset;
+      votes_q <= '0;
+      limit_q <= 1'b0;
+      trim_q  <= CodeReset;
     end else begin
-      trim_q <= manual_i ? manual_code_i : code_q;
+      state_q <= state_d;
+      bit_q   <= bit_d;
+      code_q  <= code_d;
+      votes_q <= votes_d;
+      limit_q <= limit_d;
+      trim_q  <= trim_d;
+    end
+  end
+
+  // TIMER
+  // The low bits count every cycle in track. The high bits move only on their
+  // carry and when the timer clears, so they get a gate of their own.
+  logic [TimerBits-1:SpacingBits] timer_high_q;
+  logic [SpacingBits-1:0]         timer_low_q;
+  logic                           timer_clk;
+  logic                           timer_enable;
+
+  assign timer_q      = {timer_high_q, timer_low_q};
+  assign timer_enable = !rst_ni || (!run && state_q != Idle) || decide || refresh ||
+                        timer_low_q == '1;
+
+  clock_gate u_timer_gate (
+    .clk_i   (clk_i),
+    .enable_i(timer_enable),
+    .clk_o   (timer_clk)
+  );
+
+  always_ff @(posedge clk_i or negedge rst_ni) begin : timer_low
+    if (!rst_ni) begin
+      timer_low_q <= '0;
+    end else begin
+      timer_low_q <= timer_d[SpacingBits-1:0];
+    end
+  end
+
+  always_ff @(posedge timer_clk or negedge rst_ni) begin : timer_high
+    if (!rst_ni) begin
+      timer_high_q <= '0;
+    end else begin
+      timer_high_q <= timer_d[TimerBits-1:SpacingBits];
     end
   end
 
@@ -152,6 +221,18 @@ module dcc_trim #(
     assert (RefreshCycles % VoteSpacing == 0 && VoteStart > SettleCycles)
       else $error("RefreshCycles too short for the votes");
     assert (SettleCycles >= 5) else $error("SettleCycles shorter than the synchroniser path");
+  end
+
+  always @(posedge clk_i) begin : check_gates
+    if (rst_ni && !decision_enable) begin
+      assert ({state_d, bit_d, code_d, votes_d, limit_d, trim_d} ==
+              {state_q, bit_q, code_q, votes_q, limit_q, trim_q})
+        else $error("trim registers change behind a closed clock gate");
+    end
+    if (rst_ni && !timer_enable) begin
+      assert (timer_d[TimerBits-1:SpacingBits] == timer_high_q)
+        else $error("timer high bits change behind a closed clock gate");
+    end
   end
 
   always @(posedge clk_i) begin : check_votes

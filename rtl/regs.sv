@@ -60,46 +60,67 @@ module regs #(
   assign fine_readback = integ_i[17:10];
 
   // WRITE PORT
-  always_ff @(posedge clk_i or negedge rst_ni) begin : write_port
-    if (!rst_ni) begin
-      control_q  <= ControlReset & ControlMask;
-      restart_q  <= 1'b0;
-      coarse_q   <= CoarseReset;
-      fine_q     <= FineReset;
-      gain_q     <= GainReset;
-      dcc_trim_q   <= DccTrimReset;
-      dcc_manual_q <= 1'b0;
-    end else begin
-      restart_q <= 1'b0;
-      if (we_i) begin
-        case (addr_i)
-          Control: begin
-            control_q <= wdata_i & ControlMask;
-            restart_q <= wdata_i[1];
-          end
-          CoarseOverride: coarse_q   <= wdata_i[5:0];
-          FineOverride:   fine_q     <= (wdata_i > 8'h80) ? 8'h80 : wdata_i;
-          GainSelect:     gain_q     <= wdata_i[1:0];
-          DccTrim: begin
-            dcc_trim_q   <= wdata_i[5:0];
-            dcc_manual_q <= wdata_i[6];
-          end
-          default: ;
-        endcase
-      end
-    end
-  end
+  logic [7:0] control_d;
+  logic       restart_d;
+  logic [5:0] coarse_d;
+  logic [7:0] fine_d;
+  logic [1:0] gain_d;
+  logic [5:0] dcc_trim_d;
+  logic       dcc_manual_d;
+  logic       loss_flag_d;
+
+  logic       write_control;
+  logic       write_dcc_trim;
+
+  assign write_control  = we_i && addr_i == Control;
+  assign write_dcc_trim = we_i && addr_i == DccTrim;
+
+  assign control_d    = write_control ? (wdata_i & ControlMask) : control_q;
+  assign restart_d    = write_control && wdata_i[1];
+  assign coarse_d     = (we_i && addr_i == CoarseOverride) ? wdata_i[5:0] : coarse_q;
+  assign fine_d       = (we_i && addr_i == FineOverride) ? ((wdata_i > 8'h80) ? 8'h80 : wdata_i)
+                                                          : fine_q;
+  assign gain_d       = (we_i && addr_i == GainSelect) ? wdata_i[1:0] : gain_q;
+  assign dcc_trim_d   = write_dcc_trim ? wdata_i[5:0] : dcc_trim_q;
+  assign dcc_manual_d = write_dcc_trim ? wdata_i[6] : dcc_manual_q;
 
   // LOSS FLAG
   // Sticky until a write of 1 to status bit 4. A loss at the same edge as the
   // clearing write wins, so no event is missed.
-  always_ff @(posedge clk_i or negedge rst_ni) begin : loss_flag
+  assign loss_flag_d = loss_i || (loss_flag_q && !(we_i && addr_i == Status && wdata_i[4]));
+
+  // REGISTERS
+  // Only a write, the end of the restart strobe or a loss moves them.
+  logic regs_clk;
+  logic regs_enable;
+
+  assign regs_enable = !rst_ni || we_i || restart_q || loss_i;
+
+  clock_gate u_regs_gate (
+    .clk_i   (clk_i),
+    .enable_i(regs_enable),
+    .clk_o   (regs_clk)
+  );
+
+  always_ff @(posedge regs_clk or negedge rst_ni) begin : registers
     if (!rst_ni) begin
-      loss_flag_q <= 1'b0;
-    end else if (loss_i) begin
-      loss_flag_q <= 1'b1;
-    end else if (we_i && addr_i == Status && wdata_i[4]) begin
-      loss_flag_q <= 1'b0;
+      control_q    <= ControlReset & ControlMask;
+      restart_q    <= 1'b0;
+      coarse_q     <= CoarseReset;
+      fine_q       <= FineReset;
+      gain_q       <= GainReset;
+      dcc_trim_q   <= DccTrimReset;
+      dcc_manual_q <= 1'b0;
+      loss_flag_q  <= 1'b0;
+    end else begin
+      control_q    <= control_d;
+      restart_q    <= restart_d;
+      coarse_q     <= coarse_d;
+      fine_q       <= fine_d;
+      gain_q       <= gain_d;
+      dcc_trim_q   <= dcc_trim_d;
+      dcc_manual_q <= dcc_manual_d;
+      loss_flag_q  <= loss_flag_d;
     end
   end
 
@@ -133,6 +154,16 @@ module regs #(
     if (rst_ni) begin
       assert (fine_q <= 8'h80) else $error("fine override %0d above 32 units", fine_q);
       assert ((control_q & ~ControlMask) == 8'h00) else $error("reserved control bits set");
+    end
+  end
+
+  always @(posedge clk_i) begin : check_gate
+    if (rst_ni && !regs_enable) begin
+      assert ({control_d, restart_d, coarse_d, fine_d, gain_d, dcc_trim_d, dcc_manual_d,
+               loss_flag_d} ==
+              {control_q, restart_q, coarse_q, fine_q, gain_q, dcc_trim_q, dcc_manual_q,
+               loss_flag_q})
+        else $error("registers change behind a closed clock gate");
     end
   end
 `endif

@@ -49,8 +49,139 @@ module sequencer #(
                     timer_q == TimerBits'(AcquireTimeout - 1);
   assign last_try = failures_q == TryBits'(SearchTries - 1);
 
-  // STATE REGISTER
-  always_ff @(posedge clk_i or negedge rst_ni) begin : transitions
+  // NEXT STATE
+  state_e               state_d;
+  logic [TimerBits-1:0] timer_d;
+  logic [TryBits-1:0]   failures_d;
+  logic                 manual_d;
+  logic                 start_d;
+  logic                 div_rst_d;
+
+  always_comb begin : transitions
+    state_d    = state_q;
+    timer_d    = timer_q + 1'b1;
+    failures_d = failures_q;
+    manual_d   = manual_q;
+    start_d    = 1'b0;
+    div_rst_d  = div_rst_q;
+
+    if (restart_i && state_q != Reset && state_q != BiasWait) begin
+      // restart: skip the bias wait, clear the failures
+      failures_d = '0;
+      timer_d    = '0;
+      manual_d   = manual_i;
+      if (manual_i) begin
+        state_d   = Restart;
+        div_rst_d = 1'b1;
+      end else begin
+        state_d   = Search;
+        start_d   = 1'b1;
+        div_rst_d = 1'b0;
+      end
+    end else begin
+      case (state_q)
+        Reset: begin
+          state_d = BiasWait;
+          timer_d = '0;
+        end
+
+        BiasWait: begin
+          if (timer_q == TimerBits'(BiasWaitCycles - 1)) begin
+            timer_d  = '0;
+            manual_d = manual_i;
+            if (manual_i) begin
+              state_d = Restart;
+            end else begin
+              state_d   = Search;
+              start_d   = 1'b1;
+              div_rst_d = 1'b0;
+            end
+          end
+        end
+
+        // The divider runs through the search, so the band search can count.
+        Search: begin
+          if (search_done_i) begin
+            timer_d = '0;
+            if (!search_fail_i) begin
+              state_d   = Restart;
+              div_rst_d = 1'b1;
+            end else if (last_try) begin
+              state_d = Failed;
+            end else begin
+              failures_d = failures_q + 1'b1;
+              start_d    = 1'b1;
+            end
+          end
+        end
+
+        // div_rst falls DivResetCycles edges into the restart, and the loop
+        // is enabled two edges later, once the first div_clk edge and the
+        // TDC code after it have passed.
+        Restart: begin
+          if (timer_q == TimerBits'(DivResetCycles - 1)) begin
+            div_rst_d = 1'b0;
+          end
+          if (timer_q == TimerBits'(DivResetCycles + 1)) begin
+            state_d = Acquire;
+            timer_d = '0;
+          end
+        end
+
+        Acquire, Track: begin
+          if (lock_i) begin
+            failures_d = '0;
+            timer_d    = timer_q;
+          end
+          if (state_q == Track && loss_i) begin
+            state_d  = Search;
+            start_d  = 1'b1;
+            manual_d = 1'b0;
+            timer_d  = '0;
+          end else if (timeout) begin
+            timer_d  = '0;
+            manual_d = 1'b0;
+            if (last_try) begin
+              state_d = Failed;
+            end else begin
+              state_d    = Search;
+              start_d    = 1'b1;
+              failures_d = failures_q + 1'b1;
+            end
+          end else if (state_q == Acquire && track_i) begin
+            state_d = Track;
+          end
+        end
+
+        Failed: begin
+          timer_d = timer_q;
+        end
+
+        default: begin
+          state_d = Reset;
+        end
+      endcase
+    end
+  end
+
+  // STATE REGISTERS
+  // In lock and in Failed the state holds until a loss or a restart strobe,
+  // so the gate closes there.
+  logic state_clk;
+  logic state_enable;
+  logic settled;
+
+  assign settled      = (state_q == Track && lock_i && !loss_i && failures_q == '0) ||
+                        state_q == Failed;
+  assign state_enable = !rst_ni || !settled || restart_i || start_q;
+
+  clock_gate u_state_gate (
+    .clk_i   (clk_i),
+    .enable_i(state_enable),
+    .clk_o   (state_clk)
+  );
+
+  always_ff @(posedge state_clk or negedge rst_ni) begin : state_registers
     if (!rst_ni) begin
       state_q    <= Reset;
       timer_q    <= '0;
@@ -59,106 +190,12 @@ module sequencer #(
       start_q    <= 1'b0;
       div_rst_q  <= 1'b1;
     end else begin
-      start_q <= 1'b0;
-      timer_q <= timer_q + 1'b1;
-
-      if (restart_i && state_q != Reset && state_q != BiasWait) begin
-        // restart: skip the bias wait, clear the failures
-        failures_q <= '0;
-        timer_q    <= '0;
-        manual_q   <= manual_i;
-        if (manual_i) begin
-          state_q   <= Restart;
-          div_rst_q <= 1'b1;
-        end else begin
-          state_q   <= Search;
-          start_q   <= 1'b1;
-          div_rst_q <= 1'b0;
-        end
-      end else begin
-        case (state_q)
-          Reset: begin
-            state_q <= BiasWait;
-            timer_q <= '0;
-          end
-
-          BiasWait: begin
-            if (timer_q == TimerBits'(BiasWaitCycles - 1)) begin
-              timer_q  <= '0;
-              manual_q <= manual_i;
-              if (manual_i) begin
-                state_q <= Restart;
-              end else begin
-                state_q   <= Search;
-                start_q   <= 1'b1;
-                div_rst_q <= 1'b0;
-              end
-            end
-          end
-
-          // The divider runs through the search, so the band search can count.
-          Search: begin
-            if (search_done_i) begin
-              timer_q <= '0;
-              if (!search_fail_i) begin
-                state_q   <= Restart;
-                div_rst_q <= 1'b1;
-              end else if (last_try) begin
-                state_q <= Failed;
-              end else begin
-                failures_q <= failures_q + 1'b1;
-                start_q    <= 1'b1;
-              end
-            end
-          end
-
-          // div_rst falls DivResetCycles edges into the restart, and the loop
-          // is enabled two edges later, once the first div_clk edge and the
-          // TDC code after it have passed.
-          Restart: begin
-            if (timer_q == TimerBits'(DivResetCycles - 1)) begin
-              div_rst_q <= 1'b0;
-            end
-            if (timer_q == TimerBits'(DivResetCycles + 1)) begin
-              state_q <= Acquire;
-              timer_q <= '0;
-            end
-          end
-
-          Acquire, Track: begin
-            if (lock_i) begin
-              failures_q <= '0;
-              timer_q    <= timer_q;
-            end
-            if (state_q == Track && loss_i) begin
-              state_q  <= Search;
-              start_q  <= 1'b1;
-              manual_q <= 1'b0;
-              timer_q  <= '0;
-            end else if (timeout) begin
-              timer_q  <= '0;
-              manual_q <= 1'b0;
-              if (last_try) begin
-                state_q <= Failed;
-              end else begin
-                state_q    <= Search;
-                start_q    <= 1'b1;
-                failures_q <= failures_q + 1'b1;
-              end
-            end else if (state_q == Acquire && track_i) begin
-              state_q <= Track;
-            end
-          end
-
-          Failed: begin
-            timer_q <= timer_q;
-          end
-
-          default: begin
-            state_q <= Reset;
-          end
-        endcase
-      end
+      state_q    <= state_d;
+      timer_q    <= timer_d;
+      failures_q <= failures_d;
+      manual_q   <= manual_d;
+      start_q    <= start_d;
+      div_rst_q  <= div_rst_d;
     end
   end
 
@@ -175,6 +212,14 @@ module sequencer #(
       assert (!loop_enable_o || !div_rst_q) else $error("loop enabled with the divider in reset");
       assert (state_q != Track || track_i) else $error("track state without the track flag");
       assert (failures_q < TryBits'(SearchTries)) else $error("failure count %0d", failures_q);
+    end
+  end
+
+  always @(posedge clk_i) begin : check_gate
+    if (rst_ni && !state_enable) begin
+      assert ({state_d, timer_d, failures_d, manual_d, start_d, div_rst_d} ==
+              {state_q, timer_q, failures_q, manual_q, start_q, div_rst_q})
+        else $error("sequencer registers change behind a closed clock gate");
     end
   end
 `endif
