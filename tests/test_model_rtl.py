@@ -203,7 +203,8 @@ def test_rtl_arithmetic_equals_model(tmp_path):
         if shutil.which(tool) is None:
             pytest.fail(f"{tool} not found")
     sources = [ROOT / "rtl" / f"{name}.sv" for name in
-               ("loop_filter", "sigma_delta", "thermometer", "lock_detect", "coarse_handover")]
+               ("loop_filter", "sigma_delta", "thermometer", "lock_detect", "coarse_handover",
+                "clock_gate")]
     binary = tmp_path / "loop_arith_tb.vvp"
     subprocess.run(["iverilog", "-g2012", "-s", "loop_arith_tb", "-o", str(binary), str(BENCH),
                     *map(str, sources)], check=True)
