@@ -37,6 +37,11 @@ export FASTROUTE_TCL        = $(BOMRELL_FLOW_DIR)/fastroute.tcl
 export FILL_CELLS           = sg13g2_fill_1 sg13g2_fill_2
 export PRE_DETAIL_ROUTE_TCL = $(BOMRELL_FLOW_DIR)/pre_route.tcl
 
+# The flow's own repair after detailed routing cannot place a diode among the
+# fillers, so post_route.tcl repairs antennas with the fillers taken out.
+export SKIP_ANTENNA_REPAIR_POST_DRT = 1
+export POST_DETAIL_ROUTE_TCL        = $(BOMRELL_FLOW_DIR)/post_route.tcl
+
 # TIMING REPAIR
 # Repair follows the worst path only. Once the worst slack is positive every
 # path is met, and while it is not, the sweep over all failing endpoints took
