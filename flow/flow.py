@@ -25,7 +25,7 @@ LIBERTY = {
 CORNER_FIGURES = {
     "slow": ("setup_slack_ns", "half_cycle_starts", "half_cycle_ends", "half_cycle_slack_ns"),
     "fast": ("hold_slack_ns",),
-    "typ": ("power_mw",),
+    "typ": ("power_mw", "clock_gates"),
 }
 
 
@@ -155,6 +155,10 @@ def main():
     if figures["half_cycle_starts"] != 8 or figures["half_cycle_ends"] != 32:
         raise FlowError("the half-cycle path does not run from the 8 capture registers "
                         "to the 32 fine registers")
+    # Without SG13G2 the clock gates synthesise as wires, and the registers behind
+    # them would be timed and measured on the free clock.
+    if figures["clock_gates"] == 0:
+        raise FlowError("the routed netlist holds no sg13g2_lgcp_1 clock gate")
 
     children = os.times()
     printed = {
@@ -166,6 +170,7 @@ def main():
         "hold_slack_ns": figures["hold_slack_ns"],
         "half_cycle_slack_ns": figures["half_cycle_slack_ns"],
         "power_mw": figures["power_mw"],
+        "clock_gates": int(figures["clock_gates"]),
         "cells": int(block["cells"]),
         "cell_area_um2": block["cell_area_um2"],
         "area_um2": block["area_um2"],
