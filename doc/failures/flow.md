@@ -8,6 +8,8 @@ The cause is in the logic. The decode, the P+I sum with its clamp, the modulator
 
 We also tried ORFS's swap of arithmetic operators (SWAP_ARITH_OPERATORS = 1) in a scratch run of synthesis. It stops in synthesis unless OPENROAD_HIERARCHICAL is set as well, and it was not pursued further.
 
+The flow's figure and its repair see only the worst path, and paths of a full cycle into the fine register miss as well. In the repeat of the run of ebb5733 at commit a8a52b0 (build/flow/base) the worst of them ran from coarse[1] with -0.733 ns at the slow library, and from the sequencer's state register with -0.477 ns. With the clock gates (bench run at commit 9c4aafe, build/flow/gating2) the worst runs from the sequencer's state register with -0.976 ns, then from coarse_handover (-0.896), coarse[1] (-0.840), the register block (-0.818), lock_detect (-0.793) and the integrator (-0.749). Paths from the free clock lost 0.1 to 0.36 ns with the new placement, and the gated registers launch up to 0.3 ns later than the ungated ones. All of them pass through the P+I sum, the modulator and the thermometer decode into fine[31:0], so the restructuring of that logic must close them together with the half-cycle path.
+
 ## Global route congestion
 
 The first run stopped in global routing with GRT-0116, one vertical overflow of 3 tracks (capacity 20, usage 23) near the right edge of the core. The timing repair after global routing had inserted 111 buffers and sized up 130 gates on the failing half-cycle paths, and the incremental route could not place their nets. The run used a layer adjustment of 0.3 and a placement density of 0.60. We lowered the adjustment to 0.25 and, in the later runs, limited the repair to the worst path (TNS_END_PERCENT = 0), which inserts far fewer buffers while the worst slack is negative. The next run routed globally without overflow.
@@ -34,6 +36,18 @@ In attempt 2 we compared clock trees after CTS in scratch runs, with placement p
 | sg13g2_buf_2, same clusters | 64 | 0.63 | 5.41 | 0.174 |
 
 We kept sg13g2_buf_4 with the larger clusters, because sg13g2_buf_2 gains 0.15 mW for a clock slew of 0.17 ns and a longer insertion delay. The bench run at commit ebb5733 (build/flow/power2) read 5.491 mW: registers 3.166, combinational 1.586 and clock tree 0.739. Setup stayed at -4.804 ns on the half-cycle path and hold at 0.098 ns. The registers and the data logic alone take 4.75 mW, so no clock tree reaches 5 mW, and gating of the idle registers is the remaining step.
+
+In attempt 3 we gated the clocks of the registers that hold still in lock with six sg13g2_lgcp_1 (Logic flow, Clock gates): the band search, the sequencer, the register block, the handover counts and the duty-cycle trim, 169 flip-flops in all. The band search's preset had taken a 40-bit product of the 13-bit count error, about 540 of the 3154 generic cells of the design. Its product is now taken of the error limited to one count past the reach of the preset clamp, which gives the same preset and failure flag for every count, as an assertion over all errors checks. The bench run at commit 9c4aafe (build/flow/gating2) read 4.835 mW: registers 2.686, combinational 1.385 and clock tree 0.764, with the six gates. logic_power is met with 0.165 mW to spare. The figure still charges every enable with a duty of one half, while in lock the gated clocks stop.
+
+## Gated clocks in the power estimate
+
+A first look at the gates in OpenSTA (a scratch netlist of one gate and two sg13g2_dfrbp_1) gave the gated flip-flop exactly the power of the ungated one, and the gate's own power on top. sta.tcl had set the data activity with set_power_activity -global, and OpenSTA then propagates no activity at all, so every clock pin, behind a gate or not, reads the full clock rate. sta.tcl now sets the global activity only to list the data pins, clears it, and gives each of them the same activity and a duty of one half. OpenSTA's clock-gate model then puts 1.11 transitions a ref_clk cycle behind every gate of the block, and in the scratch netlist the gated flip-flop fell from 6.96 to 4.57 uW. On the ungated netlist of the repeat run at commit a8a52b0 the new way reads 5.4909 mW, exactly the earlier figure in every group.
+
+We also found that OpenSTA 3.1 divides -activity by the shortest clock period and ignores -clock, so the data nets run at 0.2 transitions per 7.0 ns of div_clk rather than per ref_clk cycle. This errs high by 14% on the data nets and is kept.
+
+## Antenna diode among the fillers
+
+The first bench run with the gates (build/flow/gating1, commit 99fafb3) routed without violations and then stopped in ORFS's antenna repair after detailed routing with DPL-0036. The repair had found one net over the antenna ratio and could not place its diode, because pre_route.tcl places the fillers before detailed routing and the legaliser finds no free site among them. Earlier runs had met the antenna rule after routing and never reached this step. The flow now skips ORFS's repair (SKIP_ANTENNA_REPAIR_POST_DRT = 1), and post_route.tcl repeats it with the fillers taken out while repair_antennas places its diodes and put back before the router runs again. In the bench run at commit 9c4aafe it placed one diode, and the router went from 8 violations to zero.
 
 ## Unannotated dummy loads
 
