@@ -43,6 +43,11 @@ set_input_delay -min 0.0 -clock ref_clk [get_ports {tdc_q[*]}]
 set_output_delay -max $port_budget -clock ref_clk [all_outputs]
 set_output_delay -min 0.0 -clock ref_clk [all_outputs]
 
+# The debug outputs (dbg_*) are not pins of the IP. They feed the testbenches
+# and, on a test chip, a register beside the block, so they have the whole
+# period to the next rising edge and no budget outside the block.
+set_output_delay -max 0.0 -clock ref_clk [get_ports {dbg_*}]
+
 # ASYNCHRONOUS PATHS
 # rst_n and the corrector's duty_hi enter through two-flop synchronisers, and
 # the div_clk count crosses in Gray code. Each keeps a bound of one period on

@@ -9,6 +9,7 @@ ifeq ($(strip $(BOMRELL_RTL)),)
 endif
 export VERILOG_FILES      = $(BOMRELL_RTL)
 export SYNTH_HDL_FRONTEND = slang
+export VERILOG_DEFINES    = -D SG13G2
 export SDC_FILE           = $(BOMRELL_FLOW_DIR)/bomrell_ctrl.sdc
 
 # CORNERS
@@ -36,11 +37,10 @@ export FASTROUTE_TCL        = $(BOMRELL_FLOW_DIR)/fastroute.tcl
 export FILL_CELLS           = sg13g2_fill_1 sg13g2_fill_2
 export PRE_DETAIL_ROUTE_TCL = $(BOMRELL_FLOW_DIR)/pre_route.tcl
 
-# The fillers are placed before detailed routing, so a diode that the repair
-# after detailed routing inserts finds no room (DPL-0036). Antennas are
-# repaired after global routing instead, and any left after detailed routing
-# count as violations.
+# The flow's own repair after detailed routing cannot place a diode among the
+# fillers, so post_route.tcl repairs antennas with the fillers taken out.
 export SKIP_ANTENNA_REPAIR_POST_DRT = 1
+export POST_DETAIL_ROUTE_TCL        = $(BOMRELL_FLOW_DIR)/post_route.tcl
 
 # TIMING REPAIR
 # Repair follows the worst path only. Once the worst slack is positive every

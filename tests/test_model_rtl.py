@@ -204,7 +204,7 @@ def test_rtl_arithmetic_equals_model(tmp_path):
             pytest.fail(f"{tool} not found")
     sources = [ROOT / "rtl" / f"{name}.sv" for name in
                ("loop_filter", "sigma_delta", "code_pick", "thermometer", "lock_detect",
-                "coarse_handover")]
+                "coarse_handover", "clock_gate")]
     binary = tmp_path / "loop_arith_tb.vvp"
     subprocess.run(["iverilog", "-g2012", "-s", "loop_arith_tb", "-o", str(binary), str(BENCH),
                     *map(str, sources)], check=True)
