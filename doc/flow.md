@@ -34,7 +34,7 @@ The bench uses two OpenROAD threads (BOMRELL_THREADS, at most 2). Every tool it 
 | VERILOG_DEFINES | -D SG13G2 | the clock gates are built from sg13g2_lgcp_1 only with it (see Clock gates) |
 | CORNERS | slow fast | the flow repairs setup at the slow and hold at the fast library, with SLOW_LIB_FILES and FAST_LIB_FILES of the platform |
 | HOLD_SLACK_MARGIN | 0.1 ns | hold is repaired with some margin, because the routed parasitics differ from the flow's estimates |
-| CORE_UTILIZATION, PLACE_DENSITY | 55%, 0.65 | a core of 327 um instead of the 364 um of 40%, which shortens the wires of the half-cycle path a little |
+| CORE_UTILIZATION, PLACE_DENSITY | 45%, 0.65 | the nine candidates of the fine path doubled the cells; at 55% the detailed router needed 43 CPU minutes and could not legalise an antenna diode |
 | MAKE_TRACKS | 0.48 um across, 0.42 um up on Metal1 to Metal5 | the platform's own tracks miss the cells' pin grid |
 | FASTROUTE_TCL | layer adjustment 0.6 on Metal2, 0.5 on Metal3, 0.25 on Metal4 and Metal5 | Metal2 carries every pin access, and a lighter global route there cut the detailed router's first violations from 1560 to 1105 |
 | CTS_ARGS | sg13g2_buf_4 only, no dummy loads, clusters of up to 8 sinks within 100 um, buffers 200 um apart | the Liberty fanout limit of 8 holds on the clock tree too, and the tree takes 0.74 mW instead of the 2.80 mW of the sg13g2_buf_16 tree |
@@ -42,7 +42,7 @@ The bench uses two OpenROAD threads (BOMRELL_THREADS, at most 2). Every tool it 
 | SKIP_ANTENNA_REPAIR_POST_DRT, POST_DETAIL_ROUTE_TCL | 1, flow/post_route.tcl | the flow's own repair after detailed routing cannot legalise a diode among the fillers, so post_route.tcl takes them out while it places its diodes and routes again |
 | TNS_END_PERCENT, SKIP_LAST_GASP | 0, 1 | repair follows the worst path only, see below |
 
-The repair in ORFS sweeps every failing endpoint by default. While the half-cycle path misses by about 5 ns, that sweep took most of the flow's CPU time and did not move the worst slack, and the buffers it inserted overflowed the global route once. Repair of the worst path alone still closes the design once its worst slack is positive.
+The repair in ORFS sweeps every failing endpoint by default. While the half-cycle path missed by about 5 ns, that sweep took most of the flow's CPU time and did not move the worst slack, and the buffers it inserted overflowed the global route once. Repair of the worst path alone still closes the design once its worst slack is positive.
 
 ## Constraints
 
@@ -54,9 +54,12 @@ ref_clk is an 8.0 ns clock at its port. div_clk is timed at 7.0 ns, because it i
 | reg_addr, reg_wdata, reg_we | 1.6 / 0 | sg13g2_buf_2 |
 | rst_n, duty_hi | asynchronous, at most 8.0 ns to the first register, no hold check | sg13g2_buf_2 |
 | coarse[5:0], fine[31:0], div_rst | 1.6 / 0 | 50 fF of wire across the DCO core |
+| dbg_* | 0 / 0 | 10 fF |
 | other outputs | 1.6 / 0 | 10 fF |
 
-tdc_q settles 3.5 ns after the reference edge and is captured on the falling edge. The div_clk count crosses into ref_clk in Gray code through two flops, so the crossing has a bound of 7.0 ns on the data path and no hold check. Every path from the capture register on the falling edge to the fine register is the half-cycle path of the design review's item R7, which sta.tcl reports on its own.
+tdc_q settles 3.5 ns after the reference edge and is captured on the falling edge. The div_clk count crosses into ref_clk in Gray code through two flops, so the crossing has a bound of 7.0 ns on the data path and no hold check. Every path from the capture registers on the falling edge to the fine register is the half-cycle path of the design review's item R7, which sta.tcl reports on its own. The capture is kept in three copies of 8 flops (Loop logic), so the half-cycle figure runs from 24 registers.
+
+The debug outputs are not pins of the IP. They feed the testbenches, and on a test chip a register beside the block, so they get the whole period to the next rising edge. With the 1.6 ns budget of the other outputs, dbg_code, which is decoded from the capture register on the falling edge, missed by 0.81 ns at commit 6f4b931 and hid every other path from the flow's repair.
 
 ## Clock gates
 
@@ -100,6 +103,24 @@ In lock the registers average about 0.1. The LFSR and the modulator's accumulato
 violations is the detailed router's final count (its log and its DRC report must agree) plus the nets and pins that break the antenna rule. cells and cell_area_um2 leave out the fillers, and area_um2 is the block's outline.
 
 ## Results
+
+The bench run `BOMRELL_THREADS=2 signoff sim signoff/bomrell.toml flow --out build/flow/pick5` at commit 9cf87e0 holds the clock gates and the nine candidates of the fine path. Its timing and power figures are from the routed layout with its extracted parasitics.
+
+| Figure | Value | Limit | Result |
+|---|---|---|---|
+| violations (route DRC, antenna nets and pins) | 0 (0, 0, 0) | 0 | met |
+| setup_slack_ns, slow | -0.142 | >= 0 | missed, on a full-cycle path into fine[4] |
+| half_cycle_slack_ns, slow | -0.065 | | |
+| hold_slack_ns, fast | 0.099 | >= 0 | met |
+| power_mw, typical | 7.421 (registers 2.828, combinational 3.705, clock tree 0.889) | <= 5 | missed |
+| clock_gates | 6 | | |
+| cells (fillers left out) | 9656 | | |
+| cell_area_um2 | 109840 | | |
+| area_um2 (outline) | 274930 | | |
+
+The run took 56.9 CPU minutes and 31.1 minutes of wall time, most of it in detailed routing, while other jobs loaded the machine. The results below are those of the clock gates alone, on the earlier fine path.
+
+### Clock gates on the earlier fine path
 
 Every figure below comes from the bench run `BOMRELL_THREADS=2 signoff sim signoff/bomrell.toml flow --out build/flow/gating2` at commit 9c4aafe, with the clock gates of the section above. The timing and power figures are from the routed layout with its extracted parasitics. The run before the gates is the repeat of the run of ebb5733 at commit a8a52b0 (build/flow/base), which read the same figures as that run.
 

@@ -1,6 +1,6 @@
 # Loop logic
 
-The loop logic runs on ref_clk at 125 MHz. After reset it waits for the bias, finds the coarse code with a counter-based binary search on div_clk, restarts the divider and closes the loop. It captures the TDC thermometer on the falling edge of ref_clk, decodes it to the odd code, filters it with a proportional-integral filter and drives the fine bank through a first-order sigma-delta modulator with dithered rounding and a thermometer decoder. A TDC comparison made at one rising edge reaches fine[31:0] at the next rising edge, one reference cycle later, so the path from the capture register to the fine register has half a cycle. The filter and the modulator therefore work out their next state for each of the nine possible codes from registers alone, in the full cycle, and the ones count of the capture register only picks one of the nine. The ones count, the pick and the thermometer decode are all that lie on the half-cycle path.
+The loop logic runs on ref_clk at 125 MHz. After reset it waits for the bias, finds the coarse code with a counter-based binary search on div_clk, restarts the divider and closes the loop. It captures the TDC thermometer on the falling edge of ref_clk, decodes it to the odd code, filters it with a proportional-integral filter and drives the fine bank through a first-order sigma-delta modulator with dithered rounding and a thermometer decoder. A TDC comparison made at one rising edge reaches fine[31:0] at the next rising edge, one reference cycle later, so the path from the capture register to the fine register has half a cycle. The filter and the modulator therefore work out their next state for each of the nine possible codes from registers alone, in the full cycle, and the ones count of the capture register only picks one of the nine. The ones counts of the capture's two halves, the pick and the thermometer decode are all that lie on the half-cycle path, and the capture is kept in three copies so that no count drives every candidate. The band search, the sequencer, the register block, the handover counts and the duty-cycle trim run on gated clocks while they hold still.
 
 In track the logic follows drift on its own. When the integrator nears either end of the fine bank, the coarse code steps by one and the integrator moves by the fine units of one coarse step at the same edge. A large code in track takes the acquire gains for that cycle (slew rule), and a long run of codes of one sign multiplies the integrator step by eight (run boost). Loss of lock, an acquisition that does not lock and a search that ends out of reach all lead back to the band search, and three failures in a row set cal_fail. After each lock the logic also trims the duty-cycle corrector by a successive approximation on its duty comparator, and then follows the duty in lock.
 
@@ -14,8 +14,10 @@ In track the logic follows drift on its own. When the integrator nears either en
 | coarse_handover | coarse step and integrator shift in track, reverse thresholds, acquire-gain hold and re-arm after a step, settling flag for the boost |
 | loop_filter | P+I sum for each of the nine codes, integrator kept as base and picked step, acquire and track gains, slew rule, run boost, clamps, preset |
 | sigma_delta | first-order modulator from the 12-bit fraction to an integer fine count for each of the nine words, rounding dithered by a 31-bit LFSR, pick by the ones count |
+| code_pick | picks one of nine candidates from the ones counts of the capture's two halves, by one-hot selects |
+| clock_gate | integrated clock gate (sg13g2_lgcp_1 in the flow, latch and AND in simulation) for registers idle in lock |
 | thermometer | fine count 0 to 32 to fine[31:0], filled from bit 0 |
-| tdc_decode | counts the ones of tdc_q and gives the count n and the code 2n-7 |
+| tdc_decode | counts the ones of tdc_q and of its two halves, and gives the code 2n-7 |
 | dcc_trim | duty_hi synchroniser, trim search after lock, one-code steps in lock, clamp flag, registered trim output |
 | regs | eight 8-bit registers, sticky loss flag |
 
@@ -283,7 +285,7 @@ benches/cosim_smoke.sp (`make cosim-smoke`) drives ref_clk and div_clk from puls
 
 | Testbench | Checks |
 |---|---|
-| tdc_decode_tb | the nine thermometer codes give -7 to +9 and their count of ones, and three bubbles give the code and count of their ones |
+| tdc_decode_tb | the nine thermometer codes give -7 to +9, their count of ones and the ones of each half, and three bubbles give the code and counts of their ones |
 | thermometer_tb | counts 0, 1, 31 and 32, then every other count |
 | loop_filter_tb | integrator slope for held codes in both settings, exactly Ki·code LSB a cycle; P term exactly Kp·code; sign; preset with a fraction; clamps at 0 and 32 units; with the boost, eight times the step at codes +1 and -1, and at -3, +9 and -7 while a step settles, in both settings, the plain step at -3 and +9 outside the settling, and the same P term throughout; the nine candidate words each with its own code's gains under the slew rule, the picked one among them; hold gives every candidate the integrator and keeps it |
 | sigma_delta_tb | over 4096 cycles at six inputs from 1.0 to 31.0 units, the summed count less the summed input (the DCO's phase error) spreads less than two units, and the count stays from one below to two above the integer part; a half-unit input leaves four phase values, where the plain first-order loop leaves two; the same count sequence after every enable; the count clamped to 32 at 32.0 units and to 0 at 0; integer part when disabled |
@@ -299,4 +301,4 @@ benches/cosim_smoke.sp (`make cosim-smoke`) drives ref_clk and div_clk from puls
 
 The top also checks the R7 latency on every enabled edge with an assertion: the fine count after a rising edge must equal the count rebuilt from the capture register, the integrator, the shift and the modulator's accumulator, LFSR and rounding bit before the edge. A scratch copy of the RTL with one extra register between the capture and the decode (built in build/logic, not kept) made this assertion fire three times in bomrell_ctrl_tb and failed that bench's own R7 and quiet-count checks.
 
-`make rtl-synth` runs `read_slang` and `synth` in yosys with bomrell_ctrl as the top. The run at this commit reported no latch and no warning from the read, and 406 flip-flops among 3154 generic cells before mapping to the kit's cells. The duty-cycle trim added 37 flip-flops and 225 cells to the 369 and 2929 before it, most of them in the 12-bit refresh timer, the code and the pin register. Before that, the dithered rounding and the two new loss rules added 43 flip-flops (the LFSR, the rounding bit, the two saturation flags and the 9-bit share count) and 252 cells to the 326 and 2677 before them. The slip window, the saturated run, the re-arm and the loss flag take as many flip-flops as the 32-cycle saturation history they replace. Much of the growth over the first version is the preset multiplier in band_search. Timing of the half-cycle path is left to the flow script.
+`make rtl-synth` runs `read_slang` and `synth` in yosys with bomrell_ctrl as the top, without the kit's define, so the clock gates pass the clock (Logic flow, Clock gates). The run at this commit reported no warning from the read, and 422 flip-flops among 7364 generic cells before mapping to the kit's cells. The nine candidates of the fine path more than doubled the cells from 2750, and the two extra copies of the capture register added 16 flip-flops. The clock gates' change to the band search's preset had cut the cells from 3154 to 2750. Timing of the half-cycle path is left to the flow script.

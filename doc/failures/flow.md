@@ -10,6 +10,14 @@ We also tried ORFS's swap of arithmetic operators (SWAP_ARITH_OPERATORS = 1) in 
 
 The flow's figure and its repair see only the worst path, and paths of a full cycle into the fine register miss as well. In the repeat of the run of ebb5733 at commit a8a52b0 (build/flow/base) the worst of them ran from coarse[1] with -0.733 ns at the slow library, and from the sequencer's state register with -0.477 ns. With the clock gates (bench run at commit 9c4aafe, build/flow/gating2) the worst runs from the sequencer's state register with -0.976 ns, then from coarse_handover (-0.896), coarse[1] (-0.840), the register block (-0.818), lock_detect (-0.793) and the integrator (-0.749). Paths from the free clock lost 0.1 to 0.36 ns with the new placement, and the gated registers launch up to 0.3 ns later than the ungated ones. All of them pass through the P+I sum, the modulator and the thermometer decode into fine[31:0], so the restructuring of that logic must close them together with the half-cycle path.
 
+In attempt 2 we restructured the logic. The filter and the modulator work out their next state for each of the nine possible codes from registers, in the full cycle, and the ones count of the capture register only picks one (Loop logic). The arithmetic is unchanged, and the RTL still equals the loop model cycle for cycle. With a binary pick (bench run at commit e58fc2d, build/flow/pick1, 55% utilisation, timed by hand with OpenSTA on its database after the clock tree with placement parasitics) the half-cycle path fell to about -1.05 ns, the lock detector's count and share registers read -1.7 ns on the same path, and detailed routing took 43 CPU minutes and then stopped on an antenna diode among the fillers. We then judged the lock detector's counts on its registers for each outcome, folded the handover shift into each candidate's constant and picked every candidate from the ones counts of the two halves of the capture. The bench run at commit c950a85 with 45% utilisation (build/flow/pick3) read -1.287 ns of setup and -1.056 ns on the half-cycle path. Both were the pick's fanout: one capture bit drove every candidate of the fine count, the integrator and the modulator state, and the repair had built a chain of 13 sg13g2_buf_1 on it.
+
+In attempt 3 (commit 6f4b931, build/flow/pick4) the capture is kept in three copies for the code, the count's pick and the state's pick, and the word's clamp is decided beside the modulator's sums instead of ahead of them. The half-cycle path read -0.179 ns. The worst path was then dbg_code at -0.807 ns, decoded from the falling edge's capture into an output budget of 1.6 ns, which also kept the flow's repair, limited to the worst path, away from the fine register. The debug outputs now have the whole period (Logic flow, Constraints).
+
+With the clock gates merged and the debug outputs timed to the next rising edge (bench run at commit 9cf87e0, build/flow/pick5) setup reads -0.142 ns and the half-cycle path -0.065 ns. The worst path is now a full cycle from the gain-select register, which runs on a gated clock and launches late, through the candidates' gains into fine[4].
+
+The restructuring costs logic. The cells grew from 4893 to 9902, and power at the same activity from 5.491 to 8.124 mW, of which the combinational part grew from 1.59 to about 4.1 mW. The flow bench took 57 CPU minutes instead of 10. A cheaper form of the candidates is the next step for power: only the fine count needs all nine before the edge, and it can be read from one shared sum of the integrator, the accumulator and the dither plus a small constant for each code, while the integrator and the modulator state are rebuilt from the picked code in the next cycle.
+
 ## Global route congestion
 
 The first run stopped in global routing with GRT-0116, one vertical overflow of 3 tracks (capacity 20, usage 23) near the right edge of the core. The timing repair after global routing had inserted 111 buffers and sized up 130 gates on the failing half-cycle paths, and the incremental route could not place their nets. The run used a layer adjustment of 0.3 and a placement density of 0.60. We lowered the adjustment to 0.25 and, in the later runs, limited the repair to the worst path (TNS_END_PERCENT = 0), which inserts far fewer buffers while the worst slack is negative. The next run routed globally without overflow.
@@ -37,7 +45,7 @@ In attempt 2 we compared clock trees after CTS in scratch runs, with placement p
 
 We kept sg13g2_buf_4 with the larger clusters, because sg13g2_buf_2 gains 0.15 mW for a clock slew of 0.17 ns and a longer insertion delay. The bench run at commit ebb5733 (build/flow/power2) read 5.491 mW: registers 3.166, combinational 1.586 and clock tree 0.739. Setup stayed at -4.804 ns on the half-cycle path and hold at 0.098 ns. The registers and the data logic alone take 4.75 mW, so no clock tree reaches 5 mW, and gating of the idle registers is the remaining step.
 
-In attempt 3 we gated the clocks of the registers that hold still in lock with six sg13g2_lgcp_1 (Logic flow, Clock gates): the band search, the sequencer, the register block, the handover counts and the duty-cycle trim, 169 flip-flops in all. The band search's preset had taken a 40-bit product of the 13-bit count error, about 540 of the 3154 generic cells of the design. Its product is now taken of the error limited to one count past the reach of the preset clamp, which gives the same preset and failure flag for every count, as an assertion over all errors checks. The bench run at commit 9c4aafe (build/flow/gating2) read 4.835 mW: registers 2.686, combinational 1.385 and clock tree 0.764, with the six gates. logic_power is met with 0.165 mW to spare. The figure still charges every enable with a duty of one half, while in lock the gated clocks stop.
+In attempt 3 we gated the clocks of the registers that hold still in lock with six sg13g2_lgcp_1 (Logic flow, Clock gates): the band search, the sequencer, the register block, the handover counts and the duty-cycle trim, 169 flip-flops in all. The band search's preset had taken a 40-bit product of the 13-bit count error, about 540 of the 3154 generic cells of the design. Its product is now taken of the error limited to one count past the reach of the preset clamp, which gives the same preset and failure flag for every count, as an assertion over all errors checks. The bench run at commit 9c4aafe (build/flow/gating2) read 4.835 mW: registers 2.686, combinational 1.385 and clock tree 0.764, with the six gates. logic_power was met there with 0.165 mW to spare. The figure still charges every enable with a duty of one half, while in lock the gated clocks stop. Merged with the nine candidates of the fine path (bench run at commit 9cf87e0, build/flow/pick5) the block reads 7.421 mW: registers 2.828, combinational 3.705 and clock tree 0.889. logic_power is open again, and the cheaper candidates below are its next step.
 
 ## Gated clocks in the power estimate
 
