@@ -57,7 +57,8 @@ class BenchError(RuntimeError):
 # SIMULATION
 
 def folder():
-    path = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "logic-bench"))
+    # Each case runs in a folder of its own, so a relative path is made absolute here.
+    path = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "logic-bench")).resolve()
     path.mkdir(parents=True, exist_ok=True)
     return path
 
