@@ -34,7 +34,7 @@ The bench uses two OpenROAD threads (BOMRELL_THREADS, at most 2). Every tool it 
 | VERILOG_DEFINES | -D SG13G2 | the clock gates are built from sg13g2_lgcp_1 only with it (see Clock gates) |
 | CORNERS | slow fast | the flow repairs setup at the slow and hold at the fast library, with SLOW_LIB_FILES and FAST_LIB_FILES of the platform |
 | HOLD_SLACK_MARGIN | 0.1 ns | hold is repaired with some margin, because the routed parasitics differ from the flow's estimates |
-| CORE_UTILIZATION, PLACE_DENSITY | 45%, 0.65 | the nine candidates of the fine path doubled the cells, and at 55% the detailed router needed 43 CPU minutes (bench run at commit e58fc2d) |
+| CORE_UTILIZATION, PLACE_DENSITY | 45%, 0.65 | the nine candidates of the fine path doubled the cells; detailed routing took 43 CPU minutes at 55% (bench run at commit e58fc2d) and 38 and 32 at 45% (commits c950a85 and 9cf87e0), on a loaded machine each time |
 | MAKE_TRACKS | 0.48 um across, 0.42 um up on Metal1 to Metal5 | the platform's own tracks miss the cells' pin grid |
 | FASTROUTE_TCL | layer adjustment 0.6 on Metal2, 0.5 on Metal3, 0.25 on Metal4 and Metal5 | Metal2 carries every pin access, and a lighter global route there cut the detailed router's first violations from 1560 to 1105 |
 | CTS_ARGS | sg13g2_buf_4 only, no dummy loads, clusters of up to 8 sinks within 100 um, buffers 200 um apart | the Liberty fanout limit of 8 holds on the clock tree too, and the tree takes 0.74 mW instead of the 2.80 mW of the sg13g2_buf_16 tree |
