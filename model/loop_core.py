@@ -40,6 +40,7 @@ class LoopParameters:
     boost_code: int = 1          # largest abs(code) boosted, except while a step settles
     dither_seed: int = 1597334677  # rounding LFSR state at the loop enable, nonzero
     dither: int = 1              # 0 leaves the plain first-order modulator, for comparison runs
+    latency: int = 2             # reference edges from a comparison to the fine register
 
     # SEQUENCER AND BAND SEARCH
     bias_wait: int = 256
@@ -179,7 +180,7 @@ class LoopLogic:
         return kp, ki
 
     def edge(self, code, div_count=None):
-        """One rising edge on the code captured at the falling edge before it.
+        """One rising edge on the code in the capture register, taken at the edge before.
 
         div_count is the synchronised div_clk count at this edge, or None
         where div_clk is known to run without a slip. Returns the fine count
@@ -298,8 +299,8 @@ def simulate(parameters, cycles, logic, error_s=0.0, offset_hz=0.0, step_hz=0.0,
     """Runs the closed loop for a number of reference cycles.
 
     x[k] is div_clk's delay on reference edge k (s). The fine count taken at
-    edge k sets the DCO over [k, k+1], and it comes from the code of edge k-1,
-    so the loop has one reference cycle of latency. noise_s is the DCO's
+    edge k sets the DCO over [k, k+1], and it comes from the code of edge
+    k - latency (captured at the edge between). noise_s is the DCO's
     free-running time error on a grid of samples points a cycle, and drift_hz
     a frequency offset a cycle added to the DCO.
     """
@@ -316,13 +317,13 @@ def simulate(parameters, cycles, logic, error_s=0.0, offset_hz=0.0, step_hz=0.0,
 
     x[0] = error_s
     count = logic.count()
-    code = None
+    waiting = deque()
     # div_clk's count reaches the logic through two flops
     lead = int(np.ceil(-error_s / PERIOD))
     div_counts = deque([lead - 2, lead - 1], maxlen=2)
     for k in range(cycles):
-        if code is not None:
-            count = logic.edge(code, div_counts[0])
+        if len(waiting) == p.latency:
+            count = logic.edge(waiting.popleft(), div_counts[0])
         div_counts.append(k + int(np.ceil(-x[k] / PERIOD)))
         if track_cycle is None and logic.track:
             track_cycle = k
@@ -337,6 +338,7 @@ def simulate(parameters, cycles, logic, error_s=0.0, offset_hz=0.0, step_hz=0.0,
         if reference_s is not None:
             seen -= reference_s[k]
         code = tdc_code(seen, thresholds)
+        waiting.append(code)
 
         f = dco.frequency(logic.coarse, count) + offset_hz
         if step_cycle is not None and k >= step_cycle:
@@ -554,12 +556,12 @@ def simulate_batch(parameters, cycles, logic, f16_hz, error_s=0.0, offset_hz=0.0
 
     x[:, 0] = error
     count = logic.count()
-    code = None
+    waiting = deque()
     lead = np.ceil(-error / PERIOD).astype(np.int64)
     older, newer = lead - 2, lead - 1
     for k in range(cycles):
-        if code is not None:
-            count = logic.edge(code, older)
+        if len(waiting) == p.latency:
+            count = logic.edge(waiting.popleft(), older)
         older, newer = newer, k + np.ceil(-x[:, k] / PERIOD).astype(np.int64)
         for name in unset:
             state = getattr(logic, name)
@@ -574,6 +576,7 @@ def simulate_batch(parameters, cycles, logic, f16_hz, error_s=0.0, offset_hz=0.0
             seen = seen - waves[:, k][wave_index]
         wrapped = (seen + 0.5 * PERIOD) % PERIOD - 0.5 * PERIOD
         code = 2 * np.searchsorted(thresholds, wrapped * 1e12, side="left") - 7
+        waiting.append(code)
 
         f = f16 + (logic.coarse - p.coarse_lock_code) * p.coarse_step_hz + dco.fine_hz[count] + offset
         if step_cycle is not None and k >= step_cycle:

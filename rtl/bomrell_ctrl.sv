@@ -60,6 +60,7 @@ module bomrell_ctrl #(
   localparam int Units       = 32;
   localparam int CountBits   = 12;
   localparam int CentreUnits = 16;
+  localparam int Latency     = 2;  // reference edges from a comparison to the fine register
 
   localparam logic [3:0] StateSearch  = 4'd2; // sequencer state codes
   localparam logic [3:0] StateRestart = 4'd3;
@@ -211,31 +212,20 @@ module bomrell_ctrl #(
   );
 
   // TDC CAPTURE
-  // Captured on the falling edge, half a period after the comparison. From here
-  // to the fine register is a half-cycle path. The capture is kept three times,
-  // for the code, for the fine count's pick and for the state's pick, so that
-  // no ones count drives all nine candidates of every register. The copies
-  // differ in polarity or reset value, or synthesis would merge them again.
-  logic [7:0]        tdc_capture_q;  // code, lock detection, debug
-  logic [7:0]        count_capture_n; // fine count pick, inverted
-  logic [7:0]        state_capture_q; // integrator and modulator state pick
-  logic [2:0]        count_low;
-  logic [2:0]        count_high;
-  logic [2:0]        state_low;
-  logic [2:0]        state_high;
+  // tdc_q settles within half a period of the comparison and is captured at
+  // the next rising edge, so the code has a whole cycle to the fine register
+  // and the loop two cycles of latency.
+  logic [7:0]        tdc_capture_q;
+  logic [3:0]        ones;
   logic signed [4:0] code;
   logic              boost_pos;
   logic              boost_neg;
 
-  always_ff @(negedge ref_clk or negedge rst_sync_n) begin : tdc_capture
+  always_ff @(posedge ref_clk or negedge rst_sync_n) begin : tdc_capture
     if (!rst_sync_n) begin
-      tdc_capture_q   <= 8'h00;
-      count_capture_n <= 8'hFF;
-      state_capture_q <= 8'hFF;
+      tdc_capture_q <= 8'h00;
     end else begin
-      tdc_capture_q   <= tdc_q;
-      count_capture_n <= ~tdc_q;
-      state_capture_q <= tdc_q;
+      tdc_capture_q <= tdc_q;
     end
   end
 
@@ -244,32 +234,8 @@ module bomrell_ctrl #(
     .CodeBits(5)
   ) u_tdc_decode (
     .tdc_q_i(tdc_capture_q),
-    .ones_o (),
-    .low_o  (),
-    .high_o (),
+    .ones_o (ones),
     .code_o (code)
-  );
-
-  tdc_decode #(
-    .Stages  (8),
-    .CodeBits(5)
-  ) u_count_decode (
-    .tdc_q_i(~count_capture_n),
-    .ones_o (),
-    .low_o  (count_low),
-    .high_o (count_high),
-    .code_o ()
-  );
-
-  tdc_decode #(
-    .Stages  (8),
-    .CodeBits(5)
-  ) u_state_decode (
-    .tdc_q_i(state_capture_q),
-    .ones_o (),
-    .low_o  (state_low),
-    .high_o (state_high),
-    .code_o ()
   );
 
   // LOCK
@@ -345,15 +311,12 @@ module bomrell_ctrl #(
   assign preset          = manual ? {fine_override, IntegPreset[9:0]} : search_preset;
 
   // FILTER, MODULATOR, DECODE
-  // The filter and the modulator work out the next state for each of the nine
-  // codes from registers, and the ones count of the capture register picks
-  // one. Only the count, the pick and the thermometer lie on the half-cycle
-  // path.
-  logic [8:0][Width+2:0] sums;
-  logic [IntBits-1:0] count;
-  logic [Units-1:0]   fine_d;
-  logic [Units-1:0]   fine_q;
-  logic               acquire_gains;
+  logic signed [Width+2:0] base;
+  logic signed [Width+2:0] p_term;
+  logic [IntBits-1:0]      count;
+  logic [Units-1:0]        fine_d;
+  logic [Units-1:0]        fine_q;
+  logic                    acquire_gains;
 
   loop_filter #(
     .FracBits (FracBits),
@@ -368,8 +331,8 @@ module bomrell_ctrl #(
     .BoostShift(BoostShift),
     .HandoverUnits(HandoverUnits)
   ) u_loop_filter (
-    .clk_i    (ref_clk),
-    .rst_ni   (rst_sync_n),
+    .clk_i      (ref_clk),
+    .rst_ni     (rst_sync_n),
     .load_i     (~loop_enable),
     .hold_i     (hold),
     .track_i    (filter_track),
@@ -378,13 +341,12 @@ module bomrell_ctrl #(
     .boost_pos_i(automatic_gains && track && boost_pos),
     .boost_neg_i(automatic_gains && track && boost_neg),
     .settle_i   (settling),
-    .low_i      (state_low),
-    .high_i     (state_high),
+    .ones_i     (ones),
     .preset_i   (preset),
     .down_i     (step_down),
     .up_i       (step_up),
-    .sums_o     (sums),
-    .words_o    (),
+    .base_o     (base),
+    .p_term_o   (p_term),
     .word_o     (),
     .integ_o    (integ),
     .acquire_o  (acquire_gains)
@@ -398,11 +360,8 @@ module bomrell_ctrl #(
     .clk_i   (ref_clk),
     .rst_ni  (rst_sync_n),
     .enable_i(loop_enable),
-    .sums_i  (sums),
-    .count_low_i (count_low),
-    .count_high_i(count_high),
-    .state_low_i (state_low),
-    .state_high_i(state_high),
+    .base_i  (base),
+    .p_term_i(p_term),
     .count_o (count)
   );
 
@@ -453,10 +412,12 @@ module bomrell_ctrl #(
 
 `ifndef SYNTHESIS
   // R7 LATENCY
-  // The code captured at a falling edge must set fine at the next rising
-  // edge. The expected count is rebuilt here from the capture register.
+  // The fine count at an edge must follow from tdc_q as it stood Latency - 1
+  // edges before, the comparison being Latency edges back. The count is
+  // rebuilt here from that tdc_q and the state before the edge.
   int expected_count;
   bit latency_pending = 1'b0;
+  logic [Latency-2:0][7:0] tdc_seen;
 
   function automatic int ones_of(logic [31:0] bits);
     int total = 0;
@@ -465,16 +426,15 @@ module bomrell_ctrl #(
   endfunction
 
   always @(posedge ref_clk) begin : latency_expect
-    longint ones;
     longint kp;
     longint sum;
     longint ceiling;
     longint rounded;
     longint total;
-    ones    = ones_of({24'd0, tdc_capture_q});
     kp      = acquire_gains ? KpAcquire : KpTrack;
     ceiling = longint'(Units) << FracBits;
-    sum     = longint'(integ) + longint'(shift) + kp * (2 * ones - 7);
+    sum     = longint'(integ) + longint'(shift) +
+              kp * longint'(2 * ones_of({24'd0, tdc_seen[Latency-2]}) - 7);
     if (sum < 0) sum = 0;
     if (sum > ceiling) sum = ceiling;
     rounded = ((sum % 4096) + longint'(u_sigma_delta.acc_q) + longint'(u_sigma_delta.lfsr_q[11:0])) / 4096;
@@ -483,21 +443,15 @@ module bomrell_ctrl #(
     if (total > Units) total = Units;
     expected_count  = int'(total);
     latency_pending = rst_sync_n && loop_enable && !hold;
+    for (int i = Latency - 2; i > 0; i--) tdc_seen[i] = tdc_seen[i - 1];
+    tdc_seen[0] = tdc_q;
   end
 
   always @(negedge ref_clk) begin : check_latency
     if (latency_pending && rst_sync_n) begin
       assert (ones_of(fine_q) == expected_count)
-        else $error("fine count %0d, expected %0d from the last capture", ones_of(fine_q),
-                    expected_count);
-    end
-  end
-
-  always @(posedge ref_clk) begin : check_capture_copies
-    if (rst_sync_n) begin
-      assert (count_capture_n == ~tdc_capture_q && state_capture_q == tdc_capture_q)
-        else $error("capture copies differ: %b %b %b", tdc_capture_q, ~count_capture_n,
-                    state_capture_q);
+        else $error("fine count %0d, expected %0d from tdc_q %0d edges before", ones_of(fine_q),
+                    expected_count, Latency - 1);
     end
   end
 

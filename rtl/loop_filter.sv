@@ -13,33 +13,33 @@ module loop_filter #(
   parameter int BoostCode  = 1,   // largest abs(code) boosted outside a handover's settling
   parameter int HandoverUnits = 59392, // integrator shift of a coarse step, 6.12
   parameter int Width     = IntBits + FracBits,
-  parameter int Codes     = Stages + 1
+  parameter int SumBits   = Width + 3,
+  parameter int OnesBits  = $clog2(Stages + 1)
 ) (
-  input  logic                        clk_i,
-  input  logic                        rst_ni,
-  input  logic                        load_i,      // hold the integrator at preset_i
-  input  logic                        hold_i,      // every candidate takes code 0
-  input  logic                        track_i,     // tracking gains
-  input  logic                        fast_i,      // acquire gains this cycle, whatever track_i
-  input  logic                        slew_i,      // slew rule enabled
-  input  logic                        boost_pos_i, // long run of positive codes in track
-  input  logic                        boost_neg_i, // long run of negative codes in track
-  input  logic                        settle_i,    // a coarse step is settling, boost any code
-  input  logic [2:0]                  low_i,       // TDC ones in the lower half
-  input  logic [2:0]                  high_i,      // TDC ones in the upper half, code 2*(low+high) - 7
-  input  logic [Width-1:0]            preset_i,    // integer and fraction
-  input  logic                        down_i,      // coarse steps down: integrator + HandoverUnits
-  input  logic                        up_i,        // coarse steps up: integrator - HandoverUnits
-  output logic [Codes-1:0][Width+2:0] sums_o,      // P+I sum for each code, signed, before the clamp
-  output logic [Codes-1:0][Width-1:0] words_o,     // the same sums clamped
-  output logic [Width-1:0]            word_o,      // the sum of this cycle's code
-  output logic [Width-1:0]            integ_o,
-  output logic                        acquire_o    // acquire gains in use this cycle
+  input  logic                       clk_i,
+  input  logic                       rst_ni,
+  input  logic                       load_i,      // hold the integrator at preset_i
+  input  logic                       hold_i,      // the code counts as zero
+  input  logic                       track_i,     // tracking gains
+  input  logic                       fast_i,      // acquire gains this cycle, whatever track_i
+  input  logic                       slew_i,      // slew rule enabled
+  input  logic                       boost_pos_i, // long run of positive codes in track
+  input  logic                       boost_neg_i, // long run of negative codes in track
+  input  logic                       settle_i,    // a coarse step is settling, boost any code
+  input  logic [OnesBits-1:0]        ones_i,      // TDC thresholds passed, code 2*ones - (Stages - 1)
+  input  logic [Width-1:0]           preset_i,    // integer and fraction
+  input  logic                       down_i,      // coarse steps down: integrator + HandoverUnits
+  input  logic                       up_i,        // coarse steps up: integrator - HandoverUnits
+  output logic signed [SumBits-1:0]  base_o,      // integrator and shift, or the preset
+  output logic signed [SumBits-1:0]  p_term_o,    // P term of this cycle's code
+  output logic [Width-1:0]           word_o,      // P+I sum, clamped
+  output logic [Width-1:0]           integ_o,
+  output logic                       acquire_o    // acquire gains in use this cycle
 );
 
   // Three guard bits cover the signed P term and the shift on top of the
   // full-scale integrator.
-  localparam int SumBits  = Width + 3;
+  localparam int Codes = Stages + 1;
   localparam logic signed [SumBits-1:0] Ceiling = SumBits'(FineMax) <<< FracBits;
 
   function automatic logic [Width-1:0] clamp(logic signed [SumBits-1:0] value);
@@ -51,103 +51,81 @@ module loop_filter #(
     return Width'(value);
   endfunction
 
-  logic [Width-1:0]                  integ_q;
-  logic [Codes-1:0][Width-1:0]       integ_next;
-  logic [Codes-1:0]                  acquire;
-  logic [Codes-1:0]                  boosting;
-  logic [Codes-1:0][0:0]             acquire_bits;
-  logic [Width-1:0]                  integ_d;
+  logic [Width-1:0] integ_q;
 
-  // ONE STEP FOR EVERY CODE
-  // The code comes from the capture register half a cycle before the edge,
-  // too late for the sums. Each of the Codes possible codes gets its own sum
-  // and integrator step from registers alone, and the ones count only picks
-  // one of them (half-cycle path of the design review's item R7). The
-  // handover shift and each code's P term and step are folded into one
-  // constant, so each sum is a single adder after the handover's decision.
-  //
-  // Slew rule: in track, abs(code) >= SlewCode takes the acquire gains.
-  //
-  // Run boost: a slow one-sided drift in track outruns KiTrack at
-  // abs(code) <= 1, and a carry that misses the handover shift outruns the
-  // slew rule. The top raises boost_pos_i or boost_neg_i after 32 codes of one
-  // sign in track, and only the integrator step grows, so the P term keeps the
-  // gain the bandwidth needs. Shorter runs are common in lock and raised the
-  // peaking. Larger codes are boosted only while a step settles, because a
-  // boost at any code gave 6.7 dB of peaking to a reference wander of one TDC
-  // step.
-  function automatic logic signed [SumBits-1:0] shifted(int offset, logic down, logic up);
-    if (down) return SumBits'(offset + HandoverUnits);
-    if (up) return SumBits'(offset - HandoverUnits);
-    return SumBits'(offset);
-  endfunction
+  // GAIN TABLES
+  // The code takes only Codes values, so each product is a constant picked
+  // by the ones count rather than a multiplier.
+  logic signed [Codes-1:0][SumBits-1:0] kp_acquire;
+  logic signed [Codes-1:0][SumBits-1:0] kp_track;
+  logic signed [Codes-1:0][SumBits-1:0] ki_acquire;
+  logic signed [Codes-1:0][SumBits-1:0] ki_track;
 
-  for (genvar k = 0; k < Codes; k++) begin : candidate
+  for (genvar k = 0; k < Codes; k++) begin : gain
     localparam int Code = 2 * k - (Stages - 1);
-    localparam int Slews = Code >= SlewCode || Code <= -SlewCode;
-    localparam int Small = Code <= BoostCode && Code >= -BoostCode;
 
-    logic signed [SumBits-1:0] p_offset;
-    logic signed [SumBits-1:0] i_offset;
-    logic signed [SumBits-1:0] base;
-
-    assign base        = $signed({3'b000, integ_q});
-    assign acquire[k]  = !track_i || fast_i || (slew_i && !hold_i && Slews != 0);
-    assign boosting[k] = !hold_i && (Code > 0 ? boost_pos_i : boost_neg_i) &&
-                         (settle_i || Small != 0);
-    assign p_offset    = hold_i     ? shifted(0, down_i, up_i) :
-                         acquire[k] ? shifted(Code * KpAcquire, down_i, up_i) :
-                                      shifted(Code * KpTrack, down_i, up_i);
-    assign i_offset    = hold_i ? shifted(0, down_i, up_i) :
-                         acquire[k] ? (boosting[k] ? shifted((Code * KiAcquire) << BoostShift, down_i, up_i)
-                                                   : shifted(Code * KiAcquire, down_i, up_i)) :
-                                      (boosting[k] ? shifted((Code * KiTrack) << BoostShift, down_i, up_i)
-                                                   : shifted(Code * KiTrack, down_i, up_i));
-    assign sums_o[k]     = load_i ? $signed({3'b000, preset_i}) : base + p_offset;
-    assign words_o[k]    = clamp(sums_o[k]);
-    assign integ_next[k] = load_i ? clamp($signed({3'b000, preset_i})) : clamp(base + i_offset);
+    assign kp_acquire[k] = SumBits'(Code * KpAcquire);
+    assign kp_track[k]   = SumBits'(Code * KpTrack);
+    assign ki_acquire[k] = SumBits'(Code * KiAcquire);
+    assign ki_track[k]   = SumBits'(Code * KiTrack);
   end
 
-  // PICK
-  assign acquire_bits = acquire;
+  // SLEW RULE AND RUN BOOST
+  // Slew: in track, abs(code) >= SlewCode takes the acquire gains.
+  //
+  // Boost: a slow one-sided drift in track outruns KiTrack at abs(code) <= 1,
+  // and a carry that misses the handover shift outruns the slew rule. The top
+  // raises boost_pos_i or boost_neg_i after 32 codes of one sign in track, and
+  // only the integrator step grows, so the P term keeps the gain the bandwidth
+  // needs. Shorter runs are common in lock and raised the peaking. Larger
+  // codes are boosted only while a step settles, because a boost at any code
+  // gave 6.7 dB of peaking to a reference wander of one TDC step.
+  localparam int SlewLowOnes  = (Stages - 1 - SlewCode) / 2;     // codes at or below -SlewCode
+  localparam int SlewHighOnes = (Stages - 1 + SlewCode + 1) / 2; // codes at or above SlewCode
+  localparam int SmallLow     = (Stages - 1 - BoostCode + 1) / 2;
+  localparam int SmallHigh    = (Stages - 1 + BoostCode) / 2;
+  localparam int PositiveOnes = Stages / 2;                      // code > 0
 
-  code_pick #(.Width(Width)) u_pick_integ (
-    .candidates_i(integ_next),
-    .low_i       (low_i),
-    .high_i      (high_i),
-    .pick_o      (integ_d)
-  );
+  logic slews;
+  logic near_zero;
+  logic positive;
+  logic acquire;
+  logic boosting;
 
-  code_pick #(.Width(Width)) u_pick_word (
-    .candidates_i(words_o),
-    .low_i       (low_i),
-    .high_i      (high_i),
-    .pick_o      (word_o)
-  );
+  assign slews    = ones_i <= OnesBits'(SlewLowOnes) || ones_i >= OnesBits'(SlewHighOnes);
+  assign near_zero    = ones_i >= OnesBits'(SmallLow) && ones_i <= OnesBits'(SmallHigh);
+  assign positive = ones_i >= OnesBits'(PositiveOnes);
+  assign acquire  = !track_i || fast_i || (slew_i && !hold_i && slews);
+  assign boosting = !hold_i && (positive ? boost_pos_i : boost_neg_i) && (settle_i || near_zero);
 
-  code_pick #(.Width(1)) u_pick_acquire (
-    .candidates_i(acquire_bits),
-    .low_i       (low_i),
-    .high_i      (high_i),
-    .pick_o      (acquire_o)
-  );
+  // TERMS
+  logic signed [SumBits-1:0] shift;
+  logic signed [SumBits-1:0] i_step;
+
+  assign shift    = down_i ? SumBits'(HandoverUnits) : up_i ? -SumBits'(HandoverUnits) : '0;
+  assign base_o   = load_i ? $signed({3'b000, preset_i}) : $signed({3'b000, integ_q}) + shift;
+  assign p_term_o = (load_i || hold_i) ? '0 :
+                    acquire ? kp_acquire[ones_i] : kp_track[ones_i];
+  assign i_step   = hold_i ? '0 :
+                    acquire ? (boosting ? ki_acquire[ones_i] <<< BoostShift : ki_acquire[ones_i]) :
+                              (boosting ? ki_track[ones_i] <<< BoostShift : ki_track[ones_i]);
 
   // INTEGRATOR
   always_ff @(posedge clk_i or negedge rst_ni) begin : integrator
     if (!rst_ni) begin
       integ_q <= '0;
     end else begin
-      integ_q <= integ_d;
+      integ_q <= load_i ? clamp(base_o) : clamp(base_o + i_step);
     end
   end
 
-  assign integ_o = integ_q;
+  // P+I SUM
+  // The sum takes the integrator before this cycle's step.
+  assign word_o    = clamp(base_o + p_term_o);
+  assign integ_o   = integ_q;
+  assign acquire_o = acquire;
 
 `ifndef SYNTHESIS
-  initial begin : check_stages
-    assert (Stages == 8) else $error("code_pick takes nine candidates, not %0d", Codes);
-  end
-
   always @(posedge clk_i) begin : check_range
     if (rst_ni) begin
       assert (integ_q <= Width'(Ceiling))
@@ -157,12 +135,11 @@ module loop_filter #(
 
   always @(posedge clk_i) begin : check_boost
     int code;
-    int ones;
-    ones = int'(low_i) + int'(high_i);
-    code = hold_i ? 0 : 2 * ones - (Stages - 1);
-    if (rst_ni && !load_i && boosting[ones]) begin
+    code = hold_i ? 0 : 2 * int'(ones_i) - (Stages - 1);
+    if (rst_ni && !load_i && boosting) begin
       assert (settle_i || (code <= BoostCode && code >= -BoostCode))
         else $error("code %0d boosted outside a handover's settling", code);
+      assert ((code > 0) == positive) else $error("boost of code %0d takes the wrong run", code);
     end
   end
 `endif

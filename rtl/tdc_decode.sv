@@ -5,8 +5,6 @@ module tdc_decode #(
 ) (
   input  logic        [Stages-1:0]   tdc_q_i, // q_i set when the error passes threshold i
   output logic        [CodeBits-2:0] ones_o,  // n, the thresholds passed
-  output logic        [2:0]          low_o,   // ones of tdc_q_i[3:0]
-  output logic        [2:0]          high_o,  // ones of tdc_q_i[7:4]
   output logic signed [CodeBits-1:0] code_o   // 2n-Stages+1, never zero
 );
 
@@ -24,13 +22,6 @@ module tdc_decode #(
 
   // ODD CODE
   assign ones_o = ones[CodeBits-2:0];
-
-  // HALVES
-  // The filter and the modulator pick their candidate from the two halves'
-  // counts, which come two gate levels sooner than their sum.
-  assign low_o  = 3'(tdc_q_i[0]) + 3'(tdc_q_i[1]) + 3'(tdc_q_i[2]) + 3'(tdc_q_i[3]);
-  assign high_o = 3'(tdc_q_i[Stages-4]) + 3'(tdc_q_i[Stages-3]) + 3'(tdc_q_i[Stages-2]) +
-                  3'(tdc_q_i[Stages-1]);
   assign code_o = CodeBits'({ones, 1'b0}) - CodeBits'(Stages - 1);
 
 endmodule

@@ -212,6 +212,7 @@ module bomrell_ctrl_tb;
 
   int  edges;
   int  fine_count;
+  int  fine_early;
   int  fine_total;
   int  track_edges;
   int  lock_edges;
@@ -268,7 +269,8 @@ module bomrell_ctrl_tb;
                      ones(fine)));
 
     // LATENCY
-    // A code step must reach fine at the first rising edge after its capture.
+    // A comparison's code is captured at the next rising edge and must reach
+    // fine at the edge after that, and not before.
     tdc_q = 8'h00;
     repeat (8) @(posedge ref_clk);
     #0.5;
@@ -276,9 +278,12 @@ module bomrell_ctrl_tb;
     tdc_q = 8'hFF;
     @(posedge ref_clk);
     #0.5;
-    report(ones(fine) >= fine_count + 3,
-           $sformatf("R7 code -7 to +9 moves fine from %0d to %0d at the next rising edge",
-                     fine_count, ones(fine)));
+    fine_early = ones(fine);
+    @(posedge ref_clk);
+    #0.5;
+    report(fine_early < fine_count + 3 && ones(fine) >= fine_count + 3,
+           $sformatf("R7 code -7 to +9 moves fine from %0d to %0d at the second rising edge, %0d at the first",
+                     fine_count, ones(fine), fine_early));
 
     // SIGN
     restart(8'h0F);

@@ -40,11 +40,6 @@ module coarse_handover_tb;
   logic [3:0] ones;
 
   assign ones = 4'((int'(code) + 7) / 2);
-  logic [2:0] ones_low;
-  logic [2:0] ones_high;
-
-  assign ones_low  = ones > 4 ? 3'd4 : 3'(ones);
-  assign ones_high = 3'(ones - 4'(ones_low));
 
   loop_filter u_filter (
     .clk_i      (clk),
@@ -57,13 +52,12 @@ module coarse_handover_tb;
     .boost_pos_i(1'b0),
     .boost_neg_i(1'b0),
     .settle_i   (settling),
-    .low_i      (ones_low),
-    .high_i     (ones_high),
+    .ones_i     (ones),
     .preset_i   (preset),
     .down_i     (down),
     .up_i       (up),
-    .sums_o     (),
-    .words_o    (),
+    .base_o     (),
+    .p_term_o   (),
     .word_o     (word),
     .integ_o    (integ),
     .acquire_o  (acquire)

@@ -22,14 +22,10 @@ module loop_filter_tb;
   logic              acquire;
   logic              hold = 1'b0;
   logic [3:0]        ones;
-  logic [8:0][17:0]  words;
+  logic signed [20:0] base;
+  logic signed [20:0] p_term;
 
   assign ones = 4'((int'(code) + 7) / 2);
-  logic [2:0] ones_low;
-  logic [2:0] ones_high;
-
-  assign ones_low  = ones > 4 ? 3'd4 : 3'(ones);
-  assign ones_high = 3'(ones - 4'(ones_low));
 
   loop_filter u_dut (
     .clk_i      (clk),
@@ -42,13 +38,12 @@ module loop_filter_tb;
     .boost_pos_i(boost),
     .boost_neg_i(boost),
     .settle_i   (settle),
-    .low_i      (ones_low),
-    .high_i     (ones_high),
+    .ones_i     (ones),
     .preset_i   (preset),
     .down_i     (1'b0),
     .up_i       (1'b0),
-    .sums_o     (),
-    .words_o    (words),
+    .base_o     (base),
+    .p_term_o   (p_term),
     .word_o     (word),
     .integ_o    (integ),
     .acquire_o  (acquire)
@@ -156,35 +151,35 @@ module loop_filter_tb;
     @(negedge clk);
     report(integ < 18'(16 << FracBits), "sign: code -1 lowers the integrator");
 
-    // EVERY CANDIDATE
-    // Each of the nine words must be the sum for its own code, with the slew
-    // rule judged on that code, whatever code is picked.
+    // EVERY CODE
+    // Each of the nine codes must give its own sum on the integrator of the
+    // moment, with the slew rule judged on that code.
     begin
       int errors;
       int expected;
-      int cand;
       preset_to(16 << FracBits);
       track = 1'b1;
       slew  = 1'b1;
-      code  = 5'sd1;
       errors = 0;
-      #1;
       for (int k = 0; k < 9; k++) begin
-        cand = 2 * k - 7;
-        expected = (16 << FracBits) + cand * ((cand >= 5 || cand <= -5) ? u_dut.KpAcquire : u_dut.KpTrack);
-        if (int'(words[k]) != expected) errors++;
+        @(negedge clk);
+        code = 5'(2 * k - 7);
+        #1;
+        expected = int'(integ) +
+                   int'(code) * ((code >= 5 || code <= -5) ? u_dut.KpAcquire : u_dut.KpTrack);
+        if (int'(word) != expected || int'(base + p_term) != expected) errors++;
       end
-      report(errors == 0 && word == words[4], $sformatf("nine candidate words: %0d wrong", errors));
+      report(errors == 0, $sformatf("every code's sum: %0d wrong", errors));
 
-      // Hold gives code 0 to every candidate, so the sum and the integrator stay.
+      // Hold takes the code as zero, so the sum and the integrator stay.
+      preset_to(16 << FracBits);
       hold = 1'b1;
       code = 5'sd7;
       #1;
-      errors = 0;
-      for (int k = 0; k < 9; k++) if (int'(words[k]) != (16 << FracBits)) errors++;
+      errors = int'(word != 18'(16 << FracBits)) + int'(p_term != 0);
       @(negedge clk);
       report(errors == 0 && integ == 18'(16 << FracBits),
-             $sformatf("hold: %0d candidate words off the integrator, integrator %0d", errors, integ));
+             $sformatf("hold: sum %0d, P term %0d, integrator %0d", word, p_term, integ));
       hold  = 1'b0;
       slew  = 1'b0;
     end

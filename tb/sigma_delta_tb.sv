@@ -19,11 +19,8 @@ module sigma_delta_tb;
     .clk_i   (clk),
     .rst_ni  (rst_n),
     .enable_i(enable),
-    .sums_i  ({9{3'b000, word}}),
-    .count_low_i (3'd2),
-    .count_high_i(3'd2),
-    .state_low_i (3'd2),
-    .state_high_i(3'd2),
+    .base_i  ($signed({3'b000, word})),
+    .p_term_i(21'sd0),
     .count_o (count)
   );
 

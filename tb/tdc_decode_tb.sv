@@ -4,23 +4,18 @@ module tdc_decode_tb;
   logic        [7:0] tdc_q;
   logic signed [4:0] code;
   logic        [3:0] ones;
-  logic        [2:0] low;
-  logic        [2:0] high;
   int                failures = 0;
 
   tdc_decode u_dut (
     .tdc_q_i(tdc_q),
     .ones_o (ones),
-    .low_o  (low),
-    .high_o (high),
     .code_o (code)
   );
 
   task automatic check(input logic [7:0] pattern, input int expected, input string label);
     tdc_q = pattern;
     #1;
-    if (code === 5'(expected) && ones === 4'((expected + 7) / 2) &&
-        low === 3'($countones(pattern[3:0])) && high === 3'($countones(pattern[7:4]))) begin
+    if (code === 5'(expected) && ones === 4'((expected + 7) / 2)) begin
       $display("PASS tdc_decode %s q=%b code=%0d ones=%0d", label, pattern, code, ones);
     end else begin
       $display("FAIL tdc_decode %s q=%b code=%0d ones=%0d expected %0d", label, pattern, code,

@@ -23,31 +23,28 @@ def proportional_loop():
 
 # PROPORTIONAL BANG-BANG LIMIT CYCLE
 # One code unit moves the DCO by 1 MHz, so one cycle moves the phase by
-# d = T * 1 MHz / 4 GHz = 2 ps. The code of edge k sets the DCO over
-# [k+1, k+2], so x[k+2] = x[k+1] - d c[k]. From x[0] = e (0 < e < d), with the
-# fine register at the preset over the first cycle:
-#   k : 0  1  2    3     4    5  6    7  8    9
-#   x : e  e  e-d  e-2d  e-d  e  e+d  e  e-d  e-2d
-#   c : +  +  -    -     -    +  +    +  -    -
-# so the cycle has period 6 (three codes of each sign) and x spans 3d. The
-# DCO phase is piecewise linear between edges, through the points
-# u = (-1/2, -3/2, -1/2, 1/2, 3/2, 1/2) d about its mean. Its slope changes
-# by +2d at k = 1 and by -2d at k = 4 (mod 6), so the Fourier coefficient
-# of harmonic n (w = 2 pi n / 6 a cycle) is
-#   |c_n| = (1 / w^2) (2d / 6) |1 - exp(-3jw)|,
-# which is (2/3) d / w^2 for odd n and zero for even n. The fundamental
-# (20.8 MHz) has an rms of sqrt(2) (2/3) d (9 / pi^2) = 0.8597 d and the third
-# (62.5 MHz) 0.0955 d; the fifth lies at 104 MHz, outside the band. The
-# integrated jitter is sqrt(0.8597^2 + 0.0955^2) d = 0.8650 d = 1.730 ps.
+# d = T * 1 MHz / 4 GHz = 2 ps. The code of edge k is captured at edge k+1 and
+# sets the DCO over [k+2, k+3], so x[k+3] = x[k+2] - d c[k]. From x[0] = e
+# (0 < e < d), with the fine register at the preset over the first two cycles:
+#   k : 0  1  2  3    4     5     6     7    8  9    10    11   12  13
+#   x : e  e  e  e-d  e-2d  e-3d  e-2d  e-d  e  e+d  e+2d  e+d  e   e-d
+#   c : +  +  +  -    -     -     -     -    +  +    +     +    +   -
+# From k = 3 the cycle has period 10 (five codes of each sign), and the phase
+# is a triangle between edges with slopes of plus and minus d a cycle and 5d
+# from peak to peak. Its odd harmonics n have an rms of
+# (8 / pi^2) (2.5 d) / (sqrt(2) n^2): 1.4329 d for the fundamental
+# (12.5 MHz), then 37.5, 62.5 and 87.5 MHz inside the band and 112.5 MHz
+# outside it. The integrated jitter is
+# 1.4329 d sqrt(1 + 3^-4 + 5^-4 + 7^-4) = 1.4432 d = 2.886 ps.
 def test_proportional_limit_cycle_by_hand():
     p = proportional_loop()
     step = lm.PERIOD * 1e6 / lm.TARGET_HZ
     logic = lm.LoopLogic(p, 16 << 12, track=True, lock=True)
-    run = lm.simulate(p, 20, logic, error_s=0.5e-12)
-    expected = 0.5e-12 + step * np.array([0, 0, -1, -2, -1, 0, 1, 0, -1, -2])
-    assert run["x"][:10] == pytest.approx(expected, abs=1e-18)
-    assert list(run["code"][:10]) == [1, 1, -1, -1, -1, 1, 1, 1, -1, -1]
-    assert np.array_equal(run["code"][2:14], run["code"][8:20])
+    run = lm.simulate(p, 30, logic, error_s=0.5e-12)
+    expected = 0.5e-12 + step * np.array([0, 0, 0, -1, -2, -3, -2, -1, 0, 1, 2, 1, 0, -1])
+    assert run["x"][:14] == pytest.approx(expected, abs=1e-18)
+    assert list(run["code"][:14]) == [1, 1, 1, -1, -1, -1, -1, -1, 1, 1, 1, 1, 1, -1]
+    assert np.array_equal(run["code"][3:13], run["code"][13:23])
 
 
 def test_proportional_limit_cycle_jitter_by_hand():
@@ -56,7 +53,7 @@ def test_proportional_limit_cycle_jitter_by_hand():
     cycles, samples = 1 << 16, 8
     run = lm.simulate(p, cycles, lm.LoopLogic(p, 16 << 12, track=True, lock=True), error_s=0.5e-12)
     time, error = lm.output_error(run, samples)
-    assert jitter.integrated_jitter(time[:-1], error[:-1]) == pytest.approx(0.8650 * step, rel=0.01)
+    assert jitter.integrated_jitter(time[:-1], error[:-1]) == pytest.approx(1.4432 * step, rel=0.01)
 
 
 # TDC AND DCO
@@ -87,7 +84,7 @@ def test_dco_fine_weights_and_coarse_step():
 def test_late_div_clk_speeds_the_dco_up():
     p = lm.LoopParameters()
     run = lm.simulate(p, 3, lm.LoopLogic(p, 16 << 12), error_s=30e-12)
-    assert run["code"][0] == 9 and run["count"][1] == 18
+    assert run["code"][0] == 9 and run["count"][1] == 16 and run["count"][2] == 18
 
 
 # PHASE NOISE

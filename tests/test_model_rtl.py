@@ -203,7 +203,7 @@ def test_rtl_arithmetic_equals_model(tmp_path):
         if shutil.which(tool) is None:
             pytest.fail(f"{tool} not found")
     sources = [ROOT / "rtl" / f"{name}.sv" for name in
-               ("loop_filter", "sigma_delta", "code_pick", "thermometer", "lock_detect",
+               ("loop_filter", "sigma_delta", "thermometer", "lock_detect",
                 "coarse_handover", "clock_gate")]
     binary = tmp_path / "loop_arith_tb.vvp"
     subprocess.run(["iverilog", "-g2012", "-s", "loop_arith_tb", "-o", str(binary), str(BENCH),
@@ -281,6 +281,15 @@ def rtl_default(module, name):
 ])
 def test_model_parameter_matches_rtl(module, name, field):
     assert getattr(loop_model.LoopParameters(), field) == rtl_default(module, name)
+
+
+def test_model_latency_matches_rtl():
+    """The top asserts in every simulation that fine follows tdc_q Latency - 1 edges back."""
+    text = (ROOT / "rtl" / "bomrell_ctrl.sv").read_text()
+    match = re.search(r"localparam\s+int\s+Latency\s*=\s*(\d+)\s*;", text)
+    if match is None:
+        pytest.fail("localparam Latency not found in rtl/bomrell_ctrl.sv")
+    assert loop_model.LoopParameters().latency == int(match.group(1))
 
 
 def test_model_windows_match_rtl():

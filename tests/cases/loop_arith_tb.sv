@@ -30,14 +30,10 @@ module loop_arith_tb;
   logic                    boost_neg;
   logic                    settling;
   logic [3:0]              ones;
-  logic [8:0][Width+2:0]   sums;
+  logic signed [Width+2:0] base;
+  logic signed [Width+2:0] p_term;
 
   assign ones = 4'((int'(code) + 7) / 2);
-  logic [2:0] ones_low;
-  logic [2:0] ones_high;
-
-  assign ones_low  = ones > 4 ? 3'd4 : 3'(ones);
-  assign ones_high = 3'(ones - 4'(ones_low));
 
   lock_detect u_lock_detect (
     .clk_i      (clk),
@@ -78,13 +74,12 @@ module loop_arith_tb;
     .boost_pos_i(track && boost_pos),
     .boost_neg_i(track && boost_neg),
     .settle_i   (settling),
-    .low_i      (ones_low),
-    .high_i     (ones_high),
+    .ones_i     (ones),
     .preset_i   (preset),
     .down_i     (step_down),
     .up_i       (step_up),
-    .sums_o     (sums),
-    .words_o    (),
+    .base_o     (base),
+    .p_term_o   (p_term),
     .word_o     (word),
     .integ_o    (integ),
     .acquire_o  (acquire)
@@ -94,11 +89,8 @@ module loop_arith_tb;
     .clk_i   (clk),
     .rst_ni  (rst_n),
     .enable_i(enable),
-    .sums_i  (sums),
-    .count_low_i (ones_low),
-    .count_high_i(ones_high),
-    .state_low_i (ones_low),
-    .state_high_i(ones_high),
+    .base_i  (base),
+    .p_term_i(p_term),
     .count_o (count)
   );
 
