@@ -28,8 +28,10 @@ set_load 0.010 [all_outputs]
 set_load 0.050 [get_ports {coarse[*] fine[*] div_rst}]
 
 # INPUT AND OUTPUT BUDGETS
-# tdc_q settles 3.5 ns after the reference edge at the TDC and is captured on
-# the falling edge, so it gets most of the half period.
+# tdc_q settles 3.5 ns after the reference edge at the TDC and is captured at
+# the next rising edge. The TDC can change right after the edge, so the minimum
+# stays at 0 and the hold repair has to cover the clock tree's latency (about
+# 1 ns) to the capture registers.
 set port_budget [expr {0.2 * $clk_period}]
 set register_inputs {}
 foreach port $data_inputs {

@@ -17,7 +17,7 @@ export CORNERS           = slow fast
 export HOLD_SLACK_MARGIN = 0.1
 
 # FLOORPLAN AND PLACEMENT
-export CORE_UTILIZATION = 45
+export CORE_UTILIZATION = 55
 export PLACE_DENSITY    = 0.65
 export MAKE_TRACKS      = $(BOMRELL_FLOW_DIR)/make_tracks.tcl
 

@@ -16,6 +16,8 @@ DESIGN = "bomrell_ctrl"
 PLATFORM = "ihp-sg13g2"
 THREADS = min(int(os.environ.get("BOMRELL_THREADS", 2)), 2)  # OpenROAD threads
 ACTIVITY = 0.2  # transitions a ref_clk cycle on every data net
+CAPTURE_REGISTERS = 8  # tdc_capture_q
+FINE_REGISTERS = 32
 
 LIBERTY = {
     "slow": "sg13g2_stdcell_slow_1p08V_125C.lib",
@@ -23,7 +25,7 @@ LIBERTY = {
     "typ": "sg13g2_stdcell_typ_1p20V_25C.lib",
 }
 CORNER_FIGURES = {
-    "slow": ("setup_slack_ns", "half_cycle_starts", "half_cycle_ends", "half_cycle_slack_ns"),
+    "slow": ("setup_slack_ns", "fine_path_starts", "fine_path_ends", "fine_path_slack_ns"),
     "fast": ("hold_slack_ns",),
     "typ": ("power_mw", "clock_gates"),
 }
@@ -76,6 +78,16 @@ def antenna_violations(log_text):
     if len(nets) != 1 or len(pins) != 1:
         raise FlowError("check_antennas gave no single net and pin count")
     return int(nets[0]), int(pins[0])
+
+
+def fine_path_slack(figures):
+    """Slack of the fine path, which must run from every capture register to every
+    fine register, so that a run that timed another path fails."""
+    starts, ends = figures["fine_path_starts"], figures["fine_path_ends"]
+    if starts != CAPTURE_REGISTERS or ends != FINE_REGISTERS:
+        raise FlowError(f"the fine path runs from {starts:g} registers to {ends:g}, not from the "
+                        f"{CAPTURE_REGISTERS} capture registers to the {FINE_REGISTERS} fine registers")
+    return figures["fine_path_slack_ns"]
 
 
 def unannotated_drivers(report_text):
@@ -152,10 +164,7 @@ def main():
         if unannotated_drivers(report.read_text()):
             raise FlowError(f"nets without parasitics at the {corner} corner, see {report}")
         figures.update(read_figures(text, names))
-    # Three copies of the 8-bit capture register start the half-cycle path.
-    if figures["half_cycle_starts"] != 24 or figures["half_cycle_ends"] != 32:
-        raise FlowError("the half-cycle path does not run from the 24 capture registers "
-                        "to the 32 fine registers")
+    fine_path = fine_path_slack(figures)
     # Without SG13G2 the clock gates synthesise as wires, and the registers behind
     # them would be timed and measured on the free clock.
     if figures["clock_gates"] == 0:
@@ -169,7 +178,7 @@ def main():
         "antenna_pins": antenna_pins,
         "setup_slack_ns": figures["setup_slack_ns"],
         "hold_slack_ns": figures["hold_slack_ns"],
-        "half_cycle_slack_ns": figures["half_cycle_slack_ns"],
+        "fine_path_slack_ns": fine_path,
         "power_mw": figures["power_mw"],
         "clock_gates": int(figures["clock_gates"]),
         "cells": int(block["cells"]),

@@ -18,21 +18,41 @@ proc figure {name value} {
   puts [format "figure %s %.4f" $name $value]
 }
 
-# SETUP AND THE HALF-CYCLE PATH
+proc shared_count {cells others} {
+  set names [lmap cell $others { get_full_name $cell }]
+  set count 0
+  foreach cell $cells {
+    if {[get_full_name $cell] in $names} { incr count }
+  }
+  return $count
+}
+
+# SETUP AND THE FINE PATH
 if {$corner eq "slow"} {
   report_checks -path_delay max -group_path_count 3 -format full_clock_expanded \
     -digits 3 >> $report
   figure setup_slack_ns [worst_slack -max]
 
-  # The TDC capture is the only register on the falling edge of ref_clk.
-  set capture [all_registers -fall_clock ref_clk -cells]
+  set capture {}
+  foreach cell [all_registers -cells -rise_clock ref_clk] {
+    if {[string match {tdc_capture_q*} [get_full_name $cell]]} { lappend capture $cell }
+  }
   set fine_registers [get_fanin -to [get_ports {fine[*]}] -startpoints_only -only_cells]
-  figure half_cycle_starts [llength $capture]
-  figure half_cycle_ends [llength $fine_registers]
+
+  # Count only the registers that the path joins, so that a capture or fine
+  # register cut off from the other side fails the run.
+  set capture_outputs [get_pins -of_objects $capture -filter "direction == output"]
+  set fine_inputs [get_pins -of_objects $fine_registers -filter "direction == input"]
+  set starts [get_fanin -to $fine_inputs -startpoints_only -only_cells]
+  set ends [get_fanout -from $capture_outputs -endpoints_only -only_cells]
+  figure fine_path_starts [shared_count $capture $starts]
+  figure fine_path_ends [shared_count $fine_registers $ends]
+
   report_checks -from $capture -to $fine_registers -path_delay max \
     -format full_clock_expanded -digits 3 >> $report
   set paths [find_timing_paths -from $capture -to $fine_registers -path_delay max]
-  figure half_cycle_slack_ns [sta::time_sta_ui [[lindex $paths 0] slack]]
+  if {[llength $paths] == 0} { error "no timed path from the capture to the fine registers" }
+  figure fine_path_slack_ns [sta::time_sta_ui [[lindex $paths 0] slack]]
 }
 
 # HOLD

@@ -44,6 +44,25 @@ def test_repeated_figure_fails():
         flow.read_figures("figure power_mw 1.0\nfigure power_mw 2.0\n", ("power_mw",))
 
 
+# FINE PATH
+def test_fine_path_from_the_capture_to_the_fine_registers():
+    figures = {"fine_path_starts": 8.0, "fine_path_ends": 32.0, "fine_path_slack_ns": 1.25}
+    assert flow.fine_path_slack(figures) == pytest.approx(1.25)
+
+
+def test_fine_path_from_other_registers_fails():
+    for starts, ends in ((24.0, 32.0), (0.0, 32.0), (8.0, 31.0), (8.0, 0.0)):
+        figures = {"fine_path_starts": starts, "fine_path_ends": ends, "fine_path_slack_ns": 1.0}
+        with pytest.raises(flow.FlowError):
+            flow.fine_path_slack(figures)
+
+
+def test_fine_path_counts_are_required():
+    with pytest.raises(flow.FlowError):
+        flow.read_figures("figure setup_slack_ns 0.2\nfigure fine_path_slack_ns 1.0\n",
+                          flow.CORNER_FIGURES["slow"])
+
+
 # ROUTE AND ANTENNAS
 def test_route_count_is_the_last_iteration():
     assert flow.route_violations(ROUTE_LOG, ROUTE_REPORT) == 2
