@@ -315,8 +315,9 @@ echo settle_done = 1
 def read_settling(path, vdd):
     """Phase error at the TDC pins, code and integrator of each comparison from the loop enable.
 
-    Comparison 0 is the reference edge at which the loop enable rises: its
-    code is the first that moves the filter."""
+    Comparison 0 is the reference edge at which the loop enable rises. The
+    logic first moves the filter on the code of the comparison before it,
+    which is already in the capture register, and returns it as captured."""
     data = np.loadtxt(path, skiprows=1, ndmin=2)
     if data.shape[1] != 8:
         raise spicerun.SimulationError(f"{path}: {data.shape[1]} columns, 8 expected")
@@ -336,13 +337,18 @@ def read_settling(path, vdd):
     if count < 2 or np.any(np.abs(errors) > 0.25 * PERIOD):
         raise spicerun.SimulationError(f"{path}: div_clk edges do not pair with the reference edges")
 
-    # the code of comparison k is read just before edge k+1, once it is captured
+    # The code of comparison k is captured at edge k+1 and read just before
+    # edge k+2. The integrator and fine count are read just before edge k+1.
     instants = ref_edges[:count] + PERIOD - 0.5e-9
     instants = instants[instants < time_axis[-1]]
     index = np.searchsorted(time_axis, instants, side="right") - 1
-    code = np.rint(data[index, 3]).astype(int)
-    return {"time": ref_edges[:code.size], "error_ps": errors[:code.size] * 1e12, "code": code,
-            "integ": data[index, 4], "fine_count": data[index, 5], "lead_ps": data[index, 6],
+    code_instants = instants[instants + PERIOD < time_axis[-1]] + PERIOD
+    code_index = np.searchsorted(time_axis, code_instants, side="right") - 1
+    code = np.rint(data[code_index, 3]).astype(int)
+    captured = int(np.rint(data[index[0], 3]))
+    size = code.size
+    return {"time": ref_edges[:size], "error_ps": errors[:size] * 1e12, "code": code, "captured": captured,
+            "integ": data[index[:size], 4], "fine_count": data[index[:size], 5], "lead_ps": data[index[:size], 6],
             "enable_s": float(enable[0])}
 
 
@@ -431,8 +437,10 @@ def logic_gains():
 def expected_units(codes):
     """Change of the P+I word against the preset for each div_clk period from period 1 on.
 
-    Period k runs on the word set at reference edge k, from code k-1 and the
-    integrator of the codes before it."""
+    codes[j] is the code that sets period j + 1, which runs on the word set at
+    reference edge j + 1 from that code and the integrator of the codes
+    before it. With the loop's two edges of latency that is the code of
+    comparison j - 1."""
     kp, ki = logic_gains()
     codes = np.asarray(codes, dtype=float)
     integral = np.concatenate([[0.0], np.cumsum(codes[:-1])])
@@ -470,7 +478,9 @@ def judge_cycles(run, vdd, fit, integrator):
     lock_period = decks.RATIO / (dco_before + fit["hz_per_unit"] * (integrator - int(integrator)))
 
     # CODES FROM THE ENABLE
-    # Comparison 0 is the reference edge at which the enable rises.
+    # Comparison 0 is the reference edge at which the enable rises. The code
+    # of comparison k is captured at edge k+1 and read just before edge k+2,
+    # and the code of comparison -1, already captured, sets period 1.
     div_edges = div_edges[ENABLE_EDGE:]
     errors = errors[ENABLE_EDGE:]
     paired = div_edges - errors
@@ -480,13 +490,15 @@ def judge_cycles(run, vdd, fit, integrator):
     codes = []
     for edge, error in zip(div_edges, errors):
         later = placed[placed > edge + 0.5 * PERIOD]
-        if later.size == 0:
+        if later.size < 2:
             break
-        index = np.searchsorted(time_axis, later[0] - 0.5e-9) - 1
+        index = np.searchsorted(time_axis, later[1] - 0.5e-9) - 1
         code = int(round(run["code"][index]))
         codes.append(code)
         if abs(error - threshold) > SIGN_GUARD_PS * 1e-12 and np.sign(code) != np.sign(error - threshold):
             sign_faults += 1
+    later = placed[placed > div_edges[0] + 0.5 * PERIOD]
+    captured = int(round(run["code"][np.searchsorted(time_axis, later[0] - 0.5e-9) - 1]))
 
     # CORRECTION
     # The change of the div_clk periods from period 1 on, against the lock
@@ -494,12 +506,13 @@ def judge_cycles(run, vdd, fit, integrator):
     # steps) through the fitted fine gain. Period 0 runs on the preset's
     # whole units and is left out.
     periods = np.diff(div_edges)
-    used = min(periods.size - 1, len(codes))
+    setting = [captured] + codes
+    used = min(periods.size - 1, len(setting))
     ratio = float("nan")
     correction_fault = 1
     if used >= 2:
         measured = np.sum(periods[1:used + 1] - lock_period)
-        expected = period_slope(fit) * np.sum(expected_units(codes[:used]))
+        expected = period_slope(fit) * np.sum(expected_units(setting[:used]))
         if expected < 0:
             # judged as printed, so a correction of exactly half or twice the
             # expected size is a fault
@@ -511,6 +524,7 @@ def judge_cycles(run, vdd, fit, integrator):
     return {"count_errors": count_errors, "sign_faults": sign_faults,
             "lock_fault": lock_fault, "correction_fault": correction_fault, "correction_ratio": ratio,
             "power_mw": power * 1e3, "errors_ps": errors * 1e12, "reference_s": reference, "codes": codes,
+            "captured": captured,
             "periods_ns": periods * 1e9, "dco_before_hz": float(dco_before)}
 
 
@@ -543,7 +557,8 @@ def compare_settling(fit, run):
     for parameters in (model_parameters(fit), held(model_parameters(fit))):
         trajectories.append(loop_model.trajectory(parameters, cycles, run["preset_lsb"],
                                                   error_ps=run["error_ps"][0], offset_hz=OFFSET_HZ,
-                                                  track=False, coarse=fit["coarse"])["error_ps"])
+                                                  track=False, coarse=fit["coarse"],
+                                                  captured=[run["captured"]])["error_ps"])
     return agreement.compare(trajectories[0], run["error_ps"][:cycles], trajectories[1])
 
 
@@ -558,7 +573,7 @@ def compare_cycles(fit, integrator, cycles):
         logic = loop_model.LoopLogic(parameters, int(round(integrator * 2 ** decks.FRACTION_BITS)),
                                      coarse=fit["coarse"])
         model = loop_model.simulate(parameters, errors.size, logic, error_s=errors[0] * 1e-12,
-                                    offset_hz=offset_hz, reference_s=reference)
+                                    offset_hz=offset_hz, reference_s=reference, captured=[cycles["captured"]])
         trajectories.append((model["x"][:-1] - reference) * 1e12)
     return agreement.compare(trajectories[0], errors, trajectories[1])
 

@@ -295,14 +295,17 @@ class LoopLogic:
 
 # LOOP
 def simulate(parameters, cycles, logic, error_s=0.0, offset_hz=0.0, step_hz=0.0, step_cycle=None,
-             reference_s=None, noise_s=None, samples=1, stop=None, drift_hz=None):
+             reference_s=None, noise_s=None, samples=1, stop=None, drift_hz=None, captured=()):
     """Runs the closed loop for a number of reference cycles.
 
     x[k] is div_clk's delay on reference edge k (s). The fine count taken at
     edge k sets the DCO over [k, k+1], and it comes from the code of edge
     k - latency (captured at the edge between). noise_s is the DCO's
     free-running time error on a grid of samples points a cycle, and drift_hz
-    a frequency offset a cycle added to the DCO.
+    a frequency offset a cycle added to the DCO. captured holds the codes of
+    the comparisons before edge 0 that are already on their way to the logic,
+    oldest first, at most latency - 1 of them; without them the count holds
+    until the code of edge 0 arrives.
     """
     p = parameters
     dco = Dco(p)
@@ -317,7 +320,9 @@ def simulate(parameters, cycles, logic, error_s=0.0, offset_hz=0.0, step_hz=0.0,
 
     x[0] = error_s
     count = logic.count()
-    waiting = deque()
+    if len(captured) >= p.latency:
+        raise ValueError(f"{len(captured)} captured codes, at most {p.latency - 1} are on their way")
+    waiting = deque(captured)
     # div_clk's count reaches the logic through two flops
     lead = int(np.ceil(-error_s / PERIOD))
     div_counts = deque([lead - 2, lead - 1], maxlen=2)

@@ -106,15 +106,16 @@ def locked_batch(parameters, fractions, seeds):
 
 
 def trajectory(parameters, cycles, integrator, error_ps=0.0, offset_hz=0.0, step_hz=0.0, step_cycle=None,
-               track=True, coarse=None):
+               track=True, coarse=None, captured=()):
     """Model trajectory from a given start: phase error (ps) and code per cycle.
 
     integrator is in LSB (6.12 fine units), offset_hz is added to the DCO's
-    frequency throughout, and step_hz from step_cycle on.
+    frequency throughout, and step_hz from step_cycle on. captured holds the
+    codes already on their way to the logic at the start (see simulate).
     """
     logic = LoopLogic(parameters, int(integrator), coarse=coarse, track=track, lock=track)
     run = simulate(parameters, cycles, logic, error_s=error_ps * 1e-12, offset_hz=offset_hz,
-                   step_hz=step_hz, step_cycle=step_cycle)
+                   step_hz=step_hz, step_cycle=step_cycle, captured=captured)
     return {"error_ps": run["x"][:-1] * 1e12, "code": run["code"], "count": run["count"],
             "integrator": run["integrator"]}
 

@@ -14,6 +14,7 @@ FIT = {"coarse": 36, "f16_hz": 4.0e9 - 0.3 * 0.69e6, "hz_per_unit": 0.69e6, "coa
        "f_zero_hz": 4.0e9 - 16.3 * 0.69e6, "thresholds_ps": [-23.8, -17.8, -10.8, -4.3, 3.2, 10.2, 16.2, 23.3],
        "divider_delay_s": 250e-12, "restart_error_ps": -240.0}
 PRESET_LSB = int(round(loop.preset_code(FIT) * 4096))
+CAPTURED = 9  # the comparison before the enable, 40 ps late in the settling run
 
 
 def model_settling(start_ps=40.0, held=False):
@@ -21,12 +22,13 @@ def model_settling(start_ps=40.0, held=False):
     if held:
         parameters = loop.held(parameters)
     return loop_model.trajectory(parameters, loop.COMPARE_CYCLES, PRESET_LSB, error_ps=start_ps,
-                                 offset_hz=loop.OFFSET_HZ, track=False, coarse=FIT["coarse"])
+                                 offset_hz=loop.OFFSET_HZ, track=False, coarse=FIT["coarse"],
+                                 captured=[CAPTURED])
 
 
 def test_settling_run_equal_to_the_model_reads_zero():
     model = model_settling()
-    run = {"error_ps": model["error_ps"].copy(), "preset_lsb": PRESET_LSB}
+    run = {"error_ps": model["error_ps"].copy(), "preset_lsb": PRESET_LSB, "captured": CAPTURED}
     assert loop.compare_settling(FIT, run) == pytest.approx(0.0, abs=1e-9)
 
 
@@ -35,18 +37,18 @@ def test_settling_run_off_by_a_quarter_of_the_correction_reads_25_percent():
     correction = np.max(np.abs(model["error_ps"] - model_settling(held=True)["error_ps"]))
     errors = model["error_ps"].copy()
     errors[1:] += 0.25 * correction
-    run = {"error_ps": errors, "preset_lsb": PRESET_LSB}
+    run = {"error_ps": errors, "preset_lsb": PRESET_LSB, "captured": CAPTURED}
     assert loop.compare_settling(FIT, run) == pytest.approx(25.0, rel=1e-6)
 
 
 def test_settling_run_as_the_held_loop_reads_100_percent():
-    run = {"error_ps": model_settling(held=True)["error_ps"], "preset_lsb": PRESET_LSB}
+    run = {"error_ps": model_settling(held=True)["error_ps"], "preset_lsb": PRESET_LSB, "captured": CAPTURED}
     assert loop.compare_settling(FIT, run) == pytest.approx(100.0, rel=1e-6)
 
 
 def test_short_settling_run_fails():
     model = model_settling()
-    run = {"error_ps": model["error_ps"][:loop.COMPARE_CYCLES - 1], "preset_lsb": PRESET_LSB}
+    run = {"error_ps": model["error_ps"][:loop.COMPARE_CYCLES - 1], "preset_lsb": PRESET_LSB, "captured": CAPTURED}
     with pytest.raises(Exception):
         loop.compare_settling(FIT, run)
 
@@ -65,10 +67,11 @@ def model_cycles(offset_hz, kp_scale=1.0):
     logic = loop_model.LoopLogic(parameters, PRESET_LSB, coarse=FIT["coarse"])
     size = loop.CYCLES + 1
     reference = reference_offsets(size)
-    run = loop_model.simulate(parameters, size, logic, error_s=1e-12, offset_hz=offset_hz, reference_s=reference)
+    run = loop_model.simulate(parameters, size, logic, error_s=1e-12, offset_hz=offset_hz, reference_s=reference,
+                              captured=[-1])
     before = FIT["f_zero_hz"] + FIT["hz_per_unit"] * int(loop.preset_code(FIT)) + offset_hz
     return {"errors_ps": (run["x"][:-1] - reference) * 1e12, "reference_s": reference,
-            "dco_before_hz": before}
+            "dco_before_hz": before, "captured": -1}
 
 
 def test_ten_cycles_equal_to_the_model_read_zero():

@@ -31,13 +31,15 @@ def square(time, rising, width=PERIOD / 2, edge=20e-12):
 
 
 def synthetic_run(codes, gain=1.0, dco_cycles=32, drop_div_edges=0, start_ps=0.5, before_hz=BEFORE_HZ,
-                  enable_edge=loop.ENABLE_EDGE):
+                  enable_edge=loop.ENABLE_EDGE, captured=1):
     """Ten cycles whose div_clk periods follow Kp times the code through gain times the fitted slope.
 
     The counting edges come 2 ns apart and the placed edges from 19 ns, the
     loop enable rises on placed edge enable_edge, and the reference runs fast
     by STEP_HZ from the middle of period STEP_AT - 1 after the enable, as in
-    the bench. The DCO runs at before_hz up to the first div_clk edge."""
+    the bench. The DCO runs at before_hz up to the first div_clk edge. The
+    code of comparison k shows from edge k+1, and captured, the code of the
+    comparison before the enable, from the enable's edge."""
     time = np.arange(0, 19e-9 + 14 * PERIOD, 2e-12)
     start = 19e-9
     placed = np.arange(len(codes) + loop.ENABLE_EDGE + 2)
@@ -46,7 +48,7 @@ def synthetic_run(codes, gain=1.0, dco_cycles=32, drop_div_edges=0, start_ps=0.5
     reference = start + placed * PERIOD - fraction * PERIOD * late / (1 + fraction)
     lock_period = decks.RATIO / 4.0e9
     periods = np.concatenate([np.full(loop.ENABLE_EDGE + 1, lock_period),
-                              lock_period + gain * SLOPE * loop.expected_units(codes)[:-1]])
+                              lock_period + gain * SLOPE * loop.expected_units([captured] + list(codes))[:len(codes) - 1]])
     divider = start + start_ps * 1e-12 + np.concatenate([[0.0], np.cumsum(periods)])
     if drop_div_edges:
         divider = divider[:-drop_div_edges]
@@ -57,8 +59,8 @@ def synthetic_run(codes, gain=1.0, dco_cycles=32, drop_div_edges=0, start_ps=0.5
     phase = np.where(time > divider[-1], (divider.size - 1) * dco_cycles + (time - divider[-1]) * slope, phase)
     dco = np.sin(2 * np.pi * (phase - 0.25))
     code = np.zeros_like(time)
-    for index, value in enumerate(codes):
-        code[time >= reference[loop.ENABLE_EDGE + index] + PERIOD / 2] = value
+    for index, value in enumerate([captured] + list(codes)):
+        code[time >= reference[loop.ENABLE_EDGE + index] + 100e-12] = value
     enable = np.where(time > reference[enable_edge] + 70e-12, VDD, 0.0)
     return {"time": time, "ref_clk": square(time, np.concatenate([loop.fast_edges(), reference])),
             "div_clk": square(time, divider), "t0p": dco / 2, "t0n": -dco / 2, "code": code,
@@ -210,7 +212,7 @@ def test_settling_record_read_from_the_enable(tmp_path):
     run = loop.read_settling(settling_file(tmp_path / "settle.dat"), VDD)
     assert run["error_ps"][0] == pytest.approx(5.0, abs=0.05)
     assert run["time"][0] == pytest.approx(1e-9 + 3 * PERIOD, abs=1e-12)
-    assert run["code"].size == 8 and np.all(run["code"] == 3)
+    assert run["code"].size == 7 and np.all(run["code"] == 3) and run["captured"] == 3
 
 
 def test_settling_record_with_a_missing_column_fails(tmp_path):
