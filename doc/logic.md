@@ -1,6 +1,6 @@
 # Loop logic
 
-The loop logic runs on ref_clk at 125 MHz. After reset it waits for the bias, finds the coarse code with a counter-based binary search on div_clk, restarts the divider and closes the loop. It captures the TDC thermometer on the falling edge of ref_clk, decodes it to the odd code, filters it with a proportional-integral filter and drives the fine bank through a first-order sigma-delta modulator with dithered rounding and a thermometer decoder. A TDC comparison made at one rising edge reaches fine[31:0] at the next rising edge, one reference cycle later, so the path from the capture register to the fine register has half a cycle. The filter and the modulator therefore work out their next state for each of the nine possible codes from registers alone, in the full cycle, and the ones count of the capture register only picks one of the nine. The ones counts of the capture's two halves, the pick and the thermometer decode are all that lie on the half-cycle path, and the capture is kept in three copies so that no count drives every candidate. The band search, the sequencer, the register block, the handover counts and the duty-cycle trim run on gated clocks while they hold still.
+The loop logic runs on ref_clk at 125 MHz. After reset it waits for the bias, finds the coarse code with a counter-based binary search on div_clk, restarts the divider and closes the loop. It captures the TDC thermometer at the rising edge of ref_clk after each comparison, decodes it to the odd code, filters it with a proportional-integral filter and drives the fine bank through a first-order sigma-delta modulator with dithered rounding and a thermometer decoder. A comparison made at one rising edge is captured at the next and reaches fine[31:0] at the one after, so the loop has two reference cycles of latency and the path from the capture register to the fine register has a whole cycle. At a loop bandwidth near a sixtieth of the reference, the second cycle adds about 6 degrees of phase lag at the crossover. The gain products are constants picked by the ones count, and the modulator's count is the top of one sum of the word and the dithered accumulator, so the code waits on a single adder before the thermometer decode. The band search, the sequencer, the register block, the handover counts and the duty-cycle trim run on gated clocks while they hold still.
 
 In track the logic follows drift on its own. When the integrator nears either end of the fine bank, the coarse code steps by one and the integrator moves by the fine units of one coarse step at the same edge. A large code in track takes the acquire gains for that cycle (slew rule), and a long run of codes of one sign multiplies the integrator step by eight (run boost). Loss of lock, an acquisition that does not lock and a search that ends out of reach all lead back to the band search, and three failures in a row set cal_fail. After each lock the logic also trims the duty-cycle corrector by a successive approximation on its duty comparator, and then follows the duty in lock.
 
@@ -12,12 +12,11 @@ In track the logic follows drift on its own. When the integrator nears either en
 | div_counter | div_clk edge counter, Gray-coded and synchronised into ref_clk by two flops |
 | lock_detect | track and lock from quiet codes, loss from a phase wrap, a cycle slip, a long saturated run or a stopped div_clk, one-sided run |
 | coarse_handover | coarse step and integrator shift in track, reverse thresholds, acquire-gain hold and re-arm after a step, settling flag for the boost |
-| loop_filter | P+I sum for each of the nine codes, integrator kept as base and picked step, acquire and track gains, slew rule, run boost, clamps, preset |
-| sigma_delta | first-order modulator from the 12-bit fraction to an integer fine count for each of the nine words, rounding dithered by a 31-bit LFSR, pick by the ones count |
-| code_pick | picks one of nine candidates from the ones counts of the capture's two halves, by one-hot selects |
+| loop_filter | P+I sum with the integrator before its step, integrator, acquire and track gains picked by the ones count, slew rule, run boost, clamps, preset |
+| sigma_delta | first-order modulator from the 12-bit fraction to an integer fine count, rounding dithered by a 31-bit LFSR |
 | clock_gate | integrated clock gate (sg13g2_lgcp_1 in the flow, latch and AND in simulation) for registers idle in lock |
 | thermometer | fine count 0 to 32 to fine[31:0], filled from bit 0 |
-| tdc_decode | counts the ones of tdc_q and of its two halves, and gives the code 2n-7 |
+| tdc_decode | counts the ones of tdc_q and gives the code 2n-7 |
 | dcc_trim | duty_hi synchroniser, trim search after lock, one-code steps in lock, clamp flag, registered trim output |
 | regs | eight 8-bit registers, sticky loss flag |
 
@@ -107,7 +106,7 @@ At each enabled edge, with r the word's fraction and D the low 12 bits of the LF
 - the rounding sum is A + r + D, and its bits 13:12 give m = c + q, where q is this edge's rounding bit;
 - the count is the word's integer part + m - q', where q' is the last edge's rounding bit, clamped to 0 to 32.
 
-The count therefore lies from one below to two above the integer part, and from the loop enable on, the summed count differs from the summed word by at most one unit either way. The clamp only acts with the word at 0 or 32 units. The LFSR is x^31 + x^3 + 1, stepped twelve places an edge by an XOR of the register with itself shifted by three, so every edge takes twelve new bits. It restarts from DitherSeed whenever the loop is disabled, so each acquisition repeats the same sequence and the model can start from it. The rounding sum and the count are worked out for each of the nine words, and the LFSR itself is register to register.
+The count therefore lies from one below to two above the integer part, and from the loop enable on, the summed count differs from the summed word by at most one unit either way. The clamp only acts with the word at 0 or 32 units. The LFSR is x^31 + x^3 + 1, stepped twelve places an edge by an XOR of the register with itself shifted by three, so every edge takes twelve new bits. It restarts from DitherSeed whenever the loop is disabled, so each acquisition repeats the same sequence and the model can start from it. The count is formed as (B + A + D - 4096 R) + Kp·e_f shifted down by 12, with everything but the P term from registers, which gives the same count as the three steps above (an assertion in sigma_delta compares the two at every edge). The LFSR itself is register to register.
 
 ## Coarse handover, slew rule and run boost
 
@@ -119,7 +118,7 @@ A step against the direction of the last one needs the integrator further out. A
 
 In track, an edge whose code has abs(code) >= SlewCode (5) uses the acquire Kp and Ki for that edge only. The rule follows the code that enters the filter, so it is off when the loop is held.
 
-In track, an edge whose code ends a run of BoostRun (32) codes of one sign takes its integrator step shifted left by BoostShift (3), and the boost lasts until the sign changes. It applies to codes with abs(code) <= BoostCode (1), and to every code while a handover settles (from the step until the re-arm), with whichever gains the edge uses. The P term and the word are unchanged, so the small-signal gains stay as the model set them. lock_detect gives the boost for a positive and for a negative code from its registers, and each of the nine candidates takes the one of its own sign. The track integrator follows at most 1 LSB a cycle at abs(code) <= 1, which is 2 units in 8192 cycles. A drift of 2 units in 2000 cycles (4.1 LSB a cycle) therefore pushed the code out to 5 before the slew rule caught it. With the boost, the same drift holds the code on one side for 32 edges, the integrator then moves 8 LSB a cycle until the sign changes, and the code stays within ±1. After a carry that misses the shift by about 9 units, the boost on the acquire gains (128 LSB a code unit) settles the residual before the 256 saturated codes that would end in a loss. Outside that settling, larger codes keep their step, because a boost at every code gave 6.7 dB of peaking in the model's transfer for a reference wander of one TDC step (6.9 ps at tt, 0.5 MHz). The run is counted by the same counter that holds acquire on a one-sided run, and the boost is off with gain select 1 or 2.
+In track, an edge whose code ends a run of BoostRun (32) codes of one sign takes its integrator step shifted left by BoostShift (3), and the boost lasts until the sign changes. It applies to codes with abs(code) <= BoostCode (1), and to every code while a handover settles (from the step until the re-arm), with whichever gains the edge uses. The P term and the word are unchanged, so the small-signal gains stay as the model set them. lock_detect gives the boost for a positive and for a negative code from its registers, and the filter takes the one of the code's sign. The track integrator follows at most 1 LSB a cycle at abs(code) <= 1, which is 2 units in 8192 cycles. A drift of 2 units in 2000 cycles (4.1 LSB a cycle) therefore pushed the code out to 5 before the slew rule caught it. With the boost, the same drift holds the code on one side for 32 edges, the integrator then moves 8 LSB a cycle until the sign changes, and the code stays within ±1. After a carry that misses the shift by about 9 units, the boost on the acquire gains (128 LSB a code unit) settles the residual before the 256 saturated codes that would end in a loss. Outside that settling, larger codes keep their step, because a boost at every code gave 6.7 dB of peaking in the model's transfer for a reference wander of one TDC step (6.9 ps at tt, 0.5 MHz). The run is counted by the same counter that holds acquire on a one-sided run, and the boost is off with gain select 1 or 2.
 
 The run of 32 keeps the boost out of the small-signal transfer. A boost after 16 codes also held the ramp, but runs of 16 are common while the P term alone holds a small offset, and the model's peaking rose from 0.68 to 1.85 dB at tt and above 1.5 dB at every corner. With 32 codes the model's jitter, bandwidth and peaking at tt and ff are exactly those without the boost, and at ss the bandwidth moved from 4.82 to 4.54 MHz (see the logic bench note). A run of 48 or 64 let the model's ramp reach a code of 3.
 
@@ -206,12 +205,12 @@ The module parameters below the top keep their defaults:
 
 The filter word, the integrator and the preset are unsigned with 6 integer and 12 fractional bits, so one LSB is 1/4096 of a fine unit and 32 units are 131072 LSB. In the list below, X[k-1] is a register's content before rising edge k and X[k] its content after it. Every step is exactly as written, in this order.
 
-1. Capture. At the falling edge before k the capture register takes tdc_q (cleared in reset).
+1. Capture. At edge k-1 the capture register takes tdc_q of the comparison at edge k-2 (cleared in reset). The edge k therefore works on a comparison two edges back.
 2. Decode. n is the number of ones in the capture register and e = 2n - 7, from -7 to +9. The filter takes e_f = 0 when the loop is held and e_f = e otherwise. lock_detect takes e.
 3. Handover decision, from registers. Enabled is loop enabled, track flag, handover on and no hold, and armed is enabled with the re-arm block G[k-1] clear. The low threshold is 2 when the last step was up (Lu[k-1]) and 4 otherwise, and the high threshold is 30 when the last step was down (Ld[k-1]) and 28 otherwise. With u = I[k-1] >> 12, down = armed and u <= low and coarse[k-1] != 0, up = armed and u >= high and coarse[k-1] != 63. The shift S is +59392 for down, -59392 for up and 0 otherwise.
 4. Gain selection. In automatic gain select the acquire gains are used when the track flag is low, or the hold counter H[k-1] is not zero, or the slew rule is on and abs(e_f) >= 5. Otherwise the track gains are used. Gain select 1 always takes the acquire gains and 2 always the track gains. The boost b is set in automatic gain select when the track flag T[k-1] is set, S[k] >= 32 (step 12), that is when this edge's code is at least the 32nd of one sign in a row, and either abs(e_f) <= 1 or the re-arm block G[k-1] is set.
 5. P+I sum and clamp. B = I[k-1] + S, and the word is v[k] = clamp(B + Kp·e_f), where clamp() limits to 0 to 131072. With the loop disabled v[k] = clamp(preset).
-6. Integrator step and clamp. I[k] = clamp(B + Ki·e_f), or clamp(B + 8·Ki·e_f) when b is set, or clamp(preset) with the loop disabled. The word uses B before this edge's step. The RTL keeps I[k] as B and the step in two registers and adds them early in the next cycle, which gives the same I[k] to every reader.
+6. Integrator step and clamp. I[k] = clamp(B + Ki·e_f), or clamp(B + 8·Ki·e_f) when b is set, or clamp(preset) with the loop disabled. The word uses B before this edge's step.
 7. Handover. At the same edge coarse[k] = coarse[k-1] - 1 for down and + 1 for up, H[k] = 16, G[k] = 1, U[k] = 0, Lu[k] = up and Ld[k] = down. Otherwise H[k] = H[k-1] - 1 if not zero. With G[k-1] set and no step, U[k] = 0 when abs(e) > 1, U[k] = 0 and G[k] = 0 when U[k-1] = 63, and U[k] = U[k-1] + 1 otherwise. Lu and Ld keep their values between steps. H, G, U, Lu and Ld are cleared whenever the handover is not enabled.
 8. Modulator. With r = v[k] mod 4096 and D = Z[k-1] mod 4096, the low 12 bits of the LFSR, the carry is c = 1 when A[k-1] + r >= 4096, m = (A[k-1] + r + D) >> 12 and q = m - c. Then A[k] = (A[k-1] + r) mod 4096, R[k] = q, and Z[k] = (Z[k-1] >> 12) + (z << 19) with z = (Z[k-1] xor (Z[k-1] >> 3)) mod 4096. With the loop disabled A[k] = 0, R[k] = 0 and Z[k] = DitherSeed.
 9. Fine count and thermometer. With the loop enabled f = (v[k] >> 12) + m - R[k-1], clamped to 0 to 32, and with it disabled f = v[k] >> 12. fine_d[i] = 1 for i < f.
@@ -285,9 +284,9 @@ benches/cosim_smoke.sp (`make cosim-smoke`) drives ref_clk and div_clk from puls
 
 | Testbench | Checks |
 |---|---|
-| tdc_decode_tb | the nine thermometer codes give -7 to +9, their count of ones and the ones of each half, and three bubbles give the code and counts of their ones |
+| tdc_decode_tb | the nine thermometer codes give -7 to +9 and their count of ones, and three bubbles give the code and the count of their ones |
 | thermometer_tb | counts 0, 1, 31 and 32, then every other count |
-| loop_filter_tb | integrator slope for held codes in both settings, exactly Ki·code LSB a cycle; P term exactly Kp·code; sign; preset with a fraction; clamps at 0 and 32 units; with the boost, eight times the step at codes +1 and -1, and at -3, +9 and -7 while a step settles, in both settings, the plain step at -3 and +9 outside the settling, and the same P term throughout; the nine candidate words each with its own code's gains under the slew rule, the picked one among them; hold gives every candidate the integrator and keeps it |
+| loop_filter_tb | integrator slope for held codes in both settings, exactly Ki·code LSB a cycle; P term exactly Kp·code; sign; preset with a fraction; clamps at 0 and 32 units; with the boost, eight times the step at codes +1 and -1, and at -3, +9 and -7 while a step settles, in both settings, the plain step at -3 and +9 outside the settling, and the same P term throughout; each of the nine codes gives its own sum on the integrator of the moment under the slew rule, in the word and in base plus P term; hold gives the integrator as the sum, a P term of 0, and keeps the integrator |
 | sigma_delta_tb | over 4096 cycles at six inputs from 1.0 to 31.0 units, the summed count less the summed input (the DCO's phase error) spreads less than two units, and the count stays from one below to two above the integer part; a half-unit input leaves four phase values, where the plain first-order loop leaves two; the same count sequence after every enable; the count clamped to 32 at 32.0 units and to 0 at 0; integer part when disabled |
 | div_counter_tb | at div_clk periods of 8.0, 7.937, 8.191, 3.1 and 29 ns over 3000 cycles, the synchronised count never steps back, steps by at most the edges of one period plus one, and trails the true count by at most the two-flop latency; a stopped div_clk holds the count; the Gray copy moves one bit an edge (assertion) |
 | band_search_tb | a behavioural DCO of 10.08 MHz a code, locking at coarse 36.0 to 37.0 in tenths and at 16.4, 51.7, 0.3 and 62.8, from random window phases: the kept code lies within half a step plus 2 MHz of 4.0 GHz, the preset equals 16 units + (2048 - N) x 2.8 units for the kept code's count N (floor or ceiling), the search takes 9442 cycles, or 7362 when no neighbour is counted; the neighbour below a fast trial and above a slow one, with the trial kept and the preset from the trial's count; the neighbour kept with the preset from its own count, below a trial 4 counts fast (lock at 36.3) and above one 4 counts slow (37.7); no neighbour and 7362 cycles when trial 37 counts exactly 2048; code 63 at -4 MHz kept and in reach; code 63 at -40 MHz, code 0 at +40 MHz and a stopped div_clk fail; a second start restarts |
@@ -296,9 +295,9 @@ benches/cosim_smoke.sp (`make cosim-smoke`) drives ref_clk and div_clk from puls
 | dcc_trim_tb | with duty_hi unknown for 300 cycles before lock the outputs stay known and the code holds its reset value; the trials at the pin (32, 16, 24, 28, 26, 27, 26) and the decision 49 edges after lock; 100 searches with d0 from 44 to 56 % in steps of 0.5 %, at 0.3 and 0.5 % a code and detector offsets of +0.15 and -0.15 %, each on the expected code and within one code of the best; a detector that settles in 36 ns; in lock, a 2 % step followed by five single steps exactly 4096 cycles apart, then a dither within 0.30 % of 50 %, and a 2 % ramp over 500 us within 0.39 % of 50 %; the vote, where three high samples of five step down and two step up; the clamps at 63 and 0, with dcc_limit set after the first refresh, held, and cleared by the step back and by a new search; the code held when lock falls in the third trial and in lock, and a new search from 32 after each relock; manual trim at the next edge, held over two refreshes, and a new search when it is cleared; asynchronous reset |
 | regs_tb | reset values from parameters set away from the defaults; read-only registers ignore writes; the loss flag is held after a one-cycle loss, kept by a write of 0 to bit 4, cleared by a write of 1, and set when a loss meets the clearing write; field widths and the fine clamp; register 7 reads the pin code, the manual trim bit and dcc_limit, and ignores writes to bit 7; the restart strobe is one cycle and reads back 0; a write touches its own register only |
 | sequencer_tb | search 257 edges after release; div_rst high 4 edges in the restart and the loop enabled 2 edges after it falls; timeout exactly 4000 cycles after the enable, in acquire and in track without lock; three failures set cal_fail and hold it; a lock clears the count; the restart strobe from Failed; a loss in track starts a search; manual mode skips the search, times out into an automatic search and restarts in manual on the strobe |
-| bomrell_ctrl_tb | reset test (no x or z on any output after every ref_clk edge, including an asynchronous reset mid-run); ramp and clamp at code +9; div_rst timing; codes frozen for two cycles; a code step reaches fine at the next rising edge; sign; track and lock; automatic start to lock with the edge counts above (search without a neighbour count); the trim search after that lock, with the duty crossing 50 % between codes 20 and 21, ends on 20 at the pin and in register 7; manual mode and a restart through the register port, and manual trim code 23 through register 7 |
+| bomrell_ctrl_tb | reset test (no x or z on any output after every ref_clk edge, including an asynchronous reset mid-run); ramp and clamp at code +9; div_rst timing; codes frozen for two cycles; a code step at one comparison leaves fine at the next rising edge and reaches it at the second; sign; track and lock; automatic start to lock with the edge counts above (search without a neighbour count); the trim search after that lock, with the duty crossing 50 % between codes 20 and 21, ends on 20 at the pin and in register 7; manual mode and a restart through the register port, and manual trim code 23 through register 7 |
 | bomrell_cosim_tb | the wrapper's bias wait, loop enable edge and the smoke deck's reference values |
 
-The top also checks the R7 latency on every enabled edge with an assertion: the fine count after a rising edge must equal the count rebuilt from the capture register, the integrator, the shift and the modulator's accumulator, LFSR and rounding bit before the edge. A scratch copy of the RTL with one extra register between the capture and the decode (built in build/logic, not kept) made this assertion fire three times in bomrell_ctrl_tb and failed that bench's own R7 and quiet-count checks.
+The top also checks the latency on every enabled edge with an assertion: the fine count after a rising edge must equal the count rebuilt from tdc_q as it stood at the edge before, the integrator, the shift and the modulator's accumulator, LFSR and rounding bit before the edge. The rebuild takes tdc_q from the localparam Latency, which tests/test_model_rtl.py compares with the model's latency. A scratch copy of the RTL with one extra register ahead of the capture (built in /tmp, not kept) made this assertion fire 72 times in bomrell_ctrl_tb and failed that bench's own latency and quiet-count checks.
 
-`make rtl-synth` runs `read_slang` and `synth` in yosys with bomrell_ctrl as the top, without the kit's define, so the clock gates pass the clock (Logic flow, Clock gates). The run at this commit reported no warning from the read, and 422 flip-flops among 7364 generic cells before mapping to the kit's cells. The nine candidates of the fine path more than doubled the cells from 2750, and the two extra copies of the capture register added 16 flip-flops. The clock gates' change to the band search's preset had cut the cells from 3154 to 2750. Timing of the half-cycle path is left to the flow script.
+`make rtl-synth` runs `read_slang` and `synth` in yosys with bomrell_ctrl as the top, without the kit's define, so the clock gates pass the clock (Logic flow, Clock gates). The run at commit 126bca7 reported no warning from the read, and 406 flip-flops among 2864 generic cells before mapping to the kit's cells. The earlier fine path, which worked out the filter and modulator for each of the nine codes in three copies of the capture, took 422 flip-flops and 7364 cells. Timing of the fine path is left to the flow script.

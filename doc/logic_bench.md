@@ -23,7 +23,7 @@ None of the models makes an event per DCO cycle. A 100 us cold start takes about
 
 **Duty.** The corrector is modelled in tb/logic_tb.sv as duty = d0 + gain x (code - 32) + drift, where the code is the one at the pin 20 ns earlier, the detector's settling time. duty_hi is high when the duty is above 50 % plus the detector's offset. It is evaluated 2.9 ns after each reference edge and whenever the delayed code changes, and it is unknown until the case's first lock. Every case sets d0 = 50 %, 0.4 % a code and no offset unless it names its own.
 
-**TDC.** At each div_clk edge, flop i reads the level of ref_clk at e = theta_i before the edge, which gives q_i = 1 for e > theta_i near lock, all ones for div_clk up to 4 ns late and all zeros when it is early, as the vernier lines do. Here e = t(div_clk) - t(ref_clk) and theta_i are the thresholds of the tdc bench. tdc_q changes 1.5 ns after the stop edge (the output timing in the TDC note, not a bench figure), well before the falling-edge capture 4 ns after the reference edge.
+**TDC.** At each div_clk edge, flop i reads the level of ref_clk at e = theta_i before the edge, which gives q_i = 1 for e > theta_i near lock, all ones for div_clk up to 4 ns late and all zeros when it is early, as the vernier lines do. Here e = t(div_clk) - t(ref_clk) and theta_i are the thresholds of the tdc bench. tdc_q changes 1.5 ns after the stop edge (the output timing in the TDC note, not a bench figure), well before the capture at the next rising edge.
 
 ## Parameters
 

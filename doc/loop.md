@@ -114,7 +114,9 @@ The run checks:
 - that the phase error is within 16 ps at the placed edge and at comparison 0,
   which guards the placement;
 - the size of the correction. Period k of div_clk after the enable runs on
-  the P+I word set at reference edge k from code k-1. The sum of the periods
+  the P+I word set at reference edge k from code k-2, which the logic
+  captured at edge k-1; period 1 runs on the code of the comparison before
+  the enable, already in the capture register. The sum of the periods
   from period 1 on, less the lock point's period, is set against Kp times each
   code plus the integrator's steps (Ki times the codes before), through the
   fitted fine gain (32 times the gain over 4.0 GHz squared, in s a unit).
@@ -141,11 +143,7 @@ from each run's own state:
 
 loop.model_error_pct is the worse of the two. The held run drifts without
 limit after a frequency step, so the settling comparison reads small once its
-window is long. The ten cycles are the sensitive one. With the block figures
-of tests/cases/model_blocks_tt.json (model), proportional gains of 0.7 and 1.4
-times the logic's read 21 to 50% against the logic's own gain, over 50
-fractions of the lock point from 0 to 0.98 and three dither seeds. The ss
-file gives 18 to 50% and the ff file 27 to 43%.
+window is long. The ten cycles are the sensitive one. With the block figures of tests/cases/model_blocks_tt.json (model) and the loop's two cycles of latency, proportional gains of 0.7 and 1.4 times the logic's read 23 to 46% against the logic's own gain, over 50 fractions of the lock point from 0 to 0.98 and three dither seeds with a captured code of -1 or +1. The ss file gives 20 to 63% and the ff file 21 to 46%. This was a scratch scan with benches/loop.py's compare_cycles at commit 126bca7, not kept. At ss a gain of 0.7 reads exactly 20% at its best fraction, on the limit, so the ten cycles alone do not resolve a gain error of 30% there.
 
 ## Figures
 

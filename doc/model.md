@@ -11,7 +11,7 @@ We write x[k] for div_clk's delay behind reference edge k, T = 8 ns and f0 = 4.0
 
 The TDC compares edge k with the nearest div_clk edge, so the error it sees is e[k] = x[k] + xn[k] - r[k], wrapped into ±T/2, where xn is the DCO's noise and r the reference's phase modulation. Its code is 2m - 7, with m the number of thresholds below e[k]. Beyond the end thresholds the code saturates at -7 and +9, and the thresholds are the measured ones, so the uneven saturation comes with them.
 
-The logic takes the code of edge k at edge k+1 (captured on the falling edge between), and its count reaches the DCO over [k+1, k+2]. The loop therefore has one reference cycle of latency. Each edge runs the Arithmetic steps in order: the handover decision from registers, with the reverse thresholds after a step, the gain selection with the slew rule and the hold, the P+I word from the integrator before its step, the integrator step, eight times larger on a one-sided run in track (run boost), both clamped to 0 to 32 units, the modulator on the word's 12-bit fraction with its dithered rounding and LFSR, the fine count, the coarse step with its hold and re-arm, and lock detection with the saturated run, the phase wrap, the saturated share and the slip window. The slip window reads a div_clk count of k + ceil(-x[k]/T), two cycles late as the synchroniser delivers it, and takes its differences mod 4096. A run that starts in lock starts the LFSR from a state drawn from its noise seed (the logic's own DitherSeed for a run without noise), so that the seeds also average the dither. The div_clk activity check is not modelled, because div_clk never stops in the model.
+The code of edge k is captured at edge k+1, the logic takes it at edge k+2, and its count reaches the DCO over [k+2, k+3]. The loop therefore has two reference cycles of latency (latency in the model's parameters, the RTL's localparam Latency). A run that starts in the middle of a loop's life can hand the model the code already in the capture register (captured), as the loop bench does with the code of the comparison before the enable. Each edge runs the Arithmetic steps in order: the handover decision from registers, with the reverse thresholds after a step, the gain selection with the slew rule and the hold, the P+I word from the integrator before its step, the integrator step, eight times larger on a one-sided run in track (run boost), both clamped to 0 to 32 units, the modulator on the word's 12-bit fraction with its dithered rounding and LFSR, the fine count, the coarse step with its hold and re-arm, and lock detection with the saturated run, the phase wrap, the saturated share and the slip window. The slip window reads a div_clk count of k + ceil(-x[k]/T), two cycles late as the synchroniser delivers it, and takes its differences mod 4096. A run that starts in lock starts the LFSR from a state drawn from its noise seed (the logic's own DitherSeed for a run without noise), so that the seeds also average the dither. The div_clk activity check is not modelled, because div_clk never stops in the model.
 
 The DCO's output phase is x, linear between reference edges, plus its noise, on a grid of 8 points a reference cycle (1 GHz), so the band up to 100 MHz lies well inside the record.
 
