@@ -25,7 +25,7 @@ The bench uses two OpenROAD threads (BOMRELL_THREADS, at most 2). Every tool it 
 | flow/pre_route.tcl | filler placement before detailed routing |
 | flow/post_route.tcl | antenna repair after detailed routing, with the fillers taken out |
 | flow/extract.tcl | parasitics at three RC corners, antenna check, cell count and area |
-| flow/sta.tcl | setup, the half-cycle path, hold, power and the count of clock gates at one library corner |
+| flow/sta.tcl | setup, the fine path, hold, power and the count of clock gates at one library corner |
 
 ## Settings
 
@@ -34,7 +34,7 @@ The bench uses two OpenROAD threads (BOMRELL_THREADS, at most 2). Every tool it 
 | VERILOG_DEFINES | -D SG13G2 | the clock gates are built from sg13g2_lgcp_1 only with it (see Clock gates) |
 | CORNERS | slow fast | the flow repairs setup at the slow and hold at the fast library, with SLOW_LIB_FILES and FAST_LIB_FILES of the platform |
 | HOLD_SLACK_MARGIN | 0.1 ns | hold is repaired with some margin, because the routed parasitics differ from the flow's estimates |
-| CORE_UTILIZATION, PLACE_DENSITY | 45%, 0.65 | the nine candidates of the fine path doubled the cells; detailed routing took 43 CPU minutes at 55% (bench run at commit e58fc2d) and 38 and 32 at 45% (commits c950a85 and 9cf87e0), on a loaded machine each time |
+| CORE_UTILIZATION, PLACE_DENSITY | 55%, 0.65 | about 3,900 cells route at 55% without a violation in 7.4 CPU minutes of detailed routing, in an outline of 119,484 um2 (see Results). The nine-candidate fine path, with twice the cells, took 43 CPU minutes of detailed routing at 55% and was routed at 45% in 274,930 um2 |
 | MAKE_TRACKS | 0.48 um across, 0.42 um up on Metal1 to Metal5 | the platform's own tracks miss the cells' pin grid |
 | FASTROUTE_TCL | layer adjustment 0.6 on Metal2, 0.5 on Metal3, 0.25 on Metal4 and Metal5 | Metal2 carries every pin access, and a lighter global route there cut the detailed router's first violations from 1560 to 1105 |
 | CTS_ARGS | sg13g2_buf_4 only, no dummy loads, clusters of up to 8 sinks within 100 um, buffers 200 um apart | the Liberty fanout limit of 8 holds on the clock tree too, and the tree takes 0.74 mW instead of the 2.80 mW of the sg13g2_buf_16 tree |
@@ -42,7 +42,7 @@ The bench uses two OpenROAD threads (BOMRELL_THREADS, at most 2). Every tool it 
 | SKIP_ANTENNA_REPAIR_POST_DRT, POST_DETAIL_ROUTE_TCL | 1, flow/post_route.tcl | the flow's own repair after detailed routing cannot legalise a diode among the fillers, so post_route.tcl takes them out while it places its diodes and routes again |
 | TNS_END_PERCENT, SKIP_LAST_GASP | 0, 1 | repair follows the worst path only, see below |
 
-The repair in ORFS sweeps every failing endpoint by default. While the half-cycle path missed by about 5 ns, that sweep took most of the flow's CPU time and did not move the worst slack, and the buffers it inserted overflowed the global route once. Repair of the worst path alone still closes the design once its worst slack is positive.
+The repair in ORFS sweeps every failing endpoint by default. On an earlier form of the fine path, which missed by about 5 ns, that sweep took most of the flow's CPU time without moving the worst slack, and its buffers overflowed the global route once. Repair of the worst path alone is enough while the misses are small. In the run of the Results section it met the 7 endpoints that failed after the clock tree (worst -0.056 ns) with one buffer and one pin swap.
 
 ## Constraints
 
@@ -57,9 +57,13 @@ ref_clk is an 8.0 ns clock at its port. div_clk is timed at 7.0 ns, because it i
 | dbg_* | 0 / 0 | 10 fF |
 | other outputs | 1.6 / 0 | 10 fF |
 
-tdc_q settles 3.5 ns after the reference edge and is captured on the falling edge. The div_clk count crosses into ref_clk in Gray code through two flops, so the crossing has a bound of 7.0 ns on the data path and no hold check. Every path from the capture registers on the falling edge to the fine register is the half-cycle path of the design review's item R7, which sta.tcl reports on its own. The capture is kept in three copies of 8 flops (Loop logic), so the half-cycle figure runs from 24 registers.
+tdc_q settles 3.5 ns after the reference edge and is captured at the next rising edge by the 8 flops of tdc_capture_q. Every register of the block is on the rising edge. The fine path runs from the capture through the decode, the filter, the modulator and the thermometer decode to the 32 fine registers in one period, and sta.tcl reports it on its own.
 
-The debug outputs are not pins of the IP. They feed the testbenches, and on a test chip a register beside the block, so they get the whole period to the next rising edge. With the 1.6 ns budget of the other outputs, dbg_code, which is decoded from the capture register on the falling edge, missed by 0.81 ns at commit 6f4b931 and hid every other path from the flow's repair.
+The minimum input delay of 0 on tdc_q makes hold at the capture a real check, because the clock reaches the capture registers about 1 ns after the port. The flow's hold repair covers it with delay cells on tdc_q (see Results).
+
+The div_clk count crosses into ref_clk in Gray code through two flops, so the crossing has a bound of 7.0 ns on the data path and no hold check.
+
+The debug outputs are not pins of the IP. They feed the testbenches, and on a test chip a register beside the block, so they get the whole period to the next rising edge.
 
 ## Clock gates
 
@@ -88,11 +92,11 @@ flow/extract.tcl reads the final database and extracts it with the platform's Op
 
 | Library | RC | Figures |
 |---|---|---|
-| slow, 1.08 V, 125 °C | 1.11 | setup_slack_ns (every group, recovery included), half_cycle_slack_ns |
+| slow, 1.08 V, 125 °C | 1.11 | setup_slack_ns (every group, recovery included), fine_path_slack_ns |
 | fast, 1.32 V, -40 °C | 0.89 | hold_slack_ns (removal included) |
 | typical, 1.20 V, 25 °C | 1.0 | power_mw |
 
-A timing run whose SPEF leaves any driver unannotated fails. The half-cycle figure must come from the 24 capture registers (three copies of tdc_q) to the 32 fine registers, or the run fails.
+A timing run whose SPEF leaves any driver unannotated fails. The fine path figure must run from all 8 capture registers (tdc_capture_q on the rising edge of ref_clk) to all 32 fine registers, or the run fails. sta.tcl counts the capture registers in the fanin of the fine registers and the fine registers in the fanout of the capture, so a capture register that is renamed, moved to the other edge or cut off from the fine code fails the run too.
 
 Power is OpenSTA's vectorless estimate with every data net at 0.2 transitions a ref_clk cycle and a duty of 0.5, and the clocks at their own rate. A gated clock takes the activity of OpenSTA's clock-gate model, which is the clock's transitions times the enable's duty plus the enable's transitions times the clock's duty. That comes to 1.11 transitions a ref_clk cycle and a duty of 0.25 behind every gate. In lock the enables are low and the gated clocks stand still, so the estimate credits the gates with less than half of what they save.
 
@@ -104,50 +108,36 @@ violations is the detailed router's final count (its log and its DRC report must
 
 ## Results
 
-The bench run `BOMRELL_THREADS=2 signoff sim signoff/bomrell.toml flow --out build/flow/pick5` at commit 9cf87e0 holds the clock gates and the nine candidates of the fine path. Its timing and power figures are from the routed layout with its extracted parasitics.
+The bench run `BOMRELL_THREADS=2 signoff sim signoff/bomrell.toml flow --out build/flow/whole1` at commit fd0c579 holds the whole-cycle fine path of commit 126bca7 and the six clock gates. Its timing and power figures are from the routed layout with its extracted parasitics.
 
 | Figure | Value | Limit | Result |
 |---|---|---|---|
 | violations (route DRC, antenna nets and pins) | 0 (0, 0, 0) | 0 | met |
-| setup_slack_ns, slow | -0.142 | >= 0 | missed, on a full-cycle path into fine[4] |
-| half_cycle_slack_ns, slow | -0.065 | | |
-| hold_slack_ns, fast | 0.099 | >= 0 | met |
-| power_mw, typical | 7.421 (registers 2.828, combinational 3.705, clock tree 0.889) | <= 5 | missed |
+| setup_slack_ns, slow | 0.315 | >= 0 | met |
+| fine_path_slack_ns, slow (8 starts, 32 ends) | 0.451 | | |
+| hold_slack_ns, fast | 0.088 | >= 0 | met |
+| power_mw, typical | 4.711 | <= 5 | met |
 | clock_gates | 6 | | |
-| cells (fillers left out) | 9656 | | |
-| cell_area_um2 | 109840 | | |
-| area_um2 (outline) | 274930 | | |
+| cells (fillers left out) | 3853 | | |
+| cell_area_um2 | 54456 | | |
+| area_um2 (outline, 345.7 um square) | 119484 | | |
 
-The run took 56.9 CPU minutes and 31.1 minutes of wall time, most of it in detailed routing, while other jobs loaded the machine. The results below are those of the clock gates alone, on the earlier fine path.
+| Power group (typical) | mW |
+|---|---|
+| registers | 2.694 |
+| combinational | 1.248 |
+| clock tree | 0.769 |
+| total | 4.711 |
 
-### Clock gates on the earlier fine path
+The worst setup path runs from tdc_capture_q[6] through the decode and the filter's sum into the integrator (u_loop_filter.integ_o[14]), and takes 7.18 ns of the period from the capture's clock pin. The fine path's own worst path starts at the same capture bit and ends at fine[6], 0.11 ns shorter, so the integrator's update and not the modulator or the thermometer decode is now the longest logic of the loop.
 
-Every figure below comes from the bench run `BOMRELL_THREADS=2 signoff sim signoff/bomrell.toml flow --out build/flow/gating2` at commit 9c4aafe, with the clock gates of the section above. The timing and power figures are from the routed layout with its extracted parasitics. The run before the gates is the repeat of the run of ebb5733 at commit a8a52b0 (build/flow/base), which read the same figures as that run.
+The hold repair after the clock tree found -1.13 ns at the capture registers with placement parasitics and put three sg13g2_dlygate4sd3_1 on every tdc_q bit (24 of its 80 hold buffers). The capture then holds with 0.273 ns at the fast library, and tdc_q still reaches it with 3.14 ns of setup slack at the slow library. The least hold slack of the block (0.088 ns) is from the lock detector's loss output to the loss flag of the register block.
 
-| Figure | Value | Before the gates | Limit | Result |
-|---|---|---|---|---|
-| violations (route DRC, antenna nets and pins) | 0 (0, 0, 0) | 0 (0, 0, 0) | 0 | met |
-| setup_slack_ns, slow | -4.533 | -4.804 | >= 0 | missed |
-| half_cycle_slack_ns, slow | -4.533 | -4.804 | | the worst setup path |
-| hold_slack_ns, fast | 0.101 | 0.098 | >= 0 | met |
-| power_mw, typical | 4.835 | 5.491 | <= 5 | met |
-| clock_gates | 6 | 0 | | |
-| cells (fillers left out) | 4339 | 4893 | | |
-| cell_area_um2 | 58164 | 63295 | | |
-| area_um2 (outline, 344.6 um square) | 118773 | 132201 | | |
+The clock tree holds 92 sg13g2_buf_4 and three delay buffers besides the six gates. The ref_clk latency spans 0.97 to 1.18 ns at the slow library. The slowest enable reaches its gate with 4.60 ns of setup slack at the slow library, and the least hold slack at a gate is 0.34 ns at the fast library.
 
-| Power group (typical) | mW | Before the gates (mW) |
-|---|---|---|
-| registers | 2.686 | 3.166 |
-| combinational | 1.385 | 1.586 |
-| clock tree | 0.764 | 0.739 |
-| total | 4.835 | 5.491 |
+The router went from 979 violations to zero in five iterations, and the antenna check found nothing, so post_route.tcl placed no diode. The run took 10.2 CPU minutes by the flow's own count (cpu_minutes, the CPU time of its child processes) and 10.25 by /usr/bin/time around the whole command, and 5.9 minutes of wall time. Detailed routing took 7.4 CPU minutes of it.
 
-The registers lost 0.48 mW on the clock pins of the 169 gated flip-flops. The data logic lost 0.20 mW, most of it in the band search's preset, whose product is now taken of the error limited to one count past the reach of the preset clamp, with the same result for every count. The clock tree grew from 64 to 92 sg13g2_buf_4, with two delay buffers and the six gates. The trees behind the gates hold 44 buffers for their 169 sinks, against 43 for the 212 sinks of ref_clk, and run at the gated rate.
-
-The slowest enable reaches its gate with 4.89 ns of setup slack at the slow library, and the least hold slack at a gate is 0.12 ns at the fast library. The clock pins see at most 0.100 ns of slew at the slow library. The ref_clk latency spans 0.82 to 1.13 ns at the slow library, against 0.57 to 0.92 ns before the gates, with about the same skew. Setup still misses on the half-cycle path alone as far as the figure goes, but paths of a full cycle into the fine register miss too (see the flow's failure notes).
-
-The router went from 1051 violations to zero in five iterations, and the antenna check then found one net. post_route.tcl placed a diode and routed again (8 violations, then zero). The run took 30.1 CPU minutes and 16.3 minutes of wall time, of which detailed routing took 14.2 CPU minutes and the antenna pass 2.5 more. Other jobs were loading the machine, and the repeat of the run of ebb5733 took 24.9 CPU minutes there, against 10.1 in its own run.
+Of the earlier runs, the nine candidates of the former half-cycle path with the clock gates (commit 9cf87e0, build/flow/pick5) read -0.142 ns of setup, 7.421 mW and 9656 cells in 274,930 um2, and the clock gates on the first half-cycle path (commit 9c4aafe, build/flow/gating2) read -4.533 ns and 4.835 mW with 4339 cells.
 
 ## Not run
 
