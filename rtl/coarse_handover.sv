@@ -38,7 +38,7 @@ module coarse_handover #(
   logic               last_down_q;
 
   // The decision reads registers only, so the coarse code and the integrator
-  // move together at the next edge and the half-cycle path is not lengthened.
+  // move together at the next edge and the fine path is not lengthened.
   assign units   = integ_i[Width-1:FracBits];
   assign low     = last_up_q ? IntBits'(ReverseLow) : IntBits'(LowUnits);
   assign high    = last_down_q ? IntBits'(ReverseHigh) : IntBits'(HighUnits);

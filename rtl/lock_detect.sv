@@ -75,8 +75,8 @@ module lock_detect #(
   logic [SaturatedBits-1:0] saturated_q;
   logic [SaturatedBits-1:0] saturated_next;
 
-  // The code arrives on the half-cycle path, so the run's end is judged on
-  // the register for a saturated code and the code only selects it.
+  // The run's end is judged on the register for a saturated code, and the
+  // code only selects it, which keeps the ones count off a comparator.
   logic saturated_full;
 
   assign saturated_next = !saturated ? '0 :
@@ -264,8 +264,8 @@ module lock_detect #(
   assign loss_o      = loss_q;
   assign boost_run_o = streak_next >= StreakBits'(BoostRun);
 
-  // The filter needs the boost of either sign from registers alone, ahead of
-  // the code on the half-cycle path.
+  // The boost of either sign comes from registers alone, so the filter only
+  // picks it by the code's sign.
   assign boost_pos_o = (positive_q ? streak_more : StreakBits'(1)) >= StreakBits'(BoostRun);
   assign boost_neg_o = (positive_q ? StreakBits'(1) : streak_more) >= StreakBits'(BoostRun);
 

@@ -62,7 +62,7 @@ module lock_detect_tb;
     end
   endtask
 
-  // Codes change just after the falling edge, as the capture register does.
+  // Codes change just after the falling edge, half a cycle from either edge.
   task automatic cycle(input int value);
     @(negedge clk);
     #0.5 code = 5'(value);
