@@ -13,7 +13,7 @@ FRACTION_BITS = 12
 FINE_PINS = [f"fine{i}" for i in range(31, -1, -1)]
 STATUS_NAMES = ["lock", "div_rst", "track"] + [f"code{i}" for i in range(4, -1, -1)] \
     + [f"coarse{i}" for i in range(5, -1, -1)] + [f"integ{i}" for i in range(17, -1, -1)]
-STATE_NAMES = ["cal_fail", "loop_enable", "state_spare1", "state_spare0"] \
+STATE_NAMES = ["cal_fail", "loop_enable", "ready", "state_spare0"] \
     + [f"state{i}" for i in range(3, -1, -1)]
 BRIDGED_STATE = ["cal_fail", "loop_enable", "state3", "state2", "state1", "state0"]
 

@@ -45,6 +45,7 @@ module bomrell_ctrl #(
   output logic [31:0]       fine,
   output logic              div_rst,
   output logic              lock,
+  output logic              ready,           // lock, and the duty trim done
   output logic [5:0]        dcc_trim,
   output logic signed [4:0] dbg_code,        // code as captured
   output logic [17:0]       dbg_integ,       // integrator, integer part in [17:12]
@@ -105,6 +106,8 @@ module bomrell_ctrl #(
   logic [5:0] dcc_manual_code;
   logic [5:0] dcc_trim_q;
   logic       dcc_limit;
+  logic       lock_next;
+  logic       ready_q;
 
   regs #(
     .ControlReset(ControlReset),
@@ -120,6 +123,7 @@ module bomrell_ctrl #(
     .we_i             (reg_we),
     .rdata_o          (reg_rdata),
     .lock_i           (lock_q),
+    .ready_i          (ready_q),
     .track_i          (track),
     .cal_fail_i       (cal_fail),
     .loss_i           (loss),
@@ -286,6 +290,7 @@ module bomrell_ctrl #(
     .div_count_i(div_count),
     .track_o    (track),
     .lock_o     (lock_q),
+    .lock_next_o(lock_next),
     .loss_o     (loss),
     .boost_run_o(),
     .boost_pos_o(boost_pos),
@@ -431,11 +436,13 @@ module bomrell_ctrl #(
     .clk_i        (ref_clk),
     .rst_ni       (rst_sync_n),
     .lock_i       (lock_q),
+    .lock_next_i  (lock_next),
     .manual_i     (dcc_manual),
     .manual_code_i(dcc_manual_code),
     .duty_hi_i    (duty_hi),
     .trim_o       (dcc_trim_q),
-    .limit_o      (dcc_limit)
+    .limit_o      (dcc_limit),
+    .ready_o      (ready_q)
   );
 
   // OUTPUTS
@@ -443,6 +450,7 @@ module bomrell_ctrl #(
   assign fine            = fine_q;
   assign div_rst         = div_rst_q;
   assign lock            = lock_q;
+  assign ready           = ready_q;
   assign dcc_trim        = dcc_trim_q;
   assign dbg_code        = code;
   assign dbg_integ       = integ;

@@ -9,11 +9,13 @@ module dcc_trim #(
   input  logic       clk_i,
   input  logic       rst_ni,
   input  logic       lock_i,
+  input  logic       lock_next_i,   // lock_i after this edge
   input  logic       manual_i,      // register value to the pin, search stopped
   input  logic [5:0] manual_code_i,
   input  logic       duty_hi_i,     // asynchronous, duty above 50 %
   output logic [5:0] trim_o,        // registered
-  output logic       limit_o        // code held at 0 or 63 against the detector
+  output logic       limit_o,       // code held at 0 or 63 against the detector
+  output logic       ready_o        // registered, the searched or manual code is at the pin
 );
 
   typedef enum logic [1:0] {
@@ -48,6 +50,8 @@ module dcc_trim #(
   logic [5:0]           code_q;
   logic [VoteBits-1:0]  votes_q;   // samples that read duty_hi set
   logic                 limit_q;
+  logic                 pending_q;       // one refresh decision waits for a second
+  logic                 pending_lower_q; // and its direction
 
   logic                 run;
   logic                 decide;
@@ -80,6 +84,8 @@ module dcc_trim #(
   logic [5:0]           code_d;
   logic [VoteBits-1:0]  votes_d;
   logic                 limit_d;
+  logic                 pending_d;
+  logic                 pending_lower_d;
 
   always_comb begin : control
     state_d = state_q;
@@ -88,6 +94,8 @@ module dcc_trim #(
     code_d  = code_q;
     votes_d = votes_q;
     limit_d = limit_q;
+    pending_d       = pending_q;
+    pending_lower_d = pending_lower_q;
 
     if (!run) begin
       state_d = Idle;
@@ -100,6 +108,7 @@ module dcc_trim #(
           bit_d   = 3'd5;
           code_d  = 6'b10_0000;
           limit_d = 1'b0;
+          pending_d = 1'b0;
         end
 
         Search: begin
@@ -120,13 +129,21 @@ module dcc_trim #(
         Track: begin
           timer_d = refresh ? '0 : timer_q + 1'b1;
           if (sample) votes_d = votes_q + VoteBits'(duty_hi);
+          // A refresh only records its decision unless the one before
+          // agreed, so a detector that flips at the best code holds the code.
           if (refresh) begin
             votes_d = '0;
-            if ((lower && code_q == 6'd0) || (!lower && code_q == 6'd63)) begin
-              limit_d = 1'b1;
+            if (!pending_q || pending_lower_q != lower) begin
+              pending_d       = 1'b1;
+              pending_lower_d = lower;
             end else begin
-              limit_d = 1'b0;
-              code_d  = lower ? code_q - 1'b1 : code_q + 1'b1;
+              pending_d = 1'b0;
+              if ((lower && code_q == 6'd0) || (!lower && code_q == 6'd63)) begin
+                limit_d = 1'b1;
+              end else begin
+                limit_d = 1'b0;
+                code_d  = lower ? code_q - 1'b1 : code_q + 1'b1;
+              end
             end
           end
         end
@@ -165,6 +182,8 @@ module dcc_trim #(
       code_q  <= CodeReset;
       votes_q <= '0;
       limit_q <= 1'b0;
+      pending_q       <= 1'b0;
+      pending_lower_q <= 1'b0;
       trim_q  <= CodeReset;
     end else begin
       state_q <= state_d;
@@ -172,6 +191,8 @@ module dcc_trim #(
       code_q  <= code_d;
       votes_q <= votes_d;
       limit_q <= limit_d;
+      pending_q       <= pending_d;
+      pending_lower_q <= pending_lower_d;
       trim_q  <= trim_d;
     end
   end
@@ -210,8 +231,27 @@ module dcc_trim #(
     end
   end
 
+  // READY FLAG
+  // On the free clock, because it must fall at the same edge as lock and the
+  // decision gate cannot see that edge coming. It rises one edge after the
+  // pin register takes the search's last code, so the corrector has run on
+  // that code for a whole cycle. In manual trim it follows lock.
+  logic ready_q;
+  logic ready_d;
+
+  assign ready_d = lock_next_i && (manual_i || (state_q == Track && (ready_q || timer_q != '0)));
+
+  always_ff @(posedge clk_i or negedge rst_ni) begin : ready_register
+    if (!rst_ni) begin
+      ready_q <= 1'b0;
+    end else begin
+      ready_q <= ready_d;
+    end
+  end
+
   assign trim_o  = trim_q;
   assign limit_o = limit_q;
+  assign ready_o = ready_q;
 
 `ifndef SYNTHESIS
   initial begin : check_parameters
@@ -225,13 +265,20 @@ module dcc_trim #(
 
   always @(posedge clk_i) begin : check_gates
     if (rst_ni && !decision_enable) begin
-      assert ({state_d, bit_d, code_d, votes_d, limit_d, trim_d} ==
-              {state_q, bit_q, code_q, votes_q, limit_q, trim_q})
+      assert ({state_d, bit_d, code_d, votes_d, limit_d, pending_d, pending_lower_d, trim_d} ==
+              {state_q, bit_q, code_q, votes_q, limit_q, pending_q, pending_lower_q, trim_q})
         else $error("trim registers change behind a closed clock gate");
     end
     if (rst_ni && !timer_enable) begin
       assert (timer_d[TimerBits-1:SpacingBits] == timer_high_q)
         else $error("timer high bits change behind a closed clock gate");
+    end
+  end
+
+  always @(posedge clk_i) begin : check_ready
+    if (rst_ni) begin
+      assert (!ready_q || lock_i) else $error("ready without lock");
+      assert (!ready_q || state_q != Search) else $error("ready during the trim search");
     end
   end
 

@@ -22,6 +22,7 @@ module lock_detect #(
   input  logic [CountBits-1:0]       div_count_i, // synchronised div_clk count
   output logic                       track_o,
   output logic                       lock_o,
+  output logic                       lock_next_o, // lock_o after this edge
   output logic                       loss_o,      // held until enable_i falls
   output logic                       boost_run_o, // this code ends a run of BoostRun
   output logic                       boost_pos_o, // a positive code would end such a run
@@ -261,6 +262,9 @@ module lock_detect #(
 
   assign track_o     = track_q;
   assign lock_o      = lock_q;
+  assign lock_next_o = enable_i && !loss_q && !loss_event &&
+                       (lock_q || (track_q && quiet && !inactive &&
+                                   count_q == RunBits'(LockCycles - 1)));
   assign loss_o      = loss_q;
   assign boost_run_o = streak_next >= StreakBits'(BoostRun);
 
@@ -274,6 +278,15 @@ module lock_detect #(
     assert (SlipWindow * 3 / 2 < (1 << CountBits))
       else $error("slip window %0d too long for %0d count bits", SlipWindow, CountBits);
     assert (ActivityCycles == (1 << PeriodBits)) else $error("activity period not a power of two");
+  end
+
+  logic lock_expected = 1'b0;
+
+  always @(posedge clk_i) begin : check_lock_next
+    if (rst_ni) begin
+      assert (lock_q == lock_expected) else $error("lock_next_o differs from the lock register");
+    end
+    lock_expected <= rst_ni && lock_next_o;
   end
 
   always @(posedge clk_i) begin : check_lock_in_track

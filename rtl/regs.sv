@@ -14,6 +14,7 @@ module regs #(
   output logic [7:0]  rdata_o,
   // status
   input  logic        lock_i,
+  input  logic        ready_i,         // duty trim done after lock
   input  logic        track_i,
   input  logic        cal_fail_i,
   input  logic        loss_i,          // loss of lock in track
@@ -131,7 +132,7 @@ module regs #(
       CoarseOverride: rdata_o = {2'b00, coarse_q};
       FineOverride:   rdata_o = fine_q;
       GainSelect:     rdata_o = {6'd0, gain_q};
-      Status:         rdata_o = {lock_i, track_i, cal_fail_i, loss_flag_q, state_i};
+      Status:         rdata_o = {lock_i, ready_i, cal_fail_i, loss_flag_q, track_i, state_i[2:0]};
       CoarseReadback: rdata_o = {2'b00, coarse_i};
       FineReadback:   rdata_o = fine_readback;
       default:        rdata_o = {dcc_limit_i, dcc_manual_q, dcc_trim_i};
@@ -154,6 +155,7 @@ module regs #(
     if (rst_ni) begin
       assert (fine_q <= 8'h80) else $error("fine override %0d above 32 units", fine_q);
       assert ((control_q & ~ControlMask) == 8'h00) else $error("reserved control bits set");
+      assert (!state_i[3]) else $error("sequencer state %0d does not fit the status register", state_i);
     end
   end
 

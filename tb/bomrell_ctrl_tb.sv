@@ -12,6 +12,7 @@ module bomrell_ctrl_tb;
   logic [31:0]       fine;
   logic              div_rst;
   logic              lock;
+  logic              ready;
   logic signed [4:0] dbg_code;
   logic [17:0]       dbg_integ;
   logic              dbg_track;
@@ -45,6 +46,7 @@ module bomrell_ctrl_tb;
     .fine           (fine),
     .div_rst        (div_rst),
     .lock           (lock),
+    .ready          (ready),
     .dcc_trim       (dcc_trim),
     .dbg_code       (dbg_code),
     .dbg_integ      (dbg_integ),
@@ -68,6 +70,7 @@ module bomrell_ctrl_tb;
   logic [31:0]       auto_fine;
   logic              auto_div_rst;
   logic              auto_lock;
+  logic              auto_ready;
   logic [5:0]        auto_trim;
   logic              auto_duty_hi;
   logic [3:0]        auto_state;
@@ -88,6 +91,7 @@ module bomrell_ctrl_tb;
     .fine           (auto_fine),
     .div_rst        (auto_div_rst),
     .lock           (auto_lock),
+    .ready          (auto_ready),
     .dcc_trim       (auto_trim),
     .dbg_code       (),
     .dbg_integ      (),
@@ -125,6 +129,8 @@ module bomrell_ctrl_tb;
   int auto_search_at;
   int auto_enable_at;
   int auto_lock_at;
+  int auto_ready_at;
+  bit auto_ready_apart; // ready and lock seen apart
 
   initial begin : automatic_start
     #(Period * 2 + 1) auto_rst_n = 1'b1;
@@ -132,6 +138,8 @@ module bomrell_ctrl_tb;
     auto_search_at = -1;
     auto_enable_at = -1;
     auto_lock_at   = -1;
+    auto_ready_at  = -1;
+    auto_ready_apart = 1'b0;
     while (auto_lock_at < 0 && auto_cycles < 20000) begin
       @(posedge ref_clk);
       #0.5;
@@ -139,7 +147,20 @@ module bomrell_ctrl_tb;
       if (auto_state == 4'd2 && auto_search_at < 0) auto_search_at = auto_cycles;
       if (auto_enable && auto_enable_at < 0) auto_enable_at = auto_cycles;
       if (auto_lock) auto_lock_at = auto_cycles;
+      if (auto_ready) auto_ready_apart = 1'b1;
     end
+    while (auto_lock_at > 0 && auto_ready_at < 0 && auto_cycles < auto_lock_at + 200) begin
+      @(posedge ref_clk);
+      #0.5;
+      auto_cycles++;
+      if (auto_ready) auto_ready_at = auto_cycles;
+    end
+  end
+
+  // Ready must never be high without lock, on any edge of the run.
+  always @(posedge ref_clk) begin : auto_ready_check
+    #0.5;
+    if (auto_ready && !auto_lock) auto_ready_apart = 1'b1;
   end
 
   // A free-running div_clk at the reference frequency keeps the activity check quiet.
@@ -178,7 +199,7 @@ module bomrell_ctrl_tb;
     #0.1;
     checked_edges++;
     // XOR reduction: any x or z bit makes the result x.
-    if ((^{coarse, fine, div_rst, lock, dbg_code, dbg_integ, dbg_track, dbg_state,
+    if ((^{coarse, fine, div_rst, lock, ready, dbg_code, dbg_integ, dbg_track, dbg_state,
            dbg_cal_fail, dbg_loop_enable, reg_rdata, dcc_trim}) === 1'bx) begin
       unknown_outputs++;
       if (unknown_outputs <= 5) $display("FAIL bomrell_ctrl unknown output at %0t", $time);
@@ -370,19 +391,25 @@ module bomrell_ctrl_tb;
     // AUTOMATIC START RESULTS
     wait (auto_lock_at > 0 || auto_cycles >= 20000);
     report(auto_search_at == 259 && auto_enable_at == 259 + 7362 + 7 && auto_lock_at == auto_enable_at + 96 &&
-           auto_lock_at < 12500 && auto_rdata == 8'b1100_0101,
+           auto_lock_at < 12500 && auto_rdata == 8'b1000_1101,
            $sformatf("automatic start: search at edge %0d, loop enable at %0d, lock at %0d (%0.2f us), status %b",
                      auto_search_at, auto_enable_at, auto_lock_at, auto_lock_at * 0.008, auto_rdata));
 
     // DUTY-CYCLE TRIM
     // The search runs in the 49 edges after lock and leaves the code below 50 %.
+    // Ready rises two edges after the last decision.
     repeat (60) @(posedge ref_clk);
+    wait (auto_ready_at > 0 || auto_cycles >= auto_lock_at + 200);
     @(negedge ref_clk);
     auto_addr = 3'd7;
     #0.5;
     report(auto_trim == 6'd20 && auto_rdata == 8'd20,
            $sformatf("trim search after lock: pin %0d, read-back %h", auto_trim, auto_rdata));
     auto_addr = 3'd4;
+    #0.5;
+    report(auto_ready_at == auto_lock_at + 51 && !auto_ready_apart && auto_rdata == 8'b1100_1101,
+           $sformatf("ready %0d edges after lock, never without lock, status %b",
+                     auto_ready_at - auto_lock_at, auto_rdata));
 
     // REGISTER PORT
     // Manual mode and a restart through the port: the coarse override must
@@ -395,9 +422,10 @@ module bomrell_ctrl_tb;
     report(auto_state == 4'd3, $sformatf("restart strobe: state %0d", auto_state));
     @(posedge ref_clk);
     #0.5;
-    report(auto_coarse == 6'd45 && auto_fine == 32'h000F_FFFF && !auto_lock,
-           $sformatf("manual restart: coarse %0d, fine %h (20 units), lock %b", auto_coarse, auto_fine,
-                     auto_lock));
+    report(auto_coarse == 6'd45 && auto_fine == 32'h000F_FFFF && !auto_lock && !auto_ready &&
+           !auto_ready_apart,
+           $sformatf("manual restart: coarse %0d, fine %h (20 units), lock %b, ready %b", auto_coarse,
+                     auto_fine, auto_lock, auto_ready));
     auto_write(7, 8'h40 | 8'd23);
     @(posedge ref_clk);
     #0.5;

@@ -34,6 +34,7 @@ module logic_tb;
   logic [31:0]       fine;
   logic              div_rst;
   logic              lock;
+  logic              ready;
   logic [5:0]        dcc_trim;
   logic              duty_hi;
   logic signed [4:0] dbg_code;
@@ -60,6 +61,7 @@ module logic_tb;
     .fine           (fine),
     .div_rst        (div_rst),
     .lock           (lock),
+    .ready          (ready),
     .dcc_trim       (dcc_trim),
     .dbg_code       (dbg_code),
     .dbg_integ      (dbg_integ),
@@ -137,7 +139,7 @@ module logic_tb;
   // concatenation read as unknown in Icarus 13 with every bit known.
   function automatic bit outputs_unknown();
     return $isunknown(reg_rdata) || $isunknown(coarse) || $isunknown(fine) ||
-           $isunknown(div_rst) || $isunknown(lock) || $isunknown(dcc_trim) ||
+           $isunknown(div_rst) || $isunknown(lock) || $isunknown(ready) || $isunknown(dcc_trim) ||
            $isunknown(dbg_code) || $isunknown(dbg_integ) || $isunknown(dbg_track) ||
            $isunknown(dbg_state) || $isunknown(dbg_cal_fail) || $isunknown(dbg_loop_enable);
   endfunction

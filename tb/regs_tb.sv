@@ -8,6 +8,7 @@ module regs_tb;
   logic        we = 1'b0;
   logic [7:0]  rdata;
   logic        lock = 1'b1;
+  logic        ready = 1'b0;
   logic        track = 1'b1;
   logic        cal_fail = 1'b0;
   logic        loss = 1'b0;
@@ -43,6 +44,7 @@ module regs_tb;
     .we_i             (we),
     .rdata_o          (rdata),
     .lock_i           (lock),
+    .ready_i          (ready),
     .track_i          (track),
     .cal_fail_i       (cal_fail),
     .loss_i           (loss),
@@ -116,12 +118,16 @@ module regs_tb;
 
     // READ-ONLY REGISTERS
     read_all();
-    report(value[4] == 8'b1100_0101, $sformatf("status %b: lock, track, state 5", value[4]));
+    report(value[4] == 8'b1000_1101, $sformatf("status %b: lock, track, state 5", value[4]));
+    ready = 1'b1;
+    read_all();
+    report(value[4] == 8'b1100_1101, $sformatf("status %b: ready in bit 6, next to lock", value[4]));
+    ready    = 1'b0;
     cal_fail = 1'b1;
     lock     = 1'b0;
     state    = 4'd6;
     read_all();
-    report(value[4] == 8'b0110_0110, $sformatf("status %b: track, cal_fail, state 6", value[4]));
+    report(value[4] == 8'b0010_1110, $sformatf("status %b: track, cal_fail, state 6", value[4]));
     read_all();
     report(value[5] == 8'd37, "coarse read-back");
     read_all();
@@ -130,7 +136,7 @@ module regs_tb;
     write(5, 8'hFF);
     write(6, 8'hFF);
     read_all();
-    report(value[4] == 8'b0110_0110 && value[5] == 8'd37 && value[6] == 8'h48,
+    report(value[4] == 8'b0010_1110 && value[5] == 8'd37 && value[6] == 8'h48,
            "writes to read-only registers are ignored");
 
     // LOSS FLAG
@@ -139,13 +145,13 @@ module regs_tb;
     @(negedge clk) loss = 1'b0;
     repeat (3) @(negedge clk);
     read_all();
-    report(value[4] == 8'b0111_0110, $sformatf("status %b: loss flag held after a one-cycle loss", value[4]));
+    report(value[4] == 8'b0011_1110, $sformatf("status %b: loss flag held after a one-cycle loss", value[4]));
     write(4, 8'hEF);
     read_all();
     report(value[4][4], "a write of 0 to bit 4 keeps the loss flag");
     write(4, 8'h10);
     read_all();
-    report(value[4] == 8'b0110_0110, $sformatf("status %b: a write of 1 to bit 4 clears the flag", value[4]));
+    report(value[4] == 8'b0010_1110, $sformatf("status %b: a write of 1 to bit 4 clears the flag", value[4]));
     fork
       write(4, 8'h10);
       begin

@@ -4,7 +4,7 @@ module reset_tb;
   localparam real RefPeriodPs   = 8000.0;
   localparam int  ResetCycles   = 20;
   localparam int  ReleaseCycles = 3000; // through the bias wait into the band search
-  localparam int  Outputs       = 12;
+  localparam int  Outputs       = 13;
 
   logic              ref_clk = 1'b0;
   logic              rst_n;
@@ -18,6 +18,7 @@ module reset_tb;
   logic [31:0]       fine;
   logic              div_rst;
   logic              lock;
+  logic              ready;
   logic [5:0]        dcc_trim;
   logic signed [4:0] dbg_code;
   logic [17:0]       dbg_integ;
@@ -42,6 +43,7 @@ module reset_tb;
     .fine           (fine),
     .div_rst        (div_rst),
     .lock           (lock),
+    .ready          (ready),
     .dcc_trim       (dcc_trim),
     .dbg_code       (dbg_code),
     .dbg_integ      (dbg_integ),
@@ -79,7 +81,7 @@ module reset_tb;
   bit    seen [Outputs];
   string names [Outputs] = '{"reg_rdata", "coarse", "fine", "div_rst", "lock", "dcc_trim",
                              "dbg_code", "dbg_integ", "dbg_track", "dbg_state", "dbg_cal_fail",
-                             "dbg_loop_enable"};
+                             "dbg_loop_enable", "ready"};
   int    checked = 0;
 
   task automatic check_outputs(input string phase);
@@ -96,6 +98,7 @@ module reset_tb;
     unknown[9] = $isunknown(dbg_state);
     unknown[10] = $isunknown(dbg_cal_fail);
     unknown[11] = $isunknown(dbg_loop_enable);
+    unknown[12] = $isunknown(ready);
     for (int k = 0; k < Outputs; k++) begin
       if (unknown[k] && !seen[k]) begin
         seen[k] = 1'b1;
