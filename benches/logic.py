@@ -39,11 +39,14 @@ LOOP_GROUPS = (
     ("dcc_clamp", ("+group=dcc_clamp",), 2),
     ("dcc_relock", ("+group=dcc_relock",), 1),
     ("dcc_manual", ("+group=dcc_manual",), 1),
+    ("dcc_ready", ("+group=dcc_ready",), 3),
+    ("dcc_dead_band", ("+group=dcc_dead_band",), 2),
 )
 # three cold starts, ten tenths of a coarse step at three corners, two restarts, the override,
 # two range misses, two ramps, the handover, the step, the stopped divider, eight larger steps,
-# and the duty trim's twelve searches, two ramps, two clamps, relock and manual trim
-LOOP_CASES = 3 + 30 * PHASES + 2 + 1 + 2 + 2 + 1 + 1 + 1 + 8 + 12 + 2 + 2 + 1 + 1
+# and the duty trim's twelve searches, two ramps, two clamps, relock, manual trim, three ready
+# cases and two of the dead band
+LOOP_CASES = 3 + 30 * PHASES + 2 + 1 + 2 + 2 + 1 + 1 + 1 + 8 + 12 + 2 + 2 + 1 + 1 + 3 + 2
 SLIP_CASES = ("8mhz", "12mhz", "16mhz", "20mhz", "minus_8mhz", "minus_12mhz", "minus_16mhz", "minus_20mhz")
 MODEL_CASES = 15
 

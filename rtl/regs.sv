@@ -58,7 +58,10 @@ module regs #(
   logic [7:0] fine_readback;
   logic       loss_flag_q;
 
+  logic [2:0] state_code; // Failed (6) is the highest state
+
   assign fine_readback = integ_i[17:10];
+  assign state_code    = state_i[2:0];
 
   // WRITE PORT
   logic [7:0] control_d;
@@ -132,7 +135,7 @@ module regs #(
       CoarseOverride: rdata_o = {2'b00, coarse_q};
       FineOverride:   rdata_o = fine_q;
       GainSelect:     rdata_o = {6'd0, gain_q};
-      Status:         rdata_o = {lock_i, ready_i, cal_fail_i, loss_flag_q, track_i, state_i[2:0]};
+      Status:         rdata_o = {lock_i, ready_i, cal_fail_i, loss_flag_q, track_i, state_code};
       CoarseReadback: rdata_o = {2'b00, coarse_i};
       FineReadback:   rdata_o = fine_readback;
       default:        rdata_o = {dcc_limit_i, dcc_manual_q, dcc_trim_i};

@@ -19,6 +19,7 @@ module logic_tb;
   localparam logic [2:0] RegControl = 3'd0;
   localparam logic [2:0] RegCoarse  = 3'd1;
   localparam logic [2:0] RegFine    = 3'd2;
+  localparam logic [2:0] RegStatus  = 3'd4;
   localparam logic [2:0] RegDccTrim = 3'd7;
 
   logic              ref_clk = 1'b0;
@@ -264,6 +265,16 @@ module logic_tb;
       assert (!lock || dbg_track)
       else begin
         $error("%s: lock without track", case_name);
+        assertion_errors++;
+      end
+      assert (!ready || lock)
+      else begin
+        $error("%s: ready without lock", case_name);
+        assertion_errors++;
+      end
+      assert (!ready || u_dut.u_dcc_trim.state_q != u_dut.u_dcc_trim.Search)
+      else begin
+        $error("%s: ready during the trim search", case_name);
         assertion_errors++;
       end
       assert (!dbg_loop_enable || (dbg_code[0] && dbg_code >= -7 && dbg_code <= 9))
@@ -774,6 +785,226 @@ module logic_tb;
                               searched, manual_readback, dcc_trim, auto_readback));
   endtask
 
+  // READY FLAG
+  // Ready must rise within ReadyCycles of lock, and only once the pin has
+  // held the search's code for an edge. It must fall at the edge where lock
+  // falls and stay low until the next search has ended.
+  localparam int ReadyCycles = 6 * 8 + 3;
+
+  int  ready_lock_edge;  // edge at which lock rose
+  int  ready_edge;       // edge at which ready rose
+  int  ready_pin_code;   // pin code one edge before ready rose
+  int  searching_edges;  // edges of the trim search seen with ready low
+
+  // Edge by edge until ready rises, sampled 1 ns after each rising edge.
+  task automatic wait_ready(input int limit);
+    int pin_before;
+    ready_lock_edge = -1;
+    ready_edge = -1;
+    searching_edges = 0;
+    pin_before = int'(dcc_trim);
+    while (ready_edge < 0 && cycle < limit) begin
+      @(posedge ref_clk);
+      #1000;
+      if (lock && ready_lock_edge < 0) ready_lock_edge = cycle;
+      if (!lock) ready_lock_edge = -1;
+      if (u_dut.u_dcc_trim.state_q == u_dut.u_dcc_trim.Search && !ready) searching_edges++;
+      if (ready) begin
+        ready_edge = cycle;
+        ready_pin_code = pin_before;
+      end
+      pin_before = int'(dcc_trim);
+    end
+  endtask
+
+  function automatic int ready_delay();
+    return ready_edge < 0 || ready_lock_edge < 0 ? -1 : ready_edge - ready_lock_edge;
+  endfunction
+
+  task automatic dcc_ready_lock();
+    bit ok;
+    bit held;
+    int delay;
+    int code;
+    int moves;
+    start_case("dcc_ready_lock", Tt, 0, 0.0);
+    duty_d0 = 48.7;
+    wait_ready(LockLimit + 200);
+    delay = ready_delay();
+    code = int'(dcc_trim);
+    ok = lock_cycle >= 0 && delay > 0 && delay <= ReadyCycles && searching_edges >= 48 &&
+         ready_pin_code == sar_code() && code == sar_code();
+    set_duty_drift(1.0 / 100.0);
+    held = 1'b1;
+    moves = 0;
+    for (int n = 0; n < 4 * DccRefresh + DccRefresh / 2; n++) begin
+      @(posedge ref_clk);
+      #1000;
+      if (!ready) held = 1'b0;
+      if (int'(dcc_trim) != code) moves++;
+      code = int'(dcc_trim);
+    end
+    set_duty_drift(0.0);
+    ok &= held && moves >= 1 && lock_drops == 0;
+    finish_case(ok, $sformatf("ready %0d edges after lock (%0.3f us), pin %0d an edge before, search %0d edges, held through %0d trim steps, %s",
+                              delay, delay * RefPeriodPs * 1.0e-6, ready_pin_code, searching_edges,
+                              moves, record()));
+  endtask
+
+  task automatic dcc_ready_loss();
+    bit ok;
+    bit together;
+    int first_delay;
+    int lock_fall;
+    int ready_fall;
+    start_case("dcc_ready_loss", Tt, 0, 0.0);
+    duty_d0 = 47.0;
+    wait_ready(LockLimit + 200);
+    first_delay = ready_delay();
+    cycles(200);
+    u_dco.set_offset(20.0e6);
+    duty_d0 = 53.0;
+    lock_fall = -1;
+    ready_fall = -1;
+    while (lock_fall < 0 && cycle < lock_cycle + 3000) begin
+      @(posedge ref_clk);
+      #1000;
+      if (!ready && ready_fall < 0) ready_fall = cycle;
+      if (!lock) lock_fall = cycle;
+    end
+    together = lock_fall >= 0 && ready_fall == lock_fall;
+    wait_ready(lock_fall + RelockLimit);
+    ok = first_delay > 0 && first_delay <= ReadyCycles && together && ready_delay() > 0 &&
+         ready_delay() <= ReadyCycles && searching_edges >= 48 && ready_pin_code == sar_code() &&
+         lock_drops == 1;
+    finish_case(ok, $sformatf("ready %0d edges after the first lock, lock and ready low at edges %0d and %0d, ready %0d edges after the relock at %0.2f us, pin %0d (expected %0d), %s",
+                              first_delay, lock_fall, ready_fall, ready_delay(),
+                              ready_lock_edge * RefPeriodPs * 1.0e-6, ready_pin_code, sar_code(),
+                              record()));
+    u_dco.set_offset(0.0);
+  endtask
+
+  // Manual trim: ready follows lock and reads back in status bit 6. Leaving
+  // manual trim starts a search, and ready is low until it has ended.
+  task automatic dcc_ready_manual();
+    bit ok;
+    bit held;
+    logic [7:0] status_manual;
+    logic [7:0] status_search;
+    logic [7:0] status_after;
+    int leave_edge;
+    start_case("dcc_ready_manual", Tt, 0, 0.0);
+    duty_d0 = 50.6;
+    wait_ready(LockLimit + 200);
+    write_register(RegDccTrim, 8'h40 | 8'd12);
+    held = 1'b1;
+    repeat (DccRefresh) begin
+      @(posedge ref_clk);
+      #1000;
+      if (!ready || dcc_trim != 6'd12) held = 1'b0;
+    end
+    read_register(RegStatus, status_manual);
+    write_register(RegDccTrim, 8'd12);
+    leave_edge = cycle;
+    fork
+      wait_ready(cycle + 200);
+      begin
+        cycles(10);
+        read_register(RegStatus, status_search);
+      end
+    join
+    read_register(RegStatus, status_after);
+    ok = held && status_manual[7:6] == 2'b11 && status_search[7:6] == 2'b10 &&
+         status_after[7:6] == 2'b11 && ready_edge - leave_edge <= ReadyCycles &&
+         searching_edges >= 48 && ready_pin_code == sar_code() && lock_drops == 0;
+    finish_case(ok, $sformatf("manual code 12 with ready (status %h), status %h in the search (%0d edges), ready %0d edges after the write (status %h), pin %0d (expected %0d)",
+                              status_manual, status_search, searching_edges, ready_edge - leave_edge,
+                              status_after, ready_pin_code, sar_code()));
+  endtask
+
+  // DEAD BAND
+  // A detector whose decision flips at every refresh must leave the code
+  // alone. The threshold is moved by a tenth of a code either side of the
+  // duty at the searched code, half way through each refresh period.
+  bit alternating = 1'b0;
+
+  always @(posedge ref_clk) begin : threshold_alternation
+    if (alternating && u_dut.u_dcc_trim.state_q == u_dut.u_dcc_trim.Track &&
+        u_dut.u_dcc_trim.timer_q == 12'(DccRefresh / 2))
+      duty_offset = -duty_offset;
+  end
+
+  task automatic dcc_dead_band_alternate();
+    bit ok;
+    int code;
+    int moves;
+    int flips;
+    bit last_decision;
+    start_case("dcc_dead_band_alternate", Tt, 0, 0.0);
+    duty_d0 = 49.3;
+    wait_ready(LockLimit + 200);
+    code = int'(dcc_trim);
+    duty_d0 = 50.0 - duty_gain * (code - 32);
+    duty_offset = 0.1 * duty_gain;
+    alternating = 1'b1;
+    moves = 0;
+    flips = 0;
+    last_decision = 1'b0;
+    for (int n = 0; n < 6 * DccRefresh + DccRefresh / 2; n++) begin
+      @(posedge ref_clk);
+      #1000;
+      if (int'(dcc_trim) != code) moves++;
+      if (u_dut.u_dcc_trim.refresh) begin
+        if (n > DccRefresh && u_dut.u_dcc_trim.lower != last_decision) flips++;
+        last_decision = u_dut.u_dcc_trim.lower;
+      end
+    end
+    alternating = 1'b0;
+    duty_offset = 0.0;
+    ok = lock_cycle >= 0 && moves == 0 && flips >= 5 && ready && lock_drops == 0;
+    finish_case(ok, $sformatf("code %0d, %0d moves over six refreshes with the decision flipping %0d times, %s",
+                              code, moves, flips, record()));
+  endtask
+
+  // A steady decision: the code moves at the second refresh after the search
+  // and then at every second refresh, one code at a time.
+  task automatic dcc_dead_band_steady();
+    bit ok;
+    int code;
+    int start_code;
+    int first_move;
+    int steps;
+    int shortest;
+    int last_move;
+    start_case("dcc_dead_band_steady", Tt, 0, 0.0);
+    duty_d0 = 49.3;
+    wait_ready(LockLimit + 200);
+    start_code = int'(dcc_trim);
+    code = start_code;
+    duty_d0 = 51.0 - duty_gain * (code - 32);
+    first_move = -1;
+    last_move = -1;
+    shortest = 1 << 30;
+    steps = 0;
+    for (int n = 1; n <= 10 * DccRefresh + DccRefresh / 2; n++) begin
+      @(posedge ref_clk);
+      #1000;
+      if (int'(dcc_trim) != code) begin
+        if (abs_int(int'(dcc_trim) - code) != 1) steps = -100;
+        steps++;
+        if (first_move < 0) first_move = n;
+        if (last_move >= 0 && n - last_move < shortest) shortest = n - last_move;
+        last_move = n;
+        code = int'(dcc_trim);
+      end
+    end
+    ok = lock_cycle >= 0 && first_move == 2 * DccRefresh - 1 && steps >= 4 &&
+         shortest >= 2 * DccRefresh && abs_int(code - best_code()) <= 1 && ready &&
+         lock_drops == 0;
+    finish_case(ok, $sformatf("code %0d to %0d (best %0d), first step %0d edges after ready, %0d steps at least %0d edges apart, %s",
+                              start_code, code, best_code(), first_move, steps, shortest, record()));
+  endtask
+
   // RUN
   int phases = 4;
 
@@ -857,6 +1088,15 @@ module logic_tb;
     end
     if (selected("dcc_relock")) dcc_relock();
     if (selected("dcc_manual")) dcc_manual();
+    if (selected("dcc_ready")) begin
+      dcc_ready_lock();
+      dcc_ready_loss();
+      dcc_ready_manual();
+    end
+    if (selected("dcc_dead_band")) begin
+      dcc_dead_band_alternate();
+      dcc_dead_band_steady();
+    end
     $display("cases = %0d", cases);
     $display("failures = %0d", failures);
     $finish;

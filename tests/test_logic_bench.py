@@ -94,7 +94,7 @@ def test_groups_add_up():
 def test_bench_groups_cover_every_case_once():
     names = [name for name, _, _ in logic.LOOP_GROUPS]
     assert len(names) == len(set(names))
-    assert sum(count for _, _, count in logic.LOOP_GROUPS) == logic.LOOP_CASES == 159
+    assert sum(count for _, _, count in logic.LOOP_GROUPS) == logic.LOOP_CASES == 164
 
 
 @pytest.mark.parametrize("drop", ["cold_start", "search_sweep_ss_p2"])
