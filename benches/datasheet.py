@@ -51,8 +51,11 @@ PINS = [
     ("rst_n", "in", "asynchronous reset, active low"),
     ("reg_addr[2:0], reg_wdata[7:0], reg_we", "in", "register write port, ref_clk domain"),
     ("reg_rdata[7:0]", "out", "register read port"),
-    ("lock", "out", "lock indicator, ref_clk domain"),
-    ("ser_clk", "out", "4.0 GHz CMOS clock to the serializer's clock pin"),
+    ("lock", "out", "lock indicator, ref_clk domain, raised before the duty trim has run"),
+    ("ready", "out", "registered, ref_clk domain, set 0.41 us (51 reference cycles) after lock once the "
+     "duty trim is done, and cleared with lock. A transmitter waits for ready, not lock"),
+    ("ser_clk", "out", "4.0 GHz CMOS clock to the serializer's clock pin. In lock the duty trim moves by "
+     "one code at most every 65.5 us, which moves each edge by 0.30 to 0.79 ps peak to peak"),
 ]
 
 PLOTS = [

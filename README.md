@@ -35,9 +35,10 @@ div_clk against the reference, 224 saturated codes in a 256-cycle window, a
 jump from one saturated code to the other, a long saturated run or a stopped
 div_clk drops lock and starts a new search, and three failed searches set
 cal_fail. After each lock the logic trims the duty-cycle corrector by a
-successive approximation on its duty comparator, and then moves the trim by at
-most one code every 33 us to follow temperature. doc/logic.md holds the
-registers and the arithmetic.
+successive approximation on its duty comparator, raises ready once the
+trimmed code is at the pin, and then moves the trim by one code when two
+refreshes 33 us apart agree, to follow temperature. A transmitter waits for
+ready. doc/logic.md holds the registers and the arithmetic.
 
 The oscillator core (dco_core: the four cross-coupled pairs, the coupling
 wires, the fixed MIM and the fine bank) is drawn by layout/dco_core.py in the

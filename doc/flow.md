@@ -71,7 +71,7 @@ Six integrated clock gates (sg13g2_lgcp_1, a latch that is open while the clock 
 | sequencer | u_state_gate | state, timer, failure count, manual, start, div_rst | 24 | always, except in Track with lock, no loss and a cleared failure count, and in Failed, unless a restart strobe comes |
 | regs | u_regs_gate | the written registers, restart strobe, loss flag | 29 | at a write, at the end of the restart strobe and at a loss |
 | coarse_handover | u_handover_gate | last direction, hold count, re-arm count and block | 15 | at a step, while the hold counts or the re-arm blocks, and to clear the last direction out of track |
-| dcc_trim | u_decision_gate | state, trial bit, code, votes, limit flag, pin register | 21 | during the search, at the votes and the refresh, on leaving lock, and while the pin register differs from its input |
+| dcc_trim | u_decision_gate | state, trial bit, code, votes, limit flag, waiting decision, pin register | 23 | during the search, at the votes and the refresh, on leaving lock, and while the pin register differs from its input |
 | dcc_trim | u_timer_gate | refresh timer, bits 11 to 3 | 9 | on the carry out of bits 2 to 0, at a decision or a refresh, and on leaving lock |
 
 Every enable is also open while the module's reset is asserted. The registers reset asynchronously, but a simulation that starts with the reset already low sees no reset edge and resets them at their first clock edge, which a closed gate would withhold.

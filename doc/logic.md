@@ -10,7 +10,7 @@ In track the logic follows drift on its own. When the integrator nears either en
 | sequencer | reset, bias wait, band search, divider restart, acquire, track, cal_fail |
 | band_search | binary search of coarse[5:0], neighbour check, integrator preset |
 | div_counter | div_clk edge counter, Gray-coded and synchronised into ref_clk by two flops |
-| lock_detect | track and lock from quiet codes, loss from a phase wrap, a cycle slip, a long saturated run or a stopped div_clk, one-sided run |
+| lock_detect | track and lock from quiet codes, loss from a phase wrap, a cycle slip, a long saturated run or a stopped div_clk, one-sided run, the lock register's next state |
 | coarse_handover | coarse step and integrator shift in track, reverse thresholds, acquire-gain hold and re-arm after a step, settling flag for the boost |
 | loop_filter | P+I sum for each of the nine codes, integrator kept as base and picked step, acquire and track gains, slew rule, run boost, clamps, preset |
 | sigma_delta | first-order modulator from the 12-bit fraction to an integer fine count for each of the nine words, rounding dithered by a 31-bit LFSR, pick by the ones count |
@@ -18,7 +18,7 @@ In track the logic follows drift on its own. When the integrator nears either en
 | clock_gate | integrated clock gate (sg13g2_lgcp_1 in the flow, latch and AND in simulation) for registers idle in lock |
 | thermometer | fine count 0 to 32 to fine[31:0], filled from bit 0 |
 | tdc_decode | counts the ones of tdc_q and of its two halves, and gives the code 2n-7 |
-| dcc_trim | duty_hi synchroniser, trim search after lock, one-code steps in lock, clamp flag, registered trim output |
+| dcc_trim | duty_hi synchroniser, trim search after lock, one-code steps in lock once two refreshes agree, clamp flag, ready flag, registered trim output |
 | regs | eight 8-bit registers, sticky loss flag |
 
 ## Ports
@@ -36,6 +36,7 @@ In track the logic follows drift on its own. When the integrator nears either en
 | fine[31:0] | out | fine thermometer, registered on the rising edge of ref_clk |
 | div_rst | out | divider reset, registered, high in reset, bias wait and the restart |
 | lock | out | lock indicator |
+| ready | out | lock and the duty trim done, registered, 51 cycles after lock and low with it (see Ready flag) |
 | dcc_trim[5:0] | out | DCC trim code, registered, from the trim search or from register 7 in manual trim |
 | dbg_code[4:0] | out | signed code decoded from the captured tdc_q |
 | dbg_integ[17:0] | out | integrator, integer part in [17:12] |
@@ -133,11 +134,38 @@ At the first edge with lock high and manual trim off, the search sets code 32. E
 
 The decision reads duty_hi as the first flop took it two edges earlier, five cycles after the pin moved. The detector must therefore settle within 40 ns of a trim step, less the flop's setup time. The corrector's detector is expected to settle within about 20 ns, and dcc_trim_tb passes with one that settles in 36 ns.
 
-In lock the code moves by at most one every DccRefresh (4096) cycles, 32.8 us. At the end of each refresh period duty_hi is sampled VoteSamples (5) times, VoteSpacing (8) cycles apart, and the code steps down when most samples are high and up otherwise. At the best code the trim therefore dithers by one code, a duty step of 0.3 to 0.5 % every 33 us. It can follow up to one code a refresh, about 10 % of duty a millisecond, which is far above any temperature drift. The first step comes one refresh after the search.
+In lock the trim is refreshed every DccRefresh (4096) cycles, 32.8 us. At the end of each refresh period duty_hi is sampled VoteSamples (5) times, VoteSpacing (8) cycles apart, and the refresh decides down when most samples are high and up otherwise. The code moves by one only when two decisions in a row agree:
+- a decision is kept in two registers (one waits, and its direction), and the code holds;
+- the next refresh moves the code if it decides the same way, and clears the waiting decision;
+- if it decides the other way, the code holds and its decision waits instead.
 
-The code clamps at 0 and 63. When a refresh would take it past either end, the code stays and dcc_limit is set. The next step back clears the flag, and so does the start of a search. A set dcc_limit therefore means that the corrector has been out of range for at least one whole refresh period.
+A detector whose decision flips from one refresh to the next, as one sitting on its threshold at the searched code would, therefore leaves the code alone. A detector that reads one way at code c and the other way at c + 1 still moves the code between the two, but one step every two refresh periods (65.5 us) at most, a square wave near 7.6 kHz. Before this dead band the code toggled at every refresh. The trim can follow one code every two refreshes, about 5 % of duty a millisecond at tt, which is still far above any temperature drift. The first step comes two refreshes after the search, and a search clears the waiting decision.
 
-Out of lock the code and dcc_limit hold, and the next lock starts a new search from 32. Manual trim (register 7, bit 6) puts register 7's code on the pin at the next edge and stops the search, which keeps its own code. Clearing the bit while in lock starts a new search. The pin register is loaded in both modes, so the trim lines never see the mode switch as a glitch.
+The wander at the pin follows from the trim step near code 32 in the corrector note (section Results). At 4 GHz a duty step moves the pin's high time by the step times 250 ps, and the trimmed stage moves the rising edge earlier and the falling edge later by about the same amount, so each edge moves by half of that.
+
+| Corner | Trim step (% of duty) | High time step (ps) | Each edge (ps, peak to peak) |
+|---|---|---|---|
+| tt | 0.33 | 0.83 | 0.41 |
+| ss | 0.63 | 1.58 | 0.79 |
+| ff | 0.24 | 0.60 | 0.30 |
+
+These are the worst case, a detector with no noise whose threshold falls between two codes. The square wave's fundamental lies below the 10 kHz start of the jitter band, and its harmonics above it carry about 0.44 of its rms, an estimated 0.09 ps rms an edge at tt and 0.17 ps at ss. This is computed, not simulated, and the model's jitter figure does not include it.
+
+The code clamps at 0 and 63. When a step that two agreeing decisions call for would take it past either end, the code stays and dcc_limit is set. The next step back clears the flag, and so does the start of a search. A set dcc_limit therefore means that two refreshes in a row found the corrector out of range.
+
+Out of lock the code and dcc_limit hold, and the next lock starts a new search from 32. A relock searches from 32 as well. The relock after a loss spends about 75 us in the band search, so the 0.41 us of the trim search adds little to it, the duty may have moved while the loop was out of lock, and a search from the held code would still take its six trials. Manual trim (register 7, bit 6) puts register 7's code on the pin at the next edge and stops the search, which keeps its own code. Clearing the bit while in lock starts a new search. The pin register is loaded in both modes, so the trim lines never see the mode switch as a glitch.
+
+## Ready flag
+
+A transmitter must wait for ready, not for lock, before it uses the serializer clock. Lock rises before the trim has run, and during the search the pin visits codes 16 and 48, which the corrector sweep puts at 39.3 and 60.8 % duty at ss.
+
+ready rises one edge after the pin register has taken the search's last code, so the corrector has run on that code for a whole reference cycle by then. With the defaults that is 51 reference cycles (6 x DccSettle + 3) after the edge at which lock rises, 0.408 us. After a cold start, with lock near 80 us, ready comes about 80.5 us after the reset release. In track ready stays high through the trim's steps, which are one code each.
+
+ready falls at the same edge as lock, whatever clears lock (a loss, a restart strobe, the loop disabled), and stays low until the search after the next lock has ended. To do that it is registered from the next state of lock's own register, which lock_detect gives as lock_next_o, and the flop sits on the free ref_clk, because the trim's decision gate is closed at that edge. Leaving manual trim while in lock starts a search, and ready falls at the edge where the pin leaves the manual code.
+
+In manual trim ready follows lock, since the code at the pin is the one that was written. dcc_trim asserts that ready is never high without lock or during the search, and lock_detect asserts that lock_next_o matches its lock register.
+
+The ready flag and the waiting decision of the dead band cost three flip-flops. `make rtl-synth` on commit 1970e24 counted 425 flip-flops among 7366 generic cells, against 422 and 7364 on the commit before them. The two of the dead band sit behind the trim's decision gate and load only at a refresh or a search's start.
 
 ## Registers
 
@@ -147,12 +175,12 @@ Out of lock the code and dcc_limit hold, and the next lock starts a new search f
 | 1 | coarse override | read, write | CoarsePreset | [5:0] coarse code for manual mode |
 | 2 | fine override | read, write | IntegPreset[17:10] | integrator preset for manual mode in 6.2 fine units, writes above 0x80 (32 units) clamp to 0x80 |
 | 3 | gain select | read, write | 0 | [1:0]: 0 and 3 automatic, 1 acquire gains always, 2 track gains always; 1 and 2 turn off the slew rule, the run boost and the hold after a handover |
-| 4 | status | read, write 1 to clear bit 4 | loss flag 0 | 7 lock, 6 track, 5 cal_fail, 4 loss flag (set by any loss of lock in track, held until a write with bit 4 set), [3:0] sequencer state |
+| 4 | status | read, write 1 to clear bit 4 | loss flag 0 | 7 lock, 6 ready, 5 cal_fail, 4 loss flag (set by any loss of lock in track, held until a write with bit 4 set), 3 track, [2:0] sequencer state |
 | 5 | coarse read-back | read | | [5:0] coarse output |
 | 6 | fine read-back | read | | integrator [17:10], 6.2 fine units |
 | 7 | DCC trim | read, write | DccTrimReset, manual trim off | [5:0] manual trim code when written, the dcc_trim output when read; 6 manual trim; 7 dcc_limit (read only) |
 
-Writes to addresses 5 and 6 are ignored, a write to address 4 acts on the loss flag only, and a write to address 7 leaves bit 7 alone. Note that address 7 does not read back the manual code in automatic trim, because it reads the code at the pin. A loss at the same edge as the clearing write leaves the flag set. The registers are reset by the synchronised reset. In manual mode the integrator preset is the fine override in its upper eight bits with IntegPreset[9:0] below them, so a wrapper can start from any 6.12 value while the register keeps eight bits.
+The ready bit sits next to lock, so track moved to bit 3 and the state field has three bits, which hold every sequencer state (Failed is 6). Writes to addresses 5 and 6 are ignored, a write to address 4 acts on the loss flag only, and a write to address 7 leaves bit 7 alone. Note that address 7 does not read back the manual code in automatic trim, because it reads the code at the pin. A loss at the same edge as the clearing write leaves the flag set. The registers are reset by the synchronised reset. In manual mode the integrator preset is the fine override in its upper eight bits with IntegPreset[9:0] below them, so a wrapper can start from any 6.12 value while the register keeps eight bits.
 
 ## Parameters
 
@@ -163,7 +191,7 @@ Writes to addresses 5 and 6 are ignored, a write to address 4 acts on the loss f
 | IntegPreset | 16 << 12 (16.0 units) | manual integrator preset, 6 integer and 12 fractional bits |
 | DccTrimReset | 32 | DCC trim at reset, and register 7's manual code |
 | DccSettle | 8 | cycles from a trim trial to its decision |
-| DccRefresh | 4096 | cycles between trim steps in lock |
+| DccRefresh | 4096 | cycles between trim refreshes in lock, a step needs two |
 | BiasWaitCycles | 256 | bias wait, cycles |
 | DivResetCycles | 4 | edges that div_rst stays high in the restart |
 | AcquireTimeout | 4000 | cycles from the loop enable without lock before a failure |
@@ -250,14 +278,14 @@ A search that ends without a neighbour count is 2080 cycles shorter. bomrell_ctr
 
 ## Cosimulation in ngspice
 
-The wrapper bomrell_cosim (tb/cosim/bomrell_cosim.sv, timescale 1 ps) packs the ports of bomrell_ctrl into one input and three outputs and sets ControlReset to manual mode. Its parameters CoarsePreset, IntegPreset, BiasWaitCycles (default 256) and DivResetCycles (default 4) are passed through. The register port is tied off. duty_hi is tied low and dcc_trim is not brought out, because the loop's transistor run holds the corrector's trim at code 32. The Icarus shim of d_cosim moves at most 32 bits a port, so the outputs are split. Inputs come first and outputs next, each in declaration order, and within a port the first pin of the d_cosim vector is the most significant bit.
+The wrapper bomrell_cosim (tb/cosim/bomrell_cosim.sv, timescale 1 ps) packs the ports of bomrell_ctrl into one input and three outputs and sets ControlReset to manual mode. Its parameters CoarsePreset, IntegPreset, BiasWaitCycles (default 256) and DivResetCycles (default 4) are passed through. The register port is tied off. duty_hi is tied low and dcc_trim is not brought out, because the loop's transistor run holds the corrector's trim at code 32. ready goes out in a spare bit of dstate, so the vectors keep their widths. The Icarus shim of d_cosim moves at most 32 bits a port, so the outputs are split. Inputs come first and outputs next, each in declaration order, and within a port the first pin of the d_cosim vector is the most significant bit.
 
 | d_cosim pins | Port | Bits, first pin first |
 |---|---|---|
 | inputs 1 to 11 | din[10:0] | div_clk, rst_n, ref_clk, tdc_q[7] ... tdc_q[0] |
 | outputs 1 to 32 | dfine[31:0] | fine[31] ... fine[0] |
 | outputs 33 to 64 | dstatus[31:0] | lock, div_rst, dbg_track, dbg_code[4:0], coarse[5:0], dbg_integ[17:0] |
-| outputs 65 to 72 | dstate[7:0] | cal_fail, loop_enable, 0, 0, dbg_state[3:0] |
+| outputs 65 to 72 | dstate[7:0] | cal_fail, loop_enable, ready, 0, dbg_state[3:0] |
 
 `make cosim` compiles the wrapper and the RTL with `iverilog -g2012` into build/cosim/bomrell_cosim.vvp and writes build/cosim/bomrell_cosim.mod, which holds a single line:
 
@@ -293,10 +321,10 @@ benches/cosim_smoke.sp (`make cosim-smoke`) drives ref_clk and div_clk from puls
 | band_search_tb | a behavioural DCO of 10.08 MHz a code, locking at coarse 36.0 to 37.0 in tenths and at 16.4, 51.7, 0.3 and 62.8, from random window phases: the kept code lies within half a step plus 2 MHz of 4.0 GHz, the preset equals 16 units + (2048 - N) x 2.8 units for the kept code's count N (floor or ceiling), the search takes 9442 cycles, or 7362 when no neighbour is counted; the neighbour below a fast trial and above a slow one, with the trial kept and the preset from the trial's count; the neighbour kept with the preset from its own count, below a trial 4 counts fast (lock at 36.3) and above one 4 counts slow (37.7); no neighbour and 7362 cycles when trial 37 counts exactly 2048; code 63 at -4 MHz kept and in reach; code 63 at -40 MHz, code 0 at +40 MHz and a stopped div_clk fail; a second start restarts |
 | lock_detect_tb | track at the 32nd and lock at the 96th quiet edge; at a div_clk of exactly 125 MHz, 16 saturated codes in 32 cycles, a run of 120, 191 codes to the end of a window and 150 codes in each of four windows keep lock, a run of -7 across two windows loses it at its 256th code, and two runs of +9 in one window at the window's 224th saturated code; +9 then -7 loses lock at the second code, -7 then +9 at the first +9, and +9, a quiet code and -7 keep it; 300 codes of +7 and -5 are not saturated; a one-period pause of div_clk (255 counts in a window) keeps lock, a two-period pause (254) loses it within 256 cycles, and a div_clk 1.2% fast loses it within 512; the first window ends 256 edges after the track flag; 300 saturated codes in acquire raise no loss; a stopped div_clk loses lock within 34 cycles in track and never reaches track from a frozen +1 in acquire; div_clk 10% fast locks and is lost at the end of the first window, 20% fast never reaches track; the boost run at the 32nd code of one sign (+1 and -7), cleared by a code of the other sign |
 | coarse_handover_tb | with the filter: integer parts 5 and 27 do not step, 4 and 28 do, with the coarse code and the integrator (shift plus this edge's step) moving at the same edge and the shift in the same edge's word; no step at coarse 0 or 63 or when disarmed; acquire gains for exactly 16 edges after a step; with the integrator reloaded past a threshold right after a step, the next step comes 65 edges later (down then down, up then up, and up then down from an integer part of 2), a code of +3 restarts the 64-edge count, and one disarmed edge clears the wait and the last direction; after a step up integer parts 4 and 3 hold and 2 steps down, after a step down 28 and 29 hold and 30 steps up, and a step in the same direction keeps 4 and 28, with the settling flag set by each step and cleared by the re-arm; slew rule at +5, -5, -7 and not at +3 or -3, off by its input |
-| dcc_trim_tb | with duty_hi unknown for 300 cycles before lock the outputs stay known and the code holds its reset value; the trials at the pin (32, 16, 24, 28, 26, 27, 26) and the decision 49 edges after lock; 100 searches with d0 from 44 to 56 % in steps of 0.5 %, at 0.3 and 0.5 % a code and detector offsets of +0.15 and -0.15 %, each on the expected code and within one code of the best; a detector that settles in 36 ns; in lock, a 2 % step followed by five single steps exactly 4096 cycles apart, then a dither within 0.30 % of 50 %, and a 2 % ramp over 500 us within 0.39 % of 50 %; the vote, where three high samples of five step down and two step up; the clamps at 63 and 0, with dcc_limit set after the first refresh, held, and cleared by the step back and by a new search; the code held when lock falls in the third trial and in lock, and a new search from 32 after each relock; manual trim at the next edge, held over two refreshes, and a new search when it is cleared; asynchronous reset |
-| regs_tb | reset values from parameters set away from the defaults; read-only registers ignore writes; the loss flag is held after a one-cycle loss, kept by a write of 0 to bit 4, cleared by a write of 1, and set when a loss meets the clearing write; field widths and the fine clamp; register 7 reads the pin code, the manual trim bit and dcc_limit, and ignores writes to bit 7; the restart strobe is one cycle and reads back 0; a write touches its own register only |
+| dcc_trim_tb | with duty_hi unknown for 300 cycles before lock the outputs stay known and the code holds its reset value; the trials at the pin (32, 16, 24, 28, 26, 27, 26) and the decision 49 edges after lock; ready 51 edges after lock in every search, and low at the edge where lock falls; 100 searches with d0 from 44 to 56 % in steps of 0.5 %, at 0.3 and 0.5 % a code and detector offsets of +0.15 and -0.15 %, each on the expected code and within one code of the best; a detector that settles in 36 ns; in lock, a 2 % step followed by five single steps exactly 8192 cycles apart with ready held, then a dither within 0.30 % of 50 %, and a 2 % ramp over 500 us within 0.39 % of 50 %; the vote, where three high samples of five decide down and two decide up, each held for two refreshes and moving the code at the second; decisions alternating over eight refreshes holding the code, a decision against the last one holding it, and a steady decision moving it at every second refresh; the clamps at 63 and 0, with dcc_limit set after the second refresh, held, and cleared by the step back and by a new search; the code held and ready low when lock falls in the third trial and in lock, and a new search from 32 after each relock; manual trim at the next edge, held over two refreshes with ready, ready falling and rising with lock in manual trim, and a new search when it is cleared, with ready low until it ends; no edge with ready and not lock or with ready in a search; asynchronous reset |
+| regs_tb | reset values from parameters set away from the defaults; read-only registers ignore writes; the loss flag is held after a one-cycle loss, kept by a write of 0 to bit 4, cleared by a write of 1, and set when a loss meets the clearing write; field widths and the fine clamp; status bit 6 reads ready and bit 3 track; register 7 reads the pin code, the manual trim bit and dcc_limit, and ignores writes to bit 7; the restart strobe is one cycle and reads back 0; a write touches its own register only |
 | sequencer_tb | search 257 edges after release; div_rst high 4 edges in the restart and the loop enabled 2 edges after it falls; timeout exactly 4000 cycles after the enable, in acquire and in track without lock; three failures set cal_fail and hold it; a lock clears the count; the restart strobe from Failed; a loss in track starts a search; manual mode skips the search, times out into an automatic search and restarts in manual on the strobe |
-| bomrell_ctrl_tb | reset test (no x or z on any output after every ref_clk edge, including an asynchronous reset mid-run); ramp and clamp at code +9; div_rst timing; codes frozen for two cycles; a code step reaches fine at the next rising edge; sign; track and lock; automatic start to lock with the edge counts above (search without a neighbour count); the trim search after that lock, with the duty crossing 50 % between codes 20 and 21, ends on 20 at the pin and in register 7; manual mode and a restart through the register port, and manual trim code 23 through register 7 |
+| bomrell_ctrl_tb | reset test (no x or z on any output after every ref_clk edge, including an asynchronous reset mid-run); ramp and clamp at code +9; div_rst timing; codes frozen for two cycles; a code step reaches fine at the next rising edge; sign; track and lock; automatic start to lock with the edge counts above (search without a neighbour count); the trim search after that lock, with the duty crossing 50 % between codes 20 and 21, ends on 20 at the pin and in register 7, with ready 51 edges after lock and never without it; manual mode and a restart through the register port with ready low, and manual trim code 23 through register 7 |
 | bomrell_cosim_tb | the wrapper's bias wait, loop enable edge and the smoke deck's reference values |
 
 The top also checks the R7 latency on every enabled edge with an assertion: the fine count after a rising edge must equal the count rebuilt from the capture register, the integrator, the shift and the modulator's accumulator, LFSR and rounding bit before the edge. A scratch copy of the RTL with one extra register between the capture and the decode (built in build/logic, not kept) made this assertion fire three times in bomrell_ctrl_tb and failed that bench's own R7 and quiet-count checks.

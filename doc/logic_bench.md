@@ -51,9 +51,9 @@ The fine unit of one coarse step is 14.7 units at tt, 14.3 at ss and 15.0 at ff,
 
 ## Cases
 
-benches/logic.py compiles tb/logic_tb.sv, tb/rnm_models_tb.sv and tb/reset_tb.sv once and runs them as 31 `vvp` processes, at most four at a time (BOMRELL_THREADS sets another number), each in its own folder under $SIGNOFF_DIR. The loop cases are split into groups by the testbench's plusargs: `+group=NAME` picks a group, and the search sweep is split further by `+corner=` and `+phase=` into twelve processes of ten cases. The longest process runs for well under two minutes. Each group is judged on its own and then added up. The bench fails when a bench does not compile, a process exits non-zero, a group prints nothing, a group prints a different number of cases or PASS and FAIL lines than it holds, or counts its failures differently from its FAIL lines. The groups must hold 159 loop cases together, and the three lock times must each be printed once over all of them. It prints `failures` (every FAIL line and every assertion message, the RTL's own included), `unknown_outputs` from the reset test, `lock_us_tt`, `lock_us_ss` and `lock_us_ff` from the cold starts, and `loss_detect_us`, the longest time from the first slip to lock low over the large steps that slipped (none if none slipped).
+benches/logic.py compiles tb/logic_tb.sv, tb/rnm_models_tb.sv and tb/reset_tb.sv once and runs them as 33 `vvp` processes, at most four at a time (BOMRELL_THREADS sets another number), each in its own folder under $SIGNOFF_DIR. The loop cases are split into groups by the testbench's plusargs: `+group=NAME` picks a group, and the search sweep is split further by `+corner=` and `+phase=` into twelve processes of ten cases. The longest process runs for well under two minutes. Each group is judged on its own and then added up. The bench fails when a bench does not compile, a process exits non-zero, a group prints nothing, a group prints a different number of cases or PASS and FAIL lines than it holds, or counts its failures differently from its FAIL lines. The groups must hold 164 loop cases together, and the three lock times must each be printed once over all of them. It prints `failures` (every FAIL line and every assertion message, the RTL's own included), `unknown_outputs` from the reset test, `lock_us_tt`, `lock_us_ss` and `lock_us_ff` from the cold starts, and `loss_detect_us`, the longest time from the first slip to lock low over the large steps that slipped (none if none slipped).
 
-Every loop case starts from rst_n low, with the models set for its corner, and releases rst_n 1 ns after a falling reference edge. The testbench checks at every rising edge that no output is unknown, that fine is a thermometer code, that lock implies track, that the code is odd and within -7 to +9 while the loop runs, and that coarse moves by at most one code an edge in track. Since duty_hi is unknown until each case's first lock, that check also covers the trim's synchroniser in every case. A slip is counted when the reference edge nearest a div_clk edge is not the one that the count of div_clk edges since the last restart expects.
+Every loop case starts from rst_n low, with the models set for its corner, and releases rst_n 1 ns after a falling reference edge. The testbench checks at every rising edge that no output is unknown, that fine is a thermometer code, that lock implies track, that ready implies lock and is low while the trim searches, that the code is odd and within -7 to +9 while the loop runs, and that coarse moves by at most one code an edge in track. Since duty_hi is unknown until each case's first lock, that check also covers the trim's synchroniser in every case. A slip is counted when the reference edge nearest a div_clk edge is not the one that the count of div_clk edges since the last restart expects.
 
 | Case | Setting | Pass when |
 |---|---|---|
@@ -72,16 +72,21 @@ Every loop case starts from rst_n low, with the models set for its corner, and r
 | dcc_clamp_low, dcc_clamp_high | d0 of 38 or 62 % at 0.3 % a code, out of the trim range | code 63 or 0 after the search with dcc_limit low, and dcc_limit set two refreshes later |
 | dcc_relock | d0 of 47 %, then a 20 MHz DCO step and d0 of 53 % | the code from the search held every cycle while lock is low, and the new search after the relock ends on the code for 53 % |
 | dcc_manual | d0 of 51 %, then manual trim with code 10 and back | code 10 at the pin over two refreshes, register 7 reads 0x4A, and the search after manual trim ends on the first search's code |
+| dcc_ready_lock | d0 of 48.7 %, then a drift of +1 % over 100 us for 4.5 refreshes | ready low through the search and up at most 51 cycles after lock, the pin on the search's code an edge before, ready held through at least one trim step |
+| dcc_ready_loss | d0 of 47 %, then a 20 MHz DCO step and d0 of 53 % | ready at most 51 cycles after the first lock, low at the edge where lock falls, low through the relock's search and up at most 51 cycles after the relock, on the code for 53 % |
+| dcc_ready_manual | d0 of 50.6 %, manual trim with code 12 for a refresh, then back | ready held with code 12 at the pin (status bits 7 and 6 set), ready low in the new search (status 0x8D), and up at most 51 cycles after manual trim is cleared |
+| dcc_dead_band_alternate | the searched code's duty set to 50 %, detector threshold moved by a tenth of a code to either side half way through each refresh | the decision flips at five or more refreshes, and the code holds over six refreshes |
+| dcc_dead_band_steady | the searched code's duty set to 51 % (0.4 % a code) | the first step exactly two refresh periods after ready rises (8191 edges), every step one code and at least two refresh periods after the last, at least four steps, and within one code of the best after 10.5 refreshes |
 
 The drift of the handover case is far faster than any temperature drift, to keep the run short. Its weight errors are the worst signs for the 31 to 32 carry within a tolerance of 0.1 LSB a bit, so that step is 0.6 LSB away from the bank's own.
 
 rnm_models_tb checks the direction of the fine and coarse steps, a bit weight error that makes code 1 equal code 2, the offset and drift, the divider's first edge and period at 4 and 2 GHz and with a 300 ps first-edge error, the halt, and the TDC's count of ones just above and below thresholds 3, 7 and 0 and at 2 ns either way.
 
-reset_tb drives rst_n low 1 ps into the run, so that every flop with an asynchronous reset sees the edge (the div_clk domain gets no clock in reset), holds it for 20 cycles, releases it and runs 3000 cycles into the band search. duty_hi is held unknown throughout, as a detector that has not settled would be, since the run ends before any lock. It checks all 12 outputs after every edge of ref_clk and counts each output that is ever unknown.
+reset_tb drives rst_n low 1 ps into the run, so that every flop with an asynchronous reset sees the edge (the div_clk domain gets no clock in reset), holds it for 20 cycles, releases it and runs 3000 cycles into the band search. duty_hi is held unknown throughout, as a detector that has not settled would be, since the run ends before any lock. It checks all 13 outputs after every edge of ref_clk and counts each output that is ever unknown.
 
 ## Results
 
-From `BOMRELL_THREADS=1 signoff sim signoff/bomrell.toml logic --out build/rtl/logic` on commit aa315ef (RTL and real-number models in Icarus 13). It printed `failures = 0` and `unknown_outputs = 0`, so logic_reset and logic_bench are both met, and `loss_detect_us = 0.912`. Every case that the run of commit 914b413 held gave the same figures as there, so the trim logic leaves the loop alone.
+From `BOMRELL_THREADS=2 signoff sim signoff/bomrell.toml logic --out /tmp/ready-logic` on commit 1970e24 (RTL and real-number models in Icarus 13), which added the ready flag and the trim's dead band. It printed `failures = 0` and `unknown_outputs = 0`, so logic_reset and logic_bench are both met, and `loss_detect_us = 0.912`. Every case outside the trim gave the same figures as the run of commit aa315ef, and so did the trim's searches, clamps, relock and manual trim. The two trim ramps moved, because the trim now steps at most every second refresh.
 
 | Case | Result |
 |---|---|
@@ -100,13 +105,18 @@ From `BOMRELL_THREADS=1 signoff sim signoff/bomrell.toml logic --out build/rtl/l
 | step_20mhz, step_minus_20mhz | pass, lock low 0.912 and 0.872 us after the first slip |
 | dcc_search, 6 cases with offset +0.15 % | pass, on the code nearest 50 % in all six, duty 49.8 to 50.1 % |
 | dcc_search, 6 cases with offset -0.15 % | pass, one code below the code nearest 50 % in all six (the detector's threshold sits at 49.85 %), duty 49.4 to 49.8 % |
-| dcc_ramp_up | pass, code 32 to 28, worst duty 0.46 % off 50 %, no lock drop |
-| dcc_ramp_down | pass, code 32 to 40 (best 39), worst duty 0.52 % off 50 %, no lock drop |
+| dcc_ramp_up | pass, code 32 to 28 (best 28), worst duty 0.72 % off 50 % (0.46 % before the dead band), no lock drop |
+| dcc_ramp_down | pass, code 32 to 40 (best 39), worst duty 0.46 % off 50 % (0.52 % before the dead band), no lock drop |
 | dcc_clamp_low, dcc_clamp_high | pass, codes 63 and 0, register 7 read 0x3F and 0x00 after the search and 0xBF and 0x80 two refreshes later |
 | dcc_relock | pass, code 39 held for 78.18 us with lock low, 24 after the relock |
 | dcc_manual | pass, code 29 from the search, 10 held in manual trim (0x4A read back), 29 again after manual trim was cleared |
+| dcc_ready_lock | pass, ready 51 cycles (0.408 us) after lock, on code 35 held an edge before, 48 search edges with ready low, held through 2 trim steps |
+| dcc_ready_loss | pass, ready 51 cycles after the first lock, lock and ready low at the same edge, ready 51 cycles after the relock at 163.70 us on code 24 |
+| dcc_ready_manual | pass, ready with code 12 (status 0xCD), status 0x8D in the search, ready 51 cycles after manual trim was cleared, on code 30 |
+| dcc_dead_band_alternate | pass, code 33 held over six refreshes while the decision flipped five times |
+| dcc_dead_band_steady | pass, code 33 to 30 (best 30), first step 8191 edges after ready, 5 single steps at least 8192 edges apart |
 | rnm_models_tb, 15 cases | pass |
-| reset_tb | pass, 12 outputs at 6041 clock edges, none unknown |
+| reset_tb | pass, 13 outputs at 6041 clock edges, none unknown |
 
 The lock times are about 80 us, against the specification's 100 us and the plan's budget of 65 us. Six count windows and the neighbour check with their 32-cycle waits take 9472 cycles (75.8 us) after the 256-cycle bias wait, and a search that counts the target exactly skips the neighbour (the sweep's 63 us cases).
 
@@ -124,8 +134,9 @@ The bench ran as one `vvp` process until the cases were split into groups. The f
 | 22 processes, four at a time, commit 6175f2f | 3 min 44 s | 13 min 7 s | about 7 to 9 |
 | 24 processes, four at a time, commit 914b413 | 8 min 51 s | 11 min 23 s | about 11 to 15 |
 | 31 processes, one at a time, commit aa315ef | 20 min 10 s | 19 min 29 s | about 6 to 7 |
+| 33 processes, two at a time, commit 1970e24 | 5 min 39 s | not read | about 4 at the start |
 
-The longest processes are the search-sweep groups (48 to 58 s each in the run of commit aa315ef, one process at a time), the ramp group (73 s), handover_carry (75 s) and the two trim ramps (66 and 70 s). The seven trim groups took 249 s of that run's 1210 s. The two groups of large steps run four cases each, every one with a second search.
+The longest processes are the search-sweep groups (48 to 58 s each in the run of commit aa315ef, one process at a time), the ramp group (73 s), handover_carry (75 s) and the two trim ramps (66 and 70 s). The seven trim groups took 249 s of that run's 1210 s. The two groups of large steps run four cases each, every one with a second search. The ready group (three cases, one with a second search) took 38 s and the dead-band group 18 s, each run alone with vvp on commit 1970e24's bench.
 
 ## Earlier misses
 

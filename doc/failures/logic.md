@@ -83,3 +83,9 @@ Fix: the patch is made again from the present RTL, with the same slip (loss rule
 ## Unknown-output check in the trim testbench
 
 The first run of dcc_trim_tb, before the trim logic was committed, failed two checks (the outputs before lock and after the first search) while trim and limit printed known values. The checks tested `$isunknown` on the concatenation of trim and limit, which Icarus 13 reads as unknown with every bit known, as logic_tb's own note on its outputs says. The bench now tests each output on its own, and both checks pass. The logic was not at fault.
+
+## Ready and dead-band checks
+
+Two checks failed on their first runs, each through the bench and not the logic:
+- dcc_trim_tb expected the code to hold at the refresh after eight alternating ones, but that refresh decided the same way as the eighth, so the dead band moved the code as it should. The check now applies a decision against the eighth.
+- dcc_ready_manual in logic_tb read the pin at the rising edge where its register changes, and read the status register across the first edge of the search, which then counted one edge short. Both now sample 1 ns after the edge, and the status read runs beside the count.
