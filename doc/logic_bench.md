@@ -88,6 +88,8 @@ reset_tb drives rst_n low 1 ps into the run, so that every flop with an asynchro
 
 From `BOMRELL_THREADS=2 signoff sim signoff/bomrell.toml logic --out /tmp/ready-logic` on commit 1970e24 (RTL and real-number models in Icarus 13), which added the ready flag and the trim's dead band. It printed `failures = 0` and `unknown_outputs = 0`, so logic_reset and logic_bench are both met, and `loss_detect_us = 0.912`. Every case outside the trim gave the same figures as the run of commit aa315ef, and so did the trim's searches, clamps, relock and manual trim. The two trim ramps moved, because the trim now steps at most every second refresh.
 
+The same command on commit 6ff93c5, which merges the whole-cycle fine path of commit 8df9227 into the ready flag, printed `failures = 1` and `unknown_outputs = 0`, with `loss_detect_us = 0.920`. The miss is handover_carry, listed below. Every trim case passed there with the figures of the table below, and the ready flag and the dead band do not feed the loop.
+
 | Case | Result |
 |---|---|
 | cold_start_tt, _ss, _ff | pass, lock at 80.10, 79.46 and 80.30 us, worst error after lock 7.9 ps |
@@ -97,7 +99,7 @@ From `BOMRELL_THREADS=2 signoff sim signoff/bomrell.toml logic --out /tmp/ready-
 | range_miss_high, range_miss_low | pass, cal_fail after three searches, at 28788 and 22548 cycles |
 | ramp_2_units | pass, abs(code) <= 1, worst error after lock 6.3 ps |
 | ramp_2_units_slow | pass, abs(code) <= 1, worst error after lock 3.1 ps |
-| handover_carry | pass, 31 to 32 and 32 to 33, no lock drop, worst error after lock 367 ps |
+| handover_carry | pass, 31 to 32 and 32 to 33, no lock drop, worst error after lock 367 ps. Listed miss with the whole-cycle fine path (commit 6ff93c5, and commit 8df9227 alone): lock fell 2.6 us after the 31 to 32 step with the worst error at 378 ps, and the loop searched again before the 32 to 33 step |
 | step_2mhz | pass, worst error 49.7 ps, no slip and no loss |
 | div_stop | pass, lock fell 11 cycles after div_clk stopped |
 | step_8mhz, step_12mhz, step_minus_8mhz, step_minus_12mhz | pass, lock low 1.81 to 1.82 us after the step and before any slip, lock again 61 to 78 us later |

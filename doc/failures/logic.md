@@ -89,3 +89,7 @@ The first run of dcc_trim_tb, before the trim logic was committed, failed two ch
 Two checks failed on their first runs, each through the bench and not the logic:
 - dcc_trim_tb expected the code to hold at the refresh after eight alternating ones, but that refresh decided the same way as the eighth, so the dead band moved the code as it should. The check now applies a decision against the eighth.
 - dcc_ready_manual in logic_tb read the pin at the rising edge where its register changes, and read the status register across the first edge of the search, which then counted one edge short. Both now sample 1 ns after the edge, and the status read runs beside the count.
+
+## Handover carry with the whole-cycle fine path
+
+Seen in the logic bench on commit 6ff93c5, where the ready flag meets the whole-cycle fine path: handover_carry lost lock at 188.09 us, 2.6 us after the 31 to 32 step, with the worst error at 378 ps, and the sequencer searched again. The same group built from commit 8df9227 alone (`vvp logic_tb.vvp +group=handover_carry`) fails the same way, and commit 1970e24, before the merge, passed with 367 ps. The extra cycle of latency in the loop is the likely cause, since the rest of the case is unchanged. Not fixed here. The case stays in as a listed miss in the logic bench note.
