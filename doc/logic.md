@@ -164,7 +164,7 @@ ready falls at the same edge as lock, whatever clears lock (a loss, a restart st
 
 In manual trim ready follows lock, since the code at the pin is the one that was written. dcc_trim asserts that ready is never high without lock or during the search, and lock_detect asserts that lock_next_o matches its lock register.
 
-The ready flag and the waiting decision of the dead band cost three flip-flops. `make rtl-synth` on commit 1970e24 counted 425 flip-flops among 7366 generic cells, against 422 and 7364 on the commit before them. The two of the dead band sit behind the trim's decision gate and load only at a refresh or a search's start.
+The ready flag and the waiting decision of the dead band cost three flip-flops. `make rtl-synth` on commit 6ff93c5, with the whole-cycle fine path, counted 409 flip-flops among 2906 generic cells, against 406 and 2864 on commit 8df9227 without them (425 against 422 on the earlier fine path). The two of the dead band sit behind the trim's decision gate and load only at a refresh or a search's start.
 
 ## Registers
 
