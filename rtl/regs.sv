@@ -14,6 +14,7 @@ module regs #(
   output logic [7:0]  rdata_o,
   // status
   input  logic        lock_i,
+  input  logic        ready_i,         // duty trim done after lock
   input  logic        track_i,
   input  logic        cal_fail_i,
   input  logic        loss_i,          // loss of lock in track
@@ -57,7 +58,10 @@ module regs #(
   logic [7:0] fine_readback;
   logic       loss_flag_q;
 
+  logic [2:0] state_code; // Failed (6) is the highest state
+
   assign fine_readback = integ_i[17:10];
+  assign state_code    = state_i[2:0];
 
   // WRITE PORT
   logic [7:0] control_d;
@@ -131,7 +135,7 @@ module regs #(
       CoarseOverride: rdata_o = {2'b00, coarse_q};
       FineOverride:   rdata_o = fine_q;
       GainSelect:     rdata_o = {6'd0, gain_q};
-      Status:         rdata_o = {lock_i, track_i, cal_fail_i, loss_flag_q, state_i};
+      Status:         rdata_o = {lock_i, ready_i, cal_fail_i, loss_flag_q, track_i, state_code};
       CoarseReadback: rdata_o = {2'b00, coarse_i};
       FineReadback:   rdata_o = fine_readback;
       default:        rdata_o = {dcc_limit_i, dcc_manual_q, dcc_trim_i};
@@ -154,6 +158,7 @@ module regs #(
     if (rst_ni) begin
       assert (fine_q <= 8'h80) else $error("fine override %0d above 32 units", fine_q);
       assert ((control_q & ~ControlMask) == 8'h00) else $error("reserved control bits set");
+      assert (!state_i[3]) else $error("sequencer state %0d does not fit the status register", state_i);
     end
   end
 
