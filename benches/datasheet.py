@@ -39,8 +39,10 @@ EXTRA = [
     ("model", "probe_step_peaking_db", "peaking for a probe of one TDC step", "dB", CORNERS),
     ("model", "max_track_step_mhz", "largest DCO frequency step that track follows", "MHz", CORNERS),
     ("logic", "loss_detect_us", "loss-of-lock detection after the first slip, worst case of the logic bench", "us", ["tt"]),
-    ("flow", "half_cycle_slack_ns", "slack of the half-cycle path from the TDC capture to the fine code, slow corner", "ns", ["tt"]),
-    ("flow", "area_um2", "area of the placed logic", "um2", ["tt"]),
+    ("flow", "fine_path_slack_ns", "slack of the whole-cycle path from the TDC capture to the fine code, slow corner", "ns", ["tt"]),
+    ("flow", "cells", "standard cells of the routed logic, fillers left out", "cells", ["tt"]),
+    ("flow", "cell_area_um2", "cell area of the routed logic, fillers left out", "um2", ["tt"]),
+    ("flow", "area_um2", "outline of the routed logic block", "um2", ["tt"]),
 ]
 
 # PINS OF THE IP
@@ -288,7 +290,8 @@ def write(run, signoff_dir):
         f"- dco_core, drawn (four pairs, fixed MIM, fine banks, coupling wires): {core_area:,.0f} um2.",
         "- Coils, not drawn: about 0.25 mm2, scaled from the reference transformer (doc/dco_core_layout.md); "
         "no field solver was run.",
-        "- The logic's placed area is in the table above; the coarse banks, divider, TDC, bias, "
+        "- The logic's outline and cell area are in the table above. The outline is the routed "
+        "block's boundary, cells and fillers included. The coarse banks, divider, TDC, bias, "
         "buffer and corrector are not drawn.",
         "",
         "## Plots",

@@ -37,7 +37,7 @@ class LoopParameters:
     reverse_high: int = 30       # and up right after a step down
     boost_shift: int = 3         # integrator step x8 after a long one-sided run in track
     boost_run: int = 32          # codes of one sign that start the boost
-    boost_code: int = 1          # largest abs(code) boosted, except while a step settles
+    boost_code: int = 1          # largest abs(code) boosted after a run; larger ones only while a step settles, and at once
     dither_seed: int = 1597334677  # rounding LFSR state at the loop enable, nonzero
     dither: int = 1              # 0 leaves the plain first-order modulator, for comparison runs
     latency: int = 2             # reference edges from a comparison to the fine register
@@ -174,7 +174,8 @@ class LoopLogic:
         p = self.p
         self.acquire = not self.track or self.hold > 0 or abs(code) >= p.slew_code
         kp, ki = (p.kp_acquire, p.ki_acquire) if self.acquire else (p.kp_track, p.ki_track)
-        self.boost = self.track and boosted and (abs(code) <= p.boost_code or self.blocked)
+        small = abs(code) <= p.boost_code
+        self.boost = self.track and ((boosted and (small or self.blocked)) or (self.blocked and not small))
         if self.boost:
             ki <<= p.boost_shift
         return kp, ki
@@ -450,8 +451,9 @@ class BatchLogic:
         else:
             kp, ki = p.kp_track, p.ki_track
         self.boost = none
-        if boosted.any():
-            self.boost = self.track & boosted & ((magnitude <= p.boost_code) | self.blocked)
+        if boosted.any() or self.blocked.any():
+            small = magnitude <= p.boost_code
+            self.boost = self.track & ((boosted & (small | self.blocked)) | (self.blocked & ~small))
             ki = np.where(self.boost, np.left_shift(ki, p.boost_shift), ki)
         base = self.integrator
         if stepped is not None:

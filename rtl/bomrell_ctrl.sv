@@ -345,7 +345,7 @@ module bomrell_ctrl #(
     .slew_i     (automatic_gains && !slew_off),
     .boost_pos_i(automatic_gains && track && boost_pos),
     .boost_neg_i(automatic_gains && track && boost_neg),
-    .settle_i   (settling),
+    .settle_i   (automatic_gains && settling),
     .ones_i     (ones),
     .preset_i   (preset),
     .down_i     (step_down),

@@ -79,7 +79,9 @@ module loop_filter #(
   // only the integrator step grows, so the P term keeps the gain the bandwidth
   // needs. Shorter runs are common in lock and raised the peaking. Larger
   // codes are boosted only while a step settles, because a boost at any code
-  // gave 6.7 dB of peaking to a reference wander of one TDC step.
+  // gave 6.7 dB of peaking to a reference wander of one TDC step. There they
+  // are boosted from the first code, since a carry error held for the 32
+  // codes of a run left the loop ringing between the saturated codes.
   localparam int SlewLowOnes  = (Stages - 1 - SlewCode) / 2;     // codes at or below -SlewCode
   localparam int SlewHighOnes = (Stages - 1 + SlewCode + 1) / 2; // codes at or above SlewCode
   localparam int SmallLow     = (Stages - 1 - BoostCode + 1) / 2;
@@ -96,7 +98,8 @@ module loop_filter #(
   assign near_zero    = ones_i >= OnesBits'(SmallLow) && ones_i <= OnesBits'(SmallHigh);
   assign positive = ones_i >= OnesBits'(PositiveOnes);
   assign acquire  = !track_i || fast_i || (slew_i && !hold_i && slews);
-  assign boosting = !hold_i && (positive ? boost_pos_i : boost_neg_i) && (settle_i || near_zero);
+  assign boosting = !hold_i && (((positive ? boost_pos_i : boost_neg_i) && (settle_i || near_zero)) ||
+                                (settle_i && !near_zero));
 
   // TERMS
   logic signed [SumBits-1:0] shift;
