@@ -476,3 +476,85 @@ The same review listed lesser points for the designers. Their state:
        9.5 ps plus tt's spread would put the worst near 12 ps.
      - Not run. The mismatch samples at ss cost about 50 CPU minutes outside
        CI; they stand in the open item ``crossings``.
+
+Review of the oscillator, corrector and flow steps
+--------------------------------------------------
+
+The changes from the logic and model step on were read as a designer would
+read them: the coarse bank, the start-up, spread and spur benches, the
+corrector, the logic's fine path and clock gates, the flow, the datasheet
+generator and the crossing runs. DC sweeps of the duty comparator and the
+project's own model were run for it. Each fault is below with its state.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - The fine path held one cycle of latency through a half-cycle path,
+       and the nine candidates that met it doubled the logic: setup
+       -0.142 ns, 7.421 mW against 5, a 274,930 um2 outline. A second cycle
+       of latency cost the model about 0.03 dB of peaking.
+     - serious
+     - Closed. tdc_q is captured at the rising edge after the comparison and
+       fine is written at the next one, through one filter and modulator
+       path whose count waits on one adder after the code. The candidates,
+       code_pick and the extra capture copies are gone. A carry error at a
+       coarse step then rang between the saturated codes, so the integrator
+       is boosted from the first large code while a step settles.
+     - ``tb/bomrell_ctrl_tb.sv`` (a comparison reaches fine at the second
+       rising edge and not at the first), the top's latency assertion on
+       every enabled edge, ``tests/test_model_rtl.py`` (the model's latency
+       equals the RTL's Latency, the arithmetic bit for bit), the flow bench
+       at commit fd0c579 (setup 0.315 ns, fine path 0.451 ns, hold
+       0.088 ns, 0 violations, 4.711 mW, 3853 cells, 119,484 um2 outline),
+       the model bench at ss and the loop bench at tt on commit 34ac052,
+       and the model and loop rows at every corner in CI.
+   * - F2
+     - The coarse bank carried no wiring in any bench, so the range rows
+       labelled extracted lacked the bank's feed on the drain nodes.
+     - serious
+     - Open. Wire-load estimates in the bank and a rerun of the tuning rows
+       are due in the next round of DCO runs.
+     - Open item ``crossings``; the tuning rows at tt, ss and ff.
+   * - F3
+     - Lock rose before the duty trim had run, so a transmitter starting on
+       lock ran on 39 to 61 % duty for its first 0.4 us.
+     - serious
+     - Closed. A registered ready output and status bit 6 rise one edge
+       after the pin register takes the search's last code, 51 cycles
+       (0.408 us) after lock, and fall at the same edge as lock. A
+       transmitter waits for ready.
+     - Logic-bench cases dcc_ready_lock, dcc_ready_loss and
+       dcc_ready_manual, the assertions in dcc_trim (ready implies lock,
+       ready low in the search), ``tb/dcc_trim_tb.sv`` and
+       ``tb/regs_tb.sv``.
+   * - F4
+     - The TDC step under mismatch was judged at tt only, and at ss four of
+       ten samples exceed 12 ps.
+     - serious
+     - Open. The row is now sampled at tt, ss and ff. A TDC whose step holds
+       at ss is due with the real-number models' regeneration.
+     - Row tdc_step_mismatch, pending with the samples that miss.
+   * - F5
+     - The bias mirror's noise through vbp set the DCO's phase noise, 11 to
+       15 dB above the cores' own at 1 MHz at tt and ff.
+     - moderate
+     - Open. Due in the next round of DCO runs, with the phase noise by
+       source at every corner.
+     - The model bench's phase noise by source.
+   * - F6
+     - The trim followed temperature with no dead band, so the code toggled
+       one step at every refresh in lock.
+     - moderate
+     - Closed. A refresh decision waits in two registers, and the code moves
+       only when the next decision agrees. The code moves at most one step
+       every two refreshes (65.5 us), 0.41 ps (tt) to 0.79 ps (ss) peak to
+       peak at the pin.
+     - Logic-bench cases dcc_dead_band_alternate (the code holds while the
+       decision flips) and dcc_dead_band_steady, ``tb/dcc_trim_tb.sv``.

@@ -88,7 +88,7 @@ reset_tb drives rst_n low 1 ps into the run, so that every flop with an asynchro
 
 From `BOMRELL_THREADS=2 signoff sim signoff/bomrell.toml logic --out /tmp/ready-logic` on commit 1970e24 (RTL and real-number models in Icarus 13), which added the ready flag and the trim's dead band. It printed `failures = 0` and `unknown_outputs = 0`, so logic_reset and logic_bench are both met, and `loss_detect_us = 0.912`. Every case outside the trim gave the same figures as the run of commit aa315ef, and so did the trim's searches, clamps, relock and manual trim. The two trim ramps moved, because the trim now steps at most every second refresh.
 
-The same command on commit 6ff93c5, which merges the whole-cycle fine path of commit 8df9227 into the ready flag, printed `failures = 1` and `unknown_outputs = 0`, with `loss_detect_us = 0.920`. The miss is handover_carry, listed below. Every trim case passed there with the figures of the table below, and the ready flag and the dead band do not feed the loop.
+The same command on commit 3d63347, with the whole-cycle fine path, the ready flag and the boost from the first large code while a step settles, printed `failures = 0` and `unknown_outputs = 0`, with `loss_detect_us = 0.920` (`signoff sim signoff/bomrell.toml logic --out build/work/logic1`). Between them, commit 6ff93c5 had failed handover_carry (Logic design failures, Handover carry with the whole-cycle fine path).
 
 | Case | Result |
 |---|---|
@@ -99,7 +99,7 @@ The same command on commit 6ff93c5, which merges the whole-cycle fine path of co
 | range_miss_high, range_miss_low | pass, cal_fail after three searches, at 28788 and 22548 cycles |
 | ramp_2_units | pass, abs(code) <= 1, worst error after lock 6.3 ps |
 | ramp_2_units_slow | pass, abs(code) <= 1, worst error after lock 3.1 ps |
-| handover_carry | pass, 31 to 32 and 32 to 33, no lock drop, worst error after lock 367 ps. Listed miss with the whole-cycle fine path (commit 6ff93c5, and commit 8df9227 alone): lock fell 2.6 us after the 31 to 32 step with the worst error at 378 ps, and the loop searched again before the 32 to 33 step |
+| handover_carry | pass, 31 to 32 and 32 to 33, no lock drop, worst error after lock 172.2 ps (commit 3d63347) |
 | step_2mhz | pass, worst error 49.7 ps, no slip and no loss |
 | div_stop | pass, lock fell 11 cycles after div_clk stopped |
 | step_8mhz, step_12mhz, step_minus_8mhz, step_minus_12mhz | pass, lock low 1.81 to 1.82 us after the step and before any slip, lock again 61 to 78 us later |
@@ -124,7 +124,7 @@ The lock times are about 80 us, against the specification's 100 us and the plan'
 
 Every large step dropped lock through the saturated share of a slip window (loop logic note, Lock detection). The step came 200 edges after lock, 8 edges into a window, so lock fell 1.81 to 1.82 us later in every case. With the step later in a window, that window can fall short of 224 and the drop comes in the next one, at most 447 saturated codes (3.6 us) after the code saturated. A slipping loop saturates before its first slip, so while the code stays saturated the drop comes at most 3.6 us after the first slip at any alignment. The 16 and 20 MHz steps slipped first, 1.2 and 0.9 us after the step, and the 8 and 12 MHz steps had not slipped yet. No case dropped lock through the wrap rule. We give 3.6 us from the first slip as the loss-of-lock detection time for the datasheet, with 0.9 us as the longest that the bench measured.
 
-The handover case's worst error comes from the settling after the 31 to 32 step, where the carry is about 9 fine units larger than the shift. The run boost settles it before the saturated rules end in a loss, and the excursion stays far from a slip (4 ns). The margin was read from the same case run alone (`vvp logic_tb.vvp +group=handover_carry +lower_error=N`, RTL of commit 6175f2f, before the dithered modulator). With bit 5 heavy alone (N = 0) the worst error was 16.6 ps, and with the lower bits light by 0.05 LSB each it was 123 ps, both passing. With 0.15 LSB each the carry is about 12 units off the shift, past the 10.5 units that the reverse thresholds hold. The integrator then ran into its floor, lock fell 2.1 us after the first step and the sequencer searched again, so the design holds the review's tolerance of 0.1 LSB a bit but not half as much again.
+The handover case's worst error comes from the settling after the 31 to 32 step, where the carry is about 9 fine units larger than the shift. The run boost settles it before the saturated rules end in a loss, and the excursion stays far from a slip (4 ns). The margin was read from the same case run alone (`vvp logic_tb.vvp +group=handover_carry +lower_error=N`, RTL of commit 6175f2f, before the dithered modulator). With bit 5 heavy alone (N = 0) the worst error was 16.6 ps, and with the lower bits light by 0.05 LSB each it was 123 ps, both passing. With 0.15 LSB each the carry is about 12 units off the shift, past the 10.5 units that the reverse thresholds hold. The integrator then ran into its floor, lock fell 2.1 us after the first step and the sequencer searched again, so the design holds the review's tolerance of 0.1 LSB a bit but not half as much again. On commit 3d63347, with two cycles of latency and the boost from the first large code while a step settles, N = 0 gave 15.4 ps and N = 150 kept lock but stepped back to 31, so the margin is the same.
 
 ## Run time
 

@@ -92,4 +92,8 @@ Two checks failed on their first runs, each through the bench and not the logic:
 
 ## Handover carry with the whole-cycle fine path
 
-Seen in the logic bench on commit 6ff93c5, where the ready flag meets the whole-cycle fine path: handover_carry lost lock at 188.09 us, 2.6 us after the 31 to 32 step, with the worst error at 378 ps, and the sequencer searched again. The same group built from commit 8df9227 alone (`vvp logic_tb.vvp +group=handover_carry`) fails the same way, and commit 1970e24, before the merge, passed with 367 ps. The extra cycle of latency in the loop is the likely cause, since the rest of the case is unchanged. Not fixed here. The case stays in as a listed miss in the logic bench note.
+Seen in the logic bench on commit 6ff93c5, where the ready flag meets the whole-cycle fine path: handover_carry lost lock at 188.09 us, 2.6 us after the 31 to 32 step, with the worst error at 378 ps, and the sequencer searched again. The same group built from commit 8df9227 alone failed the same way.
+
+Cause: the carry about 9 units off the shift held the code saturated, and the boost of the large codes waited for the 32 codes of a one-sided run. With the second cycle of latency the loop then rang between -7 and +9 (about 120, 60 and 70 cycles of each), and the saturated share of one slip window reached 224. A scratch copy with a settling boost of x4 or x16 instead of x8 failed the same way.
+
+Fix: while a step settles, codes with abs(code) > 1 take the boost from their first code (rtl/loop_filter.sv, and the same rule in the model). The bench on commit 3d63347 passed the case with a worst error of 172.2 ps after lock, and every other case passed. A doubled acquire Kp while settling also passed (244.5 ps) in a scratch copy and was not kept.
