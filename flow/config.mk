@@ -11,6 +11,10 @@ export VERILOG_FILES      = $(BOMRELL_RTL)
 export SYNTH_HDL_FRONTEND = slang
 export VERILOG_DEFINES    = -D SG13G2
 export SDC_FILE           = $(BOMRELL_FLOW_DIR)/bomrell_ctrl.sdc
+# ABC maps for area rather than speed. The whole-cycle paths keep their
+# setup slack, and the speed script's larger cells and duplicates cost
+# 0.44 mW of the logic's 5 mW.
+export ABC_AREA           = 1
 
 # CORNERS
 export CORNERS           = slow fast

@@ -32,9 +32,10 @@ The bench uses two OpenROAD threads (BOMRELL_THREADS, at most 2). Every tool it 
 | Setting | Value | Reason |
 |---|---|---|
 | VERILOG_DEFINES | -D SG13G2 | the clock gates are built from sg13g2_lgcp_1 only with it (see Clock gates) |
+| ABC_AREA | 1 | ABC maps for area. At commit 3d63347 the default speed script gave 4372 cells and 4.929 mW (build/flow/whole2), and the area script 3765 cells and 4.486 mW with 0.336 ns of setup slack (build/flow/whole3) |
 | CORNERS | slow fast | the flow repairs setup at the slow and hold at the fast library, with SLOW_LIB_FILES and FAST_LIB_FILES of the platform |
 | HOLD_SLACK_MARGIN | 0.1 ns | hold is repaired with some margin, because the routed parasitics differ from the flow's estimates |
-| CORE_UTILIZATION, PLACE_DENSITY | 55%, 0.65 | about 3,900 cells route at 55% without a violation in 7.4 CPU minutes of detailed routing, in an outline of 119,484 um2 (see Results). The nine-candidate fine path, with twice the cells, took 43 CPU minutes of detailed routing at 55% and was routed at 45% in 274,930 um2 |
+| CORE_UTILIZATION, PLACE_DENSITY | 55%, 0.65 | about 3,800 cells route at 55% without a violation in a few CPU minutes of detailed routing, in an outline of about 105,000 um2 (see Results). The nine-candidate fine path, with twice the cells, took 43 CPU minutes of detailed routing at 55% and was routed at 45% in 274,930 um2 |
 | MAKE_TRACKS | 0.48 um across, 0.42 um up on Metal1 to Metal5 | the platform's own tracks miss the cells' pin grid |
 | FASTROUTE_TCL | layer adjustment 0.6 on Metal2, 0.5 on Metal3, 0.25 on Metal4 and Metal5 | Metal2 carries every pin access, and a lighter global route there cut the detailed router's first violations from 1560 to 1105 |
 | CTS_ARGS | sg13g2_buf_4 only, no dummy loads, clusters of up to 8 sinks within 100 um, buffers 200 um apart | the Liberty fanout limit of 8 holds on the clock tree too, and the tree takes 0.74 mW instead of the 2.80 mW of the sg13g2_buf_16 tree |
@@ -80,7 +81,7 @@ Six integrated clock gates (sg13g2_lgcp_1, a latch that is open while the clock 
 
 Every enable is also open while the module's reset is asserted. The registers reset asynchronously, but a simulation that starts with the reset already low sees no reset edge and resets them at their first clock edge, which a closed gate would withhold.
 
-The lock detector, the filter, the modulator, the capture, fine and coarse registers, the reset synchroniser, the div_clk count with its synchroniser, the duty_hi synchroniser and the low bits of the trim timer stay on the free clock: 212 flip-flops on ref_clk and 23 on div_clk.
+The lock detector, the filter, the modulator, the capture, fine and coarse registers, the reset synchroniser, the div_clk count with its synchroniser, the duty_hi synchroniser and the low bits of the trim timer stay on the free clock: 215 flip-flops on ref_clk and 23 on div_clk (409 in all by `make rtl-synth` at commit 3d63347, less the 171 behind the gates).
 
 rtl/clock_gate.sv holds the simulation model (a latch and an AND) for Icarus and the d_cosim build. Under SYNTHESIS it instantiates sg13g2_lgcp_1 when SG13G2 is defined, which flow/config.mk does. Without SG13G2, as in `make rtl-synth`, the clock passes straight through, which has the same function because the registers keep their hold logic. flow.py fails a run whose netlist holds no clock gate. The platform lists sg13g2_lgcp_1 among its DONT_USE_CELLS, which keeps the resizer from choosing it and leaves the instances from the RTL alone.
 
@@ -108,36 +109,32 @@ violations is the detailed router's final count (its log and its DRC report must
 
 ## Results
 
-The bench run `BOMRELL_THREADS=2 signoff sim signoff/bomrell.toml flow --out build/flow/whole1` at commit fd0c579 holds the whole-cycle fine path of commit 126bca7 and the six clock gates. Its timing and power figures are from the routed layout with its extracted parasitics.
+The bench run `BOMRELL_THREADS=2 signoff sim signoff/bomrell.toml flow --out build/flow/whole3` at commit 3d63347 with ABC_AREA set (the configuration committed after it) holds the whole-cycle fine path, the ready flag, the trim's dead band and the six clock gates. Its timing and power figures are from the routed layout with its extracted parasitics.
 
 | Figure | Value | Limit | Result |
 |---|---|---|---|
 | violations (route DRC, antenna nets and pins) | 0 (0, 0, 0) | 0 | met |
-| setup_slack_ns, slow | 0.315 | >= 0 | met |
-| fine_path_slack_ns, slow (8 starts, 32 ends) | 0.451 | | |
-| hold_slack_ns, fast | 0.088 | >= 0 | met |
-| power_mw, typical | 4.711 | <= 5 | met |
+| setup_slack_ns, slow | 0.336 | >= 0 | met |
+| fine_path_slack_ns, slow (8 starts, 32 ends) | 0.527 | | |
+| hold_slack_ns, fast | 0.094 | >= 0 | met |
+| power_mw, typical | 4.486 | <= 5 | met |
 | clock_gates | 6 | | |
-| cells (fillers left out) | 3853 | | |
-| cell_area_um2 | 54456 | | |
-| area_um2 (outline, 345.7 um square) | 119484 | | |
+| cells (fillers left out) | 3765 | | |
+| cell_area_um2 | 49609 | | |
+| area_um2 (outline) | 105050 | | |
 
 | Power group (typical) | mW |
 |---|---|
-| registers | 2.694 |
-| combinational | 1.248 |
-| clock tree | 0.769 |
-| total | 4.711 |
+| registers | 2.668 |
+| combinational | 1.057 |
+| clock tree | 0.761 |
+| total | 4.486 |
 
-The worst setup path runs from tdc_capture_q[6] through the decode and the filter's sum into the integrator (u_loop_filter.integ_o[14]), and takes 7.18 ns of the period from the capture's clock pin. The fine path's own worst path starts at the same capture bit and ends at fine[6], 0.11 ns shorter, so the integrator's update and not the modulator or the thermometer decode is now the longest logic of the loop.
+The worst setup path now runs from the reset synchroniser to the trim's code register, and the fine path from tdc_capture_q to fine[24] keeps 0.527 ns. The run took 7.95 CPU minutes by the flow's own count (cpu_minutes, the CPU time of its child processes) and 4.6 minutes of wall time.
 
-The hold repair after the clock tree found -1.13 ns at the capture registers with placement parasitics and put three sg13g2_dlygate4sd3_1 on every tdc_q bit (24 of its 80 hold buffers). The capture then holds with 0.273 ns at the fast library, and tdc_q still reaches it with 3.14 ns of setup slack at the slow library. The least hold slack of the block (0.088 ns) is from the lock detector's loss output to the loss flag of the register block.
+The hold repair puts delay cells on every tdc_q bit, because the capture's clock arrives about 1 ns after the port's edge while tdc_q may change right after it (min input delay 0). In the run of commit fd0c579 (build/flow/whole1) that was three sg13g2_dlygate4sd3_1 a bit, and the capture then held with 0.273 ns at the fast library and kept 3.14 ns of setup slack for tdc_q at the slow library.
 
-The clock tree holds 92 sg13g2_buf_4 and three delay buffers besides the six gates. The ref_clk latency spans 0.97 to 1.18 ns at the slow library. The slowest enable reaches its gate with 4.60 ns of setup slack at the slow library, and the least hold slack at a gate is 0.34 ns at the fast library.
-
-The router went from 979 violations to zero in five iterations, and the antenna check found nothing, so post_route.tcl placed no diode. The run took 10.2 CPU minutes by the flow's own count (cpu_minutes, the CPU time of its child processes) and 10.25 by /usr/bin/time around the whole command, and 5.9 minutes of wall time. Detailed routing took 7.4 CPU minutes of it.
-
-Of the earlier runs, the nine candidates of the former half-cycle path with the clock gates (commit 9cf87e0, build/flow/pick5) read -0.142 ns of setup, 7.421 mW and 9656 cells in 274,930 um2, and the clock gates on the first half-cycle path (commit 9c4aafe, build/flow/gating2) read -4.533 ns and 4.835 mW with 4339 cells.
+Earlier runs of the whole-cycle path read 0.315 ns, 4.711 mW and 3853 cells in 119,484 um2 (commit fd0c579, build/flow/whole1, before the ready flag) and 0.470 ns, 4.929 mW and 4372 cells in 131,540 um2 (commit 3d63347 with the speed script, build/flow/whole2). The nine candidates of the former half-cycle path (commit 9cf87e0) read -0.142 ns of setup, 7.421 mW and 9656 cells in 274,930 um2.
 
 ## Not run
 

@@ -18,6 +18,8 @@ With the clock gates merged and the debug outputs timed to the next rising edge 
 
 The restructuring costs logic. The cells grew from 4893 to 9902, and power at the same activity from 5.491 to 8.124 mW, of which the combinational part grew from 1.59 to about 4.1 mW. The flow bench took 57 CPU minutes instead of 10. A cheaper form of the candidates is the next step for power: only the fine count needs all nine before the edge, and it can be read from one shared sum of the integrator, the accumulator and the dither plus a small constant for each code, while the integrator and the modulator state are rebuilt from the picked code in the next cycle.
 
+Fix: the capture moved to the rising edge after the comparison, so the path from the capture to the fine register has a whole cycle and the loop two cycles of latency, which the model takes from the RTL. The nine candidates and the extra copies were dropped, and the modulator's count now waits on one adder after the code. The bench run at commit 3d63347 with ABC_AREA (build/flow/whole3) read 0.336 ns of setup, 0.527 ns on the fine path and 4.486 mW, and setup_slack and logic_power were closed (Logic flow, Results).
+
 ## Global route congestion
 
 The first run stopped in global routing with GRT-0116, one vertical overflow of 3 tracks (capacity 20, usage 23) near the right edge of the core. The timing repair after global routing had inserted 111 buffers and sized up 130 gates on the failing half-cycle paths, and the incremental route could not place their nets. The run used a layer adjustment of 0.3 and a placement density of 0.60. We lowered the adjustment to 0.25 and, in the later runs, limited the repair to the worst path (TNS_END_PERCENT = 0), which inserts far fewer buffers while the worst slack is negative. The next run routed globally without overflow.
@@ -46,6 +48,8 @@ In attempt 2 we compared clock trees after CTS in scratch runs, with placement p
 We kept sg13g2_buf_4 with the larger clusters, because sg13g2_buf_2 gains 0.15 mW for a clock slew of 0.17 ns and a longer insertion delay. The bench run at commit ebb5733 (build/flow/power2) read 5.491 mW: registers 3.166, combinational 1.586 and clock tree 0.739. Setup stayed at -4.804 ns on the half-cycle path and hold at 0.098 ns. The registers and the data logic alone take 4.75 mW, so no clock tree reaches 5 mW, and gating of the idle registers is the remaining step.
 
 In attempt 3 we gated the clocks of the registers that hold still in lock with six sg13g2_lgcp_1 (Logic flow, Clock gates): the band search, the sequencer, the register block, the handover counts and the duty-cycle trim, 169 flip-flops in all. The band search's preset had taken a 40-bit product of the 13-bit count error, about 540 of the 3154 generic cells of the design. Its product is now taken of the error limited to one count past the reach of the preset clamp, which gives the same preset and failure flag for every count, as an assertion over all errors checks. The bench run at commit 9c4aafe (build/flow/gating2) read 4.835 mW: registers 2.686, combinational 1.385 and clock tree 0.764, with the six gates. logic_power was met there with 0.165 mW to spare. The figure still charges every enable with a duty of one half, while in lock the gated clocks stop. Merged with the nine candidates of the fine path (bench run at commit 9cf87e0, build/flow/pick5) the block reads 7.421 mW: registers 2.828, combinational 3.705 and clock tree 0.889. logic_power is open again, and the cheaper candidates below are its next step.
+
+The whole-cycle fine path closed logic_power at 4.711 mW with the speed script and 4.486 mW with ABC's area script (see the half-cycle path's fix above).
 
 ## Gated clocks in the power estimate
 
