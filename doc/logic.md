@@ -119,7 +119,7 @@ A step against the direction of the last one needs the integrator further out. A
 
 In track, an edge whose code has abs(code) >= SlewCode (5) uses the acquire Kp and Ki for that edge only. The rule follows the code that enters the filter, so it is off when the loop is held.
 
-In track, an edge whose code ends a run of BoostRun (32) codes of one sign takes its integrator step shifted left by BoostShift (3), and the boost lasts until the sign changes. It applies to codes with abs(code) <= BoostCode (1), and to every code while a handover settles (from the step until the re-arm), with whichever gains the edge uses. The P term and the word are unchanged, so the small-signal gains stay as the model set them. lock_detect gives the boost for a positive and for a negative code from its registers, and the filter takes the one of the code's sign. The track integrator follows at most 1 LSB a cycle at abs(code) <= 1, which is 2 units in 8192 cycles. A drift of 2 units in 2000 cycles (4.1 LSB a cycle) therefore pushed the code out to 5 before the slew rule caught it. With the boost, the same drift holds the code on one side for 32 edges, the integrator then moves 8 LSB a cycle until the sign changes, and the code stays within ±1. After a carry that misses the shift by about 9 units, the boost on the acquire gains (128 LSB a code unit) settles the residual before the 256 saturated codes that would end in a loss. Outside that settling, larger codes keep their step, because a boost at every code gave 6.7 dB of peaking in the model's transfer for a reference wander of one TDC step (6.9 ps at tt, 0.5 MHz). The run is counted by the same counter that holds acquire on a one-sided run, and the boost is off with gain select 1 or 2.
+In track, an edge whose code ends a run of BoostRun (32) codes of one sign takes its integrator step shifted left by BoostShift (3), and the boost lasts until the sign changes. It applies to codes with abs(code) <= BoostCode (1), and while a handover settles (from the step until the re-arm) to larger codes from their first code, with whichever gains the edge uses. The settling boost waits for no run, because a carry error held saturated for the 32 codes of a run left the loop with two cycles of latency ringing between -7 and +9 until the saturated share dropped lock (Logic design failures, Handover carry with the whole-cycle fine path). The P term and the word are unchanged, so the small-signal gains stay as the model set them. lock_detect gives the boost for a positive and for a negative code from its registers, and the filter takes the one of the code's sign. The track integrator follows at most 1 LSB a cycle at abs(code) <= 1, which is 2 units in 8192 cycles. A drift of 2 units in 2000 cycles (4.1 LSB a cycle) therefore pushed the code out to 5 before the slew rule caught it. With the boost, the same drift holds the code on one side for 32 edges, the integrator then moves 8 LSB a cycle until the sign changes, and the code stays within ±1. After a carry that misses the shift by about 9 units, the boost on the acquire gains (128 LSB a code unit) settles the residual before the 256 saturated codes that would end in a loss. Outside that settling, larger codes keep their step, because a boost at every code gave 6.7 dB of peaking in the model's transfer for a reference wander of one TDC step (6.9 ps at tt, 0.5 MHz). The run is counted by the same counter that holds acquire on a one-sided run, and the boost is off with gain select 1 or 2.
 
 The run of 32 keeps the boost out of the small-signal transfer. A boost after 16 codes also held the ramp, but runs of 16 are common while the P term alone holds a small offset, and the model's peaking rose from 0.68 to 1.85 dB at tt and above 1.5 dB at every corner. With 32 codes the model's jitter, bandwidth and peaking at tt and ff are exactly those without the boost, and at ss the bandwidth moved from 4.82 to 4.54 MHz (see the logic bench note). A run of 48 or 64 let the model's ramp reach a code of 3.
 
@@ -236,7 +236,7 @@ The filter word, the integrator and the preset are unsigned with 6 integer and 1
 1. Capture. At edge k-1 the capture register takes tdc_q of the comparison at edge k-2 (cleared in reset). The edge k therefore works on a comparison two edges back.
 2. Decode. n is the number of ones in the capture register and e = 2n - 7, from -7 to +9. The filter takes e_f = 0 when the loop is held and e_f = e otherwise. lock_detect takes e.
 3. Handover decision, from registers. Enabled is loop enabled, track flag, handover on and no hold, and armed is enabled with the re-arm block G[k-1] clear. The low threshold is 2 when the last step was up (Lu[k-1]) and 4 otherwise, and the high threshold is 30 when the last step was down (Ld[k-1]) and 28 otherwise. With u = I[k-1] >> 12, down = armed and u <= low and coarse[k-1] != 0, up = armed and u >= high and coarse[k-1] != 63. The shift S is +59392 for down, -59392 for up and 0 otherwise.
-4. Gain selection. In automatic gain select the acquire gains are used when the track flag is low, or the hold counter H[k-1] is not zero, or the slew rule is on and abs(e_f) >= 5. Otherwise the track gains are used. Gain select 1 always takes the acquire gains and 2 always the track gains. The boost b is set in automatic gain select when the track flag T[k-1] is set, S[k] >= 32 (step 12), that is when this edge's code is at least the 32nd of one sign in a row, and either abs(e_f) <= 1 or the re-arm block G[k-1] is set.
+4. Gain selection. In automatic gain select the acquire gains are used when the track flag is low, or the hold counter H[k-1] is not zero, or the slew rule is on and abs(e_f) >= 5. Otherwise the track gains are used. Gain select 1 always takes the acquire gains and 2 always the track gains. The boost b is set in automatic gain select when the track flag T[k-1] is set, S[k] >= 32 (step 12), that is when this edge's code is at least the 32nd of one sign in a row, and either abs(e_f) <= 1 or the re-arm block G[k-1] is set. It is also set, whatever the run, when G[k-1] is set and abs(e_f) > 1.
 5. P+I sum and clamp. B = I[k-1] + S, and the word is v[k] = clamp(B + Kp·e_f), where clamp() limits to 0 to 131072. With the loop disabled v[k] = clamp(preset).
 6. Integrator step and clamp. I[k] = clamp(B + Ki·e_f), or clamp(B + 8·Ki·e_f) when b is set, or clamp(preset) with the loop disabled. The word uses B before this edge's step.
 7. Handover. At the same edge coarse[k] = coarse[k-1] - 1 for down and + 1 for up, H[k] = 16, G[k] = 1, U[k] = 0, Lu[k] = up and Ld[k] = down. Otherwise H[k] = H[k-1] - 1 if not zero. With G[k-1] set and no step, U[k] = 0 when abs(e) > 1, U[k] = 0 and G[k] = 0 when U[k-1] = 63, and U[k] = U[k-1] + 1 otherwise. Lu and Ld keep their values between steps. H, G, U, Lu and Ld are cleared whenever the handover is not enabled.
