@@ -174,8 +174,7 @@ class LoopLogic:
         p = self.p
         self.acquire = not self.track or self.hold > 0 or abs(code) >= p.slew_code
         kp, ki = (p.kp_acquire, p.ki_acquire) if self.acquire else (p.kp_track, p.ki_track)
-        small = abs(code) <= p.boost_code
-        self.boost = self.track and ((boosted and (small or self.blocked)) or (self.blocked and not small))
+        self.boost = self.track and (boosted if abs(code) <= p.boost_code else self.blocked)
         if self.boost:
             ki <<= p.boost_shift
         return kp, ki
@@ -452,8 +451,7 @@ class BatchLogic:
             kp, ki = p.kp_track, p.ki_track
         self.boost = none
         if boosted.any() or self.blocked.any():
-            small = magnitude <= p.boost_code
-            self.boost = self.track & ((boosted & (small | self.blocked)) | (self.blocked & ~small))
+            self.boost = self.track & np.where(magnitude <= p.boost_code, boosted, self.blocked)
             ki = np.where(self.boost, np.left_shift(ki, p.boost_shift), ki)
         base = self.integrator
         if stepped is not None:

@@ -227,20 +227,32 @@ module lock_detect #(
 
   assign loss_event = track_q && (inactive || slipped || wrapped || crowded || saturated_full);
 
+  // The lock register's next state goes out as lock_next_o, so that the
+  // ready flag can fall at the same edge as lock.
+  logic lock_d;
+
+  assign lock_d = enable_i && !loss_q && !loss_event &&
+                  (lock_q || (track_q && quiet && !inactive && count_q == RunBits'(LockCycles - 1)));
+
+  always_ff @(posedge clk_i or negedge rst_ni) begin : lock_register
+    if (!rst_ni) begin
+      lock_q <= 1'b0;
+    end else begin
+      lock_q <= lock_d;
+    end
+  end
+
   always_ff @(posedge clk_i or negedge rst_ni) begin : run_counter
     if (!rst_ni) begin
       count_q <= '0;
       track_q <= 1'b0;
-      lock_q  <= 1'b0;
       loss_q  <= 1'b0;
     end else if (!enable_i) begin
       count_q <= '0;
       track_q <= 1'b0;
-      lock_q  <= 1'b0;
       loss_q  <= 1'b0;
     end else if (loss_q || loss_event) begin
       count_q <= '0;
-      lock_q  <= 1'b0;
       loss_q  <= 1'b1;
     end else if (!quiet || inactive || (one_sided && !track_q)) begin
       count_q <= '0;
@@ -251,20 +263,14 @@ module lock_detect #(
       end else begin
         count_q <= count_q + 1'b1;
       end
-    end else if (!lock_q) begin
-      if (count_q == RunBits'(LockCycles - 1)) begin
-        lock_q <= 1'b1;
-      end else begin
-        count_q <= count_q + 1'b1;
-      end
+    end else if (!lock_q && count_q != RunBits'(LockCycles - 1)) begin
+      count_q <= count_q + 1'b1;
     end
   end
 
   assign track_o     = track_q;
   assign lock_o      = lock_q;
-  assign lock_next_o = enable_i && !loss_q && !loss_event &&
-                       (lock_q || (track_q && quiet && !inactive &&
-                                   count_q == RunBits'(LockCycles - 1)));
+  assign lock_next_o = lock_d;
   assign loss_o      = loss_q;
   assign boost_run_o = streak_next >= StreakBits'(BoostRun);
 
@@ -278,15 +284,6 @@ module lock_detect #(
     assert (SlipWindow * 3 / 2 < (1 << CountBits))
       else $error("slip window %0d too long for %0d count bits", SlipWindow, CountBits);
     assert (ActivityCycles == (1 << PeriodBits)) else $error("activity period not a power of two");
-  end
-
-  logic lock_expected = 1'b0;
-
-  always @(posedge clk_i) begin : check_lock_next
-    if (rst_ni) begin
-      assert (lock_q == lock_expected) else $error("lock_next_o differs from the lock register");
-    end
-    lock_expected <= rst_ni && lock_next_o;
   end
 
   always @(posedge clk_i) begin : check_lock_in_track

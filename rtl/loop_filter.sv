@@ -98,8 +98,7 @@ module loop_filter #(
   assign near_zero    = ones_i >= OnesBits'(SmallLow) && ones_i <= OnesBits'(SmallHigh);
   assign positive = ones_i >= OnesBits'(PositiveOnes);
   assign acquire  = !track_i || fast_i || (slew_i && !hold_i && slews);
-  assign boosting = !hold_i && (((positive ? boost_pos_i : boost_neg_i) && (settle_i || near_zero)) ||
-                                (settle_i && !near_zero));
+  assign boosting = !hold_i && (near_zero ? (positive ? boost_pos_i : boost_neg_i) : settle_i);
 
   // TERMS
   logic signed [SumBits-1:0] shift;
