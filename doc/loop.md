@@ -135,9 +135,11 @@ of the loop's own correction. The correction is the model's trajectory less
 the same model run with both filter paths held at zero gain. The model starts
 from each run's own state:
 
-- settling run: from the preset, the measured phase error at comparison 0 and
-  the 1.0 MHz offset, in acquire, over the first 100 comparisons;
-- ten cycles: from the preset and the measured error at comparison 0, with the
+- settling run: from the preset, the measured phase error at comparison 0,
+  the code already captured at the enable and the 1.0 MHz offset, in
+  acquire, over the first 100 comparisons;
+- ten cycles: from the preset, the measured error at comparison 0 and the
+  code already captured at the enable, with the
   DCO's offset read before the enable (cycle_dco_before_ghz against the fit
   at the preset's whole units) and the reference edges as measured at the TDC pin.
 
