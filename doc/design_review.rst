@@ -511,10 +511,10 @@ project's own model were run for it. Each fault is below with its state.
        rising edge and not at the first), the top's latency assertion on
        every enabled edge, ``tests/test_model_rtl.py`` (the model's latency
        equals the RTL's Latency, the arithmetic bit for bit), the flow bench
-       in that run (setup 0.336 ns, fine path 0.527 ns, hold 0.094 ns,
-       0 violations, 4.486 mW, 3765 cells, 105,047 um2 outline),
+       in that run (setup 0.484 ns, fine path 0.588 ns, hold 0.107 ns,
+       0 violations, 4.509 mW, 3802 cells, 104,749 um2 outline),
        and the model and loop rows at every corner in the clean-clone CI run
-       of commit 136422b (bandwidth 1.71 to 1.84 MHz, peaking at most
+       of commit 8d1fb9d (bandwidth 1.71 to 1.84 MHz, peaking at most
        0.82 dB, jitter at most 0.73 ps, model agreement at most 13.35 %).
    * - F2
      - The coarse bank carried no wiring in any bench, so the range rows
@@ -542,7 +542,7 @@ project's own model were run for it. Each fault is below with its state.
      - Open. The row is now sampled at tt, ss and ff. A TDC whose step holds
        at ss is due with the real-number models' regeneration.
      - Row tdc_step_mismatch, pending with the samples that miss (CI run
-       of commit 136422b: 9.5, 12.875 and 7.5 ps at tt, ss and ff).
+       of commit 8d1fb9d: 9.5, 12.875 and 7.5 ps at tt, ss and ff).
    * - F5
      - The bias mirror's noise through vbp set the DCO's phase noise, 11 to
        15 dB above the cores' own at 1 MHz at tt and ff.

@@ -134,6 +134,8 @@ The worst setup path now runs from the reset synchroniser to the trim's code reg
 
 The hold repair puts delay cells on every tdc_q bit, because the capture's clock arrives about 1 ns after the port's edge while tdc_q may change right after it (min input delay 0). In the run of commit fd0c579 (build/flow/whole1) that was three sg13g2_dlygate4sd3_1 a bit, and the capture then held with 0.273 ns at the fast library and kept 3.14 ns of setup slack for tdc_q at the slow library.
 
+The flow bench in the clean-clone CI run of commit 8d1fb9d, where lock_detect registers lock from its next state and the settling boost is written as a pick, read 0.484 ns of setup, 0.588 ns on the fine path, 0.107 ns of hold, 0 violations, 4.509 mW (registers 2.669, combinational 1.075, clock tree 0.766) and 3802 cells in 104,749 um2, in 8.4 CPU minutes.
+
 Earlier runs of the whole-cycle path read 0.315 ns, 4.711 mW and 3853 cells in 119,484 um2 (commit fd0c579, build/flow/whole1, before the ready flag) and 0.470 ns, 4.929 mW and 4372 cells in 131,540 um2 (commit 3d63347 with the speed script, build/flow/whole2). The nine candidates of the former half-cycle path (commit 9cf87e0) read -0.142 ns of setup, 7.421 mW and 9656 cells in 274,930 um2.
 
 ## Not run

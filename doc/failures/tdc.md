@@ -116,7 +116,7 @@ Fix: every comparison now runs with a step limit of 50 ps, and a comparison that
 
 Seen in `signoff sim signoff/bomrell.toml tdc --corner ss --samples 10 -j 2` (schematic, commit 0d8901b): the largest step of the ten samples ran from 10.0 to 12.875 ps, and four samples passed 12 ps. The nominal step there is 9.5 ps. The thresholds of the samples spread by 6 to 7.7 ps (one sigma) each, and the step by 0.95 ps.
 
-Cause: at ss the nominal step leaves 2.5 ps to the limit, and the flops' offsets, which move single thresholds by several picoseconds, widen the largest gap between two neighbours by more than that in four samples of ten. The row is now judged at tt, ss and ff. In the clean-clone CI run of commit 136422b the worst of ten read 9.5 ps at tt, 12.875 ps at ss (samples 3, 6, 7 and 9 over 12 ps, the same values as the run at commit 0d8901b) and 7.5 ps at ff.
+Cause: at ss the nominal step leaves 2.5 ps to the limit, and the flops' offsets, which move single thresholds by several picoseconds, widen the largest gap between two neighbours by more than that in four samples of ten. The row is now judged at tt, ss and ff. In the clean-clone CI runs of commits 136422b and 8d1fb9d the worst of ten read 9.5 ps at tt, 12.875 ps at ss (samples 3, 6, 7 and 9 over 12 ps, the same values as the run at commit 0d8901b) and 7.5 ps at ff.
 
 Fix: none yet. A smaller nominal step at ss (a start stage closer to the stop stage) changes the loop's gain at every corner, and larger sense-amplifier input pairs cost the clock load of the stop line. It is listed with the crossings.
 
