@@ -45,6 +45,19 @@ EXTRA = [
     ("flow", "area_um2", "outline of the routed logic block", "um2", ["tt"]),
 ]
 
+# OSCILLATOR
+# The model bench's phase-noise runs at the corner's lock code, fine 16.
+OSCILLATOR = [
+    ("model", "pn_freq_ghz", "frequency of the phase-noise runs", "GHz", CORNERS),
+    ("model", "pn_current_ma", "supply source current", "mA", CORNERS),
+    ("model", "pn_l1mhz_dbc", "phase noise at 1 MHz", "dBc/Hz", CORNERS),
+    ("model", "pn_l10mhz_dbc", "phase noise at 10 MHz", "dBc/Hz", CORNERS),
+    ("model", "pn_pair_thermal_1mhz_dbc", "the pairs' thermal noise at 1 MHz", "dBc/Hz", CORNERS),
+    ("model", "pn_bias_mirror_1mhz_dbc", "the bias mirror's noise at 1 MHz, through the supply source", "dBc/Hz", CORNERS),
+    ("model", "pn_fom_1mhz_db", "figure of merit at 1 MHz, on the supply source's power", "dB", CORNERS),
+    ("model", "pn_fom_10mhz_db", "figure of merit at 10 MHz, on the supply source's power", "dB", CORNERS),
+]
+
 # PINS OF THE IP
 PINS = [
     ("vdd, vss", "supply", "1.2 V +- 5 %, one supply for the analog blocks and the logic"),
@@ -175,9 +188,9 @@ def results_table(limits, values, statuses):
     return lines
 
 
-def extra_table(folder):
+def extra_table(folder, entries=None):
     lines = ["| Figure | Unit | tt | ss | ff | Bench | Source |", "|---|---|---|---|---|---|---|"]
-    for bench, name, label, unit, corners in EXTRA:
+    for bench, name, label, unit, corners in EXTRA if entries is None else entries:
         cells = []
         for corner in CORNERS:
             if corner not in corners:
@@ -213,6 +226,7 @@ def write(run, signoff_dir):
     statuses = row_status(bomrell)
     rows = results_table(limits, values, statuses)
     extra = extra_table(signoff_dir / "bomrell")
+    oscillator = extra_table(signoff_dir / "bomrell", OSCILLATOR)
 
     goals = bomrell["checks"].get("goals", {}).get("items", [])
     goal_lines = [f"- {item['name']}: {item.get('text', '')} ({item['status']})" for item in goals]
@@ -284,6 +298,20 @@ def write(run, signoff_dir):
         "## Other figures",
         "",
         *extra,
+        "",
+        "## Oscillator",
+        "",
+        "The DCO's figures at each corner's lock code with fine code 16. Phase noise is an estimate "
+        "from simulated sensitivities and device noise (model bench), on the extracted dco_core. "
+        "The figure of merit takes the supply source's current times the corner's supply.",
+        "",
+        *oscillator,
+        "",
+        "Every DCO figure comes from the extracted drawing of dco_core (pairs, fixed MIMs, fine "
+        "banks and their wiring) joined to parts that are not drawn: the coils as pi models "
+        "(inductance and Q estimated, their capacitance estimated), the coarse bank from its "
+        "schematic with estimated wire loads, the supply source, tap decoupling and bias from "
+        "their schematics, and the wires on vt and the gate return as estimates.",
         "",
         "## Area",
         "",

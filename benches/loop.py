@@ -691,12 +691,24 @@ def model_bench(threads):
 
 
 def print_phase_noise(result):
+    import phase_noise
     print(f"pn_coarse = {result['coarse']}")
     print(f"pn_l1mhz_dbc = {result['l1mhz_dbc']:.2f}")
     print(f"pn_l10mhz_dbc = {result['l10mhz_dbc']:.2f}")
     print(f"pn_isf_drain_fit_rms = {result['isf']['drain_fit_rms'] * 1e-12:.5f}")  # rad/pC
     print(f"pn_isf_drain_rms = {np.sqrt(np.mean(result['isf']['drain'][:-1] ** 2)) * 1e-12:.5f}")
     print(f"pn_drift_khz = {result['checks']['drift_hz'] / 1e3:.1f}")
+    print(f"pn_freq_ghz = {result['freq_hz'] / 1e9:.5f}")
+    for source in ("pair_thermal", "bias_mirror"):
+        print(f"pn_{source}_1mhz_dbc = {result['by_source_1mhz'][source]:.2f}")
+
+    # the supply source's current, the mean of the two pushing runs, times the corner's supply
+    current = result["pushing"]["source_current_a"]
+    power = current * spicerun.corner()["vdd"]
+    print(f"pn_current_ma = {current * 1e3:.3f}")
+    for offset, level in ((1e6, result["l1mhz_dbc"]), (10e6, result["l10mhz_dbc"])):
+        fom = phase_noise.figure_of_merit(level, offset, result["freq_hz"], power)
+        print(f"pn_fom_{offset / 1e6:.0f}mhz_db = {fom:.1f}")
 
 
 def print_fit(fit):

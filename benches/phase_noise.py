@@ -409,6 +409,16 @@ def pushing_slope(freq_up, freq_down, amps):
     return (freq_up - freq_down) / (2 * amps)
 
 
+def figure_of_merit(level_dbc_hz, offset_hz, freq_hz, power_w):
+    """The oscillator's figure of merit (dB) at one offset: -L + 20 log10(f0 / offset)
+    - 10 log10(P / 1 mW)."""
+    values = np.array([level_dbc_hz, offset_hz, freq_hz, power_w], dtype=float)
+    if not np.all(np.isfinite(values)) or min(offset_hz, freq_hz, power_w) <= 0 or level_dbc_hz >= 0:
+        raise spicerun.SimulationError(f"figure of merit needs a level below 0 dBc/Hz and positive "
+                                       f"offset, frequency and power: {values}")
+    return float(-level_dbc_hz + 20 * np.log10(freq_hz / offset_hz) - 10 * np.log10(power_w / 1e-3))
+
+
 def port_signal(vectors):
     return vectors["v(xdco.d0p)"] - vectors["v(xdco.d0n)"]
 

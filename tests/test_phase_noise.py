@@ -289,6 +289,22 @@ def test_pushing_refuses_garbled_input():
             phase_noise.pushing_slope(*args)
 
 
+def test_figure_of_merit_of_a_known_oscillator():
+    # -120 dBc/Hz at 1 MHz from 4 GHz on 10 mW: 120 + 72.04 - 10
+    assert phase_noise.figure_of_merit(-120.0, 1e6, 4e9, 10e-3) == pytest.approx(182.041, abs=1e-3)
+    assert phase_noise.figure_of_merit(-140.0, 10e6, 4e9, 10e-3) == pytest.approx(182.041, abs=1e-3)
+    # twice the power costs 3 dB, twice the frequency gains 6
+    assert phase_noise.figure_of_merit(-120.0, 1e6, 4e9, 20e-3) == pytest.approx(179.031, abs=1e-3)
+    assert phase_noise.figure_of_merit(-120.0, 1e6, 8e9, 10e-3) == pytest.approx(188.062, abs=1e-3)
+
+
+def test_figure_of_merit_refuses_garbled_input():
+    for args in ((np.nan, 1e6, 4e9, 1e-2), (-120.0, 0.0, 4e9, 1e-2), (-120.0, 1e6, 4e9, -1e-2),
+                 (120.0, 1e6, 4e9, 1e-2)):
+        with pytest.raises(spicerun.SimulationError):
+            phase_noise.figure_of_merit(*args)
+
+
 # PLAN AND PROJECTION
 
 def test_drain_kicks_sweep_one_cycle():
