@@ -547,9 +547,12 @@ project's own model were run for it. Each fault is below with its state.
      - The bias mirror's noise through vbp set the DCO's phase noise, 11 to
        15 dB above the cores' own at 1 MHz at tt and ff.
      - moderate
-     - Open. Due in the next round of DCO runs, with the phase noise by
-       source at every corner.
-     - The model bench's phase noise by source.
+     - Open after three designs, none kept (below, and DCO design failures,
+       bias mirror's noise). The next one filters the NMOS mirror's gate
+       with a settle switch that the sequencer holds through the bias wait.
+     - The model bench's phase noise by source, which now prints the
+       pairs' and the bias mirror's levels at 1 MHz; open item
+       ``bias_noise``.
    * - F6
      - The trim followed temperature with no dead band, so the code toggled
        one step at every refresh in lock.
@@ -560,3 +563,77 @@ project's own model were run for it. Each fault is below with its state.
        peak at the pin.
      - Logic-bench cases dcc_dead_band_alternate (the code holds while the
        decision flips) and dcc_dead_band_steady, ``tb/dcc_trim_tb.sv``.
+
+Review of the changed plan: supply bias filter
+----------------------------------------------
+
+Two changes of the supply bias for F5 were each read against the
+specification alone by a reviewer with no part in them, who worked the cases
+by hand and in small decks of the kit's models. Neither change was built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - B1
+     - A 4 MOhm filter at the supply source's gate: the gate's tunnelling
+       (3.4 nA at tt, 18.5 nA at ff and 125 C) and the settle switch's
+       leakage cross the resistor, so the open filter holds the gate 14.5 to
+       50.6 mV above the diode and the source runs 10 to 29 % low, settling
+       over about 40 us through the band search.
+     - serious
+     - Not built. The filter moved off the source's gate (B4).
+     - DCO design failures, bias mirror's noise.
+   * - B2
+     - The 50 Ohm settle switch of that plan injects 2.9 to 6.4 mV onto the
+       gate as it opens, a current step of 0.23 to 0.54 mA at the first
+       count window.
+     - moderate
+     - Not built (B4).
+     - As B1.
+   * - B3
+     - With the gate held by the filter, the tap's steps reach the source
+       through Cgd (10.6 % of the gate's capacitance), about 18 dB softer
+       than the source's own output conductance; the 145 mV start-up step
+       would move the current by 1.3 mA.
+     - moderate
+     - Not built (B4).
+     - As B1.
+   * - B4
+     - A filter at the NMOS mirror's gate whose settle switch closes only
+       while rst_n is low: with rst_n released before iref is up, the
+       filter charges through 500 kOhm after release, the source carries
+       0.2 mA at the first window, the search decides on a stopped DCO, and
+       lock comes near 170 us.
+     - serious
+     - Not built. The switch must be held by the sequencer through reset
+       and the bias wait, which needs a new output of the logic.
+     - Open item ``bias_noise``.
+   * - B5
+     - The same plan's settle switch (0.3 and 0.6 um) leaves the node 24 mV
+       low after 2 us at ss and -40 C, 20 % of the current.
+     - moderate
+     - Not built. A 3 um NMOS and 6 um PMOS settle it with about 30 uV of
+       injection.
+     - As B4.
+   * - B6
+     - The gate leakage's drop across 500 kOhm moves the current by up to
+       6 % at ff and 125 C, more than the plan's 2.5 %; the unfiltered PMOS
+       diode and source leave the bias 3 to 8 dB above the cores in the
+       reviewer's own decks.
+     - minor
+     - Not built. About 250 kOhm, and the PMOS diode and source at L of
+       1 um or more.
+     - As B4.
+
+The reviewers found sound: the settle time with the switch closed, the
+behaviour of a registered settle signal through reset and restart, the
+NMOS mirror's headroom (0.452 V on its drain at ss, -40 C and 1.14 V, knee
+near 0.3 V), the tap's step on the NMOS-side node (under 0.12 mV) and the
+power of a 64-unit diode (3.84 mW). Not checked by them: mismatch, the
+statistical spread of leakage, and the search on the model or the RTL.

@@ -134,3 +134,16 @@ We tried three other slips in analog/dco.sp first, with kicked runs of the start
 - Core 0's gate pins exchanged on the Xcore line (t0p and t0n) read -6.47 dB after every kick in the whole bench at tt. At ss the in-phase swing after the mode 2 kick grew slowly (0.011 V at 2 ns, 0.30 V at 12 ns) and still moved by more than 2% in the read window, so the bench stopped with an error, which is no catch.
 - Corner 1's gate coil ends exchanged (g1p and t0n) read -64.10 dB after the mode 3 kick at tt. Both legs of a corner swing together in the wanted mode, so it moves nothing there.
 - Corner 1's drain coil on d3n in place of d0n read -4.0 dB after the mode 2 kick at ss, but that kick no longer favoured mode 2 (-5.3 dB), so the bench stopped with an error.
+
+## Bias mirror's noise above the cores' thermal noise (review F5)
+
+Seen in the model bench's phase noise by source (clean-clone CI run of commit 8d1fb9d, extracted core): the bias mirror through the supply source reads -119.1, -125.2 and -116.2 dBc/Hz at 1 MHz at tt, ss and ff, against -130.3, -129.1 and -130.7 for the pairs' thermal noise.
+
+Cause: the 50 µA reference diode (XMN0) is multiplied 226 times into the 11.3 mA source. A .noise run of the bias block and the supply source alone (drain held at the tap's DC level) gives 1.20, 1.10 and 1.24 nA/√Hz at 1 MHz at tt, ss and ff, 1.16 nA of it from XMN0, 0.22 from each of XMN1 and XMP0 and 0.09 from the source. The pushing of the extracted core (1.30, 0.71 and 1.77 MHz/mA, read from the CI run's own pushing runs) turns that into the figures above.
+
+Three designs were tried, each in scratch decks of the bias block and the supply source (or the DCO deck of benches/dco_sim.py with the schematic core) on commit df81770. None was kept.
+- A filter at the source's gate: rhigh between the PMOS diode and the gate, the gate's own 10.6 pF (plus MIM) as the capacitor, and a settle switch across the resistor. The noise falls to 0.14 to 0.16 nA/√Hz with 200 kΩ and 21.6 pF of MIM, under the pairs at every corner. But the gate's tunnelling current (3.4 nA at tt, 6.8 nA at ff) and the switch's junction leakage (9.6 nA at ss, 125 °C) cross the resistor: with 4 MΩ the open-switch operating point puts the gate 14.7, 49.3 and 19.1 mV above the diode and the current 10 to 30% low. The supply tap's 145 mV fall at start-up couples onto the held gate through the source's Cgd (-0.6 to -1.7 mV, about 1% of the current, frozen for the filter's time constant), and the switch injects -1.5 to +3 mV when it opens, so no 16 ns DCO run reads a settled circuit. The review of the changed plan found the same (Design review, supply bias filter).
+- A cascoded source, to keep the tap's step off the filtered gate: the source's drain has only 0.64 V to the tap at tt, and a cascode left the source at 0.12 to 0.25 V across it, in triode, with 7.9 to 10.6 mA against 11.3. The gate still moved 0.6 to 0.8 mV, through the cascode's gate node.
+- A filter at the NMOS mirror's gate, whose small gates sit on the low-impedance diode node: 500 kΩ and 3.75 pF of MIM, a 64-unit PMOS diode (3.2 mA) and a 4 µm NMOS mirror give 0.195, 0.196 and 0.194 nA/√Hz at tt, ss and ff, which would put the bias mirror near -134.9, -140.2 and -132.3 dBc/Hz, 4.6, 11.1 and 1.6 dB under the pairs. The PMOS diode (0.146 nA) and the source (0.082 nA) are left unfiltered and set that floor. The review of this plan showed that the filter must settle in the sequencer's bias wait, not while rst_n is low, or an early reset release starts the band search on a DCO at a fraction of its current.
+
+Fix: none yet. The next design is the NMOS-side filter with its settle switch held by the sequencer through reset and the bias wait (a new output of the logic), a switch large enough to settle at ss and -40 °C, about 250 kΩ to halve the leakage drop, and the PMOS diode and source at L of 1 µm to lower the floor. The open item bias_noise holds it.
