@@ -44,6 +44,7 @@ module bomrell_ctrl #(
   output logic [5:0]        coarse,
   output logic [31:0]       fine,
   output logic              div_rst,
+  output logic              bias_settle,     // closes the bias filter's settle switch
   output logic              lock,
   output logic              ready,           // lock, and the duty trim done
   output logic [5:0]        dcc_trim,
@@ -165,6 +166,7 @@ module bomrell_ctrl #(
   logic [Width-1:0] search_preset;
   logic             manual;
   logic             div_rst_q;
+  logic             bias_settle_q;
   logic             loop_enable;
 
   sequencer #(
@@ -185,6 +187,7 @@ module bomrell_ctrl #(
     .search_start_o(search_start),
     .manual_o      (manual),
     .div_rst_o     (div_rst_q),
+    .bias_settle_o (bias_settle_q),
     .loop_enable_o (loop_enable),
     .cal_fail_o    (cal_fail)
   );
@@ -408,6 +411,7 @@ module bomrell_ctrl #(
   assign coarse          = coarse_q;
   assign fine            = fine_q;
   assign div_rst         = div_rst_q;
+  assign bias_settle     = bias_settle_q;
   assign lock            = lock_q;
   assign ready           = ready_q;
   assign dcc_trim        = dcc_trim_q;

@@ -18,6 +18,7 @@ module sequencer #(
   output logic       search_start_o, // pulse
   output logic       manual_o,       // manual codes in use
   output logic       div_rst_o,
+  output logic       bias_settle_o,  // the bias filter's settle switch, closed in reset and the bias wait
   output logic       loop_enable_o,
   output logic       cal_fail_o
 );
@@ -41,6 +42,7 @@ module sequencer #(
   logic                 manual_q;
   logic                 start_q;
   logic                 div_rst_q;
+  logic                 bias_settle_q;
 
   logic                 timeout;
   logic                 last_try;
@@ -56,6 +58,7 @@ module sequencer #(
   logic                 manual_d;
   logic                 start_d;
   logic                 div_rst_d;
+  logic                 bias_settle_d;
 
   always_comb begin : transitions
     state_d    = state_q;
@@ -162,6 +165,8 @@ module sequencer #(
         end
       endcase
     end
+
+    bias_settle_d = state_d == Reset || state_d == BiasWait;
   end
 
   // STATE REGISTERS
@@ -189,6 +194,7 @@ module sequencer #(
       manual_q   <= 1'b0;
       start_q    <= 1'b0;
       div_rst_q  <= 1'b1;
+      bias_settle_q <= 1'b1;
     end else begin
       state_q    <= state_d;
       timer_q    <= timer_d;
@@ -196,6 +202,7 @@ module sequencer #(
       manual_q   <= manual_d;
       start_q    <= start_d;
       div_rst_q  <= div_rst_d;
+      bias_settle_q <= bias_settle_d;
     end
   end
 
@@ -203,6 +210,7 @@ module sequencer #(
   assign search_start_o = start_q;
   assign manual_o       = manual_q;
   assign div_rst_o      = div_rst_q;
+  assign bias_settle_o  = bias_settle_q;
   assign loop_enable_o  = state_q == Acquire || state_q == Track;
   assign cal_fail_o     = state_q == Failed;
 
@@ -212,13 +220,15 @@ module sequencer #(
       assert (!loop_enable_o || !div_rst_q) else $error("loop enabled with the divider in reset");
       assert (state_q != Track || track_i) else $error("track state without the track flag");
       assert (failures_q < TryBits'(SearchTries)) else $error("failure count %0d", failures_q);
+      assert (bias_settle_q == (state_q == Reset || state_q == BiasWait))
+        else $error("bias settle switch %b in state %0d", bias_settle_q, state_q);
     end
   end
 
   always @(posedge clk_i) begin : check_gate
     if (rst_ni && !state_enable) begin
-      assert ({state_d, timer_d, failures_d, manual_d, start_d, div_rst_d} ==
-              {state_q, timer_q, failures_q, manual_q, start_q, div_rst_q})
+      assert ({state_d, timer_d, failures_d, manual_d, start_d, div_rst_d, bias_settle_d} ==
+              {state_q, timer_q, failures_q, manual_q, start_q, div_rst_q, bias_settle_q})
         else $error("sequencer registers change behind a closed clock gate");
     end
   end

@@ -63,8 +63,9 @@ module bomrell_cosim_tb;
     #50000 rst_n = 1'b1;
 
     #(1000000 - 50000);
-    report(dstate == 8'h01 && dstatus[30] === 1'b1,
-           $sformatf("bias wait at 1 us: dstate %h, div_rst %b", dstate, dstatus[30]));
+    report(dstate == 8'h11 && dstatus[30] === 1'b1,
+           $sformatf("bias wait at 1 us, settle switch closed: dstate %h, div_rst %b", dstate,
+                     dstatus[30]));
 
     // REFERENCE VALUES
     // The deck must read the same integrator and fine count at 4, 5 and 6 us.

@@ -11,6 +11,7 @@ module bomrell_ctrl_tb;
   logic [5:0]        coarse;
   logic [31:0]       fine;
   logic              div_rst;
+  logic              bias_settle;
   logic              lock;
   logic              ready;
   logic signed [4:0] dbg_code;
@@ -45,6 +46,7 @@ module bomrell_ctrl_tb;
     .coarse         (coarse),
     .fine           (fine),
     .div_rst        (div_rst),
+    .bias_settle    (bias_settle),
     .lock           (lock),
     .ready          (ready),
     .dcc_trim       (dcc_trim),
@@ -69,6 +71,8 @@ module bomrell_ctrl_tb;
   logic [5:0]        auto_coarse;
   logic [31:0]       auto_fine;
   logic              auto_div_rst;
+  logic              auto_settle;
+  int                auto_settle_at;
   logic              auto_lock;
   logic              auto_ready;
   logic [5:0]        auto_trim;
@@ -90,6 +94,7 @@ module bomrell_ctrl_tb;
     .coarse         (auto_coarse),
     .fine           (auto_fine),
     .div_rst        (auto_div_rst),
+    .bias_settle    (auto_settle),
     .lock           (auto_lock),
     .ready          (auto_ready),
     .dcc_trim       (auto_trim),
@@ -136,6 +141,7 @@ module bomrell_ctrl_tb;
     #(Period * 2 + 1) auto_rst_n = 1'b1;
     auto_cycles    = 0;
     auto_search_at = -1;
+    auto_settle_at = -1;
     auto_enable_at = -1;
     auto_lock_at   = -1;
     auto_ready_at  = -1;
@@ -145,6 +151,7 @@ module bomrell_ctrl_tb;
       #0.5;
       auto_cycles++;
       if (auto_state == 4'd2 && auto_search_at < 0) auto_search_at = auto_cycles;
+      if (auto_settle !== 1'b1 && auto_settle_at < 0) auto_settle_at = auto_cycles;
       if (auto_enable && auto_enable_at < 0) auto_enable_at = auto_cycles;
       if (auto_lock) auto_lock_at = auto_cycles;
       if (auto_ready) auto_ready_apart = 1'b1;
@@ -199,7 +206,7 @@ module bomrell_ctrl_tb;
     #0.1;
     checked_edges++;
     // XOR reduction: any x or z bit makes the result x.
-    if ((^{coarse, fine, div_rst, lock, ready, dbg_code, dbg_integ, dbg_track, dbg_state,
+    if ((^{coarse, fine, div_rst, bias_settle, lock, ready, dbg_code, dbg_integ, dbg_track, dbg_state,
            dbg_cal_fail, dbg_loop_enable, reg_rdata, dcc_trim}) === 1'bx) begin
       unknown_outputs++;
       if (unknown_outputs <= 5) $display("FAIL bomrell_ctrl unknown output at %0t", $time);
@@ -243,10 +250,10 @@ module bomrell_ctrl_tb;
   initial begin
     // IN RESET
     #16;
-    report(div_rst === 1'b1 && lock === 1'b0 && coarse === 6'd32 && fine === FineReset &&
-           dbg_integ === 18'd0,
-           $sformatf("in reset: div_rst=%b lock=%b coarse=%0d fine=%h", div_rst, lock, coarse,
-                     fine));
+    report(div_rst === 1'b1 && bias_settle === 1'b1 && lock === 1'b0 && coarse === 6'd32 &&
+           fine === FineReset && dbg_integ === 18'd0,
+           $sformatf("in reset: div_rst=%b bias_settle=%b lock=%b coarse=%0d fine=%h", div_rst,
+                     bias_settle, lock, coarse, fine));
 
     // RAMP AND CLAMP
     // Full-scale code from reset: 144 LSB a cycle from the first update, then
@@ -399,6 +406,10 @@ module bomrell_ctrl_tb;
            auto_lock_at < 12500 && auto_rdata == 8'b1000_1101,
            $sformatf("automatic start: search at edge %0d, loop enable at %0d, lock at %0d (%0.2f us), status %b",
                      auto_search_at, auto_enable_at, auto_lock_at, auto_lock_at * 0.008, auto_rdata));
+
+    report(auto_settle_at == auto_search_at,
+           $sformatf("bias settle switch opens at edge %0d, with the search at %0d",
+                     auto_settle_at, auto_search_at));
 
     // DUTY-CYCLE TRIM
     // The search runs in the 49 edges after lock and leaves the code below 50 %.

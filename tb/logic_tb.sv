@@ -34,6 +34,7 @@ module logic_tb;
   logic [5:0]        coarse;
   logic [31:0]       fine;
   logic              div_rst;
+  logic              bias_settle;
   logic              lock;
   logic              ready;
   logic [5:0]        dcc_trim;
@@ -61,6 +62,7 @@ module logic_tb;
     .coarse         (coarse),
     .fine           (fine),
     .div_rst        (div_rst),
+    .bias_settle    (bias_settle),
     .lock           (lock),
     .ready          (ready),
     .dcc_trim       (dcc_trim),
@@ -140,7 +142,7 @@ module logic_tb;
   // concatenation read as unknown in Icarus 13 with every bit known.
   function automatic bit outputs_unknown();
     return $isunknown(reg_rdata) || $isunknown(coarse) || $isunknown(fine) ||
-           $isunknown(div_rst) || $isunknown(lock) || $isunknown(ready) || $isunknown(dcc_trim) ||
+           $isunknown(div_rst) || $isunknown(bias_settle) || $isunknown(lock) || $isunknown(ready) || $isunknown(dcc_trim) ||
            $isunknown(dbg_code) || $isunknown(dbg_integ) || $isunknown(dbg_track) ||
            $isunknown(dbg_state) || $isunknown(dbg_cal_fail) || $isunknown(dbg_loop_enable);
   endfunction

@@ -4,7 +4,7 @@ module reset_tb;
   localparam real RefPeriodPs   = 8000.0;
   localparam int  ResetCycles   = 20;
   localparam int  ReleaseCycles = 3000; // through the bias wait into the band search
-  localparam int  Outputs       = 13;
+  localparam int  Outputs       = 14;
 
   logic              ref_clk = 1'b0;
   logic              rst_n;
@@ -17,6 +17,7 @@ module reset_tb;
   logic [5:0]        coarse;
   logic [31:0]       fine;
   logic              div_rst;
+  logic              bias_settle;
   logic              lock;
   logic              ready;
   logic [5:0]        dcc_trim;
@@ -42,6 +43,7 @@ module reset_tb;
     .coarse         (coarse),
     .fine           (fine),
     .div_rst        (div_rst),
+    .bias_settle    (bias_settle),
     .lock           (lock),
     .ready          (ready),
     .dcc_trim       (dcc_trim),
@@ -81,7 +83,7 @@ module reset_tb;
   bit    seen [Outputs];
   string names [Outputs] = '{"reg_rdata", "coarse", "fine", "div_rst", "lock", "dcc_trim",
                              "dbg_code", "dbg_integ", "dbg_track", "dbg_state", "dbg_cal_fail",
-                             "dbg_loop_enable", "ready"};
+                             "dbg_loop_enable", "ready", "bias_settle"};
   int    checked = 0;
 
   task automatic check_outputs(input string phase);
@@ -99,6 +101,7 @@ module reset_tb;
     unknown[10] = $isunknown(dbg_cal_fail);
     unknown[11] = $isunknown(dbg_loop_enable);
     unknown[12] = $isunknown(ready);
+    unknown[13] = $isunknown(bias_settle);
     for (int k = 0; k < Outputs; k++) begin
       if (unknown[k] && !seen[k]) begin
         seen[k] = 1'b1;

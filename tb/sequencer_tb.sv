@@ -22,6 +22,7 @@ module sequencer_tb;
   logic       start;
   logic       manual_active;
   logic       div_rst;
+  logic       bias_settle;
   logic       loop_enable;
   logic       cal_fail;
   int         failures = 0;
@@ -41,6 +42,7 @@ module sequencer_tb;
     .search_start_o(start),
     .manual_o      (manual_active),
     .div_rst_o     (div_rst),
+    .bias_settle_o (bias_settle),
     .loop_enable_o (loop_enable),
     .cal_fail_o    (cal_fail)
   );
@@ -112,13 +114,17 @@ module sequencer_tb;
 
   initial begin
     #10;
-    report(state == Reset && div_rst && !loop_enable && !cal_fail, "reset state, div_rst high");
+    report(state == Reset && div_rst && bias_settle && !loop_enable && !cal_fail,
+           "reset state, div_rst and bias_settle high");
     @(negedge clk) rst_n = 1'b1;
 
     // BIAS WAIT AND SEARCH
+    edges(256);
+    report(state == BiasWait && bias_settle, "bias_settle high on the last edge of the bias wait");
     until_state(Search, 1000, taken);
-    report(taken == 257 && starts == 1 && !div_rst,
-           $sformatf("search %0d edges after release (257), one start, divider running", taken));
+    report(taken == 1 && starts == 1 && !div_rst && !bias_settle,
+           $sformatf("search %0d edges after release (257), one start, divider running, settle open",
+                     taken + 256));
     edges(500);
     report(state == Search && !loop_enable && starts == 1, "waits for the search");
 
@@ -148,8 +154,8 @@ module sequencer_tb;
     report(state == Track && !cal_fail, "no timeout once locked");
     @(negedge clk) loss = 1'b1;
     edges(1);
-    report(state == Search && starts == 2 && !loop_enable && !div_rst,
-           "loss in track starts a new search");
+    report(state == Search && starts == 2 && !loop_enable && !div_rst && !bias_settle,
+           "loss in track starts a new search, with the settle switch left open");
 
     // TIMEOUT IN ACQUIRE
     search_ends(1'b0);
@@ -177,8 +183,8 @@ module sequencer_tb;
     @(negedge clk) restart = 1'b1;
     @(negedge clk) restart = 1'b0;
     #4.5;
-    report(state == Search && !cal_fail && starts == 5 && u_dut.failures_q == 0,
-           "restart from cal_fail searches again with the failures cleared");
+    report(state == Search && !cal_fail && starts == 5 && u_dut.failures_q == 0 && !bias_settle,
+           "restart from cal_fail searches again with the failures cleared, no bias wait");
 
     // LOCK CLEARS THE FAILURES
     search_ends(1'b1);

@@ -9,12 +9,13 @@ module bomrell_cosim #(
   input  wire [10:0] din,    // {div_clk, rst_n, ref_clk, tdc_q[7:0]}
   output wire [31:0] dfine,  // fine[31:0]
   output wire [31:0] dstatus, // {lock, div_rst, track, code[4:0], coarse[5:0], integ[17:0]}
-  output wire [7:0]  dstate  // {cal_fail, loop_enable, ready, 1'b0, state[3:0]}
+  output wire [7:0]  dstate  // {cal_fail, loop_enable, ready, bias_settle, state[3:0]}
 );
 
   // The Icarus shim moves at most 32 bits a port, so the outputs are split.
   logic [5:0]        coarse;
   logic              div_rst;
+  logic              bias_settle;
   logic              lock;
   logic              ready;
   logic signed [4:0] code;
@@ -44,6 +45,7 @@ module bomrell_cosim #(
     .coarse         (coarse),
     .fine           (dfine),
     .div_rst        (div_rst),
+    .bias_settle    (bias_settle),
     .lock           (lock),
     .ready          (ready),
     .dcc_trim       (),
@@ -56,6 +58,6 @@ module bomrell_cosim #(
   );
 
   assign dstatus = {lock, div_rst, track, code, coarse, integ};
-  assign dstate  = {cal_fail, loop_enable, ready, 1'b0, state};
+  assign dstate  = {cal_fail, loop_enable, ready, bias_settle, state};
 
 endmodule
