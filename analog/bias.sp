@@ -1,16 +1,29 @@
 * Bias: current mirrors from the 50 uA reference
-.subckt bias vdd vss iref vbn vbp
+.subckt bias vdd vss iref vbn vbp settle
 
-* NMOS REFERENCE
-XMN0 iref iref vss vss sg13_lv_nmos w=2u l=0.5u ng=1  ; mirror unit at 50 uA, long for output resistance
+* REFERENCE
+XMN0 iref iref vss vss sg13_lv_nmos w=8u l=2u ng=1  ; mirror unit at 50 uA, long for low flicker
 Cwi iref vss 5f  ; wire from the pad
 
+* REFERENCE FILTER
+* The reference diode's noise reaches the DCO's source 226 times over, so the NMOS mirror's gate
+* is filtered. Its own gates (96 units) are most of the capacitor, and they sit on the diode node
+* below, whose low impedance keeps the supply tap's steps off them.
+XRF iref nf vss rppd w=0.5u l=480u b=0  ; 250 kohm, pole near 8 kHz with the gates
+XCF nf vss cap_cmim w=140u l=140u  ; 3.75 pF
+Cwf nf vss 20f  ; wire along the mirror
+
+* SETTLE SWITCH
+* The sequencer holds it closed through reset and the bias wait, so the filter starts from the
+* diode's voltage within the bias wait of any power-up or reset.
+XMSN settle_b settle vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMSP settle_b settle vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+XMTN iref settle nf vss sg13_lv_nmos w=3u l=0.13u ng=1
+XMTP iref settle_b nf vdd sg13_lv_pmos w=6u l=0.13u ng=1
+
 * PMOS DIODE
-* vbp has no RC filter. The DCO's start-up and each code change step vt, and the supply source's
-* Cgd carries each step onto vbp. With a 5 kohm, 2 pF filter and one diode unit the pole sat near
-* 2 MHz and the DCO current took some 300 ns to recover.
-XMN1 vbp iref vss vss sg13_lv_nmos w=64u l=0.5u ng=32  ; 32 units, 1.6 mA
-XMP0 vbp vbp vdd vdd sg13_lv_pmos w=256u l=0.5u ng=64  ; 32 supply-source units: 11.5 mS on the source's 14 pF puts the pole near 1.2 ns, noise gain 226/32
+XMN1 vbp nf vss vss sg13_lv_nmos w=768u l=2u ng=96  ; 96 units, 4.8 mA
+XMP0 vbp vbp vdd vdd sg13_lv_pmos w=768u l=0.5u ng=192  ; 96 supply-source units: noise gain 226/96
 Cwp vbp vss 20f  ; wire to the DCO
 
 * NMOS OUTPUT

@@ -28,7 +28,7 @@ VAUX vaux 0 {vdd}
 
 * BIAS
 IREF vaux iref 50u
-XBIAS vaux 0 iref vbn vbp bias
+XBIAS vaux 0 iref vbn vbp 0 bias  ; settle switch open
 
 * TAP SOURCE
 VTP tp 0 sin({tapdc} {tapswing} 4e9)

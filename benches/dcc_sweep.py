@@ -31,7 +31,7 @@ def body(codes, stop, name, swing):
         sources.append(f"cw{bit} trim{bit} 0 5f")
     return "\n".join([
         "vbuf vbuf 0 {vdd}", "vdcc vdcc 0 {vdd}", "vaux vaux 0 {vdd}",
-        "iref vaux iref 50u", "xbias vaux 0 iref vbn vbp bias",
+        "iref vaux iref 50u", "xbias vaux 0 iref vbn vbp 0 bias",
         f"vtp tp 0 sin(0.56 {swing} 4e9)", f"vtn tn 0 sin(0.56 {-swing} 4e9)",
         "rtp tp inp 109", "rtn tn inn 109",
         "xbuf vbuf 0 vbn inp inn bufout outbuf",

@@ -130,7 +130,8 @@ def deck_body(coarse, fine_count, stop_ns, window_ns, steps_per_cycle=50, f_gues
              "* the oscillator has a supply source of its own, so its current is read apart",
              "Vddo vddo 0 {vdd}",
              f"Iref vdd iref {IREF:g}",
-             "Xbias vdd 0 iref vbn vbp bias",
+             "* the bias filter's settle switch is open, as after the bias wait",
+             "Xbias vdd 0 iref vbn vbp 0 bias",
              "XRLa vdd lbias 0 rppd w=0.5u l=20u b=0",
              "XRLb lbias 0 0 rppd w=0.5u l=20u b=0"]
     if settle_probe:

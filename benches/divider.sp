@@ -25,7 +25,7 @@ VAUX vdda 0 {vdd}
 
 * BIAS
 IREF vdda iref 50u
-XBIAS vdda 0 iref vbn vbp bias
+XBIAS vdda 0 iref vbn vbp 0 bias  ; settle switch open
 
 * TAP DRIVE
 * core 0's tap: its loaded swing and DC level, behind the tap's own source

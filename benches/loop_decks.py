@@ -13,7 +13,7 @@ FRACTION_BITS = 12
 FINE_PINS = [f"fine{i}" for i in range(31, -1, -1)]
 STATUS_NAMES = ["lock", "div_rst", "track"] + [f"code{i}" for i in range(4, -1, -1)] \
     + [f"coarse{i}" for i in range(5, -1, -1)] + [f"integ{i}" for i in range(17, -1, -1)]
-STATE_NAMES = ["cal_fail", "loop_enable", "ready", "state_spare0"] \
+STATE_NAMES = ["cal_fail", "loop_enable", "ready", "bias_settle"] \
     + [f"state{i}" for i in range(3, -1, -1)]
 BRIDGED_STATE = ["cal_fail", "loop_enable", "state3", "state2", "state1", "state0"]
 
@@ -245,13 +245,18 @@ xdiv_logic2 div_logic div_logic_b vdd_bench 0 sg13g2_inv_1
 {chr(10).join(drivers)}
 xbrst div_rst_pin div_rst vdd_bench 0 sg13g2_buf_1
 
+* BIAS SETTLE SWITCH
+* The loop starts in lock, long after the bias wait, so the bias filter's switch is held open
+* and its operating point carries the gate leakage's drop across the filter resistor.
+vsettle bias_settle_pin 0 0
+
 * The logic's outputs are undefined at the operating point, which would leave the
 * banks' switch nodes at mid-rail; they then recover through the bias resistors
 * for over 100 ns with the switches partly on. The code pins start at the preset.
 {initial}
 
 * ANALOG TOP
-xtop vdd 0 iref ref_clk div_rst_pin {coarse}
+xtop vdd 0 iref ref_clk div_rst_pin bias_settle_pin {coarse}
 + {fine}
 + {q} div_clk ser_clk
 + dcc_trim0 dcc_trim1 dcc_trim2 dcc_trim3 dcc_trim4 dcc_trim5 duty_hi bomrell_analog
@@ -283,7 +288,7 @@ def divider_delay_deck(frequency, amplitude=0.8):
     return f"""
 vvdd vdd 0 {{vdd}}
 iiref vdd iref 50u
-xbias vdd 0 iref vbn vbp bias
+xbias vdd 0 iref vbn vbp 0 bias  ; settle switch open
 vinp srcp 0 sin(0.7 {amplitude} {frequency} 0)
 vinn srcn 0 sin(0.7 {-amplitude} {frequency} 0)
 rinp srcp inp 100

@@ -22,7 +22,7 @@ VDCO vdco 0 {vdd}
 
 * BIAS
 IREF vaux iref 50u
-XBIAS vaux 0 iref vbn vbp bias
+XBIAS vaux 0 iref vbn vbp 0 bias  ; settle switch open
 
 * DCO
 * coarse 36, fine 16 is the lock code at tt; it runs at 3.84 GHz at ss and

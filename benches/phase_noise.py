@@ -662,7 +662,7 @@ def noise_body(devices, vectors, instants, tag):
         vt = float(node_values(vectors, "xdco.vt", [instant])[0])
         lines += [f"V{copy}dd {copy}_vdd 0 {{vdd}}",
                   f"I{copy}r {copy}_vdd {copy}_iref {dco_sim.IREF:g}",
-                  f"X{copy}b {copy}_vdd 0 {copy}_iref {copy}_vbn {copy}_vbp bias",
+                  f"X{copy}b {copy}_vdd 0 {copy}_iref {copy}_vbn {copy}_vbp 0 bias",
                   f"X{copy}s {copy}_1 {copy}_vbp {copy}_vdd {copy}_vdd {model} {params}",
                   f"V{copy}_1 {copy}_1 0 {vt:.6f}"]
         sense(copy)

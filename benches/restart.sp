@@ -27,7 +27,7 @@ VAUX vdda 0 {vdd}
 
 * BIAS
 IREF vdda iref 50u
-XBIAS vdda 0 iref vbn vbp bias
+XBIAS vdda 0 iref vbn vbp 0 bias  ; settle switch open
 
 * TAP DRIVE
 VTP tp 0 sin({tapdc} {tapswing} {fin} 0 0 0)

@@ -22,7 +22,7 @@ VDCO vdco 0 {vdd}
 
 * BIAS
 IREF vdd iref 50u
-XBIAS vdd 0 iref vbn vbp bias
+XBIAS vdd 0 iref vbn vbp 0 bias  ; settle switch open
 * zero-current probe for the AC run that finds the bias pole
 IPOLE 0 vbp DC 0 AC 1
 

@@ -79,7 +79,8 @@ def deck(mode, coarse, fine_count, tag, stop_ns=STOP_NS):
              "Vdd vdd 0 {vdd}",
              "Vddo vddo 0 {vdd}",
              f"Iref vdd iref {dco_sim.IREF:g}",
-             "Xbias vdd 0 iref vbn vbp bias", "",
+             "* the bias filter's settle switch is open, as after the bias wait",
+             "Xbias vdd 0 iref vbn vbp 0 bias", "",
              "* CODE PINS"]
     lines += code_drivers(coarse, fine_count)
     lines += ["", "* OSCILLATOR",
