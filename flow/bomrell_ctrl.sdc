@@ -18,14 +18,15 @@ set_timing_derate -late 1.05 -net_delay
 
 # DRIVERS AND LOADS
 # The TDC's outputs are small inverters rated for one flop input and 5 fF of
-# wire. The bank codes and div_rst cross the DCO core (276 um), so they carry
-# 50 fF of wire. The register port and the status outputs stay near the block.
+# wire. The bank codes, div_rst and bias_settle cross the DCO core (276 um), so
+# they carry 50 fF of wire. The register port and the status outputs stay near
+# the block.
 set data_inputs [all_inputs -no_clocks]
 set_driving_cell -lib_cell sg13g2_buf_4 -pin X [get_ports {ref_clk div_clk}]
 set_driving_cell -lib_cell sg13g2_buf_2 -pin X $data_inputs
 set_driving_cell -lib_cell sg13g2_inv_1 -pin Y [get_ports {tdc_q[*]}]
 set_load 0.010 [all_outputs]
-set_load 0.050 [get_ports {coarse[*] fine[*] div_rst}]
+set_load 0.050 [get_ports {coarse[*] fine[*] div_rst bias_settle}]
 
 # INPUT AND OUTPUT BUDGETS
 # tdc_q settles 3.5 ns after the reference edge at the TDC and is captured at
