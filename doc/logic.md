@@ -34,6 +34,7 @@ In track the logic follows drift on its own. When the integrator nears either en
 | coarse[5:0] | out | coarse code, registered |
 | fine[31:0] | out | fine thermometer, registered on the rising edge of ref_clk |
 | div_rst | out | divider reset, registered, high in reset, bias wait and the restart |
+| bias_settle | out | closes the settle switch of the bias block's reference filter, registered, high in reset and the bias wait, set asynchronously by reset |
 | lock | out | lock indicator |
 | ready | out | lock and the duty trim done, registered, 51 cycles after lock and low with it (see Ready flag) |
 | dcc_trim[5:0] | out | DCC trim code, registered, from the trim search or from register 7 in manual trim |
@@ -57,6 +58,8 @@ A higher fine count and a higher coarse code both raise the DCO frequency. A div
 | 4 | Acquire | low | on | to Track with the track flag |
 | 5 | Track | low | on | to Search on a loss of lock |
 | 6 | Failed | low | off | only on the restart strobe or reset |
+
+bias_settle is high in Reset and BiasWait and low in every other state. It closes the switch across the bias block's reference filter, so that the filter starts from the reference diode's voltage at the end of the bias wait after any power-up or reset (doc/bias.md). A restart strobe skips the bias wait and leaves the switch open, since the filter has settled by then.
 
 The divider runs through the search so that div_clk can be counted, and the restart then holds it in reset and releases it on a rising edge of ref_clk. The loop is enabled two edges after the release, once the first div_clk edge and the TDC code after it have passed.
 
@@ -277,14 +280,14 @@ A search that ends without a neighbour count is 2080 cycles shorter. bomrell_ctr
 
 ## Cosimulation in ngspice
 
-The wrapper bomrell_cosim (tb/cosim/bomrell_cosim.sv, timescale 1 ps) packs the ports of bomrell_ctrl into one input and three outputs and sets ControlReset to manual mode. Its parameters CoarsePreset, IntegPreset, BiasWaitCycles (default 256) and DivResetCycles (default 4) are passed through. The register port is tied off. duty_hi is tied low and dcc_trim is not brought out, because the loop's transistor run holds the corrector's trim at code 32. ready goes out in a spare bit of dstate, so the vectors keep their widths. The Icarus shim of d_cosim moves at most 32 bits a port, so the outputs are split. Inputs come first and outputs next, each in declaration order, and within a port the first pin of the d_cosim vector is the most significant bit.
+The wrapper bomrell_cosim (tb/cosim/bomrell_cosim.sv, timescale 1 ps) packs the ports of bomrell_ctrl into one input and three outputs and sets ControlReset to manual mode. Its parameters CoarsePreset, IntegPreset, BiasWaitCycles (default 256) and DivResetCycles (default 4) are passed through. The register port is tied off. duty_hi is tied low and dcc_trim is not brought out, because the loop's transistor run holds the corrector's trim at code 32. ready and bias_settle go out in spare bits of dstate, so the vectors keep their widths. The loop bench starts in lock and holds the bias block's settle switch open from a source of its own, so it leaves bias_settle unconnected. The Icarus shim of d_cosim moves at most 32 bits a port, so the outputs are split. Inputs come first and outputs next, each in declaration order, and within a port the first pin of the d_cosim vector is the most significant bit.
 
 | d_cosim pins | Port | Bits, first pin first |
 |---|---|---|
 | inputs 1 to 11 | din[10:0] | div_clk, rst_n, ref_clk, tdc_q[7] ... tdc_q[0] |
 | outputs 1 to 32 | dfine[31:0] | fine[31] ... fine[0] |
 | outputs 33 to 64 | dstatus[31:0] | lock, div_rst, dbg_track, dbg_code[4:0], coarse[5:0], dbg_integ[17:0] |
-| outputs 65 to 72 | dstate[7:0] | cal_fail, loop_enable, ready, 0, dbg_state[3:0] |
+| outputs 65 to 72 | dstate[7:0] | cal_fail, loop_enable, ready, bias_settle, dbg_state[3:0] |
 
 `make cosim` compiles the wrapper and the RTL with `iverilog -g2012` into build/cosim/bomrell_cosim.vvp and writes build/cosim/bomrell_cosim.mod, which holds a single line:
 
@@ -322,8 +325,8 @@ benches/cosim_smoke.sp (`make cosim-smoke`) drives ref_clk and div_clk from puls
 | coarse_handover_tb | with the filter: integer parts 5 and 27 do not step, 4 and 28 do, with the coarse code and the integrator (shift plus this edge's step) moving at the same edge and the shift in the same edge's word; no step at coarse 0 or 63 or when disarmed; acquire gains for exactly 16 edges after a step; with the integrator reloaded past a threshold right after a step, the next step comes 65 edges later (down then down, up then up, and up then down from an integer part of 2), a code of +3 restarts the 64-edge count, and one disarmed edge clears the wait and the last direction; after a step up integer parts 4 and 3 hold and 2 steps down, after a step down 28 and 29 hold and 30 steps up, and a step in the same direction keeps 4 and 28, with the settling flag set by each step and cleared by the re-arm; slew rule at +5, -5, -7 and not at +3 or -3, off by its input |
 | dcc_trim_tb | with duty_hi unknown for 300 cycles before lock the outputs stay known and the code holds its reset value; the trials at the pin (32, 16, 24, 28, 26, 27, 26) and the decision 49 edges after lock; ready 51 edges after lock in every search, and low at the edge where lock falls; 100 searches with d0 from 44 to 56 % in steps of 0.5 %, at 0.3 and 0.5 % a code and detector offsets of +0.15 and -0.15 %, each on the expected code and within one code of the best; a detector that settles in 36 ns; in lock, a 2 % step followed by five single steps exactly 8192 cycles apart with ready held, then a dither within 0.30 % of 50 %, and a 2 % ramp over 500 us within 0.39 % of 50 %; the vote, where three high samples of five decide down and two decide up, each held for two refreshes and moving the code at the second; decisions alternating over eight refreshes holding the code, a decision against the last one holding it, and a steady decision moving it at every second refresh; the clamps at 63 and 0, with dcc_limit set after the second refresh, held, and cleared by the step back and by a new search; the code held and ready low when lock falls in the third trial and in lock, and a new search from 32 after each relock; manual trim at the next edge, held over two refreshes with ready, ready falling and rising with lock in manual trim, and a new search when it is cleared, with ready low until it ends; no edge with ready and not lock or with ready in a search; asynchronous reset |
 | regs_tb | reset values from parameters set away from the defaults; read-only registers ignore writes; the loss flag is held after a one-cycle loss, kept by a write of 0 to bit 4, cleared by a write of 1, and set when a loss meets the clearing write; field widths and the fine clamp; status bit 6 reads ready and bit 3 track; register 7 reads the pin code, the manual trim bit and dcc_limit, and ignores writes to bit 7; the restart strobe is one cycle and reads back 0; a write touches its own register only |
-| sequencer_tb | search 257 edges after release; div_rst high 4 edges in the restart and the loop enabled 2 edges after it falls; timeout exactly 4000 cycles after the enable, in acquire and in track without lock; three failures set cal_fail and hold it; a lock clears the count; the restart strobe from Failed; a loss in track starts a search; manual mode skips the search, times out into an automatic search and restarts in manual on the strobe |
-| bomrell_ctrl_tb | reset test (no x or z on any output after every ref_clk edge, including an asynchronous reset mid-run); ramp and clamp at code +9; div_rst timing; codes frozen for two cycles; a code step at one comparison leaves fine at the next rising edge and reaches it at the second; sign; track and lock; automatic start to lock with the edge counts above (search without a neighbour count); the trim search after that lock, with the duty crossing 50 % between codes 20 and 21, ends on 20 at the pin and in register 7, with ready 51 edges after lock and never without it; manual mode and a restart through the register port with ready low, and manual trim code 23 through register 7 |
+| sequencer_tb | bias_settle high in reset and on the last edge of the bias wait and low from the search on, also after a loss and a restart strobe; search 257 edges after release; div_rst high 4 edges in the restart and the loop enabled 2 edges after it falls; timeout exactly 4000 cycles after the enable, in acquire and in track without lock; three failures set cal_fail and hold it; a lock clears the count; the restart strobe from Failed; a loss in track starts a search; manual mode skips the search, times out into an automatic search and restarts in manual on the strobe |
+| bomrell_ctrl_tb | reset test (no x or z on any output after every ref_clk edge, including an asynchronous reset mid-run); ramp and clamp at code +9; div_rst timing; codes frozen for two cycles; a code step at one comparison leaves fine at the next rising edge and reaches it at the second; sign; track and lock; automatic start to lock with the edge counts above (search without a neighbour count), bias_settle falling at the edge that starts the search; the trim search after that lock, with the duty crossing 50 % between codes 20 and 21, ends on 20 at the pin and in register 7, with ready 51 edges after lock and never without it; manual mode and a restart through the register port with ready low, and manual trim code 23 through register 7 |
 | bomrell_cosim_tb | the wrapper's bias wait, loop enable edge and the smoke deck's reference values |
 
 The top also checks the latency on every enabled edge with an assertion: the fine count after a rising edge must equal the count rebuilt from tdc_q as it stood at the edge before, the integrator, the shift and the modulator's accumulator, LFSR and rounding bit before the edge. The rebuild takes tdc_q from the localparam Latency, which tests/test_model_rtl.py compares with the model's latency. A scratch copy of the RTL with one extra register ahead of the capture (built in /tmp, not kept) made this assertion fire 72 times in bomrell_ctrl_tb and failed that bench's own latency and quiet-count checks.
