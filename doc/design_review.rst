@@ -547,12 +547,16 @@ project's own model were run for it. Each fault is below with its state.
      - The bias mirror's noise through vbp set the DCO's phase noise, 11 to
        15 dB above the cores' own at 1 MHz at tt and ff.
      - moderate
-     - Open after three designs, none kept (below, and DCO design failures,
-       bias mirror's noise). The next one filters the NMOS mirror's gate
-       with a settle switch that the sequencer holds through the bias wait.
-     - The model bench's phase noise by source, which now prints the
-       pairs' and the bias mirror's levels at 1 MHz; open item
-       ``bias_noise``.
+     - Closed on the fourth design. The NMOS mirror's gate is filtered
+       (about 250 kOhm, 29 pF of MIM and the mirror's gates, a pole near
+       15 kHz) behind a settle switch that the sequencer's new bias_settle
+       output closes through reset and the bias wait, and the PMOS diode
+       has 96 units. Three earlier designs were dropped (below, and DCO
+       design failures, bias mirror's noise).
+     - The model bench's phase noise by source, which prints the pairs'
+       and the bias mirror's levels at 1 MHz (at ff, commit ab02af1:
+       -133.43 against -130.76 dBc/Hz); ``tb/sequencer_tb.sv`` and
+       ``tb/bomrell_ctrl_tb.sv`` for bias_settle.
    * - F6
      - The trim followed temperature with no dead band, so the code toggled
        one step at every refresh in lock.
@@ -569,7 +573,8 @@ Review of the changed plan: supply bias filter
 
 Two changes of the supply bias for F5 were each read against the
 specification alone by a reviewer with no part in them, who worked the cases
-by hand and in small decks of the kit's models. Neither change was built.
+by hand and in small decks of the kit's models. Neither was built as
+reviewed; the design built applies the repairs of B4 to B6.
 
 .. list-table::
    :header-rows: 1
@@ -611,25 +616,30 @@ by hand and in small decks of the kit's models. Neither change was built.
        0.2 mA at the first window, the search decides on a stopped DCO, and
        lock comes near 170 us.
      - serious
-     - Not built. The switch must be held by the sequencer through reset
-       and the bias wait, which needs a new output of the logic.
-     - Open item ``bias_noise``.
+     - Built: the sequencer's bias_settle holds the switch closed through
+       reset and the bias wait.
+     - ``tb/sequencer_tb.sv``, ``tb/bomrell_ctrl_tb.sv`` (the switch opens at
+       the edge that starts the search).
    * - B5
      - The same plan's settle switch (0.3 and 0.6 um) leaves the node 24 mV
        low after 2 us at ss and -40 C, 20 % of the current.
      - moderate
-     - Not built. A 3 um NMOS and 6 um PMOS settle it with about 30 uV of
-       injection.
-     - As B4.
+     - Built with the 3 um NMOS and 6 um PMOS: the closed filter's pole is
+       0.76 to 1.37 MHz over the corners, 0.82 MHz at ss, -40 C and
+       1.14 V, at most 0.21 us of time constant against the 2.05 us wait.
+     - Scratch decks of the bias block (doc/bias.md).
    * - B6
      - The gate leakage's drop across 500 kOhm moves the current by up to
        6 % at ff and 125 C, more than the plan's 2.5 %; the unfiltered PMOS
        diode and source leave the bias 3 to 8 dB above the cores in the
        reviewer's own decks.
      - minor
-     - Not built. About 250 kOhm, and the PMOS diode and source at L of
-       1 um or more.
-     - As B4.
+     - Built with about 250 kOhm and a 2 um NMOS mirror: the drop is 0.2 to
+       1.6 % of the current over the corners and crossings. The 1 um PMOS
+       diode and source left the diode's noise unchanged in the scratch
+       decks, so the diode has 96 units instead.
+     - Scratch decks of the bias block (doc/bias.md); the model bench's
+       phase noise by source.
 
 The reviewers found sound: the settle time with the switch closed, the
 behaviour of a registered settle signal through reset and restart, the

@@ -50,16 +50,7 @@ An open bit's bias node is pulled to vt by the inverter's PMOS (0.5 µm, with on
 
 ## Bias and settling
 
-The supply source's gate (vbp) is driven by a diode of 32 PMOS units, each the source's own unit, fed by 32 NMOS units from the iref diode. vbn for the divider and the buffer is rebuilt from vbp in a diode of two units, so that the CML tails' kicks on vbn do not reach the DCO. The bias draws 1.75 mA (2.1 mW at tt, an AC and operating-point run of the bias with the supply source on a 0.57 V drain), against 0.5 mW in the plan's budget.
-
-There is no RC filter on vbp. The source's gate is about 8 pF, and its Cgd carries every step of vt onto vbp, at start-up and at every code change. With one diode unit and a 5 kohm, 2 pF filter the pole sat at 2.05 MHz and the current recovered over some 300 ns (see doc/failures/dco.md). The 32-unit diode puts the pole near 1.2 ns on the DCO deck. We weighed the noise that the filter would have removed with the same AC run and a .noise run of the supply source's drain current:
-
-| Bias | vbp pole | Current noise at 1 / 10 / 100 MHz (nA/√Hz) | 1 to 100 MHz (µA rms) | Jitter from 1 to 100 MHz |
-|---|---|---|---|---|
-| one unit, 5 kohm, 2 pF | 2.05 MHz | 2.05 / 0.26 / 0.046 | 2.5 | 63 fs |
-| 32 units, no filter | 186 MHz | 1.20 / 0.58 / 0.37 | 4.8 | 49 fs |
-
-The jitter column takes the pushing of 1.3 MHz/mA read from the unsettled 80 ns run at tt (current and frequency moving together), with no help from the loop. Above 3 MHz the new bias is noisier, but the supply source's own flicker noise dominates below that, and the 32 units halve the mirror's share of it. Either way the bias adds well under 0.1 ps to the 1.5 ps budget, so we chose the pole for settling. At 10 MHz the bias alone gives -145 dBc/Hz.
+The supply source's gate (vbp) is driven by the bias block's PMOS diode of 96 units, each the source's own unit, whose NMOS mirror takes a filtered copy of the reference (doc/bias.md). vbp itself is not filtered, because the source's gate leakage across a filter resistor and the tap's start-up step through the source's Cgd moved the current by 1 to 30% (DCO design failures, bias mirror's noise). The diode holds vbp with a pole near 1 ns on the DCO deck, and the source's Cgd still carries every step of vt onto vbp at start-up and at every code change, so the settling rule below stands.
 
 Every DCO run of benches/dco_sim.py (tuning, the loop bench's fit and the phase-noise bench) now runs 16 ns and reads its last 3 ns. Each deck has a zero-current AC probe on vbp, and an AC run after the transient gives the bias pole at that corner. The run fails when the window starts less than five bias time constants after the swing first reached 90% of its final value, when the swing moves by more than 2% inside the window, or when the frequency or the supply current moves between the window's two halves by more than 50 kHz (a tenth of the smallest fine step, 0.59 MHz at ff) or 0.3%.
 

@@ -146,4 +146,4 @@ Three designs were tried, each in scratch decks of the bias block and the supply
 - A cascoded source, to keep the tap's step off the filtered gate: the source's drain has only 0.64 V to the tap at tt, and a cascode left the source at 0.12 to 0.25 V across it, in triode, with 7.9 to 10.6 mA against 11.3. The gate still moved 0.6 to 0.8 mV, through the cascode's gate node.
 - A filter at the NMOS mirror's gate, whose small gates sit on the low-impedance diode node: 500 kΩ and 3.75 pF of MIM, a 64-unit PMOS diode (3.2 mA) and a 4 µm NMOS mirror give 0.195, 0.196 and 0.194 nA/√Hz at tt, ss and ff, which would put the bias mirror near -134.9, -140.2 and -132.3 dBc/Hz, 4.6, 11.1 and 1.6 dB under the pairs. The PMOS diode (0.146 nA) and the source (0.082 nA) are left unfiltered and set that floor. The review of this plan showed that the filter must settle in the sequencer's bias wait, not while rst_n is low, or an early reset release starts the band search on a DCO at a fraction of its current.
 
-Fix: none yet. The next design is the NMOS-side filter with its settle switch held by the sequencer through reset and the bias wait (a new output of the logic), a switch large enough to settle at ss and -40 °C, about 250 kΩ to halve the leakage drop, and the PMOS diode and source at L of 1 µm to lower the floor. The open item bias_noise holds it.
+Fix: the fourth design, the NMOS-side filter with the review's repairs (doc/bias.md). bias_settle, a new registered output of the sequencer, holds the settle switch closed through reset and the bias wait. The switch is 3u and 6u, the resistor about 250 kΩ with 29 pF of MIM, the NMOS mirror 2 µm long (the 4 µm mirror's gates leaked 4.6% of the current away across 500 kΩ at ff and 125 °C), and the PMOS diode 96 units (4.8 mA), because the 1 µm source and diode that the review proposed did not lower the diode's noise in the scratch decks. The model bench at ff on the extracted core (`BOMRELL_THREADS=3 signoff sim signoff/bomrell.toml model --corner ff`, commit ab02af1) read the bias mirror at -133.43 dBc/Hz at 1 MHz against -130.76 for the pairs' thermal noise, and the total at -127.60 and -148.81 dBc/Hz at 1 and 10 MHz against -115.99 and -141.86 before.
