@@ -26,13 +26,15 @@ XRG3 g3p g2n vss rppd w=11.5u l=0.5u b=0
 
 * FIXED TANK
 * drain MIM puts coarse 32, fine 16 at 3.96 GHz (tt), a little low so that ff, 5% faster, still reaches 3.9 GHz
-* 18.98u is 38 fF a core below the 19.64u of the unwired schematic: the extracted wiring added
+* 18.98u was 38 fF a core below the 19.64u of the unwired schematic: the extracted wiring added
 * 7.7 coarse LSB (4.98 fF each) at tt and pushed the top of the band below 4.1 GHz at ss
+* 18.295u takes off another 38 fF a core, which the coarse bank's estimated wiring and its larger
+* MIMs add at the tt lock code (coarse 36)
 * gate MIM holds the second resonance near 3f at mid band
-XCD0 d0p d0n cap_cmim w=18.980u l=18.980u
-XCD1 d1p d1n cap_cmim w=18.980u l=18.980u
-XCD2 d2p d2n cap_cmim w=18.980u l=18.980u
-XCD3 d3p d3n cap_cmim w=18.980u l=18.980u
+XCD0 d0p d0n cap_cmim w=18.295u l=18.295u
+XCD1 d1p d1n cap_cmim w=18.295u l=18.295u
+XCD2 d2p d2n cap_cmim w=18.295u l=18.295u
+XCD3 d3p d3n cap_cmim w=18.295u l=18.295u
 XCG0 g0p g0n cap_cmim w=6.330u l=6.330u
 XCG1 g1p g1n cap_cmim w=6.330u l=6.330u
 XCG2 g2p g2n cap_cmim w=6.330u l=6.330u

@@ -182,7 +182,7 @@ def hub(core):
 
     # XCD: top on dp, bottom on dn, kept clear of the gn bar below it to avoid drain-gate coupling
     # Its upper right corner stays where the 19.64 um MIM had it, so the Metal5 exit still lands.
-    place(core, "cmim", 99.16, 74.16, w="18.980u", l="18.980u")
+    place(core, "cmim", 99.845, 74.845, w="18.295u", l="18.295u")
     rect(core, TM1, 97.3, 72.3, 119.34, 94.34)
     rect(core, M5, 118.0, 80.0, 124.0, 84.0)
     via(core, 122.7, 82.0, "Metal5", "TopMetal1", columns=2, rows=2)
