@@ -27,26 +27,26 @@ Each tap carries the gate sinusoid at the DC level of vt (0.56 V at tt) and is l
 | pair devices | 24u/0.13u ng=8, eight in all | gm 10 mS at 1.5 mA, gm·Rp = 4.5 against 2 |
 | drain coupling wire | rppd 30u/0.3u, about 5 Ω | optimum mode-rejection resistor for the 0.35 and 0.1 nH coil parts at 4 GHz |
 | gate coupling wire | rppd 10u/0.4u, about 17 Ω | the drain value scaled by Lg/Ld |
-| fixed drain MIM | 18.98 µm square a core | coarse 32, fine 16 at 3.96 GHz (tt) with the extracted wiring, which centres the band between ss and ff (19.64 µm on the schematic with estimated wires) |
+| fixed drain MIM | 18.295 µm square a core | coarse 32, fine 16 at 3.96 GHz (tt) with the extracted core and the coarse bank's wire estimates, which centres the band between ss and ff (18.98 µm before the bank's estimates, 19.64 µm on the schematic with estimated wires) |
 | fixed gate MIM | 6.33 µm square a core | second resonance near 3f at mid band |
 | supply source | 1808u/0.5u ng=452 | 226 bias units, 11.3 mA at tt, set by the stress at the top of the band at ff |
 | tap decoupling | four 50 µm squares, 15 pF | |
 | fine unit | 1.99 µm MIM pair, 1.5u switch, rppd 0.5u/95u | 1.34 fF differential with the drawn switch nodes, 0.68 MHz at 4 GHz (tt) (1.875 µm before the extraction) |
-| coarse bank | see below | binary, 4.92 fF a core for bit 0 |
-| wire loads | extracted inside dco_core, 30 fF on vt and 20 fF on vg outside it | the vt and vg figures are estimates |
+| coarse bank | see below | binary, 4.77 fF a core for bit 0 with its wire estimates |
+| wire loads | extracted inside dco_core, estimated in dco_coarse, 30 fF on vt and 20 fF on vg outside them | the coarse bank, vt and vg figures are estimates (see Coarse bank wiring) |
 
-Every coarse bit is split evenly over the four cores and has one pair of drivers for all four. The MIM sides were solved on the bank alone so that bit b steps exactly 2^b times bit 0, with bit 0 made 1% heavy to keep the carries slightly negative at tt. The bias resistors shrink with the bit so that an open bit b > 0 loses 2^(b-1) times as much as bit 0. A major carry then leaves the tank's loss, the swing and the frequency's share of the swing unchanged. The switches are 0.4 µm wide per fF of MIM in 2 µm fingers.
+Every coarse bit is split evenly over the four cores and has one pair of drivers for all four. The MIM sides were solved on the bank alone, with its wire-load estimates, so that bit b steps exactly 2^b times bit 0, with bit 0 made 1% heavy to keep the carries slightly negative at tt. The bias resistors shrink with the bit so that an open bit b > 0 loses 2^(b-1) times as much as bit 0. A major carry then leaves the tank's loss, the swing and the frequency's share of the swing unchanged. The switches are about 0.4 µm wide per fF of MIM in 2 µm fingers.
 
 An open bit's bias node is pulled to vt by the inverter's PMOS (0.5 µm, with only vt of gate drive) and by an NMOS from vt whose gate is the code pin itself, a fifth of the switch width; a closed bit's node is pulled to vss by an NMOS of a twentieth of the switch width. With the PMOS alone the open bits' nodes followed vt's fall at start-up on a 20 to 90 ns time constant, and the frequency crept down by about 4 kHz a ns (see DCO design failures, coarse bank nodes).
 
 | Bit | MIM side, each of the pair (µm) | Switch | Bias rppd | Gate driver NMOS | Open pull NMOS | Closed pull NMOS |
 |---|---|---|---|---|---|---|
-| 0 | 3.160 | 6u, 3 fingers | 0.5u/95u | 0.5u | 1u | 0.5u |
-| 1 | 4.295 | 12u, 6 fingers | 0.5u/115u | 0.5u | 2.5u | 0.5u |
-| 2 | 5.765 | 20u, 10 fingers | 0.5u/67.5u | 0.5u | 4u | 1u |
-| 3 | 8.040 | 40u, 20 fingers | 0.5u/35.5u | 1u | 8u | 2u |
-| 4 | 11.330 | 80u, 40 fingers | 0.5u/18u | 2u | 16u | 4u |
-| 5 | 16.010 | 158u, 79 fingers | 0.5u/9u | 4u | 31.5u | 8u |
+| 0 | 3.275 | 6u, 3 fingers | 0.5u/95u | 0.5u | 1u | 0.5u |
+| 1 | 4.430 | 12u, 6 fingers | 0.5u/115u | 0.5u | 2.5u | 0.5u |
+| 2 | 5.925 | 20u, 10 fingers | 0.5u/67.5u | 0.5u | 4u | 1u |
+| 3 | 8.230 | 40u, 20 fingers | 0.5u/35.5u | 1u | 8u | 2u |
+| 4 | 11.555 | 80u, 40 fingers | 0.5u/18u | 2u | 16u | 4u |
+| 5 | 16.280 | 158u, 79 fingers | 0.5u/9u | 4u | 31.5u | 8u |
 
 ## Bias and settling
 
@@ -105,12 +105,15 @@ doc/tuning.png is drawn by `python3 benches/plot_tuning.py FOLDER...`, given the
 
 `BOMRELL_CORNER=tt python3 benches/dco_sim.py bank` (schematic) drives the four cores' drains of one bank per code with a 0.57 V, 4 GHz differential sine at the tap DC level and reads each code's differential capacitance. The carry error is the step from code 2^b - 1 to 2^b less bit 0's step, in bit-0 steps.
 
-| Figure | tt | ss | ff |
-|---|---|---|---|
-| bit 0 step, four cores (fF) | 19.90 | 22.44 | 17.35 |
-| carry errors, bits 1 to 5 (LSB) | -0.015 to -0.029 | -0.028 to -0.086 | -0.018 to +0.040 |
+The table is the bank of commit 91f7623, with its wire-load estimates. The crossing columns were run with the crossing's SIGNOFF_PROCESS, _VDD, _TEMP, _RES and _CAP set by hand, which the bench reads in place of BOMRELL_CORNER.
 
-Two dco_sim runs at ff (coarse 31 and 32, fine 16, 8 ns) stepped 11.13 MHz, where the bench's model gives 9.97 MHz, so the carry at 4.14 GHz is 0.12 LSB larger in the DCO than on the bank alone. The tap swing moved by only 0.4% across it (it moved 2.6% before the bias resistors were scaled). The fine span of 2.12 steps at ff just covers such a carry. The bench's model assumes binary bits, so a carry error of this size would not show in the band edges.
+| Figure | tt | ss | ff | ss_bcs | ff_wcs |
+|---|---|---|---|---|---|
+| bit 0 step, four cores (fF) | 19.06 | 21.57 | 16.56 | 16.46 | 21.71 |
+| bit 0 step before the estimates and the resize (fF) | 19.90 | 22.44 | 17.35 | 17.23 | 22.58 |
+| carry errors, bits 1 to 5 (LSB) | -0.015 to -0.031 | -0.021 to -0.090 | -0.015 to +0.035 | -0.009 to +0.033 | -0.026 to -0.087 |
+
+Before the bank had wire loads, two dco_sim runs at ff (coarse 31 and 32, fine 16, 8 ns) stepped 11.13 MHz, where the bench's model gives 9.97 MHz, so the carry at 4.14 GHz is 0.12 LSB larger in the DCO than on the bank alone. The tap swing moved by only 0.4% across it (it moved 2.6% before the bias resistors were scaled). The fine span of 2.12 steps at ff just covers such a carry. The bench's model assumes binary bits, so a carry error of this size would not show in the band edges.
 
 ## Extracted core
 
@@ -150,6 +153,41 @@ The model bench fits its own DCO at the lock code. One run at tt on the extracte
 The schematic column is the CI run of commit 4cf785c, made before the dithered modulator, so the loop figures differ for that reason too. The run took 33.8 CPU minutes, 15.4 of them in the phase-noise runs. The model and loop benches were not run at ss or ff on the extracted core in that step.
 
 After the coarse bank got its open-bit pull (commit fc82056), the clean-clone CI run of commit 94afbfd read the same tuning figures at tt and ff as the extracted columns above, to the digits shown. At ss the bench chose lock code 52 instead of 51, where the step from 51 is a carry: fine_step 0.742 MHz, fine_span 2.126, coarse_step 11.15 MHz, and the band 3.536 to 4.131 GHz with stress 1.324 V as before. The model and loop benches ran at all three corners in that run; their figures are in the README.
+
+## Coarse bank wiring
+
+The coarse bank is not drawn, and until commit 91f7623 it had no wiring in any bench. analog/dco_coarse.sp now holds estimates for a bank drawn in rows like the fine bank's, each scaled from the extracted fine unit (a 1.99 µm MIM pair and a 1.5u switch, whose switch nodes carry 3.4 and 2.6 fF of wiring). The netlist's comments give each scaling.
+
+| Estimate, each unit | Fine unit, extracted (fF) | Scaled by | Bit 0 (fF) | Bit 5 (fF) |
+|---|---|---|---|---|
+| between the switch nodes | 1.30 | the switch's fingers (0.205 fF each, from a Magic extraction of the kit's nmos) and the plate's side, 0.62 fF fixed | 1.98 | 19.72 |
+| each switch node to vss | 0.67, and 0.33 to the next rows' nodes | the fingers, and the plate by Magic's Metal5 area and fringe figures | 1.38 | 6.68 |
+| each plate to its drain column | 0.43 | the area of the plate's 0.6 µm rim | 0.64 | 2.80 |
+
+The feed adds 12 fF to vss on each drain node, for 68 µm of 3 µm TopMetal1 over the six rows and 60 µm on to the drain exit at 0.092 fF/µm, and 5 fF between dp and dn of each core, where the two columns run 1.7 µm apart over the rows. Couplings sit between the nets that the extraction couples, not on vss.
+
+On the bank bench at tt the estimates cut bit 0 from 19.90 to 17.28 fF and bit 5 by 8%, and the major carries rose to +0.55 LSB (DCO design failures, coarse carries with the bank's wiring). We solved the MIM sides again with the estimates in and set bit 0 to 19.06 fF, 4.2% below its old step at tt and 4.5% below at ss_bcs. This should raise the fine span at ss_bcs from 1.958 to about 2.05 while the coarse step at ff stays above 8 MHz. At coarse 36 the bank now adds 38 fF a core more than before (992.9 against 839.6 fF for the four cores on the bank bench, 11 fF a core of it the feed), so the drain MIM went from 18.98 to 18.295 µm (38.4 fF) in the schematic and the drawing.
+
+In every DCO row (the tuning, model, loop, divider, start-up and spur benches) the pairs, the fixed MIMs, the fine bank, the coupling wires and all the wiring between them come from the extraction of the drawn core (Magic, capacitance only). The coarse bank's devices are schematic and its wiring is the estimate above. The coils are pi models with estimated capacitance, vt and vg carry 30 and 20 fF of estimated wire, and the bias, divider and buffer are schematic. The bank's estimates and the core's extracted wiring each move the band by about 38 fF a core, so range_low and range_high rest on both about equally. fine_step comes from the extracted fine unit. fine_span and coarse_step also depend on the coarse step, whose switch-node wiring (13% of bit 0 at tt) is estimated.
+
+The figures below come from `BOMRELL_THREADS=1 signoff sim -j 1 signoff/bomrell.toml tuning --corner C --out build/dco/tuning_C` on commit 91f7623, one run for each corner. The earlier columns are the extracted runs of commit df4fbc6 from the section above.
+
+| Figure | tt | ss | ff | tt before | ss before | ff before | Limit |
+|---|---|---|---|---|---|---|---|
+| dco_low_ghz | 3.6965 | 3.5493 | 3.8656 | 3.686 | 3.536 | 3.858 | at most 3.90 |
+| dco_high_ghz | 4.2786 | 4.1255 | 4.4584 | 4.291 | 4.131 | 4.478 | at least 4.10 |
+| fine_step_mhz | 0.6597 | 0.7423 | 0.5810 | 0.659 | 0.739 | 0.581 | at most 0.8 |
+| fine_span_steps | 2.206 | 2.208 | 2.243 | 2.120 | 2.249 | 2.154 | at least 2 |
+| coarse_step_mhz | 9.538 | 10.732 | 8.242 | 9.92 | 10.45 | 8.56 | 8 to 12 |
+| dco_stress_v | 1.415 | 1.328 | 1.505 | 1.413 | 1.325 | 1.500 | at most 1.6 |
+| coarse_lock_code | 36 | 52 | 17 | 36 | 51 | 17 | |
+| dco_current_ma | 11.293 | 10.769 | 11.948 | 11.29 | 10.77 | 11.95 | |
+| tap swing at the lock code (V) | 0.730 | 0.704 | 0.761 | 0.725 | 0.697 | 0.755 | |
+| bench CPU time (min) | 8.2 | 7.9 | 8.7 | 28.3 | 28.2 | 31.5 | |
+
+Every row is met at the three corners. The band lost 23 MHz of span at tt and stayed centred, with its top at ss 25.5 MHz and its bottom at ff 34.4 MHz inside the limits. The tightest margins are now the coarse step at ff (0.24 MHz), the fine step at ss (0.058 MHz) and the stress at ff (0.095 V). The fine span is at least 2.206 at the three corners.
+
+The crossings were not run, because benches/crossings.py runs its benches at all four crossings and cannot pick ss_bcs and ff_wcs. The bank bench's bit 0 at ss_bcs (16.46 against 17.23 fF) puts the fine span there at about 2.05 coarse steps, and the fine step at ff_wcs (0.7834 MHz) does not depend on the bank. If the crossings' band ends move as at ss and ff (top 5.5 MHz down, bottom 7.6 MHz up), the ss_cold top falls to about 4.122 GHz and the ss_bcs bottom rises to about 3.885 GHz. These are estimates until the crossings are run.
 
 ## Open points
 

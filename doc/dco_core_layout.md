@@ -23,7 +23,7 @@ Three Metal4 rings around the square carry vss, vt and vdd, and Metal3 rails fro
 | Item | PCell and size | Place |
 |---|---|---|
 | pair XMip, XMin | nmos 24u/0.13u, ng=8 | inner corner |
-| XCD, XCG | cmim 18.98 µm, 6.33 µm | inner corner |
+| XCD, XCG | cmim 18.295 µm, 6.33 µm | inner corner |
 | drain wire XRDi | rppd 40.5u/0.5u | gap before core i, 78.5 to 119 µm from the outer edge |
 | gate wire XRGi | rppd 11.5u/0.5u | gap before core i, 58.5 to 70 µm from the outer edge |
 | fine MIM pair | cmim 1.99 µm | under the dp and dn columns |
@@ -48,15 +48,16 @@ Every port is labelled in the top cell. Places are given for core 0, whose outer
 
 ## Results
 
-All figures come from `signoff run signoff/dco_core.toml --only drc,lvs,pex` on the drawing of commit 2a9379c. The extraction is Magic's, capacitance only.
+All figures come from `signoff run -j 1 signoff/dco_core.toml` on the drawing of commit 91f7623 (drain MIM 18.295 µm), which ended in SIGNOFF PASS. The extraction is Magic's, capacitance only.
 
 | Check | Result |
 |---|---|
 | drc (kit KLayout deck) | no violation; density and antenna rules not run |
 | lvs | 312 devices and 51 ports match |
 | area (dco_core.area_um2) | 76,176 µm² (276 µm square, rings included) |
-| wiring (dco_core.wiring_fF) | 1881 fF over all nets |
+| wiring (dco_core.wiring_fF) | 1884 fF over all nets |
 | fault layout_coupling_wire | caught by lvs (71 rppd in the layout against 72) |
+| phase_spread_drawn | 0.149 deg worst of 10 samples at tt (at most 3) |
 
 The coils are not in this area. We estimate them by scaling the transformer of the reference (Section IV-A), 0.252 mm on a side for a drain coil of 199 pH. With the same turns and inductance roughly in proportion to size, our 0.4 nH a corner needs about twice the side, near 0.5 mm, which is 0.25 mm², about three times the drawn cell. This estimate is not backed by any field solver run.
 
@@ -64,12 +65,12 @@ The removed wire-load estimates were 10 fF to ground on each drain node and 5 fF
 
 | Node | To vss (fF) | All wiring (fF) | Estimate removed (fF) |
 |---|---|---|---|
-| dip | 26.6 | 50.2 | 10 |
-| din | 25.0 | 48.1 | 10 |
+| dip | 26.8 | 50.7 | 10 |
+| din | 24.4 | 47.9 | 10 |
 | gip | 16.3 | 20.0 | 5 |
 | gin | 12.1 | 17.9 | 5 |
 
-The "all wiring" column adds the couplings to other nets, mainly 11.4 fF between dp and dn of a core, 5.4 fF across each drain wire and 1.9 fF between gp and gn. Over the 16 nodes the load to vss is 320 fF against the 120 fF estimated. The extra drain load lowered the band by about 7.7 coarse steps and the switch nodes' wiring took a sixth of the fine step, so the drain MIM went from 19.64 to 18.98 µm and the fine MIM pair from 1.875 to 1.99 µm (doc/dco.md, doc/failures/dco.md).
+The "all wiring" column adds the couplings to other nets, mainly 11.6 fF between dp and dn of a core, 5.4 fF across each drain wire and 1.9 fF between gp and gn. Over the 16 nodes the load to vss is 319 fF against the 120 fF estimated. The extra drain load lowered the band by about 7.7 coarse steps and the switch nodes' wiring took a sixth of the fine step, so the drain MIM went from 19.64 to 18.98 µm and the fine MIM pair from 1.875 to 1.99 µm (doc/dco.md, doc/failures/dco.md). The drain MIM then went to 18.295 µm to take off the coarse bank's estimated wiring (DCO note, Coarse bank wiring). Its upper right corner stays in place, so the Metal5 exit and the TopMetal1 plate over it are unchanged.
 
 ## Wire-load estimates kept for the schematic
 

@@ -90,7 +90,15 @@ Seen in the tuning bench at the crossing ss_bcs (ss transistors, 125 C, 1.14 V, 
 
 Cause: not traced. The bcs MIM is 10% smaller, which moves the lock code from 51 to 15, and the ss switches and the fine unit's long bias resistors leave a larger share of the fine unit's MIM out of the tank than of the coarse bits' MIM.
 
-Fix: none in this round. The fine unit must grow by about 3% against the coarse bit 0, or the coarse LSB shrink, and the fine step at ss (0.757 MHz against 0.8) limits how far the unit can grow.
+Fix: when the coarse bank got its wire estimates (next entry), its bit 0 was made 4.5% lighter at ss_bcs (4.2% at tt), because the fine step at ff_wcs (0.7834 MHz against 0.8) leaves the fine unit no room to grow. The bank bench puts the span at ss_bcs near 2.05 coarse steps, and the tuning bench reads 2.21 to 2.24 at tt, ss and ff (commit 91f7623). The crossing itself has not been run again.
+
+## Coarse carries positive with the bank's wire estimates
+
+Seen on the bank bench at tt (`python3 benches/dco_sim.py bank`, the old MIM sides with the new wire estimates in analog/dco_coarse.sp): bit 0 fell from 19.90 to 17.28 fF and bit 5 from 629.5 to 579.2 fF, and the major carries read +0.01, +0.06, +0.16, +0.31 and +0.55 LSB.
+
+Cause: each unit's via stacks, straps and plate rim do not shrink with the bit, so the wiring keeps a larger share of a small bit's MIM in the tank when its switch is open (13% of bit 0's step against 8% of bit 5's).
+
+Fix: the MIM sides were solved again on the bank bench with the estimates in (3.275 to 16.28 µm, against 3.16 to 16.01), for a bit 0 of 19.06 fF and carries of -0.015 to -0.031 LSB at tt. The bank's wiring and larger MIMs add 38 fF a core at coarse 36, which the drain MIM's cut from 18.98 to 18.295 µm takes off. The tuning bench then met every row at tt, ss and ff (doc/dco.md, Coarse bank wiring).
 
 ## Amplitude still rising 100 ns after a mid-rail start of the code pins
 
