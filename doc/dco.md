@@ -105,12 +105,12 @@ doc/tuning.png is drawn by `python3 benches/plot_tuning.py FOLDER...`, given the
 
 `BOMRELL_CORNER=tt python3 benches/dco_sim.py bank` (schematic) drives the four cores' drains of one bank per code with a 0.57 V, 4 GHz differential sine at the tap DC level and reads each code's differential capacitance. The carry error is the step from code 2^b - 1 to 2^b less bit 0's step, in bit-0 steps.
 
-The table is the bank of commit 91f7623, with its wire-load estimates. The crossing columns were run with the crossing's SIGNOFF_PROCESS, _VDD, _TEMP, _RES and _CAP set by hand, which the bench reads in place of BOMRELL_CORNER.
+The table is the bank of commit 91f7623, with its wire-load estimates. Every column was run with the corner's SIGNOFF_CORNER, _PROCESS, _VDD, _TEMP, _RES and _CAP set by hand, which the bench reads in place of BOMRELL_CORNER, so that the crossings could be run too.
 
 | Figure | tt | ss | ff | ss_bcs | ff_wcs |
 |---|---|---|---|---|---|
 | bit 0 step, four cores (fF) | 19.06 | 21.57 | 16.56 | 16.46 | 21.71 |
-| bit 0 step before the estimates and the resize (fF) | 19.90 | 22.44 | 17.35 | 17.23 | 22.58 |
+| bit 0 step of commit df81770, before the estimates and the resize (fF) | 19.90 | 22.44 | 17.35 | 17.23 | 22.58 |
 | carry errors, bits 1 to 5 (LSB) | -0.015 to -0.031 | -0.021 to -0.090 | -0.015 to +0.035 | -0.009 to +0.033 | -0.026 to -0.087 |
 
 Before the bank had wire loads, two dco_sim runs at ff (coarse 31 and 32, fine 16, 8 ns) stepped 11.13 MHz, where the bench's model gives 9.97 MHz, so the carry at 4.14 GHz is 0.12 LSB larger in the DCO than on the bank alone. The tap swing moved by only 0.4% across it (it moved 2.6% before the bias resistors were scaled). The fine span of 2.12 steps at ff just covers such a carry. The bench's model assumes binary bits, so a carry error of this size would not show in the band edges.
