@@ -17,10 +17,10 @@ A block's table is written from its logs in build/crossings. A block with no log
 
 | Crossing | Run | dco_low_ghz | dco_high_ghz | fine_step_mhz | fine_span_steps | coarse_step_mhz | dco_stress_v | coarse_lock_code | dco_current_ma | dco_tap_v | dco_drift_khz | bias_tau_ns | settle_margin_ns | Rows not met |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| ss_cold | exit 0, 19.7 min | 3.532 | 4.128 | 0.7585 | 2.171 | 11.15 | 1.357 | 52 | 10.62 | 0.7076 | 13.03 | 1.061 | 4.593 | none |
-| ff_hot_low | exit 0, 18.0 min | 3.872 | 4.498 | 0.5804 | 2.117 | 8.742 | 1.373 | 16 | 11.53 | 0.6466 | 18.53 | 1.339 | 3.491 | none |
-| ss_bcs | exit 1, 17.0 min | 3.877 | 4.493 | 0.5664 | 1.958 | 9.231 | 1.423 | 15 | 10.77 | 0.6392 | 24.34 | 1.335 | 3.233 | fine_span missed: 1.95753 coarse steps (at least 2) at ss_bcs |
-| ff_wcs | exit 0, 18.4 min | 3.527 | 4.131 | 0.7834 | 2.175 | 11.46 | 1.382 | 52 | 11.96 | 0.7395 | 20 | 1.074 | 4.802 | none |
+| ss_cold | exit 0, 5.2 min, commit e27fb3a | 3.546 | 4.12 | 0.7439 | 2.219 | 10.7 | 1.405 | 52 | 10.97 | 0.7573 | 34.55 | 0.3764 | 8.309 | none |
+| ff_hot_low | exit 0, 4.6 min, commit e27fb3a | 3.871 | 4.46 | 0.5719 | 2.181 | 8.379 | 1.383 | 16 | 11.43 | 0.6676 | 7.24 | 0.4896 | 7.477 | none |
+| ss_bcs | exit 0, 4.7 min, commit e27fb3a | 3.874 | 4.452 | 0.5556 | 2.166 | 8.191 | 1.457 | 16 | 11.05 | 0.6846 | 20.21 | 0.4813 | 7.5 | none |
+| ff_wcs | exit 0, 5.2 min, commit e27fb3a | 3.542 | 4.127 | 0.7742 | 2.235 | 11.02 | 1.4 | 52 | 11.95 | 0.7658 | 6.79 | 0.3891 | 8.532 | none |
 
 ## divider (divider)
 
@@ -73,4 +73,4 @@ Each figure is the range over the bench's eight mismatch samples. The tap swing 
 
 ## Summary
 
-Runs that stopped or failed: tuning at ss_bcs.
+Every run finished.
