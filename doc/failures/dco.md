@@ -90,7 +90,7 @@ Seen in the tuning bench at the crossing ss_bcs (ss transistors, 125 C, 1.14 V, 
 
 Cause: not traced. The bcs MIM is 10% smaller, which moves the lock code from 51 to 15, and the ss switches and the fine unit's long bias resistors leave a larger share of the fine unit's MIM out of the tank than of the coarse bits' MIM.
 
-Fix: when the coarse bank got its wire estimates (next entry), its bit 0 was made 4.5% lighter at ss_bcs (4.2% at tt), because the fine step at ff_wcs (0.7834 MHz against 0.8) leaves the fine unit no room to grow. The bank bench puts the span at ss_bcs near 2.05 coarse steps, and the tuning bench reads 2.21 to 2.24 at tt, ss and ff (commit 91f7623). The crossing itself has not been run again.
+Fix: when the coarse bank got its wire estimates (next entry), its bit 0 was made 4.5% lighter at ss_bcs (4.2% at tt), because the fine step at ff_wcs (0.7834 MHz against 0.8) leaves the fine unit no room to grow. The tuning bench reads 2.21 to 2.24 at tt, ss and ff (commit 91f7623), and at the four crossings 2.166 (ss_bcs) to 2.235 (ff_wcs), with the filtered bias in (`make crossings`, tuning only, commit e27fb3a, doc/crossings.md).
 
 ## Coarse carries positive with the bank's wire estimates
 
