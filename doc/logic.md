@@ -114,7 +114,7 @@ The count therefore lies from one below to two above the integer part, and from 
 
 ## Coarse handover, slew rule and run boost
 
-In track, at an edge where the integrator's integer part (from its register, before the edge) is at most 4, the coarse code steps down by one and HandoverUnits (14.5 units) is added to the integrator. At 28 or more the coarse code steps up and the same amount is subtracted. Coarse 0 never steps down and coarse 63 never steps up. The shift enters the P+I word of the same edge, so coarse and fine move together and the DCO sees no one-cycle excursion. The acquire gains then hold for the next HandoverHold (16) edges.
+In track, at an edge where the integrator's integer part (from its register, before the edge) is at most 4, the coarse code steps down by one and HandoverUnits (14.5 units) is added to the integrator. At 28 or more the coarse code steps up and the same amount is subtracted. Coarse 0 never steps down and coarse 63 never steps up. The shift enters the P+I word of the same edge, so coarse and fine move together and the DCO sees no one-cycle excursion. The acquire gains then hold for the next HandoverHold (16) edges. On the coarse bank with its wire loads the coarse step at the lock code is 14.46, 14.46 and 14.18 fine units at tt, ss and ff (tuning bench, commit 91f7623), within 0.32 units of the shift.
 
 After a step the handover is blocked until RearmCycles (64) consecutive edges have seen abs(code) <= RearmCode (1), counted from the edge after the step. The next step can come at the 65th edge after a step at the earliest. A shift that misses the true coarse step by several units (bit weights off by 0.1 LSB at a carry such as 31 to 32) leaves the integrator near a threshold, and without the wait the loop would step again while still settling, back and forth. The block is cleared whenever the handover is disarmed (loop disabled, out of track, handover off or loop hold).
 
