@@ -3,7 +3,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 CORNER ?= tt
 
-.PHONY: all deps loop test unit rtl-test cosim layout layout-png signoff plots datasheet crossings flow clean
+.PHONY: all deps loop test unit rtl-test cosim layout layout-png signoff plots datasheet crossings spur-alternate flow clean
 
 all: loop
 
@@ -77,6 +77,18 @@ datasheet: deps
 # repeated.
 crossings: deps
 	$(PYTHON) benches/crossings.py --run
+
+# SPUR, ALTERNATE PATTERN
+# Outside CI: the spur bench at tt with the toggling unit on N and N + 1 units on
+# alternate reference cycles, the modulator's worst real pattern, on the header
+# and cells of a signoff run's spur bench at tt (SPUR_RUN).
+SPUR_RUN ?= build/signoff/bomrell/spec/spur/tt
+spur-alternate: deps
+	mkdir -p build/spur_alternate
+	BOMRELL_CORNER=tt SIGNOFF_HEADER=$(abspath $(SPUR_RUN))/header.spice \
+	SIGNOFF_NETLIST=$(abspath $(SPUR_RUN))/cells.spice SIGNOFF_DIR=$(abspath build/spur_alternate) \
+	$(PYTHON) benches/spur.py --alternate --periods 14 > build/spur_alternate/spur.log 2>&1; \
+	status=$$?; cat build/spur_alternate/spur.log; exit $$status
 
 # LOGIC FLOW
 # bomrell_ctrl through the stock OpenROAD flow, standalone in build/flow.

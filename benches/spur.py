@@ -62,18 +62,24 @@ def code_wires():
     return lines
 
 
-def deck_body(coarse, stop, name, toggle=True):
+def deck_body(coarse, stop, name, pattern="reference"):
     step = 1 / (decks.TARGET_HZ * STEPS_PER_CYCLE)
     # The toggling unit starts high because the reference source starts high.
-    preset = HELD_FINE + 1 if toggle else HELD_FINE
+    preset = HELD_FINE if pattern == "held" else HELD_FINE + 1
     lines = [decks.reference_source(REFERENCE_DELAY, EDGE),
              decks.transistor_loop(coarse, preset)]
     lines += held_inputs(coarse)
     lines += ["", "* TOGGLING UNIT"]
-    if toggle:
+    if pattern == "reference":
         # The unit's driver follows the logic's copy of the reference, so the line changes on
         # both reference edges, one step up and one down each period.
         lines.append(f"xtoggle fine{TOGGLED_UNIT} ref_logic vdd_bench 0 sg13g2_buf_1")
+    elif pattern == "alternate":
+        # A flop toggles at every rising reference edge, where the modulator's count changes, so
+        # the unit holds N + 1 units for one reference cycle and N for the next.
+        lines += ["xalternate alternate alternate_b ref_logic alternate_b vdd_bench vdd_bench 0 "
+                  "sg13g2_dfrbp_1",
+                  f"xtoggle fine{TOGGLED_UNIT} alternate vdd_bench 0 sg13g2_buf_1"]
     else:
         lines.append(f"vhold_f{TOGGLED_UNIT} fine{TOGGLED_UNIT} 0 0")
     lines += ["", "* DIVIDER RESET",
@@ -93,8 +99,8 @@ def deck_body(coarse, stop, name, toggle=True):
     return "\n".join(lines)
 
 
-def simulate(coarse, stop, name, toggle=True):
-    figures = spicerun.run(deck_body(coarse, stop, name, toggle), name,
+def simulate(coarse, stop, name, pattern="reference"):
+    figures = spicerun.run(deck_body(coarse, stop, name, pattern), name,
                            parents=["analog/dco.sp", "analog/bomrell_analog.sp"])
     if figures.get("spur_run_done") != 1:
         raise spicerun.SimulationError(f"{name} did not finish")
@@ -148,8 +154,9 @@ def settled(waves, bias, start):
     return tau, risen, calm
 
 
-def toggle_edges(waves, start, stop, vdd, periods):
-    """Edges of the toggling line inside the window; two a period, each from rail to rail."""
+def toggle_edges(waves, start, stop, vdd, periods, per_period=2):
+    """Edges of the toggling line inside the window, per_period a period, each from rail to
+    rail."""
     time, line = waves["time"], waves["v(f16)"]
     inside = (time >= start) & (time < stop)
     low, high = float(np.min(line[inside])), float(np.max(line[inside]))
@@ -157,7 +164,7 @@ def toggle_edges(waves, start, stop, vdd, periods):
         raise spicerun.SimulationError(f"the toggling line swings only {low:.3f} to {high:.3f} V")
     above = line[inside] > vdd / 2
     count = int(np.count_nonzero(above[1:] != above[:-1]))
-    if abs(count - 2 * periods) > 1:
+    if abs(count - per_period * periods) > 1:
         raise spicerun.SimulationError(f"the toggling line changed {count} times in the window")
     return count
 
@@ -186,8 +193,12 @@ def read_spur(waves, start, stop, vdd):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--held", action="store_true",
-                        help="hold the toggling unit at 0, for the bench's floor")
+    patterns = parser.add_mutually_exclusive_group()
+    patterns.add_argument("--held", action="store_true",
+                          help="hold the toggling unit at 0, for the bench's floor")
+    patterns.add_argument("--alternate", action="store_true",
+                          help="toggle the unit at every rising reference edge, N and N + 1 units "
+                               "on alternate cycles (the read window needs an even --periods)")
     parser.add_argument("--periods", type=int, default=READ_PERIODS,
                         help="reference periods in the read window")
     args = parser.parse_args()
@@ -196,24 +207,27 @@ def main():
     vdd = cfg["vdd"]
     start = READ_START
     stop = start + args.periods * PERIOD
-    name = "spur_held" if args.held else "spur"
+    pattern = "held" if args.held else "alternate" if args.alternate else "reference"
+    if pattern == "alternate" and args.periods % 2:
+        raise ValueError("the alternate pattern's tone at half the reference needs an even --periods")
+    name = {"held": "spur_held", "alternate": "spur_alternate", "reference": "spur"}[pattern]
     preset = dco_sim.LOCK_CODES.get(cfg["name"], 32)
 
     # LONG RUN BESIDE THE SEARCH
     # The long run starts at once at the corner's usual lock code. When the search ends on another
     # code it runs again there, after the first has ended, since a running ngspice is not stopped.
     with ThreadPoolExecutor(max(1, THREADS)) as pool:
-        first = pool.submit(simulate, preset, stop + TAIL, name, not args.held)
+        first = pool.submit(simulate, preset, stop + TAIL, name, pattern)
         coarse, lock_hz, step = lock_code(cfg["name"], pool)
         if coarse == preset:
             waves, bias, usage = first.result()
         else:
             first.cancel()
-            waves, bias, usage = simulate(coarse, stop + TAIL, f"{name}_c{coarse}", not args.held)
+            waves, bias, usage = simulate(coarse, stop + TAIL, f"{name}_c{coarse}", pattern)
 
     tau, risen, calm = settled(waves, bias, start)
-    if not args.held:
-        toggle_edges(waves, start, stop, vdd, args.periods)
+    if pattern != "held":
+        toggle_edges(waves, start, stop, vdd, args.periods, 1 if pattern == "alternate" else 2)
     results = read_spur(waves, start, stop, vdd)
     tap, pin = results["tap"], results["pin"]
     # the whole top may sit a little apart from the DCO runs, but not by a coarse step
@@ -223,7 +237,7 @@ def main():
 
     worst = tap if tap["dbc"] >= pin["dbc"] else pin
     print(f"# coarse {coarse}, fine {HELD_FINE} with unit {TOGGLED_UNIT} "
-          f"{'held at 0' if args.held else 'toggling'}, window {start * 1e9:g} to "
+          f"{ {'held': 'held at 0', 'alternate': 'toggling on alternate cycles', 'reference': 'toggling'}[pattern] }, window {start * 1e9:g} to "
           f"{stop * 1e9:g} ns, bias pole {tau * 1e9:.2f} ns, swing at 90% at "
           f"{risen * 1e9:.2f} ns and within 2% from {calm * 1e9:.2f} ns")
     print(f"coarse = {coarse}")
@@ -235,9 +249,13 @@ def main():
     print(f"tap_spur_dbc = {tap['dbc']:.2f}")
     print(f"tap_spur_offset_mhz = {tap['offset_hz'] / 1e6:.3f}")
     print(f"tap_ref_dbc = {spur.level_at(tap, decks.REFERENCE_HZ):.2f}")
+    if pattern == "alternate":
+        print(f"tap_half_ref_dbc = {spur.level_at(tap, decks.REFERENCE_HZ / 2):.2f}")
     print(f"pin_spur_dbc = {pin['dbc']:.2f}")
     print(f"pin_spur_offset_mhz = {pin['offset_hz'] / 1e6:.3f}")
     print(f"pin_ref_dbc = {spur.level_at(pin, decks.REFERENCE_HZ):.2f}")
+    if pattern == "alternate":
+        print(f"pin_half_ref_dbc = {spur.level_at(pin, decks.REFERENCE_HZ / 2):.2f}")
     print(f"ref_spur_dbc = {worst['dbc']:.2f}")
     print(f"spur_offset_mhz = {worst['offset_hz'] / 1e6:.3f}")
     if "points" in usage and "seconds" in usage:
