@@ -468,6 +468,14 @@ def merged_kicks(runs, plans):
     return samples, checks
 
 
+def run_in_window(first_kick):
+    """Start and end (s) of the LEAD_NS run-in. It ends a quarter cycle before the first kick, as
+    the phase fit leaves out, because a crossing at the kick itself moves with the pulse; one that
+    did read 4001.11 MHz against 4000.53 MHz on every cycle before it (tt, coarse 36)."""
+    stop = first_kick - 0.25 / F_GUESS
+    return stop - LEAD_NS * 1e-9, stop
+
+
 def end_drift(time, signal, first_kick, last_kick, run_in_freq):
     """Frequency of the run's last END_NS, which must begin END_WAIT_NS or more after the last
     kick, less run_in_freq, the frequency of the LEAD_NS before the first kick; and the time (s)
@@ -479,15 +487,16 @@ def end_drift(time, signal, first_kick, last_kick, run_in_freq):
             f"less than {END_WAIT_NS} ns")
     end = time >= start
     freq = dco_sim.crossing_frequency(time[end], signal[end])
-    run_in_middle = first_kick - 0.5 * LEAD_NS * 1e-9
+    run_in_start, run_in_stop = run_in_window(first_kick)
+    run_in_middle = 0.5 * (run_in_start + run_in_stop)
     return freq - run_in_freq, (start + 0.5 * END_NS * 1e-9) - run_in_middle
 
 
 def settle_checks(time, signal, first_kick, tau):
     """The project's settling rule before the first kick: the swing risen at least five bias time
     constants earlier and settled to 2% over the run-in cycles."""
-    start = first_kick - LEAD_NS * 1e-9
-    before = time < first_kick
+    start, stop = run_in_window(first_kick)
+    before = time < stop
     risen = dco_sim.swing_rise_at(time[before], signal[before], start)
     settled = dco_sim.amplitude_settled_at(time[before], signal[before], start)
     if start - risen < dco_sim.BIAS_TAUS * tau:

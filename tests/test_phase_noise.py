@@ -427,7 +427,8 @@ def run_in_and_end(delta_hz):
     first, last = 10e-9, 20e-9
     stop = last + (phase_noise.END_WAIT_NS + phase_noise.END_NS) * 1e-9
     time, signal = two_tone(FREQ, FREQ + delta_hz, 15e-9, stop)
-    run_in = (time >= first - phase_noise.LEAD_NS * 1e-9) & (time < first)
+    start, stop = phase_noise.run_in_window(first)
+    run_in = (time >= start) & (time < stop)
     run_in_freq = phase_noise.dco_sim.crossing_frequency(time[run_in], signal[run_in])
     return phase_noise.end_drift(time, signal, first, last, run_in_freq)
 
@@ -436,8 +437,19 @@ def run_in_and_end(delta_hz):
 def test_end_drift_reads_a_known_step_with_its_sign(delta_hz):
     drift, span = run_in_and_end(delta_hz)
     assert drift == pytest.approx(delta_hz, rel=0.02)
-    # from the run-in's middle (9.25 ns) to the end window's (24 ns)
-    assert span == pytest.approx(14.75e-9, rel=1e-3)
+    # from the run-in's middle (9.1875 ns, a quarter cycle and 0.75 ns before the first kick) to
+    # the end window's (24 ns)
+    assert span == pytest.approx(14.8125e-9, rel=1e-4)
+
+
+def test_run_in_leaves_out_a_kick_on_a_crossing():
+    # a rising crossing 2 ps before the first kick, whose pulse (as in the kicked decks) starts
+    # 5 ps before the kick and lifts the node by 0.2 of the amplitude over 10 ps
+    kick = (40 - 0.3 / (2 * np.pi)) * PERIOD + 2e-12
+    time, signal = kicked_sine([], [], drift=0.0, cycles=60)
+    signal = signal + 0.2 * np.clip((time - (kick - 5e-12)) / 10e-12, 0, 1)
+    checks = phase_noise.settle_checks(time, signal, kick, 1e-11)
+    assert checks["freq_hz"] == pytest.approx(FREQ, rel=2e-6)
 
 
 def test_end_drift_refuses_an_end_window_inside_the_last_kicks_wait():
