@@ -73,3 +73,11 @@ Cause, in two parts. The open coarse bits' bias nodes followed vt's fall at star
 Attempt 1: standalone runs of `phase_noise.measure` on the CI run's extracted netlists with the kicks at 60 ns (and 90 ns at ss, not finished) passed the check at every corner, +139, -263 and -192 kHz at ss, tt and ff. But their totals at 1 MHz read -123.3, -118.7 and -116.0 dBc/Hz, 3 to 11 dB above the estimates of the 30 ns runs, and the cause was not found, so the start stays at 30 ns and the rows stay open at ss (signoff/pending, pn_drift). The fix is in the DCO: a stronger pull of the open bank nodes to vt, so that the oscillator settles before the kicks.
 
 Attempt 2 (fix): the bank's open bits are now pulled to vt by an NMOS on the code pin, the kicks start at 16 ns instead of 30, and the drift check reads the frequency in two windows that no kick disturbs, the 1.5 ns run-in before the first kick and the last 2 ns of the run, which begin 3 ns after the last kick, against the same bound taken as a rate over the time between them; the cubic's figure is kept as fit_drift_hz. With the new bank and the kicks at 16 ns, but the run still ending 7 cycles after the last kick and the cubic still judged, a first model bench run at ss stopped at -389 kHz. With the end window added (`signoff sim signoff/bomrell.toml model --corner ss`, the tree of commit fc82056, drawn dco_core extracted, other blocks schematic), the bench ran to its end: -80 kHz from the run-in to the end window over about 29 ns, the cubic -190 kHz, and every model row met (jitter 0.73 ps, bandwidth 1.59 MHz, peaking 0.58 dB, lock time 80.8 us), in 24.1 CPU minutes. The CI run of commit 94afbfd met them at every corner (README). The kicks are still large enough to leave the swing relaxing when the next one comes, which may bias the sensitivities that they read; that is open as pn_kick_size.
+
+## Run-in frequency read across the first kick's pulse
+
+Seen in the clean-clone CI run of commit 8c649a3: the model bench at tt stopped on the phase-noise drift check, -605 kHz from the run-in to the end of the first kicked run against a bound of 255 kHz. The second kicked run read -24 kHz, and the first run's own cycles read 4000.53 to 4000.54 MHz over the whole run-in, against 4001.11 MHz for the run-in as a window.
+
+Cause: the run-in window ended at the first kick, while the kick's current pulse starts 5 ps earlier. With the wired coarse bank and the filtered bias a rising crossing of the port fell within those 5 ps at tt, so the pulse's own charge moved it, and the straight-line fit of the window's crossings took it in.
+
+Fix: the run-in now ends a quarter cycle before the first kick, the same margin that the phase fit leaves before every kick (benches/phase_noise.py, run_in_window). tests/test_phase_noise.py puts a crossing 2 ps before a kick whose pulse starts 5 ps early; the old window read 4003.05 MHz for 4000 MHz there and the new one reads it to 2 ppm.
