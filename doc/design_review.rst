@@ -520,9 +520,17 @@ project's own model were run for it. Each fault is below with its state.
      - The coarse bank carried no wiring in any bench, so the range rows
        labelled extracted lacked the bank's feed on the drain nodes.
      - serious
-     - Open. Wire-load estimates in the bank and a rerun of the tuning rows
-       are due in the next round of DCO runs.
-     - Open item ``crossings``; the tuning rows at tt, ss and ff.
+     - Closed. analog/dco_coarse.sp carries wire-load estimates scaled from
+       the extracted fine unit (the feed on each drain node, each switch and
+       MIM node). The bank's MIM sides were solved again with them in, bit 0
+       about 4 % lighter, which also mends the fine span at ss_bcs, and the
+       fixed drain MIM went from 18.98 to 18.295 um in the schematic and the
+       drawing.
+     - The tuning rows at tt, ss and ff in the clean-clone CI run of commit
+       b3b1f07 (band 3.549 to 4.459 GHz at its tightest ends, fine span
+       2.207 to 2.243, coarse step 8.245 to 10.753 MHz), and the four
+       crossings (`make crossings`, commit e27fb3a: fine span 2.166 to
+       2.235, every DCO row met).
    * - F3
      - Lock rose before the duty trim had run, so a transmitter starting on
        lock ran on 39 to 61 % duty for its first 0.4 us.
@@ -554,9 +562,10 @@ project's own model were run for it. Each fault is below with its state.
        has 96 units. Three earlier designs were dropped (below, and DCO
        design failures, bias mirror's noise).
      - The model bench's phase noise by source, which prints the pairs'
-       and the bias mirror's levels at 1 MHz (at ff, commit ab02af1:
-       -133.43 against -130.76 dBc/Hz); ``tb/sequencer_tb.sv`` and
-       ``tb/bomrell_ctrl_tb.sv`` for bias_settle.
+       and the bias mirror's levels at 1 MHz: -136.6, -141.4 and
+       -133.8 dBc/Hz against -130.4, -129.2 and -131.0 for the pairs at tt,
+       ss and ff (clean-clone CI run of commit b3b1f07); ``tb/sequencer_tb.sv``
+       and ``tb/bomrell_ctrl_tb.sv`` for bias_settle.
    * - F6
      - The trim followed temperature with no dead band, so the code toggled
        one step at every refresh in lock.

@@ -31,3 +31,5 @@ The open switch leaves the NMOS gates' leakage across the resistor, so the sourc
 With the switch open the noise at 1 MHz comes from the PMOS diode (0.12 to 0.13 nA/√Hz), the source itself (0.08 to 0.09), the resistor (0.06 to 0.09) and the NMOS mirror (0.05 to 0.06). The reference diode's share falls from 1.16 to 0.01 nA/√Hz.
 
 The block draws 4.95 mA from vdd besides the source, 5.9 mW at tt.
+
+In the model bench's phase noise by source (clean-clone CI run of commit b3b1f07, extracted core) the bias mirror reads -136.6, -141.4 and -133.8 dBc/Hz at 1 MHz at tt, ss and ff, against -130.4, -129.2 and -131.0 for the pairs' thermal noise; before the filter it read -119.1, -125.2 and -116.2 (CI run of commit 8d1fb9d).

@@ -117,11 +117,26 @@ The single run on the current code gave the CI run's figures to the last digit. 
 
 doc/phase_noise.png is drawn by the tt run above with `--plot`.
 
+### Extracted core, filtered bias
+
+The model bench of the clean-clone CI run of commit b3b1f07 runs the same estimate on the extracted core, with the coarse bank's wire loads and the bias block's reference filter (doc/bias.md). doc/phase_noise.png is drawn from its tt run.
+
+| Figure (dBc/Hz unless given) | tt | ss | ff |
+|---|---|---|---|
+| total at 1 MHz | -127.89 | -126.96 | -127.80 |
+| total at 10 MHz | -148.46 | -147.25 | -148.97 |
+| pair, thermal, at 1 MHz | -130.40 | -129.23 | -130.99 |
+| bias mirror at 1 MHz | -136.60 | -141.42 | -133.80 |
+| supply source current (mA) | 11.44 | 11.04 | 11.97 |
+| figure of merit at 1 MHz (dB) | 188.6 | 188.0 | 188.1 |
+
+The same CI run of commit 8d1fb9d, before the filter, read the bias mirror at -119.1, -125.2 and -116.2 dBc/Hz and the total at -118.7, -123.0 and -116.0 dBc/Hz at 1 MHz.
+
 ## Against the plan
 
 The plan's jitter budget (architecture plan, Budgets) counts the DCO at -115 dBc/Hz at 1 MHz, worth 0.07 ps rms at ss. The estimate is -124.7 dBc/Hz at tt, -126.3 dBc/Hz at ss and -126.8 dBc/Hz at ff, so that line holds with about 10 dB to spare, and the DCO adds well under 0.07 ps. The figure of merit is 185.5 dBc/Hz at tt and 187.4 dBc/Hz at ss, taken with the supply source's power (1.2 V at 11.30 mA, 1.14 V at 10.77 mA).
 
-Note that at tt the largest single source at 1 MHz is the bias mirror's flicker, which reaches the tank through vbp, the supply source's gain and the pushing of 0.49 MHz/mA. It sits 2 dB above the pair's thermal noise and falls by about 26 dB a decade, so it sets the total below about 2 MHz. At ss and ff the pushing is 0.27 and 0.31 MHz/mA, and the mirror falls below the pair. The pushing of the bias noise is the figure to watch when vbp or the supply source is changed.
+On the extracted core the pushing is larger, 1.30, 0.71 and 1.77 MHz/mA at tt, ss and ff (the CI run of commit 8d1fb9d), and before the bias block's reference was filtered its noise set the total at 1 MHz, up to 15 dB over the pairs (DCO design failures, bias mirror's noise). With the filter it sits 2.8 to 12.2 dB under them. The pushing of the bias noise is the figure to watch when vbp or the supply source is changed.
 
 The drain coils' loss can be checked by hand. Q = 11 gives 110 Ω from a corner node to vt, and four such corners with the measured drain ISF give -131.9 dBc/Hz at 1 MHz at tt, against -133.4 dBc/Hz for all coil resistors by projection. The transformer's coupling moves the drain coil's current, which the projection takes from the simulated voltages.
 
