@@ -115,7 +115,7 @@ The single run on the current code gave the CI run's figures to the last digit. 
 
 ![DCO phase noise by source at tt, an estimate from simulated sensitivities and device noise](phase_noise.png)
 
-doc/phase_noise.png is drawn by the tt run above with `--plot`.
+The standalone tt run above drew the first doc/phase_noise.png; it is now drawn from a CI run (next section).
 
 ### Extracted core, filtered bias
 
