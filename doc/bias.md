@@ -14,7 +14,7 @@ A filter on the supply source's own gate and a cascoded source were tried first 
 
 ## Figures
 
-All figures in this table come from scratch decks of the bias block with the supply source's drain held at the tap's DC level (0.56 V at tt and ss, 0.534 V at ff), with analog/bias.sp of commit 60b4497; the decks were not kept. The noise is that of the source's drain current at 1 MHz.
+All figures in this table come from scratch decks of the bias block's schematic with the supply source's drain held at the tap's DC level (0.56 V at tt and ss, 0.534 V at ff), with analog/bias.sp of commit 60b4497; the decks were not kept. The noise is that of the source's drain current at 1 MHz.
 
 | Figure | tt | ss | ff | ss_cold | ff_hot_low |
 |---|---|---|---|---|---|
