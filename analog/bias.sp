@@ -19,7 +19,7 @@ Cwf nf vss 20f  ; wire along the mirror
 XMSN settle_b settle vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1  ; inverter for the PMOS gate, a few fF of load
 XMSP settle_b settle vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 XMTN iref settle nf vss sg13_lv_nmos w=3u l=0.13u ng=1  ; settles the filter within the bias wait at ss and -40 C
-XMTP iref settle_b nf vdd sg13_lv_pmos w=6u l=0.13u ng=1  ; twice the NMOS, so their injection nearly cancels
+XMTP iref settle_b nf vdd sg13_lv_pmos w=6u l=0.13u ng=1  ; twice the NMOS for its lower mobility
 
 * PMOS DIODE
 XMN1 vbp nf vss vss sg13_lv_nmos w=768u l=2u ng=96  ; 96 units, 4.8 mA
