@@ -9,7 +9,7 @@ XMsin1p st_0 sb0 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
 * node down through a wide NMOS and the second pulls the tap up through a wide
 * PMOS of 0.2 um length, because at 0.13 um the PMOS delay follows its length
 * mismatch. The narrow devices only return the line between comparisons.
-XMs1an sm1 st_0 vss vss sg13_lv_nmos w=5u l=0.13u ng=1  ; its ratio to the 6 um stop stage sets the step
+XMs1an sm1 st_0 vss vss sg13_lv_nmos w=5u l=0.13u ng=1  ; its ratio to the 5.65 um stop stage sets the step
 XMs1ap sm1 st_0 vdd vdd sg13_lv_pmos w=2.5u l=0.2u ng=1  ; returns the mid node
 XMs1bn st_1 sm1 vss vss sg13_lv_nmos w=2.5u l=0.13u ng=1  ; returns the tap
 XMs1bp st_1 sm1 vdd vdd sg13_lv_pmos w=10u l=0.2u ng=1  ; drives the tap
@@ -59,47 +59,47 @@ XMfin0n fb0 stop vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1  ; same input buffer a
 XMfin0p fb0 stop vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 XMfin1n ft_0 fb0 vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 XMfin1p ft_0 fb0 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
-XMtrimf vss ft_0 vss vss sg13_lv_nmos w=4.3u l=0.13u ng=1  ; gate load that centres threshold 3 on the lock point
-XMf1an fm1 ft_0 vss vss sg13_lv_nmos w=6u l=0.13u ng=1  ; fast line
-XMf1ap fm1 ft_0 vdd vdd sg13_lv_pmos w=3u l=0.2u ng=1
-XMf1bn ft_1 fm1 vss vss sg13_lv_nmos w=3u l=0.13u ng=1
-XMf1bp ft_1 fm1 vdd vdd sg13_lv_pmos w=12u l=0.2u ng=1
-XMf2an fm2 ft_1 vss vss sg13_lv_nmos w=6u l=0.13u ng=1
-XMf2ap fm2 ft_1 vdd vdd sg13_lv_pmos w=3u l=0.2u ng=1
-XMf2bn ft_2 fm2 vss vss sg13_lv_nmos w=3u l=0.13u ng=1
-XMf2bp ft_2 fm2 vdd vdd sg13_lv_pmos w=12u l=0.2u ng=1
-XMf3an fm3 ft_2 vss vss sg13_lv_nmos w=6u l=0.13u ng=1
-XMf3ap fm3 ft_2 vdd vdd sg13_lv_pmos w=3u l=0.2u ng=1
-XMf3bn ft_3 fm3 vss vss sg13_lv_nmos w=3u l=0.13u ng=1
-XMf3bp ft_3 fm3 vdd vdd sg13_lv_pmos w=12u l=0.2u ng=1
-XMf4an fm4 ft_3 vss vss sg13_lv_nmos w=6u l=0.13u ng=1
-XMf4ap fm4 ft_3 vdd vdd sg13_lv_pmos w=3u l=0.2u ng=1
-XMf4bn ft_4 fm4 vss vss sg13_lv_nmos w=3u l=0.13u ng=1
-XMf4bp ft_4 fm4 vdd vdd sg13_lv_pmos w=12u l=0.2u ng=1
-XMf5an fm5 ft_4 vss vss sg13_lv_nmos w=6u l=0.13u ng=1
-XMf5ap fm5 ft_4 vdd vdd sg13_lv_pmos w=3u l=0.2u ng=1
-XMf5bn ft_5 fm5 vss vss sg13_lv_nmos w=3u l=0.13u ng=1
-XMf5bp ft_5 fm5 vdd vdd sg13_lv_pmos w=12u l=0.2u ng=1
-XMf6an fm6 ft_5 vss vss sg13_lv_nmos w=6u l=0.13u ng=1
-XMf6ap fm6 ft_5 vdd vdd sg13_lv_pmos w=3u l=0.2u ng=1
-XMf6bn ft_6 fm6 vss vss sg13_lv_nmos w=3u l=0.13u ng=1
-XMf6bp ft_6 fm6 vdd vdd sg13_lv_pmos w=12u l=0.2u ng=1
-XMf7an fm7 ft_6 vss vss sg13_lv_nmos w=6u l=0.13u ng=1
-XMf7ap fm7 ft_6 vdd vdd sg13_lv_pmos w=3u l=0.2u ng=1
-XMf7bn ft_7 fm7 vss vss sg13_lv_nmos w=3u l=0.13u ng=1
-XMf7bp ft_7 fm7 vdd vdd sg13_lv_pmos w=12u l=0.2u ng=1
-XMf8an fm8 ft_7 vss vss sg13_lv_nmos w=6u l=0.13u ng=1
-XMf8ap fm8 ft_7 vdd vdd sg13_lv_pmos w=3u l=0.2u ng=1
-XMf8bn ft_8 fm8 vss vss sg13_lv_nmos w=3u l=0.13u ng=1
-XMf8bp ft_8 fm8 vdd vdd sg13_lv_pmos w=12u l=0.2u ng=1
-XMf9an fm9 ft_8 vss vss sg13_lv_nmos w=6u l=0.13u ng=1
-XMf9ap fm9 ft_8 vdd vdd sg13_lv_pmos w=3u l=0.2u ng=1
-XMf9bn ft_9 fm9 vss vss sg13_lv_nmos w=3u l=0.13u ng=1
-XMf9bp ft_9 fm9 vdd vdd sg13_lv_pmos w=12u l=0.2u ng=1
-XMf10an fm10 ft_9 vss vss sg13_lv_nmos w=6u l=0.13u ng=1
-XMf10ap fm10 ft_9 vdd vdd sg13_lv_pmos w=3u l=0.2u ng=1
-XMf10bn ft_10 fm10 vss vss sg13_lv_nmos w=3u l=0.13u ng=1
-XMf10bp ft_10 fm10 vdd vdd sg13_lv_pmos w=12u l=0.2u ng=1
+XMtrimf vss ft_0 vss vss sg13_lv_nmos w=2u l=0.13u ng=1  ; gate load that centres threshold 3 on the lock point
+XMf1an fm1 ft_0 vss vss sg13_lv_nmos w=5.65u l=0.13u ng=1  ; fast line, 1.13 times the start widths
+XMf1ap fm1 ft_0 vdd vdd sg13_lv_pmos w=2.825u l=0.2u ng=1
+XMf1bn ft_1 fm1 vss vss sg13_lv_nmos w=2.825u l=0.13u ng=1
+XMf1bp ft_1 fm1 vdd vdd sg13_lv_pmos w=11.3u l=0.2u ng=1
+XMf2an fm2 ft_1 vss vss sg13_lv_nmos w=5.65u l=0.13u ng=1
+XMf2ap fm2 ft_1 vdd vdd sg13_lv_pmos w=2.825u l=0.2u ng=1
+XMf2bn ft_2 fm2 vss vss sg13_lv_nmos w=2.825u l=0.13u ng=1
+XMf2bp ft_2 fm2 vdd vdd sg13_lv_pmos w=11.3u l=0.2u ng=1
+XMf3an fm3 ft_2 vss vss sg13_lv_nmos w=5.65u l=0.13u ng=1
+XMf3ap fm3 ft_2 vdd vdd sg13_lv_pmos w=2.825u l=0.2u ng=1
+XMf3bn ft_3 fm3 vss vss sg13_lv_nmos w=2.825u l=0.13u ng=1
+XMf3bp ft_3 fm3 vdd vdd sg13_lv_pmos w=11.3u l=0.2u ng=1
+XMf4an fm4 ft_3 vss vss sg13_lv_nmos w=5.65u l=0.13u ng=1
+XMf4ap fm4 ft_3 vdd vdd sg13_lv_pmos w=2.825u l=0.2u ng=1
+XMf4bn ft_4 fm4 vss vss sg13_lv_nmos w=2.825u l=0.13u ng=1
+XMf4bp ft_4 fm4 vdd vdd sg13_lv_pmos w=11.3u l=0.2u ng=1
+XMf5an fm5 ft_4 vss vss sg13_lv_nmos w=5.65u l=0.13u ng=1
+XMf5ap fm5 ft_4 vdd vdd sg13_lv_pmos w=2.825u l=0.2u ng=1
+XMf5bn ft_5 fm5 vss vss sg13_lv_nmos w=2.825u l=0.13u ng=1
+XMf5bp ft_5 fm5 vdd vdd sg13_lv_pmos w=11.3u l=0.2u ng=1
+XMf6an fm6 ft_5 vss vss sg13_lv_nmos w=5.65u l=0.13u ng=1
+XMf6ap fm6 ft_5 vdd vdd sg13_lv_pmos w=2.825u l=0.2u ng=1
+XMf6bn ft_6 fm6 vss vss sg13_lv_nmos w=2.825u l=0.13u ng=1
+XMf6bp ft_6 fm6 vdd vdd sg13_lv_pmos w=11.3u l=0.2u ng=1
+XMf7an fm7 ft_6 vss vss sg13_lv_nmos w=5.65u l=0.13u ng=1
+XMf7ap fm7 ft_6 vdd vdd sg13_lv_pmos w=2.825u l=0.2u ng=1
+XMf7bn ft_7 fm7 vss vss sg13_lv_nmos w=2.825u l=0.13u ng=1
+XMf7bp ft_7 fm7 vdd vdd sg13_lv_pmos w=11.3u l=0.2u ng=1
+XMf8an fm8 ft_7 vss vss sg13_lv_nmos w=5.65u l=0.13u ng=1
+XMf8ap fm8 ft_7 vdd vdd sg13_lv_pmos w=2.825u l=0.2u ng=1
+XMf8bn ft_8 fm8 vss vss sg13_lv_nmos w=2.825u l=0.13u ng=1
+XMf8bp ft_8 fm8 vdd vdd sg13_lv_pmos w=11.3u l=0.2u ng=1
+XMf9an fm9 ft_8 vss vss sg13_lv_nmos w=5.65u l=0.13u ng=1
+XMf9ap fm9 ft_8 vdd vdd sg13_lv_pmos w=2.825u l=0.2u ng=1
+XMf9bn ft_9 fm9 vss vss sg13_lv_nmos w=2.825u l=0.13u ng=1
+XMf9bp ft_9 fm9 vdd vdd sg13_lv_pmos w=11.3u l=0.2u ng=1
+XMf10an fm10 ft_9 vss vss sg13_lv_nmos w=5.65u l=0.13u ng=1
+XMf10ap fm10 ft_9 vdd vdd sg13_lv_pmos w=2.825u l=0.2u ng=1
+XMf10bn ft_10 fm10 vss vss sg13_lv_nmos w=2.825u l=0.13u ng=1
+XMf10bp ft_10 fm10 vdd vdd sg13_lv_pmos w=11.3u l=0.2u ng=1
 
 * LINE LOADS
 * Every line node drives one buffer input of the same size, so the two lines differ
