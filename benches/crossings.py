@@ -33,23 +33,24 @@ CROSSINGS = [
       "params": {"tapswing": 0.7395}}),
 ]
 
-# block, bench, owned here, figures to show
+# block, bench, figures to show
 BLOCKS = [
-    ("DCO", "tuning", True, ["dco_low_ghz", "dco_high_ghz", "fine_step_mhz", "fine_span_steps",
-                             "coarse_step_mhz", "dco_stress_v", "coarse_lock_code",
-                             "dco_current_ma", "dco_tap_v", "dco_drift_khz", "bias_tau_ns",
-                             "settle_margin_ns"]),
-    ("divider", "divider", True, ["drive_ghz", "tap_swing_v", "count_errors", "period_ns",
-                                  "power_mw"]),
-    ("restart", "restart", True, ["first_edge_abs_ps"]),
-    ("output buffer", "outbuf", True, ["duty_pct", "rise_ps", "fall_ps", "power_mw"]),
-    ("TDC", "tdc", False, ["step_ps"]),
-    ("duty-cycle corrector", "dcc", True, ["duty_pct", "untrimmed_pct", "worst_cycle_pct",
-                                           "trim_code", "dcc_power_mw", "tap_swing_v"]),
+    ("DCO", "tuning", ["dco_low_ghz", "dco_high_ghz", "fine_step_mhz", "fine_span_steps",
+                       "coarse_step_mhz", "dco_stress_v", "coarse_lock_code", "dco_current_ma",
+                       "dco_tap_v", "dco_drift_khz", "bias_tau_ns", "settle_margin_ns"]),
+    ("divider", "divider", ["drive_ghz", "tap_swing_v", "count_errors", "period_ns",
+                            "power_mw"]),
+    ("restart", "restart", ["first_edge_abs_ps"]),
+    ("output buffer", "outbuf", ["duty_pct", "rise_ps", "fall_ps", "power_mw"]),
+    ("TDC", "tdc", ["step_ps", "offset_ps"]),
+    ("duty-cycle corrector", "dcc", ["duty_pct", "untrimmed_pct", "worst_cycle_pct",
+                                     "trim_code", "dcc_power_mw", "tap_swing_v"]),
 ]
 
-# mismatch samples of the benches whose rows have them
+# mismatch samples of the benches whose rows have them: the duty bench's eight at every crossing,
+# and the TDC's ten at the slow cold crossing, where its step is largest
 SAMPLES = {"dcc": 8}
+CROSSING_SAMPLES = {("ss_cold", "tdc"): 10}
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
@@ -76,12 +77,17 @@ def write_config():
     CROSSING_CONFIG.write_text("\n".join(lines))
 
 
-def run_one(crossing, bench):
+def samples(crossing, bench):
+    return CROSSING_SAMPLES.get((crossing, bench), SAMPLES.get(bench, 0))
+
+
+def run_one(crossing, bench, sample_jobs=1):
     folder = RUNS / crossing / bench
     log = RUNS / crossing / f"{bench}.log"
+    count = samples(crossing, bench)
     command = ["signoff", "sim", str(CROSSING_CONFIG.relative_to(ROOT)), bench, "--corner",
-               crossing, "--samples", str(SAMPLES.get(bench, 0)), "-j", "1", "--out",
-               str(folder.relative_to(ROOT))]
+               crossing, "--samples", str(count), "-j", str(sample_jobs if count else 1),
+               "--out", str(folder.relative_to(ROOT))]
     commit = subprocess.run(["git", "describe", "--always", "--dirty"], cwd=ROOT,
                             capture_output=True, text=True).stdout.strip() or "unknown"
     start = time.time()
@@ -171,6 +177,9 @@ def kept_states(lines, bench):
 
 
 NOTES = {
+    "tdc": ["At ss_cold each figure is the range over the ten mismatch samples of the row "
+            "tdc_step_mismatch and the nominal run; at the other crossings it is the nominal "
+            "run's.", ""],
     "dcc": ["Each figure is the range over the bench's eight mismatch samples. The tap swing at "
             "a crossing is that crossing's dco_tap_v in the DCO table, set as the corner's "
             "tapswing parameter, and tap_swing_v prints the amplitude the deck used. Those "
@@ -189,8 +198,9 @@ def write_doc():
            "configuration that adds it to the project's configuration "
            "(build/crossings/bomrell_crossings.toml, written by the script), and each run is "
            "`signoff sim build/crossings/bomrell_crossings.toml BENCH --corner CROSSING "
-           "--samples N`. N is 8 for the duty bench (dcc), the samples of its row, and 0 for "
-           "every other bench.", "",
+           "--samples N`. N is 8 for the duty bench (dcc), the samples of its row, 10 for the "
+           "TDC at ss_cold, the samples of its row where its step is largest, and 0 for every "
+           "other run.", "",
            "A block's table is written from its logs in build/crossings. A block with no log "
            "there keeps the table that the last generation wrote, so the tables can come from "
            "runs of different commits. The Run column names the commit where the log "
@@ -203,7 +213,7 @@ def write_doc():
     out.append("")
     previous = previous_sections()
     missing, failed = [], []
-    for block, bench, owned, wanted in BLOCKS:
+    for block, bench, wanted in BLOCKS:
         heading = f"## {block} ({bench})"
         results = {crossing: read_log(RUNS / crossing / f"{bench}.log")
                    for crossing, _, _ in CROSSINGS}
@@ -217,8 +227,6 @@ def write_doc():
             continue
 
         out += [heading, ""]
-        if not owned:
-            out += ["The TDC is listed as run. Its design was not changed with these runs.", ""]
         out += NOTES.get(bench, [])
         out += ["| Crossing | Run | " + " | ".join(wanted) + " | Rows not met |",
                 "|---|---|" + "---|" * len(wanted) + "---|"]
@@ -257,8 +265,10 @@ def main(argv):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--run", action="store_true", help="run the benches that have no log")
     parser.add_argument("--jobs", type=int, default=2, help="runs side by side")
+    parser.add_argument("--sample-jobs", type=int, default=1,
+                        help="cores for one run's mismatch samples")
     parser.add_argument("--only", nargs="*", help="benches to run, of " +
-                        ", ".join(bench for _, bench, _, _ in BLOCKS))
+                        ", ".join(bench for _, bench, _ in BLOCKS))
     args = parser.parse_args(argv)
     if args.run:
         write_config()
@@ -268,7 +278,7 @@ def main(argv):
                 if (not args.only or bench in args.only)
                 and not (RUNS / crossing / f"{bench}.log").exists()]
         with ThreadPoolExecutor(max_workers=args.jobs) as pool:
-            list(pool.map(lambda job: run_one(*job), jobs))
+            list(pool.map(lambda job: run_one(*job, args.sample_jobs), jobs))
     write_doc()
     return 0
 
