@@ -59,8 +59,8 @@ XMfin0n fb0 stop vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1  ; same input buffer a
 XMfin0p fb0 stop vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 XMfin1n ft_0 fb0 vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 XMfin1p ft_0 fb0 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
-XMtrimf vss ft_0 vss vss sg13_lv_nmos w=2u l=0.13u ng=1  ; gate load that centres threshold 3 on the lock point
-XMf1an fm1 ft_0 vss vss sg13_lv_nmos w=5.65u l=0.13u ng=1  ; fast line, 1.13 times the start widths
+XMtrimf vss ft_0 vss vss sg13_lv_nmos w=2u l=0.13u ng=1  ; gate load that puts threshold 3 within 3 ps of the lock point at tt, ss and ff
+XMf1an fm1 ft_0 vss vss sg13_lv_nmos w=5.65u l=0.13u ng=1  ; fast line, 1.13 times the start widths: 7.4 ps at ss, room for the flops' offsets under 12 ps
 XMf1ap fm1 ft_0 vdd vdd sg13_lv_pmos w=2.825u l=0.2u ng=1
 XMf1bn ft_1 fm1 vss vss sg13_lv_nmos w=2.825u l=0.13u ng=1
 XMf1bp ft_1 fm1 vdd vdd sg13_lv_pmos w=11.3u l=0.2u ng=1

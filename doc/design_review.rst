@@ -547,10 +547,13 @@ project's own model were run for it. Each fault is below with its state.
      - The TDC step under mismatch was judged at tt only, and at ss four of
        ten samples exceed 12 ps.
      - serious
-     - Open. The row is now sampled at tt, ss and ff. A TDC whose step holds
-       at ss is due with the real-number models' regeneration.
-     - Row tdc_step_mismatch, pending with the samples that miss (CI run
-       of commit 8d1fb9d: 9.5, 12.875 and 7.5 ps at tt, ss and ff).
+     - Closed. The row is sampled at tt, ss and ff. The stop line's stages
+       are 1.13 times the start widths (were 1.2) and the trim 2 um (was
+       4.3), for a nominal step of 5.5, 7.4 and 4.1 ps at tt, ss and ff;
+       the loop was run again on the smaller step (TDC note, Mismatch).
+     - Row tdc_step_mismatch: worst of ten 8.0, 11.0 and 6.5 ps at tt, ss
+       and ff (`signoff sim` at commit 3564b0d; before, 9.5, 12.875 and
+       7.5 ps in the CI run of commit 8d1fb9d).
    * - F5
      - The bias mirror's noise through vbp set the DCO's phase noise, 11 to
        15 dB above the cores' own at 1 MHz at tt and ff.

@@ -17,18 +17,18 @@ Here e = t(stop rising) - t(start rising). The count n of ones gives the code 2n
 
 Both lines are chains of two-inverter stages, and every stage is skewed for the rising tap edge. The first inverter pulls the mid node down through a wide NMOS and the second pulls the tap up through a wide PMOS of 0.2 um length. The narrow devices only return the line between comparisons, so a falling edge takes about 250 ps a stage at tt and has crossed the start line about 3.2 ns after the falling edge of ref_clk (tt, one run of the power deck below).
 
-The step is the delay difference of a start stage (5 um NMOS) and a stop stage (6 um NMOS), with the same device ratios and the same loads on both lines. Every line node drives exactly one buffer input of 4/0.15 um NMOS and 4/0.2 um PMOS (a data buffer, the first clock-buffer stage, or a dummy) and carries a wire-load estimate of 1.5 fF. A wire estimate that is off moves both lines alike, so the step follows the width ratio rather than a few femtofarads of difference.
+The step is the delay difference of a start stage (5 um NMOS) and a stop stage (5.65 um NMOS), with the same device ratios and the same loads on both lines. Every line node drives exactly one buffer input of 4/0.15 um NMOS and 4/0.2 um PMOS (a data buffer, the first clock-buffer stage, or a dummy) and carries a wire-load estimate of 1.5 fF. A wire estimate that is off moves both lines alike, so the step follows the width ratio rather than a few femtofarads of difference.
 
 Each flop sees its data through two buffers, dp from the start mid node and dn from the start tap, and its clock through two inverters from the stop tap. The buffers also keep the latch kickback off the lines. The flop is a StrongARM latch with all five inner nodes (on, op, x, y and the tail) precharged while the clock is low, followed by two equal inverters and a NOR hold latch.
 
-Threshold 3 is placed on the lock point by three leading start stages against two stop stages, and by a gate load of 4.3 um on the first stop node. The flop still reads 1 when its data arrives about 34 ps after its clock (tt), and this aperture is part of the offset.
+Threshold 3 is placed on the lock point by three leading start stages against two stop stages, and by a gate load of 2 um on the first stop node. The flop still reads 1 when its data arrives about 34 ps after its clock (tt), and this aperture is part of the offset.
 
 | Device | W/L (um) | Reason |
 |---|---|---|
 | start stage | 5/0.13 n, 2.5/0.2 p, then 2.5/0.13 n, 10/0.2 p | slow line, the width sets the step |
-| stop stage | 6/0.13 n, 3/0.2 p, then 3/0.13 n, 12/0.2 p | fast line, 1.2 times the start widths |
+| stop stage | 5.65/0.13 n, 2.825/0.2 p, then 2.825/0.13 n, 11.3/0.2 p | fast line, 1.13 times the start widths: a nominal step of 7.4 ps at ss, so that the flops' offsets under mismatch stay under 12 ps |
 | input inverters | 0.5/0.13, 1/0.13, then 1/0.13, 2/0.13 | light load on ref_clk and div_clk |
-| stop trim | 4.3/0.13 gate | centres threshold 3 on the lock point |
+| stop trim | 2/0.13 gate | puts threshold 3 within 3 ps of the lock point at tt, ss and ff |
 | data buffers, first clock stage, dummies | 4/0.15 n, 4/0.2 p | one equal load on every line node, and little mismatch |
 | second clock stage | 4/0.13 n, 12/0.2 p | fast clock edge at the latch |
 | latch tail | 4/0.13 | twice the input pair, for a fast decision |
@@ -65,28 +65,28 @@ Each transient gets an operating-point guess (.nodeset) on both lines, the sense
 
 signoff runs the testbench at every corner and mismatch sample, and the loop and model benches run the same deck for their TDC thresholds (benches/loop.py).
 
-Thresholds at each corner, one `signoff sim signoff/bomrell.toml tdc --corner C --samples 0 -j 1` run a corner (schematic with wire-load estimates):
+Thresholds at each corner, from the nominal run of one `signoff sim signoff/bomrell.toml tdc --corner C --out DIR` a corner (commit 3564b0d, schematic with wire-load estimates; the same command ran the ten samples of the Mismatch section):
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| t0_ps | -21.75 | -32.75 | -14.75 |
-| t1_ps | -15.25 | -23.75 | -9.75 |
-| t2_ps | -7.75 | -14.75 | -4.75 |
-| t3_ps (offset_ps) | -1.13 | -6.25 | 0.75 |
-| t4_ps | 5.75 | 3.25 | 5.75 |
-| t5_ps | 12.25 | 12.25 | 11.25 |
-| t6_ps | 19.38 | 21.13 | 16.38 |
-| t7_ps | 26.25 | 30.25 | 21.75 |
-| step_ps (largest) | 7.50 | 9.50 | 5.50 |
-| width_m1_ps | 6.63 | 8.50 | 5.50 |
-| width_p1_ps | 6.88 | 9.50 | 5.00 |
-| slow_ps | 0.25 | 0.25 | 0 |
-| power_mw at 125 MHz | 0.74 | 0.65 | 0.88 |
-| comparisons | 41 | 43 | 36 |
+| t0_ps | -13.76 | -22.59 | -9.25 |
+| t1_ps | -8.26 | -15.22 | -5.25 |
+| t2_ps | -3.26 | -8.22 | -1.37 |
+| t3_ps (offset_ps) | 2.12 | -1.72 | 2.75 |
+| t4_ps | 7.24 | 5.28 | 6.75 |
+| t5_ps | 12.74 | 12.28 | 10.75 |
+| t6_ps | 17.87 | 19.16 | 14.75 |
+| t7_ps | 23.37 | 26.28 | 18.88 |
+| step_ps (largest) | 5.50 | 7.38 | 4.13 |
+| width_m1_ps | 5.38 | 6.50 | 4.13 |
+| width_p1_ps | 5.13 | 7.00 | 4.00 |
+| slow_ps | 0 | 0.25 | 0 |
+| power_mw at 125 MHz | 0.735 | 0.647 | 0.876 |
+| comparisons | 38 | 41 | 37 |
 
 The widths are t3 - t2 and t4 - t3, the ranges of e that give the codes -1 and +1, so there is no zero code. Power is the charge of one settled 8 ns period at e = 0 (the second of two) times the supply.
 
-Threshold 3 sits within 0.15 of a step of the lock point at tt and ff, but 6.3 ps (0.66 of a step) below it at ss. The offset is the sum of a start stage, five steps, the clock buffer against the data buffer, and the 34 ps aperture of the flop, and these do not scale alike from tt to ss. At ss the loop therefore locks with div_clk about 6 ps ahead of ref_clk. The codes -1 and +1 are still about one step wide at every corner.
+Threshold 3 sits 2.1 ps above the lock point at tt, 1.7 ps below it at ss and 2.8 ps above it at ff, under half a step at each corner. The offset is the sum of a start stage, five steps, the clock buffer against the data buffer, and the 34 ps aperture of the flop, and these do not scale alike from tt to ss; the 2 um trim splits the difference between the corners. The codes -1 and +1 are about one step wide at every corner.
 
 ## Slow decisions near a threshold
 
@@ -94,20 +94,35 @@ When the stop edge arrives a fraction of a picosecond ahead of the data, the sen
 
 ## Mismatch
 
-The row tdc_step_mismatch holds the largest step of each of 10 fixed-seed samples at tt to 12 ps.
+The row tdc_step_mismatch holds the largest step of each of 10 fixed-seed samples at tt, ss and ff to 12 ps.
 
 | Attempt | Design | Run | Worst of 10 | Samples over 12 ps |
 |---|---|---|---|---|
 | 1 | line inverters 1/2 um, clock buffer 0.5/1 then 2/4 um, data buffers 0.44/0.88 um, all at 0.13 um | full CI run (`signoff run`, schematic) | 17.5 ps | 5 |
 | 2 | this design | `signoff sim signoff/bomrell.toml tdc --corner tt,ss,ff --samples 10 -j 2` (schematic) | 9.50 ps | 0 |
-| 2 | this design, 50 ps step limit | clean-clone CI run of commit 972a337 (`signoff run`, schematic) | 9.50 ps | 0, all 10 measured, row met |
+| 2 | stop line 1.2 times the start widths, 4.3 um trim, 50 ps step limit | clean-clone CI run of commit 972a337 (`signoff run`, schematic), row judged at tt | 9.50 ps | 0, all 10 measured |
+| 3 | the same design, row judged at tt, ss and ff | `signoff sim signoff/bomrell.toml tdc --corner ss --samples 10 -j 2` (commit 0d8901b), and the clean-clone CI run of commit b3b1f07 | 12.875 ps at ss | 4 at ss (samples 3, 6, 7, 9), 0 at tt and ff |
+| 4 | this design: stop line 1.13 times the start widths, 2 um trim | `signoff sim signoff/bomrell.toml tdc --corner C --out DIR` at tt, ss and ff (commit 3564b0d, schematic) | 8.00 (tt), 11.00 (ss), 6.50 (ff) ps | 0, row met at every corner |
 
-In attempt 2 signoff printed the row as not measured, because one comparison of sample 7 stopped with "Timestep too small" at xdut.sb0 and signoff voids a run whose log shows an ngspice error (see TDC design failures). Sample 7 was run again with ngspice from the netlist that signoff wrote for it, with the deck of that time and a step limit of 50 ps. It did not stop, and its figures are in the table. The other sample figures below were made with the earlier limit of 400 ps, and on sample 7 the two limits gave the same thresholds within 0.02 ps. The samples at ss and ff that the same command started were stopped, since the row is judged at tt.
+In attempt 2 signoff printed the row as not measured, because one comparison of sample 7 stopped with "Timestep too small" at xdut.sb0 and signoff voids a run whose log shows an ngspice error (see TDC design failures). Sample 7 was run again with ngspice from the netlist that signoff wrote for it, with the deck of that time and a step limit of 50 ps. It did not stop, and its figures are in the table. The other sample figures below were made with the earlier limit of 400 ps, and on sample 7 the two limits gave the same thresholds within 0.02 ps. The samples at ss and ff that the same command started were stopped, since the row was then judged at tt. The table under it is of attempt 2.
 
 | Sample | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 |
 |---|---|---|---|---|---|---|---|---|---|---|
 | step_ps | 7.00 | 8.63 | 8.88 | 8.63 | 8.88 | 9.13 | 9.50 | 7.63 | 9.50 | 7.63 |
 | offset_ps | -1.84 | 3.87 | -7.83 | -0.62 | -3.75 | -8.67 | 4.44 | -0.19 | 2.77 | -5.53 |
+
+Attempt 4, each sample's largest step and offset (threshold 3) in ps:
+
+| Sample | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 |
+|---|---|---|---|---|---|---|---|---|---|---|
+| step_ps, tt | 5.50 | 7.25 | 7.00 | 7.00 | 7.00 | 7.63 | 8.00 | 6.50 | 8.00 | 6.00 |
+| step_ps, ss | 7.63 | 9.00 | 9.63 | 9.88 | 9.13 | 9.88 | 11.00 | 8.63 | 11.00 | 8.00 |
+| step_ps, ff | 4.50 | 5.38 | 5.75 | 5.88 | 5.50 | 5.88 | 6.00 | 5.00 | 6.50 | 5.00 |
+| offset_ps, tt | 1.65 | 7.33 | -4.23 | 3.21 | -0.39 | -4.67 | 6.93 | 3.15 | 5.74 | -2.64 |
+| offset_ps, ss | -2.58 | 5.76 | -10.45 | 0.74 | -4.58 | -12.16 | 5.45 | -0.94 | 3.06 | -7.94 |
+| offset_ps, ff | 2.52 | 6.08 | -2.11 | 3.40 | 0.67 | -2.07 | 5.90 | 4.04 | 5.42 | -0.93 |
+
+In attempt 3 the largest step of a sample spread by about 0.2 of the nominal step (one sigma) at every corner, and the worst of ten at ss sat 3.4 ps above the nominal 9.5 ps. A stop line of 1.13 times the start widths brings the nominal step at ss from 9.5 to 7.4 ps, and the worst sample now reads 11.0 ps, 1 ps under the limit. The smaller step raises the detector's gain by about a third at every corner; the loop rows after the change are in the loop and model notes. A ratio of 1.15 with the 4.3 um trim was tried first at ss alone: 8.5 ps, with threshold 3 11.3 ps below the lock point, so the trim was cut to 2 um.
 
 Threshold shifts for a 100 mV source in series with the gate of one device of flop 5 at a time, at tt. Each figure is t5 from the bisection deck of that time with its first pass narrowed to 0 to 24 ps in steps of 4 ps, bisection to 0.25 ps on threshold 5 alone, and the power run left out. The last column scales the shift to one sigma of Vt from the kit's mismatch model (3.9 mV um for NMOS and 2.2 mV um for PMOS over the square root of the gate area).
 
@@ -201,6 +216,5 @@ At ss the previous deck's operating point left the hold latches of flops 0, 2, 5
 - Every comparison starts from the operating point with one rising edge on each pin, and the pins stay high to the read. The lines' return after a falling edge, and the hold of q across it, are covered only by the power run, which runs two periods of 125 MHz at 50% duty and reads no output.
 - The testbench needs trtol = 1. With the default the latch decisions move by several picoseconds and the thresholds come out of order (see TDC design failures).
 - The mismatch samples vary every device of the block and of the testbench's driving inverters. The pin offset is measured on every run, so the drivers move e but not the thresholds.
-- Threshold 3 is 6.3 ps below the lock point at ss (see Thresholds).
 - The operating-point guess names nodes inside the schematic. On a netlist that renames them, ngspice drops the guess without a message and every comparison again pays for gmin stepping.
 - A comparison that stops early is run once more with a step limit of 5 ps, but signoff still voids a run whose log shows the stop. With the limit of 50 ps no run of the present deck has stopped (tt, ss, ff and samples 1 and 2 above).
