@@ -178,8 +178,8 @@ def kept_states(lines, bench):
 
 NOTES = {
     "tdc": ["At ss_cold each figure is the range over the ten mismatch samples of the row "
-            "tdc_step_mismatch and the nominal run; at the other crossings it is the nominal "
-            "run's.", ""],
+            "tdc_step_mismatch, and the row's verdict is on the worst of them; at the other "
+            "crossings it is the nominal run's.", ""],
     "dcc": ["Each figure is the range over the bench's eight mismatch samples. The tap swing at "
             "a crossing is that crossing's dco_tap_v in the DCO table, set as the corner's "
             "tapswing parameter, and tap_swing_v prints the amplitude the deck used. Those "

@@ -2,7 +2,7 @@
 
 # Crossings
 
-Each block's shortest bench is run once at four crossings of the specification's ranges, on the schematic. Each crossing is a corner of a configuration that adds it to the project's configuration (build/crossings/bomrell_crossings.toml, written by the script), and each run is `signoff sim build/crossings/bomrell_crossings.toml BENCH --corner CROSSING --samples N`. N is 8 for the duty bench (dcc), the samples of its row, and 0 for every other bench.
+Each block's shortest bench is run once at four crossings of the specification's ranges, on the schematic. Each crossing is a corner of a configuration that adds it to the project's configuration (build/crossings/bomrell_crossings.toml, written by the script), and each run is `signoff sim build/crossings/bomrell_crossings.toml BENCH --corner CROSSING --samples N`. N is 8 for the duty bench (dcc), the samples of its row, 10 for the TDC at ss_cold, the samples of its row where its step is largest, and 0 for every other run.
 
 A block's table is written from its logs in build/crossings. A block with no log there keeps the table that the last generation wrote, so the tables can come from runs of different commits. The Run column names the commit where the log records it.
 
@@ -51,14 +51,14 @@ A block's table is written from its logs in build/crossings. A block with no log
 
 ## TDC (tdc)
 
-The TDC is listed as run. Its design was not changed with these runs.
+At ss_cold each figure is the range over the ten mismatch samples of the row tdc_step_mismatch, and the row's verdict is on the worst of them; at the other crossings it is the nominal run's.
 
-| Crossing | Run | step_ps | Rows not met |
-|---|---|---|---|
-| ss_cold | exit 0, 6.9 min | 8.625 | none |
-| ff_hot_low | exit 0, 5.9 min | 7.5 | none |
-| ss_bcs | exit 0, 6.0 min | 9.5 | none |
-| ff_wcs | exit 0, 6.6 min | 5.5 | none |
+| Crossing | Run | step_ps | offset_ps | Rows not met |
+|---|---|---|---|---|
+| ss_cold | exit 0, 6.5 min, commit 7773cd0 | 7.5 to 11 | -10.72 to 11.91 | none |
+| ff_hot_low | exit 0, 1.4 min, commit 7773cd0 | 5.5 | -3.24 | none |
+| ss_bcs | exit 0, 1.6 min, commit 7773cd0 | 7.375 | -1.719 | none |
+| ff_wcs | exit 0, 1.5 min, commit 7773cd0 | 4.125 | 2.75 | none |
 
 ## duty-cycle corrector (dcc)
 

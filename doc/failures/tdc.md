@@ -118,5 +118,5 @@ Seen in `signoff sim signoff/bomrell.toml tdc --corner ss --samples 10 -j 2` (sc
 
 Cause: at ss the nominal step leaves 2.5 ps to the limit, and the flops' offsets, which move single thresholds by several picoseconds, widen the largest gap between two neighbours by more than that in four samples of ten. The row is now judged at tt, ss and ff. In the clean-clone CI runs of commits 136422b and 8d1fb9d the worst of ten read 9.5 ps at tt, 12.875 ps at ss (samples 3, 6, 7 and 9 over 12 ps, the same values as the run at commit 0d8901b) and 7.5 ps at ff.
 
-Fix: the stop line's stages are 1.13 times the start widths (were 1.2), and the trim on the first stop node is 2 um (was 4.3). The nominal step is 5.5, 7.4 and 4.1 ps at tt, ss and ff, and the worst of ten samples 8.0, 11.0 and 6.5 ps (`signoff sim signoff/bomrell.toml tdc --corner C`, commit 3564b0d). The smaller step raises the detector's gain by about a third; the loop was run again on it (TDC note, Mismatch).
+Fix: the stop line's stages are 1.13 times the start widths (were 1.2), and the trim on the first stop node is 2 um (was 4.3). The nominal step is 5.5, 7.4 and 4.1 ps at tt, ss and ff, and the worst of ten samples 8.0, 11.0 and 6.5 ps (`signoff sim signoff/bomrell.toml tdc --corner C`, commit 3564b0d). The smaller step raises the detector's gain by about a third; the model and loop benches were run again on it at ss (TDC note, Mismatch).
 
