@@ -31,23 +31,23 @@ None of the models makes an event per DCO cycle. A 100 us cold start takes about
 
 The bit weights, the fine unit and the cubic are fitted together to every logged tuning run. The scale of x is free, so the five lower bits are held to 31 in sum, and the coarse LSB is the mean step of codes 0 to 31. A heavy or light bit 5 then shows as the carry from 31 to 32. Each core's share of the fine unit comes from the runs at fine 16 to 20 at the lock code.
 
-The figures below are from schematic runs. The tuning run at tt is `signoff sim signoff/bomrell.toml tuning --corner tt -j 1 --samples 0 --out build/signoff-rnm`, the one at ss came from `signoff sim signoff/bomrell.toml restart divider tdc tuning --corner tt,ss,ff -j 1 --out build/signoff-rnm` (whose tt and ff tuning runs stopped on a bias check then being changed), and the one at ff from a tuning run into build/signoff-bias. The tdc runs are `signoff sim signoff/bomrell.toml tdc --corner tt,ss,ff -j 1 --samples 0` on a clean export of commit 3f4fe4f. The divider runs (tt and ss into build/signoff-bias-div, ff into build/signoff-bias) and the restart runs (build/signoff-bias) are `signoff sim` of those benches at each corner. The tuning runs at tt and ss were made while the bias was being reworked, so the three corners do not all come from one bias design. model/rnm_params.svh names the folder of every run in its header, and `make rnm-params` must be run again on the final runs.
+The figures below are from runs of the extracted core (every other block from its schematic). The tuning, divider and restart runs are `signoff sim signoff/bomrell.toml tuning divider restart --corner C -j 1 --out build/signoff-rnm-C`, started at commit a6ce30d; the TDC change merged while they ran (7184475) touches none of their cells, which hold no TDC. The tdc runs are the nominal runs of `signoff sim signoff/bomrell.toml tdc --corner C --out DIR` at commit 3564b0d, the TDC with the 1.13 stop line (TDC note, Thresholds). model/rnm_params.svh names the folder of every run in its header. The logic bench was run on the new file (`signoff sim signoff/bomrell.toml logic` on commit 7184475 with the new file in place): 0 failures, 0 unknown outputs, cold-start lock in 79.8, 80.4 and 63.2 us at tt, ss and ff.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| tuning runs fitted | 21 | 21 | 20 |
-| largest fit error (MHz) | 0.09 | 0.02 | 0.15 |
-| lock code of the tuning bench | 36 | 51 | 16 |
-| bit weights 0 to 5 (coarse LSB) | 1.012, 1.989, 3.987, 8.014, 15.998, 31.962 | 1.025, 2.006, 3.999, 7.996, 15.974, 31.948 | 1.002, 1.979, 4.008, 8.035, 15.976, 31.953 |
-| carry from 31 to 32 (coarse LSB) | 0.962 | 0.948 | 0.953 |
-| fine unit, mean of the cores (coarse LSB) | 0.0681 | 0.0697 | 0.0665 |
-| coarse step at the lock code (MHz) | 9.99 | 10.57 | 8.69 |
-| largest fine step (MHz) | 0.673 | 0.761 | 0.589 |
-| TDC thresholds t0 to t7 (ps) | -21.8, -15.1, -7.8, -1.1, 5.7, 12.2, 19.4, 26.2 | -32.8, -24.3, -15.2, -6.3, 3.2, 12.2, 21.1, 30.3 | -14.7, -9.7, -4.6, 0.8, 5.8, 11.3, 16.3, 21.8 |
-| restart first edges 1 to 8 (ps) | 198, 135, 73, 10, -52, -115, -177, -240 | -70, 368, 305, 243, 180, 118, 55, -7 | -201, -263, -326, -388, 49, -13, -76, -138 |
-| divider period at its drive (ns) | 7.067 | 7.351 | 6.761 |
+| tuning runs fitted | 21 | 21 | 21 |
+| largest fit error (MHz) | 0.04 | 0.04 | 0.06 |
+| lock code of the tuning bench | 36 | 52 | 17 |
+| bit weights 0 to 5 (coarse LSB) | 1.012, 1.995, 3.992, 7.999, 16.001, 32.054 | 1.020, 2.004, 3.992, 7.992, 15.993, 32.015 | 1.002, 1.982, 3.979, 7.998, 16.040, 32.168 |
+| carry from 31 to 32 (coarse LSB) | 1.054 | 1.015 | 1.168 |
+| fine unit, mean of the cores (coarse LSB) | 0.0702 | 0.0708 | 0.0690 |
+| coarse step at the lock code (MHz) | 9.55 | 10.75 | 8.24 |
+| largest fine step (MHz) | 0.661 | 0.744 | 0.581 |
+| TDC thresholds t0 to t7 (ps) | -13.8, -8.3, -3.3, 2.1, 7.2, 12.7, 17.9, 23.4 | -22.6, -15.2, -8.2, -1.7, 5.3, 12.3, 19.2, 26.3 | -9.2, -5.2, -1.4, 2.8, 6.8, 10.8, 14.8, 18.9 |
+| restart first edges 1 to 8 (ps) | 179, 117, 55, -8, -70, -133, -195, -258 | 398, 336, 273, 211, 148, 86, 23, -40 | 33, -29, -92, -154, -217, -279, -342, -404 |
+| divider period at its drive (ns) | 7.102 | 7.365 | 6.817 |
 
-The fine unit of one coarse step is 14.7 units at tt, 14.3 at ss and 15.0 at ff, against the logic's fixed HandoverUnits of 14.5.
+One coarse LSB is 14.2, 14.1 and 14.5 mean fine units at tt, ss and ff (the inverse of the fine unit), against the logic's fixed HandoverUnits of 14.5. The carry from 31 to 32 is now heavy by 0.05 to 0.17 LSB, where the earlier file had it light by 0.04 to 0.05.
 
 ## Cases
 
