@@ -132,6 +132,22 @@ The model bench of the clean-clone CI run of commit b3b1f07 runs the same estima
 
 The same CI run of commit 8d1fb9d, before the filter, read the bias mirror at -119.1, -125.2 and -116.2 dBc/Hz and the total at -118.7, -123.0 and -116.0 dBc/Hz at 1 MHz.
 
+### Kick size
+
+Both kicked runs were run again with 50 fC in place of 100 fC for every kick, with `phase_noise.measure(coarse=36)` called from a scratch script that set DRAIN_CHARGE and GATE_CHARGE, on the header and extracted netlist of a `signoff sim signoff/bomrell.toml model --corner tt` run of commit 3564b0d; the same script at 100 fC ran beside it. Each took about 5.3 CPU minutes and 2.4 minutes of wall time.
+
+| Figure at tt, coarse 36 (dBc/Hz unless given) | kicks of 100 fC | kicks of 50 fC |
+|---|---|---|
+| total at 1 MHz | -127.89 | -127.97 |
+| total at 10 MHz | -148.46 | -148.54 |
+| pair, thermal, at 1 MHz | -130.40 | -130.54 |
+| pair, flicker, at 1 MHz | -152.90 | -169.11 |
+| coil at 1 MHz | -134.21 | -134.17 |
+| drain ISF, rms (rad/pC) | 0.0855 | 0.0857 |
+| phase fit's residual (mrad rms) | 0.178 | 0.087 |
+
+Halving the kick moves the total by 0.08 dB and the ISF's rms by 0.2%, so the white part and the total do not depend on the kick's size. The residual halves with the kick, so it is the response's own departure from a step (the swing's relaxation), not a floor of the fit. The pair's flicker moves by 16 dB, because it rests on the ISF's mean, a small difference of large samples; it sits 25 dB or more under the total in both runs.
+
 ## Against the plan
 
 The plan's jitter budget (architecture plan, Budgets) counts the DCO at -115 dBc/Hz at 1 MHz, worth 0.07 ps rms at ss. The estimate is -124.7 dBc/Hz at tt, -126.3 dBc/Hz at ss and -126.8 dBc/Hz at ff, so that line holds with about 10 dB to spare, and the DCO adds well under 0.07 ps. The figure of merit is 185.5 dBc/Hz at tt and 187.4 dBc/Hz at ss, taken with the supply source's power (1.2 V at 11.30 mA, 1.14 V at 10.77 mA).
