@@ -70,6 +70,21 @@ The worst spur sits at 125 MHz at every corner, on both signals, and the row is 
 
 The DCO drifts by 95 to 270 kHz over the window, downwards, as the bank nodes recover from the start-up. This is the recovery described in the DCO failure notes (coarse bank nodes still moving 40 ns after start-up at ff). The quadratic trend takes it out, and the cubic trend moves the figure by 0.001 dB. Below 19 MHz the drift's remainder reads about -70 dBc with the quadratic and -82 dBc with the cubic (development run at tt).
 
+## Alternate pattern
+
+The row's pattern toggles one fine unit at 125 MHz. The modulator's worst real pattern holds N units on one reference cycle and N + 1 on the next, which is a toggle at 62.5 MHz. `make spur-alternate SPUR_RUN=build/signoff-spur/spec/spur/tt` runs that pattern (benches/spur.py --alternate, a read window of 14 reference periods) on the header and netlist of `signoff sim signoff/bomrell.toml spur --corner tt --out build/signoff-spur`, which ran first on the same commit (7184475; extracted core, every other block schematic). The pattern comes from a flop of the stock library clocked by the bench's reference, so unit 16 changes on alternate reference edges.
+
+| Figure at tt | reference pattern (row spur) | alternate pattern |
+|---|---|---|
+| lock code (coarse) | 36 | 36 |
+| DCO in the window (GHz) | 3.99626 | 3.99626 |
+| tap 2, worst spur (dBc) | -55.49 at 125 MHz | -49.52 at 62.5 MHz |
+| serializer clock pin, worst spur (dBc) | -55.49 at 125 MHz | -49.50 at 62.5 MHz |
+| pin at 125 MHz (dBc) | | -86.36 |
+| CPU minutes | 10.9 | 10.7 |
+
+The alternate pattern's tone is 6.0 dB above the row's, which is what the triangle of the phase gives: at half the rate the phase ramps twice as long, so the peak and the fundamental double. It stays 7.5 dB under the limit of -42 dBc. The row itself is judged on the specification's pattern; this run is a design figure and gates nothing.
+
 ## Cost
 
 The spur run is the whole top for 118.5 ns, 23,906 time points, and it took 1547 s (tt), 1368 s (ss) and 1502 s (ff) of ngspice's transient time, 57 to 65 ms a point. The two lock-search runs add about 3 minutes. The bench therefore takes 27.6 to 31.0 CPU minutes a corner, about three times the 10 minutes that it was sized for. Against the DCO deck's 16 ms a step, the TDC, the divider chain, the output buffer and 38 code drivers nearly triple the device count, and the extracted core added about a third to the time against the schematic core (1151 s in the development run). A window of 8 periods would save about 7 minutes a corner but would read the band accurately only from 31 MHz.
