@@ -4,27 +4,27 @@ ngspice's time per step on the DCO deck sets the CPU time of every transistor be
 
 ## Last CI run
 
-The clean-clone `.ci/run` of commit b3b1f07 (empty HOME, 8 cores) ended with exit 0 after 47.5 minutes (2850 s). signoff/dco_core.toml ended with SIGNOFF PASS, and signoff/bomrell.toml with SIGNOFF OPEN, with tdc_step_mismatch at ss the only failing row. Its rows took 38.7 minutes (spec, 2322 s) and its three faults 7.8 more (466 s). Start and end are minutes from the start of the rows, read from that run's folders' file times. CPU minutes are those that the command benches print (the deck benches print none). One TDC run of a later design (a single ngspice process) ran beside it from about its 20th minute to its end.
+The clean-clone `.ci/run` of commit ec937d4 (empty HOME, 8 cores) ended with exit 0 after 42.4 minutes (2545 s). signoff/dco_core.toml and signoff/bomrell.toml both ended with SIGNOFF PASS. The rows of signoff/bomrell.toml took 33.8 minutes (spec, 2028 s) and its three faults 7.6 more (456 s). One spur run of the alternate pattern (a single ngspice process) ran beside the rows' first 9 minutes.
 
-| Bench | Corners | Start | End | CPU minutes a corner |
+The Start column is the minute into the rows at which the bench's last corner folder was made, read from the folders' times (to the minute) before the run folder was reused; the End column is Start plus the bench's own logged wall time where it prints one. CPU minutes are those that the command benches print (the deck benches print none).
+
+| Bench | Corners | Start (last corner) | Wall minutes a corner | CPU minutes a corner |
 |---|---|---|---|---|
-| loop | tt, ss, ff | 0 | 21, 20, 24 | 25.7, 22.7, 28.2 |
-| model | tt, ss, ff | 0 | 11, 11, 11 | 13.9, 13.8, 13.9 |
-| tuning | tt, ss | 0 | 28, 27 | 8.5, 8.2 |
-| tuning | ff | 11 | 31 | 8.5 |
-| tdc | tt, ss, ff, and 10 samples at each | 11 | 28 | |
-| divider | tt, ss, ff | 27 | 28 | 0.8, 0.8, 0.9 |
-| spur | tt, ss, ff | 27 | 37 to 38 | 9.5, 8.6, 9.5 |
-| startup | tt, ss, ff | 28 | 29 | 1.4, 1.4, 1.5 |
-| spread | 10 samples at tt | 28 | 30 | |
-| dcc | 8 samples at tt, ss and ff | 30 | 33 | |
-| logic | once | 33 | 36 | |
-| flow | once | 33 | 39 | 7.7 |
-| restart | tt, ss, ff | 33 | 36 | |
-| faults | three (model, start-up and logic benches on patched copies) | 39 | 47 | |
+| loop | tt, ss, ff | 0 | 18.1, 16.6, 20.9 | 24.1, 21.3, 27.2 |
+| model | tt, ss, ff | 0 | 8.7, 8.6, 8.7 | 11.7, 11.7, 12.0 |
+| tuning | tt, ss, ff | 9 | | 8.4, 8.2, 8.7 |
+| tdc | tt, ss, ff, and 10 samples at each | 23 | | |
+| divider | tt, ss, ff | 24 | | 0.8, 0.8, 0.9 |
+| spur | tt, ss, ff | 24 | about 9.5 (ngspice 531 to 550 s) | 9.7, 8.7, 9.7 |
+| startup | tt, ss, ff | 24 | | 1.5, 1.5, 1.5 |
+| spread | 10 samples at tt | 26 | | |
+| dcc | 8 samples at tt, ss and ff | 28 | | |
+| logic | once | 28 | | |
+| flow | once | 29 | | 7.7 |
+| restart | tt, ss, ff | 29 | | |
+| faults | three (model, start-up and logic benches on patched copies) | 34 | 7.6 in all | |
 
 ## Reading
 
-- The run is under the review's 80 minutes and the landing limit of 120, and still over the specification's aim of 30 minutes (open item ci_time).
-- The tuning bench's runs take 8.2 to 8.5 CPU minutes a corner, against 10 to 12 before, with the same decks on the coarse bank with its wire loads.
-- The 30 TDC samples run two at a time and end 28 minutes in. The spur and flow benches start after them, in the limits file's order of rows, and set the end of the rows at 39 minutes.
+- The run is under the review's 80 minutes and the landing limit of 120, and still over the specification's aim of 30 minutes (open item ci_time). It is 5.1 minutes shorter than the run of commit b3b1f07, mostly in the TDC: its 33 runs end about 23 minutes into the rows, against 28. Their run times were not compared one by one, so the cause is not known.
+- The loop bench's three corners take 17 to 21 minutes of wall time each and start at once, and the spur and flow benches start after the TDC samples and set the end of the rows at 34 minutes.

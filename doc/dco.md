@@ -86,7 +86,7 @@ Every row is met at every corner. The settled current is 226 times the 50 µA un
 
 ![DCO frequency against coarse code at tt, ss and ff, from the tuning bench runs](tuning.png)
 
-doc/tuning.png is drawn by `python3 benches/plot_tuning.py FOLDER...`, given the corner folders that the tuning runs leave under the run folder's spec/tuning/ (here the tt, ss and ff folders of the clean-clone CI run of commit 94afbfd, on the extracted core with the coarse bank's open-bit pull). Its title names the bench, the view and the corners.
+doc/tuning.png is drawn by `python3 benches/plot_tuning.py FOLDER...`, given the corner folders that the tuning runs leave under the run folder's spec/tuning/ (here the tt, ss and ff folders of the clean-clone CI run of commit ec937d4, on the extracted core with the coarse bank's wire loads and the filtered bias). Its title names the bench, the view and the corners.
 
 ### Tap source
 

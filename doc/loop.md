@@ -171,40 +171,26 @@ repeats one of the two runs on an earlier fit.
 
 ## Results
 
-Each column is one `signoff sim signoff/bomrell.toml loop --corner CORNER` run
-with BOMRELL_THREADS=3 (2 at ff), on the drawn dco_core extracted and the
-other blocks on schematic. The three runs started on different commits, because
-the DCO and the logic moved while they ran. tt ran on ddf184e, before the
-fine-bank MIM pair of dco_core was grown to 1.99 um, and ss and ff on aa785e5
-and e2bc87b, after it. The bench's own code was the same in all three.
+Each column is the loop bench of the clean-clone CI run of commit ec937d4 (`signoff run signoff/bomrell.toml`, BOMRELL_THREADS unset, 5 threads), on the drawn dco_core extracted and the other blocks on schematic, with the TDC of the 1.13 stop line.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| fit: coarse code, fine unit (MHz), coarse step (MHz) | 36, 0.5554, 9.946 | 52, 0.7407, 11.150 | 17, 0.5761, 8.557 |
-| fit: divider delay (ps), div_clk rise (ps) | 47.4, 28.9 | 53.5, 38.8 | 122.8, 21.9 |
+| fit: coarse code, fine unit (MHz), coarse step (MHz) | 36, 0.6587, 9.553 | 52, 0.7425, 10.753 | 17, 0.5780, 8.245 |
+| fit: divider delay (ps), div_clk rise (ps) | 47.4, 28.9 | 53.4, 38.8 | 122.8, 21.9 |
 | fit: restart stop edge, restart lead (ps) | 6, 1360.5 | 6, 1505.2 | 6, 1262.1 |
-| TDC threshold 3 (ps) | -1.13 | -6.25 | 0.75 |
-| settling run: error at the enable (ps), settle_cycles | 39.97, 90 | 22.09, 85 | 43.91, 85 |
-| ten cycles: errors from the enable (ps) | -5.2 to 36.8 | -5.2 to 37.9 | -5.4 to 23.3 |
-| ten cycles: codes | -1 -1 1 3 5 5 7 9 9 9 | 1 1 3 3 5 5 7 7 9 9 | -3 -1 1 1 3 5 5 7 7 7 |
-| cycle_dco_before_ghz | 4.000292 | 4.000003 | 4.000790 |
-| correction_ratio | 0.695 | 0.784 | 0.840 |
-| count, sign, start and correction faults | 0 | 0 | 0 |
+| TDC thresholds (ps) | -13.76 to 23.37, t3 2.12 | -22.59 to 26.28, t3 -1.72 | -9.25 to 18.88, t3 2.75 |
+| settling run: error at the enable (ps), settle_cycles | 58.22, 68 | 28.41, 90 | 36.98, 97 |
+| ten cycles: errors from the enable (ps) | -5.1 to 36.0 | -5.1 to 40.3 | -5.6 to 26.3 |
+| ten cycles: codes | -3 -1 1 3 5 7 9 9 9 | -1 -1 1 3 5 7 9 9 9 | -5 -3 -1 1 5 7 9 9 9 |
+| cycle_dco_before_ghz | 4.000197 | 3.999958 | 4.000835 |
+| correction_ratio | 0.985 | 0.910 | 1.014 |
 | lock_faults | 0 | 0 | 0 |
-| power_mw | 24.14 | 21.16 | 27.39 |
-| model_error_settling_pct, model_error_cycles_pct | 0.79, 25.19 | 1.12, 22.70 | 0.65, 14.54 |
-| model_error_pct (limit 20) | 25.19 | 22.70 | 14.54 |
-| CPU minutes of the bench | 70.6 | 68.0 | 81.5 |
+| power_mw | 29.97 | 26.56 | 33.63 |
+| model_error_settling_pct, model_error_cycles_pct | 0.82, 3.21 | 1.29, 8.83 | 0.93, 15.34 |
+| model_error_pct (limit 20) | 3.21 | 8.83 | 15.34 |
+| CPU minutes of the bench | 24.1 | 21.3 | 27.2 |
 
-Read again from the runs' data, the placed reference edge came 4.67, 5.28
-and 3.83 ps after the first div_clk edge at tt, ss and ff, inside the 16 ps
-bound, so the restart lead in the loop is about 4 to 5 ps shorter than in the
-divider fit.
-
-The ten cycles miss the agreement row at tt and ss and meet it at ff. The
-transistor DCO still drifts down by about 4 kHz a ns during the run, which the
-model does not follow (doc/failures/loop.md), so model_agreement stays an open
-item.
+The row is met at every corner. At ff the ten cycles read 15.34%, against 5.57% in the CI run of commit b3b1f07 with the TDC of the 1.2 stop line. Read again from that run's own data with compare_cycles (a scratch script, not kept), the model and the transistors agree within 0.3 ps up to the fourth comparison, whose error is 6.5 ps on transistors and 6.8 ps in the model, on either side of threshold 4 (6.75 ps, known to ±0.25 ps from the tdc bench's bracket). The transistors read code +1 and the model +3, and that one code leaves the trajectories 1.1 ps apart against a correction of 7.2 ps over the ten cycles. With threshold 4 at 6.9 ps, inside the bracket, the same comparison reads 5.76%. The figure at ff is therefore one code taken on the other side of a threshold within the TDC bench's resolution, not a gain error; the smaller step puts the thresholds closer together, and the correction over ten cycles at ff is the smallest of the three corners.
 
 The CI run of commit 4cf785c, on the schematic dco_core with its wire-load
 estimates, the plain first-order modulator and the old bench (200 comparisons,
@@ -221,5 +207,5 @@ can only change through the DCO and the logic. At tt the settling run took
 machine with a load of 10 to 15, and the ten cycles 2319 s.
 
 doc/lock_transient.png shows the settling run at tt of the CI run of commit
-94afbfd (144 comparisons, DCO fitted on the extracted core), drawn by `python3 benches/plot_loop.py --corner tt
+ec937d4 (144 comparisons, DCO fitted on the extracted core), drawn by `python3 benches/plot_loop.py --corner tt
 --data .../loop/tt/settle/settle.dat --out doc/lock_transient.png`.

@@ -119,7 +119,7 @@ The standalone tt run above drew the first doc/phase_noise.png; it is now drawn 
 
 ### Extracted core, filtered bias
 
-The model bench of the clean-clone CI run of commit b3b1f07 runs the same estimate on the extracted core, with the coarse bank's wire loads and the bias block's reference filter (doc/bias.md). doc/phase_noise.png is drawn from its tt run.
+The model bench of the clean-clone CI runs of commits b3b1f07 and ec937d4 (the DCO is the same in both, and every figure below read the same in both) runs the same estimate on the extracted core, with the coarse bank's wire loads and the bias block's reference filter (doc/bias.md). doc/phase_noise.png is drawn from the tt run of ec937d4.
 
 | Figure (dBc/Hz unless given) | tt | ss | ff |
 |---|---|---|---|
