@@ -70,7 +70,7 @@ We read the results as follows:
 - The largest peaking is at fraction 0 at every corner, as a gain 0.7 to 1.1 dB above one from 0.2 to 0.5 MHz, where the DCO's phase grid does not turn (below).
 - The jitter is set by the rounding, which the linear budget puts at T·Kf/(f0·√6), 0.57 ps at tt, within 0.1 ps of the runs without DCO noise. That is about what the limit cycle near whole codes gave with the plain modulator on the same block figures (0.69 ps at tt).
 - Track follows steps of 2.9 MHz or more at every corner. The saturated share of the loss rules (loop logic note, Lock detection) takes 0.25 to 0.33 MHz of that.
-- The probe of one TDC step peaks at up to 2.7 dB at ff. It is not a row, and its cause is the run boost (doc/failures/model.md).
+- The probe of one TDC step peaks at up to 2.7 dB at ff. It is not a row, and its cause is the run boost (doc/failures/model.md). On the TDC of the 1.13 stop line, whose step is smaller, the model bench's probe reads 3.56, 2.24 and 4.84 dB at tt, ss and ff (CI run of commit ec937d4; open item step_probe_peaking).
 
 The peaking at a whole code depends on the DCO's noise. With the curve moved to -125 dBc/Hz at 1 MHz, all white FM (`python3 model/loop_model.py tests/cases/model_blocks_quiet_CORNER.json --workers 2` on commit 9cc0a42, whose jitter runs gave the quiet runs the logic's own dither, model), which read 1.80, 1.73 and 1.00 dB at tt, ss and ff with the plain modulator:
 
@@ -114,7 +114,19 @@ about 17 here with the model's worker processes on a more loaded machine. The ru
 of the track integrator (doc/logic.md) raised the peaking for a probe of one
 TDC step from about 0.4 dB to the figures above (doc/logic_bench.md).
 
-The figures above are from the CI run of commit 4cf785c, with the plain first-order modulator and four fractions. The model bench has not been run since the dithered modulator, the probe grid and the roll-off reader came in. The block figures of tests/cases give the model's own figures for them (Results).
+The figures above are from the CI run of commit 4cf785c, with the plain first-order modulator and four fractions. The model bench of the clean-clone CI run of commit ec937d4, with the dithered modulator, the probe grid, the extracted core and the TDC of the 1.13 stop line, read:
+
+| Figure | Limit | tt | ss | ff |
+|---|---|---|---|---|
+| jitter_ps (jitter_random_ps) | <= 1.5 | 0.668 (0.385) | 0.748 (0.425) | 0.582 (0.330) |
+| bandwidth_mhz | 1 to 5 | 1.63 | 1.77 | 1.82 |
+| peaking_db | <= 1.5 | 0.63 | 0.76 | 0.89 |
+| max_track_step_mhz | | 3.25 | 3.66 | 2.84 |
+| lock_us | <= 100 | 80.95 | 80.84 | 81.72 |
+| budget_total_ps | | 0.54 | 0.61 | 0.48 |
+| CPU minutes of the bench | | 11.7 | 11.7 | 12.0 |
+
+Against the CI run of commit b3b1f07, whose TDC step was 7.5, 9.5 and 5.5 ps, the bandwidth moved from 1.88, 1.57 and 1.83 MHz and the jitter by under 0.02 ps.
 
 ### Run order
 
