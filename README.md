@@ -98,7 +98,7 @@ From the clean-clone CI run of commit ec937d4 (doc/datasheet.md):
 
 ## Sign-off
 
-The project's sign-off is `signoff`, a tool that this project needs and does not contain. `signoff run signoff/bomrell.toml` runs every bench at the typical, slow and fast corners and holds each figure to the specification's limits. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, the list of rows not yet met and parts not yet built, each with its reason. signoff/dco_core.toml holds the drawn oscillator core: DRC, LVS, its extraction, the phase spread on the extracted core and the layout fault. RELEASE_PLACEHOLDER
+The project's sign-off is `signoff`, a tool that this project needs and does not contain. `signoff run signoff/bomrell.toml` runs every bench at the typical, slow and fast corners and holds each figure to the specification's limits. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, the list of rows not yet met and parts not yet built, each with its reason. signoff/dco_core.toml holds the drawn oscillator core: DRC, LVS, its extraction, the phase spread on the extracted core and the layout fault. In the clean-clone CI run of commit ec937d4 both configurations ended with SIGNOFF PASS: signoff/bomrell.toml with 28 of 28 rows met and its three planted faults each caught, and signoff/dco_core.toml with DRC, LVS, extraction, its rows and its fault. `signoff run --release` was then run on both configurations in that clone at commit 4965b25, whose changes after ec937d4 are doc/ and signoff/pending's text only. signoff/dco_core.toml printed `SIGNOFF PASS dco_core: 6 passed; not applicable: lef, rebuilt, goals`, and signoff/bomrell.toml printed `SIGNOFF PASS bomrell: 4 passed; not applicable: logic, liberty, arcs, reference, rebuilt` (spec 28 of 28 items in 2582 s, faults 3 of 3 in 501 s, total_power_mw=34.486); both report.json files hold release true. The open items that remain in signoff/pending are the project's own (the CI time's 30-minute aim and four model and logic items), not rows of the specification.
 
 ## Building and testing
 
