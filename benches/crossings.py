@@ -48,7 +48,8 @@ BLOCKS = [
 ]
 
 # mismatch samples of the benches whose rows have them: the duty bench's eight at every crossing,
-# and the TDC's ten at the slow cold crossing, where its step is largest
+# and the TDC's ten at the slow cold crossing (slow transistors at the lowest supply and
+# temperature)
 SAMPLES = {"dcc": 8}
 CROSSING_SAMPLES = {("ss_cold", "tdc"): 10}
 
@@ -199,8 +200,7 @@ def write_doc():
            "(build/crossings/bomrell_crossings.toml, written by the script), and each run is "
            "`signoff sim build/crossings/bomrell_crossings.toml BENCH --corner CROSSING "
            "--samples N`. N is 8 for the duty bench (dcc), the samples of its row, 10 for the "
-           "TDC at ss_cold, the samples of its row where its step is largest, and 0 for every "
-           "other run.", "",
+           "TDC at ss_cold, the samples of its row, and 0 for every other run.", "",
            "A block's table is written from its logs in build/crossings. A block with no log "
            "there keeps the table that the last generation wrote, so the tables can come from "
            "runs of different commits. The Run column names the commit where the log "

@@ -2,7 +2,7 @@
 
 # Crossings
 
-Each block's shortest bench is run once at four crossings of the specification's ranges, on the schematic. Each crossing is a corner of a configuration that adds it to the project's configuration (build/crossings/bomrell_crossings.toml, written by the script), and each run is `signoff sim build/crossings/bomrell_crossings.toml BENCH --corner CROSSING --samples N`. N is 8 for the duty bench (dcc), the samples of its row, 10 for the TDC at ss_cold, the samples of its row where its step is largest, and 0 for every other run.
+Each block's shortest bench is run once at four crossings of the specification's ranges, on the schematic. Each crossing is a corner of a configuration that adds it to the project's configuration (build/crossings/bomrell_crossings.toml, written by the script), and each run is `signoff sim build/crossings/bomrell_crossings.toml BENCH --corner CROSSING --samples N`. N is 8 for the duty bench (dcc), the samples of its row, 10 for the TDC at ss_cold, the samples of its row, and 0 for every other run.
 
 A block's table is written from its logs in build/crossings. A block with no log there keeps the table that the last generation wrote, so the tables can come from runs of different commits. The Run column names the commit where the log records it.
 
