@@ -143,7 +143,7 @@ Every DCO figure comes from the extracted drawing of dco_core (pairs, fixed MIMs
 Each open item of signoff/pending, as it stood at generation:
 
 - ci_time: over the specification's 30-minute aim (attempts: 85 minutes at commit 972a337, 74 at a405671, 64.5 at c617645, 69.8 at 4cf785c, 94.4 at 94afbfd, 45.9 at d0893b7, 105.7 for the landing run of e3037b3, 54.2 at 136422b, 52.5 at 8d1fb9d with the rows in 42.2 and the faults in 9.1, 48.6 at 8c649a3 (which failed on a phase-noise check since mended), 47.5 at b3b1f07 with the rows in 38.7 and the faults in 7.8, 42.4 at ec937d4 with the rows in 33.8 and the faults in 7.6, and 48.2 at 74e375a, which changed only notes after ec937d4, with the rows in 39.1 and the faults in 7.8; the run of e3037b3 had a flow bench of about 57 CPU minutes with the nine candidates of the fine path, and the whole-cycle fine path brought it back to 11.1); in the run of ec937d4 the 30 TDC mismatch samples end about 23 minutes into the rows and the spur and flow benches start after them, and the loop bench takes 17 to 21 minutes of wall time a corner (doc/cpu_budget.md)
-- pn_kick_size: attempt 2 (smaller): kicks of 50 fC against 100 fC (standalone phase_noise.measure at tt, coarse 36, extracted core from the model run of commit 3564b0d) read a total of -127.97 against -127.89 dBc/Hz at 1 MHz and -148.54 against -148.46 at 10 MHz, and a drain ISF of 0.0857 against 0.0855 rad/pC rms, so the total does not follow the kick (DCO phase noise, Kick size); attempt 1 (sparser, 10 cycles apart) agreed as well; what stays open is the pair's flicker, which rests on the ISF's mean and read -152.9 with 100 fC and -169.1 with 50 fC, 25 dB or more under the total in both, and the 3 to 11 dB that later kicks moved the total on the old bank, not explained before that bank was replaced
+- pn_kick_size: attempt 2 (smaller): kicks of 50 fC against 100 fC (standalone phase_noise.measure at tt, coarse 36, extracted core from the model run of commit 7184475) read a total of -127.97 against -127.89 dBc/Hz at 1 MHz and -148.54 against -148.46 at 10 MHz, and a drain ISF of 0.0857 against 0.0855 rad/pC rms, so the total does not follow the kick (DCO phase noise, Kick size); attempt 1 (sparser, 10 cycles apart) agreed as well; what stays open is the pair's flicker, which rests on the ISF's mean and read -152.9 with 100 fC and -169.1 with 50 fC, 25 dB or more under the total in both, and the 3 to 11 dB that later kicks moved the total on the old bank, not explained before that bank was replaced
 - peaking_whole_code: attempt 1: with the dithered modulator every row is met on 104 fractions at every corner (tests/cases block figures, model), but at exactly a whole fine code the DCO's phase stays on a grid of whole units that no count can leave, so only the DCO's noise linearises the detector there; with a white -125 dBc/Hz curve fraction 0 peaks at 1.81 dB at tt and 1.74 at ss (0.10 dB with the curve of the last CI fit at tt); a modulator clocked faster than the reference would make the grid finer (doc/model.md)
-- step_probe_peaking: attempt 1: a probe of one TDC step (not a row) peaks at up to 2.72 dB at ff in the model, because the run boost steps the integrator by 8 LSB at abs(code) = 1 and 3 LSB at 3; evening the steps out raised it to 5.1 dB and a smaller boost misses the two-unit ramp (doc/failures/model.md); with the smaller TDC step of the 1.13 stop line the probe (now 5.5, 7.4 and 4.1 ps) peaks at 3.56, 2.24 and 4.84 dB at tt, ss and ff while every row's peaking stays at 0.63 to 0.89 dB (`signoff sim signoff/bomrell.toml model --corner C` at commits 3564b0d and 7184475)
+- step_probe_peaking: attempt 1: a probe of one TDC step (not a row) peaks at up to 2.72 dB at ff in the model, because the run boost steps the integrator by 8 LSB at abs(code) = 1 and 3 LSB at 3; evening the steps out raised it to 5.1 dB and a smaller boost misses the two-unit ramp (doc/failures/model.md); with the smaller TDC step of the 1.13 stop line the probe (now 5.5, 7.4 and 4.1 ps) peaks at 3.56, 2.24 and 4.84 dB at tt, ss and ff while every row's peaking stays at 0.63 to 0.89 dB (`signoff sim signoff/bomrell.toml model --corner C`, ss at commit 7773cd0, tt and ff at 7184475, both with the TDC of 3564b0d)
 - handover_carry: attempt 2: the logic bench's case keeps lock through 31 to 32 and 32 to 33 (reverse thresholds and the run boost, worst error 367 ps after lock); the shift is still one value for every transition, not each transition's from the simulated bit weights as the second review asks

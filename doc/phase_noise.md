@@ -134,7 +134,7 @@ The same CI run of commit 8d1fb9d, before the filter, read the bias mirror at -1
 
 ### Kick size
 
-Both kicked runs were run again with 50 fC in place of 100 fC for every kick, with `phase_noise.measure(coarse=36)` called from a scratch script that set DRAIN_CHARGE and GATE_CHARGE, on the header and extracted netlist of a `signoff sim signoff/bomrell.toml model --corner tt` run of commit 3564b0d; the same script at 100 fC ran beside it. Each took about 5.3 CPU minutes and 2.4 minutes of wall time.
+Both kicked runs were run again with 50 fC in place of 100 fC for every kick, with `phase_noise.measure(coarse=36)` called from a scratch script that set DRAIN_CHARGE and GATE_CHARGE, on the header and extracted netlist of a `signoff sim signoff/bomrell.toml model --corner tt` run of commit 7184475 (the merge of the TDC change); the same script at 100 fC ran beside it. Each took about 5.3 CPU minutes and 2.4 minutes of wall time.
 
 | Figure at tt, coarse 36 (dBc/Hz unless given) | kicks of 100 fC | kicks of 50 fC |
 |---|---|---|

@@ -122,7 +122,7 @@ Attempt 4, each sample's largest step and offset (threshold 3) in ps:
 | offset_ps, ss | -2.58 | 5.76 | -10.45 | 0.74 | -4.58 | -12.16 | 5.45 | -0.94 | 3.06 | -7.94 |
 | offset_ps, ff | 2.52 | 6.08 | -2.11 | 3.40 | 0.67 | -2.07 | 5.90 | 4.04 | 5.42 | -0.93 |
 
-In attempt 3 the largest step of a sample spread by about 0.2 of the nominal step (one sigma) at every corner, and the worst of ten at ss sat 3.4 ps above the nominal 9.5 ps. A stop line of 1.13 times the start widths brings the nominal step at ss from 9.5 to 7.4 ps, and the worst sample now reads 11.0 ps, 1 ps under the limit. The smaller step raises the detector's gain by about a third at every corner. At ss the model bench then read a jitter of 0.748 ps, a bandwidth of 1.77 MHz, 0.76 dB of peaking and lock in 80.8 us (0.745, 1.57, 0.75 and 80.9 in the CI run of commit b3b1f07), and the loop bench a model agreement of 8.83% with no lock faults (`signoff sim signoff/bomrell.toml model` and `loop` at ss, commit 3564b0d). tt and ff were not run apart from CI; their figures are in the datasheet. At the slow cold crossing the ten samples read 7.5 to 11.0 ps (Crossings note). A ratio of 1.15 with the 4.3 um trim was tried first at ss alone: 8.5 ps, with threshold 3 11.3 ps below the lock point, so the trim was cut to 2 um.
+In attempt 3 the largest step of a sample spread by about 0.2 of the nominal step (one sigma) at every corner, and the worst of ten at ss sat 3.4 ps above the nominal 9.5 ps. A stop line of 1.13 times the start widths brings the nominal step at ss from 9.5 to 7.4 ps, and the worst sample now reads 11.0 ps, 1 ps under the limit. The smaller step raises the detector's gain by about a third at every corner. At ss the model bench then read a jitter of 0.748 ps, a bandwidth of 1.77 MHz, 0.76 dB of peaking and lock in 80.8 us (0.745, 1.57, 0.75 and 80.9 in the CI run of commit b3b1f07), and the loop bench a model agreement of 8.83% with no lock faults (`signoff sim signoff/bomrell.toml model` and `loop` at ss, commit 7773cd0, whose TDC is that of 3564b0d). The model bench at tt and ff ran at commit 7184475 (the merge) and read the figures that the CI run of ec937d4 gives in the datasheet; the loop bench at tt and ff ran only in CI (model agreement at ff: Closed loop note, Results). At the slow cold crossing the ten samples read 7.5 to 11.0 ps (Crossings note). A ratio of 1.15 with the 4.3 um trim was tried first at ss alone: 8.5 ps, with threshold 3 11.3 ps below the lock point, so the trim was cut to 2 um.
 
 Threshold shifts for a 100 mV source in series with the gate of one device of flop 5 at a time, at tt, on the design of attempt 2 (stop line 1.2 times the start widths). Each figure is t5 from the bisection deck of that time with its first pass narrowed to 0 to 24 ps in steps of 4 ps, bisection to 0.25 ps on threshold 5 alone, and the power run left out. The last column scales the shift to one sigma of Vt from the kit's mismatch model (3.9 mV um for NMOS and 2.2 mV um for PMOS over the square root of the gate area).
 
