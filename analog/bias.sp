@@ -9,8 +9,8 @@ Cwi iref vss 5f  ; wire from the pad
 * The reference diode's noise reaches the DCO's source 226 times over, so the NMOS mirror's gate
 * is filtered. Its own gates (96 units) are most of the capacitor, and they sit on the diode node
 * below, whose low impedance keeps the supply tap's steps off them.
-XRF iref nf vss rppd w=0.5u l=480u b=0  ; 250 kohm, pole near 8 kHz with the gates
-XCF nf vss cap_cmim w=140u l=140u  ; 3.75 pF
+XRF iref nf vss rppd w=0.5u l=480u b=0  ; 250 kohm, pole at 13 to 18 kHz over the corners with the gates
+XCF nf vss cap_cmim w=140u l=140u  ; 29 pF, with about 18 pF of XMN1's gates beside it
 Cwf nf vss 20f  ; wire along the mirror
 
 * SETTLE SWITCH

@@ -56,6 +56,9 @@ OSCILLATOR = [
     ("model", "pn_bias_mirror_1mhz_dbc", "the bias mirror's noise at 1 MHz, through the supply source", "dBc/Hz", CORNERS),
     ("model", "pn_fom_1mhz_db", "figure of merit at 1 MHz, on the supply source's power", "dB", CORNERS),
     ("model", "pn_fom_10mhz_db", "figure of merit at 10 MHz, on the supply source's power", "dB", CORNERS),
+    ("model", "pn_bias_current_ma", "bias block current", "mA", CORNERS),
+    ("model", "pn_fom_bias_1mhz_db", "figure of merit at 1 MHz, with the bias block counted", "dB", CORNERS),
+    ("model", "pn_fom_bias_10mhz_db", "figure of merit at 10 MHz, with the bias block counted", "dB", CORNERS),
 ]
 
 # PINS OF THE IP
@@ -303,7 +306,8 @@ def write(run, signoff_dir):
         "",
         "The DCO's figures at each corner's lock code with fine code 16. Phase noise is an estimate "
         "from simulated sensitivities and device noise (model bench), on the extracted dco_core. "
-        "The figure of merit takes the supply source's current times the corner's supply.",
+        "The figure of merit takes the supply source's current times the corner's supply, and "
+        "again with the bias block's current added, because its vbp branch serves only the DCO.",
         "",
         *oscillator,
         "",

@@ -127,11 +127,13 @@ def deck_body(coarse, fine_count, stop_ns, window_ns, steps_per_cycle=50, f_gues
     lines += ["",
              "* SUPPLY AND BIAS",
              "Vdd vdd 0 {vdd}",
-             "* the oscillator has a supply source of its own, so its current is read apart",
+             "* the oscillator and the bias block have supply sources of their own, so that each",
+             "* current is read apart",
              "Vddo vddo 0 {vdd}",
-             f"Iref vdd iref {IREF:g}",
+             "Vddb vddb 0 {vdd}",
+             f"Iref vddb iref {IREF:g}",
              "* the bias filter's settle switch is open, as after the bias wait",
-             "Xbias vdd 0 iref vbn vbp 0 bias",
+             "Xbias vddb 0 iref vbn vbp 0 bias",
              "XRLa vdd lbias 0 rppd w=0.5u l=20u b=0",
              "XRLb lbias 0 0 rppd w=0.5u l=20u b=0"]
     if settle_probe:
@@ -149,7 +151,7 @@ def deck_body(coarse, fine_count, stop_ns, window_ns, steps_per_cycle=50, f_gues
               "* no current afterwards",
               f"Ik0 t0n t0p PULSE(0 {KICK_AMPS:g} 20p 10p 10p 40p 1)",
               f"Ik2 t2n t2p PULSE(0 {KICK_AMPS:g} 20p 10p 10p 40p 1)", ""]
-    saves = ["v(t0p)", "v(t0n)", "v(t2p)", "v(t2n)", "i(vddo)"]
+    saves = ["v(t0p)", "v(t0n)", "v(t2p)", "v(t2n)", "i(vddo)", "i(vddb)"]
     if settle_probe:
         saves.append("v(vbp)")
     if stress:
@@ -159,7 +161,7 @@ def deck_body(coarse, fine_count, stop_ns, window_ns, steps_per_cycle=50, f_gues
     record_from = 0 if settle_probe else start
     lines.append(f".tran {step:.4e} {stop_ns}n {record_from}n {step:.4e}")
     lines += ["", ".control", "set wr_singlescale", "set wr_vecnames", "run", "rusage all",
-              f"wrdata {tag}_taps.txt v(t0p) v(t0n) v(t2p) v(t2n) i(vddo)"
+              f"wrdata {tag}_taps.txt v(t0p) v(t0n) v(t2p) v(t2n) i(vddo) i(vddb)"
               + (" v(vbp)" if settle_probe else "")]
     if stress:
         nodes = [f"v({node})" for node in stress_nodes() if node not in TAPS]

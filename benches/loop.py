@@ -702,13 +702,18 @@ def print_phase_noise(result):
     for source in ("pair_thermal", "bias_mirror"):
         print(f"pn_{source}_1mhz_dbc = {result['by_source_1mhz'][source]:.2f}")
 
-    # the supply source's current, the mean of the two pushing runs, times the corner's supply
+    # the supply source's current, the mean of the two pushing runs, times the corner's supply,
+    # and again with the bias block, whose vbp branch is there only for the oscillator
     current = result["pushing"]["source_current_a"]
-    power = current * spicerun.corner()["vdd"]
+    bias = result["pushing"]["bias_current_a"]
+    vdd = spicerun.corner()["vdd"]
     print(f"pn_current_ma = {current * 1e3:.3f}")
+    print(f"pn_bias_current_ma = {bias * 1e3:.3f}")
     for offset, level in ((1e6, result["l1mhz_dbc"]), (10e6, result["l10mhz_dbc"])):
-        fom = phase_noise.figure_of_merit(level, offset, result["freq_hz"], power)
+        fom = phase_noise.figure_of_merit(level, offset, result["freq_hz"], current * vdd)
+        with_bias = phase_noise.figure_of_merit(level, offset, result["freq_hz"], (current + bias) * vdd)
         print(f"pn_fom_{offset / 1e6:.0f}mhz_db = {fom:.1f}")
+        print(f"pn_fom_bias_{offset / 1e6:.0f}mhz_db = {with_bias:.1f}")
 
 
 def print_fit(fit):

@@ -390,8 +390,10 @@ def read_push(tag):
     if start - risen < dco_sim.BIAS_TAUS * tau:
         raise spicerun.SimulationError(f"{tag}: the window opens before the bias has settled")
     inside = time >= start
+    if "i(vddb)" not in taps:
+        raise spicerun.SimulationError(f"{tag}: no bias block current in the run")
     return (dco_sim.crossing_frequency(time[inside], swing[inside]),
-            -float(np.mean(taps["i(vddo)"][inside])))
+            -float(np.mean(taps["i(vddo)"][inside])), -float(np.mean(taps["i(vddb)"][inside])))
 
 
 def pushing_figures(freq_up, current_up, freq_down, current_down):
@@ -845,8 +847,9 @@ def cancel(started):
 def finish(started):
     """The phase noise from the runs of start(), once they have ended."""
     vectors = [job.result() for job in started["kicked"]]
-    (up, current_up), (down, current_down) = (job.result() for job in started["pushed"])
+    (up, current_up, bias_up), (down, current_down, bias_down) = (job.result() for job in started["pushed"])
     push = pushing_figures(up, current_up, down, current_down)
+    push["bias_current_a"] = 0.5 * (bias_up + bias_down)
     result = analyse(vectors, started["plans"], push, f"{started['name']}_noise")
     result.update(corner=spicerun.corner()["name"], coarse=started["coarse"], fine=started["fine"])
     return result
@@ -996,6 +999,7 @@ def main():
     print(f"pn_isf_supply_mean = {isf['supply_mean']:.4e}")
     print(f"pn_pushing_mhz_per_ma = {result['pushing']['hz_per_amp'] / 1e9:.4f}")
     print(f"pn_source_current_ma = {result['pushing']['source_current_a'] * 1e3:.3f}")
+    print(f"pn_bias_current_ma = {result['pushing']['bias_current_a'] * 1e3:.3f}")
     print(f"pn_kick_share = {result['kick']['drain_c'] / result['kick']['swing_charge_c']:.4f}")
     print(f"pn_largest_step_rad = {result['kick']['largest_step_rad']:.4g}")
     for figure, value in result["checks"].items():

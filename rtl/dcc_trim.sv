@@ -235,7 +235,10 @@ module dcc_trim #(
   // On the free clock, because it must fall at the same edge as lock and the
   // decision gate cannot see that edge coming. It rises one edge after the
   // pin register takes the search's last code, so the corrector has run on
-  // that code for a whole cycle. In manual trim it follows lock.
+  // that code for a whole cycle. In manual trim it follows lock and gives no
+  // such cycle. It stays high at the edge where the pin register takes a newly
+  // written manual code, so the corrector settles on that code in the cycle
+  // after ready has already been seen.
   logic ready_q;
   logic ready_d;
 

@@ -165,7 +165,7 @@ ready rises one edge after the pin register has taken the search's last code, so
 
 ready falls at the same edge as lock, whatever clears lock (a loss, a restart strobe, the loop disabled), and stays low until the search after the next lock has ended. To do that it is registered from the next state of lock's own register, which lock_detect gives as lock_next_o, and the flop sits on the free ref_clk, because the trim's decision gate is closed at that edge. Leaving manual trim while in lock starts a search, and ready falls at the edge where the pin leaves the manual code.
 
-In manual trim ready follows lock, since the code at the pin is the one that was written. dcc_trim asserts that ready is never high without lock or during the search. lock_detect registers lock from the same lock_next_o, so the two cannot differ.
+In manual trim ready follows lock, since the code at the pin is the one that was written. It stays high at the edge where the pin register takes a new manual code, so unlike the search's last code, a written code has not had a cycle at the pin when ready is first seen with it. dcc_trim asserts that ready is never high without lock or during the search. lock_detect registers lock from the same lock_next_o, so the two cannot differ.
 
 The ready flag and the waiting decision of the dead band cost three flip-flops. `make rtl-synth` on commit 6ff93c5, with the whole-cycle fine path, counted 409 flip-flops among 2906 generic cells, against 406 and 2864 on commit 8df9227 without them (425 against 422 on the earlier fine path). The two of the dead band sit behind the trim's decision gate and load only at a refresh or a search's start.
 
