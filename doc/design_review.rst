@@ -659,3 +659,128 @@ NMOS mirror's headroom (0.452 V on its drain at ss, -40 C and 1.14 V, knee
 near 0.3 V), the tap's step on the NMOS-side node (under 0.12 mV) and the
 power of a 64-unit diode (3.84 mW). Not checked by them: mismatch, the
 statistical spread of leakage, and the search on the model or the RTL.
+
+Review of the TDC, bias and release steps
+-----------------------------------------
+
+The changes from the oscillator, corrector and flow steps to commit 548ad38
+were read as a designer would read them, with the project's own model
+functions run on the block figures of the CI run of ec937d4 and 60 us
+transients of the bias block at tt, ss and ff. No signoff bench or RTL
+bench was run for it. Each fault is below with its state.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - G1
+     - The x8 integrator step after 32 one-sided codes (run boost) peaks the
+       jitter transfer by 4.6 to 7 dB for a reference tone of 1.5 to 2.5 ps
+       near 0.5 MHz, between the 0.5 ps probe of the row and the one-step
+       probe of the datasheet. Such a tone is a -62 dBc spur of the kind a
+       board's converter couples in.
+     - serious
+     - @@G1FIX@@
+     - @@G1COV@@
+   * - G2
+     - At ff the model agreement turned on which side of one TDC threshold a
+       single comparison of the ten transistor cycles landed (0.25 ps from
+       threshold 4), moving the figure from 5.76 to 15.34 %.
+     - moderate
+     - @@G2FIX@@
+     - @@G2COV@@
+   * - G3
+     - The DCO's figure of merit left out the bias block, which draws
+       4.95 mA only for the cores (about 1.6 dB at 1 MHz).
+     - minor
+     - Closed. The oscillator bench gives the bias block its own supply
+       source, and the figure of merit is given on the cores' supply and
+       with the bias block counted.
+     - The model bench's pn_bias_current_ma and pn_fom_bias_1mhz_db and
+       pn_fom_bias_10mhz_db at every corner, and the datasheet's oscillator
+       table (@@RUN@@).
+   * - G4
+     - The bias block's filter comment gave 3.75 pF and a pole near 8 kHz
+       against 29 pF and 13 to 18 kHz in its note, and the manual trim's
+       ready comment promised a cycle that the logic does not wait.
+     - minor
+     - Closed. The comments now state the 29 pF MIM with the gates beside
+       it, a pole at 13 to 18 kHz, and that in manual trim ready follows
+       lock and stays high at the edge where the pin takes a new code. No
+       behaviour changed.
+     - Read against the bias note and the trim's logic (comments only).
+
+Review of the fractional mode and second rate (plan)
+----------------------------------------------------
+
+The plan's section on the fractional mode and the second rate was read
+against the specification with a cycle-by-cycle loop sketch of the
+reviewer's own (no circuit was simulated), and the plan was fixed as below
+before any of these parts was built. The fractional loop and the second rate
+are built in later steps, so most rows name the part that will carry them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P1
+     - A DTC code that grows with the accumulator's residue delays the
+       reference while the divider edge is early. At N.F = 31.6 the TDC
+       then sees 405 ps peak to peak against a window of -22 to +30 ps, and
+       the gain runs onto its clamp.
+     - critical
+     - In the plan: the code is g times (pmax - p), delayed by exactly the
+       modulus path's latency. Not built yet.
+     - The fractional loop (next step): a model and RTL check at
+       N.F = 31.6 that the TDC code is uncorrelated with p at the true
+       gain, ten transistor cycles over two carry patterns, and a planted
+       slip with the sign reversed caught by a fractional row.
+   * - P2
+     - Near whole channels a first-order accumulator's residue barely moves,
+       so the gain never converges and each carry is a phase step of about
+       88 ps at ss.
+     - serious
+     - In the plan: a dithered second-order MASH 1-1 (moduli N - 1 to
+       N + 2) and a DTC of two periods' range. The divider covers 28 to 36
+       (@@P2DIV@@) and the DTC's full scale is at least 565 ps at every
+       corner (@@P2DTC@@).
+     - The rows frac_lock_time and frac_jitter at fractions near 0, 1/2
+       and 1 at every corner (fractional loop, not built yet); the rows
+       dtc_range and divider_margin now.
+   * - P3
+     - A regressor with a mean of one half and a fixed step forms a phase
+       path beside the PI filter, and the 0.5 ps probe reads -6.4 dB at
+       1 MHz, a bandwidth under 0.5 MHz.
+     - serious
+     - In the plan: the regressor p - mean p, and the step in track at most
+       an eighth of its acquire value. Not built yet.
+     - The rows frac_bandwidth and frac_peaking with the gain calibration
+       running (fractional loop, not built yet).
+   * - P4
+     - The added loop runs, moduli and rate runs push CI to 62 to 88 minutes
+       against the 80-minute budget.
+     - moderate
+     - The divider bench steps every modulus within one deck. The transistor
+       runs of the fractional loop will start from the gain that the same
+       bench measures on its own DTC, and each duty sample will switch rate
+       within its run.
+     - The clean-clone CI time in the CPU budget note (@@P4CI@@) and the open
+       item ci_time.
+   * - P5
+     - At N = 31 each carry toggles 31 and 32, flipping every modulus bit,
+       while the last cells of a 2/3 chain read their bits nanoseconds
+       before the output edge, so a word changed on a ref_clk edge races
+       them.
+     - moderate
+     - @@P5FIX@@
+     - @@P5COV@@
