@@ -685,15 +685,15 @@ bench was run for it. Each fault is below with its state.
        probe of the datasheet. Such a tone is a -62 dBc spur of the kind a
        board's converter couples in.
      - serious
-     - @@G1FIX@@
-     - @@G1COV@@
+     - Open. A softer boost, with the peaking row judged as the worst over probe amplitudes from 0.25 ps to one TDC step.
+     - The model bench's amplitude sweep at every corner (not run yet); the logic bench's ramp case rerun.
    * - G2
      - At ff the model agreement turned on which side of one TDC threshold a
        single comparison of the ten transistor cycles landed (0.25 ps from
        threshold 4), moving the figure from 5.76 to 15.34 %.
      - moderate
-     - @@G2FIX@@
-     - @@G2COV@@
+     - Open. A ten-cycle phase step at least 1 ps from every threshold the bench measured, and a replay of the transistor run's codes through the model in open loop.
+     - The row model_agreement at every corner (not run yet) and the unit test with Kp off by 40 %.
    * - G3
      - The DCO's figure of merit left out the bias block, which draws
        4.95 mA only for the cores (about 1.6 dB at 1 MHz).
@@ -703,7 +703,7 @@ bench was run for it. Each fault is below with its state.
        with the bias block counted.
      - The model bench's pn_bias_current_ma and pn_fom_bias_1mhz_db and
        pn_fom_bias_10mhz_db at every corner, and the datasheet's oscillator
-       table (@@RUN@@).
+       table (the runs of the next clean-clone CI).
    * - G4
      - The bias block's filter comment gave 3.75 pF and a pole near 8 kHz
        against 29 pF and 13 to 18 kHz in its note, and the manual trim's
@@ -752,8 +752,8 @@ are built in later steps, so most rows name the part that will carry them.
      - serious
      - In the plan: a dithered second-order MASH 1-1 (moduli N - 1 to
        N + 2) and a DTC of two periods' range. The divider covers 28 to 36
-       (@@P2DIV@@) and the DTC's full scale is at least 565 ps at every
-       corner (@@P2DTC@@).
+       (divider not built yet) and the DTC's full scale is at least 565 ps at every
+       corner (DTC not built yet).
      - The rows frac_lock_time and frac_jitter at fractions near 0, 1/2
        and 1 at every corner (fractional loop, not built yet); the rows
        dtc_range and divider_margin now.
@@ -774,7 +774,7 @@ are built in later steps, so most rows name the part that will carry them.
        runs of the fractional loop will start from the gain that the same
        bench measures on its own DTC, and each duty sample will switch rate
        within its run.
-     - The clean-clone CI time in the CPU budget note (@@P4CI@@) and the open
+     - The clean-clone CI time in the CPU budget note (not run yet) and the open
        item ci_time.
    * - P5
      - At N = 31 each carry toggles 31 and 32, flipping every modulus bit,
@@ -782,5 +782,5 @@ are built in later steps, so most rows name the part that will carry them.
        before the output edge, so a word changed on a ref_clk edge races
        them.
      - moderate
-     - @@P5FIX@@
-     - @@P5COV@@
+     - Open. The chain re-registers its word on its own output strobe.
+     - The divider bench stepping the modulus every cycle, with 31 and 32 alternating (not built yet).
