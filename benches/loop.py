@@ -686,7 +686,9 @@ def model_bench(threads):
                           "dbc_hz": [float(level) for level in result["total_dbc_hz"]]}
     print_fit(fit)
     print_phase_noise(result)
-    figures = timed("loop model", loop_model.run, model_blocks(fit))
+    # The model's worker processes follow the bench's thread count, four at the default of five.
+    figures = timed("loop model", loop_model.run, model_blocks(fit),
+                    workers=min(threads, loop_model.MAX_WORKERS))
     print_model(figures)
 
 
