@@ -35,7 +35,8 @@ class LoopParameters:
     rearm_code: int = 1
     reverse_low: int = 2         # integer part that steps down right after a step up
     reverse_high: int = 30       # and up right after a step down
-    boost_shift: int = 3         # integrator step x8 after a long one-sided run in track
+    boost_shift: int = 1         # integrator step x2 after a long one-sided run in track
+    settle_shift: int = 3        # integrator step x8 at larger codes while a handover settles
     boost_run: int = 32          # codes of one sign that start the boost
     boost_code: int = 1          # largest abs(code) boosted after a run; larger ones only while a step settles, and at once
     dither_seed: int = 1597334677  # rounding LFSR state at the loop enable, nonzero
@@ -174,9 +175,10 @@ class LoopLogic:
         p = self.p
         self.acquire = not self.track or self.hold > 0 or abs(code) >= p.slew_code
         kp, ki = (p.kp_acquire, p.ki_acquire) if self.acquire else (p.kp_track, p.ki_track)
-        self.boost = self.track and (boosted if abs(code) <= p.boost_code else self.blocked)
+        near_zero = abs(code) <= p.boost_code
+        self.boost = self.track and (boosted if near_zero else self.blocked)
         if self.boost:
-            ki <<= p.boost_shift
+            ki <<= p.boost_shift if near_zero else p.settle_shift
         return kp, ki
 
     def edge(self, code, div_count=None):
@@ -451,8 +453,10 @@ class BatchLogic:
             kp, ki = p.kp_track, p.ki_track
         self.boost = none
         if boosted.any() or self.blocked.any():
-            self.boost = self.track & np.where(magnitude <= p.boost_code, boosted, self.blocked)
-            ki = np.where(self.boost, np.left_shift(ki, p.boost_shift), ki)
+            near_zero = magnitude <= p.boost_code
+            self.boost = self.track & np.where(near_zero, boosted, self.blocked)
+            shift = np.where(near_zero, p.boost_shift, p.settle_shift)
+            ki = np.where(self.boost, np.left_shift(ki, shift), ki)
         base = self.integrator
         if stepped is not None:
             base = base + np.where(down, p.handover_units, np.where(up, -p.handover_units, 0))

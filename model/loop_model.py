@@ -366,6 +366,45 @@ def tdc_step_ps(parameters):
     return (parameters.thresholds_ps[-1] - parameters.thresholds_ps[0]) / 7.0
 
 
+# PROBE AMPLITUDES
+# The peaking row is the worst over these reference tones and one TDC step.
+# The bandwidth row stays at 0.5 ps.
+PROBE_AMPLITUDES_PS = (0.25, 0.5, 1.0, 1.5, 2.0, 2.5, 3.0, 4.0)
+BANDWIDTH_AMPLITUDE_PS = 0.5
+
+
+def probe_name(amplitude_ps):
+    """Figure prefix of a probe amplitude, for example probe_0p25ps_."""
+    return "probe_" + f"{amplitude_ps:g}".replace(".", "p") + "ps_"
+
+
+def probe_amplitudes(parameters):
+    """Every peaking probe by its figure prefix: the fixed amplitudes, then one TDC step."""
+    amplitudes = {probe_name(a): a for a in PROBE_AMPLITUDES_PS}
+    amplitudes["probe_step_"] = tdc_step_ps(parameters)
+    return amplitudes
+
+
+def worst_peaking(results, names):
+    """Largest peaking over the probes named, as (peaking dB, name, fraction).
+
+    results maps each probe's prefix to its transfer_figures(). A probe that
+    is missing, or whose peaking is not a finite number, raises, so that the
+    row is never judged on part of the sweep.
+    """
+    missing = [name for name in names if name not in results]
+    if missing or not names:
+        raise ValueError(f"peaking needs every probe amplitude, missing {missing or 'all'}")
+    worst = None
+    for name in names:
+        peaking = float(results[name]["peaking"])
+        if not np.isfinite(peaking):
+            raise ValueError(f"probe {name} gave no finite peaking")
+        if worst is None or peaking > worst[0]:
+            worst = (peaking, name, results[name]["peaking_fraction"])
+    return worst
+
+
 def probe_figures(parameters, amplitude_ps, seeds, frequencies, fractions=FRACTIONS, pool=None):
     """transfer_figures() of one probe amplitude over the fractions."""
     jobs = submit_transfers(pool or SerialPool(), parameters, amplitude_ps, seeds, frequencies, fractions)
@@ -451,16 +490,12 @@ def run(blocks, seeds=(1, 2, 3), parameters=None, fractions=None, jitter_fractio
     p = parameters_from_blocks(blocks, parameters)
     figures = {}
     frequencies = probe_frequencies(8192)
-    amplitudes = {"": 0.5, "probe_1ps_": 1.0, "probe_step_": tdc_step_ps(p)}
-
-    # The rows' probe takes the whole grid, and the two probes for the
-    # datasheet every other step of it, which saves a third of the model's CPU.
-    grids = {name: probe_grid(p, 100 if not name else 50) if fractions is None else tuple(fractions)
-             for name in amplitudes}
+    amplitudes = probe_amplitudes(p)
+    grid = probe_grid(p) if fractions is None else tuple(fractions)
 
     # Longest runs first, so that the short ones fill the workers at the end.
     with model_pool(workers) as pool:
-        probes = {name: submit_transfers(pool, p, amplitude, seeds, frequencies, grids[name])
+        probes = {name: submit_transfers(pool, p, amplitude, seeds, frequencies, grid)
                   for name, amplitude in amplitudes.items()}
         jitter_job = pool.submit(jitter_grid, p, jitter_fractions, tuple(seeds))
         sweep_job = pool.submit(band_search.lock_sweep, p)
@@ -482,20 +517,31 @@ def run(blocks, seeds=(1, 2, 3), parameters=None, fractions=None, jitter_fractio
         figures["jitter_worst_fraction"] = jitter_fractions[int(np.argmax(total)) // len(seeds)]
 
         # JITTER TRANSFER
-        # The rows take the 0.5 ps probe. The worst fraction of each figure is
-        # printed with it.
-        for name, jobs in probes.items():
-            result = transfer_figures(frequencies, grids[name], collect_transfers(jobs))
+        # Every amplitude runs on the whole grid. The bandwidth row takes the
+        # 0.5 ps probe and the peaking row the worst probe, each printed with
+        # the fraction that gave it.
+        results = {name: transfer_figures(frequencies, grid, collect_transfers(jobs))
+                   for name, jobs in probes.items()}
+        row = results[probe_name(BANDWIDTH_AMPLITUDE_PS)]
+        figures["bandwidth_mhz"] = row["bandwidth"] / 1e6
+        figures["bandwidth_fraction"] = row["bandwidth_fraction"]
+        figures["bandwidth_low_mhz"] = row["low"] / 1e6
+        figures["bandwidth_high_mhz"] = row["high"] / 1e6
+        figures["bandwidth_outside_probes"] = row["outside"]
+        figures["bandwidth_flat_fractions"] = row["flat"]
+        peaking, worst, fraction = worst_peaking(results, list(amplitudes))
+        figures["peaking_db"] = peaking
+        figures["peaking_amplitude_ps"] = amplitudes[worst]
+        figures["peaking_fraction"] = fraction
+        figures["probe_step_ps"] = amplitudes["probe_step_"]
+        for name, result in results.items():
             figures[f"{name}bandwidth_mhz"] = result["bandwidth"] / 1e6
             figures[f"{name}bandwidth_fraction"] = result["bandwidth_fraction"]
-            if not name:
-                figures["bandwidth_low_mhz"] = result["low"] / 1e6
-                figures["bandwidth_high_mhz"] = result["high"] / 1e6
             figures[f"{name}peaking_db"] = result["peaking"]
             figures[f"{name}peaking_fraction"] = result["peaking_fraction"]
-            figures[f"{name or 'bandwidth_'}outside_probes"] = result["outside"]
-            figures[f"{name or 'bandwidth_'}flat_fractions"] = result["flat"]
-        figures["probe_fractions"] = len(grids[""])
+            figures[f"{name}outside_probes"] = result["outside"]
+            figures[f"{name}flat_fractions"] = result["flat"]
+        figures["probe_fractions"] = len(grid)
 
         # TRACKING AND LOCK
         figures["max_track_step_mhz"] = track.result() / 1e6

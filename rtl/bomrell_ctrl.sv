@@ -22,7 +22,8 @@ module bomrell_ctrl #(
   parameter int          KpTrack        = 192,
   parameter int          KiTrack        = 1,
   parameter int          SlewCode       = 5,
-  parameter int          BoostShift     = 3,             // integrator step x8 on a long one-sided run
+  parameter int          BoostShift     = 1,             // integrator step x2 on a long one-sided run
+  parameter int          SettleShift    = 3,             // integrator step x8 while a handover settles
   parameter int          HandoverUnits  = 59392,         // 14.5 units
   parameter int          HandoverHold   = 16,
   // lock
@@ -337,6 +338,7 @@ module bomrell_ctrl #(
     .KiTrack  (KiTrack),
     .SlewCode (SlewCode),
     .BoostShift(BoostShift),
+    .SettleShift(SettleShift),
     .HandoverUnits(HandoverUnits)
   ) u_loop_filter (
     .clk_i      (ref_clk),

@@ -9,7 +9,8 @@ module loop_filter #(
   parameter int KpTrack   = 192,  // 3/64
   parameter int KiTrack   = 1,    // 1/4096
   parameter int SlewCode  = 5,    // abs(code) that takes the acquire gains in track
-  parameter int BoostShift = 3,   // integrator step x8 in a boost
+  parameter int BoostShift = 1,   // integrator step x2 in a run boost
+  parameter int SettleShift = 3,  // integrator step x8 while a handover settles
   parameter int BoostCode  = 1,   // largest abs(code) boosted outside a handover's settling
   parameter int HandoverUnits = 59392, // integrator shift of a coarse step, 6.12
   parameter int Width     = IntBits + FracBits,
@@ -82,6 +83,10 @@ module loop_filter #(
   // gave 6.7 dB of peaking to a reference wander of one TDC step. There they
   // are boosted from the first code, since a carry error held for the 32
   // codes of a run left the loop ringing between the saturated codes.
+  //
+  // The run boost is only x2, because a reference tone of 1.5 to 4 ps near
+  // 0.5 MHz also gives runs of 32 and x8 peaked it by up to 7 dB. The settling
+  // boost keeps x8, since x2 lost lock on the handover carry case.
   localparam int SlewLowOnes  = (Stages - 1 - SlewCode) / 2;     // codes at or below -SlewCode
   localparam int SlewHighOnes = (Stages - 1 + SlewCode + 1) / 2; // codes at or above SlewCode
   localparam int SmallLow     = (Stages - 1 - BoostCode + 1) / 2;
@@ -102,15 +107,17 @@ module loop_filter #(
 
   // TERMS
   logic signed [SumBits-1:0] shift;
+  logic signed [SumBits-1:0] ki;
   logic signed [SumBits-1:0] i_step;
 
   assign shift    = down_i ? SumBits'(HandoverUnits) : up_i ? -SumBits'(HandoverUnits) : '0;
   assign base_o   = load_i ? $signed({3'b000, preset_i}) : $signed({3'b000, integ_q}) + shift;
   assign p_term_o = (load_i || hold_i) ? '0 :
                     acquire ? kp_acquire[ones_i] : kp_track[ones_i];
+  assign ki       = acquire ? ki_acquire[ones_i] : ki_track[ones_i];
   assign i_step   = hold_i ? '0 :
-                    acquire ? (boosting ? ki_acquire[ones_i] <<< BoostShift : ki_acquire[ones_i]) :
-                              (boosting ? ki_track[ones_i] <<< BoostShift : ki_track[ones_i]);
+                    !boosting ? ki :
+                    near_zero ? ki <<< BoostShift : ki <<< SettleShift;
 
   // INTEGRATOR
   always_ff @(posedge clk_i or negedge rst_ni) begin : integrator

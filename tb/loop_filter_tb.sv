@@ -83,9 +83,12 @@ module loop_filter_tb;
     name = "acquire";
     if (setting) name = "track";
     ki = setting ? u_dut.KiTrack : u_dut.KiAcquire;
-    if (boost && (settle || (held >= -1 && held <= 1))) begin
+    if (boost && held >= -1 && held <= 1) begin
       ki = ki << u_dut.BoostShift;
       name = {name, " boosted"};
+    end else if (boost && settle) begin
+      ki = ki << u_dut.SettleShift;
+      name = {name, " boosted, settling"};
     end else if (boost) begin
       name = {name, " boost armed, not settling"};
     end
@@ -124,15 +127,16 @@ module loop_filter_tb;
     slope(1'b0, -7, 64);
 
     // RUN BOOST
-    // Eight times the integrator step at abs(code) <= 1, and at any code while
-    // a step settles, in either setting, the P term unchanged. Larger codes
-    // outside the settling keep their step.
+    // Twice the integrator step at abs(code) <= 1, and eight times at larger
+    // codes while a step settles, in either setting, the P term unchanged.
+    // Larger codes outside the settling keep their step.
     boost = 1'b1;
     slope(1'b1, 1, 512);
     slope(1'b1, -1, 512);
     slope(1'b1, -3, 512);
     slope(1'b0, 9, 64);
     settle = 1'b1;
+    slope(1'b1, 1, 512);
     slope(1'b1, -3, 512);
     slope(1'b0, 9, 32);
     slope(1'b0, -7, 32);

@@ -183,6 +183,40 @@ def test_roll_off_is_judged_at_four_times_the_bandwidth(slope, rolls_off):
     assert corner == pytest.approx(2e6, rel=0.01) if rolls_off else corner == pytest.approx(4e7)
 
 
+# WORST OVER PROBE AMPLITUDES
+def probe_results(peakings):
+    return {name: {"peaking": value, "peaking_fraction": 0.01 * n}
+            for n, (name, value) in enumerate(peakings.items())}
+
+
+@pytest.mark.parametrize("small, step", [(0.6, 2.9), (2.9, 0.6)])
+def test_peaking_is_the_worst_probe_in_either_order(small, step):
+    results = probe_results({"probe_0p5ps_": small, "probe_step_": step})
+    peaking, name, fraction = lm.worst_peaking(results, ["probe_0p5ps_", "probe_step_"])
+    assert peaking == 2.9
+    assert (name, fraction) == (("probe_step_", 0.01) if step > small else ("probe_0p5ps_", 0.0))
+
+
+def test_peaking_with_a_probe_missing_or_garbled_fails():
+    names = list(lm.probe_amplitudes(lm.LoopParameters()))
+    results = probe_results(dict.fromkeys(names[:-1], 0.5))
+    with pytest.raises(ValueError):
+        lm.worst_peaking(results, names)
+    results = probe_results(dict.fromkeys(names, 0.5))
+    results["probe_2ps_"]["peaking"] = float("nan")
+    with pytest.raises(ValueError):
+        lm.worst_peaking(results, names)
+    with pytest.raises(ValueError):
+        lm.worst_peaking(results, [])
+
+
+def test_probe_amplitudes_run_from_a_quarter_ps_to_one_tdc_step():
+    amplitudes = lm.probe_amplitudes(lm.LoopParameters())
+    assert list(amplitudes.values())[:-1] == [0.25, 0.5, 1.0, 1.5, 2.0, 2.5, 3.0, 4.0]
+    assert amplitudes["probe_0p25ps_"] == 0.25 and amplitudes["probe_1ps_"] == 1.0
+    assert amplitudes["probe_step_"] == pytest.approx(47.0 / 7.0)
+
+
 # BAND SEARCH
 def test_search_keeps_the_nearer_code_and_presets_from_its_count():
     p = dataclasses.replace(lm.LoopParameters(), f16_hz=lm.TARGET_HZ + 0.3 * 10.08e6, coarse_lock_code=36)
@@ -241,10 +275,13 @@ def ramp_codes(parameters, ramp_cycles=2000, settle=500):
     return int(np.max(np.abs(run["code"][settle:]))), run["loss_cycle"]
 
 
-def test_run_boost_holds_a_two_unit_ramp_within_one_code():
+def test_two_unit_ramp_needs_the_x8_run_boost():
+    # The 2000-cycle ramp needs 4.1 LSB a cycle at abs(code) <= 1, so the x2
+    # boost lets it reach the slew rule, without a loss.
     p = lm.LoopParameters()
-    assert ramp_codes(p) == (1, None)
-    assert ramp_codes(dataclasses.replace(p, boost_shift=0))[0] >= 5
+    assert ramp_codes(p) == (5, None)
+    assert ramp_codes(p, ramp_cycles=20000) == (1, None)
+    assert ramp_codes(dataclasses.replace(p, boost_shift=3)) == (1, None)
 
 
 def integrator_steps(logic, code, count):
@@ -263,7 +300,7 @@ def test_run_boost_shifts_the_integrator_step_only():
     logic = lm.LoopLogic(p, 16 << 12, track=True, lock=True)
     steps, proportional = integrator_steps(logic, 1, 36)
     assert proportional == [p.kp_track] * 36
-    assert steps == [1] * 31 + [8] * 5
+    assert steps == [1] * 31 + [2] * 5
     before = logic.integrator
     logic.edge(-1)
     assert logic.integrator - before == -1 and not logic.boost

@@ -1,6 +1,7 @@
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model"))
@@ -21,6 +22,16 @@ def test_workers_give_the_serial_figures_bit_for_bit():
     assert list(parallel) == list(serial)
     assert {name: repr(value) for name, value in parallel.items()} == \
         {name: repr(value) for name, value in serial.items()}
+
+
+def test_rows_take_the_worst_probe_and_the_half_ps_bandwidth():
+    figures = lm.run(BLOCKS, workers=1, **SMALL)
+    amplitudes = lm.probe_amplitudes(lm.parameters_from_blocks(BLOCKS))
+    peakings = [figures[f"{name}peaking_db"] for name in amplitudes]
+    assert len(set(peakings)) > 1
+    assert figures["peaking_db"] == max(peakings)
+    assert figures["peaking_amplitude_ps"] == list(amplitudes.values())[int(np.argmax(peakings))]
+    assert figures["bandwidth_mhz"] == figures["probe_0p5ps_bandwidth_mhz"]
 
 
 def test_probe_figures_through_a_pool_match_the_serial_call():
