@@ -385,6 +385,16 @@ def probe_amplitudes(parameters):
     return amplitudes
 
 
+def probe_seeds(seeds, amplitude_ps):
+    """Noise seeds of a probe: seeds, and below 0.5 ps further seeds, (0.5/A)^2 times as many in all.
+
+    The estimate's noise goes as one over the probe, so the extra seeds hold a
+    small probe's noise at the level of the 0.5 ps probe's.
+    """
+    factor = max(1, int(round((BANDWIDTH_AMPLITUDE_PS / amplitude_ps) ** 2)))
+    return tuple(seeds) + tuple(max(seeds) + 1 + k for k in range((factor - 1) * len(seeds)))
+
+
 def worst_peaking(results, names):
     """Largest peaking over the probes named, as (peaking dB, name, fraction).
 
@@ -495,7 +505,7 @@ def run(blocks, seeds=(1, 2, 3), parameters=None, fractions=None, jitter_fractio
 
     # Longest runs first, so that the short ones fill the workers at the end.
     with model_pool(workers) as pool:
-        probes = {name: submit_transfers(pool, p, amplitude, seeds, frequencies, grid)
+        probes = {name: submit_transfers(pool, p, amplitude, probe_seeds(seeds, amplitude), frequencies, grid)
                   for name, amplitude in amplitudes.items()}
         jitter_job = pool.submit(jitter_grid, p, jitter_fractions, tuple(seeds))
         sweep_job = pool.submit(band_search.lock_sweep, p)

@@ -210,6 +210,12 @@ def test_peaking_with_a_probe_missing_or_garbled_fails():
         lm.worst_peaking(results, [])
 
 
+def test_small_probes_get_more_seeds():
+    assert lm.probe_seeds((1, 2, 3), 0.25) == tuple(range(1, 13))
+    assert lm.probe_seeds((1, 2, 3), 0.5) == (1, 2, 3)
+    assert lm.probe_seeds((1, 2, 3), 4.0) == (1, 2, 3)
+
+
 def test_probe_amplitudes_run_from_a_quarter_ps_to_one_tdc_step():
     amplitudes = lm.probe_amplitudes(lm.LoopParameters())
     assert list(amplitudes.values())[:-1] == [0.25, 0.5, 1.0, 1.5, 2.0, 2.5, 3.0, 4.0]

@@ -2,7 +2,7 @@
 
 The loop logic runs on ref_clk at 125 MHz. After reset it waits for the bias, finds the coarse code with a counter-based binary search on div_clk, restarts the divider and closes the loop. It captures the TDC thermometer at the rising edge of ref_clk after each comparison, decodes it to the odd code, filters it with a proportional-integral filter and drives the fine bank through a first-order sigma-delta modulator with dithered rounding and a thermometer decoder. A comparison made at one rising edge is captured at the next and reaches fine[31:0] at the one after, so the loop has two reference cycles of latency and the path from the capture register to the fine register has a whole cycle. At a loop bandwidth near a sixtieth of the reference, the second cycle adds about 6 degrees of phase lag at the crossover. The gain products are constants picked by the ones count, and the modulator's count is the top of one sum of the word and the dithered accumulator, so the code waits on a single adder before the thermometer decode. The band search, the sequencer, the register block, the handover counts and the duty-cycle trim run on gated clocks while they hold still.
 
-In track the logic follows drift on its own. When the integrator nears either end of the fine bank, the coarse code steps by one and the integrator moves by the fine units of one coarse step at the same edge. A large code in track takes the acquire gains for that cycle (slew rule), and a long run of codes of one sign multiplies the integrator step by eight (run boost). Loss of lock, an acquisition that does not lock and a search that ends out of reach all lead back to the band search, and three failures in a row set cal_fail. After each lock the logic also trims the duty-cycle corrector by a successive approximation on its duty comparator, and then follows the duty in lock.
+In track the logic follows drift on its own. When the integrator nears either end of the fine bank, the coarse code steps by one and the integrator moves by the fine units of one coarse step at the same edge. A large code in track takes the acquire gains for that cycle (slew rule), and a long run of codes of one sign doubles the integrator step (run boost). Loss of lock, an acquisition that does not lock and a search that ends out of reach all lead back to the band search, and three failures in a row set cal_fail. After each lock the logic also trims the duty-cycle corrector by a successive approximation on its duty comparator, and then follows the duty in lock.
 
 | Module | Function |
 |---|---|
@@ -122,7 +122,7 @@ A step against the direction of the last one needs the integrator further out. A
 
 In track, an edge whose code has abs(code) >= SlewCode (5) uses the acquire Kp and Ki for that edge only. The rule follows the code that enters the filter, so it is off when the loop is held.
 
-In track, an edge whose code ends a run of BoostRun (32) codes of one sign takes its integrator step shifted left by BoostShift (3), and the boost lasts until the sign changes. It applies to codes with abs(code) <= BoostCode (1), and while a handover settles (from the step until the re-arm) to larger codes from their first code, with whichever gains the edge uses. The settling boost waits for no run, because a carry error held saturated for the 32 codes of a run left the loop with two cycles of latency ringing between -7 and +9 until the saturated share dropped lock (Logic design failures, Handover carry with the whole-cycle fine path). The P term and the word are unchanged, so the small-signal gains stay as the model set them. lock_detect gives the boost for a positive and for a negative code from its registers, and the filter takes the one of the code's sign. The track integrator follows at most 1 LSB a cycle at abs(code) <= 1, which is 2 units in 8192 cycles. A drift of 2 units in 2000 cycles (4.1 LSB a cycle) therefore pushed the code out to 5 before the slew rule caught it. With the boost, the same drift holds the code on one side for 32 edges, the integrator then moves 8 LSB a cycle until the sign changes, and the code stays within ±1. After a carry that misses the shift by about 9 units, the boost on the acquire gains (128 LSB a code unit) settles the residual before the 256 saturated codes that would end in a loss. Outside that settling, larger codes keep their step, because a boost at every code gave 6.7 dB of peaking in the model's transfer for a reference wander of one TDC step (6.9 ps at tt, 0.5 MHz). The run is counted by the same counter that holds acquire on a one-sided run, and the boost is off with gain select 1 or 2.
+In track, an edge whose code ends a run of BoostRun (32) codes of one sign takes its integrator step shifted left by BoostShift (1), and the boost lasts until the sign changes. It applies to codes with abs(code) <= BoostCode (1). While a handover settles (from the step until the re-arm), larger codes are boosted from their first code and shifted by SettleShift (3). Both take whichever gains the edge uses. The settling boost waits for no run, because a carry error held saturated for the 32 codes of a run left the loop with two cycles of latency ringing between -7 and +9 until the saturated share dropped lock (Logic design failures, Handover carry with the whole-cycle fine path). The P term and the word are unchanged, so the small-signal gains stay as the model set them. lock_detect gives the boost for a positive and for a negative code from its registers, and the filter takes the one of the code's sign. The track integrator follows at most 1 LSB a cycle at abs(code) <= 1, which is 2 units in 8192 cycles, and 2 LSB a cycle with the boost. A drift of 2 units in 2000 cycles (4.1 LSB a cycle) therefore pushes the code out to 5, where the slew rule catches it without a loss. A boost of eight held that drift within ±1, but a reference tone near 0.5 MHz asks the integrator for a similar rate (3.9 LSB a cycle at 2 ps and tt) in runs longer than 32 codes, and x8 peaked the model's jitter transfer by up to 7 dB there (loop model failures, Run boost peaked mid-size reference tones). The logic bench's ramp_2_units case is therefore a listed miss. After a carry that misses the shift by about 9 units, the boost on the acquire gains (128 LSB a code unit) settles the residual before the 256 saturated codes that would end in a loss. Outside that settling, larger codes keep their step, because a boost at every code gave 6.7 dB of peaking in the model's transfer for a reference wander of one TDC step (6.9 ps at tt, 0.5 MHz). The run is counted by the same counter that holds acquire on a one-sided run, and the boost is off with gain select 1 or 2.
 
 The run of 32 keeps the boost out of the small-signal transfer. A boost after 16 codes also held the ramp, but runs of 16 are common while the P term alone holds a small offset, and the model's peaking rose from 0.68 to 1.85 dB at tt and above 1.5 dB at every corner. With 32 codes the model's jitter, bandwidth and peaking at tt and ff are exactly those without the boost, and at ss the bandwidth moved from 4.82 to 4.54 MHz (see the logic bench note). A run of 48 or 64 let the model's ramp reach a code of 3.
 
@@ -203,7 +203,8 @@ The ready bit sits next to lock, so track moved to bit 3 and the state field has
 | KpAcquire, KiAcquire | 1152, 16 | acquire gains, LSB of 2^-12 fine unit a code unit |
 | KpTrack, KiTrack | 192, 1 | track gains, set by the loop model for bandwidth and peaking (see the model note) |
 | SlewCode | 5 | abs(code) that takes the acquire gains in track |
-| BoostShift | 3 | left shift of the integrator step on a one-sided run in track |
+| BoostShift | 1 | left shift of the integrator step on a one-sided run in track |
+| SettleShift | 3 | left shift of the integrator step at abs(code) > 1 while a handover settles |
 | HandoverUnits | 59392 (14.5 units) | integrator shift of a coarse step, 6.12 |
 | HandoverHold | 16 | acquire-gain edges after a handover |
 | AcquireCycles | 32 | quiet cycles before track |
@@ -241,7 +242,7 @@ The filter word, the integrator and the preset are unsigned with 6 integer and 1
 3. Handover decision, from registers. Enabled is loop enabled, track flag, handover on and no hold, and armed is enabled with the re-arm block G[k-1] clear. The low threshold is 2 when the last step was up (Lu[k-1]) and 4 otherwise, and the high threshold is 30 when the last step was down (Ld[k-1]) and 28 otherwise. With u = I[k-1] >> 12, down = armed and u <= low and coarse[k-1] != 0, up = armed and u >= high and coarse[k-1] != 63. The shift S is +59392 for down, -59392 for up and 0 otherwise.
 4. Gain selection. In automatic gain select the acquire gains are used when the track flag is low, or the hold counter H[k-1] is not zero, or the slew rule is on and abs(e_f) >= 5. Otherwise the track gains are used. Gain select 1 always takes the acquire gains and 2 always the track gains. The boost b is set in automatic gain select when the track flag T[k-1] is set, S[k] >= 32 (step 12), that is when this edge's code is at least the 32nd of one sign in a row, and either abs(e_f) <= 1 or the re-arm block G[k-1] is set. It is also set, whatever the run, when G[k-1] is set and abs(e_f) > 1.
 5. P+I sum and clamp. B = I[k-1] + S, and the word is v[k] = clamp(B + Kp·e_f), where clamp() limits to 0 to 131072. With the loop disabled v[k] = clamp(preset).
-6. Integrator step and clamp. I[k] = clamp(B + Ki·e_f), or clamp(B + 8·Ki·e_f) when b is set, or clamp(preset) with the loop disabled. The word uses B before this edge's step.
+6. Integrator step and clamp. I[k] = clamp(B + Ki·e_f), or when b is set clamp(B + 2·Ki·e_f) at abs(e_f) <= 1 and clamp(B + 8·Ki·e_f) at larger codes, or clamp(preset) with the loop disabled. The word uses B before this edge's step.
 7. Handover. At the same edge coarse[k] = coarse[k-1] - 1 for down and + 1 for up, H[k] = 16, G[k] = 1, U[k] = 0, Lu[k] = up and Ld[k] = down. Otherwise H[k] = H[k-1] - 1 if not zero. With G[k-1] set and no step, U[k] = 0 when abs(e) > 1, U[k] = 0 and G[k] = 0 when U[k-1] = 63, and U[k] = U[k-1] + 1 otherwise. Lu and Ld keep their values between steps. H, G, U, Lu and Ld are cleared whenever the handover is not enabled.
 8. Modulator. With r = v[k] mod 4096 and D = Z[k-1] mod 4096, the low 12 bits of the LFSR, the carry is c = 1 when A[k-1] + r >= 4096, m = (A[k-1] + r + D) >> 12 and q = m - c. Then A[k] = (A[k-1] + r) mod 4096, R[k] = q, and Z[k] = (Z[k-1] >> 12) + (z << 19) with z = (Z[k-1] xor (Z[k-1] >> 3)) mod 4096. With the loop disabled A[k] = 0, R[k] = 0 and Z[k] = DitherSeed.
 9. Fine count and thermometer. With the loop enabled f = (v[k] >> 12) + m - R[k-1], clamped to 0 to 32, and with it disabled f = v[k] >> 12. fine_d[i] = 1 for i < f.
@@ -317,7 +318,7 @@ benches/cosim_smoke.sp (`make cosim-smoke`) drives ref_clk and div_clk from puls
 |---|---|
 | tdc_decode_tb | the nine thermometer codes give -7 to +9 and their count of ones, and three bubbles give the code and the count of their ones |
 | thermometer_tb | counts 0, 1, 31 and 32, then every other count |
-| loop_filter_tb | integrator slope for held codes in both settings, exactly Ki·code LSB a cycle; P term exactly Kp·code; sign; preset with a fraction; clamps at 0 and 32 units; with the boost, eight times the step at codes +1 and -1, and at -3, +9 and -7 while a step settles, in both settings, the plain step at -3 and +9 outside the settling, and the same P term throughout; each of the nine codes gives its own sum on the integrator of the moment under the slew rule, in the word and in base plus P term; hold gives the integrator as the sum, a P term of 0, and keeps the integrator |
+| loop_filter_tb | integrator slope for held codes in both settings, exactly Ki·code LSB a cycle; P term exactly Kp·code; sign; preset with a fraction; clamps at 0 and 32 units; with the boost, twice the step at codes +1 and -1, also while a step settles, and eight times at -3, +9 and -7 while a step settles, in both settings, the plain step at -3 and +9 outside the settling, and the same P term throughout; each of the nine codes gives its own sum on the integrator of the moment under the slew rule, in the word and in base plus P term; hold gives the integrator as the sum, a P term of 0, and keeps the integrator |
 | sigma_delta_tb | over 4096 cycles at six inputs from 1.0 to 31.0 units, the summed count less the summed input (the DCO's phase error) spreads less than two units, and the count stays from one below to two above the integer part; a half-unit input leaves four phase values, where the plain first-order loop leaves two; the same count sequence after every enable; the count clamped to 32 at 32.0 units and to 0 at 0; integer part when disabled |
 | div_counter_tb | at div_clk periods of 8.0, 7.937, 8.191, 3.1 and 29 ns over 3000 cycles, the synchronised count never steps back, steps by at most the edges of one period plus one, and trails the true count by at most the two-flop latency; a stopped div_clk holds the count; the Gray copy moves one bit an edge (assertion) |
 | band_search_tb | a behavioural DCO of 10.08 MHz a code, locking at coarse 36.0 to 37.0 in tenths and at 16.4, 51.7, 0.3 and 62.8, from random window phases: the kept code lies within half a step plus 2 MHz of 4.0 GHz, the preset equals 16 units + (2048 - N) x 2.8 units for the kept code's count N (floor or ceiling), the search takes 9442 cycles, or 7362 when no neighbour is counted; the neighbour below a fast trial and above a slow one, with the trial kept and the preset from the trial's count; the neighbour kept with the preset from its own count, below a trial 4 counts fast (lock at 36.3) and above one 4 counts slow (37.7); no neighbour and 7362 cycles when trial 37 counts exactly 2048; code 63 at -4 MHz kept and in reach; code 63 at -40 MHz, code 0 at +40 MHz and a stopped div_clk fail; a second start restarts |

@@ -90,6 +90,8 @@ From `BOMRELL_THREADS=2 signoff sim signoff/bomrell.toml logic --out /tmp/ready-
 
 The same command on commit 3d63347, with the whole-cycle fine path, the ready flag and the boost from the first large code while a step settles, printed `failures = 0` and `unknown_outputs = 0`, with `loss_detect_us = 0.920` (`signoff sim signoff/bomrell.toml logic --out build/work/logic1`). Between them, commit 6ff93c5 had failed handover_carry (Logic design failures, Handover carry with the whole-cycle fine path).
 
+On the tree of commit 183d711, with the run boost at x2 and the settling boost at x8 (loop logic note, Coarse handover, slew rule and run boost), `BOMRELL_THREADS=2 signoff sim signoff/bomrell.toml logic` printed `failures = 1` and `unknown_outputs = 0`, with `loss_detect_us = 0.888`, in 5.0 minutes and 9.8 CPU minutes. The lock times were 79.79, 80.35 and 64.33 us at tt, ss and ff. The failure is ramp_2_units, which reached a code of 5 with no loss, lock drop or slip and a worst error after lock of 13.3 ps. It stays in the bench as a listed miss (open item ramp_2_units), because the x8 boost that held it peaked the model's jitter transfer by up to 7 dB for a reference tone of 1.5 to 4 ps. ramp_2_units_slow passed within ±1 (4.1 ps), and handover_carry passed with a worst error after lock of 191.2 ps. A first try with x2 for the settling boost as well lost lock 2.1 us after the 31 to 32 step in handover_carry (worst error 3997.6 ps), so SettleShift keeps x8. Every other case passed.
+
 | Case | Result |
 |---|---|
 | cold_start_tt, _ss, _ff | pass, lock at 80.10, 79.46 and 80.30 us, worst error after lock 7.9 ps |
@@ -144,7 +146,7 @@ The longest processes are the search-sweep groups (48 to 58 s each in the run of
 
 Attempt 1 (commit 9073bc9) missed two cases, and attempt 2 changed the logic for both. The doc/failures notes of the logic give the runs.
 
-- ramp_2_units reached a code of 5. The track integrator follows at most a quarter of that ramp's rate at abs(code) <= 1, so the slew rule took over. The run boost (loop logic note, Coarse handover, slew rule and run boost) now follows it within ±1.
+- ramp_2_units reached a code of 5. The track integrator follows at most a quarter of that ramp's rate at abs(code) <= 1, so the slew rule took over. The run boost at x8 (loop logic note, Coarse handover, slew rule and run boost) followed it within ±1, until it was softened to x2 (Results).
 - handover_carry lost lock 2 us after the 31 to 32 step (error 966 ps), because the step is 0.57 coarse LSB (about 9 fine units) off the single HandoverUnits. The boost now settles that residual, and the reverse thresholds keep the loop from stepping straight back to 31, where the settled integrator lies inside the old threshold.
 
 Both rules leave the model's rows as they were. The loop model (`python3 model/loop_model.py BLOCKS`, model) was run at each corner before and after the change on the same block figures. These were the fit figures that the last CI run's model bench printed, with the phase-noise curve fitted to the totals at 1 and 10 MHz in the phase-noise note, because the CI run does not print its curve. Its peaking and bandwidth therefore differ from the CI run's own.

@@ -11,7 +11,7 @@ We write x[k] for div_clk's delay behind reference edge k, T = 8 ns and f0 = 4.0
 
 The TDC compares edge k with the nearest div_clk edge, so the error it sees is e[k] = x[k] + xn[k] - r[k], wrapped into ±T/2, where xn is the DCO's noise and r the reference's phase modulation. Its code is 2m - 7, with m the number of thresholds below e[k]. Beyond the end thresholds the code saturates at -7 and +9, and the thresholds are the measured ones, so the uneven saturation comes with them.
 
-The code of edge k is captured at edge k+1, the logic takes it at edge k+2, and its count reaches the DCO over [k+2, k+3]. The loop therefore has two reference cycles of latency (latency in the model's parameters, the RTL's localparam Latency). A run that starts in the middle of a loop's life can hand the model the code already in the capture register (captured), as the loop bench does with the code of the comparison before the enable. Each edge runs the Arithmetic steps in order: the handover decision from registers, with the reverse thresholds after a step, the gain selection with the slew rule and the hold, the P+I word from the integrator before its step, the integrator step, eight times larger on a one-sided run in track (run boost), both clamped to 0 to 32 units, the modulator on the word's 12-bit fraction with its dithered rounding and LFSR, the fine count, the coarse step with its hold and re-arm, and lock detection with the saturated run, the phase wrap, the saturated share and the slip window. The slip window reads a div_clk count of k + ceil(-x[k]/T), two cycles late as the synchroniser delivers it, and takes its differences mod 4096. A run that starts in lock starts the LFSR from a state drawn from its noise seed (the logic's own DitherSeed for a run without noise), so that the seeds also average the dither. The div_clk activity check is not modelled, because div_clk never stops in the model.
+The code of edge k is captured at edge k+1, the logic takes it at edge k+2, and its count reaches the DCO over [k+2, k+3]. The loop therefore has two reference cycles of latency (latency in the model's parameters, the RTL's localparam Latency). A run that starts in the middle of a loop's life can hand the model the code already in the capture register (captured), as the loop bench does with the code of the comparison before the enable. Each edge runs the Arithmetic steps in order: the handover decision from registers, with the reverse thresholds after a step, the gain selection with the slew rule and the hold, the P+I word from the integrator before its step, the integrator step, twice as large on a one-sided run in track (run boost) and eight times at larger codes while a handover settles, both clamped to 0 to 32 units, the modulator on the word's 12-bit fraction with its dithered rounding and LFSR, the fine count, the coarse step with its hold and re-arm, and lock detection with the saturated run, the phase wrap, the saturated share and the slip window. The slip window reads a div_clk count of k + ceil(-x[k]/T), two cycles late as the synchroniser delivers it, and takes its differences mod 4096. A run that starts in lock starts the LFSR from a state drawn from its noise seed (the logic's own DitherSeed for a run without noise), so that the seeds also average the dither. The div_clk activity check is not modelled, because div_clk never stops in the model.
 
 The DCO's output phase is x, linear between reference edges, plus its noise, on a grid of 8 points a reference cycle (1 GHz), so the band up to 100 MHz lies well inside the record.
 
@@ -28,13 +28,12 @@ ngspice's devices are silent in transient, so every random figure below is an es
 | jitter_ps | rms of the output time error from 10 kHz to 100 MHz (Hann-windowed periodogram, linear trend removed), over 2^16 cycles after 2048 cycles in lock, at fine-code fractions 0, 0.005, 0.02, 0.25, 0.5, 0.75, 0.98 and 0.995, with seeds 1, 2 and 3. Each seed runs with its own dither, once with its DCO noise and once without. The worst run, with noise or without. |
 | jitter_deterministic_ps | the same from the runs without DCO noise, worst over fractions and seeds: the dither's rounding and the limit cycle |
 | jitter_random_ps | the quadrature difference of the noisy and the quiet run with the same fraction and dither, worst over fractions and seeds |
-| bandwidth_mhz, peaking_db | jitter transfer from a 0.5 ps peak sine on the reference to the DCO's whole phase (noise included) at the reference edges, at 18 frequencies from 0.2 to 40 MHz with a whole number of periods in 8192 cycles after 1024, averaged over the three seeds as a complex gain, at every fraction of the probe grid. The grid holds the fractions 0 to 0.99 in steps of 0.01 and 0.0234, 0.0469, 0.9531 and 0.9766 (a half and a whole track Kp either side of a whole code), 104 in all. Bandwidth is the fraction's -3 dB point farthest outside, or nearest a limit of, 1 to 5 MHz, and peaking the largest gain over the grid. |
-| bandwidth_fraction, peaking_fraction | the fraction that gave each |
-| bandwidth_low_mhz, bandwidth_high_mhz | the smallest and largest -3 dB point over the grid |
-| probe_1ps_bandwidth_mhz, probe_1ps_peaking_db | the same at 1 ps, on every other step of the grid (54 fractions) |
-| probe_step_bandwidth_mhz, probe_step_peaking_db | the same at one TDC step, (θ7 - θ0)/7, on 54 fractions, for the datasheet |
-| bandwidth_outside_probes, probe_1ps_outside_probes, probe_step_outside_probes | fractions whose -3 dB point lies outside 0.2 to 40 MHz. Such a fraction counts with the nearest probe frequency, a bound beyond the true bandwidth (below 0.2 MHz when the loop no longer follows the probe), so that a broken loop still fails the row instead of stopping the bench. |
-| bandwidth_flat_fractions, probe_1ps_flat_fractions, probe_step_flat_fractions | fractions whose transfer does not roll off: not below -10 dB at four times its -3 dB point (interpolated in log frequency) and at every probe above it. Such a fraction counts with the highest probe frequency, 40 MHz, so that a plateau fails the row. A first-order loop reads -12.3 dB there. |
+| bandwidth_mhz | jitter transfer from a 0.5 ps peak sine on the reference to the DCO's whole phase (noise included) at the reference edges, at 18 frequencies from 0.2 to 40 MHz with a whole number of periods in 8192 cycles after 1024, averaged over the three seeds as a complex gain, at every fraction of the probe grid. The grid holds the fractions 0 to 0.99 in steps of 0.01 and 0.0234, 0.0469, 0.9531 and 0.9766 (a half and a whole track Kp either side of a whole code), 104 in all. Bandwidth is the fraction's -3 dB point farthest outside, or nearest a limit of, 1 to 5 MHz. |
+| bandwidth_fraction, bandwidth_low_mhz, bandwidth_high_mhz | the fraction that gave it, and the smallest and largest -3 dB point over the grid |
+| peaking_db, peaking_amplitude_ps, peaking_fraction | the largest gain over the grid and over every probe amplitude below, with the amplitude and the fraction that gave it. A probe that is missing or gives no number fails the figure. |
+| probe_0p25ps_ to probe_4ps_, probe_step_ | the same transfer for peak amplitudes of 0.25, 0.5, 1, 1.5, 2, 2.5, 3 and 4 ps and of one TDC step, (θ7 - θ0)/7 of the thresholds that the same bench measured (probe_step_ps), each on the whole grid. Each prints bandwidth_mhz, peaking_db, their fractions, outside_probes and flat_fractions. |
+| bandwidth_outside_probes, probe_*_outside_probes | fractions whose -3 dB point lies outside 0.2 to 40 MHz. Such a fraction counts with the nearest probe frequency, a bound beyond the true bandwidth (below 0.2 MHz when the loop no longer follows the probe), so that a broken loop still fails the row instead of stopping the bench. |
+| bandwidth_flat_fractions, probe_*_flat_fractions | fractions whose transfer does not roll off: not below -10 dB at four times its -3 dB point (interpolated in log frequency) and at every probe above it. Such a fraction counts with the highest probe frequency, 40 MHz, so that a plateau fails the row. A first-order loop reads -12.3 dB there. |
 | max_track_step_mhz | the largest DCO frequency step, of either sign at fractions 0, 0.25, 0.5 and 0.75, that track follows from lock with no slip past T/2, no loss of lock and abs(code) <= 1 over the last 64 of 3000 cycles. Found by bisection from 0 to 40 MHz in 12 steps. |
 | lock_us, lock_failures | the lock sequence from reset release with the target moved across one coarse step in tenths, 20 window phases each, the first two with the restart error at full size of each sign and the rest drawn within it. lock_us is the slowest, and a failure is a sequence with no lock, a second search, a slip, a loss in the 512 cycles after lock or a fine count outside 4 to 28. |
 | budget_*_ps | a linear budget by source, as a cross-check: the modulator's rounding T·Kf/(f0·√6), one proportional step of the bang-bang limit cycle, the DCO's noise high-passed at bandwidth_low_mhz, and their root sum of squares |
@@ -70,7 +69,7 @@ We read the results as follows:
 - The largest peaking is at fraction 0 at every corner, as a gain 0.7 to 1.1 dB above one from 0.2 to 0.5 MHz, where the DCO's phase grid does not turn (below).
 - The jitter is set by the rounding, which the linear budget puts at T·Kf/(f0·√6), 0.57 ps at tt, within 0.1 ps of the runs without DCO noise. That is about what the limit cycle near whole codes gave with the plain modulator on the same block figures (0.69 ps at tt).
 - Track follows steps of 2.9 MHz or more at every corner. The saturated share of the loss rules (loop logic note, Lock detection) takes 0.25 to 0.33 MHz of that.
-- The probe of one TDC step peaks at up to 2.7 dB at ff. It is not a row, and its cause is the run boost (doc/failures/model.md). On the TDC of the 1.13 stop line, whose step is smaller, the model bench's probe reads 3.56, 2.24 and 4.84 dB at tt, ss and ff (CI run of commit ec937d4; open item step_probe_peaking).
+- The probe of one TDC step peaked at up to 2.7 dB at ff, because of the x8 run boost of these runs. The boost is now x2 and the peaking row takes every probe amplitude (Model bench, Peaking over probe amplitudes).
 
 The peaking at a whole code depends on the DCO's noise. With the curve moved to -125 dBc/Hz at 1 MHz, all white FM (`python3 model/loop_model.py tests/cases/model_blocks_quiet_CORNER.json --workers 2` on commit 9cc0a42, whose jitter runs gave the quiet runs the logic's own dither, model), which read 1.80, 1.73 and 1.00 dB at tt, ss and ff with the plain modulator:
 
@@ -152,7 +151,7 @@ A copy of the bench that started at coarse 35 at tt (the usual code set to 35 in
 
 ## Batch runs and workers
 
-The probes take 5616 runs for the rows (104 fractions, three seeds and 18 frequencies) and 2916 for each probe for the datasheet, 9216 cycles each, and the jitter 48 runs of 67584 cycles. Run one at a time in Python, at about 14 us a cycle, these would take about 25 CPU minutes a corner. The cycle core therefore has a batch path: BatchLogic holds each register of LoopLogic as an array with one element a run, and simulate_batch() steps every run of a batch through the same cycle. Each operation is the scalar one applied element by element in the same order, so every run gives the same bits as LoopLogic and simulate() (tests/test_model_batch.py compares them on runs that reach every path of the logic). The rare paths (handover, boost, hold, re-arm, saturation, slip window end, lock changes) are skipped in a cycle where no run is on them. transfer_grid() runs a probe amplitude over fractions and seeds as batches of at most 1536 runs (about 115 MB of phase record each), and jitter_grid() runs the jitter fractions and seeds as one batch. The track-step bisection and the lock sweep stay scalar, since each of their runs stops on its own condition.
+The probes take 5616 runs for each of the nine amplitudes (104 fractions, three seeds and 18 frequencies), 50,544 in all, 9216 cycles each, and the jitter 48 runs of 67584 cycles. Run one at a time in Python, at about 14 us a cycle, these would take about two CPU hours a corner. The cycle core therefore has a batch path: BatchLogic holds each register of LoopLogic as an array with one element a run, and simulate_batch() steps every run of a batch through the same cycle. Each operation is the scalar one applied element by element in the same order, so every run gives the same bits as LoopLogic and simulate() (tests/test_model_batch.py compares them on runs that reach every path of the logic). The rare paths (handover, boost, hold, re-arm, saturation, slip window end, lock changes) are skipped in a cycle where no run is on them. transfer_grid() runs a probe amplitude over fractions and seeds as batches of at most 1536 runs (about 115 MB of phase record each), and jitter_grid() runs the jitter fractions and seeds as one batch. The track-step bisection and the lock sweep stay scalar, since each of their runs stops on its own condition.
 
 `loop_model.run` hands the batches to forked worker processes, four by default and at most (`workers`, or `--workers` on the command line), 26 fractions a job, and reduces their results in the serial order. One worker runs everything in the calling process. tests/test_model_workers.py checks that a pool gives the serial figures to the last bit.
 
