@@ -127,6 +127,43 @@ The figures above are from the CI run of commit 4cf785c, with the plain first-or
 
 Against the CI run of commit b3b1f07, whose TDC step was 7.5, 9.5 and 5.5 ps, the bandwidth moved from 1.88, 1.57 and 1.83 MHz and the jitter by under 0.02 ps.
 
+### Peaking over probe amplitudes
+
+The peaking row is judged over reference tones of 0.25 to 4 ps and one TDC step, at every fraction of the grid (Design review, Review of the TDC, bias and release steps, G1). The step is the one that the same bench measured. Every probe runs on the whole grid of 104 fractions, and the bandwidth row stays at 0.5 ps. The estimate of a transfer carries an error from the DCO's noise and the dither that does not shrink with the probe, so a probe below 0.5 ps averages (0.5/A)² times as many seeds (12 for 0.25 ps). Without them the 0.25 ps probe read 1.61 dB at ff from that error alone (loop model failures, Small probe read as peaking).
+
+From `BOMRELL_THREADS=2 signoff sim signoff/bomrell.toml model --corner C` on commit d1475e5 (run boost x2, extracted core, other blocks schematic):
+
+| Figure | Limit | tt | ss | ff |
+|---|---|---|---|---|
+| jitter_ps (jitter_random_ps) | <= 1.5 | 0.668 (0.385) | 0.748 (0.425) | 0.582 (0.330) |
+| bandwidth_mhz (low to high over the grid) | 1 to 5 | 1.62 (1.62 to 2.21) | 1.77 (1.77 to 2.27) | 1.83 (1.83 to 2.16) |
+| peaking_db | <= 1.5 | 1.23 | 1.15 | 0.96 |
+| peaking_amplitude_ps (fraction) | | 5.30, one TDC step (0.953) | 6.98, one TDC step (0.96) | 4.02, one TDC step (0.94) |
+| max_track_step_mhz | | 3.25 | 3.67 | 2.84 |
+| lock_us, lock_failures | <= 100 | 81.49, 0 | 80.84, 0 | 82.12, 0 |
+| CPU minutes, wall minutes of the bench | | 15.2, 8.9 | 15.2, 8.7 | 15.8, 8.8 |
+
+Each probe's peaking and bandwidth, the worst over the grid:
+
+| Probe | tt (dB, MHz) | ss (dB, MHz) | ff (dB, MHz) |
+|---|---|---|---|
+| 0.25 ps | 0.53, 1.67 | 0.53, 1.87 | 0.66, 1.72 |
+| 0.5 ps | 0.63, 1.62 | 0.76, 1.77 | 0.89, 1.83 |
+| 1 ps | 0.62, 1.56 | 0.86, 1.65 | 0.51, 1.48 |
+| 1.5 ps | 0.58, 1.26 | 0.52, 1.35 | 0.53, 1.13 |
+| 2 ps | 0.55, 1.00 | 0.53, 1.10 | 0.52, 0.89 |
+| 2.5 ps | 0.53, 0.82 | 0.55, 0.91 | 0.56, 0.73 |
+| 3 ps | 0.65, 0.69 | 0.52, 0.77 | 0.82, 0.62 |
+| 4 ps | 0.64, 0.54 | 0.86, 0.60 | 0.94, 0.58 |
+| one TDC step | 1.23, 0.52 | 1.15, 0.48 | 0.96, 0.58 |
+
+No fraction of any probe had its -3 dB point outside the probed frequencies or failed to roll off. We read the runs as follows:
+
+- Every model row is met at every corner. The worst peaking comes from the probe of one TDC step near fraction 0.95, and every smaller probe stays under 0.95 dB.
+- The bandwidth falls as the probe grows, by about three times from 0.5 to 4 ps, because a bang-bang detector's gain goes as one over the size of the error it sees.
+- With the x8 run boost the block figures that these runs printed peak at 7.04, 6.20 and 5.92 dB at tt, ss and ff, for tones of 2 to 2.5 ps (loop model failures, Run boost peaked mid-size reference tones). The softer boost moved the slowest lock by about 0.5 us (81.01 to 81.51 us at tt, loop model on the block figures that the bench printed).
+- The bench took 15.2 to 15.8 CPU minutes, against 11.7 to 12.0 in the CI run of commit ec937d4, so no probe needed fewer frequencies. The loop model alone took 3.1 CPU minutes and 1.6 wall minutes on two workers at tt, against 0.7 and 0.4 on commit 32a4fe7 with three probes.
+
 ### Run order
 
 The phase-noise kicked runs are the bench's longest runs. They start at once at the corner's usual lock code, as two runs of alternate kicks on two workers of their own (DCO phase noise note), and every other run shares the remaining workers, the DCO round at that code first. Whenever the fit's search moves to another code, the bench stops the phase-noise runs and starts them again there. In the CI run of commit 94afbfd the phase-noise run started only after the fit, at nice 10, and the bench ended after 44.1 minutes at tt.
@@ -192,8 +229,8 @@ The divider's delay is a constant shift of div_clk, which the loop removes, so i
 |---|---|
 | tests/test_model_rtl.py | a fixed sequence of 12,179 codes and div_clk count steps (tests/cases/loop_arith_stimulus.txt, seed 7) through the RTL's loop_filter, sigma_delta, thermometer, coarse_handover and lock_detect in Icarus (tests/cases/loop_arith_tb.sv). Word, count, gain flag, integrator, coarse, fine, track, lock and loss must equal the model on every cycle, through acquire, lock, slew, handovers both ways with their re-arm, the dithered rounding (counts one below and two above the integer part, over 1000 counts off the plain modulator's), losses from a saturated run, a saturated share, a wrap each way and a slip of two counts, no loss from a wrap in acquire, a pass through the centre codes or one count of synchroniser error, reloads and both clamps. Every parameter default that the model mirrors is parsed from rtl/ and compared. |
 | tests/test_model_batch.py | the batch path against LoopLogic and simulate() bit for bit: sixteen runs in lock with probes, noise, their own dither seeds, starts near both handover thresholds and steps of up to 20 MHz either way (at least three handovers and four losses), three runs in acquire, transfer_grid() against transfer() and jitter_grid() against jitter_run(); a zero dither seed is refused |
-| tests/test_model_loop.py | a proportional bang-bang loop whose 6-cycle limit cycle and in-band jitter (0.865 of one cycle's phase step) are worked out by hand in the test, the TDC's code, saturation and wrap, the DCO's weights, the phase-noise fit and the noise sequence's variance, known first- and second-order transfers, a plateau at -3.4 dB and a gain that comes back above -10 dB, which the reader must refuse, a transfer at -9.5 dB at four times its bandwidth (refused) and at -10.5 dB (read), the band search and the lock sequence, and refused block figures |
+| tests/test_model_loop.py | a proportional bang-bang loop whose 6-cycle limit cycle and in-band jitter (0.865 of one cycle's phase step) are worked out by hand in the test, the TDC's code, saturation and wrap, the DCO's weights, the phase-noise fit and the noise sequence's variance, known first- and second-order transfers, a plateau at -3.4 dB and a gain that comes back above -10 dB, which the reader must refuse, a transfer at -9.5 dB at four times its bandwidth (refused) and at -10.5 dB (read), the band search and the lock sequence, refused block figures, the worst peaking over the probes with unequal values in either order, a missing probe or one without a number refused, the probe amplitudes and the small probe's seeds, and the two-unit ramp held within one code by the x8 run boost but not by x2 |
 | tests/test_jitter.py | a tone, two tones and white time error of known level, tones just outside and just inside each band edge, a frequency offset, and empty, NaN, mis-shaped, unevenly sampled, short, coarsely sampled or swapped-band input, which must raise |
-| tests/test_model_workers.py | the figures of a small run (one fraction of each kind, two seeds) and of one probe sweep through a pool equal those of the serial path to the last bit, and a worker count outside 1 to 4 is refused |
+| tests/test_model_workers.py | the figures of a small run (one fraction of each kind, two seeds) and of one probe sweep through a pool equal those of the serial path to the last bit, the small run's peaking and its amplitude are those of its worst probe and its bandwidth that of the 0.5 ps probe, and a worker count outside 1 to 4 is refused |
 | tests/test_model_agreement.py | equal, doubled, halved, offset and inverted trajectories, and garbled ones, which must raise |
 | tests/test_loop_fit.py | the bench's lock-code search on a made-up DCO 16 MHz low, 13 MHz high and within half a step at the usual code: it reports each move (to 38, to 35, none) before that code's runs and gives the step and fine gain it was built with, and a bank that does not tune fails |

@@ -62,7 +62,23 @@ Seen in the model bench of the CI run of commit 4cf785c (model on schematic bloc
 
 Cause: in a run of 32 codes of one sign the run boost steps the integrator by 8 LSB at abs(code) = 1 but by 3 LSB at abs(code) = 3, so a slow reference wander of about one TDC step is integrated faster while it is small than while it is large.
 
-Not fixed. A scratch model run at ff (`transfer()` at fractions 0 and 0.05, seeds 1 to 3, model) that gave abs(code) = 3 in a boosted run at least the step of abs(code) = 1 (9 LSB) raised the peaking to 5.1 dB, so the step is not cheap to even out. A boost of four times would follow at most 4 LSB a cycle, short of the 4.1 LSB a cycle of the logic bench's two-unit ramp. The figure is listed in signoff/pending (step_probe_peaking).
+Fixed later by the softer run boost (Run boost peaked mid-size reference tones). A scratch model run at ff (`transfer()` at fractions 0 and 0.05, seeds 1 to 3, model) that gave abs(code) = 3 in a boosted run at least the step of abs(code) = 1 (9 LSB) raised the peaking to 5.1 dB, so the step is not cheap to even out. A boost of four times would follow at most 4 LSB a cycle, short of the 4.1 LSB a cycle of the logic bench's two-unit ramp. The figure was listed in signoff/pending (step_probe_peaking).
+
+## Run boost peaked mid-size reference tones
+
+Seen in the design review's model runs (Design review, Review of the TDC, bias and release steps, G1) and in `python3 model/loop_model.py BLOCKS --workers 2 --set boost_shift=3` on commit d1475e5, with BLOCKS the block figures that the model bench printed at each corner on that commit. At tt a 2 ps sinusoidal reference phase peaked the jitter transfer by 7.04 dB (fraction 0.08), 2.5 ps by 5.20 dB, 4 ps by 3.77 dB, one TDC step (5.30 ps) by 3.55 dB and 1.5 ps by 2.67 dB, while the row's 0.5 ps probe read 0.61 dB. On the block figures printed at ss and ff the worst probe read 6.20 dB (2.5 ps) and 5.92 dB (2 ps). The row had judged 0.5 ps alone, so it passed.
+
+Cause: the x8 run boost. A tone near 0.5 MHz holds the code at +1 or -1 for far more than 32 edges in each half period, so the boost acts on the small-signal transfer and multiplies the integral gain by eight, which leaves the loop underdamped. A 2 ps tone at 0.5 MHz asks the DCO for a frequency slope of about 3.9 LSB a cycle at tt, close to the 4.1 LSB a cycle of the logic bench's two-unit ramp that the boost was sized for, so no run length tells the two apart.
+
+Fix: the run boost is x2 (BoostShift 1 in the logic, boost_shift in the model). The boost on larger codes while a handover settles keeps x8 as a parameter of its own (SettleShift, settle_shift), because with x2 there the logic bench's handover_carry case lost lock 2.1 us after the 31 to 32 step. The peaking row is now the worst over probes of 0.25 to 4 ps and one TDC step at every fraction (loop model note, Peaking over probe amplitudes). The model bench on commit d1475e5 then read 1.23, 1.15 and 0.96 dB at tt, ss and ff, each from the probe of one TDC step. The ramp of the logic bench's ramp_2_units case now reaches a code of 5 and stays in the bench as a listed miss.
+
+## Small probe read as peaking
+
+Seen in the model bench at ff on commit 183d711 (`BOMRELL_THREADS=2 signoff sim signoff/bomrell.toml model --corner ff`): the peaking row read 1.61 dB, from the 0.25 ps probe at fraction 0, while every other probe read at most 0.96 dB. At ss the same probe read 1.34 dB at fraction 0.5, and one fraction (0.01) did not roll off, so its bandwidth printed as 40 MHz.
+
+Cause: the estimate, not the loop. The transfer is read from three seeds' runs of 8192 cycles, and the DCO's noise and the dither leave an error in it that does not shrink with the probe, so relative to a 0.25 ps probe it is twice what it is for the 0.5 ps probe. The peaking is the largest gain over 104 fractions and 18 frequencies, so it finds the largest error. `transfer_grid()` on the bench's block figures at ff and fraction 0 read 1.61 dB with seeds 1 to 3, 0.13 dB with seeds 4 to 6, 0.00 dB with seeds 7 to 9 and 0.13 dB with seeds 1 to 12. The boost played no part (1.59 dB with boost_shift 0).
+
+Fix: a probe below 0.5 ps averages (0.5/A)² times as many seeds, 12 for 0.25 ps (seeds 1 to 12), so that its error stays at the level of the 0.5 ps probe's. On commit d1475e5 the 0.25 ps probe read 0.53, 0.53 and 0.66 dB at tt, ss and ff, and every fraction rolled off.
 
 ## Model bench stopped at ss by the phase-noise drift check on the extracted core
 
