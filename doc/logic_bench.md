@@ -90,8 +90,6 @@ From `BOMRELL_THREADS=2 signoff sim signoff/bomrell.toml logic --out /tmp/ready-
 
 The same command on commit 3d63347, with the whole-cycle fine path, the ready flag and the boost from the first large code while a step settles, printed `failures = 0` and `unknown_outputs = 0`, with `loss_detect_us = 0.920` (`signoff sim signoff/bomrell.toml logic --out build/work/logic1`). Between them, commit 6ff93c5 had failed handover_carry (Logic design failures, Handover carry with the whole-cycle fine path).
 
-On the tree of commit 183d711, with the run boost at x2 and the settling boost at x8 (loop logic note, Coarse handover, slew rule and run boost), `BOMRELL_THREADS=2 signoff sim signoff/bomrell.toml logic` printed `failures = 1` and `unknown_outputs = 0`, with `loss_detect_us = 0.888`, in 5.0 minutes and 9.8 CPU minutes. The lock times were 79.79, 80.35 and 64.33 us at tt, ss and ff. The failure is ramp_2_units, which reached a code of 5 with no loss, lock drop or slip and a worst error after lock of 13.3 ps. It stays in the bench as a listed miss (open item ramp_2_units), because the x8 boost that held it peaked the model's jitter transfer by up to 7 dB for a reference tone of 1.5 to 4 ps. ramp_2_units_slow passed within ±1 (4.1 ps), and handover_carry passed with a worst error after lock of 191.2 ps. A first try with x2 for the settling boost as well lost lock 2.1 us after the 31 to 32 step in handover_carry (worst error 3997.6 ps), so SettleShift keeps x8. Every other case passed.
-
 | Case | Result |
 |---|---|
 | cold_start_tt, _ss, _ff | pass, lock at 80.10, 79.46 and 80.30 us, worst error after lock 7.9 ps |
@@ -127,6 +125,10 @@ The lock times are about 80 us, against the specification's 100 us and the plan'
 Every large step dropped lock through the saturated share of a slip window (loop logic note, Lock detection). The step came 200 edges after lock, 8 edges into a window, so lock fell 1.81 to 1.82 us later in every case. With the step later in a window, that window can fall short of 224 and the drop comes in the next one, at most 447 saturated codes (3.6 us) after the code saturated. A slipping loop saturates before its first slip, so while the code stays saturated the drop comes at most 3.6 us after the first slip at any alignment. The 16 and 20 MHz steps slipped first, 1.2 and 0.9 us after the step, and the 8 and 12 MHz steps had not slipped yet. No case dropped lock through the wrap rule. We give 3.6 us from the first slip as the loss-of-lock detection time for the datasheet, with 0.9 us as the longest that the bench measured.
 
 The handover case's worst error comes from the settling after the 31 to 32 step, where the carry is about 9 fine units larger than the shift. The run boost settles it before the saturated rules end in a loss, and the excursion stays far from a slip (4 ns). The margin was read from the same case run alone (`vvp logic_tb.vvp +group=handover_carry +lower_error=N`, RTL of commit 6175f2f, before the dithered modulator). With bit 5 heavy alone (N = 0) the worst error was 16.6 ps, and with the lower bits light by 0.05 LSB each it was 123 ps, both passing. With 0.15 LSB each the carry is about 12 units off the shift, past the 10.5 units that the reverse thresholds hold. The integrator then ran into its floor, lock fell 2.1 us after the first step and the sequencer searched again, so the design holds the review's tolerance of 0.1 LSB a bit but not half as much again. On commit 3d63347, with two cycles of latency and the boost from the first large code while a step settles, N = 0 gave 15.4 ps and N = 150 kept lock but stepped back to 31, so the margin is the same.
+
+### Run boost at x2
+
+On the tree of commit 183d711, with the run boost at x2 and the settling boost at x8 (loop logic note, Coarse handover, slew rule and run boost), `BOMRELL_THREADS=2 signoff sim signoff/bomrell.toml logic` printed `failures = 1` and `unknown_outputs = 0`, with `loss_detect_us = 0.888`, in 5.0 minutes and 9.8 CPU minutes. The lock times were 79.79, 80.35 and 64.33 us at tt, ss and ff. The failure is ramp_2_units, which reached a code of 5 with no loss, lock drop or slip and a worst error after lock of 13.3 ps. It stays in the bench as a listed miss (open item ramp_2_units), because the x8 boost that held it peaked the model's jitter transfer by up to 7 dB for a reference tone of 1.5 to 4 ps. ramp_2_units_slow passed within ±1 (4.1 ps), and handover_carry passed with a worst error after lock of 191.2 ps. A first try with x2 for the settling boost as well lost lock 2.1 us after the 31 to 32 step in handover_carry (worst error 3997.6 ps), so SettleShift keeps x8. Every other case passed.
 
 ## Run time
 

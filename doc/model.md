@@ -31,7 +31,7 @@ ngspice's devices are silent in transient, so every random figure below is an es
 | bandwidth_mhz | jitter transfer from a 0.5 ps peak sine on the reference to the DCO's whole phase (noise included) at the reference edges, at 18 frequencies from 0.2 to 40 MHz with a whole number of periods in 8192 cycles after 1024, averaged over the three seeds as a complex gain, at every fraction of the probe grid. The grid holds the fractions 0 to 0.99 in steps of 0.01 and 0.0234, 0.0469, 0.9531 and 0.9766 (a half and a whole track Kp either side of a whole code), 104 in all. Bandwidth is the fraction's -3 dB point farthest outside, or nearest a limit of, 1 to 5 MHz. |
 | bandwidth_fraction, bandwidth_low_mhz, bandwidth_high_mhz | the fraction that gave it, and the smallest and largest -3 dB point over the grid |
 | peaking_db, peaking_amplitude_ps, peaking_fraction | the largest gain over the grid and over every probe amplitude below, with the amplitude and the fraction that gave it. A probe that is missing or gives no number fails the figure. |
-| probe_0p25ps_ to probe_4ps_, probe_step_ | the same transfer for peak amplitudes of 0.25, 0.5, 1, 1.5, 2, 2.5, 3 and 4 ps and of one TDC step, (θ7 - θ0)/7 of the thresholds that the same bench measured (probe_step_ps), each on the whole grid. Each prints bandwidth_mhz, peaking_db, their fractions, outside_probes and flat_fractions. |
+| probe_0p25ps_ to probe_4ps_, probe_step_ | the same transfer for peak amplitudes of 0.25, 0.5, 1, 1.5, 2, 2.5, 3 and 4 ps and of one TDC step, (θ7 - θ0)/7 of the thresholds that the same bench measured (probe_step_ps), each on the whole grid, with twelve seeds (1 to 12) for 0.25 ps. Each prints bandwidth_mhz, peaking_db, their fractions, outside_probes and flat_fractions. |
 | bandwidth_outside_probes, probe_*_outside_probes | fractions whose -3 dB point lies outside 0.2 to 40 MHz. Such a fraction counts with the nearest probe frequency, a bound beyond the true bandwidth (below 0.2 MHz when the loop no longer follows the probe), so that a broken loop still fails the row instead of stopping the bench. |
 | bandwidth_flat_fractions, probe_*_flat_fractions | fractions whose transfer does not roll off: not below -10 dB at four times its -3 dB point (interpolated in log frequency) and at every probe above it. Such a fraction counts with the highest probe frequency, 40 MHz, so that a plateau fails the row. A first-order loop reads -12.3 dB there. |
 | max_track_step_mhz | the largest DCO frequency step, of either sign at fractions 0, 0.25, 0.5 and 0.75, that track follows from lock with no slip past T/2, no loss of lock and abs(code) <= 1 over the last 64 of 3000 cycles. Found by bisection from 0 to 40 MHz in 12 steps. |
@@ -188,7 +188,7 @@ A copy of the bench that started at coarse 35 at tt (the usual code set to 35 in
 
 ## Batch runs and workers
 
-The probes take 5616 runs for each of the nine amplitudes (104 fractions, three seeds and 18 frequencies), 50,544 in all, 9216 cycles each, and the jitter 48 runs of 67584 cycles. Run one at a time in Python, at about 14 us a cycle, these would take about two CPU hours a corner. The cycle core therefore has a batch path: BatchLogic holds each register of LoopLogic as an array with one element a run, and simulate_batch() steps every run of a batch through the same cycle. Each operation is the scalar one applied element by element in the same order, so every run gives the same bits as LoopLogic and simulate() (tests/test_model_batch.py compares them on runs that reach every path of the logic). The rare paths (handover, boost, hold, re-arm, saturation, slip window end, lock changes) are skipped in a cycle where no run is on them. transfer_grid() runs a probe amplitude over fractions and seeds as batches of at most 1536 runs (about 115 MB of phase record each), and jitter_grid() runs the jitter fractions and seeds as one batch. The track-step bisection and the lock sweep stay scalar, since each of their runs stops on its own condition.
+The probes take 5616 runs for each amplitude from 0.5 ps up (104 fractions, three seeds and 18 frequencies) and 22,464 for 0.25 ps (twelve seeds), 67,392 in all, 9216 cycles each, and the jitter 48 runs of 67584 cycles. Run one at a time in Python, at about 14 us a cycle, these would take about two and a half CPU hours a corner. The cycle core therefore has a batch path: BatchLogic holds each register of LoopLogic as an array with one element a run, and simulate_batch() steps every run of a batch through the same cycle. Each operation is the scalar one applied element by element in the same order, so every run gives the same bits as LoopLogic and simulate() (tests/test_model_batch.py compares them on runs that reach every path of the logic). The rare paths (handover, boost, hold, re-arm, saturation, slip window end, lock changes) are skipped in a cycle where no run is on them. transfer_grid() runs a probe amplitude over fractions and seeds as batches of at most 1536 runs (about 115 MB of phase record each), and jitter_grid() runs the jitter fractions and seeds as one batch. The track-step bisection and the lock sweep stay scalar, since each of their runs stops on its own condition.
 
 `loop_model.run` hands the batches to forked worker processes, four by default and at most (`workers`, or `--workers` on the command line), 26 fractions a job, and reduces their results in the serial order. One worker runs everything in the calling process. tests/test_model_workers.py checks that a pool gives the serial figures to the last bit.
 
