@@ -72,6 +72,16 @@ Cause: the x8 run boost. A tone near 0.5 MHz holds the code at +1 or -1 for far 
 
 Fix: the run boost is x2 (BoostShift 1 in the logic, boost_shift in the model). The boost on larger codes while a handover settles keeps x8 as a parameter of its own (SettleShift, settle_shift), because with x2 there the logic bench's handover_carry case lost lock 2.1 us after the 31 to 32 step. The peaking row is now the worst over probes of 0.25 to 4 ps and one TDC step at every fraction (loop model note, Peaking over probe amplitudes). The model bench on commit d1475e5 then read 1.23, 1.15 and 0.96 dB at tt, ss and ff, each from the probe of one TDC step. The ramp of the logic bench's ramp_2_units case now reaches a code of 5 and stays in the bench as a listed miss.
 
+No boost holds both. A scratch copy of the model on commit d1475e5 with the run boost as a multiplier instead of a shift was run on the block figures printed at tt (`transfer_grid()` at 8 fractions from 0 to 0.95, probes of 1.5 to 3 ps, seeds 1 to 3, and the ramp of tests/test_model_loop.py):
+
+| Run boost | Largest abs(code) in the ramp | Worst peaking, 1.5 to 3 ps (dB) |
+|---|---|---|
+| x3 | 5 | 0.95 |
+| x4 | 5 | 1.65 |
+| x5 | 3 | 2.62 |
+| x6 | 3 | 4.26 |
+| x8 | 1 | 7.04 (whole grid, all probes) |
+
 ## Small probe read as peaking
 
 Seen in the model bench at ff on commit 183d711 (`BOMRELL_THREADS=2 signoff sim signoff/bomrell.toml model --corner ff`): the peaking row read 1.61 dB, from the 0.25 ps probe at fraction 0, while every other probe read at most 0.96 dB. At ss the same probe read 1.34 dB at fraction 0.5, and one fraction (0.01) did not roll off, so its bandwidth printed as 40 MHz.
