@@ -11,7 +11,7 @@ We write x[k] for div_clk's delay behind reference edge k, T = 8 ns and f0 = 4.0
 
 The TDC compares edge k with the nearest div_clk edge, so the error it sees is e[k] = x[k] + xn[k] - r[k], wrapped into ±T/2, where xn is the DCO's noise and r the reference's phase modulation. Its code is 2m - 7, with m the number of thresholds below e[k]. Beyond the end thresholds the code saturates at -7 and +9, and the thresholds are the measured ones, so the uneven saturation comes with them.
 
-The code of edge k is captured at edge k+1, the logic takes it at edge k+2, and its count reaches the DCO over [k+2, k+3]. The loop therefore has two reference cycles of latency (latency in the model's parameters, the RTL's localparam Latency). A run that starts in the middle of a loop's life can hand the model the code already in the capture register (captured), as the loop bench does with the code of the comparison before the enable. Each edge runs the Arithmetic steps in order: the handover decision from registers, with the reverse thresholds after a step, the gain selection with the slew rule and the hold, the P+I word from the integrator before its step, the integrator step, eight times larger on a one-sided run in track (run boost), both clamped to 0 to 32 units, the modulator on the word's 12-bit fraction with its dithered rounding and LFSR, the fine count, the coarse step with its hold and re-arm, and lock detection with the saturated run, the phase wrap, the saturated share and the slip window. The slip window reads a div_clk count of k + ceil(-x[k]/T), two cycles late as the synchroniser delivers it, and takes its differences mod 4096. A run that starts in lock starts the LFSR from a state drawn from its noise seed (the logic's own DitherSeed for a run without noise), so that the seeds also average the dither. The div_clk activity check is not modelled, because div_clk never stops in the model.
+The code of edge k is captured at edge k+1, the logic takes it at edge k+2, and its count reaches the DCO over [k+2, k+3]. The loop therefore has two reference cycles of latency (latency in the model's parameters, the RTL's localparam Latency). A run that starts in the middle of a loop's life can hand the model the code already in the capture register (captured), as the loop bench does with the code of the comparison before the enable. Each edge runs the Arithmetic steps in order: the handover decision from registers, with the reverse thresholds after a step, the gain selection with the slew rule and the hold, the P+I word from the integrator before its step, the integrator step, twice as large on a one-sided run in track (run boost) and eight times at larger codes while a handover settles, both clamped to 0 to 32 units, the modulator on the word's 12-bit fraction with its dithered rounding and LFSR, the fine count, the coarse step with its hold and re-arm, and lock detection with the saturated run, the phase wrap, the saturated share and the slip window. The slip window reads a div_clk count of k + ceil(-x[k]/T), two cycles late as the synchroniser delivers it, and takes its differences mod 4096. A run that starts in lock starts the LFSR from a state drawn from its noise seed (the logic's own DitherSeed for a run without noise), so that the seeds also average the dither. The div_clk activity check is not modelled, because div_clk never stops in the model.
 
 The DCO's output phase is x, linear between reference edges, plus its noise, on a grid of 8 points a reference cycle (1 GHz), so the band up to 100 MHz lies well inside the record.
 
@@ -28,13 +28,12 @@ ngspice's devices are silent in transient, so every random figure below is an es
 | jitter_ps | rms of the output time error from 10 kHz to 100 MHz (Hann-windowed periodogram, linear trend removed), over 2^16 cycles after 2048 cycles in lock, at fine-code fractions 0, 0.005, 0.02, 0.25, 0.5, 0.75, 0.98 and 0.995, with seeds 1, 2 and 3. Each seed runs with its own dither, once with its DCO noise and once without. The worst run, with noise or without. |
 | jitter_deterministic_ps | the same from the runs without DCO noise, worst over fractions and seeds: the dither's rounding and the limit cycle |
 | jitter_random_ps | the quadrature difference of the noisy and the quiet run with the same fraction and dither, worst over fractions and seeds |
-| bandwidth_mhz, peaking_db | jitter transfer from a 0.5 ps peak sine on the reference to the DCO's whole phase (noise included) at the reference edges, at 18 frequencies from 0.2 to 40 MHz with a whole number of periods in 8192 cycles after 1024, averaged over the three seeds as a complex gain, at every fraction of the probe grid. The grid holds the fractions 0 to 0.99 in steps of 0.01 and 0.0234, 0.0469, 0.9531 and 0.9766 (a half and a whole track Kp either side of a whole code), 104 in all. Bandwidth is the fraction's -3 dB point farthest outside, or nearest a limit of, 1 to 5 MHz, and peaking the largest gain over the grid. |
-| bandwidth_fraction, peaking_fraction | the fraction that gave each |
-| bandwidth_low_mhz, bandwidth_high_mhz | the smallest and largest -3 dB point over the grid |
-| probe_1ps_bandwidth_mhz, probe_1ps_peaking_db | the same at 1 ps, on every other step of the grid (54 fractions) |
-| probe_step_bandwidth_mhz, probe_step_peaking_db | the same at one TDC step, (θ7 - θ0)/7, on 54 fractions, for the datasheet |
-| bandwidth_outside_probes, probe_1ps_outside_probes, probe_step_outside_probes | fractions whose -3 dB point lies outside 0.2 to 40 MHz. Such a fraction counts with the nearest probe frequency, a bound beyond the true bandwidth (below 0.2 MHz when the loop no longer follows the probe), so that a broken loop still fails the row instead of stopping the bench. |
-| bandwidth_flat_fractions, probe_1ps_flat_fractions, probe_step_flat_fractions | fractions whose transfer does not roll off: not below -10 dB at four times its -3 dB point (interpolated in log frequency) and at every probe above it. Such a fraction counts with the highest probe frequency, 40 MHz, so that a plateau fails the row. A first-order loop reads -12.3 dB there. |
+| bandwidth_mhz | jitter transfer from a 0.5 ps peak sine on the reference to the DCO's whole phase (noise included) at the reference edges, at 18 frequencies from 0.2 to 40 MHz with a whole number of periods in 8192 cycles after 1024, averaged over the three seeds as a complex gain, at every fraction of the probe grid. The grid holds the fractions 0 to 0.99 in steps of 0.01 and 0.0234, 0.0469, 0.9531 and 0.9766 (a half and a whole track Kp either side of a whole code), 104 in all. Bandwidth is the fraction's -3 dB point farthest outside, or nearest a limit of, 1 to 5 MHz. |
+| bandwidth_fraction, bandwidth_low_mhz, bandwidth_high_mhz | the fraction that gave it, and the smallest and largest -3 dB point over the grid |
+| peaking_db, peaking_amplitude_ps, peaking_fraction | the largest gain over the grid and over every probe amplitude below, with the amplitude and the fraction that gave it. A probe that is missing or gives no number fails the figure. |
+| probe_0p25ps_ to probe_4ps_, probe_step_ | the same transfer for peak amplitudes of 0.25, 0.5, 1, 1.5, 2, 2.5, 3 and 4 ps and of one TDC step, (θ7 - θ0)/7 of the thresholds that the same bench measured (probe_step_ps), each on the whole grid, with twelve seeds (1 to 12) for 0.25 ps. Each prints bandwidth_mhz, peaking_db, their fractions, outside_probes and flat_fractions. |
+| bandwidth_outside_probes, probe_*_outside_probes | fractions whose -3 dB point lies outside 0.2 to 40 MHz. Such a fraction counts with the nearest probe frequency, a bound beyond the true bandwidth (below 0.2 MHz when the loop no longer follows the probe), so that a broken loop still fails the row instead of stopping the bench. |
+| bandwidth_flat_fractions, probe_*_flat_fractions | fractions whose transfer does not roll off: not below -10 dB at four times its -3 dB point (interpolated in log frequency) and at every probe above it. Such a fraction counts with the highest probe frequency, 40 MHz, so that a plateau fails the row. A first-order loop reads -12.3 dB there. |
 | max_track_step_mhz | the largest DCO frequency step, of either sign at fractions 0, 0.25, 0.5 and 0.75, that track follows from lock with no slip past T/2, no loss of lock and abs(code) <= 1 over the last 64 of 3000 cycles. Found by bisection from 0 to 40 MHz in 12 steps. |
 | lock_us, lock_failures | the lock sequence from reset release with the target moved across one coarse step in tenths, 20 window phases each, the first two with the restart error at full size of each sign and the rest drawn within it. lock_us is the slowest, and a failure is a sequence with no lock, a second search, a slip, a loss in the 512 cycles after lock or a fine count outside 4 to 28. |
 | budget_*_ps | a linear budget by source, as a cross-check: the modulator's rounding T·Kf/(f0·√6), one proportional step of the bang-bang limit cycle, the DCO's noise high-passed at bandwidth_low_mhz, and their root sum of squares |
@@ -70,7 +69,7 @@ We read the results as follows:
 - The largest peaking is at fraction 0 at every corner, as a gain 0.7 to 1.1 dB above one from 0.2 to 0.5 MHz, where the DCO's phase grid does not turn (below).
 - The jitter is set by the rounding, which the linear budget puts at T·Kf/(f0·√6), 0.57 ps at tt, within 0.1 ps of the runs without DCO noise. That is about what the limit cycle near whole codes gave with the plain modulator on the same block figures (0.69 ps at tt).
 - Track follows steps of 2.9 MHz or more at every corner. The saturated share of the loss rules (loop logic note, Lock detection) takes 0.25 to 0.33 MHz of that.
-- The probe of one TDC step peaks at up to 2.7 dB at ff. It is not a row, and its cause is the run boost (doc/failures/model.md). On the TDC of the 1.13 stop line, whose step is smaller, the model bench's probe reads 3.56, 2.24 and 4.84 dB at tt, ss and ff (CI run of commit ec937d4; open item step_probe_peaking).
+- The probe of one TDC step peaked at up to 2.7 dB at ff, because of the x8 run boost of these runs. The boost is now x2 and the peaking row takes every probe amplitude (Model bench, Peaking over probe amplitudes).
 
 The peaking at a whole code depends on the DCO's noise. With the curve moved to -125 dBc/Hz at 1 MHz, all white FM (`python3 model/loop_model.py tests/cases/model_blocks_quiet_CORNER.json --workers 2` on commit 9cc0a42, whose jitter runs gave the quiet runs the logic's own dither, model), which read 1.80, 1.73 and 1.00 dB at tt, ss and ff with the plain modulator:
 
@@ -128,6 +127,43 @@ The figures above are from the CI run of commit 4cf785c, with the plain first-or
 
 Against the CI run of commit b3b1f07, whose TDC step was 7.5, 9.5 and 5.5 ps, the bandwidth moved from 1.88, 1.57 and 1.83 MHz and the jitter by under 0.02 ps.
 
+### Peaking over probe amplitudes
+
+The peaking row is judged over reference tones of 0.25 to 4 ps and one TDC step, at every fraction of the grid (Design review, Review of the TDC, bias and release steps, G1). The step is the one that the same bench measured. Every probe runs on the whole grid of 104 fractions, and the bandwidth row stays at 0.5 ps. The estimate of a transfer carries an error from the DCO's noise and the dither that does not shrink with the probe, so a probe below 0.5 ps averages (0.5/A)² times as many seeds (12 for 0.25 ps). Without them the 0.25 ps probe read 1.61 dB at ff from that error alone (loop model failures, Small probe read as peaking).
+
+From `BOMRELL_THREADS=2 signoff sim signoff/bomrell.toml model --corner C` on commit d1475e5 (run boost x2, extracted core, other blocks schematic):
+
+| Figure | Limit | tt | ss | ff |
+|---|---|---|---|---|
+| jitter_ps (jitter_random_ps) | <= 1.5 | 0.668 (0.385) | 0.748 (0.425) | 0.582 (0.330) |
+| bandwidth_mhz (low to high over the grid) | 1 to 5 | 1.62 (1.62 to 2.21) | 1.77 (1.77 to 2.27) | 1.83 (1.83 to 2.16) |
+| peaking_db | <= 1.5 | 1.23 | 1.15 | 0.96 |
+| peaking_amplitude_ps (fraction) | | 5.30, one TDC step (0.953) | 6.98, one TDC step (0.96) | 4.02, one TDC step (0.94) |
+| max_track_step_mhz | | 3.25 | 3.67 | 2.84 |
+| lock_us, lock_failures | <= 100 | 81.49, 0 | 80.84, 0 | 82.12, 0 |
+| CPU minutes, wall minutes of the bench | | 15.2, 8.9 | 15.2, 8.7 | 15.8, 8.8 |
+
+Each probe's peaking and bandwidth, the worst over the grid:
+
+| Probe | tt (dB, MHz) | ss (dB, MHz) | ff (dB, MHz) |
+|---|---|---|---|
+| 0.25 ps | 0.53, 1.67 | 0.53, 1.87 | 0.66, 1.72 |
+| 0.5 ps | 0.63, 1.62 | 0.76, 1.77 | 0.89, 1.83 |
+| 1 ps | 0.62, 1.56 | 0.86, 1.65 | 0.51, 1.48 |
+| 1.5 ps | 0.58, 1.26 | 0.52, 1.35 | 0.53, 1.13 |
+| 2 ps | 0.55, 1.00 | 0.53, 1.10 | 0.52, 0.89 |
+| 2.5 ps | 0.53, 0.82 | 0.55, 0.91 | 0.56, 0.73 |
+| 3 ps | 0.65, 0.69 | 0.52, 0.77 | 0.82, 0.62 |
+| 4 ps | 0.64, 0.54 | 0.86, 0.60 | 0.94, 0.58 |
+| one TDC step | 1.23, 0.52 | 1.15, 0.48 | 0.96, 0.58 |
+
+No fraction of any probe had its -3 dB point outside the probed frequencies or failed to roll off. We read the runs as follows:
+
+- Every model row is met at every corner. The worst peaking comes from the probe of one TDC step near fraction 0.95, and every smaller probe stays under 0.95 dB.
+- The bandwidth falls as the probe grows, by about three times from 0.5 to 4 ps, because a bang-bang detector's gain goes as one over the size of the error it sees.
+- With the x8 run boost the block figures that these runs printed peak at 7.04, 6.20 and 5.92 dB at tt, ss and ff, for tones of 2 to 2.5 ps (loop model failures, Run boost peaked mid-size reference tones). The softer boost moved the slowest lock by about 0.5 us (81.01 to 81.51 us at tt, loop model on the block figures that the bench printed).
+- The bench took 15.2 to 15.8 CPU minutes, against 11.7 to 12.0 in the CI run of commit ec937d4, so no probe needed fewer frequencies. The loop model alone took 3.1 CPU minutes and 1.6 wall minutes on two workers at tt, against 0.7 and 0.4 on commit 32a4fe7 with three probes.
+
 ### Run order
 
 The phase-noise kicked runs are the bench's longest runs. They start at once at the corner's usual lock code, as two runs of alternate kicks on two workers of their own (DCO phase noise note), and every other run shares the remaining workers, the DCO round at that code first. Whenever the fit's search moves to another code, the bench stops the phase-noise runs and starts them again there. In the CI run of commit 94afbfd the phase-noise run started only after the fit, at nice 10, and the bench ended after 44.1 minutes at tt.
@@ -152,7 +188,7 @@ A copy of the bench that started at coarse 35 at tt (the usual code set to 35 in
 
 ## Batch runs and workers
 
-The probes take 5616 runs for the rows (104 fractions, three seeds and 18 frequencies) and 2916 for each probe for the datasheet, 9216 cycles each, and the jitter 48 runs of 67584 cycles. Run one at a time in Python, at about 14 us a cycle, these would take about 25 CPU minutes a corner. The cycle core therefore has a batch path: BatchLogic holds each register of LoopLogic as an array with one element a run, and simulate_batch() steps every run of a batch through the same cycle. Each operation is the scalar one applied element by element in the same order, so every run gives the same bits as LoopLogic and simulate() (tests/test_model_batch.py compares them on runs that reach every path of the logic). The rare paths (handover, boost, hold, re-arm, saturation, slip window end, lock changes) are skipped in a cycle where no run is on them. transfer_grid() runs a probe amplitude over fractions and seeds as batches of at most 1536 runs (about 115 MB of phase record each), and jitter_grid() runs the jitter fractions and seeds as one batch. The track-step bisection and the lock sweep stay scalar, since each of their runs stops on its own condition.
+The probes take 5616 runs for each amplitude from 0.5 ps up (104 fractions, three seeds and 18 frequencies) and 22,464 for 0.25 ps (twelve seeds), 67,392 in all, 9216 cycles each, and the jitter 48 runs of 67584 cycles. Run one at a time in Python, at about 14 us a cycle, these would take about two and a half CPU hours a corner. The cycle core therefore has a batch path: BatchLogic holds each register of LoopLogic as an array with one element a run, and simulate_batch() steps every run of a batch through the same cycle. Each operation is the scalar one applied element by element in the same order, so every run gives the same bits as LoopLogic and simulate() (tests/test_model_batch.py compares them on runs that reach every path of the logic). The rare paths (handover, boost, hold, re-arm, saturation, slip window end, lock changes) are skipped in a cycle where no run is on them. transfer_grid() runs a probe amplitude over fractions and seeds as batches of at most 1536 runs (about 115 MB of phase record each), and jitter_grid() runs the jitter fractions and seeds as one batch. The track-step bisection and the lock sweep stay scalar, since each of their runs stops on its own condition.
 
 `loop_model.run` hands the batches to forked worker processes, four by default and at most (`workers`, or `--workers` on the command line), 26 fractions a job, and reduces their results in the serial order. One worker runs everything in the calling process. tests/test_model_workers.py checks that a pool gives the serial figures to the last bit.
 
@@ -193,8 +229,8 @@ The divider's delay is a constant shift of div_clk, which the loop removes, so i
 |---|---|
 | tests/test_model_rtl.py | a fixed sequence of 12,179 codes and div_clk count steps (tests/cases/loop_arith_stimulus.txt, seed 7) through the RTL's loop_filter, sigma_delta, thermometer, coarse_handover and lock_detect in Icarus (tests/cases/loop_arith_tb.sv). Word, count, gain flag, integrator, coarse, fine, track, lock and loss must equal the model on every cycle, through acquire, lock, slew, handovers both ways with their re-arm, the dithered rounding (counts one below and two above the integer part, over 1000 counts off the plain modulator's), losses from a saturated run, a saturated share, a wrap each way and a slip of two counts, no loss from a wrap in acquire, a pass through the centre codes or one count of synchroniser error, reloads and both clamps. Every parameter default that the model mirrors is parsed from rtl/ and compared. |
 | tests/test_model_batch.py | the batch path against LoopLogic and simulate() bit for bit: sixteen runs in lock with probes, noise, their own dither seeds, starts near both handover thresholds and steps of up to 20 MHz either way (at least three handovers and four losses), three runs in acquire, transfer_grid() against transfer() and jitter_grid() against jitter_run(); a zero dither seed is refused |
-| tests/test_model_loop.py | a proportional bang-bang loop whose 6-cycle limit cycle and in-band jitter (0.865 of one cycle's phase step) are worked out by hand in the test, the TDC's code, saturation and wrap, the DCO's weights, the phase-noise fit and the noise sequence's variance, known first- and second-order transfers, a plateau at -3.4 dB and a gain that comes back above -10 dB, which the reader must refuse, a transfer at -9.5 dB at four times its bandwidth (refused) and at -10.5 dB (read), the band search and the lock sequence, and refused block figures |
+| tests/test_model_loop.py | a proportional bang-bang loop whose 6-cycle limit cycle and in-band jitter (0.865 of one cycle's phase step) are worked out by hand in the test, the TDC's code, saturation and wrap, the DCO's weights, the phase-noise fit and the noise sequence's variance, known first- and second-order transfers, a plateau at -3.4 dB and a gain that comes back above -10 dB, which the reader must refuse, a transfer at -9.5 dB at four times its bandwidth (refused) and at -10.5 dB (read), the band search and the lock sequence, refused block figures, the worst peaking over the probes with unequal values in either order, a missing probe or one without a number refused, the probe amplitudes and the small probe's seeds, and the two-unit ramp held within one code by the x8 run boost but not by x2 |
 | tests/test_jitter.py | a tone, two tones and white time error of known level, tones just outside and just inside each band edge, a frequency offset, and empty, NaN, mis-shaped, unevenly sampled, short, coarsely sampled or swapped-band input, which must raise |
-| tests/test_model_workers.py | the figures of a small run (one fraction of each kind, two seeds) and of one probe sweep through a pool equal those of the serial path to the last bit, and a worker count outside 1 to 4 is refused |
+| tests/test_model_workers.py | the figures of a small run (one fraction of each kind, two seeds) and of one probe sweep through a pool equal those of the serial path to the last bit, the small run's peaking and its amplitude are those of its worst probe and its bandwidth that of the 0.5 ps probe, and a worker count outside 1 to 4 is refused |
 | tests/test_model_agreement.py | equal, doubled, halved, offset and inverted trajectories, and garbled ones, which must raise |
 | tests/test_loop_fit.py | the bench's lock-code search on a made-up DCO 16 MHz low, 13 MHz high and within half a step at the usual code: it reports each move (to 38, to 35, none) before that code's runs and gives the step and fine gain it was built with, and a bank that does not tune fails |
