@@ -129,3 +129,36 @@ def test_lock_times_from_the_union():
     assert logic.lock_times(union)["ss"] == pytest.approx(80.328)
     with pytest.raises(logic.BenchError):
         logic.lock_times(union + lines("all_pass.log"))
+
+
+LISTED = {"ramp_2_units": "reason"}
+
+
+def test_listed_miss_leaves_the_failures():
+    records = lines("listed.log")
+    failures, _ = logic.judge_cases(records, "logic_tb", 3)
+    misses = logic.listed_misses(records, LISTED)
+    assert failures == 2
+    assert [line.split()[1] for line in misses] == ["ramp_2_units:"]
+
+
+def test_listed_case_that_passes_is_no_miss():
+    records = [line.replace("FAIL ramp_2_units:", "PASS ramp_2_units:") for line in lines("listed.log")]
+    assert logic.listed_misses(records, LISTED) == []
+
+
+def test_listed_case_with_an_assertion_error_stays_a_failure():
+    records = [line.replace("assertion errors 0", "assertion errors 1") for line in lines("listed.log")]
+    assert logic.listed_misses(records, LISTED) == []
+
+
+def test_listed_case_missing_fails():
+    records = [line for line in lines("listed.log") if not line.startswith("FAIL ramp_2_units:")]
+    with pytest.raises(logic.BenchError, match="0 verdicts"):
+        logic.listed_misses(records, LISTED)
+
+
+def test_listed_case_repeated_fails():
+    records = lines("listed.log")
+    with pytest.raises(logic.BenchError, match="2 verdicts"):
+        logic.listed_misses(records + [records[1]], LISTED)

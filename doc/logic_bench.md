@@ -97,7 +97,7 @@ The same command on commit 3d63347, with the whole-cycle fine path, the ready fl
 | restart_300ps, restart_minus_300ps | pass, lock at 80.42 and 80.53 us, no loss event |
 | coarse_override | pass, back to the search 4000 cycles after the enable, then lock on code 36 or 37 (112.24 us from the release) |
 | range_miss_high, range_miss_low | pass, cal_fail after three searches, at 28788 and 22548 cycles |
-| ramp_2_units | pass, abs(code) <= 1, worst error after lock 6.3 ps |
+| ramp_2_units | listed miss on the x2 run boost: code 5, worst error after lock 13.3 ps (commit 183d711) |
 | ramp_2_units_slow | pass, abs(code) <= 1, worst error after lock 3.1 ps |
 | handover_carry | pass, 31 to 32 and 32 to 33, no lock drop, worst error after lock 172.2 ps (commit 3d63347) |
 | step_2mhz | pass, worst error 49.7 ps, no slip and no loss |
@@ -128,7 +128,7 @@ The handover case's worst error comes from the settling after the 31 to 32 step,
 
 ### Run boost at x2
 
-On the tree of commit 183d711, with the run boost at x2 and the settling boost at x8 (loop logic note, Coarse handover, slew rule and run boost), `BOMRELL_THREADS=2 signoff sim signoff/bomrell.toml logic` printed `failures = 1` and `unknown_outputs = 0`, with `loss_detect_us = 0.888`, in 5.0 minutes and 9.8 CPU minutes. The lock times were 79.79, 80.35 and 64.33 us at tt, ss and ff. The failure is ramp_2_units, which reached a code of 5 with no loss, lock drop or slip and a worst error after lock of 13.3 ps. It stays in the bench as a listed miss (open item ramp_2_units), because the x8 boost that held it peaked the model's jitter transfer by up to 7 dB for a reference tone of 1.5 to 4 ps. ramp_2_units_slow passed within ±1 (4.1 ps), and handover_carry passed with a worst error after lock of 191.2 ps. A first try with x2 for the settling boost as well lost lock 2.1 us after the 31 to 32 step in handover_carry (worst error 3997.6 ps), so SettleShift keeps x8. Every other case passed.
+On the tree of commit 183d711, with the run boost at x2 and the settling boost at x8 (loop logic note, Coarse handover, slew rule and run boost), `BOMRELL_THREADS=2 signoff sim signoff/bomrell.toml logic` printed `failures = 1` and `unknown_outputs = 0`, with `loss_detect_us = 0.888`, in 5.0 minutes and 9.8 CPU minutes. The lock times were 79.79, 80.35 and 64.33 us at tt, ss and ff. The failure is ramp_2_units, which reached a code of 5 with no loss, lock drop or slip and a worst error after lock of 13.3 ps. It stays in the bench as a listed miss (open item ramp_2_units): benches/logic.py prints its FAIL line as `# listed miss`, counts it in `listed_misses` and leaves it out of `failures`, and a listed case that prints no verdict, or fails with an assertion error, is an error or a failure as before, because the x8 boost that held it peaked the model's jitter transfer by up to 7 dB for a reference tone of 1.5 to 4 ps. ramp_2_units_slow passed within ±1 (4.1 ps), and handover_carry passed with a worst error after lock of 191.2 ps. A first try with x2 for the settling boost as well lost lock 2.1 us after the 31 to 32 step in handover_carry (worst error 3997.6 ps), so SettleShift keeps x8. Every other case passed.
 
 ## Run time
 
