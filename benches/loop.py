@@ -40,6 +40,9 @@ FAST_EDGES = 6                 # reference edges 2 ns apart while the logic coun
 FAST_SPACING = 2e-9
 PLACEMENT_SLACK = 2e-9         # first div_clk edge after the restart, later than one period
 DCO_WINDOW = 4e-9              # DCO read before the first div_clk edge
+PHASE_STEP_RANGE_PS = 8.0      # div_clk moved late (or early) at comparison 0, one nominal TDC step at most
+PHASE_STEP_GRID_PS = 0.05
+CLEARANCE_PS = 1.0             # every comparison of the model's prediction from every measured threshold
 
 # SETTLING RUN
 RESET_TIME = 4e-9
@@ -365,14 +368,16 @@ def fast_edges():
     return 1e-9 + np.arange(FAST_EDGES) * FAST_SPACING
 
 
-def transistor_cycles(fit, integrator, name="cycles"):
+def transistor_cycles(fit, integrator, name="cycles", phase_step_ps=0.0, probe=False):
     """Ten reference cycles with every analog block on transistors, started in lock.
 
     The run stops on the divider's restart and places the reference's edge 0
     on the first div_clk edge, from the divider fit's restart figures. The
     loop enable rises ENABLE_EDGE edges later, and the reference steps up by
-    STEP_HZ from comparison STEP_AT after the enable. Returns the run's
-    record, which judge_cycles() reads once the TDC fit is in."""
+    STEP_HZ from comparison STEP_AT after the enable. From comparison 0 its
+    edges come phase_step_ps early. A probe stops once the code captured at
+    the enable is read. Returns the run's record, which judge_cycles() reads
+    once the TDC fit is in."""
     folder = spicerun.workdir(name)
     vdd = spicerun.corner()["vdd"]
     integrator_lsb = int(round(integrator * 2 ** decks.FRACTION_BITS))
@@ -380,12 +385,13 @@ def transistor_cycles(fit, integrator, name="cycles"):
                                      reset_cycles=RESTART_CYCLES)
     fast = fast_edges()
     step = 1 / (decks.TARGET_HZ * 50)
-    tail = (ENABLE_EDGE + CYCLES + 0.6) * PERIOD
+    tail = (ENABLE_EDGE + (1.3 if probe else CYCLES + 0.6)) * PERIOD
     stop = fast[-1] + PERIOD + PLACEMENT_SLACK + tail
     tran = f"tran {step:.4e} {stop:.4e} 0 {step:.4e}"
     # div_rst is released on the sixth edge
     guard = fast[-2] + 0.5 * FAST_SPACING
-    body = [decks.placed_reference(fast, stop, STEP_HZ / decks.TARGET_HZ, ENABLE_EDGE + STEP_AT),
+    body = [decks.placed_reference(fast, stop, STEP_HZ / decks.TARGET_HZ, ENABLE_EDGE + STEP_AT,
+                                   phase_step_s=phase_step_ps * 1e-12, phase_at=ENABLE_EDGE),
             decks.transistor_loop(fit["coarse"], int(integrator)),
             decks.logic(model_line, 2e-9), f"""
 .option {spicerun.TRAN_OPTIONS}
@@ -398,7 +404,8 @@ rusage all
 echo cycles_done = 1
 .endc
 """]
-    figures = timed("ten transistor cycles", spicerun.run, "\n".join(body), name,
+    label = "cycles probe" if probe else f"ten transistor cycles, phase step {phase_step_ps:.2f} ps"
+    figures = timed(label, spicerun.run, "\n".join(body), name,
                     parents=["analog/dco.sp", "analog/bomrell_analog.sp"])
     if figures.get("cycles_done") != 1:
         raise spicerun.SimulationError(f"{name} did not finish")
@@ -416,9 +423,14 @@ def read_transistor_run(path):
 
 
 def reread_cycles(fit):
-    """The ten cycles judged again from the data that a run left in its folder."""
+    """The ten cycles judged again from the data that a run left in its folder, with the step chosen again."""
+    vdd = spicerun.corner()["vdd"]
+    probe = read_transistor_run(spicerun.workdir("cycles_probe") / "cycles_probe.dat")
+    choice = choose_phase_step(fit, preset_code(fit), probe_state(probe, vdd, fit, preset_code(fit)))
     run = read_transistor_run(spicerun.workdir("cycles") / "cycles.dat")
-    return judge_cycles(run, spicerun.corner()["vdd"], fit, preset_code(fit))
+    cycles = judge_cycles(run, vdd, fit, preset_code(fit), choice["step_ps"])
+    cycles.update(choice)
+    return cycles
 
 
 def period_slope(fit):
@@ -447,7 +459,8 @@ def expected_units(codes):
     return kp * codes + ki * integral
 
 
-def judge_cycles(run, vdd, fit, integrator):
+def run_edges(run, vdd):
+    """Placed reference edges, div_clk edges from placed edge 0 on, DCO edges and the DCO before the enable."""
     time_axis = run["time"]
     placed = measure.crossings(time_axis, run["ref_clk"], vdd / 2, "rise")
     placed = placed[placed > fast_edges()[-1] + 0.5 * PERIOD]
@@ -461,13 +474,6 @@ def judge_cycles(run, vdd, fit, integrator):
     dco_edges = measure.crossings(time_axis, run["t0p"] - run["t0n"], 0.0, "rise")
     if div_edges.size < ENABLE_EDGE + 2:
         raise measure.MeasurementError("too few div_clk edges after the divider restart")
-    counts = measure.cycles_between(dco_edges, div_edges)
-    count_errors = int(np.sum(counts != decks.RATIO)) + max(0, ENABLE_EDGE + CYCLES + 1 - div_edges.size)
-
-    # START IN LOCK
-    # Edge 0 is placed from the divider fit, so this guards the placement.
-    errors = measure.phase_errors(placed, div_edges)
-    lock_fault = int(np.any(np.abs(errors[:ENABLE_EDGE + STEP_AT]) > LOCK_BOUND_PS * 1e-12))
 
     # DCO BEFORE THE ENABLE
     # The fine register holds the preset's whole units until the enable.
@@ -475,6 +481,38 @@ def judge_cycles(run, vdd, fit, integrator):
     if window.size < 8:
         raise measure.MeasurementError("too few DCO edges before the first div_clk edge")
     dco_before = (window.size - 1) / (window[-1] - window[0])
+    return placed, div_edges, dco_edges, float(dco_before)
+
+
+def captured_code(run, placed):
+    """Code of comparison -1, already in the capture register at the enable, read before the edge after it."""
+    if placed.size < ENABLE_EDGE + 2:
+        raise measure.MeasurementError("the run ends before the code captured at the enable is read")
+    return int(round(run["code"][np.searchsorted(run["time"], placed[ENABLE_EDGE + 1] - 0.5e-9) - 1]))
+
+
+def probe_state(run, vdd, fit, integrator):
+    """State of the probe at comparison 0: phase error, code already captured and the DCO before the enable."""
+    placed, div_edges, _, dco_before = run_edges(run, vdd)
+    errors = measure.phase_errors(placed, div_edges)
+    if np.any(np.abs(errors[:ENABLE_EDGE + 1]) > LOCK_BOUND_PS * 1e-12):
+        raise measure.MeasurementError(f"the probe starts out of lock: {errors[:ENABLE_EDGE + 1] * 1e12} ps")
+    return {"error_ps": float(errors[ENABLE_EDGE] * 1e12), "dco_before_hz": dco_before,
+            "captured": captured_code(run, placed)}
+
+
+def judge_cycles(run, vdd, fit, integrator, phase_step_ps=0.0):
+    time_axis = run["time"]
+    placed, div_edges, dco_edges, dco_before = run_edges(run, vdd)
+    counts = measure.cycles_between(dco_edges, div_edges)
+    count_errors = int(np.sum(counts != decks.RATIO)) + max(0, ENABLE_EDGE + CYCLES + 1 - div_edges.size)
+
+    # START IN LOCK
+    # Edge 0 is placed from the divider fit, so this guards the placement. The
+    # phase step moves comparison 0 on purpose and is taken off first.
+    errors = measure.phase_errors(placed, div_edges)
+    step = np.where(np.arange(ENABLE_EDGE + STEP_AT) < ENABLE_EDGE, 0.0, phase_step_ps * 1e-12)
+    lock_fault = int(np.any(np.abs(errors[:ENABLE_EDGE + STEP_AT] - step) > LOCK_BOUND_PS * 1e-12))
     lock_period = decks.RATIO / (dco_before + fit["hz_per_unit"] * (integrator - int(integrator)))
 
     # CODES FROM THE ENABLE
@@ -497,8 +535,7 @@ def judge_cycles(run, vdd, fit, integrator):
         codes.append(code)
         if abs(error - threshold) > SIGN_GUARD_PS * 1e-12 and np.sign(code) != np.sign(error - threshold):
             sign_faults += 1
-    later = placed[placed > div_edges[0] + 0.5 * PERIOD]
-    captured = int(round(run["code"][np.searchsorted(time_axis, later[0] - 0.5e-9) - 1]))
+    captured = captured_code(run, placed)
 
     # CORRECTION
     # The change of the div_clk periods from period 1 on, against the lock
@@ -529,9 +566,9 @@ def judge_cycles(run, vdd, fit, integrator):
 
 
 # MODEL COMPARISON
-def worst_error(settling_pct, cycles_pct):
-    values = [float(settling_pct), float(cycles_pct)]
-    if not all(np.isfinite(values)):
+def worst_error(*comparisons):
+    values = [float(value) for value in comparisons]
+    if not values or not all(np.isfinite(values)):
         raise ValueError(f"model comparison gave {values}")
     return max(values)
 
@@ -562,20 +599,76 @@ def compare_settling(fit, run):
     return agreement.compare(trajectories[0], run["error_ps"][:cycles], trajectories[1])
 
 
+def planned_reference(size):
+    """The placed reference's edges against a 125 MHz grid from comparison 0, as the deck steps it."""
+    fraction = STEP_HZ / decks.TARGET_HZ
+    late = np.maximum(np.arange(size) - STEP_AT + 0.5, 0.0)
+    return -fraction * PERIOD * late / (1 + fraction)
+
+
+def model_cycles(fit, integrator, start_ps, reference, dco_before_hz, captured, parameters=None):
+    """Phase error (ps) of the model's closed loop from a ten-cycle run's state at comparison 0."""
+    import loop_model
+    parameters = parameters or model_parameters(fit)
+    offset_hz = dco_before_hz - (fit["f_zero_hz"] + fit["hz_per_unit"] * int(integrator))
+    logic = loop_model.LoopLogic(parameters, int(round(integrator * 2 ** decks.FRACTION_BITS)), coarse=fit["coarse"])
+    model = loop_model.simulate(parameters, reference.size, logic, error_s=start_ps * 1e-12, offset_hz=offset_hz,
+                                reference_s=reference, captured=[captured])
+    return (model["x"][:-1] - reference) * 1e12
+
+
+def clearance_ps(errors_ps, thresholds_ps):
+    distances = np.abs(np.asarray(errors_ps)[:, None] - np.asarray(thresholds_ps)[None, :])
+    return float(np.min(distances))
+
+
+def choose_phase_step(fit, integrator, start):
+    """Phase step at comparison 0 that keeps the model's comparisons furthest from the measured thresholds.
+
+    The model runs from the probe's state with each step of the grid, and
+    the smaller step wins a tie. A step is taken only with CLEARANCE_PS."""
+    steps = np.arange(-PHASE_STEP_RANGE_PS, PHASE_STEP_RANGE_PS + PHASE_STEP_GRID_PS / 2, PHASE_STEP_GRID_PS)
+    steps = steps[np.argsort(np.abs(steps), kind="stable")]
+    reference = planned_reference(CYCLES + 1)
+    clearances = [clearance_ps(model_cycles(fit, integrator, start["error_ps"] + step, reference,
+                                            start["dco_before_hz"], start["captured"]), fit["thresholds_ps"])
+                  for step in steps]
+    best = int(np.argmax(clearances))
+    if clearances[best] < CLEARANCE_PS:
+        raise spicerun.SimulationError(f"no phase step within {PHASE_STEP_RANGE_PS:g} ps keeps the ten cycles "
+                                       f"{CLEARANCE_PS:g} ps from the thresholds (best {clearances[best]:.2f} ps)")
+    return {"step_ps": round(float(steps[best]), 3), "clearance_ps": clearances[best],
+            "probe_error_ps": start["error_ps"]}
+
+
 def compare_cycles(fit, integrator, cycles):
     """Model of the ten transistor cycles with the run's own reference edges and DCO offset."""
-    import loop_model
     errors = cycles["errors_ps"]
     reference = cycles["reference_s"][:errors.size]
-    offset_hz = cycles["dco_before_hz"] - (fit["f_zero_hz"] + fit["hz_per_unit"] * int(integrator))
-    trajectories = []
-    for parameters in (model_parameters(fit), held(model_parameters(fit))):
-        logic = loop_model.LoopLogic(parameters, int(round(integrator * 2 ** decks.FRACTION_BITS)),
-                                     coarse=fit["coarse"])
-        model = loop_model.simulate(parameters, errors.size, logic, error_s=errors[0] * 1e-12,
-                                    offset_hz=offset_hz, reference_s=reference, captured=[cycles["captured"]])
-        trajectories.append((model["x"][:-1] - reference) * 1e12)
+    trajectories = [model_cycles(fit, integrator, errors[0], reference, cycles["dco_before_hz"], cycles["captured"],
+                                 parameters) for parameters in (model_parameters(fit), held(model_parameters(fit)))]
     return agreement.compare(trajectories[0], errors, trajectories[1])
+
+
+def replay_cycles(fit, integrator, cycles, parameters=None):
+    """The run's own codes through the model's logic, DCO and divider, from the run's state at comparison 0."""
+    import loop_model
+    parameters = parameters or model_parameters(fit)
+    errors = cycles["errors_ps"]
+    offset_hz = cycles["dco_before_hz"] - (fit["f_zero_hz"] + fit["hz_per_unit"] * int(integrator))
+    logic = loop_model.LoopLogic(parameters, int(round(integrator * 2 ** decks.FRACTION_BITS)), coarse=fit["coarse"])
+    return agreement.replay(parameters, logic, cycles["codes"], [cycles["captured"]], errors.size,
+                            errors[0] * 1e-12, offset_hz, cycles["reference_s"][:errors.size])
+
+
+def compare_replay(fit, integrator, cycles):
+    """Open-loop replay of the ten cycles' codes against the run, in percent of the replay's correction."""
+    for key in ("errors_ps", "reference_s", "codes", "captured", "dco_before_hz"):
+        if key not in cycles:
+            raise agreement.AgreementError(f"the ten cycles' record has no {key}")
+    replayed = replay_cycles(fit, integrator, cycles)
+    still = replay_cycles(fit, integrator, cycles, held(model_parameters(fit)))
+    return agreement.compare(replayed, cycles["errors_ps"], still)
 
 
 def plot_settling(run, path, corner, run_name=None):
@@ -609,7 +702,8 @@ def plot_settling(run, path, corner, run_name=None):
 def simulate_loop(threads, fit_file, settle_only, settle_options, cycles_only=False, settle_max_step=None):
     # The settling run and the ten cycles are independent, so they run side
     # by side once the DCO and divider are fitted. The ten cycles start from
-    # the fitted preset, which is the lock point of the fit.
+    # the fitted preset, which is the lock point of the fit. Their phase step
+    # needs the TDC thresholds and the probe's state at comparison 0.
     with ThreadPoolExecutor(max_workers=threads - 1) as pool, ThreadPoolExecutor(max_workers=1) as lane:
         if fit_file:
             fit, lane_jobs = json.loads(Path(fit_file).read_text()), {}
@@ -619,14 +713,20 @@ def simulate_loop(threads, fit_file, settle_only, settle_options, cycles_only=Fa
                                                         options=settle_options, max_step=settle_max_step)
         if not settle_only:
             second = pool if threads - 1 >= 2 else lane
-            cycling = second.submit(transistor_cycles, fit, preset_code(fit))
+            probing = second.submit(transistor_cycles, fit, preset_code(fit), name="cycles_probe", probe=True)
         add_lane(fit, lane_jobs)
         (spicerun.workdir(".") / "fit.json").write_text(json.dumps(fit, indent=1))
         print_fit(fit)
+        vdd = spicerun.corner()["vdd"]
+        if not settle_only:
+            choice = choose_phase_step(fit, preset_code(fit), probe_state(probing.result(), vdd, fit, preset_code(fit)))
+            progress(f"phase step {choice['step_ps']:.2f} ps, {choice['clearance_ps']:.2f} ps from the thresholds")
+            cycling = second.submit(transistor_cycles, fit, preset_code(fit), phase_step_ps=choice["step_ps"])
         settled = None if cycles_only else settling.result()
         cycles = None
         if not settle_only:
-            cycles = judge_cycles(cycling.result(), spicerun.corner()["vdd"], fit, preset_code(fit))
+            cycles = judge_cycles(cycling.result(), vdd, fit, preset_code(fit), choice["step_ps"])
+            cycles.update(choice)
     return fit, settled, cycles
 
 
@@ -639,6 +739,9 @@ def print_cycles(cycles):
     print(f"correction_ratio = {cycles['correction_ratio']:.3f}")
     print(f"correction_fault = {cycles['correction_fault']}")
     print(f"cycle_dco_before_ghz = {cycles['dco_before_hz'] / 1e9:.6f}")
+    print(f"cycles_probe_error_ps = {cycles['probe_error_ps']:.2f}")
+    print(f"cycles_step_ps = {cycles['step_ps']:.2f}")
+    print(f"cycles_clearance_ps = {cycles['clearance_ps']:.2f}")
     print(f"power_mw = {cycles['power_mw']:.2f}")
 
 
@@ -740,7 +843,7 @@ def loop_bench(plot, threads, fit_file=None, settle_only=False, settle_options=N
                                              settle_max_step)
     if cycles_only:
         print_cycles(cycles)
-        print(f"model_error_cycles_pct = {compare_cycles(fit, preset_code(fit), cycles):.2f}")
+        print_comparison(fit, None, cycles)
         return
 
     settle_faults, report = judge_settling(settled)
@@ -761,11 +864,26 @@ def loop_bench(plot, threads, fit_file=None, settle_only=False, settle_options=N
               + cycles["sign_faults"] + cycles["lock_fault"] + cycles["correction_fault"])
     print(f"lock_faults = {faults}")
 
-    settling_error = compare_settling(fit, settled)
-    print(f"model_error_settling_pct = {settling_error:.2f}")
-    cycles_error = compare_cycles(fit, preset_code(fit), cycles)
-    print(f"model_error_cycles_pct = {cycles_error:.2f}")
-    print(f"model_error_pct = {worst_error(settling_error, cycles_error):.2f}")
+    print_comparison(fit, settled, cycles)
+
+
+def print_comparison(fit, settled, cycles):
+    preset = preset_code(fit)
+    errors = cycles["errors_ps"]
+    model = model_cycles(fit, preset, errors[0], cycles["reference_s"][:errors.size], cycles["dco_before_hz"],
+                         cycles["captured"])
+    print(f"cycles_model_clearance_ps = {clearance_ps(model, fit['thresholds_ps']):.2f}")
+    print("cycle_model_errors_ps: " + " ".join(f"{e:.1f}" for e in model))
+    results = []
+    if settled is not None:
+        results.append(compare_settling(fit, settled))
+        print(f"model_error_settling_pct = {results[-1]:.2f}")
+    results.append(compare_cycles(fit, preset, cycles))
+    print(f"model_error_cycles_pct = {results[-1]:.2f}")
+    results.append(compare_replay(fit, preset, cycles))
+    print(f"replay_error_pct = {results[-1]:.2f}")
+    if settled is not None:
+        print(f"model_error_pct = {worst_error(*results):.2f}")
 
 
 def main():

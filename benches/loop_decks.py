@@ -159,21 +159,25 @@ def reference_pwl(rising_edges, stop, edge_s=50e-12):
     return "vref ref_src 0 pwl(" + " ".join(points) + ")\n"
 
 
-def placed_reference(fast_edges, stop, step_fraction, step_at, edge_s=50e-12):
+def placed_reference(fast_edges, stop, step_fraction, step_at, edge_s=50e-12, phase_step_s=0.0, phase_at=1):
     """Reference for the ten transistor cycles: counting edges, then a clock placed during the run.
 
     The first edges come from a PWL source. Node ref_origin holds the time of
     the placed clock's edge 0; it starts a second beyond the run, and the run's
     control block sets it once the divider has restarted. From the middle of
     period step_at - 1 the placed clock runs fast by step_fraction, which the
-    loop sees as the DCO stepping down by step_fraction of 4.0 GHz. Its edges
-    have the PWL edges' slope at mid-swing.
+    loop sees as the DCO stepping down by step_fraction of 4.0 GHz. From edge
+    phase_at on its edges come phase_step_s early, so div_clk is that much
+    later against them. Its edges have the PWL edges' slope at mid-swing.
     """
     period = 1 / REFERENCE_HZ
     sharpness = period / (np.pi * edge_s)
     elapsed = "(time - v(ref_origin))"
     stepped = f"max({elapsed} - {(step_at - 0.5) * period:.6e}, 0)"
-    phase = f"({elapsed} + {step_fraction:.6e}*{stepped})/{period:.6e}"
+    # The phase step ramps over about 0.3 ns a quarter period after the edge
+    # before, where the clock is flat, so that it moves no edge out of shape.
+    jump = f"{phase_step_s:.6e}*0.5*(1 + tanh(({elapsed} - {(phase_at - 0.75) * period:.6e})/100e-12))"
+    phase = f"({elapsed} + {step_fraction:.6e}*{stepped} + {jump})/{period:.6e}"
     gate = f"0.5*(1 + tanh(({elapsed} + {period / 4:.6e})/20e-12))"
     return f"""
 * REFERENCE

@@ -1,4 +1,8 @@
+from collections import deque
+
 import numpy as np
+
+import loop_core
 
 
 class AgreementError(ValueError):
@@ -33,3 +37,45 @@ def compare(model_trajectory, measured_trajectory, held_trajectory):
     if correction == 0:
         raise AgreementError("the model's loop corrects nothing against the held run")
     return float(100.0 * np.max(np.abs(measured - model)) / correction)
+
+
+def replay(parameters, logic, codes, captured, size, error_s, offset_hz=0.0, reference_s=None):
+    """Phase error (ps) of the model's DCO and divider driven in open loop by a run's own codes.
+
+    codes[k] is the code of comparison k and captured the codes already on
+    their way at comparison 0, as in loop_core.simulate, which this follows
+    step for step with the model's TDC left out. The logic is loop_core's
+    mirror of rtl/, so its latency and gains are the model's.
+    """
+    codes, captured = tdc_codes(codes), tdc_codes(captured)
+    needed = size - 1 - parameters.latency
+    if codes.size < needed:
+        raise AgreementError(f"{codes.size} codes for {size} cycles, {needed} needed")
+    if len(captured) >= parameters.latency:
+        raise AgreementError(f"{len(captured)} captured codes, at most {parameters.latency - 1}")
+    reference = np.zeros(size) if reference_s is None else np.asarray(reference_s, dtype=float)[:size]
+    if reference.size != size or not np.all(np.isfinite(reference)):
+        raise AgreementError("the reference edges do not cover the cycles")
+
+    dco = loop_core.Dco(parameters)
+    waiting = deque(int(code) for code in captured)
+    count = logic.count()
+    x = np.empty(size)
+    x[0] = error_s
+    for k in range(size - 1):
+        if len(waiting) == parameters.latency:
+            count = logic.edge(waiting.popleft())
+        if k < codes.size:
+            waiting.append(int(codes[k]))
+        f = dco.frequency(logic.coarse, count) + offset_hz
+        x[k + 1] = x[k] + loop_core.PERIOD * (1.0 - f / loop_core.TARGET_HZ)
+    return (x - reference) * 1e12
+
+
+def tdc_codes(values):
+    codes = np.asarray(values)
+    if codes.ndim != 1 or (codes.size and not np.issubdtype(codes.dtype, np.integer)):
+        raise AgreementError(f"the codes are not a list of integers: {values!r}")
+    if np.any(codes % 2 == 0) or np.any(codes < -7) or np.any(codes > 9):
+        raise AgreementError(f"codes outside the TDC's odd codes -7 to 9: {codes.tolist()}")
+    return codes.astype(int)

@@ -71,8 +71,8 @@ def synthetic_run(codes, gain=1.0, dco_cycles=32, drop_div_edges=0, start_ps=0.5
 GOOD_CODES = [1, 1, 3, 5, 7, 9, 9, 9, 9, 9]
 
 
-def judge(codes=GOOD_CODES, **kwargs):
-    return loop.judge_cycles(synthetic_run(codes, **kwargs), VDD, FIT, PRESET)
+def judge(codes=GOOD_CODES, phase_step_ps=0.0, **kwargs):
+    return loop.judge_cycles(synthetic_run(codes, **kwargs), VDD, FIT, PRESET, phase_step_ps)
 
 
 def test_locked_run_with_the_expected_correction_has_no_fault():
@@ -185,11 +185,42 @@ def test_settling_counted_from_the_enable():
     assert loop.judge_settling(held) == (0, {"settle_cycles": loop.SETTLE_CYCLES - loop.HOLD_CYCLES})
 
 
+def test_phase_step_is_taken_off_before_the_lock_guard():
+    # the synthetic run has no step, so comparison 0 reads 8 ps off the step
+    assert judge(start_ps=12.0)["lock_fault"] == 0
+    assert judge(start_ps=12.0, phase_step_ps=-8.0)["lock_fault"] == 1
+    assert judge(start_ps=12.0, phase_step_ps=8.0)["lock_fault"] == 0
+
+
+def test_probe_state_at_comparison_0():
+    state = loop.probe_state(synthetic_run(GOOD_CODES, start_ps=-3.0, captured=-1), VDD, FIT, PRESET)
+    assert state["error_ps"] == pytest.approx(-3.0, abs=0.05)
+    assert state["captured"] == -1
+    assert state["dco_before_hz"] == pytest.approx(BEFORE_HZ, rel=1e-6)
+
+
+def test_probe_out_of_lock_fails():
+    with pytest.raises(measure.MeasurementError):
+        loop.probe_state(synthetic_run(GOOD_CODES, start_ps=25.0), VDD, FIT, PRESET)
+
+
 def test_worst_model_error_in_both_orders():
     assert loop.worst_error(3.0, 25.0) == 25.0
     assert loop.worst_error(25.0, 3.0) == 25.0
     with pytest.raises(ValueError):
         loop.worst_error(float("nan"), 3.0)
+
+
+@pytest.mark.parametrize("values", [(3.0, 25.0, 7.0), (25.0, 7.0, 3.0), (7.0, 3.0, 25.0), (3.0, 7.0, 25.0)])
+def test_worst_of_three_comparisons_in_every_place(values):
+    assert loop.worst_error(*values) == 25.0
+
+
+def test_worst_of_nothing_or_of_a_missing_replay_fails():
+    with pytest.raises(ValueError):
+        loop.worst_error()
+    with pytest.raises(ValueError):
+        loop.worst_error(3.0, 7.0, float("nan"))
 
 
 def settling_file(path, enable_rises=1, columns=8):
