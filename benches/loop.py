@@ -40,7 +40,7 @@ FAST_EDGES = 6                 # reference edges 2 ns apart while the logic coun
 FAST_SPACING = 2e-9
 PLACEMENT_SLACK = 2e-9         # first div_clk edge after the restart, later than one period
 DCO_WINDOW = 4e-9              # DCO read before the first div_clk edge
-PHASE_STEP_RANGE_PS = 8.0      # div_clk moved late (or early) at comparison 0, one nominal TDC step at most
+PHASE_STEP_RANGE_PS = 16.0     # div_clk moved late (or early) at comparison 0, within the lock bound
 PHASE_STEP_GRID_PS = 0.05
 CLEARANCE_PS = 1.0             # every comparison of the model's prediction from every measured threshold
 
@@ -637,8 +637,26 @@ def choose_phase_step(fit, integrator, start):
     if clearances[best] < CLEARANCE_PS:
         raise spicerun.SimulationError(f"no phase step within {PHASE_STEP_RANGE_PS:g} ps keeps the ten cycles "
                                        f"{CLEARANCE_PS:g} ps from the thresholds (best {clearances[best]:.2f} ps)")
-    return {"step_ps": round(float(steps[best]), 3), "clearance_ps": clearances[best],
-            "probe_error_ps": start["error_ps"]}
+    step = round(float(steps[best]), 3)
+    return {"step_ps": step, "clearance_ps": clearances[best], "probe_error_ps": start["error_ps"],
+            "kp_error_pct": kp_sensitivity(fit, integrator, start, step)}
+
+
+def kp_sensitivity(fit, integrator, start, step_ps, scales=(0.7, 1.4)):
+    """The smaller figure that a loop with Kp off by each scale reads against the model from the chosen start."""
+    import dataclasses
+    reference = planned_reference(CYCLES + 1)
+    parameters = model_parameters(fit)
+
+    def run(chosen):
+        return model_cycles(fit, integrator, start["error_ps"] + step_ps, reference, start["dco_before_hz"],
+                            start["captured"], chosen)
+    model, still = run(parameters), run(held(parameters))
+    figures = []
+    for scale in scales:
+        wrong = dataclasses.replace(parameters, kp_acquire=int(parameters.kp_acquire * scale))
+        figures.append(agreement.compare(model, run(wrong), still))
+    return min(figures)
 
 
 def compare_cycles(fit, integrator, cycles):
@@ -742,6 +760,7 @@ def print_cycles(cycles):
     print(f"cycles_probe_error_ps = {cycles['probe_error_ps']:.2f}")
     print(f"cycles_step_ps = {cycles['step_ps']:.2f}")
     print(f"cycles_clearance_ps = {cycles['clearance_ps']:.2f}")
+    print(f"cycles_kp_error_pct = {cycles['kp_error_pct']:.2f}")
     print(f"power_mw = {cycles['power_mw']:.2f}")
 
 
