@@ -541,19 +541,22 @@ def judge_cycles(run, vdd, fit, integrator, phase_step_ps=0.0):
     # The change of the div_clk periods from period 1 on, against the lock
     # point's period, is set against Kp times the code (plus the integrator's
     # steps) through the fitted fine gain. Period 0 runs on the preset's
-    # whole units and is left out.
+    # whole units and is left out. The running sums (the phase the loop has
+    # corrected) are fitted to the expected ones, because after a negative
+    # phase step the loop slows and then speeds up and the total alone can be
+    # near zero. The modulator's dither stays within one unit in each sum.
     periods = np.diff(div_edges)
     setting = [captured] + codes
     used = min(periods.size - 1, len(setting))
     ratio = float("nan")
     correction_fault = 1
     if used >= 2:
-        measured = np.sum(periods[1:used + 1] - lock_period)
-        expected = period_slope(fit) * np.sum(expected_units(setting[:used]))
-        if expected < 0:
+        measured = np.cumsum(periods[1:used + 1] - lock_period)
+        expected = period_slope(fit) * np.cumsum(expected_units(setting[:used]))
+        if np.any(expected != 0):
             # judged as printed, so a correction of exactly half or twice the
             # expected size is a fault
-            ratio = round(float(measured / expected), 3)
+            ratio = round(float(np.sum(measured * expected) / np.sum(expected * expected)), 3)
             correction_fault = int(not CORRECTION_RANGE[0] < ratio < CORRECTION_RANGE[1])
 
     window = time_axis >= div_edges[0]

@@ -119,6 +119,14 @@ def test_no_correction_is_a_fault():
     assert result["correction_fault"] == 1
 
 
+@pytest.mark.parametrize("gain", [1.0, 0.5, 2.0, -1.0])
+def test_correction_after_a_negative_phase_step_reads_its_gain(gain):
+    # codes that first slow the loop and then speed it up, with a total near zero
+    result = judge(codes=[-7, -7, -7, -3, -1, 3, 5, 7, 9, 9], start_ps=-12.0, phase_step_ps=-12.0, gain=gain)
+    assert result["correction_ratio"] == pytest.approx(gain, abs=0.02)
+    assert result["correction_fault"] == int(gain != 1.0)
+
+
 def test_correction_judged_against_the_dco_read_before_the_enable():
     # A DCO 0.2 unit fast before the enable moves the lock point's period, and
     # every period after it by the same amount.

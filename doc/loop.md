@@ -104,6 +104,35 @@ frequency step because a phase step of 20 ps left a correction of about 10 ps
 after ten cycles, too little to show a proportional gain off by 40%
 (doc/failures/loop.md).
 
+The ten cycles also start with a small phase step. From comparison 0 the
+placed reference's edges come early by the step, so div_clk is late against
+them by the same amount. The step ramps over about 0.3 ns a quarter period
+after edge 0, where the clock is flat. It is chosen so that every comparison
+of the model's prediction lies at least 1 ps from every TDC threshold that
+this bench measured at the corner. A comparison inside the TDC bench's
+bracket of a threshold (±0.25 ps) can take either code, and the figure then
+measures that code rather than the loop's gain.
+
+The prediction needs the run's own state at comparison 0 to well under 1 ps,
+which the fit does not give. At ff comparison 0 came 5.6 ps early and the DCO
+ran 0.8 MHz above 4.0 GHz before the enable. A probe therefore runs the same
+deck first and stops once the code captured at the enable has been read, just
+before placed edge 2. That is about a third of the ten cycles' transient. From
+the probe's phase error at comparison 0, the captured code and the DCO before
+the enable, the model runs once for each step from -16 to +16 ps in 0.05 ps
+steps. The step with the largest clearance is taken, the smaller one on a tie,
+and the bench fails when none reaches 1 ps. ngspice is deterministic, and the
+step moves nothing before a quarter period after edge 0, so the ten-cycle run
+reaches comparison 0 in the probe's state plus the step. The range is the
+lock bound below. At ff the thresholds are about 4 ps apart and the frequency
+step carries five or six comparisons across them, so steps that clear every
+threshold are rare there (one window near -12 ps in the run below).
+
+The bench also prints what the model itself reads, from the same start and
+step, for a loop whose Kp is 0.7 or 1.4 times the logic's (the smaller of the
+two, cycles_kp_error_pct). It shows whether the chosen step still resolves a
+gain error of that size, and it is not judged.
+
 The run checks:
 
 - that every div_clk period from the first after the restart holds exactly
@@ -111,8 +140,8 @@ The run checks:
 - that every code from the enable on has the sign of the phase error against
   threshold 3 of the TDC fit (the lock point), wherever the error lies more
   than 1 ps from it;
-- that the phase error is within 16 ps at the placed edge and at comparison 0,
-  which guards the placement;
+- that the phase error is within 16 ps at the placed edge and, less the
+  phase step, at comparison 0, which guards the placement;
 - the size of the correction. Period k of div_clk after the enable runs on
   the P+I word set at reference edge k from code k-2, which the logic
   captured at edge k-1; period 1 runs on the code of the comparison before
@@ -141,9 +170,20 @@ from each run's own state:
 - ten cycles: from the preset, the measured error at comparison 0 and the
   code already captured at the enable, with the
   DCO's offset read before the enable (cycle_dco_before_ghz against the fit
-  at the preset's whole units) and the reference edges as measured at the TDC pin.
+  at the preset's whole units) and the reference edges as measured at the TDC pin;
+- replay: the same start, but the model's TDC is left out. The run's own codes,
+  the captured one first, drive the model's logic, DCO and divider in open
+  loop, and the phase errors that result are compared cycle by cycle with the
+  run's. The correction here is the replay less the same replay with the
+  filter held.
 
-loop.model_error_pct is the worse of the two. The held run drifts without
+The replay measures the DCO's gain and the loop's latency as the model has
+them, and a code taken on the other side of a threshold cannot move it. Its
+known answers are 0% for a run of the model itself, 50% and 100% for half and
+twice the correction, 200% for a correction of the wrong sign and over 20% for
+a run with one more cycle of latency or Kp off by 30 to 40%
+(tests/test_loop_compare.py). loop.model_error_pct is the worst of the three
+comparisons. The held run drifts without
 limit after a frequency step, so the settling comparison reads small once its
 window is long. The ten cycles are the sensitive one. With the block figures of tests/cases/model_blocks_tt.json (model) and the loop's two cycles of latency, proportional gains of 0.7 and 1.4 times the logic's read 23 to 46% against the logic's own gain, over 50 fractions of the lock point from 0 to 0.98 and three dither seeds with a captured code of -1 or +1. The ss file gives 20 to 63% and the ff file 21 to 46%. This was a scratch scan with benches/loop.py's compare_cycles at commit 126bca7, not kept. At ss a gain of 0.7 reads exactly 20% at its best fraction, on the limit, so the ten cycles alone do not resolve a gain error of 30% there.
 
@@ -153,7 +193,13 @@ window is long. The ten cycles are the sensitive one. With the block figures of 
 |---|---|
 | loop.lock_faults | settling run not settled or not held, wrong counts (here and in the divider fit), codes of the wrong sign, a start out of lock, a correction outside its size |
 | loop.power_mw | the IP's own supply over the ten cycles: bias, DCO, dividers, TDC and output buffer into the pin load |
-| loop.model_error_pct | the worse of model_error_settling_pct and model_error_cycles_pct |
+| loop.model_error_pct | the worst of model_error_settling_pct, model_error_cycles_pct and replay_error_pct |
+| loop.replay_error_pct | the ten cycles' codes replayed through the model's logic, DCO and divider in open loop |
+| loop.cycles_step_ps | the ten cycles' phase step at comparison 0 (div_clk later when positive) |
+| loop.cycles_clearance_ps | smallest distance of the model's predicted comparisons, from the probe's state, to the measured thresholds |
+| loop.cycles_model_clearance_ps | the same for the model as compared, from the run's own state and reference edges |
+| loop.cycles_probe_error_ps | the probe's phase error at comparison 0, before the step |
+| loop.cycles_kp_error_pct | the smaller figure that Kp at 0.7 or 1.4 times the logic's reads in the model at the chosen step |
 | loop.settle_cycles | comparisons from the enable to the settled stretch (-1 if not settled) |
 | loop.correction_ratio | measured over expected change of the div_clk periods in the ten cycles |
 | loop.cycle_dco_before_ghz | the DCO before the enable in the ten cycles |
@@ -166,8 +212,9 @@ window is long. The ten cycles are the sensitive one. With the block figures of 
 plots the settling run to build/. Every simulation prints a line on stderr when
 it starts and ends, with the minutes since the start. `make plots` writes
 doc/lock_transient.png from that run. `--reread` judges again the data that a
-run left in its folder, and `--fit FILE --settle-only` or `--cycles-only`
-repeats one of the two runs on an earlier fit.
+run left in its folder, and chooses the phase step again from the probe's
+data. `--fit FILE --settle-only` or `--cycles-only` repeats one of the two
+runs on an earlier fit, the ten cycles with their probe.
 
 ## Results
 
