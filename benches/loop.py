@@ -426,7 +426,7 @@ def reread_cycles(fit):
     """The ten cycles judged again from the data that a run left in its folder, with the step chosen again."""
     vdd = spicerun.corner()["vdd"]
     probe = read_transistor_run(spicerun.workdir("cycles_probe") / "cycles_probe.dat")
-    choice = choose_phase_step(fit, preset_code(fit), probe_state(probe, vdd, fit, preset_code(fit)))
+    choice = choose_phase_step(fit, preset_code(fit), probe_state(probe, vdd))
     run = read_transistor_run(spicerun.workdir("cycles") / "cycles.dat")
     cycles = judge_cycles(run, vdd, fit, preset_code(fit), choice["step_ps"])
     cycles.update(choice)
@@ -491,7 +491,7 @@ def captured_code(run, placed):
     return int(round(run["code"][np.searchsorted(run["time"], placed[ENABLE_EDGE + 1] - 0.5e-9) - 1]))
 
 
-def probe_state(run, vdd, fit, integrator):
+def probe_state(run, vdd):
     """State of the probe at comparison 0: phase error, code already captured and the DCO before the enable."""
     placed, div_edges, _, dco_before = run_edges(run, vdd)
     errors = measure.phase_errors(placed, div_edges)
@@ -740,7 +740,7 @@ def simulate_loop(threads, fit_file, settle_only, settle_options, cycles_only=Fa
         print_fit(fit)
         vdd = spicerun.corner()["vdd"]
         if not settle_only:
-            choice = choose_phase_step(fit, preset_code(fit), probe_state(probing.result(), vdd, fit, preset_code(fit)))
+            choice = choose_phase_step(fit, preset_code(fit), probe_state(probing.result(), vdd))
             progress(f"phase step {choice['step_ps']:.2f} ps, {choice['clearance_ps']:.2f} ps from the thresholds")
             cycling = second.submit(transistor_cycles, fit, preset_code(fit), phase_step_ps=choice["step_ps"])
         settled = None if cycles_only else settling.result()

@@ -201,7 +201,7 @@ def test_phase_step_is_taken_off_before_the_lock_guard():
 
 
 def test_probe_state_at_comparison_0():
-    state = loop.probe_state(synthetic_run(GOOD_CODES, start_ps=-3.0, captured=-1), VDD, FIT, PRESET)
+    state = loop.probe_state(synthetic_run(GOOD_CODES, start_ps=-3.0, captured=-1), VDD)
     assert state["error_ps"] == pytest.approx(-3.0, abs=0.05)
     assert state["captured"] == -1
     assert state["dco_before_hz"] == pytest.approx(BEFORE_HZ, rel=1e-6)
@@ -209,7 +209,7 @@ def test_probe_state_at_comparison_0():
 
 def test_probe_out_of_lock_fails():
     with pytest.raises(measure.MeasurementError):
-        loop.probe_state(synthetic_run(GOOD_CODES, start_ps=25.0), VDD, FIT, PRESET)
+        loop.probe_state(synthetic_run(GOOD_CODES, start_ps=25.0), VDD)
 
 
 def test_worst_model_error_in_both_orders():

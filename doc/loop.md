@@ -145,16 +145,19 @@ The run checks:
 - the size of the correction. Period k of div_clk after the enable runs on
   the P+I word set at reference edge k from code k-2, which the logic
   captured at edge k-1; period 1 runs on the code of the comparison before
-  the enable, already in the capture register. The sum of the periods
-  from period 1 on, less the lock point's period, is set against Kp times each
-  code plus the integrator's steps (Ki times the codes before), through the
-  fitted fine gain (32 times the gain over 4.0 GHz squared, in s a unit).
-  Kp and Ki are the acquire gains, 1152 and 16 LSB of 2^-12 unit,
+  the enable, already in the capture register. The running sums of the
+  periods from period 1 on, less the lock point's period, are set against
+  those of Kp times each code plus the integrator's steps (Ki times the codes
+  before), through the fitted fine gain (32 times the gain over 4.0 GHz
+  squared, in s a unit). The ratio is the least-squares gain between the two
+  sets of sums. Kp and Ki are the acquire gains, 1152 and 16 LSB of 2^-12 unit,
   which the loop model mirrors from rtl/. The lock point's period comes from
   the DCO's frequency over the 4 ns before the first div_clk edge, when the
   fine register holds the preset's whole units, plus the preset's fraction
   through the fitted gain. The ratio must lie strictly between 0.5 and 1.5. The
-  modulator's dither cancels in the sum to within one unit.
+  modulator's dither cancels in each sum to within one unit. The ratio used to
+  be the total alone, which a negative phase step can bring near zero (the
+  loop first slows the DCO, then speeds it up).
 
 ## Comparison with the model
 
@@ -201,7 +204,7 @@ window is long. The ten cycles are the sensitive one. With the block figures of 
 | loop.cycles_probe_error_ps | the probe's phase error at comparison 0, before the step |
 | loop.cycles_kp_error_pct | the smaller figure that Kp at 0.7 or 1.4 times the logic's reads in the model at the chosen step |
 | loop.settle_cycles | comparisons from the enable to the settled stretch (-1 if not settled) |
-| loop.correction_ratio | measured over expected change of the div_clk periods in the ten cycles |
+| loop.correction_ratio | least-squares gain of the measured running correction of the div_clk periods over the expected one in the ten cycles |
 | loop.cycle_dco_before_ghz | the DCO before the enable in the ten cycles |
 | loop.fit_* | the fitted coarse code, frequency at fine 16, fine gain, coarse step, divider delay and restart figures |
 | loop.cpu_minutes | CPU time of the bench's ngspice runs |

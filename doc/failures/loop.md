@@ -119,3 +119,13 @@ Seen in the clean-clone CI run of commit 47dfad1 (loop bench at tt, decks on KLU
 Cause: KLU, unlike the default solver, can find the matrix singular on the operating point's first iterations. The first rule that let such a warning pass looked for a completed stepping within eight lines of it, and here it came nine lines later.
 
 Fix: spicerun.fatal_line() now lets a singular-matrix warning pass only when the lines after it, past blank lines, the steppings that ngspice starts or gives up and further singular warnings, reach a stepping that completes; anything else after it counts as a failure. tests/test_spicerun.py holds this log, the same log with every stepping failed, and a stepping that comes after other output.
+
+## Ten-cycle figure at ff set by one code at a threshold
+
+Seen in the loop bench at ff (`signoff sim signoff/bomrell.toml loop --corner ff`, commit bf4e50a, drawn dco_core extracted and the other blocks schematic), as in the clean-clone CI run of commit ec937d4: model_error_cycles_pct read 15.34 against the limit of 20. The model and the transistors agreed within 0.3 ps up to comparison 3, which read 6.55 ps on transistors and 6.78 ps in the model, on either side of threshold 4 (6.75 ps). The transistors gave code +1 and the model +3, and from there the two loops ran apart by up to 1.1 ps against a correction of 7.2 ps. Comparison 0 itself lay 0.35 ps from threshold 1.
+
+Cause: the figure measured a code taken on the other side of a threshold that the TDC bench knows only to ±0.25 ps, not the loop's gain. The same flip one cycle earlier would leave about 2 ps, near 30%. The thresholds at ff are about 4 ps apart, and the frequency step carries five or six comparisons across them, so the ten cycles seldom keep clear of every threshold. In the model from that run's start, 109 of 129 phase steps from -16 to +16 ps (0.25 ps apart) leave some comparison within 0.5 ps of a threshold, and one clears them all by 1 ps.
+
+Fix: the ten cycles start with a phase step at comparison 0, chosen so that every comparison of the model's prediction lies at least 1 ps from every threshold that the loop bench measured at the corner. The prediction starts from a probe of the same deck that stops once the code captured at the enable is read, because the fit alone misplaces comparison 0 by several ps. A replay of the run's own codes through the model's logic, DCO and divider in open loop was added as a third comparison. It measures the DCO's gain and the loop's latency, and a flipped code cannot move it. The baseline run above reads 5.76% in the replay.
+
+The correction check then failed on the chosen step. At ff only a window near -12 ps clears every threshold within the 16 ps lock bound, and after it the loop slows the DCO before speeding it up, so the total expected correction came out positive and the old rule (a negative total, then measured over expected) read a fault. The check now fits the running sums of the correction, which read 0.972 on that run's data and 1.039 on the baseline's.
