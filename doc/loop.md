@@ -114,8 +114,8 @@ bracket of a threshold (±0.25 ps) can take either code, and the figure then
 measures that code rather than the loop's gain.
 
 The prediction needs the run's own state at comparison 0 to well under 1 ps,
-which the fit does not give. At ff comparison 0 came 5.6 ps early and the DCO
-ran 0.8 MHz above 4.0 GHz before the enable. A probe therefore runs the same
+which the fit does not give. At ff div_clk came 5.6 ps early at comparison 0
+and the DCO ran 0.8 MHz above 4.0 GHz before the enable. A probe therefore runs the same
 deck first and stops once the code captured at the enable has been read, just
 before placed edge 2. That is about a third of the ten cycles' transient. From
 the probe's phase error at comparison 0, the captured code and the DCO before
@@ -183,9 +183,9 @@ from each run's own state:
 The replay measures the DCO's gain and the loop's latency as the model has
 them, and a code taken on the other side of a threshold cannot move it. Its
 known answers are 0% for a run of the model itself, 50% and 100% for half and
-twice the correction, 200% for a correction of the wrong sign and over 20% for
-a run with one more cycle of latency or Kp off by 30 to 40%
-(tests/test_loop_compare.py). loop.model_error_pct is the worst of the three
+twice the correction, 200% for a correction of the wrong sign, over 40% for a
+DCO with half or twice the model's gain, and over 20% for a run with one more
+cycle of latency or Kp off by 30 to 40% (tests/test_loop_compare.py). loop.model_error_pct is the worst of the three
 comparisons. The held run drifts without
 limit after a frequency step, so the settling comparison reads small once its
 window is long. The ten cycles are the sensitive one. With the block figures of tests/cases/model_blocks_tt.json (model) and the loop's two cycles of latency, proportional gains of 0.7 and 1.4 times the logic's read 23 to 46% against the logic's own gain, over 50 fractions of the lock point from 0 to 0.98 and three dither seeds with a captured code of -1 or +1. The ss file gives 20 to 63% and the ff file 21 to 46%. This was a scratch scan with benches/loop.py's compare_cycles at commit 126bca7, not kept. At ss a gain of 0.7 reads exactly 20% at its best fraction, on the limit, so the ten cycles alone do not resolve a gain error of 30% there.
@@ -221,7 +221,35 @@ runs on an earlier fit, the ten cycles with their probe.
 
 ## Results
 
-Each column is the loop bench of the clean-clone CI run of commit ec937d4 (`signoff run signoff/bomrell.toml`, BOMRELL_THREADS unset, 5 threads), on the drawn dco_core extracted and the other blocks on schematic, with the TDC of the 1.13 stop line.
+Each column below is one loop bench run with the phase step and the replay
+(`signoff sim signoff/bomrell.toml loop --corner C`, BOMRELL_THREADS=2), on
+the drawn dco_core extracted and the other blocks on schematic. tt ran at
+commit f63614c, and ss and ff at commit a6361b2, which changes no figure. CPU
+minutes are the bench's ngspice time, as the bench prints it.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| probe: error at comparison 0 (ps), captured code | -5.08, -3 | -5.13, -1 | -5.60, -3 |
+| phase step (ps), clearance predicted, clearance of the model as compared (ps) | 6.00, 1.20, 1.22 | 5.20, 1.78, 1.74 | -12.00, 1.09, 1.09 |
+| ten cycles: errors from the enable (ps) | 0.9 to 37.9 | 0.1 to 41.0 | -17.6 to 25.8 |
+| ten cycles: codes | -1 1 3 5 7 9 9 9 9 | 1 1 3 5 7 7 9 9 9 | -7 -7 -7 -3 -1 3 5 7 9 |
+| correction_ratio, lock_faults | 0.969, 0 | 0.939, 0 | 0.972, 0 |
+| cycles_kp_error_pct | 27.27 | 33.33 | 25.00 |
+| model_error_settling_pct | 0.82 | 1.29 | 0.93 |
+| model_error_cycles_pct, replay_error_pct | 1.56, 1.56 | 6.44, 6.44 | 3.92, 3.92 |
+| model_error_pct (limit 20) | 1.56 | 6.44 | 3.92 |
+| power_mw | 29.96 | 26.56 | 33.63 |
+| CPU minutes of the bench | 33.0 | 25.9 | 32.6 |
+
+The row is met at every corner. No code of the ten cycles differed between the
+model and the transistors, so the closed-loop and replay comparisons read the
+same at each corner. The transistors' own errors kept 1.22, 1.01 and 0.88 ps
+from the nearest threshold at tt, ss and ff. The fit, the thresholds and the
+settling run are those of the table below, since the blocks and that run did
+not change. The probe adds 3.6 to 4.9 minutes of wall time and a few CPU
+minutes a corner (31.0 CPU minutes at ff without it, at commit bf4e50a).
+
+Each column of the table below is the loop bench of the clean-clone CI run of commit ec937d4 (`signoff run signoff/bomrell.toml`, BOMRELL_THREADS unset, 5 threads), on the drawn dco_core extracted and the other blocks on schematic, with the TDC of the 1.13 stop line.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
@@ -240,7 +268,7 @@ Each column is the loop bench of the clean-clone CI run of commit ec937d4 (`sign
 | model_error_pct (limit 20) | 3.21 | 8.83 | 15.34 |
 | CPU minutes of the bench | 24.1 | 21.3 | 27.2 |
 
-The row is met at every corner. At ff the ten cycles read 15.34%, against 5.57% in the CI run of commit b3b1f07 with the TDC of the 1.2 stop line. Read again from that run's own data with compare_cycles (a scratch script, not kept), the model and the transistors agree within 0.3 ps up to the fourth comparison, whose error is 6.5 ps on transistors and 6.8 ps in the model, on either side of threshold 4 (6.75 ps, known to ±0.25 ps from the tdc bench's bracket). The transistors read code +1 and the model +3, and that one code leaves the trajectories 1.1 ps apart against a correction of 7.2 ps over the ten cycles. With threshold 4 at 6.9 ps, inside the bracket, the same comparison reads 5.76%. The figure at ff is therefore one code taken on the other side of a threshold within the TDC bench's resolution, not a gain error; the smaller step puts the thresholds closer together, and the correction over ten cycles at ff is the smallest of the three corners.
+In that run the row was met at every corner. At ff the ten cycles read 15.34%, against 5.57% in the CI run of commit b3b1f07 with the TDC of the 1.2 stop line. Read again from that run's own data with compare_cycles (a scratch script, not kept), the model and the transistors agree within 0.3 ps up to the fourth comparison, whose error is 6.5 ps on transistors and 6.8 ps in the model, on either side of threshold 4 (6.75 ps, known to ±0.25 ps from the tdc bench's bracket). The transistors read code +1 and the model +3, and that one code leaves the trajectories 1.1 ps apart against a correction of 7.2 ps over the ten cycles. With threshold 4 at 6.9 ps, inside the bracket, the same comparison reads 5.76%. The figure at ff is therefore one code taken on the other side of a threshold within the TDC bench's resolution, not a gain error; the smaller step puts the thresholds closer together, and the correction over ten cycles at ff is the smallest of the three corners. The phase step and the replay above were added for this, and the loop bench rerun at commit bf4e50a gave the same 15.34% at ff. Its data, read again with compare_replay (a scratch script, not kept), give 5.76% in the replay.
 
 The CI run of commit 4cf785c, on the schematic dco_core with its wire-load
 estimates, the plain first-order modulator and the old bench (200 comparisons,

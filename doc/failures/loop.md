@@ -126,6 +126,8 @@ Seen in the loop bench at ff (`signoff sim signoff/bomrell.toml loop --corner ff
 
 Cause: the figure measured a code taken on the other side of a threshold that the TDC bench knows only to ±0.25 ps, not the loop's gain. The same flip one cycle earlier would leave about 2 ps, near 30%. The thresholds at ff are about 4 ps apart, and the frequency step carries five or six comparisons across them, so the ten cycles seldom keep clear of every threshold. In the model from that run's start, 109 of 129 phase steps from -16 to +16 ps (0.25 ps apart) leave some comparison within 0.5 ps of a threshold, and one clears them all by 1 ps.
 
-Fix: the ten cycles start with a phase step at comparison 0, chosen so that every comparison of the model's prediction lies at least 1 ps from every threshold that the loop bench measured at the corner. The prediction starts from a probe of the same deck that stops once the code captured at the enable is read, because the fit alone misplaces comparison 0 by several ps. A replay of the run's own codes through the model's logic, DCO and divider in open loop was added as a third comparison. It measures the DCO's gain and the loop's latency, and a flipped code cannot move it. The baseline run above reads 5.76% in the replay.
+Fix: the ten cycles start with a phase step at comparison 0, chosen so that every comparison of the model's prediction lies at least 1 ps from every threshold that the loop bench measured at the corner. The prediction starts from a probe of the same deck that stops once the code captured at the enable is read, because the fit alone misplaces comparison 0 by several ps. A replay of the run's own codes through the model's logic, DCO and divider in open loop was added as a third comparison. It measures the DCO's gain and the loop's latency, and a flipped code cannot move it. The data of the run above, read again with compare_replay (a scratch script, not kept), give 5.76% in the replay.
 
 The correction check then failed on the chosen step. At ff only a window near -12 ps clears every threshold within the 16 ps lock bound, and after it the loop slows the DCO before speeding it up, so the total expected correction came out positive and the old rule (a negative total, then measured over expected) read a fault. The check now fits the running sums of the correction, which read 0.972 on that run's data and 1.039 on the baseline's.
+
+With both changes the loop bench (`signoff sim signoff/bomrell.toml loop`, BOMRELL_THREADS=2, tt at commit f63614c, ss and ff at commit a6361b2) chose phase steps of 6.00, 5.20 and -12.00 ps at tt, ss and ff, with predicted clearances of 1.20, 1.78 and 1.09 ps, and read model_error_pct 1.56, 6.44 and 3.92 with lock_faults 0. An earlier ff run at commit 3aa7335, before the new correction rule, read the same 3.92% with lock_faults 1.
