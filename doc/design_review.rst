@@ -685,15 +685,34 @@ bench was run for it. Each fault is below with its state.
        probe of the datasheet. Such a tone is a -62 dBc spur of the kind a
        board's converter couples in.
      - serious
-     - Open. A softer boost, with the peaking row judged as the worst over probe amplitudes from 0.25 ps to one TDC step.
-     - The model bench's amplitude sweep at every corner (not run yet); the logic bench's ramp case rerun.
+     - Closed. The run boost is x2 (BoostShift 1); the boost while a coarse
+       handover settles keeps x8 (SettleShift 3), because x2 there lost lock
+       in the handover case. The model bench judges peaking over 0.25 to
+       4 ps and one TDC step at all 104 fractions. The logic bench's
+       ramp_2_units case reaches a code of 5 on the x2 boost and stands as a
+       listed miss: a scratch copy of the model read ramp codes 5, 5, 3, 3
+       and 1 against worst peaking 0.95, 1.65, 2.62, 4.26 and 7.04 dB for
+       x3 to x8.
+     - The peaking row at every corner: 1.23, 1.15 and 0.96 dB at tt, ss and
+       ff, worst at one TDC step (`signoff sim` of the model bench at commit
+       d1475e5); the logic bench (listed miss ramp_2_units, handover_carry
+       191.2 ps, commit 183d711).
    * - G2
      - At ff the model agreement turned on which side of one TDC threshold a
        single comparison of the ten transistor cycles landed (0.25 ps from
        threshold 4), moving the figure from 5.76 to 15.34 %.
      - moderate
-     - Open. A ten-cycle phase step at least 1 ps from every threshold the bench measured, and a replay of the transistor run's codes through the model in open loop.
-     - The row model_agreement at every corner (not run yet) and the unit test with Kp off by 40 %.
+     - Closed. A short probe run to comparison 0 fixes the start, and the
+       phase step (within the 16 ps lock bound) is the one whose comparisons
+       lie farthest from the eight thresholds that the same bench measured,
+       at least 1 ps or the bench fails. The run's own codes are replayed
+       through the model's logic, DCO and divider in open loop, and the row
+       takes the worst of the settling, ten-cycle and replay comparisons.
+     - model_agreement 1.56, 6.44 and 3.92 % at tt, ss and ff with 1.22,
+       1.01 and 0.88 ps of clearance on transistors (`signoff sim` of the
+       loop bench at commits f63614c and a6361b2);
+       ``tests/test_loop_compare.py`` (Kp off by 40 % still fails, replay
+       known answers).
    * - G3
      - The DCO's figure of merit left out the bias block, which draws
        4.95 mA only for the cores (about 1.6 dB at 1 MHz).
