@@ -106,6 +106,31 @@ def tdc_thresholds():
     return thresholds
 
 
+def dtc_delay_s():
+    """Delay of the DTC at code 0 from ref_clk to the TDC's start pin, on the settling run's path."""
+    vdd = spicerun.corner()["vdd"]
+    body = decks.dtc_delay_deck(1e-9) + f"""
+.option {spicerun.TRAN_OPTIONS}
+.control
+tran 1p 4n 0 2p
+let ref_edge = -1
+let start_edge = -1
+meas tran ref_edge when v(ref_clk)={vdd / 2} rise=1
+meas tran start_edge when v(tdc_start)={vdd / 2} rise=1
+if (ref_edge gt 0) and (start_edge gt ref_edge)
+  let delay = (start_edge - ref_edge) * 1e12
+  echo "dtc_delay_ps = $&delay"
+else
+  echo "dtc_delay_ps = failed"
+end
+.endc
+"""
+    figures = spicerun.run(body, "dtc_delay")
+    if "dtc_delay_ps" not in figures:
+        raise spicerun.SimulationError("the DTC delay deck gave no dtc_delay_ps")
+    return figures["dtc_delay_ps"] * 1e-12
+
+
 def restart_error_ps():
     figures = run_project_deck("benches/restart.sp", "restart_error")
     if "first_edge_ps" not in figures:
@@ -220,10 +245,12 @@ def measure_blocks(pool, lane):
     """Block figures at the corner: the DCO and divider fit on the pool, the TDC thresholds on the
     lane. Returns the fit once the DCO and divider are in, and the lane's futures, which the
     caller adds with add_lane()."""
+    delay = pool.submit(timed, "dtc delay", dtc_delay_s)
     divider = pool.submit(timed, "divider fit", fit_divider)
     lane_jobs = {"thresholds_ps": lane.submit(timed, "tdc thresholds", tdc_thresholds)}
     fit = fit_dco(pool)
     fit.update(divider.result())
+    fit["dtc_delay_s"] = delay.result()
     return fit, lane_jobs
 
 
@@ -281,6 +308,10 @@ def settle(fit, tdc="transistor", name="settle", options=None, max_step=None):
     enable_time = reference_delay + (int(RESET_TIME / PERIOD) + enable_cycles()) * PERIOD
     before_hz = fit["f_zero_hz"] + fit["hz_per_unit"] * int(preset) + OFFSET_HZ
     drift_ps = (before_hz / decks.TARGET_HZ - 1) * enable_time * 1e12
+    # The TDC's thresholds sit the DTC's delay after ref_clk, so the run
+    # starts that much later to stay PHASE_ERROR_PS off the lock point.
+    if tdc == "transistor":
+        offset_ps -= fit["dtc_delay_s"] * 1e12
     lead0 = offset_ps - PHASE_ERROR_PS - drift_ps
     stop = enable_time + (SETTLE_CYCLES + 0.7) * PERIOD
 
@@ -392,7 +423,7 @@ def transistor_cycles(fit, integrator, name="cycles"):
 .control
 set wr_singlescale
 set wr_vecnames
-{decks.placed_run(tran, vdd, guard, fit["restart_stop_edge"], fit["restart_lead_s"], FAST_EDGES)}
+{decks.placed_run(tran, vdd, guard, fit["restart_stop_edge"], fit["restart_lead_s"] - fit["dtc_delay_s"], FAST_EDGES)}
 wrdata {name}.dat v(ref_src) v(ref_clk) v(div_clk) v(xtop.t0p) v(xtop.t0n) v(code) v(fine_count) v(integ) i(vvdd) v(loop_enable)
 rusage all
 echo cycles_done = 1
@@ -467,7 +498,8 @@ def judge_cycles(run, vdd, fit, integrator):
     # START IN LOCK
     # Edge 0 is placed from the divider fit, so this guards the placement.
     errors = measure.phase_errors(placed, div_edges)
-    lock_fault = int(np.any(np.abs(errors[:ENABLE_EDGE + STEP_AT]) > LOCK_BOUND_PS * 1e-12))
+    threshold = fit["thresholds_ps"][3] * 1e-12
+    lock_fault = int(np.any(np.abs(errors[:ENABLE_EDGE + STEP_AT] - threshold) > LOCK_BOUND_PS * 1e-12))
 
     # DCO BEFORE THE ENABLE
     # The fine register holds the preset's whole units until the enable.
@@ -485,7 +517,6 @@ def judge_cycles(run, vdd, fit, integrator):
     errors = errors[ENABLE_EDGE:]
     paired = div_edges - errors
     reference = paired - paired[0] - np.arange(paired.size) * PERIOD
-    threshold = fit["thresholds_ps"][3] * 1e-12
     sign_faults = 0
     codes = []
     for edge, error in zip(div_edges, errors):
@@ -722,6 +753,8 @@ def print_fit(fit):
     if "restart_lead_s" in fit:
         print(f"fit_restart_stop_edge = {fit['restart_stop_edge']}")
         print(f"fit_restart_lead_ps = {fit['restart_lead_s'] * 1e12:.1f}")
+    if "dtc_delay_s" in fit:
+        print(f"fit_dtc_delay_ps = {fit['dtc_delay_s'] * 1e12:.1f}")
     if "restart_error_ps" in fit:
         print(f"fit_restart_error_ps = {fit['restart_error_ps']:.1f}")
     print("fit_thresholds_ps: " + " ".join(f"{t:.2f}" for t in fit["thresholds_ps"]))

@@ -121,12 +121,27 @@ def behavioural_tdc(step_ps, offset_ps):
 
 
 def transistor_tdc():
+    """The TDC with the DTC at code 0 on its start line, each on its own bias, as in the top."""
     return """
 * TDC ON TRANSISTORS
+iiref_dtc vdd iref_dtc 50u
+xbias_dtc vdd 0 iref_dtc vbn_dtc vbp_dtc 0 bias  ; settle switch open
+xdtc vdd 0 vbn_dtc ref_clk tdc_start 0 0 0 0 0 0 0 0 0 0 0 dtc
 cref_wire ref_clk 0 3f  ; wire-load estimate
+cstart_wire tdc_start 0 3f  ; wire-load estimate
 cdiv_wire div_clk 0 3f  ; wire-load estimate
-xtdc vdd 0 ref_clk div_clk q0 q1 q2 q3 q4 q5 q6 q7 tdc
+xtdc vdd 0 tdc_start div_clk q0 q1 q2 q3 q4 q5 q6 q7 tdc
 """ + capture_loads("vdd")
+
+
+def dtc_delay_deck(delay_s):
+    """The settling run's reference path alone, with div_clk held low, for the DTC's delay."""
+    return reference_source(delay_s) + """
+xref ref_clk ref_src vdd 0 sg13g2_inv_2
+xref_logic ref_logic ref_src vdd 0 sg13g2_inv_1
+vdiv div_clk 0 0
+vvdd vdd 0 {vdd}
+""" + transistor_tdc()
 
 
 def capture_loads(supply):

@@ -8,6 +8,7 @@ Bomrell divider restart against the reference edge
 .include analog/cml_div2.sp
 .include analog/tspc_div2.sp
 .include analog/tspc_div8.sp
+.include analog/dtc.sp
 
 .param vdd=1.2
 .param fin=4.0e9
@@ -59,6 +60,12 @@ XLOAD3 start1 ref_clk vdda 0 sg13g2_inv_2
 XLOAD4 start2 ref_clk vdda 0 sg13g2_inv_2
 CWREF ref_clk 0 20f
 
+* DTC
+* At the integer-mode code 0 it delays the reference edge that the TDC sees.
+XDTC vdda 0 vbn ref_clk tdc_start 0 0 0 0 0 0 0 0 0 0 0 dtc
+XLOAD5 start3 tdc_start vdda 0 sg13g2_inv_1
+CWSTART tdc_start 0 3f
+
 .option method=trap
 .tran 5p 21n
 
@@ -69,6 +76,7 @@ set num_threads=1
 * Eight shifts of an eighth of the 2 GHz period. A missing edge gives 99999.
 let shifts = vector(8)*62.5e-12
 let results = vector(8)
+let at_tdc = vector(8)
 let k = 0
 repeat 8
   let value = shifts[k]
@@ -78,15 +86,21 @@ repeat 8
   let release = -1
   let reference = -1
   let first = -1
+  let delayed = -1
   meas tran release when v(rst)=0.6 fall=1
   if release > 0
     meas tran reference when v(ref_clk)=0.6 rise=1 from=$&release
     meas tran first when v(div_clk)=0.6 rise=1 from=$&release
   end
-  if reference > 0 and first > 0
+  if reference > 0
+    meas tran delayed when v(tdc_start)=0.6 rise=1 from=$&reference
+  end
+  if reference > 0 and first > 0 and delayed > 0
     let results[k] = (first - reference)*1e12
+    let at_tdc[k] = (first - delayed)*1e12
   else
     let results[k] = 99999
+    let at_tdc[k] = 99999
   end
   destroy all
   let k = k + 1
@@ -106,5 +120,19 @@ end
 let worst_abs = abs(worst)
 echo "first_edge_ps = $&worst"
 echo "first_edge_abs_ps = $&worst_abs"
+
+* The same edges against the reference edge after the DTC, at the TDC's start pin.
+let worst = 0
+let k = 0
+repeat 8
+  let value = at_tdc[k]
+  if abs(value) > abs(worst)
+    let worst = value
+  end
+  let k = k + 1
+end
+let worst_abs = abs(worst)
+echo "first_edge_tdc_ps = $&worst"
+echo "first_edge_tdc_abs_ps = $&worst_abs"
 .endc
 .end
