@@ -50,15 +50,16 @@ on an ideal 125 MHz clock in ps, and it integrates the fitted frequency of the
 fine count that the logic drives. The behavioural divider turns that phase
 into div_clk edges, delayed by the fitted divider delay. Each clock reaches the
 transistor TDC through one inv_2 with 3 fF of wire and the logic through an
-inverter of its own, and the TDC outputs carry the capture flops' load, as in
-the TDC's threshold deck. The thresholds that the model takes from that deck
+inverter of its own, the reference through the DTC at code 0 as well, and the
+TDC outputs carry the capture flops' load, as in the TDC's threshold deck. The thresholds that the model takes from that deck
 then hold in the settling run too.
 
 The logic leaves reset in manual mode with the fitted coarse code, the
 integrator preset on the fitted lock point, one bias-wait cycle and one
 restart cycle. The DCO runs 1.0 MHz slow against that point, which is the
 frequency step that the loop answers, and the start phase is chosen so that
-div_clk is about 40 ps late when the loop enable rises. Comparison 0 is the
+div_clk is about 40 ps late against the lock point (the DTC's delay after
+ref_clk) when the loop enable rises. Comparison 0 is the
 reference edge at which the enable rises, whose code is the first to move the
 filter. Per comparison the bench reads the phase error at the TDC pins, the
 code and the integrator.
@@ -96,8 +97,9 @@ div_rst's release on the clk1g edge named by the divider fit, one 1 GHz
 period ahead of the first div_clk edge. The control block then reads that
 edge and the reference buffers' delay on the sixth PWL edge, sets the origin
 of a second reference source (a sine through tanh, with the PWL edges' slope
-at mid-swing) to the edge plus fit_restart_lead_ps less the buffers' delay,
-and resumes. Comparison 0 is the next edge, at which the loop enable rises.
+at mid-swing) to the edge plus fit_restart_lead_ps less the buffers' delay
+and the DTC's delay (fit_dtc_delay_ps, measured first on the settling run's
+reference path), and resumes. Comparison 0 is the next edge, at which the loop enable rises.
 From the middle of its period the placed reference runs fast by 3 MHz in
 4.0 GHz (0.075%), so the loop sees the DCO step 3 MHz slow. The step is a
 frequency step because a phase step of 20 ps left a correction of about 10 ps
@@ -111,7 +113,7 @@ The run checks:
 - that every code from the enable on has the sign of the phase error against
   threshold 3 of the TDC fit (the lock point), wherever the error lies more
   than 1 ps from it;
-- that the phase error is within 16 ps at the placed edge and at comparison 0,
+- that the phase error is within 16 ps of threshold 3 at the placed edge and at comparison 0,
   which guards the placement;
 - the size of the correction. Period k of div_clk after the enable runs on
   the P+I word set at reference edge k from code k-2, which the logic
