@@ -16,8 +16,8 @@ Cwpg pg vss 5f
 
 * EDGE DRIVER
 XMi1n a in vss vss sg13_lv_nmos w=2u l=0.13u ng=1  ; about 10 fF on ref_clk, four times the TDC's input stage for its noise
-XMi1p a in vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1
-XMi2n b a vss vss sg13_lv_nmos w=8u l=0.13u ng=2
+XMi1p a in vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1  ; twice the NMOS, threshold near mid-rail
+XMi2n b a vss vss sg13_lv_nmos w=8u l=0.13u ng=2  ; taper of four
 XMi2p b a vdd vdd sg13_lv_pmos w=16u l=0.13u ng=4
 XMi3n g b vss vss sg13_lv_nmos w=32u l=0.13u ng=16  ; drives about 0.4 pF of switch and reset gates
 XMi3p g b vdd vdd sg13_lv_pmos w=64u l=0.13u ng=32
@@ -33,8 +33,8 @@ Cwm m vss 10f  ; wire-load estimates
 Cwr ramp vss 20f  ; the feed over the bank, about 150 um
 
 * COMPARATOR
-XMc1n c ramp vss vss sg13_lv_nmos w=32u l=0.2u ng=8
-XMc1p c ramp vdd vdd sg13_lv_pmos w=64u l=0.2u ng=16
+XMc1n c ramp vss vss sg13_lv_nmos w=32u l=0.2u ng=8  ; wide and 0.2 um long for its noise on the slow ramp, 0.1 pF on the ramp
+XMc1p c ramp vdd vdd sg13_lv_pmos w=64u l=0.2u ng=16  ; twice the NMOS
 XMc2n out c vss vss sg13_lv_nmos w=8u l=0.13u ng=4  ; drives the TDC's start stage and its wire
 XMc2p out c vdd vdd sg13_lv_pmos w=16u l=0.13u ng=8
 Cwc c vss 1f  ; wire-load estimate
@@ -65,8 +65,8 @@ Xb3 f3 d3 vdd vss sg13g2_buf_1
 Xb4 f4 d4 vdd vss sg13g2_buf_1
 Xb5 f5 d5 vdd vss sg13g2_buf_2
 Xb6 f6 d6 vdd vss sg13g2_buf_2
-Xb7 f7 d7 vdd vss sg13g2_buf_4
-Cwe e1 vss 5f  ; wire-load estimates of the gate lines
+Xb7 f7 d7 vdd vss sg13g2_buf_4  ; drives 64 um of switch gate, as the unit buffers drive 128
+Cwe1 e1 vss 5f  ; wire-load estimates of the gate lines
 Cwe2 e2 vss 5f
 Cwe3 e3 vss 5f
 Cwe4 e4 vss 5f
@@ -122,14 +122,14 @@ XU4 ramp y4 cap_cmim w=19.982u l=19.982u
 XU5 ramp y5 cap_cmim w=19.982u l=19.982u
 XU6 ramp y6 cap_cmim w=19.982u l=19.982u
 XU7 ramp y7 cap_cmim w=19.982u l=19.982u
-XT1 y1 e1 vss vss sg13_lv_nmos w=128u l=0.13u ng=64
+XT1 y1 e1 vss vss sg13_lv_nmos w=128u l=0.13u ng=64  ; 0.5 um per 2.35 fF, as the binary bits
 XT2 y2 e2 vss vss sg13_lv_nmos w=128u l=0.13u ng=64
 XT3 y3 e3 vss vss sg13_lv_nmos w=128u l=0.13u ng=64
 XT4 y4 e4 vss vss sg13_lv_nmos w=128u l=0.13u ng=64
 XT5 y5 e5 vss vss sg13_lv_nmos w=128u l=0.13u ng=64
 XT6 y6 e6 vss vss sg13_lv_nmos w=128u l=0.13u ng=64
 XT7 y7 e7 vss vss sg13_lv_nmos w=128u l=0.13u ng=64
-Cwy1 y1 vss 25.6f
+Cwy1 y1 vss 25.6f  ; wire-load estimates, as the binary plates
 Cwy2 y2 vss 25.6f
 Cwy3 y3 vss 25.6f
 Cwy4 y4 vss 25.6f

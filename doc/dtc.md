@@ -36,7 +36,7 @@ Delay. Each measured code is a transient of its own from the operating point, wi
 - bits 0 to 4 alone (1, 2, 4, 8, 16)
 - the code below every binary and thermometer carry (31, 63, 127, 255, 511, 767, 1023, 1279, 1535, 1791)
 
-The other codes are composed. A code between two multiples of 32 takes the delay of the lower one plus the measured step of its span, split in the ratio of the weights of bits 0 to 4 measured alone from code 0. Every carry of bit 5 and above is therefore measured on both sides, and the composed curve carries the relative weights of bits 0 to 4 but not their change along the curve. The curve (code, delay, INL, measured) goes to dtc_delays/dtc_inl.csv in the run folder.
+The other codes are composed. A code between two multiples of 32 takes the delay of the lower one plus the measured step of its span, split in the ratio of the weights of bits 0 to 4 measured alone from code 0. Every thermometer carry and the first carry into each of bits 5 to 7 are measured on both sides, and the other carries of bits 5 to 7 are read from the span's ends. The composed curve carries the relative weights of bits 0 to 4 but not their change along the curve. The curve (code, delay, INL, measured) goes to dtc_delays/dtc_inl.csv in the run folder.
 
 | Figure | Definition |
 |---|---|
@@ -57,7 +57,7 @@ with I the held node's DC current and T the window. The weight is T^2 below 1/T,
 
 ## Results
 
-All runs are on the schematic, `signoff sim signoff/bomrell.toml dtc --corner C --out build/sim_dtc_C` at commit d3698b0 (the cell has not changed since).
+All runs are on the schematic, `signoff sim signoff/bomrell.toml dtc --corner C --out build/sim_dtc_C` at commit d3698b0 (only comments of the cell have changed since).
 
 | Figure | tt | ss | ff |
 |---|---|---|---|

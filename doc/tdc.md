@@ -215,6 +215,6 @@ At ss the previous deck's operating point left the hold latches of flops 0, 2, 5
 
 - Every comparison starts from the operating point with one rising edge on each pin, and the pins stay high to the read. The lines' return after a falling edge, and the hold of q across it, are covered only by the power run, which runs two periods of 125 MHz at 50% duty and reads no output.
 - The testbench needs trtol = 1. With the default the latch decisions move by several picoseconds and the thresholds come out of order (see TDC design failures).
-- The mismatch samples vary every device of the block and of the testbench's driving inverters. The pin offset is measured on every run, so the drivers move e but not the thresholds.
+- The mismatch samples vary every device of the block and of the testbench's driving inverters. The pin offset is measured on every run, so the drivers move e but not the thresholds. The DTC and its bias block vary too, and their delay moves every threshold alike, as it moves the lock point in the chip.
 - The operating-point guess names nodes inside the schematic. On a netlist that renames them, ngspice drops the guess without a message and every comparison again pays for gmin stepping.
 - A comparison that stops early is run once more with a step limit of 5 ps, but signoff still voids a run whose log shows the stop. With the limit of 50 ps no run of the present deck has stopped (tt, ss, ff and samples 1 and 2 above).
