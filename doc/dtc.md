@@ -12,13 +12,13 @@ In integer mode the code is held at 0 in the analog top, which gives the least d
 |---|---|---|
 | vdd, vss | supply | 1.2 V |
 | vbn | in | gate of the bias block's NMOS mirror unit, two units (about 20 fF of gate) |
-| in | in | ref_clk, rising edge delayed; 2/4 um inverter, about 10 fF |
+| in | in | ref_clk, rising edge delayed; 1/2 um inverter, about 5 fF |
 | out | out | to the TDC's start input and 3 fF of wire |
 | d0 to d10 | in | code, d10 the MSB; kit buffer inputs, each rated for 2 fF of wire |
 
 ## Design
 
-- **Edge driver.** Three inverters (2/4, 8/16 and 32/64 um) turn the rising reference edge into the falling gate edge g of the ramp switch and the reset device.
+- **Edge driver.** Three inverters (1/2, 8/16 and 32/64 um) turn the rising reference edge into the falling gate edge g of the ramp switch and the reset device. The first is narrow so that the delay follows the edge of ref_clk little (DTC design failures).
 - **Ramp.** The source (688/1 um) feeds the ramp through a 200 um switch on its drain side, and a 40 um NMOS empties the ramp while the reference is low. The switch sits on the drain side because on the source side the source node's swing kicked the source's gate through its gate-source capacitance, and the ramp current fell to a third of its DC value (DTC design failures).
 - **Bias filter.** A 1 Mohm rppd and a 5.4 pF MIM filter the source's gates, with a pole near 20 kHz. The filter keeps the mirrors' noise off the ramp, and its time constant of several microseconds means that the gate only follows the switch node capacitively. The switch node starts and ends each cycle at vdd, so one edge does not move the next (repeat_ps below).
 - **Bank.** Bits 0 to 7 are binary, one MIM each from 1.2 um (2.35 fF) to 14.1 um square. The sides are solved with the kit's perimeter term so that bit b is 2^b times bit 0 at the typical cap corner. Bits 8 to 10 are decoded inside the cell by kit gates into seven thermometer units of 256 LSB (20 um squares), so a major carry switches one unit and the rest of the bank together. Every switch is an NMOS from the bottom plate to vss, 0.5 um wide per 2.35 fF. An open switch lets its plate ride up with the ramp, so its junction is never forward biased, and it still loads the ramp with about a fifth of its MIM through the junction.
@@ -57,39 +57,39 @@ with I the held node's DC current and T the window. The weight is T^2 below 1/T,
 
 ## Results
 
-All runs are on the schematic, `signoff sim signoff/bomrell.toml dtc --corner C --out build/sim_dtc_C` at commit d3698b0 (only comments of the cell have changed since).
+All runs are on the schematic, `signoff sim signoff/bomrell.toml dtc --corner C --out build/sim_dtc_C` at commit 3fd4a62.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| range_ps (row: at least 565) | 788.69 | 945.12 | 639.57 |
-| lsb_ps (target under 0.5 at ss) | 0.3853 | 0.4617 | 0.3124 |
-| inl_ps | +7.90 | +8.80 | +5.62 |
-| dnl_lsb | +1.48 | +1.64 | +1.40 |
-| zero_ps | 310.53 | 391.50 | 253.47 |
-| noise_ps (target under 0.3) | 0.321 | 0.434 | 0.248 |
+| range_ps (row: at least 565) | 788.87 | 945.14 | 639.76 |
+| lsb_ps (target under 0.5 at ss) | 0.3854 | 0.4617 | 0.3125 |
+| inl_ps | +7.87 | +8.71 | +5.62 |
+| dnl_lsb | +1.45 | +1.63 | +1.35 |
+| zero_ps | 353.47 | 454.25 | 285.78 |
+| noise_ps (target under 0.3) | 0.326 | 0.445 | 0.250 |
 | of it the ramp, the comparator | 0.232, 0.211 | 0.280, 0.312 | 0.189, 0.155 |
-| power_mw at code 2047 | 1.278 | 1.212 | 1.356 |
-| repeat_ps | -0.44 | -0.06 | -0.03 |
-| CPU minutes | 4.8 | 5.2 | 4.8 |
+| power_mw at code 2047 | 1.277 | 1.211 | 1.356 |
+| repeat_ps | -0.02 | -0.06 | -0.09 |
+| CPU minutes | 4.2 | 4.4 | 4.2 |
 
 The full scale meets the row at every corner, with 13% to spare at ff, and the step stays under 0.5 ps at ss by 8%. The full scale spreads 1.48 times from ff to ss, of which the MIM corner (x1.1 at wcs, x0.9 at bcs) makes up 1.22 and the current and the comparator's threshold the rest.
 
-The noise misses its target of 0.3 ps at tt and ss. The ramp's share is mostly the source's thermal noise, which falls only with more current and a larger bank at the same full scale, so with more power. The comparator's share is large at ss because the ramp is slowest there. In the loop this noise is low-passed like reference noise, so 0.43 ps an edge adds about 0.09 ps to the jitter (the budget of the fractional mode counts 0.06 ps for 0.3 ps).
+The noise misses its target of 0.3 ps at tt and ss. The ramp's share is mostly the source's thermal noise, which falls only with more current and a larger bank at the same full scale, so with more power. The comparator's share is large at ss because the ramp is slowest there. In the loop this noise is low-passed like reference noise, so 0.45 ps an edge adds about 0.09 ps to the jitter (the budget of the fractional mode counts 0.06 ps for 0.3 ps).
 
 The curve is monotonic at every corner. It bows upward by about 20 LSB in the middle because the comparator's delay grows less than in proportion to the ramp time as the ramp slows. At the ramp node itself the bow was 4.5 LSB in a design run at tt. The largest DNL sits at the thermometer carries, where a unit is 1.1 to 1.6 LSB heavier than the 255 LSB below it. Both are smooth or few enough for the piecewise-linear correction that the fractional mode's logic is to carry.
 
 ## In the loop
 
-In the analog top the DTC sits between ref_clk and the TDC's start pin with its code pins tied to vss. The tdc bench drives start from the DTC at code 0 on a bias block of its own, centres its threshold search on the DTC's delay measured in its power run (dtc_delay_ps), and reads the thresholds against the DTC's input. The loop therefore locks with div_clk about one DTC delay (310 ps at tt) after ref_clk, and the TDC's window moves with the lock point.
+In the analog top the DTC sits between ref_clk and the TDC's start pin with its code pins tied to vss. The tdc bench drives start from the DTC at code 0 on a bias block of its own, centres its threshold search on the DTC's delay measured in its power run (dtc_delay_ps), and reads the thresholds against the DTC's input. The loop therefore locks with div_clk about one DTC delay (354 ps at tt) after ref_clk, and the TDC's window moves with the lock point.
 
-| tdc bench (`signoff sim signoff/bomrell.toml tdc --corner C --samples 0 -j 1`, commit 2b25d00) | tt | ss | ff |
+| tdc bench (`signoff sim signoff/bomrell.toml tdc --corner C --samples 0 -j 1`, commit 3fd4a62) | tt | ss | ff |
 |---|---|---|---|
-| dtc_delay_ps | 310.77 | 391.29 | 253.00 |
-| t0_ps to t7_ps | 293.10 to 330.22 | 363.65 to 412.15 | 242.37 to 270.37 |
-| threshold 3 against the DTC's output (t3_ps less dtc_delay_ps) | -1.17 | -6.64 | +1.37 |
-| step_ps (row: at most 12) | 5.875 | 7.625 | 4.50 |
-| width_m1_ps, width_p1_ps | 5.50, 4.50 | 7.375, 6.50 | 3.50, 4.00 |
-| CPU minutes | 3.5 | 3.5 | 3.5 |
+| dtc_delay_ps | 353.60 | 454.08 | FF_DTC |
+| t0_ps to t7_ps | 336.75 to 373.12 | 426.42 to 475.30 | FF_T |
+| threshold 3 against the DTC's output (t3_ps less dtc_delay_ps) | -1.35 | -6.28 | FF_T3 |
+| step_ps (row: at most 12) | 5.50 | 7.50 | FF_STEP |
+| width_m1_ps, width_p1_ps | 5.50, 5.00 | 7.50, 6.13 | FF_W |
+| CPU minutes | 3.1 | 3.5 | FF_CPU |
 
 The thresholds still straddle the lock point from -3 to +4 steps at every corner. The loop decks put the same DTC ahead of xtdc where the top is not used. The loop bench measures the DTC's delay on its own path first, starts the settling run 40 ps off threshold 3 rather than off ref_clk, places the ten transistor cycles' reference that much earlier, and judges their start in lock against threshold 3.
 

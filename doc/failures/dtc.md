@@ -46,7 +46,7 @@ Fix: the reset NMOS is 40 um wide. repeat_ps reads -0.06 ps at ss.
 
 Seen in the first noise run of the bench at tt (code 2047): 0.46 ps from the ramp and 0.46 ps from the comparator. Most of the ramp's share lay below 30 MHz, the mirrors' noise passed by the diode node's own pole, and the comparator (2/4 um at 0.13 um) carried a small current at its crossing.
 
-Fix: the RC filter above took the mirrors' noise off the ramp, the source went to 1 um length for its flicker noise, and the comparator and the edge driver were widened. The bench now reads 0.32 ps at tt and 0.43 ps at ss, still over the 0.3 ps target (DTC note, Results).
+Fix: the RC filter above took the mirrors' noise off the ramp, the source went to 1 um length for its flicker noise, and the comparator and the edge driver were widened. The bench now reads 0.33 ps at tt and 0.45 ps at ss, still over the 0.3 ps target (DTC note, Results).
 
 ## Noise bias point read before the ramp's crossing at ff
 
@@ -55,3 +55,11 @@ Seen on the dtc bench at ff after the comparator was widened: the bench stopped 
 Cause: the bench took the ramp's edge at mid-rail, but at ff the wide comparator's threshold lies below mid-rail, so its output crossed first.
 
 Fix: the ramp's edge is the comparator's crossing, with the ramp held at the level it has then, and each inverter's window is read from its own output's 10% point.
+
+## Sign faults in the loop's ten transistor cycles
+
+Seen on the loop bench at tt (`signoff sim signoff/bomrell.toml loop --corner tt --samples 0 -j 1`, commit 17ecc8a, schematic), with a 2/4 um input stage. The settling run agreed with the model (1.14%), but the ten cycles read codes of +1 at phase errors 4.2 and 1.5 ps below threshold 3 (two sign faults) and a model agreement of 39.4%.
+
+Cause: the tdc bench drives ref_clk from one inv_2, the loop's analog top from an inv_2 and an inv_4. The sharper edge of the top made the DTC at code 0 4.8 ps faster (305.7 against 310.6 ps in a plain ngspice copy of both paths), so the top's threshold 3 lay that much below the bench's.
+
+Fix: the input stage is 1/2 um. The two paths then differ by 1.1 ps, about what the TDC's own 0.5/1 um input stage gave before the DTC.
