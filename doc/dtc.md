@@ -93,6 +93,18 @@ In the analog top the DTC sits between ref_clk and the TDC's start pin with its 
 
 The thresholds still straddle the lock point from -3 to +4 steps at every corner. The loop decks put the same DTC ahead of xtdc where the top is not used. The loop bench measures the DTC's delay on its own path first, starts the settling run 40 ps off threshold 3 rather than off ref_clk, places the ten transistor cycles' reference that much earlier, and judges their start in lock against threshold 3.
 
+| loop bench (`signoff sim signoff/bomrell.toml loop --corner tt --samples 0 -j 1`, commit 3fd4a62) | tt |
+|---|---|
+| fit_dtc_delay_ps | 353.5 |
+| settle_cycles, settle_start_error_ps | 72, 408.44 |
+| model_error_settling_pct, model_error_cycles_pct | 1.46, 17.22 |
+| sign_faults, start_lock_fault, correction_ratio | 1, 0, 0.934 |
+| lock_faults (row: 0) | 1 |
+| power_mw | 30.44 |
+| CPU minutes, wall minutes | 34.4, 19.7 |
+
+The settling run locks and agrees with the model, and the ten cycles start in lock and agree within the row. One comparison of the ten cycles read +1 at 351.0 ps, 1.25 ps under threshold 3, which the bench counts as a sign fault. The tdc bench drives ref_clk through one inv_2, and the loop's analog top through an inv_2 and an inv_4, and the DTC at code 0 is 1.1 ps faster behind the top's buffer, so that comparison sat on the top's own threshold (DTC design failures). The loop bench was run at tt only, and the model bench was not run.
+
 The restart bench now also prints the first div_clk edge against the reference edge after the DTC (first_edge_tdc_ps and first_edge_tdc_abs_ps), while the row keeps its figure against ref_clk.
 
 | restart bench (`signoff sim signoff/bomrell.toml restart --corner C --samples 0 -j 1`, commit 2b25d00) | tt |

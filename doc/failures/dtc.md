@@ -63,3 +63,5 @@ Seen on the loop bench at tt (`signoff sim signoff/bomrell.toml loop --corner tt
 Cause: the tdc bench drives ref_clk from one inv_2, the loop's analog top from an inv_2 and an inv_4. The sharper edge of the top made the DTC at code 0 4.8 ps faster (305.7 against 310.6 ps in a plain ngspice copy of both paths), so the top's threshold 3 lay that much below the bench's.
 
 Fix: the input stage is 1/2 um. The two paths then differ by 1.1 ps, about what the TDC's own 0.5/1 um input stage gave before the DTC.
+
+The loop bench at tt on commit 3fd4a62 then met the model agreement (17.22%) but still read one sign fault: a code of +1 at 351.0 ps against threshold 3 at 352.25 ps, 0.25 ps past the 1 ps guard. The remaining 1.1 ps between the two ref_clk buffers puts the top's threshold 3 near 351.2 ps, so that comparison sat on the threshold. Not fixed: the tdc bench and the settling run should drive ref_clk through the top's inv_2 and inv_4, or the top through the benches' inv_2, so that the thresholds are read on the top's edge.
