@@ -84,12 +84,12 @@ In the analog top the DTC sits between ref_clk and the TDC's start pin with its 
 
 | tdc bench (`signoff sim signoff/bomrell.toml tdc --corner C --samples 0 -j 1`, commit 3fd4a62) | tt | ss | ff |
 |---|---|---|---|
-| dtc_delay_ps | 353.60 | 454.08 | FF_DTC |
-| t0_ps to t7_ps | 336.75 to 373.12 | 426.42 to 475.30 | FF_T |
-| threshold 3 against the DTC's output (t3_ps less dtc_delay_ps) | -1.35 | -6.28 | FF_T3 |
-| step_ps (row: at most 12) | 5.50 | 7.50 | FF_STEP |
-| width_m1_ps, width_p1_ps | 5.50, 5.00 | 7.50, 6.13 | FF_W |
-| CPU minutes | 3.1 | 3.5 | FF_CPU |
+| dtc_delay_ps | 353.60 | 454.08 | 285.85 |
+| t0_ps to t7_ps | 336.75 to 373.12 | 426.42 to 475.30 | 274.59 to 302.71 |
+| threshold 3 against the DTC's output (t3_ps less dtc_delay_ps) | -1.35 | -6.28 | +1.24 |
+| step_ps (row: at most 12) | 5.50 | 7.50 | 4.50 |
+| width_m1_ps, width_p1_ps | 5.50, 5.00 | 7.50, 6.13 | 4.00, 3.50 |
+| CPU minutes | 3.1 | 3.5 | 3.2 |
 
 The thresholds still straddle the lock point from -3 to +4 steps at every corner. The loop decks put the same DTC ahead of xtdc where the top is not used. The loop bench measures the DTC's delay on its own path first, starts the settling run 40 ps off threshold 3 rather than off ref_clk, places the ten transistor cycles' reference that much earlier, and judges their start in lock against threshold 3.
 
@@ -107,13 +107,13 @@ The settling run locks and agrees with the model, and the ten cycles start in lo
 
 The restart bench now also prints the first div_clk edge against the reference edge after the DTC (first_edge_tdc_ps and first_edge_tdc_abs_ps), while the row keeps its figure against ref_clk.
 
-| restart bench (`signoff sim signoff/bomrell.toml restart --corner C --samples 0 -j 1`, commit 2b25d00) | tt |
+| restart bench (`signoff sim signoff/bomrell.toml restart --corner tt --samples 0 -j 1`, commit 3fd4a62) | tt |
 |---|---|
-| first_edge_ps over the eight phases, against ref_clk | -283.7 to +153.7 |
-| first_edge_abs_ps (row: at most 500) | 283.7 |
-| first_edge_tdc_abs_ps, against the edge after the DTC | 676.0 |
+| first_edge_ps over the eight phases, against ref_clk | -270.8 to +166.7 |
+| first_edge_abs_ps (row: at most 500) | 270.8 |
+| first_edge_tdc_abs_ps, against the edge after the DTC | 716.0 |
 
-Against ref_clk the row still holds (257.9 ps before the DTC, whose input now also loads the bench's ref_clk). Against the reference edge that the TDC sees, the first div_clk edge comes up to 676 ps early at tt, so the restart lands about one DTC delay ahead of the lock point. The divider's restart window must move later by about that delay (its retiming flop's sampling edge moves it in steps of 250 ps, Divider note), which is not done here.
+Against ref_clk the row still holds (257.9 ps before the DTC, whose input now also loads the bench's ref_clk). Against the reference edge that the TDC sees, the first div_clk edge comes up to 716 ps early at tt, so the restart lands about one DTC delay ahead of the lock point. The divider's restart window must move later by about that delay (its retiming flop's sampling edge moves it in steps of 250 ps, Divider note), which is not done here. The restart bench ran at tt only.
 
 ## Not covered
 
