@@ -1,13 +1,15 @@
-Bomrell divider chain count at 1.05 times the DCO's highest frequency
+Bomrell multi-modulus divider stepped through every modulus at 1.05 times the DCO's highest frequency
 
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
 .include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include analog/bias.sp
-.include analog/cml_div2.sp
-.include analog/tspc_div2.sp
-.include analog/tspc_div8.sp
+.include analog/mmd_dff.sp
+.include analog/mmd_cmos23.sp
+.include analog/mmd_tspc23.sp
+.include analog/mmd_cml23.sp
+.include analog/mmd.sp
 
 .param vdd=1.2
 * benches/divider.py sets the drive from a DCO run at the corner; these are
@@ -40,10 +42,25 @@ RTN tn inn {rsrc}
 VRST rstin 0 pulse(0 {vdd} {trelease} 20p 20p 1 2)
 XRST rst rstin vdda 0 sg13g2_inv_1
 
+* MODULUS WORD
+* The control block sets the word's sources on div_clk's rising edges, as
+* the logic would on the reference edge next to them. Each bit reaches its
+* pin through a kit buffer. The word starts at 32.
+VW0 w0 0 0
+VW1 w1 0 0
+VW2 w2 0 0
+VW3 w3 0 0
+VW4 w4 0 0
+VW5 w5 0 {vdd}
+XB0 m0 w0 vdda 0 sg13g2_buf_1
+XB1 m1 w1 vdda 0 sg13g2_buf_1
+XB2 m2 w2 vdda 0 sg13g2_buf_1
+XB3 m3 w3 vdda 0 sg13g2_buf_1
+XB4 m4 w4 vdda 0 sg13g2_buf_1
+XB5 m5 w5 vdda 0 sg13g2_buf_1
+
 * CHAIN
-XCML vddc 0 vbn inp inn clk2 cml_div2
-XDIV2 vddc 0 clk2 rst clk1 tspc_div2
-XDIV8 vddc 0 clk1 rst div_clk tspc_div8
+XMMD vddc 0 vbn inp inn rst m0 m1 m2 m3 m4 m5 div_clk mmd
 
 * TDC STOP LOAD
 XLOAD1 stop1 div_clk vdda 0 sg13g2_inv_2
@@ -53,61 +70,84 @@ CSTOP1 stop1 0 5f
 CSTOP2 stop2 0 5f
 
 .option method=trap
-* 60 ns holds seven div_clk periods down to 4.2 GHz
-.tran 4p 60n
 .csparam drive={fin}
+.csparam supply={vdd}
 
 .control
 set num_threads=1
-run
+set wr_singlescale
+set wr_vecnames
 
-* DIV_CLK PERIODS
-* Rising edges 2 to 7 after release give five periods. A period off by more
-* than half a cycle counts as an error. A missing edge fails its measure, which
-* ngspice reports as an error, so the run is void.
-let nominal = 32/drive
-let errors = 0
-let first = -1
-meas tran first when v(div_clk)=0.6 rise=2 from=1n
-let previous = first
+* MODULUS PATTERN
+* Two cycles at 32 after the release, then every modulus from 28 to 36 and
+* 31 and 32 alternating. div_clk rising edge
+* k sets word k; the word set on edge k governs the period from edge k + 1
+* to edge k + 2, so the last two words only hold the run's end.
+compose pattern values 32 32 28 29 30 31 32 33 34 35 36 31 32 31 32 32
+let count = length(pattern)
+let cycles = 0
 let k = 0
-let period_sum = 0
-let good = 0
-repeat 5
+repeat $&count
+  let cycles = cycles + pattern[k]
   let k = k + 1
-  let edge = -1
-  let index = k + 2
-  meas tran edge when v(div_clk)=0.6 rise=$&index from=1n
-  if previous > 0 and edge > previous
-    let cycles = (edge - previous)/nominal*32
-    if abs(cycles - 32) > 0.5
-      let errors = errors + 1
-    else
-      let period_sum = period_sum + edge - previous
-      let good = good + 1
-    end
-  else
-    let errors = errors + 1
-  end
-  let previous = edge
 end
-echo "count_errors = $&errors"
-meas tran pin_swing pp v(inp) from=5n to=10n
-let pin_swing_v = pin_swing/2
-echo "pin_swing_v = $&pin_swing_v"
-if good > 0
-  let period_ns = period_sum/good*1e9
-  echo "period_ns = $&period_ns"
-end
+let stop_time = (cycles + 40)/drive + 10e-9
 
-* CHAIN POWER
-let pstart = first
-let pstop = previous
-if pstart > 0 and pstop > pstart
+* RUN
+* The run stops on each div_clk rising edge and the sources take the next word.
+let half = supply/2
+stop when time > 1e-9
+tran 4p $&stop_time 0 4p
+let k = 0
+repeat $&count
+  delete all
+  stop when v(div_clk) < $&half
+  resume
+  delete all
+  stop when v(div_clk) > $&half
+  resume
+  let word = pattern[k]
+  let b5 = floor(word/32)
+  let b4 = floor(word/16) - 2*floor(word/32)
+  let b3 = floor(word/8) - 2*floor(word/16)
+  let b2 = floor(word/4) - 2*floor(word/8)
+  let b1 = floor(word/2) - 2*floor(word/4)
+  let b0 = word - 2*floor(word/2)
+  let level = b0*supply
+  alter vw0 dc = $&level
+  let level = b1*supply
+  alter vw1 dc = $&level
+  let level = b2*supply
+  alter vw2 dc = $&level
+  let level = b3*supply
+  alter vw3 dc = $&level
+  let level = b4*supply
+  alter vw4 dc = $&level
+  let level = b5*supply
+  alter vw5 dc = $&level
+  let k = k + 1
+end
+delete all
+resume
+
+* RECORD
+* divider.py counts the periods from these columns; the chain's current is
+* averaged here over the first two periods, both at 32.
+let drive_diff = v(inp) - v(inn)
+wrdata divider_edges.txt drive_diff v(div_clk) v(m0) v(m1) v(m2) v(m3) v(m4) v(m5)
+let first = -1
+let third = -1
+meas tran first when v(div_clk)=$&half rise=1 from=1n
+meas tran third when v(div_clk)=$&half rise=3 from=1n
+if first > 0 and third > first
   let pchain = -v(vddc)*i(vchain)
-  meas tran pavg avg pchain from=$&pstart to=$&pstop
+  meas tran pavg avg pchain from=$&first to=$&third
   let power_mw = pavg*1e3
   echo "power_mw = $&power_mw"
 end
+meas tran pin_swing pp v(inp) from=5n to=10n
+let pin_swing_v = pin_swing/2
+echo "pin_swing_v = $&pin_swing_v"
+echo "divider_done = 1"
 .endc
 .end
