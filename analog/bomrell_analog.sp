@@ -13,9 +13,8 @@ xdco vdd vss vbp c0 c1 c2 c3 c4 c5
 + t0p t0n t2p t2n dco
 
 * FEEDBACK DIVIDER
-xcml vdd vss vbn t0p t0n clk2g cml_div2
-xdiv2 vdd vss clk2g div_rst clk1g tspc_div2
-xdiv8 vdd vss clk1g div_rst div_clk tspc_div8
+* The modulus is tied to 32 (m5 high) until the logic drives it.
+xmmd vdd vss vbn t0p t0n div_rst vss vss vss vss vss vdd div_clk mmd
 
 * PHASE DETECTOR
 xtdc vdd vss ref_clk div_clk q0 q1 q2 q3 q4 q5 q6 q7 tdc

@@ -90,8 +90,8 @@ def tap_loads():
     """The next stages on the two taps: the real cells when the netlist has them, else the
     contract's input (30 fF MIM into 8 um of gate, biased through rppd)."""
     lines = []
-    if (ROOT / "analog/cml_div2.sp").exists():
-        lines += ["Xdiv vdd 0 vbn t0p t0n div_out cml_div2",
+    if (ROOT / "analog/mmd_cml23.sp").exists():
+        lines += ["Xdiv vdd 0 vbn t0p t0n 0 div_out mmd_cml23",
                   "Xdivload 0 div_out vdd 0 sg13g2_inv_2"]
     else:
         lines += contract_load("t0p") + contract_load("t0n")

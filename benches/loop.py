@@ -175,7 +175,7 @@ def fit_divider():
 set wr_singlescale
 set wr_vecnames
 tran 5p {DIVIDER_STOP} 0 5p
-wrdata fit_divider.dat v(inp) v(inn) v(div_clk) v(clk1g)
+wrdata fit_divider.dat v(inp) v(inn) v(div_clk) v(xmmd.clk1g)
 echo divider_done = 1
 .endc
 """

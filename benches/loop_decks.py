@@ -198,9 +198,9 @@ def placed_run(tran_line, vdd, guard_s, stop_edge, lead_s, buffer_edge):
              "delete all", f"stop when v(div_rst_pin) < {half}", "resume",
              f"meas tran release when v(div_rst_pin)={half} fall=1 from={guard_s:.6e}"]
     for _ in range(stop_edge):
-        lines += ["delete all", f"stop when v(xtop.clk1g) < {half}", "resume",
-                  "delete all", f"stop when v(xtop.clk1g) > {half}", "resume"]
-    lines += [f"meas tran restart_edge when v(xtop.clk1g)={half} rise={stop_edge} from=$&release",
+        lines += ["delete all", f"stop when v(xtop.xmmd.clk1g) < {half}", "resume",
+                  "delete all", f"stop when v(xtop.xmmd.clk1g) > {half}", "resume"]
+    lines += [f"meas tran restart_edge when v(xtop.xmmd.clk1g)={half} rise={stop_edge} from=$&release",
               f"meas tran source_edge when v(ref_src)={half} rise={buffer_edge}",
               f"meas tran pin_edge when v(ref_clk)={half} rise={buffer_edge}",
               f"let origin = restart_edge + {lead_s:.6e} - (pin_edge - source_edge)",
@@ -294,9 +294,7 @@ vinn srcn 0 sin(0.7 {-amplitude} {frequency} 0)
 rinp srcp inp 100
 rinn srcn inn 100
 vrst rst 0 pwl(0 {{vdd}} 2n {{vdd}} 2.05n 0)
-xcml vdd 0 vbn inp inn clk2g cml_div2
-xdiv2 vdd 0 clk2g rst clk1g tspc_div2
-xdiv8 vdd 0 clk1g rst div_clk tspc_div8
+xmmd vdd 0 vbn inp inn rst 0 0 0 0 0 vdd div_clk mmd
 vstart start 0 0
 xtdc vdd 0 start div_clk q0 q1 q2 q3 q4 q5 q6 q7 tdc
 cdiv_wire div_clk 0 3f  ; wire-load estimate

@@ -8,7 +8,7 @@ Outbuf bench: core 2 tap of the running DCO into the serializer clock pin
 .include analog/coil_pi.sp
 .include analog/dco_core.sp
 .include analog/dco_coarse.sp
-.include analog/cml_div2.sp
+.include analog/mmd_cml23.sp
 .include analog/outbuf.sp
 .include $ROOT/analog/dco.sp
 .param vdd=1.2
@@ -73,7 +73,7 @@ IK0 t0n t0p PULSE(0 1m 20p 10p 10p 40p 1)
 IK2 inn inp PULSE(0 1m 20p 10p 10p 40p 1)
 
 * CORE 0 TAP LOAD
-XDIV vaux 0 vbn t0p t0n divout cml_div2
+XDIV vaux 0 vbn t0p t0n 0 divout mmd_cml23
 XDIVLOAD 0 divout vaux 0 sg13g2_inv_2
 
 XDUT vdd 0 vbn inp inn out outbuf

@@ -5,9 +5,11 @@ Bomrell divider restart against the reference edge
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
 .include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include analog/bias.sp
-.include analog/cml_div2.sp
-.include analog/tspc_div2.sp
-.include analog/tspc_div8.sp
+.include analog/mmd_dff.sp
+.include analog/mmd_cmos23.sp
+.include analog/mmd_tspc23.sp
+.include analog/mmd_cml23.sp
+.include analog/mmd.sp
 
 .param vdd=1.2
 .param fin=4.0e9
@@ -47,9 +49,8 @@ VRST rstin 0 pulse({vdd} 0 {9n+shift} 50p 50p 2.45n 40n)
 XRST rst rstin vdda 0 sg13g2_inv_1
 
 * CHAIN
-XCML vddc 0 vbn inp inn clk2 cml_div2
-XDIV2 vddc 0 clk2 rst clk1 tspc_div2
-XDIV8 vddc 0 clk1 rst div_clk tspc_div8
+* modulus 32, as integer mode ties it
+XMMD vddc 0 vbn inp inn rst 0 0 0 0 0 vddc div_clk mmd
 
 * TDC LOADS
 XLOAD1 stop1 div_clk vdda 0 sg13g2_inv_2

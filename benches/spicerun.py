@@ -15,8 +15,8 @@ OSDI = PDK_ROOT / "ihp-sg13g2/libs.tech/ngspice/osdi"
 STDCELL_SPICE = PDK_ROOT / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 
 # cells of the signoff configuration, in the order a netlist needs them
-CELLS = ["coil_pi", "bias", "dco_core", "dco_coarse", "cml_div2", "tspc_div2", "tspc_div8", "tdc",
-         "outbuf"]
+CELLS = ["coil_pi", "bias", "dco_core", "dco_coarse", "mmd_dff", "mmd_cmos23", "mmd_tspc23", "mmd_cml23",
+         "mmd", "tdc", "outbuf"]
 
 # ngspice's own words for a run that stopped or went wrong; warnings such as a
 # failed gmin step that source stepping then mends are not among them

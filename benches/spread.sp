@@ -8,8 +8,7 @@ Bomrell phase spread of the four DCO cores under mismatch
 .include analog/coil_pi.sp
 .include analog/dco_core.sp
 .include analog/dco_coarse.sp
-.include analog/cml_div2.sp
-.include analog/tspc_div2.sp
+.include analog/mmd_cml23.sp
 .include analog/outbuf.sp
 .include $ROOT/analog/dco.sp
 .param vdd=1.2
@@ -73,11 +72,10 @@ Rf31 f31 0 1k
 XDCO vdco 0 vbp c0 c1 c2 c3 c4 c5 f0 f1 f2 f3 f4 f5 f6 f7 f8 f9 f10 f11 f12 f13 f14 f15 f16 f17 f18 f19 f20 f21 f22 f23 f24 f25 f26 f27 f28 f29 f30 f31 t0p t0n t2p t2n dco
 
 * CORE 0 TAP INTO THE DIVIDER
-XCML vdd 0 vbn t0p t0n clk2g cml_div2
-XDIV2 vdd 0 clk2g rst clk1g tspc_div2
-XTIE rst vdd 0 sg13g2_tielo
-XDIV8IN clk1b clk1g vdd 0 sg13g2_inv_1    $ stands for the /8 stage's clock input
-CCLK1 clk1g 0 3f                           $ wire-load estimate
+* Only the first cell loads the tap, and it divides by 2 with mc low.
+XCML vdd 0 vbn t0p t0n 0 clk2g mmd_cml23
+XCLK2 clk2b clk2g vdd 0 sg13g2_inv_2       $ stands for the chain's clock inputs on clk2g
+CCLK2 clk2g 0 5f                           $ wire-load estimate
 
 * CORE 2 TAP INTO THE OUTPUT BUFFER
 XBUF vdd 0 vbn t2p t2n ser_clk outbuf
