@@ -7,40 +7,33 @@
 * cell 4 is parked by its enable, so cells 0 to 3 divide by 16 to 31.
 X0 vdd vss vbn inp inn mcr clk2g mmd_cml23
 X1 vdd vss clk2g s1 mo2 rs clk1g mo1 mmd_tspc23
-X2 vdd vss clk1g s2 mo3 vdd rs vss rs rs vss a2 mo2 mo2b mmd_cmos23
+X2 vdd vss clk1g s2 mo3 vdd vss rs rs rs vss a2 mo2 mo2b mmd_cmos23
 X3 vdd vss a2 s3 mi3 vdd vss rs rs rs vss a3 mo3 mo3b mmd_cmos23
 X4 vdd vss a3 s4 vdd e5 vss rs rs vss rs a4 mo4 mo4b mmd_cmos23
-
-* Reset state: cells 1 and 2 at 00, cells 3 and 4 at 10 and mo4 high. From
-* there the first output edge at N = 32 comes 23 input periods after the
-* first cell 1 edge, which puts it next to the reference edge after the
-* release.
-
 XMX1 mi3 mo4b xmi vss sg13_lv_nmos w=0.5u l=0.13u ng=1  ; mod_in of cell 3 = mo4 or not e5
 XMX2 xmi e5 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 XMX3 mi3 mo4b vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
 XMX4 mi3 e5 vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
 
+* RESET STATE
+* Cell 1 at 00, cells 2 to 4 at 10 and mo4 high. From there the first
+* output edge at N = 32 comes 27 input periods after cell 1's first edge,
+* which puts it next to the reference edge after the release. Each cell
+* set to 10 moves that edge by two input periods.
+
 * RESET RETIMING
-* Two flops take rst onto clk2g, the first on its falling edge, so the
-* count starts on a clock edge whatever the phase of rst. rs is driven by
-* static inverters because a TSPC output floats while its clock is low.
-XMK1 ckn clk2g vss vss sg13_lv_nmos w=1u l=0.13u ng=1  ; two falling-edge flops
-XMK2 ckn clk2g vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+* One flop takes rst onto the rising edge of clk2g, so the count starts on
+* a clock edge whatever the phase of rst. A second flop would put the
+* first output edge a quarter of the restart window late. rs is driven by static inverters because a TSPC output floats while
+* its clock is low.
+XMK1 ckn clk2g vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1  ; the swallow register's clock
+XMK2 ckn clk2g vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+XMR1 rstb rst vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMR2 rstb rst vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 
-XMR1 r1 rst vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
-XMR2 r2 ckn r1 vdd sg13_lv_pmos w=1u l=0.13u ng=1
-XMR3 r2 rst vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-XMR4 r3 ckn vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
-XMR5 r3 r2 r4 vss sg13_lv_nmos w=1u l=0.13u ng=1
-XMR6 r4 ckn vss vss sg13_lv_nmos w=1u l=0.13u ng=1
-XMR7 rsb r3 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
-XMR8 rsb ckn r5 vss sg13_lv_nmos w=1u l=0.13u ng=1
-XMR9 r5 r3 vss vss sg13_lv_nmos w=1u l=0.13u ng=1
-
-XMQ1 q1 rsb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+XMQ1 q1 rstb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 XMQ2 q2 clk2g q1 vdd sg13_lv_pmos w=1u l=0.13u ng=1
-XMQ3 q2 rsb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMQ3 q2 rstb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 XMQ4 q3 clk2g vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 XMQ5 q3 q2 q4 vss sg13_lv_nmos w=1u l=0.13u ng=1
 XMQ6 q4 clk2g vss vss sg13_lv_nmos w=1u l=0.13u ng=1
@@ -84,19 +77,15 @@ XMW19 mcr wd2 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
 
 * OUTPUT FLOP
 * div_clk rises on the clk2g edge that finds mo1 high, whatever the moduli
-* of the cells above, and falls on the clk2g edge after mo3 marks the middle
-* of the next cycle. y = not(mo1 or (dq and not mo3)).
-XMY1 y mo1 xy1 vdd sg13_lv_pmos w=2u l=0.13u ng=1
-XMY2 xy1 dq vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
-XMY3 xy1 mo3b vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
-XMY4 y mo1 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-XMY5 y dq xy2 vss sg13_lv_nmos w=1u l=0.13u ng=1
-XMY6 xy2 mo3b vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+* of the cells above, and stays high for that period of clk2g (two or three
+* input periods). The TDC holds its code in its own latches, so the short
+* pulse is enough. mo3 cannot end a longer pulse, because it arrives from
+* the slow cells at no fixed time against clk2g.
 XMV1 v1 clk2g vdd vdd sg13_lv_pmos w=3u l=0.13u ng=2
 XMV2 v2 rs v1 vdd sg13_lv_pmos w=3u l=0.13u ng=2
-XMV3 v3 y v2 vdd sg13_lv_pmos w=3u l=0.13u ng=2
+XMV3 v3 mo1b v2 vdd sg13_lv_pmos w=3u l=0.13u ng=2
 XMV4 v3 rs vss vss sg13_lv_nmos w=1u l=0.13u ng=1
-XMV5 v3 y vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+XMV5 v3 mo1b vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 XMV6 v4 clk2g vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
 XMV7 v4 v3 v5 vss sg13_lv_nmos w=2u l=0.13u ng=1
 XMV8 v5 clk2g vss vss sg13_lv_nmos w=2u l=0.13u ng=1
@@ -105,7 +94,7 @@ XMV10 vq clk2g v6 vss sg13_lv_nmos w=2u l=0.13u ng=1
 XMV11 v6 v4 vss vss sg13_lv_nmos w=2u l=0.13u ng=1
 XMV12 vqn vq vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 XMV13 vqn vq vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
-XMV14 dq vqn vss vss sg13_lv_nmos w=1u l=0.13u ng=1  ; the div_clk buffer, y and the register clock
+XMV14 dq vqn vss vss sg13_lv_nmos w=1u l=0.13u ng=1  ; the div_clk buffer and the register clock
 XMV15 dq vqn vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
 
 * DIV_CLK BUFFER

@@ -18,7 +18,7 @@ Bomrell multi-modulus divider stepped through every modulus at 1.05 times the DC
 .param swing=0.80
 .param tapdc=0.56
 .param rsrc=109
-.param trelease=1n
+.param trelease=5n
 
 * SUPPLIES
 * The chain has its own supply, so power_mw leaves out the bias and the loads.
@@ -38,7 +38,8 @@ RTP tp inp {rsrc}
 RTN tn inn {rsrc}
 
 * RESET
-* rst is high from the start and falls at trelease, through a kit inverter
+* rst is high from the start and falls at trelease, through a kit inverter.
+* The chain runs for 5 ns first, so that the modulus registers load.
 VRST rstin 0 pulse(0 {vdd} {trelease} 20p 20p 1 2)
 XRST rst rstin vdda 0 sg13g2_inv_1
 
@@ -96,7 +97,7 @@ let stop_time = (cycles + 40)/drive + 10e-9
 * RUN
 * The run stops on each div_clk rising edge and the sources take the next word.
 let half = supply/2
-stop when time > 1e-9
+stop when time > 5e-9
 tran 4p $&stop_time 0 4p
 let k = 0
 repeat $&count
@@ -137,8 +138,8 @@ let drive_diff = v(inp) - v(inn)
 wrdata divider_edges.txt drive_diff v(div_clk) v(m0) v(m1) v(m2) v(m3) v(m4) v(m5)
 let first = -1
 let third = -1
-meas tran first when v(div_clk)=$&half rise=1 from=1n
-meas tran third when v(div_clk)=$&half rise=3 from=1n
+meas tran first when v(div_clk)=$&half rise=1 from=5n
+meas tran third when v(div_clk)=$&half rise=3 from=5n
 if first > 0 and third > first
   let pchain = -v(vddc)*i(vchain)
   meas tran pavg avg pchain from=$&first to=$&third
