@@ -12,7 +12,7 @@ One PMOS source from vdd feeds the four supply taps (vt), decoupled by MIM. The 
 | vbp | in | gate line of the bias block's PMOS diode (32 units) |
 | c0 to c5 | in | coarse code, binary, CMOS levels |
 | f0 to f31 | in | fine code, thermometer, CMOS levels |
-| t0p, t0n | out | core 0's gate nodes, to cml_div2 |
+| t0p, t0n | out | core 0's gate nodes, to the divider's first cell (mmd_cml23) |
 | t2p, t2n | out | core 2's gate nodes, to outbuf |
 
 Each tap carries the gate sinusoid at the DC level of vt (0.56 V at tt) and is loaded by its consumer's 30 fF MIM input. Cores 1 and 3 carry dummy inputs of the same size.

@@ -28,7 +28,7 @@ Estimated wire loads of 1 to 5 fF are placed on every internal net.
 
 ## Results
 
-The buffer bench (benches/outbuf.sp) is driven by the running DCO. It holds the bias block, the DCO at coarse 36, fine 16 (the lock code at tt), cml_div2 on core 0's tap and the buffer on core 2's tap, with the serializer clock pin (sg13g2_inv_8 and 50 fF) on out. The deck sets no temperature, so each corner runs at its own. Duty is measured at vdd/2 over eight cycles after 10 ns, five bias time constants after the DCO's swing has built up (doc/dco.md), and power is the buffer's own supply with the pin load. All figures are from the schematic.
+The buffer bench (benches/outbuf.sp) is driven by the running DCO. It holds the bias block, the DCO at coarse 36, fine 16 (the lock code at tt), the divider's first cell (mmd_cml23, dividing by 2) on core 0's tap and the buffer on core 2's tap, with the serializer clock pin (sg13g2_inv_8 and 50 fF) on out. The deck sets no temperature, so each corner runs at its own. Duty is measured at vdd/2 over eight cycles after 10 ns, five bias time constants after the DCO's swing has built up (doc/dco.md), and power is the buffer's own supply with the pin load. All figures are from the schematic.
 
 | Run (`signoff sim -j 2 signoff/bomrell.toml divider restart outbuf --corner tt,ss,ff --out build/signoff-bias`) | tt | ss | ff |
 |---|---|---|---|

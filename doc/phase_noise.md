@@ -8,7 +8,7 @@ We follow the impulse sensitivity function (ISF) method of the RF course text ("
 
 ### Impulse sensitivity
 
-Two transients of the whole DCO deck of benches/dco_sim.py (bias block, codes through 1 kΩ, cml_div2 on tap 0 and outbuf on tap 2) run side by side at the corner's lock code with fine 16, with the trap method at 200 steps a cycle. Each holds half of the kicks below, and the kicks start at 16 ns in both. Each run checks the project's settling rule for DCO runs before them, that is the swing risen more than five bias time constants earlier (read from the run's own AC run of vbp) and settled to 2%. The start waits out the coarse bank's bias nodes after the start-up (DCO design failures, coarse bank nodes). The frequency of the 1.5 ns run-in before the first kick and that of the run's last 2 ns, which begin 3 ns after the last kick, must differ by no more than the project's drift bound (50 kHz in 3 ns) taken as a rate over the time between them, else the run fails. Both windows are free of kicks: between kicks the frequency wanders by up to 1 MHz while the swing relaxes, so the phase fit's own drift, which is also kept, is no measure of the circuit's.
+Two transients of the whole DCO deck of benches/dco_sim.py (bias block, codes through 1 kΩ, the divider's first cell on tap 0 and outbuf on tap 2) run side by side at the corner's lock code with fine 16, with the trap method at 200 steps a cycle. Each holds half of the kicks below, and the kicks start at 16 ns in both. Each run checks the project's settling rule for DCO runs before them, that is the swing risen more than five bias time constants earlier (read from the run's own AC run of vbp) and settled to 2%. The start waits out the coarse bank's bias nodes after the start-up (DCO design failures, coarse bank nodes). The frequency of the 1.5 ns run-in before the first kick and that of the run's last 2 ns, which begin 3 ns after the last kick, must differ by no more than the project's drift bound (50 kHz in 3 ns) taken as a rate over the time between them, else the run fails. Both windows are free of kicks: between kicks the frequency wanders by up to 1 MHz while the swing relaxes, so the phase fit's own drift, which is also kept, is no measure of the circuit's.
 
 - 12 kicks of 100 fC into drain node d0p, kick i at i/12 of a cycle past a whole number of cycles from the first, so that they sweep one cycle.
 - 6 kicks of 100 fC into gate node g1n of core 1, away from the taps, kick j at 5/12 + j/6 of a cycle.

@@ -7,7 +7,7 @@ The four cores of the DCO share their drain and gate coils, and a short rppd wir
 benches/spread.sp is a plain deck that signoff runs with the kit's mismatch models, one sample a run.
 
 - The whole DCO (analog/dco.sp, with dco_core, dco_coarse, coil_pi and the bias block from 50 µA into iref) runs at coarse 36, fine 16, the lock code at tt. Every code pin is tied to a rail through 1 kΩ, as in the tuning bench.
-- Core 0's tap drives cml_div2, whose output drives tspc_div2 (reset held low by sg13g2_tielo) and an sg13g2_inv_1 that stands for the /8 stage's clock input. Core 2's tap drives outbuf with the pin inverter (sg13g2_inv_8) and 50 fF of pin wire. Cores 1 and 3 carry the dummy tap loads inside dco.
+- Core 0's tap drives the divider's first cell (mmd_cml23, dividing by 2 with mc low), whose output drives an sg13g2_inv_2 that stands for the chain's clock inputs. Core 2's tap drives outbuf with the pin inverter (sg13g2_inv_8) and 50 fF of pin wire. Cores 1 and 3 carry the dummy tap loads inside dco.
 - The oscillator has a supply source of its own, and a zero-current AC probe sits on vbp.
 - A 60 ps kick across both taps starts the in-phase mode. The transient runs 16 ns at 5 ps (50 steps a cycle) and is read over its last 3 ns. An AC run afterwards gives the bias pole.
 

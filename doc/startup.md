@@ -18,7 +18,7 @@ Modes 3 and 4 have the same frequency, so any mix of the two is also a mode. The
 ## Bench
 
 benches/startup.py runs three transients at the corner, one for each kick, with the whole DCO (analog/dco.sp) at the corner's usual lock code (coarse 36, 51 and 16 at tt, ss and ff, fine 16).
-- The bias block, the supply source and the real tap loads are the ones of the tuning bench (cml_div2 on t0, outbuf and the pin's inv_8 on t2).
+- The bias block, the supply source and the real tap loads are the ones of the tuning bench (the divider's first cell on t0, outbuf and the pin's inv_8 on t2).
 - Every code pin is held at mid-rail in the operating point and is driven to its code from the start of the run by an sg13g2_buf_1, as the loop's logic drives it. Each buffer input steps from mid-rail to its level in 50 ps, and each pin carries 5 fF of wire.
 - The kick is a 40 ps, 20 mA current pulse across each core's drains at 20 ps, weighted by the mode's vector. It puts about 0.5 V into mode 3 or 4. Mode 2 takes only about 10 mV because the wires shunt it, which is still about 40 dB above the in-phase mode at that time.
 - Each run lasts 16 ns at 50 steps a cycle (trap). The figure is read over 12 to 16 ns and again over 8 to 12 ns.
