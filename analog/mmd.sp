@@ -46,11 +46,11 @@ XMQ12 rs rn vss vss sg13_lv_nmos w=1u l=0.13u ng=1  ; eleven flop resets and two
 XMQ13 rs rn vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
 
 * SWALLOW REGISTER
-* mo1 and p0 are taken on the falling edge of clk2g, so mcr changes 1.0 to
-* 2.5 input periods after it (two extra inverters centre it at tt). Cell 0
-* then swallows in the period after the one that mo1 marks, and mcr never
-* moves while the swallow pair acts on a tracking master, which would leave
-* a runt on clk2g.
+* mo1 and p0 are taken on the falling edge of clk2g, so mcr changes about
+* 1.7 input periods after A falls, half way between the two tracking phases
+* that the swallow pair can act on. Cell 0 then swallows in the period after
+* the one that mo1 marks. A change of mcr inside a tracking phase would
+* leave a runt on clk2g.
 XMP1 mo1b mo1 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 XMP2 mo1b mo1 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 XMP3 p0b s0 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
@@ -68,12 +68,8 @@ XMW10 wq ckn w6 vss sg13_lv_nmos w=2u l=0.13u ng=1
 XMW11 w6 w4 vss vss sg13_lv_nmos w=2u l=0.13u ng=1
 XMW12 wqn wq vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 XMW13 wqn wq vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
-XMW14 wd1 wqn vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-XMW15 wd1 wqn vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
-XMW16 wd2 wd1 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-XMW17 wd2 wd1 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
-XMW18 mcr wd2 vss vss sg13_lv_nmos w=1u l=0.13u ng=1  ; cell 0's swallow gates
-XMW19 mcr wd2 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+XMW14 mcr wqn vss vss sg13_lv_nmos w=1u l=0.13u ng=1  ; cell 0's swallow gates
+XMW15 mcr wqn vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
 
 * OUTPUT FLOP
 * div_clk rises on the clk2g edge that finds mo1 high, whatever the moduli

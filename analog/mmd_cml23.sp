@@ -23,7 +23,7 @@ XCCB vcb vss cap_cmim w=8u l=8u
 * never kicks the clock gates' bias.
 XMFB1 vfb pb vdd vdd sg13_lv_pmos w=8u l=0.5u ng=2  ; one vbn unit
 XMFB2 vfb vfb vss vss sg13_lv_nmos w=1u l=0.13u ng=1  ; replica unit at 50 uA
-XCFB vfb vss cap_cmim w=6u l=6u  ; 54 fF, holds vfb while fg switches
+XCFB vfb vss cap_cmim w=10u l=10u  ; 150 fF, holds vfb while fg switches
 
 * A MASTER
 XMCM1 km ckp vss vss sg13_lv_nmos w=2u l=0.13u ng=1   ; 2 um a clock device keeps 8 um a tap side
@@ -74,7 +74,7 @@ XRLBS2 vdd bsn vss rppd w=2u l=19u b=0
 * for a tail the pair cannot steer at CML levels, so its tail is biased.
 XMI1 mcb mc vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 XMI2 mcb mc vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
-XMG1 fg mc vfb vss sg13_lv_nmos w=1u l=0.13u ng=1     ; passes the replica voltage
+XMG1 fg mcb vfb vdd sg13_lv_pmos w=4u l=0.13u ng=2     ; an inverter on the replica voltage, settles fg within 30 ps
 XMG2 fg mcb vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 XMFT kf fg vss vss sg13_lv_nmos w=6u l=0.13u ng=4     ; six replica units, about 400 uA
 XMFP mn bsp kf vss sg13_lv_nmos w=8u l=0.13u ng=4     ; wide, so B's swing steers the whole tail

@@ -30,6 +30,7 @@ MODULI = range(28, 37)          # every modulus the chain is built for
 ALTERNATING = (31, 32)          # the pair that flips every bit and the range extension
 WORD_SETTLE = 1e-9              # bits read this long after the edge that set them
 TOLERANCE = 0.5                 # a period off by more than half an input period is wrong
+LATENCY = 2                     # output edges from the one that sets a word to its period
 
 
 def chain_body(deck_text, drive):
@@ -72,8 +73,8 @@ def words_at(time, bits, instants, vdd):
 def check_periods(input_edges, output_edges, words):
     """Each output period against its modulus times the input period.
 
-    words[k] is the word set on output edge k; it governs the period from edge k + 1 to edge
-    k + 2. Returns the rows (period index, measured input periods, expected modulus) of every
+    words[k] is the word set on output edge k; it governs the period from edge k + 2 to edge
+    k + 3. Returns the rows (period index, measured input periods, expected modulus) of every
     period that has an expected modulus."""
     input_edges = np.asarray(input_edges, dtype=float)
     output_edges = np.asarray(output_edges, dtype=float)
@@ -81,7 +82,7 @@ def check_periods(input_edges, output_edges, words):
         raise measure.MeasurementError(f"{input_edges.size} input edges, too few to time")
     if output_edges.size < 3:
         raise measure.MeasurementError(f"{output_edges.size} output edges, too few to count")
-    if len(words) < output_edges.size - 2:
+    if output_edges.size < 4 or len(words) < output_edges.size - 3:
         raise measure.MeasurementError("fewer words than output periods")
     if input_edges[0] > output_edges[0] or input_edges[-1] < output_edges[-1]:
         raise measure.MeasurementError("the input does not span the output edges")
@@ -90,9 +91,9 @@ def check_periods(input_edges, output_edges, words):
     if np.max(np.abs(step / input_period - 1)) > 0.05:
         raise measure.MeasurementError("the input period is not steady")
     rows = []
-    for index in range(1, output_edges.size - 1):
+    for index in range(LATENCY, output_edges.size - 1):
         period = output_edges[index + 1] - output_edges[index]
-        rows.append((index, period / input_period, int(words[index - 1])))
+        rows.append((index, period / input_period, int(words[index - LATENCY])))
     return rows, input_period
 
 

@@ -81,10 +81,10 @@ set wr_vecnames
 
 * MODULUS PATTERN
 * Two cycles at 32 after the release, then every modulus from 28 to 36 and
-* 31 and 32 alternating. div_clk rising edge
-* k sets word k; the word set on edge k governs the period from edge k + 1
-* to edge k + 2, so the last two words only hold the run's end.
-compose pattern values 32 32 28 29 30 31 32 33 34 35 36 31 32 31 32 32
+* 31 and 32 alternating. div_clk rising edge k sets word k, which governs
+* the period from edge k + 2 to edge k + 3, so the last three words only
+* hold the run's end.
+compose pattern values 32 32 28 29 30 31 32 33 34 35 36 31 32 31 32 32 32
 let count = length(pattern)
 let cycles = 0
 let k = 0

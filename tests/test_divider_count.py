@@ -9,13 +9,13 @@ import divider  # noqa: E402
 import measure  # noqa: E402
 
 PERIOD = 1 / 4.5e9
-PATTERN = [32, 32, 28, 29, 30, 31, 32, 33, 34, 35, 36, 31, 32, 31, 32, 31, 36, 28, 32, 32]
+PATTERN = [32, 32, 28, 29, 30, 31, 32, 33, 34, 35, 36, 31, 32, 31, 32, 32, 32]
 
 
 def edges(pattern, shift_after=None, extra=0):
-    """Input edges and output edges of a chain that follows the pattern with one word of latency;
-    shift_after adds extra input periods to the period after that output edge."""
-    moduli = [32, 32] + pattern[:-2]
+    """Input edges and output edges of a chain that follows the pattern two edges late; shift_after
+    adds extra input periods to the period that ends on that output edge."""
+    moduli = [32, 32, 32] + pattern[:-3]
     output = [40]
     for index, modulus in enumerate(moduli[1:], 1):
         output.append(output[-1] + modulus + (extra if index == shift_after else 0))
@@ -28,6 +28,7 @@ def test_a_chain_that_follows_its_words_has_no_error():
     rows, period = divider.check_periods(inputs, outputs, PATTERN)
     assert period == pytest.approx(PERIOD)
     assert divider.count_errors(rows) == 0
+    assert rows[0][0] == 2
     assert [modulus for _, _, modulus in rows][:4] == [32, 32, 28, 29]
     divider.check_coverage(rows)
 
@@ -87,7 +88,7 @@ def test_coverage_needs_every_modulus_and_both_orders_of_31_and_32():
     with pytest.raises(measure.MeasurementError):
         divider.check_coverage(without_36)
     one_way = [(index, cycles, modulus) for index, cycles, modulus in rows
-               if not (index > 11 and modulus in (31, 32))]
+               if not (index > 12 and modulus in (31, 32))]
     with pytest.raises(measure.MeasurementError):
         divider.check_coverage(one_way)
 

@@ -1,82 +1,85 @@
 # Feedback divider
 
-The divider takes core 0's tap (t0p, t0n) down by 32 to div_clk in three stages. A CML master-slave /2 and its CML-to-CMOS converter (cml_div2) give a rail-to-rail 2 GHz clock. A TSPC toggle flop (tspc_div2) halves it, and a TSPC twisted ring of four flops (tspc_div8) divides by 8. Only the /2 stage sees the DCO frequency, and it runs free. Both TSPC stages take the logic's rst and hold a fixed state while it is high.
+The divider is a multi-modulus divider (mmd) of five 2/3 cells in the style of Vaucher, with one bit of range extension. It takes core 0's tap (t0p, t0n) to div_clk and divides by any N from 28 to 36 in steps of one DCO period. The word is N in binary on m5..m0 (m5 = 1 from 32 up). Integer mode ties it to 32.
 
-## Interfaces
+## Cells
 
-| Cell | Ports | Drive and load |
+| Cell | Clock | Function |
 |---|---|---|
-| cml_div2 | vdd vss vbn inp inn out | inp, inn from t0p, t0n (AC coupled inside). vbn from the bias block. out drives tspc_div2 clk. |
-| tspc_div2 | vdd vss clk rst out | clk from cml_div2 out. out drives tspc_div8 clk and nothing else. |
-| tspc_div8 | vdd vss clk rst out | clk from tspc_div2 out. out is div_clk (TDC stop input and about 20 fF of wire). |
+| mmd_cml23 | the tap, 4.0 GHz | CML 2/3 cell with its CML-to-CMOS converter, output clk2g |
+| mmd_tspc23 | clk2g, 2 GHz | TSPC 2/3 cell, output clk1g |
+| mmd_cmos23 (three) | clk1g, then each cell's a | static 2/3 cells, cells 2 to 4 |
+| mmd_dff | various | static flip-flop with asynchronous clear and set, used by the static cells and the registers |
+| mmd | | the chain, the modulus registers, the reset retiming, the swallow register and the output flop |
 
-rst is a CMOS level from the logic, wired to both TSPC stages. It must be high at least once after power-up, because the twisted ring has an illegal cycle that only the reset leaves. We tested a hold of 2.5 ns with the chain running.
+Every cell runs the same state machine on its (a, b) pair. A period of the cell is 10, 00 and back to 10, and it becomes 10, 00, 01 when mod_in and p are high at the end of 00. mo is mod_in registered in state 00, so it marks one output period of the cell below. The last cell's mod_in is tied high. Cell k reads its bit at the end of a period in which mod_in is high, so the bits are read from cell 4 down to cell 0 over the cycle, and each swallow lengthens the cycle that follows the output edge after it. With every bit at 0 each cell divides by 2.
 
-## CML /2
+The range extension uses m5. While it is low, cell 3's mod_in reads high (mi3 = mo4 or not e5) and cell 4's enable parks it. A parked cell reads as state 00 with p low at each clock edge, so it goes to 10 and sets mo. This is where a long cycle must find cell 4, so a change from 31 to 32 counts right.
 
-Each tap side is coupled through a 30 fF MIM into the clock gates, which are held at vcb through 6.2 kohm of rppd. The 8 um of gate a side is two 4 um clock devices, one in each latch. There is no separate tail. The clock devices are the latch tails, so the stack has three levels. A four-level latch (tail mirror, clock pair, data pair, load) did not fit 1.14 V at the slow corner (see the failure notes). vcb is the voltage of a replica diode of half a clock device fed with one vbn unit, so each clock device sits near 100 uA in weak inversion. There the 0.18 V of clock that survives the coupling divider switches the current nearly fully. The data and hold pairs are 4 um wide for a low current density, and the 1.56 kohm loads give a loop gain above 3.
+## Ports
 
-The converter is a differential pair with a PMOS mirror load (tail of six vbn units, 300 uA) that takes the slave outputs, followed by two inverters.
+| Port | Direction | Description |
+|---|---|---|
+| inp, inn | in | core 0's tap, AC coupled inside mmd_cml23 |
+| vbn | in | bias, one unit is 50 uA |
+| rst | in | div_rst from the logic, CMOS level |
+| m0..m5 | in | modulus word, CMOS level, may change on any ref_clk edge |
+| div_clk | out | TDC stop input and the logic's div_clk |
 
-## TSPC stages
+## First cell
 
-tspc_div2 retimes rst with two flops. The first samples on the falling edge of clk and the second on the rising edge, and two static inverters drive the retimed reset rs. The toggle flop's first stage is a clocked NOR of its output and rs, so while rs is high every clock edge forces the output low. Counting starts on the first rising edge after rs falls, with a rising edge of out.
+Each tap side is coupled through a 30 fF MIM into the clock gates, which are held at vcb through 6.2 kohm of rppd. Four latches share the 8 um of clock gate a side, so the tap's load is the same as that of the fixed /2 it replaces and the DCO's tuning does not move. As in the /2, the clock devices are the latch tails, which keeps three levels in the stack.
 
-tspc_div8 is a twisted ring of four inverting TSPC flops with one inverter, which has period 8. Its clock is low for the whole reset, since tspc_div2 holds out low, so no flop drives its output node then. One small device a node sets the reset state (q0 to q3 = 1 1 0 1), and rst can be released without retiming, because the clock only restarts after tspc_div2 has left reset. From that state the seventh rising clock edge gives the first rising edge of div_clk. It comes 13.5 periods of the 2 GHz clock after the falling edge that samples rst, so 7.0 to 7.5 ns after rst falls at 4.0 GHz, and the chain delay of 0.35 to 0.7 ns brings it to the next ref_clk edge 7.5 ns after rst falls.
+Latches A (master and slave) form a toggle flop. Latches B make a copy of A delayed by one input period, so B is high only in the first low period of A. While mcr and B are both high, a biased differential pair pulls the A master's mn node down harder than the data pair can pull mp at the clock's peak (about 300 uA), so the master keeps its value and A stays low for one more input period.
+
+mcr is mo1 and p0 registered on the falling edge of clk2g. It changes 1.0 to 2.5 input periods after A, which keeps it away from the tracking phase that the swallow pair acts on, and it makes cell 0 swallow in the clk2g period after the one that mo1 marks.
+
+## Output and modulus registers
+
+div_clk rises on the clk2g edge that finds mo1 high and falls one clk2g period later, so its delay from the tap does not depend on the moduli of the cells above. The pulse is two or three input periods long. The TDC holds its code in its own latches, so it needs no more.
+
+The logic's word can change on any ref_clk edge, which is near div_clk. It is registered twice inside the chain:
+
+- the master register takes m0..m5 on mo3, in the middle of the cycle,
+- the slave register takes the master on div_clk's internal edge, after cell 0's last read of the cycle and before cell 4's first,
+- e5 takes m5 from the slave on the fall of a3, after the cycle's first cell 4 edge and before cell 3 next reads it.
+
+A word set on div_clk edge k therefore sets the period from edge k + 1 to edge k + 2. The MASH's phase path in the logic must carry the same latency. While rst is high, clk2g clocks both registers, so the first cycle after a release runs on the word at the pins.
+
+## Reset
+
+rst is taken onto the rising edge of clk2g by one TSPC flop, and rs holds cell 1 at 00 (synchronously, since its clock runs), cells 2 to 4 at 10 and mo4 high. The first rising edge of div_clk after the release then comes 27 input periods after cell 1's first edge. Each cell reset to 10 instead of 00 moves that edge by two input periods, and a second retiming flop would move it by one.
 
 ## Sizes
 
 | Stage | Devices (l = 0.13 um unless given) | Current or reason |
 |---|---|---|
 | tap coupling | cap_cmim 4.5 x 4.5 um, rppd 1 x 24 um | 30 fF, 6.2 kohm to vcb |
-| clock bias | one vbn unit, PMOS mirror 8 um / 0.5 um 1:1, replica diode 2 um, 96 fF MIM | 50 uA |
-| clock devices (tails) | 4 um, four of them | about 100 uA each at bias |
-| data and hold pairs | 4 um | weak inversion for gain |
-| latch loads | rppd 2 x 12 um | 1.56 kohm |
-| converter | pair 2 um, mirror PMOS 4 um, tail 12 um / 0.5 um | 300 uA |
-| converter inverters | 1/2 um, 2/4 um (N/P) | tspc_div2 clock gates |
-| tspc_div2 retiming flops | 1 um, input NMOS 0.5 um | |
-| tspc_div2 toggle flop | first-stage PMOS 3 um (three high), NMOS 1 um, others 2 um | 2.4 GHz at ss |
-| tspc_div2 output buffer | 0.5/1 um, 1/2 um | tspc_div8 clock buffer |
-| tspc_div8 clock buffer | 0.5/1 um, 1.5/3 um | sixteen flop clock gates |
-| tspc_div8 flops | 1 um, input NMOS 0.5 um | 1.2 GHz at ss |
-| reset devices | 0.5 um | hold a node that nothing drives |
-| div_clk buffer | 0.5/1, 1/2 and 2/4 um, then 3/6 um | delay for centring, and the TDC bench's stop edge (fit_divider_rise_ps 28.9 at tt in the CI run of commit 4cf785c) into the TDC, 5 fF of wire and the logic's inv_1 |
+| clock bias | one vbn unit, PMOS mirror 8 um / 0.5 um, replica diode 2 um, 96 fF MIM | one clock device at 50 uA |
+| clock devices | 2 um, eight of them | 8 um a tap side |
+| A and B pairs | 4 um | weak inversion for gain |
+| A loads | rppd 2 x 12 um | 1.56 kohm |
+| B loads | rppd 2 x 19 um | 2.5 kohm, swing to steer the swallow pair |
+| swallow pair | 8 um pair, 6 um tail at its own 1 um replica | about 400 uA while mcr is high |
+| converter | pair 2 um, mirror PMOS 4 um, tail 12 um / 0.5 um, output 3/6 um | 300 uA, drives the clk2g clock gates |
+| TSPC cell | first-stage PMOS 3 um (three high), others 1 to 2 um | 2.4 GHz at ff |
+| static cells and registers | 0.5 to 1 um, three-input NOR PMOS 3 um | 1.2 GHz at ff |
+| div_clk buffer | 0.5/1, 1/2, 2/4 um, then 3/6 um | the TDC stop, 5 fF of wire and the logic's inv_1 |
 
-Estimated wire loads of 1 to 4 fF are placed on the clock gates, latch outputs and stage outputs.
+Estimated wire loads of 0.5 to 5 fF are placed on the clock gates, latch outputs, cell outputs and register clocks.
 
 ## Results
 
-All figures are from the schematic. The divider bench (benches/divider.py) first runs the DCO at the top of its band (coarse 63, fine 32) at the corner and reads its frequency and core 0's tap swing and DC level. It then drives the chain at 1.05 times that frequency, with that swing and DC level, through the tap's own source resistance of 109 ohm a side (measured at tt, see doc/dco.md), with the bias block and the TDC stop load on div_clk. It counts five div_clk periods against 32 input periods. pin_swing is the swing that reaches inp, a little under the DCO's because the chain's input now loads the source. power_mw is the chain alone.
+All figures are from the schematic. The divider bench (benches/divider.py) first runs the DCO at the top of its band (coarse 63, fine 32) at the corner and reads its frequency and core 0's tap swing and DC level. It then drives the chain at 1.05 times that frequency, with that swing and DC level, through the tap's own source resistance of 109 ohm a side, with the bias block and the TDC stop load on div_clk. It releases rst after 5 ns and steps the word on every div_clk rising edge within one deck: two cycles at 32, then 28 to 36 in turn, then 31, 32, 31. Each output period is measured against its expected modulus times the median input period, and a period off by more than half an input period counts as an error (count_errors). The bench fails if a modulus from 28 to 36 or either order of 31 and 32 is missing from the checked periods. period_ns is the mean period at 32, and power_mw is the chain's own supply over the first two periods.
 
-| Run (`signoff sim -j 2 signoff/bomrell.toml divider --corner tt,ss,ff --out build/signoff-bias-div`) | tt | ss | ff |
-|---|---|---|---|
-| DCO top frequency (GHz) | 4.313 | 4.146 | 4.508 |
-| drive (GHz) | 4.528 | 4.353 | 4.733 |
-| tap swing, peak a side (V) | 0.793 | 0.732 | 0.848 |
-| pin swing, peak a side (V) | 0.786 | 0.726 | 0.840 |
-| count_errors (divider_margin, at most 0) | 0 | 0 | 0 |
-| period_ns | 7.0669 | 7.3513 | 6.7609 |
-| power_mw | 1.93 | 1.45 | 2.44 |
+RESULTS_TABLE
 
-The earlier drive was 0.3 V a side at 4.8 GHz through 100 ohm at every corner, and the chain took 1.55 mW at tt there. The larger swing of the real tap raises the converter's and the TSPC stages' power. At tt, a copy of that earlier bench with a separate supply on the TSPC stages gave 1.24 mW for cml_div2 and 0.31 mW for both TSPC stages, against budgets of 4 and 2 mW. Copies of the earlier bench run with plain ngspice showed no count error at 3.7 GHz (ss and ff) or at 5.5 GHz (ss). At ss with 0.22 V a side every measured period was right, but the CML /2 started dividing about 2 ns late.
+The restart bench drives the chain with the core 0 tap's swing at the lock code, asserts rst at 9 ns and releases it 0.5 ns after a ref_clk edge, and reads the first div_clk rising edge against the next ref_clk rising edge at eight start phases spread over one clk2g period.
 
-The restart bench drives the chain with the core 0 tap's swing at the lock code (0.725, 0.697 and 0.755 V peak a side at tt, ss and ff, chosen by the supply as in the duty bench) at the DC level of vt and through the tap's 109 ohm a side. It lets the bias and the CML stage run for 9 ns, asserts rst, releases it 0.5 ns after a ref_clk edge, and reads the first div_clk rising edge against the next ref_clk rising edge, at eight start phases spread over one 2 GHz period. signoff runs it as a deck, and the model bench runs it again at its own corner.
-
-| Run (`signoff sim signoff/bomrell.toml restart --corner C --samples 0 -j 1`, the deck of commit 44d0936) | first_edge_ps over the eight phases | first_edge_abs_ps |
-|---|---|---|
-| tt | -258 to +180 | 257.9 |
-| ss | -40 to +398 | 398.2 |
-| ff | -404 to +34 | 404.0 |
-
-Before this deck, rst was asserted at 1 ns with a 0.3 V drive through 100 ohm, and the CI run of commit 4cf785c read 250.7, 349.6 and 395.5 ps (Divider design failures, restart bench on a chain that had not started).
-
-The spread at each corner is the 500 ps of the free-running 2 GHz phase. The window moves by about 280 ps between ss and ff because the delay from the 2 GHz clock to div_clk (two TSPC flops and eight inverters) scales with the corner. Two extra inverters in the div_clk buffer place the window between the two corners. It can be moved further in steps of 250 ps by the sampling edge of the first retiming flop, and in steps of 1 ns by the ring's reset state.
-
-The largest terminal voltage on any device of the chain was 1.52 V (on a first-stage PMOS of tspc_div8, where the clock lifts the node between the stacked PMOS above vdd). This is from a 12 ns copy of the divider bench at ff, run with plain ngspice, against the 1.6 V limit.
+RESTART_TABLE
 
 ## Not covered
 
 - The tap's source resistance was measured at tt only and is used at every corner.
-- Mismatch is not run. A mismatch offset in the CML latch only helps it start.
-- The crossings are in doc/crossings.md.
+- Mismatch is not run.
+- Only moduli from 28 to 36 are checked, and a change between ranges outside them (16 to 32, say) may lose a cell 3 period.
