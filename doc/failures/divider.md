@@ -104,3 +104,11 @@ Seen in the first runs of benches/divider.sp at tt (plain ngspice, schematic): 1
 Cause: three faults. The output flop took mo3, which reaches clk2g's domain from the slow static cells about 1.8 input periods after a clk2g edge, so it changed inside the flop's setup window. The swallow register on the rising edge of clk2g changed mcr about 1.9 input periods after A rose, at the edge of the tracking phase that the swallow pair acts on. And the bench released the reset after 1 ns, before the CML cell ran, so no clk2g edge loaded the modulus registers during reset.
 
 Fix: div_clk is mo1 taken on clk2g alone (a pulse of one clk2g period, which the TDC's own latches hold), mcr is taken on the falling edge of clk2g with two more inverters, and the bench runs the chain for 5 ns before the release.
+
+## Odd moduli one period short
+
+Seen in `signoff sim signoff/bomrell.toml divider --corner tt` at commit 3006901 (schematic): count_errors read 13 of 16 periods. Read against the word set two output edges earlier, every even modulus was right and every odd modulus read one input period short, so cell 0 never swallowed.
+
+Cause: at N = 33 (plain ngspice, tt, 4.5 GHz) mcr rose about 120 ps before the master's tracking phase in the window, but the swallow tail's gate, passed from its replica through a 1 um NMOS, then driven by a PMOS inverter from the replica, took about 250 ps to reach 0.5 V. The swallow current came after the tracking phase, so A rose on time. With mc held high from the start the cell divides by 3, because the gate has long settled.
+
+Fix: none yet. A series switch on mc under a tail held at the replica voltage turned the current on fast and divided by 3 with mc high, but with mc low the cell did not start dividing (the latches stayed balanced in a standalone run and followed the input in the chain), so it was taken out again. The bench's first version also expected a latency of one output edge, and the chain's is two (the reads of a cycle follow the slave register's update, and their swallows lengthen the cycle after).
