@@ -46,11 +46,10 @@ XMQ12 rs rn vss vss sg13_lv_nmos w=1u l=0.13u ng=1  ; eleven flop resets and two
 XMQ13 rs rn vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
 
 * SWALLOW REGISTER
-* mo1 and p0 are taken on the falling edge of clk2g, so mcr changes about
-* 1.7 input periods after A falls, half way between the two tracking phases
-* that the swallow pair can act on. Cell 0 then swallows in the period after
-* the one that mo1 marks. A change of mcr inside a tracking phase would
-* leave a runt on clk2g.
+* mo1 and p0 are taken on the falling edge of clk2g, and cell 0 swallows in
+* the period after the one that mo1 marks. mcr must not change inside a
+* tracking phase of the A master while B is high, which would leave a runt
+* on clk2g.
 XMP1 mo1b mo1 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 XMP2 mo1b mo1 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 XMP3 p0b s0 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1

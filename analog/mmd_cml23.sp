@@ -74,7 +74,7 @@ XRLBS2 vdd bsn vss rppd w=2u l=19u b=0
 * for a tail the pair cannot steer at CML levels, so its tail is biased.
 XMI1 mcb mc vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 XMI2 mcb mc vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
-XMG1 fg mcb vfb vdd sg13_lv_pmos w=4u l=0.13u ng=2     ; an inverter on the replica voltage, settles fg within 30 ps
+XMG1 fg mcb vfb vdd sg13_lv_pmos w=4u l=0.13u ng=2     ; inverter on the replica voltage
 XMG2 fg mcb vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 XMFT kf fg vss vss sg13_lv_nmos w=6u l=0.13u ng=4     ; six replica units, about 400 uA
 XMFP mn bsp kf vss sg13_lv_nmos w=8u l=0.13u ng=4     ; wide, so B's swing steers the whole tail

@@ -32,7 +32,7 @@ Each tap side is coupled through a 30 fF MIM into the clock gates, which are hel
 
 Latches A (master and slave) form a toggle flop. Latches B make a copy of A delayed by one input period, so B is high only in the first low period of A. While mcr and B are both high, a biased differential pair pulls the A master's mn node down harder than the data pair can pull mp at the clock's peak (about 300 uA), so the master keeps its value and A stays low for one more input period.
 
-mcr is mo1 and p0 registered on the falling edge of clk2g. It changes 1.0 to 2.5 input periods after A, which keeps it away from the tracking phase that the swallow pair acts on, and it makes cell 0 swallow in the clk2g period after the one that mo1 marks.
+mcr is mo1 and p0 registered on the falling edge of clk2g, and it makes cell 0 swallow in the clk2g period after the one that mo1 marks. It must not change inside a tracking phase of the master while B is high, which would leave a runt on clk2g. At tt it rises about 120 ps before the tracking phase that it is meant for, but the swallow tail's gate follows it too slowly, so cell 0 does not swallow yet (Divider design failures, odd moduli one period short).
 
 ## Output and modulus registers
 
@@ -44,7 +44,7 @@ The logic's word can change on any ref_clk edge, which is near div_clk. It is re
 - the slave register takes the master on div_clk's internal edge, after cell 0's last read of the cycle and before cell 4's first,
 - e5 takes m5 from the slave on the fall of a3, after the cycle's first cell 4 edge and before cell 3 next reads it.
 
-A word set on div_clk edge k therefore sets the period from edge k + 1 to edge k + 2. The MASH's phase path in the logic must carry the same latency. While rst is high, clk2g clocks both registers, so the first cycle after a release runs on the word at the pins.
+A word set on div_clk edge k therefore sets the period from edge k + 2 to edge k + 3, because the cells' reads in a cycle follow the slave register's update and each swallow lengthens the cycle after it. The MASH's phase path in the logic must carry the same latency. While rst is high, clk2g clocks both registers, so the first cycle after a release runs on the word at the pins.
 
 ## Reset
 
