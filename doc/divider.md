@@ -72,11 +72,32 @@ Estimated wire loads of 0.5 to 5 fF are placed on the clock gates, latch outputs
 
 All figures are from the schematic. The divider bench (benches/divider.py) first runs the DCO at the top of its band (coarse 63, fine 32) at the corner and reads its frequency and core 0's tap swing and DC level. It then drives the chain at 1.05 times that frequency, with that swing and DC level, through the tap's own source resistance of 109 ohm a side, with the bias block and the TDC stop load on div_clk. It releases rst after 5 ns and steps the word on every div_clk rising edge within one deck: two cycles at 32, then 28 to 36 in turn, then 31, 32, 31. Each output period is measured against its expected modulus times the median input period, and a period off by more than half an input period counts as an error (count_errors). The bench fails if a modulus from 28 to 36 or either order of 31 and 32 is missing from the checked periods. period_ns is the mean period at 32, and power_mw is the chain's own supply over the first two periods.
 
-RESULTS_TABLE
+| Run (`signoff sim signoff/bomrell.toml divider --corner tt`, commit 3393b95) | tt |
+|---|---|
+| drive (GHz) | 4.5055 |
+| tap swing, peak a side (V) | 0.829 |
+| pin swing, peak a side (V) | 0.823 |
+| periods checked | 16 |
+| count_errors (divider_margin, at most 0) | 6 |
+| period_ns at N = 32 | 7.1027 |
+| power_mw | 2.67 |
+| CPU minutes | 10.7 |
+
+Every even modulus counted right, 31 and 32 alternating included. Each of the six odd-modulus periods (29, 31, 33, 35 and 31 twice) read one input period short, because cell 0 does not swallow yet. The bench was not run at ss or ff.
+
+The chain takes 2.67 mW, against 1.93 mW for the fixed chain in the same bench at tt. The loop bench's power at tt reads 30.56 mW against the 29.97 mW of the analog part measured with the fixed chain, so the divider adds about 0.6 mW.
 
 The restart bench drives the chain with the core 0 tap's swing at the lock code, asserts rst at 9 ns and releases it 0.5 ns after a ref_clk edge, and reads the first div_clk rising edge against the next ref_clk rising edge at eight start phases spread over one clk2g period.
 
-RESTART_TABLE
+| Run (`signoff sim signoff/bomrell.toml restart --corner C`) | commit | first_edge_ps over the eight phases | first_edge_abs_ps |
+|---|---|---|---|
+| tt | 3006901 | -242 to +195 | 242.4 |
+| ss | aec856f | -128 to +309 | 309.0 |
+| ff | 3393b95 | -278 to +159 | 278.0 |
+
+The later commits changed only the swallow path, which is idle at N = 32.
+
+The loop bench at tt (`signoff sim signoff/bomrell.toml loop --corner tt`, commit 3393b95, 23.6 minutes of wall time) locked with the chain at N = 32: lock_faults 0, count_errors 0, model_error_pct 2.03, power_mw 30.56, and a divider delay of 120.6 ps in its own fit. The loop bench at ss and ff and the spread bench were not run.
 
 ## Not covered
 
