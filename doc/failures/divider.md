@@ -72,3 +72,47 @@ Cause: the bench asserted and released rst while the bias and the CML stage were
 
 Fix: the bench now drives the tap's swing, DC level and source resistance, lets the chain run for 9 ns and asserts rst only then. The same crossings read 306 ps (ff, hot, low supply), 392 ps (ss with bcs passives), 384 ps (ss, cold) and 393 ps (ff with wcs passives), and tt, ss and ff read 258, 398 and 404 ps (`signoff sim build/crossings/bomrell_crossings.toml restart --corner X --samples 0 -j 1`, the deck of commit 44d0936).
 
+
+## Multi-modulus divider
+
+The notes below come from the multi-modulus divider's branch (commits 443efe8 to 7e10684, kept in the history), whose cells are not in the tree because the first cell misses every odd modulus (open item mmd).
+
+### Swallow current into the hold pair's tail lost to the data pair
+
+Seen in a standalone run of the first mmd_cml23 at tt (4.53 GHz, 0.79 V a side through 109 ohm, schematic): with mc held high the cell still divided by 2. The master grew its held swing while B was high, but flipped in its next tracking phase.
+
+Cause: with the tap's full swing on the AC-coupled gates, a 2 um clock device peaks near 300 uA, and the 200 uA steered into the master's hold pair could not outweigh it through the 1.56 kohm loads.
+
+Fix: the swallow pair pulls the master's mn node directly, with a biased tail of six replica units (about 400 uA) and 8 um devices that B's swing can steer. With mc high the cell then divided by 3 at tt, ss and ff.
+
+### Swallow pair with a switch for a tail
+
+Seen in the same standalone run with the swallow tail's gate on mc (a CMOS level): A stuck low and the master toggled at the input rate.
+
+Cause: with its tail switched hard on, the pair's common node sat near ground, so B's low CML level still turned the mn side on and the swallow current never left the latch.
+
+Fix: a biased tail, as in the previous note.
+
+### No division at ss with a large clock replica
+
+Seen in a standalone run of mmd_cml23 at ss (4.353 GHz, 0.732 V a side) with the clock replica diode at 8 um: no output edges, and the latch outputs sat within 10 mV of each other.
+
+Cause: the larger replica set the clock devices' bias near 12 uA, too little for the latches at the slow corner.
+
+Fix: a 2 um replica, one clock device's width, which divided by 2 and by 3 at every corner.
+
+### Extra div_clk edges and wrong counts in the first stepped run
+
+Seen in the first runs of benches/divider.sp at tt (plain ngspice, schematic): 14 of 20 periods counted wrong, some div_clk pulses were split into two edges 0.7 input periods apart, and the first period after the release read 16 input periods at N = 32.
+
+Cause: three faults. The output flop took mo3, which reaches clk2g's domain from the slow static cells about 1.8 input periods after a clk2g edge, so it changed inside the flop's setup window. The swallow register on the rising edge of clk2g changed mcr about 1.9 input periods after A rose, at the edge of the tracking phase that the swallow pair acts on. And the bench released the reset after 1 ns, before the CML cell ran, so no clk2g edge loaded the modulus registers during reset.
+
+Fix: div_clk is mo1 taken on clk2g alone (a pulse of one clk2g period, which the TDC's own latches hold), mcr is taken on the falling edge of clk2g with two more inverters, and the bench runs the chain for 5 ns before the release.
+
+### Odd moduli one period short
+
+Seen in `signoff sim signoff/bomrell.toml divider --corner tt` at commit 3006901 (schematic): count_errors read 13 of 16 periods. Read against the word set two output edges earlier, every even modulus was right and every odd modulus read one input period short, so cell 0 never swallowed.
+
+Cause: at N = 33 (plain ngspice, tt, 4.5 GHz) mcr rose about 120 ps before the master's tracking phase in the window, but the swallow tail's gate, passed from its replica through a 1 um NMOS, then driven by a PMOS inverter from the replica, took about 250 ps to reach 0.5 V. The swallow current came after the tracking phase, so A rose on time. With mc held high from the start the cell divides by 3, because the gate has long settled.
+
+Fix: none yet. A series switch on mc under a tail held at the replica voltage turned the current on fast and divided by 3 with mc high, but with mc low the cell did not start dividing (the latches stayed balanced in a standalone run and followed the input in the chain), so it was taken out again. A third attempt, the tail gate's PMOS eight times wider with its well on the replica, brought the gate to 0.5 V about 170 ps after mcr (plain ngspice at N = 33, tt), still too late, and the chain divided by 32. The bench's first version also expected a latency of one output edge, and the chain's is two (the reads of a cycle follow the slave register's update, and their swallows lengthen the cycle after).
