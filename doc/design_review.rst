@@ -771,8 +771,8 @@ are built in later steps, so most rows name the part that will carry them.
      - serious
      - In the plan: a dithered second-order MASH 1-1 (moduli N - 1 to
        N + 2) and a DTC of two periods' range. The divider covers 28 to 36
-       (divider not built yet) and the DTC's full scale is at least 565 ps at every
-       corner (DTC not built yet).
+       (built on branch work, odd moduli still one input period short, open item mmd) and the DTC's full scale is at least 565 ps at every
+       corner (788.9, 945.1 and 639.8 ps at tt, ss and ff, dtc bench at commit 3fd4a62).
      - The rows frac_lock_time and frac_jitter at fractions near 0, 1/2
        and 1 at every corner (fractional loop, not built yet); the rows
        dtc_range and divider_margin now.
@@ -801,5 +801,5 @@ are built in later steps, so most rows name the part that will carry them.
        before the output edge, so a word changed on a ref_clk edge races
        them.
      - moderate
-     - Open. The chain re-registers its word on its own output strobe.
-     - The divider bench stepping the modulus every cycle, with 31 and 32 alternating (not built yet).
+     - Open. The chain built on branch work re-registers its word on a master register at mid-cycle and a slave on its own output edge, and retimes div_clk on the first cell's output. It is not in the loop, because its first cell misses every odd modulus (open item mmd).
+     - The divider bench of that branch stepping the modulus every cycle: 31 and 32 alternating in both orders and every range change counted right, each odd modulus one input period short (count_errors 6 of 16 at tt, commit 3393b95).
