@@ -722,7 +722,8 @@ bench was run for it. Each fault is below with its state.
        with the bias block counted.
      - The model bench's pn_bias_current_ma and pn_fom_bias_1mhz_db and
        pn_fom_bias_10mhz_db at every corner, and the datasheet's oscillator
-       table (the runs of the next clean-clone CI).
+       table (187.0, 186.4 and 186.5 dB at 1 MHz at tt, ss and ff in the
+       clean-clone CI run of commit e11d751).
    * - G4
      - The bias block's filter comment gave 3.75 pF and a pole near 8 kHz
        against 29 pF and 13 to 18 kHz in its note, and the manual trim's
@@ -789,11 +790,13 @@ are built in later steps, so most rows name the part that will carry them.
      - The added loop runs, moduli and rate runs push CI to 62 to 88 minutes
        against the 80-minute budget.
      - moderate
-     - The divider bench steps every modulus within one deck. The transistor
+     - The divider bench on the multi-modulus divider's branch steps every
+       modulus within one deck. The transistor
        runs of the fractional loop will start from the gain that the same
        bench measures on its own DTC, and each duty sample will switch rate
        within its run.
-     - The clean-clone CI time in the CPU budget note (not run yet) and the open
+     - The clean-clone CI time in the CPU budget note (53.6 minutes for the
+       CI run of commit e11d751, without the fractional runs) and the open
        item ci_time.
    * - P5
      - At N = 31 each carry toggles 31 and 32, flipping every modulus bit,

@@ -4,27 +4,31 @@ ngspice's time per step on the DCO deck sets the CPU time of every transistor be
 
 ## Last CI run
 
-The clean-clone `.ci/run` of commit ec937d4 (empty HOME, 8 cores) ended with exit 0 after 42.4 minutes (2545 s). signoff/dco_core.toml and signoff/bomrell.toml both ended with SIGNOFF PASS. The rows of signoff/bomrell.toml took 33.8 minutes (spec, 2028 s) and its three faults 7.6 more (456 s). One spur run of the alternate pattern (a single ngspice process) ran beside the rows' first 9 minutes.
+The clean-clone `.ci/run` of commit e11d751 (empty HOME, 8 cores) ended with exit 0 after 53.6 minutes (3213 s). signoff/dco_core.toml ended with SIGNOFF PASS and signoff/bomrell.toml with SIGNOFF OPEN, whose only failed rows are the fractional and second-rate rows in signoff/pending. The rows of signoff/bomrell.toml took 43.2 minutes (spec, 2591 s) and its three faults 8.3 more (498 s).
 
-The Start column is the minute into the rows at which the bench's last corner folder was made, read from the folders' times (to the minute) before the run folder was reused; the End column is Start plus the bench's own logged wall time where it prints one. CPU minutes are those that the command benches print (the deck benches print none).
+Start and End are minutes from the start of `.ci/run`, read from the oldest and newest file that each bench left in its run folder (the rows start at about minute 2). CPU minutes are those that the command benches print (the deck benches print none).
 
-| Bench | Corners | Start (last corner) | Wall minutes a corner | CPU minutes a corner |
+| Bench | Corners | Start | End | CPU minutes a corner |
 |---|---|---|---|---|
-| loop | tt, ss, ff | 0 | 18.1, 16.6, 20.9 | 24.1, 21.3, 27.2 |
-| model | tt, ss, ff | 0 | 8.7, 8.6, 8.7 | 11.7, 11.7, 12.0 |
-| tuning | tt, ss, ff | 9 | | 8.4, 8.2, 8.7 |
-| tdc | tt, ss, ff, and 10 samples at each | 23 | | |
-| divider | tt, ss, ff | 24 | | 0.8, 0.8, 0.9 |
-| spur | tt, ss, ff | 24 | about 9.5 (ngspice 531 to 550 s) | 9.7, 8.7, 9.7 |
-| startup | tt, ss, ff | 24 | | 1.5, 1.5, 1.5 |
-| spread | 10 samples at tt | 26 | | |
-| dcc | 8 samples at tt, ss and ff | 28 | | |
-| logic | once | 28 | | |
-| flow | once | 29 | | 7.7 |
-| restart | tt, ss, ff | 29 | | |
-| faults | three (model, start-up and logic benches on patched copies) | 34 | 7.6 in all | |
+| loop | tt, ss, ff | 2.1 | 28.3, 25.5, 31.8 | 31.8, 27.9, 35.6 |
+| model | tt, ss, ff | 2.1 | 13.5 | 15.9, 15.9, 16.2 |
+| tuning | tt, ss, ff | 2.1 | 27.7 (tt) | 9.4, 9.2, 9.7 |
+| tdc | tt, ss, ff, and 10 samples at each | | 30.8 | |
+| dtc | tt, ss, ff | 29.7 | 35.2 | 4.4, 4.5, 4.3 |
+| divider | tt, ss, ff | 30.8 | 31.9 | 0.8, 0.8, 0.9 |
+| spur | tt, ss, ff | 30.8 | 42.9 | 10.4, 9.6, 10.7 |
+| startup | tt, ss, ff | 32.7 | 33.5 | 1.6, 1.6, 1.7 |
+| spread | 10 samples at tt | | 35.8 | |
+| dcc | 8 samples at tt, ss and ff | | 38.5 | |
+| logic | once | 37.9 | 40.8 | |
+| flow | once | 37.9 | 45.3 | 10.9 |
+| restart | tt, ss, ff | 38.2 | 40.6 | |
+| faults | three (model, start-up and logic benches on patched copies) | 45.3 | 53.6 | |
 
 ## Reading
 
-- The run is under the review's 80 minutes and the landing limit of 120, and still over the specification's aim of 30 minutes (open item ci_time). It is 5.1 minutes shorter than the run of commit b3b1f07, mostly in the TDC: its 33 runs end about 23 minutes into the rows, against 28. Their run times were not compared one by one, so the cause is not known.
-- The loop bench's three corners take 17 to 21 minutes of wall time each and start at once, and the spur and flow benches start after the TDC samples and set the end of the rows at 34 minutes.
+- The run is under the review's 80 minutes and the landing limit of 120, and still over the specification's aim of 30 minutes (open item ci_time). It is 11.2 minutes longer than the run of commit ec937d4 (42.4 minutes).
+- Most of the growth is in the loop bench, whose three corners now take 23 to 30 minutes of wall time against 17 to 21. Each corner runs a short probe of the ten transistor cycles before them, to choose their phase step, and the probe's ngspice process runs beside the settling run and the TDC thresholds while every bench's first corners share the cores.
+- The model bench's peaking over nine probe amplitudes at 104 fractions raised it from about 12 to 16 CPU minutes a corner, and the new dtc bench adds 13 CPU minutes over its three corners.
+- The spur and flow benches still start after the TDC samples, so the rows end at about minute 45.
+- The fractional loop's runs and the second rate's duty runs are not in this run. The plan's estimate puts them at 34 to 42 loop minutes a corner, so the loop bench's probe and the TDC samples' order are where the next cuts must come from.
