@@ -109,6 +109,35 @@ def tdc_thresholds():
     return thresholds
 
 
+def dtc_delay_s():
+    """Delays on the settling run's reference path at code 0: ref_clk to the TDC's start pin, and the inv_4 ahead of ref_clk."""
+    vdd = spicerun.corner()["vdd"]
+    body = decks.dtc_delay_deck(1e-9) + f"""
+.option {spicerun.TRAN_OPTIONS}
+.control
+tran 1p 4n 0 2p
+let buffer_edge = -1
+let ref_edge = -1
+let start_edge = -1
+meas tran buffer_edge when v(ref_b)={vdd / 2} fall=1
+meas tran ref_edge when v(ref_clk)={vdd / 2} rise=1
+meas tran start_edge when v(tdc_start)={vdd / 2} rise=1
+if (buffer_edge gt 0) and (ref_edge gt buffer_edge) and (start_edge gt ref_edge)
+  let delay = (start_edge - ref_edge) * 1e12
+  let drive = (ref_edge - buffer_edge) * 1e12
+  echo "dtc_delay_ps = $&delay"
+  echo "drive_delay_ps = $&drive"
+else
+  echo "dtc_delay_ps = failed"
+end
+.endc
+"""
+    figures = spicerun.run(body, "dtc_delay")
+    if "dtc_delay_ps" not in figures or "drive_delay_ps" not in figures:
+        raise spicerun.SimulationError("the DTC delay deck gave no dtc_delay_ps")
+    return {"dtc_delay_s": figures["dtc_delay_ps"] * 1e-12, "drive_delay_s": figures["drive_delay_ps"] * 1e-12}
+
+
 def restart_error_ps():
     figures = run_project_deck("benches/restart.sp", "restart_error")
     if "first_edge_ps" not in figures:
@@ -223,10 +252,12 @@ def measure_blocks(pool, lane):
     """Block figures at the corner: the DCO and divider fit on the pool, the TDC thresholds on the
     lane. Returns the fit once the DCO and divider are in, and the lane's futures, which the
     caller adds with add_lane()."""
+    delay = pool.submit(timed, "dtc delay", dtc_delay_s)
     divider = pool.submit(timed, "divider fit", fit_divider)
     lane_jobs = {"thresholds_ps": lane.submit(timed, "tdc thresholds", tdc_thresholds)}
     fit = fit_dco(pool)
     fit.update(divider.result())
+    fit.update(delay.result())
     return fit, lane_jobs
 
 
@@ -284,10 +315,14 @@ def settle(fit, tdc="transistor", name="settle", options=None, max_step=None):
     enable_time = reference_delay + (int(RESET_TIME / PERIOD) + enable_cycles()) * PERIOD
     before_hz = fit["f_zero_hz"] + fit["hz_per_unit"] * int(preset) + OFFSET_HZ
     drift_ps = (before_hz / decks.TARGET_HZ - 1) * enable_time * 1e12
+    # The lock point sits the DTC's delay after ref_clk, and ref_clk an
+    # inv_4 later than div_clk's own buffer, so the start moves by both.
+    if tdc == "transistor":
+        offset_ps -= (fit["dtc_delay_s"] + fit["drive_delay_s"]) * 1e12
     lead0 = offset_ps - PHASE_ERROR_PS - drift_ps
     stop = enable_time + (SETTLE_CYCLES + 0.7) * PERIOD
 
-    body = [decks.reference_source(reference_delay),
+    body = [decks.reference_source(reference_delay, inverted=False),
             decks.behavioural_dco_divider(fit, lead0, OFFSET_HZ),
             decks.buffered_clocks()]
     if tdc == "transistor":
@@ -398,7 +433,7 @@ def transistor_cycles(fit, integrator, name="cycles", phase_step_ps=0.0, probe=F
 .control
 set wr_singlescale
 set wr_vecnames
-{decks.placed_run(tran, vdd, guard, fit["restart_stop_edge"], fit["restart_lead_s"], FAST_EDGES)}
+{decks.placed_run(tran, vdd, guard, fit["restart_stop_edge"], fit["restart_lead_s"] - fit["dtc_delay_s"], FAST_EDGES)}
 wrdata {name}.dat v(ref_src) v(ref_clk) v(div_clk) v(xtop.t0p) v(xtop.t0n) v(code) v(fine_count) v(integ) i(vvdd) v(loop_enable)
 rusage all
 echo cycles_done = 1
@@ -426,7 +461,7 @@ def reread_cycles(fit):
     """The ten cycles judged again from the data that a run left in its folder, with the step chosen again."""
     vdd = spicerun.corner()["vdd"]
     probe = read_transistor_run(spicerun.workdir("cycles_probe") / "cycles_probe.dat")
-    choice = choose_phase_step(fit, preset_code(fit), probe_state(probe, vdd))
+    choice = choose_phase_step(fit, preset_code(fit), probe_state(probe, vdd, fit["thresholds_ps"][3]))
     run = read_transistor_run(spicerun.workdir("cycles") / "cycles.dat")
     cycles = judge_cycles(run, vdd, fit, preset_code(fit), choice["step_ps"])
     cycles.update(choice)
@@ -491,11 +526,13 @@ def captured_code(run, placed):
     return int(round(run["code"][np.searchsorted(run["time"], placed[ENABLE_EDGE + 1] - 0.5e-9) - 1]))
 
 
-def probe_state(run, vdd):
-    """State of the probe at comparison 0: phase error, code already captured and the DCO before the enable."""
+def probe_state(run, vdd, lock_point_ps):
+    """State of the probe at comparison 0: phase error, code already captured and the DCO before the enable.
+
+    The probe must start within LOCK_BOUND_PS of the lock point (threshold 3)."""
     placed, div_edges, _, dco_before = run_edges(run, vdd)
     errors = measure.phase_errors(placed, div_edges)
-    if np.any(np.abs(errors[:ENABLE_EDGE + 1]) > LOCK_BOUND_PS * 1e-12):
+    if np.any(np.abs(errors[:ENABLE_EDGE + 1] - lock_point_ps * 1e-12) > LOCK_BOUND_PS * 1e-12):
         raise measure.MeasurementError(f"the probe starts out of lock: {errors[:ENABLE_EDGE + 1] * 1e12} ps")
     return {"error_ps": float(errors[ENABLE_EDGE] * 1e12), "dco_before_hz": dco_before,
             "captured": captured_code(run, placed)}
@@ -509,10 +546,12 @@ def judge_cycles(run, vdd, fit, integrator, phase_step_ps=0.0):
 
     # START IN LOCK
     # Edge 0 is placed from the divider fit, so this guards the placement. The
-    # phase step moves comparison 0 on purpose and is taken off first.
+    # phase step moves comparison 0 on purpose and is taken off first. The lock
+    # point is threshold 3, one DTC delay after ref_clk.
     errors = measure.phase_errors(placed, div_edges)
+    threshold = fit["thresholds_ps"][3] * 1e-12
     step = np.where(np.arange(ENABLE_EDGE + STEP_AT) < ENABLE_EDGE, 0.0, phase_step_ps * 1e-12)
-    lock_fault = int(np.any(np.abs(errors[:ENABLE_EDGE + STEP_AT] - step) > LOCK_BOUND_PS * 1e-12))
+    lock_fault = int(np.any(np.abs(errors[:ENABLE_EDGE + STEP_AT] - step - threshold) > LOCK_BOUND_PS * 1e-12))
     lock_period = decks.RATIO / (dco_before + fit["hz_per_unit"] * (integrator - int(integrator)))
 
     # CODES FROM THE ENABLE
@@ -523,7 +562,6 @@ def judge_cycles(run, vdd, fit, integrator, phase_step_ps=0.0):
     errors = errors[ENABLE_EDGE:]
     paired = div_edges - errors
     reference = paired - paired[0] - np.arange(paired.size) * PERIOD
-    threshold = fit["thresholds_ps"][3] * 1e-12
     sign_faults = 0
     codes = []
     for edge, error in zip(div_edges, errors):
@@ -740,7 +778,7 @@ def simulate_loop(threads, fit_file, settle_only, settle_options, cycles_only=Fa
         print_fit(fit)
         vdd = spicerun.corner()["vdd"]
         if not settle_only:
-            choice = choose_phase_step(fit, preset_code(fit), probe_state(probing.result(), vdd))
+            choice = choose_phase_step(fit, preset_code(fit), probe_state(probing.result(), vdd, fit["thresholds_ps"][3]))
             progress(f"phase step {choice['step_ps']:.2f} ps, {choice['clearance_ps']:.2f} ps from the thresholds")
             cycling = second.submit(transistor_cycles, fit, preset_code(fit), phase_step_ps=choice["step_ps"])
         settled = None if cycles_only else settling.result()
@@ -799,12 +837,14 @@ def model_bench(threads):
         divider = submit("divider fit", fit_divider)
         thresholds = submit("tdc thresholds", tdc_thresholds)
         restart = submit("divider restart", restart_error_ps)
+        delay = submit("dtc delay", dtc_delay_s)
         fit = fit_dco(pool, first, moved)
         fit.update(divider.result())
         if noise["coarse"] != fit["coarse"]:
             raise spicerun.SimulationError(f"phase noise at coarse {noise['coarse']}, fit at {fit['coarse']}")
         fit["thresholds_ps"] = thresholds.result()
         fit["restart_error_ps"] = restart.result()
+        fit.update(delay.result())
         result = timed("phase-noise analysis", phase_noise.finish, noise)
     phase_noise.save(result, spicerun.workdir(".") / "phase_noise.json", spicerun.netlist_view())
     fit["phase_noise"] = {"offset_hz": [float(f) for f in result["offset_hz"]],
@@ -812,8 +852,11 @@ def model_bench(threads):
     print_fit(fit)
     print_phase_noise(result)
     # The model's worker processes follow the bench's thread count, four at the default of five.
-    figures = timed("loop model", loop_model.run, model_blocks(fit),
-                    workers=min(threads, loop_model.MAX_WORKERS))
+    # The restart deck reads the first div_clk edge against the DTC's output,
+    # so the model takes the thresholds from that edge too.
+    blocks = model_blocks(fit)
+    blocks["thresholds_ps"] = [t - fit["dtc_delay_s"] * 1e12 for t in fit["thresholds_ps"]]
+    figures = timed("loop model", loop_model.run, blocks, workers=min(threads, loop_model.MAX_WORKERS))
     print_model(figures)
 
 
@@ -854,6 +897,9 @@ def print_fit(fit):
     if "restart_lead_s" in fit:
         print(f"fit_restart_stop_edge = {fit['restart_stop_edge']}")
         print(f"fit_restart_lead_ps = {fit['restart_lead_s'] * 1e12:.1f}")
+    if "dtc_delay_s" in fit:
+        print(f"fit_dtc_delay_ps = {fit['dtc_delay_s'] * 1e12:.1f}")
+        print(f"fit_drive_delay_ps = {fit['drive_delay_s'] * 1e12:.1f}")
     if "restart_error_ps" in fit:
         print(f"fit_restart_error_ps = {fit['restart_error_ps']:.1f}")
     print("fit_thresholds_ps: " + " ".join(f"{t:.2f}" for t in fit["thresholds_ps"]))

@@ -88,26 +88,36 @@ bdco_hz dco_hz 0 v = {frequency}
 REFERENCE_EDGE = 30e-12
 
 
-def reference_source(delay_s, edge_s=REFERENCE_EDGE):
-    """ref_clk inverted: its falling edges, 30 ps long, start at delay_s plus k periods."""
+def reference_source(delay_s, edge_s=REFERENCE_EDGE, inverted=True):
+    """ref_clk inverted (or not): its falling (rising) edges, 30 ps long, start at delay_s plus k periods."""
     period = 1 / REFERENCE_HZ
+    levels = "{vdd} 0" if inverted else "0 {vdd}"
     return f"""
 * REFERENCE
-vref ref_src 0 pulse({{vdd}} 0 {delay_s} {edge_s} {edge_s} {period / 2 - edge_s} {period})
+vref ref_src 0 pulse({levels} {delay_s} {edge_s} {edge_s} {period / 2 - edge_s} {period})
 """
 
 
 def buffered_clocks():
     """The TDC's inputs driven as in its threshold deck, so that the thresholds measured there apply.
 
-    Each clock reaches the TDC through one inv_2 with 3 fF of wire, and the
-    logic through an inverter of its own."""
-    return """
-* CLOCKS
-xref ref_clk ref_src vdd 0 sg13g2_inv_2
+    ref_clk comes from a non-inverted ref_src through the analog top's inv_2
+    and inv_4, with the logic's pair of inv_1 on it. div_clk reaches the TDC
+    through one inv_2, and the logic through an inv_1 of its own."""
+    return reference_drive() + """
+* DIVIDER CLOCK
 xdiv div_clk div_beh vdd 0 sg13g2_inv_2
-xref_logic ref_logic ref_src vdd 0 sg13g2_inv_1
 xdiv_logic div_logic div_beh vdd 0 sg13g2_inv_1
+"""
+
+
+def reference_drive():
+    return """
+* REFERENCE DRIVE
+xref_in ref_b ref_src vdd 0 sg13g2_inv_2
+xref ref_clk ref_b vdd 0 sg13g2_inv_4
+xref_logic ref_logic_b ref_clk vdd 0 sg13g2_inv_1
+xref_logic2 ref_logic ref_logic_b vdd 0 sg13g2_inv_1
 """
 
 
@@ -121,12 +131,25 @@ def behavioural_tdc(step_ps, offset_ps):
 
 
 def transistor_tdc():
+    """The TDC with the DTC at code 0 on its start line, each on its own bias, as in the top."""
     return """
 * TDC ON TRANSISTORS
+iiref_dtc vdd iref_dtc 50u
+xbias_dtc vdd 0 iref_dtc vbn_dtc vbp_dtc 0 bias  ; settle switch open
+xdtc vdd 0 vbn_dtc ref_clk tdc_start 0 0 0 0 0 0 0 0 0 0 0 dtc
 cref_wire ref_clk 0 3f  ; wire-load estimate
+cstart_wire tdc_start 0 3f  ; wire-load estimate
 cdiv_wire div_clk 0 3f  ; wire-load estimate
-xtdc vdd 0 ref_clk div_clk q0 q1 q2 q3 q4 q5 q6 q7 tdc
+xtdc vdd 0 tdc_start div_clk q0 q1 q2 q3 q4 q5 q6 q7 tdc
 """ + capture_loads("vdd")
+
+
+def dtc_delay_deck(delay_s):
+    """The settling run's reference path alone, with div_clk held low, for the DTC's delay."""
+    return reference_source(delay_s, inverted=False) + reference_drive() + """
+vdiv div_clk 0 0
+vvdd vdd 0 {vdd}
+""" + transistor_tdc()
 
 
 def capture_loads(supply):

@@ -8,6 +8,7 @@ Bomrell divider restart against the reference edge
 .include analog/cml_div2.sp
 .include analog/tspc_div2.sp
 .include analog/tspc_div8.sp
+.include analog/dtc.sp
 
 .param vdd=1.2
 .param fin=4.0e9
@@ -37,14 +38,19 @@ RTN tn inn {tapohms}
 
 * REFERENCE AND RESET
 * Both sources are inverted by kit cells. ref_clk rises near 3, 11 and 19 ns.
-* rst is asserted at 9 ns, once the bias and the CML stage run (at ff, 125 C
-* and 1.14 V the CML stage first toggles near 3 ns), and falls 0.5 ns after
-* the ref_clk edge at 11 ns. shift moves both against the free-running 2 GHz
-* phase.
+* div_rst is asserted at 9 ns, once the bias and the CML stage run (at ff,
+* 125 C and 1.14 V the CML stage first toggles near 3 ns), and falls 0.5 ns
+* after the ref_clk edge at 11 ns. shift moves both against the free-running
+* 2 GHz phase.
 VREF refin 0 pulse({vdd} 0 {3n+shift} 50p 50p 3.95n 8n)
 XREF ref_clk refin vdda 0 sg13g2_inv_1
 VRST rstin 0 pulse({vdd} 0 {9n+shift} 50p 50p 2.45n 40n)
-XRST rst rstin vdda 0 sg13g2_inv_1
+XRST div_rst rstin vdda 0 sg13g2_inv_1
+
+* RESET DELAY
+* As in the analog top, the chain's reset comes through the kit's delay gate.
+XRSTDLY rst div_rst vdda 0 sg13g2_dlygate4sd3_1
+CWRST rst 0 5f  ; wire-load estimate
 
 * CHAIN
 XCML vddc 0 vbn inp inn clk2 cml_div2
@@ -55,9 +61,14 @@ XDIV8 vddc 0 clk1 rst div_clk tspc_div8
 XLOAD1 stop1 div_clk vdda 0 sg13g2_inv_2
 XLOAD2 stop2 div_clk vdda 0 sg13g2_inv_2
 CWIRE div_clk 0 20f
-XLOAD3 start1 ref_clk vdda 0 sg13g2_inv_2
-XLOAD4 start2 ref_clk vdda 0 sg13g2_inv_2
-CWREF ref_clk 0 20f
+XLOAD3 start1 tdc_start vdda 0 sg13g2_inv_2
+XLOAD4 start2 tdc_start vdda 0 sg13g2_inv_2
+CWSTART tdc_start 0 20f
+CWREF ref_clk 0 3f  ; wire-load estimate
+
+* DTC
+* At the integer-mode code 0 it delays the reference edge that the TDC sees.
+XDTC vdda 0 vbn ref_clk tdc_start 0 0 0 0 0 0 0 0 0 0 0 dtc
 
 .option method=trap
 .tran 5p 21n
@@ -69,6 +80,7 @@ set num_threads=1
 * Eight shifts of an eighth of the 2 GHz period. A missing edge gives 99999.
 let shifts = vector(8)*62.5e-12
 let results = vector(8)
+let at_ref = vector(8)
 let k = 0
 repeat 8
   let value = shifts[k]
@@ -78,15 +90,21 @@ repeat 8
   let release = -1
   let reference = -1
   let first = -1
-  meas tran release when v(rst)=0.6 fall=1
+  let delayed = -1
+  meas tran release when v(div_rst)=0.6 fall=1
   if release > 0
     meas tran reference when v(ref_clk)=0.6 rise=1 from=$&release
     meas tran first when v(div_clk)=0.6 rise=1 from=$&release
   end
-  if reference > 0 and first > 0
-    let results[k] = (first - reference)*1e12
+  if reference > 0
+    meas tran delayed when v(tdc_start)=0.6 rise=1 from=$&reference
+  end
+  if reference > 0 and first > 0 and delayed > 0
+    let results[k] = (first - delayed)*1e12
+    let at_ref[k] = (first - reference)*1e12
   else
     let results[k] = 99999
+    let at_ref[k] = 99999
   end
   destroy all
   let k = k + 1
@@ -106,5 +124,18 @@ end
 let worst_abs = abs(worst)
 echo "first_edge_ps = $&worst"
 echo "first_edge_abs_ps = $&worst_abs"
+
+* The same edges against ref_clk ahead of the DTC
+let worst = 0
+let k = 0
+repeat 8
+  let value = at_ref[k]
+  if abs(value) > abs(worst)
+    let worst = value
+  end
+  let k = k + 1
+end
+let worst_abs = abs(worst)
+echo "first_edge_ref_ps = $&worst"
 .endc
 .end

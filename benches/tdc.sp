@@ -5,6 +5,8 @@ Bomrell TDC thresholds by bisection of the phase error
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
 .include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include analog/tdc.sp
+.include analog/bias.sp
+.include analog/dtc.sp
 
 .param vdd=1.2
 .option method=trap
@@ -15,17 +17,34 @@ Bomrell TDC thresholds by bisection of the phase error
 * SUPPLIES
 Vdut vdd_dut 0 {vdd}
 Vaux vdd_aux 0 {vdd}
+Vdtc vdd_dtc 0 {vdd}
+Iref vdd_aux iref 50u
+Xbias vdd_aux 0 iref vbn vbp 0 bias  ; settle switch open
 
 * CLOCK EDGES
 * Both sources start as two periods of 125 MHz for the power run. Every
 * comparison after it is a fresh transient with one rising edge on each pin,
 * and the control block moves the stop edge with alter.
-Vref ref_in 0 PULSE({vdd} 0 200p 30p 30p 3.97n 8n)
+Vref ref_in 0 PULSE(0 {vdd} 200p 30p 30p 3.97n 8n)
 Vdiv div_in 0 PULSE({vdd} 0 200p 30p 30p 3.97n 8n)
-Xref start ref_in vdd_aux 0 sg13g2_inv_2
 Xdiv stop div_in vdd_aux 0 sg13g2_inv_2
+
+* REFERENCE DRIVE
+* ref is driven and loaded as ref_clk is in the loop's analog top (an inv_2,
+* an inv_4, the logic's inv_1 and 3 fF of wire). Behind one inv_2 the DTC at
+* code 0 was 1.1 ps slower, which left a threshold of the loop off the top's.
+Xref_in ref_b ref_in vdd_aux 0 sg13g2_inv_2
+Xref ref ref_b vdd_aux 0 sg13g2_inv_4
+Xref_logic ref_logic_b ref vdd_aux 0 sg13g2_inv_1
+Xref_logic2 ref_logic ref_logic_b vdd_aux 0 sg13g2_inv_1
+Cref ref 0 3f  ; wire-load estimate
 Cstart start 0 3f  ; wire-load estimate
 Cstop stop 0 3f  ; wire-load estimate
+
+* START SOURCE
+* The DTC at the integer-mode code 0 drives the start line. Phase errors and
+* thresholds are taken at its input (ref), as the loop sees ref_clk.
+Xdtc vdd_dtc 0 vbn ref start 0 0 0 0 0 0 0 0 0 0 0 dtc
 
 * DEVICE UNDER TEST
 Xdut vdd_dut 0 start stop q0 q1 q2 q3 q4 q5 q6 q7 tdc
@@ -104,6 +123,7 @@ let broken = 0
 let power = 0
 let supply = 0
 let middle = 0
+let dtc_delay = 0
 
 * POWER RUN
 * Two periods at e = 0, and the charge of the second one. The first brings
@@ -121,6 +141,14 @@ meas tran cycle integ i(vdut) from=8.2n to=16.2n > /dev/null
 let power[0] = -vsup * cycle / 8n
 let supply[0] = vsup
 let middle[0] = half
+let ref_edge = -1
+let dtc_edge = -1
+meas tran ref_edge when v(ref)=$&half rise=2 > /dev/null
+meas tran dtc_edge when v(start)=$&half rise=2 > /dev/null
+let dtc_delay[0] = dtc_edge - ref_edge
+if (ref_edge lt 0) or (dtc_edge lt ref_edge)
+  let broken = 1
+end
 destroy $curplot
 setplot const
 if power le 0
@@ -130,7 +158,7 @@ end
 * The pins stay high to the end of every comparison. The logic captures q on
 * the falling edge of ref_clk, so in the chip no falling edge comes before the
 * read, and a falling edge inside the run would only cost time.
-alter @vref[pulse] = [ $&supply 0 $&lead 30p 30p 8n 16n ]
+alter @vref[pulse] = [ 0 $&supply $&lead 30p 30p 8n 16n ]
 
 * COMPARISONS
 * The coarse pass starts at e = 0 and steps by coarse_pitch, first down until
@@ -168,7 +196,7 @@ while runs lt budget
     end
     let shift = (low[pick] + high[pick]) / 2
   end
-  let delay = lead + shift
+  let delay = lead + dtc_delay + shift
   alter @vdiv[pulse] = [ $&supply 0 $&delay 30p 30p 8n 16n ]
 
   * The step limit of 50 ps avoids a stop ("Timestep too small" at xdut.sb0)
@@ -184,7 +212,7 @@ while runs lt budget
   end
   let start_edge = -1
   let stop_edge = -1
-  meas tran start_edge when v(start)=$&middle rise=1 > /dev/null
+  meas tran start_edge when v(ref)=$&middle rise=1 > /dev/null
   meas tran stop_edge when v(stop)=$&middle rise=1 > /dev/null
   let last = length(time) - 1
   let level = vector(8) * 0
@@ -385,5 +413,11 @@ else
   echo "slow_ps = $&slow"
 end
 echo "comparisons = $&runs"
+let dtc_ps = dtc_delay * 1e12
+if broken
+  echo "dtc_delay_ps = failed"
+else
+  echo "dtc_delay_ps = $&dtc_ps"
+end
 .endc
 .end

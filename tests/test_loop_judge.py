@@ -194,14 +194,15 @@ def test_settling_counted_from_the_enable():
 
 
 def test_phase_step_is_taken_off_before_the_lock_guard():
-    # the synthetic run has no step, so comparison 0 reads 8 ps off the step
-    assert judge(start_ps=12.0)["lock_fault"] == 0
-    assert judge(start_ps=12.0, phase_step_ps=-8.0)["lock_fault"] == 1
-    assert judge(start_ps=12.0, phase_step_ps=8.0)["lock_fault"] == 0
+    # the synthetic run has no step, so comparison 0 reads 8 ps off the step;
+    # the start lies 12 ps after threshold 3 (-4.3 ps)
+    assert judge(start_ps=7.7)["lock_fault"] == 0
+    assert judge(start_ps=7.7, phase_step_ps=-8.0)["lock_fault"] == 1
+    assert judge(start_ps=7.7, phase_step_ps=8.0)["lock_fault"] == 0
 
 
 def test_probe_state_at_comparison_0():
-    state = loop.probe_state(synthetic_run(GOOD_CODES, start_ps=-3.0, captured=-1), VDD)
+    state = loop.probe_state(synthetic_run(GOOD_CODES, start_ps=-3.0, captured=-1), VDD, -4.3)
     assert state["error_ps"] == pytest.approx(-3.0, abs=0.05)
     assert state["captured"] == -1
     assert state["dco_before_hz"] == pytest.approx(BEFORE_HZ, rel=1e-6)
@@ -209,7 +210,24 @@ def test_probe_state_at_comparison_0():
 
 def test_probe_out_of_lock_fails():
     with pytest.raises(measure.MeasurementError):
-        loop.probe_state(synthetic_run(GOOD_CODES, start_ps=25.0), VDD)
+        loop.probe_state(synthetic_run(GOOD_CODES, start_ps=25.0), VDD, -4.3)
+
+
+def test_probe_is_judged_against_the_lock_point():
+    # behind the DTC the lock point lies a DTC delay after ref_clk
+    state = loop.probe_state(synthetic_run(GOOD_CODES, start_ps=352.0), VDD, 350.0)
+    assert state["error_ps"] == pytest.approx(352.0, abs=0.05)
+    with pytest.raises(measure.MeasurementError):
+        loop.probe_state(synthetic_run(GOOD_CODES, start_ps=352.0), VDD, -4.3)
+    with pytest.raises(measure.MeasurementError):
+        loop.probe_state(synthetic_run(GOOD_CODES, start_ps=-3.0), VDD, 350.0)
+
+
+def test_lock_guard_is_judged_against_threshold_3():
+    late = dict(FIT, thresholds_ps=[t + 350.0 for t in FIT["thresholds_ps"]])
+    run = synthetic_run(GOOD_CODES, start_ps=352.0)
+    assert loop.judge_cycles(run, VDD, late, PRESET)["lock_fault"] == 0
+    assert loop.judge_cycles(run, VDD, FIT, PRESET)["lock_fault"] == 1
 
 
 def test_worst_model_error_in_both_orders():

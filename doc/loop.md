@@ -23,6 +23,7 @@ Every bench runs its own decks, and no run is shared between benches.
 | DCO at fine 16 (with the tank's stress nodes), 0 and 32 on the corner's usual lock code, and at fine 16 on the next code, side by side. Again on a code moved by the measured coarse step until fine 16 is within half a step of 4.0 GHz (at most four rounds). | lock coarse code, frequency at fine 16, fine gain (f32 - f0)/32, coarse step | both |
 | divider chain (CML /2, TSPC /2, TSPC /8, loaded by the TDC) from a 4.0 GHz drive, reset released at 2 ns | divider delay and count, the restart figures below | both |
 | benches/tdc.sp at the corner | the eight TDC thresholds | both |
+| the settling run's reference path alone (top's ref_clk drive, DTC at code 0, TDC), one edge | DTC delay from ref_clk to the start pin, delay of the inv_4 ahead of ref_clk | both |
 | benches/restart.sp at the corner | the first div_clk edge after the restart | model |
 | benches/phase_noise.py: two kicked runs, two pushing runs, then a .noise deck | DCO phase noise | model |
 
@@ -48,17 +49,23 @@ model.peaking_db, model.lock_us and the others that the model gives
 The behavioural DCO is a phase integrator. Its node `lead` holds div_clk's lead
 on an ideal 125 MHz clock in ps, and it integrates the fitted frequency of the
 fine count that the logic drives. The behavioural divider turns that phase
-into div_clk edges, delayed by the fitted divider delay. Each clock reaches the
-transistor TDC through one inv_2 with 3 fF of wire and the logic through an
-inverter of its own, and the TDC outputs carry the capture flops' load, as in
-the TDC's threshold deck. The thresholds that the model takes from that deck
-then hold in the settling run too.
+into div_clk edges, delayed by the fitted divider delay. ref_clk is driven as
+in the analog top (an inv_2 and an inv_4, with the logic's two inv_1 on it)
+and reaches the TDC's start pin through the DTC at code 0 on its own bias
+block. div_clk reaches the TDC through one inv_2 and the logic through an
+inv_1 of its own. Each line carries 3 fF of wire, and the TDC outputs carry
+the capture flops' load. The TDC's threshold deck drives its pins the same
+way, so the thresholds that the model takes from that deck hold in the
+settling run too.
 
 The logic leaves reset in manual mode with the fitted coarse code, the
 integrator preset on the fitted lock point, one bias-wait cycle and one
 restart cycle. The DCO runs 1.0 MHz slow against that point, which is the
 frequency step that the loop answers, and the start phase is chosen so that
-div_clk is about 40 ps late when the loop enable rises. Comparison 0 is the
+div_clk is about 40 ps late against the lock point when the loop enable
+rises. The lock point lies one DTC delay after ref_clk, so the start phase
+takes the DTC's delay and the inv_4's delay from the reference path run
+(fit_dtc_delay_ps, fit_drive_delay_ps). Comparison 0 is the
 reference edge at which the enable rises, whose code is the first to move the
 filter. Per comparison the bench reads the phase error at the TDC pins, the
 code and the integrator.
@@ -81,7 +88,7 @@ setting, with a largest step of 50 ps, the TDC bench's limit.
 ## Ten cycles on transistors
 
 Every analog block is on transistors (bomrell_analog with the bias block, the
-DCO, the divider chain, the TDC and the output buffer into the serializer pin
+DCO, the divider chain, the DTC at code 0, the TDC and the output buffer into the serializer pin
 load), and the logic drives the codes through kit buffers. The logic starts
 from the fitted coarse code and preset, and the code pins are held at the
 preset through the operating point. Until the divider restart the logic only
@@ -96,8 +103,9 @@ div_rst's release on the clk1g edge named by the divider fit, one 1 GHz
 period ahead of the first div_clk edge. The control block then reads that
 edge and the reference buffers' delay on the sixth PWL edge, sets the origin
 of a second reference source (a sine through tanh, with the PWL edges' slope
-at mid-swing) to the edge plus fit_restart_lead_ps less the buffers' delay,
-and resumes. Comparison 0 is the next edge, at which the loop enable rises.
+at mid-swing) to the edge plus fit_restart_lead_ps, less the buffers' delay
+and the DTC's delay (fit_dtc_delay_ps), and resumes. The first div_clk edge
+then meets the reference edge at the TDC's start pin. Comparison 0 is the next edge, at which the loop enable rises.
 From the middle of its period the placed reference runs fast by 3 MHz in
 4.0 GHz (0.075%), so the loop sees the DCO step 3 MHz slow. The step is a
 frequency step because a phase step of 20 ps left a correction of about 10 ps
@@ -140,8 +148,9 @@ The run checks:
 - that every code from the enable on has the sign of the phase error against
   threshold 3 of the TDC fit (the lock point), wherever the error lies more
   than 1 ps from it;
-- that the phase error is within 16 ps at the placed edge and, less the
-  phase step, at comparison 0, which guards the placement;
+- that the phase error is within 16 ps of threshold 3 at the placed edge
+  and, less the phase step, at comparison 0, which guards the placement. The
+  probe fails on the same bound;
 - the size of the correction. Period k of div_clk after the enable runs on
   the P+I word set at reference edge k from code k-2, which the logic
   captured at edge k-1; period 1 runs on the code of the comparison before
@@ -195,7 +204,7 @@ window is long. The ten cycles are the sensitive one. With the block figures of 
 | Figure | Meaning |
 |---|---|
 | loop.lock_faults | settling run not settled or not held, wrong counts (here and in the divider fit), codes of the wrong sign, a start out of lock, a correction outside its size |
-| loop.power_mw | the IP's own supply over the ten cycles: bias, DCO, dividers, TDC and output buffer into the pin load |
+| loop.power_mw | the IP's own supply over the ten cycles: bias, DCO, dividers, DTC, TDC and output buffer into the pin load |
 | loop.model_error_pct | the worst of model_error_settling_pct, model_error_cycles_pct and replay_error_pct |
 | loop.replay_error_pct | the ten cycles' codes replayed through the model's logic, DCO and divider in open loop |
 | loop.cycles_step_ps | the ten cycles' phase step at comparison 0 (div_clk later when positive) |
@@ -206,7 +215,7 @@ window is long. The ten cycles are the sensitive one. With the block figures of 
 | loop.settle_cycles | comparisons from the enable to the settled stretch (-1 if not settled) |
 | loop.correction_ratio | least-squares gain of the measured running correction of the div_clk periods over the expected one in the ten cycles |
 | loop.cycle_dco_before_ghz | the DCO before the enable in the ten cycles |
-| loop.fit_* | the fitted coarse code, frequency at fine 16, fine gain, coarse step, divider delay and restart figures |
+| loop.fit_* | the fitted coarse code, frequency at fine 16, fine gain, coarse step, divider delay, restart figures, and the DTC's and inv_4's delays on the reference path |
 | loop.cpu_minutes | CPU time of the bench's ngspice runs |
 
 ## Running it

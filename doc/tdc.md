@@ -50,11 +50,11 @@ Every PMOS that drives a rising edge is 0.2 um long. At 0.13 um one sigma of gat
 
 ## Thresholds
 
-The tdc testbench (benches/tdc.sp) drives start and stop through sg13g2_inv_2 from pulse sources with 30 ps edges and loads each q with an sg13g2_inv_1 input and 5 fF of wire. Every comparison is a transient of its own that starts from the operating point and has one rising edge on each pin. The outputs are read 4 ns after the start edge. This is where the logic captures them, on the falling edge of ref_clk, so both pins are held high until the end of the run, as in the chip.
+The tdc testbench (benches/tdc.sp) drives stop through sg13g2_inv_2 from a pulse source with 30 ps edges. The start line is driven as in the analog top: the source drives an sg13g2_inv_2 and an sg13g2_inv_4, whose output (ref, with the logic's two sg13g2_inv_1 and 3 fF of wire on it) feeds the DTC at code 0 on its own bias block. The DTC's delay depends on the edge at its input, and behind a single inv_2 it was 1.1 ps slower than in the top, which moved the loop's lock point off the thresholds measured here (DTC design failures). It loads each q with an sg13g2_inv_1 input and 5 fF of wire. The phase error e is taken at the DTC's input, so every threshold carries the DTC's delay, which the power run measures and prints as dtc_delay_ps. Every comparison is a transient of its own that starts from the operating point and has one rising edge on each pin. The outputs are read 4 ns after the start edge. This is where the logic captures them, on the falling edge of ref_clk, so both pins are held high until the end of the run, as in the chip.
 
 The search runs in two parts:
 
-- A coarse pass starts at e = 0 and steps by 8 ps, first down until all eight outputs read 0, then up until all read 1. It stays inside -48 to +64 ps, so a threshold outside that range is never crossed.
+- A coarse pass starts at e equal to the DTC's delay and steps by 8 ps, first down until all eight outputs read 0, then up until all read 1. It stays inside -48 to +64 ps of that delay, so a threshold outside that range is never crossed.
 - Each later comparison halves the widest bracket that is still open, and all eight outputs of every comparison narrow the brackets they fall in. The search ends when every bracket is 0.5 ps or less (at most 60 comparisons).
 
 A threshold is the middle of its bracket plus the pin offset measured on every run, so it is known to within ±0.25 ps. It is printed as failed if it is not crossed, if its bracket stays wider than 0.5 ps, or if a reading disagrees with it by more than 1 ps or more than once. The step is failed if any threshold is, and also if any two adjacent thresholds are out of order or equal. The step row has more than 2 ps of margin, but we keep the 0.5 ps bracket because slow_ps and the 1 ps disagreement check are sized against it, and a coarser search puts fewer comparisons near each threshold.
@@ -65,7 +65,7 @@ Each transient gets an operating-point guess (.nodeset) on both lines, the sense
 
 signoff runs the testbench at every corner and mismatch sample, and the loop and model benches run the same deck for their TDC thresholds (benches/loop.py).
 
-Thresholds at each corner, from the nominal run of one `signoff sim signoff/bomrell.toml tdc --corner C --out DIR` a corner (commit 3564b0d, schematic with wire-load estimates; the same command ran the ten samples of the Mismatch section):
+Thresholds at each corner before the DTC was placed on the start line, with e at the start pin, from the nominal run of one `signoff sim signoff/bomrell.toml tdc --corner C --out DIR` a corner (commit 3564b0d, schematic with wire-load estimates; the same command ran the ten samples of the Mismatch section). The thresholds with the DTC are in the DTC note (In the loop).
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
@@ -215,6 +215,6 @@ At ss the previous deck's operating point left the hold latches of flops 0, 2, 5
 
 - Every comparison starts from the operating point with one rising edge on each pin, and the pins stay high to the read. The lines' return after a falling edge, and the hold of q across it, are covered only by the power run, which runs two periods of 125 MHz at 50% duty and reads no output.
 - The testbench needs trtol = 1. With the default the latch decisions move by several picoseconds and the thresholds come out of order (see TDC design failures).
-- The mismatch samples vary every device of the block and of the testbench's driving inverters. The pin offset is measured on every run, so the drivers move e but not the thresholds.
+- The mismatch samples vary every device of the block and of the testbench's driving inverters. The pin offset is measured on every run, so the drivers move e but not the thresholds. The DTC and its bias block vary too, and their delay moves every threshold alike, as it moves the lock point in the chip.
 - The operating-point guess names nodes inside the schematic. On a netlist that renames them, ngspice drops the guess without a message and every comparison again pays for gmin stepping.
 - A comparison that stops early is run once more with a step limit of 5 ps, but signoff still voids a run whose log shows the stop. With the limit of 50 ps no run of the present deck has stopped (tt, ss, ff and samples 1 and 2 above).
