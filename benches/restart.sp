@@ -48,9 +48,13 @@ VRST rstin 0 pulse({vdd} 0 {9n+shift} 50p 50p 2.45n 40n)
 XRST div_rst rstin vdda 0 sg13g2_inv_1
 
 * RESET DELAY
-* As in the analog top, the chain's reset comes through the kit's delay gate.
-XRSTDLY rst div_rst vdda 0 sg13g2_dlygate4sd3_1
-CWRST rst 0 5f  ; wire-load estimate
+* As in the analog top, the chain's reset comes through a delay gate and two inverters.
+XRSTDLY div_rst_d div_rst vdda 0 sg13g2_dlygate4sd2_1
+XRSTINV1 div_rst_b div_rst_d vdda 0 sg13g2_inv_1
+XRSTINV2 rst div_rst_b vdda 0 sg13g2_inv_1
+CWRSTD div_rst_d 0 2f  ; wire-load estimates
+CWRSTB div_rst_b 0 10f
+CWRST rst 0 5f
 
 * CHAIN
 XCML vddc 0 vbn inp inn clk2 cml_div2

@@ -61,7 +61,9 @@ All figures are from the schematic. The divider bench (benches/divider.py) first
 
 The earlier drive was 0.3 V a side at 4.8 GHz through 100 ohm at every corner, and the chain took 1.55 mW at tt there. The larger swing of the real tap raises the converter's and the TSPC stages' power. At tt, a copy of that earlier bench with a separate supply on the TSPC stages gave 1.24 mW for cml_div2 and 0.31 mW for both TSPC stages, against budgets of 4 and 2 mW. Copies of the earlier bench run with plain ngspice showed no count error at 3.7 GHz (ss and ff) or at 5.5 GHz (ss). At ss with 0.22 V a side every measured period was right, but the CML /2 started dividing about 2 ns late.
 
-The restart bench drives the chain with the core 0 tap's swing at the lock code (0.725, 0.697 and 0.755 V peak a side at tt, ss and ff, chosen by the supply as in the duty bench) at the DC level of vt and through the tap's 109 ohm a side. It lets the bias and the CML stage run for 9 ns, asserts rst, releases it 0.5 ns after a ref_clk edge, and reads the first div_clk rising edge against the next ref_clk rising edge, at eight start phases spread over one 2 GHz period. signoff runs it as a deck, and the model bench runs it again at its own corner.
+The restart bench drives the chain with the core 0 tap's swing at the lock code (0.725, 0.697 and 0.755 V peak a side at tt, ss and ff, chosen by the supply as in the duty bench) at the DC level of vt and through the tap's 109 ohm a side. It lets the bias and the CML stage run for 9 ns, asserts div_rst, releases it 0.5 ns after a ref_clk edge, and reads the first div_clk rising edge against the next rising edge at the TDC's start pin, at eight start phases spread over one 2 GHz period. As in the analog top, ref_clk reaches the start pin through the DTC at code 0, and div_rst reaches the chain through an sg13g2_dlygate4sd3_1. The gate holds the release back by about the DTC's delay (0.37 against 0.35 ns at tt), so the window stays centred on the edge that the TDC compares. The deck also prints the worst edge against ref_clk itself (first_edge_ref_ps). signoff runs it as a deck, and the model bench runs it again at its own corner.
+
+The table below was read against ref_clk, before the DTC and the delay gate were placed. The runs with both are in the DTC note (In the loop).
 
 | Run (`signoff sim signoff/bomrell.toml restart --corner C --samples 0 -j 1`, the deck of commit 44d0936) | first_edge_ps over the eight phases | first_edge_abs_ps |
 |---|---|---|
