@@ -64,4 +64,20 @@ Cause: the tdc bench drives ref_clk from one inv_2, the loop's analog top from a
 
 Fix: the input stage is 1/2 um. The two paths then differ by 1.1 ps, about what the TDC's own 0.5/1 um input stage gave before the DTC.
 
-The loop bench at tt on commit 3fd4a62 then met the model agreement (17.22%) but still read one sign fault: a code of +1 at 351.0 ps against threshold 3 at 352.25 ps, 0.25 ps past the 1 ps guard. The remaining 1.1 ps between the two ref_clk buffers puts the top's threshold 3 near 351.2 ps, so that comparison sat on the threshold. Not fixed: the tdc bench and the settling run should drive ref_clk through the top's inv_2 and inv_4, or the top through the benches' inv_2, so that the thresholds are read on the top's edge.
+The loop bench at tt on commit 3fd4a62 then met the model agreement (17.22%) but still read one sign fault: a code of +1 at 351.0 ps against threshold 3 at 352.25 ps, 0.25 ps past the 1 ps guard. The remaining 1.1 ps between the two ref_clk buffers puts the top's threshold 3 near 351.2 ps, so that comparison sat on the threshold. Fix: the tdc bench and the loop bench's settling run and DTC delay run drive ref_clk as the top does, through an inv_2 and an inv_4 with the logic's two inv_1 and 3 fF of wire on it. The tdc bench at tt (commit 93d1c74) then put threshold 3 at 351.2 ps, where the top's threshold had been estimated.
+
+## First div_clk edge ahead of the DTC's output after a restart
+
+Seen on the restart bench at tt with the DTC between ref_clk and the TDC's start pin (trial on branch dtc, deck of commit 8ae574a, `signoff sim signoff/bomrell.toml restart --corner tt`). The first div_clk edge read -271 to +167 ps against ref_clk, inside the row, but -716 to -279 ps against the edge at the TDC's start pin.
+
+Cause: the sequencer releases div_rst on a ref_clk edge, and the divider's first edge comes a fixed count later, so the window sat on ref_clk. The TDC compares against ref_clk delayed by the DTC (352 ps at tt at code 0), so the loop's first comparison after the restart started about one DTC delay early.
+
+Fix: div_rst reaches the chain through a kit delay gate in the analog top, and the restart bench reads the first edge against the DTC's output.
+
+## Reset delay too long at ss
+
+Seen on the restart bench at ss with an sg13g2_dlygate4sd3_1 on div_rst (commit 93d1c74). The first edge read +137 to +575 ps against the DTC's output, 75 ps over the row, while tt read -193 to +244 ps.
+
+Cause: the delay gate slows by about 1.45 times from tt to ss (125 C, 1.14 V), the DTC by about 1.3 times, so a gate sized on the DTC's tt delay moved the ss window too late.
+
+Fix: an sg13g2_dlygate4sd2_1 and two sg13g2_inv_1 with 10 fF between them, about 0.32, 0.46 and 0.23 ns at tt, ss and ff. The window then lies inside the row at every corner (DTC note, In the loop).
