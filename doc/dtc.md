@@ -95,13 +95,25 @@ The loop bench measures the DTC's delay on the settling run's reference path (fi
 | tdc threshold 3 (ps) | 351.20 | | |
 | tdc step_ps | 5.875 | | |
 | tdc dtc_delay_ps | 352.18 | | |
-| restart first_edge_ps over the eight phases (against the DTC's output) | RESTART_TT | +12 to +450 | -414 to +24 |
-| restart first_edge_abs_ps (row: at most 500) | RESTART_TT_ABS | 449.69 | 413.53 |
-| restart first_edge_ref_ps (against ref_clk) | RESTART_TT_REF | 930.47 | 325.31 |
+| restart first_edge_ps over the eight phases (against the DTC's output) | -256 to +182 | +12 to +450 | -414 to +24 |
+| restart first_edge_abs_ps (row: at most 500) | 255.87 | 449.69 | 413.53 |
+| restart first_edge_ref_ps (against ref_clk) | 556.00 | 930.47 | 325.31 |
 
 The tdc row comes from `signoff sim signoff/bomrell.toml tdc --corner tt --samples 0 -j 1` at commit 93d1c74 (2.8 CPU minutes), and the restart rows from `signoff sim signoff/bomrell.toml restart --corner C` at commit 3502e19 (2.6, 2.6 and 2.8 CPU minutes at tt, ss and ff). The tdc bench was not rerun at ss and ff, nor with mismatch samples.
 
-LOOP_RUNS
+The loop bench at tt with the DTC in the top (`signoff sim signoff/bomrell.toml loop --corner tt --samples 0 -j 1`, commit 38e966d, 35.5 CPU minutes, 18 minutes of wall time on two threads) locked and met its rows:
+
+| Figure | tt |
+|---|---|
+| fit_dtc_delay_ps, fit_drive_delay_ps | 352.2, 24.8 |
+| lock_faults (sign faults, start out of lock, counts) | 0 (0, 0, 0) |
+| settle_cycles, settle_start_error_ps | 80, 407.87 |
+| cycles_probe_error_ps, cycles_step_ps, cycles_clearance_ps | 347.16, -11.00, 1.39 |
+| correction_ratio | 0.972 |
+| model_error_settling_pct, model_error_cycles_pct, replay_error_pct | 0.76, 7.90, 7.90 |
+| power_mw | 30.45 |
+
+The ten cycles read phase errors from 336.1 to 383.6 ps against ref_clk, around threshold 3 at 351.20 ps, with codes -5 to +9 and no comparison within 1 ps of a threshold. The settling run started 57 ps after threshold 3 against the 40 ps aimed at. The model starts from the run's own error at the enable, so the comparison does not depend on it. The loop bench was not run at ss or ff, and the model bench (lock time with the moved lock point) was not run.
 
 A first trial on branch dtc (commits 17ecc8a to 8ae574a) placed the DTC the same way but measured the thresholds behind a single inv_2 and left the restart on ref_clk. Its loop bench at tt read one sign fault and its restart bench read 716 ps against the DTC's output (DTC design failures).
 
