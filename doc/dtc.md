@@ -91,15 +91,15 @@ The loop bench measures the DTC's delay on the settling run's reference path (fi
 
 | Run | tt | ss | ff |
 |---|---|---|---|
-| tdc thresholds t0 to t7 (ps, against ref_clk) | 334.70 to 372.20 | | |
-| tdc threshold 3 (ps) | 351.20 | | |
-| tdc step_ps | 5.875 | | |
-| tdc dtc_delay_ps | 352.18 | | |
+| tdc thresholds t0 to t7 (ps, against ref_clk) | 334.70 to 372.20 | 424.46 to 473.46 | 274.37 to 302.37 |
+| tdc threshold 3 (ps) | 351.20 | 445.33 | 286.37 |
+| tdc step_ps (row: at most 12) | 5.875 | 7.50 | 4.00 |
+| tdc dtc_delay_ps | 352.18 | 452.15 | 285.01 |
 | restart first_edge_ps over the eight phases (against the DTC's output) | -256 to +182 | +12 to +450 | -414 to +24 |
 | restart first_edge_abs_ps (row: at most 500) | 255.87 | 449.69 | 413.53 |
 | restart first_edge_ref_ps (against ref_clk) | 556.00 | 930.47 | 325.31 |
 
-The tdc row comes from `signoff sim signoff/bomrell.toml tdc --corner tt --samples 0 -j 1` at commit 93d1c74 (2.8 CPU minutes), and the restart rows from `signoff sim signoff/bomrell.toml restart --corner C` at commit 3502e19 (2.6, 2.6 and 2.8 CPU minutes at tt, ss and ff). The tdc bench was not rerun at ss and ff, nor with mismatch samples.
+The tdc rows come from `signoff sim signoff/bomrell.toml tdc --corner C --samples 0 -j 1`, at commit 93d1c74 for tt and 3bfb4c0 for ss and ff (2.8, 3.3 and 2.8 CPU minutes at tt, ss and ff). The restart rows come from `signoff sim signoff/bomrell.toml restart --corner C` at commit 3502e19 (2.6, 2.6 and 2.8 CPU minutes). The tdc bench was not run with mismatch samples.
 
 The loop bench at tt with the DTC in the top (`signoff sim signoff/bomrell.toml loop --corner tt --samples 0 -j 1`, commit 38e966d, 35.5 CPU minutes, 18 minutes of wall time on two threads) locked and met its rows:
 
