@@ -19,11 +19,9 @@ XMCB4 vcb vcb vss vss sg13_lv_nmos w=2u l=0.13u ng=1  ; one clock device
 XCCB vcb vss cap_cmim w=8u l=8u
 
 * FORCE BIAS
-* The swallow current has a replica of its own, so that switching its gate
-* never kicks the clock gates' bias.
 XMFB1 vfb pb vdd vdd sg13_lv_pmos w=8u l=0.5u ng=2  ; one vbn unit
 XMFB2 vfb vfb vss vss sg13_lv_nmos w=1u l=0.13u ng=1  ; replica unit at 50 uA
-XCFB vfb vss cap_cmim w=10u l=10u  ; 150 fF, holds vfb while fg switches
+XCFB vfb vss cap_cmim w=10u l=10u  ; 150 fF, the tail's gate charge
 
 * A MASTER
 XMCM1 km ckp vss vss sg13_lv_nmos w=2u l=0.13u ng=1   ; 2 um a clock device keeps 8 um a tap side
@@ -70,13 +68,15 @@ XRLBS2 vdd bsn vss rppd w=2u l=19u b=0
 * SWALLOW
 * While mc and B are high, the swallow pair pulls mn down harder than the
 * data pair pulls mp at the clock's peak (about 300 uA), so the master keeps
-* its last value and A stays low for one more input period. With a switch
-* for a tail the pair cannot steer at CML levels, so its tail is biased.
-XMI1 mcb mc vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-XMI2 mcb mc vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
-XMG1 fg mcb vfb vdd sg13_lv_pmos w=4u l=0.13u ng=2     ; inverter on the replica voltage
-XMG2 fg mcb vss vss sg13_lv_nmos w=1u l=0.13u ng=1
-XMFT kf fg vss vss sg13_lv_nmos w=6u l=0.13u ng=4     ; six replica units, about 400 uA
+* its last value and A stays low for one more input period.
+* The tail runs all the time and mc only steers its current between the
+* swallow pair and vdd. A tail gate switched from mc settled 170 to 250 ps
+* after mc, which is later than the tracking phase it must act in.
+XMI1 mcb mc vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+XMI2 mcb mc vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1    ; drives the 4 um steering gate
+XMFT kt vfb vss vss sg13_lv_nmos w=6u l=0.13u ng=4    ; six replica units, about 400 uA
+XMSE kf mc kt vss sg13_lv_nmos w=4u l=0.13u ng=2      ; full CMOS swing, so a switch
+XMSD vdd mcb kt vss sg13_lv_nmos w=4u l=0.13u ng=2
 XMFP mn bsp kf vss sg13_lv_nmos w=8u l=0.13u ng=4     ; wide, so B's swing steers the whole tail
 XMFN vdd bsn kf vss sg13_lv_nmos w=8u l=0.13u ng=4
 
@@ -100,6 +100,7 @@ CWSP sp vss 3f
 CWSN sn vss 3f
 CWBP bsp vss 2f
 CWBN bsn vss 2f
-CWFG fg vss 1f
+CWKT kt vss 1f
+CWMB mcb vss 1f
 CWOUT out vss 4f
 .ends mmd_cml23
