@@ -30,9 +30,11 @@ The range extension uses m5. While it is low, cell 3's mod_in reads high (mi3 = 
 
 Each tap side is coupled through a 30 fF MIM into the clock gates, which are held at vcb through 6.2 kohm of rppd. Four latches share the 8 um of clock gate a side, so the tap's load is the same as that of the fixed /2 it replaces and the DCO's tuning does not move. As in the /2, the clock devices are the latch tails, which keeps three levels in the stack.
 
-Latches A (master and slave) form a toggle flop. Latches B make a copy of A delayed by one input period, so B is high only in the first low period of A. While mcr and B are both high, a biased differential pair pulls the A master's mn node down harder than the data pair can pull mp at the clock's peak (about 300 uA), so the master keeps its value and A stays low for one more input period.
+Latches A (master and slave) form a toggle flop. Latches B make a copy of A delayed by one input period, so B is high only in the first low period of A. While mcr and B are both high, a differential pair pulls the A master's mn node down harder than the data pair can pull mp at the clock's peak (about 300 uA), so the master keeps its value and A stays low for one more input period.
 
-mcr is mo1 and p0 registered on the falling edge of clk2g, and it makes cell 0 swallow in the clk2g period after the one that mo1 marks. It must not change inside a tracking phase of the master while B is high, which would leave a runt on clk2g. At tt it rises about 120 ps before the tracking phase that it is meant for, but the swallow tail's gate follows it too slowly, so cell 0 does not swallow yet (Divider design failures, odd moduli one period short).
+The swallow pair's tail runs all the time from its own replica. mcr and its complement drive a switched pair under it at full CMOS swing, which sends the tail current either to the swallow pair or to vdd. The current therefore reaches the swallow pair one switch delay after mcr, and the tail's gate never moves. A tail gate switched from mcr took 170 to 250 ps to settle, which was after the tracking phase it had to act in (Divider design failures, odd moduli one period short).
+
+mcr is mo1 and p0 registered on the falling edge of clk2g, and it makes cell 0 swallow in the clk2g period after the one that mo1 marks. At tt it rises about 120 ps before the tracking phase that it is meant for. It must not change inside a tracking phase of the master while B is high, which would leave a runt on clk2g.
 
 ## Output and modulus registers
 
@@ -60,7 +62,7 @@ rst is taken onto the rising edge of clk2g by one TSPC flop, and rs holds cell 1
 | A and B pairs | 4 um | weak inversion for gain |
 | A loads | rppd 2 x 12 um | 1.56 kohm |
 | B loads | rppd 2 x 19 um | 2.5 kohm, swing to steer the swallow pair |
-| swallow pair | 8 um pair, 6 um tail at its own 1 um replica | about 400 uA while mcr is high |
+| swallow pair | 8 um pair, 4 um switched pair on mcr, 6 um tail at its own 1 um replica | about 400 uA, always on |
 | converter | pair 2 um, mirror PMOS 4 um, tail 12 um / 0.5 um, output 3/6 um | 300 uA, drives the clk2g clock gates |
 | TSPC cell | first-stage PMOS 3 um (three high), others 1 to 2 um | 2.4 GHz at ff |
 | static cells and registers | 0.5 to 1 um, three-input NOR PMOS 3 um | 1.2 GHz at ff |
@@ -72,20 +74,20 @@ Estimated wire loads of 0.5 to 5 fF are placed on the clock gates, latch outputs
 
 All figures are from the schematic. The divider bench (benches/divider.py) first runs the DCO at the top of its band (coarse 63, fine 32) at the corner and reads its frequency and core 0's tap swing and DC level. It then drives the chain at 1.05 times that frequency, with that swing and DC level, through the tap's own source resistance of 109 ohm a side, with the bias block and the TDC stop load on div_clk. It releases rst after 5 ns and steps the word on every div_clk rising edge within one deck: two cycles at 32, then 28 to 36 in turn, then 31, 32, 31. Each output period is measured against its expected modulus times the median input period, and a period off by more than half an input period counts as an error (count_errors). The bench fails if a modulus from 28 to 36 or either order of 31 and 32 is missing from the checked periods. period_ns is the mean period at 32, and power_mw is the chain's own supply over the first two periods.
 
-| Run (`signoff sim signoff/bomrell.toml divider --corner tt`, commit 3393b95) | tt |
+| Run (`signoff sim signoff/bomrell.toml divider --corner tt`, commit 7fbafb4) | tt |
 |---|---|
 | drive (GHz) | 4.5055 |
 | tap swing, peak a side (V) | 0.829 |
 | pin swing, peak a side (V) | 0.823 |
 | periods checked | 16 |
-| count_errors (divider_margin, at most 0) | 6 |
+| count_errors (divider_margin, at most 0) | 0 |
 | period_ns at N = 32 | 7.1027 |
-| power_mw | 2.67 |
-| CPU minutes | 10.7 |
+| power_mw | 3.01 |
+| CPU minutes | 9.4 |
 
-Every even modulus counted right, 31 and 32 alternating included. Each of the six odd-modulus periods (29, 31, 33, 35 and 31 twice) read one input period short, because cell 0 does not swallow yet. The bench was not run at ss or ff.
+Every modulus from 28 to 36 counted right, 31 and 32 alternating in both orders included.
 
-The chain takes 2.67 mW, against 1.93 mW for the fixed chain in the same bench at tt. The loop bench's power at tt reads 30.56 mW against the 29.97 mW of the analog part measured with the fixed chain, so the divider adds about 0.6 mW.
+The chain takes 3.01 mW, against 1.93 mW for the fixed chain in the same bench at tt. Of this, about 0.34 mW is the swallow tail, which now runs while cell 0 divides by 2. The loop bench's power at tt read 30.56 mW at commit 3393b95, before the tail ran all the time, against the 29.97 mW of the analog part measured with the fixed chain.
 
 The restart bench drives the chain with the core 0 tap's swing at the lock code, asserts rst at 9 ns and releases it 0.5 ns after a ref_clk edge, and reads the first div_clk rising edge against the next ref_clk rising edge at eight start phases spread over one clk2g period.
 

@@ -111,4 +111,11 @@ Seen in `signoff sim signoff/bomrell.toml divider --corner tt` at commit 3006901
 
 Cause: at N = 33 (plain ngspice, tt, 4.5 GHz) mcr rose about 120 ps before the master's tracking phase in the window, but the swallow tail's gate, passed from its replica through a 1 um NMOS, then driven by a PMOS inverter from the replica, took about 250 ps to reach 0.5 V. The swallow current came after the tracking phase, so A rose on time. With mc held high from the start the cell divides by 3, because the gate has long settled.
 
-Fix: none yet. A series switch on mc under a tail held at the replica voltage turned the current on fast and divided by 3 with mc high, but with mc low the cell did not start dividing (the latches stayed balanced in a standalone run and followed the input in the chain), so it was taken out again. A third attempt, the tail gate's PMOS eight times wider with its well on the replica, brought the gate to 0.5 V about 170 ps after mcr (plain ngspice at N = 33, tt), still too late, and the chain divided by 32. The bench's first version also expected a latency of one output edge, and the chain's is two (the reads of a cycle follow the slave register's update, and their swallows lengthen the cycle after).
+Two fixes failed first:
+
+- A series switch on mc under a tail held at the replica voltage turned the current on fast and divided by 3 with mc high, but with mc low the cell did not start dividing (the latches stayed balanced in a standalone run and followed the input in the chain), so it was taken out again.
+- The tail gate's PMOS eight times wider, with its well on the replica, brought the gate to 0.5 V about 170 ps after mcr (plain ngspice at N = 33, tt). That is still too late, and the chain divided by 32.
+
+The bench's first version also expected a latency of one output edge, and the chain's is two (the reads of a cycle follow the slave register's update, and their swallows lengthen the cycle after).
+
+Fix: the swallow tail is never switched. Its gate stays on the replica, and a pair under it, driven by mcr and its complement at full CMOS swing, steers the current to the swallow pair or to vdd (commit 7fbafb4). A standalone run of mmd_cml23 in plain ngspice at tt (4.5 GHz, 0.82 V a side through 109 ohm) divided by 2 with mc low, by 3 while mc was high for 6 ns, and by 2 again after it fell. `signoff sim signoff/bomrell.toml divider --corner tt` on 7fbafb4 then read count_errors = 0 of 16 periods. The cost is the tail's 400 uA while mcr is low, which took the chain's power_mw from 2.67 to 3.01 at tt.
