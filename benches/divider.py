@@ -113,6 +113,15 @@ def check_coverage(rows):
         raise measure.MeasurementError(f"{low} and {high} never alternate")
 
 
+def edges_in_record(output_edges, input_edges, end):
+    """The output edges that an input edge follows. The record can end on an output edge, and
+    one in its last input period has no input edge after it, so it is dropped."""
+    if input_edges.size < 2:
+        raise measure.MeasurementError(f"{input_edges.size} input edges, too few to time")
+    input_period = float(np.median(np.diff(input_edges)))
+    return output_edges[output_edges <= end - input_period]
+
+
 def read_run(path, vdd):
     data = np.loadtxt(path, skiprows=1, ndmin=2)
     if data.shape[1] != 9 or data.shape[0] < 2:
@@ -120,7 +129,7 @@ def read_run(path, vdd):
     time, drive, div = data[:, 0], data[:, 1], data[:, 2]
     bits = data[:, 3:].T
     input_edges = measure.crossings(time, drive, 0.0, "rise")
-    output_edges = measure.crossings(time, div, vdd / 2, "rise")
+    output_edges = edges_in_record(measure.crossings(time, div, vdd / 2, "rise"), input_edges, time[-1])
     words = words_at(time, bits, output_edges + WORD_SETTLE, vdd)
     return input_edges, output_edges, words
 

@@ -73,6 +73,30 @@ def test_input_that_stops_early_fails():
         divider.check_periods(inputs[inputs < outputs[3]], outputs, PATTERN)
 
 
+def test_an_output_edge_in_the_last_input_period_is_dropped():
+    inputs, outputs = edges(PATTERN)
+    end = outputs[-1] + 0.5 * PERIOD
+    kept = divider.edges_in_record(outputs, inputs[inputs <= end], end)
+    assert np.array_equal(kept, outputs[:-1])
+    end = outputs[-1] + 1.5 * PERIOD
+    kept = divider.edges_in_record(outputs, inputs[inputs <= end], end)
+    assert np.array_equal(kept, outputs)
+
+
+def test_an_input_that_stops_early_is_still_caught_after_the_trim():
+    inputs, outputs = edges(PATTERN)
+    end = outputs[-1] + 2 * PERIOD
+    kept = divider.edges_in_record(outputs, inputs[inputs <= end], end)
+    with pytest.raises(measure.MeasurementError):
+        divider.check_periods(inputs[inputs < outputs[3]], kept, PATTERN)
+
+
+def test_a_record_without_input_edges_fails_the_trim():
+    inputs, outputs = edges(PATTERN)
+    with pytest.raises(measure.MeasurementError):
+        divider.edges_in_record(outputs, inputs[:1], outputs[-1])
+
+
 def test_missing_output_edges_fail():
     inputs, outputs = edges(PATTERN)
     with pytest.raises(measure.MeasurementError):
