@@ -119,3 +119,19 @@ Two fixes failed first:
 The bench's first version also expected a latency of one output edge, and the chain's is two (the reads of a cycle follow the slave register's update, and their swallows lengthen the cycle after).
 
 Fix: the swallow tail is never switched. Its gate stays on the replica, and a pair under it, driven by mcr and its complement at full CMOS swing, steers the current to the swallow pair or to vdd (commit 7fbafb4). A standalone run of mmd_cml23 in plain ngspice at tt (4.5 GHz, 0.82 V a side through 109 ohm) divided by 2 with mc low, by 3 while mc was high for 6 ns, and by 2 again after it fell. `signoff sim signoff/bomrell.toml divider --corner tt` on 7fbafb4 then read count_errors = 0 of 16 periods. The cost is the tail's 400 uA while mcr is low, which took the chain's power_mw from 2.67 to 3.01 at tt.
+
+## Odd moduli still one period short at ss
+
+Seen in `signoff sim -j 2 signoff/bomrell.toml divider --corner ss,ff` at commit 7fbafb4 (schematic): at ss (4.345 GHz, 0.778 V a side) count_errors read 6 of 17 periods. Every even modulus was right, and every odd one (29, 31, 33, 35 and 31 twice) read one input period short, as at tt before the steered tail. The same run counted every period right at ff.
+
+Cause: not traced, because the deck records only div_clk and the word. The steered tail reaches the swallow pair one switch delay after mcr, so a likely cause is that mcr itself comes too late at ss, where the swallow register and its inverters run at 1.08 V.
+
+Fix: none yet. The next step is a plain ngspice run of the chain at ss at N = 33 that records mcr, B and the A master's clock, to read mcr's margin against the tracking phase at each corner.
+
+## Divider bench ended on an output edge at ff
+
+Seen in the same run at ff (4.694 GHz): the bench failed with "the input does not span the output edges", although every one of the 18 periods in its record matched its word.
+
+Cause: the deck stops a fixed number of input periods after the release, and at ff the last div_clk edge fell 0.14 ns before the end of the record, after the last rising input crossing.
+
+Fix: the bench drops an output edge that falls in the record's last input period (commit da99f24), with unit tests for the trim.
