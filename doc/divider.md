@@ -74,32 +74,33 @@ Estimated wire loads of 0.5 to 5 fF are placed on the clock gates, latch outputs
 
 All figures are from the schematic. The divider bench (benches/divider.py) first runs the DCO at the top of its band (coarse 63, fine 32) at the corner and reads its frequency and core 0's tap swing and DC level. It then drives the chain at 1.05 times that frequency, with that swing and DC level, through the tap's own source resistance of 109 ohm a side, with the bias block and the TDC stop load on div_clk. It releases rst after 5 ns and steps the word on every div_clk rising edge within one deck: two cycles at 32, then 28 to 36 in turn, then 31, 32, 31. Each output period is measured against its expected modulus times the median input period, and a period off by more than half an input period counts as an error (count_errors). The bench fails if a modulus from 28 to 36 or either order of 31 and 32 is missing from the checked periods. period_ns is the mean period at 32, and power_mw is the chain's own supply over the first two periods.
 
-| Run (`signoff sim signoff/bomrell.toml divider --corner tt`, commit 7fbafb4) | tt |
-|---|---|
-| drive (GHz) | 4.5055 |
-| tap swing, peak a side (V) | 0.829 |
-| pin swing, peak a side (V) | 0.823 |
-| periods checked | 16 |
-| count_errors (divider_margin, at most 0) | 0 |
-| period_ns at N = 32 | 7.1027 |
-| power_mw | 3.01 |
-| CPU minutes | 9.4 |
+| Run (`signoff sim signoff/bomrell.toml divider --corner C`) | tt | ss | ff |
+|---|---|---|---|
+| commit | 7fbafb4 | 7fbafb4 | da99f24 |
+| drive (GHz) | 4.5055 | 4.3445 | 4.6936 |
+| tap swing, peak a side (V) | 0.829 | 0.778 | 0.877 |
+| pin swing, peak a side (V) | 0.823 | 0.772 | 0.870 |
+| periods checked | 16 | 17 | 15 |
+| count_errors (divider_margin, at most 0) | 0 | 6 | 0 |
+| period_ns at N = 32 | 7.1027 | 7.3658 | 6.8178 |
+| power_mw | 3.01 | 2.37 | 3.75 |
+| CPU minutes | 9.4 | 9.6 | 9.8 |
 
-Every modulus from 28 to 36 counted right, 31 and 32 alternating in both orders included.
+At tt and ff every modulus from 28 to 36 counted right, with 31 and 32 alternating in both orders. At ss every even modulus counted right and each of the six odd-modulus periods read one input period short, so cell 0 still misses its swallow there (Divider design failures, odd moduli still one period short at ss). The ss run was made with `-j 2` beside a first ff run on 7fbafb4, which stopped on the end of its record. Commit da99f24 changed only how the bench reads that end (Divider design failures, divider bench ended on an output edge at ff).
 
-The chain takes 3.01 mW, against 1.93 mW for the fixed chain in the same bench at tt. Of this, about 0.34 mW is the swallow tail, which now runs while cell 0 divides by 2. The loop bench's power at tt read 30.56 mW at commit 3393b95, before the tail ran all the time, against the 29.97 mW of the analog part measured with the fixed chain.
+The chain takes 3.01 mW at tt, against 1.93 mW for the fixed chain in the same bench. Of this, about 0.34 mW is the swallow tail, which now runs while cell 0 divides by 2. The loop bench's power at tt read 30.56 mW at commit 3393b95, before the tail ran all the time, against the 29.97 mW of the analog part measured with the fixed chain.
 
 The restart bench drives the chain with the core 0 tap's swing at the lock code, asserts rst at 9 ns and releases it 0.5 ns after a ref_clk edge, and reads the first div_clk rising edge against the next ref_clk rising edge at eight start phases spread over one clk2g period.
 
 | Run (`signoff sim signoff/bomrell.toml restart --corner C`) | commit | first_edge_ps over the eight phases | first_edge_abs_ps |
 |---|---|---|---|
-| tt | 3006901 | -242 to +195 | 242.4 |
+| tt | 7fbafb4 | -242 to +195 | 242.4 |
 | ss | aec856f | -128 to +309 | 309.0 |
 | ff | 3393b95 | -278 to +159 | 278.0 |
 
-The later commits changed only the swallow path, which is idle at N = 32.
+The tt run on 7fbafb4, with the swallow tail on all the time, read the same figures as on 3006901. The ss and ff runs were not repeated after the swallow path changed, and it carries no swallow at N = 32.
 
-The loop bench at tt (`signoff sim signoff/bomrell.toml loop --corner tt`, commit 3393b95, 23.6 minutes of wall time) locked with the chain at N = 32: lock_faults 0, count_errors 0, model_error_pct 2.03, power_mw 30.56, and a divider delay of 120.6 ps in its own fit. The loop bench at ss and ff and the spread bench were not run.
+The loop bench at tt (`signoff sim signoff/bomrell.toml loop --corner tt`, commit 3393b95, 23.6 minutes of wall time) locked with the chain at N = 32: lock_faults 0, count_errors 0, model_error_pct 2.03, power_mw 30.56, and a divider delay of 120.6 ps in its own fit. It was not repeated after the swallow tail changed, and the loop bench at ss and ff and the spread bench were not run.
 
 ## Not covered
 

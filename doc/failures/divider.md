@@ -124,7 +124,7 @@ Fix: the swallow tail is never switched. Its gate stays on the replica, and a pa
 
 Seen in `signoff sim -j 2 signoff/bomrell.toml divider --corner ss,ff` at commit 7fbafb4 (schematic): at ss (4.345 GHz, 0.778 V a side) count_errors read 6 of 17 periods. Every even modulus was right, and every odd one (29, 31, 33, 35 and 31 twice) read one input period short, as at tt before the steered tail. The same run counted every period right at ff.
 
-Cause: not traced, because the deck records only div_clk and the word. The steered tail reaches the swallow pair one switch delay after mcr, so a likely cause is that mcr itself comes too late at ss, where the swallow register and its inverters run at 1.08 V.
+Cause: not traced, because the deck records only div_clk and the word. The cell itself swallows at ss. A standalone run of mmd_cml23 in plain ngspice at ss (1.14 V, 125 C, wcs passives, 4.3445 GHz, 0.78 V a side through 109 ohm) divided by 3 for as long as mc was high and by 2 around it. A likely cause is therefore that mcr comes too late against the tracking phase at ss, where the swallow register and its inverters are slowest.
 
 Fix: none yet. The next step is a plain ngspice run of the chain at ss at N = 33 that records mcr, B and the A master's clock, to read mcr's margin against the tracking phase at each corner.
 
