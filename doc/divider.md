@@ -86,7 +86,7 @@ All figures are from the schematic. The divider bench (benches/divider.py) first
 | power_mw | 3.01 | 2.37 | 3.75 |
 | CPU minutes | 9.4 | 9.6 | 9.8 |
 
-At tt and ff every modulus from 28 to 36 counted right, with 31 and 32 alternating in both orders. At ss every even modulus counted right and each of the six odd-modulus periods read one input period short, so cell 0 still misses its swallow there (Divider design failures, odd moduli still one period short at ss). The ss run was made with `-j 2` beside a first ff run on 7fbafb4, which stopped on the end of its record. Commit da99f24 changed only how the bench reads that end (Divider design failures, divider bench ended on an output edge at ff).
+At tt and ff every modulus from 28 to 36 counted right, with 31 and 32 alternating in both orders. At ss every even modulus counted right and each of the six odd-modulus periods read one input period short, because the swallow register never asserts mcr there (Divider design failures, odd moduli still one period short at ss). The ss run was made with `-j 2` beside a first ff run on 7fbafb4, which stopped on the end of its record. Commit da99f24 changed only how the bench reads that end (Divider design failures, divider bench ended on an output edge at ff).
 
 The chain takes 3.01 mW at tt, against 1.93 mW for the fixed chain in the same bench. Of this, about 0.34 mW is the swallow tail, which now runs while cell 0 divides by 2. The loop bench's power at tt read 30.56 mW at commit 3393b95, before the tail ran all the time, against the 29.97 mW of the analog part measured with the fixed chain.
 
