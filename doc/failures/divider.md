@@ -124,9 +124,9 @@ Fix: the swallow tail is never switched. Its gate stays on the replica, and a pa
 
 Seen in `signoff sim -j 2 signoff/bomrell.toml divider --corner ss,ff` at commit 7fbafb4 (schematic): at ss (4.345 GHz, 0.778 V a side) count_errors read 6 of 17 periods. Every even modulus was right, and every odd one (29, 31, 33, 35 and 31 twice) read one input period short, as at tt before the steered tail. The same run counted every period right at ff.
 
-Cause: the swallow register never asserts mcr at ss. A plain ngspice run of the divider deck at N = 33 for 35 ns, with mcr and cell 0's B and A recorded (ss, 1.14 V, 125 C, wcs passives, 4.3445 GHz, 0.778 V a side, a tap DC level of 0.56 V assumed), kept mcr under 5 mV after the release, and the chain divided by 32. The same run at tt raised mcr 44 ps before each rise of B and divided by 33. The cell itself swallows at ss. A standalone run of mmd_cml23 in plain ngspice at ss (0.78 V a side through 109 ohm) divided by 3 for as long as mc was high and by 2 around it. So the fault at ss is in the CMOS path that takes mo1 and p0 onto the falling edge of clk2g, which misses mo1 there.
+Cause: the swallow register never asserts mcr at ss. A plain ngspice run of the divider deck at N = 33 for 35 ns, with mcr and cell 0's B and A recorded (ss, 1.14 V, 125 C, wcs passives, 4.3445 GHz, 0.778 V a side, a tap DC level of 0.56 V assumed), kept mcr under 5 mV after the release, and the chain divided by 32. The same run at tt raised mcr 44 ps before each rise of B and divided by 33. The cell itself swallows at ss. A standalone run of mmd_cml23 in plain ngspice at ss (0.78 V a side through 109 ohm) divided by 3 for as long as mc was high and by 2 around it. So the fault at ss lies in the CMOS path to mcr (mo1, p0 or the register on the falling edge of clk2g), which was not recorded in that run.
 
-Fix: none yet. The swallow register's sampling of mo1 at ss must be traced next.
+Fix: none yet. The next run must record mo1, s0 and the register's clock at ss.
 
 ## Divider bench ended on an output edge at ff
 
