@@ -75,7 +75,7 @@ Fix: the bench now drives the tap's swing, DC level and source resistance, lets 
 
 ## Multi-modulus divider
 
-The notes below come from the multi-modulus divider's branch (commits 443efe8 to 7e10684, kept in the history), whose cells are not in the tree because the first cell misses every odd modulus (open item mmd).
+The notes below come from the multi-modulus divider's branch (commits 443efe8 to 8bf39d1, kept in the history), whose cells are not in the tree because the chain still misses the odd moduli at ss (open item mmd).
 
 ### Swallow current into the hold pair's tail lost to the data pair
 
@@ -115,4 +115,27 @@ Seen in `signoff sim signoff/bomrell.toml divider --corner tt` at commit 3006901
 
 Cause: at N = 33 (plain ngspice, tt, 4.5 GHz) mcr rose about 120 ps before the master's tracking phase in the window, but the swallow tail's gate, passed from its replica through a 1 um NMOS, then driven by a PMOS inverter from the replica, took about 250 ps to reach 0.5 V. The swallow current came after the tracking phase, so A rose on time. With mc held high from the start the cell divides by 3, because the gate has long settled.
 
-Fix: none yet. A series switch on mc under a tail held at the replica voltage turned the current on fast and divided by 3 with mc high, but with mc low the cell did not start dividing (the latches stayed balanced in a standalone run and followed the input in the chain), so it was taken out again. A third attempt, the tail gate's PMOS eight times wider with its well on the replica, brought the gate to 0.5 V about 170 ps after mcr (plain ngspice at N = 33, tt), still too late, and the chain divided by 32. The bench's first version also expected a latency of one output edge, and the chain's is two (the reads of a cycle follow the slave register's update, and their swallows lengthen the cycle after).
+Two fixes failed first:
+
+- A series switch on mc under a tail held at the replica voltage turned the current on fast and divided by 3 with mc high, but with mc low the cell did not start dividing (the latches stayed balanced in a standalone run and followed the input in the chain), so it was taken out again.
+- The tail gate's PMOS eight times wider, with its well on the replica, brought the gate to 0.5 V about 170 ps after mcr (plain ngspice at N = 33, tt). That is still too late, and the chain divided by 32.
+
+The bench's first version also expected a latency of one output edge, and the chain's is two (the reads of a cycle follow the slave register's update, and their swallows lengthen the cycle after).
+
+Fix: the swallow tail is never switched. Its gate stays on the replica, and a pair under it, driven by mcr and its complement at full CMOS swing, steers the current to the swallow pair or to vdd (commit 7fbafb4). A standalone run of mmd_cml23 in plain ngspice at tt (4.5 GHz, 0.82 V a side through 109 ohm) divided by 2 with mc low, by 3 while mc was high for 6 ns, and by 2 again after it fell. `signoff sim signoff/bomrell.toml divider --corner tt` on 7fbafb4 then read count_errors = 0 of 16 periods. The cost is the tail's 400 uA while mcr is low, which took the chain's power_mw from 2.67 to 3.01 at tt.
+
+### Odd moduli still one period short at ss
+
+Seen in `signoff sim -j 2 signoff/bomrell.toml divider --corner ss,ff` at commit 7fbafb4 (schematic): at ss (4.345 GHz, 0.778 V a side) count_errors read 6 of 17 periods. Every even modulus was right, and every odd one (29, 31, 33, 35 and 31 twice) read one input period short, as at tt before the steered tail. The same run counted every period right at ff.
+
+Cause: the swallow register never asserts mcr at ss. A plain ngspice run of the divider deck at N = 33 for 35 ns, with mcr and cell 0's B and A recorded (ss, 1.14 V, 125 C, wcs passives, 4.3445 GHz, 0.778 V a side, a tap DC level of 0.56 V assumed), kept mcr under 5 mV after the release, and the chain divided by 32. The same run at tt raised mcr 44 ps before each rise of B and divided by 33. The cell itself swallows at ss. A standalone run of mmd_cml23 in plain ngspice at ss (0.78 V a side through 109 ohm) divided by 3 for as long as mc was high and by 2 around it. So the fault at ss lies in the CMOS path to mcr (mo1, p0 or the register on the falling edge of clk2g), which was not recorded in that run.
+
+Fix: none yet. The next run must record mo1, s0 and the register's clock at ss.
+
+### Divider bench ended on an output edge at ff
+
+Seen in the same run at ff (4.694 GHz): the bench failed with "the input does not span the output edges", although every one of the 18 periods in its record matched its word.
+
+Cause: the deck stops a fixed number of input periods after the release, and at ff the last div_clk edge fell 0.14 ns before the end of the record, after the last rising input crossing.
+
+Fix: the bench drops an output edge that falls in the record's last input period (commit da99f24), with unit tests for the trim.
