@@ -804,5 +804,5 @@ are built in later steps, so most rows name the part that will carry them.
        before the output edge, so a word changed on a ref_clk edge races
        them.
      - moderate
-     - Open. The chain built on branch work re-registers its word on a master register at mid-cycle and a slave on its own output edge, and retimes div_clk on the first cell's output. It is not in the loop, because its first cell misses every odd modulus (open item mmd).
+     - Open. The chain built on branch work re-registers its word on a master register at mid-cycle and a slave on its own output edge, and retimes div_clk on the first cell's output. It is not in the loop, because it still misses the odd moduli at ss (open item mmd).
      - The divider bench of that branch stepping the modulus every cycle: 31 and 32 alternating in both orders and every range change counted right, each odd modulus one input period short (count_errors 6 of 16 at tt, commit 3393b95).

@@ -164,7 +164,7 @@ Every DCO figure comes from the extracted drawing of dco_core (pairs, fixed MIMs
 
 Each open item of signoff/pending, as it stood at generation:
 
-- ci_time: over the specification's 30-minute aim (attempts: 85 minutes at commit 972a337, 74 at a405671, 64.5 at c617645, 69.8 at 4cf785c, 94.4 at 94afbfd, 45.9 at d0893b7, 105.7 for the landing run of e3037b3, 54.2 at 136422b, 52.5 at 8d1fb9d with the rows in 42.2 and the faults in 9.1, 48.6 at 8c649a3 (which failed on a phase-noise check since mended), 47.5 at b3b1f07 with the rows in 38.7 and the faults in 7.8, 42.4 at ec937d4 with the rows in 33.8 and the faults in 7.6, and 48.2 at 74e375a, which changed only notes after ec937d4, with the rows in 39.1 and the faults in 7.8; the run of e3037b3 had a flow bench of about 57 CPU minutes with the nine candidates of the fine path, and the whole-cycle fine path brought it back to 11.1); in the run of ec937d4 the 30 TDC mismatch samples end about 23 minutes into the rows and the spur and flow benches start after them, and the loop bench takes 17 to 21 minutes of wall time a corner (doc/cpu_budget.md)
+- ci_time: over the specification's 30-minute aim (attempts: 85 minutes at commit 972a337, 74 at a405671, 64.5 at c617645, 69.8 at 4cf785c, 94.4 at 94afbfd, 45.9 at d0893b7, 105.7 for the landing run of e3037b3, 54.2 at 136422b, 52.5 at 8d1fb9d with the rows in 42.2 and the faults in 9.1, 48.6 at 8c649a3 (which failed on a phase-noise check since mended), 47.5 at b3b1f07 with the rows in 38.7 and the faults in 7.8, 42.4 at ec937d4 with the rows in 33.8 and the faults in 7.6, 48.2 at 74e375a, which changed only notes after ec937d4, with the rows in 39.1 and the faults in 7.8, and 53.6 at e11d751 with the rows in 43.2 and the faults in 8.3, the loop bench's corners taking 23 to 30 minutes with the ten cycles' probe; the run of e3037b3 had a flow bench of about 57 CPU minutes with the nine candidates of the fine path, and the whole-cycle fine path brought it back to 11.1); in the run of ec937d4 the 30 TDC mismatch samples end about 23 minutes into the rows and the spur and flow benches start after them, and the loop bench takes 17 to 21 minutes of wall time a corner (doc/cpu_budget.md)
 - pn_kick_size: attempt 2 (smaller): kicks of 50 fC against 100 fC (standalone phase_noise.measure at tt, coarse 36, extracted core from the model run of commit 7184475) read a total of -127.97 against -127.89 dBc/Hz at 1 MHz and -148.54 against -148.46 at 10 MHz, and a drain ISF of 0.0857 against 0.0855 rad/pC rms, so the total does not follow the kick (DCO phase noise, Kick size); attempt 1 (sparser, 10 cycles apart) agreed as well; what stays open is the pair's flicker, which rests on the ISF's mean and read -152.9 with 100 fC and -169.1 with 50 fC, 25 dB or more under the total in both, and the 3 to 11 dB that later kicks moved the total on the old bank, not explained before that bank was replaced
 - peaking_whole_code: attempt 1: with the dithered modulator every row is met on 104 fractions at every corner (tests/cases block figures, model), but at exactly a whole fine code the DCO's phase stays on a grid of whole units that no count can leave, so only the DCO's noise linearises the detector there; with a white -125 dBc/Hz curve fraction 0 peaks at 1.81 dB at tt and 1.74 at ss (0.10 dB with the curve of the last CI fit at tt); a modulator clocked faster than the reference would make the grid finer (doc/model.md)
 - ramp_2_units: attempt 3: with the run boost at x2 (BoostShift 1) for the peaking row, the logic bench's case reaches a code of 5 through the slew rule with no loss, lock drop or slip (worst error 13.3 ps after lock; `signoff sim signoff/bomrell.toml logic` on commit 183d711), so it stays in as a listed miss; attempt 1 (no boost) reached 5, attempt 2 (x8 after 32 codes) held it within 1 code but peaked the model's jitter transfer by 7.04, 6.20 and 5.92 dB at tt, ss and ff for reference tones of 2 to 2.5 ps; the ramp needs 4.1 LSB a cycle at abs(code) <= 1 and a 2 ps tone at 0.5 MHz about 3.9 LSB in runs far longer than 32 codes, so no run length separates them, and a scratch copy of the model with the boost as a multiplier read ramp codes 5, 5, 3, 3 and 1 with worst peaking 0.95, 1.65, 2.62, 4.26 and 7.04 dB for x3, x4, x5, x6 and x8 (doc/failures/model.md)
@@ -178,7 +178,7 @@ Each open item of signoff/pending, as it stood at generation:
 - bomrell:spec:frac_spur: not built yet, as frac_jitter
 - bomrell:spec:frac_lock_time: not built yet, as frac_jitter
 - bomrell:spec:duty_rate2: the rate divider, the rate mux and the duty bench's second rate are not built yet, so the dcc bench prints no dcc.duty_rate2_pct
-- mmd: the multi-modulus divider (five 2/3 cells with range extension, word re-registered on its own strobe, output retimed on the first cell) was built on branch work and misses every odd modulus, so the loop still runs on the CML /2, TSPC /2 and TSPC /8 and divider_margin is judged at N = 32 alone: even moduli, 31 and 32 alternating and every range change counted right, and each odd period read one input period short (count_errors 6 of 16 at tt, `signoff sim signoff/bomrell.toml divider --corner tt` at commit 3393b95), because the first cell's swallow current reaches its tail 170 to 250 ps after mcr rises, after the master's tracking phase; attempt 1, the current into the hold pair, lost to the data pair; attempt 2, a series switch under a biased tail, stopped the cell dividing; attempt 3, a wider driver with its well on the replica, was still 170 ps late; the next try is the enable as a CML latch a whole input period early; at N = 32 the loop locked at tt (lock_faults 0, model_error_pct 2.03, 30.56 mW, commit 3393b95) and restart_edge read 242.4, 309.0 and 278.0 ps at tt, ss and ff (doc/failures/divider.md on that branch, commit 7e10684)
-- dtc: the DTC is built and measured on its own bench (dtc_range met at every corner), but not yet in the loop: attempt 1 (2/4 um input, branch commit 17ecc8a) and attempt 2 (1/2 um, 3fd4a62) at code 0 ahead of the TDC's start read 2 and 1 sign faults in the loop bench's ten cycles at tt (lock_faults 1, a code +1 at 351.0 ps against threshold 3 at 352.25 ps), because the threshold deck drives ref_clk through one inv_2 and the analog top through an inv_2 and an inv_4; the restart then lands 716 ps ahead of the delayed reference at tt, so the divider's restart window must move later by about the DTC's delay (doc/dtc.md, In the loop)
+- mmd: the multi-modulus divider (five 2/3 cells with range extension, word re-registered on its own strobe, output retimed on the first cell) was built on branch work and does not yet count the odd moduli at every corner, so the loop still runs on the CML /2, TSPC /2 and TSPC /8 and divider_margin is judged at N = 32 alone: even moduli, 31 and 32 alternating and every range change counted right, and each odd period read one input period short (count_errors 6 of 16 at tt, `signoff sim signoff/bomrell.toml divider --corner tt` at commit 3393b95), because the first cell's swallow current reaches its tail 170 to 250 ps after mcr rises, after the master's tracking phase; attempt 1, the current into the hold pair, lost to the data pair; attempt 2, a series switch under a biased tail, stopped the cell dividing; attempt 3, a wider driver with its well on the replica, was still 170 ps late; the next try is the enable as a CML latch a whole input period early; at N = 32 the loop locked at tt (lock_faults 0, model_error_pct 2.03, 30.56 mW, commit 3393b95) and restart_edge read 242.4, 309.0 and 278.0 ps at tt, ss and ff (doc/failures/divider.md on that branch, commit 7e10684); attempt 4 (commit 7fbafb4, in the history, not in the tree) keeps the swallow tail on its replica and steers its current with mc through a switched pair: count_errors 0 at tt (7fbafb4) and ff (da99f24) and 6 of 17 at ss (7fbafb4), every odd modulus still one input period short there, where a plain ngspice run at N = 33 shows the swallow register never raising mcr, so the fault at ss lies upstream of the first cell (mo1, s0 or the register on clk2g's falling edge); the chain's power at tt rose from 2.67 to 3.01 mW
+- dtc: the DTC is built and measured on its own bench (dtc_range met at every corner), but not yet in the loop: attempt 1 (2/4 um input, branch commit 17ecc8a) and attempt 2 (1/2 um, 3fd4a62) at code 0 ahead of the TDC's start read 2 and 1 sign faults in the loop bench's ten cycles at tt (lock_faults 1, a code +1 at 351.0 ps against threshold 3 at 352.25 ps), because the threshold deck drives ref_clk through one inv_2 and the analog top through an inv_2 and an inv_4; the restart then lands 716 ps ahead of the delayed reference at tt, so the divider's restart window must move later by about the DTC's delay (doc/dtc.md, In the loop); attempt 3 on branch dtc-loop (commit f920799, in the history, not in the tree) drives the threshold deck's start as the top drives ref_clk and delays div_rst's release through a dlygate4sd2 and two inverters: restart_edge read 255.9, 449.7 and 413.5 ps against the DTC's output at tt, ss and ff (commit 3502e19), and the loop bench at tt read lock_faults 0 and model_agreement 7.90 % (commit 38e966d); its model bench (lock_time with the lock point one DTC delay after ref_clk), its loop bench at ss and ff, the spur bench and the TDC's mismatch samples have not been run, so it waits for them and a clean-clone CI run
 - rate_divider: the CMOS /2 and the rate mux ahead of the corrector are not built yet
 - frac_fault: the planted slip in the fractional path is not built yet, since the fractional path is not
