@@ -1,5 +1,3 @@
-from collections import deque
-
 import numpy as np
 
 import loop_core
@@ -43,9 +41,9 @@ def replay(parameters, logic, codes, captured, size, error_s, offset_hz=0.0, ref
     """Phase error (ps) of the model's DCO and divider driven in open loop by a run's own codes.
 
     codes[k] is the code of comparison k and captured the codes already on
-    their way at comparison 0, as in loop_core.simulate, which this follows
-    step for step with the model's TDC left out. The logic is loop_core's
-    mirror of rtl/, so its latency and gains are the model's.
+    their way at comparison 0, as in loop_core.simulate, which runs them in
+    place of its TDC. Codes from size - 1 - latency on reach the logic after
+    the last cycle, so they are not needed.
     """
     codes, captured = tdc_codes(codes), tdc_codes(captured)
     needed = size - 1 - parameters.latency
@@ -57,19 +55,11 @@ def replay(parameters, logic, codes, captured, size, error_s, offset_hz=0.0, ref
     if reference.size != size or not np.all(np.isfinite(reference)):
         raise AgreementError("the reference edges do not cover the cycles")
 
-    dco = loop_core.Dco(parameters)
-    waiting = deque(int(code) for code in captured)
-    count = logic.count()
-    x = np.empty(size)
-    x[0] = error_s
-    for k in range(size - 1):
-        if len(waiting) == parameters.latency:
-            count = logic.edge(waiting.popleft())
-        if k < codes.size:
-            waiting.append(int(codes[k]))
-        f = dco.frequency(logic.coarse, count) + offset_hz
-        x[k + 1] = x[k] + loop_core.PERIOD * (1.0 - f / loop_core.TARGET_HZ)
-    return (x - reference) * 1e12
+    # unused codes after the last one that reaches the logic
+    padded = np.concatenate([codes[:needed], np.ones(max(size - 1 - needed, 0), dtype=int)])
+    run = loop_core.simulate(parameters, size - 1, logic, error_s=error_s, offset_hz=offset_hz,
+                             captured=[int(code) for code in captured], forced_codes=padded)
+    return (run["x"] - reference) * 1e12
 
 
 def tdc_codes(values):

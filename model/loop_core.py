@@ -297,7 +297,7 @@ class LoopLogic:
 
 # LOOP
 def simulate(parameters, cycles, logic, error_s=0.0, offset_hz=0.0, step_hz=0.0, step_cycle=None,
-             reference_s=None, noise_s=None, samples=1, stop=None, drift_hz=None, captured=()):
+             reference_s=None, noise_s=None, samples=1, stop=None, drift_hz=None, captured=(), forced_codes=None):
     """Runs the closed loop for a number of reference cycles.
 
     x[k] is div_clk's delay on reference edge k (s). The fine count taken at
@@ -307,7 +307,8 @@ def simulate(parameters, cycles, logic, error_s=0.0, offset_hz=0.0, step_hz=0.0,
     a frequency offset a cycle added to the DCO. captured holds the codes of
     the comparisons before edge 0 that are already on their way to the logic,
     oldest first, at most latency - 1 of them; without them the count holds
-    until the code of edge 0 arrives.
+    until the code of edge 0 arrives. forced_codes, when given, replaces the TDC's
+    code of each edge, which runs the DCO and divider in open loop.
     """
     p = parameters
     dco = Dco(p)
@@ -344,7 +345,7 @@ def simulate(parameters, cycles, logic, error_s=0.0, offset_hz=0.0, step_hz=0.0,
             seen += noise_s[k * samples]
         if reference_s is not None:
             seen -= reference_s[k]
-        code = tdc_code(seen, thresholds)
+        code = tdc_code(seen, thresholds) if forced_codes is None else int(forced_codes[k])
         waiting.append(code)
 
         f = dco.frequency(logic.coarse, count) + offset_hz
