@@ -609,12 +609,19 @@ def planned_reference(size):
     return -fraction * PERIOD * late / (1 + fraction)
 
 
+def model_start(fit, integrator, dco_before_hz, parameters):
+    """The model's logic at the preset and the DCO's offset from the fit, as a run stands at comparison 0."""
+    import loop_model
+    offset_hz = dco_before_hz - (fit["f_zero_hz"] + fit["hz_per_unit"] * int(integrator))
+    logic = loop_model.LoopLogic(parameters, int(round(integrator * 2 ** decks.FRACTION_BITS)), coarse=fit["coarse"])
+    return logic, offset_hz
+
+
 def model_cycles(fit, integrator, start_ps, reference, dco_before_hz, captured, parameters=None):
     """Phase error (ps) of the model's closed loop from a ten-cycle run's state at comparison 0."""
     import loop_model
     parameters = parameters or model_parameters(fit)
-    offset_hz = dco_before_hz - (fit["f_zero_hz"] + fit["hz_per_unit"] * int(integrator))
-    logic = loop_model.LoopLogic(parameters, int(round(integrator * 2 ** decks.FRACTION_BITS)), coarse=fit["coarse"])
+    logic, offset_hz = model_start(fit, integrator, dco_before_hz, parameters)
     model = loop_model.simulate(parameters, reference.size, logic, error_s=start_ps * 1e-12, offset_hz=offset_hz,
                                 reference_s=reference, captured=[captured])
     return (model["x"][:-1] - reference) * 1e12
@@ -673,11 +680,9 @@ def compare_cycles(fit, integrator, cycles):
 
 def replay_cycles(fit, integrator, cycles, parameters=None):
     """The run's own codes through the model's logic, DCO and divider, from the run's state at comparison 0."""
-    import loop_model
     parameters = parameters or model_parameters(fit)
     errors = cycles["errors_ps"]
-    offset_hz = cycles["dco_before_hz"] - (fit["f_zero_hz"] + fit["hz_per_unit"] * int(integrator))
-    logic = loop_model.LoopLogic(parameters, int(round(integrator * 2 ** decks.FRACTION_BITS)), coarse=fit["coarse"])
+    logic, offset_hz = model_start(fit, integrator, cycles["dco_before_hz"], parameters)
     return agreement.replay(parameters, logic, cycles["codes"], [cycles["captured"]], errors.size,
                             errors[0] * 1e-12, offset_hz, cycles["reference_s"][:errors.size])
 
