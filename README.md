@@ -98,13 +98,13 @@ From the clean-clone CI run of commit e11d751 (53.6 minutes on 8 cores, empty HO
 
 <!-- end of results -->
 
-- The jitter's random part is an estimate from the DCO's phase noise, which is itself estimated from simulated impulse sensitivities and device noise; kicks of half the charge move its total by 0.08 dB (doc/phase_noise.md, Kick size; open item pn_kick_size for the pair's flicker).
+- The jitter's random part is an estimate from the DCO's phase noise, which is itself estimated from simulated impulse sensitivities and device noise; kicks of half the charge move its total by 0.08 dB (standalone run at tt on the extracted core of commit 7184475, doc/phase_noise.md, Kick size; open item pn_kick_size for the pair's flicker).
 - Every row of integer mode is met at every corner it names. The fractional rows and the second rate's duty stand in signoff/pending as not built, since the fractional loop and the rate divider come in later steps.
 - Peaking is the worst over reference probes from 0.25 ps to one TDC step at 104 fractions; the worst is the one-step probe at every corner. The run boost is x2 for it, so the logic bench's own 2-unit ramp case reaches a code of 5 and is a listed miss (open item ramp_2_units, doc/logic_bench.md).
 - model_agreement takes the worst of the settling run, the ten transistor cycles (their phase step chosen at least 1 ps from every threshold the bench measured) and an open-loop replay of the run's own codes through the model (doc/loop.md).
 - The DTC (doc/dtc.md) is built and meets dtc_range, with a step of 0.46 ps at ss; its delay noise of 0.45 ps at ss is over the plan's 0.3 ps (open item dtc_noise), and it is not yet in the loop (open item dtc). The multi-modulus divider still misses the odd moduli at ss and is not in the tree (open item mmd), so the loop runs on the CML /2, TSPC /2 and TSPC /8.
-- With the modulator's worst real pattern (N and N + 1 units on alternate reference cycles) the spur at tt is -49.50 dBc at 62.5 MHz, 7.5 dB under the row's limit, which judges the specification's pattern (doc/spur.md).
-- The logic routes with 0.364 ns of setup slack at the slow library and takes 4.494 mW (doc/flow.md). A transmitter waits for ready, which rises 0.41 us after lock once the duty trim is done.
+- With the modulator's worst real pattern (N and N + 1 units on alternate reference cycles) the spur at tt is -49.50 dBc at 62.5 MHz, 7.5 dB under the row's limit, which judges the specification's pattern (`make spur-alternate` at commit 7184475, extracted core, not part of CI; doc/spur.md).
+- The logic routes with 0.364 ns of setup slack at the slow library and takes 4.494 mW (doc/flow.md). A transmitter waits for ready, which rises 51 reference cycles (0.41 us) after lock once the duty trim is done (RTL, the logic bench's ready cases in the CI run of e11d751).
 - The CI run took 53.6 minutes (doc/cpu_budget.md), over the specification's aim of 30 (open item ci_time).
 
 ## Sign-off
