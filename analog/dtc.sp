@@ -17,10 +17,10 @@ Cwpg pg vss 5f
 * EDGE DRIVER
 XMi1n a in vss vss sg13_lv_nmos w=1u l=0.13u ng=1  ; 5 fF on ref_clk; at 2 um the delay moved 4.8 ps between the benches' ref_clk buffers
 XMi1p a in vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1  ; twice the NMOS, threshold near mid-rail
-XMi2n b a vss vss sg13_lv_nmos w=8u l=0.13u ng=2
-XMi2p b a vdd vdd sg13_lv_pmos w=16u l=0.13u ng=4
+XMi2n b a vss vss sg13_lv_nmos w=8u l=0.13u ng=2  ; taper of about 6 between the 1 um input and the 32 um driver
+XMi2p b a vdd vdd sg13_lv_pmos w=16u l=0.13u ng=4  ; twice the NMOS
 XMi3n g b vss vss sg13_lv_nmos w=32u l=0.13u ng=16  ; drives about 0.4 pF of switch and reset gates
-XMi3p g b vdd vdd sg13_lv_pmos w=64u l=0.13u ng=32
+XMi3p g b vdd vdd sg13_lv_pmos w=64u l=0.13u ng=32  ; twice the NMOS
 Cwa a vss 1f  ; wire-load estimates
 Cwb b vss 1f
 Cwg g vss 5f
@@ -36,7 +36,7 @@ Cwr ramp vss 20f  ; the feed over the bank, about 150 um
 XMc1n c ramp vss vss sg13_lv_nmos w=32u l=0.2u ng=8  ; wide and 0.2 um long for its noise on the slow ramp, 0.1 pF on the ramp
 XMc1p c ramp vdd vdd sg13_lv_pmos w=64u l=0.2u ng=16  ; twice the NMOS
 XMc2n out c vss vss sg13_lv_nmos w=8u l=0.13u ng=4  ; drives the TDC's start stage and its wire
-XMc2p out c vdd vdd sg13_lv_pmos w=16u l=0.13u ng=8
+XMc2p out c vdd vdd sg13_lv_pmos w=16u l=0.13u ng=8  ; twice the NMOS
 Cwc c vss 1f  ; wire-load estimate
 
 * THERMOMETER DECODER
