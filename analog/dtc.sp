@@ -17,7 +17,7 @@ Cwpg pg vss 5f
 * EDGE DRIVER
 XMi1n a in vss vss sg13_lv_nmos w=1u l=0.13u ng=1  ; 5 fF on ref_clk; at 2 um the delay moved 4.8 ps between the benches' ref_clk buffers
 XMi1p a in vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1  ; twice the NMOS, threshold near mid-rail
-XMi2n b a vss vss sg13_lv_nmos w=8u l=0.13u ng=2  ; taper of about 6 between the 1 um input and the 32 um driver
+XMi2n b a vss vss sg13_lv_nmos w=8u l=0.13u ng=2  ; middle of the taper, 8 times the input and a quarter of the driver
 XMi2p b a vdd vdd sg13_lv_pmos w=16u l=0.13u ng=4  ; twice the NMOS
 XMi3n g b vss vss sg13_lv_nmos w=32u l=0.13u ng=16  ; drives about 0.4 pF of switch and reset gates
 XMi3p g b vdd vdd sg13_lv_pmos w=64u l=0.13u ng=32  ; twice the NMOS
